@@ -1,0 +1,28 @@
+# Azorq: build and sign-off.
+#   make        builds the co-simulated logic and the model's oscillator, then runs the closed loop on
+#               transistors at the typical corner and prints its figures.
+#   make test   builds everything from source, runs the measurement scripts' tests, then `signoff run`
+#               whole on every configuration in signoff/ (only SIGNOFF PASS is signed off).
+PYTHON ?= python3
+export TMPDIR := /tmp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build loop pytest test clean
+all: loop
+
+include mk/logic.mk
+include mk/model.mk
+
+build: logic-cosim model-osdi
+
+loop: build
+	signoff sim signoff/azorq.toml loop --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: build pytest
+	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+
+clean:
+	rm -rf build

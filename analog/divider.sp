@@ -1,0 +1,290 @@
+* Azorq divider: programmable divider M = 12..18 from the DCO's ring phase P1, with a counting mode
+* (every cell /2, DIV4 = f_IN/4) and a two-stage retimer that gives DIVR/DIVRB edges a fixed delay
+* after an edge of IN.
+*
+* Structure (Azorq architecture, Blocks and ports: divider):
+*   IN -> standard input stage (inverter, nfin 2/2) -> CK0. Cell 0 and the retimer's last flop trigger on
+*   CK0 rising, i.e. on IN falling.
+*   Four 2/3 cells in a Vaucher-style modulus chain, each of edge-triggered TSPC flops clocked by the
+*   previous cell's A output (cell 0 by CK0):
+*     A' = NOR(A, B)               the prescaler: A high one input cycle of every 2 (or 3)
+*     B' = A & p & modin           swallows one input cycle (/3) once per chain cycle when p = 1
+*     E' = A & modin               modout: high one input cycle of the cell, once per chain cycle
+*   modin(i) = E(i+1); modin(3) = 1. Extension: modin(2) = E3 | !M4, so with M4 = 0 cells 0..2 form
+*   a chain of 8 + M[2:0] (12..15 with M3 = 1) and with M4 = 1 all four cells give 16 + M[3:0] (16..18).
+*   p(i) = M(i) & !CNT: CNT = 1 makes every cell /2 and DIV4 = A1 = f_IN/4 (gated by CNT, quiet otherwise).
+*   DIV = M4 ? A3 : B2 (one AOI22 on the flops' inverted outputs): high 8 of 16..18 input cycles with four
+*   cells, 4+ext of 12..15 (33..47 %) with three.
+*   Retimer: R1 samples DIV on A0 rising (cell 1's clock: 2 or 3 input cycles of room for the ripple through
+*   cells 1..3), R2 samples R1 on CK0B rising, i.e. on IN rising (R1 moves two clock-to-Q delays after CK0
+*   rises, so R2's edge half an input period later leaves about T/2 - 30 ps either side at every M; on CK0
+*   itself the hold side would be only the two clock-to-Q delays, about 30 ps at tt).
+*   RST = 1: cell 0 resets synchronously (RSTB in A0's input gate, IN keeps running); its A0 then stays low,
+*   so cells 1..3 and R1 stop with their clock low and a pmos on each flop output holds A = B = E = 0
+*   statically (no fight: the flop's output pull-down is off while its clock is low). R2 then clocks zero.
+* Flop: 9-transistor positive-edge TSPC (p-latch with the cell's logic as its pull-down, precharged
+* middle stage, clocked output stage), output QB = NOT D. Single fins for the flops (leakage droop at ss,
+* 125 C is about 15 mV/ns on a 0.4 fF node: a 4 ns hold at 125 MHz loses about 60 mV).
+* Wire loads: {0.15f*cscale*wire} on every net between gates (not on stack nodes inside one gate).
+
+* ---- flops: X = NOT(D) while CK low; Y precharged while CK low, Y = NOT X at CK rise; QB = NOT Y while
+* ---- CK high, dynamic while CK low. Suffix r: a pmos on QB pulls it high (Q = 0) while RB = 0.
+
+.subckt divider_d1 VDD VSS CK D QB
+Np1 n1 D VDD VDD pmos_lvt l=20n nfin=1 $ latch pull-up, single fin: input load on the previous flop
+Np2 X CK n1 VDD pmos_lvt l=20n nfin=1 $ clock gate of the latch: X only rises while CK is low
+Nn1 X D VSS VSS nmos_lvt l=20n nfin=1 $ latch pull-down
+Np3 Y CK VDD VDD pmos_lvt l=20n nfin=1 $ precharge of Y in the low phase
+Nn2 Y X n2 VSS nmos_lvt l=20n nfin=2 $ evaluate; 2 fins so Y falls before QB can dip (QB glitch race)
+Nn3 n2 CK VSS VSS nmos_lvt l=20n nfin=2 $ clocked foot, 2 fins with Nn2
+Np4 QB Y VDD VDD pmos_lvt l=20n nfin=1 $ output pull-up
+Nn4 QB CK n3 VSS nmos_lvt l=20n nfin=1 $ clocked output pull-down, single fin (slower than Y's)
+Nn5 n3 Y VSS VSS nmos_lvt l=20n nfin=1 $ output pull-down
+CX X VSS {0.15f*cscale*wire}
+CY Y VSS {0.15f*cscale*wire}
+.ends divider_d1
+
+.subckt divider_d1r VDD VSS CK D RB QB
+Np1 n1 D VDD VDD pmos_lvt l=20n nfin=1 $ latch pull-up, single fin
+Np2 X CK n1 VDD pmos_lvt l=20n nfin=1 $ clock gate of the latch
+Nn1 X D VSS VSS nmos_lvt l=20n nfin=1 $ latch pull-down
+Np3 Y CK VDD VDD pmos_lvt l=20n nfin=1 $ precharge of Y
+Nn2 Y X n2 VSS nmos_lvt l=20n nfin=2 $ evaluate, 2 fins: Y falls before QB dips
+Nn3 n2 CK VSS VSS nmos_lvt l=20n nfin=2 $ clocked foot
+Np4 QB Y VDD VDD pmos_lvt l=20n nfin=1 $ output pull-up
+Nn4 QB CK n3 VSS nmos_lvt l=20n nfin=1 $ clocked output pull-down
+Nn5 n3 Y VSS VSS nmos_lvt l=20n nfin=1 $ output pull-down
+Np5 QB RB VDD VDD pmos_lvt l=20n nfin=1 $ reset: holds QB high while the clock is stopped low
+CX X VSS {0.15f*cscale*wire}
+CY Y VSS {0.15f*cscale*wire}
+.ends divider_d1r
+
+* D = A & B
+.subckt divider_d2 VDD VSS CK A B QB
+Np1a n1 A VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up, single fin (its clock gate limits it anyway)
+Np1b n1 B VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up
+Np2 X CK n1 VDD pmos_lvt l=20n nfin=2 $ clock gate, 2 fins: shared by both pull-ups
+Nn1a X A n1n VSS nmos_lvt l=20n nfin=2 $ NAND pull-down, 2 fins for the stack (cell 0 at 5.5 GHz)
+Nn1b n1n B VSS VSS nmos_lvt l=20n nfin=2 $ NAND pull-down
+Np3 Y CK VDD VDD pmos_lvt l=20n nfin=1 $ precharge of Y
+Nn2 Y X n2 VSS nmos_lvt l=20n nfin=2 $ evaluate, 2 fins: Y falls before QB dips
+Nn3 n2 CK VSS VSS nmos_lvt l=20n nfin=2 $ clocked foot
+Np4 QB Y VDD VDD pmos_lvt l=20n nfin=1 $ output pull-up
+Nn4 QB CK n3 VSS nmos_lvt l=20n nfin=1 $ clocked output pull-down
+Nn5 n3 Y VSS VSS nmos_lvt l=20n nfin=1 $ output pull-down
+CX X VSS {0.15f*cscale*wire}
+CY Y VSS {0.15f*cscale*wire}
+.ends divider_d2
+
+.subckt divider_d2r VDD VSS CK A B RB QB
+Np1a n1 A VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up, single fin
+Np1b n1 B VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up
+Np2 X CK n1 VDD pmos_lvt l=20n nfin=1 $ clock gate
+Nn1a X A n1n VSS nmos_lvt l=20n nfin=1 $ NAND pull-down (cells 1..3 run at f/2 or slower)
+Nn1b n1n B VSS VSS nmos_lvt l=20n nfin=1 $ NAND pull-down
+Np3 Y CK VDD VDD pmos_lvt l=20n nfin=1 $ precharge of Y
+Nn2 Y X n2 VSS nmos_lvt l=20n nfin=2 $ evaluate, 2 fins: Y falls before QB dips
+Nn3 n2 CK VSS VSS nmos_lvt l=20n nfin=2 $ clocked foot
+Np4 QB Y VDD VDD pmos_lvt l=20n nfin=1 $ output pull-up
+Nn4 QB CK n3 VSS nmos_lvt l=20n nfin=1 $ clocked output pull-down
+Nn5 n3 Y VSS VSS nmos_lvt l=20n nfin=1 $ output pull-down
+Np5 QB RB VDD VDD pmos_lvt l=20n nfin=1 $ reset: holds QB high while the clock is stopped low
+CX X VSS {0.15f*cscale*wire}
+CY Y VSS {0.15f*cscale*wire}
+.ends divider_d2r
+
+* D = A & B & C (cell 0's A flop: C = RSTB, synchronous reset)
+.subckt divider_d3 VDD VSS CK A B C QB
+Np1a n1 A VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up, single fin
+Np1b n1 B VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up
+Np1c n1 C VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up
+Np2 X CK n1 VDD pmos_lvt l=20n nfin=2 $ clock gate, 2 fins: cell 0 at 5.5 GHz
+Nn1a X A n1n VSS nmos_lvt l=20n nfin=2 $ 3-stack pull-down, 2 fins each for cell 0's speed
+Nn1b n1n B n2n VSS nmos_lvt l=20n nfin=2 $ 3-stack pull-down
+Nn1c n2n C VSS VSS nmos_lvt l=20n nfin=2 $ 3-stack pull-down (reset input, static)
+Np3 Y CK VDD VDD pmos_lvt l=20n nfin=1 $ precharge of Y
+Nn2 Y X n2 VSS nmos_lvt l=20n nfin=2 $ evaluate, 2 fins: Y falls before QB dips
+Nn3 n2 CK VSS VSS nmos_lvt l=20n nfin=2 $ clocked foot
+Np4 QB Y VDD VDD pmos_lvt l=20n nfin=1 $ output pull-up
+Nn4 QB CK n3 VSS nmos_lvt l=20n nfin=1 $ clocked output pull-down
+Nn5 n3 Y VSS VSS nmos_lvt l=20n nfin=1 $ output pull-down
+CX X VSS {0.15f*cscale*wire}
+CY Y VSS {0.15f*cscale*wire}
+.ends divider_d3
+
+.subckt divider_d3r VDD VSS CK A B C RB QB
+Np1a n1 A VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up, single fin
+Np1b n1 B VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up
+Np1c n1 C VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up
+Np2 X CK n1 VDD pmos_lvt l=20n nfin=1 $ clock gate
+Nn1a X A n1n VSS nmos_lvt l=20n nfin=1 $ 3-stack pull-down, single fins (cell 3 runs at f/8 or slower)
+Nn1b n1n B n2n VSS nmos_lvt l=20n nfin=1 $ 3-stack pull-down
+Nn1c n2n C VSS VSS nmos_lvt l=20n nfin=1 $ 3-stack pull-down
+Np3 Y CK VDD VDD pmos_lvt l=20n nfin=1 $ precharge of Y
+Nn2 Y X n2 VSS nmos_lvt l=20n nfin=2 $ evaluate, 2 fins: Y falls before QB dips
+Nn3 n2 CK VSS VSS nmos_lvt l=20n nfin=2 $ clocked foot
+Np4 QB Y VDD VDD pmos_lvt l=20n nfin=1 $ output pull-up
+Nn4 QB CK n3 VSS nmos_lvt l=20n nfin=1 $ clocked output pull-down
+Nn5 n3 Y VSS VSS nmos_lvt l=20n nfin=1 $ output pull-down
+Np5 QB RB VDD VDD pmos_lvt l=20n nfin=1 $ reset: holds QB high while the clock is stopped low
+CX X VSS {0.15f*cscale*wire}
+CY Y VSS {0.15f*cscale*wire}
+.ends divider_d3r
+
+.subckt divider_d4r VDD VSS CK A B C D RB QB
+Np1a n1 A VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up, single fin
+Np1b n1 B VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up
+Np1c n1 C VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up
+Np1d n1 D VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up
+Np2 X CK n1 VDD pmos_lvt l=20n nfin=1 $ clock gate
+Nn1a X A n1n VSS nmos_lvt l=20n nfin=1 $ 4-stack pull-down, single fins (cell 2 runs at f/4 or slower)
+Nn1b n1n B n2n VSS nmos_lvt l=20n nfin=1 $ 4-stack pull-down
+Nn1c n2n C n3n VSS nmos_lvt l=20n nfin=1 $ 4-stack pull-down
+Nn1d n3n D VSS VSS nmos_lvt l=20n nfin=1 $ 4-stack pull-down
+Np3 Y CK VDD VDD pmos_lvt l=20n nfin=1 $ precharge of Y
+Nn2 Y X n2 VSS nmos_lvt l=20n nfin=2 $ evaluate, 2 fins: Y falls before QB dips
+Nn3 n2 CK VSS VSS nmos_lvt l=20n nfin=2 $ clocked foot
+Np4 QB Y VDD VDD pmos_lvt l=20n nfin=1 $ output pull-up
+Nn4 QB CK n3 VSS nmos_lvt l=20n nfin=1 $ clocked output pull-down
+Nn5 n3 Y VSS VSS nmos_lvt l=20n nfin=1 $ output pull-down
+Np5 QB RB VDD VDD pmos_lvt l=20n nfin=1 $ reset: holds QB high while the clock is stopped low
+CX X VSS {0.15f*cscale*wire}
+CY Y VSS {0.15f*cscale*wire}
+.ends divider_d4r
+
+* ---- the divider
+.subckt divider VDD VSS IN M0 M1 M2 M3 M4 CNT RST DIV DIV4 DIVR DIVRB
+* standard input stage (contract): the same inverter as the DCO's dummies
+Nin_n CK0 IN VSS VSS nmos_lvt l=20n nfin=2 $ standard input stage, nfin 2 (contract)
+Nin_p CK0 IN VDD VDD pmos_lvt l=20n nfin=2 $ standard input stage, nfin 2 (contract)
+CCK0 CK0 VSS {0.15f*cscale*wire}
+
+* control: CNTB = !CNT, M4B = !M4, RSTB = !RST; NPk = !(Mk & !CNT)
+Nic_n CNTB CNT VSS VSS nmos_lvt l=20n nfin=1 $ static control, single fin
+Nic_p CNTB CNT VDD VDD pmos_lvt l=20n nfin=1 $ static control, single fin
+Nim_n M4B M4 VSS VSS nmos_lvt l=20n nfin=1 $ static control, single fin
+Nim_p M4B M4 VDD VDD pmos_lvt l=20n nfin=1 $ static control, single fin
+Nir_n RSTB RST VSS VSS nmos_lvt l=20n nfin=1 $ reset fans out to eleven 1-fin gates: a slow edge is fine
+Nir_p RSTB RST VDD VDD pmos_lvt l=20n nfin=1 $ static
+Nnp0a NP0 M0 VDD VDD pmos_lvt l=20n nfin=1 $ NAND(M0, CNTB), static
+Nnp0b NP0 CNTB VDD VDD pmos_lvt l=20n nfin=1 $ static
+Nnp0c NP0 M0 s0 VSS nmos_lvt l=20n nfin=1 $ static
+Nnp0d s0 CNTB VSS VSS nmos_lvt l=20n nfin=1 $ static
+Nnp1a NP1 M1 VDD VDD pmos_lvt l=20n nfin=1 $ NAND(M1, CNTB), static
+Nnp1b NP1 CNTB VDD VDD pmos_lvt l=20n nfin=1 $ static
+Nnp1c NP1 M1 s1 VSS nmos_lvt l=20n nfin=1 $ static
+Nnp1d s1 CNTB VSS VSS nmos_lvt l=20n nfin=1 $ static
+CCNTB CNTB VSS {0.15f*cscale*wire}
+CM4B M4B VSS {0.15f*cscale*wire}
+CRSTB RSTB VSS {0.15f*cscale*wire}
+CNP0 NP0 VSS {0.15f*cscale*wire}
+CNP1 NP1 VSS {0.15f*cscale*wire}
+
+* cell 0 (clock CK0 = !IN): A0' = !A0 & !B0 & !RST ; B0' = A0 & MC0, MC0 = E1 & p0 = NOR(QBE1, NP0)
+XA0 VDD VSS CK0 QBA0 QBB0 RSTB QBA0 divider_d3
+XB0 VDD VSS CK0 A0 MC0 QBB0 divider_d2
+Na0n A0 QBA0 VSS VSS nmos_lvt l=20n nfin=2 $ A0 clocks cell 1 and R1 (13 fins of gate): 2 fins
+Na0p A0 QBA0 VDD VDD pmos_lvt l=20n nfin=2 $ A0 driver, 2 fins
+Nmc0a m0i QBE1 VDD VDD pmos_lvt l=20n nfin=1 $ NOR(QBE1, NP0): settles within a cell-1 cycle
+Nmc0b MC0 NP0 m0i VDD pmos_lvt l=20n nfin=1 $ NOR pull-up stack
+Nmc0c MC0 QBE1 VSS VSS nmos_lvt l=20n nfin=1 $ NOR pull-down
+Nmc0d MC0 NP0 VSS VSS nmos_lvt l=20n nfin=1 $ NOR pull-down
+CQBA0 QBA0 VSS {0.15f*cscale*wire}
+CQBB0 QBB0 VSS {0.15f*cscale*wire}
+CA0 A0 VSS {0.15f*cscale*wire}
+CMC0 MC0 VSS {0.15f*cscale*wire}
+
+* cell 1 (clock A0): A1' = !A1 & !B1 ; B1' = A1 & MC1, MC1 = E2 & p1 ; E1' = A1 & E2
+XA1 VDD VSS A0 QBA1 QBB1 RSTB QBA1 divider_d2r
+XB1 VDD VSS A0 A1 MC1 RSTB QBB1 divider_d2r
+XE1 VDD VSS A0 A1 E2 RSTB QBE1 divider_d2r
+Na1n A1 QBA1 VSS VSS nmos_lvt l=20n nfin=1 $ A1 clocks cell 2 (f/4 or slower): single fin
+Na1p A1 QBA1 VDD VDD pmos_lvt l=20n nfin=1 $ A1 driver
+Nmc1a m1i QBE2 VDD VDD pmos_lvt l=20n nfin=1 $ NOR(QBE2, NP1)
+Nmc1b MC1 NP1 m1i VDD pmos_lvt l=20n nfin=1 $ NOR pull-up stack
+Nmc1c MC1 QBE2 VSS VSS nmos_lvt l=20n nfin=1 $ NOR pull-down
+Nmc1d MC1 NP1 VSS VSS nmos_lvt l=20n nfin=1 $ NOR pull-down
+CQBA1 QBA1 VSS {0.15f*cscale*wire}
+CQBB1 QBB1 VSS {0.15f*cscale*wire}
+CQBE1 QBE1 VSS {0.15f*cscale*wire}
+CA1 A1 VSS {0.15f*cscale*wire}
+CMC1 MC1 VSS {0.15f*cscale*wire}
+
+* cell 2 (clock A1): modin2 = E3 | !M4 = NAND(QBE3, M4) ; B2' = A2 & M2 & CNTB & modin2 ; E2' = A2 & modin2
+XA2 VDD VSS A1 QBA2 QBB2 RSTB QBA2 divider_d2r
+XB2 VDD VSS A1 A2 M2 CNTB MOD2 RSTB QBB2 divider_d4r
+XE2 VDD VSS A1 A2 MOD2 RSTB QBE2 divider_d2r
+Na2n A2 QBA2 VSS VSS nmos_lvt l=20n nfin=1 $ A2 clocks cell 3: single fin
+Na2p A2 QBA2 VDD VDD pmos_lvt l=20n nfin=1 $ A2 driver
+Ne2n E2 QBE2 VSS VSS nmos_lvt l=20n nfin=1 $ E2 = modin of cell 1: single fin
+Ne2p E2 QBE2 VDD VDD pmos_lvt l=20n nfin=1 $ E2 driver
+Nmd2a MOD2 QBE3 VDD VDD pmos_lvt l=20n nfin=1 $ NAND(QBE3, M4): the extension gate
+Nmd2b MOD2 M4 VDD VDD pmos_lvt l=20n nfin=1 $ extension gate pull-up
+Nmd2c MOD2 QBE3 md2 VSS nmos_lvt l=20n nfin=1 $ extension gate pull-down
+Nmd2d md2 M4 VSS VSS nmos_lvt l=20n nfin=1 $ extension gate pull-down
+CQBA2 QBA2 VSS {0.15f*cscale*wire}
+CQBB2 QBB2 VSS {0.15f*cscale*wire}
+CQBE2 QBE2 VSS {0.15f*cscale*wire}
+CA2 A2 VSS {0.15f*cscale*wire}
+CE2 E2 VSS {0.15f*cscale*wire}
+CMOD2 MOD2 VSS {0.15f*cscale*wire}
+
+* cell 3 (clock A2, modin = 1): B3' = A3 & M3 & CNTB ; E3' = A3 (modout when the chain is four cells long)
+XA3 VDD VSS A2 QBA3 QBB3 RSTB QBA3 divider_d2r
+XB3 VDD VSS A2 A3 M3 CNTB RSTB QBB3 divider_d3r
+XE3 VDD VSS A2 A3 RSTB QBE3 divider_d1r
+Na3n A3 QBA3 VSS VSS nmos_lvt l=20n nfin=1 $ A3 for cell 3's own gates: single fin
+Na3p A3 QBA3 VDD VDD pmos_lvt l=20n nfin=1 $ A3 driver
+CQBA3 QBA3 VSS {0.15f*cscale*wire}
+CQBB3 QBB3 VSS {0.15f*cscale*wire}
+CQBE3 QBE3 VSS {0.15f*cscale*wire}
+CA3 A3 VSS {0.15f*cscale*wire}
+
+* output select: DIV = M4 ? A3 : B2 = AOI22(M4, QBA3, M4B, QBB2)
+Ndv1 dv1 M4 VDD VDD pmos_lvt l=20n nfin=1 $ AOI22 pull-up, single fins: DIV is slow (f/12..f/18)
+Ndv2 dv1 QBA3 VDD VDD pmos_lvt l=20n nfin=1 $ AOI22 pull-up
+Ndv3 DIVI M4B dv1 VDD pmos_lvt l=20n nfin=1 $ AOI22 pull-up
+Ndv4 DIVI QBB2 dv1 VDD pmos_lvt l=20n nfin=1 $ AOI22 pull-up
+Ndv5 DIVI M4 dv2 VSS nmos_lvt l=20n nfin=1 $ AOI22 pull-down
+Ndv6 dv2 QBA3 VSS VSS nmos_lvt l=20n nfin=1 $ AOI22 pull-down
+Ndv7 DIVI M4B dv3 VSS nmos_lvt l=20n nfin=1 $ AOI22 pull-down
+Ndv8 dv3 QBB2 VSS VSS nmos_lvt l=20n nfin=1 $ AOI22 pull-down
+CDIVI DIVI VSS {0.15f*cscale*wire}
+* DIV port for the logic's slip monitor: two inverters (1 fF of wire and the logic's input)
+Ndo1n divb DIVI VSS VSS nmos_lvt l=20n nfin=1 $ first buffer stage, single fin
+Ndo1p divb DIVI VDD VDD pmos_lvt l=20n nfin=1 $ first buffer stage
+Ndo2n DIV divb VSS VSS nmos_lvt l=20n nfin=1 $ drives 1 fF + the logic's input at f/16: single fin
+Ndo2p DIV divb VDD VDD pmos_lvt l=20n nfin=1 $ output stage
+Cdivb divb VSS {0.15f*cscale*wire}
+
+* DIV4 = A1 & CNT for the logic's counter (quiet in normal mode)
+Nd4a d4b A1 VDD VDD pmos_lvt l=20n nfin=1 $ NAND(A1, CNT)
+Nd4b d4b CNT VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up
+Nd4c d4b A1 d4s VSS nmos_lvt l=20n nfin=1 $ NAND pull-down
+Nd4d d4s CNT VSS VSS nmos_lvt l=20n nfin=1 $ NAND pull-down
+Nd4n DIV4 d4b VSS VSS nmos_lvt l=20n nfin=2 $ drives 1 fF + the logic's input at up to 1.4 GHz: 2 fins
+Nd4p DIV4 d4b VDD VDD pmos_lvt l=20n nfin=2 $ output stage, 2 fins
+Cd4b d4b VSS {0.15f*cscale*wire}
+
+* retimer: R1 on A0 rising (room of 2-3 input cycles for the ripple), R2 on CK0B rising (IN rising): R1 moves
+* two clock-to-Q delays after CK0 rises, so R2's edge half an input period later sits mid-way in R1's data eye
+XR1 VDD VSS A0 DIVI RSTB QBR1 divider_d1r
+Nck0bn CK0B CK0 VSS VSS nmos_lvt l=20n nfin=1 $ R2's clock (5 fins of gate): single fin
+Nck0bp CK0B CK0 VDD VDD pmos_lvt l=20n nfin=1 $ R2's clock inverter
+XR2 VDD VSS CK0B QBR1 QBR2 divider_d1
+CCK0B CK0B VSS {0.15f*cscale*wire}
+CQBR1 QBR1 VSS {0.15f*cscale*wire}
+CQBR2 QBR2 VSS {0.15f*cscale*wire}
+* outputs: QBR2 = DIV retimed (true). DIVR through two inverters; DIVRB through an always-on transmission
+* gate (matching the first inverter's delay) and one inverter, so the two outputs cross together.
+Nor1n r1 QBR2 VSS VSS nmos_lvt l=20n nfin=1 $ first DIVR stage, single fin
+Nor1p r1 QBR2 VDD VDD pmos_lvt l=20n nfin=1 $ first DIVR stage
+Nor2n DIVR r1 VSS VSS nmos_lvt l=20n nfin=2 $ drives the BBPD input (about 0.3 fF) + 1 fF wire: 2 fins
+Nor2p DIVR r1 VDD VDD pmos_lvt l=20n nfin=2 $ DIVR output stage, 2 fins
+Notgn r2 VDD QBR2 VSS nmos_lvt l=20n nfin=1 $ always-on transmission gate: delay match for DIVRB
+Notgp r2 VSS QBR2 VDD pmos_lvt l=20n nfin=1 $ always-on transmission gate
+Nor3n DIVRB r2 VSS VSS nmos_lvt l=20n nfin=2 $ DIVRB output stage, as DIVR's
+Nor3p DIVRB r2 VDD VDD pmos_lvt l=20n nfin=2 $ DIVRB output stage, 2 fins
+Cr1 r1 VSS {0.15f*cscale*wire}
+Cr2 r2 VSS {0.15f*cscale*wire}
+.ends divider

@@ -1,0 +1,24 @@
+* refrx: reference clock receiver (Azorq architecture, Blocks and ports).
+* A Schmitt inverter with 50-100 mV of hysteresis, then two inverters that drive REFCK (the BBPD's CK,
+* the logic's clock and the wire). OUT is inverted: REFCK rises when REFIN falls. IN is fed from a
+* 250 MHz 0/VDD source through 50 ohm; the input stack is about 0.5 fF, so the source's RC is 0.03 ps.
+.subckt refrx VDD VSS IN OUT
+* Schmitt trigger. Stacks of 4 fins against 1-fin feedback devices: hysteresis 58/78/90 mV at ss/tt/ff
+* (3 fins gave 101 mV at tt, 5 fins 62 mV); the trip points sit about VDD/2 (0.30 and 0.38 V at tt).
+NP1 px IN VDD VDD pmos_lvt l=20n nfin=4 $ upper pull-up of the stack
+NP2 sy IN px VDD pmos_lvt l=20n nfin=4 $ lower pull-up; 4 fins against NPF sets the falling trip point
+NN2 sy IN nx VSS nmos_lvt l=20n nfin=4 $ upper pull-down; 4 fins against NNF sets the rising trip point
+NN1 nx IN VSS VSS nmos_lvt l=20n nfin=4 $ lower pull-down of the stack
+NPF px sy VSS VDD pmos_lvt l=20n nfin=1 $ feedback: holds px low while sy is low (raises nothing, lowers the falling trip)
+NNF nx sy VDD VSS nmos_lvt l=20n nfin=1 $ feedback: holds nx high while sy is high (raises the rising trip)
+* Two inverters (fan-out about 3 each) give a sharp REFCK edge into the BBPD clock (about 0.4 fF),
+* the logic clock input and wire (3 fF): a fast CK edge keeps the BBPD's sampling instant on it.
+NP3 sb sy VDD VDD pmos_lvt l=20n nfin=2 $ first buffer, light load on the Schmitt node
+NN3 sb sy VSS VSS nmos_lvt l=20n nfin=2 $ first buffer
+NP4 OUT sb VDD VDD pmos_lvt l=20n nfin=6 $ REFCK rising edge (the sampling edge): 6 fins into about 4 fF
+NN4 OUT sb VSS VSS nmos_lvt l=20n nfin=4 $ REFCK falling edge (precharge), less critical
+CW1 px VSS {0.15f*cscale*wire} $ local wire
+CW2 nx VSS {0.15f*cscale*wire} $ local wire
+CW3 sy VSS {0.15f*cscale*wire} $ local wire
+CW4 sb VSS {0.15f*cscale*wire} $ local wire
+.ends refrx

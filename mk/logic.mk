@@ -1,0 +1,42 @@
+# Azorq logic: make rules, included by the top Makefile.
+#   make logic-cosim        build/logic/azorq_cosim.so, the logic for ngspice's d_cosim (Verilator, vlnggen)
+#   make logic-cosim-check  load and run it in a small ngspice deck (rtl/tb/cosim_smoke.sp)
+#   make logic-bench        the self-checking Verilator bench (benches/logic.sh)
+#   make logic-reset        the Icarus reset test (benches/reset.sh)
+#   make logic-synth        yosys (read_slang) synthesis check of azorq_logic
+
+LOGIC_RTL   := rtl/azorq_bbf.sv rtl/azorq_fcnt.sv rtl/azorq_est.sv rtl/azorq_lock.sv \
+               rtl/azorq_seq.sv rtl/azorq_logic.sv
+LOGIC_BUILD := build/logic
+NGSPICE     ?= ngspice
+
+.PHONY: logic-cosim logic-cosim-check logic-bench logic-reset logic-synth
+
+logic-cosim: $(LOGIC_BUILD)/azorq_cosim.so
+
+# vlnggen names its output after the first *.v argument; with SystemVerilog sources it writes ".so"
+# in the folder it runs in, which is renamed here. Two compile jobs at most, no -march options.
+$(LOGIC_BUILD)/azorq_cosim.so: $(LOGIC_RTL) rtl/azorq_cosim.sv mk/logic.mk
+	rm -rf $(LOGIC_BUILD)/vl && mkdir -p $(LOGIC_BUILD)/vl
+	cd $(LOGIC_BUILD)/vl && $(NGSPICE) vlnggen -- -j 2 --top-module azorq_cosim -Wno-fatal \
+	    $(addprefix $(CURDIR)/,$(LOGIC_RTL) rtl/azorq_cosim.sv) > vlnggen.log 2>&1 \
+	    || { tail -30 vlnggen.log; exit 1; }
+	test -f $(LOGIC_BUILD)/vl/.so || { tail -30 $(LOGIC_BUILD)/vl/vlnggen.log; exit 1; }
+	mv $(LOGIC_BUILD)/vl/.so $@
+
+logic-cosim-check: $(LOGIC_BUILD)/azorq_cosim.so
+	cd $(LOGIC_BUILD) && $(NGSPICE) -b $(CURDIR)/rtl/tb/cosim_smoke.sp > cosim_smoke.log 2>&1
+	grep -q AZQ_RUN_COMPLETE $(LOGIC_BUILD)/cosim_smoke.log
+	cd $(LOGIC_BUILD) && python3 $(CURDIR)/rtl/tb/cosim_smoke.py cosim_smoke.txt
+
+logic-bench:
+	bash benches/logic.sh
+
+logic-reset:
+	bash benches/reset.sh
+
+logic-synth:
+	mkdir -p $(LOGIC_BUILD)
+	yosys -q -l $(LOGIC_BUILD)/synth.log -p "read_slang $(LOGIC_RTL); synth -top azorq_logic; stat" \
+	    > /dev/null
+	grep -A40 "=== azorq_logic ===" $(LOGIC_BUILD)/synth.log | head -60

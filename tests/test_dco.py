@@ -1,0 +1,131 @@
+"""Known answers for the DCO bench's measurement functions (tools/azq/dco.py)."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from azq import dco, wave
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_code_bits_known_answer():
+    b = dco.code_bits(2, 5, 3, 1)
+    assert (b["R1"], b["R0"]) == (1, 0)
+    assert [b[f"C{k}"] for k in range(5)] == [1, 0, 1, 0, 0]
+    assert [b[f"F{k}"] for k in range(7)] == [1, 1, 0, 0, 0, 0, 0]
+    assert (b["UP"], b["UPB"]) == (1, 0)
+    assert dco.code_bits(1, 0, 0, 0)["UPB"] == 1
+    with pytest.raises(ValueError):
+        dco.code_bits(4, 0, 0, 0)
+    with pytest.raises(ValueError):
+        dco.code_bits(0, 32, 0, 0)
+
+
+def _tables(k=1.06, f_top=6e9, step=100e6):
+    """Frequencies linear in code: f(C, F) = f_top - step*(C + k*F/127): overlap is exactly (k-1)."""
+    f0 = [f_top - step * c for c in range(32)]
+    f127 = [f_top - step * (c + k) for c in range(32)]
+    return f0, f127
+
+
+def test_band_overlap_known_answer():
+    f0, f127 = _tables(1.06)
+    ov = dco.band_overlaps(f0, f127)
+    assert len(ov) == 31
+    assert ov == pytest.approx([6.0] * 31, abs=1e-6)          # a step of half or double would give 12 or 3
+    gap = dco.band_overlaps(*_tables(0.9))
+    assert min(gap) == pytest.approx(-10.0, abs=1e-6)         # a gap is negative
+
+
+def test_band_overlap_swapped_edges_caught():
+    f0, f127 = _tables(1.06)
+    ov = dco.band_overlaps(f127, f0)                          # F=0 and F=127 swapped: a large gap
+    assert max(ov) < -100
+
+
+def test_band_overlap_garbled_fails():
+    f0, f127 = _tables()
+    with pytest.raises(ValueError):
+        dco.band_overlaps(f0[:31], f127)
+    bad = list(f0)
+    bad[7] = float("nan")
+    with pytest.raises(ValueError):
+        dco.band_overlaps(bad, f127)
+    with pytest.raises(ValueError):                          # frequency rising with C: not a DCO table
+        dco.band_overlaps(f0[::-1], f127[::-1])
+
+
+def test_worst_both_orders():
+    assert dco.worst([3.0, 1.0, 2.0], "min") == 1.0
+    assert dco.worst([1.0, 3.0, 2.0], "min") == 1.0
+    assert dco.worst([1.0, 3.0, 2.0], "max") == 3.0
+    assert dco.worst([3.0, 1.0, 2.0], "max") == 3.0
+    with pytest.raises(ValueError):
+        dco.worst([], "min")
+    with pytest.raises(ValueError):
+        dco.worst([1.0, float("nan")], "min")
+    with pytest.raises(ValueError):
+        dco.worst([1.0], "mean")
+
+
+def test_range_overlap_known_answer():
+    assert dco.range_overlap_pct((2e9, 4e9), (3e9, 6e9)) == pytest.approx(100 / 3)
+    assert dco.range_overlap_pct((2e9, 3e9), (4e9, 6e9)) == pytest.approx(-25.0)
+    with pytest.raises(ValueError):
+        dco.range_overlap_pct((3e9, 6e9), (2e9, 4e9))       # order swapped
+
+
+def test_fine_gain_and_ratio():
+    assert dco.fine_gain(4.0e9, 3.873e9) == pytest.approx(1.0e6)
+    with pytest.raises(ValueError):
+        dco.fine_gain(3.873e9, 4.0e9)                         # swapped sign
+    assert dco.fine_to_coarse(4.106e9, 4.0e9, 4.05e9, 3.95e9) == pytest.approx(1.06 * 128 / 127, rel=1e-9)
+
+
+def test_nearest_code_prefers_mid_scale_both_orders():
+    r0 = [5e9 - 0.1e9 * c for c in range(32)]                 # 4 GHz at C = 10
+    r1 = [5.6e9 - 0.1e9 * c for c in range(32)]               # 4 GHz at C = 16
+    assert dco.nearest_code({0: r0, 1: r1}, 4e9) == (1, 16)
+    assert dco.nearest_code({1: r1, 0: r0}, 4e9) == (1, 16)
+    with pytest.raises(ValueError):
+        dco.nearest_code({0: r0}, 9e9)
+
+
+def test_linear_residual():
+    t = 200e-12 + 4e-12 * np.arange(32)
+    assert dco.linear_period_residual(1 / t) == pytest.approx(0.0, abs=1e-9)
+    t2 = t.copy()
+    t2[0] *= 1.05
+    assert dco.linear_period_residual(1 / t2) == pytest.approx(100 * 0.05 / 1.05, rel=1e-6)
+
+
+def test_segment_periods_known_answer():
+    w = wave.read_wrdata(CASES / "dco_wave_ok.dat", ["v(P0)", "v(P2)", "v(P4)", "v(P6)"])
+    segs = [dco.Segment(0, 0, 0, 0, 0.0, 1.0e-9, 0.2e-9), dco.Segment(0, 1, 0, 0, 1.0e-9, 2.0e-9, 0.2e-9)]
+    per = dco.segment_periods(w["time"], [w[f"v({n})"] for n in dco.READ], segs, 0.7)
+    assert 1 / per[0] == pytest.approx(3.0e9, rel=2e-3)
+    assert 1 / per[1] == pytest.approx(4.0e9, rel=2e-3)
+
+
+def test_segment_periods_too_short_fails():
+    w = wave.read_wrdata(CASES / "dco_wave_ok.dat", ["v(P0)", "v(P2)", "v(P4)", "v(P6)"])
+    segs = [dco.Segment(0, 0, 0, 0, 0.0, 0.1e-9, 0.0)]       # 0.1 ns: no full period anywhere
+    with pytest.raises(ValueError):
+        dco.segment_periods(w["time"], [w[f"v({n})"] for n in dco.READ], segs, 0.7)
+
+
+def test_garbled_wave_fails():
+    with pytest.raises(ValueError):
+        wave.read_wrdata(CASES / "dco_wave_garbled.dat", ["v(P0)", "v(P2)", "v(P4)", "v(P6)"])
+
+
+def test_pin_waves_follow_codes():
+    segs = dco.lay_out([(0, 31, 127, 0), (3, 0, 0, 1)], lambda *_: 0.5e-9, 0.4e-9)
+    waves, supply = dco.pin_waves(segs, 0.7)
+    assert waves["C4"][0] == (0.0, 0.7) and waves["C4"][-1][1] == 0.0
+    assert waves["UP"][0][1] == 0.0 and waves["UP"][-1][1] == 0.7
+    assert waves["UPB"][-1][1] == 0.0
+    assert waves["R1"][-1][1] == 0.7
+    assert supply == [(0.0, 0.7)]

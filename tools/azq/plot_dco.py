@@ -1,0 +1,39 @@
+"""Tuning curves of the DCO from the dco bench's dco_tables.json: band (F=0..127) of every coarse code,
+per range. Usage: python3 tools/azq/plot_dco.py build/.../dco_tables.json docs/img/dco_tuning_tt.png"""
+
+import json
+import sys
+
+
+def _row(table, r):
+    """A range's row of a table, keyed by int in memory or by str after JSON."""
+    return table[r] if r in table else table[str(r)]
+
+
+def plot(tables, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, ax = plt.subplots(figsize=(6.0, 3.8), dpi=100)
+    codes = list(range(32))
+    for r in range(4):
+        f0 = [f / 1e9 for f in _row(tables["f0"], r)]
+        f127 = [f / 1e9 for f in _row(tables["f127"], r)]
+        ax.fill_between(codes, f127, f0, alpha=0.35, step=None, label=f"R = {r}")
+        ax.plot(codes, f0, lw=0.8)
+        ax.plot(codes, f127, lw=0.8)
+    ax.axhspan(3.0, 4.5, color="0.85", zorder=0, label="3.0-4.5 GHz")
+    ax.set_xlabel("coarse code C (F = 0 top edge, F = 127 bottom edge)")
+    ax.set_ylabel("frequency (GHz)")
+    ax.set_title(f"DCO tuning curves, transistors, corner {tables.get('corner', '?')}")
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7, ncol=5, loc="upper right")
+    fig.tight_layout()
+    fig.savefig(png)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    plot(json.load(open(sys.argv[1])), sys.argv[2])
