@@ -4,19 +4,15 @@
 * proportional bank (about 2 fF of switch gates and 1 fF of wire) and the logic.
 * UP = 1, UPB = 0 when D is still low at CK's rising edge (DCO late).
 .subckt bbpd VDD VSS CK D DB UP UPB
-* Input buffers: two inverters on D and on DB. The StrongARM decides about 11 ps after CK crosses VDD/2
-* (tail discharge, then the drains, then regeneration); delaying D/DB by as much puts the sampling
-* instant back on CK's edge at the pin, and the buffers keep the latch's kickback off DIVR/DIVRB.
-NBP1 d1 D VDD VDD pmos_lvt l=20n nfin=3 $ D buffer, first inverter: light load on DIVR
-NBN1 d1 D VSS VSS nmos_lvt l=20n nfin=3 $ D buffer
-NBP2 di d1 VDD VDD pmos_lvt l=20n nfin=2 $ D buffer, second inverter: drives the 3-fin input gate
-NBN2 di d1 VSS VSS nmos_lvt l=20n nfin=2 $ D buffer
-NBP3 db1 DB VDD VDD pmos_lvt l=20n nfin=3 $ DB buffer, the same
-NBN3 db1 DB VSS VSS nmos_lvt l=20n nfin=3 $ DB buffer
-NBP4 dbi db1 VDD VDD pmos_lvt l=20n nfin=2 $ DB buffer
-NBN4 dbi db1 VSS VSS nmos_lvt l=20n nfin=2 $ DB buffer
+* Input buffers: one inverter on each of D and DB, crossed (the inverse of DB drives the D side). The
+* StrongARM decides several ps after CK crosses VDD/2; one inverter's delay on D/DB puts the sampling
+* instant back on CK's edge at the pin, and the inverters keep the latch's kickback off DIVR/DIVRB.
+NBPA di DB VDD VDD pmos_lvt l=20n nfin=2 $ di = not DB (follows D, one inverter later)
+NBNA di DB VSS VSS nmos_lvt l=20n nfin=1 $ di
+NBPB dbi D VDD VDD pmos_lvt l=20n nfin=2 $ dbi = not D
+NBNB dbi D VSS VSS nmos_lvt l=20n nfin=1 $ dbi
 * StrongARM latch: CK low precharges sa/sb and the input drains xa/xb to VDD; CK high evaluates.
-NT tail CK VSS VSS nmos_lvt l=20n nfin=4 $ tail: strong, so integration is short and the sampling instant sits on CK's edge
+NT tail CK VSS VSS nmos_lvt l=20n nfin=8 $ tail: strong, so integration is short and the sampling instant sits on CK's edge
 NIA xa di tail VSS nmos_lvt l=20n nfin=3 $ input pair: 3 fins each, gain before regeneration for a 1 mV input
 NIB xb dbi tail VSS nmos_lvt l=20n nfin=3 $ input pair (DB side)
 NLA sa sb xa VSS nmos_lvt l=20n nfin=2 $ cross-coupled NMOS: regeneration
@@ -25,8 +21,6 @@ NPLA sa sb VDD VDD pmos_lvt l=20n nfin=2 $ cross-coupled PMOS: restores the winn
 NPLB sb sa VDD VDD pmos_lvt l=20n nfin=2 $ cross-coupled PMOS
 NPRA sa CK VDD VDD pmos_lvt l=20n nfin=1 $ precharge of the outputs (250 MHz: 2 ns to do it)
 NPRB sb CK VDD VDD pmos_lvt l=20n nfin=1 $ precharge
-NPXA xa CK VDD VDD pmos_lvt l=20n nfin=1 $ precharge of the input drains: no memory of the last decision
-NPXB xb CK VDD VDD pmos_lvt l=20n nfin=1 $ precharge
 * D high discharges sa (sa falls); D low (DB high) discharges sb: sb low sets q (UP).
 * NAND SR latch: q = NAND(sb, qb), qb = NAND(sa, q). Both inputs high (precharge) hold the state.
 NPQ1 q sb VDD VDD pmos_lvt l=20n nfin=1 $ NAND q: 1-fin gates keep the load on sa/sb light and equal
@@ -51,8 +45,6 @@ CW6 q VSS {0.15f*cscale*wire} $ local wire
 CW7 qb VSS {0.15f*cscale*wire} $ local wire
 CW8 nq VSS {0.15f*cscale*wire} $ local wire
 CW9 nb VSS {0.15f*cscale*wire} $ local wire
-CW10 d1 VSS {0.15f*cscale*wire} $ local wire
 CW11 di VSS {0.15f*cscale*wire} $ local wire
-CW12 db1 VSS {0.15f*cscale*wire} $ local wire
 CW13 dbi VSS {0.15f*cscale*wire} $ local wire
 .ends bbpd

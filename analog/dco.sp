@@ -76,45 +76,49 @@ Nk2p ON OP VR VDD pmos_lvt l=20n nfin=16
 Nk2n ON OP VSS VSS nmos_lvt l=20n nfin=16
 .ends dco_stage
 
-* One bank cell on node N. Coarse bit k: capacitor 2^k x 1.35 fF from N to a switch of 2^k x 2 fins,
-* so the switch's own junction is the same fraction of every bit (binary ratio exact) and R_on x C is
-* the same 6 ps for every bit. Fine bit k and proportional: Cs from N to a plate with Cq = 2 fF to VSS,
-* shorted by a 2-fin switch; the step is Cs^2/(Cs+Cq), drawn 2^k x 12.1 aF (LSB), so 128 LSB are
-* 1.06 coarse LSB; the proportional step is 0.5 LSB.
+* One bank cell on node N. Coarse bit k: capacitor 2^k x 1.35 fF from N to a switch of 2^k x 4 fins,
+* so the switch's own junction (11.3 aF a fin, off) is the same fraction of every bit (binary ratio exact)
+* and R_on x C is the same (about 2 ps) for every bit; the coarse step is 1.306 fF (1.35 fF in series with
+* the off junction of 4 fins). Fine bit k: Cs from N to a plate with Cq = 2 fF to VSS, shorted by an
+* 8-fin switch (R_on (Cq + Cs) about 1.5 ps, so the plate is shorted at the edge rates of range 3 at ff);
+* the step is Cs^2/(Cs + Cqt), Cqt = 2 fF + 8 x 11.3 aF, drawn 2^k x 10.82 aF (LSB) = 1.06/128 of the
+* coarse step, so 120.75 fine LSB make one coarse step. Proportional: the same cell with a 2-fin switch
+* (its gate is the BBPD latch's load), step 5.41 aF = 0.5 fine LSB. Cq = 2 fF keeps the plate swing of
+* an off fine bit small (at most 0.44 of the node swing, for bit 6).
 .subckt dco_bank N VSS C0 C1 C2 C3 C4 F0 F1 F2 F3 F4 F5 F6 UPB
 Cfx N VSS {19f*cscale} $ fixed load: sets the band so that range 3 reaches 8 GHz at tt
 Cc0 N sc0 {1.35f*cscale}
-Nc0 sc0 C0 VSS VSS nmos_lvt l=20n nfin=2
+Nc0 sc0 C0 VSS VSS nmos_lvt l=20n nfin=4 $ 4 fins a unit: R_on C 2 ps, coarse step flat over ranges
 Cc1 N sc1 {2.7f*cscale}
-Nc1 sc1 C1 VSS VSS nmos_lvt l=20n nfin=4
+Nc1 sc1 C1 VSS VSS nmos_lvt l=20n nfin=8
 Cc2 N sc2 {5.4f*cscale}
-Nc2 sc2 C2 VSS VSS nmos_lvt l=20n nfin=8
+Nc2 sc2 C2 VSS VSS nmos_lvt l=20n nfin=16
 Cc3 N sc3 {10.8f*cscale}
-Nc3 sc3 C3 VSS VSS nmos_lvt l=20n nfin=16
+Nc3 sc3 C3 VSS VSS nmos_lvt l=20n nfin=32
 Cc4 N sc4 {21.6f*cscale}
-Nc4 sc4 C4 VSS VSS nmos_lvt l=20n nfin=32
-Cf0 N sf0 {0.1536f*cscale} $ step 12.1 aF
+Nc4 sc4 C4 VSS VSS nmos_lvt l=20n nfin=64
+Cf0 N sf0 {0.1559f*cscale} $ step 10.8 aF (LSB)
 Cq0 sf0 VSS {2f*cscale}
-Nf0 sf0 F0 VSS VSS nmos_lvt l=20n nfin=2
-Cf1 N sf1 {0.2206f*cscale} $ step 24.2 aF
+Nf0 sf0 F0 VSS VSS nmos_lvt l=20n nfin=8 $ 8 fins: shorts the plate at 13 GHz edges (2 fins did not)
+Cf1 N sf1 {0.2238f*cscale} $ step 21.6 aF
 Cq1 sf1 VSS {2f*cscale}
-Nf1 sf1 F1 VSS VSS nmos_lvt l=20n nfin=2
-Cf2 N sf2 {0.3188f*cscale} $ step 48.4 aF
+Nf1 sf1 F1 VSS VSS nmos_lvt l=20n nfin=8
+Cf2 N sf2 {0.3232f*cscale} $ step 43.3 aF
 Cq2 sf2 VSS {2f*cscale}
-Nf2 sf2 F2 VSS VSS nmos_lvt l=20n nfin=2
-Cf3 N sf3 {0.4648f*cscale} $ step 96.8 aF
+Nf2 sf2 F2 VSS VSS nmos_lvt l=20n nfin=8
+Cf3 N sf3 {0.4708f*cscale} $ step 86.5 aF
 Cq3 sf3 VSS {2f*cscale}
-Nf3 sf3 F3 VSS VSS nmos_lvt l=20n nfin=2
-Cf4 N sf4 {0.6862f*cscale} $ step 194 aF
+Nf3 sf3 F3 VSS VSS nmos_lvt l=20n nfin=8
+Cf4 N sf4 {0.6942f*cscale} $ step 173 aF
 Cq4 sf4 VSS {2f*cscale}
-Nf4 sf4 F4 VSS VSS nmos_lvt l=20n nfin=2
-Cf5 N sf5 {1.031f*cscale} $ step 387 aF
+Nf4 sf4 F4 VSS VSS nmos_lvt l=20n nfin=8
+Cf5 N sf5 {1.0412f*cscale} $ step 346 aF
 Cq5 sf5 VSS {2f*cscale}
-Nf5 sf5 F5 VSS VSS nmos_lvt l=20n nfin=2
-Cf6 N sf6 {1.586f*cscale} $ step 774 aF
+Nf5 sf5 F5 VSS VSS nmos_lvt l=20n nfin=8
+Cf6 N sf6 {1.5980f*cscale} $ step 692 aF
 Cq6 sf6 VSS {2f*cscale}
-Nf6 sf6 F6 VSS VSS nmos_lvt l=20n nfin=2
-Cfp N sfp {0.1074f*cscale} $ proportional step 6.0 aF (UPB = 1 adds it)
+Nf6 sf6 F6 VSS VSS nmos_lvt l=20n nfin=8
+Cfp N sfp {0.1073f*cscale} $ proportional step 5.41 aF, half a fine LSB (UPB = 1 adds it)
 Cqp sfp VSS {2f*cscale}
-Nfp sfp UPB VSS VSS nmos_lvt l=20n nfin=2
+Nfp sfp UPB VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: small gate load on the BBPD latch; Df_P is not a ratio
 .ends dco_bank

@@ -15,10 +15,12 @@
 *   p(i) = M(i) & !CNT: CNT = 1 makes every cell /2 and DIV4 = A1 = f_IN/4 (gated by CNT, quiet otherwise).
 *   DIV = M4 ? A3 : B2 (one AOI22 on the flops' inverted outputs): high 8 of 16..18 input cycles with four
 *   cells, 4+ext of 12..15 (33..47 %) with three.
-*   Retimer: R1 samples DIV on A0 rising (cell 1's clock: 2 or 3 input cycles of room for the ripple through
-*   cells 1..3), R2 samples R1 on CK0B rising, i.e. on IN rising (R1 moves two clock-to-Q delays after CK0
-*   rises, so R2's edge half an input period later leaves about T/2 - 30 ps either side at every M; on CK0
-*   itself the hold side would be only the two clock-to-Q delays, about 30 ps at tt).
+*   Retimer: R1 samples DIV on A0 falling. A0 is high for exactly one input cycle; DIV moves 2 or 3
+*   clock-to-Q delays after A0 rises (ripple through cells 1..3 and the AOI), so A0's falling edge one input
+*   period later leaves T - 105 ps of setup at ss and more than T of hold (on A0 rising the hold side was
+*   only the ripple, 35 ps at ff). R2 samples R1 on CK0B rising, i.e. on IN rising: R1 moves two clock-to-Q
+*   delays after CK0 rises, so R2's edge half an input period later leaves about T/2 - 30 ps either side at
+*   every M (on CK0 itself the hold side would be only those two delays, about 30 ps at tt).
 *   RST = 1: cell 0 resets synchronously (RSTB in A0's input gate, IN keeps running); its A0 then stays low,
 *   so cells 1..3 and R1 stop with their clock low and a pmos on each flop output holds A = B = E = 0
 *   statically (no fight: the flop's output pull-down is off while its clock is low). R2 then clocks zero.
@@ -266,9 +268,13 @@ Nd4n DIV4 d4b VSS VSS nmos_lvt l=20n nfin=2 $ drives 1 fF + the logic's input at
 Nd4p DIV4 d4b VDD VDD pmos_lvt l=20n nfin=2 $ output stage, 2 fins
 Cd4b d4b VSS {0.15f*cscale*wire}
 
-* retimer: R1 on A0 rising (room of 2-3 input cycles for the ripple), R2 on CK0B rising (IN rising): R1 moves
-* two clock-to-Q delays after CK0 rises, so R2's edge half an input period later sits mid-way in R1's data eye
-XR1 VDD VSS A0 DIVI RSTB QBR1 divider_d1r
+* retimer: R1 on A0 falling (one input period after A0 rises, which launched DIV through up to three cells),
+* R2 on CK0B rising (IN rising): R1 moves two clock-to-Q delays after CK0 rises, so R2's edge half an input
+* period later sits mid-way in R1's data eye
+Na0bn A0B A0 VSS VSS nmos_lvt l=20n nfin=1 $ R1's clock = !A0 (5 fins of gate): single fin
+Na0bp A0B A0 VDD VDD pmos_lvt l=20n nfin=1 $ R1's clock inverter
+XR1 VDD VSS A0B DIVI RSTB QBR1 divider_d1r
+CA0B A0B VSS {0.15f*cscale*wire}
 Nck0bn CK0B CK0 VSS VSS nmos_lvt l=20n nfin=1 $ R2's clock (5 fins of gate): single fin
 Nck0bp CK0B CK0 VDD VDD pmos_lvt l=20n nfin=1 $ R2's clock inverter
 XR2 VDD VSS CK0B QBR1 QBR2 divider_d1

@@ -13,10 +13,10 @@ NPF px sy VSS VDD pmos_lvt l=20n nfin=1 $ feedback: holds px low while sy is low
 NNF nx sy VDD VSS nmos_lvt l=20n nfin=1 $ feedback: holds nx high while sy is high (raises the rising trip)
 * Two inverters (fan-out about 3 each) give a sharp REFCK edge into the BBPD clock (about 0.4 fF),
 * the logic clock input and wire (3 fF): a fast CK edge keeps the BBPD's sampling instant on it.
-NP3 sb sy VDD VDD pmos_lvt l=20n nfin=2 $ first buffer, light load on the Schmitt node
-NN3 sb sy VSS VSS nmos_lvt l=20n nfin=2 $ first buffer
-NP4 OUT sb VDD VDD pmos_lvt l=20n nfin=6 $ REFCK rising edge (the sampling edge): 6 fins into about 4 fF
-NN4 OUT sb VSS VSS nmos_lvt l=20n nfin=4 $ REFCK falling edge (precharge), less critical
+NP3 sb sy VDD VDD pmos_lvt l=20n nfin=3 $ first buffer, light load on the Schmitt node
+NN3 sb sy VSS VSS nmos_lvt l=20n nfin=3 $ first buffer
+NP4 OUT sb VDD VDD pmos_lvt l=20n nfin=12 $ REFCK rising edge (the sampling edge): 6 fins into about 4 fF
+NN4 OUT sb VSS VSS nmos_lvt l=20n nfin=8 $ REFCK falling edge (precharge), less critical
 CW1 px VSS {0.15f*cscale*wire} $ local wire
 CW2 nx VSS {0.15f*cscale*wire} $ local wire
 CW3 sy VSS {0.15f*cscale*wire} $ local wire

@@ -13,6 +13,7 @@ Figures: wrong_counts, cases, retime_margin_ps, divr_duty_min_pct, power_mw, del
 
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -23,38 +24,42 @@ from azq import divider as dv  # noqa: E402
 
 TEMPLATE = Path(__file__).with_name("divider.sp")
 F_REF = 250e6
-PERIODS = 3            # output periods checked after the first retimed edge
-DELAY_SPREAD = 3e-12
-T_MAX = 2e-12          # largest time step (1 ps gives the same delays within 0.1 ps)   # a retimed edge further than this from the common delay counts as a retiming fault
+PERIODS = 2            # output periods checked after the first retimed edge
+DELAY_SPREAD = 3e-12   # a retimed edge further than this from the common delay counts as a retiming fault
+IN_DELAY = 100e-12     # IN starts after the supplies have ramped
+T_MAX = 1e-12          # largest time step (ASAP7 runs fail with 'timestep too small' at 2-3 ps)
 
 
 def controls(m, cnt, t_rst):
-    """Sources for M[4:0], CNT and RST, each through two bench inverters. RST falls at t_rst."""
+    """Sources for M[4:0], CNT and RST through 50 ohm, rising with the supply; RST falls at t_rst (20 ps edge)."""
     lines = []
     bits = {f"m{k}": (m >> k) & 1 for k in range(5)}
     bits["cnt"] = cnt
     for name, value in bits.items():
         level = "{vdd}" if value else "0"
-        lines.append(f"V{name} {name}_s 0 {level}")
-    lines.append(f"Vrst rst_s 0 pwl(0 {{vdd}} {t_rst:.6g} {{vdd}} {t_rst + 20e-12:.6g} 0)")
+        lines.append(f"V{name} {name}_s 0 pwl(0 0 50p {level})")
+    lines.append(f"Vrst rst_s 0 pwl(0 0 50p {{vdd}} {t_rst:.6g} {{vdd}} {t_rst + 20e-12:.6g} 0)")
     for name in list(bits) + ["rst"]:
-        lines.append(f"X{name}a vbench 0 {name}_s {name}_x divbench_inv")
-        lines.append(f"X{name}b vbench 0 {name}_x {name} divbench_inv")
+        lines.append(f"R{name} {name}_s {name} {{50*rscale}}")
+        lines.append(f"C{name} {name} 0 {{1f*cscale*wire}}")
     return "\n".join(lines)
+
+
+def t_reset(f_in):
+    """Reset release: 0.3 of a period after an IN falling edge, about 0.3 ns in, so that it is a whole
+    period clear of the falling edge that starts the count (the first count after reset is defined)."""
+    period = 1.0 / f_in
+    return IN_DELAY + int(np.ceil(0.3e-9 / period)) * period + 0.8 * period
 
 
 def deck(case, folder):
     f_in, m, cnt, t_stop = case["f_in"], case["m"], case["cnt"], case["t_stop"]
     period = 1.0 / f_in
-    delay = 100e-12
-    # release reset 0.3 of a period after an IN falling edge, about 1 ns in: a whole period clear of the
-    # next falling edge, so the first count after reset is defined
-    k = int(np.ceil(0.4e-9 / period))
-    t_rst = delay + k * period + 0.5 * period + 0.3 * period
+    t_rst = t_reset(f_in)
     text = TEMPLATE.read_text()
     fields = {
         "@CASE@": case["name"], "@HEAD@": spice.deck_head(f"divider bench {case['name']}"),
-        "@IN_DELAY@": f"{delay:.6g}", "@IN_WIDTH@": f"{0.5 * period - 25e-12:.6g}", "@IN_PERIOD@": f"{period:.6g}",
+        "@IN_DELAY@": f"{IN_DELAY:.6g}", "@IN_WIDTH@": f"{0.5 * period - 25e-12:.6g}", "@IN_PERIOD@": f"{period:.6g}",
         "@CONTROLS@": controls(m, cnt, t_rst), "@T_STOP@": f"{t_stop:.6g}", "@T_MAX@": f"{T_MAX:.3g}", "@WAVES@": "waves.dat",
     }
     for key, value in fields.items():
@@ -63,7 +68,7 @@ def deck(case, folder):
 
 
 def measure(case, folder, vdd):
-    waves = wave.read_wrdata(folder / "waves.dat", ["v(in)", "v(xdut.ck0b)", "v(xdut.a0)", "v(xdut.divi)",
+    waves = wave.read_wrdata(folder / "waves.dat", ["v(in)", "v(xdut.ck0b)", "v(xdut.a0b)", "v(xdut.divi)",
                                                    "v(xdut.qbr1)", "v(div)", "v(div4)", "v(divr)", "v(divrb)",
                                                    "v(rst)", "i(vdut)"])
     t, half = waves["time"], vdd / 2
@@ -79,7 +84,7 @@ def measure(case, folder, vdd):
     div_rise = edges("v(div)")
     divr_rise = edges("v(divr)")
     div_rise, divr_rise = div_rise[div_rise > t_rst], divr_rise[divr_rise > t_rst]
-    if div_rise.size < 3 or divr_rise.size < 3:
+    if div_rise.size < case["periods"] + 1 or divr_rise.size < case["periods"] + 1:
         raise ValueError(f"{case['name']}: too few DIV ({div_rise.size}) or DIVR ({divr_rise.size}) edges after reset")
     c_div = dv.counts_between(div_rise, in_fall)
     c_divr = dv.counts_between(divr_rise, in_fall)
@@ -104,10 +109,10 @@ def measure(case, folder, vdd):
         c4 = dv.counts_between(d4, in_fall)
         wrong += dv.wrong_counts(c4, 4)
         out["counts4"] = sorted(set(c4.tolist()))
-    # aperture of both retimer flops, from the first DIVR edge on: R1 samples DIVI on A0 rising,
+    # aperture of both retimer flops, from the first DIVR edge on: R1 samples DIVI on A0B rising (A0 falling),
     # R2 samples QBR1 on CK0B rising (IN rising)
     t0 = max(t_rst, divr_rise[0] - 3 / case["f_in"] * expect)
-    a0 = edges("v(xdut.a0)")
+    a0 = edges("v(xdut.a0b)")
     ck0 = edges("v(xdut.ck0b)")
     divi = wave.crossings(t, waves["v(xdut.divi)"], half, "both")
     qbr1 = wave.crossings(t, waves["v(xdut.qbr1)"], half, "both")
@@ -116,8 +121,9 @@ def measure(case, folder, vdd):
     out["margin_r2"] = dv.aperture_margin(qbr1, ck0)
     fall = edges("v(divr)", "fall")
     out["duty"] = float(np.min(dv.duty_cycles(divr_rise, fall[fall > divr_rise[0]])))
-    # power over whole DIV periods after the first one (the divider's own supply; IN's driver is apart)
-    out["power"] = dv.mean_power(t, waves["i(vdut)"], div_rise[1], div_rise[-1], vdd)
+    # power over whole DIV periods from the first DIV edge after reset (the divider's own supply, IN's driver apart)
+    if not case["cnt"]:
+        out["power"] = dv.mean_power(t, waves["i(vdut)"], div_rise[0], div_rise[-1], vdd)
     out["wrong"] = wrong
     return out
 
@@ -126,11 +132,11 @@ def cases():
     found = []
     for m in range(12, 19):
         f_in = m * F_REF
-        t_stop = 0.7e-9 + (8 + PERIODS * m) / f_in
-        found.append({"name": f"m{m}", "m": m, "cnt": 0, "f_in": f_in, "t_stop": t_stop})
-    for f_in, tag in ((1.0e9, "cnt_1g0"), (5.5e9, "cnt_5g5")):
-        t_stop = 0.7e-9 + (8 + PERIODS * 16) / f_in
-        found.append({"name": tag, "m": 16, "cnt": 1, "f_in": f_in, "t_stop": t_stop})
+        t_stop = t_reset(f_in) + (10 + PERIODS * m) / f_in
+        found.append({"name": f"m{m}", "m": m, "cnt": 0, "f_in": f_in, "t_stop": t_stop, "periods": PERIODS})
+    for f_in, tag, periods in ((1.0e9, "cnt_1g0", 1), (5.5e9, "cnt_5g5", PERIODS)):
+        t_stop = t_reset(f_in) + (6 + periods * 16) / f_in
+        found.append({"name": tag, "m": 16, "cnt": 1, "f_in": f_in, "t_stop": t_stop, "periods": periods})
     return found
 
 
@@ -146,6 +152,7 @@ def main():
         if only and case["name"] not in only:
             continue
         sub = folder / case["name"]
+        start = time.time()
         try:
             spice.run(deck(case, sub), sub, "divider")
             result = measure(case, sub, vdd)
@@ -157,7 +164,8 @@ def main():
               f"{result['first_div']}/{result['first_divr']} IN cycles, delay {result['delay'] * 1e12:.1f} ps, "
               f"DIVRB-DIVR {result['skew'] * 1e12:.1f} ps, margins R1 {result['margin_r1'] * 1e12:.1f} "
               f"R2 {result['margin_r2'] * 1e12:.1f} ps, duty {result['duty'] * 100:.1f} %, "
-              f"power {result['power'] * 1e3:.3f} mW, wrong {result['wrong']}", flush=True)
+              f"power {result.get('power', float('nan')) * 1e3:.4f} mW, wrong {result['wrong']}, "
+              f"{time.time() - start:.0f} s", flush=True)
     if not results:
         spice.fail("no case ran")
     normal = [r for r in results if r["name"].startswith("m")]

@@ -2,13 +2,14 @@
 @HEAD@
 .option method=trap
 
-* Bench inverter (ours): drives IN like a ring node, and buffers every control input (two in a row).
+* Bench inverter (ours): two in a row drive IN like a ring node.
 .subckt divbench_inv VDD VSS A Y
 Nn Y A VSS VSS nmos_lvt l=20n nfin=4 $ 4 fins: an edge like a ring stage's into the 2/2 input stage
 Np Y A VDD VDD pmos_lvt l=20n nfin=4 $ 4 fins
 .ends divbench_inv
 
-* supplies ramp up over the first 50 ps (an operating point of all-zero nodes, no dynamic-node guessing)
+* supplies and controls ramp up over the first 50 ps from all-zero nodes (uic: no operating point of the
+* dynamic nodes to guess)
 Vbench vbench 0 pwl(0 0 50p {vdd})
 Vdut vdut 0 pwl(0 0 50p {vdd})
 
@@ -19,7 +20,7 @@ Xin2 vbench 0 pin1 in divbench_inv
 Cpin1 pin1 0 {0.15f*cscale*wire}
 Cin in 0 {1f*cscale*wire}
 
-* code and control inputs: sources through two inverters each
+* code and control inputs: sources through 50 ohm and 1 fF of wire
 @CONTROLS@
 
 Xdut vdut 0 in m0 m1 m2 m3 m4 cnt rst div div4 divr divrb divider
@@ -48,8 +49,8 @@ Cy y VSS {0.15f*cscale*wire}
 .control
 set wr_singlescale
 set wr_vecnames
-tran @T_MAX@ @T_STOP@ 0 @T_MAX@
-wrdata @WAVES@ v(in) v(xdut.ck0b) v(xdut.a0) v(xdut.divi) v(xdut.qbr1) v(div) v(div4) v(divr) v(divrb) v(rst) i(vdut)
+tran @T_MAX@ @T_STOP@ 0 @T_MAX@ uic
+wrdata @WAVES@ v(in) v(xdut.ck0b) v(xdut.a0b) v(xdut.divi) v(xdut.qbr1) v(div) v(div4) v(divr) v(divrb) v(rst) i(vdut)
 echo AZQ_RUN_COMPLETE
 .endc
 .end

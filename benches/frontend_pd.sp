@@ -28,7 +28,7 @@ NLP1 lup up vddl vddl pmos_lvt l=20n nfin=2
 NLN1 lup up 0 0 nmos_lvt l=20n nfin=2
 NLP2 lupb upb vddl vddl pmos_lvt l=20n nfin=2
 NLN2 lupb upb 0 0 nmos_lvt l=20n nfin=2
-.option method=trap
+.option method=trap gminsteps=0
 .control
 set wr_singlescale
 set wr_vecnames

@@ -20,11 +20,11 @@ CBUP up 0 {2f*cscale}
 CBUPB upb 0 {2f*cscale}
 CWUP up 0 {1f*cscale*wire}
 CWUPB upb 0 {1f*cscale*wire}
-.option method=trap
+.option method=trap gminsteps=0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 84n 0 2p
+tran 1p 84n 0 0.5p
 wrdata frontend_trip.dat v(in) v(ck)
 echo AZQ_RUN_COMPLETE
 .endc

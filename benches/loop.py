@@ -25,12 +25,17 @@ ROOT = spice.ROOT
 M = 16
 F_REF = 250e6
 T_REF = 1 / F_REF
-PHASE_ERROR_PS = 15.0      # starting phase error, DCO late (the specification asks for 10-20 ps)
-CYCLES = 48                # reference cycles of the closed-loop run after the first sampling edge
+PHASE_ERROR_PS = 10.0      # starting phase error, DCO late (the specification asks for 10-20 ps)
+CYCLES = 44                # reference cycles of the closed-loop run after the first sampling edge
 LAST = 16                  # cycles judged for lock and peak-to-peak error
 LOCK_BAND_PS = 10.0        # in lock, every judged cycle's |phase error| stays within this
 EDGE = 30e-12              # reference source's 0-100 % edge
 LOAD_PULSES = (0.2e-9, 0.6e-9, 1.0e-9, 1.4e-9)   # REFCK edges: reset synchroniser, TRACK, preset code out
+FINE_SPAN = 1.06           # the fine bank spans 1.06 coarse steps (Azorq architecture, Frequency plan)
+PROBE_END = 3.6e-9         # a probe run: the preset code reaches the DCO by about 1.1 ns
+PROBE_FROM = 1.8e-9        # its period is read from here on
+PASS1_END = 8.0e-9         # pass 1: long enough for a DIVR edge after ALIGN_AFTER
+ALIGN_AFTER = 4.5e-9       # the aligned DIVR edge comes after the DCO has run on the preset code
 STEP_MAX = 2e-12           # largest time step: edges of 10-20 ps keep 5 or more points
 COSIM = ROOT / "build" / "logic" / "azorq_cosim.so"
 
@@ -117,7 +122,8 @@ def deck(code, falls, t_end, tag, step=STEP_MAX):
         f"tran 1e-12 {t_end:.6e} 0 {step:.3g} uic",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {tag}.dat v(REFCK) v(REFIN) v(xtop.DIVR) v(xtop.P0) i(Vdd)",
+        f"wrdata {tag}.dat v(REFCK) v(REFIN) v(xtop.DIVR) v(xtop.P0) i(Vdd) v(UP) "
+        + " ".join(f"v(a_F{k})" for k in range(7)) + " " + " ".join(f"v(a_C{k})" for k in range(5)),
         f"echo {spice.DONE_MARK}",
         ".endc",
         ".end",
@@ -131,6 +137,45 @@ def run(code, falls, t_end, tag):
     return wave.read_wrdata(folder / f"{tag}.dat", ["v(refck)", "v(refin)", "v(xtop.divr)", "v(xtop.p0)", "i(vdd)"])
 
 
+def probe(code, tag):
+    """Period of the DCO (s) at a code, in the whole deck with the reference quiet after the loading
+    pulses, read from P0's rising edges once the preset code has reached the DCO."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    data = run(code, [*LOAD_PULSES], PROBE_END, tag)
+    edges = wave.crossings(data["time"], data["v(xtop.p0)"], vdd / 2, "rise")
+    return 1 / wave.frequency(edges, PROBE_FROM)
+
+
+def preset_code():
+    """The code nearest M x 250 MHz at this corner, found as the estimator finds it: in each range from
+    the fastest down, the periods at C = 31 and C = 16 give the line, the line gives (C, F), and one
+    more period there corrects F by a secant step."""
+    target = T_REF / M
+    for r in (3, 2, 1, 0):
+        t_full = probe((r, 31, 64), f"probe_r{r}_c31")
+        t_mid = probe((r, 16, 64), f"probe_r{r}_c16")
+        try:
+            c, f, exact = loop.code_for_period(t_full, t_mid, target)
+        except ValueError:
+            continue
+        if not 1 <= exact <= 30:
+            continue
+        fine_step = (t_full - t_mid) / 15 * FINE_SPAN / 128
+        t_est = probe((r, c, f), f"probe_r{r}_c{c}_f{f}")
+        spice.emit("preset_est_err_pct", (target / t_est - 1) * 100)   # f_est / f_target - 1
+        # two secant steps on F: the first with the drawn fine step, the second with the measured one
+        f2 = loop.fine_correction(f, t_est, target, fine_step)
+        if not 0 <= f2 <= 127:
+            raise ValueError(f"the fine correction left the fine range (F = {f2}) at R = {r}, C = {c}")
+        if f2 != f:
+            t_2 = probe((r, c, f2), f"probe_r{r}_c{c}_f{f2}")
+            if (t_2 - t_est) * (f2 - f) > 0:
+                f3 = loop.fine_correction(f2, t_2, target, (t_2 - t_est) / (f2 - f))
+                f2 = min(max(f3, 0), 127)
+        return r, c, f2
+    raise ValueError("no range brackets M x 250 MHz between C = 1 and C = 30")
+
+
 def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "0"))
     if vdd <= 0:
@@ -138,17 +183,17 @@ def main():
     if not COSIM.is_file():
         spice.fail(f"{COSIM} is missing: run `make build` first")
     code = preset_code()
-    # pass 1: quiet reference after the loading pulses, then one test edge to time the receiver
-    t_test = 14e-9
-    one = run(code, [*LOAD_PULSES, t_test], t_test + 0.6e-9, "pass1")
+    # pass 1: the reference quiet after the loading pulses; the DIVR edges of the free-running loop
+    one = run(code, [*LOAD_PULSES], PASS1_END, "pass1")
     t = one["time"]
     divr = wave.crossings(t, one["v(xtop.divr)"], vdd / 2, "rise")
     refin_fall = wave.crossings(t, one["v(refin)"], vdd / 2, "fall")
     refck_rise = wave.crossings(t, one["v(refck)"], vdd / 2, "rise")
-    usable = divr[(divr > 6e-9) & (divr < t_test - 0.5e-9)]
-    if usable.size == 0 or refin_fall.size < 3 or refck_rise.size < 3:
-        spice.fail("pass 1 gave no DIVR edge between 6 ns and the test edge, or no receiver edges")
-    delay = refck_rise[-1] - refin_fall[-1]
+    usable = divr[divr > ALIGN_AFTER]
+    if usable.size == 0 or refin_fall.size != len(LOAD_PULSES) or refck_rise.size != len(LOAD_PULSES):
+        spice.fail("pass 1 gave no DIVR edge after the preset settled, or the receiver missed a loading pulse")
+    delay = refck_rise[-1] - refin_fall[-1]   # receiver delay, REFIN falling to REFCK rising
+    # REFIN's edge is a ramp of EDGE seconds from its start: its middle crosses VDD/2
     t_align = usable[0] - PHASE_ERROR_PS * 1e-12 - delay - EDGE / 2
     falls = [*LOAD_PULSES] + [t_align + k * T_REF for k in range(CYCLES + 1)]
     t_end = falls[-1] + T_REF * 0.9
@@ -160,21 +205,18 @@ def main():
     errors = loop.phase_errors(ref, div)
     locked, pp, mean = loop.lock_figures(ref, div, LAST, LOCK_BAND_PS * 1e-12)
     power = loop.average_power(t, two["i(vdd)"], vdd, ref[-LAST], ref[-1])
-    np.savetxt(spice.run_dir() / "phase_error_ps.txt", errors * 1e12, fmt="%.3f")
-    spice.emit("start_pe_ps", errors[0] * 1e12)
-    spice.emit("refrx_delay_ps", delay * 1e12)
+    np.savetxt(spice.run_dir() / "phase_error_ps.txt", np.column_stack([ref * 1e9, errors * 1e12]),
+               fmt="%.4f", header="REFCK rising edge (ns), phase error DIVR - REFCK (ps)")
     spice.emit("preset_r", code[0])
     spice.emit("preset_c", code[1])
     spice.emit("preset_f", code[2])
+    spice.emit("refrx_delay_ps", delay * 1e12)
+    spice.emit("start_pe_ps", errors[0] * 1e12)
+    spice.emit("cycles", len(ref))
     spice.emit("locked", locked)
     spice.emit("pe_pp_ps", pp * 1e12)
     spice.emit("pe_mean_ps", mean * 1e12)
     spice.emit("power_mw", power * 1e3)
-    spice.emit("cycles", len(ref))
-
-
-def preset_code():
-    raise NotImplementedError
 
 
 if __name__ == "__main__":

@@ -22,4 +22,4 @@ model-bench: model-osdi logic-cosim
 	signoff sim signoff/azorq.toml model --corner tt
 
 model-plot:
-	$(PYTHON) benches/model.py --plot build/signoff/azorq.sim.model/spec/dco/tt docs/img/lock_model_tt.png
+	$(PYTHON) benches/model.py --plot build/signoff/azorq.sim.model/spec/model/tt docs/img/lock_model_tt.png

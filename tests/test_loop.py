@@ -58,3 +58,30 @@ def test_power_known_and_sign():
     assert loop.average_power(t, -i, 0.7, 2e-9, 8e-9) == pytest.approx(-7e-3)
     with pytest.raises(ValueError):
         loop.average_power(t, i, 0.7, 20e-9, 30e-9)
+
+
+def test_code_for_period_known():
+    # period 250 ps at C = 16, 310 ps at C = 31: 4 ps a coarse step; target 262 ps sits at C = 19
+    c, f, exact = loop.code_for_period(310e-12, 250e-12, 262e-12)
+    assert exact == pytest.approx(19.0) and c == 19 and f == 64
+    # a target half a coarse step above C = 19 falls on C = 20 (rounded) with F below mid
+    c, f, exact = loop.code_for_period(310e-12, 250e-12, 264e-12)
+    assert exact == pytest.approx(19.5) and (c, f) in ((20, 4), (19, 124))
+
+
+def test_code_for_period_direction_and_range():
+    # a slower target needs a larger code: swapping the sign would move it the other way
+    c_fast, _, _ = loop.code_for_period(310e-12, 250e-12, 255e-12)
+    c_slow, _, _ = loop.code_for_period(310e-12, 250e-12, 300e-12)
+    assert c_slow > c_fast
+    with pytest.raises(ValueError):
+        loop.code_for_period(250e-12, 310e-12, 262e-12)   # period falling with C
+    with pytest.raises(ValueError):
+        loop.code_for_period(310e-12, 250e-12, 150e-12)   # beyond C = 0
+
+
+def test_fine_correction():
+    assert loop.fine_correction(64, 251e-12, 250e-12, 0.25e-12) == 60
+    assert loop.fine_correction(64, 249e-12, 250e-12, 0.25e-12) == 68
+    with pytest.raises(ValueError):
+        loop.fine_correction(64, 249e-12, 250e-12, -0.25e-12)

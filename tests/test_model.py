@@ -38,6 +38,18 @@ def test_analyse_known_answer():
     assert result["pe_final_ps"] == pytest.approx(3.0, abs=1.01)
 
 
+def test_analyse_without_lock(tmp_path):
+    # the lock flag never rises: strict analysis fails, lenient keeps the estimate and says why
+    text = VCD.read_text()
+    nolock = tmp_path / "nolock.vcd"
+    nolock.write_text(text.replace("\n1%\n", "\n0%\n"))
+    with pytest.raises(model.ModelError):
+        model.analyse_files(nolock, FREQ, 16)
+    result = model.analyse_files(nolock, FREQ, 16, need_lock=False)
+    assert result["lock_us"] is None and "lock flag" in result["lock_error"]
+    assert result["est_err_pct"] == pytest.approx(0.5, abs=1e-9)
+
+
 def test_phase_error_sign_and_size():
     ref = np.array([0.0, 4e-9, 8e-9])
     div = np.array([10e-12, 4e-9 + 20e-12, 8e-9 - 30e-12])

@@ -27,7 +27,7 @@ module azorq_tb;
 
   azorq_logic dut (
     .clk, .rst_n, .enable, .start, .m, .preset, .preset_r, .preset_c, .preset_f, .up, .div, .div4,
-    .ki_sel(2'd1), .dco_en, .r, .c, .f, .cnt, .div_rst, .lock, .err_m, .err_cal, .busy, .state);
+    .ki_sel(2'd0), .dco_en, .r, .c, .f, .cnt, .div_rst, .lock, .err_m, .err_cal, .busy, .state);
 
   always #2000 clk = ~clk;                      // 250 MHz
 

@@ -19,7 +19,8 @@ PORTS = "VDD VSS EN R0 R1 C0 C1 C2 C3 C4 F0 F1 F2 F3 F4 F5 F6 UP UPB P0 P1 P2 P3
 READ = ["P0", "P2", "P4", "P6"]      # nodes whose rising edges give the period (4 estimates a period)
 EDGE_S = 20e-12                       # code edges at the PWL sources
 STEP_S = 4e-12                        # largest time step: 4 ps against 1 ps moves f by 0.1-0.7 %, differences by 0.2 %
-SETTLE = 0.5                          # settling time after a code change, in estimated periods
+SETTLE = 1.0                          # settling after a code change, in estimated periods (floating plates of off bits recharge)
+RANGE_SETTLE = 1.5e-9                 # extra settling at the first code and at each range change (VR decoupling)
 WINDOW = 1.2                          # window, in estimated periods: 8 edge sequences, T/8 apart, give >= 1 full period
 
 
@@ -48,15 +49,17 @@ class Segment:
 
 
 def lay_out(codes, period_guess, t_start):
-    """Place segments back to back from t_start; each lasts (SETTLE + WINDOW) of its guessed period."""
-    segs, t = [], t_start
+    """Place segments back to back from t_start; each lasts (SETTLE + WINDOW) of its guessed period, plus
+    RANGE_SETTLE at the first segment and wherever the range changes (the ring supply settles)."""
+    segs, t, last_r = [], t_start, None
     for code in codes:
         r, c, f, up = code[:4]
         dvdd = code[4] if len(code) > 4 else 0.0
         guess = period_guess(r, c, f)
         if not guess > 0:
             raise ValueError(f"no period guess for R={r} C={c} F={f}")
-        settle = SETTLE * guess
+        settle = SETTLE * guess + (RANGE_SETTLE if r != last_r else 0.0)
+        last_r = r
         length = settle + WINDOW * guess
         segs.append(Segment(r, c, f, up, t, t + length, settle, dvdd))
         t += length
@@ -301,11 +304,11 @@ def prop_step_at(r, c, f, name="dco_prop", folder=None, repeats=3, periods=6.0):
 
 def probe(ranges, name="dco_probe", folder=None):
     """(f_min, f_max) of each range: (C=31, F=127, UP=0) and (C=0, F=0, UP=1)."""
-    codes = [(r, 31, 127, 0) for r in ranges] + [(r, 0, 0, 1) for r in ranges]
-    segs = lay_out(codes, lambda *_: 1.0e-9, 0.4e-9)      # no code is slower than 1 GHz
+    codes = [code for r in ranges for code in ((r, 31, 127, 0), (r, 0, 0, 1))]
+    # guesses: no slowest code below 0.5 GHz, no fastest code below 1.6 GHz (range 0 at ss, hot)
+    segs = lay_out(codes, lambda r, c, f: 2.0e-9 if c else 0.6e-9, 0.4e-9)
     segs, _ = simulate(segs, name, folder)
-    n = len(ranges)
-    return {r: (segs[k].freq, segs[n + k].freq) for k, r in enumerate(ranges)}
+    return {r: (segs[2 * k].freq, segs[2 * k + 1].freq) for k, r in enumerate(ranges)}
 
 
 def guess_from(ends):

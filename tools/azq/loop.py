@@ -61,3 +61,31 @@ def average_power(t, i_supply, vdd, t_from, t_to):
         raise ValueError("average_power needs at least two points in its window")
     tk, ik = t[keep], i[keep]
     return float(-vdd * np.trapezoid(ik, tk) / (tk[-1] - tk[0]))
+
+
+def code_for_period(t_full, t_mid, t_target, fine_span=1.06, fine_codes=128, f_mid=64, c_full=31, c_mid=16):
+    """The two-point estimate: the coarse and fine code whose period is t_target, from the periods
+    measured at C = c_full and C = c_mid (both at F = f_mid), with the period linear in C.
+
+    One coarse step is (t_full - t_mid) / (c_full - c_mid); fine_codes fine codes span fine_span coarse
+    steps. Returns (C, F, c_exact); raises ValueError when the target lies outside C = 0..31 or the two
+    periods do not rise with C.
+    """
+    step = (t_full - t_mid) / (c_full - c_mid)
+    if step <= 0:
+        raise ValueError("the period must rise with the coarse code")
+    c_exact = c_full - (t_full - t_target) / step
+    if not 0 <= c_exact <= 31:
+        raise ValueError(f"target lies at C = {c_exact:.2f}, outside 0..31")
+    c = int(round(c_exact))
+    fine = step * fine_span / fine_codes
+    t_c = t_full + (c - c_full) * step
+    f = int(round(f_mid + (t_target - t_c) / fine))
+    return c, min(max(f, 0), fine_codes - 1), c_exact
+
+
+def fine_correction(f_code, t_measured, t_target, fine_step):
+    """Secant step on the fine code: the code that moves the measured period onto the target."""
+    if fine_step <= 0:
+        raise ValueError("the fine step must be positive (code up, period up)")
+    return int(round(f_code + (t_target - t_measured) / fine_step))

@@ -362,15 +362,17 @@ def worst(values, key=abs):
     return name, values[name]
 
 
-def analyse(folder, m):
+def analyse(folder, m, need_lock=True):
     """Measure one finished cold start in its run folder (see analyse_files)."""
     folder = Path(folder)
-    return analyse_files(folder / "azq_events.vcd", folder / "azq_freq.txt", m)
+    return analyse_files(folder / "azq_events.vcd", folder / "azq_freq.txt", m, need_lock)
 
 
-def analyse_files(vcd_path, freq_path, m):
+def analyse_files(vcd_path, freq_path, m, need_lock=True):
     """Measure one finished cold start: a dict of est_err_pct (after the secant, before acquisition),
-    fit_err_pct (the fitted line alone), lock_us, the final phase error and the times."""
+    fit_err_pct (the fitted line alone), lock_us, the final phase error and the times.
+    need_lock = False: a run that shows no lock gives lock_us = None and the reason in lock_error
+    (the estimate is still measured); otherwise it raises ModelError."""
     vcd = read_vcd(vcd_path)
     t, f = read_freq(freq_path)
     en = rises(vcd, "en")
@@ -387,12 +389,19 @@ def analyse_files(vcd_path, freq_path, m):
     t_end = float(t[-1])
     t_ref_in = t_ref[t_ref < t_end - T_REF]
     pe = pe[: t_ref_in.size]
-    lk = lock_time(t_en, lock_t, lock_v, t_ref_in, pe, t_end)
+    lock_error = None
+    try:
+        lock_us = lock_time(t_en, lock_t, lock_v, t_ref_in, pe, t_end) * 1e6
+    except ModelError as err:
+        if need_lock:
+            raise
+        lock_us, lock_error = None, str(err)
     return {
         "m": m,
         "est_err_pct": est_error_pct(t, f, *w_est, m),
         "fit_err_pct": est_error_pct(t, f, *w_fit, m),
-        "lock_us": lk * 1e6,
+        "lock_us": lock_us,
+        "lock_error": lock_error,
         "t_en": t_en,
         "t_acq": w_est[1],
         "pe_final_ps": float(np.median(pe[-32:])) * 1e12,

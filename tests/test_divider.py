@@ -1,0 +1,202 @@
+"""Known answers for the divider bench's measurements: counts, retiming delay, aperture, duty, power.
+
+Each test is tight enough to catch a factor of 2 or a swapped edge; worst-picking is tested in both
+orders; missing or garbled data must fail.
+"""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from azq import divider as dv
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).with_name("cases")
+
+
+def test_counts_known_and_factor_of_two():
+    clock = np.arange(0, 100) * 1e-9                       # input edges every 1 ns
+    out = 0.3e-9 + np.arange(0, 6) * 16e-9                 # output every 16 input cycles
+    counts = dv.counts_between(out, clock)
+    assert counts.tolist() == [16] * 5
+    assert dv.wrong_counts(counts, 16) == 0
+    assert dv.wrong_counts(counts, 8) == 5                 # a factor of 2 shows in every interval
+    halved = dv.counts_between(0.3e-9 + np.arange(0, 11) * 8e-9, clock)
+    assert dv.wrong_counts(halved, 16) == 10
+
+
+def test_one_missed_edge_is_one_wrong_count():
+    clock = np.arange(0, 100) * 1e-9
+    out = np.delete(0.3e-9 + np.arange(0, 6) * 16e-9, 3)   # one output edge missing
+    counts = dv.counts_between(out, clock)
+    assert counts.tolist() == [16, 16, 32, 16]
+    assert dv.wrong_counts(counts, 16) == 1
+
+
+def test_cycles_after_reset():
+    clock = np.arange(0, 50) * 1e-9
+    assert dv.cycles_after(2.5e-9, 5.2e-9, clock) == 3     # edges at 3, 4, 5 ns
+    assert dv.cycles_after(2.5e-9, 5.0e-9, clock) == 3     # an edge on the output's time counts
+    with pytest.raises(ValueError):
+        dv.cycles_after(5.2e-9, 2.5e-9, clock)
+
+
+def test_delay_after_the_right_edge():
+    period = 250e-12
+    rise = np.arange(0, 40) * period                       # retiming edges (IN rising)
+    fall = rise + period / 2                               # the other edge
+    divr = rise[4::16] + 44e-12
+    assert np.allclose(dv.delays_after(divr, rise), 44e-12)
+    # measured from the swapped edge, the delay is off by half a period
+    assert np.allclose(dv.delays_after(divr, fall), 44e-12 + period / 2)
+    with pytest.raises(ValueError):
+        dv.delays_after(np.array([-1e-12]), rise)
+
+
+def test_aperture_margin_either_side():
+    period = 250e-12
+    clock = np.arange(0, 20) * period
+    assert dv.aperture_margin(clock[2:5] + 30e-12, clock) == pytest.approx(30e-12)   # hold side
+    assert dv.aperture_margin(clock[2:5] + 200e-12, clock) == pytest.approx(50e-12)  # setup side
+    mixed = np.sort(np.concatenate((clock[2:4] + 100e-12, clock[6:8] + 220e-12)))
+    assert dv.aperture_margin(mixed, clock) == pytest.approx(30e-12)
+    with pytest.raises(ValueError):
+        dv.aperture_margin(np.array([clock[-1] + 10e-12]), clock)               # not enclosed
+
+
+def test_duty_and_swapped_edges():
+    period = 4e-9
+    rise = np.arange(0, 5) * period
+    fall = rise[:-1] + 0.3 * period
+    assert np.allclose(dv.duty_cycles(rise, fall), 0.3)
+    # the same wave read with its edges swapped has the complementary duty
+    rise2, fall2 = fall, rise[1:]
+    assert np.allclose(dv.duty_cycles(rise2, fall2), 0.7)
+    with pytest.raises(ValueError):
+        dv.duty_cycles(rise, np.sort(np.concatenate((fall, fall + 0.1 * period))))  # two falls a period
+
+
+def test_least_both_orders():
+    assert dv.least([0.5, 0.3, 0.4]) == 0.3
+    assert dv.least([0.4, 0.3, 0.5][::-1]) == 0.3
+    assert dv.least([0.3, 0.5]) == dv.least([0.5, 0.3])
+    with pytest.raises(ValueError):
+        dv.least([])
+    with pytest.raises(ValueError):
+        dv.least([0.3, float("nan")])
+
+
+def test_power_known():
+    t = np.linspace(0, 10e-9, 1001)
+    current = np.full_like(t, -1e-3)                       # the source delivers 1 mA
+    assert dv.mean_power(t, current, 1e-9, 9e-9, 0.7) == pytest.approx(0.7e-3)
+    with pytest.raises(ValueError):
+        dv.mean_power(t, current, 1e-9, 11e-9, 0.7)
+    with pytest.raises(ValueError):
+        dv.mean_power(t, current[:-1], 1e-9, 9e-9, 0.7)
+
+
+def test_missing_or_garbled_edges():
+    with pytest.raises(ValueError):
+        dv.counts_between([], np.arange(10.0))
+    with pytest.raises(ValueError):
+        dv.counts_between([1.0, 3.0], [2.0, 1.0, 4.0])      # edges out of order
+    with pytest.raises(ValueError):
+        dv.counts_between([0.5, 20.0], np.arange(10.0))     # outside the input's span
+    with pytest.raises(ValueError):
+        dv.wrong_counts([], 16)
+
+
+# ---- the bench's measure() on a synthetic run: an ideal divider by 16 at 4 GHz
+
+def _bench():
+    spec = importlib.util.spec_from_file_location("divider_bench", ROOT / "benches" / "divider.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def _square(t, rises, falls, vdd, edge=10e-12, start_high=False):
+    """A 0/vdd wave with linear edges of the given width centred on the edge times."""
+    level = 1.0 if start_high else 0.0
+    out = np.full_like(t, level)
+    for when, to in sorted([(x, 1.0) for x in rises] + [(x, 0.0) for x in falls]):
+        ramp = np.clip((t - when) / edge + 0.5, 0, 1)
+        out = np.where(t >= when - edge / 2, level + (to - level) * ramp, out)
+        level = to
+    return out * vdd
+
+
+def _write_run(folder, m=16, f_in=4e9, delay=44e-12, vdd=0.7, miss=False):
+    period = 1 / f_in
+    t = np.arange(0, 12e-9, 1e-12)
+    k = np.arange(0, int(12e-9 / period) + 1)
+    in_rise, in_fall = 100e-12 + k * period, 100e-12 + k * period + period / 2
+    t_rst = 100e-12 + 2 * period + 0.8 * period
+    ck0b_rise = in_rise + 15e-12
+    a0b_rise = in_fall[1::2] + 25e-12                       # A0 falls one input cycle after it rose
+    n0 = np.searchsorted(in_fall, t_rst)                      # first falling edge after reset
+    div_r = in_fall[n0::m] + 80e-12
+    div_f = div_r[:-1] + m / 2 * period
+    divr_r = in_rise[n0 + 3::m] + delay
+    if miss:
+        divr_r = np.delete(divr_r, 1)
+    divr_f = np.array([r + m / 2 * period for r in divr_r])
+    qbr1_r = a0b_rise[np.searchsorted(a0b_rise, div_r)] + 20e-12
+    qbr1_f = a0b_rise[np.searchsorted(a0b_rise, div_f)] + 20e-12
+    cols = {
+        "v(in)": _square(t, in_rise, in_fall, vdd),
+        "v(xdut.ck0b)": _square(t, ck0b_rise, ck0b_rise + period / 2, vdd),
+        "v(xdut.a0b)": _square(t, a0b_rise, a0b_rise + period, vdd),
+        "v(xdut.divi)": _square(t, div_r - 70e-12, div_f - 70e-12, vdd),
+        "v(xdut.qbr1)": _square(t, qbr1_f, qbr1_r, vdd, start_high=True),
+        "v(div)": _square(t, div_r, div_f, vdd),
+        "v(div4)": np.zeros_like(t),
+        "v(divr)": _square(t, divr_r, divr_f, vdd),
+        "v(divrb)": _square(t, divr_f, divr_r, vdd, start_high=True),
+        "v(rst)": _square(t, [], [t_rst], vdd, start_high=True),
+        "i(vdut)": np.full_like(t, -10e-6),
+    }
+    folder.mkdir(parents=True, exist_ok=True)
+    with (folder / "waves.dat").open("w") as stream:
+        stream.write(" ".join(["time"] + list(cols)) + "\n")
+        np.savetxt(stream, np.column_stack([t] + list(cols.values())), fmt="%.6e")
+    return {"name": "m16", "m": m, "cnt": 0, "f_in": f_in, "periods": 2}
+
+
+def test_bench_measure_known_answer(tmp_path):
+    bench = _bench()
+    case = _write_run(tmp_path)
+    out = bench.measure(case, tmp_path, 0.7)
+    assert out["wrong"] == 0
+    assert all(c == 16 for c in out["counts"][0] + out["counts"][1])
+    assert out["delay"] == pytest.approx(44e-12, abs=1e-12)
+    assert out["duty"] == pytest.approx(0.5, abs=0.01)
+    assert out["power"] == pytest.approx(7e-6, rel=1e-3)
+    # DIVI moves 10 ps after an IN fall that is 15 ps before A0B's rise; QBR1 moves 45 ps after an IN fall,
+    # 95 ps before the next CK0B rise (T/2 - 45 ps + 15 ps)
+    assert out["margin_r1"] == pytest.approx(15e-12, abs=0.5e-12)
+    assert out["margin_r2"] == pytest.approx(95e-12, abs=0.5e-12)
+    assert out["first_div"] == 1 and out["first_divr"] == 3   # IN falling edges up to each first edge
+
+
+def test_bench_measure_missed_retimed_edge(tmp_path):
+    bench = _bench()
+    case = _write_run(tmp_path, miss=True)
+    try:
+        out = bench.measure(case, tmp_path, 0.7)
+    except ValueError:
+        return                                             # refusing the run is also a failure shown
+    assert out["wrong"] > 0
+
+
+def test_bench_measure_refuses_garbled_file(tmp_path):
+    bench = _bench()
+    garbled = CASES / "divider_garbled.dat"
+    (tmp_path / "waves.dat").write_text(garbled.read_text())
+    with pytest.raises(ValueError):
+        bench.measure({"name": "m16", "m": 16, "cnt": 0, "f_in": 4e9, "periods": 2}, tmp_path, 0.7)
+    with pytest.raises(ValueError):
+        bench.measure({"name": "m16", "m": 16, "cnt": 0, "f_in": 4e9, "periods": 2}, tmp_path / "absent", 0.7)

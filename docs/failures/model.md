@@ -39,3 +39,23 @@ Each entry: symptom, cause, fix.
   off the slew velocity at each sign change).
 - Fix (in the logic): acquisition shifts gears from a kick larger than the estimate's largest error
   down to tracking; the same cold start then locks in 1.9 us.
+
+## DCO measurement refused its first hold
+- Symptom: the bench stopped at once: "edges disagree on the period at R=0 C=0 F=0" (299/298/292 ps
+  on three nodes).
+- Cause: the transistor DCO starts at t = 0 and its first hold began 0.4 ns later; the ring was still
+  starting. Extra leading holds did not help, since every hold is read and checked.
+- Fix: the bench lays its holds from 2 ns on (T_START), the ring running at the first code before.
+
+## Transistor DCO transient stopped at ff
+- Symptom: at ff, "Timestep too small" at 5.48 ns in range 3's table (fastest ring), mid-hold.
+- Cause: the DCO transients' largest step (4 ps) is too coarse for the ring's edges at ff with
+  trapezoidal integration; 1 ps or a 2 ps maximum step runs through.
+- Fix: the model bench sets the DCO functions' largest step to 2 ps.
+
+## One bench failure hid every other figure
+- Symptom: one cold start (M = 13, tt, an earlier DCO netlist) did not lock, and the bench stopped at
+  it with no figure at all, though 12 other runs had finished.
+- Cause: the first failed lock measurement raised at once.
+- Fix: every run is measured; the estimate errors are printed; lock_us is printed only when every
+  run locked, else the bench names the runs without lock and exits non-zero.
