@@ -7,9 +7,9 @@
 * Input buffers: one inverter on each of D and DB, crossed (the inverse of DB drives the D side). The
 * StrongARM decides several ps after CK crosses VDD/2; one inverter's delay on D/DB puts the sampling
 * instant back on CK's edge at the pin, and the inverters keep the latch's kickback off DIVR/DIVRB.
-NBPA di DB VDD VDD pmos_lvt l=20n nfin=2 $ di = not DB (follows D, one inverter later)
+NBPA di DB VDD VDD pmos_lvt l=20n nfin=4 $ di = not DB (follows D, one inverter later)
 NBNA di DB VSS VSS nmos_lvt l=20n nfin=1 $ di
-NBPB dbi D VDD VDD pmos_lvt l=20n nfin=2 $ dbi = not D
+NBPB dbi D VDD VDD pmos_lvt l=20n nfin=4 $ dbi = not D
 NBNB dbi D VSS VSS nmos_lvt l=20n nfin=1 $ dbi
 * StrongARM latch: CK low precharges sa/sb and the input drains xa/xb to VDD; CK high evaluates.
 NT tail CK VSS VSS nmos_lvt l=20n nfin=8 $ tail: strong, so integration is short and the sampling instant sits on CK's edge

@@ -83,7 +83,7 @@ Nk2n ON OP VSS VSS nmos_lvt l=20n nfin=16
 * 8-fin switch (R_on (Cq + Cs) about 1.5 ps, so the plate is shorted at the edge rates of range 3 at ff);
 * the step is Cs^2/(Cs + Cqt), Cqt = 2 fF + 8 x 11.3 aF, drawn 2^k x 10.82 aF (LSB) = 1.06/128 of the
 * coarse step, so 120.75 fine LSB make one coarse step. Proportional: the same cell with a 2-fin switch
-* (its gate is the BBPD latch's load), step 5.41 aF = 0.5 fine LSB. Cq = 2 fF keeps the plate swing of
+* (its gate is the BBPD latch's load), step 9.2 aF = 0.85 fine LSB. Cq = 2 fF keeps the plate swing of
 * an off fine bit small (at most 0.44 of the node swing, for bit 6).
 .subckt dco_bank N VSS C0 C1 C2 C3 C4 F0 F1 F2 F3 F4 F5 F6 UPB
 Cfx N VSS {19f*cscale} $ fixed load: sets the band so that range 3 reaches 8 GHz at tt
@@ -118,7 +118,7 @@ Nf5 sf5 F5 VSS VSS nmos_lvt l=20n nfin=8
 Cf6 N sf6 {1.5980f*cscale} $ step 692 aF
 Cq6 sf6 VSS {2f*cscale}
 Nf6 sf6 F6 VSS VSS nmos_lvt l=20n nfin=8
-Cfp N sfp {0.1073f*cscale} $ proportional step 5.41 aF, half a fine LSB (UPB = 1 adds it)
+Cfp N sfp {0.1411f*cscale} $ proportional step 9.2 aF, 0.85 fine LSB (UPB = 1 adds it): Df_P about 0.66 MHz at 4 GHz, so the direct path settles a 10 ps step with the 1/16 LSB integral
 Cqp sfp VSS {2f*cscale}
 Nfp sfp UPB VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: small gate load on the BBPD latch; Df_P is not a ratio
 .ends dco_bank

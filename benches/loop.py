@@ -34,8 +34,9 @@ LOAD_PULSES = (0.2e-9, 0.6e-9, 1.0e-9, 1.4e-9)   # REFCK edges: reset synchronis
 FINE_SPAN = 1.06           # the fine bank spans 1.06 coarse steps (Azorq architecture, Frequency plan)
 PROBE_END = 3.6e-9         # a probe run: the preset code reaches the DCO by about 1.1 ns
 PROBE_FROM = 1.8e-9        # its period is read from here on
-PASS1_END = 8.0e-9         # pass 1: long enough for a DIVR edge after ALIGN_AFTER
-ALIGN_AFTER = 4.5e-9       # the aligned DIVR edge comes after the DCO has run on the preset code
+PASS1_END = 12.5e-9        # pass 1: long enough for a DIVR edge after ALIGN_AFTER
+SETTLED_FROM = 5.0e-9      # pass 1's frequency is read from here on
+ALIGN_AFTER = 8.0e-9       # the aligned DIVR edge comes after the DCO has run on the preset code
 STEP_MAX = 2e-12           # largest time step: edges of 10-20 ps keep 5 or more points
 COSIM = ROOT / "build" / "logic" / "azorq_cosim.so"
 
@@ -170,9 +171,9 @@ def preset_code():
         if f2 != f:
             t_2 = probe((r, c, f2), f"probe_r{r}_c{c}_f{f2}")
             if (t_2 - t_est) * (f2 - f) > 0:
-                f3 = loop.fine_correction(f2, t_2, target, (t_2 - t_est) / (f2 - f))
-                f2 = min(max(f3, 0), 127)
-        return r, c, f2
+                fine_step = (t_2 - t_est) / (f2 - f)
+                f2 = min(max(loop.fine_correction(f2, t_2, target, fine_step), 0), 127)
+        return (r, c, f2), fine_step
     raise ValueError("no range brackets M x 250 MHz between C = 1 and C = 30")
 
 
@@ -182,10 +183,20 @@ def main():
         spice.fail("SIGNOFF_VDD is not set: the bench runs under signoff")
     if not COSIM.is_file():
         spice.fail(f"{COSIM} is missing: run `make build` first")
-    code = preset_code()
-    # pass 1: the reference quiet after the loading pulses; the DIVR edges of the free-running loop
-    one = run(code, [*LOAD_PULSES], PASS1_END, "pass1")
-    t = one["time"]
+    code, fine_step = preset_code()
+    # pass 1: the reference quiet after the loading pulses; the DCO runs on the preset long enough for
+    # its floating bank plates to settle, and one more secant step on F is taken if its frequency has
+    # moved by more than half a fine step (then pass 1 runs again on the new code)
+    for attempt in range(2):
+        one = run(code, [*LOAD_PULSES], PASS1_END, f"pass1_{attempt}")
+        t = one["time"]
+        p0 = wave.crossings(t, one["v(xtop.p0)"], vdd / 2, "rise")
+        t_dco = 1 / wave.frequency(p0, SETTLED_FROM, PASS1_END)
+        f_new = loop.fine_correction(code[2], t_dco, T_REF / M, fine_step)
+        if abs(t_dco - T_REF / M) <= fine_step / 2 or attempt == 1 or not 0 <= f_new <= 127:
+            break
+        code = (code[0], code[1], f_new)
+    spice.emit("pass1_freq_err_pct", (T_REF / M / t_dco - 1) * 100)
     divr = wave.crossings(t, one["v(xtop.divr)"], vdd / 2, "rise")
     refin_fall = wave.crossings(t, one["v(refin)"], vdd / 2, "fall")
     refck_rise = wave.crossings(t, one["v(refck)"], vdd / 2, "rise")

@@ -1,6 +1,7 @@
 // Azorq logic for co-simulation in ngspice (d_cosim, built by vlnggen): one input vector and one output
-// vector, bit for bit as in the block interface contract. The tracking gain is 1/16 LSB a cycle: with
-// the DCO's proportional step of about 0.75 MHz it settles a 10 ps phase step within 40 cycles.
+// vector, bit for bit as in the block interface contract. The tracking gain is 1/8 LSB a cycle: with
+// the DCO's proportional step of about 0.66 MHz it settles a 10 ps phase step within about 40 cycles
+// (1/16 settles as well but lengthens the lock qualification past 2 us at the slow corner).
 // In the d_cosim instance the nodes are listed from the most significant bit down: din[26] first,
 // din[0] (clk) last; dout[24] first, dout[0] (dco_en) last.
 module azorq_cosim (
@@ -16,7 +17,7 @@ module azorq_cosim (
   azorq_logic u_logic (
     .clk(din[0]), .rst_n(din[1]), .enable(din[2]), .start(din[3]), .m(din[8:4]), .preset(din[9]),
     .preset_r(din[11:10]), .preset_c(din[16:12]), .preset_f(din[23:17]), .up(din[24]),
-    .div(din[25]), .div4(din[26]), .ki_sel(2'd0),
+    .div(din[25]), .div4(din[26]), .ki_sel(2'd1),
     .dco_en, .r, .c, .f, .cnt, .div_rst, .lock, .err_m, .err_cal, .busy, .state);
 
   assign dout = {state, busy, err_cal, err_m, lock, div_rst, cnt, f, c, r, dco_en};

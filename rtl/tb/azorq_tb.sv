@@ -3,7 +3,7 @@
 // Model (the behavioural loop's equations):
 //   DCO period   P(R, x) = P0[R] * (1 + S * x + Q * x * (x - 31)),  x = C + F * 1.06 / 128
 //                (line in C per range with a little curvature; 128 fine codes span 1.06 coarse steps)
-//   frequency    f = kscale * drift(t) / P * (1 + DFP * UP)         (proportional bank: +0.5 MHz at 4 GHz)
+//   frequency    f = kscale * drift(t) / P * (1 + DFP * UP)         (proportional bank: +0.66 MHz at 4 GHz)
 //   period jitter: uniform, +-JIT fs on every half period (seeded)
 //   divider      CNT = 1: DIV4 = f / 4; CNT = 0: DIV = f / M, high for the first M/2 input cycles,
 //                first DIV edge M input cycles after RST falls; DIVR = DIV retimed by the next input edge
@@ -27,7 +27,7 @@ module azorq_tb;
 
   azorq_logic dut (
     .clk, .rst_n, .enable, .start, .m, .preset, .preset_r, .preset_c, .preset_f, .up, .div, .div4,
-    .ki_sel(2'd0), .dco_en, .r, .c, .f, .cnt, .div_rst, .lock, .err_m, .err_cal, .busy, .state);
+    .ki_sel(2'd1), .dco_en, .r, .c, .f, .cnt, .div_rst, .lock, .err_m, .err_cal, .busy, .state);
 
   always #2000 clk = ~clk;                      // 250 MHz
 
@@ -36,7 +36,7 @@ module azorq_tb;
   real S   = 1.1 / 31.0;                         // period spans 2.1x over C = 0..31
   real Q   = 5.0e-5;                             // curvature: 1.2 % of period at mid-code
   real FINE = 1.06 / 128.0;                      // coarse steps per fine LSB
-  real DFP = 1.25e-4;                            // proportional step: 0.5 MHz at 4 GHz
+  real DFP = 1.65e-4;                            // proportional step: 0.66 MHz at 4 GHz (dco bench)
   real JIT = 50.0;                               // fs, +- on every half period (29 fs rms)
   real kscale = 1.0;                             // corner scale of every range
   real drift  = 1.0;                             // slow factor in time (steps, drift cases)

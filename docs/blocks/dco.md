@@ -61,23 +61,23 @@ Largest step 4 ps (against 1 ps: frequencies within 0.1-0.7 %, differences withi
 
 | figure | tt | ss | ff | tt wire=2 | ss wire=2 | ff wire=2 |
 |---|---|---|---|---|---|---|
-| fmin_ghz (R0, C31, F127, UP0) | 1.510 | 0.905 | FF_FMIN | 1.490 | 0.893 | FFW_FMIN |
-| fmax_ghz (R3, C0, F0, UP1) | 8.427 | 5.184 | FF_FMAX | 8.194 | 5.027 | FFW_FMAX |
-| overlap_min_pct | 2.45 (R2) | 2.48 (R2) | FF_OV | 2.54 (R3) | 2.18 (R2) | FFW_OV |
-| range_overlap_min_pct | 54.2 | 62.1 | FF_ROV | 51.8 | 59.2 | FFW_ROV |
-| code nearest 4 GHz (R, C, F) | 2, 12, 64 (4.010 GHz) | 3, 7, 64 (3.983 GHz) | FF_CODE | 2, 11, 64 | 3, 6, 64 | FFW_CODE |
-| kf_mhz_per_lsb there | 0.863 | 1.019 | FF_KF | 0.871 | 1.026 | FFW_KF |
-| kf worst within 10 % of 4 GHz | 1.39 | 1.22 | FF_KFW | 1.32 | 1.16 | FFW_KFW |
-| dfp_mhz there | 0.391 | 0.456 | FF_DFP | 0.397 | 0.458 | FFW_DFP |
-| ksup_mhz_per_mv there | 8.97 | 8.36 | FF_KSUP | 9.02 | 8.39 | FFW_KSUP |
-| power_mw there (DCO supply) | 0.610 | 0.680 | FF_PW | 0.611 | 0.680 | FFW_PW |
-| measured fine/coarse ratio there | 1.084 | 1.087 | FF_RATIO | 1.087 | 1.078 | FFW_RATIO |
+| fmin_ghz (R0, C31, F127, UP0) | 1.510 | 0.905 | 2.629 | 1.490 | 0.893 | 2.595 |
+| fmax_ghz (R3, C0, F0, UP1) | 8.427 | 5.184 | 13.45 | 8.194 | 5.027 | 13.13 |
+| overlap_min_pct | 2.45 (R2) | 2.48 (R2) | 1.17 (R2) | 2.54 (R3) | 2.18 (R2) | -0.03 (R2, C = 1) |
+| range_overlap_min_pct | 54.2 | 62.1 | 45.0 | 51.8 | 59.2 | 43.1 |
+| code nearest 4 GHz (R, C, F) | 2, 12, 64 (4.010 GHz) | 3, 7, 64 (3.983 GHz) | 0, 11, 64 (3.987 GHz) | 2, 11, 64 | 3, 6, 64 | 0, 10, 64 |
+| kf_mhz_per_lsb there | 0.863 | 1.019 | 0.842 | 0.871 | 1.026 | 0.836 |
+| kf worst within 10 % of 4 GHz | 1.39 | 1.22 | 0.96 | 1.32 | 1.16 | 0.97 |
+| dfp_mhz there | 0.391 | 0.456 | 0.437 | 0.397 | 0.458 | 0.369 |
+| ksup_mhz_per_mv there | 8.97 | 8.36 | 8.62 | 9.02 | 8.39 | 8.68 |
+| power_mw there (DCO supply) | 0.610 | 0.680 | 0.443 | 0.611 | 0.680 | 0.444 |
+| measured fine/coarse ratio there | 1.084 | 1.087 | 1.128 | 1.087 | 1.078 | 1.080 |
 
-Least band overlap per range (%), R0/R1/R2/R3: tt 3.7/3.8/2.4/3.1; ss 3.6/2.5/2.5/3.9; ff FF_PER.
+Least band overlap per range (%), R0/R1/R2/R3: tt 3.7/3.8/2.4/3.1; ss 3.6/2.5/2.5/3.9; ff 2.1/2.3/1.2/2.0.
 Median overlap over all codes is about 5 % at tt and ss (fine span about 1.08 coarse steps, flat over
-ranges); the least values sit at carries (C = 7 -> 8 at ss) and at the first codes of a range (range 2,
-C = 0 and 1 at tt, possibly the ring supply VR still settling after the range change), about 2.5 % below
-the median. Per range at tt (GHz, span F = 127 at C = 31 .. F = 0 at C = 0; largest deviation of the
+ranges, median about 5 % at ff too); the least values sit at carries (C = 7 -> 8 at ss and ff, range 2)
+and at the first codes of a range (ranges 1-3, C = 0 and 1, possibly the ring supply VR still settling
+after the range change), 2.5-5 % below the median. Per range at tt (GHz, span F = 127 at C = 31 .. F = 0 at C = 0; largest deviation of the
 period from the estimator's line through C = 16 and C = 31): R0 1.51-3.44, 0.07 %; R1 1.97-4.44, 0.13 %;
 R2 2.66-5.94, 0.30 %; R3 3.85-8.43, 1.1 %.
 
@@ -85,15 +85,17 @@ First cut, for comparison (2-fin fine switches, 2-fin coarse units): overlap_min
 at tt/ss/ff (range 3), measured ratio 1.018/0.916/1.059, kf 0.80/0.84/0.86 MHz/LSB.
 
 Bench wall time (signoff runs the corner and its wire = 2 row side by side, one core each): tt 494 s,
-ss 644 s, ff FF_WALL s.
+ss 644 s, ff 413 s.
 
 ## Unmet and why
 
-- band_overlap is met at every corner (least 2.2-2.5 %), but under the +3 % aimed at: the drawn ratio
-  1.06 leaves 6 % at best, about 1 % goes to the measured ratio's scatter (4 ps step) and about 2.5 %
-  to carries and range starts. Next: lengthen RANGE_SETTLE (1.5 ns) and check whether the range-start
+- band_overlap is met at every corner (tt 2.45 %, ss 2.48 %, ff 1.17 %), but under the +3 % aimed at,
+  and ff with wire = 2 (not a limits row) reads -0.03 % at range 2, C = 1 (second code after a range
+  change). The median over all codes is about 5 %; the drawn ratio 1.06 leaves 6 % at best, about 1 %
+  goes to the scatter of the measurement (4 ps step) and 2.5-5 % to single codes at carries and range
+  starts. Next: lengthen RANGE_SETTLE (1.5 ns) and check whether the range-start
   dip is the bench's; check the carry dip at a 1 ps step.
-- The measured fine span (1.08-1.09 coarse steps) is above the drawn 1.06: the coarse switches' finite
+- The measured fine span (1.08-1.13 coarse steps at the 4 GHz code) is above the drawn 1.06: the coarse switches' finite
   on-resistance shortens the coarse step a little more than the fine step. The logic's carry is
   frequency-continuous by the drawn ratio, so a carry lands about 3 % of a coarse step (about 3-4 fine
   LSB) off; the integral path absorbs it.
