@@ -13,6 +13,7 @@ $SIGNOFF_DIR. Option --plot PNG also draws the tuning curves (tools/azq/plot_dco
 """
 
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -21,10 +22,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 from azq import dco, spice  # noqa: E402
 
 TARGET = 4.0e9
+STEP_FF = 2e-12   # at the fast corner a 4 ps largest step stopped the table run ("Timestep too small" in the
+                  # bench's EN driver at 111 ns); 2 ps runs through, as in the model bench
 
 
 def main():
     folder = spice.run_dir()
+    if os.environ.get("SIGNOFF_PROCESS") == "ff":
+        dco.STEP_S = min(dco.STEP_S, STEP_FF)
     ends = dco.probe(range(4), "dco_probe", folder)
     fmin, fmax = ends[0][0], ends[3][1]
 

@@ -85,7 +85,9 @@ def measure(case, folder, vdd):
     divr_rise = edges("v(divr)")
     div_rise, divr_rise = div_rise[div_rise > t_rst], divr_rise[divr_rise > t_rst]
     if div_rise.size < case["periods"] + 1 or divr_rise.size < case["periods"] + 1:
-        raise ValueError(f"{case['name']}: too few DIV ({div_rise.size}) or DIVR ({divr_rise.size}) edges after reset")
+        # the divider gave fewer divided edges than the run holds: a wrong division, judged as such
+        out |= {"wrong": 1, "missing": f"only {div_rise.size} DIV and {divr_rise.size} DIVR edges after reset"}
+        return out
     c_div = dv.counts_between(div_rise, in_fall)
     c_divr = dv.counts_between(divr_rise, in_fall)
     wrong += dv.wrong_counts(c_div, expect) + dv.wrong_counts(c_divr, expect)
@@ -159,6 +161,9 @@ def main():
         except (spice.SimError, ValueError) as error:
             spice.fail(f"{case['name']}: {error}")
         results.append(result)
+        if "missing" in result:
+            print(f"# {case['name']}: f_in {case['f_in'] / 1e9:.3g} GHz WRONG: {result['missing']}", flush=True)
+            continue
         print(f"# {case['name']}: f_in {case['f_in'] / 1e9:.3g} GHz counts {result['counts']} "
               f"{'div4 ' + str(result['counts4']) if case['cnt'] else ''} first DIV/DIVR after reset "
               f"{result['first_div']}/{result['first_divr']} IN cycles, delay {result['delay'] * 1e12:.1f} ps, "
@@ -168,7 +173,7 @@ def main():
               f"{time.time() - start:.0f} s", flush=True)
     if not results:
         spice.fail("no case ran")
-    normal = [r for r in results if r["name"].startswith("m")]
+    normal = [r for r in results if r["name"].startswith("m") and "missing" not in r]
     try:
         spice.emit("wrong_counts", sum(1 for r in results if r["wrong"]))
         spice.emit("cases", len(results))

@@ -111,7 +111,8 @@ def main():
             end = ck[k] + PERIOD - 0.3e-9
             sign = frontend.decision(t, data["v(up)"], data["v(upb)"], vdd, end)
             decisions.append(sign)
-            if sign == 0:
+            if sign != np.sign(at_pins[k]):
+                # wrong or unresolved: the outputs did not flip, there is no settling to time
                 settles.append(np.nan)
                 up_delays.append(np.nan)
                 continue

@@ -38,6 +38,10 @@ PASS1_END = 12.5e-9        # pass 1: long enough for a DIVR edge after ALIGN_AFT
 SETTLED_FROM = 5.0e-9      # pass 1's frequency is read from here on
 ALIGN_AFTER = 8.0e-9       # the aligned DIVR edge comes after the DCO has run on the preset code
 STEP_MAX = 2e-12           # largest time step: edges of 10-20 ps keep 5 or more points
+STEP_MAX_FF = 1.5e-12      # at the fast corner the divider's sharper edges stopped a 2 ps run ("Timestep too
+                           # small" at 2.2 ns of a probe); 1.5 ps ran through with the same frequency (0.01 %)
+OPTIONS_FF = "rshunt=1e12" # at the fast corner the DCO's dummy gate load (drain, source and bulk on VSS) left
+                           # its internal drain node singular once UP switched; 1 Tohm to ground (0.7 pA) holds it
 COSIM = ROOT / "build" / "logic" / "azorq_cosim.so"
 
 DIN = ["clk", "rst_n", "enable", "start", "m0", "m1", "m2", "m3", "m4", "preset", "pr0", "pr1",
@@ -65,10 +69,13 @@ def reference_pwl(falls, vdd, t_end):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def deck(code, falls, t_end, tag, step=STEP_MAX):
+def deck(code, falls, t_end, tag, step=None):
     """The whole loop: transistors for the analog top, the logic in d_cosim, bridges with explicit delays."""
     r, c, f = code
     vdd = float(os.environ["SIGNOFF_VDD"])
+    fast = os.environ.get("SIGNOFF_PROCESS") == "ff"
+    if step is None:
+        step = STEP_MAX_FF if fast else STEP_MAX
     din = {"clk": "d_refck", "rst_n": "d_rstn", "enable": "d_one", "start": "d_zero", "preset": "d_one",
            "up": "d_up", "div": "d_div", "div4": "d_div4"}
     for k, b in enumerate(bits(M, 5)):
@@ -98,7 +105,7 @@ def deck(code, falls, t_end, tag, step=STEP_MAX):
     top_nodes += ["REFCK", "UP", "DIV", "DIV4", "CK0", "CK90", "CK180", "CK270", "DCDOUT"]
     lines = [spice.deck_head(f"Azorq closed loop on transistors, {tag}", ["analog/azorq.sp"])]
     lines += [
-        ".option method=trap",
+        ".option method=trap" + (" " + OPTIONS_FF if fast else ""),
         "Vdd VDD 0 {vdd}",
         f"Vref REFSRC 0 PWL({reference_pwl(falls, vdd, t_end)})",
         "Rref REFSRC REFIN 50 $ reference source impedance",
@@ -148,20 +155,29 @@ def probe(code, tag):
 
 
 def preset_code():
-    """The code nearest M x 250 MHz at this corner, found as the estimator finds it: in each range from
-    the fastest down, the periods at C = 31 and C = 16 give the line, the line gives (C, F), and one
-    more period there corrects F by a secant step."""
+    """The code nearest M x 250 MHz at this corner, found as the estimator finds it: in a range, the
+    periods at C = 31 and C = 16 give the line, the line gives (C, F), and probes there correct F by
+    secant steps. The search starts in range 1 and moves one range faster when the target lies beyond
+    C = 1, one slower when it lies beyond C = 30, so it never drives the ring far above the divider's
+    range (the fast ranges at the fast corner run past 5.5 GHz). Returns the code and the fine step (s)."""
     target = T_REF / M
-    for r in (3, 2, 1, 0):
+    r, seen = 1, set()
+    while 0 <= r <= 3 and r not in seen:
+        seen.add(r)
         t_full = probe((r, 31, 64), f"probe_r{r}_c31")
         t_mid = probe((r, 16, 64), f"probe_r{r}_c16")
-        try:
-            c, f, exact = loop.code_for_period(t_full, t_mid, target)
-        except ValueError:
+        step = (t_full - t_mid) / 15
+        if step <= 0:
+            raise ValueError(f"the period does not rise with C in range {r}")
+        exact = 31 - (t_full - target) / step
+        if exact < 1:
+            r += 1
             continue
-        if not 1 <= exact <= 30:
+        if exact > 30:
+            r -= 1
             continue
-        fine_step = (t_full - t_mid) / 15 * FINE_SPAN / 128
+        c, f, exact = loop.code_for_period(t_full, t_mid, target)
+        fine_step = step * FINE_SPAN / 128
         t_est = probe((r, c, f), f"probe_r{r}_c{c}_f{f}")
         spice.emit("preset_est_err_pct", (target / t_est - 1) * 100)   # f_est / f_target - 1
         # two secant steps on F: the first with the drawn fine step, the second with the measured one

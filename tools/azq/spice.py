@@ -13,10 +13,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 
 # Lines of an ngspice log that make a run worthless. A failed .meas is caught separately (failed_measures).
+# A "singular matrix" warning is not among them: ngspice recovers from it or stops the run, and a run that
+# stops says "Timestep too small" or "aborted", which are.
 _FATAL = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
     r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-    r"Unable to open input file|Too (few|many) parameters for subcircuit|singular matrix", re.M)
+    r"Unable to open input file|Too (few|many) parameters for subcircuit", re.M)
 _FAILED_MEAS = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.M | re.I)
 DONE_MARK = "AZQ_RUN_COMPLETE"
 

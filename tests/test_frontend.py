@@ -1,0 +1,89 @@
+"""Known answers for the frontend bench's measurements: trip points, delays, BBPD signs and worst picking."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from azq import frontend, wave
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_trip_points_known():
+    data = wave.read_wrdata(CASES / "frontend_ramp.dat", ["v(in)", "v(ck)"])
+    high, low = frontend.trip_points(data["time"], data["v(in)"], data["v(ck)"], 0.7)
+    # the file's receiver trips at 0.38 V going up and 0.30 V going down (0.1 ns steps of 1 mV)
+    assert abs(high - 0.38) < 0.002 and abs(low - 0.30) < 0.002
+    assert abs((high - low) - 0.08) < 0.003          # a factor of 2 (0.04 or 0.16) fails
+
+
+def test_trip_points_refuse_non_inverting_and_garbled():
+    data = wave.read_wrdata(CASES / "frontend_ramp.dat", ["v(in)", "v(ck)"])
+    with pytest.raises(ValueError):                  # a non-inverting output (swapped edges)
+        frontend.trip_points(data["time"], data["v(in)"], 0.7 - data["v(ck)"], 0.7)
+    with pytest.raises(ValueError):
+        wave.read_wrdata(CASES / "frontend_ramp_garbled.dat", ["v(in)", "v(ck)"])
+    with pytest.raises(ValueError):
+        wave.read_wrdata(CASES / "frontend_absent.dat", ["v(in)", "v(ck)"])
+
+
+def test_edge_delays_known_and_missing():
+    ins = np.array([1e-9, 5e-9, 9e-9])
+    outs = ins + 24e-12
+    assert np.allclose(frontend.edge_delays(ins, outs, 200e-12), 24e-12)
+    with pytest.raises(ValueError):                  # the output edge comes before: swapped order
+        frontend.edge_delays(outs, ins, 200e-12)
+    with pytest.raises(ValueError):
+        frontend.edge_delays(ins, outs[:2], 200e-12)
+
+
+def test_offsets_sign():
+    ck = np.array([1e-9, 5e-9])
+    assert np.allclose(frontend.offsets_at_pins(ck, ck + 2e-12), 2e-12)     # D late: positive
+    assert np.allclose(frontend.offsets_at_pins(ck, ck - 5e-12), -5e-12)
+
+
+def _outputs(t, flip_at, new_sign, vdd=0.7, ramp=20e-12):
+    """UP/UPB that flip at flip_at from -new_sign to new_sign with a linear ramp."""
+    x = np.clip((t - flip_at) / ramp, 0, 1)
+    up_new = vdd if new_sign > 0 else 0.0
+    up = (vdd - up_new) + (2 * up_new - vdd) * x
+    return up, vdd - up
+
+
+def test_decision_and_settle_known():
+    t = np.linspace(0, 4e-9, 4001)
+    up, upb = _outputs(t, 1.05e-9, +1)
+    assert frontend.decision(t, up, upb, 0.7, 3.5e-9) == 1
+    # 10-90 %: the ramp starts 50 ps after the edge and reaches 90 % after 18 ps more
+    assert abs(frontend.settle_time(t, up, upb, 0.7, 1.0e-9, 3.5e-9, +1) - 68e-12) < 1e-12
+    up, upb = _outputs(t, 1.05e-9, -1)
+    assert frontend.decision(t, up, upb, 0.7, 3.5e-9) == -1
+    with pytest.raises(ValueError):                  # wrong sign asked: outputs never reach those rails
+        frontend.settle_time(t, up, upb, 0.7, 1.0e-9, 3.5e-9, +1)
+    half = np.full_like(t, 0.35)
+    assert frontend.decision(t, half, half, 0.7, 3.5e-9) == 0
+
+
+def test_count_wrong_signs():
+    offsets = np.array([-20, -5, -2, -1, 1, 2, 5, 20]) * 1e-12
+    right = np.sign(offsets).astype(int)
+    assert frontend.count_wrong(offsets, right) == 0
+    assert frontend.count_wrong(offsets, -right) == 6        # +-1 ps are not judged
+    flipped = right.copy()
+    flipped[3] = 1                                             # -1 ps wrong: not judged
+    flipped[5] = 0                                             # +2 ps unresolved: wrong
+    assert frontend.count_wrong(offsets, flipped) == 1
+    with pytest.raises(ValueError):
+        frontend.count_wrong(offsets, right[:3])
+
+
+def test_worst_at_both_orders():
+    offsets = np.array([-2e-12, 2e-12, 5e-12])
+    assert frontend.worst_at(offsets, np.array([70e-12, 60e-12, 500e-12])) == 70e-12
+    assert frontend.worst_at(offsets, np.array([60e-12, 70e-12, 500e-12])) == 70e-12
+    with pytest.raises(ValueError):
+        frontend.worst_at(offsets, np.array([np.nan, 60e-12, 1.0]))
+    with pytest.raises(ValueError):
+        frontend.worst_at(np.array([5e-12]), np.array([1.0]))

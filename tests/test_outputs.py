@@ -1,0 +1,71 @@
+"""Known answers for the outputs bench's measurements: duty, steps, ripple and the detector's decisions."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from azq import outputs, wave
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_duty_known():
+    data = wave.read_wrdata(CASES / "outputs_clock.dat", ["v(out)"])
+    d = outputs.duty(data["time"], data["v(out)"], 0.7, 0.1e-9, 2.4e-9)
+    assert abs(d - 0.45) < 0.002                     # not 0.55 (swapped edges), not 0.9 or 0.225
+    inverted = outputs.duty(data["time"], 0.7 - data["v(out)"], 0.7, 0.1e-9, 2.4e-9)
+    assert abs(inverted - 0.55) < 0.002
+    with pytest.raises(ValueError):                  # a window holding one edge only
+        outputs.duty(data["time"], data["v(out)"], 0.7, 0.1e-9, 0.3e-9)
+
+
+def test_rise_delay_known():
+    t = np.arange(0, 2e-9, 1e-12)
+    vin = 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * 4e9 * t + 0.1))
+    vout = np.interp(t - 30e-12, t, vin, left=0.0)
+    assert abs(outputs.rise_delay(t, vin, vout, 0.7, 0.2e-9, 1.5e-9) - 30e-12) < 1.5e-12
+    with pytest.raises(ValueError):
+        outputs.rise_delay(t, vin, np.zeros_like(t), 0.7, 0.2e-9, 1.5e-9)
+
+
+def test_worst_step_both_orders():
+    assert outputs.worst_step([0.60, 0.59, 0.57, 0.565]) == pytest.approx(0.02)
+    assert outputs.worst_step([0.565, 0.57, 0.59, 0.60]) == pytest.approx(0.02)
+    with pytest.raises(ValueError):
+        outputs.worst_step([0.5])
+    with pytest.raises(ValueError):
+        outputs.worst_step([0.5, np.nan])
+    assert outputs.monotonic_falling([0.6, 0.55, 0.5])
+    assert not outputs.monotonic_falling([0.6, 0.61, 0.5])
+
+
+def test_ripple_known():
+    t = np.linspace(0, 4e-9, 8001)
+    slow = 0.33 + 0.002 * np.exp(-t / 8e-9)           # settling, removed by the trend
+    v = slow + 0.25e-3 * np.sin(2 * np.pi * 4e9 * t)  # 0.5 mV peak to peak
+    assert abs(outputs.ripple_pp(t, v, 0.0, 4e-9) - 0.5e-3) < 0.03e-3
+    with pytest.raises(ValueError):
+        outputs.ripple_pp(t, v, 5e-9, 6e-9)
+
+
+def test_dcd_expected_and_wrong():
+    assert outputs.dcd_expected(0.52, 0) == 1 and outputs.dcd_expected(0.48, 0) == 0
+    assert outputs.dcd_expected(0.52, 1) == 0 and outputs.dcd_expected(0.48, 1) == 1
+    with pytest.raises(ValueError):
+        outputs.dcd_expected(0.5, 0)
+    expected = [0, 1, 1, 0]
+    assert outputs.count_wrong(expected, [0, 1, 1, 0]) == 0
+    assert outputs.count_wrong(expected, [1, 0, 0, 1]) == 4
+    with pytest.raises(ValueError):
+        outputs.count_wrong(expected, [0, 1])
+
+
+def test_level():
+    t = np.array([0.0, 1e-9, 2e-9])
+    v = np.array([0.0, 0.7, 0.35])
+    assert outputs.level(t, v, 0.7, 1e-9) == 1 and outputs.level(t, v, 0.7, 0.0) == 0
+    with pytest.raises(ValueError):
+        outputs.level(t, v, 0.7, 2e-9)
+    with pytest.raises(ValueError):
+        outputs.level(t, v, 0.7, 3e-9)

@@ -31,7 +31,7 @@ frequency (power is nearly the same at every coarse code of a range).
   l = 20 nm; every PMOS source on the starved supply VR. A fixed 19 fF per node sets the band.
 - Range R: thermometer-decoded PMOS header legs from VH to VR: base 14 fins (R = 0), +8 (R >= 1),
   +19 (R >= 2), +120 (R = 3); master enable switch 300 fins; VR decoupled by 0.5 pF. Binary legs were
-  tried first and gave only 1.36x over the four ranges (docs/failures/dco.md, item 3).
+  tried first and gave only 1.36x over the four ranges (Azorq design failures, DCO, item 3).
 - Coarse C: per node, capacitor 2^k x 1.35 fF in series with a switch of 2^k x 4 fins to VSS (junction
   the same fraction of every bit, R_on C about 2 ps for every bit); coarse step 1.306 fF (1.35 fF in
   series with the off junction of 4 fins, 11.3 aF a fin measured by AC analysis at tt).

@@ -69,7 +69,7 @@ and ERR_CAL are left by start = 0 (to OFF) or enable = 0.
 
 The bench's DCO: period line per range P = P0[R] (1 + 0.0355 x + 5e-5 x (x - 31)), x = C + F * 1.06/128,
 f(C=0) typical 4.6/5.8/7.0/8.2 GHz for R = 0..3, corner lines x0.72 (slow) and x1.30 (fast);
-proportional step 0.5 MHz at 4 GHz; +-50 fs uniform jitter on every half period (seeded); divider /M
+proportional step 0.66 MHz at 4 GHz (the DCO as built: 0.69 MHz at tt, dco bench); +-50 fs uniform jitter on every half period (seeded); divider /M
 (first DIV edge M input cycles after release, DIVR one input cycle later), /4 when counting; BBPD
 samples DIVR at REFCK's rising edge, 100 ps latch delay.
 

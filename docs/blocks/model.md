@@ -32,7 +32,7 @@ transistor DCO at each corner before it runs.
 - OpenVAF models are continuous-time only: no cross, timer, transition, idtmod or absdelay. P1 is a
   smooth function of the phase; its 3 ps output pole holds 0.7 pC, far above chgtol, so the truncation
   error control puts time points on every edge and the XSPICE bridge's event lands within 6 fs rms of
-  the analog crossing (at a 10 ps maximum step; 2.5 ps rms without it: docs/failures/model.md).
+  the analog crossing (at a 10 ps maximum step; 2.5 ps rms without it: Azorq design failures, Model).
 - FOUT carries the instantaneous frequency in GHz (observation).
 - Loaded with `pre_osdi azq_dco.osdi` in the deck's .control section (ngspice 45); the kit's
   BSIM-CMG comes from signoff's .spiceinit (SPICE_USERINIT_DIR).
@@ -53,7 +53,7 @@ Gate delay 3 ps, flip-flop clock-to-output 10 ps, bridges 1 ps; no XSPICE defaul
 
 REFCK: 250 MHz pulse with 2 ps edges (breakpoints on the edges: exact events). The logic in d_cosim
 (build/logic/azorq_cosim.so, `make logic-cosim`), clock-to-output 10 ps; its nodes are listed din[26]
-first and dout[24] first; every d_cosim input has a net of its own (docs/failures/model.md). The codes
+first and dout[24] first; every d_cosim input has a net of its own (Azorq design failures, Model). The codes
 enter the DCO through dac_bridges with 20 ps edges. A preset start (pre = 1, preset code) and a
 reference delay (tref) are parameters, for the agreement runs. Outputs: azq_events.vcd (every event of
 REFCK, DIVR, UP, enable, state, lock and the codes, at 1 fs) and azq_freq.txt (the DCO frequency every

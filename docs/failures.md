@@ -1,0 +1,323 @@
+# Azorq design failures
+
+Each design failure met while building Azorq: symptom, cause, fix, by block. Runs named here are
+schematic (transistor) runs unless they say model.
+
+## DCO design failures
+
+Each entry: symptom, cause, fix.
+
+1. **Coarse code had no effect (same frequency at C = 0 and C = 31).** Symptom: first deck of the bank
+   cell ran at one frequency for every code. Cause: the bank cell's internal plates were named c0..c4,
+   and SPICE names are case-blind, so each plate was the control port C0..C4 itself: the capacitors hung
+   on the code lines (held by their sources), always loading the node. Fix: internal plates renamed
+   sc0..sc4, sf0..sf6, sfp.
+
+2. **Fine bits as switch plus tiny capacitor do not scale.** Symptom (by estimate before drawing): a fine
+   LSB of about 11 aF is far below the junction of the smallest switch (tens of aF), so every fine bit
+   would weigh about the same. Cause: a switch's own plate capacitance adds to a switched capacitor.
+   Fix: series-capacitor cells, Cs from the node to a 2 fF plate shorted by the switch; the step is
+   Cs^2/(Cs + Cq), set bit by bit, and the switch junction is a few % of Cq for every bit alike.
+
+3. **Binary header legs cannot give geometric ranges.** Symptom: with legs R0 and R1 binary-weighted, the
+   four ranges spread only 1.36x (range 3 over range 0) at tt, and the step from range 2 to 3 was 1.02x.
+   Cause: the ring's frequency saturates with header strength (period = T0 (1 + a/n_fins)), so legs that
+   add up in fins do not multiply in frequency. Fix: thermometer legs decoded from R (R >= 1, R >= 2,
+   R = 3), each sized for about x1.3 in frequency.
+
+4. **Bench too slow at a 1 ps step.** Symptom: 8.6 s of CPU per ns of transient with the 160-device DCO,
+   its code drivers and loads, so 384 held codes would take over 20 minutes a corner. Cause: BSIM-CMG
+   evaluation per step. Fix: largest step 4 ps (checked against 1 ps: frequencies move 0.1-0.7 %,
+   differences such as the fine span 0.2 %), windows of 1.2 estimated periods read from the rising and
+   falling edges of four nodes (8 edge sequences, so one full period always fits), settling 0.5 period,
+   and band edges (F = 0, F = 127) only in the table run.
+
+5. **First codes of every range misread.** Symptom: at tt the bench stopped on "edges disagree" at
+   R = 0, C = 0, and with wire = 2 a coarse step came out negative at R = 3, C = 0. Cause: the ring supply
+   VR (0.5 pF behind a starved header) takes over a nanosecond to settle at a new range, and the first
+   segment of each range was measured after half a period. Fix: 1.5 ns of extra settling at the first
+   segment and at every range change (dco.RANGE_SETTLE).
+
+6. **Carries looked like binary-weight errors.** Symptom: band overlaps of -13 % at C = 7/8 and 15/16 and
+   bit weights 3 % off in the F = 0 table, but exact in the F = 127 table. Cause: the plates of coarse bits
+   that just turned off float, and recharge over a few cycles (the switch conducts in reverse when the
+   plate dips below VSS); half a period of settling read them before they settled. Fix: one period of
+   settling (weights now within 1 %); the memory itself remains in the design (floating plates) and is a
+   reason that was weighed for a node-side transmission gate (item 9: not needed).
+
+7. **Probe window too short at ss.** Symptom: "no full period" at R = 0, C = 31 at ss. Cause: the probe
+   assumed no code below 1 GHz; range 0 at ss, hot, full load runs at 0.91 GHz. Fix: probe guesses of 2 ns
+   (slow codes) and 0.6 ns (fast codes).
+
+8. **Coarse bands gapped at the fast ranges (band_overlap -16 % to -17 %).** Symptom: in the first cut the
+   fine span over one coarse step was 1.03 in range 0 but 0.91 in range 3 (0.83 at range 3, C = 0, tt),
+   so adjacent coarse bands left gaps of up to 17 % of a step at every corner. Cause: the 2-fin fine
+   switch (R_on about 2.5 kOhm) does not short its 2 fF plate within the edges of the fast ranges, so the
+   fine step shrinks as the ring speeds up; the 2-fin-a-unit coarse switches shrink the coarse step too,
+   but less. Fix: 8-fin fine switches with Cs recomputed for their 90 aF junction, and coarse switches of
+   4 fins a unit (step recomputed for the 45 aF junction, fine LSB 10.82 aF so that the drawn ratio stays
+   1.06). Scratch runs (range 3 at C = 0 and 15, range 0 at C = 3 and 15; tt, ss, ff) gave a fine span
+   of 1.08-1.10 coarse steps, flat over ranges and corners. Tried first: 8-fin fine switches alone
+   (coarse at 2 fins a unit): the span rose to 1.10 at range 0 but 1.16 at range 3, C = 0, since the
+   coarse step then shrank at the fast edges; what holds the overlap is a span flat over ranges, so the
+   coarse switches were doubled too. Device count unchanged (162).
+9. **Coarse plates' memory after a carry: judged, not mended.** Symptom (item 6): an off coarse plate
+   recharges over a few cycles after its bit turns off. Measured effect with the new switches: raising
+   the settling before each held code from 1 to 3 periods moved the overlap at the carry C = 3 -> 4
+   (range 0, tt) from 4.9 % to 5.2 %, within the scatter of the other codes (about 0.5 %). Phase cost
+   bound in the loop: at most about 13 % of a coarse step (100 MHz at 4 GHz) for about one period, i.e.
+   about 0.8 ps once per carry, and the logic carries only when F leaves [8, 119]. A cure (a DC path that
+   holds the off plate) either loads the node or settles no faster (the same R C), so none was added.
+
+## Divider design failures
+
+Each entry: symptom, cause, fix.
+
+1. **DIV high for only 27 % of the period at M = 15.** Symptom: a logic-level model of the chain, before
+   any transistor run, gave DIV = A2 (the third cell's prescaler output) high for 4 input cycles of 12..15
+   in the three-cell modes. Cause: A is high for one of the cell's 2 or 3 input cycles, and all the
+   swallowed cycles of cells 0 and 1 fall in A2's low time. Fix: with three cells DIV is B2, which is high
+   in the cycle that holds the swallows: 4 + 2*M1 + M0 of M, 33..47 %; with four cells A3 (44..50 %).
+
+2. **Retimer hold side of 31 ps at tt.** Symptom: first transistor run at M = 16: R2 (clocked, like cell 0,
+   on IN falling) saw its data move only 31 ps after its own clock edge. Cause: R1's output is launched by
+   the same edge through two clock-to-Q delays (A0, then R1), so clocking R2 on that edge leaves only
+   those delays as hold margin, shrinking further at ff. Fix: R2 clocked on IN rising (CK0B, one
+   inverter from CK0): its edge falls about half a period after the data moves, 78..133 ps either side at
+   tt and ss over M = 12..18.
+
+3. **First retimer stage: hold side of 35 ps at ff, M = 12.** Symptom: R1, clocked by A0 rising, saw DIV
+   move 35 ps after its clock edge at ff (B2 through the AOI). Cause: the edge that clocks R1 is the one
+   that launches the ripple through cells 1..3. Fix: R1 clocked by A0 falling (A0B): A0 is high for
+   exactly one input cycle, so the sampling edge is one input period after the launch; margin
+   T - (ripple) on one side and more than T on the other.
+
+4. **ngspice: "singular matrix" at the operating point.** Symptom: the bench failed before the transient
+   once the retimer's clock inverter was added. Cause: bench loads written as a bare NMOS with drain,
+   source and bulk all on ground leave the model's internal drain node undetermined during gmin stepping.
+   Fix: each load is a real next stage (an inverter with a wired output).
+
+5. **DC operating point failed at M = 18.** Symptom: "Transient op failed, timestep too small". Cause: the
+   TSPC flops' dynamic nodes have no unique DC solution, and the supplies and codes started at full level.
+   Fix: supplies and control sources ramp from 0 V over 50 ps and the transient starts with `uic`; the
+   reset (held from the start) sets every state before the first count.
+
+6. **"Timestep too small" at a 2-3 ps largest step.** Symptom: runs with a 3 ps step failed at a repeatable
+   time (4 GHz) at the bench's first inverter; at 2 ps the 1 GHz counting run failed once. Changing the
+   source to a sine, adding 50 ohm, reltol = 1e-4, itl4 = 100, xmu and rshunt did not help. Cause: not
+   found (the kit's models at larger steps). Fix: 1 ps largest step, as the tool notes advise; a 2 ps run
+   gave the same delays within 0.1 ps, so accuracy was not the reason. Cost: the bench takes about
+   11 minutes a corner instead of about 6.
+
+## Design failures: refrx, bbpd, obuf, dcd and their benches
+
+Each entry: symptom, cause, fix. Runs are schematic (transistor) runs of the frontend and outputs benches.
+
+### F-S1 bbpd samples 11 ps after CK's edge
+- Symptom: with D/DB driven straight into the StrongARM, offsets of +1, +2 and +5 ps gave UP = 0 at tt
+  (bbpd_wrong = 3); a scan put the zero-offset point at about +11 ps.
+- Cause: the StrongARM's decision needs the tail node, then the input drains, then the outputs to move;
+  the decision is made about 10 ps after CK crosses VDD/2, and D/DB keep moving meanwhile.
+- Fix: one inverter on each of D and DB, crossed (di = not DB, dbi = not D), delays the inputs by about
+  as much. Zero-offset point now +0.0 (tt), +1.8 (ss), -0.8 ps (ff).
+
+### F-S2 the zero-offset point spread 6 ps over corners
+- Symptom: with two-inverter input buffers the zero point sat at -0.8 (tt), +4.5 (ss), -1.5 ps (ff);
+  bbpd_wrong would be 1-2 at ss.
+- Cause: precharging the input drains xa/xb to VDD made the latch discharge them by a threshold before
+  the outputs move; at ss (low VDD, hot) this phase slows more than an inverter does.
+- Fix: drop the xa/xb precharge devices (xa/xb follow sa/sb to VDD - Vt through the cross-coupled NMOS),
+  tail 8 fins, one crossed inverter with a strong pull-up (4/1) so di/dbi cross above VDD/2, input pair 7
+  fins. Spread now 2.6 ps. Still thin at ss (+1.8 ps against the +2 ps test offset): see the datasheet.
+
+### F-S3 trip deck stopped: "Timestep too small" at node in (ff)
+- Symptom: the refrx ramp deck aborted at the lower trip point at ff with a 2 ps step limit.
+- Cause: the 50 ohm source and 1 fF wire form a 0.05 ps pole; when the Schmitt trigger snaps, the Miller
+  kick on IN makes the trapezoidal rule ring at a 2 ps step.
+- Fix: step limit 0.5 ps in the trip deck (trap kept).
+
+### F-S4 "singular matrix" during the operating point (ss)
+- Symptom: the common library refused the log (gmin stepping prints singular-matrix warnings on the
+  model's internal nodes before source stepping converges).
+- Cause: the Schmitt trigger's feedback and the BSIM-CMG internal nodes defeat gmin stepping at 125 C.
+- Fix: `.option gminsteps=0` in our decks: ngspice goes straight to source stepping, which converges.
+
+### F-S5 first frontend run counted 19 CK edges for 18 cycles
+- Symptom: the bench stopped at "19 CK and 18 D rising edges".
+- Cause: the transient ran 0.5 ns past the 19th REFCK edge.
+- Fix: stop 0.1 ns before the edge after the last cycle.
+
+### F-S6 obuf trim: steps large at the weak end, uneven at the MSB
+- Symptom: first sizing (fixed leg 4 fins, 120 nm switches): duty 60.8 % (T = 0) to 46.9 % (T = 31) at tt,
+  71.5 % at T = 0 at ss where the output no longer swung; steps 1.6 % at T = 0..1, 0.2-0.3 % around
+  T = 16 but 0.48 % at 15 -> 16.
+- Cause: the falling delay goes as 1/(N0 + T u). With binary legs, the largest step over the smallest-step
+  ratio equals S(31)/S(0); a 10 % span with every step <= 0.4 % needs S(31)/S(0) <= 1.24 and a falling
+  delay of about 130 ps at T = 0, which cannot swing at 4 GHz. The 15 -> 16 step: an off leg's floating
+  middle node (with its 0.15 fF wire) still takes charge from OUT at each fall.
+- Fix so far: fixed leg 5 fins, 100 nm leg switches under short input devices, pull-up 14 fins: at tt
+  57.8 / 49.5 / 47.5 % at T = 0 / 16 / 31, worst step 1.05 % (T = 0..1), 0.40 % at 15 -> 16; at ss the span
+  is 19.6 % and the weak codes move the rising edge 7.7 ps. Putting the switch on the OUT side removes the MSB
+  unevenness (steps 0.34-0.38 % at 14..17) but moves the rising edge by 8 ps over the codes (DR-9), so it
+  was not taken. Open: see the obuf datasheet.
+
+### F-S7 device names
+- Symptom: ngspice could not find a model for devices named P...
+- Cause: OSDI devices need the N prefix in plain ngspice (pmos too).
+- Fix: every device is written N... (NP... for PMOS).
+
+### F-S8 dcd deck: no operating point at ff
+- Symptom: "Transient op failed, timestep too small" in the detector deck at ff.
+- Cause: the deck had taken `gminsteps=0` from the frontend decks; without gmin stepping, source stepping
+  alone did not converge for this circuit at ff.
+- Fix: the outputs decks keep ngspice's default gmin stepping (clean at every corner).
+
+### F-S9 frontend bench stopped on a wrong decision
+- Symptom: at ss the bench stopped ("an output already sat at its final rail") instead of counting.
+- Cause: a wrong decision at +-1 ps leaves UP/UPB unchanged, and the settling measure refused that cycle.
+- Fix: settling and CK-to-UP are timed only for decisions of the right sign; wrong or unresolved ones are
+  counted in bbpd_wrong, and a wrong one at +-2 ps leaves bbpd_tres_ps unmeasurable (the bench fails).
+
+## Logic: design failures
+
+### Tracking entered with hundreds of picoseconds of phase error (limit cycle, no lock)
+- Symptom: in the logic bench, after ACQUIRE (Kp 8, Ki 1/2 LSB for 64 cycles) the loop sat in TRACK with
+  the code swinging +-20 fine LSB and the phase +-1.3 ns over about 600 cycles; no lock; some cases only
+  locked after the 2048-cycle TRACK limit started a new calibration.
+- Cause: the divider is released on a reference edge and its first edge comes M input cycles plus its
+  delays later, so acquisition starts a few hundred ps off; the estimate leaves up to 0.5 % of frequency
+  (20 ps a cycle). A bang-bang PI loop slides to lock only while its proportional step exceeds the
+  frequency error in ps a cycle; Kp 8 LSB is about 6 ps a cycle, so the integral wound up, and tracking
+  (0.5 ps proportional bank, Ki 1/8) then carried the oscillation on, losing only 2 x Kp of speed a
+  half-swing.
+- Fix: acquisition gears (32, 1), (16, 1/2), (8, 1/4), (4, 1/8), (2, 1/8), each ended by 4 sign
+  reversals or a cycle limit; the first kick (about 25 ps a cycle) exceeds the frequency error, so the
+  loop slides from the first reversal and each gear halves what is left. Checked first on a
+  discrete-time model of the loop over initial phases of +-1.9 ns and frequency errors of +-0.5 %
+  (settled in 150 cycles at most), then in the bench.
+
+### ERR_CAL missed for a DCO 4 % short of 4.5 GHz
+- Symptom: the bench's line topping out at 4.3 GHz with M = 18 did not give ERR_CAL; the loop tracked at
+  C = 0 until the TRACK limit and calibrated again (the second pass happened to flag it).
+- Cause: the test was on the secant's extrapolation (beyond the rail by more than 1.25 codes); the secant
+  to the far anchor underestimated the gap (1.17 codes for a true 1.36) and near the rail the BBPD signs
+  alternate with cycle slips, so the rail detector in TRACK never fired.
+- Fix: when the estimate is held at a rail the count taken there decides: ERR_CAL when 2 K3 misses Kt by
+  more than the count uncertainty (2 counts at W = 64 units).
+
+### The preset bench cases started half a period off
+- Symptom: preset starts never locked in TRACK although the frequency was exact.
+- Cause: the bench's one-time DCO phase step (to start 15 ps off, as the transistor loop does) was
+  cleared by the DCO process before it was used, and its reference-phase arithmetic raced the monitor.
+- Fix: the DCO process takes the step when it starts a half period; the phase is computed in the task.
+
+### vlnggen writes ".so" for SystemVerilog sources
+- Symptom: `ngspice vlnggen ... *.sv` produced a hidden file `.so` and a folder `_obj_dir`.
+- Cause: vlnggen names its output after the first argument ending in `.v`.
+- Fix: mk/logic.mk builds in build/logic/vl and renames `.so` to build/logic/azorq_cosim.so.
+
+## Model: design failures
+
+Each entry: symptom, cause, fix.
+
+### d_cosim lost every event of a shared input net
+- Symptom: the logic in d_cosim never counted: a counter clocked by din[0] stayed at 0, and din[0]
+  looped straight to an output never moved, while the same clock on another input bit worked.
+- Cause: the digital net of din[0] also fed an XSPICE buffer. A net shared between a d_cosim input
+  and another XSPICE input does not reach the co-simulated logic (ngspice 45).
+- Fix: every d_cosim input has a net of its own, fed by its own bridge or by a 1 ps buffer
+  (model/azq_model.sp).
+
+### d_cosim port order
+- Symptom: with the nodes listed din[0] first, bits arrived in the wrong places.
+- Cause: d_cosim (vlnggen) maps a vector's listed nodes from the most significant bit down.
+- Fix: the instance lists din[26] .. din[0] and dout[24] .. dout[0]; a step test (each input position
+  stepping at its own time, looped to the outputs) fixed the order.
+
+### Bridge events one time step late
+- Symptom: the model DCO's clock, bridged to the divider, had 2.5 ps rms of edge jitter at a constant
+  code, against 0.1 ps on its analog waveform.
+- Cause: adc_bridge posts its event at the first time point after the crossing; the DCO's phase is a
+  linear ramp, so the truncation-error control let the step grow to its maximum (10 ps) on the edges.
+  The first output pole (1 kohm, 3 fF) held 2 fC, under chgtol, so it did not limit the step either.
+- Fix: the output pole is 3 ohm and 1 pF (3 ps, 0.7 pC), so the truncation-error control puts time
+  points on every edge; with tanh sharpness 10 the bridged edge jitter is 6 fs rms.
+
+### XSPICE delays below 1 ps refused
+- Symptom: ngspice rejected a 0.33 ps buffer delay ("below limit 1e-12").
+- Cause: XSPICE digital delays have a floor of 1 ps.
+- Fix: every delay in the model is 1 ps or more.
+
+### Slow ring-down after acquisition (first logic build)
+- Symptom: the first cold start (M = 16, development table) never locked in 4 us: after acquisition
+  the phase error swung +-450 ps with a 1.6 us period.
+- Cause: the estimate left -0.44 % (17.6 MHz, 27 fine LSB); a single acquisition gear (Kp 8, Ki 1/2
+  LSB, 64 cycles) could not absorb it, and tracking gains (Ki 1/8 LSB, Df_P 0.5 MHz) form an almost
+  undamped bang-bang oscillation at that amplitude (the proportional step takes only about 1 ps/cycle
+  off the slew velocity at each sign change).
+- Fix (in the logic): acquisition shifts gears from a kick larger than the estimate's largest error
+  down to tracking; the same cold start then locks in 1.9 us.
+
+### DCO measurement refused its first hold
+- Symptom: the bench stopped at once: "edges disagree on the period at R=0 C=0 F=0" (299/298/292 ps
+  on three nodes).
+- Cause: the transistor DCO starts at t = 0 and its first hold began 0.4 ns later; the ring was still
+  starting. Extra leading holds did not help, since every hold is read and checked.
+- Fix: the bench lays its holds from 2 ns on (T_START), the ring running at the first code before.
+
+### Transistor DCO transient stopped at ff
+- Symptom: at ff, "Timestep too small" at 5.48 ns in range 3's table (fastest ring), mid-hold.
+- Cause: the DCO transients' largest step (4 ps) is too coarse for the ring's edges at ff with
+  trapezoidal integration; 1 ps or a 2 ps maximum step runs through.
+- Fix: the model bench sets the DCO functions' largest step to 2 ps.
+
+### One bench failure hid every other figure
+- Symptom: one cold start (M = 13, tt, an earlier DCO netlist) did not lock, and the bench stopped at
+  it with no figure at all, though 12 other runs had finished.
+- Cause: the first failed lock measurement raised at once.
+- Fix: every run is measured; the estimate errors are printed; lock_us is printed only when every
+  run locked, else the bench names the runs without lock and exits non-zero.
+
+## Loop top and closed-loop bench: design failures
+
+### The whole loop's operating point did not converge
+- Symptom: the first closed-loop deck stopped in the DC operating point with NaN node voltages and
+  "singular matrix" warnings on the logic-input buffers.
+- Cause: a ring oscillator, TSPC dividers and bridges whose digital side has no value before the first
+  event give the operating point no single solution to find.
+- Fix: the loop starts from zero (uic) with every source applied; the DCO's EN holds a defined state and
+  the logic's reset gives the slowest code until the preset arrives, so the start is defined.
+
+### The closed loop ran three times slower than its devices needed
+- Symptom: 17 ms a time point for about 330 devices; a 200 ns run would have taken over an hour.
+- Cause: any XSPICE device makes ngspice drop trtol from 7 to 1 for the whole circuit ("Reducing trtol
+  to 1 for xspice 'A' devices"), which cuts the transistors' steps.
+- Fix: `set xtrtol=7` in the deck and a largest step of 2 ps: the same DCO edges within 0.5 ps of a 1 ps
+  run over 7 cycles, 2.7 times faster. A 6 ps largest step let the ring settle into its metastable point.
+
+### Output buffer trim legs pulled the output up
+- Symptom: the first obuf cut gave 61 % duty and 1.5 mW at T = 31, and its output stopped at 0.29 V.
+- Cause: the trim legs' inner nodes were named t0..t4 beside the ports T0..T4; SPICE names are
+  case-blind, so each leg's source sat on its enable line (VDD when enabled).
+- Fix: inner nodes renamed l0..l4 (a comment in obuf.sp says why). Duty now 55.8 / 50.7 / 49.4 % at
+  T = 0 / 16 / 31, rising edge within 0.2 ps (scratch deck at tt, schematic).
+
+### The first closed loop on transistors did not settle in 48 cycles
+- Symptom: from a 15 ps starting error the phase error grew to 24 ps, crossed zero after 36 cycles and
+  swung to -17 ps at cycle 48 (stand-in output buffers, tt, schematic).
+- Cause: two things. The proportional step was 0.39 MHz (+-0.2 ps a cycle), weak beside the integral
+  path's 1/8 LSB a cycle, so the loop was barely damped; and the DCO ran 1.2 ps a cycle slow at the start:
+  its bank plates were still settling after the preset code replaced the reset code, so the preset
+  probe's frequency was not the frequency 10 ns later.
+- Fix: the proportional step raised to 0.85 fine LSB (about 0.66 MHz at 4 GHz, inside the plan's
+  0.3-0.8 MHz); pass 1 of the bench now runs the DCO on the preset for 12.5 ns, reads its frequency after
+  5 ns and takes one more secant step on F if it moved by more than half a step; the starting error is
+  10 ps (the specification asks for 10-20 ps). A discrete-time model of the loop with these gains settles
+  within 44 cycles to +-5 ps for a starting frequency error within +-0.6 ps a cycle.
+
+### The divider bench stopped on a wrong division instead of counting it
+- Symptom: with the planted extension-bit slip, the divider bench exited with "too few DIV edges", which
+  signoff takes as a bench that cannot run rather than as a wrong division.
+- Cause: the bench treated missing divided edges as unreadable data.
+- Fix: a case with fewer divided edges than its run holds is a wrong division and counts in
+  wrong_counts; the bench goes on with the other cases.
