@@ -4,17 +4,20 @@
 * proportional bank (about 2 fF of switch gates and 1 fF of wire) and the logic.
 * UP = 1, UPB = 0 when D is still low at CK's rising edge (DCO late).
 .subckt bbpd VDD VSS CK D DB UP UPB
-* Input buffers: one inverter on each of D and DB, crossed (the inverse of DB drives the D side). The
-* StrongARM decides several ps after CK crosses VDD/2; one inverter's delay on D/DB puts the sampling
-* instant back on CK's edge at the pin, and the inverters keep the latch's kickback off DIVR/DIVRB.
-NBPA di DB VDD VDD pmos_lvt l=20n nfin=4 $ di = not DB (follows D, one inverter later)
-NBNA di DB VSS VSS nmos_lvt l=20n nfin=1 $ di
+* Input inverters, crossed: di = not DB drives the D side, dbi = not D the DB side. The bare StrongARM
+* decides about 11 ps after CK crosses VDD/2 at tt; one inverter's delay on D/DB puts the sampling
+* instant back on CK's edge at the pin (bench frontend: zero offset at +0.0/+1.8/-0.8 ps at tt/ss/ff),
+* and the inverters keep the latch's kickback off DIVR/DIVRB. A strong pull-up and a weak pull-down make
+* di/dbi cross high, so the input pair has overdrive at the decision (a 1/1 inverter: zero at +2.5 ps).
+NBPA di DB VDD VDD pmos_lvt l=20n nfin=4 $ di = not DB: fast rise of the D side
+NBNA di DB VSS VSS nmos_lvt l=20n nfin=1 $ di: slow fall, so di/dbi cross above VDD/2
 NBPB dbi D VDD VDD pmos_lvt l=20n nfin=4 $ dbi = not D
 NBNB dbi D VSS VSS nmos_lvt l=20n nfin=1 $ dbi
-* StrongARM latch: CK low precharges sa/sb and the input drains xa/xb to VDD; CK high evaluates.
-NT tail CK VSS VSS nmos_lvt l=20n nfin=8 $ tail: strong, so integration is short and the sampling instant sits on CK's edge
-NIA xa di tail VSS nmos_lvt l=20n nfin=3 $ input pair: 3 fins each, gain before regeneration for a 1 mV input
-NIB xb dbi tail VSS nmos_lvt l=20n nfin=3 $ input pair (DB side)
+* StrongARM latch: CK low precharges sa/sb to VDD (xa/xb follow to VDD-Vt through NLA/NLB; precharging them
+* to VDD too added 3 ps of decision delay that grew at ss); CK high evaluates.
+NT tail CK VSS VSS nmos_lvt l=20n nfin=8 $ tail: strong, so the integration is short and its instant varies little by corner
+NIA xa di tail VSS nmos_lvt l=20n nfin=7 $ input pair: 7 fins; a heavier di/dbi and more gain move the sampling instant 1.3 ps earlier than 3 fins
+NIB xb dbi tail VSS nmos_lvt l=20n nfin=7 $ input pair (DB side)
 NLA sa sb xa VSS nmos_lvt l=20n nfin=2 $ cross-coupled NMOS: regeneration
 NLB sb sa xb VSS nmos_lvt l=20n nfin=2 $ cross-coupled NMOS
 NPLA sa sb VDD VDD pmos_lvt l=20n nfin=2 $ cross-coupled PMOS: restores the winning side to VDD

@@ -1,89 +1,138 @@
-* dcd: duty-cycle detector on the spine (Azorq architecture, Blocks and ports).
-* A transmission-gate mux picks CK0/CK90/CK180/CK270 by SEL1..SEL0; a 2nd-order RC low-pass turns the
-* chosen phase into its mean (VDD x duty); a 1st-order RC from a resistive divider gives VDD/2; a
-* StrongARM clocked by CLK (31.25 MHz) compares them and a NAND SR latch holds the result. CHOP = 1
-* swaps the comparator's inputs, so the mean of the two codes cancels the comparator's offset.
-* OUT = 1 (CHOP = 0) when the chosen phase's duty is above 50 %.
-* Filter: 2 x (200 kohm, 100 fF): poles at 8 MHz, 4 GHz ripple 0.7 V x (1/(2 pi 4e9 x 20 ns))^2 = 2 uV,
-* well under 0.5 mV; it settles to 0.1 % in about 8 time constants (160 ns, five comparator cycles).
+* dcd: duty-cycle detector (Azorq architecture, Blocks and ports).
+* A transmission-gate mux picks the spine phase SEL = 2*SEL1+SEL0 (0: CK0 .. 3: CK270); a 2nd-order RC
+* low-pass takes its mean, VDD*duty; the same RC of VDD/2 (a resistive divider) is the reference. CHOP
+* swaps the comparator's inputs; a StrongARM clocked by CLK's rising edge (31.25 MHz) compares them and a
+* NAND SR latch holds OUT for the cycle. OUT = 1 when the chosen phase's duty is above 50 % with CHOP = 0
+* (below 50 % with CHOP = 1: the logic's SAR runs both and takes the mean, which cancels the offset).
 .subckt dcd VDD VSS CK0 CK90 CK180 CK270 SEL0 SEL1 CHOP CLK OUT
-* select decode: one-hot g0..g3 and their complements
-NS0n s0b SEL0 VSS VSS nmos_lvt l=20n nfin=1 $ select inverter, static
-NS0p s0b SEL0 VDD VDD pmos_lvt l=20n nfin=1 $ select inverter
-NS1n s1b SEL1 VSS VSS nmos_lvt l=20n nfin=1 $ select inverter
-NS1p s1b SEL1 VDD VDD pmos_lvt l=20n nfin=1 $ select inverter
-* gk = AND of the select bits written as NOR of the complements; gkb its inverse (NOR gates, 1 fin)
-Xg0 VDD VSS SEL0 SEL1 g0 g0b dcd_nor2
-Xg1 VDD VSS s0b SEL1 g1 g1b dcd_nor2
-Xg2 VDD VSS SEL0 s1b g2 g2b dcd_nor2
-Xg3 VDD VSS s0b s1b g3 g3b dcd_nor2
-* mux: 1-fin transmission gates, a light extra load on the spine (about 0.2 fF each)
-Xt0 CK0 mx g0 g0b VDD VSS dcd_tg
-Xt1 CK90 mx g1 g1b VDD VSS dcd_tg
-Xt2 CK180 mx g2 g2b VDD VSS dcd_tg
-Xt3 CK270 mx g3 g3b VDD VSS dcd_tg
-* 2nd-order low-pass of the chosen phase
-R1 mx f1 {200k*rscale}
-C1 f1 VSS {100f*cscale}
-R2 f1 vm {200k*rscale}
-C2 vm VSS {100f*cscale}
-* VDD/2 reference, filtered: equal resistors, so the ratio holds over every corner
-R3 VDD vr1 {400k*rscale}
-R4 vr1 VSS {400k*rscale}
-R5 vr1 vr {200k*rscale}
-C3 vr VSS {100f*cscale}
-* chopper: CHOP = 0 puts vm on the comparator's + input, CHOP = 1 swaps
-NC0n chb CHOP VSS VSS nmos_lvt l=20n nfin=1 $ chop inverter
-NC0p chb CHOP VDD VDD pmos_lvt l=20n nfin=1 $ chop inverter
-Xc1 vm inp chb CHOP VDD VSS dcd_tg
-Xc2 vr inn chb CHOP VDD VSS dcd_tg
-Xc3 vm inn CHOP chb VDD VSS dcd_tg
-Xc4 vr inp CHOP chb VDD VSS dcd_tg
-* StrongARM: CLK low precharges; CLK high evaluates; inp > inn discharges sa first
-NT tail CLK VSS VSS nmos_lvt l=20n nfin=2 $ tail: 31.25 MHz, speed is no concern
-NIA xa inp tail VSS nmos_lvt l=40n nfin=4 $ input pair: twice the length and 4 fins for a smaller offset
-NIB xb inn tail VSS nmos_lvt l=40n nfin=4 $ input pair
-NLA sa sb xa VSS nmos_lvt l=20n nfin=2 $ regeneration
-NLB sb sa xb VSS nmos_lvt l=20n nfin=2 $ regeneration
-NPLA sa sb VDD VDD pmos_lvt l=20n nfin=2 $ regeneration to VDD
-NPLB sb sa VDD VDD pmos_lvt l=20n nfin=2 $ regeneration to VDD
+* Select decode: one-hot s0..s3 (NOR2) and their complements for the transmission gates. 1-fin gates:
+* the select lines change at 31.25 MHz at most.
+NIS0P s0n SEL0 VDD VDD pmos_lvt l=20n nfin=1 $ SEL0 inverse
+NIS0N s0n SEL0 VSS VSS nmos_lvt l=20n nfin=1 $ SEL0 inverse
+NIS1P s1n SEL1 VDD VDD pmos_lvt l=20n nfin=1 $ SEL1 inverse
+NIS1N s1n SEL1 VSS VSS nmos_lvt l=20n nfin=1 $ SEL1 inverse
+* e0 = NOR(SEL1, SEL0)
+NE0P1 e0p SEL1 VDD VDD pmos_lvt l=20n nfin=1 $ NOR2 series pull-up
+NE0P2 e0 SEL0 e0p VDD pmos_lvt l=20n nfin=1 $ NOR2 series pull-up
+NE0N1 e0 SEL1 VSS VSS nmos_lvt l=20n nfin=1 $ NOR2 pull-down
+NE0N2 e0 SEL0 VSS VSS nmos_lvt l=20n nfin=1 $ NOR2 pull-down
+* e1 = NOR(SEL1, not SEL0)
+NE1P1 e1p SEL1 VDD VDD pmos_lvt l=20n nfin=1 $ NOR2
+NE1P2 e1 s0n e1p VDD pmos_lvt l=20n nfin=1 $ NOR2
+NE1N1 e1 SEL1 VSS VSS nmos_lvt l=20n nfin=1 $ NOR2
+NE1N2 e1 s0n VSS VSS nmos_lvt l=20n nfin=1 $ NOR2
+* e2 = NOR(not SEL1, SEL0)
+NE2P1 e2p s1n VDD VDD pmos_lvt l=20n nfin=1 $ NOR2
+NE2P2 e2 SEL0 e2p VDD pmos_lvt l=20n nfin=1 $ NOR2
+NE2N1 e2 s1n VSS VSS nmos_lvt l=20n nfin=1 $ NOR2
+NE2N2 e2 SEL0 VSS VSS nmos_lvt l=20n nfin=1 $ NOR2
+* e3 = NOR(not SEL1, not SEL0)
+NE3P1 e3p s1n VDD VDD pmos_lvt l=20n nfin=1 $ NOR2
+NE3P2 e3 s0n e3p VDD pmos_lvt l=20n nfin=1 $ NOR2
+NE3N1 e3 s1n VSS VSS nmos_lvt l=20n nfin=1 $ NOR2
+NE3N2 e3 s0n VSS VSS nmos_lvt l=20n nfin=1 $ NOR2
+NEB0P e0n e0 VDD VDD pmos_lvt l=20n nfin=1 $ complement for the PMOS of gate 0
+NEB0N e0n e0 VSS VSS nmos_lvt l=20n nfin=1 $ complement
+NEB1P e1n e1 VDD VDD pmos_lvt l=20n nfin=1 $ complement
+NEB1N e1n e1 VSS VSS nmos_lvt l=20n nfin=1 $ complement
+NEB2P e2n e2 VDD VDD pmos_lvt l=20n nfin=1 $ complement
+NEB2N e2n e2 VSS VSS nmos_lvt l=20n nfin=1 $ complement
+NEB3P e3n e3 VDD VDD pmos_lvt l=20n nfin=1 $ complement
+NEB3N e3n e3 VSS VSS nmos_lvt l=20n nfin=1 $ complement
+* Mux: 2+2-fin gates, about 2 kohm on. In series with 100 kohm, the gate's unequal resistance high and
+* low (a few hundred ohm) shifts the mean by well under 0.1 % duty.
+NM0N mx e0 CK0 VSS nmos_lvt l=20n nfin=2 $ TG for CK0
+NM0P mx e0n CK0 VDD pmos_lvt l=20n nfin=2 $ TG for CK0
+NM1N mx e1 CK90 VSS nmos_lvt l=20n nfin=2 $ TG for CK90
+NM1P mx e1n CK90 VDD pmos_lvt l=20n nfin=2 $ TG for CK90
+NM2N mx e2 CK180 VSS nmos_lvt l=20n nfin=2 $ TG for CK180
+NM2P mx e2n CK180 VDD pmos_lvt l=20n nfin=2 $ TG for CK180
+NM3N mx e3 CK270 VSS nmos_lvt l=20n nfin=2 $ TG for CK270
+NM3P mx e3n CK270 VDD pmos_lvt l=20n nfin=2 $ TG for CK270
+* Low-pass: two sections of 100 kohm and 30 fF (3 ns each). At 4 GHz the ladder attenuates about 5600x:
+* a 0.7 V square wave leaves about 0.16 mV of ripple (0.4 mV at ff). Its slow pole, about 8 ns (11 ns at
+* ss), settles a duty step to a few % within one 32 ns comparison cycle.
+R1 mx f1 {100k*rscale} $ first section
+C1 f1 VSS {30f*cscale} $ first section
+R2 f1 inp {100k*rscale} $ second section
+C2 inp VSS {30f*cscale} $ second section: also takes the comparator's kickback
+* Reference: VDD/2 from a divider (200 kohm each, 1.75 uA), through the same two sections, so supply
+* noise and kickback reach both inputs alike.
+RA VDD h {200k*rscale} $ divider upper
+RB h VSS {200k*rscale} $ divider lower
+R3 h g1 {100k*rscale} $ reference first section
+C3 g1 VSS {30f*cscale} $ reference first section
+R4 g1 inn {100k*rscale} $ reference second section
+C4 inn VSS {30f*cscale} $ reference second section
+* Chopper: CHOP = 0 passes inp to cp and inn to cn; CHOP = 1 swaps them. The comparator's gates draw
+* no DC current, so these gates' resistance does not matter.
+NCHP chn CHOP VDD VDD pmos_lvt l=20n nfin=1 $ CHOP inverse
+NCHN chn CHOP VSS VSS nmos_lvt l=20n nfin=1 $ CHOP inverse
+NS1N cp chn inp VSS nmos_lvt l=20n nfin=1 $ straight: inp -> cp
+NS1P cp CHOP inp VDD pmos_lvt l=20n nfin=1 $ straight
+NS2N cn chn inn VSS nmos_lvt l=20n nfin=1 $ straight: inn -> cn
+NS2P cn CHOP inn VDD pmos_lvt l=20n nfin=1 $ straight
+NS3N cp CHOP inn VSS nmos_lvt l=20n nfin=1 $ swapped: inn -> cp
+NS3P cp chn inn VDD pmos_lvt l=20n nfin=1 $ swapped
+NS4N cn CHOP inp VSS nmos_lvt l=20n nfin=1 $ swapped: inp -> cn
+NS4P cn chn inp VDD pmos_lvt l=20n nfin=1 $ swapped
+* StrongARM: CLK low precharges; CLK high evaluates. Inputs near VDD/2. There are 32 ns per decision, so
+* the devices are small; the input pair's 4 fins keep the regeneration fast from 14 mV (2 % duty).
+NT tail CLK VSS VSS nmos_lvt l=20n nfin=2 $ tail
+NIA xa cp tail VSS nmos_lvt l=20n nfin=4 $ input pair: cp above cn discharges sa (OUT = 1)
+NIB xb cn tail VSS nmos_lvt l=20n nfin=4 $ input pair
+NLA sa sb xa VSS nmos_lvt l=20n nfin=2 $ cross-coupled NMOS
+NLB sb sa xb VSS nmos_lvt l=20n nfin=2 $ cross-coupled NMOS
+NPLA sa sb VDD VDD pmos_lvt l=20n nfin=2 $ cross-coupled PMOS
+NPLB sb sa VDD VDD pmos_lvt l=20n nfin=2 $ cross-coupled PMOS
 NPRA sa CLK VDD VDD pmos_lvt l=20n nfin=1 $ precharge
 NPRB sb CLK VDD VDD pmos_lvt l=20n nfin=1 $ precharge
-NPXA xa CLK VDD VDD pmos_lvt l=20n nfin=1 $ precharge of the input drains: no memory between decisions
-NPXB xb CLK VDD VDD pmos_lvt l=20n nfin=1 $ precharge of the input drains
-* NAND SR latch: inp > inn pulls sa low first, which sets q = 1, qb = 0 and OUT = 1
-NQ1p q sa VDD VDD pmos_lvt l=20n nfin=1 $ NAND q
-NQ2p q qb VDD VDD pmos_lvt l=20n nfin=1 $ NAND q
-NQ1n q sa nq VSS nmos_lvt l=20n nfin=2 $ NAND q
-NQ2n nq qb VSS VSS nmos_lvt l=20n nfin=2 $ NAND q
-NB1p qb sb VDD VDD pmos_lvt l=20n nfin=1 $ NAND qb
-NB2p qb q VDD VDD pmos_lvt l=20n nfin=1 $ NAND qb
-NB1n qb sb nb VSS nmos_lvt l=20n nfin=2 $ NAND qb
-NB2n nb q VSS VSS nmos_lvt l=20n nfin=2 $ NAND qb
-NOn OUT qb VSS VSS nmos_lvt l=20n nfin=1 $ output inverter: OUT = q
-NOp OUT qb VDD VDD pmos_lvt l=20n nfin=1 $ output inverter
-Cw1 mx VSS {0.15f*cscale*wire} $ local wire
-Cw2 inp VSS {0.15f*cscale*wire} $ local wire
-Cw3 inn VSS {0.15f*cscale*wire} $ local wire
-Cw4 tail VSS {0.15f*cscale*wire} $ local wire
-Cw5 sa VSS {0.15f*cscale*wire} $ local wire
-Cw6 sb VSS {0.15f*cscale*wire} $ local wire
-Cw7 q VSS {0.15f*cscale*wire} $ local wire
-Cw8 qb VSS {0.15f*cscale*wire} $ local wire
+NPXA xa CLK VDD VDD pmos_lvt l=20n nfin=1 $ precharge of the input drains: no memory of the last decision
+NPXB xb CLK VDD VDD pmos_lvt l=20n nfin=1 $ precharge
+* NAND SR latch: q = NAND(sa, qb), qb = NAND(sb, q); sa low sets q.
+NPQ1 q sa VDD VDD pmos_lvt l=20n nfin=1 $ NAND q
+NPQ2 q qb VDD VDD pmos_lvt l=20n nfin=1 $ NAND q
+NQ1 q sa nq VSS nmos_lvt l=20n nfin=2 $ NAND q
+NQ2 nq qb VSS VSS nmos_lvt l=20n nfin=2 $ NAND q
+NPB1 qb sb VDD VDD pmos_lvt l=20n nfin=1 $ NAND qb
+NPB2 qb q VDD VDD pmos_lvt l=20n nfin=1 $ NAND qb
+NB1 qb sb nb VSS nmos_lvt l=20n nfin=2 $ NAND qb
+NB2 nb q VSS VSS nmos_lvt l=20n nfin=2 $ NAND qb
+NOP OUT qb VDD VDD pmos_lvt l=20n nfin=2 $ OUT = not qb = q, to the logic
+NON OUT qb VSS VSS nmos_lvt l=20n nfin=2 $ OUT drive
+NDP qd q VDD VDD pmos_lvt l=20n nfin=2 $ dummy on q: the latch's two sides load alike
+NDN qd q VSS VSS nmos_lvt l=20n nfin=2 $ dummy
+CW_s0n s0n VSS {0.15f*cscale*wire} $ local wire
+CW_s1n s1n VSS {0.15f*cscale*wire} $ local wire
+CW_e0p e0p VSS {0.15f*cscale*wire} $ local wire
+CW_e1p e1p VSS {0.15f*cscale*wire} $ local wire
+CW_e2p e2p VSS {0.15f*cscale*wire} $ local wire
+CW_e3p e3p VSS {0.15f*cscale*wire} $ local wire
+CW_e0 e0 VSS {0.15f*cscale*wire} $ local wire
+CW_e1 e1 VSS {0.15f*cscale*wire} $ local wire
+CW_e2 e2 VSS {0.15f*cscale*wire} $ local wire
+CW_e3 e3 VSS {0.15f*cscale*wire} $ local wire
+CW_e0n e0n VSS {0.15f*cscale*wire} $ local wire
+CW_e1n e1n VSS {0.15f*cscale*wire} $ local wire
+CW_e2n e2n VSS {0.15f*cscale*wire} $ local wire
+CW_e3n e3n VSS {0.15f*cscale*wire} $ local wire
+CW_mx mx VSS {0.15f*cscale*wire} $ local wire
+CW_f1 f1 VSS {0.15f*cscale*wire} $ local wire
+CW_inp inp VSS {0.15f*cscale*wire} $ local wire
+CW_h h VSS {0.15f*cscale*wire} $ local wire
+CW_g1 g1 VSS {0.15f*cscale*wire} $ local wire
+CW_inn inn VSS {0.15f*cscale*wire} $ local wire
+CW_chn chn VSS {0.15f*cscale*wire} $ local wire
+CW_cp cp VSS {0.15f*cscale*wire} $ local wire
+CW_cn cn VSS {0.15f*cscale*wire} $ local wire
+CW_tail tail VSS {0.15f*cscale*wire} $ local wire
+CW_xa xa VSS {0.15f*cscale*wire} $ local wire
+CW_xb xb VSS {0.15f*cscale*wire} $ local wire
+CW_sa sa VSS {0.15f*cscale*wire} $ local wire
+CW_sb sb VSS {0.15f*cscale*wire} $ local wire
+CW_q q VSS {0.15f*cscale*wire} $ local wire
+CW_qb qb VSS {0.15f*cscale*wire} $ local wire
+CW_nq nq VSS {0.15f*cscale*wire} $ local wire
+CW_nb nb VSS {0.15f*cscale*wire} $ local wire
+CW_qd qd VSS {0.15f*cscale*wire} $ local wire
 .ends dcd
-
-* 2-input NOR with its complement output, 1-fin devices (static select lines)
-.subckt dcd_nor2 VDD VSS A B Y YB
-Npa m A VDD VDD pmos_lvt l=20n nfin=2 $ series pull-up, 2 fins
-Npb Y B m VDD pmos_lvt l=20n nfin=2 $ series pull-up
-Nna Y A VSS VSS nmos_lvt l=20n nfin=1 $ pull-down
-Nnb Y B VSS VSS nmos_lvt l=20n nfin=1 $ pull-down
-Nin YB Y VSS VSS nmos_lvt l=20n nfin=1 $ complement
-Nip YB Y VDD VDD pmos_lvt l=20n nfin=1 $ complement
-.ends dcd_nor2
-
-* transmission gate: A to B when G = 1 (GB = 0)
-.subckt dcd_tg A B G GB VDD VSS
-Nn A G B VSS nmos_lvt l=20n nfin=1 $ 1 fin: light on the spine, 2 ns RC is ample at 31.25 MHz
-Np A GB B VDD pmos_lvt l=20n nfin=1 $ 1 fin
-.ends dcd_tg

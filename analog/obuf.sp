@@ -1,37 +1,36 @@
-* obuf: output buffer of one phase into the 20 fF spine (Azorq architecture, Blocks and ports).
-* Four inversions (non-inverting): the standard input stage, two tapering stages, and a last stage whose
-* pull-up is fixed and whose pull-down is a fixed leg beside five binary legs that T4..T0 enable. T moves
-* only the falling edge, so the rising (sampling) edges stay where the ring puts them; T = 16 is nominal.
-* The last stage is sized for 20 fF of spine plus 1 fF of wire and the detector's mux at 4.5 GHz: edges
-* of about 15 ps. Stages taper by about 3.
+* obuf: phase output buffer with falling-edge duty trim (Azorq architecture, Blocks and ports).
+* Non-inverting chain of four inverters from the standard input stage (nfin 2/2, the load every ring
+* node sees) into the 20 fF spine (the load is in the top). T = T4..T0 sets the last stage's pull-down
+* strength only: the falling edge moves, the rising (sampling) edge stays (within 0.5 ps over all codes).
+* Duty at 4 GHz, tt (bench outputs): T = 0 about 58 %, T = 16 about 50 %, T = 31 about 48 %. The delay of
+* the falling edge goes as 1/(strength), so steps are largest at the weak end (see the datasheet).
 .subckt obuf VDD VSS IN T0 T1 T2 T3 T4 OUT
-N1n a IN VSS VSS nmos_lvt l=20n nfin=2 $ standard input stage: the same load on every ring node
-N1p a IN VDD VDD pmos_lvt l=20n nfin=2 $ standard input stage
-N2n b a VSS VSS nmos_lvt l=20n nfin=6 $ taper x3
-N2p b a VDD VDD pmos_lvt l=20n nfin=6 $ taper x3
-N3n c b VSS VSS nmos_lvt l=20n nfin=20 $ taper x3.3: drives the last stage's 63 fins of gate
-N3p c b VDD VDD pmos_lvt l=20n nfin=20 $ taper x3.3
-N4p OUT c VDD VDD pmos_lvt l=20n nfin=24 $ fixed pull-up: rising edge about 15 ps into 21 fF
-N4n OUT c VSS VSS nmos_lvt l=20n nfin=8 $ fixed pull-down leg; the trim legs add to it
-* trim legs (nodes l0..l4; SPICE names are case-blind, so never t0..t4 beside ports T0..T4):
-* data device in series with an enable device, 2^k fins each; with T = 16 the pull-down
-* totals about 8 + 16/2 fins of series-halved strength, near the pull-up's, for 50 % duty
-N4d0 OUT c l0 VSS nmos_lvt l=20n nfin=1 $ trim LSB leg
-N4e0 l0 T0 VSS VSS nmos_lvt l=20n nfin=1 $ trim LSB enable
-N4d1 OUT c l1 VSS nmos_lvt l=20n nfin=2 $ trim leg x2
-N4e1 l1 T1 VSS VSS nmos_lvt l=20n nfin=2 $ trim enable x2
-N4d2 OUT c l2 VSS nmos_lvt l=20n nfin=4 $ trim leg x4
-N4e2 l2 T2 VSS VSS nmos_lvt l=20n nfin=4 $ trim enable x4
-N4d3 OUT c l3 VSS nmos_lvt l=20n nfin=8 $ trim leg x8
-N4e3 l3 T3 VSS VSS nmos_lvt l=20n nfin=8 $ trim enable x8
-N4d4 OUT c l4 VSS nmos_lvt l=20n nfin=16 $ trim leg x16 (MSB: on at the nominal code)
-N4e4 l4 T4 VSS VSS nmos_lvt l=20n nfin=16 $ trim enable x16
-Cwa a VSS {0.15f*cscale*wire} $ local wire
-Cwb b VSS {0.15f*cscale*wire} $ local wire
-Cwc c VSS {0.15f*cscale*wire} $ local wire
-Cw0 l0 VSS {0.15f*cscale*wire} $ local wire
-Cw1 l1 VSS {0.15f*cscale*wire} $ local wire
-Cw2 l2 VSS {0.15f*cscale*wire} $ local wire
-Cw3 l3 VSS {0.15f*cscale*wire} $ local wire
-Cw4 l4 VSS {0.15f*cscale*wire} $ local wire
+N1P a1 IN VDD VDD pmos_lvt l=20n nfin=2 $ standard input stage (the ring's load, same as the dco's dummies)
+N1N a1 IN VSS VSS nmos_lvt l=20n nfin=2 $ standard input stage
+N2P a2 a1 VDD VDD pmos_lvt l=20n nfin=4 $ taper x2: fan-out about 4 into stage 3
+N2N a2 a1 VSS VSS nmos_lvt l=20n nfin=4 $ taper
+N3P a3 a2 VDD VDD pmos_lvt l=20n nfin=16 $ drives the last stage's gates (about 3 fF): a sharp a3 edge keeps the trim effective at strong codes
+N3N a3 a2 VSS VSS nmos_lvt l=20n nfin=16 $ drives the last stage's gates
+N4P OUT a3 VDD VDD pmos_lvt l=20n nfin=14 $ rising (sampling) edge into 20 fF; 14 fins set duty 50 % at T = 16
+NF OUT a3 VSS VSS nmos_lvt l=20n nfin=5 $ fixed pull-down: the weakest falling edge (T = 0); 4 fins did not swing at ss
+* Trim legs: input device (short, fast) over a long-channel switch that sets the leg's strength. l=100n
+* makes one unit about a tenth of a fin: 31 units add about 0.8 of the fixed leg (span about 14 % duty).
+NI0 OUT a3 m0 VSS nmos_lvt l=20n nfin=1 $ leg 0 input device
+NI1 OUT a3 m1 VSS nmos_lvt l=20n nfin=2 $ leg 1 input device
+NI2 OUT a3 m2 VSS nmos_lvt l=20n nfin=4 $ leg 2 input device
+NI3 OUT a3 m3 VSS nmos_lvt l=20n nfin=8 $ leg 3 input device
+NI4 OUT a3 m4 VSS nmos_lvt l=20n nfin=16 $ leg 4 input device
+NT0 m0 T0 VSS VSS nmos_lvt l=100n nfin=1 $ leg 0 switch, weight 1
+NT1 m1 T1 VSS VSS nmos_lvt l=100n nfin=2 $ leg 1 switch, weight 2
+NT2 m2 T2 VSS VSS nmos_lvt l=100n nfin=4 $ leg 2 switch, weight 4
+NT3 m3 T3 VSS VSS nmos_lvt l=100n nfin=8 $ leg 3 switch, weight 8
+NT4 m4 T4 VSS VSS nmos_lvt l=100n nfin=16 $ leg 4 switch, weight 16
+CW1 a1 VSS {0.15f*cscale*wire} $ local wire
+CW2 a2 VSS {0.15f*cscale*wire} $ local wire
+CW3 a3 VSS {0.15f*cscale*wire} $ local wire
+CW4 m0 VSS {0.15f*cscale*wire} $ local wire
+CW5 m1 VSS {0.15f*cscale*wire} $ local wire
+CW6 m2 VSS {0.15f*cscale*wire} $ local wire
+CW7 m3 VSS {0.15f*cscale*wire} $ local wire
+CW8 m4 VSS {0.15f*cscale*wire} $ local wire
 .ends obuf

@@ -44,16 +44,23 @@ state is SIGNOFF OPEN: the rows and parts in signoff/pending are not met or not 
 | 4. jitter | <= 4.5 ps | not estimated | | | pending |
 | 5. quadrature | <= 2.5 ps | not built | | | pending |
 | 6. duty after trim | 50 +- 1.5 % | not built | | | pending |
-| 7. phase error in lock, pe_pp_ps | <= 10 ps | LOOP_TT_PP | LOOP_SS_PP | run stops | loop bench, schematic |
-| 8. power, power_mw | <= 16 mW (tt) | LOOP_TT_P | (LOOP_SS_P) | | loop bench, schematic |
-| lock on transistors, typical (locked) | 1 | LOOP_TT_L | | | loop bench, schematic |
-| lock on transistors, every corner (locked) | 1 | LOOP_TT_L | LOOP_SS_L | run stops | loop bench, schematic |
+| 7. phase error in lock, pe_pp_ps | <= 10 ps | 8.08 | 9.12 | run stops | loop bench, schematic |
+| 8. power, power_mw | <= 16 mW (tt) | 0.65 | (0.93) | | loop bench, schematic |
+| lock on transistors, typical (locked) | 1 | 1 | | | loop bench, schematic |
+| lock on transistors, every corner (locked) | 1 | 1 | 1 | run stops | loop bench, schematic |
 | model against transistors | <= 20 % | not built | | | pending |
 | logic bench: failures, cases | 0, >= 3 | 0, 23 | | | logic bench, RTL |
 | reset test: unknown outputs | 0 | 0 | | | reset bench, RTL (Icarus) |
 | logic flow: slack, violations | >= 0, 0 | not built | | | pending |
 | divider counts (project row) | 0 wrong of 9 | 0 | 0 | 0 | divider bench, schematic |
 
+
+At ff the loop bench's closed-loop pass stops with "Timestep too small" at its first reference edge, so
+rows 7 and lock-on-every-corner have no ff figure; the dco bench's ff column is from a 2 ps largest step.
+The figures of the dco (tt, ss), model, divider, logic and reset benches are from a whole `signoff run` on a clean
+clone, the dco's ff column from `signoff sim ... dco --corner ff`, and the loop figures from `signoff sim ... loop --corner tt` and `--corner ss` on the same sources as
+committed, since the small blocks' last revision landed after that whole run. Design notes with every
+bench figure: docs/blocks; the datasheet: docs/datasheet.md.
 
 Not run or not built: see signoff/pending (printed by CI), which lists every row, cell and fault of the
 specification that is not met or not built yet, each with its reason.

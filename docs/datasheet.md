@@ -22,10 +22,10 @@ figure is from an extracted netlist. The noise figures (jitter) are not estimate
 | 4. jitter | <= 4.5 ps | not estimated | | | pending |
 | 5. quadrature | <= 2.5 ps | not built | | | pending |
 | 6. duty after trim | 50 +- 1.5 % | not built | | | pending |
-| 7. phase error in lock, pe_pp_ps | <= 10 ps | LOOP_TT_PP | LOOP_SS_PP | run stops | loop bench, schematic |
-| 8. power, power_mw | <= 16 mW (tt) | LOOP_TT_P | (LOOP_SS_P) | | loop bench, schematic |
-| lock on transistors, typical (locked) | 1 | LOOP_TT_L | | | loop bench, schematic |
-| lock on transistors, every corner (locked) | 1 | LOOP_TT_L | LOOP_SS_L | run stops | loop bench, schematic |
+| 7. phase error in lock, pe_pp_ps | <= 10 ps | 8.08 | 9.12 | run stops | loop bench, schematic |
+| 8. power, power_mw | <= 16 mW (tt) | 0.65 | (0.93) | | loop bench, schematic |
+| lock on transistors, typical (locked) | 1 | 1 | | | loop bench, schematic |
+| lock on transistors, every corner (locked) | 1 | 1 | 1 | run stops | loop bench, schematic |
 | model against transistors | <= 20 % | not built | | | pending |
 | logic bench: failures, cases | 0, >= 3 | 0, 23 | | | logic bench, RTL |
 | reset test: unknown outputs | 0 | 0 | | | reset bench, RTL (Icarus) |

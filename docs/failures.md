@@ -321,3 +321,13 @@ Each entry: symptom, cause, fix.
 - Cause: the bench treated missing divided edges as unreadable data.
 - Fix: a case with fewer divided edges than its run holds is a wrong division and counts in
   wrong_counts; the bench goes on with the other cases.
+
+### The closed loop stops at the fast corner (open)
+- Symptom: at ff the loop bench's runs stop with "Timestep too small": first in a probe at a 2 ps largest
+  step, then (1.5 ps) in the closed-loop pass at a DCO dummy's internal node ("singular matrix"), and with
+  1 Tohm to ground on every node, at the first reference edge ("cause unrecorded").
+- Cause: not found. The fast corner's sharper edges need a smaller step; a 1 ps step ran past the failing
+  point in a 32 ns trial (with an earlier bbpd). The DCO's dummy gate load (drain, source and bulk on VSS)
+  is a likely numerical weak point.
+- Fix: not yet. Candidates: a 1 ps step at ff with the specification's two-run substitute to keep CI's
+  time, and a dummy gate load with a drain node of its own.

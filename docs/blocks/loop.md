@@ -42,7 +42,26 @@ Loop top). The deck starts from zero (uic).
 
 ## Figures (schematic)
 
-LOOP_FIGURES
+From `signoff sim signoff/azorq.toml loop --corner X` on the committed blocks (the same bench that CI
+runs); the preset is what the bench found at that corner.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| preset (R, C, F) | 1, 2, 98 | 3, 7, 48 | 1, 23, 66 before its secant steps |
+| preset_est_err_pct (the line's estimate, before the secant steps) | -0.071 | -0.307 | +0.003 |
+| pass1_freq_err_pct (after the secant steps, DCO settled) | -0.018 | -0.007 | -0.006 |
+| refrx_delay_ps | 22.4 | 28.2 | |
+| start_pe_ps (DIVR - REFCK at the first sampling edge) | 9.92 | 9.99 | |
+| locked (last 16 cycles within +-10 ps, no slip) | 1 | 1 | run stops |
+| pe_pp_ps (last 16 cycles) | 8.08 | 9.12 | |
+| pe_mean_ps | -3.53 | +0.55 | |
+| power_mw (whole analog top) | 0.65 | 0.93 | |
+
+At ff the closed-loop pass stops with "Timestep too small" at the first reference edge (9.9 ns), so
+there is no ff figure (signoff/pending). The phase error at tt peaks at 16.6 ps eight cycles after the
+start (the integral path needs a few cycles to turn the frequency) and comes within +-6 ps after 25
+cycles; the run is a slow limit cycle of about +-5 ps: the proportional step (0.69 MHz, 0.7 ps a cycle)
+against the integral path's 1/8 LSB a cycle.
 
 Lock transient at tt: docs/img/lock_loop_tt.png, made by tools/azq/plot_loop.py from the loop bench's
 phase_error_ps.txt of that run.
