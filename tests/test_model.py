@@ -1,6 +1,6 @@
 """Tests of the model's measurements (tools/azq/model.py) on a cold start in miniature.
 
-tests/cases/model_events.vcd: M = 16, enable at 20 ns; states 6 (100 ns), 7 (200), 8 (300), 9, 10;
+tests/cases/model_events_vcd.txt (a small event dump in VCD text form): M = 16, enable at 20 ns; states 6 (100 ns), 7 (200), 8 (300), 9, 10;
 codes written at 110, 290 and 304 ns; lock up at 600, down at 650, up at 700 ns for good; DIVR 30 ps
 late until 740 ns, then 3 +- 1 ps. tests/cases/model_freq.txt: 4.00 GHz, but 3.96 GHz over 110..200 ns
 (the fitted code) and 4.02 GHz over 290..304 ns (the estimate's code).
@@ -14,7 +14,7 @@ import pytest
 from azq import model
 
 CASES = Path(__file__).resolve().parent / "cases"
-VCD = CASES / "model_events.vcd"
+VCD = CASES / "model_events_vcd.txt"
 FREQ = CASES / "model_freq.txt"
 
 
