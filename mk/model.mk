@@ -2,7 +2,7 @@
 #   make model-osdi    build/model/azq_dco.osdi, the model DCO compiled by OpenVAF
 #   make model-test    the model's measurement tests (tests/test_model.py)
 #   make model-bench   the model bench at the typical corner under signoff (needs the logic's build too)
-#   make model-plot    docs/img/lock_model_tt.png from the last typical-corner model bench run
+#   make model-plot    doc/img/lock_model_tt.png from the last typical-corner model bench run
 
 MODEL_BUILD := build/model
 OPENVAF     ?= openvaf
@@ -22,4 +22,4 @@ model-bench: model-osdi logic-cosim
 	signoff sim signoff/azorq.toml model --corner tt
 
 model-plot:
-	$(PYTHON) benches/model.py --plot build/signoff/azorq.sim.model/spec/model/tt docs/img/lock_model_tt.png
+	$(PYTHON) benches/model.py --plot build/signoff/azorq.sim.model/spec/model/tt doc/img/lock_model_tt.png

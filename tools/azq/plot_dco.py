@@ -1,5 +1,5 @@
 """Tuning curves of the DCO from the dco bench's dco_tables.json: band (F=0..127) of every coarse code,
-per range. Usage: python3 tools/azq/plot_dco.py build/.../dco_tables.json docs/img/dco_tuning_tt.png"""
+per range. Usage: python3 tools/azq/plot_dco.py build/.../dco_tables.json doc/img/dco_tuning_tt.png"""
 
 import json
 import sys

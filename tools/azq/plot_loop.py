@@ -1,6 +1,6 @@
 """Lock transient of the closed loop on transistors: phase error per reference cycle, from the loop
 bench's phase_error_ps.txt (written in its run folder).
-Usage: python3 tools/azq/plot_loop.py RUN_FOLDER/phase_error_ps.txt docs/img/lock_loop_tt.png [TITLE]"""
+Usage: python3 tools/azq/plot_loop.py RUN_FOLDER/phase_error_ps.txt doc/img/lock_loop_tt.png [TITLE]"""
 
 import sys
 

@@ -60,7 +60,7 @@ rows 7 and lock-on-every-corner have no ff figure; the dco bench's ff column is 
 The figures of the dco (tt, ss), model, divider, logic and reset benches are from a whole `signoff run` on a clean
 clone, the dco's ff column from `signoff sim ... dco --corner ff`, and the loop figures from `signoff sim ... loop --corner tt` and `--corner ss` on the same sources as
 committed, since the small blocks' last revision landed after that whole run. Design notes with every
-bench figure: docs/blocks; the datasheet: docs/datasheet.md.
+bench figure: doc/blocks; the datasheet: doc/datasheet.md.
 
 Not run or not built: see signoff/pending (printed by CI), which lists every row, cell and fault of the
 specification that is not met or not built yet, each with its reason.
@@ -90,9 +90,9 @@ XSPICE), Verilator, Icarus Verilog, OpenVAF, Yosys and the ASAP7 kit under $PDK_
 | benches/ | the benches that signoff/azorq.toml names: dco, divider, loop, model, logic, reset; frontend (refrx, bbpd) and outputs (obuf, dcd), which no row runs yet |
 | tools/azq/ | the measurement scripts (product code; tests in tests/) and the plot scripts |
 | signoff/ | azorq.limits.toml (the specification's rows, an unchanged copy of the locked file), azorq.toml (cells, benches, faults), pending |
-| docs/ | datasheet, blocks/ (design notes), review.md (review findings and their tests), failures.md, img/ |
+| doc/ | datasheet, blocks/ (design notes), review.md (review findings and their tests), failures.md, img/ |
 | doc/ | the second review of the plan |
 | tests/ | pytest tests, cases/ (inputs written here), faults/ (planted bugs as patches) |
 
-Plots: docs/img/dco_tuning_tt.png (tuning curves at tt, schematic), docs/img/lock_model_tt.png (cold start
-at tt, model), docs/img/lock_loop_tt.png (closed loop on transistors at tt, schematic).
+Plots: doc/img/dco_tuning_tt.png (tuning curves at tt, schematic), doc/img/lock_model_tt.png (cold start
+at tt, model), doc/img/lock_loop_tt.png (closed loop on transistors at tt, schematic).

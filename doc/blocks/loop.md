@@ -63,7 +63,7 @@ start (the integral path needs a few cycles to turn the frequency) and comes wit
 cycles; the run is a slow limit cycle of about +-5 ps: the proportional step (0.69 MHz, 0.7 ps a cycle)
 against the integral path's 1/8 LSB a cycle.
 
-Lock transient at tt: docs/img/lock_loop_tt.png, made by tools/azq/plot_loop.py from the loop bench's
+Lock transient at tt: doc/img/lock_loop_tt.png, made by tools/azq/plot_loop.py from the loop bench's
 phase_error_ps.txt of that run.
 
 ## Not run or not met

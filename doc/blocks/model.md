@@ -122,8 +122,8 @@ the bench, not a figure). pe p-p: the phase error's spread over the last 32 refe
 
 ![cold start at tt, M = 16](../img/lock_model_tt.png)
 
-docs/img/lock_model_tt.png: M = 16, DCO phase 0, from that tt run; made by `make model-plot`
-(`python3 benches/model.py --plot build/signoff/azorq.sim.model/spec/model/tt docs/img/lock_model_tt.png`)
+doc/img/lock_model_tt.png: M = 16, DCO phase 0, from that tt run; made by `make model-plot`
+(`python3 benches/model.py --plot build/signoff/azorq.sim.model/spec/model/tt doc/img/lock_model_tt.png`)
 right after the bench (signoff empties its run folders on the next run).
 
 ### ss (0.665 V, 125 C, cscale 1.2)

@@ -36,7 +36,7 @@ figure is from an extracted netlist. The noise figures (jitter) are not estimate
 ## Blocks
 
 Design notes with sizes and every bench figure: the DCO, divider, refrx, bbpd, obuf, dcd, logic and model
-notes under docs/blocks (titles "DCO", "Divider", "refrx", "bbpd", "obuf", "dcd", "Logic", "Behavioural
+notes under doc/blocks (titles "DCO", "Divider", "refrx", "bbpd", "obuf", "dcd", "Logic", "Behavioural
 model").
 
 | block | devices | job | key figures (schematic unless marked) |
@@ -70,7 +70,7 @@ with doubled wires. Those ff figures are from a run at a 4 ps step; at the bench
 wire = 2 run stops with "Timestep too small" (at 25.7 ns, on a code source), so the stretch rows at ff
 with doubled wires print as not measured. Quadrature with doubled wires is not measured (no quad bench).
 
-Tuning curves at tt: docs/img/dco_tuning_tt.png (made by tools/azq/plot_dco.py from the dco bench's
+Tuning curves at tt: doc/img/dco_tuning_tt.png (made by tools/azq/plot_dco.py from the dco bench's
 table).
 
 ## Behavioural model (model bench, model fitted at each corner)
@@ -82,7 +82,7 @@ table).
 | est_err_pct at M = 16 | 0.10 | 0.22 | 0.40 | |
 | lock_us at M = 16 | 1.713 | 1.645 | 1.445 | |
 
-Cold start at tt, M = 16: docs/img/lock_model_tt.png (made by `make model-plot`).
+Cold start at tt, M = 16: doc/img/lock_model_tt.png (made by `make model-plot`).
 
 ## Not measured yet
 

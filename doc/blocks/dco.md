@@ -111,8 +111,8 @@ ss 644 s, ff 413 s.
 
 ## Plot
 
-docs/img/dco_tuning_tt.png: band of every coarse code (F = 0 top edge, F = 127 bottom edge) per range
-at tt, transistors; made by `python3 tools/azq/plot_dco.py RUN/dco_tables.json docs/img/dco_tuning_tt.png`
+doc/img/dco_tuning_tt.png: band of every coarse code (F = 0 top edge, F = 127 bottom edge) per range
+at tt, transistors; made by `python3 tools/azq/plot_dco.py RUN/dco_tables.json doc/img/dco_tuning_tt.png`
 from the tt run of the bench, second cut (RUN = build/signoff/azorq.sim.dco/spec/dco/tt).
 
 ## Not run
