@@ -10,8 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all build loop pytest test clean
 all: loop
 
-include mk/logic.mk
-include mk/model.mk
+include $(sort $(wildcard mk/*.mk))
 
 build: logic-cosim model-osdi
 
