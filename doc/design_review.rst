@@ -1,37 +1,285 @@
-Azorq: second review of the plan
-================================
+Azorq review table
+==================
 
-Five cases found by reading plan revision 2 against the specification, with nothing simulated at the
-time. Each held for the plan as written; below, in short, why, and what this project does about it.
-The project's review table (Azorq review table, second review) names the test or run of each.
+Every finding of the Azorq design review (DR-1 to DR-12 on plan revision 1, DR-13 to DR-24 on the first
+loop, DR-25 to DR-29 on plan revision 3) and of the second review of the plan (R2-1 to R2-5) is listed
+here with the test or run that covers it and its state in the current sources. A finding is closed only
+where its test exists and its figure is met in a recorded run, and "in work" marks a block that is being
+rebuilt to the fix, whose state is set by the next whole sign-off run. Severity is high where a binding
+row fails or the loop does not lock, medium where a check or a figure loses its meaning or CI its time,
+and low where only margin or a stretch row is at stake.
 
-1. Coarse/fine hand-over without a landing code
------------------------------------------------
-One coarse step is about 121 fine codes, but the plan moved C only when F left [8, 119], a window of 112
-codes, so a crossing could land outside the window and move C back: C toggles at every band edge under
-supply or temperature drift. The logic now moves C only when the integral code leaves [2, 125] and lands
-121 codes away, frequency-continuous; the logic bench drifts across a band edge both ways.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 24 22 15
 
-2. Slip monitor sampling DIV in its synchroniser's aperture
-----------------------------------------------------------
-In lock DIV's edge sits next to REFCK's rising edge, so a window opened and closed on that edge can count
-31 or 33 with no slip and drop lock falsely. The in-lock window is now opened and closed on REFCK's
-falling edge, about 2 ns from the DIV edge. Still open: a check of that separation over M and corners.
-
-3. Acquisition unable to remove the error it is handed
-------------------------------------------------------
-With Kp 8 and Ki 1/2 for 64 cycles the plan's acquisition cannot pull in a phase error of up to 2 ns and
-a residual frequency error of 0.8 %; the logic bench showed exactly that (a limit cycle of about 1.3 ns).
-The divider is released from a reference edge at ACQUIRE, and acquisition runs in gears whose gains
-halve at sign reversals. Still open: lock_us swept over starting phase and count residual.
-
-4. Acquisition gains after a coarse move in lock
-------------------------------------------------
-Kp 8 for 32 cycles after each C move gives about 24 ps peak-to-peak while lock is shown. Tracking gains
-now stay after a C move. Still open: a closed transistor run that crosses a coarse step.
-
-5. No figure on the transistor divider except at M = 16
--------------------------------------------------------
-Neither the limits nor the plan judged the divider at M other than 16, the extension for 12..15, or the
-retimer's aperture. The divider bench divides every M from 12 to 18 at M x 250 MHz and counts in
-counting mode at every corner, and its wrong-count figure is a row of the project's configuration.
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - DR-1
+     - K_F of 2.7-4.3 MHz/LSB with latency 2 gives a (2d+1) = 5 step limit cycle, 14 ps peak-to-peak at
+       tt and about 20 ps at ss
+     - high
+     - four drive ranges R[1:0], 7-bit fine bank (K_F <= 1.5 MHz/LSB), proportional bank driven from the
+       BBPD latch with no logic in the path, budgets with (2d+1)
+     - ``dco`` bench kf_mhz_per_lsb and dfp_mhz at every corner; ``loop`` bench pe_pp_ps at every
+       corner; model jitter split with the limit cycle named
+     - in work: K_F 0.83-1.02 MHz/LSB and Df_P 0.69-0.77 MHz on the first DCO, but no ff pe_pp_ps and
+       no jitter split yet
+   * - DR-2
+     - at ss every target lies at C = 0-8, so the two-point line extrapolates and the estimate misses by
+       5-6 % at M = 17-18
+     - high
+     - a range count first, a third count at the estimate corrected by secant, the model on the measured
+       coarse table of each range
+     - ``model`` bench est_err_pct at every corner, M = 12..18, several count-window phases
+     - in work: 0.80 / 0.71 / 0.40 % at tt / ss / ff on the first loop (model), to be rerun on the
+       rebuilt DCO and model
+   * - DR-3
+     - ERR_CAL for codes the DCO can reach (estimate at C = -0.5 at ss, M = 18)
+     - high
+     - clamp within one code of a rail; ERR_CAL only when no range reaches M beyond the count uncertainty
+     - logic bench cases lock_just_reaches_4g5_m18, err_cal_too_slow_m18, err_cal_too_fast_m12
+     - closed: the three cases pass (logic bench, whole run of the first loop)
+   * - DR-4
+     - a 1.6-10 % frequency error shows short sign runs and a steady integral, so lock is flagged off
+       frequency
+     - high
+     - a slip monitor counts DIV against 32 reference cycles in lock; a slip is loss of lock
+     - logic bench cases step_up_3pct, step_down_3pct
+     - closed: loss of lock and relock in both cases (logic bench, whole run of the first loop)
+   * - DR-5
+     - re-centring F on a fine rail jumps 29 LSB and can toggle C between two codes; a new M on the
+       stored line makes the same jump
+     - high
+     - C and F as one code moved by the integral path alone; a new M rescales the line by one count at
+       C = 16 (carry window and step as revised by DR-26)
+     - logic bench cases preset_f1, preset_f126, m_change_16_17_16
+     - closed: all three pass (logic bench, whole run of the first loop); the carry is reworked under
+       DR-26
+   * - DR-6
+     - at ff a code below about C = 10 passes the divider's 5.5 GHz, the dropped pulses read as "late"
+       and the loop runs away to C = 0
+     - high
+     - reset and errors leave the slowest setting; C clamped at the floor code for 5.0 GHz; loss of lock
+       at a rail recounts
+     - logic bench case dr6_ff_m18_dropping_divider; ``divider`` bench counting at 5.5 GHz (wrong_counts)
+     - closed: the case passes (logic bench) and wrong_counts is 0 at tt, ss and ff (divider bench,
+       schematic), both from the whole run of the first loop
+   * - DR-7
+     - the +8 LSB agreement step in tracking outruns the proportional path, slips a cycle and needs over
+       1 us of transistor transient
+     - medium
+     - replaced by the response comparison of DR-27 on ten transistor reference cycles
+     - ``loop`` bench agree_err_pct at every corner
+     - in work (with DR-27)
+   * - DR-8
+     - quadrature interval is a difference of two phases; worst of 8 seeds about 2.6 ps at ss; fine bits
+       on single nodes add 0.7 ps of code-dependent skew
+     - high
+     - buffer delay sigma <= 0.3 ps at ss; every bank bit loads all 8 ring nodes alike
+     - ``quad`` bench qerr_ps, 8 seeds, at every corner and two fine codes
+     - open: every bank bit is drawn on all 8 nodes, but no quad bench exists (pending row quadrature)
+   * - DR-9
+     - trimming the last stage moved the rising (sampling) edges by 1.25-2.5 ps per 1 % of duty
+     - high
+     - the trim sets the last stage's pull-down only; quadrature is also measured after trim
+     - ``outputs`` bench obuf_rise_shift_ps; ``quad`` bench at the duty bench's trim codes
+     - open: rising edge moves 0.61 / 7.7 / 0.30 ps over all codes at tt / ss / ff (outputs bench,
+       schematic), unmet at ss; no quad or duty bench
+   * - DR-10
+     - a full duty SAR is 1.3 M time points a seed and the agreement and settling runs take hours on
+       transistors
+     - medium
+     - duty composed from the detector's chopped offset and buffer duty at trim codes; short loop runs;
+       the two-run substitute where a corner passes 30 minutes
+     - CI prints each bench's minutes at each corner and the budget line
+     - in work (with DR-22, DR-23 and DR-28)
+   * - DR-11
+     - 5 mV of 1 MHz ripple moves an unstarved ring about 30 MHz, beyond the tracking slew
+     - low
+     - supply sensitivity budgeted (5 MHz/mV in revision 3); tracking Ki set by the jitter row, ripple
+       printed (DR-29)
+     - ``dco`` bench ksup_mhz_per_mv; ``model`` bench ripple_pp_ps (stretch)
+     - in work: 8.35-8.97 MHz/mV on the first DCO (schematic); ripple_pp_ps not built
+   * - DR-12
+     - retimer phase in its aperture at some M; slow cells while counting hot; bridge inverters invert
+       codes; dcd fed from ring nodes; power split to 12.3 mW
+     - low
+     - retiming phase chosen per aperture; bridges enter through two inverters of ours; dcd on the
+       spine; power split in the plan
+     - ``divider`` bench retime_margin_ps and counting at 1.0 GHz at ss; ``outputs`` bench dcd from
+       spine-like clocks; ``loop`` bench power by block
+     - open: divider 0 wrong of 9 with margin >= 64.6 ps and dcd 0 wrong of 4 at every corner
+       (schematic); power by block not measured in the loop
+   * - DR-13
+     - the starved header swings the ring 0 to 0.35-0.62 V while every reader trips at VDD/2: buffered
+       duty 34-41 % and trim short at ff; reader trip sigma adds 1-2 ps of interval error
+     - high
+     - rail-to-rail ring with ranges by switched drive slices, no supply starving; untrimmed buffered
+       duty 50 +- 3 % at every corner
+     - ``dco`` bench node swing and untrimmed buffered duty at 4 GHz; ``quad`` and ``duty`` benches at
+       every corner
+     - in work (DCO)
+   * - DR-14
+     - the fine span measures 118-134 LSB a coarse step while a carry moves F by the drawn 121: 3-12 LSB
+       off, a sign run past 32 and loss of lock at every carry
+     - high
+     - fine span 121 +- 2 LSB at every range, code and corner; the loop holds 10 ps across a carry for
+       any step of 117-125 LSB
+     - ``dco`` bench least and largest coarse step in fine LSB; logic bench carries at 117 and 125; a
+       model run across a carry at every corner
+     - in work (DCO and logic)
+   * - DR-15
+     - the integral reaches F in whole LSB, so a fractional target is held by a slow toggle of about
+       +-5 ps over 38 cycles, judged over a 16-cycle window
+     - high
+     - first-order sigma-delta of the integral's fraction onto F; phase error judged over at least two
+       limit-cycle periods
+     - ``loop`` bench settling run pe_pp_ps at every corner
+     - in work (logic and loop bench)
+   * - DR-16
+     - bank plates carry no wire load; with 0.15 fF each the coarse step 15 -> 16 exceeds the fine span
+       (band overlap -17 %)
+     - high
+     - coarse bits from identical unit cells, each plate with its own wire; fine cells sized with their
+       plate wire
+     - ``dco`` bench overlap_min_pct with every plate wire in the netlist
+     - in work (DCO)
+   * - DR-17
+     - the detector reads mean voltage, which equals crossing duty only for symmetric edges, and its
+       bench used ideal edges
+     - medium
+     - its error against the crossing duty of the real buffer edges is measured and budgeted
+     - ``duty`` bench: obuf into the 20 fF spine into dcd, detector balance against crossing duty
+     - open: no duty bench (pending row duty)
+   * - DR-18
+     - lock in 1.92 us against 2 us; the sequence as built can take about 620 cycles (2.5 us)
+     - high
+     - worst case 450 cycles (1.8 us) by construction; first acquisition step from the measured K_F
+     - ``model`` bench lock_us over starting phase and count residual at every corner; logic bench worst
+       sequence length
+     - in work (logic and model)
+   * - DR-19
+     - at tt, M = 17-18 pick R3 and count at 5.3 GHz, above the 5.0 GHz floor
+     - high
+     - range chosen from counts at C = 31; no count above the midscale code, at most 5.5 GHz
+     - ``model`` bench highest frequency counted at each corner; ``divider`` bench counting at 5.5 GHz
+     - in work (logic); the divider counts right at 5.5 GHz at every corner (divider bench, schematic)
+   * - DR-20
+     - disable and enable within about 80 cycles leave a counter armed, so RANGE reads a stale count
+       (ERR_CAL at ff, M = 12); ERR_M while locked drops the loop to its slowest setting
+     - medium
+     - counters abort in OFF; ERR_M leaves a locked loop locked
+     - logic bench cases disable mid-count and ERR_M while locked
+     - in work (logic)
+   * - DR-21
+     - the model was not fitted at the corner: BBPD clock-to-UP typed as 70 ps (29-63 ps measured),
+       divider delays typed, K_F averaged, proportional step from one range, no plate settling
+     - high
+     - every model parameter measured in the same run
+     - ``model`` bench prints each fitted parameter; ``loop`` bench agree_err_pct
+     - in work (model)
+   * - DR-22
+     - the transistor loop took 40-42 minutes a corner, its lock flag never rose, its preset was not
+       the sequencer's code, and ff stopped with "Timestep too small"
+     - high
+     - model and loop benches from one script; the two-run substitute at every corner with the
+       agreement on its ten transistor cycles; the whole transistor loop as a make target
+     - ``loop`` bench locked at every corner; ``make loop-full CORNER=X`` recorded at every corner
+     - in work (model and loop bench)
+   * - DR-23
+     - CI took 50 minutes on 8 cores and 213 core-minutes, so a 2-core machine passes 120 minutes
+     - medium
+     - 30 minutes on 8 cores and 200 core-minutes, faults included; one ngspice worker a core
+     - CI prints each bench's minutes at each corner, the faults check's minutes, the wall and
+       core-minute totals and whether the budget was kept
+     - open: the printout exists; no whole run has been timed on the rebuilt benches
+   * - DR-24
+     - the estimator computes floor x 121 in 11 bits, so a floor of 19 wraps to 251 and the clamps act
+       at C = 2
+     - high
+     - 12-bit operands
+     - logic bench case with a floor of 17 or more
+     - in work (logic)
+   * - DR-25
+     - ACQUIRE on signs alone does not converge from a +1.5 % residual (the phase wraps at 2 ns and the
+       loop returns to RANGE), and nothing bounds its time
+     - high
+     - frequency by counts (secant repeated once at most, to under 0.8 %); ACQUIRE a PI phase loop on a
+       fixed halving schedule
+     - ``model`` bench lock_us over starting phase and count residual; logic bench residuals of +-1.5 %
+     - in work (logic and model)
+   * - DR-26
+     - a carry by the drawn 121 in the window [2, 125] with a true step of 123 carries back and forth;
+       a 2 LSB step error gives 10.3 ps and a 39-cycle sign run
+     - high
+     - the widest window the span allows (about [1, 126]), a stored step updated after each carry,
+       tracking Ki 1/8-1/4, the DCO's 121 +- 2 LSB
+     - logic bench carries at 119 and 123 LSB with drift both ways; a model run across a carry at every
+       corner within 10 ps
+     - in work (logic)
+   * - DR-27
+     - comparing ten cycles of phase error measures the open-loop ramp, so a loop with its proportional
+       bank cut passes at 12 % while a correct loop 1.2 LSB off fails
+     - high
+     - compare the frequency jump at the step and the cycle-by-cycle DCO frequency after it, referenced
+       to the first cycle after the step
+     - ``loop`` bench agree_err_pct at every corner
+     - in work (model and loop bench)
+   * - DR-28
+     - both band ends at every code and again at wire = 2, with the coarse table measured by three
+       benches, come to 318-453 core-minutes
+     - medium
+     - each bench measures only what its rows need; the plan of runs timed on the revision-3 deck; the
+       model row that a circuit fault moves sits on a short bench
+     - CI prints each bench's minutes and the totals
+     - in work (model and loop bench)
+   * - DR-29
+     - ERR_M both left the slowest setting and changed nothing; ripple tracking needs about 157 MHz/us
+       while Ki 1/4 gives about 54
+     - low
+     - ERR_M rejects the write and changes nothing else; Ki set by the jitter row, ripple printed
+     - logic bench ERR_M while locked; ``model`` bench ripple_pp_ps
+     - in work (logic and model)
+   * - R2-1
+     - C moved when F left [8, 119] but lands 121 away, so a crossing can land outside the window and C
+       toggles at every band edge
+     - high
+     - C moves only when the integral leaves its window and lands one stored step away (as revised by
+       DR-26)
+     - logic bench case drift_band_edge
+     - in work (with DR-26); the case passes on the first logic
+   * - R2-2
+     - a slip window opened on REFCK's rising edge samples DIV in its synchroniser's aperture and can
+       count 31 or 33 with no slip
+     - medium
+     - the in-lock window opens and closes on REFCK's falling edge, about 2 ns from DIV's edge
+     - separation of the window from DIV's edge over M and corners
+     - open: the falling-edge window is in the logic, the separation is not checked (pending row
+       slip_window_separation)
+   * - R2-3
+     - Kp 8 and Ki 1/2 for 64 cycles cannot pull in 2 ns of phase and a 0.8 % residual (a limit cycle of
+       about 1.3 ns)
+     - high
+     - replaced by the count-based acquisition of DR-25
+     - as DR-25
+     - in work (with DR-25)
+   * - R2-4
+     - Kp 8 for 32 cycles after each C move gives about 24 ps peak-to-peak while lock is shown
+     - high
+     - tracking gains stay across a C move
+     - logic bench case drift_band_edge; a model run across a carry at every corner within 10 ps
+     - in work (with DR-26)
+   * - R2-5
+     - no figure judges the transistor divider at any M other than 16, the extension for 12-15 or the
+       retimer's aperture
+     - medium
+     - the divider bench divides every M at M x 250 MHz and counts in counting mode at every corner;
+       project rows divider_counts and divider_cases; planted fault divider_extension_bit
+     - ``divider`` bench wrong_counts and cases
+     - closed: 0 wrong of 9 cases at tt, ss and ff (divider bench, schematic, whole run of the first
+       loop)
