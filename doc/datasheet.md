@@ -1,91 +1,170 @@
 # Azorq datasheet
 
-Quadrature all-digital PLL, ASAP7 (pre-layout, predictive low-threshold FinFET models, nmos_lvt and
-pmos_lvt). 250 MHz reference, M = 12..18, four phases at 3.0-4.5 GHz. Supply 0.70 V +-5 %, -40..125 C.
-Corners as the specification's limits give them: tt (0.70 V, 25 C, passives x1.0), ss (0.665 V, 125 C,
-x1.2), ff (0.735 V, -40 C, x0.8); wire loads 0.15 fF local, 1 fF between blocks, 20 fF spine per phase.
+Azorq is a quadrature all-digital PLL on ASAP7 (pre-layout, nmos_lvt and pmos_lvt). It multiplies a
+250 MHz reference by M = 12..18 and delivers four phases at 3.0-4.5 GHz to the half-rate samplers of
+four 6-9 Gb/s lanes. The DCO's code for M is found by two-point frequency estimation: the divided DCO is
+counted against the reference at full load and at midscale, never at maximum frequency, a line of period
+against coarse code is fitted in fixed point, and one secant count corrects the estimate. A bang-bang
+proportional-integral loop then holds phase, with its proportional path as a switched load of the DCO
+driven straight from the phase detector's latch.
 
-Every figure names its run: a bench of signoff/azorq.toml (run by `signoff run signoff/azorq.toml`, or
-alone by `signoff sim signoff/azorq.toml BENCH --corner X`). "Schematic" is transistors in ngspice;
-"model" is the behavioural loop fitted to the transistor DCO at the same corner. No layout is drawn: no
-figure is from an extracted netlist. The noise figures (jitter) are not estimated yet.
+## Operating conditions
 
-## The specification's rows
+| condition | value |
+|---|---|
+| supply | 0.70 V +-5 % |
+| temperature | -40 to 125 C |
+| reference | 250 MHz, through a 50 ohm source |
+| output | four phases at M x 250 MHz, 3.0-4.5 GHz, each into 20 fF of spine |
+| wire loads | 0.15 fF on every local net, 1 fF on every net between blocks |
+| passives | ideal R and C, spread 20 % with the corner |
+| mismatch | threshold offset of 15 mV sigma per fin over the square root of the fin count |
 
-| row (specification) | bar | tt | ss | ff | run, source |
-|---|---|---|---|---|---|
-| 1. range low, fmin_ghz | <= 3.0 GHz | 1.509 | 0.905 | 2.628 | dco bench, schematic |
-| 1. range high, fmax_ghz | >= 4.5 GHz | 8.420 | 5.179 | 13.62 | dco bench, schematic |
-| 1. coarse bands overlap, overlap_min_pct | >= 1 % | 2.58 | 2.92 | 2.92 | dco bench, schematic |
-| 2. estimate error, est_err_pct (worst M) | <= 3 % | 0.80 | 0.71 | 0.40 | model bench, model |
-| 3. lock time, lock_us (worst M) | <= 2 us | 1.921 | 1.841 | 1.765 | model bench, model |
-| 4. jitter | <= 4.5 ps | not estimated | | | pending |
-| 5. quadrature | <= 2.5 ps | not built | | | pending |
-| 6. duty after trim | 50 +- 1.5 % | not built | | | pending |
-| 7. phase error in lock, pe_pp_ps | <= 10 ps | 8.08 | 9.12 | run stops | loop bench, schematic |
-| 8. power, power_mw | <= 16 mW (tt) | 0.65 | (0.93) | | loop bench, schematic |
-| lock on transistors, typical (locked) | 1 | 1 | | | loop bench, schematic |
-| lock on transistors, every corner (locked) | 1 | 1 | 1 | run stops | loop bench, schematic |
-| model against transistors | <= 20 % | not built | | | pending |
-| logic bench: failures, cases | 0, >= 3 | 0, 23 | | | logic bench, RTL |
-| reset test: unknown outputs | 0 | 0 | | | reset bench, RTL (Icarus) |
-| logic flow: slack, violations | >= 0, 0 | not built | | | pending |
-| divider counts (project row) | 0 wrong of 9 | 0 | 0 | 0 | divider bench, schematic |
+The sign-off corners are tt (0.70 V, 25 C, passives x1.0), ss (0.665 V, 125 C, x1.2) and ff (0.735 V,
+-40 C, x0.8).
 
+## Ports
+
+The analog top (`.subckt azorq` in analog/azorq.sp) holds the six blocks. Every input that the logic
+drives enters it through two inverters.
+
+| port | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 0.70 V |
+| REFIN | in | 250 MHz reference, from a 50 ohm source |
+| EN | in | DCO enable; low holds the ring in a defined state |
+| R1..R0 | in | DCO range, four drive ranges |
+| C4..C0 | in | coarse code, 0 fastest, 31 full load |
+| F6..F0 | in | fine code, 128 codes spanning one coarse step plus 6 % |
+| M4..M0 | in | division ratio, 12..18 |
+| CNT | in | counting mode: every divider cell divides by 2, DIV4 = f/4 |
+| RST | in | divider reset |
+| SEL1..SEL0, CHOP, DCLK | in | duty-cycle detector: phase select, input swap and comparator clock (31.25 MHz) |
+| TA4..TA0, TB4..TB0, TC4..TC0, TD4..TD0 | in | duty trim of CK0, CK90, CK180 and CK270 (falling edge only) |
+| REFCK | out | received reference, the logic's clock |
+| UP | out | phase detector sign, 1 when the DCO is late |
+| DIV, DIV4 | out | f/M for the slip monitor, f/4 while counting |
+| CK0, CK90, CK180, CK270 | out | the four phases |
+| DCDOUT | out | duty-cycle detector decision |
+
+The logic top (`azorq_logic`, rtl/) runs on REFCK.
+
+| port | direction | description |
+|---|---|---|
+| clk | in | REFCK |
+| rst_n | in | reset, asserted at once, released on REFCK |
+| enable, start | in | loop enable and calibration start |
+| m[4:0] | in | division ratio |
+| up, div, div4 | in | from the analog top |
+| ki_sel[1:0] | in | tracking integral gain |
+| dco_en, r[1:0], c[4:0], f[6:0] | out | DCO enable and code |
+| cnt, div_rst | out | divider counting mode and reset |
+| lock, err_m, err_cal, busy | out | status |
+| state[3:0] | out | sequencer state, for test |
+
+The register block (CTRL, M, STATUS, CODE, GAINS) and the C bring-up code are not built yet, so the logic
+is driven through its ports.
 
 ## Blocks
 
-Design notes with sizes and every bench figure: the DCO, divider, refrx, bbpd, obuf, dcd, logic and model
-notes under doc/blocks (titles "DCO", "Divider", "refrx", "bbpd", "obuf", "dcd", "Logic", "Behavioural
-model").
+| block | job | budget at tt, 4.0 GHz |
+|---|---|---|
+| refrx | Schmitt inverter behind the 50 ohm source, 50-100 mV of hysteresis | 0.2 mW, 50 fs rms added jitter |
+| bbpd | StrongARM clocked by REFCK, sampling DIVR against DIVRB, held by an SR latch | 0.2 mW, resolves within 150 ps at +-1 mV |
+| dco | four-stage pseudo-differential ring with rail-to-rail nodes, switched drive slices for the range, binary coarse and fine banks of switched loads and a proportional load on UP, each bit loading all eight nodes alike | 1-4 mW, L(1 MHz) <= -95 dBc/Hz, <= 5 MHz/mV of supply |
+| divider | four TSPC 2/3 cells with extension logic for 12..15, counting mode, retimer clocked by a ring phase | 1.0-5.5 GHz at every corner, 1.5 mW |
+| obuf (x4) | tapered inverters into the spine, trim on the last stage's pull-down | 0.7 mW each, untrimmed duty 50 +- 3 %, delay sigma <= 0.3 ps at ss |
+| dcd | mux of the four phases, second-order RC against an RC of VDD/2, chopped StrongARM | error after chopping <= 0.5 % duty (3 sigma) |
+| logic | sequencer, two-point estimator, counters, integral path with sigma-delta, lock detector, duty SAR (not built yet) | reported from the flow, apart from the analog power |
 
-| block | devices | job | key figures (schematic unless marked) |
-|---|---|---|---|
-| refrx | 10 | Schmitt inverter behind the 50 ohm reference source | hysteresis 76.7 mV (tt), delay 24.5 / 31.8 / 19.6 ps (tt/ss/ff); frontend bench |
-| bbpd | 25 | StrongARM + NAND SR latch, UP = DCO late | 0 wrong signs at +-2 ps and beyond at every corner; CK-to-UP 41.8 / 62.6 / 29.0 ps; frontend bench |
-| dco | 162 | 4-stage pseudo-differential ring, R[1:0] header legs, C[4:0] binary switched capacitors, F[6:0] series-capacitor cells, proportional cell on UPB; one identical bank cell on every node | see "DCO" below |
-| divider | 231 | 4 TSPC 2/3 cells, extension for 12..15, counting mode, two-flop retimer on IN | 0 wrong of 9 cases at every corner; retimer margin 77.6 / 64.6 / 86.0 ps; IN-to-DIVR 43.9 / 65.3 / 30.7 ps; divider bench |
-| obuf x4 | 18 each | tapered chain, trim on the last pull-down | duty at T = 16: 49.5 / 48.2 / 50.0 %; trim LSB and range unmet (see the obuf note); outputs bench |
-| dcd | 69 | TG mux, 2nd-order RC against RC of VDD/2, StrongARM, chopper | 0 wrong of 4 decisions at 48 / 52 % duty at every corner; outputs bench |
-| logic | about 6,900 generic cells (yosys) | sequencer, two-point estimator, counters, integral path, lock | logic bench: 23 cases, 0 failures; reset test: 0 unknown outputs (RTL, no corner) |
+Sizes and block figures are given in the design notes "DCO", "Divider", "refrx", "bbpd", "obuf", "dcd",
+"Logic" and "Behavioural model" under doc/blocks.
 
-## DCO (dco bench, schematic)
+## Codes
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| fmin_ghz (R = 0, C = 31, F = 127, UP = 0) | 1.509 | 0.905 | 2.628 |
-| fmax_ghz (R = 3, C = 0, F = 0, UP = 1) | 8.420 | 5.179 | 13.62 |
-| overlap_min_pct (least overlap of adjacent coarse bands) | 2.58 | 2.92 | 2.92 |
-| range_overlap_min_pct | 54.1 | 62.0 | 45.4 |
-| K_F at the 4 GHz code (MHz/LSB) | 0.853 | 1.021 | 0.834 |
-| Df_P at the 4 GHz code (MHz) | 0.693 | 0.772 | 0.708 |
-| supply sensitivity (MHz/mV; budget 3) | 8.97 | 8.35 | 8.65 |
-| power at 4 GHz (mW) | 0.61 | 0.68 | 0.44 |
+The range R sets the ring's drive in four overlapping ranges of about 2.1x each, so that the union covers
+3.0-4.5 GHz at every corner. Within a range the period is close to linear in C, which the estimate
+relies on. The fine bank spans 121 +- 2 fine LSB a coarse step, and the fine gain is at most 1.5 MHz/LSB
+at 4 GHz. The logic treats C and F as one code, so that C moves only when the integral leaves the fine
+window and lands one stored coarse step away. The proportional load moves the frequency by 0.3-0.8 MHz.
+Reset and ERR_CAL leave the slowest setting (R = 0, C = 31, F = 127), so a divider that drops pulses can
+never drive the loop faster.
 
-The ff column comes from a dco bench run with a 2 ps largest step (the bench's ff setting); tt and ss use
-4 ps. With every wire load doubled (dco bench at wire = 2): fmin 1.489 / 0.893 / 2.594 GHz and fmax
-8.187 / 5.023 / 13.12 GHz at tt / ss / ff, so the range rows hold; the least coarse-band overlap is
-3.06 % at tt but -1.55 % at ff (one code of range 2), so adjacent coarse bands no longer all overlap at ff
-with doubled wires. Those ff figures are from a run at a 4 ps step; at the bench's 2 ps ff step the
-wire = 2 run stops with "Timestep too small" (at 25.7 ns, on a code source), so the stretch rows at ff
-with doubled wires print as not measured. Quadrature with doubled wires is not measured (no quad bench).
+## Operating sequence
 
-Tuning curves at tt: doc/img/dco_tuning_tt.png (made by tools/azq/plot_dco.py from the dco bench's
-table).
+Normal start from enable to lock takes at most 450 reference cycles (1.8 us).
 
-## Behavioural model (model bench, model fitted at each corner)
+1. Reset holds the logic in OFF with the DCO at its slowest setting.
+2. Enable starts the DCO (START), which runs within 5 ns.
+3. RANGE chooses the range from counts at C = 31, slowest range first.
+4. COUNT C = 31 and COUNT C = 16 count the divided DCO against the reference in the chosen range. No
+   count runs above the midscale code, which stays at or below 5.5 GHz at every corner.
+5. FIT computes the code for M on the line through the two counts, with one sequential division, and
+   the floor code for 5.0 GHz. A code beyond a rail is clamped within one code of it.
+6. A count at the estimate corrects the code by secant (CORRECT), repeated once at most, until the
+   residual is under 0.8 %. The divider then restarts from a REFCK edge.
+7. ACQUIRE closes a proportional-integral phase loop in the logic, with gains halved together on a
+   fixed schedule.
+8. TRACK holds phase with the DCO's proportional load and the integral path at Ki of 1/8 to 1/4 LSB a
+   cycle. The integral's fraction reaches F through a first-order sigma-delta at the reference rate.
+9. LOCKED is flagged when no cycle slips over 32 reference cycles, no sign run exceeds 8 and the
+   integral is steady.
+10. TRIM runs the duty SAR of each phase, five bits with CHOP low and high, and takes the mean code.
 
-| figure | tt | ss | ff | row |
-|---|---|---|---|---|
-| est_err_pct, worst of M = 12..18 and three count-window phases | 0.80 | 0.71 | 0.40 | <= 3 % |
-| lock_us, worst | 1.921 | 1.841 | 1.765 | <= 2 us |
-| est_err_pct at M = 16 | 0.10 | 0.22 | 0.40 | |
-| lock_us at M = 16 | 1.713 | 1.645 | 1.445 | |
+Loss of lock (a cycle slip, 32 equal signs in a row, or C and F at a rail) returns the loop to RANGE.
+A new M while locked rescales the stored line by one count at C = 16 and then takes the secant count.
+An M outside 12..18 raises ERR_M and changes nothing else, so a locked loop stays locked. ERR_CAL is
+raised only when no range reaches M beyond the count uncertainty. Disable at any step returns to OFF
+with every counter idle.
 
-Cold start at tt, M = 16: doc/img/lock_model_tt.png (made by `make model-plot`).
+The logic and the model are being rebuilt to this sequence, and the duty SAR (step 10) is not built
+yet. The logic bench and the model bench check the sequence once they are.
 
-## Not measured yet
+## Results
 
-Jitter (no noise estimate), quadrature and duty after trim (no quad or duty bench), model against
-transistors (no agree bench), supply ripple, the logic's flow (slack and routing). signoff/pending lists
-each with its reason.
+Each figure names the bench of `signoff run signoff/azorq.toml` that makes it and whether it is
+schematic (transistors), model (behavioural loop fitted at the same corner) or RTL. A cell reads
+"pending" until the next whole run on the rebuilt DCO, logic, model and loop benches, and "not built"
+where the bench does not exist yet. No figure is from an extracted layout.
+
+| row of the specification | figure | bar | tt | ss | ff | run | source |
+|---|---|---|---|---|---|---|---|
+| 1. range, low end | dco.fmin_ghz | <= 3.0 GHz | pending | pending | pending | dco bench | schematic |
+| 1. range, high end | dco.fmax_ghz | >= 4.5 GHz | pending | pending | pending | dco bench | schematic |
+| 1. adjacent coarse bands overlap | dco.overlap_min_pct | >= 1 % | pending | pending | pending | dco bench | schematic |
+| 2. frequency error after the estimate | model.est_err_pct | <= 3 % | pending | pending | pending | model bench | model |
+| 3. lock time | model.lock_us | <= 2 us | pending | pending | pending | model bench | model |
+| 4. integrated jitter, 10 kHz-125 MHz | model.jitter_ps | <= 4.5 ps | not built | | | model bench, noise budget | model estimate |
+| 5. quadrature interval error | quad.qerr_ps | <= 2.5 ps | not built | not built | not built | quad bench, 8 seeds | schematic |
+| 6. duty after trim | duty.err_pct | <= 1.5 % | not built | not built | not built | duty bench, 8 seeds | schematic |
+| 7. peak-to-peak phase error in lock | loop.pe_pp_ps | <= 10 ps | pending | pending | pending | loop bench, settling run | model DCO and divider, transistor refrx and bbpd |
+| 8. power at 4.0 GHz | loop.power_mw | <= 16 mW | pending | | | loop bench, ten cycles | schematic |
+| lock, typical corner | loop.locked | 1 | pending | | | loop bench, settling run | as row 7 |
+| lock, every corner | loop.locked | 1 | pending | pending | pending | loop bench, settling run | as row 7 |
+| model against transistors | loop.agree_err_pct | <= 20 % | pending | pending | pending | loop bench, ten cycles | model against schematic |
+| jitter, stretch | model.jitter_ps | <= 3.5 ps | not built | | | model bench, noise budget | model estimate |
+| supply ripple, 5 mV at 1 MHz (stretch) | model.ripple_pp_ps | <= 10 ps | not built | not built | not built | model bench | model |
+| range with wire loads doubled (stretch) | dco.fmin_ghz, dco.fmax_ghz | <= 3.0, >= 4.5 GHz | pending | pending | pending | dco bench at wire = 2 | schematic |
+| quadrature with wire loads doubled (stretch) | quad.qerr_ps | <= 2.5 ps | not built | not built | not built | quad bench at wire = 2 | schematic |
+| logic bench failures, cases | logic.failures, logic.cases | 0, >= 3 | pending | | | logic bench | RTL (Verilator) |
+| unknown outputs after reset | reset.unknown_outputs | 0 | pending | | | reset bench | RTL (Icarus) |
+| logic setup and hold slack | flow.setup_slack_ns, flow.hold_slack_ns | >= 0 ns | not built | | | flow bench | routed logic |
+| logic routing violations | flow.violations | 0 | not built | | | flow bench | routed logic |
+| divider counts (project row) | divider.wrong_counts, divider.cases | 0 of >= 9 | 0 of 9 | 0 of 9 | 0 of 9 | divider bench | schematic |
+
+The divider figures come from the whole run of the first loop, and the divider has not changed after
+it. The whole transistor loop, from preset codes to settled lock, is too long for CI and is run by
+`make loop-full CORNER=X`, and each block's shortest bench at the specification's crossings by
+`make crossings`. Their recorded results, failures included, go in the design notes. Every row or part
+that is not met or not built stands in signoff/pending with its reason.
+
+## Plots
+
+| plot | made by | source |
+|---|---|---|
+| doc/img/dco_tuning_tt.png, tuning curves at tt | `python3 benches/dco.py --plot PNG` under the dco bench | schematic |
+| doc/img/lock_model_tt.png, cold start at tt, M = 16 | `make model-plot` | model |
+| doc/img/lock_loop_tt.png, lock transient at tt | `python3 tools/azq/plot_loop.py` on the loop bench's phase error | schematic |
+
+The plots committed now are of the first loop's DCO, model and loop bench, and are remade from the next
+whole run.
