@@ -19,7 +19,7 @@ class Run:
 
 
 @dataclass
-class Faults:
+class Fault:
     name: str
     wall: float
     runs: list = field(default_factory=list)
@@ -85,7 +85,7 @@ def fault_runs(faults):
     for folder in sorted(path for path in faults.iterdir() if path.is_dir()):
         spec = folder / "run" / "spec"
         runs = spec_runs(spec) if spec.is_dir() else []
-        found.append(Faults(folder.name, (latest(folder) - earliest(folder)) / 60, runs))
+        found.append(Fault(folder.name, (latest(folder) - earliest(folder)) / 60, runs))
     return found
 
 
