@@ -1,8 +1,3 @@
-# Azorq: build and sign-off.
-#   make        builds the co-simulated logic and the model's oscillator, then runs the closed loop on
-#               transistors at the typical corner and prints its figures.
-#   make test   builds everything from source, runs the measurement scripts' tests, then `signoff run`
-#               whole on every configuration in signoff/ (only SIGNOFF PASS is signed off).
 PYTHON ?= python3
 export TMPDIR := /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
