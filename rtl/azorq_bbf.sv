@@ -1,118 +1,146 @@
-// Azorq bang-bang loop filter, integral path.
-//
-// The proportional path is the DCO's own switched load, driven by the BBPD latch directly; this block
-// holds the integral of the BBPD signs on one code, code = C * RATIO + F, where RATIO is the drawn
-// number of fine LSB in one coarse step (128 fine codes span 1.06 coarse steps: 121 LSB).
-// The integral carries FR fractional bits so that the tracking gain Ki can be 1/16 .. 1/4 LSB a
-// reference cycle. C moves only when the integer fine code leaves [FLO, FHI]; it lands RATIO codes
-// away, so the frequency is continuous across the move, and the gains stay as they were.
-// Acquisition shifts gears: the output carries a proportional kick Kp and the integral gain is Ki,
-// (Kp, Ki) = (32, 1), (16, 1/2), (8, 1/4), (4, 1/8), (2, 1/8) LSB; a gear ends after REV sign
-// reversals (the phase is held: the loop slides) or after its cycle limit (128 for the first, which
-// must pull up to half a reference period of phase, 32 for the rest). The first kick (32 LSB, about
-// 25 ps of phase a cycle) exceeds the largest frequency error left by the estimator (0.5 %, 20 ps a
-// cycle), so the loop slides from the first reversal on; each gear halves the residual. acq_done
-// flags the end of the last gear. The kick is added to the whole code (it may cross a C boundary).
-//
-// UP = 1: the DCO is late, so the code falls (the frequency rises). Every output is registered.
 module azorq_bbf #(
-  parameter int RATIO  = 121,  // fine LSB per coarse step, as drawn
-  parameter int FLO    = 2,    // C moves down when F would fall below this
-  parameter int FHI    = 125,  // C moves up when F would rise above this
-  parameter int REV    = 4     // sign reversals that end an acquisition gear
+  parameter int RATIO     = 121,  // drawn fine LSB per coarse step, the first stored step
+  parameter int FLO       = 1,    // carry down below this fine code
+  parameter int FHI       = 126,  // carry up above this fine code
+  parameter int STEP_SPAN = 8,    // stored step kept within RATIO +- STEP_SPAN
+  parameter int ACQ_FIRST = 32,   // cycles of the first acquisition gear
+  parameter int ACQ_GEAR  = 12,   // cycles of each later gear
+  parameter int ACQ_GEARS = 6,    // gears, each with half the gains of the one before
+  parameter int ACQ_LAST  = 24    // cycles of the last gear
 ) (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       load,      // take c_ld/f_ld as the code (calibration, reset, errors)
-  input  logic [4:0] c_ld,
-  input  logic [6:0] f_ld,
-  input  logic       run,       // integrate the sign this cycle
-  input  logic       acq,       // acquisition: start at gear 0 when it rises, shift gears while high
-  input  logic       up,        // BBPD sign, sampled mid-cycle
-  input  logic [1:0] ki_sel,    // tracking Ki: 0: 1/16, 1: 1/8, 2 and 3: 1/4 LSB a cycle
-  input  logic [4:0] c_floor,   // fastest C allowed (the 5.0 GHz floor from the estimator)
-  output logic [4:0] c,
-  output logic [6:0] f,
-  output logic       at_rail,   // C and F at a rail of the allowed span
-  output logic       c_moved,   // C changed this cycle (one-cycle flag)
-  output logic       acq_done,  // acquisition's last gear ended (level, until acq falls)
-  output logic [2:0] acq_gear   // acquisition gear (0 .. 4)
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        load,
+  input  logic [4:0]  c_ld,
+  input  logic [6:0]  f_ld,
+  input  logic        run,
+  input  logic        acq,
+  input  logic        up,          // 1: DCO late, so the code falls
+  input  logic [7:0]  ki_first,    // 1/16 LSB
+  input  logic [1:0]  ki_sel,      // tracking Ki: 0: 1/16, 1: 1/8, 2 and 3: 1/4 LSB
+  input  logic [4:0]  c_floor,
+  output logic [4:0]  c,
+  output logic [6:0]  f,
+  output logic        at_rail,
+  output logic        c_moved,
+  output logic        acq_done,
+  output logic [2:0]  acq_gear,
+  output logic [15:0] travel,      // running sum of integral steps, 1/16 LSB, unchanged by carries
+  output logic [11:0] step         // stored coarse step, 1/16 LSB
 );
-  localparam int FR = 4;                      // fractional bits of the integral
-  localparam int IW = 13;                     // integral width, signed, with room for one step past a rail
-  localparam logic signed [IW-1:0] ONE  = IW'(1 << FR);
-  localparam logic signed [IW-1:0] STEP = IW'(RATIO << FR);
+  localparam int FR = 4;
+  localparam int IW = 14;
+  localparam int ACQ_LEN = ACQ_FIRST + (ACQ_GEARS - 2) * ACQ_GEAR + ACQ_LAST;
   localparam logic signed [IW-1:0] IMAX = IW'((128 << FR) - 1);
+  localparam logic [11:0] STEP_LO = 12'((RATIO - STEP_SPAN) << FR);
+  localparam logic [11:0] STEP_HI = 12'((RATIO + STEP_SPAN) << FR);
 
-  logic        [4:0]    c_i;                  // integral coarse code
-  logic signed [IW-1:0] integ;                // integral fine code, FR fractional bits
+  logic        [4:0]    c_i;
+  logic signed [IW-1:0] integ;
+  logic        [FR-1:0] sd;
 
-  logic signed [IW-1:0] ki, kp, nx, nx2;
-  logic        [2:0]    gear;
-  logic        [7:0]    gcnt;                 // cycles in this gear
-  logic        [2:0]    grev;                 // sign reversals in this gear
-  logic                 up_l;                 // last sign
-  logic                 acq_l;                // acq last cycle
-  logic                 shift;
+  // acquisition schedule
+  logic [6:0] acq_cnt;
+  logic       acq_l;
+  logic       acq_on;
+  logic [2:0] gear;
+
+  always_comb begin
+    gear = 3'd0;
+    for (int k = 1; k < ACQ_GEARS; k++)
+      if (32'(acq_cnt) >= ACQ_FIRST + (k - 1) * ACQ_GEAR) gear = 3'(k);
+  end
+  assign acq_on   = acq && acq_l && !acq_done;
   assign acq_gear = gear;
-  logic        [4:0]    c_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      acq_cnt <= '0; acq_l <= 1'b0; acq_done <= 1'b0;
+    end else begin
+      acq_l <= acq;
+      if (!acq || !acq_l) begin
+        acq_cnt <= '0; acq_done <= 1'b0;
+      end else if (run && !acq_done) begin
+        if (32'(acq_cnt) == ACQ_LEN - 1) acq_done <= 1'b1;
+        acq_cnt <= acq_cnt + 7'd1;
+      end
+    end
+  end
+
+  // gains
+  logic signed [IW-1:0] ki, kp;
+  logic        [7:0]    ki_gear;
+  always_comb begin
+    ki_gear = ki_first >> gear;
+    if (ki_gear == 8'd0) ki_gear = 8'd1;
+    if (acq_on) begin
+      ki = IW'(ki_gear);
+      kp = IW'(ki_gear >> 1);
+    end else begin
+      unique case (ki_sel)
+        2'd0:    ki = IW'(1);
+        2'd1:    ki = IW'(2);
+        default: ki = IW'(4);
+      endcase
+      kp = '0;
+    end
+  end
+
+  // integral, carries, sigma-delta, proportional offset
+  logic signed [IW-1:0] nx, nx2;
+  logic        [4:0]    c_n, co;
+  logic                 carry_up, carry_down;
+  logic        [FR:0]   sd_sum;
   logic signed [IW-1:0] fo;
-  logic        [4:0]    co;
+  logic signed [IW-1:0] step_lsb;
   logic                 rail_n;
 
   always_comb begin
-    unique case (ki_sel)
-      2'd0:    ki = IW'(1);
-      2'd1:    ki = IW'(2);
-      default: ki = IW'(4);
-    endcase
-    kp = '0;
-    if (acq && !acq_done) begin
-      unique case (gear)
-        3'd0:    begin kp = IW'(32); ki = IW'(16); end
-        3'd1:    begin kp = IW'(16); ki = IW'(8);  end
-        3'd2:    begin kp = IW'(8);  ki = IW'(4);  end
-        3'd3:    begin kp = IW'(4);  ki = IW'(2);  end
-        default: begin kp = IW'(2);  ki = IW'(2);  end
-      endcase
-    end
-    shift = (32'(grev) >= REV - 1) && (up != up_l) ||
-            (gear == 3'd0 ? (gcnt == 8'd127) : (gcnt == 8'd31));
-    nx  = up ? integ - ki : integ + ki;
+    step_lsb   = IW'(step >> FR);
+    nx         = up ? integ - ki : integ + ki;
+    carry_down = (nx < IW'(FLO << FR)) && (c_i > c_floor);
+    carry_up   = (nx >= IW'((FHI + 1) << FR)) && (c_i < 5'd31);
     c_n = c_i;
     nx2 = nx;
-    if ((nx < IW'(FLO << FR)) && (c_i > c_floor)) begin
-      c_n = c_i - 5'd1;                        // one coarse step faster, F RATIO codes slower
-      nx2 = nx + STEP;
-    end else if ((nx >= IW'((FHI + 1) << FR)) && (c_i < 5'd31)) begin
-      c_n = c_i + 5'd1;                        // one coarse step slower, F RATIO codes faster
-      nx2 = nx - STEP;
+    if (carry_down) begin
+      c_n = c_i - 5'd1;
+      nx2 = nx + IW'(step);
+    end else if (carry_up) begin
+      c_n = c_i + 5'd1;
+      nx2 = nx - IW'(step);
     end
-    if (nx2 < 0)    nx2 = '0;                  // clamp at the rails
+    if (nx2 < 0)    nx2 = '0;
     if (nx2 > IMAX) nx2 = IMAX;
-    fo = (nx2 >>> FR) + (up ? -kp : kp);       // kick on the whole code
+
+    sd_sum = {1'b0, sd} + {1'b0, nx2[FR-1:0]};
+    fo = (nx2 >>> FR) + IW'(sd_sum[FR]) + (up ? -kp : kp);
+
+    // an offset past either end of the fine bank borrows from the coarse code
     co = c_n;
     if (fo < 0) begin
-      if (c_n > c_floor) begin co = c_n - 5'd1; fo = fo + IW'(RATIO); end
-      else fo = '0;
+      if (c_n > c_floor) begin co = c_n - 5'd1; fo = fo + step_lsb; end
+      if (fo < 0) fo = '0;
     end else if (fo > 127) begin
-      if (c_n < 5'd31) begin co = c_n + 5'd1; fo = fo - IW'(RATIO); end
-      else fo = IW'(127);
+      if (c_n < 5'd31) begin co = c_n + 5'd1; fo = fo - step_lsb; end
+      if (fo > 127) fo = IW'(127);
     end
-    rail_n = ((c_n <= c_floor) && (nx2 < ONE)) || ((c_n == 5'd31) && (nx2 >= IW'(127 << FR)));
+    rail_n = ((c_n <= c_floor) && (nx2 < IW'(1 << FR))) || ((c_n == 5'd31) && (nx2 >= IW'(127 << FR)));
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      c_i     <= 5'd31;                        // slowest setting
+      c_i     <= 5'd31;
       integ   <= IW'(127 << FR);
+      sd      <= '0;
       c       <= 5'd31;
       f       <= 7'd127;
       at_rail <= 1'b0;
       c_moved <= 1'b0;
+      travel  <= '0;
     end else if (load) begin
       c_i     <= c_ld;
-      integ   <= IW'({f_ld, 4'b1000});         // mid-LSB fraction: no bias either way
+      integ   <= IW'({f_ld, 4'b1000});
+      sd      <= '0;
       c       <= c_ld;
       f       <= f_ld;
       at_rail <= 1'b0;
@@ -120,33 +148,48 @@ module azorq_bbf #(
     end else if (run) begin
       c_i     <= c_n;
       integ   <= nx2;
+      sd      <= sd_sum[FR-1:0];
       c       <= co;
       f       <= fo[6:0];
       at_rail <= rail_n;
       c_moved <= (c_n != c_i);
+      travel  <= up ? travel - 16'(ki) : travel + 16'(ki);
     end else begin
       c_moved <= 1'b0;
     end
   end
 
-  // acquisition gears
+  // stored step, from the integral's mean after a carry in tracking
+  // The mean is taken over cycles 16..47 after the carry, once the integral has taken up the error
+  // of the landing; a new carry or a reload restarts the measurement.
+  logic [5:0]  meas_cnt;
+  logic        meas_on, meas_up;
+  logic [IW-1:0] landing;
+  logic [18:0] meas_sum;
+  logic signed [15:0] mean, delta, next_step;
+
+  always_comb begin
+    mean      = 16'(meas_sum >> 5);
+    delta     = meas_up ? 16'($signed({2'b0, landing})) - mean : mean - 16'($signed({2'b0, landing}));
+    next_step = 16'($signed({4'b0, step})) + delta;
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      gear <= '0; gcnt <= '0; grev <= '0; up_l <= 1'b0; acq_l <= 1'b0; acq_done <= 1'b0;
-    end else begin
-      acq_l <= acq;
-      if (!acq || !acq_l) begin
-        gear <= '0; gcnt <= '0; grev <= '0; acq_done <= 1'b0; up_l <= up;
-      end else if (run && !acq_done) begin
-        up_l <= up;
-        if (shift) begin
-          gcnt <= '0; grev <= '0;
-          if (gear == 3'd4) acq_done <= 1'b1;
-          else              gear <= gear + 3'd1;
-        end else begin
-          gcnt <= gcnt + 8'd1;
-          if (up != up_l) grev <= grev + 3'd1;
-        end
+      step <= 12'(RATIO << FR);
+      meas_cnt <= '0; meas_on <= 1'b0; meas_up <= 1'b0; landing <= '0; meas_sum <= '0;
+    end else if (load || !run || acq) begin
+      meas_on <= 1'b0;
+    end else if (carry_up || carry_down) begin
+      meas_on <= 1'b1; meas_up <= carry_up; landing <= nx2; meas_cnt <= '0; meas_sum <= '0;
+    end else if (meas_on) begin
+      meas_cnt <= meas_cnt + 6'd1;
+      if ((meas_cnt >= 6'd15) && (meas_cnt <= 6'd46)) meas_sum <= meas_sum + 19'(integ);
+      if (meas_cnt == 6'd47) begin
+        meas_on <= 1'b0;
+        if (next_step < $signed({4'b0, STEP_LO}))      step <= STEP_LO;
+        else if (next_step > $signed({4'b0, STEP_HI})) step <= STEP_HI;
+        else                                            step <= next_step[11:0];
       end
     end
   end

@@ -1,36 +1,26 @@
-// Azorq frequency counter: counts rising edges of a divided DCO clock (cclk: DIV4 while calibrating,
-// DIV for the slip monitor) over a window of W reference cycles, W = 16, 32 or 64.
-//
-// The window opens and closes on REFCK's falling edge. In lock the DIV edge sits at REFCK's rising
-// edge, so the window's boundary is half a reference period (2 ns) from every DIV edge and never falls
-// in the synchroniser's aperture: the monitor's count is exact (W) unless a cycle slipped.
-// The window crosses into the cclk domain through two flip-flops; the counter counts the cclk edges
-// that see it open; when it closes, a toggle crosses back through two REFCK flip-flops and the held
-// count is taken (it no longer moves). A count that never comes back within TMO reference cycles
-// (a stopped DCO) returns 0 with timeout set, so the sequencer never waits forever.
 module azorq_fcnt #(
-  parameter int CW  = 11,  // count width: 2047 edges, DIV4 up to 8 GHz over 64 cycles
-  parameter int TMO = 16   // reference cycles to wait for the count after the window closes
+  parameter int CW  = 11,  // 2047 edges: DIV4 up to 8 GHz over 64 cycles
+  parameter int TMO = 16   // reference cycles to wait for a count after its window closes
 ) (
-  input  logic          clk,      // REFCK
+  input  logic          clk,
   input  logic          rst_n,
-  input  logic          cclk,     // the counted clock
-  input  logic          start,    // one-cycle request (REFCK rising-edge domain)
+  input  logic          cclk,
+  input  logic          abort,
+  input  logic          start,
   input  logic [1:0]    wsel,     // 0: 16, 1: 32, 2 and 3: 64 reference cycles
   output logic          busy,
-  output logic          done,     // one-cycle flag: count is valid
+  output logic          done,
   output logic [CW-1:0] count,
   output logic          timeout
 );
-  // ---- REFCK domain ----
-  logic       arm;                // a window is requested and not yet returned
-  logic       win;                // the window (REFCK falling-edge flip-flop)
-  logic       closed;             // the window has closed (falling-edge domain)
+  logic       arm;
+  logic       win;
+  logic       closed;
   logic [5:0] wleft;
   logic [5:0] wlen_m1;
-  logic       t1, t2, tseen;      // toggle synchroniser
+  logic       t1, t2, tseen;
   logic [4:0] tmo_cnt;
-  logic       cl1;                // closed, seen on the rising edge
+  logic       cl1;
 
   always_comb begin
     unique case (wsel)
@@ -40,16 +30,19 @@ module azorq_fcnt #(
     endcase
   end
 
+  // window on the falling edge
+  // In lock the DIV edge sits at the rising edge, so the window boundary is 2 ns away from it and the
+  // monitor's count is exact unless a cycle slipped.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       win    <= 1'b0;
       closed <= 1'b0;
       wleft  <= '0;
-    end else if (!arm) begin
+    end else if (!arm || abort) begin
       win    <= 1'b0;
       closed <= 1'b0;
     end else if (!win && !closed) begin
-      win    <= 1'b1;                 // open: W falling edges from now it closes
+      win    <= 1'b1;
       wleft  <= wlen_m1;
     end else if (win) begin
       if (wleft == 6'd0) begin
@@ -61,12 +54,17 @@ module azorq_fcnt #(
     end
   end
 
-  // ---- cclk domain ----
+  // counted clock side
   logic          s1, s2, s3, tog;
   logic [CW-1:0] cnt_c;
+  logic          crst_n;
 
-  always_ff @(posedge cclk or negedge rst_n) begin
-    if (!rst_n) begin
+  // abort clears this side too, so a window cut short by a disable never returns a stale count.
+  // abort comes straight from a flip-flop, so it is safe as an asynchronous clear.
+  assign crst_n = rst_n && !abort;
+
+  always_ff @(posedge cclk or negedge crst_n) begin
+    if (!crst_n) begin
       s1    <= 1'b0;
       s2    <= 1'b0;
       s3    <= 1'b0;
@@ -78,11 +76,11 @@ module azorq_fcnt #(
       s3 <= s2;
       if (s2 && !s3)                 cnt_c <= CW'(1);
       else if (s2 && (cnt_c != '1))  cnt_c <= cnt_c + CW'(1);
-      if (s3 && !s2)                 tog   <= ~tog;     // closed: the count holds from here
+      if (s3 && !s2)                 tog   <= ~tog;
     end
   end
 
-  // ---- back in the REFCK rising-edge domain ----
+  // count handed back by toggle
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       arm     <= 1'b0;
@@ -100,7 +98,13 @@ module azorq_fcnt #(
       t2   <= t1;
       cl1  <= closed;
       done <= 1'b0;
-      if (start && !arm) begin
+      if (abort) begin
+        arm     <= 1'b0;
+        busy    <= 1'b0;
+        timeout <= 1'b0;
+        tmo_cnt <= '0;
+        tseen   <= t2;
+      end else if (start && !arm) begin
         arm     <= 1'b1;
         busy    <= 1'b1;
         timeout <= 1'b0;
@@ -109,11 +113,12 @@ module azorq_fcnt #(
       end else if (arm) begin
         if (t2 != tseen) begin
           tseen <= t2;
-          count <= cnt_c;             // stable: the counter stopped before the toggle moved
+          count <= cnt_c;
           done  <= 1'b1;
           arm   <= 1'b0;
           busy  <= 1'b0;
         end else if (cl1) begin
+          // a stopped clock returns zero rather than hanging the sequencer
           if (tmo_cnt == 5'(TMO)) begin
             count   <= '0;
             timeout <= 1'b1;

@@ -1,12 +1,8 @@
-// Azorq logic top: sequencer, frequency estimator, integral loop filter, counters and lock detector.
-// Clock: REFCK (250 MHz). The BBPD sign is sampled on REFCK's falling edge, half a period after the
-// decision (its latch has settled), and acts on the next rising edge: every code output is a
-// flip-flop clocked by REFCK's rising edge, one reference cycle after the decision it carries.
 module azorq_logic #(
-  parameter int RATIO = 121   // fine LSB per coarse step, as drawn (128 codes span 1.06 steps)
+  parameter int RATIO = 121   // fine LSB per coarse step, as drawn
 ) (
-  input  logic       clk,        // REFCK
-  input  logic       rst_n,      // asynchronous assert, released on REFCK
+  input  logic       clk,
+  input  logic       rst_n,
   input  logic       enable,
   input  logic       start,
   input  logic [4:0] m,
@@ -14,10 +10,10 @@ module azorq_logic #(
   input  logic [1:0] preset_r,
   input  logic [4:0] preset_c,
   input  logic [6:0] preset_f,
-  input  logic       up,         // BBPD: 1 = DCO late
-  input  logic       div,        // divider output before retiming (f / M), for the slip monitor
-  input  logic       div4,       // f / 4 while counting
-  input  logic [1:0] ki_sel,     // tracking Ki: 0: 1/16, 1: 1/8, 2: 1/4 LSB a cycle
+  input  logic       up,
+  input  logic       div,
+  input  logic       div4,
+  input  logic [1:0] ki_sel,
   output logic       dco_en,
   output logic [1:0] r,
   output logic [4:0] c,
@@ -30,56 +26,60 @@ module azorq_logic #(
   output logic       busy,
   output logic [3:0] state
 );
-  // reset: asserted at once, released on the second REFCK rising edge
+  // reset released on the second rising edge
   logic rs1, rs2;
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin rs1 <= 1'b0; rs2 <= 1'b0; end
     else        begin rs1 <= 1'b1; rs2 <= rs1;  end
   end
 
-  // BBPD sign, taken half a cycle after the decision
+  // the sign is taken half a cycle after the decision, once the latch has settled
   logic up_s;
   always_ff @(negedge clk or negedge rs2) begin
     if (!rs2) up_s <= 1'b0;
     else      up_s <= up;
   end
 
-  logic        cstart, cdone, ctmo, cbusy;
+  logic        cstart, cdone, ctmo, cbusy, cabort;
   logic [1:0]  cwsel;
   logic [10:0] ccount;
-  logic        mstart, mdone, mtmo, mbusy;
+  logic        mstart, mdone, mtmo, mbusy, mabort;
   logic [10:0] mcount;
-  logic        we31, we16, we3, fit_go, sec_go, est_done, est_err;
+  logic        we31, we16, we3, fit_go, sec_go, est_abort, est_done, est_err, est_near;
   logic [4:0]  c_est, c_floor_est, c_floor, c_ld;
   logic [6:0]  f_est, f_ld;
+  logic [7:0]  ki_first;
   logic        load, run, acq, acq_done, at_rail, c_moved, trk, lock_ok, lol;
   logic [2:0]  acq_gear;
+  logic [15:0] travel;
+  logic [11:0] step;
   logic [4:0]  m_reg;
 
   azorq_fcnt u_fcnt (
-    .clk, .rst_n(rs2), .cclk(div4), .start(cstart), .wsel(cwsel),
+    .clk, .rst_n(rs2), .cclk(div4), .abort(cabort), .start(cstart), .wsel(cwsel),
     .busy(cbusy), .done(cdone), .count(ccount), .timeout(ctmo));
 
   azorq_fcnt u_mon (
-    .clk, .rst_n(rs2), .cclk(div), .start(mstart), .wsel(2'd1),
+    .clk, .rst_n(rs2), .cclk(div), .abort(mabort), .start(mstart), .wsel(2'd1),
     .busy(mbusy), .done(mdone), .count(mcount), .timeout(mtmo));
 
   azorq_est #(.RATIO(RATIO)) u_est (
     .clk, .rst_n(rs2), .m(m_reg), .count(ccount), .we31, .we16, .we3, .fit_go, .sec_go,
-    .done(est_done), .err(est_err), .c_est, .f_est, .c_floor(c_floor_est));
+    .abort(est_abort), .done(est_done), .err(est_err), .near(est_near), .c_est, .f_est,
+    .c_floor(c_floor_est), .ki_first);
 
   azorq_bbf #(.RATIO(RATIO)) u_bbf (
-    .clk, .rst_n(rs2), .load, .c_ld, .f_ld, .run, .acq, .up(up_s), .ki_sel, .c_floor,
-    .c, .f, .at_rail, .c_moved, .acq_done, .acq_gear);
+    .clk, .rst_n(rs2), .load, .c_ld, .f_ld, .run, .acq, .up(up_s), .ki_first, .ki_sel, .c_floor,
+    .c, .f, .at_rail, .c_moved, .acq_done, .acq_gear, .travel, .step);
 
-  azorq_lock #(.RATIO(RATIO)) u_lock (
-    .clk, .rst_n(rs2), .en(trk), .up(up_s), .mon_done(mdone), .mon_count(mcount), .at_rail,
-    .c, .f, .mon_start(mstart), .lock_ok, .lol);
+  azorq_lock u_lock (
+    .clk, .rst_n(rs2), .en(trk), .locked(lock), .up(up_s), .mon_done(mdone), .mon_count(mcount), .at_rail, .carried(c_moved), .travel,
+    .mon_start(mstart), .mon_abort(mabort), .lock_ok, .lol);
 
   azorq_seq u_seq (
     .clk, .rst_n(rs2), .enable, .start, .m, .preset, .preset_r, .preset_c, .preset_f,
-    .cstart, .cwsel, .cdone, .ccount,
-    .we31, .we16, .we3, .fit_go, .sec_go, .est_done, .est_err, .c_est, .f_est,
-    .c_floor_est, .load, .c_ld, .f_ld, .run, .acq, .c_floor, .acq_done, .at_rail, .acq_gear, .trk, .lock_ok, .lol,
+    .cstart, .cwsel, .cabort, .cdone, .ccount,
+    .we31, .we16, .we3, .fit_go, .sec_go, .est_abort, .est_done, .est_err, .est_near, .c_est, .f_est,
+    .c_floor_est, .load, .c_ld, .f_ld, .run, .acq, .c_floor, .acq_done, .trk, .lock_ok, .lol,
     .dco_en, .r, .cnt, .div_rst, .lock, .err_m, .err_cal, .busy, .state, .m_reg);
 endmodule

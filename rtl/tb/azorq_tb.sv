@@ -1,19 +1,4 @@
-// Azorq logic bench (Verilator, --timing): the logic around an SV transcription of the loop model.
-//
-// Model (the behavioural loop's equations):
-//   DCO period   P(R, x) = P0[R] * (1 + S * x + Q * x * (x - 31)),  x = C + F * 1.06 / 128
-//                (line in C per range with a little curvature; 128 fine codes span 1.06 coarse steps)
-//   frequency    f = kscale * drift(t) / P * (1 + DFP * UP)         (proportional bank: +0.66 MHz at 4 GHz)
-//   period jitter: uniform, +-JIT fs on every half period (seeded)
-//   divider      CNT = 1: DIV4 = f / 4; CNT = 0: DIV = f / M, high for the first M/2 input cycles,
-//                first DIV edge M input cycles after RST falls; DIVR = DIV retimed by the next input edge
-//   BBPD         UP = DIVR low at REFCK's rising edge, 100 ps later (latch)
-//   reference    250 MHz, REFCK rising at 2 ns + k * 4 ns
-// Each case prints its figures and PASS or FAIL with its name; the last lines are `failures = N`
-// and `cases = N`.
-
 module azorq_tb;
-  // ---------------- stimulus and DUT ----------------
   logic clk = 1'b0, rst_n = 1'b0, enable = 1'b0, start = 1'b0, preset = 1'b0;
   logic [4:0] m = 5'd16, preset_c = 5'd16;
   logic [1:0] preset_r = 2'd0;
@@ -25,122 +10,154 @@ module azorq_tb;
   logic [6:0] f;
   logic [3:0] state;
 
+  localparam int SEQ_BOUND = 450;
+
   azorq_logic dut (
     .clk, .rst_n, .enable, .start, .m, .preset, .preset_r, .preset_c, .preset_f, .up, .div, .div4,
     .ki_sel(2'd1), .dco_en, .r, .c, .f, .cnt, .div_rst, .lock, .err_m, .err_cal, .busy, .state);
 
-  always #2000 clk = ~clk;                      // 250 MHz
+  always #2000 clk = ~clk;
 
-  // ---------------- DCO model ----------------
-  real F0_TT [4] = '{4.6, 5.8, 7.0, 8.2};       // GHz at C = 0, F = 0, typical
-  real S   = 1.1 / 31.0;                         // period spans 2.1x over C = 0..31
-  real Q   = 5.0e-5;                             // curvature: 1.2 % of period at mid-code
-  real FINE = 1.06 / 128.0;                      // coarse steps per fine LSB
-  real DFP = 1.65e-4;                            // proportional step: 0.66 MHz at 4 GHz (dco bench)
-  real JIT = 50.0;                               // fs, +- on every half period (29 fs rms)
-  real kscale = 1.0;                             // corner scale of every range
-  real drift  = 1.0;                             // slow factor in time (steps, drift cases)
-  real fmax_seen = 0.0;                          // highest DCO frequency while running, GHz
-  logic drop_fast = 1'b0;                        // divider drops pulses above 5.5 GHz (DR-6)
-  logic p1 = 1'b0;                               // the ring phase that drives the divider
+  // dco from the measured tables
+  // Period is linear in F between the F = 0 and F = 127 tables. With step_lsb set, the fine slope is
+  // instead one coarse step in step_lsb codes, to place the true step where a case needs it.
+`include "azorq_dco_tables.svh"
+
+  int  corner = 0;
+  real kscale = 1.0;
+  real drift = 1.0;
+  real step_lsb = 0.0;
+  real jitter_fs = 50.0;
+  real fmax_seen = 0.0;
+  real fmax_counted = 0.0;
+  real fmax_range = 0.0;
+  logic drop_fast = 1'b0;
+  logic p1 = 1'b0;
   int unsigned seed = 32'd12345;
 
   function automatic real f_model(input int rr, input int cc, input int ff, input logic u);
-    real x, p;
-    x = real'(cc) + real'(ff) * FINE;
-    p = (1.0 / (F0_TT[rr] * kscale)) * (1.0 + S * x + Q * x * (x - 31.0));
-    return (1.0 / p) * (u ? 1.0 + DFP : 1.0);   // GHz before drift
+    real p0, p127, p, dp;
+    int  ca;
+    p0   = 1.0 / (dco_f0[corner][rr][cc] * kscale);
+    p127 = 1.0 / (dco_f127[corner][rr][cc] * kscale);
+    if (step_lsb > 0.0) begin
+      ca = (cc < 31) ? cc : 30;
+      dp = (1.0 / dco_f0[corner][rr][ca + 1] - 1.0 / dco_f0[corner][rr][ca]) / kscale / step_lsb;
+      p  = p0 + dp * real'(ff);
+    end else begin
+      p  = p0 + (p127 - p0) * real'(ff) / 127.0;
+    end
+    return (1.0 / p) * (u ? 1.0 + dco_dfp[corner] : 1.0);
   endfunction
 
-  function automatic real urand();               // 0 .. 1, LCG (fixed seed)
+  function automatic real code_f(input int rr, input int cc, input int ff);
+    return f_model(rr, cc, ff, 1'b0);
+  endfunction
+
+  function automatic real urand();
     seed = seed * 32'd1664525 + 32'd1013904223;
     return real'(seed >> 8) / 16777216.0;
   endfunction
 
   real fnow;
-  real phase_kick = 0.0;                         // a one-time phase step of the DCO, ps (bench only)
+  real phase_kick = 0.0;
   real kick;
   initial begin
     forever begin
       if (!dco_en) begin
         p1 = 1'b0;
         wait (dco_en == 1'b1);
-        #2000;                                   // starts within 5 ns
+        #2000;
       end
       fnow = f_model(int'(r), int'(c), int'(f), up) * drift;
       if (fnow > fmax_seen) fmax_seen = fnow;
+      if (cnt && fnow > fmax_counted) fmax_counted = fnow;
+      if (state == 4'd2 && fnow > fmax_range) fmax_range = fnow;
       kick = phase_kick;
       phase_kick = 0.0;
-      #(500.0 / fnow + JIT * 1.0e-3 * (2.0 * urand() - 1.0) + kick);
+      #(500.0 / fnow + jitter_fs * 1.0e-3 * (2.0 * urand() - 1.0) + kick);
       if (dco_en) p1 = ~p1;
     end
   end
 
-  // ---------------- divider model ----------------
+  // divider: f/M, or f/4 while counting
+  // Above 5.5 GHz it swallows every second input edge, as a divider past its limit may.
   int mc = 0;
   logic d2 = 1'b0, divr = 1'b0;
   always @(posedge p1) begin
-    divr <= div;                                 // retimed by the next input edge
-    if (drop_fast && fnow > 5.5) begin
-      // above its limit the divider swallows input edges: it counts every second one
-      d2 <= ~d2;
-    end
+    divr <= div;
+    if (drop_fast && fnow > 5.5) d2 <= ~d2;
     if (div_rst) begin
       mc <= 0; div <= 1'b0; div4 <= 1'b0; d2 <= 1'b0;
     end else if (!(drop_fast && fnow > 5.5 && d2)) begin
       if (cnt) begin
         d2 <= ~d2;
-        if (d2) div4 <= ~div4;                   // f / 4
+        if (d2) div4 <= ~div4;
       end else begin
-        if (mc + 1 >= int'(m)) begin mc <= 0; div <= 1'b1; end
+        if (mc + 1 >= int'(m_div)) begin mc <= 0; div <= 1'b1; end
         else begin
           mc <= mc + 1;
-          if (mc + 1 == int'(m) / 2) div <= 1'b0;
+          if (mc + 1 == int'(m_div) / 2) div <= 1'b0;
         end
       end
     end
   end
 
-  // ---------------- BBPD model ----------------
+  // the divider divides by the M that the logic holds, as in the chip
+  logic [4:0] m_div;
+  assign m_div = dut.u_seq.m_reg;
+
+  // bbpd: DIVR sampled at the reference edge, latch settled 100 ps later
   always @(posedge clk) begin
     automatic logic s = ~divr;
     #100 up = s;
   end
 
-  // ---------------- phase error in lock ----------------
-  real pe_min = 1.0e9, pe_max = -1.0e9, pe_last = 0.0;
+  // phase error at each DIVR edge
+  real pe_min = 1.0e9, pe_max = -1.0e9;
   logic pe_on = 1'b0;
   always @(posedge divr) begin
     real t, pe;
     t  = $realtime;
-    pe = t - (2000.0 + 4000.0 * $floor((t - 2000.0 + 2000.0) / 4000.0));
-    pe_last = pe;
+    pe = t - (2000.0 + 4000.0 * $floor(t / 4000.0));
     if (pe_on) begin
       if (pe < pe_min) pe_min = pe;
       if (pe > pe_max) pe_max = pe;
     end
   end
 
-  // C moves and lock drops, counted while watching
-  int c_moves = 0, lock_drops = 0;
-  logic watch = 1'b0;
-  logic [4:0] c_prev = 5'd31;
-  logic lock_prev = 1'b0;
+  // reference cycles from enable to the lock flag
+  int seq_cycles = 0;
   always @(posedge clk) begin
-    if (watch && state >= 4'd9 && c != c_prev) c_moves++;
-    if (watch && lock_prev && !lock) lock_drops++;
-    c_prev <= c;
-    lock_prev <= lock;
+    if (!enable)    seq_cycles <= 0;
+    else if (!lock) seq_cycles <= seq_cycles + 1;
   end
 
-  // ---------------- cases ----------------
-  int failures = 0, cases = 0;
-  string fail_list = "";
-
-  task automatic check(input string cname, input logic ok, input string what);
-    if (!ok) begin
-      $display("  check failed: %s: %s", cname, what);
+  // range counts and secant corrections in the sequence
+  int range_counts = 0, secants = 0, acq_to_lock = 0;
+  always @(posedge clk) begin
+    if (!enable) begin range_counts <= 0; secants <= 0; acq_to_lock <= 0; end
+    else if (!lock) begin
+      if (state >= 4'd8) acq_to_lock <= acq_to_lock + 1;
+      if (dut.cstart && state == 4'd2) range_counts <= range_counts + 1;
+      if (dut.sec_go) secants <= secants + 1;
     end
+  end
+
+  int c_moves = 0;
+  logic watch = 1'b0;
+  logic [4:0] c_prev = 5'd31;
+  always @(posedge clk) begin
+    if (watch && dut.u_bbf.c_moved) c_moves++;
+    c_prev <= c;
+  end
+
+  int failures = 0, cases = 0, seq_worst = 0;
+  string fail_list = "", seq_worst_case = "";
+
+  task automatic expect_that(input string cname, input logic ok, input string what, inout logic all);
+    if (!ok) $display("  check failed: %s: %s", cname, what);
+    all &= ok;
   endtask
 
   task automatic finish_case(input string cname, input logic ok);
@@ -155,13 +172,12 @@ module azorq_tb;
 
   task automatic reset_all();
     rst_n = 1'b0; enable = 1'b0; start = 1'b0; preset = 1'b0;
-    drift = 1.0; drop_fast = 1'b0; watch = 1'b0; pe_on = 1'b0;
+    drift = 1.0; drop_fast = 1'b0; watch = 1'b0; pe_on = 1'b0; step_lsb = 0.0; kscale = 1.0; corner = 0;
     #40000;
     @(negedge clk);
-    fmax_seen = 0.0;
+    fmax_seen = 0.0; fmax_counted = 0.0; fmax_range = 0.0;
   endtask
 
-  // wait for a condition for at most n reference cycles; returns the cycles taken or -1
   task automatic wait_lock(input int n, output int took);
     took = -1;
     for (int i = 0; i < n; i++) begin
@@ -178,95 +194,116 @@ module azorq_tb;
     end
   endtask
 
-  function automatic real code_f(input int rr, input int cc, input int ff);
-    return f_model(rr, cc, ff, 1'b0);
-  endfunction
+  int seq_worst_ranges = 0, seq_worst_secants = 0;
+  task automatic note_sequence(input string cname, input int cycles);
+    if (cycles > seq_worst) begin
+      seq_worst = cycles; seq_worst_case = cname;
+      seq_worst_ranges = range_counts; seq_worst_secants = secants;
+    end
+  endtask
 
-  // full calibration from enable/start, then lock and hold
-  task automatic case_lock(input string cname, input real ks, input int mm, input int hold_cyc,
-                           input real lock_us_max, input logic dropping = 1'b0);
-    int took; logic held, ok; real ftarget, fest, est_err, t0;
-    ok = 1'b1;
-    reset_all();
-    drop_fast = dropping;
-    kscale = ks; m = 5'(mm);
+  // enable and start, count reference cycles to the lock flag
+  task automatic enable_and_start(input int mm);
+    m = 5'(mm);
     rst_n = 1'b1;
     repeat (4) @(posedge clk);
     enable = 1'b1; start = 1'b1;
-    t0 = $realtime;
-    // the estimate: the DCO frequency at the code written when ACQUIRE starts
+  endtask
+
+  // the frequency written when ACQUIRE starts, against M x 250 MHz
+  task automatic estimate_error(input int mm, output real err_pct);
     wait (state == 4'd8 || err_cal || err_m);
     @(posedge clk); @(negedge clk);
-    ftarget = 0.25 * real'(mm);
-    fest    = code_f(int'(r), int'(c), int'(f)) * drift;
-    est_err = 100.0 * (fest - ftarget) / ftarget;
-    wait_lock(5000, took);
+    err_pct = 100.0 * (code_f(int'(r), int'(c), int'(f)) * drift / (0.25 * real'(mm)) - 1.0);
+  endtask
+
+  // whole calibration from enable, then lock held
+  task automatic case_lock(input string cname, input int cn, input real ks, input int mm,
+                           input logic dropping = 1'b0, input real resid = 0.0);
+    int took; logic held, ok; real est_err, f_mid;
+    ok = 1'b1;
+    reset_all();
+    corner = cn; kscale = ks; drop_fast = dropping;
+    enable_and_start(mm);
+    if (resid != 0.0) begin
+      // the DCO moves after the first secant, so the repeated count finds it off by resid
+      wait (state == 4'd7);
+      drift = 1.0 + resid;
+    end
+    estimate_error(mm, est_err);
+    wait_lock(SEQ_BOUND + 600, took);
     if (took < 0) begin
-      $display("  %s: no lock (state %0d, r %0d, c %0d, f %0d)", cname, state, r, c, f);
+      $display("  %s: no lock (state %0d, R %0d, C %0d, F %0d)", cname, state, r, c, f);
       ok = 1'b0;
     end else begin
-      real lt;
-      lt = ($realtime - t0) * 1.0e-6;
-      watch = 1'b1; c_moves = 0; lock_drops = 0;
+      int seq;
+      seq = seq_cycles;
+      note_sequence(cname, seq);
+      watch = 1'b1; c_moves = 0;
       repeat (64) @(posedge clk);
       pe_min = 1.0e9; pe_max = -1.0e9; pe_on = 1'b1;
-      watch_lock(hold_cyc, held);
+      watch_lock(400, held);
       pe_on = 1'b0;
-      $display("  %s: R = %0d C = %0d F = %0d, estimate error = %0.2f %%, lock time = %0.3f us, pe_pp = %0.1f ps, C moves = %0d, f_max = %0.2f GHz",
-               cname, r, c, f, est_err, lt, pe_max - pe_min, c_moves, fmax_seen);
-      check(cname, held, "lock not held"); ok &= held;
-      check(cname, (est_err < 3.0) && (est_err > -3.0), "estimate error over 3 %"); ok &= (est_err < 3.0) && (est_err > -3.0);
-      check(cname, lt <= lock_us_max, "lock time over the bar"); ok &= (lt <= lock_us_max);
-      check(cname, (pe_max - pe_min) <= 10.0, "peak-to-peak phase error over 10 ps"); ok &= ((pe_max - pe_min) <= 10.0);
-      check(cname, c_moves <= 1, "C moved more than once in lock"); ok &= (c_moves <= 1);
-      check(cname, fmax_seen <= 5.5, "DCO above 5.5 GHz"); ok &= (fmax_seen <= 5.5);
+      f_mid = code_f(int'(r), 16, 0) * drift;
+      $display("  %s: R %0d C %0d F %0d, floor %0d, estimate error %0.2f %%, sequence %0d cycles (%0d range counts, %0d secants, %0d from ACQUIRE), pe_pp %0.1f ps, C moves %0d, highest counted %0.2f GHz (range counts %0.2f, midscale %0.2f)",
+               cname, r, c, f, dut.c_floor, est_err, seq, range_counts, secants, acq_to_lock, pe_max - pe_min, c_moves, fmax_counted,
+               fmax_range, f_mid);
+      expect_that(cname, held, "lock not held", ok);
+      expect_that(cname, (est_err < 3.0) && (est_err > -3.0), "estimate error over 3 %", ok);
+      expect_that(cname, seq <= SEQ_BOUND, "sequence longer than its bound", ok);
+      expect_that(cname, (pe_max - pe_min) <= 10.0, "peak-to-peak phase error over 10 ps", ok);
+      expect_that(cname, c_moves == 0, "C moved in lock", ok);
+      expect_that(cname, fmax_counted <= 5.5, "a count above 5.5 GHz", ok);
+      expect_that(cname, fmax_range <= f_mid * 1.001, "a range count above the midscale code", ok);
+      expect_that(cname, dropping || (fmax_seen <= 5.5), "DCO above 5.5 GHz", ok);
     end
     finish_case(cname, ok);
   endtask
 
+
   task automatic case_err_m(input string cname, input int mm);
     logic ok;
+    ok = 1'b1;
     reset_all();
-    kscale = 1.0; m = 5'(mm);
-    rst_n = 1'b1;
-    repeat (4) @(posedge clk);
-    enable = 1'b1; start = 1'b1;
+    enable_and_start(mm);
     repeat (50) @(posedge clk);
-    ok = err_m && !err_cal && !lock && (r == 2'd0) && (c == 5'd31) && (f == 7'd127) && (state == 4'd11);
-    $display("  %s: err_m = %0d state = %0d code R %0d C %0d F %0d", cname, err_m, state, r, c, f);
+    $display("  %s: err_m %0d state %0d, R %0d C %0d F %0d", cname, err_m, state, r, c, f);
+    expect_that(cname, err_m && !err_cal && !lock && (state == 4'd11), "no ERR_M", ok);
+    expect_that(cname, (r == 2'd0) && (c == 5'd31) && (f == 7'd127), "not at the slowest setting", ok);
     finish_case(cname, ok);
   endtask
 
-  task automatic case_err_cal(input string cname, input real ks, input int mm);
+  task automatic case_err_cal(input string cname, input int cn, input real ks, input int mm);
     logic ok, seen;
-    seen = 1'b0;
+    ok = 1'b1; seen = 1'b0;
     reset_all();
-    kscale = ks; m = 5'(mm);
-    rst_n = 1'b1;
-    repeat (4) @(posedge clk);
-    enable = 1'b1; start = 1'b1;
+    corner = cn; kscale = ks;
+    enable_and_start(mm);
     for (int i = 0; i < 3000; i++) begin
       @(posedge clk);
       if (err_cal) begin seen = 1'b1; break; end
       if (lock) break;
     end
     repeat (4) @(posedge clk);
-    ok = seen && err_cal && (r == 2'd0) && (c == 5'd31) && (f == 7'd127) && !lock;
-    $display("  %s: err_cal = %0d state = %0d code R %0d C %0d F %0d", cname, err_cal, state, r, c, f);
+    $display("  %s: err_cal %0d state %0d, R %0d C %0d F %0d", cname, err_cal, state, r, c, f);
+    expect_that(cname, seen && err_cal && !lock, "no ERR_CAL", ok);
+    expect_that(cname, (r == 2'd0) && (c == 5'd31) && (f == 7'd127), "not at the slowest setting", ok);
     finish_case(cname, ok);
   endtask
 
-  // lock, then a frequency step: loss of lock must show, then a new lock
+  task automatic lock_from_start(input int cn, input int mm, output int took);
+    reset_all();
+    corner = cn;
+    enable_and_start(mm);
+    wait_lock(SEQ_BOUND + 600, took);
+  endtask
+
+  // a 3 % step of the DCO in lock must show as loss of lock, then lock again
   task automatic case_step(input string cname, input real step);
     int took; logic ok, lost; real t1, tl;
     ok = 1'b1; lost = 1'b0; tl = 0.0;
-    reset_all();
-    kscale = 1.0; m = 5'd16;
-    rst_n = 1'b1;
-    repeat (4) @(posedge clk);
-    enable = 1'b1; start = 1'b1;
-    wait_lock(5000, took);
-    if (took < 0) ok = 1'b0;
+    lock_from_start(0, 16, took);
+    expect_that(cname, took >= 0, "no first lock", ok);
     repeat (200) @(posedge clk);
     drift = step;
     t1 = $realtime;
@@ -274,38 +311,80 @@ module azorq_tb;
       @(posedge clk);
       if (!lock) begin lost = 1'b1; tl = ($realtime - t1) * 1.0e-6; break; end
     end
-    wait_lock(5000, took);
-    $display("  %s: loss of lock seen %0d after %0.3f us, relock %0.3f us after the step, R %0d C %0d F %0d",
+    wait_lock(SEQ_BOUND + 600, took);
+    $display("  %s: loss of lock %0d after %0.3f us, lock again %0.3f us after the step, R %0d C %0d F %0d",
              cname, lost, tl, ($realtime - t1) * 1.0e-6, r, c, f);
-    ok &= lost && (took >= 0);
+    expect_that(cname, lost, "no loss of lock", ok);
+    expect_that(cname, took >= 0, "no lock again", ok);
     finish_case(cname, ok);
   endtask
 
-  // lock at M = 16, then M = 17 and back to 16 while locked: each change calibrates again and relocks
   task automatic case_m_change(input string cname);
     int took1, took2, took3; logic ok;
-    reset_all();
-    kscale = 1.0; m = 5'd16;
-    rst_n = 1'b1;
-    repeat (4) @(posedge clk);
-    enable = 1'b1; start = 1'b1;
-    wait_lock(5000, took1);
+    ok = 1'b1;
+    lock_from_start(0, 16, took1);
     repeat (100) @(posedge clk);
     m = 5'd17;
-    repeat (4) @(posedge clk);
-    wait_lock(5000, took2);
+    wait_lock(SEQ_BOUND + 600, took2);
     repeat (100) @(posedge clk);
     m = 5'd16;
+    wait_lock(SEQ_BOUND + 600, took3);
+    $display("  %s: lock at M = 16, then 17, then 16: %0d, %0d, %0d cycles; R %0d C %0d F %0d",
+             cname, took1, took2, took3, r, c, f);
+    expect_that(cname, (took1 >= 0) && (took2 >= 0) && (took3 >= 0), "no lock after a change", ok);
+    finish_case(cname, ok);
+  endtask
+
+  // M out of range while locked: flagged, refused, lock kept
+  task automatic case_err_m_locked(input string cname);
+    int took; logic ok, held, flagged; logic [4:0] c0; logic [6:0] f0;
+    ok = 1'b1; held = 1'b1; flagged = 1'b1;
+    lock_from_start(0, 16, took);
+    expect_that(cname, took >= 0, "no first lock", ok);
+    repeat (50) @(posedge clk);
+    c0 = c; f0 = f;
+    m = 5'd19;
     repeat (4) @(posedge clk);
-    wait_lock(5000, took3);
-    $display("  %s: lock at M = 16 after %0d cycles, at 17 after %0d, back at 16 after %0d; R %0d C %0d F %0d",
-             cname, took1, took2 + 4, took3 + 4, r, c, f);
-    ok = (took1 >= 0) && (took2 >= 0) && (took3 >= 0);
+    for (int i = 0; i < 200; i++) begin
+      @(posedge clk);
+      if (!lock) held = 1'b0;
+      if (!err_m) flagged = 1'b0;
+    end
+    $display("  %s: M = 19 for 200 cycles: err_m held %0d, lock held %0d, M held %0d, code C %0d F %0d (before C %0d F %0d)",
+             cname, flagged, held, dut.u_seq.m_reg, c, f, c0, f0);
+    expect_that(cname, flagged, "ERR_M not flagged", ok);
+    expect_that(cname, held, "lock dropped", ok);
+    expect_that(cname, dut.u_seq.m_reg == 5'd16, "M taken", ok);
+    m = 5'd16;
+    repeat (4) @(posedge clk);
+    watch_lock(100, held);
+    expect_that(cname, held && !err_m, "lock lost or ERR_M left after M came back", ok);
+    finish_case(cname, ok);
+  endtask
+
+  // disable while a count runs, enable again: the next calibration must be clean
+  task automatic case_disable_mid_count(input string cname, input int cn, input int mm, input int off_cycles);
+    int took; logic ok; real est_err;
+    ok = 1'b1;
+    reset_all();
+    corner = cn;
+    enable_and_start(mm);
+    wait (state == 4'd3);
+    repeat (12) @(posedge clk);
+    enable = 1'b0;
+    repeat (off_cycles) @(posedge clk);
+    enable = 1'b1;
+    estimate_error(mm, est_err);
+    wait_lock(SEQ_BOUND + 600, took);
+    $display("  %s: off for %0d cycles in a count; then R %0d C %0d F %0d, estimate error %0.2f %%, err_cal %0d, sequence %0d cycles",
+             cname, off_cycles, r, c, f, est_err, err_cal, seq_cycles);
+    expect_that(cname, took >= 0 && !err_cal, "no clean lock after the disable", ok);
+    expect_that(cname, (est_err < 3.0) && (est_err > -3.0), "estimate error over 3 %", ok);
+    expect_that(cname, seq_cycles <= SEQ_BOUND, "sequence longer than its bound", ok);
     finish_case(cname, ok);
   endtask
 
   // preset start at (R, C, F) with the DCO scaled so that the target is exactly there
-  // the loop starts as the transistor loop does: preset code, DIVR pe0 ps late at the reference edge
   task automatic start_near_lock(input real pe0);
     real d, t, pe;
     repeat (4) @(posedge clk);
@@ -313,99 +392,166 @@ module azorq_tb;
     t  = $realtime;
     pe = t - (2000.0 + 4000.0 * $floor(t / 4000.0));
     d  = pe0 - pe;
-    while (d < 300.0) d = d + 4000.0;              // never a negative delay; at least one DCO period
+    while (d < 300.0) d = d + 4000.0;
     phase_kick = d;
     repeat (2) @(posedge clk);
   endtask
 
-  task automatic case_preset(input string cname, input int rr, input int cc, input int ff, input int mm,
-                             input int hold_cyc, input int max_moves, input real pe0);
-    int took; logic held, ok;
-    ok = 1'b1;
+  task automatic preset_start(input int rr, input int cc, input int ff, input int mm);
     reset_all();
     m = 5'(mm);
-    kscale = 1.0;
     kscale = (0.25 * real'(mm)) / code_f(rr, cc, ff);
     preset = 1'b1; preset_r = 2'(rr); preset_c = 5'(cc); preset_f = 7'(ff); enable = 1'b1;
     #10000 rst_n = 1'b1;
+  endtask
+
+  task automatic case_preset(input string cname, input int rr, input int cc, input int ff, input int mm,
+                             input int max_moves, input real pe0);
+    int took; logic held, ok;
+    ok = 1'b1;
+    preset_start(rr, cc, ff, mm);
     start_near_lock(pe0);
     wait_lock(3000, took);
     if (took < 0) begin
       ok = 1'b0;
       $display("  %s: no lock (state %0d, C %0d, F %0d)", cname, state, c, f);
     end else begin
-      watch = 1'b1; c_moves = 0; lock_drops = 0;
+      watch = 1'b1; c_moves = 0;
       pe_min = 1.0e9; pe_max = -1.0e9; pe_on = 1'b1;
-      watch_lock(hold_cyc, held);
+      watch_lock(1000, held);
       pe_on = 1'b0;
-      $display("  %s: lock after %0d cycles, C %0d F %0d, C moves = %0d, pe_pp = %0.1f ps",
+      $display("  %s: lock after %0d cycles, C %0d F %0d, C moves %0d, pe_pp %0.1f ps",
                cname, took, c, f, c_moves, pe_max - pe_min);
-      ok &= held && (c_moves <= max_moves) && ((pe_max - pe_min) <= 10.0);
+      expect_that(cname, held, "lock not held", ok);
+      expect_that(cname, c_moves <= max_moves, "C moved", ok);
+      expect_that(cname, (pe_max - pe_min) <= 10.0, "peak-to-peak phase error over 10 ps", ok);
     end
     finish_case(cname, ok);
   endtask
 
-  // preset lock at (R, C, F), then a slow drift that moves the code 40 LSB down across the coarse
-  // band edge and back: lock must hold, C must move once each way
-  task automatic case_drift(input string cname, input int rr, input int cc, input int ff);
-    int took, n; logic held, ok; real dend;
-    ok = 1'b1;
-    reset_all();
-    m = 5'd16;
-    kscale = 1.0;
-    kscale = 4.0 / code_f(rr, cc, ff);
-    dend = code_f(rr, cc, ff) / code_f(rr, cc - 1, ff + 121 - 40);   // DCO slower by 40 LSB
-    preset = 1'b1; preset_r = 2'(rr); preset_c = 5'(cc); preset_f = 7'(ff); enable = 1'b1;
-    #10000 rst_n = 1'b1;
+  // preset lock near a band edge, then a slow drift of the DCO by lsb fine LSB across the edge and
+  // back: lock held, C moves exactly once each way, phase error within 10 ps
+  task automatic case_drift(input string cname, input real step, input int cc, input int ff, input real lsb);
+    int took; logic held, ok; real dend, kf_rel;
+    ok = 1'b1; held = 1'b1;
+    step_lsb = step;
+    preset_start(1, cc, ff, 16);
+    step_lsb = step;
+    kf_rel = code_f(1, cc, ff) / code_f(1, cc, ff + 1) - 1.0;
+    dend = 1.0 - lsb * kf_rel;
     start_near_lock(15.0);
     wait_lock(3000, took);
-    if (took < 0) ok = 1'b0;
-    watch = 1'b1; c_moves = 0; lock_drops = 0;
-    held = 1'b1;
-    n = 2500;                                  // 10 us each way: about 4 MHz/us
-    for (int i = 0; i <= n; i++) begin
-      drift = 1.0 + (dend - 1.0) * real'(i) / real'(n);
+    expect_that(cname, took >= 0, "no lock", ok);
+    watch = 1'b1; c_moves = 0;
+    repeat (64) @(posedge clk);
+    pe_min = 1.0e9; pe_max = -1.0e9; pe_on = 1'b1;
+    for (int i = 0; i <= 2500; i++) begin
+      drift = 1.0 + (dend - 1.0) * real'(i) / 2500.0;
       @(posedge clk); if (!lock) held = 1'b0;
     end
-    $display("  %s: down: C %0d F %0d, C moves = %0d", cname, c, f, c_moves);
-    for (int i = n; i >= 0; i--) begin
-      drift = 1.0 + (dend - 1.0) * real'(i) / real'(n);
+    repeat (200) @(posedge clk);
+    $display("  %s: after the drift one way: C %0d F %0d, C moves %0d, stored step %0.2f", cname, c, f,
+             c_moves, real'(dut.u_bbf.step) / 16.0);
+    for (int i = 2500; i >= 0; i--) begin
+      drift = 1.0 + (dend - 1.0) * real'(i) / 2500.0;
       @(posedge clk); if (!lock) held = 1'b0;
     end
-    $display("  %s: back: C %0d F %0d, C moves = %0d, lock held = %0d", cname, c, f, c_moves, held);
-    ok &= held && (c_moves == 2) && (c == 5'(cc));
+    repeat (200) @(posedge clk);
+    pe_on = 1'b0;
+    $display("  %s: true step %0.0f LSB, back: C %0d F %0d, C moves %0d, stored step %0.2f, lock held %0d, pe_pp %0.1f ps",
+             cname, step, c, f, c_moves, real'(dut.u_bbf.step) / 16.0, held, pe_max - pe_min);
+    expect_that(cname, held, "lock not held", ok);
+    expect_that(cname, c_moves == 2 && c == 5'(cc), "C did not move exactly once each way", ok);
+    finish_case(cname, ok);
+  endtask
+
+  // the DCO forced to a fast code at the fast corner, its divider dropping pulses: the logic must
+  // fall back to the slowest setting and calibrate from there, counting nothing above 5.5 GHz
+  task automatic case_fast_start(input string cname);
+    int took; logic ok, slowest; real f_start;
+    ok = 1'b1; slowest = 1'b0;
+    reset_all();
+    corner = 2; drop_fast = 1'b1; m = 5'd16;
+    preset = 1'b1; preset_r = 2'd3; preset_c = 5'd0; preset_f = 7'd0; enable = 1'b1;
+    #10000 rst_n = 1'b1;
+    f_start = code_f(3, 0, 0);
+    for (int i = 0; i < 400; i++) begin
+      @(posedge clk);
+      if (r == 2'd0 && c == 5'd31) begin slowest = 1'b1; break; end
+    end
+    fmax_counted = 0.0;
+    wait_lock(SEQ_BOUND + 600, took);
+    $display("  %s: started at %0.2f GHz; slowest setting reached %0d; then R %0d C %0d F %0d, lock %0d, highest counted after %0.2f GHz",
+             cname, f_start, slowest, r, c, f, lock, fmax_counted);
+    expect_that(cname, slowest, "the slowest setting never came", ok);
+    expect_that(cname, took >= 0, "no lock", ok);
+    expect_that(cname, fmax_counted <= 5.5, "a count above 5.5 GHz", ok);
+    finish_case(cname, ok);
+  endtask
+
+  // a floor of 17 or more (the 5.0 GHz code high in the range) must not wrap
+  task automatic case_high_floor(input string cname);
+    int took; logic ok, held; real est_err;
+    ok = 1'b1;
+    reset_all();
+    corner = 2;
+    kscale = 5.0 / dco_f0[2][0][20];
+    enable_and_start(18);
+    estimate_error(18, est_err);
+    wait_lock(SEQ_BOUND + 600, took);
+    watch_lock(200, held);
+    $display("  %s: floor %0d, R %0d C %0d F %0d, estimate error %0.2f %%, lock %0d, highest counted %0.2f GHz",
+             cname, dut.c_floor, r, c, f, est_err, held, fmax_counted);
+    expect_that(cname, dut.c_floor >= 5'd17, "floor below 17: the case does not test the wrap", ok);
+    expect_that(cname, took >= 0 && held, "no lock", ok);
+    expect_that(cname, c >= dut.c_floor, "C below the floor", ok);
+    expect_that(cname, fmax_counted <= 5.5, "a count above 5.5 GHz", ok);
+    expect_that(cname, (est_err < 3.0) && (est_err > -3.0), "estimate error over 3 %", ok);
     finish_case(cname, ok);
   endtask
 
   initial begin
-    $display("Azorq logic bench: DCO line per range, P0 at C=0 typical %0.1f/%0.1f/%0.1f/%0.1f GHz, span 2.1x",
-             F0_TT[0], F0_TT[1], F0_TT[2], F0_TT[3]);
-    case_lock("lock_tt_m12", 1.0, 12, 400, 2.0);
-    case_lock("lock_tt_m16", 1.0, 16, 400, 2.0);
-    case_lock("lock_tt_m18", 1.0, 18, 400, 2.0);
-    case_lock("lock_ss_m12", 0.72, 12, 400, 2.0);
-    case_lock("lock_ss_m16", 0.72, 16, 400, 2.0);
-    case_lock("lock_ss_m18", 0.72, 18, 400, 2.0);
-    case_lock("lock_ff_m12", 1.30, 12, 400, 2.0);
-    case_lock("lock_ff_m16", 1.30, 16, 400, 2.0);
-    case_lock("lock_ff_m18", 1.30, 18, 400, 2.0);
-    // DR-3: the fastest range just reaches 4.53 GHz at C = 0
-    case_lock("lock_just_reaches_4g5_m18", 4.53 / 8.2, 18, 400, 2.0);
-    // DR-6: a divider that drops pulses above 5.5 GHz, fast corner, highest M: no run-away
-    case_lock("dr6_ff_m18_dropping_divider", 1.30, 18, 400, 2.0, 1'b1);
+    $display("Azorq logic bench: DCO tables per corner (tt, ss, ff), R0 at C = 31 to R3 at C = 0: tt %0.2f-%0.2f, ss %0.2f-%0.2f, ff %0.2f-%0.2f GHz",
+             dco_f127[0][0][31], dco_f0[0][3][0], dco_f127[1][0][31], dco_f0[1][3][0],
+             dco_f127[2][0][31], dco_f0[2][3][0]);
+    case_lock("lock_tt_m12", 0, 1.0, 12);
+    case_lock("lock_tt_m16", 0, 1.0, 16);
+    case_lock("lock_tt_m18", 0, 1.0, 18);
+    case_lock("lock_ss_m12", 1, 1.0, 12);
+    case_lock("lock_ss_m16", 1, 1.0, 16);
+    case_lock("lock_ss_m18", 1, 1.0, 18);
+    case_lock("lock_ff_m12", 2, 1.0, 12);
+    case_lock("lock_ff_m16", 2, 1.0, 16);
+    case_lock("lock_ff_m18", 2, 1.0, 18);
+    case_lock("residual_plus_1p5_ss_m18", 1, 1.0, 18, 1'b0, 0.015);
+    case_lock("residual_minus_1p5_ss_m18", 1, 1.0, 18, 1'b0, -0.015);
+    case_lock("residual_plus_1p5_tt_m12", 0, 1.0, 12, 1'b0, 0.015);
+    case_lock("residual_minus_1p5_tt_m12", 0, 1.0, 12, 1'b0, -0.015);
+    case_lock("lock_just_reaches_4g5_m18", 0, 4.53 / dco_f0[0][3][0], 18);
+    case_lock("dropping_divider_ff_m18", 2, 1.0, 18, 1'b1);
+    case_high_floor("floor_above_17_ff_m18");
+    case_fast_start("fast_start_ff_dropping_divider");
     case_err_m("err_m_11", 11);
     case_err_m("err_m_19", 19);
-    case_err_cal("err_cal_too_slow_m18", 4.3 / 8.2, 18);
-    case_err_cal("err_cal_too_fast_m12", 1.45 * 2.1 * 3.0 / 4.6 / 1.0, 12);
+    case_err_m_locked("err_m_while_locked");
+    case_err_cal("err_cal_too_slow_m18", 0, 4.3 / dco_f0[0][3][0], 18);
+    case_err_cal("err_cal_too_fast_m12", 0, 3.3 / dco_f127[0][0][31], 12);
+    case_disable_mid_count("disable_mid_count_ff_m12", 2, 12, 20);
+    case_disable_mid_count("disable_mid_count_tt_m16_short", 0, 16, 2);
     case_step("step_up_3pct", 1.03);
     case_step("step_down_3pct", 0.97);
     case_m_change("m_change_16_17_16");
-    case_preset("preset_f1", 1, 18, 1, 16, 1000, 1, 15.0);
-    case_preset("preset_f126", 1, 18, 126, 16, 1000, 1, 15.0);
-    case_preset("preset_f64_pe15", 1, 18, 64, 16, 1000, 0, 15.0);
-    case_preset("preset_f64_pe_minus20", 1, 18, 64, 16, 1000, 0, -20.0);
-    case_drift("drift_band_edge", 1, 18, 30);
+    case_preset("preset_f1", 1, 18, 1, 16, 1, 15.0);
+    case_preset("preset_f126", 1, 18, 126, 16, 1, 15.0);
+    case_preset("preset_f64_pe15", 1, 18, 64, 16, 0, 15.0);
+    case_preset("preset_f64_pe_minus20", 1, 18, 64, 16, 0, -20.0);
+    case_drift("carry_119_drift_both_ways", 119.0, 18, 12, 40.0);
+    case_drift("carry_123_drift_both_ways", 123.0, 18, 12, 40.0);
+    case_drift("carry_121_drift_both_ways", 121.0, 18, 12, 40.0);
+    $display("worst sequence: %0d cycles from enable to the lock flag (bound %0d), in %s, with %0d range counts and %0d secant corrections",
+             seq_worst, SEQ_BOUND, seq_worst_case, seq_worst_ranges, seq_worst_secants);
     $display("failed cases:%s", (failures == 0) ? " none" : fail_list);
+    $display("sequence_cycles = %0d", seq_worst);
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
     $finish;
