@@ -1,15 +1,6 @@
-// Azorq behavioural DCO: continuous phase, period from the measured coarse table.
-//
-// The ring's frequency at codes (R, C, F, UP) and supply V is
-//     T    = Tc(R, C) + F * tf(R) + (1 - UP) * tp(R)
-//     f    = EN * (1 + ksup * (V - vnom)) / T
-//     d ph / dt = f                      (phase in cycles, integrated on node ph)
-//     P1   = V * (1 + tanh(ash * sin(2 pi (ph + phase0 - 1/8)))) / 2, through rout, cout
-// Tc(R, C) is the 4 x 32 table of periods that the dco bench measures at the corner (never a line),
-// tf(R) the period added per fine LSB, tp(R) the period added by the proportional load (UP = 0),
-// ksup the relative frequency change per volt of supply. Code inputs are voltages, 0/VDD a bit.
-// Continuous-time only (OpenVAF): no cross, timer, transition, idtmod or absdelay.
-// FOUT carries the instantaneous frequency in GHz as a voltage (observation only, no load).
+// T = Tq + (1 - UP) tp(R), tplate dTq/dt = Tc(R, C) + F tf(R) - Tq
+// f = EN (1 + ksup (V - vnom)) / T, dph/dt = f
+// openvaf is continuous-time only: no cross, timer, transition, idtmod or absdelay
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -17,10 +8,9 @@
 module azq_dco(VDD, VSS, EN, R0, R1, C0, C1, C2, C3, C4, F0, F1, F2, F3, F4, F5, F6, UP, P1, FOUT);
     inout VDD, VSS, EN, R0, R1, C0, C1, C2, C3, C4, F0, F1, F2, F3, F4, F5, F6, UP, P1, FOUT;
     electrical VDD, VSS, EN, R0, R1, C0, C1, C2, C3, C4, F0, F1, F2, F3, F4, F5, F6, UP, P1, FOUT;
-    electrical ph;
+    electrical ph, tq;
 
-    // Coarse table Tc(R, C): period in seconds, t<R>_<C>. Defaults are a development table only;
-    // the model bench overwrites every entry with the transistor DCO measured at the corner.
+    // coarse table Tc(R, C) in seconds; the card sets every entry at the corner
     // range 0
     parameter real t0_00 = 300.00p, t0_01 = 306.42p, t0_02 = 312.89p, t0_03 = 319.41p, t0_04 = 326.00p, t0_05 = 332.64p, t0_06 = 339.33p, t0_07 = 346.09p;
     parameter real t0_08 = 352.89p, t0_09 = 359.76p, t0_10 = 366.68p, t0_11 = 373.66p, t0_12 = 380.69p, t0_13 = 387.78p, t0_14 = 394.93p, t0_15 = 402.13p;
@@ -42,19 +32,21 @@ module azq_dco(VDD, VSS, EN, R0, R1, C0, C1, C2, C3, C4, F0, F1, F2, F3, F4, F5,
     parameter real t3_16 = 238.81p, t3_17 = 243.08p, t3_18 = 247.37p, t3_19 = 251.71p, t3_20 = 256.07p, t3_21 = 260.47p, t3_22 = 264.90p, t3_23 = 269.36p;
     parameter real t3_24 = 273.86p, t3_25 = 278.39p, t3_26 = 282.95p, t3_27 = 287.54p, t3_28 = 292.17p, t3_29 = 296.83p, t3_30 = 301.52p, t3_31 = 306.25p;
 
-    // Fine LSB and proportional step as periods (s), per range (defaults: 1.06 coarse steps / 128,
-    // and 0.5 MHz at 4 GHz).
+    // fine LSB and proportional step as periods
     parameter real tf0 = 60.1f, tf1 = 49.1f, tf2 = 41.1f, tf3 = 35.1f;
     parameter real tp0 = 31.3f, tp1 = 31.3f, tp2 = 31.3f, tp3 = 31.3f;
-    parameter real ksup = 0.0;        // relative frequency per volt of supply (measured)
-    parameter real vnom = 0.70;       // supply at which the table was measured
-    parameter real vth = 0.35;        // logic threshold of the code inputs
-    parameter real phase0 = 0.0;      // starting phase in cycles (count-window phase studies)
-    parameter real ash = 10.0;        // edge sharpness: edges about T / (2 pi ash) wide
-    parameter real rout = 3.0;        // output pole of 3 ps, whose charge (0.7 pC) is far above chgtol,
-    parameter real cout = 1p;         // so the truncation-error control puts time points on every edge
-    parameter real cph = 1p;          // phase node scale (A per cycle/s)
-    parameter real gph = 1e-18;       // phase node leak, only to define the DC solution
+    parameter real tplate = 0.0;      // plate settling after a code change
+    parameter real ksup = 0.0;        // relative frequency per volt of supply
+    parameter real vnom = 0.70;
+    parameter real vth = 0.35;
+    parameter real phase0 = 0.0;      // starting phase in cycles
+    parameter real ash = 10.0;        // edges about T / (2 pi ash) wide
+    // The 3 ps output pole holds 0.7 pC, far above chgtol, so the truncation-error control puts time
+    // points on every edge and the bridges see exact crossings.
+    parameter real rout = 3.0;
+    parameter real cout = 1p;
+    parameter real cph = 1p;
+    parameter real gph = 1e-18;       // defines the phase at DC only
 
     integer r, c, fc, up, en;
     real tc, tf, tp, per, f, vs, x;
@@ -112,17 +104,18 @@ module azq_dco(VDD, VSS, EN, R0, R1, C0, C1, C2, C3, C4, F0, F1, F2, F3, F4, F5,
             default: begin tf = tf3; tp = tp3; end
         endcase
 
-        per = tc + fc * tf + (1 - up) * tp;
+        // code period in ps on node tq, lagging by the plates' settling
+        I(tq) <+ ddt(tplate * V(tq)) + V(tq) - (tc + fc * tf) * 1e12;
+        per = V(tq) * 1e-12 + (1 - up) * tp;
         f = en * (1.0 + ksup * (vs - vnom)) / per;
 
-        // Phase in cycles: cph * d(ph)/dt = cph * f.
         I(ph) <+ cph * ddt(V(ph)) - cph * f + gph * V(ph);
 
-        // Smooth 0/VDD clock on P1 (P1 lags P0 by an eighth of a cycle).
+        // P1 lags P0 by an eighth of a cycle
         x = vs * 0.5 * (1.0 + tanh(ash * sin(2.0 * `M_PI * (V(ph) + phase0 - 0.125))));
         I(P1, VSS) <+ (V(P1, VSS) - x) / rout + ddt(cout * V(P1, VSS));
 
-        // Frequency in GHz, for measurement.
+        // frequency in GHz, observation only
         I(FOUT, VSS) <+ V(FOUT, VSS) - f * 1e-9;
     end
 endmodule

@@ -1,10 +1,8 @@
-* Azorq behavioural model: XSPICE divider and BBPD (event-driven, every delay set explicitly).
-*
-* The XSPICE default delay of 1 ns stands nowhere: each gate, flip-flop and bridge below names its own.
-* Gate delay 3 ps and flip-flop clock-to-output 10 ps keep the divider's longest path (flip-flop,
-* increment chain, compare, next state: about 30 ps) well inside the 175 ps of 5.7 GHz.
+* XSPICE divider and BBPD of the Azorq model
+* Every delay is set here, since the XSPICE default is 1 ns. The divider's counter (3 ps gates, 10 ps
+* flip-flops) closes well inside 175 ps; its output delays come from the transistor divider at the corner.
 
-* Digital models shared by the model's subcircuits.
+* shared digital models
 .model azq_and   d_and      rise_delay=3p  fall_delay=3p  input_load=1f
 .model azq_xor   d_xor      rise_delay=3p  fall_delay=3p  input_load=1f
 .model azq_xnor  d_xnor     rise_delay=3p  fall_delay=3p  input_load=1f
@@ -13,20 +11,17 @@
 .model azq_buf   d_buffer   rise_delay=1p  fall_delay=1p  input_load=1f
 .model azq_ff    d_dff      clk_delay=10p  set_delay=10p  reset_delay=10p  rise_delay=1p  fall_delay=1p
 +                           ic=0  data_load=1f  clk_load=1f  set_load=1f  reset_load=1f
-* Analog to digital at mid-supply, 1 ps: the model DCO's truncation-error control puts time points on
-* its edges, so the bridge's event lands within a fraction of a picosecond of the crossing.
-.model azq_a2d   adc_bridge in_low=0.35  in_high=0.35  rise_delay=1p  fall_delay=1p
+* mid-supply threshold, 1 ps
+.model azq_a2d   adc_bridge in_low={vdd/2}  in_high={vdd/2}  rise_delay=1p  fall_delay=1p
 
-* ---------------------------------------------------------------------------------------------------
-* Divider: counts rising edges of IN (ring phase P1, analog) and divides by M = M4..M0.
-*   q: 5-bit state 0 .. M-1; next q = 0 when q + 1 = M, else q + 1.
-*   DIV rises as q wraps to 0 and falls when q + 1 = floor(M / 2): high for floor(M/2) of M cycles.
-*   DIVR: DIV retimed by one more flip-flop on IN, so its edges carry no counter logic delay.
-*   CNT = 1: DIV4 = f_IN / 4 from a two-flip-flop ripple counter, held at 0 while CNT = 0.
-*     (DIV keeps dividing by M while counting; the logic reads only DIV4 then.)
-*   RST = 1: every flip-flop cleared; after RST falls the first DIV edge comes M IN cycles later.
-* Ports: IN analog; M0..M4, CNT, RST digital in; DIV, DIV4, DIVR, DIVRB digital out.
-.subckt azq_xdiv IN M0 M1 M2 M3 M4 CNT RST DIV DIV4 DIVR DIVRB
+* divider: counts P1's rising edges, DIV high for floor(M/2) of M cycles, DIVR retimed on IN,
+* DIV4 = f/4 while CNT = 1; tdiv and tdivr are P1 rising to DIV and DIVR at mid-supply
+.subckt azq_xdiv IN M0 M1 M2 M3 M4 CNT RST DIV DIV4 DIVR DIVRB params: tdiv=0 tdivr=0
+* bridge 1 ps and flip-flop output 1 ps come off the clock delay
+.model azq_divff d_dff clk_delay={tdiv-2p} rise_delay=1p fall_delay=1p ic=0 data_load=1f clk_load=1f
++                  set_load=1f reset_load=1f reset_delay=10p set_delay=10p
+.model azq_divrff d_dff clk_delay={tdivr-2p} rise_delay=1p fall_delay=1p ic=0 data_load=1f clk_load=1f
++                  set_load=1f reset_load=1f reset_delay=10p set_delay=10p
 ain   [IN]  [ck]  azq_a2d
 * increment: n = q + 1
 ai0   q0  n0  azq_inv
@@ -68,9 +63,9 @@ aq4   d4  ck  NULL  RST  q4  NULL  azq_ff
 akeep [dv nhalf]  keep  azq_and
 adn   [wrap keep]  ddv  azq_or
 adv   ddv  ck  NULL  RST  dv  NULL  azq_ff
-abdv  dv  DIV  azq_buf
-* retimer: one IN cycle later, straight from a flip-flop on IN
-adr   dv  ck  NULL  RST  DIVR  DIVRB  azq_ff
+advo  ddv  ck  NULL  RST  DIV  NULL  azq_divff
+* retimer: one IN cycle later
+adr   dv  ck  NULL  RST  DIVR  DIVRB  azq_divrff
 * counting mode: f / 4 while CNT = 1, held in reset otherwise
 ancn  CNT  ncnt  azq_inv
 arst4 [ncnt RST]  rst4  azq_or
@@ -79,15 +74,12 @@ at2   nt2  t1   NULL  rst4  t2  nt2  azq_ff
 abd4  t2  DIV4  azq_buf
 .ends azq_xdiv
 
-* ---------------------------------------------------------------------------------------------------
-* BBPD: a D flip-flop that samples DIVR at REFCK's rising edge; UP = 1 when DIVR is still low (DCO
-* late). The flip-flop holds the decision to the next edge, as the SR latch does. Clock-to-UP is the
-* transistor BBPD's (tck2up, default 70 ps until measured). UPA: UP as a 0/VDD voltage with 20 ps edges
-* for the DCO's proportional input.
-* Ports: CK, D digital in; UP digital out; UPA analog out.
-.subckt azq_xbbpd CK D UP UPA params: tck2up=70p vh=0.7
-.model azq_pdff d_dff clk_delay={tck2up} rise_delay=1p fall_delay=1p ic=0 data_load=1f clk_load=1f
-.model azq_pd2a dac_bridge out_low=0 out_high={vh} out_undef={vh/2} input_load=1f t_rise=20p t_fall=20p
+* BBPD: DIVR sampled at REFCK's rising edge, UP = 1 while DIVR is still low (DCO late); tck2up is
+* REFCK to UP at mid-supply on the transistor bbpd, and UPA carries UP into the DCO with edges trise
+.subckt azq_xbbpd CK D UP UPA params: tck2up=0 trise=20p vh=0.7
+* bridge, flip-flop output and half the analog edge come off the clock delay
+.model azq_pdff d_dff clk_delay={tck2up-2p-trise/2} rise_delay=1p fall_delay=1p ic=0 data_load=1f clk_load=1f
+.model azq_pd2a dac_bridge out_low=0 out_high={vh} out_undef={vh/2} input_load=1f t_rise={trise} t_fall={trise}
 apd   D  CK  NULL  NULL  dhi  UP  azq_pdff
 aup   [UP]  [UPA]  azq_pd2a
 .ends azq_xbbpd

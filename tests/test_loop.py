@@ -60,28 +60,34 @@ def test_power_known_and_sign():
         loop.average_power(t, i, 0.7, 20e-9, 30e-9)
 
 
-def test_code_for_period_known():
-    # period 250 ps at C = 16, 310 ps at C = 31: 4 ps a coarse step; target 262 ps sits at C = 19
-    c, f, exact = loop.code_for_period(310e-12, 250e-12, 262e-12)
-    assert exact == pytest.approx(19.0) and c == 19 and f == 64
-    # a target half a coarse step above C = 19 falls on C = 20 (rounded) with F below mid
-    c, f, exact = loop.code_for_period(310e-12, 250e-12, 264e-12)
-    assert exact == pytest.approx(19.5) and (c, f) in ((20, 4), (19, 124))
-
-
-def test_code_for_period_direction_and_range():
-    # a slower target needs a larger code: swapping the sign would move it the other way
-    c_fast, _, _ = loop.code_for_period(310e-12, 250e-12, 255e-12)
-    c_slow, _, _ = loop.code_for_period(310e-12, 250e-12, 300e-12)
-    assert c_slow > c_fast
+def test_lock_flag_time():
+    assert loop.lock_flag_time([0, 1e-6, 1.2e-6, 1.5e-6], [0, 1, 0, 1]) == pytest.approx(1.5e-6)
+    assert loop.lock_flag_time([0, 0.4e-6], [0, 1]) == pytest.approx(0.4e-6)
+    assert loop.lock_flag_time([0, 1e-6, 1.2e-6], [0, 1, 0]) is None
     with pytest.raises(ValueError):
-        loop.code_for_period(250e-12, 310e-12, 262e-12)   # period falling with C
-    with pytest.raises(ValueError):
-        loop.code_for_period(310e-12, 250e-12, 150e-12)   # beyond C = 0
+        loop.lock_flag_time([], [])
 
 
-def test_fine_correction():
-    assert loop.fine_correction(64, 251e-12, 250e-12, 0.25e-12) == 60
-    assert loop.fine_correction(64, 249e-12, 250e-12, 0.25e-12) == 68
+def test_limit_cycle_period_known():
+    t = np.arange(400) * T
+    e = 3e-12 * np.sin(2 * np.pi * t / (20 * T) + 0.3) + 1e-12
+    assert loop.limit_cycle_period(t, e) == pytest.approx(20 * T, rel=0.02)
+    # half the period is found as such, not doubled
+    e2 = 3e-12 * np.sin(2 * np.pi * t / (10 * T) + 0.3)
+    assert loop.limit_cycle_period(t, e2) == pytest.approx(10 * T, rel=0.02)
+
+
+def test_limit_cycle_needs_two_periods():
+    t = np.arange(30) * T
     with pytest.raises(ValueError):
-        loop.fine_correction(64, 249e-12, 250e-12, -0.25e-12)
+        loop.limit_cycle_period(t, np.sin(2 * np.pi * t / (20 * T)))
+    with pytest.raises(ValueError):
+        loop.limit_cycle_period(t[:3], t[:3])
+
+
+def test_dco_counts():
+    dco = np.arange(100) * 250e-12 + 10e-12
+    div = np.array([0.0, 16, 32, 49]) * 250e-12
+    assert list(loop.dco_counts(div, dco)) == [16, 16, 17]
+    with pytest.raises(ValueError):
+        loop.dco_counts([0.0], dco)

@@ -114,30 +114,130 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
         model.estimate_window(model.read_vcd(cut), model.S_CORRECT)
 
 
-def test_card_and_fit():
+def fit_inputs():
     c = np.arange(32)
     period = np.array([[250e-12 + 5e-12 * k + 0.02e-12 * k * k for k in c] for _ in range(4)])
     period *= np.array([1.3, 1.15, 1.0, 0.88])[:, None]
     f0 = 4.0e9
     tables = {r: (c, 1.0 / (period[r] + 64 * 40e-15 + 30e-15), 64, 0) for r in range(4)}
-    text, table, tf, tp = model.fit_card(tables, {2: (f0, 40e-15 * f0 ** 2)}, {2: (f0, 30e-15 * f0 ** 2)})
-    assert tf[2] == pytest.approx(40e-15) and tp[2] == pytest.approx(30e-15)
-    # other ranges scale with their mean coarse step
-    assert tf[0] == pytest.approx(40e-15 * 1.3 / 1.0) and tp[3] == pytest.approx(30e-15 * 0.88)
-    assert table[2] == pytest.approx(period[2], rel=1e-12)
-    assert table[0] == pytest.approx(period[0] + 64 * 40e-15 * (1 - 1.3) + 30e-15 * (1 - 1.3), rel=1e-9)
-    assert "t2_05=" in text and text.startswith(".model azqdco azq_dco")
-    assert f"t2_05={period[2][5]:.6e}" in text
-    # a sparse sweep is interpolated, never extrapolated
-    sparse = {r: (c[::5].tolist() + [31], 1.0 / period[r][c[::5].tolist() + [31]], 0, 1) for r in range(4)}
-    _, table2, _, _ = model.fit_card(sparse, {2: (f0, 1e6)}, {2: (f0, 0.5e6)})
-    assert table2[1][7] == pytest.approx(period[1][7] - 0, rel=2e-3)
+    fine = {r: (f0, 40e-15 * f0 ** 2 * (1 + r)) for r in range(4)}
+    prop = {r: (f0, 30e-15 * f0 ** 2) for r in range(4)}
+    return period, tables, fine, prop
+
+
+def test_card_and_fit():
+    period, tables, fine, prop = fit_inputs()
+    tables = {r: (t[0], 1.0 / (period[r] + 64 * 40e-15 * (1 + r) + 30e-15), 64, 0) for r, t in tables.items()}
+    text, table, tf, tp = model.fit_card(tables, fine, prop, 0.01, 20e-12, 0.7)
+    assert tf == pytest.approx([40e-15, 80e-15, 120e-15, 160e-15]) and tp[2] == pytest.approx(30e-15)
+    assert table[2] == pytest.approx(period[2], rel=1e-9)
+    assert text.startswith(".model azqdco azq_dco")
+    assert f"t2_05={period[2][5]:.6e}" in text and "tplate=2.000000e-11" in text
+    # every parameter of the Verilog-A file is written
+    for name in model.va_parameters():
+        assert f" {name}=" in text
+    # the count-residual scale stretches every period
+    _, table2, tf2, _ = model.fit_card(tables, fine, prop, 0.01, 20e-12, 0.7, scale=1.01)
+    assert table2[1][7] == pytest.approx(1.01 * table[1][7]) and tf2[3] == pytest.approx(1.01 * tf[3])
+
+
+def test_fit_sparse_and_local():
+    period, tables, fine, prop = fit_inputs()
+    codes = [0, 8, 16, 24, 31]
+    sparse = {r: (codes, 1.0 / period[r][codes], 0, 1) for r in range(4)}
+    _, table, tf, tp = model.fit_card(sparse, fine, prop, 0.0, 0.0, 0.7)
+    assert table[1][7] == pytest.approx(period[1][7], rel=2e-3)
+    assert table[1][16] == pytest.approx(period[1][16], rel=1e-12)
+    # a code measured on its own overrides the sweep there, at UP = 0 and its own F
+    local = {"r": 2, "c": 13, "f": 32, "freq": 1 / (period[2][13] + 1e-12 + 32 * tf[2] + tp[2])}
+    _, table3, _, _ = model.fit_card(sparse, fine, prop, 0.0, 0.0, 0.7, local=local)
+    assert table3[2][13] - table[2][13] == pytest.approx(1e-12 + period[2][13] - table[2][13], abs=1e-16)
+    # a sweep that misses C = 0, runs backwards, or gains of the wrong sign fail
     with pytest.raises(model.ModelError):
-        model.fit_card({r: (c[1:], 1.0 / period[r][1:], 0, 1) for r in range(4)}, {2: (f0, 1e6)}, {2: (f0, 5e5)})
+        model.fit_card({r: (codes[1:], 1.0 / period[r][codes[1:]], 0, 1) for r in range(4)}, fine, prop, 0, 0, 0.7)
     with pytest.raises(model.ModelError):
-        model.card(period[:3], [1e-15] * 4, [1e-15] * 4)
+        model.fit_card({r: (codes, period[r][codes] * 1e18, 0, 1) for r in range(4)}, fine, prop, 0, 0, 0.7)
     with pytest.raises(model.ModelError):
-        model.fit_card(tables, {2: (f0, -1e6)}, {2: (f0, 5e5)})
+        model.fit_card(sparse, {**fine, 2: (4e9, -1e6)}, prop, 0, 0, 0.7)
+    with pytest.raises(model.ModelError):
+        model.fit_card({0: sparse[0]}, fine, prop, 0, 0, 0.7)
+    with pytest.raises(model.ModelError):
+        model.card(period[:3], [1e-15] * 4, [1e-15] * 4, 0, 0, 0.7)
+
+
+def test_code_for():
+    period, _, _, _ = fit_inputs()
+    tf = np.full(4, 40e-15)
+    c, f = model.code_for(period, tf, 2, period[2][10] + 50 * 40e-15)
+    assert c == 10 and f == pytest.approx(50)
+    assert model.code_for(period, tf, 2, period[2][0] - 1e-12) is None
+
+
+def test_plate_settling_known():
+    # period steps from 250 to 252 ps and settles with a 100 ps time constant; each period is the mean
+    # of the settling over its own span
+    t, edges, tau = 0.0, [0.0], 100e-12
+    lag = tau / 250e-12 * (1 - np.exp(-250e-12 / tau))
+    for _ in range(60):
+        p = 252e-12 - 2e-12 * lag * np.exp(-t / tau)
+        t += p
+        edges.append(t)
+    assert model.plate_settling(edges, 0.0, 250e-12) == pytest.approx(tau, rel=0.15)
+    # a step the other way gives the same time constant, not a negative one
+    t, edges = 0.0, [0.0]
+    for _ in range(60):
+        p = 248e-12 + 2e-12 * lag * np.exp(-t / tau)
+        t += p
+        edges.append(t)
+    assert model.plate_settling(edges, 0.0, 250e-12) == pytest.approx(tau, rel=0.15)
+    with pytest.raises(model.ModelError):
+        model.plate_settling(edges[:5], 0.0, 250e-12)
+    with pytest.raises(model.ModelError):
+        model.plate_settling(np.arange(40) * 250e-12, 0.0, 250e-12)
+
+
+def test_follow_delays():
+    clock = np.arange(40) * 250e-12
+    assert model.follow_delays(clock, clock[[16, 32]] + 40e-12, 250e-12) == pytest.approx(40e-12)
+    with pytest.raises(model.ModelError):
+        model.follow_delays(clock, [clock[16] + 40e-12, clock[32] + 140e-12], 250e-12)
+    with pytest.raises(model.ModelError):
+        model.follow_delays(clock, [], 250e-12)
+
+
+def test_edge_time():
+    t = np.linspace(0, 200e-12, 2001)
+    v = np.clip((t - 50e-12) / 40e-12, 0, 1) * 0.7        # 0-100 % in 40 ps
+    assert model.edge_time(t, v, 0.7, 70e-12) == pytest.approx(40e-12, rel=1e-3)
+
+
+def test_cycle_frequencies_and_agreement():
+    ref = np.arange(4) * 4e-9
+    dco = np.concatenate([np.arange(0, 4e-9, 1 / 4.0e9), 4e-9 + np.arange(0, 8e-9, 1 / 4.002e9)])
+    f = model.cycle_frequencies(ref, dco)
+    assert f[0] == pytest.approx(4.0e9, rel=1e-9) and f[1] == pytest.approx(4.002e9, rel=1e-9)
+    with pytest.raises(model.ModelError):
+        model.cycle_frequencies(ref, dco[:3])
+    deck = (-5e6, [3.995e9, 3.9955e9, 3.996e9])
+    assert model.agreement_pct(deck, deck)[0] == pytest.approx(0)
+    # a missing proportional step or a doubled jump show, and the order of the two runs matters
+    worst, jump, response = model.agreement_pct(deck, (-5e6, [3.995e9, 3.995e9, 3.9955e9]))
+    assert response == pytest.approx(50) and jump == 0
+    assert model.agreement_pct(deck, (-10e6, deck[1]))[1] == pytest.approx(100)
+    assert model.agreement_pct((-10e6, deck[1]), deck)[1] == pytest.approx(50)
+    # a static offset cancels
+    assert model.agreement_pct(deck, (-5e6, np.array(deck[1]) + 3e6))[0] == pytest.approx(0, abs=1e-6)
+    with pytest.raises(model.ModelError):
+        model.agreement_pct(deck, (-5e6, deck[1][:2]))
+
+
+def test_reference_points():
+    pts = model.reference_points(1e-9, 0.7, 10e-9)
+    rises = [t for (t, v), (t0, v0) in zip(pts[1:], pts[:-1]) if v > v0]
+    assert len(rises) == 3 and rises[0] == pytest.approx(1e-9 + 1e-12)
+    pts = model.reference_points(0, 0.7, 20e-9, loading=(0.2e-9,), aligned=[9e-9, 13e-9])
+    rises = [t for (t, v), (t0, v0) in zip(pts[1:], pts[:-1]) if v > v0]
+    assert rises == pytest.approx([0.201e-9, 9.001e-9, 13.001e-9])
 
 
 def test_m_params():

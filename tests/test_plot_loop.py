@@ -21,3 +21,18 @@ def test_read_bad(tmp_path):
     one.write_text("10.0 1.0\n")
     with pytest.raises(ValueError):
         plot_loop.read(one)
+    two = tmp_path / "two.txt"
+    two.write_text("1 2\n3 4\n")
+    with pytest.raises(ValueError):
+        plot_loop.read(two, 3)
+
+
+def test_plot_writes_png(tmp_path):
+    (tmp_path / "settle_pe_ps.txt").write_text("# t pe\n0 15\n4 9\n8 2\n12 -1\n")
+    (tmp_path / "deck_cycles.txt").write_text("# pe f F\n-8 3.995 72\n-3 3.9955 72\n2 3.996 71\n")
+    png = tmp_path / "lock.png"
+    assert plot_loop.main(["plot_loop", str(tmp_path), str(png)]) == 0
+    assert png.stat().st_size > 1000
+    (tmp_path / "deck_cycles.txt").unlink()
+    with pytest.raises(ValueError):
+        plot_loop.main(["plot_loop", str(tmp_path), str(png)])

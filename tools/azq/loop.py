@@ -1,9 +1,3 @@
-"""Closed-loop figures from edge times: phase error per reference cycle, lock, peak-to-peak error, power.
-
-The phase error of a reference cycle is t(DIVR rising) - t(REFCK rising) at the BBPD's inputs: positive
-when the divided DCO is late (the BBPD then says UP).
-"""
-
 import numpy as np
 
 
@@ -63,29 +57,35 @@ def average_power(t, i_supply, vdd, t_from, t_to):
     return float(-vdd * np.trapezoid(ik, tk) / (tk[-1] - tk[0]))
 
 
-def code_for_period(t_full, t_mid, t_target, fine_span=1.06, fine_codes=128, f_mid=64, c_full=31, c_mid=16):
-    """The two-point estimate: the coarse and fine code whose period is t_target, from the periods
-    measured at C = c_full and C = c_mid (both at F = f_mid), with the period linear in C.
-
-    One coarse step is (t_full - t_mid) / (c_full - c_mid); fine_codes fine codes span fine_span coarse
-    steps. Returns (C, F, c_exact); raises ValueError when the target lies outside C = 0..31 or the two
-    periods do not rise with C.
-    """
-    step = (t_full - t_mid) / (c_full - c_mid)
-    if step <= 0:
-        raise ValueError("the period must rise with the coarse code")
-    c_exact = c_full - (t_full - t_target) / step
-    if not 0 <= c_exact <= 31:
-        raise ValueError(f"target lies at C = {c_exact:.2f}, outside 0..31")
-    c = int(round(c_exact))
-    fine = step * fine_span / fine_codes
-    t_c = t_full + (c - c_full) * step
-    f = int(round(f_mid + (t_target - t_c) / fine))
-    return c, min(max(f, 0), fine_codes - 1), c_exact
+def lock_flag_time(times, values):
+    """Time of the lock flag's last rise, after which it stays up to the end; None when it is low at
+    the end or never rose."""
+    times, values = np.asarray(times, float), np.asarray(values, int)
+    if times.size == 0 or times.shape != values.shape:
+        raise ValueError("no lock flag events")
+    if values[-1] != 1:
+        return None
+    low = np.nonzero(values == 0)[0]
+    first_high = low[-1] + 1 if low.size else 0
+    return float(times[first_high])
 
 
-def fine_correction(f_code, t_measured, t_target, fine_step):
-    """Secant step on the fine code: the code that moves the measured period onto the target."""
-    if fine_step <= 0:
-        raise ValueError("the fine step must be positive (code up, period up)")
-    return int(round(f_code + (t_target - t_measured) / fine_step))
+def limit_cycle_period(times, errors):
+    """Mean time between the phase error's upward crossings of its own mean. Fewer than three
+    crossings (two whole periods) raise ValueError."""
+    t, e = np.asarray(times, float), np.asarray(errors, float)
+    if t.shape != e.shape or t.size < 4:
+        raise ValueError("limit_cycle_period needs matching series of four points or more")
+    above = e > e.mean()
+    up = np.nonzero(~above[:-1] & above[1:])[0] + 1
+    if up.size < 3:
+        raise ValueError(f"the phase error crosses its mean upward {up.size} times: fewer than two limit-cycle periods")
+    return float((t[up[-1]] - t[up[0]]) / (up.size - 1))
+
+
+def dco_counts(div_edges, dco_edges):
+    """DCO rising edges from each divided edge to the next (a divider dividing by M gives M)."""
+    div, dco = np.asarray(div_edges, float), np.asarray(dco_edges, float)
+    if div.size < 2:
+        raise ValueError("dco_counts needs two divided edges or more")
+    return np.array([np.count_nonzero((dco >= a) & (dco < b)) for a, b in zip(div[:-1], div[1:])])

@@ -1,15 +1,3 @@
-"""Azorq behavioural model: its oscillator card, its run folder, and the measurements on a cold start.
-
-The model deck (model/azq_model.sp) runs the Verilog-A DCO, the XSPICE divider and BBPD and the logic in
-d_cosim. It writes every event of the reference, DIVR, UP, enable, the state, lock and the codes to a VCD
-(femtosecond resolution) and the DCO's frequency resampled every tran step. From those:
-  - est_err_pct: DCO frequency at the estimate's code, held just before ACQUIRE, relative to M x 250 MHz;
-  - lock_us: from enable to the later of (a) the lock flag's last rise, after which it stays up to the
-    end of the run, and (b) the first reference edge from which the phase error (DIVR rising edge minus
-    REFCK rising edge) stays within +-PE_BAND_PS of its final value (the median over the last 32
-    reference cycles) to the end of the run.
-"""
-
 import math
 import os
 import shutil
@@ -17,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from azq import spice
+from azq import spice, wave
 
 ROOT = spice.ROOT
 MODEL_DIR = ROOT / "model"
@@ -30,7 +18,7 @@ PE_BAND_PS = 5.0         # in-lock band of the phase error around its final valu
 MIN_AFTER_LOCK = 50      # reference cycles the run must go on after lock for "from then on" to mean anything
 M_ALL = tuple(range(12, 19))
 
-# Sequencer states (Azorq logic, azorq_seq): dout[24:21]
+# sequencer states, dout[24:21]
 S_CNTE, S_CORRECT, S_ACQUIRE, S_TRACK, S_LOCKED, S_ERR_M, S_ERR_CAL = 6, 7, 8, 9, 10, 11, 12
 
 STATE_BITS = ("st3", "st2", "st1", "st0")
@@ -43,26 +31,47 @@ class ModelError(RuntimeError):
     """A model run whose data are missing, garbled, or show no estimate or no lock."""
 
 
-# ---- the oscillator card -----------------------------------------------------------------------------
+# the oscillator card
 
-def card(table, tf, tp, ksup=0.0, vnom=0.70, phase0=0.0):
-    """The .model line of the model DCO (model/azq_dco.va).
+VA = MODEL_DIR / "azq_dco.va"
+NUMERICS = {"ash": 10.0, "rout": 3.0, "cout": 1e-12, "cph": 1e-12, "gph": 1e-18}
 
-    table: 4 x 32 periods Tc(R, C) in seconds at F = 0 and UP = 1 (proportional load off); tf, tp: four
-    periods each, per range: added per fine LSB, and by the proportional load (UP = 0); ksup: relative
-    frequency change per volt of supply; phase0: starting phase in cycles.
-    """
+
+def va_parameters(path=VA):
+    """Names of every parameter that the model DCO declares."""
+    import re
+    text = Path(path).read_text()
+    names = []
+    for decl in re.findall(r"parameter\s+real\s+([^;]+);", text):
+        names += [part.split("=")[0].strip() for part in decl.split(",")]
+    if not names:
+        raise ModelError(f"{path}: no parameters found")
+    return names
+
+
+def card(table, tf, tp, ksup, tplate, vnom, phase0=0.0):
+    """The .model line of the model DCO. table: 4 x 32 periods Tc(R, C) in seconds at F = 0 and UP = 1;
+    tf, tp: period per fine LSB and of the proportional load (UP = 0), per range; ksup: relative
+    frequency per volt of supply; tplate: settling time constant of a code change. Every parameter of
+    the Verilog-A file is written, so no default of it stands."""
     table = np.asarray(table, float)
     if table.shape != (4, 32) or not np.all(np.isfinite(table)) or np.any(table <= 0):
         raise ModelError(f"the coarse table must be 4 x 32 positive periods, not {table.shape}")
     tf, tp = np.asarray(tf, float), np.asarray(tp, float)
-    if tf.shape != (4,) or tp.shape != (4,) or np.any(tf <= 0) or np.any(tp < 0):
-        raise ModelError("tf must be four positive periods and tp four non-negative periods")
-    words = [f"t{r}_{c:02d}={table[r, c]:.6e}" for r in range(4) for c in range(32)]
-    words += [f"tf{r}={tf[r]:.6e}" for r in range(4)] + [f"tp{r}={tp[r]:.6e}" for r in range(4)]
-    words += [f"ksup={ksup:.6e}", f"vnom={vnom:.6g}", f"vth={vnom / 2:.6g}", f"phase0={phase0:.6g}"]
+    if tf.shape != (4,) or tp.shape != (4,) or np.any(tf <= 0) or np.any(tp <= 0):
+        raise ModelError("tf and tp must be four positive periods")
+    if not (np.isfinite(ksup) and tplate >= 0 and vnom > 0):
+        raise ModelError(f"bad supply gain {ksup}, plate settling {tplate} or supply {vnom}")
+    values = {f"t{r}_{c:02d}": table[r, c] for r in range(4) for c in range(32)}
+    values |= {f"tf{r}": tf[r] for r in range(4)} | {f"tp{r}": tp[r] for r in range(4)}
+    values |= {"ksup": ksup, "tplate": tplate, "vnom": vnom, "vth": vnom / 2, "phase0": phase0}
+    values |= NUMERICS
+    missing = sorted(set(va_parameters()) - set(values))
+    if missing:
+        raise ModelError(f"the card leaves model parameters at their defaults: {missing}")
     lines, line = [], ".model azqdco azq_dco"
-    for word in words:
+    for name, value in values.items():
+        word = f"{name}={value:.6e}"
         if len(line) + len(word) > 110:
             lines.append(line)
             line = "+"
@@ -70,53 +79,56 @@ def card(table, tf, tp, ksup=0.0, vnom=0.70, phase0=0.0):
     return "\n".join(lines + [line]) + "\n"
 
 
-def fit_card(tables, fine, prop, ksup=0.0, vnom=0.70, phase0=0.0):
-    """Fit the card from transistor measurements at one corner.
+def fit_card(tables, fine, prop, ksup, tplate, vnom, phase0=0.0, scale=1.0, local=None):
+    """Fit the card from the transistor DCO at one corner.
 
-    tables: {R: (C codes, frequencies in Hz, F code, UP level)} the coarse sweep of each range, measured
-            at fine code F and proportional input UP (1: load off);
-    fine:   {R: (frequency Hz, K_F Hz per LSB)} measured fine gain, for one range or more;
-    prop:   {R: (frequency Hz, Df_P Hz)} measured proportional step, for one range or more.
-    Ranges without a fine or proportional measurement take the measured one scaled by the ratio of
-    their mean coarse step (the fine and proportional loads are the coarse unit's fractions, so they
-    add period in proportion to it). A coarse sweep with fewer than 32 points is interpolated between
-    measured codes (piecewise cubic through them), never extrapolated: the sweep must include 0 and 31.
+    tables: {R: (C codes, frequencies in Hz, F code, UP level)}, each range's coarse sweep, which must
+            hold C = 0 and 31 (codes between measured ones are interpolated by a monotone cubic);
+    fine:   {R: (frequency Hz, K_F Hz per LSB)}, every range;
+    prop:   {R: (frequency Hz, Df_P Hz)}, every range.
+    local: {"r", "c", "f", "freq"}, a code measured on its own at UP = 0, which overrides the sweep there.
+    scale multiplies every period (the count-residual sweep). Returns (card, table, tf, tp).
     """
     from scipy.interpolate import PchipInterpolator
 
-    if sorted(tables) != [0, 1, 2, 3]:
-        raise ModelError(f"coarse sweeps needed for ranges 0..3, have {sorted(tables)}")
-    raw = {}
-    for r, (codes, freqs, _, _) in tables.items():
+    for what, got in (("coarse sweeps", tables), ("fine gains", fine), ("proportional steps", prop)):
+        if sorted(got) != [0, 1, 2, 3]:
+            raise ModelError(f"{what} needed for ranges 0..3, have {sorted(got)}")
+    tf = np.array([fine[r][1] / fine[r][0] ** 2 for r in range(4)])      # df / f^2 = dT
+    tp = np.array([prop[r][1] / prop[r][0] ** 2 for r in range(4)])
+    if np.any(tf <= 0) or np.any(tp <= 0):
+        raise ModelError(f"fine gain or proportional step has the wrong sign: tf {tf}, tp {tp}")
+    table = np.zeros((4, 32))
+    for r, (codes, freqs, fcode, up) in tables.items():
         codes, freqs = np.asarray(codes, float), np.asarray(freqs, float)
         if codes.size < 2 or codes.shape != freqs.shape or codes[0] != 0 or codes[-1] != 31 \
                 or np.any(np.diff(codes) <= 0) or np.any(~np.isfinite(freqs)) or np.any(freqs <= 0):
             raise ModelError(f"range {r}: coarse sweep must run over increasing codes 0..31 with positive frequencies")
         period = 1.0 / freqs
+        if np.any(np.diff(period) <= 0):
+            raise ModelError(f"range {r}: the period does not rise with C")
         full = period if codes.size == 32 else PchipInterpolator(codes, period)(np.arange(32))
-        raw[r] = full
-    slope = {r: (raw[r][31] - raw[r][0]) / 31 for r in raw}
-    if any(s <= 0 for s in slope.values()):
-        raise ModelError(f"a range's period does not rise with C: mean steps {slope}")
-
-    def per_range(meas, what):
-        if not meas:
-            raise ModelError(f"no {what} measurement")
-        dt = {r: gain / f ** 2 for r, (f, gain) in meas.items()}   # df/f^2 = dT
-        ref = next(iter(sorted(dt)))
-        return np.array([dt[r] if r in dt else dt[ref] * slope[r] / slope[ref] for r in range(4)])
-
-    tf = per_range(fine, "fine gain")
-    tp = per_range(prop, "proportional step")
-    if np.any(tf <= 0) or np.any(tp <= 0):
-        raise ModelError(f"fine gain or proportional step has the wrong sign: tf {tf}, tp {tp}")
-    table = np.zeros((4, 32))
-    for r, (_, _, fcode, up) in tables.items():
-        table[r] = raw[r] - fcode * tf[r] - (0 if up else 1) * tp[r]
-    return card(table, tf, tp, ksup, vnom, phase0), table, tf, tp
+        table[r] = full - fcode * tf[r] - (0 if up else 1) * tp[r]
+    if local is not None:
+        r, c = local["r"], local["c"]
+        table[r][c] = 1 / local["freq"] - local["f"] * tf[r] - tp[r]
+        if not np.all(np.diff(table[r]) > 0):
+            raise ModelError(f"range {r}: the code measured on its own breaks the sweep's order at C = {c}")
+    table, tf, tp = table * scale, tf * scale, tp * scale
+    return card(table, tf, tp, ksup, tplate, vnom, phase0), table, tf, tp
 
 
-# ---- the run folder ------------------------------------------------------------------------------------
+def code_for(table, tf, r, period):
+    """(C, F exact) in range r whose period is the given one, with F in [0, 128) at the largest C that
+    still needs F >= 0; None when the range cannot reach it."""
+    for c in range(31, -1, -1):
+        f = (period - table[r][c]) / tf[r]
+        if 0 <= f < 128:
+            return c, f
+    return None
+
+
+# the run folder
 
 def m_params(m):
     """.param m0..m4: M in binary, 0/1 a bit."""
@@ -136,16 +148,66 @@ def preset_params(preset=None):
     return " ".join(words)
 
 
-def layout(folder, corner_text, card_text, m, t_en=20e-9, t_run=4.0e-6, t_step=0.5e-9, t_max=10e-12,
-           cosim=COSIM, preset=None, t_ref=0.0):
-    """Fill a run folder for the model deck; return the deck's text.
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
-    corner_text: the .include lines of the corner header and netlist; card_text: from card()/fit_card().
-    t_run: how long the cold start may take (from enable); t_step: the frequency's resampling step;
-    t_max: the longest time step (the DCO's edges shorten it where they are); cosim: the logic's build;
-    preset: (R, C, F) for a preset start (tracking from that code), None for a cold start; t_ref: delay
-    of the reference (its first rising edge is at 1 ns + t_ref).
-    """
+
+def reference_points(first, vdd, t_end, edge=2e-12, loading=(), aligned=None):
+    """PWL points of a 250 MHz reference that rises at first + k T_REF (its 50 % point), or, when
+    loading/aligned are given, rises at each loading time (held high 0.2 ns) and then at each aligned
+    time (a full cycle each). inverted = False: REFCK follows the source."""
+    rises = [*loading] + ([*aligned] if aligned is not None else list(np.arange(first, t_end, T_REF)))
+    points = [(0.0, 0.0)]
+    for k, t in enumerate(rises):
+        high = 0.2e-9 if k < len(loading) else T_REF / 2
+        points += [(t - edge / 2, 0.0), (t + edge / 2, vdd), (t + high - edge / 2, vdd), (t + high + edge / 2, 0.0)]
+    points.append((max(t_end, points[-1][0]) + 1e-9, 0.0))
+    return points
+
+
+def front_model(ref_points, tck2up, trise):
+    """Behavioural frontend: REFCK from the reference source, the XSPICE BBPD."""
+    return (f"Vref refa 0 {pwl(ref_points)}\n"
+            "aref [refa] [refck] azq_a2d\n"
+            f"Xpd refck divr up upa azq_xbbpd params: tck2up={tck2up:.6e} trise={trise:.6e} vh={{vdd}}\n")
+
+
+def front_transistors(refin_points, divr_edge):
+    """The transistor refrx and bbpd. REFIN comes through 50 ohm; DIVR and DIVRB reach the bbpd with the
+    transistor divider's edges; UP and UPB carry the DCO's bank gates and the logic's input inverter.
+    Analog nodes are named apart from the digital ones, since SPICE names are case-blind."""
+    return "\n".join([
+        "Vdd vdd 0 {vdd}",
+        f"Vref refsrc 0 {pwl(refin_points)}",
+        "Rref refsrc refin 50",
+        "Xrefrx vdd 0 refin ck_a refrx",
+        "Cwck ck_a 0 {1f*cscale*wire}",
+        "Nlcn lck ck_a 0 0 nmos_lvt l=20n nfin=1 $ logic clock input",
+        "Nlcp lck ck_a vdd vdd pmos_lvt l=20n nfin=1",
+        "aref [ck_a] [refck] azq_a2d",
+        f".model azq_divout dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f "
+        f"t_rise={divr_edge:.6e} t_fall={divr_edge:.6e}",
+        "adivr [divr divrb] [DIVRA DIVRBA] azq_divout",
+        "CwDIVR DIVRA 0 {1f*cscale*wire}",
+        "CwDIVRB DIVRBA 0 {1f*cscale*wire}",
+        "Xbbpd vdd 0 ck_a DIVRA DIVRBA upa UPBA bbpd",
+        "CwUP upa 0 {1f*cscale*wire}",
+        "CwUPB UPBA 0 {1f*cscale*wire}",
+        "Nupl 0 upa 0 0 nmos_lvt l=20n nfin=16 $ the DCO's bank gates on UP",
+        "Nupbl 0 UPBA 0 0 nmos_lvt l=20n nfin=16 $ and on UPB",
+        "Nlun lup0 upa 0 0 nmos_lvt l=20n nfin=1 $ logic input",
+        "Nlup lup0 upa vdd vdd pmos_lvt l=20n nfin=1",
+        "aupd [upa] [up] azq_a2d",
+    ]) + "\n"
+
+
+def layout(folder, corner_text, card_text, m, front, fit, t_end, t_en=20e-9, t_rst=10e-9, t_step=0.5e-9,
+           t_max=10e-12, preset=None, supply=None, cosim=COSIM):
+    """Fill a run folder for the model deck and return the deck's text.
+
+    front: the frontend's text (front_model or front_transistors); fit: the divider's delays
+    {"tdiv", "tdivr"}; supply: PWL points of the DCO's own supply (None: the corner's); preset: (R, C, F)
+    for a preset start, None for a cold start."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for need in (OSDI, Path(cosim)):
@@ -156,24 +218,28 @@ def layout(folder, corner_text, card_text, m, t_en=20e-9, t_run=4.0e-6, t_step=0
     shutil.copyfile(MODEL_DIR / "azq_xspice.sp", folder / "azq_xspice.sp")
     (folder / "azq_corner.sp").write_text(corner_text)
     (folder / "azq_card.sp").write_text(card_text)
+    (folder / "azq_front.sp").write_text(front)
+    vdco = "Vdco vdco 0 " + (pwl(supply) if supply else "{vdd}")
     (folder / "azq_run.sp").write_text(
-        f"* M = {m}\n.param {m_params(m)} ten={t_en:.6e} tref={t_ref:.6e}\n"
-        f".param {preset_params(preset)}\n"
-        f".tran {t_step:.6e} {t_en + t_run:.6e} 0 {t_max:.6e}\n")
+        f"* M = {m}\n.param {m_params(m)} ten={t_en:.6e} trst={t_rst:.6e}\n"
+        f".param tdiv={fit['tdiv']:.6e} tdivr={fit['tdivr']:.6e}\n"
+        f".param {preset_params(preset)}\n{vdco}\n"
+        f".tran {t_step:.6e} {t_end:.6e} 0 {t_max:.6e}\n")
     return (MODEL_DIR / "azq_model.sp").read_text()
 
 
-def run(folder, corner_text, card_text, m, **kw):
-    """Lay out and run one cold start; return the log. Raises spice.SimError on a failed run."""
-    deck = layout(folder, corner_text, card_text, m, **kw)
+def run(folder, corner_text, card_text, m, front, fit, t_end, **kw):
+    """Lay out and run one model run; return the log. Raises spice.SimError on a failed run."""
+    deck = layout(folder, corner_text, card_text, m, front, fit, t_end, **kw)
     return spice.run(deck, folder, "azq_model")
 
 
-# ---- reading the events ----------------------------------------------------------------------------------
+# reading the events
 
-def read_vcd(path):
+def read_vcd(path, settle=50e-12):
     """{name: (times in s, values 0/1)} from a VCD of one-bit wires. Missing file, header, unknown
-    identifier, an x/z value or no events at all raise ModelError."""
+    identifier, an x/z value after settle (the operating point's own nodes may pass mid-supply before
+    it) or no events at all raise ModelError."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: no such event file")
@@ -212,7 +278,7 @@ def read_vcd(path):
                 if key not in ids:
                     raise ModelError(f"{path}: unknown identifier in {line!r}")
                 if line[0] not in "01":
-                    if t is not None and t > 0:
+                    if t is not None and t > settle:
                         raise ModelError(f"{path}: {ids[key]} is {line[0]} at {t:.4g} s")
                     continue
                 times, values = events[ids[key]]
@@ -268,7 +334,6 @@ def bus_changes(vcd, names):
 
 def read_freq(path):
     """(time, frequency in Hz) from the resampled DCO frequency file (wrdata of v(fghz), in GHz)."""
-    from azq import wave
     try:
         data = wave.read_wrdata(path, ["v(fghz)"])
     except ValueError as err:
@@ -276,7 +341,7 @@ def read_freq(path):
     return data["time"], data["v(fghz)"] * 1e9
 
 
-# ---- the measurements ----------------------------------------------------------------------------------------
+# the measurements
 
 def est_error_pct(t, f, t_from, t_to, m):
     """Mean DCO frequency over [t_from, t_to] relative to M x 250 MHz, in percent (signed)."""
@@ -407,3 +472,112 @@ def analyse_files(vcd_path, freq_path, m, need_lock=True):
         "pe_final_ps": float(np.median(pe[-32:])) * 1e12,
         "pe_pp_ps": float(np.ptp(pe[-32:])) * 1e12,
     }
+
+
+def locked_phase_error(folder, result):
+    """Phase error (s) of every reference cycle after the lock time of an analysed run."""
+    vcd = read_vcd(Path(folder) / "azq_events.vcd")
+    t_ref = rises(vcd, "refck")
+    t_lock = result["t_en"] + result["lock_us"] * 1e-6
+    t_end = float(_wire(vcd, "refck")[0][-1])
+    t_ref = t_ref[(t_ref >= t_lock) & (t_ref < t_end - T_REF)]
+    if t_ref.size < 32:
+        raise ModelError("fewer than 32 reference cycles after lock")
+    return phase_error(t_ref, rises(vcd, "divr"))
+
+
+def prune(folder):
+    """Remove a finished run's waveform files, keeping its decks and log."""
+    for name in ("azq_events.vcd", "azq_freq.txt", "azq_dco.osdi", "azorq_cosim.so"):
+        path = Path(folder) / name
+        if path.exists():
+            path.unlink()
+
+
+def cycle_frequencies(ref_edges, dco_edges, skip=0.3e-9):
+    """Mean DCO frequency in each reference cycle, from the DCO's own rising edges between
+    ref_k + skip and ref_(k+1). A cycle with fewer than two DCO edges raises."""
+    ref, edges = np.asarray(ref_edges, float), np.asarray(dco_edges, float)
+    if ref.size < 2:
+        raise ModelError("cycle_frequencies needs two reference edges or more")
+    out = []
+    for a, b in zip(ref[:-1], ref[1:]):
+        inside = edges[(edges >= a + skip) & (edges < b)]
+        if inside.size < 2:
+            raise ModelError(f"fewer than two DCO edges in the reference cycle at {a:.4g} s")
+        out.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(out)
+
+
+def agreement_pct(deck, model_run):
+    """Worst relative difference of two responses to a fine-code step, each (jump, [f_1 .. f_n]) in Hz:
+    the jump (first cycle after the step against the frequency before it), and the frequency of each
+    later cycle referenced to the first, against the largest excursion of the deck's."""
+    (jump_d, f_d), (jump_m, f_m) = deck, model_run
+    f_d, f_m = np.asarray(f_d, float), np.asarray(f_m, float)
+    if f_d.size != f_m.size or f_d.size < 3:
+        raise ModelError("the two responses need the same number of cycles, three or more")
+    if jump_d == 0:
+        raise ModelError("the deck shows no jump at the step")
+    r_d, r_m = f_d[1:] - f_d[0], f_m[1:] - f_m[0]
+    scale = np.max(np.abs(r_d))
+    if scale == 0:
+        raise ModelError("the deck's frequency does not move after the step")
+    jump_err = abs(jump_m - jump_d) / abs(jump_d)
+    response_err = float(np.max(np.abs(r_m - r_d)) / scale)
+    return 100 * max(jump_err, response_err), 100 * jump_err, 100 * response_err
+
+
+def locked_code(folder, cycles=64):
+    """(R, C, F) at the end of a locked run, F the rounded mean over its last reference cycles."""
+    vcd = read_vcd(Path(folder) / "azq_events.vcd")
+    t_ref = rises(vcd, "refck")
+    if t_ref.size < cycles + 1:
+        raise ModelError("too few reference cycles for the locked code")
+    t_ref = t_ref[-cycles - 1:-1]
+    r = bus(vcd, R_BITS, t_ref[-1])
+    c = {bus(vcd, C_BITS, t) for t in t_ref}
+    if len(c) != 1:
+        raise ModelError(f"C moved over the last {cycles} cycles: {sorted(c)}")
+    f = np.mean([bus(vcd, F_BITS, t) for t in t_ref])
+    return r, c.pop(), int(round(f))
+
+
+def plate_settling(edges, t_switch, p_before):
+    """Time constant of the period's approach after a code change: the area between the final period
+    and each period after the switch, over the size of the step. edges: rising edges of one node."""
+    edges = np.asarray(edges, float)
+    edges = edges[edges >= t_switch]
+    if edges.size < 8:
+        raise ModelError("too few periods after the code change to judge its settling")
+    periods = np.diff(edges)
+    final = float(np.mean(periods[-4:]))
+    step = final - p_before
+    if abs(step) < 1e-3 * final:
+        raise ModelError("the code change is too small to judge its settling")
+    return max(float(np.sum((final - periods) * periods) / step), 0.0)
+
+
+def follow_delays(clock, out, period):
+    """Delay of each output edge from the latest clock edge before it, kept within one period."""
+    clock, out = np.asarray(clock, float), np.asarray(out, float)
+    if out.size == 0 or clock.size < 2:
+        raise ModelError("no edges to take a delay from")
+    k = np.searchsorted(clock, out) - 1
+    if np.any(k < 0):
+        raise ModelError("an output edge comes before any clock edge")
+    delay = out - clock[k]
+    if np.any(delay > period * 1.01) or np.ptp(delay) > 0.1 * period:
+        raise ModelError(f"output edges do not follow the clock: delays {delay}")
+    return float(np.mean(delay))
+
+
+def edge_time(t, v, vdd, t_edge):
+    """10-90 % time of the rising edge nearest t_edge, scaled to the full 0-100 % ramp of a bridge."""
+    lo = wave.crossings(t, v, 0.1 * vdd, "rise")
+    hi = wave.crossings(t, v, 0.9 * vdd, "rise")
+    a = lo[np.argmin(np.abs(lo - t_edge))]
+    b = hi[hi > a][0]
+    if not 0 < b - a < 100e-12:
+        raise ModelError(f"DIVR's edge is not a clean rise: {b - a:.3g} s")
+    return (b - a) / 0.8

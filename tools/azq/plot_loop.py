@@ -1,48 +1,67 @@
-"""Lock transient of the closed loop on transistors: phase error per reference cycle, from the loop
-bench's phase_error_ps.txt (written in its run folder).
-Usage: python3 tools/azq/plot_loop.py RUN_FOLDER/phase_error_ps.txt doc/img/lock_loop_tt.png [TITLE]"""
-
 import sys
 
 import numpy as np
 
+USAGE = "usage: python3 tools/azq/plot_loop.py LOOP_RUN_FOLDER PNG [TITLE]"
 
-def read(path):
-    """(reference edge times in ns, phase errors in ps); a missing or garbled file raises ValueError."""
+
+def read(path, columns=2):
+    """The columns of a whitespace table with a '#' header; a missing, garbled or one-row file raises
+    ValueError."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise ValueError(f"{path}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != 2:
-        raise ValueError(f"{path}: expected two columns and two rows or more")
-    return data[:, 0], data[:, 1]
+    if data.shape[0] < 2 or data.shape[1] != columns:
+        raise ValueError(f"{path}: expected {columns} columns and two rows or more")
+    return tuple(data[:, k] for k in range(columns))
 
 
-def plot(t_ns, pe_ps, png, title, band_ps=10.0, last=16):
+def plot(settle, deck, png, title, lock_ns=None, band_ps=10.0):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    fig, ax = plt.subplots(figsize=(6.0, 3.4), dpi=100)
-    ax.plot(t_ns, pe_ps, "o-", ms=3, lw=0.8)
-    ax.axhspan(-band_ps, band_ps, color="0.9", zorder=0, label=f"+-{band_ps:g} ps lock band")
-    ax.axvspan(t_ns[-last], t_ns[-1], color="0.8", alpha=0.4, zorder=0, label=f"last {last} cycles, judged")
-    ax.axhline(0, color="k", lw=0.5)
-    ax.set_xlabel("time (ns)")
-    ax.set_ylabel("phase error DIVR - REFCK (ps)")
-    ax.set_title(title, fontsize=9)
-    ax.legend(fontsize=7, loc="upper right")
-    ax.grid(True, lw=0.3)
+    t_ns, pe_ps = settle
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), dpi=100, height_ratios=(3, 2))
+    top.plot(t_ns, pe_ps, ".-", ms=2, lw=0.6)
+    top.axhspan(-band_ps / 2, band_ps / 2, color="0.9", zorder=0, label=f"{band_ps:g} ps peak to peak")
+    if lock_ns is not None:
+        top.axvline(lock_ns, color="r", lw=0.8, label="lock flag")
+    top.axhline(0, color="k", lw=0.5)
+    top.set_xlabel("time from the first sampling edge (ns)")
+    top.set_ylabel("DIVR - REFCK (ps)")
+    top.set_title(title, fontsize=9)
+    top.legend(fontsize=7, loc="upper right")
+    top.grid(True, lw=0.3)
+
+    pe, f_ghz, codes = deck
+    cycles = np.arange(1, pe.size + 1)
+    bottom.plot(cycles, (f_ghz - f_ghz[0]) * 1e3, "o-", ms=3, lw=0.8, label="DCO frequency from cycle 1 (MHz)")
+    bottom.plot(cycles, codes - codes[0], "s--", ms=3, lw=0.8, label="F from cycle 1 (LSB)")
+    bottom.plot(cycles, pe / 10, "^:", ms=3, lw=0.8, label="phase error / 10 (ps)")
+    bottom.set_xlabel("reference cycle after the +8 LSB step (transistors)")
+    bottom.legend(fontsize=7)
+    bottom.grid(True, lw=0.3)
     fig.tight_layout()
     fig.savefig(png)
 
 
 def main(argv):
     if len(argv) not in (3, 4):
-        print(__doc__.strip().split("\n")[-1], file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
-    t, pe = read(argv[1])
-    plot(t, pe, argv[2], argv[3] if len(argv) == 4 else "Closed loop on transistors (schematic)")
+    folder = argv[1].rstrip("/")
+    settle = read(f"{folder}/settle_pe_ps.txt")
+    deck = read(f"{folder}/deck_cycles.txt", 3)
+    lock_ns = None
+    try:
+        with open(f"{folder}/settle_lock_ns.txt") as stream:
+            lock_ns = float(stream.read())
+    except OSError:
+        pass
+    plot(settle, deck, argv[2], argv[3] if len(argv) == 4 else "Settling run (run 1) and ten cycles on transistors (run 2)",
+         lock_ns)
     return 0
 
 

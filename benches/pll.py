@@ -1,0 +1,828 @@
+import argparse
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+import numpy as np  # noqa: E402
+
+from azq import dco, loop, model, spice, wave  # noqa: E402
+
+M_NOMINAL = 16
+F_TARGET = 4.0e9
+TABLE_CODES = (0, 8, 16, 24, 31)           # the line's curvature is smooth between these
+LOOP_CODES = (0, 16, 31)                    # the loop needs the range search and the operating code
+DCO_STEP = 2e-12                            # largest step of the transistor DCO runs
+FRONT_STEP = 1e-12
+SUPPLY_STEP_V = 0.005
+
+# cold starts: (M, DCO starting phase in cycles, table scale); the scale moves each count's residual
+# by a third of a count of 128
+COLD = [(12, 0.0, 1.0), (13, 1.37, 0.9974), (14, 2.71, 1.0026), (15, 0.0, 0.9974), (16, 0.0, 1.0),
+        (17, 1.37, 1.0026), (18, 2.71, 1.0), (12, 2.71, 1.0026), (16, 1.37, 0.9974), (18, 0.0, 0.9974)]
+T_COLD = 2.4e-6                             # enable to the end of a cold start
+T_PRESET = 1.6e-6                           # a preset run, from its first aligned reference edge
+RIPPLE_V, RIPPLE_HZ = 0.005, 1e6
+CARRY_DRIFT_AT = 0.5e-6                     # the supply starts to drift here, after the lock flag
+CARRY_RATE = 8e6 / 1e-6                     # Hz/s of DCO drift: under half the tracking slew at Ki 1/8
+
+LOAD_PULSES = (0.2e-9, 0.6e-9, 1.0e-9, 1.4e-9)   # release the logic's reset and load the preset
+REF_EDGE = 30e-12                           # reference source's 0-100 % edge
+START_PE = 15e-12                           # settling run: DCO late by this much at the first edge
+AGREE_STEP = 8                              # fine LSB
+AGREE_CYCLES = 10
+KI_TRACK = 1 / 8                            # the co-simulated logic's tracking Ki (LSB a cycle)
+T_SETTLE = 1.4e-6                           # settling run, from its first sampling edge
+SETTLE_STEP = 2e-12
+DECK_STEP = 2e-12
+PASS1_END = 7.0e-9
+PASS1_SETTLED = 3.0e-9                      # the preset code has reached the DCO and its plates settled
+FULL_CYCLES = 320                           # whole loop: the preset start's lock flag needs 120-200 cycles
+
+
+def log(text):
+    print(text, flush=True)
+
+
+# transistor blocks at the corner
+
+def _segments(plan):
+    """Back-to-back segments from [(code, period guess, settle periods, window periods)], with the
+    ring's extra settling at the first segment and at each range change."""
+    segs, t, last_r = [], 0.4e-9, None
+    for code, guess, settle, window in plan:
+        r, c, f, up = code[:4]
+        extra = dco.RANGE_SETTLE if r != last_r else 0.0
+        last_r = r
+        seg = dco.Segment(r, c, f, up, t, t + extra + (settle + window) * guess, extra + settle * guess,
+                          code[4] if len(code) > 4 else 0.0)
+        segs.append(seg)
+        t = seg.t1
+    return segs
+
+
+def dco_deck(segs, vdd, t_end, name, divider):
+    """The transistor DCO holding each segment's code: code pins through two inverters of ours, its own
+    supply, the obufs' input stages on P0, P2, P4, P6, and on P1 either the divider (M = 16, reset
+    released at 1 ns, the bbpd's inputs on DIVR/DIVRB) or its input stage."""
+    waves, supply = dco.pin_waves(segs, vdd)
+    lines = [spice.deck_head(f"dco held codes, {name}").rstrip(),
+             ".subckt pll_drive A Y VDD VSS",
+             "Nn1 m A VSS VSS nmos_lvt l=20n nfin=2",
+             "Np1 m A VDD VDD pmos_lvt l=20n nfin=2",
+             "Nn2 Y m VSS VSS nmos_lvt l=20n nfin=4",
+             "Np2 Y m VDD VDD pmos_lvt l=20n nfin=4",
+             "Cm m VSS {0.15f*cscale*wire}",
+             ".ends pll_drive",
+             "Vvdd vdd 0 {vdd}",
+             f"Vdco vddd 0 {model.pwl(supply)}"]
+    for pin in dco.PINS:
+        lines += [f"V{pin} s{pin} 0 {model.pwl(waves[pin])}", f"Xdrv{pin} s{pin} {pin} vdd 0 pll_drive",
+                  f"Cw{pin} {pin} 0 {{1f*cscale*wire}}"]
+    lines.append("Xdco vddd 0 " + " ".join(dco.PINS) + " P0 P1 P2 P3 P4 P5 P6 P7 dco")
+    lines += [f"Cwp{k} P{k} 0 {{1f*cscale*wire}}" for k in range(8)]
+    for k in (0, 2, 4, 6):
+        lines += [f"Nl{k}n o{k} P{k} 0 0 nmos_lvt l=20n nfin=2", f"Nl{k}p o{k} P{k} vdd vdd pmos_lvt l=20n nfin=2",
+                  f"Cwo{k} o{k} 0 {{1f*cscale*wire}}"]
+    saved = [f"v({n})" for n in dco.READ] + ["i(Vdco)"]
+    if divider:
+        lines += [f"Vm{k} M{k} 0 {vdd * ((M_NOMINAL >> k) & 1):.4g}" for k in range(5)]
+        lines += [f"Vrst srst 0 pwl(0 {vdd:.4g} 1n {vdd:.4g} 1.02n 0)",
+                  "Xdrvrst srst RST vdd 0 pll_drive",
+                  "Xdiv vdd 0 P1 M0 M1 M2 M3 M4 0 RST DIV DIV4 DIVR DIVRB divider",
+                  "Nbn di DIVRB 0 0 nmos_lvt l=20n nfin=1 $ the bbpd's input inverters",
+                  "Nbp di DIVRB vdd vdd pmos_lvt l=20n nfin=4",
+                  "Nbn2 dbi DIVR 0 0 nmos_lvt l=20n nfin=1",
+                  "Nbp2 dbi DIVR vdd vdd pmos_lvt l=20n nfin=4",
+                  "Nln ld DIV 0 0 nmos_lvt l=20n nfin=1 $ logic input",
+                  "Nlp ld DIV vdd vdd pmos_lvt l=20n nfin=1"]
+        lines += [f"Cw{n} {n} 0 {{1f*cscale*wire}}" for n in ("DIV", "DIV4", "DIVR", "DIVRB", "RST")]
+        saved += ["v(P1)", "v(DIV)", "v(DIVR)"]
+    else:
+        lines += ["Nl1n o1 P1 0 0 nmos_lvt l=20n nfin=2", "Nl1p o1 P1 vdd vdd pmos_lvt l=20n nfin=2",
+                  "Cwo1 o1 0 {1f*cscale*wire}"]
+    lines += [f".ic v(P0)=0 v(P4)={vdd:.4g}",
+              ".option method=trap gminsteps=0",
+              f".tran 1p {t_end:.6e} 0 {DCO_STEP:.3g} uic",
+              ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {name}.dat " + " ".join(saved), f"echo {spice.DONE_MARK}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def hold_codes(folder, plan, name, divider=False):
+    """Run the held codes of plan in one transient; return the segments with their frequencies and
+    the waveforms."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    segs = _segments(plan)
+    spice.run(dco_deck(segs, vdd, segs[-1].t1, name, divider), folder, name)
+    names = [f"v({n})" for n in dco.READ] + (["v(P1)", "v(DIV)", "v(DIVR)"] if divider else [])
+    w = wave.read_wrdata(folder / f"{name}.dat", names)
+    periods = dco.segment_periods(w["time"], [w[f"v({n})"] for n in dco.READ], segs, vdd)
+    for s, p in zip(segs, periods):
+        s.freq = 1.0 / p
+    return segs, w
+
+
+def measure_dco(folder, table_codes, every_range):
+    """The coarse sweep of every range at table_codes, then at the code nearest 4 GHz the local fine
+    gain, the proportional step, the supply gain (every_range), the plates' settling and the divider's
+    delays. every_range: the fine gain of every range too; otherwise the operating range's stands for
+    the others, scaled by their coarse step, as does its proportional step always."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    fast, _ = hold_codes(folder, [((r, 0, 0, 1), 0.55e-9, 1.0, 1.2) for r in range(4)], "dco_fast")
+    t0 = {s.r: 1 / s.freq for s in fast}
+
+    def guess(r, c):
+        return 1.1 * t0[r] * (1 + 1.8 * c / 31)
+
+    plan = []
+    for r in range(4):
+        plan += [((r, c, 0, 1), guess(r, c), 1.0, 1.2) for c in table_codes[1:]]
+        if every_range:
+            plan += [((r, 0, 127, 1), guess(r, 4), 1.0, 1.2)]
+    segs, _ = hold_codes(folder, plan, "dco_table")
+    got = {(s.r, s.c, s.f, s.up): s.freq for s in segs} | {(s.r, 0, 0, 1): s.freq for s in fast}
+    tables = {r: (list(table_codes), [got[r, c, 0, 1] for c in table_codes], 0, 1) for r in range(4)}
+    fine, prop = {}, {}
+    if every_range:
+        for r in range(4):
+            f0 = got[r, 0, 0, 1]
+            fine[r] = (np.sqrt(f0 * got[r, 0, 127, 1]), dco.fine_gain(f0, got[r, 0, 127, 1]))
+            log(f"range {r}: K_F {fine[r][1] / 1e6:.4f} MHz/LSB at C = 0")
+    for r in range(4):
+        log(f"range {r}: " + ", ".join(f"C = {c} {f / 1e9:.4f} GHz" for c, f in zip(*tables[r][:2])))
+
+    coarse = {r: (1 / got[r, 31, 0, 1] - 1 / got[r, 0, 0, 1]) / 31 for r in range(4)}
+    r4, c4 = None, None
+    for r in (1, 2, 3, 0):
+        t_line = 1 / got[r, 0, 0, 1] + coarse[r] * np.arange(32)
+        c = int(np.argmin(np.abs(t_line - 1 / F_TARGET)))
+        inside = abs(t_line[c] - 1 / F_TARGET) < coarse[r]
+        if inside and (r4 is None or abs(c - 16) < abs(c4 - 16)):
+            r4, c4 = r, c
+    if r4 is None:
+        raise ValueError("no range reaches 4 GHz")
+    t4 = 1.1 / F_TARGET
+    plan = [((r4, c4, 32, 0), t4, 2.0, 4.0), ((r4, c4, 96, 0), t4, 0.0, 12.0)]
+    plan += [((r4, c4, 64, u), t4, 1.5, 3.0) for u in (1, 0)]
+    if every_range:
+        plan += [((r4, c4, 64, 0, dv), t4, 1.5, 4.0) for dv in (-SUPPLY_STEP_V, SUPPLY_STEP_V)]
+    segs, w = hold_codes(folder, plan, "dco_local", divider=True)
+    k_local = (segs[0].freq - segs[1].freq) / 64
+    dfp = segs[2].freq - segs[3].freq
+    # the loop bench holds its supply, so the supply gain stays unused there
+    ksup = (segs[5].freq - segs[4].freq) / (2 * SUPPLY_STEP_V) / segs[3].freq if every_range else 0.0
+    p0 = wave.crossings(w["time"], w["v(P0)"], vdd / 2, "rise")
+    p0 = p0[p0 < segs[1].t1]
+    tplate = model.plate_settling(p0, segs[1].t0 + 25e-12, 1 / segs[0].freq)
+    fine[r4] = (segs[1].freq, k_local)
+    prop[r4] = (segs[3].freq, dfp)
+    for r in range(4):
+        ratio = coarse[r] / coarse[r4] * (got[r, 16, 0, 1] / segs[1].freq) ** 2
+        if r not in fine:
+            fine[r] = (got[r, 16, 0, 1], k_local * ratio)
+        if r not in prop:
+            prop[r] = (got[r, 16, 0, 1], dfp * ratio)
+    local = {"r": r4, "c": c4, "f": 32, "freq": segs[0].freq}
+    log(f"code nearest 4 GHz: R {r4} C {c4}; local K_F {k_local / 1e6:.4f} MHz/LSB, Df_P {dfp / 1e6:.4f} MHz, "
+        f"supply {ksup * F_TARGET / 1e12:.3f} MHz/mV, plate settling {tplate * 1e12:.1f} ps")
+
+    t = w["time"]
+    p1 = wave.crossings(t, w["v(P1)"], vdd / 2, "rise")
+    divr = wave.crossings(t, w["v(DIVR)"], vdd / 2, "rise")
+    div = wave.crossings(t, w["v(DIV)"], vdd / 2, "rise")
+    divr, div = divr[divr > segs[0].t0], div[div > segs[0].t0]
+    period = 1 / F_TARGET
+    delays = {"tdivr": model.follow_delays(p1, divr, period), "tdiv": model.follow_delays(p1, div, period),
+              "divr_edge": model.edge_time(t, w["v(DIVR)"], vdd, divr[-1])}
+    log(f"divider: P1 to DIVR {delays['tdivr'] * 1e12:.1f} ps, to DIV {delays['tdiv'] * 1e12:.1f} ps, "
+        f"DIVR edge {delays['divr_edge'] * 1e12:.1f} ps")
+    return {"tables": tables, "fine": fine, "prop": prop, "ksup": ksup, "tplate": tplate, "local": local,
+            "op": (r4, c4), "k_f": k_local, "dfp": dfp} | delays
+
+
+def frontend_deck(vdd, divr_edge, offsets, t_end):
+    """refrx from a 50 ohm source into the bbpd, D rising at the given offsets (s) from each REFIN fall."""
+    ref = [(0.0, vdd)]
+    d = [(0.0, 0.0)]
+    for k, off in enumerate(offsets):
+        t = 1e-9 + k * model.T_REF
+        ref += [(t, vdd), (t + REF_EDGE, 0.0), (t + model.T_REF / 2, 0.0), (t + model.T_REF / 2 + REF_EDGE, vdd)]
+        rise = t + REF_EDGE / 2 + 25e-12 + off
+        d += [(rise - divr_edge / 2, 0.0), (rise + divr_edge / 2, vdd),
+              (rise + model.T_REF / 2, vdd), (rise + model.T_REF / 2 + divr_edge, 0.0)]
+    db = [(t, vdd - v) for t, v in d]
+    lines = [spice.deck_head("refrx into the bbpd").rstrip(),
+             "Vdd vdd 0 {vdd}",
+             f"Vref src 0 {model.pwl(ref)}", "Rref src in 50",
+             f"Vd d 0 {model.pwl(d)}", f"Vdb db 0 {model.pwl(db)}",
+             "Xrx vdd 0 in ck refrx",
+             "Xpd vdd 0 ck d db up upb bbpd",
+             "Nlcn lck ck 0 0 nmos_lvt l=20n nfin=1 $ logic clock input",
+             "Nlcp lck ck vdd vdd pmos_lvt l=20n nfin=1",
+             "Nupl 0 up 0 0 nmos_lvt l=20n nfin=16 $ the DCO's bank gates",
+             "Nupbl 0 upb 0 0 nmos_lvt l=20n nfin=16",
+             "Nlun lu up 0 0 nmos_lvt l=20n nfin=1 $ logic input",
+             "Nlup lu up vdd vdd pmos_lvt l=20n nfin=1"]
+    for node in ("in", "ck", "d", "db", "up", "upb"):
+        lines.append(f"Cw{node} {node} 0 {{1f*cscale*wire}}")
+    lines += [".option method=trap gminsteps=0",
+              f".tran 1p {t_end:.4e} 0 {FRONT_STEP:.3g}",
+              ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              "wrdata frontend.dat v(ck) v(up)", f"echo {spice.DONE_MARK}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_frontend(folder, divr_edge):
+    """REFCK rising to UP's change at mid-supply, both ways, from D edges 20 ps either side."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    offsets = [20e-12, -20e-12] * 3
+    t_end = 1e-9 + len(offsets) * model.T_REF
+    spice.run(frontend_deck(vdd, divr_edge, offsets, t_end), folder, "frontend")
+    w = wave.read_wrdata(folder / "frontend.dat", ["v(ck)", "v(up)"])
+    ck = wave.crossings(w["time"], w["v(ck)"], vdd / 2, "rise")
+    up = wave.crossings(w["time"], w["v(up)"], vdd / 2, "both")
+    delays = []
+    for t in ck[1:]:
+        later = up[(up > t) & (up < t + 1e-9)]
+        if later.size != 1:
+            raise ValueError(f"UP did not change exactly once after the REFCK edge at {t:.4g} s")
+        delays.append(later[0] - t)
+    tck2up = float(np.mean(delays))
+    up_edge = model.edge_time(w["time"], w["v(up)"], vdd, ck[2] + tck2up)
+    log(f"bbpd: REFCK to UP {tck2up * 1e12:.1f} ps (spread {np.ptp(delays) * 1e12:.1f} ps), UP edge {up_edge * 1e12:.1f} ps")
+    return tck2up, up_edge
+
+
+def measure_blocks(work, table_codes, every_range):
+    start = time.time()
+    fit = measure_dco(work / "dco", table_codes, every_range)
+    fit["tck2up"], fit["up_edge"] = measure_frontend(work / "frontend", fit["divr_edge"])
+    fit["vdd"] = float(os.environ["SIGNOFF_VDD"])
+    for name in ("k_f", "dfp", "ksup", "tplate", "tck2up", "up_edge", "tdivr", "tdiv", "divr_edge"):
+        spice.emit(f"fit_{name}", fit[name])
+    (work / "fit.json").write_text(json.dumps(fit, indent=1, default=float))
+    log(f"blocks measured in {(time.time() - start) / 60:.2f} min")
+    return fit
+
+
+def card_for(fit, phase0=0.0, scale=1.0):
+    return model.fit_card(fit["tables"], fit["fine"], fit["prop"], fit["ksup"], fit["tplate"], fit["vdd"],
+                          phase0=phase0, scale=scale, local=fit["local"])
+
+
+# model runs
+
+def corner_text():
+    header, netlist = spice.corner_files()
+    return f'.include "{header}"\n.include "{netlist}"\n'
+
+
+def behavioural_front(fit, points):
+    return model.front_model(points, fit["tck2up"], fit["up_edge"])
+
+
+def cold_start(work, fit, m, phase0, scale):
+    folder = work / f"cold_m{m}_p{phase0:g}_s{scale:g}"
+    card = card_for(fit, phase0, scale)[0]
+    t_en = 20e-9
+    t_end = t_en + T_COLD
+    front = behavioural_front(fit, model.reference_points(1e-9, fit["vdd"], t_end))
+    start = time.time()
+    model.run(folder, corner_text(), card, m, front, fit, t_end, t_en=t_en)
+    result = model.analyse(folder, m, need_lock=False)
+    result["seconds"] = time.time() - start
+    return folder, result
+
+
+def aligned_run(folder, fit, card, m, preset, pe_start, t_run, front_for, supply=None, t_max=10e-12):
+    """A preset start whose first sampling edge finds the DCO late by pe_start. The first pass runs the
+    same deck with the reference quiet after its loading pulses and gives DIVR's timing; both passes are
+    the same circuit up to the first sampling edge. Returns (first sampling edge, reference edges)."""
+    vdd = fit["vdd"]
+    quiet = folder / "pass1"
+    t1 = 12e-9
+    model.run(quiet, corner_text(), card, m, front_for(LOAD_PULSES, None, t1), fit, t1, t_en=0.1e-9,
+              t_rst=0.05e-9, preset=preset, supply=supply, t_max=t_max)
+    vcd = model.read_vcd(quiet / "azq_events.vcd")
+    divr = model.rises(vcd, "divr")
+    refck = model.rises(vcd, "refck")
+    divr = divr[divr > 8e-9]
+    if divr.size == 0 or refck.size != len(LOAD_PULSES):
+        raise model.ModelError(f"{quiet}: no DIVR edge after 8 ns, or a loading pulse was missed")
+    delay = refck[-1] - LOAD_PULSES[-1]
+    t_first = divr[0] - pe_start
+    edges = t_first + np.arange(int(t_run / model.T_REF) + 1) * model.T_REF
+    t_end = edges[-1] + 0.9 * model.T_REF
+    model.run(folder, corner_text(), card, m, front_for(LOAD_PULSES, edges - delay, t_end), fit, t_end,
+              t_en=0.1e-9, t_rst=0.05e-9, preset=preset, supply=supply, t_max=t_max)
+    return t_first, edges
+
+
+class ModelFront:
+    """The behavioural reference and BBPD: REFCK follows the source's rising edges."""
+
+    def __init__(self, fit):
+        self.fit = fit
+
+    def __call__(self, loading, aligned, t_end):
+        points = model.reference_points(0, self.fit["vdd"], t_end, loading=loading,
+                                        aligned=[] if aligned is None else aligned)
+        return behavioural_front(self.fit, points)
+
+
+def preset_code(fit, table, tf, period):
+    r = fit["op"][0]
+    found = model.code_for(table, tf, r, period)
+    if found is None:
+        raise model.ModelError(f"range {r} does not reach {1 / period / 1e9:.4f} GHz")
+    return r, found[0], int(round(found[1]))
+
+
+def carry_run(work, fit):
+    """Locked at a code that sits 8 LSB above the floor of the fine window, the DCO's supply drifts down,
+    so the loop must carry C down one step. The table is scaled (by less than a coarse step) to put
+    the lock point there."""
+    _, table, tf, _ = card_for(fit)
+    r = fit["op"][0]
+    target = M_NOMINAL * model.F_REF
+    c, f_exact = model.code_for(table, tf, r, 1 / target)
+    scale = (1 / target) / (table[r][c] + 8 * tf[r])
+    if not 0.97 < scale < 1.03:
+        raise model.ModelError(f"the carry run needs a table scale of {scale}")
+    card, table, tf, _ = card_for(fit, scale=scale)
+    code = (r, c, 8)
+    drift_hz = 20 * fit["k_f"]
+    drift_v = drift_hz / target / fit["ksup"]
+    t_drift = drift_hz / CARRY_RATE
+    folder = work / "carry"
+    front = ModelFront(fit)
+    # the supply's times count from the run's own start; the aligned edges begin near 10 ns
+    supply = [(0, fit["vdd"]), (10e-9 + CARRY_DRIFT_AT, fit["vdd"]),
+              (10e-9 + CARRY_DRIFT_AT + t_drift, fit["vdd"] - drift_v)]
+    t_first, edges = aligned_run(folder, fit, card, M_NOMINAL, code, 0.0, CARRY_DRIFT_AT + t_drift + 0.3e-6,
+                                 front, supply=supply)
+    vcd = model.read_vcd(folder / "azq_events.vcd")
+    coarse = model.bus_changes(vcd, model.C_BITS)
+    carries = [(t, v) for t, v in coarse if t > t_first + 0.1e-6]
+    if not carries:
+        raise model.ModelError("the carry run never moved C: no carry to judge")
+    judged = edges[edges > t_first + CARRY_DRIFT_AT / 2]
+    pe = model.phase_error(judged, model.rises(vcd, "divr"))
+    log(f"carry run: table scale {scale:.5f}, drift {drift_hz / 1e6:.2f} MHz over {t_drift * 1e6:.2f} us "
+        f"({drift_v * 1e3:.2f} mV), C {code[1]} to {carries[-1][1]} at {(carries[0][0] - t_first) * 1e6:.3f} us")
+    return float(np.ptp(pe)) * 1e12
+
+
+def ripple_run(work, fit):
+    card, table, tf, _ = card_for(fit)
+    code = preset_code(fit, table, tf, 1 / (M_NOMINAL * model.F_REF))
+    t_on = 10e-9 + 0.3e-6
+    t_stop = t_on + 1.3e-6
+    supply = [(0, fit["vdd"]), (t_on, fit["vdd"])]
+    for t in np.arange(0, t_stop - t_on, 5e-9):
+        supply.append((t_on + t, fit["vdd"] + RIPPLE_V * np.sin(2 * np.pi * RIPPLE_HZ * t)))
+    folder = work / "ripple"
+    t_first, edges = aligned_run(folder, fit, card, M_NOMINAL, code, 0.0, t_stop - 10e-9, ModelFront(fit),
+                                 supply=supply)
+    vcd = model.read_vcd(folder / "azq_events.vcd")
+    judged = edges[edges > t_on]
+    pe = model.phase_error(judged, model.rises(vcd, "divr"))
+    return float(np.ptp(pe)) * 1e12
+
+
+def jitter(work, fit, locked_pe):
+    """Integrated jitter by source from the noise budget, at the code nearest 4 GHz."""
+    from azq import noise
+    _, table, tf, _ = card_for(fit)
+    code = preset_code(fit, table, tf, 1 / F_TARGET)
+    header, netlist = spice.corner_files()
+    budget = noise.jitter_budget(work / "noise", header, netlist, code, F_TARGET, locked_pe, fit["k_f"],
+                                 fit["dfp"], KI_TRACK, m=M_NOMINAL, f_ref_hz=model.F_REF)
+    return {"jitter_ps": budget["jitter_ps"]} | {f"jitter_{k}_ps": v for k, v in budget["sources"].items()}
+
+
+def bench_model(work):
+    start = time.time()
+    fit = measure_blocks(work, TABLE_CODES, True)
+    results = {}
+    for m, phase0, scale in COLD:
+        folder, r = cold_start(work, fit, m, phase0, scale)
+        results[(m, phase0, scale)] = r
+        lock = f"lock {r['lock_us']:.3f} us" if r["lock_us"] is not None else f"NO LOCK ({r['lock_error']})"
+        log(f"M {m}, phase {phase0:g}, scale {scale:g}: estimate {r['est_err_pct']:+.3f} % "
+            f"(line alone {r['fit_err_pct']:+.3f} %), {lock}, {r['seconds']:.0f} s")
+        if (m, phase0, scale) == (M_NOMINAL, 0.0, 1.0) and r["lock_us"] is not None:
+            locked_pe = model.locked_phase_error(folder, r)
+            (work / "locked_pe_ps.txt").write_text("\n".join(f"{v * 1e12:.4f}" for v in locked_pe) + "\n")
+        if (m, phase0, scale) != (M_NOMINAL, 0.0, 1.0):
+            model.prune(folder)
+    (work / "cold_starts.json").write_text(json.dumps(
+        [dict(r, phase=p, scale=s) for (m, p, s), r in results.items()], indent=1, default=float))
+    worst_est = model.worst({k: r["est_err_pct"] for k, r in results.items()})
+    log(f"worst estimate at M {worst_est[0][0]}, phase {worst_est[0][1]:g}, scale {worst_est[0][2]:g}")
+    spice.emit("est_err_pct", abs(worst_est[1]))
+    spice.emit("m_run", len({k[0] for k in results}))
+    unlocked = [k for k, r in results.items() if r["lock_us"] is None]
+
+    spice.emit("carry_pe_pp_ps", carry_run(work, fit))
+    spice.emit("ripple_pp_ps", ripple_run(work, fit))
+    if unlocked:
+        raise model.ModelError("no lock at (M, phase, scale) " + ", ".join(map(str, unlocked)))
+    worst_lock = model.worst({k: r["lock_us"] for k, r in results.items()}, key=float)
+    log(f"slowest lock at M {worst_lock[0][0]}, phase {worst_lock[0][1]:g}, scale {worst_lock[0][2]:g}")
+    spice.emit("lock_us", worst_lock[1])
+    if spice.corner_name() == "tt":
+        pe = np.loadtxt(work / "locked_pe_ps.txt") * 1e-12
+        budget = jitter(work, fit, pe)
+        for name, value in budget.items():
+            spice.emit(name, value)
+    log(f"bench minutes {(time.time() - start) / 60:.2f}")
+
+
+
+# loop: the two-run substitute
+
+class TransistorFront:
+    """The transistor refrx and bbpd; REFIN falls (REFCK rises) at each given time."""
+
+    def __init__(self, fit):
+        self.fit = fit
+
+    def __call__(self, loading, aligned, t_end):
+        return model.front_transistors(refin_points(loading, aligned, self.fit["vdd"], t_end), self.fit["divr_edge"])
+
+
+def refin_points(loading, aligned, vdd, t_end):
+    """REFIN high at rest, falling through mid-supply at each time: 0.2 ns low for a loading pulse, half
+    a period for an aligned edge."""
+    points = [(0.0, vdd)]
+    for k, t in enumerate([*loading] + ([] if aligned is None else [*aligned])):
+        low = 0.2e-9 if k < len(loading) else model.T_REF / 2
+        points += [(t - REF_EDGE / 2, vdd), (t + REF_EDGE / 2, 0.0), (t + low - REF_EDGE / 2, 0.0),
+                   (t + low + REF_EDGE / 2, vdd)]
+    # the source runs past the end, so that no breakpoint falls on it
+    points.append((max(t_end, points[-1][0]) + 1e-9, vdd))
+    return points
+
+
+def settling_run(work, fit, code):
+    """Run 1: the fitted DCO and divider with the transistor refrx and bbpd and the logic, from the
+    logic's own code with the DCO late, until the lock flag and two limit-cycle periods after it."""
+    card = card_for(fit)[0]
+    pe_events = START_PE - fit["divr_edge"] / 2 - 1e-12     # DIVR's bridge ramp and REFCK's bridge
+    folder = work / "settle"
+    t_first, edges = aligned_run(folder, fit, card, M_NOMINAL, code, pe_events, T_SETTLE, TransistorFront(fit),
+                                 t_max=SETTLE_STEP)
+    vcd = model.read_vcd(folder / "azq_events.vcd")
+    ref = model.rises(vcd, "refck")
+    ref = ref[ref >= t_first - 0.5 * model.T_REF]
+    div = model.rises(vcd, "divr")
+    pe = loop.phase_errors(ref, div)
+    np.savetxt(work / "settle_pe_ps.txt", np.column_stack([(ref - ref[0]) * 1e9, pe * 1e12 + pe_shift(fit)]),
+               fmt="%.4f", header="time from the first sampling edge (ns), DIVR - REFCK at the bbpd (ps)")
+    lock_t, lock_v = vcd["lock"]
+    t_lock = loop.lock_flag_time(lock_t, lock_v)
+    log(f"settling run: start {pe[0] * 1e12 + pe_shift(fit):.1f} ps at the bbpd, lock flag "
+        + ("never rose" if t_lock is None else f"at {(t_lock - ref[0]) * 1e6:.3f} us"))
+    model.prune(folder)
+    if t_lock is not None:
+        (work / "settle_lock_ns.txt").write_text(f"{(t_lock - ref[0]) * 1e9:.3f}\n")
+    if t_lock is None:
+        tail = pe[-64:]
+        return 0, float(np.ptp(tail)) * 1e12, None
+    after = ref >= t_lock
+    period = loop.limit_cycle_period(ref[after], pe[after])
+    slipped = loop.slips(ref, div, t_lock, ref[-1])
+    log(f"settling run: limit cycle {period * 1e9:.1f} ns, {(ref[-1] - t_lock) / period:.1f} periods judged, "
+        f"{slipped} slips")
+    return int(slipped == 0), float(np.ptp(pe[after])) * 1e12, period
+
+
+def pe_shift(fit):
+    return fit["divr_edge"] / 2 + 1e-12
+
+
+TOP_CODES = ["EN", "R0", "R1", "C0", "C1", "C2", "C3", "C4", "F0", "F1", "F2", "F3", "F4", "F5", "F6",
+             "M0", "M1", "M2", "M3", "M4", "CNT", "RST", "SEL0", "SEL1", "CHOP", "DCLK"]
+TRIMS = [f"T{p}{i}" for p in "ABCD" for i in range(5)]
+TRIM_MID = 16
+DIN = ["clk", "rst_n", "enable", "start", "m0", "m1", "m2", "m3", "m4", "preset", "pr0", "pr1",
+       "pc0", "pc1", "pc2", "pc3", "pc4", "pf0", "pf1", "pf2", "pf3", "pf4", "pf5", "pf6", "up", "div", "div4"]
+DOUT = ["dco_en", "r0", "r1", "c0", "c1", "c2", "c3", "c4", "f0", "f1", "f2", "f3", "f4", "f5", "f6",
+        "cnt", "div_rst", "lock", "err_m", "err_cal", "busy", "s0", "s1", "s2", "s3"]
+DECK_SAVE = ["v(REFCK)", "v(xtop.divr)", "v(xtop.p0)", "v(xtop.p1)", "i(Vdd)", "v(a_lock)"] + [f"v(a_F{k})" for k in range(7)]
+FULL_SAVE = ["v(REFCK)", "v(xtop.divr)", "v(a_lock)"]
+
+
+def top_deck(code, refin, t_end, tag, vdd, save=DECK_SAVE):
+    """The whole loop top on transistors with the logic in d_cosim, from a preset code."""
+    r, c, f = code
+    din = {"clk": "d_refck", "rst_n": "d_rstn", "enable": "d_one", "start": "d_zero", "preset": "d_one",
+           "up": "d_up", "div": "d_div", "div4": "d_div4"}
+    for name, value, width in (("m", M_NOMINAL, 5), ("pr", r, 2), ("pc", c, 5), ("pf", f, 7)):
+        for k in range(width):
+            din[f"{name}{k}"] = "d_one" if (value >> k) & 1 else "d_zero"
+    drive = {"EN": "dco_en", "R0": "r0", "R1": "r1", "CNT": "cnt", "RST": "div_rst"}
+    drive |= {f"C{k}": f"c{k}" for k in range(5)} | {f"F{k}": f"f{k}" for k in range(7)}
+    nodes = ["VDD", "0", "REFIN"]
+    for pin in TOP_CODES:
+        if pin in drive:
+            nodes.append(f"a_{pin}")
+        elif pin.startswith("M"):
+            nodes.append("VDD" if (M_NOMINAL >> int(pin[1])) & 1 else "0")
+        else:
+            nodes.append("0")                                   # duty detector idle
+    nodes += ["VDD" if (TRIM_MID >> int(t[2])) & 1 else "0" for t in TRIMS]
+    nodes += ["REFCK", "UP", "DIV", "DIV4", "CK0", "CK90", "CK180", "CK270", "DCDOUT"]
+    analog_in = [f"a_{pin}" for pin in TOP_CODES if pin in drive]
+    digital_out = [f"d_{drive[pin]}" for pin in TOP_CODES if pin in drive]
+    lines = [spice.deck_head(f"Azorq loop top on transistors, {tag}", ["analog/azorq.sp"]).rstrip(),
+             ".option method=trap gminsteps=0",
+             "Vdd VDD 0 {vdd}",
+             f"Vref REFSRC 0 {model.pwl(refin)}",
+             "Rref REFSRC REFIN 50",
+             "Xtop " + " ".join(nodes) + " azorq",
+             "aadc [REFCK UP DIV DIV4 RSTN] [d_refck d_up d_div d_div4 d_rstn] abridge",
+             f".model abridge adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1e-12 fall_delay=1e-12",
+             f"Vrstn RSTN 0 pwl(0 0 0.05n 0 0.07n {vdd:.4g})",
+             "aone d_one dhigh", ".model dhigh d_pullup(load=1e-15)",
+             "azero d_zero dlow", ".model dlow d_pulldown(load=1e-15)",
+             f"alogic [{' '.join(din[n] for n in reversed(DIN))}] "
+             f"[{' '.join('d_' + n for n in reversed(DOUT))}] azlogic",
+             f'.model azlogic d_cosim simulation="{model.COSIM}" delay=10e-12',
+             f"adac [{' '.join(digital_out)}] [{' '.join(analog_in)}] dbridge",
+             "alock [d_lock] [a_lock] dbridge",
+             f".model dbridge dac_bridge out_low=0 out_high={vdd:.4g} t_rise=20e-12 t_fall=20e-12",
+             ".control",
+             "set num_threads=1",
+             # any XSPICE device makes ngspice drop trtol to 1 for the whole circuit; the step is capped instead
+             "set xtrtol=7",
+             f"tran 1e-12 {t_end:.6e} 0 {DECK_STEP:.3g} uic",
+             "set wr_singlescale", "set wr_vecnames",
+             f"wrdata {tag}.dat " + " ".join(save),
+             f"echo {spice.DONE_MARK}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_top(folder, code, refin, t_end, tag, vdd, save=DECK_SAVE):
+    spice.run(top_deck(code, refin, t_end, tag, vdd, save), folder, tag)
+    data = wave.read_wrdata(folder / f"{tag}.dat", save)
+    (folder / f"{tag}.dat").unlink()
+    return data
+
+
+def fine_codes(t, data, vdd, times):
+    """The fine code F driven into the top, read at each of times."""
+    bits = [np.interp(times, t, data[f"v(a_F{k})"]) > vdd / 2 for k in range(7)]
+    return sum(b.astype(int) << k for k, b in enumerate(bits))
+
+
+def lateness(f_dco):
+    """DIVR's lateness gained per reference cycle (s) at a DCO frequency."""
+    return M_NOMINAL / f_dco - model.T_REF
+
+
+def agree_start(f_step):
+    """The starting phase error that puts the first UP change midway between cycles 2 and 3."""
+    return float(np.clip(-1.5 * lateness(f_step), -20e-12, -3e-12))
+
+
+def deck_first_pass(folder, code, vdd):
+    """The whole top from a preset code with REFIN quiet after its loading pulses: the DCO's frequency
+    once settled, its first rising edge, the first DIVR edge after it settled and the receiver's delay."""
+    one = run_top(folder, code, refin_points(LOAD_PULSES, None, vdd, PASS1_END), PASS1_END, "pass1", vdd)
+    t = one["time"]
+    p0 = wave.crossings(t, one["v(xtop.p0)"], vdd / 2, "rise")
+    divr = wave.crossings(t, one["v(xtop.divr)"], vdd / 2, "rise")
+    refck = wave.crossings(t, one["v(REFCK)"], vdd / 2, "rise")
+    divr = divr[divr > PASS1_SETTLED]
+    if p0.size < 4 or divr.size == 0 or refck.size != len(LOAD_PULSES):
+        raise ValueError("pass 1 gave no DIVR edge after the DCO settled, or the receiver missed a loading pulse")
+    return wave.frequency(p0, PASS1_SETTLED, PASS1_END), p0[0], divr[0], refck[-1] - LOAD_PULSES[-1]
+
+
+def deck_cycles(work, fit, code):
+    """Run 2: ten reference cycles on the whole transistor top from run 1's code with F stepped up by
+    AGREE_STEP, the first sampling edge placed from a first pass at run 1's code with REFIN quiet."""
+    vdd = fit["vdd"]
+    folder = work / "deck"
+    f_lock, p0_first, divr_first, delay = deck_first_pass(folder, code, vdd)
+    r4 = code[0]
+    shift = (divr_first - p0_first) * AGREE_STEP * fit["k_f"] / f_lock       # the stepped code's later DIVR edge
+    f_step = f_lock - AGREE_STEP * fit["k_f"] - fit["dfp"]
+    pe0 = agree_start(f_step)
+    t_first = divr_first + shift - pe0
+    edges = t_first + np.arange(AGREE_CYCLES + 1) * model.T_REF
+    t_end = edges[-1] + 0.3e-9
+    stepped = (r4, code[1], code[2] + AGREE_STEP)
+    two = run_top(folder, stepped, refin_points(LOAD_PULSES, edges - delay, vdd, t_end), t_end, "pass2", vdd)
+    t = two["time"]
+    ref = wave.crossings(t, two["v(REFCK)"], vdd / 2, "rise")
+    ref = ref[ref > t_first - 0.5 * model.T_REF]
+    div = wave.crossings(t, two["v(xtop.divr)"], vdd / 2, "rise")
+    p0 = wave.crossings(t, two["v(xtop.p0)"], vdd / 2, "rise")
+    p1 = wave.crossings(t, two["v(xtop.p1)"], vdd / 2, "rise")
+    pe = loop.phase_errors(ref, div)
+    counts = loop.dco_counts(div[div >= ref[0] - 0.5 * model.T_REF], p1)
+    codes = fine_codes(t, two, vdd, ref[:-1] + 2e-9)
+    freqs = model.cycle_frequencies(ref, p0)
+    power = loop.average_power(t, two["i(Vdd)"], vdd, ref[0], ref[-1])
+    figures = {"f_lock": f_lock, "delay": delay, "start_pe": pe[0], "pe": pe, "counts": counts, "codes": codes,
+               "freqs": freqs, "power": power, "slips": loop.slips(ref, div, ref[0] - 0.5 * model.T_REF, ref[-1])}
+    np.savetxt(work / "deck_cycles.txt", np.column_stack([pe[:-1] * 1e12, freqs / 1e9, codes]),
+               fmt="%.6f", header="phase error (ps), DCO frequency (GHz), F, by reference cycle (run 2)")
+    return figures
+
+
+def model_cycles(work, fit, code):
+    """Run 3: the same ten cycles on the model, aligned from its own first pass."""
+    card = card_for(fit)[0]
+    front = ModelFront(fit)
+    quiet = work / "agree_quiet"
+    model.run(quiet, corner_text(), card, M_NOMINAL, front(LOAD_PULSES, None, PASS1_END), fit, PASS1_END,
+              t_en=0.1e-9, t_rst=0.05e-9, preset=code)
+    p1 = model.rises(model.read_vcd(quiet / "azq_events.vcd"), "p1d")
+    f_lock = wave.frequency(p1, PASS1_SETTLED, PASS1_END)
+    f_step = f_lock - AGREE_STEP * fit["k_f"] - fit["dfp"]
+    stepped = (code[0], code[1], code[2] + AGREE_STEP)
+    folder = work / "agree_model"
+    t_first, _ = aligned_run(folder, fit, card, M_NOMINAL, stepped, agree_start(f_step),
+                             AGREE_CYCLES * model.T_REF + 0.3e-9, front)
+    vcd = model.read_vcd(folder / "azq_events.vcd")
+    ref = model.rises(vcd, "refck")
+    ref = ref[ref > t_first - 0.5 * model.T_REF][: AGREE_CYCLES + 1]
+    freqs = model.cycle_frequencies(ref, model.rises(vcd, "p1d"))
+    return f_lock, freqs
+
+
+def bench_loop(work):
+    start = time.time()
+    fit = measure_blocks(work, LOOP_CODES, False)
+    folder, cold = cold_start(work, fit, M_NOMINAL, 0.0, 1.0)
+    if cold["lock_us"] is None:
+        raise model.ModelError(f"the model did not lock at M = {M_NOMINAL}: {cold['lock_error']}")
+    code = model.locked_code(folder)
+    log(f"the logic's code on the fitted model: R {code[0]} C {code[1]} F {code[2]} "
+        f"(estimate {cold['est_err_pct']:+.3f} %, lock {cold['lock_us']:.3f} us)")
+    model.prune(folder)
+    log(f"run 1 starts at {(time.time() - start) / 60:.2f} min")
+
+    locked, pe_pp, period = settling_run(work, fit, code)
+    spice.emit("locked", locked)
+    spice.emit("pe_pp_ps", pe_pp)
+    if period is not None:
+        spice.emit("limit_cycle_ns", period * 1e9)
+    log(f"run 2 starts at {(time.time() - start) / 60:.2f} min")
+
+    deck = deck_cycles(work, fit, code)
+    target = M_NOMINAL * model.F_REF
+    log(f"run 2: run 1's code gives {deck['f_lock'] / 1e9:.5f} GHz on the deck ({(deck['f_lock'] / target - 1) * 100:+.3f} %), "
+        f"refrx delay {deck['delay'] * 1e12:.1f} ps; F by cycle {list(deck['codes'])}")
+    spice.emit("deck_start_pe_ps", deck["start_pe"] * 1e12)
+    spice.emit("deck_offset_pct", (deck["f_lock"] / target - 1) * 100)
+    spice.emit("count_ok", int(deck["slips"] == 0 and np.all(deck["counts"] == M_NOMINAL)))
+    spice.emit("integral_sign_ok", int(np.mean(deck["codes"][-4:]) < code[2] + AGREE_STEP))
+    spice.emit("power_mw", deck["power"] * 1e3)
+    log(f"run 3 starts at {(time.time() - start) / 60:.2f} min")
+
+    f_lock_m, freqs_m = model_cycles(work, fit, code)
+    jump_d = deck["freqs"][0] - deck["f_lock"]
+    jump_m = freqs_m[0] - f_lock_m
+    worst, jump_err, response_err = model.agreement_pct((jump_d, deck["freqs"]), (jump_m, freqs_m))
+    log("cycle  deck (MHz from cycle 1)  model")
+    for k, (a, b) in enumerate(zip(deck["freqs"] - deck["freqs"][0], freqs_m - freqs_m[0])):
+        log(f"{k + 1:5d}  {a / 1e6:10.3f}  {b / 1e6:10.3f}")
+    log(f"jump at the step: deck {jump_d / 1e6:.3f} MHz, model {jump_m / 1e6:.3f} MHz ({jump_err:.1f} %); "
+        f"response {response_err:.1f} %")
+    spice.emit("agree_err_pct", worst)
+    log(f"bench minutes {(time.time() - start) / 60:.2f}")
+
+
+
+def bench_loop_full(work):
+    """The whole loop on transistors from the logic's own code on the fitted model, the DCO late by
+    START_PE, until the lock flag and two limit-cycle periods after it."""
+    start = time.time()
+    fit = measure_blocks(work, LOOP_CODES, False)
+    folder, cold = cold_start(work, fit, M_NOMINAL, 0.0, 1.0)
+    if cold["lock_us"] is None:
+        raise model.ModelError(f"the model did not lock at M = {M_NOMINAL}: {cold['lock_error']}")
+    code = model.locked_code(folder)
+    model.prune(folder)
+    vdd = fit["vdd"]
+    deck = work / "deck"
+    f_lock, _, divr_first, delay = deck_first_pass(deck, code, vdd)
+    t_first = divr_first - START_PE
+    edges = t_first + np.arange(FULL_CYCLES + 1) * model.T_REF
+    t_end = edges[-1] + 0.3e-9
+    log(f"whole loop from R {code[0]} C {code[1]} F {code[2]} ({(f_lock / (M_NOMINAL * model.F_REF) - 1) * 100:+.3f} %), "
+        f"{FULL_CYCLES} cycles, started at {(time.time() - start) / 60:.1f} min")
+    run = run_top(deck, code, refin_points(LOAD_PULSES, edges - delay, vdd, t_end), t_end, "full", vdd, FULL_SAVE)
+    t = run["time"]
+    ref = wave.crossings(t, run["v(REFCK)"], vdd / 2, "rise")
+    ref = ref[ref > t_first - 0.5 * model.T_REF]
+    div = wave.crossings(t, run["v(xtop.divr)"], vdd / 2, "rise")
+    pe = loop.phase_errors(ref, div)
+    np.savetxt(work / "full_pe_ps.txt", np.column_stack([(ref - ref[0]) * 1e9, pe * 1e12]), fmt="%.4f",
+               header="time from the first sampling edge (ns), DIVR - REFCK (ps), whole loop on transistors")
+    lock = run["v(a_lock)"] > vdd / 2
+    t_lock = loop.lock_flag_time(t, lock.astype(int))
+    spice.emit("start_pe_ps", pe[0] * 1e12)
+    if t_lock is None:
+        spice.emit("locked", 0)
+        spice.emit("pe_pp_last64_ps", float(np.ptp(pe[-64:])) * 1e12)
+    else:
+        after = ref >= t_lock
+        period = loop.limit_cycle_period(ref[after], pe[after])
+        slipped = loop.slips(ref, div, t_lock, ref[-1])
+        spice.emit("lock_flag_us", (t_lock - ref[0]) * 1e6)
+        spice.emit("limit_cycle_ns", period * 1e9)
+        spice.emit("locked", int(slipped == 0))
+        spice.emit("pe_pp_ps", float(np.ptp(pe[after])) * 1e12)
+    log(f"bench minutes {(time.time() - start) / 60:.2f}")
+
+
+# plots
+
+def plot_model(run_folder, png):
+    """The cold start at M = 16: code, frequency and phase error against time, the states marked."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder = Path(run_folder) / "cold_m16_p0_s1"
+    vcd = model.read_vcd(folder / "azq_events.vcd")
+    t, f = model.read_freq(folder / "azq_freq.txt")
+    result = model.analyse(folder, 16)
+    t_en = result["t_en"]
+    code_ch = model.bus_changes(vcd, model.C_BITS + model.F_BITS)
+    ranges = model.bus_changes(vcd, model.R_BITS)
+    states = model.bus_changes(vcd, model.STATE_BITS)
+    t_ref = model.rises(vcd, "refck")
+    t_ref = t_ref[(t_ref > result["t_acq"]) & (t_ref < t[-1] - model.T_REF)]
+    pe = model.phase_error(t_ref, model.rises(vcd, "divr"))
+    fig, (ax1, ax2, ax3) = plt.subplots(3, 1, sharex=True, figsize=(8, 7), height_ratios=(3, 3, 2))
+    tc = np.array([c[0] for c in code_ch] + [t[-1]])
+    cc = np.array([c[1] >> 7 for c in code_ch] + [code_ch[-1][1] >> 7])
+    ff = np.array([c[1] & 127 for c in code_ch] + [code_ch[-1][1] & 127])
+    ax1.step((tc - t_en) * 1e6, cc, where="post", label="C (coarse)")
+    ax1.step((tc - t_en) * 1e6, ff / 4.0, where="post", label="F / 4 (fine)", lw=0.8)
+    for tr, r in ranges:
+        if tr > t_en:
+            ax1.annotate(f"R={r}", ((tr - t_en) * 1e6, 31), fontsize=7)
+    ax1.set_ylabel("code")
+    ax1.legend(loc="lower right", fontsize=8)
+    ax2.plot((t - t_en) * 1e6, f / 1e9, lw=0.8)
+    ax2.axhline(16 * model.F_REF / 1e9, color="k", lw=0.5, ls="--")
+    ax2.set_ylim(0.9 * np.min(f[f > 0]) / 1e9, 1.05 * np.max(f) / 1e9)
+    ax2.set_ylabel("DCO frequency (GHz)")
+    ax3.plot((t_ref - t_en) * 1e6, np.clip(pe * 1e12, -300, 300), ".", ms=1.5)
+    ax3.axhspan(result["pe_final_ps"] - model.PE_BAND_PS, result["pe_final_ps"] + model.PE_BAND_PS,
+                color="g", alpha=0.3, lw=0)
+    ax3.axvline(result["lock_us"], color="r", lw=0.8)
+    ax3.set_ylabel("DIVR - REFCK (ps)")
+    ax3.set_xlabel("time from enable (us)")
+    names = {2: "range", 3: "C=31", 4: "C=16", 5: "fit", 6: "3rd", 7: "corr", 8: "acq", 9: "track",
+             10: "locked"}
+    for ax in (ax1, ax2, ax3):
+        for ts, s in states:
+            if ts >= t_en:
+                ax.axvline((ts - t_en) * 1e6, color="grey", lw=0.4)
+    for ts, s in states:
+        if ts >= t_en and s in names:
+            ax2.annotate(names[s], ((ts - t_en) * 1e6, ax2.get_ylim()[1]), fontsize=7, rotation=90,
+                         va="top")
+    ax1.set_title(f"Azorq model, cold start at tt, M = 16: estimate {result['est_err_pct']:+.2f} %, "
+                  f"lock {result['lock_us']:.2f} us", fontsize=9)
+    ax2.set_xlim(0, (t[-1] - t_en) * 1e6)
+    fig.tight_layout()
+    fig.savefig(png, dpi=110)
+    print(f"wrote {png}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=("model", "loop", "loop-full", "plot-model"))
+    parser.add_argument("paths", nargs="*")
+    args = parser.parse_args()
+    try:
+        if args.mode == "plot-model":
+            plot_model(*args.paths)
+            return
+        work = spice.run_dir()
+        if args.mode == "model":
+            bench_model(work)
+        elif args.mode == "loop":
+            bench_loop(work)
+        else:
+            bench_loop_full(work)
+    except (spice.SimError, model.ModelError, ValueError) as err:
+        spice.fail(str(err))
+
+
+if __name__ == "__main__":
+    main()
