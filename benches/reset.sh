@@ -1,8 +1,4 @@
 #!/usr/bin/env bash
-# Azorq logic reset test: Icarus (iverilog -g2012) runs the logic top from reset with every input
-# defined (rtl/tb/azorq_reset_tb.sv) and prints `unknown_outputs = N` (output bits X or Z after
-# reset asserts, during it, after release). Exits non-zero on a build or run failure, a missing
-# figure, any unknown output or a wrong reset value.
 set -euo pipefail
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
 out="$root/build/logic/reset"
@@ -22,19 +18,21 @@ set +e
 vvp -n "$out/reset.vvp" > "$log_dir/reset_run.log" 2>&1
 rc=$?
 set -e
-grep -v -E '^(unknown_outputs|wrong_reset_values) = |\$finish' "$log_dir/reset_run.log" || true
+grep -v -E '^(unknown_outputs|wrong_reset_values|calibration_locked) = |\$finish' "$log_dir/reset_run.log" || true
 if [ $rc -ne 0 ]; then
   echo "reset test: the run failed (exit $rc)" >&2
   exit 3
 fi
 un=$(grep -E '^unknown_outputs = [0-9]+$' "$log_dir/reset_run.log" | awk '{print $3}')
 wr=$(grep -E '^wrong_reset_values = [0-9]+$' "$log_dir/reset_run.log" | awk '{print $3}')
-if [ -z "$un" ] || [ -z "$wr" ]; then
+lk=$(grep -E '^calibration_locked = [0-9]+$' "$log_dir/reset_run.log" | awk '{print $3}')
+if [ -z "$un" ] || [ -z "$wr" ] || [ -z "$lk" ]; then
   echo "reset test: the run ended without its figures" >&2
   exit 4
 fi
 echo "wrong_reset_values = $wr"
+echo "calibration_locked = $lk"
 echo "unknown_outputs = $un"
-if [ "$un" -ne 0 ] || [ "$wr" -ne 0 ]; then
+if [ "$un" -ne 0 ] || [ "$wr" -ne 0 ] || [ "$lk" -ne 1 ]; then
   exit 1
 fi

@@ -1,21 +1,14 @@
-# Azorq logic: make rules, included by the top Makefile.
-#   make logic-cosim        build/logic/azorq_cosim.so, the logic for ngspice's d_cosim (Verilator, vlnggen)
-#   make logic-cosim-check  load and run it in a small ngspice deck (rtl/tb/cosim_smoke.sp)
-#   make logic-bench        the self-checking Verilator bench (benches/logic.sh)
-#   make logic-reset        the Icarus reset test (benches/reset.sh)
-#   make logic-synth        yosys (read_slang) synthesis check of azorq_logic
-
 LOGIC_RTL   := rtl/azorq_bbf.sv rtl/azorq_fcnt.sv rtl/azorq_est.sv rtl/azorq_lock.sv \
                rtl/azorq_seq.sv rtl/azorq_logic.sv
 LOGIC_BUILD := build/logic
 NGSPICE     ?= ngspice
 
-.PHONY: logic-cosim logic-cosim-check logic-bench logic-reset logic-synth
+.PHONY: logic-cosim logic-cosim-check logic-bench logic-reset logic-synth logic-tables
 
 logic-cosim: $(LOGIC_BUILD)/azorq_cosim.so
 
-# vlnggen names its output after the first *.v argument; with SystemVerilog sources it writes ".so"
-# in the folder it runs in, which is renamed here. Two compile jobs at most, no -march options.
+# vlnggen names its output after the first *.v argument, so with SystemVerilog sources it writes
+# ".so" in the folder it runs in, which is renamed here
 $(LOGIC_BUILD)/azorq_cosim.so: $(LOGIC_RTL) rtl/azorq_cosim.sv mk/logic.mk
 	rm -rf $(LOGIC_BUILD)/vl && mkdir -p $(LOGIC_BUILD)/vl
 	cd $(LOGIC_BUILD)/vl && $(NGSPICE) vlnggen -- -j 2 --top-module azorq_cosim -Wno-fatal \
@@ -31,6 +24,10 @@ logic-cosim-check: $(LOGIC_BUILD)/azorq_cosim.so
 
 logic-bench:
 	bash benches/logic.sh
+
+# the bench's dco tables from the dco bench's measured ones
+logic-tables:
+	$(PYTHON) tools/azq/gen_tables.py
 
 logic-reset:
 	bash benches/reset.sh

@@ -1,9 +1,5 @@
-// Azorq logic for co-simulation in ngspice (d_cosim, built by vlnggen): one input vector and one output
-// vector, bit for bit as in the block interface contract. The tracking gain is 1/8 LSB a cycle: with
-// the DCO's proportional step of about 0.66 MHz it settles a 10 ps phase step within about 40 cycles
-// (1/16 settles as well but lengthens the lock qualification past 2 us at the slow corner).
-// In the d_cosim instance the nodes are listed from the most significant bit down: din[26] first,
-// din[0] (clk) last; dout[24] first, dout[0] (dco_en) last.
+// vlnggen reorders ports, so the logic crosses into ngspice as one input and one output vector.
+// The tracking gain is 1/8 LSB a cycle.
 module azorq_cosim (
   input  logic [26:0] din,
   output logic [24:0] dout

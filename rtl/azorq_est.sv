@@ -185,7 +185,8 @@ module azorq_est #(
               // floor and gain follow while the count at the estimate runs
               job <= J_FLOOR; kt <= 12'(KFLOOR); kz <= 12'(KFLOOR);
               ca <= 16'(31 * RATIO); cb <= 16'(16 * RATIO); ka <= k31; kb <= k16;
-              st <= degenerate ? E_IDLE : E_PREP;
+              if (degenerate) st <= E_IDLE;
+              else            st <= E_PREP;
             end
             J_FLOOR: begin
               floor_r <= fl_prod[24:20];

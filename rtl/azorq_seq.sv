@@ -216,7 +216,8 @@ module azorq_seq #(
             tmr <= tmr + 12'd1;
             if (acq_done) begin
               acq <= 1'b0; tmr <= '0;
-              st <= lock_ok ? S_LOCKED : S_TRACK;
+              if (lock_ok) st <= S_LOCKED;
+              else         st <= S_TRACK;
             end
           end
 

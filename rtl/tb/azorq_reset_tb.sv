@@ -1,8 +1,4 @@
-// Azorq logic reset test (Icarus): every input defined, reset asserted before the first clock edge and
-// held for three reference cycles; every output checked for X or Z right after reset asserts (the
-// asynchronous reset alone), during reset, after release and while idle after it. Also checks the
-// reset values: dco_en = 0, R = 0, C = 31, F = 127 (the slowest setting), div_rst = 1, state OFF.
-`timescale 1ps / 1ps
+`timescale 1ps / 1fs
 module azorq_reset_tb;
   logic clk = 1'b0, rst_n = 1'b1, enable = 1'b0, start = 1'b0, preset = 1'b0;
   logic [4:0] m = 5'd16, preset_c = 5'd16;
@@ -22,14 +18,19 @@ module azorq_reset_tb;
   always #2000 clk = ~clk;
 
   wire [26:0] outs = {dco_en, r, c, f, cnt, div_rst, lock, err_m, err_cal, busy, state};
-  int unknown = 0, wrong = 0;
+  int unknown = 0, wrong = 0, cycles = 0;
+  logic watching = 1'b0;
 
-  task automatic look(input string when);
+  task automatic look_unknown(input string when);
     for (int i = 0; i < 27; i++)
       if (outs[i] === 1'bx || outs[i] === 1'bz) begin
         unknown++;
-        $display("unknown output bit %0d %s", i, when);
+        $display("unknown output bit %0d %s (t = %0t)", i, when, $time);
       end
+  endtask
+
+  task automatic look(input string when);
+    look_unknown(when);
     if (!(dco_en === 1'b0 && r === 2'd0 && c === 5'd31 && f === 7'd127 && div_rst === 1'b1 &&
           lock === 1'b0 && err_m === 1'b0 && err_cal === 1'b0 && busy === 1'b0 && state === 4'd0)) begin
       wrong++;
@@ -38,8 +39,46 @@ module azorq_reset_tb;
     end
   endtask
 
+  // dco: a period line per range, as the plan's ranges at the typical corner
+  real f_ghz;
+  logic p1 = 1'b0;
+  always begin
+    if (dco_en !== 1'b1) begin
+      p1 = 1'b0;
+      @(posedge dco_en);
+    end
+    f_ghz = (2.1 + 0.7 * r) * 2.2 / (1.0 + 0.0387 * (real'(c) + real'(f) / 121.0));
+    #(500.0 / f_ghz);
+    p1 = ~p1;
+  end
+
+  // divider and bbpd
+  int mc = 0;
+  logic d2 = 1'b0, divr = 1'b0;
+  always @(posedge p1) begin
+    divr <= div;
+    if (div_rst) begin
+      mc <= 0; div <= 1'b0; div4 <= 1'b0; d2 <= 1'b0;
+    end else if (cnt) begin
+      d2 <= ~d2;
+      if (d2) div4 <= ~div4;
+    end else if (mc + 1 >= 16) begin
+      mc <= 0; div <= 1'b1;
+    end else begin
+      mc <= mc + 1;
+      if (mc + 1 == 8) div <= 1'b0;
+    end
+  end
+
+  always @(posedge clk) up <= #100 ~divr;
+
+  always @(negedge clk) if (watching) begin
+    look_unknown("during the calibration");
+    cycles++;
+  end
+
   initial begin
-    #1 rst_n = 1'b0;                       // reset asserted at 1 ps, with no clock edge yet
+    #1 rst_n = 1'b0;
     #1 look("right after reset asserts, before any clock edge");
     repeat (3) @(posedge clk);
     #100 look("during reset");
@@ -48,7 +87,18 @@ module azorq_reset_tb;
     #100 look("after release (idle, enable = 0)");
     repeat (16) @(negedge clk);
     look("16 cycles after release");
+
+    // a whole calibration at M = 16, every output watched each cycle
+    @(negedge clk);
+    watching = 1'b1;
+    enable = 1'b1; start = 1'b1;
+    while (lock !== 1'b1 && err_cal !== 1'b1 && cycles < 2000) @(negedge clk);
+    repeat (64) @(negedge clk);
+    watching = 1'b0;
+    $display("calibration: lock %b, err_cal %b, R %0d C %0d F %0d after %0d cycles", lock, err_cal, r, c, f,
+             cycles);
     $display("wrong_reset_values = %0d", wrong);
+    $display("calibration_locked = %0d", (lock === 1'b1) ? 1 : 0);
     $display("unknown_outputs = %0d", unknown);
     $finish;
   end

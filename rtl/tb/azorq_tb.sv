@@ -319,16 +319,37 @@ module azorq_tb;
     finish_case(cname, ok);
   endtask
 
+  task automatic wait_unlock(input int n, inout logic ok);
+    logic seen;
+    seen = 1'b0;
+    for (int i = 0; i < n; i++) begin
+      @(posedge clk);
+      if (!lock) begin seen = 1'b1; break; end
+    end
+    expect_that("m_change", seen, "lock did not drop for a new M", ok);
+  endtask
+
+  // the code in lock gives M x 250 MHz within the phase loop's reach
+  function automatic logic frequency_right(input int mm);
+    real e;
+    e = code_f(int'(r), int'(c), int'(f)) * drift / (0.25 * real'(mm)) - 1.0;
+    return (e < 0.002) && (e > -0.002);
+  endfunction
+
   task automatic case_m_change(input string cname);
     int took1, took2, took3; logic ok;
     ok = 1'b1;
     lock_from_start(0, 16, took1);
     repeat (100) @(posedge clk);
     m = 5'd17;
+    wait_unlock(8, ok);
     wait_lock(SEQ_BOUND + 600, took2);
+    expect_that(cname, frequency_right(17), "locked off 17 x 250 MHz", ok);
     repeat (100) @(posedge clk);
     m = 5'd16;
+    wait_unlock(8, ok);
     wait_lock(SEQ_BOUND + 600, took3);
+    expect_that(cname, frequency_right(16), "locked off 16 x 250 MHz", ok);
     $display("  %s: lock at M = 16, then 17, then 16: %0d, %0d, %0d cycles; R %0d C %0d F %0d",
              cname, took1, took2, took3, r, c, f);
     expect_that(cname, (took1 >= 0) && (took2 >= 0) && (took3 >= 0), "no lock after a change", ok);
