@@ -6,7 +6,10 @@ module azorq_bbf #(
   parameter int ACQ_FIRST = 32,   // cycles of the first acquisition gear
   parameter int ACQ_GEAR  = 12,   // cycles of each later gear
   parameter int ACQ_GEARS = 6,    // gears, each with half the gains of the one before
-  parameter int ACQ_LAST  = 24    // cycles of the last gear
+  parameter int ACQ_LAST  = 24,   // cycles of the last gear
+  parameter int TRIM_RUN  = 3,    // equal signs after a carry that trim its landing by one LSB
+  parameter int TRIM_MAX  = 1,    // trims after one carry
+  parameter int TRIM_WIN  = 32    // cycles after a carry in which a landing is trimmed
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -86,8 +89,20 @@ module azorq_bbf #(
     end
   end
 
+  // landing trim
+  // Until the stored step has been measured a carry lands up to 2 LSB off, and the integral alone
+  // takes a 10-15 ps excursion to remove that. A run of equal signs right after a carry moves the
+  // integral one more LSB in the run's direction, once; the gains stay as they are.
+  logic [5:0] trim_age;
+  logic [3:0] trim_run;
+  logic [1:0] trims;
+  logic       trim_up;
+  logic       trim_now;
+  assign trim_now = run && !acq_on && (32'(trim_age) < TRIM_WIN) && (32'(trims) < TRIM_MAX) &&
+                    (up == trim_up) && (32'(trim_run) + 1 >= TRIM_RUN);
+
   // integral, carries, sigma-delta, proportional offset
-  logic signed [IW-1:0] nx, nx2;
+  logic signed [IW-1:0] nx, nx2, kstep;
   logic        [4:0]    c_n, co;
   logic                 carry_up, carry_down;
   logic        [FR:0]   sd_sum;
@@ -97,7 +112,8 @@ module azorq_bbf #(
 
   always_comb begin
     step_lsb   = IW'(step >> FR);
-    nx         = up ? integ - ki : integ + ki;
+    kstep      = trim_now ? ki + IW'(1 << FR) : ki;
+    nx         = up ? integ - kstep : integ + kstep;
     carry_down = (nx < IW'(FLO << FR)) && (c_i > c_floor);
     carry_up   = (nx >= IW'((FHI + 1) << FR)) && (c_i < 5'd31);
     c_n = c_i;
@@ -153,9 +169,25 @@ module azorq_bbf #(
       f       <= fo[6:0];
       at_rail <= rail_n;
       c_moved <= (c_n != c_i);
-      travel  <= up ? travel - 16'(ki) : travel + 16'(ki);
+      travel  <= up ? travel - 16'(kstep) : travel + 16'(kstep);
     end else begin
       c_moved <= 1'b0;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      trim_age <= 6'(TRIM_WIN); trim_run <= '0; trims <= '0; trim_up <= 1'b0;
+    end else if (load || !run || acq_on) begin
+      trim_age <= 6'(TRIM_WIN); trim_run <= '0; trims <= '0;
+    end else if (carry_up || carry_down) begin
+      trim_age <= '0; trim_run <= '0; trims <= '0;
+    end else begin
+      if (32'(trim_age) < TRIM_WIN) trim_age <= trim_age + 6'd1;
+      trim_up <= up;
+      if (trim_now)           begin trim_run <= '0; trims <= trims + 2'd1; end
+      else if (up == trim_up) trim_run <= trim_run + 4'd1;
+      else                    trim_run <= 4'd1;
     end
   end
 

@@ -28,6 +28,7 @@ module azorq_tb;
   real drift = 1.0;
   real step_lsb = 0.0;
   real jitter_fs = 50.0;
+  real start_ps = 2000.0;
   real fmax_seen = 0.0;
   real fmax_counted = 0.0;
   real fmax_range = 0.0;
@@ -67,7 +68,7 @@ module azorq_tb;
       if (!dco_en) begin
         p1 = 1'b0;
         wait (dco_en == 1'b1);
-        #2000;
+        #(start_ps);
       end
       fnow = f_model(int'(r), int'(c), int'(f), up) * drift;
       if (fnow > fmax_seen) fmax_seen = fnow;
@@ -173,6 +174,7 @@ module azorq_tb;
   task automatic reset_all();
     rst_n = 1'b0; enable = 1'b0; start = 1'b0; preset = 1'b0;
     drift = 1.0; drop_fast = 1'b0; watch = 1'b0; pe_on = 1'b0; step_lsb = 0.0; kscale = 1.0; corner = 0;
+    start_ps = 2000.0;
     #40000;
     @(negedge clk);
     fmax_seen = 0.0; fmax_counted = 0.0; fmax_range = 0.0;
@@ -219,11 +221,11 @@ module azorq_tb;
 
   // whole calibration from enable, then lock held
   task automatic case_lock(input string cname, input int cn, input real ks, input int mm,
-                           input logic dropping = 1'b0, input real resid = 0.0);
+                           input logic dropping = 1'b0, input real resid = 0.0, input real start = 2000.0);
     int took; logic held, ok; real est_err, f_mid;
     ok = 1'b1;
     reset_all();
-    corner = cn; kscale = ks; drop_fast = dropping;
+    corner = cn; kscale = ks; drop_fast = dropping; start_ps = start;
     enable_and_start(mm);
     if (resid != 0.0) begin
       // the DCO moves after the first secant, so the repeated count finds it off by resid
@@ -483,6 +485,7 @@ module azorq_tb;
              cname, step, c, f, c_moves, real'(dut.u_bbf.step) / 16.0, held, pe_max - pe_min);
     expect_that(cname, held, "lock not held", ok);
     expect_that(cname, c_moves == 2 && c == 5'(cc), "C did not move exactly once each way", ok);
+    expect_that(cname, (pe_max - pe_min) <= 10.0, "peak-to-peak phase error over 10 ps", ok);
     finish_case(cname, ok);
   endtask
 
@@ -548,6 +551,12 @@ module azorq_tb;
     case_lock("residual_minus_1p5_ss_m18", 1, 1.0, 18, 1'b0, -0.015);
     case_lock("residual_plus_1p5_tt_m12", 0, 1.0, 12, 1'b0, 0.015);
     case_lock("residual_minus_1p5_tt_m12", 0, 1.0, 12, 1'b0, -0.015);
+    // the DCO started at other phases of the reference, so the count windows fall elsewhere
+    for (int k = 1; k < 8; k++) begin
+      case_lock($sformatf("phase_%0d_tt_m13", k), 0, 1.0, 13, 1'b0, 0.0, 2000.0 + 501.0 * k);
+      case_lock($sformatf("phase_%0d_ss_m18", k), 1, 1.0, 18, 1'b0, 0.0, 2000.0 + 501.0 * k);
+      case_lock($sformatf("phase_%0d_ff_m15", k), 2, 1.0, 15, 1'b0, 0.0, 2000.0 + 501.0 * k);
+    end
     case_lock("lock_just_reaches_4g5_m18", 0, 4.53 / dco_f0[0][3][0], 18);
     case_lock("dropping_divider_ff_m18", 2, 1.0, 18, 1'b1);
     case_high_floor("floor_above_17_ff_m18");
