@@ -331,3 +331,120 @@ Each entry: symptom, cause, fix.
   is a likely numerical weak point.
 - Fix: not yet. Candidates: a 1 ps step at ff with the specification's two-run substitute to keep CI's
   time, and a dummy gate load with a drain node of its own.
+
+## Model and loop benches in one script: design failures
+
+Each entry: symptom, cause, fix.
+
+### The logic's clock stood at 3.3 V in the settling run
+- Symptom: in the model deck with the transistor refrx and bbpd, REFCK rose to 3.27 V and the logic saw
+  one reference edge out of five.
+- Cause: the refrx output was named REFCK and the logic's digital clock refck; SPICE names are
+  case-blind, so the analog output and the digital net were one node, driven by both.
+- Fix: the transistor frontend's analog nodes carry names of their own (ck_a, upa, DIVRA).
+
+### The settling run stopped at its first nanoseconds
+- Symptom: "Timestep too small" at 10 ps ("cause unrecorded") right after dynamic gmin stepping, and
+  with source stepping, at the first REFIN edge (0.2 ns) at a 3 or 2.5 ps largest step.
+- Cause: the Schmitt receiver defeats gmin stepping, as in the frontend bench; and its snap through the
+  50 ohm source rings the trapezoidal rule at steps above 2 ps.
+- Fix: `gminsteps=0` in the model deck, and a 2 ps largest step in the settling run.
+
+### The whole top stopped at its last time point
+- Symptom: the first pass on the whole top stopped with "Timestep too small" at exactly its end time
+  (7 ns), at a dac bridge.
+- Cause: the REFIN source's last breakpoint fell on the end of the transient.
+- Fix: every reference source runs 1 ns past the end of its run.
+
+### The DCO's held codes stopped at a 4 ps step
+- Symptom: at tt, "Timestep too small" at 0.55 ns in a code driver of the held-code deck.
+- Cause: trapezoidal integration at a 4 ps largest step through the first code edges.
+- Fix: 2 ps at every corner; the fast pass, the sweep and the local holds cost about 5 minutes a
+  corner at that step.
+
+### The phase detector's decision turns 1.9 ps late at ss (open)
+- Symptom: the frontend bench's scan of DIVR against REFCK turns the decision at +0.4 ps at tt and
+  +1.9 ps at ss, so at ss a DIVR edge 1 ps late still reads as early (bbpd_resolution, bbpd_offset).
+- Cause: the latch's sampling instant follows REFCK later at ss than the input inverters delay DIVR;
+  the two delays do not scale alike over process, supply and temperature.
+- Fix: none yet. The offset is a static phase offset of the loop and moves neither lock nor the limit
+  cycle; a data-path delay that tracks the latch's aperture is the candidate.
+
+### The frontend bench stopped on its own scan
+- Symptom: "scan offsets must rise in even steps" at tt.
+- Cause: the scan was read from the offsets measured at the pins, which differ from their targets by up
+  to 0.05 ps, while the check asked for steps even to 0.05 ps.
+- Fix: the scan is read from its target offsets, which the bench checks at the pins to 0.1 ps.
+
+### The refrx trip ramp stopped at ff
+- Symptom: "Timestep too small" at 66 ns, node in, on the falling ramp at a 5 ps largest step.
+- Cause: trapezoidal integration across the receiver's fast regenerative switching at that step.
+- Fix: 2 ps on the ramp deck at every corner.
+
+### The ring probe stopped at a 4 ps step
+- Symptom: the held-code probe of the divider and outputs benches stopped with "Timestep too small" in
+  the DCO's enable driver (about 6 ns, at a range change) at a 4 ps largest step, with trap and gear.
+- Cause: the step, across the range change of the revision-2 DCO's starved header.
+- Fix: 2 ps for the probe.
+
+### The divider's three-cell ratios showed no second retimed edge
+- Symptom: with the ring driving the divider, M = 12..15 gave two DIV edges but one DIVR edge in each
+  case's window, counted as wrong divisions.
+- Cause: the case window ran M + 3.5 input cycles after reset; with three cells DIVR follows DIV by
+  more input cycles than at M = 16.
+- Fix: the window runs M + 6 input cycles.
+
+## Logic, plan revision 3: design failures
+
+### Acquisition with Kp = 4 Ki did not settle in its schedule
+- Symptom: a discrete-time model of ACQUIRE (one cycle of latency, proportional bank) with Kp = 4 Ki,
+  Ki from 4 LSB and gains halved every 12-24 cycles left the phase swinging by hundreds of picoseconds
+  to several nanoseconds at the end of the schedule, for starting phases of 0-800 ps and residuals of
+  +-1.2 %.
+- Cause: the divider restart leaves DIVR one to two DCO periods late, and a proportional step of 4 Ki
+  pulls that in only while the integral winds far past the residual; halving then leaves the loop
+  swinging.
+- Fix: Kp = 8 Ki, with Ki0 set from the fine gain measured at the code (about 7 ps a cycle squared), so
+  that Kp0 exceeds the largest residual the counts leave; within 11 ps over the last 32 cycles in the
+  model, and every case of the logic bench locks at the end of ACQUIRE.
+
+### Lock flag missed at the end of ACQUIRE
+- Symptom: in the logic bench, a few cases (tt, M = 18 among them) took 146 cycles from ACQUIRE to the
+  lock flag instead of 106, since the window ending with ACQUIRE saw a sign run of 9 or 10.
+- Cause: the last of seven gears ran at Ki0/64 with Kp of 0 or 1 LSB for 12 cycles, too weak to keep the
+  runs short while the residual settled.
+- Fix: six gears, the last at Ki0/32 for 24 cycles; the runs in that window are now 7 at most.
+
+### Carries 2 LSB off held lock only by luck
+- Symptom: with a true coarse step of 119 or 123 LSB, the first carry gave 10-15 ps peak-to-peak over
+  five seeds and sign runs of up to 32, which is loss of lock; one seed of the 119 LSB case recalibrated.
+- Cause: the first carry lands one drawn step (121 LSB) away, 2 LSB off, and the integral at 1/8 LSB a
+  cycle removes a 1.4 ps a cycle error only after a long excursion; the stored step is learned only
+  after that carry.
+- Fix: a run of 3 equal signs within 32 cycles of a carry moves the integral one more LSB, once, and the
+  run limit for loss of lock is doubled for 96 cycles after a carry; 4.6-7.2 ps over the same seeds.
+
+### Preset starts recalibrated
+- Symptom: a preset start 20 ps off went back to RANGE once loss of lock acted in TRACK.
+- Cause: the slip monitor's first window can open before the divider runs, and pulling in a start-up
+  phase error takes sign runs of about 30.
+- Fix: slips and rails count only after the monitor's first window, and sign runs only in LOCKED.
+
+### Counting began on the old fast code after loss of lock
+- Symptom: after a forced start at 10.7 GHz (ff, R = 3, C = 0), the bench saw the divider in counting
+  mode at 6.0 GHz for one cycle.
+- Cause: loss of lock went straight to RANGE, which set R = 0 and cnt = 1 on one edge while the code
+  registers took C = 31 an edge later.
+- Fix: loss of lock, a new M and the TRACK limit go through START, which loads the slowest code first
+  and starts counting only after it.
+
+### A new M taken on the clock edge
+- Symptom: M = 19 written while locked was stored, and the loop recalibrated for it.
+- Cause: the bench changed M on REFCK's rising edge, and the sequencer compared the raw input, so the
+  range check and the stored M could see different values in one cycle.
+- Fix: M is registered once before every use.
+
+### Icarus refused the sequencer
+- Symptom: the reset test did not build: "This assignment requires an explicit cast".
+- Cause: Icarus does not take a conditional expression of two enum values into an enum variable.
+- Fix: if and else.

@@ -1,127 +1,180 @@
-# Logic (rtl/)
+# Logic
 
-Synthesisable SystemVerilog, clocked by REFCK (250 MHz): the sequencer and two-point frequency estimator
-that write the DCO's code for M, the integral path of the bang-bang PI loop, the counters and the lock
-detector. The proportional path is the DCO's own switched load, driven by the BBPD latch directly.
+The logic runs on REFCK (250 MHz) and writes the DCO's range R, coarse code C and fine code F. It finds
+the code for M by counting the divided DCO, never at its fastest codes, then closes a bang-bang
+proportional-integral loop whose proportional path is the DCO's own switched load, driven by the BBPD
+latch with no logic in between. The logic holds the integral path, the counters, the lock detector and
+the sequencer that ties them together. It is synthesisable SystemVerilog in rtl/.
 
 | file | module | job |
 |---|---|---|
-| rtl/azorq_logic.sv | azorq_logic | top with named ports; reset release synchronised to REFCK; BBPD sign sampled on REFCK's falling edge |
-| rtl/azorq_seq.sv | azorq_seq | OFF, START, RANGE, COUNT C=31, COUNT C=16, FIT, COUNT at the estimate, CORRECT, ACQUIRE, TRACK, LOCKED, ERR_M, ERR_CAL |
-| rtl/azorq_fcnt.sv | azorq_fcnt | counter of a divided clock over 16/32/64 reference cycles; two instances: DIV4 for calibration, DIV for the slip monitor |
-| rtl/azorq_est.sv | azorq_est | line fit, floor code for 5.0 GHz, secant correction, one restoring divider |
-| rtl/azorq_bbf.sv | azorq_bbf | integral path on one code C * 121 + F, acquisition gears |
-| rtl/azorq_lock.sv | azorq_lock | lock qualifier and loss of lock |
-| rtl/azorq_cosim.sv | azorq_cosim | the co-simulation wrapper: one input vector, one output vector |
-| rtl/tb/azorq_tb.sv | azorq_tb | self-checking Verilator bench around an SV transcription of the loop model |
-| rtl/tb/azorq_reset_tb.sv | azorq_reset_tb | Icarus reset test |
-| rtl/tb/cosim_smoke.sp, .py | | d_cosim load-and-run deck and its check |
+| rtl/azorq_logic.sv | azorq_logic | top; reset release synchronised to REFCK; BBPD sign taken on REFCK's falling edge |
+| rtl/azorq_seq.sv | azorq_seq | sequencer |
+| rtl/azorq_fcnt.sv | azorq_fcnt | counter of a divided clock over 16, 32 or 64 reference cycles (DIV4 for calibration, DIV for the slip monitor) |
+| rtl/azorq_est.sv | azorq_est | line fit, secant, floor code for 5.0 GHz, first acquisition gain; one restoring divider |
+| rtl/azorq_bbf.sv | azorq_bbf | integral path on one code, acquisition schedule, sigma-delta, carries and the stored coarse step |
+| rtl/azorq_lock.sv | azorq_lock | slip monitor, lock and loss of lock |
+| rtl/azorq_cosim.sv | azorq_cosim | wrapper for ngspice's d_cosim |
 
-## How it works
+## Codes
 
-Codes. C (0..31) and F (0..127) are one code, code = C * 121 + F: 128 fine codes span 1.06 coarse steps as
-drawn, so a coarse step is 121 fine LSB (parameter RATIO). Reset, OFF and both errors write the slowest
-setting R = 0, C = 31, F = 127 (Azorq design review, DR-6).
+C (0..31) and F (0..127) form one code, C times the coarse step plus F. The 128 fine codes span 1.06
+coarse steps as drawn, so a coarse step is 121 fine LSB (parameter RATIO). C = 31 is the slowest code of
+a range and R = 0 the slowest range. Reset, OFF and ERR_CAL write the slowest setting, R = 0, C = 31,
+F = 127.
 
-Counting. K = DIV4 cycles in W reference cycles (f_DCO = 4 K 250 MHz / W). The window opens and closes
-on REFCK's falling edge, crosses into the DIV4 domain through two flip-flops and the count comes back by
-a toggle through two REFCK flip-flops: +-1 count. A count that does not come back within 16 cycles
-(stopped DCO) reads 0. In TRACK and LOCKED a second counter counts DIV over 32 reference cycles, window
-after window; in lock the DIV edge sits at REFCK's rising edge, 2 ns from every window boundary, so the
-count is exactly 32 and any other value is a cycle slip.
+## Calibration
 
-Calibration (divider in /2 counting mode, cnt = 1, F = 0 during counts):
-1. RANGE: at C = 16, W = 16, from R = 0 (slowest) up; the first range whose count reaches 7/8 of the
-   target 4M is taken (the target then sits at about C = 9..20), else R = 3.
-2. COUNT C = 31 and C = 16, W = 64 each: K31, K16.
-3. FIT: period is a line in the code, so the code where the line through (ca, Ka), (cb, Kb) reaches the
-   count Kt = 16M is `ca + (cb - ca) Kb (Ka - Kt) / (Kt (Ka - Kb))`, magnitudes and a sign through one
-   restoring divider (14 quotient bits, rounding, 20 cycles). An estimate more than one coarse code plus
-   the count uncertainty (30 LSB) beyond a rail is ERR_CAL; within that it is clamped. The floor code for
-   5.0 GHz (same line, Kt = 320) is worked while the next count runs.
-4. COUNT at the estimate, W = 32 (doubled to W = 64 units): K3.
-5. CORRECT: secant through (estimate, K3) and whichever of C = 16, 31 is farther; clamped to
-   [floor, 31/127]. ERR_CAL when the estimate sat at a rail and K3 still misses Kt by more than the
-   count uncertainty (DR-3: ERR_CAL only when no code reaches M).
-6. The divider is held (div_rst) two cycles in /M mode and released on a REFCK rising edge.
+While counting, the divider runs with every cell dividing by 2 (cnt = 1) and the counter takes DIV4
+edges over a window that opens and closes on REFCK's falling edge. A count K over W reference cycles
+gives f = 4 K 250 MHz / W. Counts are kept in units of a 64-cycle window, where the target is 16 M and
+5.0 GHz is 320. F is 0 at the count codes.
 
-Loop filter (integral path). The BBPD sign is taken on REFCK's falling edge and acts on the next rising
-edge. UP = 1 (DCO late) lowers the code. The integral has 4 fractional bits; C moves only when the
-integer F leaves [2, 125] and lands 121 codes away (frequency-continuous); gains do not change on a move.
-C is clamped at the floor code and at 31. ACQUIRE shifts gears: (Kp, Ki) = (32, 1), (16, 1/2), (8, 1/4),
-(4, 1/8), (2, 1/8) LSB; a gear ends after 4 sign reversals or 128 cycles (first) / 32 cycles (others),
-so ACQUIRE lasts at most 256 cycles. The Kp kick is added to the whole code. TRACK: Ki = 1/16, 1/8
-or 1/4 LSB a cycle (ki_sel; 1/8 in the co-simulation wrapper), no logic proportional term.
+| state | code | window | cycles |
+|---|---|---|---|
+| START | slowest, DCO enabled, counters held clear | | 3 |
+| RANGE | C = 31 in R = 0, 1, 2, 3 in turn | 16 | 25 a range |
+| COUNT C=31 | C = 31 in the chosen range | 32 | 41 |
+| COUNT C=16 | C = 16 | 32 | 41 |
+| FIT | | | 20 |
+| COUNT at the estimate | the fitted code | 32 | 41 |
+| CORRECT | secant | | 20 |
+| COUNT at the estimate, repeated | the corrected code | 32 | 41 |
+| CORRECT | second secant when the repeated count is 0.8 % off or more, then the divider restart | | 4 or 24 |
+| ACQUIRE | phase loop on a fixed schedule, then the lock flag | | 106 |
 
-Lock. Qualified at the end of a monitor window (from the third acquisition gear on): no slip, no sign
-run over 12, integral moved at most 4 LSB across the window. Loss of lock (acts in LOCKED only): a slip,
-a run of 32 equal signs, or C and F at a rail; it starts a new calibration (RANGE). A new valid M while
-locked also calibrates again; an invalid M gives ERR_M. TRACK without lock for 2048 cycles calibrates
-again; TRACK at a rail for 256 cycles is ERR_CAL.
+RANGE takes the slowest range whose count at C = 31 reaches 5/8 of the target, or range 3 when none
+does. The ranges step by about 1.3, so when a range above 0 is taken its full-load frequency lies between
+0.63 and 0.82 of the target and its midscale code (C = 16) runs at most about 1.1 times the target.
+Range 0 is taken at the fast corner, where its midscale code can run faster (3.84 GHz for a 3.0 GHz
+target on the bench's ff table). No range count runs faster than the chosen midscale code, since every
+range count is at full load in a range no faster than the chosen one.
 
-Errors. M outside 12..18 at start: ERR_M, the stored M and the code stay as they were (slowest); ERR_M
-and ERR_CAL are left by start = 0 (to OFF) or enable = 0.
+FIT draws the line of period against code through (31, K31) and (16, K16). The code where it reaches the
+target count Kt is
 
-## Figures (model bench, `bash benches/logic.sh`, Verilator; not transistors)
+    code = ca + (cb - ca) Kb (Ka - Kt) / (Kt (Ka - Kb)),
 
-`signoff sim signoff/azorq.toml logic --corner tt`: failures = 0, cases = 23, 28 s (build 27 s, run 1 s).
-`signoff sim signoff/azorq.toml reset --corner tt`: unknown_outputs = 0, wrong_reset_values = 0, 2 s.
+worked as magnitudes and a sign in 12-bit operands with one restoring division (14 quotient bits,
+rounded). An estimate more than one coarse code plus 30 LSB beyond a rail is ERR_CAL, and anything
+closer is clamped. While the count at the estimate runs, the same divider gives the floor code for
+5.0 GHz (Kt = 320, rounded up to a whole C) and the first acquisition gain (below).
 
-The bench's DCO: period line per range P = P0[R] (1 + 0.0355 x + 5e-5 x (x - 31)), x = C + F * 1.06/128,
-f(C=0) typical 4.6/5.8/7.0/8.2 GHz for R = 0..3, corner lines x0.72 (slow) and x1.30 (fast);
-proportional step 0.66 MHz at 4 GHz (the DCO as built: 0.69 MHz at tt, dco bench); +-50 fs uniform jitter on every half period (seeded); divider /M
-(first DIV edge M input cycles after release, DIVR one input cycle later), /4 when counting; BBPD
-samples DIVR at REFCK's rising edge, 100 ps latch delay.
+CORRECT draws the secant through the estimate and whichever of C = 16 and C = 31 is farther, clamped to
+the floor and the slowest code. The count is then taken once more at the corrected code. When it lies
+within 0.8 % of the target the code stands, otherwise one more secant is drawn and taken without a
+further count. A count held at a rail that still misses the target by more than one count is ERR_CAL,
+so ERR_CAL means that no code of the range reaches M. The divider is then held two cycles in /M mode and
+released on a REFCK rising edge, so it starts in a known phase.
 
-| case | result |
+## Acquisition
+
+ACQUIRE is a proportional-integral phase loop run by the logic for exactly 104 cycles. Each cycle the
+integral moves by Ki against the latest sign and F carries Kp more in the same direction. Kp is 8 Ki,
+and both halve together on a fixed schedule.
+
+| gear | cycles | Ki | Kp |
+|---|---|---|---|
+| 0 | 0-31 | Ki0 | 8 Ki0 |
+| 1-4 | 12 each | Ki0 / 2 .. Ki0 / 16 | 8 Ki |
+| 5 | 80-103 | Ki0 / 32 | 8 Ki |
+
+Ki0 is set from the fine gain measured at the code, so that every corner and range gets the same step in
+phase, about 7 ps a cycle squared: Ki0 = 51 K31 K16 / (Kt (K16 - K31)) sixteenths of an LSB, clipped to
+1..16 LSB (8 LSB at a fine gain of 0.86 MHz/LSB). Kp0, about 56 ps a cycle, exceeds the largest residual
+that the counts can leave (one count of 96 at M = 12 plus the secant error), so the loop slides from its
+first reversal. In a discrete-time model of this loop (one cycle of latency, the proportional bank), the
+phase stayed within 11 ps over the last 32 cycles and after, from any starting phase of 0 to 800 ps
+(the divider restart leaves DIVR one to two DCO periods late), any residual within +-1.2 % and a fine
+gain from 0.8 to 1.25 times its measurement. With Kp = 4 Ki the integral wound up while the
+proportional step pulled in the starting phase, and the same model did not settle in the time allowed.
+
+The lock detector watches the last 40 cycles of ACQUIRE. When its window ending there qualifies, the lock
+flag rises as ACQUIRE ends, so the sequence from enable to the lock flag is fixed by construction: at most
+4 range counts and two secants, 439 cycles (1.76 us), within one cycle per count of the counters'
+synchronisers (at most 447 cycles). If the window does not qualify the loop goes to TRACK and the flag
+waits for the next qualifying window.
+
+## Tracking
+
+In TRACK and LOCKED the integral moves by 1/16, 1/8 or 1/4 LSB a cycle (ki_sel; 1/8 in the co-simulation
+wrapper) and the only proportional action is the DCO's own bank. The integral carries 4 fractional bits,
+and a first-order sigma-delta adds its fraction to F at the reference rate, so the DCO holds any
+frequency between two fine codes with no slow toggle.
+
+C moves only when the integral leaves [1, 126]. It lands one stored step away, so the frequency stays
+continuous, and the gains stay as they were. The stored step starts at 121 LSB. After every carry in
+tracking, the integral's mean over cycles 16 to 47 after the carry is compared with the landing, and the
+difference updates the step (kept within 113..129 LSB). A later carry therefore lands within a fraction
+of an LSB, and the 2 to 6 LSB that the window leaves on each side hold C from moving back.
+Until the step has been measured, a carry can land up to 2 LSB off (the DCO's 121 +- 2), which the
+integral at 1/8 LSB removes only with a 10-15 ps excursion. So a run of 3 equal signs within 32 cycles
+of a carry moves the integral one LSB more in the run's direction, once. C is never taken below the
+floor code or above 31.
+
+## Lock and loss of lock
+
+A slip monitor counts DIV against 32 reference cycles, window after window. The window's edges are on
+REFCK's falling edge, 2 ns from the DIV edge in lock, so the count is exactly 32 unless a cycle slipped.
+A window qualifies when it saw no slip, no run of more than 8 equal signs and an integral that moved by
+at most 4 LSB. Loss of lock is a slip, a run of 32 equal signs (64 within 96 cycles of a carry) or the
+code at a rail. A slip or a rail counts only from the end of the monitor's first window, which may open
+before the divider runs, and a run counts only in LOCKED, since pulling in a start-up phase error takes
+runs of about 30. Loss of lock, a new valid M or 2048 cycles in TRACK without lock start a new
+calibration from START, with R and the code set to the slowest setting before counting resumes.
+
+## Errors, disable and preset
+
+| event | response |
 |---|---|
-| lock at M = 12, 16, 18 on slow, typical, fast lines (9 cases) | lock 1.40-1.81 us from start; estimate error -0.55..+0.59 %; phase error 2.7-4.8 ps peak-to-peak over 400 cycles in lock; no C move in lock |
-| DR-3: fastest range just reaches 4.53 GHz, M = 18 | locks at C = 0, F = 24, 1.69 us; pe 8.8 ps p-p |
-| DR-6: fast line, divider dropping pulses above 5.5 GHz, M = 18 | locks; highest DCO frequency in the run 4.85 GHz |
-| ERR_M at M = 11 and 19 | err_m, slowest code |
-| ERR_CAL: lines that cannot reach 4.5 GHz (M = 18) or 3.0 GHz (M = 12) | err_cal, slowest code |
-| 3 % frequency step up and down in lock | loss of lock 0.24-0.25 us after the step, lock again 1.8 us after it |
-| M 16 -> 17 -> 16 while locked | calibrates again and locks each time |
-| preset start with the target at F = 1, 126, 64 (15 ps and -20 ps initial phase error) | LOCKED after 120-200 cycles; C moves once at most (F = 1: C 18 -> 17 before lock), none in lock |
-| slow drift of 40 fine LSB across a coarse band edge and back (10 us each way) | lock held throughout; C moved exactly once each way |
+| start with M outside 12..18 | ERR_M; the slowest setting stays; start = 0 or enable = 0 leaves it |
+| M outside 12..18 while running | err_m asserted, the write refused; the loop, its code and the lock flag are unchanged |
+| no code reaches M | ERR_CAL with the slowest setting; start = 0 or enable = 0 leaves it |
+| enable = 0 at any step | OFF; both counters and the estimator are cleared, the counted-clock side too, so the next enable starts clean |
+| preset = 1 at reset release | TRACK from preset_r, preset_c, preset_f with tracking gains; floor 0 |
 
-Lock time split (typical line, M = 16): START 16 ns, RANGE about 100 ns a range count, the two W = 64
-counts 292 ns each, FIT 80 ns, the W = 32 count 164 ns, CORRECT 88 ns, ACQUIRE 100-360 ns, qualification
-80-330 ns. On the slow line ranging takes four counts (0.4 us).
+M is registered before it is compared, so a change of M takes effect one cycle later.
 
-Synthesis check: `make logic-synth` (yosys read_slang, generic cells) passes, about 6900 cells (most of
-them the estimator's multipliers and divider). With every file of rtl/ read, name the top:
-`yosys -p "read_slang --top azorq_logic rtl/*.sv; synth -top azorq_logic"` (without --top, read_slang
-takes azorq_cosim as the only top and azorq_logic is not found). Two clocks: REFCK (both edges) and
-DIV4 (calibration counter, up to 1.15 GHz), plus DIV (slip monitor, 250 MHz in lock).
+## Ports
 
-## Co-simulation in ngspice (d_cosim)
+| port | dir | meaning |
+|---|---|---|
+| clk | in | REFCK |
+| rst_n | in | asynchronous reset, released on the second rising edge |
+| enable, start | in | enable runs the logic; enable with start starts a calibration |
+| m[4:0] | in | division ratio, 12..18 |
+| preset, preset_r, preset_c, preset_f | in | preset start |
+| up | in | BBPD sign, 1 when the DCO is late |
+| div, div4 | in | divider output (slip monitor) and f/4 while counting |
+| ki_sel[1:0] | in | tracking Ki: 0 1/16, 1 1/8, 2 and 3 1/4 LSB a cycle |
+| dco_en, r, c, f | out | DCO enable and code |
+| cnt, div_rst | out | divider counting mode and reset |
+| lock, err_m, err_cal, busy | out | status |
+| state[3:0] | out | 0 OFF, 1 START, 2 RANGE, 3 COUNT C=31, 4 COUNT C=16, 5 FIT, 6 COUNT at the estimate, 7 CORRECT, 8 ACQUIRE, 9 TRACK, 10 LOCKED, 11 ERR_M, 12 ERR_CAL |
 
-Build: `make logic-cosim` makes `build/logic/azorq_cosim.so` (ngspice's vlnggen script runs Verilator
-with two jobs; vlnggen names its output after a `*.v` argument, so with SystemVerilog sources it writes
-`.so` and the rule renames it). `make logic-cosim-check` loads it in `rtl/tb/cosim_smoke.sp`
-(preset start, then UP = 1 for 200 ns and UP = 0 after) and checks the code it writes.
+Every output is a flip-flop on REFCK's rising edge. The sign taken on the falling edge reaches the code
+on the next rising edge, one reference cycle after the decision.
 
-Model line (give the path as the deck sees it from the folder ngspice runs in, and set the delay: the
-XSPICE default is 1 ns):
+## Co-simulation in ngspice
+
+`make logic-cosim` builds build/logic/azorq_cosim.so with ngspice's vlnggen (it names its output `.so`
+for SystemVerilog sources, and the rule renames it). `make logic-cosim-check` runs rtl/tb/cosim_smoke.sp,
+a preset start with UP = 1 for 200 ns and UP = 0 after, and checks the code it writes. The interface is
+unchanged from the first logic.
 
 ```
 .model azq_logic d_cosim simulation="/path/to/build/logic/azorq_cosim.so" delay=50p
-```
-
-Instance: vlnggen lists a vector port from its most significant bit down, so the input nodes are
-din[26] first and din[0] (clk) last, and the output nodes dout[24] first and dout[0] (dco_en) last:
-
-```
 alogic [div4 div up pf6 pf5 pf4 pf3 pf2 pf1 pf0 pc4 pc3 pc2 pc1 pc0 pr1 pr0 preset m4 m3 m2 m1 m0
 +       start enable rst_n clk]
 +      [st3 st2 st1 st0 busy err_cal err_m lock div_rst cnt f6 f5 f4 f3 f2 f1 f0 c4 c3 c2 c1 c0
 +       r1 r0 dco_en] azq_logic
 ```
 
+vlnggen lists a vector from its most significant bit down, so din[26] comes first and din[0] (clk) last.
+
 | din | signal | dout | signal |
 |---|---|---|---|
-| 0 | clk (REFCK) | 0 | dco_en |
+| 0 | clk | 0 | dco_en |
 | 1 | rst_n | 2:1 | r |
 | 2 | enable | 7:3 | c |
 | 3 | start | 14:8 | f |
@@ -134,39 +187,89 @@ alogic [div4 div up pf6 pf5 pf4 pf3 pf2 pf1 pf0 pc4 pc3 pc2 pc1 pc0 pr1 pr0 pres
 | 25 | div | 24:21 | state |
 | 26 | div4 | | |
 
-Every input is a digital node from an `adc_bridge` (threshold VDD/2, set rise_delay and fall_delay, e.g.
-1 ps); every output goes to the analog side through a `dac_bridge` (out_high = VDD, set t_rise/t_fall,
-e.g. 20 ps) and then through two inverters of ours before a block input. The Verilog is two-state:
-an unknown input is ignored, so tie every input (the unused div4/div to 0 where nothing drives them).
+Each input comes from its own adc_bridge with its delays set, since the XSPICE default is 1 ns and a net
+shared with another XSPICE input does not reach the co-simulated logic. Each output goes through a
+dac_bridge and two inverters of ours before a block input. Verilator is two-state: tie every input, and
+hold rst_n low for at least two REFCK rising edges, since with rst_n low from time 0 the reset acts on
+the first rising edge. With a 10 ps d_cosim delay and 20 ps bridge edges the smoke deck measures 26 ps
+from clk to the code.
 
-Timing: every output is a flip-flop on REFCK's rising edge; in co-simulation the clk-to-output time is
-the d_cosim `delay` (plus the dac_bridge edge). The BBPD's sign is taken on REFCK's falling edge (2 ns
-after the decision) and reaches the code on the next rising edge: the integral path's latency is one
-reference cycle. The smoke deck measures 26 ps from clk's 50 % point to the code's 50 % point with
-delay = 10 ps and 20 ps bridge edges.
+In a preset start the state is TRACK (9) on the second REFCK rising edge after release and the code the
+preset one edge later. LOCKED follows the first qualifying monitor window.
 
-Preset start (the transistor loop): hold rst_n low, set preset = 1, preset_r/c/f, enable = 1, m valid;
-release rst_n. On the second REFCK rising edge after release the state is TRACK (9), dco_en = 1,
-cnt = 0, div_rst = 0; the code is the preset one edge later, and the integral path runs with tracking
-gains (Ki = 1/8 LSB a cycle in the wrapper). enable = 0 at any time goes to OFF (slowest setting). In
-TRACK no loss-of-lock condition acts; LOCKED comes when a 32-cycle slip-monitor window qualifies.
+## Logic bench
 
-State codes: 0 OFF, 1 START, 2 RANGE, 3 COUNT C=31, 4 COUNT C=16, 5 FIT, 6 COUNT at the estimate,
-7 CORRECT, 8 ACQUIRE, 9 TRACK, 10 LOCKED, 11 ERR_M, 12 ERR_CAL.
+benches/logic.sh builds rtl/tb/azorq_tb.sv with the logic in Verilator and runs it. The bench closes the
+loop around an SV transcription of the model's equations. The DCO's period at a code is interpolated
+linearly in F between its F = 0 and F = 127 tables for the corner, with the proportional step measured
+at 4 GHz, 50 fs of uniform jitter on every half period and a fixed seed. The divider divides by the M
+that the logic holds (or by 4 while counting), its first edge comes M input cycles after release and
+DIVR one input cycle later, and the BBPD samples DIVR at REFCK's rising edge with a 100 ps latch delay.
 
-Reset in co-simulation: Verilator is two-state and its flip-flops start at 0; with rst_n low from time 0
-there is no falling edge, so the reset acts on the first REFCK rising edge. Until then the outputs read 0
-(dco_en = 0, code 0). Hold rst_n low for at least two REFCK rising edges before releasing it (the smoke
-deck holds it 10 ns). In Icarus (the reset test) the asynchronous reset acts at once.
+The tables are rtl/tb/azorq_dco_tables.svh, generated from the dco bench's JSON files by
+tools/azq/gen_tables.py (`make logic-tables`). The include's first line names the command that made it,
+and the bench regenerates it and stops if it differs. The present tables are the first DCO's, written as
+tests/cases/dco_tables_first_{tt,ss,ff}.json: a period line per range (4.6, 5.8, 7.0 and 8.2 GHz at
+C = 0 at typical, scaled by 0.72 at ss and 1.30 at ff), 1.06 coarse steps over the fine bank and a
+0.66 MHz proportional step at 4 GHz. The measured tables of the revision-3 DCO replace them through the
+same generator.
+
+Figures below are from `signoff sim signoff/azorq.toml logic --out build/try/logic-3` (0.32 minutes),
+on the logic bench's behavioural DCO, not on transistors. The bench prints each case and the lines
+`sequence_cycles`, `failures` and `cases`.
+
+| cases | result |
+|---|---|
+| lock at M = 12, 16, 18 on the tt, ss and ff tables (9) | estimate error -0.58..+0.31 %, 343-419 cycles from enable to lock, phase error 1.9-2.8 ps peak-to-peak over 400 cycles, no C move; highest count 4.52 GHz, range counts below the chosen midscale code |
+| the DCO started at 7 other phases of the reference, tt M = 13, ss M = 18, ff M = 15 (21) | estimate error -0.73..+0.11 %, 343-419 cycles, 1.9-3.3 ps peak-to-peak |
+| the DCO moves +-1.5 % after the first secant, ss M = 18 and tt M = 12 (4) | second secant taken; estimate error -0.33..+0.33 %; 439 cycles at ss, the worst of the bench |
+| fastest range just reaching 4.53 GHz, M = 18 | locks at C = 0, 420 cycles, 3.9 ps peak-to-peak |
+| ff, M = 18, divider dropping pulses above 5.5 GHz | locks; nothing counted above 4.47 GHz |
+| floor of 20 (ff table scaled so that 5.0 GHz sits at C = 20), M = 18 | floor 20, locks at C = 25; midscale count 5.46 GHz |
+| ff, preset at R = 3, C = 0 (10.7 GHz) with a divider dropping pulses | the slips send it to the slowest setting, then it calibrates and locks; nothing counted above 4.0 GHz after that |
+| ERR_M at M = 11 and 19 | ERR_M, slowest setting |
+| M = 19 for 200 cycles while locked | err_m asserted, lock and code held, M kept at 16; err_m clears when M returns |
+| lines that reach neither 4.5 GHz (M = 18) nor down to 3.0 GHz (M = 12) | ERR_CAL, slowest setting |
+| disable for 20 cycles during the C = 31 count at ff, M = 12, and for 2 cycles at tt, M = 16 | clean calibration and lock, no ERR_CAL |
+| 3 % frequency step in lock, up and down | loss of lock 0.16 us after the step, lock again 1.63 us after it |
+| M 16 -> 17 -> 16 while locked | lock drops, calibrates and locks at each M, 366 cycles |
+| preset start with the target at F = 1, 126, 64, starting 15 ps or -20 ps off | lock after 119-159 cycles, no C move, 2.3-2.5 ps peak-to-peak |
+| true coarse step of 119, 121 and 123 LSB, drift of 40 LSB across a band edge and back over 20 us | lock held, C moved once each way, 7.2, 6.6 and 8.0 ps peak-to-peak across both carries; stored step 118.75, 120.62, 122.50 |
+
+The worst sequence, 439 cycles, was 4 range counts and two secants. With the first integral sign
+reversed (tests/faults/logic_integral_sign.patch), 51 of the 55 cases fail.
+
+Before the landing trim, the carry cases gave 12-15 ps (119 LSB) and 10-14 ps (123 LSB) over five seeds
+at a tracking Ki of 1/8, with sign runs of up to 32 after the first carry. The trim brought them to
+4.6-7.1 and 5.4-7.2 ps, and the correct step of 121 LSB from 2.8-3.1 to 3.6-5.0 ps. These five-seed
+figures were run on the bench with its seed varied and are not part of the committed bench.
+
+## Reset test
+
+benches/reset.sh runs rtl/tb/azorq_reset_tb.sv in Icarus (iverilog -g2012). It checks every output for
+X or Z right after reset asserts (before any clock edge), during reset and after release, checks the
+reset values (the slowest setting, div_rst = 1, state OFF), and then runs a whole calibration at M = 16
+on a DCO line per range, checking every output bit at every falling edge until 64 cycles after lock.
+`signoff sim signoff/azorq.toml reset --out build/try/reset-2`: unknown_outputs = 0,
+wrong_reset_values = 0, calibration_locked = 1 (lock after 368 cycles).
+
+## Synthesis
+
+`make logic-synth` (yosys, read_slang, generic cells) passes with about 7700 cells, most of them the
+estimator's multipliers and divider. To read every file of rtl/, name the top:
+`yosys -p "read_slang --top azorq_logic rtl/*.sv; synth -top azorq_logic"`. The clocks are REFCK (both
+edges), DIV4 (calibration counter, up to 1.4 GHz) and DIV (slip monitor, 250 MHz in lock). Each
+counter's counted-clock side is cleared asynchronously by a REFCK flip-flop (abort). The logic has not
+been through the OpenROAD flow here.
 
 ## Not built, and departures from the plan
 
-- Not built: azorq_regs (register interface), azorq_dsar (duty SAR) and the TRIM state. The gains are a
-  port (ki_sel) and parameters, not a register.
-- Acquisition: the plan's fixed Kp 8, Ki 1/2 for 64 cycles left the loop in a phase limit cycle of
-  about +-1.3 ns (see the logic's failure notes); the gear shift above replaces it.
-- Lock qualifier: sign runs up to 12 (plan: 8), since runs of 9-10 are normal in lock here; a frequency
-  error shows as a slip in the 32-cycle monitor instead.
-- A new M while locked runs the whole calibration again (plan: one count at C = 16 rescales the line).
-- C moves when F leaves [2, 125] with tracking gains kept (plan revision 2 said [8, 119] and 32 cycles of
-  acquisition gains; the move is frequency-continuous, so no gain change is needed).
+- Not built: azorq_regs (register block), azorq_dsar (duty SAR) and the TRIM state. The tracking gain is
+  a port (ki_sel), not a register.
+- Kp is 8 Ki rather than about 4 Ki, for the reason given under Acquisition.
+- The landing trim after a carry and the doubled run limit within 96 cycles of a carry are additions to
+  the carry scheme; without them a 2 LSB landing error gives 10-15 ps and runs near the loss-of-lock
+  limit.
+- A new M while locked runs the whole calibration again rather than rescaling the stored line with one
+  count, since the range may change with M.
+- The bench's tables are the first DCO's until the revision-3 DCO's measured tables are generated in.
