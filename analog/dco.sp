@@ -1,124 +1,313 @@
-* Azorq DCO: four-stage pseudo-differential ring, 8 phases at 45 degrees.
-* Range R[1:0]: parallel PMOS header legs feed the ring supply VR (drive legs with light starving).
-* Coarse C[4:0]: binary switched capacitors, fine F[6:0] and proportional (UP/UPB): series-capacitor
-* cells; one identical bank cell on every ring node, so every code bit loads all 8 nodes alike.
-* Phases: P(k+1) lags P(k) by T/8; P4..P7 are the complements of P0..P3.
-* EN = 0: the header is off, VR is pulled to VSS and P0 is held low (all nodes low); EN = 1 starts the
-* ring from that state. Wire loads {0.15f*cscale*wire} on every local routed net; the plates between
-* a bank switch and its capacitor are inside one bank cell and carry no separate wire load.
 .subckt dco VDD VSS EN R0 R1 C0 C1 C2 C3 C4 F0 F1 F2 F3 F4 F5 F6 UP UPB P0 P1 P2 P3 P4 P5 P6 P7
-* --- enable and range decoding (small gates: each drives one header gate) ---
-NenbN ENB EN VSS VSS nmos_lvt l=20n nfin=2 $ ENB drives the master switch and two pull-downs
+
+* slice enables, thermometer decoded and gated by EN
+NenbN ENB EN VSS VSS nmos_lvt l=20n nfin=2
 NenbP ENB EN VDD VDD pmos_lvt l=20n nfin=2
-Nr1bN R1B R1 VSS VSS nmos_lvt l=20n nfin=2 $ R1B low: R >= 2 turns leg B on
-Nr1bP R1B R1 VDD VDD pmos_lvt l=20n nfin=2
-NgaP1 GA R0 gax VDD pmos_lvt l=20n nfin=2 $ GA = NOR(R0,R1) low: R >= 1 turns leg A on
-NgaP2 gax R1 VDD VDD pmos_lvt l=20n nfin=2 $ series pair, 2 fins to match the single n
-NgaN1 GA R0 VSS VSS nmos_lvt l=20n nfin=1
-NgaN2 GA R1 VSS VSS nmos_lvt l=20n nfin=1
-NgcN1 GC R0 gcx VSS nmos_lvt l=20n nfin=2 $ GC = NAND(R0,R1) low: R = 3 turns leg C on
-NgcN2 gcx R1 VSS VSS nmos_lvt l=20n nfin=2
-NgcP1 GC R0 VDD VDD pmos_lvt l=20n nfin=1
-NgcP2 GC R1 VDD VDD pmos_lvt l=20n nfin=1
-* --- header: VDD -> master switch -> VH -> range legs -> VR ---
-Nmst VH ENB VDD VDD pmos_lvt l=20n nfin=300 $ master: about 2x all legs, drops < 10 mV
-Nhb VR VSS VH VDD pmos_lvt l=20n nfin=14 $ base leg, range 0: starves the ring to about 0.43 of range 3
-Nha VR GA VH VDD pmos_lvt l=20n nfin=8 $ leg A (R >= 1): about x1.3 in frequency
-Nhbb VR R1B VH VDD pmos_lvt l=20n nfin=19 $ leg B (R >= 2): about x1.3 again
-Nhc VR GC VH VDD pmos_lvt l=20n nfin=120 $ leg C (R = 3): nearly unstarved
-Nvrd VR ENB VSS VSS nmos_lvt l=20n nfin=4 $ EN low: VR to VSS, ring stopped
-Np0d P0 ENB VSS VSS nmos_lvt l=20n nfin=2 $ EN low: P0 held low, so the start is differential
-Cvr VR VSS {0.5p*cscale} $ VR decoupling: ripple of the 8 edges a period below 10 mV
-Cwvh VH VSS {0.15f*cscale*wire}
-Cwvr VR VSS {0.15f*cscale*wire}
-Cwe ENB VSS {0.15f*cscale*wire}
-Cwr1 R1B VSS {0.15f*cscale*wire}
-Cwga GA VSS {0.15f*cscale*wire}
-Cwgc GC VSS {0.15f*cscale*wire}
-Cwgax gax VSS {0.15f*cscale*wire}
-Cwgcx gcx VSS {0.15f*cscale*wire}
-* --- ring: stage k drives P(k+1) and P(k+5); the last stage crosses over (odd inversion) ---
-Xs1 P0 P4 P1 P5 VR VDD VSS dco_stage
-Xs2 P1 P5 P2 P6 VR VDD VSS dco_stage
-Xs3 P2 P6 P3 P7 VR VDD VSS dco_stage
-Xs4 P3 P7 P4 P0 VR VDD VSS dco_stage
-* --- one identical bank cell on every node ---
-Xb0 P0 VSS C0 C1 C2 C3 C4 F0 F1 F2 F3 F4 F5 F6 UPB dco_bank
-Xb1 P1 VSS C0 C1 C2 C3 C4 F0 F1 F2 F3 F4 F5 F6 UPB dco_bank
-Xb2 P2 VSS C0 C1 C2 C3 C4 F0 F1 F2 F3 F4 F5 F6 UPB dco_bank
-Xb3 P3 VSS C0 C1 C2 C3 C4 F0 F1 F2 F3 F4 F5 F6 UPB dco_bank
-Xb4 P4 VSS C0 C1 C2 C3 C4 F0 F1 F2 F3 F4 F5 F6 UPB dco_bank
-Xb5 P5 VSS C0 C1 C2 C3 C4 F0 F1 F2 F3 F4 F5 F6 UPB dco_bank
-Xb6 P6 VSS C0 C1 C2 C3 C4 F0 F1 F2 F3 F4 F5 F6 UPB dco_bank
-Xb7 P7 VSS C0 C1 C2 C3 C4 F0 F1 F2 F3 F4 F5 F6 UPB dco_bank
-NupD VSS UP VSS VSS nmos_lvt l=20n nfin=16 $ UP sees the gate load of the 8 UPB switches
-* --- dummies of the standard input stage on the nodes no block reads (P3, P5, P7) ---
-Nd3n D3 P3 VSS VSS nmos_lvt l=20n nfin=2
-Nd3p D3 P3 VDD VDD pmos_lvt l=20n nfin=2
-Nd5n D5 P5 VSS VSS nmos_lvt l=20n nfin=2
-Nd5p D5 P5 VDD VDD pmos_lvt l=20n nfin=2
-Nd7n D7 P7 VSS VSS nmos_lvt l=20n nfin=2
-Nd7p D7 P7 VDD VDD pmos_lvt l=20n nfin=2
-Cwd3 D3 VSS {0.15f*cscale*wire}
-Cwd5 D5 VSS {0.15f*cscale*wire}
-Cwd7 D7 VSS {0.15f*cscale*wire}
+Nr1bN R1B R1 VSS VSS nmos_lvt l=20n nfin=1
+Nr1bP R1B R1 VDD VDD pmos_lvt l=20n nfin=1
+NzoP1 ZO R0 zox VDD pmos_lvt l=20n nfin=2 $ ZO = NOR(R0,R1): range 0
+NzoP2 zox R1 VDD VDD pmos_lvt l=20n nfin=2
+NzoN1 ZO R0 VSS VSS nmos_lvt l=20n nfin=1
+NzoN2 ZO R1 VSS VSS nmos_lvt l=20n nfin=1
+NthN1 TH R0 thx VSS nmos_lvt l=20n nfin=2 $ TH = NAND(R0,R1): not range 3
+NthN2 thx R1 VSS VSS nmos_lvt l=20n nfin=2
+NthP1 TH R0 VDD VDD pmos_lvt l=20n nfin=1
+NthP2 TH R1 VDD VDD pmos_lvt l=20n nfin=1
+Xg0 ENB VSS S0 VDD VSS dco_nor
+XgA ENB ZO SA VDD VSS dco_nor
+XgB ENB R1B SB VDD VSS dco_nor
+XgC ENB TH SC VDD VSS dco_nor
+Xe0 S0 E0 E0B VDD VSS dco_enable
+XeA SA EA EAB VDD VSS dco_enable
+XeB SB EB EBB VDD VSS dco_enable
+XeC SC EC ECB VDD VSS dco_enable
+Cwenb ENB VSS {0.15f*cscale*wire}
+Cwr1b R1B VSS {0.15f*cscale*wire}
+Cwzo ZO VSS {0.15f*cscale*wire}
+Cwzox zox VSS {0.15f*cscale*wire}
+Cwth TH VSS {0.15f*cscale*wire}
+Cwthx thx VSS {0.15f*cscale*wire}
+Cws0 S0 VSS {0.15f*cscale*wire}
+Cwsa SA VSS {0.15f*cscale*wire}
+Cwsb SB VSS {0.15f*cscale*wire}
+Cwsc SC VSS {0.15f*cscale*wire}
+
+* ring: stage k drives P(k) and P(k+4), the last stage crosses over
+Xs1 P0 P4 P1 P5 E0 E0B EA EAB EB EBB EC ECB VDD VSS dco_stage
+Xs2 P1 P5 P2 P6 E0 E0B EA EAB EB EBB EC ECB VDD VSS dco_stage
+Xs3 P2 P6 P3 P7 E0 E0B EA EAB EB EBB EC ECB VDD VSS dco_stage
+Xs4 P3 P7 P4 P0 E0 E0B EA EAB EB EBB EC ECB VDD VSS dco_stage
+
+* hold while EN is low: P0..P3 low, P4..P7 high
+Xh0 P0 E0B VDD VDD VSS dco_hold
+Xh1 P1 E0B VDD VDD VSS dco_hold
+Xh2 P2 E0B VDD VDD VSS dco_hold
+Xh3 P3 E0B VDD VDD VSS dco_hold
+Xh4 P4 VSS E0 VDD VSS dco_hold
+Xh5 P5 VSS E0 VDD VSS dco_hold
+Xh6 P6 VSS E0 VDD VSS dco_hold
+Xh7 P7 VSS E0 VDD VSS dco_hold
+
+* local drivers of the coarse bits
+Xd0 C0 G0 VDD VSS dco_driver1
+Xd1 C1 G1 VDD VSS dco_driver2
+Xd2 C2 G2 VDD VSS dco_driver4
+Xd3 C3 G3 VDD VSS dco_driver8
+Xd4 C4 G4 VDD VSS dco_driver16
+
+* one bank on every node
+Xb0 P0 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB VSS dco_bank
+Xb1 P1 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB VSS dco_bank
+Xb2 P2 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB VSS dco_bank
+Xb3 P3 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB VSS dco_bank
+Xb4 P4 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB VSS dco_bank
+Xb5 P5 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB VSS dco_bank
+Xb6 P6 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB VSS dco_bank
+Xb7 P7 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB VSS dco_bank
+
+* replica of the proportional cells on UP
+Xu0 UP VSS dco_replica
+Xu1 UP VSS dco_replica
+Xu2 UP VSS dco_replica
+Xu3 UP VSS dco_replica
+Xu4 UP VSS dco_replica
+Xu5 UP VSS dco_replica
+Xu6 UP VSS dco_replica
+Xu7 UP VSS dco_replica
+
+* reader dummies on the nodes no block reads
+Xr3 P3 VDD VSS dco_reader
+Xr5 P5 VDD VSS dco_reader
+Xr7 P7 VDD VSS dco_reader
 .ends dco
 
-* One stage: two main inverters and a cross-coupled keeper pair, all fed from the starved supply VR.
-.subckt dco_stage IP IN OP ON VR VDD VSS
-Nap ON IP VR VDD pmos_lvt l=20n nfin=48 $ main: about 1 mW of ring current sets the noise floor
-Nan ON IP VSS VSS nmos_lvt l=20n nfin=48
-Nbp OP IN VR VDD pmos_lvt l=20n nfin=48
-Nbn OP IN VSS VSS nmos_lvt l=20n nfin=48
-Nk1p OP ON VR VDD pmos_lvt l=20n nfin=16 $ keeper 1/3 of main: locks P and N apart, costs ~30 % speed
-Nk1n OP ON VSS VSS nmos_lvt l=20n nfin=16
-Nk2p ON OP VR VDD pmos_lvt l=20n nfin=16
-Nk2n ON OP VSS VSS nmos_lvt l=20n nfin=16
+.subckt dco_nor A B Y VDD VSS
+Np1 x A VDD VDD pmos_lvt l=20n nfin=2
+Np2 Y B x VDD pmos_lvt l=20n nfin=2
+Nn1 Y A VSS VSS nmos_lvt l=20n nfin=1
+Nn2 Y B VSS VSS nmos_lvt l=20n nfin=1
+Cwx x VSS {0.15f*cscale*wire}
+.ends dco_nor
+
+* slice enable lines: each drives the enable gates of eight slices
+.subckt dco_enable S E EB VDD VSS
+Nn1 EB S VSS VSS nmos_lvt l=20n nfin=4
+Np1 EB S VDD VDD pmos_lvt l=20n nfin=4
+Nn2 E EB VSS VSS nmos_lvt l=20n nfin=4
+Np2 E EB VDD VDD pmos_lvt l=20n nfin=4
+Cwe E VSS {0.15f*cscale*wire}
+Cweb EB VSS {0.15f*cscale*wire}
+.ends dco_enable
+
+.subckt dco_stage IP IN OP ON E0 E0B EA EAB EB EBB EC ECB VDD VSS
+Xa IP ON E0 E0B EA EAB EB EBB EC ECB VDD VSS dco_drive
+Xb IN OP E0 E0B EA EAB EB EBB EC ECB VDD VSS dco_drive
+Nk1p OP ON VDD VDD pmos_lvt l=20n nfin=13 $ keeper about 1/4 of the base slice: ties P and N apart
+Nk1n OP ON VSS VSS nmos_lvt l=20n nfin=13
+Nk2p ON OP VDD VDD pmos_lvt l=20n nfin=13
+Nk2n ON OP VSS VSS nmos_lvt l=20n nfin=13
 .ends dco_stage
 
-* One bank cell on node N. Coarse bit k: capacitor 2^k x 1.35 fF from N to a switch of 2^k x 4 fins,
-* so the switch's own junction (11.3 aF a fin, off) is the same fraction of every bit (binary ratio exact)
-* and R_on x C is the same (about 2 ps) for every bit; the coarse step is 1.306 fF (1.35 fF in series with
-* the off junction of 4 fins). Fine bit k: Cs from N to a plate with Cq = 2 fF to VSS, shorted by an
-* 8-fin switch (R_on (Cq + Cs) about 1.5 ps, so the plate is shorted at the edge rates of range 3 at ff);
-* the step is Cs^2/(Cs + Cqt), Cqt = 2 fF + 8 x 11.3 aF, drawn 2^k x 10.82 aF (LSB) = 1.06/128 of the
-* coarse step, so 120.75 fine LSB make one coarse step. Proportional: the same cell with a 2-fin switch
-* (its gate is the BBPD latch's load), step 9.2 aF = 0.85 fine LSB. Cq = 2 fF keeps the plate swing of
-* an off fine bit small (at most 0.44 of the node swing, for bit 6).
-.subckt dco_bank N VSS C0 C1 C2 C3 C4 F0 F1 F2 F3 F4 F5 F6 UPB
-Cfx N VSS {19f*cscale} $ fixed load: sets the band so that range 3 reaches 8 GHz at tt
-Cc0 N sc0 {1.35f*cscale}
-Nc0 sc0 C0 VSS VSS nmos_lvt l=20n nfin=4 $ 4 fins a unit: R_on C 2 ps, coarse step flat over ranges
-Cc1 N sc1 {2.7f*cscale}
-Nc1 sc1 C1 VSS VSS nmos_lvt l=20n nfin=8
-Cc2 N sc2 {5.4f*cscale}
-Nc2 sc2 C2 VSS VSS nmos_lvt l=20n nfin=16
-Cc3 N sc3 {10.8f*cscale}
-Nc3 sc3 C3 VSS VSS nmos_lvt l=20n nfin=32
-Cc4 N sc4 {21.6f*cscale}
-Nc4 sc4 C4 VSS VSS nmos_lvt l=20n nfin=64
-Cf0 N sf0 {0.1559f*cscale} $ step 10.8 aF (LSB)
-Cq0 sf0 VSS {2f*cscale}
-Nf0 sf0 F0 VSS VSS nmos_lvt l=20n nfin=8 $ 8 fins: shorts the plate at 13 GHz edges (2 fins did not)
-Cf1 N sf1 {0.2238f*cscale} $ step 21.6 aF
-Cq1 sf1 VSS {2f*cscale}
-Nf1 sf1 F1 VSS VSS nmos_lvt l=20n nfin=8
-Cf2 N sf2 {0.3232f*cscale} $ step 43.3 aF
-Cq2 sf2 VSS {2f*cscale}
-Nf2 sf2 F2 VSS VSS nmos_lvt l=20n nfin=8
-Cf3 N sf3 {0.4708f*cscale} $ step 86.5 aF
-Cq3 sf3 VSS {2f*cscale}
-Nf3 sf3 F3 VSS VSS nmos_lvt l=20n nfin=8
-Cf4 N sf4 {0.6942f*cscale} $ step 173 aF
-Cq4 sf4 VSS {2f*cscale}
-Nf4 sf4 F4 VSS VSS nmos_lvt l=20n nfin=8
-Cf5 N sf5 {1.0412f*cscale} $ step 346 aF
-Cq5 sf5 VSS {2f*cscale}
-Nf5 sf5 F5 VSS VSS nmos_lvt l=20n nfin=8
-Cf6 N sf6 {1.5980f*cscale} $ step 692 aF
-Cq6 sf6 VSS {2f*cscale}
-Nf6 sf6 F6 VSS VSS nmos_lvt l=20n nfin=8
-Cfp N sfp {0.1411f*cscale} $ proportional step 9.2 aF, 0.85 fine LSB (UPB = 1 adds it): Df_P about 0.66 MHz at 4 GHz, so the direct path settles a 10 ps step with the 1/16 LSB integral
-Cqp sfp VSS {2f*cscale}
-Nfp sfp UPB VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: small gate load on the BBPD latch; Df_P is not a ratio
+* one half-stage: four tri-state slices, x1.35 in drive a range
+.subckt dco_drive IN OUT E0 E0B EA EAB EB EBB EC ECB VDD VSS
+N0pe x0p E0B VDD VDD pmos_lvt l=20n nfin=106 $ enables at the rails, twice the input fins
+N0pi OUT IN x0p VDD pmos_lvt l=20n nfin=53 $ base slice, every range
+N0ni OUT IN x0n VSS nmos_lvt l=20n nfin=53
+N0ne x0n E0 VSS VSS nmos_lvt l=20n nfin=106
+NApe xap EAB VDD VDD pmos_lvt l=20n nfin=38
+NApi OUT IN xap VDD pmos_lvt l=20n nfin=19 $ range 1 and up: 72 fins
+NAni OUT IN xan VSS nmos_lvt l=20n nfin=19
+NAne xan EA VSS VSS nmos_lvt l=20n nfin=38
+NBpe xbp EBB VDD VDD pmos_lvt l=20n nfin=52
+NBpi OUT IN xbp VDD pmos_lvt l=20n nfin=26 $ range 2 and up: 98 fins
+NBni OUT IN xbn VSS nmos_lvt l=20n nfin=26
+NBne xbn EB VSS VSS nmos_lvt l=20n nfin=52
+NCpe xcp ECB VDD VDD pmos_lvt l=20n nfin=68
+NCpi OUT IN xcp VDD pmos_lvt l=20n nfin=34 $ range 3: 132 fins
+NCni OUT IN xcn VSS nmos_lvt l=20n nfin=34
+NCne xcn EC VSS VSS nmos_lvt l=20n nfin=68
+Cw0p x0p VSS {0.15f*cscale*wire}
+Cw0n x0n VSS {0.15f*cscale*wire}
+Cwap xap VSS {0.15f*cscale*wire}
+Cwan xan VSS {0.15f*cscale*wire}
+Cwbp xbp VSS {0.15f*cscale*wire}
+Cwbn xbn VSS {0.15f*cscale*wire}
+Cwcp xcp VSS {0.15f*cscale*wire}
+Cwcn xcn VSS {0.15f*cscale*wire}
+.ends dco_drive
+
+* both devices on every node, so every node carries the same hold load
+.subckt dco_hold N GN GP VDD VSS
+Nn N GN VSS VSS nmos_lvt l=20n nfin=1
+Np N GP VDD VDD pmos_lvt l=20n nfin=1
+.ends dco_hold
+
+.subckt dco_driver1 A Y VDD VSS
+Nn1 m A VSS VSS nmos_lvt l=20n nfin=1
+Np1 m A VDD VDD pmos_lvt l=20n nfin=1
+Nn2 Y m VSS VSS nmos_lvt l=20n nfin=2
+Np2 Y m VDD VDD pmos_lvt l=20n nfin=2
+Cwm m VSS {0.15f*cscale*wire}
+Cwy Y VSS {0.15f*cscale*wire}
+.ends dco_driver1
+
+.subckt dco_driver2 A Y VDD VSS
+Nn1 m A VSS VSS nmos_lvt l=20n nfin=1
+Np1 m A VDD VDD pmos_lvt l=20n nfin=1
+Nn2 Y m VSS VSS nmos_lvt l=20n nfin=4
+Np2 Y m VDD VDD pmos_lvt l=20n nfin=4
+Cwm m VSS {0.15f*cscale*wire}
+Cwy Y VSS {0.15f*cscale*wire}
+.ends dco_driver2
+
+.subckt dco_driver4 A Y VDD VSS
+Nn1 m A VSS VSS nmos_lvt l=20n nfin=2
+Np1 m A VDD VDD pmos_lvt l=20n nfin=2
+Nn2 Y m VSS VSS nmos_lvt l=20n nfin=8
+Np2 Y m VDD VDD pmos_lvt l=20n nfin=8
+Cwm m VSS {0.15f*cscale*wire}
+Cwy Y VSS {0.15f*cscale*wire}
+.ends dco_driver4
+
+.subckt dco_driver8 A Y VDD VSS
+Nn1 m A VSS VSS nmos_lvt l=20n nfin=4
+Np1 m A VDD VDD pmos_lvt l=20n nfin=4
+Nn2 Y m VSS VSS nmos_lvt l=20n nfin=16
+Np2 Y m VDD VDD pmos_lvt l=20n nfin=16
+Cwm m VSS {0.15f*cscale*wire}
+Cwy Y VSS {0.15f*cscale*wire}
+.ends dco_driver8
+
+.subckt dco_driver16 A Y VDD VSS
+Nn1 m A VSS VSS nmos_lvt l=20n nfin=8
+Np1 m A VDD VDD pmos_lvt l=20n nfin=8
+Nn2 Y m VSS VSS nmos_lvt l=20n nfin=32
+Np2 Y m VDD VDD pmos_lvt l=20n nfin=32
+Cwm m VSS {0.15f*cscale*wire}
+Cwy Y VSS {0.15f*cscale*wire}
+.ends dco_driver16
+
+* coarse unit: plate, switch and plate wire; bit k is 2^k of these
+.subckt dco_unit N G VSS
+Cu N pl {3.52f*cscale} $ step 3.28 fF with the off plate (wire and 10 fins of junction)
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=10 $ R_on C about 2 ps, edges settle within a few percent
+Cwpl pl VSS {0.15f*cscale*wire}
+.ends dco_unit
+
+* fine or proportional cell: series cap onto a plate that the switch shorts
+.subckt dco_fine1 N G VSS
+Cs N pl {0.2804f*cscale} $ step 27.1 aF, one LSB = 1.06/128 of a coarse step
+Cq pl VSS {2.4f*cscale}
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=6
+Cwpl pl VSS {0.15f*cscale*wire}
+.ends dco_fine1
+
+.subckt dco_fine2 N G VSS
+Cs N pl {0.4049f*cscale}
+Cq pl VSS {2.4f*cscale}
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=6
+Cwpl pl VSS {0.15f*cscale*wire}
+.ends dco_fine2
+
+.subckt dco_fine4 N G VSS
+Cs N pl {0.5899f*cscale}
+Cq pl VSS {2.4f*cscale}
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=6
+Cwpl pl VSS {0.15f*cscale*wire}
+.ends dco_fine4
+
+.subckt dco_fine8 N G VSS
+Cs N pl {0.8699f*cscale}
+Cq pl VSS {2.4f*cscale}
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=6
+Cwpl pl VSS {0.15f*cscale*wire}
+.ends dco_fine8
+
+.subckt dco_fine16 N G VSS
+Cs N pl {1.3204f*cscale}
+Cq pl VSS {2.4f*cscale}
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=13 $ 13 fins from here: R_on C near the coarse unit's
+Cwpl pl VSS {0.15f*cscale*wire}
+.ends dco_fine16
+
+.subckt dco_fine32 N G VSS
+Cs N pl {2.0243f*cscale}
+Cq pl VSS {2.4f*cscale}
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=13
+Cwpl pl VSS {0.15f*cscale*wire}
+.ends dco_fine32
+
+.subckt dco_fine64 N G VSS
+Cs N pl {3.1992f*cscale}
+Cq pl VSS {2.4f*cscale}
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=13
+Cwpl pl VSS {0.15f*cscale*wire}
+.ends dco_fine64
+
+.subckt dco_prop N G VSS
+Cs N pl {0.2134f*cscale} $ step 0.6 fine LSB
+Cq pl VSS {2.4f*cscale}
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=3 $ 3 fins: light load on the phase detector's latch
+Cwpl pl VSS {0.15f*cscale*wire}
+.ends dco_prop
+
+* the same cell with its series cap to VSS: UP sees the gate load that UPB sees
+.subckt dco_replica G VSS
+Cs VSS pl {0.2134f*cscale}
+Cq pl VSS {2.4f*cscale}
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=3
+Cwpl pl VSS {0.15f*cscale*wire}
+.ends dco_replica
+
+* the obuf's first two stages, as every reader presents them to a node
+.subckt dco_reader N VDD VSS
+Nn1 a N VSS VSS nmos_lvt l=20n nfin=2
+Np1 a N VDD VDD pmos_lvt l=20n nfin=2
+Nn2 b a VSS VSS nmos_lvt l=20n nfin=4
+Np2 b a VDD VDD pmos_lvt l=20n nfin=4
+Cwa a VSS {0.15f*cscale*wire}
+Cwb b VSS {0.15f*cscale*wire}
+.ends dco_reader
+
+.subckt dco_bank N G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB VSS
+Cfx N VSS {51f*cscale} $ fixed load: sets the band and the power spent on noise
+Xc0 N G0 VSS dco_unit
+Xc1a N G1 VSS dco_unit
+Xc1b N G1 VSS dco_unit
+Xc2a N G2 VSS dco_unit
+Xc2b N G2 VSS dco_unit
+Xc2c N G2 VSS dco_unit
+Xc2d N G2 VSS dco_unit
+Xc3a N G3 VSS dco_unit
+Xc3b N G3 VSS dco_unit
+Xc3c N G3 VSS dco_unit
+Xc3d N G3 VSS dco_unit
+Xc3e N G3 VSS dco_unit
+Xc3f N G3 VSS dco_unit
+Xc3g N G3 VSS dco_unit
+Xc3h N G3 VSS dco_unit
+Xc4a N G4 VSS dco_unit
+Xc4b N G4 VSS dco_unit
+Xc4c N G4 VSS dco_unit
+Xc4d N G4 VSS dco_unit
+Xc4e N G4 VSS dco_unit
+Xc4f N G4 VSS dco_unit
+Xc4g N G4 VSS dco_unit
+Xc4h N G4 VSS dco_unit
+Xc4i N G4 VSS dco_unit
+Xc4j N G4 VSS dco_unit
+Xc4k N G4 VSS dco_unit
+Xc4l N G4 VSS dco_unit
+Xc4m N G4 VSS dco_unit
+Xc4n N G4 VSS dco_unit
+Xc4o N G4 VSS dco_unit
+Xc4p N G4 VSS dco_unit
+Xf0 N F0 VSS dco_fine1
+Xf1 N F1 VSS dco_fine2
+Xf2 N F2 VSS dco_fine4
+Xf3 N F3 VSS dco_fine8
+Xf4 N F4 VSS dco_fine16
+Xf5 N F5 VSS dco_fine32
+Xf6 N F6 VSS dco_fine64
+Xp N UPB VSS dco_prop
 .ends dco_bank

@@ -1,20 +1,7 @@
-"""DCO bench: tuning curves per range on transistors at the corner.
-
-Run under signoff: `signoff sim signoff/azorq.toml dco --corner tt`. Three transients, each stepping
-held codes with PWL sources (through two inverters of ours) and reading each code's period after a
-settling time (tools/azq/dco.py):
-  1. probe: every range at its slowest (C=31, F=127, UP=0) and fastest (C=0, F=0, UP=1) code;
-  2. table: every range, C = 0..31 at F = 0 and F = 127 (UP = 0): the band edges of every coarse code;
-  3. detail at the code nearest 4.0 GHz (F = 64): UP toggled three times (proportional step), the
-     DCO's own supply at -5/+5 mV twice (supply sensitivity), its supply current (power).
-Prints fmin_ghz, fmax_ghz, overlap_min_pct, range_overlap_min_pct, kf_mhz_per_lsb, dfp_mhz,
-ksup_mhz_per_mv, power_mw, the code nearest 4 GHz and per-range figures; writes dco_tables.json in
-$SIGNOFF_DIR. Option --plot PNG also draws the tuning curves (tools/azq/plot_dco.py).
-"""
-
 import json
 import os
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
@@ -22,78 +9,139 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 from azq import dco, spice  # noqa: E402
 
 TARGET = 4.0e9
-STEP_FF = 2e-12   # at the fast corner a 4 ps largest step stopped the table run ("Timestep too small" in the
-                  # bench's EN driver at 111 ns); 2 ps runs through, as in the model bench
+SLOWEST = 1.3e-9     # period guesses of range 0 (ss, wire = 2: 1.1 ns and 0.5 ns)
+FASTEST = 0.6e-9
+RANGE_STEP = 1.36
+GENERATOR = "python3 benches/dco.py, under signoff sim signoff/azorq.toml dco --corner CORNER"
+
+
+def ends_of_ranges(folder):
+    """Both ends of every range, with the swing of all eight nodes at those codes."""
+    codes = [code for r in range(4) for code in ((r, 31, 127, 0), (r, 0, 0, 1))]
+    segs = dco.lay_out(codes, lambda r, c, f: (SLOWEST if c else FASTEST) / RANGE_STEP ** r, 0.4e-9)
+    segs, _, w = dco.simulate(segs, "dco_probe", folder, write=dco.NODES, keep=True)
+    high, low = dco.swing(w["time"], [w[f"v({n})"] for n in dco.NODES], segs)
+    ends = {r: (segs[2 * k].freq, segs[2 * k + 1].freq) for k, r in enumerate(range(4))}
+    return ends, high, low
+
+
+def tables(ends, folder):
+    """Band edges (F = 0 and F = 127, UP = 0) of every coarse code of every range, in one transient."""
+    codes = [(r, c, f, 0) for r in range(4) for c in range(32) for f in (0, 127)]
+    guesses = {r: dco.guess_from(ends[r]) for r in range(4)}
+    keep = dco.WINDOW
+    dco.WINDOW = 1.05
+    try:
+        segs = dco.lay_out(codes, lambda r, c, f: guesses[r](r, c, f), 0.4e-9)
+    finally:
+        dco.WINDOW = keep
+    segs, _ = dco.simulate(segs, "dco_table", folder)
+    found = {(s.r, s.c, s.f): s.freq for s in segs}
+    f0 = {r: [found[r, c, 0] for c in range(32)] for r in range(4)}
+    f127 = {r: [found[r, c, 127] for c in range(32)] for r in range(4)}
+    return f0, f127
+
+
+def detail(r, c, period, vdd, folder):
+    """At the 4 GHz code: UP toggled twice, the DCO's own supply 5 mV low and high, the four output
+    buffers at mid trim into their spine."""
+    codes = [(r, c, 64, u) for u in (0, 1, 0, 1)] + [(r, c, 64, 0, dv) for dv in (-0.005, 0.005)]
+    keep = dco.WINDOW, dco.SETTLE
+    dco.WINDOW, dco.SETTLE = 5.0, 1.5
+    try:
+        segs = dco.lay_out(codes, lambda *_: period, 0.4e-9)
+    finally:
+        dco.WINDOW, dco.SETTLE = keep
+    segs, power, w = dco.simulate(segs, "dco_detail", folder, readers="obuf", write=dco.SPINE, keep=True)
+    up0 = [s for s in segs[:4] if s.up == 0]
+    up1 = [s for s in segs[:4] if s.up == 1]
+    dfp = sum(s.freq for s in up1) / 2 - sum(s.freq for s in up0) / 2
+    ksup = (segs[5].freq - segs[4].freq) / 0.010
+    f4 = sum(s.freq for s in up0) / 2
+    p4 = sum(p for s, p in zip(segs[:4], power[:4]) if s.up == 0) / 2
+    duty = {}
+    for out in dco.SPINE:
+        values = [dco.duty_pct(w["time"], w[f"v({out})"], vdd / 2, s.t0 + s.settle, s.t1) for s in up0]
+        duty[out] = sum(values) / len(values)
+    return f4, dfp, ksup, p4, duty
+
+
+def start_up(r, c, period, vdd, folder):
+    """EN held low, then raised at the 4 GHz code: the levels held while low (least high level of P4..P7,
+    highest low level of P0..P3) and the time until the period settles within 2 %."""
+    segs = dco.lay_out([(r, c, 64, 0), (r, c, 64, 0)], lambda *_: period, 0.4e-9)
+    hold, run = segs
+    hold.en = 0
+    run.settle = 5e-9
+    run.t1 = run.t0 + run.settle + 8 * period
+    segs, _, w = dco.simulate([hold, run], "dco_start", folder, write=dco.NODES, keep=True)
+    held = [dco.node_levels(w["time"], w[f"v({n})"], hold.t1 - 0.3e-9, hold.t1) for n in dco.NODES]
+    high = dco.worst([held[k][1] for k in range(4, 8)], "min")
+    low = dco.worst([held[k][0] for k in range(4)], "max")
+    return high, low, dco.start_time(w["time"], w["v(P0)"], vdd / 2, run.t0)
 
 
 def main():
+    start = time.time()
     folder = spice.run_dir()
-    if os.environ.get("SIGNOFF_PROCESS") == "ff":
-        dco.STEP_S = min(dco.STEP_S, STEP_FF)
-    ends = dco.probe(range(4), "dco_probe", folder)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    wire = float(os.environ.get("SIGNOFF_WIRE", "1"))
+    ends, high, low = ends_of_ranges(folder)
     fmin, fmax = ends[0][0], ends[3][1]
+    spice.emit("fmin_ghz", fmin / 1e9)
+    spice.emit("fmax_ghz", fmax / 1e9)
+    if wire != 1.0:
+        spice.emit("bench_minutes", (time.time() - start) / 60)
+        return
 
-    codes = [(r, c, f, 0) for r in range(4) for c in range(32) for f in (0, 127)]
-    guesses = {r: dco.guess_from(ends[r]) for r in range(4)}
-    table = dco.lay_out(codes, lambda r, c, f: guesses[r](r, c, f), 0.4e-9)
-    table, _ = dco.simulate(table, "dco_table", folder)
-    tab = {(s.r, s.c, s.f): s.freq for s in table}
-    f0 = {r: [tab[r, c, 0] for c in range(32)] for r in range(4)}
-    f127 = {r: [tab[r, c, 127] for c in range(32)] for r in range(4)}
+    f0, f127 = tables(ends, folder)
     fmid = {r: [(a + b) / 2 for a, b in zip(f0[r], f127[r])] for r in range(4)}
     overlaps = {r: dco.band_overlaps(f0[r], f127[r]) for r in range(4)}
-    overlap_min = dco.worst([min(v) for v in overlaps.values()], "min")
+    steps = {r: dco.coarse_steps_lsb(f0[r], f127[r]) for r in range(4)}
     spans = {r: (min(f127[r][31], ends[r][0]), max(f0[r][0], ends[r][1])) for r in range(4)}
     range_overlap = dco.worst([dco.range_overlap_pct(spans[r], spans[r + 1]) for r in range(3)], "min")
 
     r4, c4 = dco.nearest_code(fmid, TARGET)
     kf = dco.fine_gain(f0[r4][c4], f127[r4][c4])
-    near = [(r, c) for r in range(4) for c in range(32) if abs(fmid[r][c] - TARGET) < 0.1 * TARGET]
-    kf_worst = dco.worst([dco.fine_gain(f0[r][c], f127[r][c]) for r, c in near], "max")
-    cn = c4 if c4 < 31 else 30
-    ratio = dco.fine_to_coarse(f0[r4][cn], f127[r4][cn], fmid[r4][cn], fmid[r4][cn + 1])
+    f4, dfp, ksup, p4, duty = detail(r4, c4, 1.0 / fmid[r4][c4], vdd, folder)
+    hold_high, hold_low, t_start = start_up(r4, c4, 1.0 / fmid[r4][c4], vdd, folder)
 
-    t4 = 1.0 / fmid[r4][c4]
-    detail = [(r4, c4, 64, u) for u in (0, 1, 0, 1, 0, 1)]
-    detail += [(r4, c4, 64, 0, dv) for dv in (-0.005, 0.005, -0.005, 0.005)]
-    dco.WINDOW, dco.SETTLE = 6.0, 2.0
-    dsegs = dco.lay_out(detail, lambda r, c, f: t4, 0.4e-9)
-    dsegs, power = dco.simulate(dsegs, "dco_detail", folder)
-    up0 = [s.freq for s in dsegs[:6] if s.up == 0]
-    up1 = [s.freq for s in dsegs[:6] if s.up == 1]
-    dfp = sum(up1) / len(up1) - sum(up0) / len(up0)
-    lo = [s.freq for s in dsegs[6:] if s.dvdd < 0]
-    hi = [s.freq for s in dsegs[6:] if s.dvdd > 0]
-    ksup = (sum(hi) / len(hi) - sum(lo) / len(lo)) / 0.010          # Hz per V
-    f4 = sum(up0) / len(up0)
-    p4 = sum(p for s, p in zip(dsegs[:6], power[:6]) if s.up == 0) / 3
-
-    spice.emit("fmin_ghz", fmin / 1e9)
-    spice.emit("fmax_ghz", fmax / 1e9)
-    spice.emit("overlap_min_pct", overlap_min)
+    spice.emit("overlap_min_pct", dco.worst([min(v) for v in overlaps.values()], "min"))
     spice.emit("range_overlap_min_pct", range_overlap)
+    spice.emit("swing_high_min_v", high)
+    spice.emit("swing_low_max_v", low)
+    spice.emit("coarse_step_min_lsb", dco.worst([min(v) for v in steps.values()], "min"))
+    spice.emit("coarse_step_max_lsb", dco.worst([max(v) for v in steps.values()], "max"))
     spice.emit("kf_mhz_per_lsb", kf / 1e6)
-    spice.emit("kf_worst_mhz_per_lsb", kf_worst / 1e6)
     spice.emit("dfp_mhz", dfp / 1e6)
     spice.emit("ksup_mhz_per_mv", ksup / 1e9)
     spice.emit("power_mw", p4 * 1e3)
+    for out in dco.SPINE:
+        spice.emit(f"duty_{out.lower()}_pct", duty[out])
+    spice.emit("duty_error_max_pct", dco.worst([abs(d - 50.0) for d in duty.values()], "max"))
+    spice.emit("hold_high_min_v", hold_high)
+    spice.emit("hold_low_max_v", hold_low)
+    spice.emit("start_ns", t_start * 1e9)
     spice.emit("code4g_r", r4)
     spice.emit("code4g_c", c4)
     spice.emit("code4g_f", 64)
     spice.emit("f_code4g_ghz", f4 / 1e9)
-    spice.emit("fine_to_coarse", ratio)
     for r in range(4):
         spice.emit(f"r{r}_fmin_ghz", spans[r][0] / 1e9)
         spice.emit(f"r{r}_fmax_ghz", spans[r][1] / 1e9)
         spice.emit(f"r{r}_overlap_min_pct", min(overlaps[r]))
+        spice.emit(f"r{r}_step_min_lsb", min(steps[r]))
+        spice.emit(f"r{r}_step_max_lsb", max(steps[r]))
         spice.emit(f"r{r}_line_residual_pct", dco.linear_period_residual(fmid[r]))
-    out = {"corner": spice.corner_name(), "f0": f0, "f127": f127, "ends": ends,
-           "code4g": [r4, c4, 64], "f4": f4, "kf": kf, "dfp": dfp, "ksup_hz_per_v": ksup, "power_w": p4,
-           "fine_to_coarse": ratio}
+    out = {"generator": GENERATOR.replace("CORNER", spice.corner_name()), "corner": spice.corner_name(),
+           "f0": f0, "f127": f127, "ends": ends, "code4g": [r4, c4, 64], "f4": f4, "kf": kf, "dfp": dfp,
+           "ksup_hz_per_v": ksup, "power_w": p4, "steps_lsb": steps, "duty_pct": duty,
+           "swing_v": [high, low]}
     (folder / "dco_tables.json").write_text(json.dumps(out, indent=1))
     if "--plot" in sys.argv:
         from azq import plot_dco
         plot_dco.plot(out, sys.argv[sys.argv.index("--plot") + 1])
+    spice.emit("bench_minutes", (time.time() - start) / 60)
 
 
 if __name__ == "__main__":

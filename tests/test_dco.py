@@ -1,5 +1,3 @@
-"""Known answers for the DCO bench's measurement functions (tools/azq/dco.py)."""
-
 from pathlib import Path
 
 import numpy as np
@@ -129,3 +127,105 @@ def test_pin_waves_follow_codes():
     assert waves["UPB"][-1][1] == 0.0
     assert waves["R1"][-1][1] == 0.7
     assert supply == [(0.0, 0.7)]
+
+
+def test_coarse_steps_lsb_known_answer():
+    f0, f127 = _tables(1.06)
+    steps = dco.coarse_steps_lsb(f0, f127)
+    assert len(steps) == 31
+    assert steps == pytest.approx([127 / 1.06] * 31, rel=1e-9)     # 119.8; a span of 2.12 steps gives 59.9
+    wide = dco.coarse_steps_lsb(*_tables(1.12))
+    assert max(wide) == pytest.approx(127 / 1.12, rel=1e-9)
+
+
+def test_coarse_steps_lsb_picks_each_pair():
+    f0, f127 = _tables(1.06)
+    f0[10] += 20e6                                                     # C = 10 band raised: step 9-10 shrinks, 10-11 grows
+    f127[10] += 20e6
+    steps = dco.coarse_steps_lsb(f0, f127)
+    assert steps[9] < steps[0] < steps[10]
+    assert dco.worst(steps, "min") == steps[9] and dco.worst(steps, "max") == steps[10]
+
+
+def test_coarse_steps_lsb_garbled_fails():
+    f0, f127 = _tables()
+    with pytest.raises(ValueError):
+        dco.coarse_steps_lsb(f127, f0)                                 # F = 0 and F = 127 swapped
+    with pytest.raises(ValueError):
+        dco.coarse_steps_lsb(f0[:30], f127[:30])
+    bad = list(f127)
+    bad[3] = float("nan")
+    with pytest.raises(ValueError):
+        dco.coarse_steps_lsb(f0, bad)
+
+
+def _clock(freq, duty, t1=4e-9, low=0.0, high=0.7, dt=0.5e-12):
+    t = np.arange(0.0, t1, dt)
+    phase = (t * freq) % 1.0
+    return t, np.where(phase < duty, high, low)
+
+
+def test_duty_known_answer():
+    t, v = _clock(4e9, 0.40)
+    assert dco.duty_pct(t, v, 0.35, 0.2e-9, 3.9e-9) == pytest.approx(40.0, abs=0.3)
+    t, v = _clock(4e9, 0.55)
+    assert dco.duty_pct(t, v, 0.35, 0.2e-9, 3.9e-9) == pytest.approx(55.0, abs=0.3)
+    assert dco.duty_pct(t, 0.7 - v, 0.35, 0.2e-9, 3.9e-9) == pytest.approx(45.0, abs=0.3)  # inverted clock
+
+
+def test_duty_too_short_fails():
+    t, v = _clock(4e9, 0.5)
+    with pytest.raises(ValueError):
+        dco.duty_pct(t, v, 0.35, 1.0e-9, 1.2e-9)
+    with pytest.raises(ValueError):
+        dco.duty_pct(t, np.zeros_like(t), 0.35, 0.0, 3.9e-9)
+
+
+def test_swing_worst_of_nodes_both_orders():
+    t = np.linspace(0.0, 2e-9, 2001)
+    full = 0.35 + 0.35 * np.sin(2 * np.pi * 4e9 * t)
+    short = 0.05 + 0.55 * (0.5 + 0.5 * np.sin(2 * np.pi * 4e9 * t))      # 0.05 .. 0.60
+    segs = [dco.Segment(0, 0, 0, 0, 0.0, 2e-9, 0.5e-9)]
+    for nodes in ([full, short], [short, full]):
+        high, low = dco.swing(t, nodes, segs)
+        assert high == pytest.approx(0.60, abs=1e-3)
+        assert low == pytest.approx(0.05, abs=1e-3)
+    with pytest.raises(ValueError):
+        dco.swing(t, [full], [dco.Segment(0, 0, 0, 0, 3e-9, 4e-9, 0.0)])   # window outside the run
+
+
+def test_deck_readers(monkeypatch, tmp_path):
+    header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
+    header.write_text("* h\n")
+    netlist.write_text("* n\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    segs = dco.lay_out([(2, 12, 64, 0)], lambda *_: 0.25e-9, 0.4e-9)
+    text = dco.deck(segs, 0.7, segs[-1].t1, "x.dat", readers="obuf", write=dco.SPINE)
+    assert text.count(" obuf\n") == 4 and "Xob0 vdd 0 P0 0 0 0 0 vdd CK0 obuf" in text
+    assert "CsCK270 CK270 0 {20f*cscale*wire}" in text and "v(CK90)" in text
+    assert text.count("Nl1n o1 P1") == 1 and "Nl0n" not in text
+    plain = dco.deck(segs, 0.7, segs[-1].t1, "x.dat")
+    assert " obuf\n" not in plain and plain.count("nmos_lvt l=20n nfin=2\n") >= 5
+    with pytest.raises(ValueError):
+        dco.deck(segs, 0.7, segs[-1].t1, "x.dat", readers="ideal")
+
+
+def test_start_time_known_answer():
+    t = np.arange(0.0, 8e-9, 0.5e-12)
+    period = np.where(t < 3e-9, 400e-12, 250e-12)                        # slow until 3 ns, then settled
+    phase = np.cumsum(0.5e-12 / period)
+    v = np.where(phase % 1.0 < 0.5, 0.7, 0.0)
+    start = dco.start_time(t, v, 0.35, 1.0e-9)
+    assert 1.9e-9 < start < 2.5e-9                                       # the edge at about 3 ns, from 1 ns
+    steady = dco.start_time(t, v, 0.35, 3.5e-9)
+    assert steady < 0.3e-9
+
+
+def test_start_time_no_oscillation_fails():
+    t = np.arange(0.0, 4e-9, 1e-12)
+    with pytest.raises(ValueError):
+        dco.start_time(t, np.zeros_like(t), 0.35, 1e-9)
+    v = np.where(t % 1e-9 < 0.5e-9, 0.7, 0.0)
+    with pytest.raises(ValueError):
+        dco.start_time(t, v, 0.35, 1e-9)                                 # three edges only

@@ -1,11 +1,3 @@
-"""DCO measurement: held codes stepped by PWL sources inside one transient, the period of each held
-code read after a settling time, and the figures derived from those periods.
-
-Deck-building and running need a bench under signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR);
-the analysis functions below them are pure and tested (tests/test_dco.py). Another bench re-simulates
-the DCO through coarse_table(), fine_gain() and prop_step().
-"""
-
 import os
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -16,12 +8,20 @@ from azq import spice, wave
 
 PINS = ["EN", "R0", "R1", "C0", "C1", "C2", "C3", "C4", "F0", "F1", "F2", "F3", "F4", "F5", "F6", "UP", "UPB"]
 PORTS = "VDD VSS EN R0 R1 C0 C1 C2 C3 C4 F0 F1 F2 F3 F4 F5 F6 UP UPB P0 P1 P2 P3 P4 P5 P6 P7"
-READ = ["P0", "P2", "P4", "P6"]      # nodes whose rising edges give the period (4 estimates a period)
-EDGE_S = 20e-12                       # code edges at the PWL sources
-STEP_S = 4e-12                        # largest time step: 4 ps against 1 ps moves f by 0.1-0.7 %, differences by 0.2 %
-SETTLE = 1.0                          # settling after a code change, in estimated periods (floating plates of off bits recharge)
-RANGE_SETTLE = 1.5e-9                 # extra settling at the first code and at each range change (VR decoupling)
-WINDOW = 1.2                          # window, in estimated periods: 8 edge sequences, T/8 apart, give >= 1 full period
+READ = ["P0", "P2", "P4", "P6"]
+NODES = [f"P{k}" for k in range(8)]
+SPINE = ["CK0", "CK90", "CK180", "CK270"]
+EDGE_S = 20e-12
+METHOD = "gear"
+
+# At 3 and 4 ps the fast corner stopped with "Timestep too small" on the bench's EN driver, with trap or
+# gear, uic or not. 2 ps runs through at every corner.
+STEP_S = 2e-12
+
+# settling and window in estimated periods; off coarse plates recharge over about a period
+SETTLE = 1.0
+RANGE_SETTLE = 1.5e-9
+WINDOW = 1.2
 
 
 def code_bits(r, c, f, up, en=1):
@@ -46,6 +46,7 @@ class Segment:
     settle: float = 0.0
     dvdd: float = 0.0                 # offset of the DCO's own supply during the segment (V)
     freq: float = float("nan")        # measured (Hz)
+    en: int = 1
 
 
 def lay_out(codes, period_guess, t_start):
@@ -75,7 +76,7 @@ def pin_waves(segs, vdd):
     waves = {p: [] for p in PINS}
     supply = []
     for k, s in enumerate(segs):
-        bits = code_bits(s.r, s.c, s.f, s.up)
+        bits = code_bits(s.r, s.c, s.f, s.up, s.en)
         for p in PINS:
             level = vdd * bits[p]
             pts = waves[p]
@@ -93,10 +94,15 @@ def pin_waves(segs, vdd):
     return waves, supply
 
 
-def deck(segs, vdd, tstop, data_file, title="dco held codes"):
+def deck(segs, vdd, tstop, data_file, title="dco held codes", readers="stage", write=READ):
     """A plain ngspice deck: code pins from PWL sources through two inverters of ours, the DCO on its
-    own supply, the standard input stage on P0, P1, P2, P4, P6 (obufs and divider) and 1 fF of wire on
-    every phase net, as in the loop top."""
+    own supply, 1 fF of wire on every phase net, as in the loop top, and its readers. With readers =
+    "stage" the standard input stage (2/2 fins) stands on P0, P1, P2, P4 and P6; with readers = "obuf"
+    the four output buffers (mid trim, T = 16) drive their 1 fF + 20 fF spine from P0, P2, P4, P6 (CK0,
+    CK90, CK180, CK270) and the divider's input stage sits on P1. write: the node voltages saved besides
+    the DCO's supply current."""
+    if readers not in ("stage", "obuf"):
+        raise ValueError(f"readers is stage or obuf, not {readers!r}")
     waves, supply = pin_waves(segs, vdd)
     lines = [spice.deck_head(title).rstrip()]
     lines += [
@@ -117,19 +123,24 @@ def deck(segs, vdd, tstop, data_file, title="dco held codes"):
     lines.append("Xdco vddd 0 " + " ".join(PINS) + " P0 P1 P2 P3 P4 P5 P6 P7 dco")
     for k in range(8):
         lines.append(f"Cwp{k} P{k} 0 {{1f*cscale*wire}}")
-    for k in (0, 1, 2, 4, 6):   # the standard input stage of the obufs (P0 P2 P4 P6) and divider (P1)
+    stages = (0, 1, 2, 4, 6) if readers == "stage" else (1,)
+    for k in stages:
         lines += [f"Nl{k}n o{k} P{k} 0 0 nmos_lvt l=20n nfin=2", f"Nl{k}p o{k} P{k} vdd vdd pmos_lvt l=20n nfin=2",
                   f"Cwo{k} o{k} 0 {{1f*cscale*wire}}"]
+    if readers == "obuf":
+        for k, out in zip((0, 2, 4, 6), SPINE):
+            lines += [f"Xob{k} vdd 0 P{k} 0 0 0 0 vdd {out} obuf",
+                      f"Cw{out} {out} 0 {{1f*cscale*wire}}", f"Cs{out} {out} 0 {{20f*cscale*wire}}"]
     lines += [
         f".ic v(P0)=0 v(P4)={vdd:.4g}",
-        ".option method=trap",
-        f".tran {STEP_S * 1e12:g}p {tstop:.6e} uic",
+        f".option method={METHOD}",
+        f".tran {STEP_S * 1e12:g}p {tstop:.6e}",
         ".control",
         "set num_threads=1",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {data_file} " + " ".join(f"v({n})" for n in READ) + " i(Vdco)",
+        f"wrdata {data_file} " + " ".join(f"v({n})" for n in write) + " i(Vdco)",
         "echo AZQ_RUN_COMPLETE",
         ".endc",
         ".end",
@@ -161,26 +172,31 @@ def segment_periods(t, nodes, segs, vdd):
     return out
 
 
-def simulate(segs, name, folder=None, vdd=None):
-    """Run the segments in one transient and fill each segment's freq (Hz). Returns (segs, supply power
-    array per segment in W)."""
+def simulate(segs, name, folder=None, vdd=None, readers="stage", write=READ, keep=False):
+    """Run the segments in one transient and fill the freq (Hz) of each segment with EN high. Returns
+    (segs, supply power per segment in W), and with keep=True the waveforms too. The data file is
+    deleted once read."""
     folder = Path(folder) if folder else spice.run_dir()
     vdd = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"])
     tstop = segs[-1].t1
     data = f"{name}.dat"
-    spice.run(deck(segs, vdd, tstop, data), folder, name)
-    w = wave.read_wrdata(folder / data, [f"v({n})" for n in READ] + ["i(Vdco)"])
-    periods = segment_periods(w["time"], [w[f"v({n})"] for n in READ], segs, vdd)
+    write = list(dict.fromkeys(list(READ) + list(write)))
+    spice.run(deck(segs, vdd, tstop, data, readers=readers, write=write), folder, name)
+    w = wave.read_wrdata(folder / data, [f"v({n})" for n in write] + ["i(Vdco)"])
+    (folder / data).unlink()
+    running = [s for s in segs if s.en]
+    periods = segment_periods(w["time"], [w[f"v({n})"] for n in READ], running, vdd)
+    for s, per in zip(running, periods):
+        s.freq = 1.0 / per
     power = []
     t, i = w["time"], w["i(Vdco)"]
-    for s, per in zip(segs, periods):
-        s.freq = 1.0 / per
+    for s in segs:
         m = (t >= s.t0 + s.settle) & (t <= s.t1)
         power.append(float(-np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0]) * (vdd + s.dvdd)))
+    if keep:
+        return segs, power, w
     return segs, power
 
-
-# ---------------------------------------------------------------- analysis (pure)
 
 def overlap_pct(f_hi_next, f_lo_this, f_mid_this, f_mid_next):
     """Overlap of the band of C+1 (top f(C+1, F=0)) with the band of C (bottom f(C, F=127)), in % of
@@ -257,6 +273,75 @@ def fine_to_coarse(f_f0, f_f127, f_c, f_c1):
     return (f_f0 - f_f127) * 128.0 / 127.0 / step
 
 
+def coarse_steps_lsb(f0, f127):
+    """Coarse step C -> C+1 of one range in fine LSB, for C = 0..30: the step between band centres over
+    the mean fine LSB of the two codes, (f(C, 0) - f(C, 127)) / 127."""
+    f0, f127 = np.asarray(f0, float), np.asarray(f127, float)
+    if f0.size != 32 or f127.size != 32 or not (np.all(np.isfinite(f0)) and np.all(np.isfinite(f127))):
+        raise ValueError("a coarse table needs 32 finite frequencies")
+    lsb = (f0 - f127) / 127.0
+    if not np.all(lsb > 0):
+        raise ValueError("fine span not positive: F must lower the frequency")
+    mid = (f0 + f127) / 2
+    step = mid[:-1] - mid[1:]
+    if not np.all(step > 0):
+        raise ValueError("coarse step not positive: frequency must fall as C rises")
+    return list(step / ((lsb[:-1] + lsb[1:]) / 2))
+
+
+def node_levels(t, v, t0, t1):
+    """(high, low) of one node inside [t0, t1]: its largest and least value there."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    m = (t >= t0) & (t <= t1)
+    if m.sum() < 2:
+        raise ValueError(f"no samples in [{t0:.4e}, {t1:.4e}]")
+    return float(v[m].max()), float(v[m].min())
+
+
+def swing(t, nodes, segs):
+    """Least high level and highest low level (V) over every node and every segment's window."""
+    highs, lows = [], []
+    for s in segs:
+        for v in nodes:
+            high, low = node_levels(t, v, s.t0 + s.settle, s.t1)
+            highs.append(high)
+            lows.append(low)
+    return worst(highs, "min"), worst(lows, "max")
+
+
+def duty_pct(t, v, level, t0, t1):
+    """Crossing duty (%) of a clock inside [t0, t1]: high time over period for each full cycle between
+    two rising crossings of level, averaged. Fewer than one full cycle: ValueError."""
+    rise = wave.crossings(t, v, level, "rise")
+    fall = wave.crossings(t, v, level, "fall")
+    rise = rise[(rise >= t0) & (rise <= t1)]
+    fall = fall[(fall >= t0) & (fall <= t1)]
+    duties = []
+    for a, b in zip(rise[:-1], rise[1:]):
+        inside = fall[(fall > a) & (fall < b)]
+        if inside.size == 1:
+            duties.append((inside[0] - a) / (b - a))
+    if not duties:
+        raise ValueError(f"no full cycle in [{t0:.4e}, {t1:.4e}]")
+    return 100.0 * float(np.mean(duties))
+
+
+def start_time(t, v, level, t_enable, tol=0.02):
+    """Time from t_enable to the first rising crossing of level after which every period stays within
+    tol of the settled period (the mean of the last four). Fewer than six rising edges: ValueError."""
+    rise = wave.crossings(t, v, level, "rise")
+    rise = rise[rise > t_enable]
+    if rise.size < 6:
+        raise ValueError(f"the ring gave {rise.size} rising edges after enable")
+    periods = np.diff(rise)
+    settled = periods[-4:].mean()
+    off = np.nonzero(np.abs(periods / settled - 1.0) > tol)[0]
+    first = 0 if off.size == 0 else off[-1] + 1
+    if first >= periods.size - 3:
+        raise ValueError("the period never settled after enable")
+    return float(rise[first] - t_enable)
+
+
 def linear_period_residual(table):
     """Largest deviation (in % of the period) of the period-vs-C table from the line through C=16 and
     C=31 (the estimator's line)."""
@@ -267,8 +352,6 @@ def linear_period_residual(table):
     line = t[16] + slope * (np.arange(32) - 16)
     return float(100.0 * np.max(np.abs(t - line) / t))
 
-
-# ---------------------------------------------------------------- reusable measurements (simulate)
 
 def coarse_table(r, f_code, name="dco_coarse", folder=None, up=0):
     """The 32-point coarse table of range r at fine code f_code (Hz, C = 0..31), measured on

@@ -1,6 +1,3 @@
-"""Tuning curves of the DCO from the dco bench's dco_tables.json: band (F=0..127) of every coarse code,
-per range. Usage: python3 tools/azq/plot_dco.py build/.../dco_tables.json doc/img/dco_tuning_tt.png"""
-
 import json
 import sys
 
@@ -35,5 +32,5 @@ def plot(tables, png):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit(__doc__)
+        sys.exit("usage: python3 tools/azq/plot_dco.py RUN/dco_tables.json PNG")
     plot(json.load(open(sys.argv[1])), sys.argv[2])
