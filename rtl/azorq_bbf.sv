@@ -90,9 +90,9 @@ module azorq_bbf #(
   end
 
   // landing trim
-  // Until the stored step has been measured a carry lands up to 2 LSB off, and the integral alone
-  // takes a 10-15 ps excursion to remove that. A run of equal signs right after a carry moves the
-  // integral one more LSB in the run's direction, once; the gains stay as they are.
+  // until the stored step has been measured a carry lands up to 2 LSB off, which the integral alone
+  // removes only with a 10-15 ps excursion, so a run of equal signs right after a carry moves the
+  // integral one more LSB in the run's direction, once. the gains stay as they are.
   logic [5:0] trim_age;
   logic [3:0] trim_run;
   logic [1:0] trims;
@@ -192,8 +192,8 @@ module azorq_bbf #(
   end
 
   // stored step, from the integral's mean after a carry in tracking
-  // The mean is taken over cycles 16..47 after the carry, once the integral has taken up the error
-  // of the landing; a new carry or a reload restarts the measurement.
+  // the mean is taken over cycles 16..47 after the carry, once the integral has taken up the error
+  // of the landing. a new carry or a reload restarts the measurement.
   logic [5:0]  meas_cnt;
   logic        meas_on, meas_up;
   logic [IW-1:0] landing;

@@ -1,5 +1,5 @@
 // vlnggen reorders ports, so the logic crosses into ngspice as one input and one output vector.
-// The tracking gain is 1/8 LSB a cycle.
+// the tracking gain is 1/8 LSB a cycle.
 module azorq_cosim (
   input  logic [26:0] din,
   output logic [24:0] dout

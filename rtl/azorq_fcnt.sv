@@ -31,7 +31,7 @@ module azorq_fcnt #(
   end
 
   // window on the falling edge
-  // In lock the DIV edge sits at the rising edge, so the window boundary is 2 ns away from it and the
+  // in lock the DIV edge sits at the rising edge, so the window boundary is 2 ns away from it and the
   // monitor's count is exact unless a cycle slipped.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -60,7 +60,7 @@ module azorq_fcnt #(
   logic          crst_n;
 
   // abort clears this side too, so a window cut short by a disable never returns a stale count.
-  // abort comes straight from a flip-flop, so it is safe as an asynchronous clear.
+  // it comes straight from a flip-flop, so it is safe as an asynchronous clear.
   assign crst_n = rst_n && !abort;
 
   always_ff @(posedge cclk or negedge crst_n) begin

@@ -46,9 +46,9 @@ module azorq_lock #(
     end
   end
 
-  // A carry lands up to two fine LSB off until the stored step has been measured, and the integral
-  // takes runs of 27 to 32 signs to remove that, so the run limit is doubled for a while after it.
-  // A real loss of lock still shows in the slip monitor.
+  // until the stored step has been measured a carry can land 2 LSB off, and removing that takes runs
+  // of up to 32 signs, so the run limit is doubled for a while after a carry. a real loss of lock
+  // still shows in the slip monitor.
   assign run_limit = (32'(since_carry) < CARRY_HOLD) ? 7'(2 * RUN_LOL) : 7'(RUN_LOL);
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -70,8 +70,8 @@ module azorq_lock #(
       end
       last_up <= up;
       if (run > max_run) max_run <= run;
-      // A run counts only once locked, since pulling in a start-up phase error takes runs of 30.
-      // The first window may open before the divider runs, so a slip or a rail counts only after it.
+      // a run counts only once locked, since pulling in a start-up phase error takes runs of 30.
+      // the first window may open before the divider runs, so a slip or a rail counts only after it.
       if (locked && (run >= run_limit)) lol <= 1'b1;
       if (armed && at_rail)               lol <= 1'b1;
 

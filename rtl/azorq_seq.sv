@@ -153,8 +153,7 @@ module azorq_seq #(
                 if (cdone) begin
                   ph <= 2'd0; tmr <= '0;
                   unique case (st)
-                    // slowest range first: the first whose full-load count reaches 5/8 of the
-                    // target, so the target sits near mid-code and the midscale count stays below it
+                    // slowest range first, the first whose full-load count reaches 5/8 of the target
                     S_RANGE: begin
                       if ((14'(ccount) * 14'd8 >= 14'(m_reg) * 14'd20) || (r == 2'd3)) st <= S_CNT31;
                       else r <= r + 2'd1;

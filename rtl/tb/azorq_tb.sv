@@ -19,7 +19,7 @@ module azorq_tb;
   always #2000 clk = ~clk;
 
   // dco from the measured tables
-  // Period is linear in F between the F = 0 and F = 127 tables. With step_lsb set, the fine slope is
+  // period is linear in F between the F = 0 and F = 127 tables. with step_lsb set, the fine slope is
   // instead one coarse step in step_lsb codes, to place the true step where a case needs it.
 `include "azorq_dco_tables.svh"
 
@@ -82,7 +82,7 @@ module azorq_tb;
   end
 
   // divider: f/M, or f/4 while counting
-  // Above 5.5 GHz it swallows every second input edge, as a divider past its limit may.
+  // above 5.5 GHz it swallows every second input edge, as a divider past its limit may.
   int mc = 0;
   logic d2 = 1'b0, divr = 1'b0;
   always @(posedge p1) begin
@@ -204,7 +204,7 @@ module azorq_tb;
     end
   endtask
 
-  // enable and start, count reference cycles to the lock flag
+  // enable and start
   task automatic enable_and_start(input int mm);
     m = 5'(mm);
     rst_n = 1'b1;

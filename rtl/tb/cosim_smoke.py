@@ -1,7 +1,3 @@
-"""Check the d_cosim load-and-run deck (rtl/tb/cosim_smoke.sp): decode the logic's outputs after each
-REFCK rising edge and require the preset start (TRACK, R = 2, C = 16, F = 64, dco_en = 1), a falling
-code while UP = 1 (first 200 ns) and a rising code after, at 1/8 LSB a cycle. Prints the code trace
-and the clk-to-output latency; exits non-zero on any failure."""
 import sys
 
 rows = []

@@ -1,6 +1,5 @@
 * Azorq logic in d_cosim (Verilator): load-and-run check of build/logic/azorq_cosim.so
-* Run from build/logic (the model loads ./azorq_cosim.so). Preset start at R = 2, C = 16, F = 64;
-* UP = 1 for 200 ns (the DCO is late: the code must fall), then UP = 0 (the code must rise).
+* run from build/logic, since the model loads ./azorq_cosim.so
 
 .param vh=0.7
 
