@@ -17,17 +17,19 @@ TABLE_CODES = (0, 8, 16, 24, 31)           # the line's curvature is smooth betw
 LOOP_CODES = (0, 16, 31)                    # the loop needs the range search and the operating code
 DCO_STEP = 2e-12                            # largest step of the transistor DCO runs
 FRONT_STEP = 1e-12
+METHOD = "gear"                             # trap stopped the DCO's held codes and the settling run
 SUPPLY_STEP_V = 0.005
 
 # cold starts: (M, DCO starting phase in cycles, table scale); the scale moves each count's residual
 # by a third of a count of 128
-COLD = [(12, 0.0, 1.0), (13, 1.37, 0.9974), (14, 2.71, 1.0026), (15, 0.0, 0.9974), (16, 0.0, 1.0),
-        (17, 1.37, 1.0026), (18, 2.71, 1.0), (12, 2.71, 1.0026), (16, 1.37, 0.9974), (18, 0.0, 0.9974)]
-T_COLD = 2.4e-6                             # enable to the end of a cold start
+COLD = [(12, 0.0, 1.0), (13, 1.37, 0.9974), (14, 2.71, 1.0026), (15, 1.37, 1.0026), (16, 0.0, 1.0),
+        (17, 2.71, 0.9974), (18, 0.0, 1.0026), (16, 2.71, 0.9974)]
+T_COLD = 3.0e-6                             # enable to the end of a cold start
 T_PRESET = 1.6e-6                           # a preset run, from its first aligned reference edge
 RIPPLE_V, RIPPLE_HZ = 0.005, 1e6
 CARRY_DRIFT_AT = 0.5e-6                     # the supply starts to drift here, after the lock flag
-CARRY_RATE = 8e6 / 1e-6                     # Hz/s of DCO drift: under half the tracking slew at Ki 1/8
+CARRY_RATE = 12e6 / 1e-6                    # Hz/s of DCO drift: about half the tracking slew at Ki 1/8
+CARRY_LSB = 14                              # drift in fine LSB: from F = 8 past the window's floor
 
 LOAD_PULSES = (0.2e-9, 0.6e-9, 1.0e-9, 1.4e-9)   # release the logic's reset and load the preset
 REF_EDGE = 30e-12                           # reference source's 0-100 % edge
@@ -35,8 +37,8 @@ START_PE = 15e-12                           # settling run: DCO late by this muc
 AGREE_STEP = 8                              # fine LSB
 AGREE_CYCLES = 10
 KI_TRACK = 1 / 8                            # the co-simulated logic's tracking Ki (LSB a cycle)
-T_SETTLE = 1.4e-6                           # settling run, from its first sampling edge
-SETTLE_STEP = 2e-12
+T_SETTLE = 1.6e-6                           # settling run, from its first sampling edge
+SETTLE_STEP = 1e-12                         # the refrx's snap through 50 ohm stopped 2 ps runs
 DECK_STEP = 2e-12
 PASS1_END = 7.0e-9
 PASS1_SETTLED = 3.0e-9                      # the preset code has reached the DCO and its plates settled
@@ -105,7 +107,7 @@ def dco_deck(segs, vdd, t_end, name, divider):
         lines += ["Nl1n o1 P1 0 0 nmos_lvt l=20n nfin=2", "Nl1p o1 P1 vdd vdd pmos_lvt l=20n nfin=2",
                   "Cwo1 o1 0 {1f*cscale*wire}"]
     lines += [f".ic v(P0)=0 v(P4)={vdd:.4g}",
-              ".option method=trap gminsteps=0",
+              f".option method={METHOD} gminsteps=0",
               f".tran 1p {t_end:.6e} 0 {DCO_STEP:.3g} uic",
               ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {name}.dat " + " ".join(saved), f"echo {spice.DONE_MARK}", ".endc", ".end"]
@@ -132,7 +134,7 @@ def measure_dco(folder, table_codes, every_range):
     delays. every_range: the fine gain of every range too; otherwise the operating range's stands for
     the others, scaled by their coarse step, as does its proportional step always."""
     vdd = float(os.environ["SIGNOFF_VDD"])
-    fast, _ = hold_codes(folder, [((r, 0, 0, 1), 0.55e-9, 1.0, 1.2) for r in range(4)], "dco_fast")
+    fast, _ = hold_codes(folder, [((r, 0, 0, 1), 0.45e-9, 1.0, 1.2) for r in range(4)], "dco_fast")
     t0 = {s.r: 1 / s.freq for s in fast}
 
     def guess(r, c):
@@ -166,7 +168,7 @@ def measure_dco(folder, table_codes, every_range):
     if r4 is None:
         raise ValueError("no range reaches 4 GHz")
     t4 = 1.1 / F_TARGET
-    plan = [((r4, c4, 32, 0), t4, 2.0, 4.0), ((r4, c4, 96, 0), t4, 0.0, 12.0)]
+    plan = [((r4, c4, 32, 0), t4, 2.0, 4.0), ((r4, c4, 96, 0), t4, 0.0, 10.0)]
     plan += [((r4, c4, 64, u), t4, 1.5, 3.0) for u in (1, 0)]
     if every_range:
         plan += [((r4, c4, 64, 0, dv), t4, 1.5, 4.0) for dv in (-SUPPLY_STEP_V, SUPPLY_STEP_V)]
@@ -188,7 +190,7 @@ def measure_dco(folder, table_codes, every_range):
             prop[r] = (got[r, 16, 0, 1], dfp * ratio)
     local = {"r": r4, "c": c4, "f": 32, "freq": segs[0].freq}
     log(f"code nearest 4 GHz: R {r4} C {c4}; local K_F {k_local / 1e6:.4f} MHz/LSB, Df_P {dfp / 1e6:.4f} MHz, "
-        f"supply {ksup * F_TARGET / 1e12:.3f} MHz/mV, plate settling {tplate * 1e12:.1f} ps")
+        f"supply {ksup * F_TARGET / 1e9:.3f} MHz/mV, plate settling {tplate * 1e12:.1f} ps")
 
     t = w["time"]
     p1 = wave.crossings(t, w["v(P1)"], vdd / 2, "rise")
@@ -229,7 +231,7 @@ def frontend_deck(vdd, divr_edge, offsets, t_end):
              "Nlup lu up vdd vdd pmos_lvt l=20n nfin=1"]
     for node in ("in", "ck", "d", "db", "up", "upb"):
         lines.append(f"Cw{node} {node} 0 {{1f*cscale*wire}}")
-    lines += [".option method=trap gminsteps=0",
+    lines += [f".option method={METHOD} gminsteps=0",
               f".tran 1p {t_end:.4e} 0 {FRONT_STEP:.3g}",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata frontend.dat v(ck) v(up)", f"echo {spice.DONE_MARK}", ".endc", ".end"]
@@ -288,7 +290,7 @@ def behavioural_front(fit, points):
 def cold_start(work, fit, m, phase0, scale):
     folder = work / f"cold_m{m}_p{phase0:g}_s{scale:g}"
     card = card_for(fit, phase0, scale)[0]
-    t_en = 20e-9
+    t_en = 40e-9                                # enable waits until M is registered after reset
     t_end = t_en + T_COLD
     front = behavioural_front(fit, model.reference_points(1e-9, fit["vdd"], t_end))
     start = time.time()
@@ -355,7 +357,7 @@ def carry_run(work, fit):
         raise model.ModelError(f"the carry run needs a table scale of {scale}")
     card, table, tf, _ = card_for(fit, scale=scale)
     code = (r, c, 8)
-    drift_hz = 20 * fit["k_f"]
+    drift_hz = CARRY_LSB * fit["k_f"]
     drift_v = drift_hz / target / fit["ksup"]
     t_drift = drift_hz / CARRY_RATE
     folder = work / "carry"
@@ -469,13 +471,34 @@ def refin_points(loading, aligned, vdd, t_end):
     return points
 
 
+def settle_length(work, fit, card, code, pe_events):
+    """How long the settling run must go: the same start on the behavioural frontend gives the lock
+    flag's time and the limit cycle, and the transistor run goes on to three periods after it."""
+    folder = work / "settle_model"
+    t_first, _ = aligned_run(folder, fit, card, M_NOMINAL, code, pe_events, T_SETTLE, ModelFront(fit))
+    vcd = model.read_vcd(folder / "azq_events.vcd")
+    t_lock = loop.lock_flag_time(*vcd["lock"])
+    model.prune(folder)
+    if t_lock is None:
+        log("settling run: the behavioural frontend shows no lock flag; the run takes its longest length")
+        return T_SETTLE
+    ref = model.rises(vcd, "refck")
+    ref = ref[(ref >= t_lock) & (ref < ref[-1])]
+    period = loop.limit_cycle_period(ref, model.phase_error(ref, model.rises(vcd, "divr")))
+    length = min(t_lock - t_first + 3 * period + 0.05e-6, T_SETTLE)
+    log(f"settling run: on the behavioural frontend the lock flag rises at {(t_lock - t_first) * 1e6:.3f} us "
+        f"with a {period * 1e9:.0f} ns limit cycle, so the transistor run lasts {length * 1e6:.3f} us")
+    return length
+
+
 def settling_run(work, fit, code):
     """Run 1: the fitted DCO and divider with the transistor refrx and bbpd and the logic, from the
     logic's own code with the DCO late, until the lock flag and two limit-cycle periods after it."""
     card = card_for(fit)[0]
-    pe_events = START_PE - fit["divr_edge"] / 2 - 1e-12     # DIVR's bridge ramp and REFCK's bridge
+    pe_events = START_PE - pe_shift(fit)                     # DIVR's bridge ramp and REFCK's bridge
+    length = settle_length(work, fit, card, code, START_PE)
     folder = work / "settle"
-    t_first, edges = aligned_run(folder, fit, card, M_NOMINAL, code, pe_events, T_SETTLE, TransistorFront(fit),
+    t_first, edges = aligned_run(folder, fit, card, M_NOMINAL, code, pe_events, length, TransistorFront(fit),
                                  t_max=SETTLE_STEP)
     vcd = model.read_vcd(folder / "azq_events.vcd")
     ref = model.rises(vcd, "refck")
@@ -541,7 +564,7 @@ def top_deck(code, refin, t_end, tag, vdd, save=DECK_SAVE):
     analog_in = [f"a_{pin}" for pin in TOP_CODES if pin in drive]
     digital_out = [f"d_{drive[pin]}" for pin in TOP_CODES if pin in drive]
     lines = [spice.deck_head(f"Azorq loop top on transistors, {tag}", ["analog/azorq.sp"]).rstrip(),
-             ".option method=trap gminsteps=0",
+             f".option method={METHOD} gminsteps=0",
              "Vdd VDD 0 {vdd}",
              f"Vref REFSRC 0 {model.pwl(refin)}",
              "Rref REFSRC REFIN 50",

@@ -48,13 +48,12 @@ module azq_dco(VDD, VSS, EN, R0, R1, C0, C1, C2, C3, C4, F0, F1, F2, F3, F4, F5,
     parameter real cph = 1p;
     parameter real gph = 1e-18;       // defines the phase at DC only
 
-    integer r, c, fc, up, en;
-    real tc, tf, tp, per, f, vs, x;
+    integer r, c, fc, en;
+    real tc, tf, tp, per, f, vs, x, upc;
 
     analog begin
         vs = V(VDD, VSS);
         en = V(EN, VSS) > vth;
-        up = V(UP, VSS) > vth;
         r  = (V(R0, VSS) > vth) + 2 * (V(R1, VSS) > vth);
         c  = (V(C0, VSS) > vth) + 2 * (V(C1, VSS) > vth) + 4 * (V(C2, VSS) > vth)
            + 8 * (V(C3, VSS) > vth) + 16 * (V(C4, VSS) > vth);
@@ -106,7 +105,9 @@ module azq_dco(VDD, VSS, EN, R0, R1, C0, C1, C2, C3, C4, F0, F1, F2, F3, F4, F5,
 
         // code period in ps on node tq, lagging by the plates' settling
         I(tq) <+ ddt(tplate * V(tq)) + V(tq) - (tc + fc * tf) * 1e12;
-        per = V(tq) * 1e-12 + (1 - up) * tp;
+        // UP comes from a transistor latch in some decks: a step in it would stall Newton at the threshold
+        upc = 0.5 * (1.0 + tanh((V(UP, VSS) - vth) / 0.02));
+        per = V(tq) * 1e-12 + (1 - upc) * tp;
         f = en * (1.0 + ksup * (vs - vnom)) / per;
 
         I(ph) <+ cph * ddt(V(ph)) - cph * f + gph * V(ph);

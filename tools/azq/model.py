@@ -177,6 +177,13 @@ def front_transistors(refin_points, divr_edge):
     transistor divider's edges; UP and UPB carry the DCO's bank gates and the logic's input inverter.
     Analog nodes are named apart from the digital ones, since SPICE names are case-blind."""
     return "\n".join([
+        ".subckt pll_buffer VDD VSS A Y",
+        "Nn1 m A VSS VSS nmos_lvt l=20n nfin=1",
+        "Np1 m A VDD VDD pmos_lvt l=20n nfin=1",
+        "Nn2 Y m VSS VSS nmos_lvt l=20n nfin=2",
+        "Np2 Y m VDD VDD pmos_lvt l=20n nfin=2",
+        "Cm m VSS {0.15f*cscale*wire}",
+        ".ends pll_buffer",
         "Vdd vdd 0 {vdd}",
         f"Vref refsrc 0 {pwl(refin_points)}",
         "Rref refsrc refin 50",
@@ -184,20 +191,28 @@ def front_transistors(refin_points, divr_edge):
         "Cwck ck_a 0 {1f*cscale*wire}",
         "Nlcn lck ck_a 0 0 nmos_lvt l=20n nfin=1 $ logic clock input",
         "Nlcp lck ck_a vdd vdd pmos_lvt l=20n nfin=1",
-        "aref [ck_a] [refck] azq_a2d",
+        "Nlcn2 lck2 lck 0 0 nmos_lvt l=20n nfin=1",
+        "Nlcp2 lck2 lck vdd vdd pmos_lvt l=20n nfin=1",
+        "aref [lck2] [refck] azq_a2d",
         f".model azq_divout dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f "
         f"t_rise={divr_edge:.6e} t_fall={divr_edge:.6e}",
-        "adivr [divr divrb] [DIVRA DIVRBA] azq_divout",
+        "adivr [divr divrb] [dra drba] azq_divout",
+        "Xbdr vdd 0 dra DIVRA pll_buffer $ a bridge enters through two inverters of ours",
+        "Xbdrb vdd 0 drba DIVRBA pll_buffer",
         "CwDIVR DIVRA 0 {1f*cscale*wire}",
         "CwDIVRB DIVRBA 0 {1f*cscale*wire}",
         "Xbbpd vdd 0 ck_a DIVRA DIVRBA upa UPBA bbpd",
         "CwUP upa 0 {1f*cscale*wire}",
         "CwUPB UPBA 0 {1f*cscale*wire}",
-        "Nupl 0 upa 0 0 nmos_lvt l=20n nfin=16 $ the DCO's bank gates on UP",
-        "Nupbl 0 UPBA 0 0 nmos_lvt l=20n nfin=16 $ and on UPB",
+        "Nupln ul upa 0 0 nmos_lvt l=20n nfin=8 $ the DCO's bank gates on UP, 16 fins",
+        "Nuplp ul upa vdd vdd pmos_lvt l=20n nfin=8",
+        "Nupbn ubl UPBA 0 0 nmos_lvt l=20n nfin=8 $ and on UPB",
+        "Nupbp ubl UPBA vdd vdd pmos_lvt l=20n nfin=8",
         "Nlun lup0 upa 0 0 nmos_lvt l=20n nfin=1 $ logic input",
         "Nlup lup0 upa vdd vdd pmos_lvt l=20n nfin=1",
-        "aupd [upa] [up] azq_a2d",
+        "Nlun2 lup2 lup0 0 0 nmos_lvt l=20n nfin=1",
+        "Nlup2 lup2 lup0 vdd vdd pmos_lvt l=20n nfin=1",
+        "aupd [lup2] [up] azq_a2d",
     ]) + "\n"
 
 

@@ -448,3 +448,42 @@ Each entry: symptom, cause, fix.
 - Symptom: the reset test did not build: "This assignment requires an explicit cast".
 - Cause: Icarus does not take a conditional expression of two enum values into an enum variable.
 - Fix: if and else.
+
+## DCO revision 3 design failures
+
+### Stacked slices too weak at first sizing
+- Symptom: at ss range 3 reached only 3.69 GHz at C = 0 (24-fin base slice, 30 fF fixed load), and one
+  range spanned 2.6x over C where about 2.1x was aimed at (scratch probe, schematic).
+- Cause: a tri-state slice (enable devices at the rails) drives about half as hard as a plain inverter
+  of the same input fins, and the ring's own node capacitance came out near 10 fF, so the coarse bank
+  outweighed the rest of the node.
+- Fix: every slice and the fixed load scaled up, the coarse unit step lowered against the fixed load.
+
+### Fast corner above 3.0 GHz at full load
+- Symptom: with ranges about x1.3 apart the slowest code at ff ran at 3.08 GHz, above the 3.0 GHz bar.
+- Cause: the spread over corners is about 2.9x at full load (cscale alone gives 1.5x), and four ranges of
+  x1.3 times about 2.0x within a range cover only 4.4x.
+- Fix: ranges x1.35 apart and a smaller base slice, so the union spans about 5.5x at every corner.
+
+### Time step collapse on the bench's EN driver
+- Symptom: "Timestep too small" (timestep 5e-24, trouble with node xdrven.m) at tt and ff with a 4 ps
+  largest step, with trap and with gear, with and without uic, and at 3 ps with gear; rshunt = 1e10
+  only delayed it.
+- Cause: not found. The node is the static inner node of the two-inverter driver on EN, which sits at
+  VSS for the whole run.
+- Fix: 2 ps largest step and gear at every corner, which runs through everywhere; the bench pays about
+  twice the CPU time of a 4 ps step.
+
+### KLU slower than the default solver
+- Symptom: the range probe took 310 s with `.option klu` against 240 s with the default sparse solver at
+  tt.
+- Cause: the matrix is small next to the cost of evaluating about 600 BSIM-CMG devices a step.
+- Fix: the default solver is kept.
+
+### Table window missed a full period at ff
+- Symptom: the bench stopped with "no full period in the window" at ff, R = 0, C = 1, F = 127, with the
+  window cut to 1.05 guessed periods.
+- Cause: the rising and falling edges of P0, P2, P4 and P6 fall at only four distinct times a period
+  (a rise of P4 is a fall of P0), so a window needs 1.25 periods, not the 1.125 that eight distinct
+  edge times would need.
+- Fix: periods are read from all eight nodes, and the window stays at 1.2 guessed periods.
