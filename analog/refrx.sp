@@ -9,8 +9,8 @@ NP1 px IN VDD VDD pmos_lvt l=20n nfin=4 $ upper pull-up of the stack
 NP2 sy IN px VDD pmos_lvt l=20n nfin=4 $ lower pull-up; 4 fins against NPF sets the falling trip point
 NN2 sy IN nx VSS nmos_lvt l=20n nfin=4 $ upper pull-down; 4 fins against NNF sets the rising trip point
 NN1 nx IN VSS VSS nmos_lvt l=20n nfin=4 $ lower pull-down of the stack
-NPF px sy VSS VDD pmos_lvt l=20n nfin=1 $ feedback: holds px low while sy is low (raises nothing, lowers the falling trip)
-NNF nx sy VDD VSS nmos_lvt l=20n nfin=1 $ feedback: holds nx high while sy is high (raises the rising trip)
+NPF px sy VSS VDD pmos_lvt l=21n nfin=1 $ feedback: holds px low while sy is low (lowers the falling trip); 21 nm keeps ss at -40 C under 100 mV
+NNF nx sy VDD VSS nmos_lvt l=21n nfin=1 $ feedback: holds nx high while sy is high (raises the rising trip); 21 nm as NPF
 * Two inverters give a sharp REFCK edge into the BBPD clock (about 0.8 fF), the logic clock input and
 * wire (3 fF): a fast CK edge keeps the BBPD's sampling instant close to CK's crossing at every corner.
 NP3 sb sy VDD VDD pmos_lvt l=20n nfin=3 $ first buffer: fan-out 4 into the output stage

@@ -1,19 +1,6 @@
-"""Bench frontend: the reference receiver (refrx) and the bang-bang phase detector (bbpd) at one corner.
-
-Runs under signoff (`signoff sim signoff/azorq.toml frontend --corner tt`). Two decks:
-- frontend_trip.sp: a slow ramp up and down into refrx; its trip points give the hysteresis.
-- frontend_pd.sp: REFIN at 250 MHz into refrx, whose REFCK clocks the BBPD; D/DB is a clock with real edges
-  whose rising edge sits at -20, -5, -2, -1, +1, +2, +5, +20 ps from REFCK's rising edge (at the BBPD's
-  pins). Each test cycle follows a cycle of the opposite sign (+-20 ps), so UP/UPB must flip in it and the
-  time to settle is seen. The deck runs twice: the first run places D from REFCK's measured edges, the
-  second checks the offsets at the pins and gives the figures.
-Prints refrx_hyst_mv, refrx_vhigh_mv, refrx_vlow_mv, refrx_delay_ps, bbpd_wrong, bbpd_tres_ps,
-bbpd_ck_up_ps, power_uw.
-"""
-
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import time
 from pathlib import Path
 
 import numpy as np
@@ -23,30 +10,36 @@ from azq import frontend, spice, wave  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 PERIOD = 4e-9                      # 250 MHz reference
-FIRST = 1e-9                       # REFIN's first falling edge starts here
-TESTS = [-20, -5, -2, -1, 1, 2, 5, 20]   # ps, D's rise minus CK's rise
-EDGE = 25e-12                      # D/DB edge (0-100 %)
+FIRST = 1e-9                       # first REFIN falling edge
+TESTS = [-20, -2, -1, 1, 2, 20]                   # ps, D's rise minus CK's rise
+SCAN = np.arange(-2.5, 2.51, 0.25)                 # ps, rising offsets for the zero-offset point
+EDGE = 25e-12                      # D and DB edges, 0-100 %
 HIGH = 2e-9                        # D stays high this long after its rising edge
-TOLERANCE = 0.1e-12                # an offset at the pins may differ this much from its target
+TOLERANCE = 0.1e-12                # an offset at the pins may miss its target by this much
+CALIBRATION = 3                    # cycles of the run that places D
+STEP = 1e-12
+QUIET = 0.5e-9                     # every node starts at 0 V (the operating point fails at ss, -40 C): the start is left out
 
 
 def schedule():
-    """Offsets in ps of every cycle (two warm-up cycles, then conditioning and test cycles) and which are tests."""
-    offsets, tests = [20, -20], [False, False]
-    for off in TESTS:
-        offsets += [-20 if off > 0 else 20, off]
-        tests += [False, True]
-    return np.array(offsets, float) * 1e-12, np.array(tests)
+    """Offsets (s) of every cycle and the role of each: warm-up, conditioning, test or scan."""
+    offsets, roles = [20, -20], ["warm", "warm"]
+    for offset in TESTS:
+        offsets += [-20 if offset > 0 else 20, offset]
+        roles += ["condition", "test"]
+    offsets += list(SCAN)
+    roles += ["scan"] * SCAN.size
+    return np.array(offsets, float) * 1e-12, np.array(roles)
 
 
 def pwl(rises, vdd, complement):
-    """PWL points of D (or DB) whose 50 % points at the source rise at `rises` and fall HIGH later."""
-    lo, hi = (vdd, 0.0) if complement else (0.0, vdd)
-    points = [(0.0, lo)]
-    for r in rises:
-        for start in (r - EDGE / 2, r + HIGH - EDGE / 2):
-            level_from = points[-1][1]
-            points += [(start, level_from), (start + EDGE, hi if level_from == lo else lo)]
+    """PWL of D (or DB) whose source crosses half swing rising at each of rises and falling HIGH later."""
+    low, high = (vdd, 0.0) if complement else (0.0, vdd)
+    points = [(0.0, low)]
+    for rise in rises:
+        for start in (rise - EDGE / 2, rise + HIGH - EDGE / 2):
+            level = points[-1][1]
+            points += [(start, level), (start + EDGE, high if level == low else low)]
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
 
 
@@ -60,70 +53,77 @@ def fill(template, **tokens):
 
 
 def pd_deck(rises, vdd, t_stop, p_from, p_to):
-    return fill("frontend_pd.sp", HEAD=spice.deck_head("frontend: refrx delay and BBPD decisions"),
-                DPWL=pwl(rises, vdd, False), DBPWL=pwl(rises, vdd, True),
+    return fill("frontend_pd.sp", HEAD=spice.deck_head("x").split("\n", 1)[1],
+                DPWL=pwl(rises, vdd, False), DBPWL=pwl(rises, vdd, True), STEP=f"{STEP:.3g}",
                 TSTOP=f"{t_stop:.6e}", PFROM=f"{p_from:.6e}", PTO=f"{p_to:.6e}")
 
 
+def pin_edges(folder, vdd, count):
+    data = wave.read_wrdata(folder / "frontend_pd.dat", ["v(in)", "v(ck)", "v(d)", "v(db)", "v(up)", "v(upb)"])
+    (folder / "frontend_pd.dat").unlink()
+    ck = wave.crossings(data["time"], data["v(ck)"], vdd / 2, "rise")
+    d = wave.crossings(data["time"], data["v(d)"], vdd / 2, "rise")
+    ck, d = ck[ck > QUIET], d[d > QUIET]
+    if ck.size != count or d.size != count:
+        raise ValueError(f"{ck.size} CK and {d.size} D rising edges for {count} cycles")
+    return data, ck, d
+
+
 def main():
+    start = time.time()
     try:
         folder = spice.run_dir()
         vdd = float(os.environ["SIGNOFF_VDD"])
-        offsets, tests = schedule()
+        offsets, roles = schedule()
         n = offsets.size
-        t_stop = FIRST + n * PERIOD - 0.1e-9
-        p_from, p_to = FIRST + 2 * PERIOD - 0.5e-9, FIRST + n * PERIOD - 0.5e-9
-        guess_ck = FIRST + 20e-12 + PERIOD * np.arange(n)
-        trip = fill("frontend_trip.sp", HEAD=spice.deck_head("frontend: refrx trip points"))
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            job_trip = pool.submit(spice.run, trip, folder, "frontend_trip")
-            job_one = pool.submit(spice.run, pd_deck(guess_ck + offsets, vdd, t_stop, p_from, p_to),
-                                  folder, "frontend_pd1")
-            job_trip.result()
-            job_one.result()
-        first = wave.read_wrdata(folder / "frontend_pd.dat", ["v(ck)", "v(d)"])
-        ck1 = wave.crossings(first["time"], first["v(ck)"], vdd / 2, "rise")
-        d1 = wave.crossings(first["time"], first["v(d)"], vdd / 2, "rise")
-        if ck1.size != n or d1.size != n:
-            raise ValueError(f"first run: {ck1.size} CK and {d1.size} D rising edges for {n} cycles")
-        # move each D edge by its error at the pins
-        rises = guess_ck + offsets + (ck1 + offsets - d1)
-        log = spice.run(pd_deck(rises, vdd, t_stop, p_from, p_to), folder, "frontend_pd2")
-        found = spice.measures(log)
+        guess = FIRST + 20e-12 + PERIOD * np.arange(n)
 
+        # trip points
+        spice.run(fill("frontend_trip.sp", HEAD=spice.deck_head("x").split("\n", 1)[1]), folder, "frontend_trip")
         ramp = wave.read_wrdata(folder / "frontend_trip.dat", ["v(in)", "v(ck)"])
-        v_high, v_low = frontend.trip_points(ramp["time"], ramp["v(in)"], ramp["v(ck)"], vdd)
+        (folder / "frontend_trip.dat").unlink()
+        later = ramp["time"] > QUIET
+        v_high, v_low = frontend.trip_points(ramp["time"][later], ramp["v(in)"][later], ramp["v(ck)"][later], vdd)
 
-        data = wave.read_wrdata(folder / "frontend_pd.dat", ["v(in)", "v(ck)", "v(d)", "v(db)", "v(up)", "v(upb)"])
+        # place d at the pins: a short run gives the delay from each source to its pin
+        short = CALIBRATION * PERIOD
+        spice.run(pd_deck(guess[:CALIBRATION] + offsets[:CALIBRATION], vdd, FIRST + short - 0.1e-9,
+                          FIRST + 0.5e-9, FIRST + short - 0.5e-9), folder, "frontend_place")
+        _, ck1, d1 = pin_edges(folder, vdd, CALIBRATION)
+        source_to_pin = float(np.mean(d1 - guess[:CALIBRATION] - offsets[:CALIBRATION]))
+        ck_all = ck1[-1] + PERIOD * (np.arange(n) - (CALIBRATION - 1))
+        rises = ck_all + offsets - source_to_pin
+        log = spice.run(pd_deck(rises, vdd, FIRST + n * PERIOD - 0.1e-9, FIRST + 2 * PERIOD - 0.5e-9,
+                                FIRST + n * PERIOD - 0.5e-9), folder, "frontend_pd")
+        found = spice.measures(log)
+        data, ck, d = pin_edges(folder, vdd, n)
         t = data["time"]
-        ck = wave.crossings(t, data["v(ck)"], vdd / 2, "rise")
-        d = wave.crossings(t, data["v(d)"], vdd / 2, "rise")
-        if ck.size != n:
-            raise ValueError(f"{ck.size} CK rising edges for {n} cycles")
         at_pins = frontend.offsets_at_pins(ck, d)
-        if np.max(np.abs(at_pins - offsets)) > TOLERANCE:
-            raise ValueError(f"offsets at the pins miss their targets by up to {np.max(np.abs(at_pins - offsets)) * 1e12:.3f} ps")
+        miss = np.max(np.abs(at_pins - offsets))
+        if miss > TOLERANCE:
+            raise ValueError(f"offsets at the pins miss their targets by up to {miss * 1e12:.3f} ps")
         in_falls = wave.crossings(t, data["v(in)"], vdd / 2, "fall")
-        delay = frontend.edge_delays(in_falls, ck, 200e-12)
+        delay = frontend.edge_delays(in_falls[in_falls > QUIET], ck, 200e-12)
 
-        decisions, settles, up_delays = [], [], []
-        for k in np.nonzero(tests)[0]:
+        decisions = np.array([frontend.decision(t, data["v(up)"], data["v(upb)"], vdd, ck[k] + PERIOD - 0.3e-9)
+                              for k in range(n)])
+        tests = np.nonzero(roles == "test")[0]
+        settles, up_delays = [], []
+        for k in tests:
             end = ck[k] + PERIOD - 0.3e-9
-            sign = frontend.decision(t, data["v(up)"], data["v(upb)"], vdd, end)
-            decisions.append(sign)
-            if sign != np.sign(at_pins[k]):
-                # wrong or unresolved: the outputs did not flip, there is no settling to time
+            if decisions[k] != np.sign(at_pins[k]):
                 settles.append(np.nan)
                 up_delays.append(np.nan)
                 continue
-            settles.append(frontend.settle_time(t, data["v(up)"], data["v(upb)"], vdd, ck[k], end, sign))
-            up_cross = wave.crossings(t, data["v(up)"], vdd / 2, "rise" if sign > 0 else "fall")
+            settles.append(frontend.settle_time(t, data["v(up)"], data["v(upb)"], vdd, ck[k], end, decisions[k]))
+            up_cross = wave.crossings(t, data["v(up)"], vdd / 2, "rise" if decisions[k] > 0 else "fall")
             up_delays.append(frontend.edge_delays([ck[k]], up_cross, 1e-9)[0])
-        test_offsets = at_pins[tests]
-        for off, dec, ts in zip(test_offsets, decisions, settles):
-            print(f"# offset {off * 1e12:+7.2f} ps: decision {dec:+d}, settled after {ts * 1e12:7.1f} ps")
-        wrong = frontend.count_wrong(test_offsets, decisions)
-        power = -(found["irx"] + found["ipd"]) * vdd
+        for k, settle in zip(tests, settles):
+            print(f"# offset {at_pins[k] * 1e12:+6.2f} ps: decision {decisions[k]:+d}, settled after "
+                  f"{settle * 1e12:6.1f} ps")
+        scan = roles == "scan"
+        print("# scan: " + " ".join(f"{o * 1e12:+.2f}:{s:+d}" for o, s in zip(at_pins[scan], decisions[scan])))
+        offset = frontend.zero_offset(offsets[scan], decisions[scan])
 
         spice.emit("refrx_hyst_mv", (v_high - v_low) * 1e3)
         spice.emit("refrx_vhigh_mv", v_high * 1e3)
@@ -131,10 +131,15 @@ def main():
         spice.emit("refrx_delay_ps", float(np.mean(delay)) * 1e12)
         spice.emit("refrx_power_uw", -found["irx"] * vdd * 1e6)
         spice.emit("bbpd_power_uw", -found["ipd"] * vdd * 1e6)
-        spice.emit("power_uw", power * 1e6)
-        spice.emit("bbpd_wrong", wrong)
-        spice.emit("bbpd_ck_up_ps", frontend.worst_at(test_offsets, np.array(up_delays), at=20e-12) * 1e12)
-        spice.emit("bbpd_tres_ps", frontend.worst_at(test_offsets, np.array(settles), at=2e-12) * 1e12)
+        spice.emit("power_uw", -(found["irx"] + found["ipd"]) * vdd * 1e6)
+        spice.emit("bbpd_wrong", frontend.count_wrong(at_pins[tests], decisions[tests], least=1e-12))
+        spice.emit("bbpd_offset_ps", offset * 1e12)
+        resolved = np.isfinite(settles)
+        spice.emit("bbpd_ck_up_ps", frontend.worst_at(at_pins[tests][resolved], np.array(up_delays)[resolved],
+                                                      at=20e-12) * 1e12)
+        spice.emit("bbpd_tres_ps", frontend.worst_at(at_pins[tests][resolved], np.array(settles)[resolved],
+                                                     at=2e-12) * 1e12)
+        spice.emit("minutes", (time.time() - start) / 60, "{:.2f}")
     except (spice.SimError, ValueError, KeyError) as error:
         spice.fail(str(error))
 

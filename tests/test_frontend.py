@@ -1,5 +1,3 @@
-"""Known answers for the frontend bench's measurements: trip points, delays, BBPD signs and worst picking."""
-
 from pathlib import Path
 
 import numpy as np
@@ -87,3 +85,21 @@ def test_worst_at_both_orders():
         frontend.worst_at(offsets, np.array([np.nan, 60e-12, 1.0]))
     with pytest.raises(ValueError):
         frontend.worst_at(np.array([5e-12]), np.array([1.0]))
+
+
+def test_zero_offset_known():
+    scan = np.array([-1.0, -0.5, 0.0, 0.5, 1.0]) * 1e-12
+    assert frontend.zero_offset(scan, [-1, -1, 1, 1, 1]) == pytest.approx(-0.25e-12)
+    assert frontend.zero_offset(scan, [-1, -1, -1, -1, 1]) == pytest.approx(0.75e-12)
+    # a detector with its sign swapped never turns the right way: the figure lands beyond the scan
+    assert frontend.zero_offset(scan, [1, 1, 1, 1, 1]) == pytest.approx(-1.25e-12)
+    assert frontend.zero_offset(scan, [-1, -1, 0, 1, 1]) == pytest.approx(0.0)
+
+
+def test_zero_offset_refuses_garbled():
+    with pytest.raises(ValueError):
+        frontend.zero_offset([0.0, 1e-12, 3e-12], [-1, 1, 1])       # uneven steps
+    with pytest.raises(ValueError):
+        frontend.zero_offset([0.0, 1e-12], [-1, 2])
+    with pytest.raises(ValueError):
+        frontend.zero_offset([0.0], [1])

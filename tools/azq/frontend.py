@@ -1,11 +1,3 @@
-"""Measurements of the frontend bench: the reference receiver's trip points and delay, and the BBPD's
-decisions and resolution times. All times in seconds, voltages in volts.
-
-Sign convention (Azorq architecture, Blocks and ports): the offset of a test cycle is D's rising edge
-minus CK's rising edge, both at the BBPD's pins at VDD/2. A positive offset means D is still low when
-CK rises, so the right decision is UP = 1 (+1); a negative offset wants UP = 0 (-1).
-"""
-
 import numpy as np
 
 from azq import wave
@@ -111,3 +103,21 @@ def worst_at(offsets, values, at=2e-12, tol=0.25e-12):
     if not np.all(np.isfinite(values[chosen])):
         raise ValueError("a chosen value is missing")
     return float(values[chosen].max())
+
+
+def zero_offset(offsets, decisions):
+    """The offset where the decision turns from -1 to +1, from a scan of rising, evenly spaced offsets.
+
+    Taken as the first offset less half a step plus one step for every -1 (an unresolved decision counts
+    half), so one stray decision moves it by one step and no more. A scan that never turns lands half a
+    step beyond its end."""
+    offsets, decisions = np.asarray(offsets, float), np.asarray(decisions, float)
+    if offsets.shape != decisions.shape or offsets.size < 2:
+        raise ValueError("offsets and decisions must be two equal lists of two or more")
+    steps = np.diff(offsets)
+    if not np.all(steps > 0) or np.ptp(steps) > 0.2 * steps.mean():
+        raise ValueError("scan offsets must rise in even steps")
+    if not np.all(np.isin(decisions, (-1, 0, 1))):
+        raise ValueError("decisions are -1, 0 or +1")
+    below = np.sum(decisions == -1) + 0.5 * np.sum(decisions == 0)
+    return float(offsets[0] + (below - 0.5) * steps.mean())

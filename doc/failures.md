@@ -487,3 +487,38 @@ Each entry: symptom, cause, fix.
   (a rise of P4 is a fall of P0), so a window needs 1.25 periods, not the 1.125 that eight distinct
   edge times would need.
 - Fix: periods are read from all eight nodes, and the window stays at 1.2 guessed periods.
+
+## Noise budget design failures
+
+### Kick transient too slow with the whole front end
+- Symptom: the first kick transient (ring, four buffers, divider, refrx and BBPD, 26 code buffers, 40
+  kicks six cycles apart at a 0.5-1 ps step) ran 21 s of CPU a nanosecond, about 20 minutes for its
+  64 ns against the 6 minutes that the model bench can give the budget.
+- Cause: about 600 BSIM-CMG devices evaluated at every time point, most of them static code buffers or
+  blocks that the kick response does not need.
+- Fix: the kick transient holds only the ring and its readers (the four buffers and the divider's
+  input stage), the static code pins share one buffer a level, 12 phases are kicked with both signs
+  three cycles apart, and the divider, refrx and BBPD run in a separate 5.5 ns transient for their
+  edges.
+
+### Every bias point paid a full operating point
+- Symptom: `.noise` at 32 held bias points took over four minutes, about 7 s each.
+- Cause: every operating point started with a singular matrix (floating bank plates and the devices'
+  internal nodes) and went through dynamic gmin stepping; `gminsteps=0` made one point take 259 s.
+- Fix: rshunt = 1 Tohm on the bias decks, six bias points over half a cycle with the other half taken
+  from the ring's symmetry (P(k) and P(k+4) exchanged), and the device-to-node map from one weighted
+  run instead of a second run at every point.
+
+### Detector noise referred through a latch at rest
+- Symptom: the BBPD came out at 39 ps a decision, 12 uV/sqrt(Hz) referred to DIVR.
+- Cause: the input-referred density of `.noise` was taken with the StrongARM at its balanced operating
+  point, where the regenerative pair has almost no low-frequency gain from the input to its outputs.
+- Fix: the input pair's drains are held at their mean during a decision; their noise current is
+  referred to the input by the pair's own transconductance (two operating points 1 mV apart) and
+  averaged over the measured decision time.
+
+### Reference source noise integrated past its own time constant
+- Symptom: the 50 ohm source gave 0.98 ps a reference edge.
+- Cause: the held-node rule integrates a stage's noise current over the edge's window (12 ps here),
+  but the input node is held by 50 ohm and about 2 fF, which forget in R C = 0.1 ps.
+- Fix: the source node's window is R C, which gives its kT/C-like 0.09 ps.
