@@ -1,0 +1,229 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from azq import noise
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_sinusoidal_isf_gives_the_textbook_white_phase_noise():
+    # Hajimiri and Lee: L = Gamma_rms^2 S / (8 pi^2 qmax^2 f^2), Gamma = cos, so Gamma_rms^2 = 1/2
+    qmax, density = 20e-15, 4e-24
+    phase = np.arange(64) / 64
+    h = {"p0": np.cos(2 * np.pi * phase) / qmax}
+    white = {"p0": np.full(64, density)}
+    offsets = np.array([1e6, 1e7])
+    l_white, l_flicker = noise.ring_phase_noise(h, white, [], offsets)
+    expected = 0.5 * density / (8 * math.pi ** 2 * qmax ** 2 * offsets ** 2)
+    assert l_white == pytest.approx(expected, rel=1e-9)
+    assert np.all(l_flicker == 0)
+    assert noise.dbc(l_white[1]) - noise.dbc(l_white[0]) == pytest.approx(-20, abs=1e-9)
+
+
+def test_flicker_is_upconverted_by_the_isf_mean_alone():
+    qmax, coefficient = 20e-15, 1e-17
+    phase = np.arange(64) / 64
+    odd = np.cos(2 * np.pi * phase) / qmax
+    biased = odd + 0.2 / qmax
+    white = {"p0": np.full(64, 1e-30)}
+    offsets = np.array([1e5])
+    _, symmetric = noise.ring_phase_noise({"p0": odd}, white, [(odd, np.full(64, coefficient))], offsets)
+    _, lopsided = noise.ring_phase_noise({"p0": biased}, white, [(biased, np.full(64, coefficient))], offsets)
+    assert symmetric[0] < 1e-20 * lopsided[0]
+    expected = (0.2 / qmax) ** 2 * coefficient / offsets[0] / (2 * math.pi * offsets[0]) ** 2 / 2
+    assert lopsided[0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_flicker_of_one_device_is_coherent_over_the_cycle():
+    # a device on only while the ISF is positive does not cancel
+    phase = np.arange(64) / 64
+    h = np.cos(2 * np.pi * phase)
+    on = np.where(h > 0, 1.0, 0.0)
+    white = {"p0": np.full(64, 1e-30)}
+    _, one = noise.ring_phase_noise({"p0": h}, white, [(h, on)], np.array([1e5]))
+    assert one[0] > 0
+    _, pair = noise.ring_phase_noise({"p0": h}, white, [(h, on), (h, 1 - on)], np.array([1e5]))
+    assert pair[0] == pytest.approx(2 * one[0], rel=1e-6)
+
+
+def test_ring_with_no_noise_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.ring_phase_noise({"p0": np.ones(8)}, {"p0": np.zeros(8)}, [], np.array([1e6]))
+
+
+def test_band_is_ten_kilohertz_to_half_the_reference():
+    assert noise.BAND_HZ == (10e3, 125e6)
+    f = noise.grid(250e6)
+    density = np.full_like(f, 1e-30)
+    assert noise.band_rms(f, density) == pytest.approx(math.sqrt(1e-30 * (125e6 - 10e3)), rel=1e-6)
+    half = noise.band_rms(f, density, (10e3, 62.5e6))
+    assert noise.band_rms(f, density) / half == pytest.approx(math.sqrt(2), rel=1e-3)
+
+
+def test_band_rms_refuses_a_spectrum_short_of_the_band():
+    f = np.logspace(5, 8, 50)
+    with pytest.raises(noise.NoiseError):
+        noise.band_rms(f, np.ones_like(f) * np.nan)
+    with pytest.raises(noise.NoiseError):
+        noise.band_rms(np.array([1e9, 2e9]), np.ones(2))
+
+
+def test_series_band_rms_of_a_tone_and_out_of_band_tone():
+    f_ref = 250e6
+    n = np.arange(5000)
+    tone = 2e-12 * np.sin(2 * np.pi * 10e6 * n / f_ref)
+    assert noise.series_band_rms(tone, f_ref) == pytest.approx(2e-12 / math.sqrt(2), rel=1e-3)
+    slow = 2e-12 * np.sin(2 * np.pi * 50e3 * n / f_ref)
+    assert noise.series_band_rms(slow, f_ref, (1e6, 125e6)) < 0.05e-12
+    with pytest.raises(noise.NoiseError):
+        noise.series_band_rms(np.array([1e-12, np.nan] * 20), f_ref)
+    with pytest.raises(noise.NoiseError):
+        noise.series_band_rms(np.zeros(4), f_ref)
+
+
+def test_kick_response_finds_known_shifts_with_sign():
+    period = 250e-12
+    kicks = 4e-9 + (np.floor(np.arange(6) * noise.SPACING) + np.array([0.1, 0.3, 0.5, 0.7, 0.9, 0.2])) * period
+    shifts = np.array([0.3e-12, -0.2e-12, 0.0, 0.5e-12, -0.4e-12, 0.1e-12])
+    sequences = []
+    for offset in (0.0, 0.125, 0.5):
+        n = np.arange(200)
+        edges = 2e-9 + offset * period + n * period
+        for t, s in zip(kicks, shifts):
+            edges = np.where(edges > t, edges + s, edges)
+        sequences.append(edges)
+    found, fitted = noise.kick_response(sequences, kicks, period)
+    assert found == pytest.approx(shifts, abs=1e-16)
+    assert fitted == pytest.approx(period, rel=1e-9)
+    phase = noise.kick_phases(kicks, sequences[0], period)
+    earlier = np.concatenate([[0.0], np.cumsum(shifts)[:-1]])
+    assert phase == pytest.approx(np.array([0.1, 0.3, 0.5, 0.7, 0.9, 0.2]) - earlier / period, abs=1e-9)
+
+
+def test_kick_response_refuses_missing_edges():
+    period = 250e-12
+    kicks = 4e-9 + np.arange(3) * noise.SPACING * period
+    edges = 2e-9 + np.arange(12) * period
+    with pytest.raises(noise.NoiseError):
+        noise.kick_response([edges], kicks, period)
+
+
+def test_fourier_fit_known_coefficients():
+    phase = (np.arange(40) * 7 % 40) / 40
+    truth = np.zeros(2 * noise.HARMONICS + 1)
+    truth[[0, 1, 4]] = [0.1, 1.0, -0.3]
+    value = noise.fourier_eval(truth, phase)
+    assert noise.fourier_fit(phase, value) == pytest.approx(truth, abs=1e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.fourier_fit(phase[:5], value[:5])
+
+
+def test_schedule_kicks_each_phase_both_ways():
+    times, charges = noise.kick_schedule(4e-9, 250e-12)
+    assert times.size == 2 * noise.PHASES
+    assert 20 <= times.size <= 50
+    assert np.all(np.diff(times) > (noise.SPACING - 1) * 250e-12)
+    assert charges.sum() == pytest.approx(0, abs=1e-30)
+    phase = ((times - 4e-9) / 250e-12) % 1
+    assert sorted(np.round(phase[::2] * noise.PHASES)) == list(range(noise.PHASES))
+
+
+def test_device_spectra_known_answer():
+    raw = noise.read_raw(CASES / "noise_device.raw")
+    devices = noise.device_spectra(raw)
+    white, flicker = devices["n.xa.nn1"]
+    assert flicker == pytest.approx(16e-24 * 1e6, rel=1e-9)
+    assert white == pytest.approx(9e-24 - 1.6e-26, rel=1e-6)
+
+
+def test_garbled_or_missing_noise_output_fails(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(CASES / "noise_device_garbled.raw")
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(tmp_path / "absent.raw")
+    text = (CASES / "noise_device.raw").read_text()
+    stripped = tmp_path / "no_devices.raw"
+    stripped.write_text(text.replace("onoise_n.xa.nn1_1overf", "onoise_other"))
+    with pytest.raises(noise.NoiseError):
+        noise.device_spectra(noise.read_raw(stripped))
+    short = tmp_path / "short.raw"
+    short.write_text(text.replace("No. Points: 3", "No. Points: 4"))
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(short)
+
+
+def test_loop_tracks_slowly_and_passes_fast():
+    f = noise.grid(250e6)
+    k_pd, sigma, error, tracking = noise.close_loop(
+        f, 1e-40 / f ** 2, np.full_like(f, 1e-32), 0.5e-12, 250e6, 4e9, 0.4e6, 0.86e6, 0.25)
+    assert k_pd == pytest.approx(math.sqrt(2 / math.pi) / sigma)
+    assert sigma >= 0.5e-12
+    assert error[0] < 1e-3 and tracking[0] == pytest.approx(1, abs=1e-2)
+    assert error[-1] > 0.2
+    assert np.all(error < 4)
+
+
+def test_loop_gain_sign_and_scale():
+    # at low offsets the integral dominates: G ~ K T/f0 K_F Ki / (j x)^2, a type-2 loop at -180 degrees
+    g = noise.loop_gain(np.array([1e3]), 1e12, 250e6, 4e9, 0.4e6, 0.86e6, 0.25)[0]
+    x = 2 * math.pi * 1e3 / 250e6
+    assert g.real < 0
+    assert abs(g) == pytest.approx(1e12 * 4e-9 / 4e9 * 0.86e6 * 0.25 / x ** 2, rel=1e-3)
+
+
+def test_sigma_delta_density_known_answer():
+    f = np.linspace(1, 125e6, 1000)
+    density = noise.sigma_delta_density(f, 250e6, 4e9, 0.86e6)
+    rms = math.sqrt(np.trapezoid(density, f))
+    assert rms == pytest.approx(0.86e6 / 250e6 / 4e9 / math.sqrt(12), rel=1e-4)
+
+
+def test_edge_density_puts_white_jitter_up_to_half_the_edge_rate():
+    f = np.linspace(1, 2e9, 2000)
+    rms = math.sqrt(np.trapezoid(noise.edge_density(f, 0.1e-12, 0.0, 4e9), f))
+    assert rms == pytest.approx(0.1e-12, rel=1e-4)
+
+
+def test_budget_refuses_bad_inputs(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    with pytest.raises(noise.NoiseError):
+        noise.jitter_budget(tmp_path, tmp_path / "nokit.spice", header, (2, 12, 64), 4e9, np.zeros(100),
+                            0.86e6, 0.4e6, 0.25)
+    with pytest.raises(noise.NoiseError):
+        noise.jitter_budget(tmp_path, header, header, (2, 12, 64), 4e9, np.zeros(100), -0.86e6, 0.4e6, 0.25)
+    blank = tmp_path / "blank.spice"
+    blank.write_text("* no parameters\n")
+    with pytest.raises(noise.NoiseError):
+        noise.header_vdd(blank)
+
+
+def test_device_types_follow_the_hierarchy():
+    text = """
+.subckt cell A Y VDD VSS
+Nup Y A VDD VDD pmos_lvt l=20n nfin=2
+Ndn Y A VSS VSS nmos_lvt l=20n nfin=2
+.ends cell
+.subckt pair A Y VDD VSS
+X1 A M VDD VSS cell
+X2 M Y VDD VSS cell
+.ends pair
+Xtop a y vdd 0 pair
+Nload q y 0 0 nmos_lvt l=20n nfin=1
+"""
+    found = noise.device_types(text)
+    assert found == {"n.xtop.x1.nup": "p", "n.xtop.x1.ndn": "n", "n.xtop.x2.nup": "p", "n.xtop.x2.ndn": "n",
+                     "nload": "n"}
+
+
+def test_device_nodes_from_the_weight_ratio():
+    plain = {"a": (1e-24, 0.0), "b": (2e-24, 1e-18), "c": (1e-24, 0.0), "far": (0.0, 0.0)}
+    weighted = {"a": (9e-24, 0.0), "b": (2e-24, 1e-18), "c": (2.5e-24, 0.0), "far": (0.0, 0.0)}
+    nodes, shared = noise.device_nodes(plain, weighted)
+    assert nodes == {"a": "p2", "b": "p0", "c": "p1"}
+    assert [d for d, _ in shared] == ["c"]
+    with pytest.raises(noise.NoiseError):
+        noise.device_nodes(plain, {"a": (9e-24, 0.0)})
