@@ -8,6 +8,7 @@ rtl=(azorq_bbf azorq_fcnt azorq_est azorq_lock azorq_seq azorq_logic)
 srcs=()
 for m in "${rtl[@]}"; do srcs+=("$root/rtl/$m.sv"); done
 srcs+=("$root/rtl/tb/azorq_reset_tb.sv")
+start=$(date +%s)
 
 if ! iverilog -g2012 -o "$out/reset.vvp" -s azorq_reset_tb "${srcs[@]}" > "$log_dir/reset_build.log" 2>&1; then
   grep -v 'sorry:' "$log_dir/reset_build.log" >&2 || true
@@ -30,6 +31,7 @@ if [ -z "$un" ] || [ -z "$wr" ] || [ -z "$lk" ]; then
   echo "reset test: the run ended without its figures" >&2
   exit 4
 fi
+awk -v s="$start" -v e="$(date +%s)" 'BEGIN { printf "minutes = %.2f\n", (e - s) / 60 }'
 echo "wrong_reset_values = $wr"
 echo "calibration_locked = $lk"
 echo "unknown_outputs = $un"

@@ -214,9 +214,9 @@ C = 0 at typical, scaled by 0.72 at ss and 1.30 at ff), 1.06 coarse steps over t
 0.66 MHz proportional step at 4 GHz. The measured tables of the revision-3 DCO replace them through the
 same generator.
 
-Figures below are from `signoff sim signoff/azorq.toml logic --out build/try/logic-3` (0.32 minutes),
-on the logic bench's behavioural DCO, not on transistors. The bench prints each case and the lines
-`sequence_cycles`, `failures` and `cases`.
+Figures below are from `signoff sim signoff/azorq.toml logic --out build/try/logic-4` (0.37 minutes,
+most of it the Verilator build), on the logic bench's behavioural DCO, not on transistors. The bench
+prints each case and the lines `sequence_cycles`, `failures` and `cases`.
 
 | cases | result |
 |---|---|
@@ -250,12 +250,12 @@ benches/reset.sh runs rtl/tb/azorq_reset_tb.sv in Icarus (iverilog -g2012). It c
 X or Z right after reset asserts (before any clock edge), during reset and after release, checks the
 reset values (the slowest setting, div_rst = 1, state OFF), and then runs a whole calibration at M = 16
 on a DCO line per range, checking every output bit at every falling edge until 64 cycles after lock.
-`signoff sim signoff/azorq.toml reset --out build/try/reset-2`: unknown_outputs = 0,
+`signoff sim signoff/azorq.toml reset --out build/try/reset-4` (0.02 minutes): unknown_outputs = 0,
 wrong_reset_values = 0, calibration_locked = 1 (lock after 368 cycles).
 
 ## Synthesis
 
-`make logic-synth` (yosys, read_slang, generic cells) passes with about 7700 cells, most of them the
+`make logic-synth` (yosys, read_slang, generic cells) passes with about 7800 cells, most of them the
 estimator's multipliers and divider. To read every file of rtl/, name the top:
 `yosys -p "read_slang --top azorq_logic rtl/*.sv; synth -top azorq_logic"`. The clocks are REFCK (both
 edges), DIV4 (calibration counter, up to 1.4 GHz) and DIV (slip monitor, 250 MHz in lock). Each
