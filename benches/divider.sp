@@ -1,56 +1,66 @@
-* divider bench, one case: @CASE@ (the driver fills the @...@ fields)
+* divider bench: the ring's P1 into the divider, every case in one transient
 @HEAD@
-.option method=trap
 
-* Bench inverter (ours): two in a row drive IN like a ring node.
-.subckt divbench_inv VDD VSS A Y
-Nn Y A VSS VSS nmos_lvt l=20n nfin=4 $ 4 fins: an edge like a ring stage's into the 2/2 input stage
-Np Y A VDD VDD pmos_lvt l=20n nfin=4 $ 4 fins
-.ends divbench_inv
+* standard input stage of an obuf
+.subckt divbench_stage VDD VSS A
+Nn y A VSS VSS nmos_lvt l=20n nfin=2
+Np y A VDD VDD pmos_lvt l=20n nfin=2
+Cy y VSS {0.15f*cscale*wire}
+.ends divbench_stage
 
-* supplies and controls ramp up over the first 50 ps from all-zero nodes (uic: no operating point of the
-* dynamic nodes to guess)
-Vbench vbench 0 pwl(0 0 50p {vdd})
+* logic inputs and the bbpd's input pair
+.subckt divbench_logic VDD VSS A
+Nn y A VSS VSS nmos_lvt l=20n nfin=1
+Np y A VDD VDD pmos_lvt l=20n nfin=1
+Cy y VSS {0.15f*cscale*wire}
+.ends divbench_logic
+.subckt divbench_pair VDD VSS A
+Nn y A VSS VSS nmos_lvt l=20n nfin=4
+Np y A VDD VDD pmos_lvt l=20n nfin=4
+Cy y VSS {0.15f*cscale*wire}
+.ends divbench_pair
+
+* supplies: the divider ramps up from all-zero nodes, so no operating point of its dynamic nodes is guessed
+Vbench vbench 0 {vdd}
+Vdco vdco 0 {vdd}
 Vdut vdut 0 pwl(0 0 50p {vdd})
 
-* IN: a pulse of 25 ps edges through two inverters, with the 1 fF of wire between blocks
-Vpin pin 0 pulse(0 {vdd} @IN_DELAY@ 25p 25p @IN_WIDTH@ @IN_PERIOD@)
-Xin1 vbench 0 pin pin1 divbench_inv
-Xin2 vbench 0 pin1 in divbench_inv
-Cpin1 pin1 0 {0.15f*cscale*wire}
-Cin in 0 {1f*cscale*wire}
-
-* code and control inputs: sources through 50 ohm and 1 fF of wire
 @CONTROLS@
+
+* ring with every phase loaded as in the loop top
+Xdco vdco 0 en r0 r1 c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 up upb p0 in p2 p3 p4 p5 p6 p7 dco
+Cwp0 p0 0 {1f*cscale*wire}
+Cwin in 0 {1f*cscale*wire}
+Cwp2 p2 0 {1f*cscale*wire}
+Cwp3 p3 0 {1f*cscale*wire}
+Cwp4 p4 0 {1f*cscale*wire}
+Cwp5 p5 0 {1f*cscale*wire}
+Cwp6 p6 0 {1f*cscale*wire}
+Cwp7 p7 0 {1f*cscale*wire}
+Xl0 vbench 0 p0 divbench_stage
+Xl2 vbench 0 p2 divbench_stage
+Xl4 vbench 0 p4 divbench_stage
+Xl6 vbench 0 p6 divbench_stage
 
 Xdut vdut 0 in m0 m1 m2 m3 m4 cnt rst div div4 divr divrb divider
 
-* loads: DIV and DIV4 go to the logic (1 fF of wire, an input inverter); DIVR and DIVRB to the BBPD's
-* StrongARM input pair (about 0.3 fF of gate each: an inverter of 4/4 fins) and 1 fF of wire each
-.subckt divbench_load VDD VSS A
-Nn y A VSS VSS nmos_lvt l=20n nfin=4 $ 8 fins of gate, about 0.3 fF
-Np y A VDD VDD pmos_lvt l=20n nfin=4
-Cy y VSS {0.15f*cscale*wire}
-.ends divbench_load
+* outputs: div and div4 to the logic, divr and divrb to the bbpd
 Cdiv div 0 {1f*cscale*wire}
-Xdivl vbench 0 div divbench_inv_small
+Xdivl vbench 0 div divbench_logic
 Cdiv4 div4 0 {1f*cscale*wire}
-Xdiv4l vbench 0 div4 divbench_inv_small
+Xdiv4l vbench 0 div4 divbench_logic
 Cdivr divr 0 {1f*cscale*wire}
-Xdivrl vbench 0 divr divbench_load
+Xdivrl vbench 0 divr divbench_pair
 Cdivrb divrb 0 {1f*cscale*wire}
-Xdivrbl vbench 0 divrb divbench_load
-.subckt divbench_inv_small VDD VSS A
-Nn y A VSS VSS nmos_lvt l=20n nfin=1 $ the logic's input gate
-Np y A VDD VDD pmos_lvt l=20n nfin=1
-Cy y VSS {0.15f*cscale*wire}
-.ends divbench_inv_small
+Xdivrbl vbench 0 divrb divbench_pair
 
+.ic v(p0)=0 v(p4)=@VDD@
+.option method=gear klu
 .control
 set wr_singlescale
 set wr_vecnames
-tran @T_MAX@ @T_STOP@ 0 @T_MAX@ uic
-wrdata @WAVES@ v(in) v(xdut.ck0b) v(xdut.a0b) v(xdut.divi) v(xdut.qbr1) v(div) v(div4) v(divr) v(divrb) v(rst) i(vdut)
+tran @STEP@ @STOP@ 0 @STEP@ uic
+wrdata waves.dat v(in) v(xdut.ck0b) v(xdut.a0b) v(xdut.divi) v(xdut.qbr1) v(div) v(div4) v(divr) v(divrb) v(rst) i(vdut)
 echo AZQ_RUN_COMPLETE
 .endc
 .end

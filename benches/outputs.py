@@ -1,37 +1,32 @@
-"""Bench outputs: the phase buffer (obuf) and the duty-cycle detector (dcd) at one corner.
-
-Runs under signoff (`signoff sim signoff/azorq.toml outputs --corner tt`). Two decks, run side by side:
-- outputs_obuf.sp: obuf at 4 GHz from a ring-like input into 20 fF, the trim code T stepping 0..31
-  (HOLD cycles each); duty per code at VDD/2, the rising-edge delay, power at T = 16.
-- outputs_dcd.sp: dcd on four DC-accurate 4 GHz test clocks (48 % and 52 % duty), four decisions:
-  (SEL, CHOP) = (0, 0) on 48 %, (1, 0) on 52 %, (2, 1) on 48 %, (3, 1) on 52 %; ripple at the
-  comparator's input before each decision.
-Prints obuf_duty_t0_pct, obuf_duty_tt16_pct, obuf_duty_t31_pct, obuf_duty_span_pct, obuf_lsb_pct (worst step
-of all codes), obuf_lsb16_pct (worst step next to T = 16), obuf_rise_shift_ps (rising-edge movement over
-all codes), obuf_delay_ps, obuf_power_mw, dcd_wrong, dcd_ripple_mv, dcd_power_uw.
-"""
-
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
-from azq import outputs, spice, wave  # noqa: E402
+from azq import dco, outputs, spice, wave  # noqa: E402
+from azq import divider as dv  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-PER = 250e-12                 # 4 GHz
-HOLD = 8                      # cycles per trim code
-LEAD = 1e-9                   # before the first code's window
-CODES = 32
-SETTLE = 3                    # cycles of each window left out of its duty
-DUTIES = (0.48, 0.52)         # dcd test clocks: CK0, CK180 at the first; CK90, CK270 at the second
-CASES = [(0, 0), (1, 0), (2, 1), (3, 1)]   # (SEL, CHOP) of each decision
-FIRST_DECISION = 50e-9        # the filter settles from its start first (slow pole 8-11 ns)
-CLK_PER = 32e-9               # 31.25 MHz
-READ_AFTER = 6e-9             # OUT is read this long after CLK's edge
+TARGET = 4.0e9
+NEAR = 0.03                   # the ring runs within 3 % of 4 GHz
+START = 1.0e-9                # ring start-up from its initial kick
+HOLD = 3                      # ring cycles a trim segment
+SETTLE = 1.0                  # cycles of a segment left out of its measurement
+MID = 16
+PIECES = [list(range(0, 9)), list(range(8, 17)), list(range(16, 25)), list(range(24, 32)) + [31]]
+BUFFERS = [("p0", "ck0", "ta"), ("p2", "ck90", "tb"), ("p4", "ck180", "tc"), ("p6", "ck270", "td")]
+STEP = 2e-12
+DUTIES = (0.48, 0.52)         # dcd test clocks: ck0 and ck180 at the first, ck90 and ck270 at the second
+CASES = [(0, 0), (1, 0), (2, 1), (3, 1)]   # (sel, chop) of each decision
+FIRST_DECISION = 10e-9
+CLK_PERIOD = 32e-9            # 31.25 MHz
+READ_AFTER = 6e-9             # out is read this long after clk's edge
+DCD_STEP = 5e-12
+PERIOD = 250e-12
+QUIET = 0.5e-9                # the detector's deck starts from 0 V on every node but its filters: the start is left out
 
 
 def fill(template, **tokens):
@@ -43,114 +38,161 @@ def fill(template, **tokens):
     return text
 
 
-def buffered_pwl(name, times_levels, supply="vddb"):
-    """A PWL control source with 10 ps steps through two of our inverters (1/1 fins) onto net name."""
-    points = [(0.0, times_levels[0][1])]
-    for when, value in times_levels[1:]:
-        points += [(when, points[-1][1]), (when + 10e-12, value)]
-    pwl = " ".join(f"{t:.6e} {v}" for t, v in points)
+def head():
+    return spice.deck_head("x").split("\n", 1)[1]
+
+
+def buffered(name, levels, vdd, supply="vddb"):
+    """A control through two inverters of ours, as the logic drives it."""
     return "\n".join([
-        f"V{name} {name}_s 0 pwl({pwl})",
+        f"V{name} {name}_s 0 {dv.held_pwl(levels, vdd)}",
         f"N{name}_p1 {name}_m {name}_s {supply} {supply} pmos_lvt l=20n nfin=1",
         f"N{name}_n1 {name}_m {name}_s 0 0 nmos_lvt l=20n nfin=1",
         f"N{name}_p2 {name} {name}_m {supply} {supply} pmos_lvt l=20n nfin=1",
         f"N{name}_n2 {name} {name}_m 0 0 nmos_lvt l=20n nfin=1",
+        f"Cw{name} {name}_m 0 {{0.15f*cscale*wire}}",
     ])
 
 
-def obuf_deck():
-    window = HOLD * PER
-    bits = []
-    for b in range(5):
-        steps = [(LEAD + k * window if k else 0.0, "{vdd}" if (k >> b) & 1 else "0") for k in range(CODES)]
-        bits.append(buffered_pwl(f"t{b}", steps))
-    start16 = LEAD + 16 * window
-    power = (f"meas tran iob avg i(VDDO) from={start16 + SETTLE * PER:.6e} "
-             f"to={start16 + (HOLD - 1) * PER:.6e}")
-    return fill("outputs_obuf.sp", HEAD=spice.deck_head("outputs: obuf duty against trim code"),
-                HOLD=HOLD, TBITS="\n".join(bits), TSTOP=f"{LEAD + CODES * window:.6e}", POWER=power)
+def segments(period):
+    """(start, end, trim code of each buffer) of every segment: first all at mid code, then the pieces."""
+    found, t = [], START
+    codes = [[MID] * 4] + [[piece[k] for piece in PIECES] for k in range(len(PIECES[0]))]
+    for trims in codes:
+        found.append((t, t + HOLD * period, trims))
+        t += HOLD * period
+    return found
 
 
-def dcd_deck():
+def obuf_deck(code, period, vdd, step):
+    r, c, f = code
+    bits = dco.code_bits(r, c, f, 0)
+    lines = [line for pin in dco.PINS for line in dv.held_lines(pin.lower(), [(0.0, bits[pin])], vdd)]
+    plan = segments(period)
+    for b, (_, _, prefix) in enumerate(BUFFERS):
+        for bit in range(5):
+            levels = [(0.0, plan[0][2][b] >> bit & 1)]
+            for t0, _, trims in plan[1:]:
+                if trims[b] >> bit & 1 != levels[-1][1]:
+                    levels.append((t0, trims[b] >> bit & 1))
+            lines += dv.held_lines(f"{prefix}{bit}", levels, vdd)
+    t0, t1, _ = plan[0]
+    return fill("outputs_obuf.sp", HEAD=head(), CONTROLS="\n".join(lines), VDD=f"{vdd:.6g}",
+                STEP=f"{step:.3g}", TSTOP=f"{plan[-1][1]:.6e}", PFROM=f"{t0 + SETTLE * period:.6e}",
+                PTO=f"{t1:.6e}"), plan
+
+
+def dcd_deck(vdd):
     clocks = []
-    for name, phase, d in (("ck0", 0, DUTIES[0]), ("ck90", 1, DUTIES[1]), ("ck180", 2, DUTIES[0]), ("ck270", 3, DUTIES[1])):
-        width = d * PER - 20e-12
-        clocks += [f"V{name} {name}_s 0 pulse(0 {{vdd}} {phase * PER / 4:.6e} 20p 20p {width:.6e} {PER:.6e})",
+    for name, phase, duty in (("ck0", 0, DUTIES[0]), ("ck90", 1, DUTIES[1]), ("ck180", 2, DUTIES[0]),
+                              ("ck270", 3, DUTIES[1])):
+        width = duty * PERIOD - 20e-12
+        clocks += [f"V{name} {name}_s 0 pulse(0 {{vdd}} {phase * PERIOD / 4:.6e} 20p 20p {width:.6e} {PERIOD:.6e})",
                    f"R{name} {name}_s {name} 50", f"CW{name} {name} 0 {{1f*cscale*wire}}"]
-    edges = [FIRST_DECISION + k * CLK_PER for k in range(len(CASES))]
-    clk = [(0.0, "0")]
-    for e in edges:
-        clk += [(e, "{vdd}"), (e + CLK_PER / 2, "0")]
-    controls = [buffered_pwl("clk", clk)]
-    sel0 = [(0.0, "{vdd}" if CASES[0][0] & 1 else "0")]
-    sel1 = [(0.0, "{vdd}" if CASES[0][0] >> 1 else "0")]
-    chop = [(0.0, "{vdd}" if CASES[0][1] else "0")]
-    for e, (sel, ch) in zip(edges[:-1], CASES[1:]):
-        sel0.append((e + 2e-9, "{vdd}" if sel & 1 else "0"))
-        sel1.append((e + 2e-9, "{vdd}" if sel >> 1 else "0"))
-        chop.append((e + 2e-9, "{vdd}" if ch else "0"))
-    controls += [buffered_pwl("sel0", sel0), buffered_pwl("sel1", sel1), buffered_pwl("chop", chop)]
-    deck = fill("outputs_dcd.sp", HEAD=spice.deck_head("outputs: dcd decisions"),
-                DLO=f"{DUTIES[0] * 100:g}", DHI=f"{DUTIES[1] * 100:g}",
-                CLOCKS="\n".join(clocks), CONTROLS="\n".join(controls),
-                TSTOP=f"{edges[-1] + READ_AFTER + 0.1e-9:.6e}",
+    edges = [FIRST_DECISION + k * CLK_PERIOD for k in range(len(CASES))]
+    clk = [(0.0, 0)]
+    for edge in edges:
+        clk += [(edge, 1), (edge + CLK_PERIOD / 2, 0)]
+    controls = [buffered("clk", clk, vdd)]
+    for name, pick in (("sel0", lambda s, c: s & 1), ("sel1", lambda s, c: s >> 1), ("chop", lambda s, c: c)):
+        levels = [(0.0, pick(*CASES[0]))]
+        for edge, case in zip(edges[:-1], CASES[1:]):
+            if pick(*case) != levels[-1][1]:
+                levels.append((edge + 2e-9, pick(*case)))
+        controls.append(buffered(name, levels, vdd))
+    text = fill("outputs_dcd.sp", HEAD=head(), DLO=f"{DUTIES[0] * 100:g}", DHI=f"{DUTIES[1] * 100:g}",
+                CLOCKS="\n".join(clocks), CONTROLS="\n".join(controls), VLO=f"{DUTIES[0] * vdd:.6g}",
+                VHALF=f"{vdd / 2:.6g}", STEP=f"{DCD_STEP:.3g}", TSTOP=f"{edges[-1] + READ_AFTER + 0.1e-9:.6e}",
                 PFROM=f"{edges[0]:.6e}", PTO=f"{edges[-1]:.6e}")
-    return deck, edges
+    return text
+
+
+def measure_obuf(folder, plan, period, vdd):
+    data = wave.read_wrdata(folder / "outputs_obuf.dat", [n for b in BUFFERS for n in (f"v({b[0]})", f"v({b[1]})")])
+    (folder / "outputs_obuf.dat").unlink()
+    t = data["time"]
+    duty = np.zeros((len(plan), 4))
+    delay = np.zeros((len(plan), 4))
+    for k, (t0, t1, _) in enumerate(plan):
+        for b, (node, out, _) in enumerate(BUFFERS):
+            start = t0 + SETTLE * period
+            duty[k, b] = outputs.duty(t, data[f"v({out})"], vdd, start, t1)
+            delay[k, b] = outputs.rise_delay(t, data[f"v({node})"], data[f"v({out})"], vdd, start, t1 - period)
+    ring = outputs.duty(t, data["v(p0)"], vdd, plan[0][0], plan[-1][1])
+    frequency = wave.frequency(wave.crossings(t, data["v(p0)"], vdd / 2, "rise"), plan[0][0], plan[-1][1])
+    return duty, delay, ring, frequency
+
+
+def measure_dcd(folder, vdd):
+    data = wave.read_wrdata(folder / "outputs_dcd.dat", ["v(clk)", "v(out)", "v(xdcd.inp)", "v(xdcd.inn)"])
+    (folder / "outputs_dcd.dat").unlink()
+    t = data["time"]
+    clk_rises = wave.crossings(t, data["v(clk)"], vdd / 2, "rise")
+    clk_rises = clk_rises[clk_rises > QUIET]
+    if clk_rises.size != len(CASES):
+        raise ValueError(f"{clk_rises.size} CLK rising edges for {len(CASES)} decisions")
+    expected, got, ripples = [], [], []
+    for edge, (sel, chop) in zip(clk_rises, CASES):
+        duty = DUTIES[sel % 2]
+        expected.append(outputs.dcd_expected(duty, chop))
+        got.append(outputs.level(t, data["v(out)"], vdd, edge + READ_AFTER))
+        ripples.append(outputs.ripple_pp(t, data["v(xdcd.inp)"], edge - 4.5e-9, edge - 0.5e-9))
+        difference = np.interp(edge, t, data["v(xdcd.inp)"] - data["v(xdcd.inn)"])
+        print(f"# dcd sel {sel} chop {chop} duty {duty * 100:g} %: inp-inn {difference * 1e3:+.2f} mV, "
+              f"out {got[-1]} (want {expected[-1]})")
+    return expected, got, ripples
 
 
 def main():
+    start = time.time()
     try:
         folder = spice.run_dir()
         vdd = float(os.environ["SIGNOFF_VDD"])
-        dcd_text, edges = dcd_deck()
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            job_ob = pool.submit(spice.run, obuf_deck(), folder, "outputs_obuf")
-            job_dcd = pool.submit(spice.run, dcd_text, folder, "outputs_dcd")
-            log_ob, log_dcd = job_ob.result(), job_dcd.result()
-        m_ob, m_dcd = spice.measures(log_ob), spice.measures(log_dcd)
-
-        data = wave.read_wrdata(folder / "outputs_obuf.dat", ["v(in)", "v(out)"])
-        t, vin, vout = data["time"], data["v(in)"], data["v(out)"]
-        window = HOLD * PER
-        duties, delays = [], []
-        for k in range(CODES):
-            t_from = LEAD + k * window + SETTLE * PER - 20e-12
-            t_to = LEAD + (k + 1) * window - 10e-12
-            duties.append(outputs.duty(t, vout, vdd, t_from, t_to))
-            delays.append(outputs.rise_delay(t, vin, vout, vdd, t_from, t_to - PER))
-        duties, delays = np.array(duties), np.array(delays)
-        print("# obuf duty by code (%): " + " ".join(f"{d * 100:.2f}" for d in duties))
-        print("# obuf rise delay by code (ps): " + " ".join(f"{d * 1e12:.2f}" for d in delays))
+        probed, found = dv.find_codes(folder, "outputs_probe", [TARGET], NEAR, vdd)
+        for r, points in probed.items():
+            print(f"# probe R{r}: " + ", ".join(f"C{c} F{f} {h / 1e9:.3f} GHz" for c, f, h in points), flush=True)
+        code = found[TARGET]
+        if isinstance(code, dv.Unreachable):
+            raise ValueError(f"no ring code near 4 GHz: {code}")
+        period = 1.0 / code[3]
+        text, plan = obuf_deck(code[:3], period, vdd, STEP)
+        log = spice.run(text, folder, "outputs_obuf")
+        supply = spice.measures(log)["iob"]
+        duty, delay, ring, frequency = measure_obuf(folder, plan, period, vdd)
+        print(f"# ring R{code[0]} C{code[1]} F{code[2]} at {frequency / 1e9:.3f} GHz, P0 duty {ring * 100:.2f} %")
+        if abs(frequency / TARGET - 1) > NEAR:
+            raise ValueError(f"the ring ran at {frequency / 1e9:.3f} GHz, beyond {NEAR * 100:g} % of 4 GHz")
+        print("# duty at mid code by phase (%): " + " ".join(f"{d * 100:.2f}" for d in duty[0]))
+        duties = outputs.stitch([(piece, duty[1:, b][:len(piece)]) for b, piece in enumerate(PIECES[:3])]
+                                + [(PIECES[3][:8], duty[1:9, 3])])
+        delays = outputs.stitch([(piece, delay[1:, b][:len(piece)]) for b, piece in enumerate(PIECES[:3])]
+                                + [(PIECES[3][:8], delay[1:9, 3])])
+        print("# duty by code, ck0's scale (%): " + " ".join(f"{d * 100:.2f}" for d in duties))
+        print("# rise delay by code (ps): " + " ".join(f"{d * 1e12:.2f}" for d in delays))
         if not outputs.monotonic_falling(duties):
             print("# obuf: duty is not monotonic in T")
 
-        dcd = wave.read_wrdata(folder / "outputs_dcd.dat", ["v(clk)", "v(out)", "v(xdcd.inp)", "v(xdcd.inn)"])
-        td = dcd["time"]
-        clk_rises = wave.crossings(td, dcd["v(clk)"], vdd / 2, "rise")
-        if clk_rises.size != len(CASES):
-            raise ValueError(f"{clk_rises.size} CLK rising edges for {len(CASES)} decisions")
         expected, got, ripples = [], [], []
-        for edge, (sel, chop) in zip(clk_rises, CASES):
-            d = DUTIES[sel % 2]
-            expected.append(outputs.dcd_expected(d, chop))
-            got.append(outputs.level(td, dcd["v(out)"], vdd, edge + READ_AFTER))
-            ripples.append(outputs.ripple_pp(td, dcd["v(xdcd.inp)"], edge - 4.5e-9, edge - 0.5e-9))
-            diff = np.interp(edge, td, dcd["v(xdcd.inp)"] - dcd["v(xdcd.inn)"])
-            print(f"# dcd SEL {sel} CHOP {chop} duty {d * 100:g} %: inp-inn {diff * 1e3:+.2f} mV, "
-                  f"OUT {got[-1]} (want {expected[-1]})")
+        log_dcd = spice.run(dcd_deck(vdd), folder, "outputs_dcd")
+        expected, got, ripples = measure_dcd(folder, vdd)
 
+        spice.emit("ring_ghz", frequency / 1e9)
+        spice.emit("ring_duty_pct", ring * 100)
+        spice.emit("obuf_duty_t16_min_pct", duty[0].min() * 100)
+        spice.emit("obuf_duty_t16_max_pct", duty[0].max() * 100)
         spice.emit("obuf_duty_t0_pct", duties[0] * 100)
-        spice.emit("obuf_duty_tt16_pct", duties[16] * 100)
         spice.emit("obuf_duty_t31_pct", duties[31] * 100)
-        spice.emit("obuf_duty_span_pct", (duties[31] - duties[0]) * 100)
+        spice.emit("obuf_trim_up_pct", (duties[0] - duties[MID]) * 100)
+        spice.emit("obuf_trim_down_pct", (duties[MID] - duties[31]) * 100)
         spice.emit("obuf_lsb_pct", outputs.worst_step(duties) * 100)
-        spice.emit("obuf_lsb16_pct", outputs.worst_step(duties[15:18]) * 100)
+        spice.emit("obuf_lsb16_pct", outputs.worst_step(duties[MID - 1:MID + 2]) * 100)
         spice.emit("obuf_rise_shift_ps", (delays.max() - delays.min()) * 1e12)
-        spice.emit("obuf_delay_ps", delays[16] * 1e12)
-        spice.emit("obuf_power_mw", -m_ob["iob"] * vdd * 1e3)
+        spice.emit("obuf_delay_ps", float(delay[0].mean()) * 1e12)
+        spice.emit("obuf_power_mw", -supply * vdd / 4 * 1e3)
         spice.emit("dcd_wrong", outputs.count_wrong(expected, got))
         spice.emit("dcd_ripple_mv", max(ripples) * 1e3)
-        spice.emit("dcd_power_uw", -m_dcd["idcd"] * vdd * 1e6)
+        spice.emit("dcd_power_uw", -spice.measures(log_dcd)["idcd"] * vdd * 1e6)
+        spice.emit("minutes", (time.time() - start) / 60, "{:.2f}")
     except (spice.SimError, ValueError, KeyError) as error:
         spice.fail(str(error))
 

@@ -1,9 +1,3 @@
-"""Known answers for the divider bench's measurements: counts, retiming delay, aperture, duty, power.
-
-Each test is tight enough to catch a factor of 2 or a swapped edge; worst-picking is tested in both
-orders; missing or garbled data must fail.
-"""
-
 import importlib.util
 from pathlib import Path
 
@@ -163,14 +157,15 @@ def _write_run(folder, m=16, f_in=4e9, delay=44e-12, vdd=0.7, miss=False):
     with (folder / "waves.dat").open("w") as stream:
         stream.write(" ".join(["time"] + list(cols)) + "\n")
         np.savetxt(stream, np.column_stack([t] + list(cols.values())), fmt="%.6e")
-    return {"name": "m16", "m": m, "cnt": 0, "f_in": f_in, "periods": 2}
+    return {"name": "m16", "m": m, "cnt": 0, "f_in": f_in, "t_set": 0.0, "t_end": 12e-9}
 
 
 def test_bench_measure_known_answer(tmp_path):
     bench = _bench()
     case = _write_run(tmp_path)
-    out = bench.measure(case, tmp_path, 0.7)
+    out = bench.measure(case, bench.read_run(tmp_path), 0.7)
     assert out["wrong"] == 0
+    assert out["f_in"] == pytest.approx(4e9, rel=1e-3)
     assert all(c == 16 for c in out["counts"][0] + out["counts"][1])
     assert out["delay"] == pytest.approx(44e-12, abs=1e-12)
     assert out["duty"] == pytest.approx(0.5, abs=0.01)
@@ -186,7 +181,7 @@ def test_bench_measure_missed_retimed_edge(tmp_path):
     bench = _bench()
     case = _write_run(tmp_path, miss=True)
     try:
-        out = bench.measure(case, tmp_path, 0.7)
+        out = bench.measure(case, bench.read_run(tmp_path), 0.7)
     except ValueError:
         return                                             # refusing the run is also a failure shown
     assert out["wrong"] > 0
@@ -197,6 +192,59 @@ def test_bench_measure_refuses_garbled_file(tmp_path):
     garbled = CASES / "divider_garbled.dat"
     (tmp_path / "waves.dat").write_text(garbled.read_text())
     with pytest.raises(ValueError):
-        bench.measure({"name": "m16", "m": 16, "cnt": 0, "f_in": 4e9, "periods": 2}, tmp_path, 0.7)
+        bench.read_run(tmp_path)
     with pytest.raises(ValueError):
-        bench.measure({"name": "m16", "m": 16, "cnt": 0, "f_in": 4e9, "periods": 2}, tmp_path / "absent", 0.7)
+        bench.read_run(tmp_path / "absent")
+
+
+def _linear(t_fast, slope):
+    """Three probed codes of a ring whose period is exactly linear in load."""
+    return [(c, f, 1.0 / (t_fast + slope * dv.load(c, f))) for c, f in ((31, 127), (16, 64), (0, 0))]
+
+
+def test_ring_code_known():
+    probed = {0: _linear(260e-12, 6e-12), 1: _linear(200e-12, 4.5e-12)}
+    r, c, f, predicted = dv.ring_code(probed, 3.0e9, 0.03)
+    assert predicted == pytest.approx(3.0e9, rel=2e-4)
+    slope = 6e-12 if r == 0 else 4.5e-12
+    t_fast = 260e-12 if r == 0 else 200e-12
+    assert 1.0 / (t_fast + slope * dv.load(c, f)) == pytest.approx(3.0e9, rel=2e-4)
+    # 3.0 GHz lies in both ranges; range 0 holds it at load 12.2, range 1 at 29.6: mid-scale wins
+    assert r == 0 and c == 12
+
+
+def test_ring_code_unreachable_and_near():
+    probed = {0: _linear(260e-12, 6e-12)}
+    with pytest.raises(dv.Unreachable):
+        dv.ring_code(probed, 1.0e9, 0.03)
+    top = 1.0 / 260e-12
+    assert dv.ring_code(probed, 1.02 * top, 0.03)[1:3] == (0, 0)
+    with pytest.raises(dv.Unreachable):
+        dv.ring_code(probed, 1.05 * top, 0.03)
+
+
+def test_ring_code_refuses_garbled():
+    with pytest.raises(ValueError):
+        dv.ring_code({0: _linear(260e-12, 6e-12)[:1]}, 3e9, 0.03)
+    rising = [(c, f, 1.0 / h) for c, f, h in _linear(260e-12, 6e-12)]
+    with pytest.raises(ValueError):
+        dv.ring_code({0: [(c, f, 1e20 * h) for c, f, h in rising]}, 3e9, 0.03)
+    with pytest.raises(ValueError):
+        dv.ring_code({0: [(31, 127, float("nan"))] + _linear(260e-12, 6e-12)[1:]}, 3e9, 0.03)
+    with pytest.raises(ValueError):
+        dv.ring_code({}, 3e9, 0.03)
+
+
+def test_held_pwl_known():
+    assert dv.held_pwl([(0.0, 0), (1e-9, 1)], 0.7) == "pwl(0.000000e+00 0 1.000000e-09 0 1.020000e-09 0.7)"
+    assert dv.held_pwl([(0.0, 1), (1e-9, 1)], 0.7) == "pwl(0.000000e+00 0.7)"
+    with pytest.raises(ValueError):
+        dv.held_pwl([(1e-9, 1)], 0.7)
+    with pytest.raises(ValueError):
+        dv.held_pwl([(0.0, 1), (2e-9, 0), (1e-9, 1)], 0.7)
+
+
+def test_ring_code_from_two_points():
+    probed = {0: _linear(260e-12, 6e-12)[::2]}
+    r, c, f, predicted = dv.ring_code(probed, 3.0e9, 0.03)
+    assert (r, c) == (0, 12) and predicted == pytest.approx(3.0e9, rel=2e-4)

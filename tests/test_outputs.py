@@ -1,5 +1,3 @@
-"""Known answers for the outputs bench's measurements: duty, steps, ripple and the detector's decisions."""
-
 from pathlib import Path
 
 import numpy as np
@@ -69,3 +67,21 @@ def test_level():
         outputs.level(t, v, 0.7, 2e-9)
     with pytest.raises(ValueError):
         outputs.level(t, v, 0.7, 3e-9)
+
+
+def test_stitch_known():
+    pieces = [([0, 1, 2], [0.60, 0.59, 0.58]), ([2, 3, 4], [0.50, 0.49, 0.47])]
+    assert np.allclose(outputs.stitch(pieces), [0.60, 0.59, 0.58, 0.57, 0.55])
+    # each step stays its own buffer's, so the worst step is the second piece's last
+    assert outputs.worst_step(outputs.stitch(pieces)) == pytest.approx(0.02)
+
+
+def test_stitch_refuses_garbled():
+    with pytest.raises(ValueError):
+        outputs.stitch([([0, 1, 2], [0.6, 0.59, 0.58]), ([3, 4], [0.5, 0.49])])      # no shared code
+    with pytest.raises(ValueError):
+        outputs.stitch([([0, 2], [0.6, 0.58])])
+    with pytest.raises(ValueError):
+        outputs.stitch([([0, 1], [0.6, np.nan])])
+    with pytest.raises(ValueError):
+        outputs.stitch([])

@@ -1,7 +1,3 @@
-"""Measurements of the outputs bench: the phase buffer's duty and its trim steps, and the duty-cycle
-detector's decisions and ripple. Times in seconds, voltages in volts, duty as a fraction (0..1).
-"""
-
 import numpy as np
 
 from azq import wave
@@ -91,3 +87,25 @@ def count_wrong(expected, got):
     if len(expected) != len(got) or not expected:
         raise ValueError("expected and got must be two equal, non-empty lists")
     return sum(int(a != b) for a, b in zip(expected, got))
+
+
+def stitch(parts):
+    """One table over consecutive codes from pieces measured on different buffers, [(codes, values)],
+    each piece starting on the code where the one before it ends. Each piece is shifted onto the one
+    before at that shared code, so every step between adjacent codes is one buffer's own."""
+    if not parts:
+        raise ValueError("nothing to stitch")
+    table = {}
+    for k, (codes, values) in enumerate(parts):
+        codes, values = list(codes), np.asarray(values, float)
+        if len(codes) != values.size or values.size < 2 or not np.all(np.isfinite(values)):
+            raise ValueError(f"piece {k}: codes and finite values must be two equal lists of two or more")
+        if np.any(np.diff(codes) != 1):
+            raise ValueError(f"piece {k}: codes must be consecutive")
+        shift = 0.0
+        if k:
+            if codes[0] not in table or codes[0] != max(table):
+                raise ValueError(f"piece {k} does not start on the last code of the piece before")
+            shift = table[codes[0]] - values[0]
+        table.update({c: v + shift for c, v in zip(codes, values)})
+    return np.array([table[c] for c in sorted(table)])

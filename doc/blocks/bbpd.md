@@ -1,34 +1,52 @@
 # bbpd: bang-bang phase detector
 
-`analog/bbpd.sp`, `.subckt bbpd VDD VSS CK D DB UP UPB`, 25 transistors. Crossed input inverters, a
-StrongARM latch clocked by CK's rising edge, a NAND SR latch that holds the decision for the reference
-cycle, and one inverter per output (UP, UPB full swing into the DCO's proportional bank, about 3 fF with
-wire, and the logic). UP = 1, UPB = 0 when D (DIVR) is still low at CK's rising edge.
+`.subckt bbpd VDD VSS CK D DB UP UPB` (analog/bbpd.sp) samples DIVR (D) against DIVRB (DB) at REFCK's
+rising edge (CK). A StrongARM latch makes the decision, a NAND SR latch holds it for the reference cycle,
+and one inverter per output drives UP and UPB into the DCO's proportional cell and the logic. UP = 1 and
+UPB = 0 when DIVR is still low at the reference edge, which means the DCO is late.
 
-## Sizes and why
-- Input inverters 4/1 fins, crossed (di = not DB drives the D side): the bare latch decides about 11 ps
-  after CK crosses VDD/2; one inverter's delay on D/DB puts the sampling instant back on CK's edge. The
-  strong pull-up makes di/dbi cross above VDD/2, so the input pair has overdrive at the decision.
-- Tail 8 fins, input pair 7 fins, cross-coupled 2/2, output precharge 1 fin, no precharge of the input
-  drains: the shortest decision and the least spread of the sampling instant over corners (failures
-  F-S1, F-S2 in the design failure notes).
-- SR latch with 1-fin PMOS and 2-fin NMOS: light, equal loads on both latch outputs.
+## Design
 
-Zero-offset point (the D offset at which the decision changes sign), from scans of the frontend bench:
-+0.0 ps (tt), +1.8 ps (ss), -0.8 ps (ff). The +2 ps test at ss passes with 0.2 ps to spare: thin.
+D and DB reach the latch through crossed inverters (di = not DB drives the D side), which hold the
+latch's kickback off DIVR and DIVRB and delay the data by about the latch's own decision time, so that
+the sampling instant falls near REFCK's crossing. Their strong pull-up and weak pull-down make di and dbi
+cross above half supply, which gives the input pair overdrive at the decision.
 
-## Figures (schematic, bench frontend)
-Command: `signoff sim signoff/azorq.toml frontend --corner C`. D/DB: complementary clock with 25 ps edges
-through 50 ohm, rising edge at -20, -5, -2, -1, +1, +2, +5, +20 ps from CK's rising edge at the pins
-(checked to 0.1 ps); each test cycle follows one of the opposite sign.
+| device | fins | reason |
+|---|---|---|
+| NBPA, NBPB / NBNA, NBNB | 4 / 1 | input inverters, crossing high; 3-fin pull-ups moved the ss offset from +1.9 to +2.1 ps |
+| NT | 8 | tail: a short integration whose instant varies little over corners |
+| NIA, NIB | 7 | input pair |
+| NLA, NLB, NPLA, NPLB | 2 | regeneration |
+| NPRA, NPRB | 1 | precharge of the latch outputs, 2 ns available |
+| SR latch | 1 (p) / 2 (n) | light, equal loads on both latch outputs |
+| output inverters | 3 / 3 | UP and UPB into about 3.5 fF |
 
-| figure | ss | tt | ff | bar |
-|---|---|---|---|---|
-| bbpd_wrong (wrong signs at abs(offset) >= 2 ps) | 0 | 0 | 0 | 0 |
-| bbpd_tres_ps (CK edge to UP and UPB within 10 % of rails, worst at +-2 ps) | 105.8 | 63.5 | 41.1 | 150 |
-| bbpd_ck_up_ps (CK edge to UP at VDD/2, worst at +-20 ps: the proportional path's latency) | 62.6 | 41.8 | 29.0 | |
-| bbpd_power_uw (250 MHz) | 0.95 | 0.92 | 0.92 | 200 (with refrx) |
-| power_uw (refrx + bbpd) | 1.84 | 1.80 | 1.87 | 200 |
+## Figures
 
-Not run: the DC +-1 mV resolution test of the design review's text (the +-1 ps cycles resolve in 72-76 ps
-at tt, about 30 mV of input difference); input-referred offset under mismatch.
+Schematic, bench frontend: `signoff sim signoff/azorq.toml frontend --corner C`. DIVR and DIVRB are a
+complementary clock with 25 ps edges through 50 ohm, placed against REFCK at the pins to within 0.1 ps by
+a short first run. Test cycles at 1, 2 and 20 ps either way each follow a cycle of the opposite sign, so
+UP and UPB must flip. A scan from -2.5 to +2.5 ps in 0.25 ps steps, approached from early DIVR edges,
+gives the offset at which the decision turns.
+
+| figure | ss | tt | ff | ss, -40 C | row |
+|---|---|---|---|---|---|
+| bbpd_offset_ps (decision turns) | +1.875 | +0.375 | +0.125 | +0.125 | within 1 |
+| bbpd_wrong (at 1, 2 and 20 ps either way) | 1 (+1 ps) | 0 | 0 | 0 | 0 |
+| bbpd_tres_ps (REFCK to UP and UPB at their rails, 2 ps) | 106.1 | 63.7 | 41.1 | 91.7 | at most 150 |
+| bbpd_ck_up_ps (REFCK to UP at half swing, 20 ps) | 62.6 | 41.8 | 29.0 | 53.1 | at most 100 |
+| bbpd_power_uw (250 MHz) | 0.99 | 0.80 | 1.02 | 0.61 | |
+| power_uw (receiver and detector) | 1.87 | 1.68 | 1.96 | 1.42 | at most 200 at tt |
+
+The offset is read to 0.25 ps, the step of the scan.
+
+## Open
+
+The decision turns 1.9 ps late at ss, so a DIVR edge 1 ps late reads as early there. Because the offset
+is static, it shifts the loop's locked phase and moves neither lock nor the limit cycle. The input
+inverters' delay and the latch's sampling instant do not scale alike over corners, and a data-path delay
+that tracks the latch's aperture has not been tried.
+
+The plan's figure of resolution within 150 ps at 1 mV is judged here at 2 ps of timing, about 30 mV at
+the input pair. Input-referred offset under mismatch is not run.

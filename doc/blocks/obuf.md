@@ -1,40 +1,61 @@
-# obuf: phase output buffer with duty trim
+# obuf: phase output buffer
 
-`analog/obuf.sp`, `.subckt obuf VDD VSS IN T0 T1 T2 T3 T4 OUT`, 18 transistors. Four inverters, non-
-inverting: the standard input stage (2/2 fins), 4/4, 16/16, and a last stage of a 14-fin pull-up against a
-fixed 5-fin pull-down and five binary trim legs (T4..T0). Each leg is a short input device (1, 2, 4, 8, 16
-fins, l = 20 nm) over a long-channel switch (same fins, l = 100 nm) gated by its T bit. T moves only the
-falling edge; the rising (sampling) edge stays (DR-9).
+`.subckt obuf VDD VSS IN T0 T1 T2 T3 T4 OUT` (analog/obuf.sp) carries one ring phase to the 20 fF spine
+through four inverters. The first is the standard input stage (2/2 fins), the load that every ring node
+sees. The trim code T = T4..T0 sets only the last stage's pull-down strength, so it moves the falling
+edge and leaves the rising (sampling) edge in place. The four buffers take P0, P2, P4 and P6 and drive
+CK0, CK90, CK180 and CK270.
 
-## Sizes and why
-- 16/16 third stage: a sharp edge on the last stage's gates (about 3 fF with the legs), so that strong
-  codes still move the falling edge.
-- 100 nm switches: a leg unit is a small fraction of a fin, so 31 units add about 0.8 of the fixed leg.
-- Switch below the input device: an off leg shows OUT only a drain; with the switch on the OUT side the
-  rising edge moved 8 ps over the codes.
-- 14-fin pull-up: duty near 50 % at T = 16 at tt.
+## Design
 
-## Figures (schematic, bench outputs)
-Command: `signoff sim signoff/azorq.toml outputs --corner C`. Input: 4 GHz pulse, 25 ps edges, through
-50 ohm and two of our 2/2 inverters; 20 fF load; T steps 0..31, 8 cycles each, duty over the last 5.
+| device | fins, length | reason |
+|---|---|---|
+| N1P / N1N | 2 / 2, 20 nm | standard input stage, as the divider's and the ring's dummies |
+| N2P / N2N | 4 / 4 | taper of about 4 |
+| N3P / N3N | 16 / 16 | a sharp edge on the last stage's gates, so strong codes still move the fall |
+| N4P | 14 | rising edge into 20 fF; duty near 50 % at T = 16 |
+| NF | 5 | fixed pull-down, the weakest fall (T = 0); 4 fins did not swing at ss |
+| NI0..NI4 | 1, 2, 4, 8, 16 | trim leg input devices |
+| NT0..NT4 | 1, 2, 4, 8, 16, 100 nm | trim leg switches: one unit is about a tenth of a fin |
 
-| figure | ss | tt | ff | bar |
-|---|---|---|---|---|
-| obuf_duty_t0_pct | 64.41 | 57.80 | 54.83 | |
-| obuf_duty_tt16_pct | 48.21 | 49.47 | 50.00 | near 50 |
-| obuf_duty_t31_pct | 44.82 | 47.54 | 48.92 | |
-| obuf_duty_span_pct (T = 31 minus T = 0) | -19.60 | -10.26 | -5.91 | +-5 % range |
-| obuf_lsb_pct (worst step, at T = 0..1) | 2.17 | 1.05 | 0.61 | 0.4 |
-| obuf_lsb16_pct (worst step next to T = 16) | 0.76 | 0.40 | 0.19 | 0.4 |
-| obuf_rise_shift_ps (rising edge over all codes) | 7.7 | 0.61 | 0.30 | |
-| obuf_delay_ps (IN rise to OUT rise at T = 16) | 55.1 | 35.6 | 23.8 | |
-| obuf_power_mw (4 GHz, 20 fF) | 0.056 | 0.056 | 0.056 | 0.7 |
+Each trim leg puts its switch below the input device, so an off leg shows OUT only a drain. With the
+switch on the OUT side the rising edge moved 8 ps over the codes.
 
-## Unmet and why
-The falling delay goes as 1/(N0 + T u). With binary legs the worst step over the mean step is
-S(31)/S(0); a 10 % span with every step <= 0.4 % needs S(31)/S(0) <= 1.24 and a falling delay of about
-130 ps at T = 0, which does not swing at 4 GHz. Hence: steps are 2.5x larger at the weak end than around
-T = 16, the range below the T = 16 duty is only 1.1-3.4 %, and the span follows the corner (6 % at ff, 20 % at ss; at ss
-the weak codes also leave the rising edge 7.7 ps later as the output no longer reaches the rail).
-What would mend it, not yet tried: a wider fixed leg with the trim legs on a second, slower pull-down
-branch; or segment weights chosen by measured strength (the contract asks for binary).
+## Figures
+
+Schematic, bench outputs: `signoff sim signoff/azorq.toml outputs --corner C`. The bench first probes
+the transistor DCO at both ends of every range and takes the code nearest 4.0 GHz from the line of period
+against load, then runs the DCO at that code with its four buffers into 1 fF of wire and 20 fF of spine
+each and the divider's input stage on P1. All four buffers first sit at T = 16 (the untrimmed duty of
+each phase), then each steps through one quarter of the codes, three ring cycles a code, and the four
+pieces are joined at their shared end codes so that every step between adjacent codes is one buffer's
+own. Duty is read at half swing over whole cycles, and the rising delay from the buffer's own ring node.
+
+At tt the probe chose R2, C17, F28, and the ring ran at 4.012 GHz with 49.18 % duty on P0.
+
+| figure | tt | row |
+|---|---|---|
+| obuf_duty_t16_min_pct / obuf_duty_t16_max_pct (four phases, T = 16) | 48.97 / 48.98 | 47-53 |
+| obuf_duty_t0_pct / obuf_duty_t31_pct (CK0's scale) | 57.73 / 46.90 | |
+| obuf_trim_up_pct (T = 0 over T = 16) | 8.76 | at least 5 |
+| obuf_trim_down_pct (T = 16 over T = 31) | 2.06 | at least 5 |
+| obuf_lsb_pct (worst step, at T = 0..1) | 1.13 | at most 0.4 |
+| obuf_lsb16_pct (worst step next to T = 16) | 0.42 | |
+| obuf_rise_shift_ps (over all codes) | 0.75 | at most 0.5 |
+| obuf_delay_ps (ring node to OUT, rising, T = 16) | 40.1 | |
+| obuf_power_mw (one buffer, 4 GHz, 21 fF) | 0.059 | at most 0.7 at tt |
+
+The rising delay is 39.4 ps at T = 0 and 40.1 ps from T = 7 to 19, so almost all of the shift lies in
+the four weakest codes. The ss and ff corners of this bench were not run here; the crossings note has
+the runs near them. The bench took 4.7 minutes at tt on one core of a loaded machine (probe 1.8, ring
+and buffers 1.6, detector 1.3), against the plan's 3.
+
+## Unmet
+
+The falling delay goes as 1/(N0 + T u), so binary legs give steps about 2.5 times larger at the weak
+end than around T = 16, most of the span lies above mid code, and the span follows the corner. A 10 %
+span with every step at most 0.4 % needs the total strength to vary by no more than about 12 % over
+the codes, which means a falling delay near 200 ps at T = 0, and that does not fit a 250 ps period.
+The weakest codes also leave OUT short of the rail when the next rise begins, which moves the rising
+edge. A trim on a second, slower pull-down branch, or segment weights chosen from measured strength, has
+not been tried.

@@ -1,24 +1,41 @@
-# refrx: reference clock receiver
+# refrx: reference receiver
 
-`analog/refrx.sp`, `.subckt refrx VDD VSS IN OUT`, 10 transistors. A 6-transistor Schmitt inverter
-(stacks of 4 fins, 1-fin feedback devices) and two inverters (3/3, then 12/8 fins) that drive REFCK. OUT is
-inverted: REFCK rises when REFIN falls (Azorq architecture, Blocks and ports).
+`.subckt refrx VDD VSS IN OUT` (analog/refrx.sp) is a Schmitt inverter followed by two inverters that
+drive REFCK. REFIN arrives through a 50 ohm source. OUT is inverted, so REFCK rises when REFIN falls.
+REFCK clocks the phase detector and the logic and carries 1 fF of wire between blocks.
 
-## Sizes and why
-- Stacks 4/4 fins, feedback 1 fin: hysteresis 58/78/90 mV at ss/tt/ff in a first sweep (3-fin stacks
-  gave 101 mV at tt, 5-fin 62 mV). Trip points sit about VDD/2 (0.30 and 0.38 V at tt).
-- Output 12 fins pull-up into about 4 fF (BBPD clock, 2 fF of logic clock and wire, 1 fF between blocks):
-  a sharp REFCK edge keeps the BBPD's sampling instant close to REFCK's crossing at every corner
-  (with 6/4 fins the BBPD's zero-offset point spread 0.5 ps more over corners).
+## Design
 
-## Figures (schematic, bench frontend)
-Command: `signoff sim signoff/azorq.toml frontend --corner C`. REFIN: 250 MHz, 30 ps edges, 50 ohm.
+The Schmitt stage is a stack of four 4-fin devices with a 1-fin feedback device on each middle node.
+The pull-up pair against NPF sets the falling trip point and the pull-down pair against NNF the rising
+one. The feedback devices are drawn at 21 nm. At 20 nm the hysteresis reached 101 mV at ss and -40 C,
+and 22 nm left 49.7 mV at ff, 125 C and 0.665 V, so the drawn length centres the spread between the
+two crossings. The output inverters (3/3 fins, then 12/8) give REFCK a rising edge of about 10 ps into
+4 fF, so the detector's sampling instant sits close to REFCK's crossing at every corner.
 
-| figure | ss | tt | ff | bar |
-|---|---|---|---|---|
-| refrx_hyst_mv (upper - lower trip) | 56.6 | 76.7 | 88.9 | 50-100 at tt |
-| refrx_vhigh_mv / refrx_vlow_mv | 355.7 / 299.1 | 377.7 / 301.0 | 395.9 / 307.0 | |
-| refrx_delay_ps (REFIN fall to REFCK rise, VDD/2) | 31.8 | 24.5 | 19.6 | |
-| refrx_power_uw (250 MHz, with its loads) | 0.89 | 0.88 | 0.95 | 200 (with bbpd) |
+| device | fins, length | reason |
+|---|---|---|
+| NP1, NP2, NN1, NN2 | 4, 20 nm | stack against the feedback: 3 fins gave 101 mV at tt, 5 fins 62 mV |
+| NPF, NNF | 1, 21 nm | hysteresis within 50-100 mV from ss cold to ff hot at low supply |
+| NP3, NN3 | 3, 20 nm | fan-out of about 4 into the output stage |
+| NP4 / NN4 | 12 / 8, 20 nm | sharp REFCK rising edge, the sampling edge |
 
-Not run: added jitter (architecture budget 50 fs rms); it belongs to the model bench's noise split.
+## Figures
+
+Schematic, bench frontend: `signoff sim signoff/azorq.toml frontend --corner C`. The hysteresis comes
+from a 40 ns ramp up and down through 50 ohm, the delay from REFIN at 250 MHz with 30 ps edges, both at
+half swing, with REFCK loaded by the detector, 2 fF of logic clock and 1 fF of wire.
+
+| figure | ss | tt | ff | ss, -40 C | row |
+|---|---|---|---|---|---|
+| refrx_hyst_mv | 55.1 | 75.2 | 87.5 | 99.6 | 50-100 |
+| refrx_vhigh_mv / refrx_vlow_mv | 355.0 / 299.9 | 377.1 / 301.9 | 395.3 / 307.9 | 375.5 / 275.9 | |
+| refrx_delay_ps | 31.7 | 24.4 | 19.6 | 28.9 | at most 50 |
+| refrx_power_uw (250 MHz, with its loads) | 0.89 | 0.88 | 0.95 | 0.81 | |
+
+The ss, -40 C column is the row refrx_hysteresis_cold, which signoff runs at ss alone. The bench takes
+2.2-2.6 minutes a corner on one core on a loaded machine (its own `minutes` figure).
+
+The specification's crossings are in the crossings note. Added jitter (50 fs rms in the plan's
+budget) is not simulated here, because ngspice's devices are silent in transient, and belongs to the
+noise budget.
