@@ -23,7 +23,8 @@ SETTLE = 1.2                # cycles after a kick before its edges are fitted
 T_START = 2.5e-9            # ring start-up before the first kick
 REF_DELAY = 1e-9            # first falling edge of REFIN
 RESET_RELEASE = 0.6e-9
-STEP_S = 2e-12              # the edges set the step; this bounds it between them
+STEP_S = 3e-12              # the edges set the step; this bounds it between them
+EDGE_STEP_S = 2e-12         # 3 ps stopped the divider with "Timestep too small"
 T_EDGES = 5.5e-9            # one reference edge and the first retimed DIVR edge
 HARMONICS = 4
 QUIET = 5                   # cycles before the first kick: period, node delays, bias points
@@ -141,7 +142,7 @@ def edge_deck(header, netlist, code, m, vdd, data_file):
         "HEADER": str(header), "NETLIST": str(netlist), "CONTROLS": controls(code, m, vdd, RESET_RELEASE),
         "REF_SOURCE": f"pulse({vdd:.4g} 0 {REF_DELAY:.6e} 30p 30p 1.97n 4n)",
         "STIMULUS": ".ic v(p0)=0 v(p4)={vdd}",
-        "ANALYSIS": "\n".join([f"tran {STEP_S:.3g} {T_EDGES:.6e} uic", "set wr_singlescale", "set wr_vecnames",
+        "ANALYSIS": "\n".join([f"tran {EDGE_STEP_S:.3g} {T_EDGES:.6e} uic", "set wr_singlescale", "set wr_vecnames",
                                f"wrdata {data_file} " + " ".join(vectors)]),
     }
     return _fill(EDGE_TEMPLATE, fields)
@@ -536,7 +537,7 @@ def measure_edges(t, data, vdd, period):
     if not decisions:
         raise NoiseError("the detector never decided within 200 ps of a REFCK edge")
     return {"stages": stages, "detector": {"level": level, "slope": slope, "tail": float(middle[0]),
-                                           "decision": float(np.mean(decisions))},
+                                           "decision": float(np.mean(decisions)), "time": t_x},
             "held_p": {n: float(np.interp(t_x, t, data[f"v({n})"])) for n in RING + EDGE_NODES}}
 
 
@@ -849,17 +850,17 @@ def plot(result, png):
                     label=f"{label}: {result['sources'][name]:.3f} ps")
     ax.axvspan(BAND_HZ[0], BAND_HZ[1], color="0.93", zorder=0)
     ax.set_xlim(f[0], f[-1])
-    top = float(np.max(spectra["dco_free_running"]))
-    ax.set_ylim(top - 110, top + 5)
+    top = max(float(np.max(spectra[name])) for name in labels)
+    ax.set_ylim(10 * math.floor(top / 10) - 60, 10 * math.ceil(top / 10) + 10)
     ax.set_xlabel("offset from the carrier (Hz)")
     ax.set_ylabel("L(f) at the output (dBc/Hz)")
     ax.set_title(f"Phase noise by source at {result['f_dco_hz'] / 1e9:.2f} GHz, estimate: "
                  f"{result['jitter_ps']:.2f} ps rms in 10 kHz-125 MHz\n"
                  f"(limit cycle {result['sources']['limit_cycle']:.2f} ps from the model run, not drawn)",
                  fontsize=9)
-    ax.text(0.01, 0.02, "estimated from simulated sensitivities and device noise, not from a noisy transient",
-            transform=ax.transAxes, fontsize=7)
-    ax.legend(fontsize=7, loc="upper right")
+    ax.text(0.01, 0.97, "estimated from simulated sensitivities and device noise, not from a noisy transient",
+            transform=ax.transAxes, fontsize=7, va="top")
+    ax.legend(fontsize=7, loc="lower right")
     ax.grid(True, which="both", lw=0.3)
     fig.tight_layout()
     fig.savefig(png, dpi=90)

@@ -522,3 +522,39 @@ Each entry: symptom, cause, fix.
 - Cause: the held-node rule integrates a stage's noise current over the edge's window (12 ps here),
   but the input node is held by 50 ohm and about 2 fF, which forget in R C = 0.1 ps.
 - Fix: the source node's window is R C, which gives its kT/C-like 0.09 ps.
+
+### Edge transient stopped at a 3 ps step
+- Symptom: with the largest step raised from 2 to 3 ps for both transients of the budget, the kick
+  transient ran through in 119 s instead of 207 s, but the edge transient (ring, divider, refrx, BBPD)
+  stopped with "Timestep too small".
+- Cause: not found; the divider bench saw the same at 3 and 4 ps.
+- Fix: 3 ps for the kick transient, 2 ps for the edge transient.
+
+### Every M calibrated as M = 16
+- Symptom: model cold starts at M = 12..18 all landed near 4.0 GHz (estimate +33.6 % at M = 12).
+- Cause: enable rose 3 ns after the logic's reset release, on the same REFCK edge at which the logic
+  first registers M, so the sequencer took the register's reset value (16).
+- Fix: enable at 40 ns, several cycles after reset release, as bring-up programs M before enable.
+  The same hazard stands in the logic for any master that enables at once.
+
+### Phase error spikes of 5-9 ps in lock
+- Symptom: single-cycle excursions of DIVR against REFCK in every locked model run.
+- Cause: `set xtrtol=7` in the model deck loosened the truncation-error control, so time steps no
+  longer fell on the model DCO's edges and the bridges posted their events up to a step late.
+- Fix: the model deck keeps the XSPICE default (trtol 1); only the whole top sets xtrtol.
+
+### The settling run stops near lock (open)
+- Symptom: the model deck with the transistor refrx and bbpd stops with "Timestep too small" about
+  10 ps after a REFCK edge: at 245 ns (trap, 1 ps, trouble with the DIVR bridge), 403 ns and 1.04 us
+  (trap, 2 ps), 71-75 ns (gear, 2 ps), 9-17 ns (gear, 4 ps).
+- Cause: not found. With an ideal REFCK edge into the same transistor bbpd, gear at 2 ps ran through
+  150 ns, so the receiver's snap through 50 ohm takes part; a smooth UP input in the model DCO, two
+  inverters of ours behind the DIVR bridge, inverter loads in place of gate-only dummies, 1 fF on
+  REFIN, rshunt, gmin and itl4 changed only where it stops.
+- Fix: not yet. The loop bench prints runs 2 and 3 and then fails on run 1.
+
+### The DCO into the divider stops at ff
+- Symptom: at ff the held codes at 4 GHz with the divider on P1 stop with "Timestep too small" at
+  9.1 ns (gear, 2 ps, trouble with node xdrven.m); without the divider the same step runs through.
+- Cause: not found.
+- Fix: not yet; the model and loop benches give no ff figure.
