@@ -227,3 +227,32 @@ def test_device_nodes_from_the_weight_ratio():
     assert [d for d, _ in shared] == ["c"]
     with pytest.raises(noise.NoiseError):
         noise.device_nodes(plain, {"a": (9e-24, 0.0)})
+
+
+def _synthetic_parts(pe_amplitude):
+    phase = np.arange(noise.BIAS_POINTS) / noise.BIAS_POINTS
+    coefficients = np.zeros(2 * noise.HARMONICS + 1)
+    coefficients[1] = 1e12
+    ring = {"period": 250e-12, "coefficients": coefficients, "bias_phase": phase, "power_w": 2.5e-3,
+            "delays": {n: k / 8 for k, n in enumerate(noise.RING)}, "phase": phase, "sensitivity": phase}
+    white = {n: np.full(phase.size, 1e-23) for n in noise.RING}
+    flicker = {("n", n): np.full(phase.size, 1e-17) for n in noise.RING}
+    edge = {"sigma2": (0.1e-12) ** 2, "flicker_t": 1e-30}
+    edges = {"reference": dict(edge), "bbpd": dict(edge), "buffers": dict(edge)}
+    n = np.arange(2000)
+    pe = pe_amplitude * np.sin(2 * np.pi * 10e6 * n / 250e6)
+    return ring, white, flicker, edges, pe
+
+
+def test_budget_sums_its_sources_and_splits_the_model_series():
+    ring, white, flicker, edges, pe = _synthetic_parts(1e-12)
+    result = noise.combine(ring, white, flicker, edges, pe, 0.86e6, 0.44e6, 0.125, 250e6)
+    sources = result["sources"]
+    assert result["jitter_ps"] == pytest.approx(math.sqrt(sum(v ** 2 for v in sources.values())))
+    deterministic = math.hypot(sources["limit_cycle"], sources["sigma_delta"])
+    assert deterministic == pytest.approx(1 / math.sqrt(2), rel=1e-3)
+    bigger = noise.combine(*_synthetic_parts(2e-12), 0.86e6, 0.44e6, 0.125, 250e6)
+    assert bigger["sources"]["limit_cycle"] > 1.9 * sources["limit_cycle"]
+    assert all(v > 0 for v in sources.values())
+    with pytest.raises(noise.NoiseError):
+        noise.combine(ring, white, flicker, edges, pe[:8], 0.86e6, 0.44e6, 0.125, 250e6)

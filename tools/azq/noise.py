@@ -448,7 +448,7 @@ def _level_time(t, v, level, before):
 
 def measure_ring(folder, header, netlist, code, m, vdd, period_guess):
     deck, kicks, charges, t_stop = ring_deck(header, netlist, code, m, vdd, period_guess, "noise_ring.dat")
-    log = spice.run(deck, folder, "noise_ring")
+    spice.run(deck, folder, "noise_ring")
     names = [f"v({n})" for n in RING] + ["i(Vdco)"]
     data = wave.read_wrdata(folder / "noise_ring.dat", names)
     (folder / "noise_ring.dat").unlink()
