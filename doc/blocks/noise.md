@@ -19,7 +19,7 @@ every node and the code pins held by buffers like the loop top's. The proportion
 UP = 0. After 2.5 ns of start-up, 20 triangular current pulses of 0.2 fC (2 ps at the base, about 1 %
 of a node's charge swing) are injected into P0, three cycles apart. Each of 10 phases of the cycle is
 kicked twice, once with each sign, so that the second-order response and any slow drift cancel in the
-fitted ISF.
+fitted ISF. The transient uses trap with a 3 ps largest step.
 
 The edges of all eight nodes, rising and falling, are fitted at once to `t = n T + o_s + a_j`, with one
 period T, one offset o_s for each edge sequence and one intercept a_j for each stretch between kicks
@@ -44,15 +44,15 @@ oscillators, IEEE JSSC 33(2), 1998), with the noise taken as cyclostationary:
     L(f)     = S_phi(f) / 2
 
 where < > is the mean over the cycle, W_k the white current density into node k and K_g the flicker
-coefficient of group g. The NMOS and the PMOS of one node are on at nearly the same time, so each is
-one flicker group. A device whose noise reaches several nodes (the slice-enable drivers, whose lines
+coefficient of group g. The NMOS devices of one node are on at nearly the same time, and so are its
+PMOS devices, so each of the two sets is one flicker group. A device whose noise reaches several nodes (the slice-enable drivers, whose lines
 go to every stage) is put on the node that its weight ratio is nearest, and the run prints the largest
 of them.
 
 ## Edges outside the ring
 
-A second transient of 5.5 ns runs the ring with the divider on P1, the buffer of P0 into its spine,
-and the reference (a 0/VDD clock with 30 ps edges through 50 ohm) into refrx, whose REFCK clocks the
+A second transient of 5.5 ns (2 ps largest step) runs the ring with the divider on P1, the buffer of P0
+into its spine, the input stages of the other three buffers, and the reference (a 0/VDD clock with 30 ps edges through 50 ohm) into refrx, whose REFCK clocks the
 BBPD on DIVR and DIVRB. It gives one crossing of every stage of the reference path (REFIN, the Schmitt
 output, its buffer, REFCK) and of the buffer (its four inverters, the last into CK0), DIVR's crossing
 with DIVRB and the BBPD's decision time.
@@ -119,19 +119,20 @@ The model bench calls, at tt only:
 | spectra | offsets and L(f) at the output by source, for `noise.plot(result, png)` |
 
 A simulation that fails, a log without its end mark, a missing or garbled noise file, an edge that is
-not found or a detector with no gain raises NoiseError or SimError. Nothing is returned as zero.
+not found or a detector with no gain raises NoiseError or SimError, never a zero figure.
 
 ## Results at tt
 
 All figures below are estimates from simulated sensitivities and device noise on the schematic (DCO
 revision 3, the other blocks as of commit 16d6cd6), at tt, 4.01 GHz, M = 16. They were made by one call
 of `jitter_budget` from a command bench in a copy of the configuration outside the project, whose
-cells were refrx, bbpd, dco, divider and obuf: `signoff sim COPY noise --corner tt`, code (2, 17, 32).
-The loop's figures (K_F 0.732 MHz/LSB, Df_P 0.444 MHz, Ki 1/8 LSB) and the phase-error series (355
-locked reference cycles of the M = 16 cold start) were taken from a `model` bench run at tt on the same
-DCO revision, which locked at M = 16 and stopped later on a cold start at M = 12. The budget's run took 4.6 minutes of CPU on one core of a loaded machine. The `model` bench itself
-calls the budget in the same way and prints its figures as jitter_ps and jitter_SOURCE_ps. It was not
-run to its end on this revision, so this document gives no model-bench figure.
+cells were refrx, bbpd, dco, divider and obuf: `signoff sim COPY noise --corner tt --out
+build/try/noise-11`, code (2, 17, 32). The loop's figures (K_F 0.732 MHz/LSB, Df_P 0.444 MHz, Ki 1/8
+LSB) and the phase-error series (355 locked reference cycles of the M = 16 cold start) were taken from
+a `model` bench run at tt on the same DCO revision, which locked at M = 16 and stopped later on a cold
+start at M = 12. The budget's run took 4.6 minutes of CPU on one core of a loaded machine. The `model`
+bench calls the budget in the same way and prints its figures as jitter_ps and jitter_SOURCE_ps, but
+it has not yet run to its end on this revision, so no model-bench figure is given here.
 
 | source | rms, 10 kHz to 125 MHz |
 |---|---|
