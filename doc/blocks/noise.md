@@ -161,7 +161,9 @@ The same budget at other codes of revision 3, with a typed-in series and loop fi
 DCO, gave -96.4 dBc/Hz at 4.08 GHz (2, 16, 64) and -95.7 dBc/Hz at 4.49 GHz (2, 12, 64), both at
 2.53 mW. At a 2 ps largest step in the kick transient the code (2, 17, 32) gave -96.8 dBc/Hz and
 0.263 ps of DCO thermal jitter against -96.1 dBc/Hz and 0.284 ps at 3 ps, with the same inputs. The
-3 ps step is kept: it is the pessimistic one and saves about 1.5 minutes.
+3 ps step is kept: it is the pessimistic one and saves about 1.5 minutes. Kicks of twice the charge
+(0.4 fC, run build/try/noise-12, same inputs) gave -96.5 dBc/Hz and 0.233 ps, so the kicks are small
+enough for the response to be linear, and the 0.2 fC figure is the more pessimistic one.
 
 Every edge jitter below is per edge, white, before the loop.
 
