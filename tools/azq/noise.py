@@ -582,6 +582,8 @@ def ring_noise(folder, header, netlist, code, m, vdd, ring):
     weighted = device_spectra(read_raw(folder / "noise_ring_0_wb.raw"))
     (folder / "noise_ring_0_wb.raw").unlink()
     node_of, shared = device_nodes(plain, weighted)
+    total = sum(w for w, _ in plain.values())
+    ring["shared_white_fraction"] = sum(plain[d][0] for d, _ in shared) / total
     if shared:
         largest = sorted(shared, key=lambda item: -item[1])[:3]
         print(f"noise: {len(shared)} devices reach several ring nodes and are put on the nearest; largest "
@@ -828,6 +830,7 @@ def combine(ring, white, flicker, edges, pe_series_s, kf_hz_per_lsb, dfp_hz, ki_
         "l_1mhz_white_dbc": float(dbc(one_white)[0]), "l_1mhz_flicker_dbc": float(dbc(one_flicker)[0]),
         "f_dco_hz": f_dco, "dco_power_mw": ring["power_w"] * 1e3, "detector_gain_per_s": k_pd,
         "detector_input_jitter_ps": sigma_e * 1e12, "limit_cycle_series_ps": series_rms_all * 1e12,
+        "shared_white_fraction": ring.get("shared_white_fraction"),
         "isf": {"phase": ring["phase"], "rad_per_coulomb": ring["sensitivity"],
                 "coefficients": ring["coefficients"], "delays": ring["delays"]},
         "edges": edges, "spectra": spectra,

@@ -114,6 +114,7 @@ The model bench calls, at tt only:
 | sources | ps by source: dco_thermal, dco_flicker, reference, bbpd, buffers, sigma_delta, limit_cycle |
 | l_1mhz_dbc | L of the free-running DCO at 1 MHz, also split as l_1mhz_white_dbc and l_1mhz_flicker_dbc |
 | f_dco_hz, dco_power_mw | measured in the kick transient |
+| shared_white_fraction | share of the ring's white noise from devices that reach several nodes |
 | detector_gain_per_s, detector_input_jitter_ps | the linearised BBPD |
 | isf, edges | the ISF samples and fit, and every edge stage's window, current, slope and jitter |
 | spectra | offsets and L(f) at the output by source, for `noise.plot(result, png)` |
@@ -130,7 +131,7 @@ cells were refrx, bbpd, dco, divider and obuf: `signoff sim COPY noise --corner 
 build/try/noise-11`, code (2, 17, 32). The loop's figures (K_F 0.732 MHz/LSB, Df_P 0.444 MHz, Ki 1/8
 LSB) and the phase-error series (355 locked reference cycles of the M = 16 cold start) were taken from
 a `model` bench run at tt on the same DCO revision, which locked at M = 16 and stopped later on a cold
-start at M = 12. The budget's run took 4.6 minutes of CPU on one core of a loaded machine. The `model`
+start at M = 12. The budget's run took 4.6 to 5.0 minutes of CPU on one core of a loaded machine. The `model`
 bench calls the budget in the same way and prints its figures as jitter_ps and jitter_SOURCE_ps, but
 it has not yet run to its end on this revision, so no model-bench figure is given here.
 
@@ -188,8 +189,9 @@ the Python path. The limit cycle is not drawn, since it is a series of tones, no
 - The reference oscillator's own phase noise and the supply's noise are not in the budget. The benches'
   supplies are ideal.
 - 69 devices reach several ring nodes, most of them the slice-enable drivers, whose lines go to every
-  stage. The largest of them carries 0.11 of the white noise of the largest ring device at the first
-  bias point. Each is put on one node, so its correlated effect on all nodes is not modelled.
+  stage. Together they carry 1.1 % of the ring's white noise at the first bias point (result key
+  shared_white_fraction, run build/try/noise-13, which repeated every figure of noise-11). Each is put
+  on one node, so its correlated effect on all nodes is not modelled.
 - DCO noise above 125 MHz that the detector's sampling folds into its input is left out of sigma_e.
 - The proportional bank is held at UP = 0 during the kicks. The budget runs at tt only, as the jitter
   limit sets it, and was not run at other corners.
