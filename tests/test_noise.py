@@ -132,7 +132,7 @@ def test_schedule_kicks_each_phase_both_ways():
 
 
 def test_device_spectra_known_answer():
-    raw = noise.read_raw(CASES / "noise_device.raw")
+    raw = noise.read_raw(CASES / "noise_device_raw.txt")
     devices = noise.device_spectra(raw)
     white, flicker = devices["n.xa.nn1"]
     assert flicker == pytest.approx(16e-24 * 1e6, rel=1e-9)
@@ -141,10 +141,10 @@ def test_device_spectra_known_answer():
 
 def test_garbled_or_missing_noise_output_fails(tmp_path):
     with pytest.raises(noise.NoiseError):
-        noise.read_raw(CASES / "noise_device_garbled.raw")
+        noise.read_raw(CASES / "noise_device_garbled_raw.txt")
     with pytest.raises(noise.NoiseError):
         noise.read_raw(tmp_path / "absent.raw")
-    text = (CASES / "noise_device.raw").read_text()
+    text = (CASES / "noise_device_raw.txt").read_text()
     stripped = tmp_path / "no_devices.raw"
     stripped.write_text(text.replace("onoise_n.xa.nn1_1overf", "onoise_other"))
     with pytest.raises(noise.NoiseError):
