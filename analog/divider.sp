@@ -271,10 +271,15 @@ Cd4b d4b VSS {0.15f*cscale*wire}
 * retimer: R1 on A0 falling (one input period after A0 rises, which launched DIV through up to three cells),
 * R2 on CK0B rising (IN rising): R1 moves two clock-to-Q delays after CK0 rises, so R2's edge half an input
 * period later sits mid-way in R1's data eye
-Na0bn A0B A0 VSS VSS nmos_lvt l=20n nfin=1 $ R1's clock = !A0 (5 fins of gate): single fin
-Na0bp A0B A0 VDD VDD pmos_lvt l=20n nfin=1 $ R1's clock inverter
+* R1's clock is held low in reset. As a plain !A0 it stayed high, and a 1 held in R1 fought its reset
+* PMOS, so a spurious DIVR edge followed the release.
+Na0bn A0B A0 VSS VSS nmos_lvt l=20n nfin=1 $ R1's clock = NOR(A0, RST) (5 fins of gate): single fin
+Na0bn2 A0B RST VSS VSS nmos_lvt l=20n nfin=1 $ reset holds R1's clock low
+Na0bp a0p RST VDD VDD pmos_lvt l=20n nfin=2 $ series pull-up, 2 fins to keep R1's clock edge
+Na0bp2 A0B A0 a0p VDD pmos_lvt l=20n nfin=2 $ series pull-up
 XR1 VDD VSS A0B DIVI RSTB QBR1 divider_d1r
 CA0B A0B VSS {0.15f*cscale*wire}
+Ca0p a0p VSS {0.15f*cscale*wire}
 Nck0bn CK0B CK0 VSS VSS nmos_lvt l=20n nfin=1 $ R2's clock (5 fins of gate): single fin
 Nck0bp CK0B CK0 VDD VDD pmos_lvt l=20n nfin=1 $ R2's clock inverter
 XR2 VDD VSS CK0B QBR1 QBR2 divider_d1

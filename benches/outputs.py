@@ -24,7 +24,7 @@ CASES = [(0, 0), (1, 0), (2, 1), (3, 1)]   # (sel, chop) of each decision
 FIRST_DECISION = 10e-9
 CLK_PERIOD = 32e-9            # 31.25 MHz
 READ_AFTER = 6e-9             # out is read this long after clk's edge
-DCD_STEP = 5e-12
+DCD_STEP = 2e-12             # 5 ps stopped at ff with the passives at 1.2
 PERIOD = 250e-12
 QUIET = 0.5e-9                # the detector's deck starts from 0 V on every node but its filters: the start is left out
 

@@ -175,8 +175,7 @@ def held_lines(name, levels, vdd):
             f"Cw{name} {name} 0 {{1f*cscale*wire}}"]
 
 ENDS = [(31, 127), (0, 0)]
-SLOWEST = 1.0e-9         # longest period a full-load code may have at a crossing
-FASTEST = 0.36e-9        # period guess at no load
+SLOWEST = 1.2e-9         # longest period a code may have at a crossing: at ss, -40 C a window of 0.5 ns missed the fastest code's period
 
 
 def probe_ring(folder, name, ranges, codes, vdd, step=2e-12):
@@ -185,7 +184,7 @@ def probe_ring(folder, name, ranges, codes, vdd, step=2e-12):
     kept = dco.SETTLE, dco.WINDOW, dco.RANGE_SETTLE
     dco.SETTLE, dco.WINDOW, dco.RANGE_SETTLE = 0.5, 1.4, 0.5e-9
     try:
-        segments = dco.lay_out([(r, c, f, 0) for r in ranges for c, f in codes], lambda r, c, f: SLOWEST if c > 15 else FASTEST, 0.4e-9)
+        segments = dco.lay_out([(r, c, f, 0) for r in ranges for c, f in codes], lambda r, c, f: SLOWEST, 0.4e-9)
     finally:
         dco.SETTLE, dco.WINDOW, dco.RANGE_SETTLE = kept
     lines = [f"* {name}: held ring codes", spice.deck_head("x").split("\n", 1)[1],

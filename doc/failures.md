@@ -558,3 +558,35 @@ Each entry: symptom, cause, fix.
   9.1 ns (gear, 2 ps, trouble with node xdrven.m); without the divider the same step runs through.
 - Cause: not found.
 - Fix: not yet; the model and loop benches give no ff figure.
+
+### A spurious DIVR edge after a reset in mid-run
+- Symptom: with the ring running and the divider reset between cases, M = 17, M = 18 and counting at
+  5.5 GHz gave a DIVR edge within the first input cycle after release, so DIVR counted 19, 20 and 18.
+- Cause: R1's clock was !A0, which stays high while cell 0 is held in reset. A 1 that R1 had sampled
+  from DIV kept its clocked pull-down on against the 1-fin reset PMOS, and the fight left QBR1 at a
+  middle level that R2 passed on. The first bench reset the divider only once, from all nodes at 0 V.
+- Fix: R1's clock is NOR(A0, RST), so it is low in reset and the reset PMOS holds R1 without a fight.
+
+### The ring probe missed a period at the slow crossings
+- Symptom: at ss and -40 C the outputs bench stopped with "no full period in the window" at R0, C0, F0,
+  and at ss with the passives at 0.8 with "edges disagree on the period" (2.5 %) at the same code.
+- Cause: the probe gave the fastest codes a window of 0.5 ns and a settling time of 0.18 ns, guessed
+  from the typical ring; at the slow crossings the fastest code of range 0 runs slower than 2 GHz.
+- Fix: every probed code gets the window and settling of a 1.2 ns period.
+
+### The detector's deck stopped at ff with the passives high
+- Symptom: "Timestep too small" at 42 ns, node ck90, at a 5 ps largest step (ff, rscale = cscale = 1.2).
+- Cause: trapezoidal integration of the 50 ohm test-clock nodes, whose time constant is far below the step.
+- Fix: 2 ps, the step the detector's deck used before at every corner.
+
+### The coarse sweep stops at ss
+- Symptom: at ss the DCO's held codes stop with "Timestep too small" at 27.7 ns (gear, 2 ps, trouble
+  with the UPB pin's source), in the model bench's coarse sweep.
+- Cause: not found; the same plan runs through at tt.
+- Fix: not yet.
+
+### The whole top stopped at its last time point, again
+- Symptom: with REFIN running past the end, the whole top's first pass still stopped at exactly 7 ns,
+  now at the logic's dac bridge.
+- Cause: a run whose end falls on a round time stops at its last step with the bridges in the deck.
+- Fix: the first pass ends at 7.0137 ns, which runs through.
