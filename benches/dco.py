@@ -29,12 +29,7 @@ def tables(ends, folder):
     """Band edges (F = 0 and F = 127, UP = 0) of every coarse code of every range, in one transient."""
     codes = [(r, c, f, 0) for r in range(4) for c in range(32) for f in (0, 127)]
     guesses = {r: dco.guess_from(ends[r]) for r in range(4)}
-    keep = dco.WINDOW
-    dco.WINDOW = 1.05
-    try:
-        segs = dco.lay_out(codes, lambda r, c, f: guesses[r](r, c, f), 0.4e-9)
-    finally:
-        dco.WINDOW = keep
+    segs = dco.lay_out(codes, lambda r, c, f: guesses[r](r, c, f), 0.4e-9)
     segs, _ = dco.simulate(segs, "dco_table", folder)
     found = {(s.r, s.c, s.f): s.freq for s in segs}
     f0 = {r: [found[r, c, 0] for c in range(32)] for r in range(4)}

@@ -6,6 +6,7 @@ import pytest
 from azq import dco, wave
 
 CASES = Path(__file__).resolve().parent / "cases"
+EVEN = ["P0", "P2", "P4", "P6"]
 
 
 def test_code_bits_known_answer():
@@ -102,7 +103,7 @@ def test_linear_residual():
 def test_segment_periods_known_answer():
     w = wave.read_wrdata(CASES / "dco_wave_ok.dat", ["v(P0)", "v(P2)", "v(P4)", "v(P6)"])
     segs = [dco.Segment(0, 0, 0, 0, 0.0, 1.0e-9, 0.2e-9), dco.Segment(0, 1, 0, 0, 1.0e-9, 2.0e-9, 0.2e-9)]
-    per = dco.segment_periods(w["time"], [w[f"v({n})"] for n in dco.READ], segs, 0.7)
+    per = dco.segment_periods(w["time"], [w[f"v({n})"] for n in EVEN], segs, 0.7)
     assert 1 / per[0] == pytest.approx(3.0e9, rel=2e-3)
     assert 1 / per[1] == pytest.approx(4.0e9, rel=2e-3)
 
@@ -111,7 +112,7 @@ def test_segment_periods_too_short_fails():
     w = wave.read_wrdata(CASES / "dco_wave_ok.dat", ["v(P0)", "v(P2)", "v(P4)", "v(P6)"])
     segs = [dco.Segment(0, 0, 0, 0, 0.0, 0.1e-9, 0.0)]       # 0.1 ns: no full period anywhere
     with pytest.raises(ValueError):
-        dco.segment_periods(w["time"], [w[f"v({n})"] for n in dco.READ], segs, 0.7)
+        dco.segment_periods(w["time"], [w[f"v({n})"] for n in EVEN], segs, 0.7)
 
 
 def test_garbled_wave_fails():
@@ -229,3 +230,22 @@ def test_start_time_no_oscillation_fails():
     v = np.where(t % 1e-9 < 0.5e-9, 0.7, 0.0)
     with pytest.raises(ValueError):
         dco.start_time(t, v, 0.35, 1e-9)                                 # three edges only
+
+
+def test_eight_phases_fill_a_short_window():
+    period = 250e-12
+    t = np.arange(0.0, 2e-9, 0.25e-12)
+    nodes = [0.35 + 0.35 * np.sin(2 * np.pi * (t / period - k / 8)) for k in range(8)]
+    for start in np.linspace(0.3e-9, 0.55e-9, 11):
+        segs = [dco.Segment(0, 0, 0, 0, start, start + 1.15 * period, 0.0)]
+        assert 1 / dco.segment_periods(t, nodes, segs, 0.7)[0] == pytest.approx(4e9, rel=1e-3)
+    even = nodes[::2]
+    found = 0
+    for start in np.linspace(0.3e-9, 0.55e-9, 11):
+        segs = [dco.Segment(0, 0, 0, 0, start, start + 1.15 * period, 0.0)]
+        try:
+            dco.segment_periods(t, even, segs, 0.7)
+            found += 1
+        except ValueError:
+            pass
+    assert found < 11                                                    # four nodes alone miss some windows

@@ -8,8 +8,10 @@ from azq import spice, wave
 
 PINS = ["EN", "R0", "R1", "C0", "C1", "C2", "C3", "C4", "F0", "F1", "F2", "F3", "F4", "F5", "F6", "UP", "UPB"]
 PORTS = "VDD VSS EN R0 R1 C0 C1 C2 C3 C4 F0 F1 F2 F3 F4 F5 F6 UP UPB P0 P1 P2 P3 P4 P5 P6 P7"
-READ = ["P0", "P2", "P4", "P6"]
+# All eight nodes: their rising and falling edges fall T/8 apart, so a window of 1.125 T holds a full
+# period of at least one of them. P0, P2, P4 and P6 alone give only four distinct edge times.
 NODES = [f"P{k}" for k in range(8)]
+READ = NODES
 SPINE = ["CK0", "CK90", "CK180", "CK270"]
 EDGE_S = 20e-12
 METHOD = "gear"
