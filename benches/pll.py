@@ -40,7 +40,7 @@ KI_TRACK = 1 / 8                            # the co-simulated logic's tracking 
 T_SETTLE = 1.6e-6                           # settling run, from its first sampling edge
 SETTLE_STEP = 1e-12                         # the refrx's snap through 50 ohm stopped 2 ps runs
 DECK_STEP = 2e-12
-PASS1_END = 7.0e-9
+PASS1_END = 7.0137e-9                        # not on a round time: a run ending on one stopped at its last step
 PASS1_SETTLED = 3.0e-9                      # the preset code has reached the DCO and its plates settled
 FULL_CYCLES = 320                           # whole loop: the preset start's lock flag needs 120-200 cycles
 
@@ -420,7 +420,7 @@ def bench_model(work):
         if (m, phase0, scale) == (M_NOMINAL, 0.0, 1.0) and r["lock_us"] is not None:
             locked_pe = model.locked_phase_error(folder, r)
             (work / "locked_pe_ps.txt").write_text("\n".join(f"{v * 1e12:.4f}" for v in locked_pe) + "\n")
-        if (m, phase0, scale) != (M_NOMINAL, 0.0, 1.0):
+        if (m, phase0, scale) != (M_NOMINAL, 0.0, 1.0) and r["lock_us"] is not None:
             model.prune(folder)
     (work / "cold_starts.json").write_text(json.dumps(
         [dict(r, phase=p, scale=s) for (m, p, s), r in results.items()], indent=1, default=float))
@@ -432,17 +432,17 @@ def bench_model(work):
 
     spice.emit("carry_pe_pp_ps", carry_run(work, fit))
     spice.emit("ripple_pp_ps", ripple_run(work, fit))
-    if unlocked:
-        raise model.ModelError("no lock at (M, phase, scale) " + ", ".join(map(str, unlocked)))
-    worst_lock = model.worst({k: r["lock_us"] for k, r in results.items()}, key=float)
-    log(f"slowest lock at M {worst_lock[0][0]}, phase {worst_lock[0][1]:g}, scale {worst_lock[0][2]:g}")
-    spice.emit("lock_us", worst_lock[1])
     if spice.corner_name() == "tt":
         pe = np.loadtxt(work / "locked_pe_ps.txt") * 1e-12
         budget = jitter(work, fit, pe)
         for name, value in budget.items():
             spice.emit(name, value)
     log(f"bench minutes {(time.time() - start) / 60:.2f}")
+    if unlocked:
+        raise model.ModelError("no lock at (M, phase, scale) " + ", ".join(map(str, unlocked)))
+    worst_lock = model.worst({k: r["lock_us"] for k, r in results.items()}, key=float)
+    log(f"slowest lock at M {worst_lock[0][0]}, phase {worst_lock[0][1]:g}, scale {worst_lock[0][2]:g}")
+    spice.emit("lock_us", worst_lock[1])
 
 
 
@@ -498,15 +498,15 @@ def settling_run(work, fit, code):
     pe_events = START_PE - pe_shift(fit)                     # DIVR's bridge ramp and REFCK's bridge
     length = settle_length(work, fit, card, code, START_PE)
     folder = work / "settle"
-    t_first, edges = aligned_run(folder, fit, card, M_NOMINAL, code, pe_events, length, TransistorFront(fit),
-                                 t_max=SETTLE_STEP)
+    try:
+        t_first, edges = aligned_run(folder, fit, card, M_NOMINAL, code, pe_events, length, TransistorFront(fit),
+                                     t_max=SETTLE_STEP)
+    except spice.SimError:
+        # keep what the run gave before it stopped, for the record
+        save_settle(work, fit, model.read_vcd(folder / "azq_events.vcd"), 8e-9)
+        raise
     vcd = model.read_vcd(folder / "azq_events.vcd")
-    ref = model.rises(vcd, "refck")
-    ref = ref[ref >= t_first - 0.5 * model.T_REF]
-    div = model.rises(vcd, "divr")
-    pe = loop.phase_errors(ref, div)
-    np.savetxt(work / "settle_pe_ps.txt", np.column_stack([(ref - ref[0]) * 1e9, pe * 1e12 + pe_shift(fit)]),
-               fmt="%.4f", header="time from the first sampling edge (ns), DIVR - REFCK at the bbpd (ps)")
+    ref, div, pe = save_settle(work, fit, vcd, t_first - 0.5 * model.T_REF)
     lock_t, lock_v = vcd["lock"]
     t_lock = loop.lock_flag_time(lock_t, lock_v)
     log(f"settling run: start {pe[0] * 1e12 + pe_shift(fit):.1f} ps at the bbpd, lock flag "
@@ -523,6 +523,16 @@ def settling_run(work, fit, code):
     log(f"settling run: limit cycle {period * 1e9:.1f} ns, {(ref[-1] - t_lock) / period:.1f} periods judged, "
         f"{slipped} slips")
     return int(slipped == 0), float(np.ptp(pe[after])) * 1e12, period
+
+
+def save_settle(work, fit, vcd, t_from):
+    ref = model.rises(vcd, "refck")
+    ref = ref[ref >= t_from][:-1]
+    div = model.rises(vcd, "divr")
+    pe = loop.phase_errors(ref, div)
+    np.savetxt(work / "settle_pe_ps.txt", np.column_stack([(ref - ref[0]) * 1e9, pe * 1e12 + pe_shift(fit)]),
+               fmt="%.4f", header="time from the first sampling edge (ns), DIVR - REFCK at the bbpd (ps)")
+    return ref, div, pe
 
 
 def pe_shift(fit):
@@ -694,11 +704,17 @@ def bench_loop(work):
     model.prune(folder)
     log(f"run 1 starts at {(time.time() - start) / 60:.2f} min")
 
-    locked, pe_pp, period = settling_run(work, fit, code)
-    spice.emit("locked", locked)
-    spice.emit("pe_pp_ps", pe_pp)
-    if period is not None:
-        spice.emit("limit_cycle_ns", period * 1e9)
+    # a failed run 1 leaves its figures unprinted, and runs 2 and 3 still give theirs before the bench fails
+    failed = None
+    try:
+        locked, pe_pp, period = settling_run(work, fit, code)
+        spice.emit("locked", locked)
+        spice.emit("pe_pp_ps", pe_pp)
+        if period is not None:
+            spice.emit("limit_cycle_ns", period * 1e9)
+    except (spice.SimError, model.ModelError, ValueError) as err:
+        failed = f"run 1 (settling): {err}"
+        log(failed)
     log(f"run 2 starts at {(time.time() - start) / 60:.2f} min")
 
     deck = deck_cycles(work, fit, code)
@@ -723,6 +739,8 @@ def bench_loop(work):
         f"response {response_err:.1f} %")
     spice.emit("agree_err_pct", worst)
     log(f"bench minutes {(time.time() - start) / 60:.2f}")
+    if failed:
+        raise model.ModelError(failed)
 
 
 

@@ -59,3 +59,16 @@ The whole top on transistors with the logic in co-simulation, from the logic's o
 model (found as in the loop bench) with the DCO late by 15 ps, for 320 reference cycles: the lock flag
 after a preset start needs 120-200. It prints lock_flag_us, locked, pe_pp_ps from the lock flag on and
 limit_cycle_ns, and writes full_pe_ps.txt. It runs under model/loop_full.toml, outside CI.
+
+## Figures
+
+From `signoff sim signoff/azorq.toml loop --corner tt` into build/try/pll-6 (schematic for run 2,
+model for runs 1 and 3), on the logic of commit c7e99da and the DCO netlist of revision 3 then in the
+working tree. The fit took 6.4-7.2 minutes on a loaded machine. The model's cold start at M = 16 locked
+at R = 2, C = 17, F = 45 (estimate +0.049 %, lock 1.569 us), and every run below starts there. The same
+start on the behavioural frontend raised the lock flag 0.64 us after the first sampling edge, with a
+limit cycle of 20-23 ns.
+
+Run 1 stops with "Timestep too small" about 10 ps after a REFCK edge, 245 ns into the transistor
+frontend's run, before the lock flag (Azorq design failures, The settling run stops near lock), so
+locked and pe_pp_ps are not printed and the phase_error, lock_typical and lock_corners rows are unmet.

@@ -99,3 +99,55 @@ goes to fit.json in the run folder.
 
 The bench prints its own minutes. `make model-plot RUN=DIR` draws doc/img/lock_model_tt.png from the
 M = 16 cold start of a finished tt run folder (the other runs' waveforms are deleted once measured).
+
+## Figures
+
+All figures below come from the model (behavioural loop, logic as RTL of commit c7e99da in d_cosim)
+fitted to the transistor blocks of the working tree at the time of the run, with the DCO of revision 3
+still in progress. Each was printed by `signoff sim signoff/azorq.toml model --corner X` into the
+run folder named.
+
+### tt (0.70 V, 25 C), runs build/try/pll-5a and build/try/pll-5
+
+Two runs of the same bench, 35 minutes apart, gave the same fit and the same cold starts; the DCO
+netlist changed between them, and the coarse carry with it. The fit took 9.2 minutes on a loaded
+machine (every core busy). Code nearest 4 GHz: R = 2, C = 17; local K_F 0.732 MHz/LSB, Df_P 0.444 MHz,
+supply 7.64 MHz/mV, plate settling 0.7 ps; K_F at C = 0 of ranges 0-3: 0.968, 1.288, 1.695, 2.163
+MHz/LSB. Divider: P1 to DIVR 49.3 ps, DIVR edge 20.9 ps. Bbpd: REFCK to UP 31.7 ps, UP edge 21.7 ps.
+
+| M | DCO phase (cycles) | scale | after the fit (%) | est_err (%) | lock (us) |
+|---|---|---|---|---|---|
+| 12 | 0 | 1 | +0.007 | +0.007 | no lock flag in 3 us |
+| 13 | 1.37 | 0.9974 | -1.052 | +0.079 | 1.553 |
+| 14 | 2.71 | 1.0026 | -0.293 | +0.538 | 1.469 |
+| 15 | 1.37 | 1.0026 | -0.204 | -0.208 | 1.569 |
+| 16 | 0 | 1 | -0.613 | +0.191 | 1.573 |
+| 16 | 2.71 | 0.9974 | -0.360 | -0.360 | 1.573 |
+| 17 | 2.71 | 0.9974 | -0.480 | +0.260 | 1.573 |
+| 18 | 0 | 1.0026 | +0.449 | +0.454 | 1.569 |
+
+est_err_pct = 0.538 (M = 14). lock_us is not printed, so the lock_time row is unmet at tt: at M = 12
+the loop locks at R = 1 on the boundary of C = 15 and 16 and carries back and forth between them (F
+from 1 to 121 and from 127 to 8), with phase swings of 800 ps, and never raises the lock flag in 3 us.
+The coarse carry run gave carry_pe_pp_ps = 21.1 in build/try/pll-5a (C from 17 to 16 at 0.952 us)
+and 5.6 in build/try/pll-5 (at 0.920 us), both with 10.25 MHz of drift over 0.85 us and a table scale
+of 1.00699; the row is met only by the later netlist. With 5 mV of 1 MHz ripple the loop does not
+track (ripple_pp_ps = 9493, the stretch row), as the Azorq design review (DR-29) expects at Ki 1/8.
+
+![cold start at tt, M = 16](../img/lock_model_tt.png)
+
+doc/img/lock_model_tt.png is the M = 16 cold start of that run, drawn by `python3 benches/pll.py
+plot-model build/try/pll-5a/spec/model/tt doc/img/lock_model_tt.png`.
+
+### ss and ff
+
+Neither corner gave a figure on this revision. At ff (build/try/pll-7) the held codes at 4 GHz with
+the divider on P1 stopped with "Timestep too small" at 9.1 ns, after the coarse sweep; at ss
+(build/try/pll-8) the coarse sweep itself stopped at 27.7 ns, trouble with the UPB source (Azorq
+design failures, Model and loop benches in one script). Both are numerical stops of gear at a 2 ps
+largest step on the DCO netlist then in the working tree, so est_err_pct and lock_us are unmeasured
+there.
+
+Gear against trap, both at a 2 ps largest step, on the DCO's held codes at 4 GHz (tt): every frequency
+0.10 % lower under gear, K_F within 0.3 % and Df_P within 0.1 %. Gear is used for the DCO and the
+whole top at every corner, since trap stopped both at ff.
