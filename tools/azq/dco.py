@@ -136,7 +136,7 @@ def deck(segs, vdd, tstop, data_file, title="dco held codes", readers="stage", w
     lines += [
         f".ic v(P0)=0 v(P4)={vdd:.4g}",
         f".option method={METHOD}",
-        f".tran {STEP_S * 1e12:g}p {tstop:.6e}",
+        f".tran {STEP_S * 1e12:g}p {tstop:.6e} uic",
         ".control",
         "set num_threads=1",
         "run",
