@@ -1,121 +1,165 @@
-# DCO (analog/dco.sp)
+# DCO
 
-Four-stage pseudo-differential ring with cross-coupled keepers, eight phases at 45 degrees, tuned by
-range (drive), coarse, fine and proportional banks. Port order and meaning as in Azorq architecture,
-Blocks and ports. Figures below are from the schematic (transistors, BSIM-CMG ASAP7 lvt), bench `dco`
-(`python3 benches/dco.py` under `signoff sim signoff/azorq.toml dco --corner X`), unless marked.
+The DCO is a four-stage pseudo-differential ring whose eight nodes swing from rail to rail and give
+eight phases 45 degrees apart. Each stage holds two half-stages (one per polarity) and a pair of
+cross-coupled keepers that tie the two polarities together. A half-stage is four tri-state slices in
+parallel, each an inverter with its enable devices at the rails. The base slice is on in every range and
+the other three are switched in by a thermometer decode of R, so the ring's drive, not its supply, sets
+the range. Every node carries one bank of switched loads (coarse, fine and proportional) and a fixed load.
+Nothing starves the ring, so its nodes reach both rails and every reader (the output buffers, the divider
+and the dummies) crosses near the ring's own midpoint.
 
-## Measured first: the bare ring (task: size the banks from the ring's own speed)
+The netlist is `analog/dco.sp`, subcircuit `dco`. All figures below come from the schematic (BSIM-CMG
+ASAP7 lvt transistors, ideal capacitors scaled by cscale, wire loads written {C*cscale*wire}).
 
-Bare 4-stage ring, main inverters nfin = 3, keepers nfin = 1, l = 20 nm, every node loaded by the
-standard input stage (2/2 fins) and 0.15 fF of wire; extra ideal load per node as given. Scratch deck,
-1 ps step, period from P0 rising edges 4..10:
+## Ports
 
-| corner | extra load 0 fF | extra load 4 fF (x cscale) | supply sensitivity, 0 fF | supply sensitivity, 4 fF |
+| port | direction | meaning |
+|---|---|---|
+| VDD, VSS | supply | 0.70 V nominal |
+| EN | in | 1 runs the ring; 0 holds P0..P3 low and P4..P7 high |
+| R1, R0 | in | range, R = 0 slowest, R = 3 fastest |
+| C4..C0 | in | coarse code, C = 0 no load (fastest), C = 31 full load |
+| F6..F0 | in | fine code, F = 0 fastest, F = 127 slowest |
+| UP, UPB | in | proportional path from the phase detector's latch; UPB = 1 adds the proportional load |
+| P0..P7 | out | ring nodes, P(k) lags P0 by k x 45 degrees; P0, P2, P4, P6 feed the buffers, P1 the divider |
+
+Every code input is a static gate load (the coarse bits go through local drivers inside the block).
+UP and UPB see the same load, because UP drives replicas of the proportional cells.
+
+## Ring and ranges
+
+| slice | input fins (P and N) | enable fins | on in |
+|---|---|---|---|
+| base | 53 | 106 | every range |
+| A | 19 | 38 | R >= 1 |
+| B | 26 | 52 | R >= 2 |
+| C | 34 | 68 | R = 3 |
+
+The drive totals 53, 72, 98 and 132 fins, about x1.36 a range. Because the off slices keep their drains on
+the node, the node capacitance is the same in every range and the frequency follows the drive. The enable
+devices have twice the input fins, so a slice drives about two thirds of a plain inverter of its input
+fins. The keepers (13 fins) are a quarter of the base slice. Each node has a fixed load of 51 fF, which
+sets the band together with the banks and sets the power spent at 4 GHz.
+
+The ring was sized from a first-order estimate of thermal phase noise for a ring oscillator,
+L(df) = (8/3) (kT/P) (VDD/Vchar) (f0/df)^2, with VDD/Vchar about 2.3 for these short-channel devices,
+because the project's impulse-sensitivity estimate did not exist yet when the sizes were chosen. At the
+measured 2.53 mW at 4 GHz (tt) it gives about -98 dBc/Hz at 1 MHz, 3 dB inside the -95 dBc/Hz budget.
+Flicker noise is not in this estimate, and the impulse-sensitivity estimate was not run on this netlist
+as part of the DCO's work.
+
+## Banks
+
+Every coarse bit is built from identical unit cells. Bit k has 2^k of them. A unit holds a 3.52 fF
+capacitor from the node to its plate, a 10-fin switch from the plate to VSS and the plate's 0.15 fF wire,
+so every parasitic scales with the bit weight. With the switch off, the plate (wire and junction,
+about 0.26 fF) is in series with the capacitor, and the step per unit is 3.28 fF. The switch's on
+resistance times the unit capacitor is about 2 ps.
+
+A fine cell is a series capacitor Cs from the node to a plate with 2.4 fF to VSS and its 0.15 fF wire,
+shorted by its switch. The step is Cs^2 / (Cs + Cp), with Cp the plate's whole capacitance, switch
+junction included. The LSB is drawn as 1.06/128 of a coarse step (27.1 aF), so that 128 LSB span
+1.06 coarse steps. The switches are 6 fins for bits 0 to 3 and 13 fins for bits 4 to 6, so that the
+large bits have about the same on-resistance time constant as a coarse unit and shrink alike at the
+fast edges of range 3.
+
+The proportional cell is a fine cell drawn at 0.6 LSB with a 3-fin switch on UPB. Its replica on UP has
+the same switch and plate, but its series capacitor goes to VSS, so it loads UP alike and moves no node.
+
+Every node carries one identical bank and a reader or its dummy. P3, P5 and P7 carry a dummy of the
+buffer's first two stages (2/2 and 4/4 fins), so all eight nodes see one load.
+
+## Enable
+
+EN gates every slice. With EN low no slice drives, a 1-fin NMOS holds each of P0..P3 low and a 1-fin PMOS
+holds each of P4..P7 high, and the keepers keep that state. Every node carries both hold devices, one of
+them always off, so the hold adds the same load to every node. When EN rises, the last stage alone sees
+inputs that disagree with its outputs, and the ring starts from that stage.
+
+## Figures
+
+The bench is `benches/dco.py`, run as `signoff sim signoff/azorq.toml dco --corner C`. It drives every
+code pin through two inverters of its own from PWL sources and loads the ring as the loop top does: 1 fF of
+wire on every phase, the four output buffers at mid trim (T = 16) into their 1 fF and 20 fF spine, and the
+divider's input stage on P1. Gear at a largest step of 2 ps is used at every corner. The bench measures
+both ends of every range with the swing of all eight nodes, then the band edges (F = 0 and F = 127,
+UP = 0) of every coarse code of every range, then at the code nearest 4 GHz (F = 64) the proportional
+step, the supply sensitivity (the DCO's own supply 5 mV low and high), the power and the buffered duty,
+and last the EN-low state and the start after EN rises. At wire = 2 it measures both ends of the range
+alone.
+
+Figures at tt, schematic, from `signoff sim signoff/azorq.toml dco --corner ss,tt -j 2 --out build/try/dco-4`:
+
+| figure | tt | bar or budget |
+|---|---|---|
+| fmin_ghz (R = 0, C = 31, F = 127) | 1.585 | at most 3.0 |
+| fmax_ghz (R = 3, C = 0, F = 0, UP = 1) | 8.778 | at least 4.5 |
+| overlap_min_pct (range 3) | 3.96 | at least 1.0 |
+| range_overlap_min_pct | 58.3 | |
+| swing_high_min_v, swing_low_max_v | 0.701, -0.002 | at least 0.63, near 0 |
+| coarse_step_min_lsb (range 3), coarse_step_max_lsb (range 3) | 117.4, 122.2 | 119 to 123 |
+| code nearest 4 GHz (R, C, F) | 2, 17, 64 (3.986 GHz) | |
+| kf_mhz_per_lsb there | 0.739 | at most 1.5 |
+| dfp_mhz there | 0.343 | 0.3 to 0.8 |
+| ksup_mhz_per_mv there | 7.61 | at most 5 |
+| power_mw there | 2.53 | 1 to 4 |
+| duty of CK0, CK90, CK180, CK270 at T = 16 (%) | 49.12, 49.11, 49.11, 49.11 | 50 +- 3 |
+| hold_high_min_v, hold_low_max_v (EN low) | 0.700, 0.000 | |
+| start_ns (EN rising to a period within 2 %) | 0.45 | at most 5 |
+| bench minutes | 39.4 | 8 |
+
+Per range at tt:
+
+| range | fmin (GHz) | fmax (GHz) | least band overlap (%) | coarse step (LSB) | line residual (%) |
+|---|---|---|---|---|---|
+| 0 | 1.585 | 3.467 | 4.66 | 118.8 to 121.4 | 0.50 |
+| 1 | 2.183 | 4.755 | 4.51 | 118.6 to 121.5 | 0.77 |
+| 2 | 3.005 | 6.508 | 4.27 | 118.2 to 121.8 | 1.20 |
+| 3 | 4.088 | 8.778 | 3.96 | 117.4 to 122.2 | 1.83 |
+
+The line residual is the largest deviation of the period from the line through C = 16 and C = 31, in %
+of the period.
+
+Range ends at every corner, schematic. The wire = 1 figures come from the first (probe) run of
+`--out build/try/dco-4` (ss) and `--out build/try/dco-6` (ff), the wire = 2 figures from
+`signoff sim signoff/azorq.toml dco --corner tt,ss,ff -j 3 --out build/try/dco-2`, all on this netlist:
+
+| figure | tt | ss | ff | bar |
 |---|---|---|---|---|
-| tt | 24.1 GHz | 4.68 GHz | 29.1 MHz/mV | 7.4 MHz/mV |
-| ss | 17.7 GHz | 2.81 GHz | 25.2 MHz/mV | 4.9 MHz/mV |
-| ff | 31.2 GHz | 7.85 GHz | 28.3 MHz/mV | 10.5 MHz/mV |
+| fmin_ghz | 1.585 | 0.934 | 2.711 | at most 3.0 |
+| fmax_ghz | 8.778 | 5.468 | 13.855 | at least 4.5 |
+| fmin_ghz, wire = 2 | 1.577 | 0.929 | 2.699 | at most 3.0 (stretch) |
+| fmax_ghz, wire = 2 | 8.314 | 5.151 | 13.219 | at least 4.5 (stretch) |
 
-Spread over corners, ff over ss: 1.76x bare, 2.8x with the 4 fF load (the ideal load scales by cscale).
-Supply sensitivity of the bare ring scaled to 4 GHz: about 6.3 MHz/mV at tt, already twice the 3 MHz/mV
-budget before any starving.
+Doubling every wire load moves the slowest code by 0.5 % and the fastest by 5-6 %, so the range keeps
+its margin (ff: 2.70 GHz against 3.0, ss: 5.15 GHz against 4.5).
 
-From the tt pair the ring's own node capacitance is about 1 fF at nfin = 3 (period 41.5 ps + 43 ps/fF):
-the banks and a fixed load carry most of the node capacitance, and the drive sets the power, not the
-frequency (power is nearly the same at every coarse code of a range).
+## Not met
 
-## Ring as built
-
-- Main inverters nfin = 48, keepers nfin = 16 (one third: keeps P and N apart, costs about 30 % in speed),
-  l = 20 nm; every PMOS source on the starved supply VR. A fixed 19 fF per node sets the band.
-- Range R: thermometer-decoded PMOS header legs from VH to VR: base 14 fins (R = 0), +8 (R >= 1),
-  +19 (R >= 2), +120 (R = 3); master enable switch 300 fins; VR decoupled by 0.5 pF. Binary legs were
-  tried first and gave only 1.36x over the four ranges (Azorq design failures, DCO, item 3).
-- Coarse C: per node, capacitor 2^k x 1.35 fF in series with a switch of 2^k x 4 fins to VSS (junction
-  the same fraction of every bit, R_on C about 2 ps for every bit); coarse step 1.306 fF (1.35 fF in
-  series with the off junction of 4 fins, 11.3 aF a fin measured by AC analysis at tt).
-- Fine F: per node, Cs from the node to a 2 fF plate that an 8-fin switch shorts to VSS (R_on (Cq + Cs)
-  about 1.5 ps); step Cs^2/(Cs + Cqt) with Cqt = 2 fF + 8 x 11.3 aF, drawn binary from 10.82 aF (LSB,
-  Cs = 0.1559 fF) to 692 aF (Cs = 1.598 fF).
-- Proportional: the same cell with a 2-fin switch (gate load on the BBPD latch kept small), step
-  5.41 aF (half a fine LSB), switched by UPB (UP = 1: load off, higher frequency). UP carries a dummy
-  gate of the same 16 fins so that the latch sees equal loads.
-- Drawn fine-to-coarse ratio: 128 fine LSB = 1.06 coarse steps, i.e. 120.75 fine LSB per coarse step
-  (the logic's RATIO = 121). Measured at the code nearest 4 GHz: 1.084 (tt); the switches' finite
-  on-resistance still shortens the coarse step by a few % more than the fine step, at every range alike.
-- EN = 0: master switch off, VR pulled to VSS, P0 held low by a 2-fin NMOS: all nodes low. On EN
-  rising, P0 is released as VR rises, so the ring starts in its differential mode.
-- Dummies: the standard input stage (2/2 fins) on P3, P5, P7.
-- Phase order: P(k) lags P0 by k x 45 degrees (measured: P1 lags P0 by 45.0 degrees at every range).
-  P0 = stage-1 P input, P4 its complement; P0/P2/P4/P6 are 0/90/180/270.
-- Devices: 162 transistors (26 in the top: decoding, header, enable, dummies; 4 x 8 in the stages;
-  8 x 13 in the bank cells) and 34 ideal capacitors per bank-cell set plus decoupling.
-
-## Bench figures (schematic)
-
-Bench: probe of each range's ends, then a table of every range at C = 0..31 for F = 0 and F = 127
-(UP = 0), then detail at the code nearest 4 GHz (UP toggled 3 times, DCO supply -5/+5 mV twice).
-Largest step 4 ps (against 1 ps: frequencies within 0.1-0.7 %, differences within 0.2 %). Second cut
-(8-fin fine switches, 4-fin coarse units); command `signoff sim signoff/azorq.toml dco --corner X`.
-
-| figure | tt | ss | ff | tt wire=2 | ss wire=2 | ff wire=2 |
-|---|---|---|---|---|---|---|
-| fmin_ghz (R0, C31, F127, UP0) | 1.510 | 0.905 | 2.629 | 1.490 | 0.893 | 2.595 |
-| fmax_ghz (R3, C0, F0, UP1) | 8.427 | 5.184 | 13.45 | 8.194 | 5.027 | 13.13 |
-| overlap_min_pct | 2.45 (R2) | 2.48 (R2) | 1.17 (R2) | 2.54 (R3) | 2.18 (R2) | -0.03 (R2, C = 1) |
-| range_overlap_min_pct | 54.2 | 62.1 | 45.0 | 51.8 | 59.2 | 43.1 |
-| code nearest 4 GHz (R, C, F) | 2, 12, 64 (4.010 GHz) | 3, 7, 64 (3.983 GHz) | 0, 11, 64 (3.987 GHz) | 2, 11, 64 | 3, 6, 64 | 0, 10, 64 |
-| kf_mhz_per_lsb there | 0.863 | 1.019 | 0.842 | 0.871 | 1.026 | 0.836 |
-| kf worst within 10 % of 4 GHz | 1.39 | 1.22 | 0.96 | 1.32 | 1.16 | 0.97 |
-| dfp_mhz there | 0.391 | 0.456 | 0.437 | 0.397 | 0.458 | 0.369 |
-| ksup_mhz_per_mv there | 8.97 | 8.36 | 8.62 | 9.02 | 8.39 | 8.68 |
-| power_mw there (DCO supply) | 0.610 | 0.680 | 0.443 | 0.611 | 0.680 | 0.444 |
-| measured fine/coarse ratio there | 1.084 | 1.087 | 1.128 | 1.087 | 1.078 | 1.080 |
-
-Least band overlap per range (%), R0/R1/R2/R3: tt 3.7/3.8/2.4/3.1; ss 3.6/2.5/2.5/3.9; ff 2.1/2.3/1.2/2.0.
-Median overlap over all codes is about 5 % at tt and ss (fine span about 1.08 coarse steps, flat over
-ranges, median about 5 % at ff too); the least values sit at carries (C = 7 -> 8 at ss and ff, range 2)
-and at the first codes of a range (ranges 1-3, C = 0 and 1, possibly the ring supply VR still settling
-after the range change), 2.5-5 % below the median. Per range at tt (GHz, span F = 127 at C = 31 .. F = 0 at C = 0; largest deviation of the
-period from the estimator's line through C = 16 and C = 31): R0 1.51-3.44, 0.07 %; R1 1.97-4.44, 0.13 %;
-R2 2.66-5.94, 0.30 %; R3 3.85-8.43, 1.1 %.
-
-First cut, for comparison (2-fin fine switches, 2-fin coarse units): overlap_min_pct -16.4/-16.8/-17.4
-at tt/ss/ff (range 3), measured ratio 1.018/0.916/1.059, kf 0.80/0.84/0.86 MHz/LSB.
-
-Bench wall time (signoff runs the corner and its wire = 2 row side by side, one core each): tt 494 s,
-ss 644 s, ff 413 s.
-
-## Unmet and why
-
-- band_overlap is met at every corner (tt 2.45 %, ss 2.48 %, ff 1.17 %), but under the +3 % aimed at,
-  and ff with wire = 2 (not a limits row) reads -0.03 % at range 2, C = 1 (second code after a range
-  change). The median over all codes is about 5 %; the drawn ratio 1.06 leaves 6 % at best, about 1 %
-  goes to the scatter of the measurement (4 ps step) and 2.5-5 % to single codes at carries and range
-  starts. Next: lengthen RANGE_SETTLE (1.5 ns) and check whether the range-start
-  dip is the bench's; check the carry dip at a 1 ps step.
-- The measured fine span (1.08-1.13 coarse steps at the 4 GHz code) is above the drawn 1.06: the coarse switches' finite
-  on-resistance shortens the coarse step a little more than the fine step. The logic's carry is
-  frequency-continuous by the drawn ratio, so a carry lands about 3 % of a coarse step (about 3-4 fine
-  LSB) off; the integral path absorbs it.
-- Supply sensitivity 8.4-9.0 MHz/mV against 3: a PMOS header in triode (gate at VSS) starves the ring but
-  does not regulate it; the ring's current still follows VDD. Next: a header biased from a
-  supply-independent current (beta multiplier) or a replica-biased source follower; not attempted in
-  this cut or the second.
-- Power 0.6-0.7 mW at 4 GHz, far below the 6 mW budget; the phase-noise row (-95 dBc/Hz at 1 MHz) probably
-  needs a ring of about 3-5 mW (ring figure of merit near -160 dBc/Hz): scale every width and capacitor
-  by about 5 (device count unchanged).
-- Range: fmax at tt (8.4 GHz) and ff is far above the 5.5 GHz divider limit; the logic's clamp at the
-  5.0 GHz floor code (DR-6) is what keeps the loop off those codes.
+- The full bench at ss and ff did not finish in time for this revision. At ff the table ran through
+  once, but the detail run's operating point failed (since mended by starting from uic) and the run's
+  figures were lost, so band_overlap, the coarse step, the buffered duty and the supply sensitivity
+  stand measured at tt alone, and tests/cases holds the tt tables only.
+- Coarse step 117.4 to 122.2 LSB at tt against 119 to 123. The step shrinks with the edge rate: the
+  fastest codes of range 3 read 117.4, the slowest of range 0 about 121. The fine bits keep more of their
+  step at fast edges than the coarse units, so the fine switches want a little less fin, or the coarse
+  units a little more.
+- Supply sensitivity 7.6 MHz/mV against 5. Nothing starves the ring, so its current follows VDD. A light
+  starving header (a few tens of mV) would lower it, at the cost of some swing.
+- The bench takes 39 minutes at tt on one core of a loaded machine against the 8 minutes planned. The
+  cost is about 600 BSIM-CMG devices at a 2 ps step over about 180 ns of held codes (256 band edges,
+  each settled one period and read over 1.2). The step cannot grow (the time step collapsed at 3 and
+  4 ps), and the band overlap needs every adjacent pair of every range.
 
 ## Plot
 
-doc/img/dco_tuning_tt.png: band of every coarse code (F = 0 top edge, F = 127 bottom edge) per range
-at tt, transistors; made by `python3 tools/azq/plot_dco.py RUN/dco_tables.json doc/img/dco_tuning_tt.png`
-from the tt run of the bench, second cut (RUN = build/signoff/azorq.sim.dco/spec/dco/tt).
+doc/img/dco_tuning_tt.png shows the band of every coarse code (F = 0 top edge, F = 127 bottom edge) of
+each range at tt. It is made from the tt run of the bench by
+`python3 tools/azq/plot_dco.py RUN/dco_tables.json doc/img/dco_tuning_tt.png`.
 
-## Not run
+## Test tables
 
-Phase noise, start-up time after EN rising, the EN-low state in a transient, quadrature under mismatch
-(other benches or not yet run); no supply-independent header bias was tried.
+tests/cases/dco_tables_tt.json is the bench's dco_tables.json of the tt run above, copied unchanged. Its
+"generator" key names the command. The logic bench's table generator reads it, and needs the ss and ff
+tables too.
