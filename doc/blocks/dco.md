@@ -152,6 +152,12 @@ its margin (ff: 2.70 GHz against 3.0, ss: 5.15 GHz against 4.5).
   each settled one period and read over 1.2). The step cannot grow (the time step collapsed at 3 and
   4 ps), and the band overlap needs every adjacent pair of every range.
 
+## Not run
+
+The phase order and the spacing of the eight phases were not measured in this revision, nor quadrature
+under mismatch (the quad bench is not built). The impulse-sensitivity phase-noise estimate and the
+specification's crossings (slow and cold, fast and hot at low supply) were not run on this netlist.
+
 ## Plot
 
 doc/img/dco_tuning_tt.png shows the band of every coarse code (F = 0 top edge, F = 127 bottom edge) of
