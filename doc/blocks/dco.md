@@ -141,10 +141,12 @@ its margin (ff: 2.70 GHz against 3.0, ss: 5.15 GHz against 4.5).
   once, but the detail run's operating point failed (since mended by starting from uic) and the run's
   figures were lost, so band_overlap, the coarse step, the buffered duty and the supply sensitivity
   stand measured at tt alone, and tests/cases holds the tt tables only.
-- Coarse step 117.4 to 122.2 LSB at tt against 119 to 123. The step shrinks with the edge rate: the
-  fastest codes of range 3 read 117.4, the slowest of range 0 about 121. The fine bits keep more of their
-  step at fast edges than the coarse units, so the fine switches want a little less fin, or the coarse
-  units a little more.
+- Coarse step 117.4 to 122.2 LSB at tt against 119 to 123. Away from the carries every step reads
+  120.0 to 122.2 LSB in every range. The short steps sit at the carries alone: C = 15 to 16 reads 117.4
+  (range 3) to 118.8 (range 0), and C = 7 to 8 and 23 to 24 read 119.6 to 120.0. At a carry the plates
+  of the bits that turn off are left floating and recharge over about a period (the switch conducts in
+  reverse below VSS), and the bench settles one period before it reads, so part of the dip may be the
+  reading, not the drawn step. This was not checked with a longer settling time.
 - Supply sensitivity 7.6 MHz/mV against 5. Nothing starves the ring, so its current follows VDD. A light
   starving header (a few tens of mV) would lower it, at the cost of some swing.
 - The bench takes 39 minutes at tt on one core of a loaded machine against the 8 minutes planned. The
