@@ -509,7 +509,7 @@ def settling_run(work, fit, code):
     ref, div, pe = save_settle(work, fit, vcd, t_first - 0.5 * model.T_REF)
     lock_t, lock_v = vcd["lock"]
     t_lock = loop.lock_flag_time(lock_t, lock_v)
-    log(f"settling run: start {pe[0] * 1e12 + pe_shift(fit):.1f} ps at the bbpd, lock flag "
+    log(f"settling run: start {(pe[0] + pe_shift(fit)) * 1e12:.1f} ps at the bbpd, lock flag "
         + ("never rose" if t_lock is None else f"at {(t_lock - ref[0]) * 1e6:.3f} us"))
     model.prune(folder)
     if t_lock is not None:
@@ -530,7 +530,7 @@ def save_settle(work, fit, vcd, t_from):
     ref = ref[ref >= t_from][:-1]
     div = model.rises(vcd, "divr")
     pe = loop.phase_errors(ref, div)
-    np.savetxt(work / "settle_pe_ps.txt", np.column_stack([(ref - ref[0]) * 1e9, pe * 1e12 + pe_shift(fit)]),
+    np.savetxt(work / "settle_pe_ps.txt", np.column_stack([(ref - ref[0]) * 1e9, pe * 1e12 + pe_shift(fit) * 1e12]),
                fmt="%.4f", header="time from the first sampling edge (ns), DIVR - REFCK at the bbpd (ps)")
     return ref, div, pe
 
@@ -678,8 +678,9 @@ def model_cycles(work, fit, code):
     quiet = work / "agree_quiet"
     model.run(quiet, corner_text(), card, M_NOMINAL, front(LOAD_PULSES, None, PASS1_END), fit, PASS1_END,
               t_en=0.1e-9, t_rst=0.05e-9, preset=code)
-    p1 = model.rises(model.read_vcd(quiet / "azq_events.vcd"), "p1d")
-    f_lock = wave.frequency(p1, PASS1_SETTLED, PASS1_END)
+    # the model's own frequency, since its bridged edges carry a time step's error
+    t, f = model.read_freq(quiet / "azq_freq.txt")
+    f_lock = float(np.mean(f[(t >= PASS1_SETTLED) & (t <= PASS1_END)]))
     f_step = f_lock - AGREE_STEP * fit["k_f"] - fit["dfp"]
     stepped = (code[0], code[1], code[2] + AGREE_STEP)
     folder = work / "agree_model"
@@ -688,8 +689,8 @@ def model_cycles(work, fit, code):
     vcd = model.read_vcd(folder / "azq_events.vcd")
     ref = model.rises(vcd, "refck")
     ref = ref[ref > t_first - 0.5 * model.T_REF][: AGREE_CYCLES + 1]
-    freqs = model.cycle_frequencies(ref, model.rises(vcd, "p1d"))
-    return f_lock, freqs
+    t, f = model.read_freq(folder / "azq_freq.txt")
+    return f_lock, model.cycle_mean_frequency(t, f, ref)
 
 
 def bench_loop(work):

@@ -245,3 +245,14 @@ def test_m_params():
     assert model.m_params(13) == "m0=1 m1=0 m2=1 m3=1 m4=0"
     with pytest.raises(model.ModelError):
         model.m_params(40)
+
+
+def test_cycle_mean_frequency():
+    t = np.arange(0, 12e-9, 0.5e-9)
+    f = np.where(t < 4.3e-9, 4.0e9, 4.001e9)
+    got = model.cycle_mean_frequency(t, f, [0.0, 4e-9, 8e-9])
+    assert got[0] == pytest.approx(4.0e9) and got[1] == pytest.approx(4.001e9)
+    with pytest.raises(model.ModelError):
+        model.cycle_mean_frequency(t, f, [0.0])
+    with pytest.raises(model.ModelError):
+        model.cycle_mean_frequency(t[:2], f[:2], [0.0, 4e-9])

@@ -524,6 +524,20 @@ def cycle_frequencies(ref_edges, dco_edges, skip=0.3e-9):
     return np.array(out)
 
 
+def cycle_mean_frequency(t, f, ref_edges, skip=0.3e-9):
+    """Mean of a sampled frequency in each reference cycle, from ref_k + skip to ref_(k+1)."""
+    t, f, ref = np.asarray(t, float), np.asarray(f, float), np.asarray(ref_edges, float)
+    if ref.size < 2 or t.shape != f.shape:
+        raise ModelError("cycle_mean_frequency needs two reference edges and matching samples")
+    out = []
+    for a, b in zip(ref[:-1], ref[1:]):
+        inside = (t >= a + skip) & (t < b)
+        if np.count_nonzero(inside) < 2:
+            raise ModelError(f"fewer than two frequency samples in the reference cycle at {a:.4g} s")
+        out.append(float(np.mean(f[inside])))
+    return np.array(out)
+
+
 def agreement_pct(deck, model_run):
     """Worst relative difference of two responses to a fine-code step, each (jump, [f_1 .. f_n]) in Hz:
     the jump (first cycle after the step against the frequency before it), and the frequency of each

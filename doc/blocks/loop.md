@@ -72,3 +72,38 @@ limit cycle of 20-23 ns.
 Run 1 stops with "Timestep too small" about 10 ps after a REFCK edge, 245 ns into the transistor
 frontend's run, before the lock flag (Azorq design failures, The settling run stops near lock), so
 locked and pe_pp_ps are not printed and the phase_error, lock_typical and lock_corners rows are unmet.
+Up to the stop, the phase error at the bbpd fell from 15 ps to -50 ps over 230 ns (settle_pe_ps.txt,
+rewritten from the run's events after a unit slip in the bench's offset was mended).
+
+Run 2, ten cycles on the whole top (schematic), build/try/pll-6:
+
+| figure | tt |
+|---|---|
+| deck_offset_pct (run 1's code on the whole top, first pass) | +0.013 |
+| deck_start_pe_ps | -9.08 |
+| count_ok | 1 |
+| integral_sign_ok | 0 |
+| power_mw | 2.78 |
+
+F went 53, 53, 54, 54 and then 53 to the end: in ten cycles at Ki 1/8 the integral moves under one
+LSB (two cycles up, eight down), so its sign does not reach the integer code, and integral_sign_ok = 0
+says that the test cannot see it rather than that the sign is wrong. The model's F and UP sequences in
+run 3 were the same cycle for cycle, and its phase error followed the deck's within 2 ps.
+
+Run 3 printed agree_err_pct = 440.7 (jump at the step -6.75 MHz on the deck, -7.35 MHz on the model).
+The model's frequency had been read from its bridged P1 events, which carry up to a time step of error,
+about 1.5 MHz over one reference cycle. The bench now reads the model's own frequency output instead;
+that function, applied to the same run's files (deck_cycles.txt, agree_quiet and agree_model), gives
+42 % (jump 5.1 %, response 42 %). The rest is the proportional step: the deck's frequency rises by
+0.72 MHz when UP turns and settles 0.28 MHz above cycle 1, where the model, fitted to 0.44 MHz on the
+held-code deck, settles 0.45 MHz above it. The fixed bench was not rerun.
+
+The bench took 29.2 minutes at tt on one core of a loaded machine, against 12. It was not run at ss or
+ff on this revision; the model bench's DCO transients stop at both (Behavioural model, Figures).
+
+![settling run and ten cycles at tt](../img/lock_loop_tt.png)
+
+doc/img/lock_loop_tt.png is drawn by `make loop-plot RUN=build/try/pll-6/spec/loop/tt`.
+
+`make loop-full` was started at tt, then ss, then ff (build/loop-full/CORNER, logs beside them) at the
+end of the day; nothing of it is recorded yet.

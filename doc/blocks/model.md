@@ -134,6 +134,22 @@ and 5.6 in build/try/pll-5 (at 0.920 us), both with 10.25 MHz of drift over 0.85
 of 1.00699; the row is met only by the later netlist. With 5 mV of 1 MHz ripple the loop does not
 track (ripple_pp_ps = 9493, the stretch row), as the Azorq design review (DR-29) expects at Ki 1/8.
 
+The noise budget (build/try/pll-5, an estimate from simulated sensitivities and device noise, with
+the M = 16 cold start's phase error after lock) gave jitter_ps = 0.77 at tt against 4.5 (stretch 3.5):
+
+| source | ps rms |
+|---|---|
+| limit cycle | 0.68 |
+| sigma-delta | 0.25 |
+| DCO thermal | 0.22 |
+| BBPD | 0.13 |
+| reference and refrx | 0.07 |
+| DCO flicker | 0.03 |
+| buffers | 0.03 |
+
+The whole bench took 18.3 minutes at tt (fit 9.2, eight cold starts 4.5, carry and ripple 1.1, noise
+budget 3.5) on one core of a loaded machine, against its budget of 10.
+
 ![cold start at tt, M = 16](../img/lock_model_tt.png)
 
 doc/img/lock_model_tt.png is the M = 16 cold start of that run, drawn by `python3 benches/pll.py
