@@ -590,3 +590,10 @@ Each entry: symptom, cause, fix.
   now at the logic's dac bridge.
 - Cause: a run whose end falls on a round time stops at its last step with the bridges in the deck.
 - Fix: the first pass ends at 7.0137 ns, which runs through.
+
+### The model's frequency read from bridged edges
+- Symptom: the first agreement figure at tt was 440 %: the model's cycle-by-cycle frequency jumped by
+  up to 1.5 MHz between cycles while its F and UP sequences matched the deck's cycle for cycle.
+- Cause: the model's rate was read from P1's adc_bridge events, which fall up to a time step after
+  the crossing; 1 ps over a 3.7 ns window is 1 MHz at 4 GHz.
+- Fix: the model's frequency is read from the model DCO's own output (FOUT), averaged over each cycle.

@@ -41,9 +41,9 @@ measured.
    lower F). power_mw is the mean power from VDD over the ten cycles (every analog block and the
    logic-input buffers; the logic is not in ngspice). deck_offset_pct is the frequency of run 1's code
    on the whole top in its first pass, against M x 250 MHz.
-3. The same ten cycles on the model, placed by its own first pass in the same way. For each run the
-   DCO frequency of every reference cycle is taken from its own rising edges, from 0.3 ns after the
-   reference edge to the next. agree_err_pct is the larger of the error in the jump at the step (the
+3. The same ten cycles on the model, placed by its own first pass in the same way. The DCO frequency
+   of every reference cycle, from 0.3 ns after the reference edge to the next, is taken from P0's
+   rising edges on the deck and from the model DCO's own frequency output on the model. agree_err_pct is the larger of the error in the jump at the step (the
    first cycle against the first pass's frequency at the unstepped code) and the largest difference of
    the later cycles referenced to the first, over the deck's largest excursion. A static offset
    between model and deck cancels in both, while a missing or doubled proportional or integral path
