@@ -273,3 +273,10 @@ been through the OpenROAD flow here.
 - A new M while locked runs the whole calibration again rather than rescaling the stored line with one
   count, since the range may change with M.
 - The bench's tables are the first DCO's until the revision-3 DCO's measured tables are generated in.
+  Only the typical table had come (proportional step 0.34 MHz, coarse step 117.4-122.2 LSB). With the
+  include generated from it and the first ss and ff tables (`python3 tools/azq/gen_tables.py --tt
+  tests/cases/dco_tables_tt.json --ss tests/cases/dco_tables_first_ss.json --ff
+  tests/cases/dco_tables_first_ff.json`, then `bash benches/logic.sh`), 54 of 55 cases passed. The
+  listed miss was carry_123_drift_both_ways at 13.2 ps peak-to-peak, since the weaker proportional step
+  damps the first carry's 2 LSB landing error less. Preset starts took 239-559 cycles to the lock
+  flag, since sign runs in tracking then often pass 8.
