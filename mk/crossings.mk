@@ -25,8 +25,8 @@ $(CROSSING_DIR)/%.log:
 	  ff_passives_high) at="$(crossing_ff_passives_high)";; \
 	esac; \
 	start=$$(date +%s); \
-	signoff sim signoff/azorq.toml $$bench $$at --out $(CROSSING_DIR)/$* > $@.tmp 2>&1; status=$$?; \
-	echo "exit status $$status, $$(awk "BEGIN {printf \"%.1f\", ($$(date +%s) - $$start) / 60}") min, command: signoff sim signoff/azorq.toml $$bench $$at" >> $@.tmp; \
+	signoff sim -j 1 signoff/azorq.toml $$bench $$at --out $(CROSSING_DIR)/$* > $@.tmp 2>&1; status=$$?; \
+	echo "exit status $$status, $$(awk "BEGIN {printf \"%.1f\", ($$(date +%s) - $$start) / 60}") min, command: signoff sim -j 1 signoff/azorq.toml $$bench $$at" >> $@.tmp; \
 	mv $@.tmp $@
 
 crossings-clean:
