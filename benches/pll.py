@@ -15,15 +15,17 @@ M_NOMINAL = 16
 F_TARGET = 4.0e9
 TABLE_CODES = (0, 8, 16, 24, 31)           # the line's curvature is smooth between these
 LOOP_CODES = (0, 16, 31)                    # the loop needs the range search and the operating code
-DCO_STEP = 2e-12                            # largest step of the transistor DCO runs
+# largest step of the transistor DCO runs. Keep it off a round grid: at 2 ps the held codes stopped
+# at ff (9.096 ns) and ss (27.68 ns) on points of the 2 ps grid, with any tolerance or shunt.
+DCO_STEP = 1.7e-12
 FRONT_STEP = 1e-12
 METHOD = "gear"                             # trap stopped the DCO's held codes and the settling run
 SUPPLY_STEP_V = 0.005
 
 # cold starts: (M, DCO starting phase in cycles, table scale); the scale moves each count's residual
-# by a third of a count of 128
+# by a third of a count of 128, and M = 17 covers the late phase with the low scale
 COLD = [(12, 0.0, 1.0), (13, 1.37, 0.9974), (14, 2.71, 1.0026), (15, 1.37, 1.0026), (16, 0.0, 1.0),
-        (17, 2.71, 0.9974), (18, 0.0, 1.0026), (16, 2.71, 0.9974)]
+        (17, 2.71, 0.9974), (18, 0.0, 1.0026)]
 T_COLD = 3.0e-6                             # enable to the end of a cold start
 T_PRESET = 1.6e-6                           # a preset run, from its first aligned reference edge
 RIPPLE_V, RIPPLE_HZ = 0.005, 1e6
@@ -547,7 +549,7 @@ DIN = ["clk", "rst_n", "enable", "start", "m0", "m1", "m2", "m3", "m4", "preset"
        "pc0", "pc1", "pc2", "pc3", "pc4", "pf0", "pf1", "pf2", "pf3", "pf4", "pf5", "pf6", "up", "div", "div4"]
 DOUT = ["dco_en", "r0", "r1", "c0", "c1", "c2", "c3", "c4", "f0", "f1", "f2", "f3", "f4", "f5", "f6",
         "cnt", "div_rst", "lock", "err_m", "err_cal", "busy", "s0", "s1", "s2", "s3"]
-DECK_SAVE = ["v(REFCK)", "v(xtop.divr)", "v(xtop.p0)", "v(xtop.p1)", "i(Vdd)", "v(a_lock)"] + [f"v(a_F{k})" for k in range(7)]
+DECK_SAVE = ["v(REFCK)", "v(UP)", "v(xtop.divr)", "v(xtop.p0)", "v(xtop.p1)", "i(Vdd)", "v(a_lock)"] + [f"v(a_F{k})" for k in range(7)]
 FULL_SAVE = ["v(REFCK)", "v(xtop.divr)", "v(a_lock)"]
 
 
@@ -662,13 +664,20 @@ def deck_cycles(work, fit, code):
     pe = loop.phase_errors(ref, div)
     counts = loop.dco_counts(div[div >= ref[0] - 0.5 * model.T_REF], p1)
     codes = fine_codes(t, two, vdd, ref[:-1] + 2e-9)
+    ups = np.interp(ref[:-1] + 1e-9, t, two["v(UP)"]) > vdd / 2
     freqs = model.cycle_frequencies(ref, p0)
     power = loop.average_power(t, two["i(Vdd)"], vdd, ref[0], ref[-1])
     figures = {"f_lock": f_lock, "delay": delay, "start_pe": pe[0], "pe": pe, "counts": counts, "codes": codes,
-               "freqs": freqs, "power": power, "slips": loop.slips(ref, div, ref[0] - 0.5 * model.T_REF, ref[-1])}
-    np.savetxt(work / "deck_cycles.txt", np.column_stack([pe[:-1] * 1e12, freqs / 1e9, codes]),
-               fmt="%.6f", header="phase error (ps), DCO frequency (GHz), F, by reference cycle (run 2)")
+               "freqs": freqs, "ups": ups, "power": power, "slips": loop.slips(ref, div, ref[0] - 0.5 * model.T_REF, ref[-1])}
+    np.savetxt(work / "deck_cycles.txt", np.column_stack([pe[:-1] * 1e12, freqs / 1e9, codes, ups]),
+               fmt="%.6f", header="phase error (ps), DCO frequency (GHz), F, UP, by reference cycle (run 2)")
     return figures
+
+
+def with_proportional_step(fit, step):
+    """The fit with every range's proportional step scaled to the given step at the operating range."""
+    scale = step / fit["dfp"]
+    return fit | {"dfp": step, "prop": {r: (f, d * scale) for r, (f, d) in fit["prop"].items()}}
 
 
 def model_cycles(work, fit, code):
@@ -725,11 +734,19 @@ def bench_loop(work):
     spice.emit("deck_start_pe_ps", deck["start_pe"] * 1e12)
     spice.emit("deck_offset_pct", (deck["f_lock"] / target - 1) * 100)
     spice.emit("count_ok", int(deck["slips"] == 0 and np.all(deck["counts"] == M_NOMINAL)))
-    spice.emit("integral_sign_ok", int(np.mean(deck["codes"][-4:]) < code[2] + AGREE_STEP))
+    # the integral moves 1/8 LSB a cycle, so its sign is read from the sigma-delta's F sequence against
+    # the detector's decisions rather than from F's mean, which ten cycles barely move
+    sign_ok, right, wrong = loop.integral_sign(deck["codes"], deck["ups"])
+    log(f"run 2: UP by cycle {[int(u) for u in deck['ups']]}; starting states reproducing F: "
+        f"{right} with the integral against the decisions, {wrong} with it along them")
+    spice.emit("integral_sign_ok", sign_ok)
     spice.emit("power_mw", deck["power"] * 1e3)
+    step = loop.proportional_step(deck["freqs"], deck["codes"], deck["ups"], fit["k_f"])
+    log(f"run 2: proportional step {step / 1e6:.4f} MHz on the whole top, {fit['dfp'] / 1e6:.4f} MHz on the held-code deck")
+    spice.emit("deck_prop_step_mhz", step / 1e6)
     log(f"run 3 starts at {(time.time() - start) / 60:.2f} min")
 
-    f_lock_m, freqs_m = model_cycles(work, fit, code)
+    f_lock_m, freqs_m = model_cycles(work, with_proportional_step(fit, step), code)
     jump_d = deck["freqs"][0] - deck["f_lock"]
     jump_m = freqs_m[0] - f_lock_m
     worst, jump_err, response_err = model.agreement_pct((jump_d, deck["freqs"]), (jump_m, freqs_m))

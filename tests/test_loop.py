@@ -91,3 +91,50 @@ def test_dco_counts():
     assert list(loop.dco_counts(div, dco)) == [16, 16, 17]
     with pytest.raises(ValueError):
         loop.dco_counts([0.0], dco)
+
+
+def test_integral_sign_reads_the_direction():
+    # a slow DCO: two early decisions, then late ones; the integral falls 1/8 LSB a late cycle
+    ups = [False, False] + [True] * 8
+    start = 53 * 16 + 8
+    right = [53] + loop.sigma_delta_codes(start, 0, ups[:9])
+    wrong = [53] + loop.sigma_delta_codes(start, 0, [not u for u in ups[:9]])
+    assert right != wrong
+    ok, n_right, n_wrong = loop.integral_sign(right, ups)
+    assert ok == 1 and n_right > 0 and n_wrong == 0
+    ok, n_right, n_wrong = loop.integral_sign(wrong, ups)
+    assert ok == 0 and n_wrong > 0
+
+
+def test_integral_sign_from_a_deck_record():
+    codes = [53, 53, 54, 54, 53, 53, 53, 53, 53, 53]
+    ups = [False, False] + [True] * 8
+    assert loop.integral_sign(codes, ups)[0] == 1
+    assert loop.integral_sign(codes, [not u for u in ups])[0] == 0
+
+
+def test_integral_sign_needs_decisions():
+    with pytest.raises(ValueError):
+        loop.integral_sign([53, 53, 54], [True])
+    with pytest.raises(ValueError):
+        loop.integral_sign([53, 54], [True, True])
+
+
+def test_sigma_delta_mean_follows_integral():
+    codes = loop.sigma_delta_codes(40 * 16 + 4, 0, [False, True] * 32, ki=0)
+    assert np.mean(codes) == pytest.approx(40.25, abs=0.02)
+
+
+def test_proportional_step_known_and_sign():
+    codes = np.array([53, 53, 54, 54, 53, 53])
+    for step in (0.4e6, -0.4e6):
+        ups = np.array([0, 0, 1, 1, 1, 0])
+        freqs = 4e9 - 0.7e6 * codes + step * ups
+        assert loop.proportional_step(freqs, codes, ups, 0.7e6) == pytest.approx(step, rel=1e-6)
+
+
+def test_proportional_step_needs_an_up_change():
+    with pytest.raises(ValueError):
+        loop.proportional_step([4e9] * 4, [53] * 4, [1] * 4, 0.7e6)
+    with pytest.raises(ValueError):
+        loop.proportional_step([4e9] * 4, [53] * 3, [0, 1, 1, 0], 0.7e6)

@@ -89,3 +89,52 @@ def dco_counts(div_edges, dco_edges):
     if div.size < 2:
         raise ValueError("dco_counts needs two divided edges or more")
     return np.array([np.count_nonzero((dco >= a) & (dco < b)) for a, b in zip(div[:-1], div[1:])])
+
+
+def sigma_delta_codes(integral, residue, decisions, ki=2, fraction_bits=4):
+    """F codes from the tracking integral and its first-order sigma-delta, both in 1/16 LSB, one code
+    for each detector decision (True for UP: DIVR late, so the integral falls)."""
+    mask = (1 << fraction_bits) - 1
+    codes = []
+    for up in decisions:
+        integral += -ki if up else ki
+        total = residue + (integral & mask)
+        codes.append((integral >> fraction_bits) + (total >> fraction_bits))
+        residue = total & mask
+    return codes
+
+
+def integral_sign(codes, decisions, ki=2, fraction_bits=4):
+    """(ok, right, wrong) for a fine-code sequence read once a cycle, codes[k] following decisions[k - 1].
+
+    right and wrong count the starting states (integral within one LSB of codes[0], sigma-delta residue)
+    from which the integral reproduces codes[1:] exactly, moving against the decisions (right) or with
+    them (wrong). ok is right > 0 and wrong == 0; a sequence that both or neither reproduce is not ok.
+    """
+    codes = [int(c) for c in codes]
+    decisions = [bool(d) for d in decisions]
+    if len(codes) < 3 or len(decisions) < len(codes) - 1:
+        raise ValueError("integral_sign needs three codes or more and a decision before each later code")
+    decisions = decisions[:len(codes) - 1]
+    span = 1 << fraction_bits
+    starts = range((codes[0] - 1) * span, (codes[0] + 2) * span)
+
+    def count(seq):
+        return sum(sigma_delta_codes(i, r, seq, ki, fraction_bits) == codes[1:] for i in starts for r in range(span))
+
+    right = count(decisions)
+    wrong = count([not d for d in decisions])
+    return int(right > 0 and wrong == 0), right, wrong
+
+
+def proportional_step(freqs, codes, ups, fine_gain):
+    """The proportional step (Hz) a cycle-by-cycle record shows: freqs[k] = f0 - fine_gain codes[k]
+    + step ups[k], solved by least squares for f0 and step with fine_gain (Hz/LSB) known."""
+    f, c, u = (np.asarray(x, float) for x in (freqs, codes, ups))
+    if not f.size == c.size == u.size or f.size < 3:
+        raise ValueError("proportional_step needs three cycles or more, one code and one UP a cycle")
+    if np.ptp(u) == 0:
+        raise ValueError("UP never changes, so the proportional step cannot be told from the offset")
+    a = np.column_stack([np.ones_like(u), u])
+    solution, *_ = np.linalg.lstsq(a, f + fine_gain * c, rcond=None)
+    return float(solution[1])
