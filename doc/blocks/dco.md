@@ -89,25 +89,29 @@ step, the supply sensitivity (the DCO's own supply 5 mV low and high), the power
 and last the EN-low state and the start after EN rises. At wire = 2 it measures both ends of the range
 alone.
 
-Figures at tt, schematic, from `signoff sim signoff/azorq.toml dco --corner ss,tt -j 2 --out build/try/dco-4`:
+Figures at every corner, schematic, from `signoff sim signoff/azorq.toml dco --corner ss,tt -j 2 --out
+build/try/dco-4` (tt, ss) and `signoff sim signoff/azorq.toml dco --corner ff -j 1 --out build/try/dco-6`
+(ff):
 
-| figure | tt | bar or budget |
-|---|---|---|
-| fmin_ghz (R = 0, C = 31, F = 127) | 1.585 | at most 3.0 |
-| fmax_ghz (R = 3, C = 0, F = 0, UP = 1) | 8.778 | at least 4.5 |
-| overlap_min_pct (range 3) | 3.96 | at least 1.0 |
-| range_overlap_min_pct | 58.3 | |
-| swing_high_min_v, swing_low_max_v | 0.701, -0.002 | at least 0.63, near 0 |
-| coarse_step_min_lsb (range 3), coarse_step_max_lsb (range 3) | 117.4, 122.2 | 119 to 123 |
-| code nearest 4 GHz (R, C, F) | 2, 17, 64 (3.986 GHz) | |
-| kf_mhz_per_lsb there | 0.739 | at most 1.5 |
-| dfp_mhz there | 0.343 | 0.3 to 0.8 |
-| ksup_mhz_per_mv there | 7.61 | at most 5 |
-| power_mw there | 2.53 | 1 to 4 |
-| duty of CK0, CK90, CK180, CK270 at T = 16 (%) | 49.12, 49.11, 49.11, 49.11 | 50 +- 3 |
-| hold_high_min_v, hold_low_max_v (EN low) | 0.700, 0.000 | |
-| start_ns (EN rising to a period within 2 %) | 0.45 | at most 5 |
-| bench minutes | 39.4 | 8 |
+| figure | tt | ss | ff | bar or budget |
+|---|---|---|---|---|
+| fmin_ghz (R = 0, C = 31, F = 127) | 1.585 | 0.934 | 2.711 | at most 3.0 |
+| fmax_ghz (R = 3, C = 0, F = 0, UP = 1) | 8.778 | 5.468 | 13.855 | at least 4.5 |
+| overlap_min_pct (range 3) | 3.96 | 3.90 | 4.02 | at least 1.0 |
+| range_overlap_min_pct | 58.3 | 65.0 | 48.0 | |
+| swing_high_min_v | 0.701 | 0.663 | 0.738 | at least 0.9 VDD |
+| swing_low_max_v | -0.002 | 0.005 | -0.004 | near 0 |
+| coarse_step_min_lsb | 117.4 | 117.4 | 115.8 | 119 |
+| coarse_step_max_lsb | 122.2 | 122.2 | 122.1 | 123 |
+| code nearest 4 GHz (R, C, F = 64) | 2, 17 | 3, 9 | 0, 11 | |
+| kf_mhz_per_lsb there | 0.739 | 0.939 | 0.793 | at most 1.5 |
+| dfp_mhz there | 0.343 | 0.307 | 0.440 | 0.3 to 0.8 |
+| ksup_mhz_per_mv there | 7.61 | 7.96 | 6.32 | at most 5 |
+| power_mw there | 2.53 | 2.14 | 2.26 | 1 to 4 |
+| duty, worst of CK0..CK270 at T = 16 (%) | 49.11 | 48.39 | 49.42 | 50 +- 3 |
+| hold_high_min_v, hold_low_max_v (EN low) | 0.700, 0.000 | 0.665, 0.001 | 0.735, 0.000 | |
+| start_ns (EN rising to a period within 2 %) | 0.45 | 0.50 | 0.45 | at most 5 |
+| bench minutes (one core, loaded machine) | 39.4 | 54.3 | 25.0 | 8 |
 
 Per range at tt:
 
@@ -137,19 +141,16 @@ its margin (ff: 2.70 GHz against 3.0, ss: 5.15 GHz against 4.5).
 
 ## Not met
 
-- The full bench at ss and ff did not finish in time for this revision. At ff the table ran through
-  once, but the detail run's operating point failed (since mended by starting from uic) and the run's
-  figures were lost, so band_overlap, the coarse step, the buffered duty and the supply sensitivity
-  stand measured at tt alone, and tests/cases holds the tt tables only.
-- Coarse step 117.4 to 122.2 LSB at tt against 119 to 123. Away from the carries every step reads
+- Coarse step 115.8 to 122.2 LSB against 119 to 123. At tt, away from the carries, every step reads
   120.0 to 122.2 LSB in every range. The short steps sit at the carries alone: C = 15 to 16 reads 117.4
   (range 3) to 118.8 (range 0), and C = 7 to 8 and 23 to 24 read 119.6 to 120.0. At a carry the plates
   of the bits that turn off are left floating and recharge over about a period (the switch conducts in
   reverse below VSS), and the bench settles one period before it reads, so part of the dip may be the
   reading, not the drawn step. This was not checked with a longer settling time.
-- Supply sensitivity 7.6 MHz/mV against 5. Nothing starves the ring, so its current follows VDD. A light
+- Supply sensitivity 6.3 to 8.0 MHz/mV against 5. Nothing starves the ring, so its current follows VDD. A light
   starving header (a few tens of mV) would lower it, at the cost of some swing.
-- The bench takes 39 minutes at tt on one core of a loaded machine against the 8 minutes planned. The
+- The bench takes 25 to 54 minutes a corner on one core of a loaded machine against the 8 minutes
+  planned, so its entry in the sign-off configuration allows 90. The
   cost is about 600 BSIM-CMG devices at a 2 ps step over about 180 ns of held codes (256 band edges,
   each settled one period and read over 1.2). The step cannot grow (the time step collapsed at 3 and
   4 ps), and the band overlap needs every adjacent pair of every range.
@@ -168,6 +169,6 @@ each range at tt. It is made from the tt run of the bench by
 
 ## Test tables
 
-tests/cases/dco_tables_tt.json is the bench's dco_tables.json of the tt run above, copied unchanged. Its
-"generator" key names the command. The logic bench's table generator reads it, and needs the ss and ff
-tables too.
+tests/cases/dco_tables_tt.json, dco_tables_ss.json and dco_tables_ff.json are the bench's dco_tables.json
+of the runs above, copied unchanged. Their "generator" key names the command. The logic bench's table
+generator reads them.
