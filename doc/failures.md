@@ -597,3 +597,10 @@ Each entry: symptom, cause, fix.
 - Cause: the model's rate was read from P1's adc_bridge events, which fall up to a time step after
   the crossing; 1 ps over a 3.7 ns window is 1 MHz at 4 GHz.
 - Fix: the model's frequency is read from the model DCO's own output (FOUT), averaged over each cycle.
+
+### Operating point failed with the buffers at ff
+- Symptom: the detail run (the ring with the four output buffers into their spine) stopped at ff with
+  "Transient op failed, timestep too small", after the table run had passed.
+- Cause: without uic ngspice computes an operating point of the whole deck first, and with the buffers
+  added it did not converge at ff.
+- Fix: every run starts from uic again, with P0 low and P4 high, at every corner.
