@@ -9,7 +9,8 @@ module azorq_bbf #(
   parameter int ACQ_LAST  = 24,   // cycles of the last gear
   parameter int TRIM_RUN  = 3,    // equal signs after a carry that trim its landing by one LSB
   parameter int TRIM_MAX  = 1,    // trims after one carry
-  parameter int TRIM_WIN  = 32    // cycles after a carry in which a landing is trimmed
+  parameter int TRIM_WIN  = 32,   // cycles after a carry in which a landing is trimmed
+  parameter int KI_REF    = 128   // ki_first at which tracking takes the nominal ki_sel step
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -20,7 +21,7 @@ module azorq_bbf #(
   input  logic        acq,
   input  logic        up,          // 1: DCO late, so the code falls
   input  logic [7:0]  ki_first,    // 1/16 LSB
-  input  logic [1:0]  ki_sel,      // tracking Ki: 0: 1/16, 1: 1/8, 2 and 3: 1/4 LSB
+  input  logic [1:0]  ki_sel,      // tracking Ki at KI_REF: 0: 1/16, 1: 1/8, 2 and 3: 1/4 LSB
   input  logic [4:0]  c_floor,
   output logic [4:0]  c,
   output logic [6:0]  f,
@@ -31,12 +32,13 @@ module azorq_bbf #(
   output logic [15:0] travel,      // running sum of integral steps, 1/16 LSB, unchanged by carries
   output logic [11:0] step         // stored coarse step, 1/16 LSB
 );
-  localparam int FR = 4;
-  localparam int IW = 14;
+  localparam int FR = 6;          // integral fraction, 1/64 LSB
+  localparam int GUARD = FR - 4;  // ki_first, travel and step are in 1/16 LSB
+  localparam int IW = 16;
   localparam int ACQ_LEN = ACQ_FIRST + (ACQ_GEARS - 2) * ACQ_GEAR + ACQ_LAST;
   localparam logic signed [IW-1:0] IMAX = IW'((128 << FR) - 1);
-  localparam logic [11:0] STEP_LO = 12'((RATIO - STEP_SPAN) << FR);
-  localparam logic [11:0] STEP_HI = 12'((RATIO + STEP_SPAN) << FR);
+  localparam logic [13:0] STEP_LO = 14'((RATIO - STEP_SPAN) << FR);
+  localparam logic [13:0] STEP_HI = 14'((RATIO + STEP_SPAN) << FR);
 
   logic        [4:0]    c_i;
   logic signed [IW-1:0] integ;
@@ -71,20 +73,28 @@ module azorq_bbf #(
   end
 
   // gains
+  // tracking Ki follows the fine gain measured for ACQUIRE, so that the integral's step in frequency
+  // stays a fixed fraction of the DCO's proportional step. where the fine gain is high (ss, fast
+  // ranges) a fixed Ki came near the proportional step and the limit cycle grew past 10 ps.
   logic signed [IW-1:0] ki, kp;
   logic        [7:0]    ki_gear;
+  logic        [2:0]    ki_nominal;
+  logic        [10:0]   ki_track;
   always_comb begin
     ki_gear = ki_first >> gear;
     if (ki_gear == 8'd0) ki_gear = 8'd1;
+    unique case (ki_sel)
+      2'd0:    ki_nominal = 3'd1;
+      2'd1:    ki_nominal = 3'd2;
+      default: ki_nominal = 3'd4;
+    endcase
+    ki_track = 11'((32'(ki_nominal) * 32'(ki_first) * (1 << GUARD) + KI_REF / 2) / KI_REF);
+    if (ki_track == 11'd0) ki_track = 11'd1;
     if (acq_on) begin
-      ki = IW'(ki_gear);
+      ki = IW'(ki_gear) <<< GUARD;
       kp = IW'(ki_gear >> 1);
     end else begin
-      unique case (ki_sel)
-        2'd0:    ki = IW'(1);
-        2'd1:    ki = IW'(2);
-        default: ki = IW'(4);
-      endcase
+      ki = IW'(ki_track);
       kp = '0;
     end
   end
@@ -110,8 +120,13 @@ module azorq_bbf #(
   logic signed [IW-1:0] step_lsb;
   logic                 rail_n;
 
+  logic [13:0] step_r;
+  logic [17:0] travel_r;
+  assign step   = step_r[13:GUARD];
+  assign travel = travel_r[17:GUARD];
+
   always_comb begin
-    step_lsb   = IW'(step >> FR);
+    step_lsb   = IW'(step_r >> FR);
     kstep      = trim_now ? ki + IW'(1 << FR) : ki;
     nx         = up ? integ - kstep : integ + kstep;
     carry_down = (nx < IW'(FLO << FR)) && (c_i > c_floor);
@@ -120,10 +135,10 @@ module azorq_bbf #(
     nx2 = nx;
     if (carry_down) begin
       c_n = c_i - 5'd1;
-      nx2 = nx + IW'(step);
+      nx2 = nx + IW'(step_r);
     end else if (carry_up) begin
       c_n = c_i + 5'd1;
-      nx2 = nx - IW'(step);
+      nx2 = nx - IW'(step_r);
     end
     if (nx2 < 0)    nx2 = '0;
     if (nx2 > IMAX) nx2 = IMAX;
@@ -152,10 +167,10 @@ module azorq_bbf #(
       f       <= 7'd127;
       at_rail <= 1'b0;
       c_moved <= 1'b0;
-      travel  <= '0;
+      travel_r <= '0;
     end else if (load) begin
       c_i     <= c_ld;
-      integ   <= IW'({f_ld, 4'b1000});
+      integ   <= IW'({f_ld, 1'b1, {(FR - 1){1'b0}}});
       sd      <= '0;
       c       <= c_ld;
       f       <= f_ld;
@@ -169,7 +184,7 @@ module azorq_bbf #(
       f       <= fo[6:0];
       at_rail <= rail_n;
       c_moved <= (c_n != c_i);
-      travel  <= up ? travel - 16'(kstep) : travel + 16'(kstep);
+      travel_r <= up ? travel_r - 18'(kstep) : travel_r + 18'(kstep);
     end else begin
       c_moved <= 1'b0;
     end
@@ -197,18 +212,18 @@ module azorq_bbf #(
   logic [5:0]  meas_cnt;
   logic        meas_on, meas_up;
   logic [IW-1:0] landing;
-  logic [18:0] meas_sum;
-  logic signed [15:0] mean, delta, next_step;
+  logic [IW+4:0] meas_sum;
+  logic signed [17:0] mean, delta, next_step;
 
   always_comb begin
-    mean      = 16'(meas_sum >> 5);
-    delta     = meas_up ? 16'($signed({2'b0, landing})) - mean : mean - 16'($signed({2'b0, landing}));
-    next_step = 16'($signed({4'b0, step})) + delta;
+    mean      = 18'(meas_sum >> 5);
+    delta     = meas_up ? 18'($signed({2'b0, landing})) - mean : mean - 18'($signed({2'b0, landing}));
+    next_step = 18'($signed({4'b0, step_r})) + delta;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      step <= 12'(RATIO << FR);
+      step_r <= 14'(RATIO << FR);
       meas_cnt <= '0; meas_on <= 1'b0; meas_up <= 1'b0; landing <= '0; meas_sum <= '0;
     end else if (load || !run || acq) begin
       meas_on <= 1'b0;
@@ -216,12 +231,12 @@ module azorq_bbf #(
       meas_on <= 1'b1; meas_up <= carry_up; landing <= nx2; meas_cnt <= '0; meas_sum <= '0;
     end else if (meas_on) begin
       meas_cnt <= meas_cnt + 6'd1;
-      if ((meas_cnt >= 6'd15) && (meas_cnt <= 6'd46)) meas_sum <= meas_sum + 19'(integ);
+      if ((meas_cnt >= 6'd15) && (meas_cnt <= 6'd46)) meas_sum <= meas_sum + (IW+5)'(integ);
       if (meas_cnt == 6'd47) begin
         meas_on <= 1'b0;
-        if (next_step < $signed({4'b0, STEP_LO}))      step <= STEP_LO;
-        else if (next_step > $signed({4'b0, STEP_HI})) step <= STEP_HI;
-        else                                            step <= next_step[11:0];
+        if (next_step < $signed({4'b0, STEP_LO}))      step_r <= STEP_LO;
+        else if (next_step > $signed({4'b0, STEP_HI})) step_r <= STEP_HI;
+        else                                            step_r <= next_step[13:0];
       end
     end
   end

@@ -1,8 +1,9 @@
 module azorq_est #(
-  parameter int RATIO  = 121,  // fine LSB per coarse step, as drawn
-  parameter int KFLOOR = 320,  // 5.0 GHz in W = 64 units: 5.0 GHz / 4 * 256 ns
-  parameter int UNC    = 30,   // count uncertainty at a rail, fine LSB: one count of 144 is a quarter step near C = 0
-  parameter int KI_NUM = 51    // first Ki of 7 ps a cycle squared: 16 * 7 ps / 4 ns * 15 * RATIO
+  parameter int RATIO      = 121,  // fine LSB per coarse step, as drawn
+  parameter int KFLOOR     = 320,  // 5.0 GHz in W = 64 units: 5.0 GHz / 4 * 256 ns
+  parameter int UNC        = 30,   // count uncertainty at a rail, fine LSB: one count of 144 is a quarter step near C = 0
+  parameter int KI_NUM     = 51,   // first Ki of 7 ps a cycle squared: 16 * 7 ps / 4 ns * 15 * RATIO
+  parameter int KI_NOMINAL = 128   // ki_first before a measurement, the gain at 0.86 MHz/LSB
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -103,7 +104,7 @@ module azorq_est #(
       dk_at <= '0; dk_ab <= '0; dc <= '0; sgn <= 1'b0;
       p1 <= '0; num <= '0; den_sh <= '0; quo <= '0; it <= '0; degenerate <= 1'b0; sec_pend <= 1'b0;
       done <= 1'b0; err <= 1'b0;
-      c_est <= 5'd31; f_est <= 7'd127; c_floor <= 5'd0; ki_first <= 8'd64;
+      c_est <= 5'd31; f_est <= 7'd127; c_floor <= 5'd0; ki_first <= 8'(KI_NOMINAL);
     end else begin
       done <= 1'b0;
       if (sec_go && (st != E_IDLE)) sec_pend <= 1'b1;
