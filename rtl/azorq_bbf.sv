@@ -10,7 +10,8 @@ module azorq_bbf #(
   parameter int TRIM_RUN  = 3,    // equal signs after a carry that trim its landing by one LSB
   parameter int TRIM_MAX  = 1,    // trims after one carry
   parameter int TRIM_WIN  = 32,   // cycles after a carry in which a landing is trimmed
-  parameter int KI_REF    = 128   // ki_first at which tracking takes the nominal ki_sel step
+  parameter int KI_REF    = 128,  // ki_first at which tracking takes the nominal ki_sel step
+  parameter int KP_CARRY  = 1     // proportional LSB in F for TRIM_WIN cycles after a carry
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -80,6 +81,7 @@ module azorq_bbf #(
   logic        [7:0]    ki_gear;
   logic        [2:0]    ki_nominal;
   logic        [10:0]   ki_track;
+  logic        [5:0]    trim_age;
   always_comb begin
     ki_gear = ki_first >> gear;
     if (ki_gear == 8'd0) ki_gear = 8'd1;
@@ -95,15 +97,15 @@ module azorq_bbf #(
       kp = IW'(ki_gear >> 1);
     end else begin
       ki = IW'(ki_track);
-      kp = '0;
+      kp = (32'(trim_age) < TRIM_WIN) ? IW'(KP_CARRY) : '0;
     end
   end
 
   // landing trim
   // until the stored step has been measured a carry lands up to 2 LSB off, which the integral alone
-  // removes only with a 10-15 ps excursion, so a run of equal signs right after a carry moves the
-  // integral one more LSB in the run's direction, once. the gains stay as they are.
-  logic [5:0] trim_age;
+  // removes only with a 10-15 ps excursion. so for TRIM_WIN cycles after a carry F also takes
+  // KP_CARRY LSB against the sign, and a run of equal signs moves the integral one more LSB in the
+  // run's direction, once.
   logic [3:0] trim_run;
   logic [1:0] trims;
   logic       trim_up;
