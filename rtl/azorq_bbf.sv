@@ -10,7 +10,7 @@ module azorq_bbf #(
   parameter int TRIM_RUN  = 3,    // equal signs after a carry that trim its landing by one LSB
   parameter int TRIM_MAX  = 1,    // trims after one carry
   parameter int TRIM_WIN  = 32,   // cycles after a carry in which a landing is trimmed
-  parameter int KI_REF    = 128,  // ki_first at which tracking takes the nominal ki_sel step
+  parameter int KI_REF    = 144,  // ki_first at which tracking takes the nominal ki_sel step, about tt at 4 GHz
   parameter int KP_CARRY  = 1     // proportional LSB in F for TRIM_WIN cycles after a carry
 ) (
   input  logic        clk,

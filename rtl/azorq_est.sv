@@ -3,7 +3,7 @@ module azorq_est #(
   parameter int KFLOOR     = 320,  // 5.0 GHz in W = 64 units: 5.0 GHz / 4 * 256 ns
   parameter int UNC        = 30,   // count uncertainty at a rail, fine LSB: one count of 144 is a quarter step near C = 0
   parameter int KI_NUM     = 51,   // first Ki of 7 ps a cycle squared: 16 * 7 ps / 4 ns * 15 * RATIO
-  parameter int KI_NOMINAL = 128   // ki_first before a measurement, the gain at 0.86 MHz/LSB
+  parameter int KI_NOMINAL = 144   // ki_first before a measurement (preset), the nominal tracking gain
 ) (
   input  logic        clk,
   input  logic        rst_n,
