@@ -15,8 +15,8 @@ M_NOMINAL = 16
 F_TARGET = 4.0e9
 TABLE_CODES = (0, 8, 16, 24, 31)           # the line's curvature is smooth between these
 LOOP_CODES = (0, 16, 31)                    # the loop needs the range search and the operating code
-# largest step of the transistor DCO runs. Keep it off a round grid: at 2 ps the held codes stopped
-# at ff (9.096 ns) and ss (27.68 ns) on points of the 2 ps grid, with any tolerance or shunt.
+# largest step of the transistor DCO runs. At 2 ps the held codes at ff stopped at 9.096 ns under any
+# tolerance or shunt tried, and ran through at 1.7 ps.
 DCO_STEP = 1.7e-12
 FRONT_STEP = 1e-12
 METHOD = "gear"                             # trap stopped the DCO's held codes and the settling run
@@ -39,6 +39,7 @@ START_PE = 15e-12                           # settling run: DCO late by this muc
 AGREE_STEP = 8                              # fine LSB
 AGREE_CYCLES = 10
 KI_TRACK = 1 / 8                            # the co-simulated logic's tracking Ki (LSB a cycle)
+INTEGRAL_FRACTION = 6                       # the logic's integral, in 1/64 LSB
 T_SETTLE = 1.6e-6                           # settling run, from its first sampling edge
 SETTLE_STEP = 1e-12                         # the refrx's snap through 50 ohm stopped 2 ps runs
 DECK_STEP = 2e-12
@@ -736,7 +737,8 @@ def bench_loop(work):
     spice.emit("count_ok", int(deck["slips"] == 0 and np.all(deck["counts"] == M_NOMINAL)))
     # the integral moves 1/8 LSB a cycle, so its sign is read from the sigma-delta's F sequence against
     # the detector's decisions rather than from F's mean, which ten cycles barely move
-    sign_ok, right, wrong = loop.integral_sign(deck["codes"], deck["ups"])
+    sign_ok, right, wrong = loop.integral_sign(deck["codes"], deck["ups"], round(KI_TRACK * 2 ** INTEGRAL_FRACTION),
+                                               INTEGRAL_FRACTION)
     log(f"run 2: UP by cycle {[int(u) for u in deck['ups']]}; starting states reproducing F: "
         f"{right} with the integral against the decisions, {wrong} with it along them")
     spice.emit("integral_sign_ok", sign_ok)

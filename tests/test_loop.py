@@ -138,3 +138,10 @@ def test_proportional_step_needs_an_up_change():
         loop.proportional_step([4e9] * 4, [53] * 4, [1] * 4, 0.7e6)
     with pytest.raises(ValueError):
         loop.proportional_step([4e9] * 4, [53] * 3, [0, 1, 1, 0], 0.7e6)
+
+
+def test_integral_sign_at_a_finer_fraction():
+    ups = [True, True, True] + [False] * 9
+    codes = [40] + loop.sigma_delta_codes(40 * 64 + 32, 0, ups[:11], ki=8, fraction_bits=6)
+    assert loop.integral_sign(codes, ups, ki=8, fraction_bits=6)[0] == 1
+    assert loop.integral_sign(codes, [not u for u in ups], ki=8, fraction_bits=6)[0] == 0

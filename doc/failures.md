@@ -591,6 +591,13 @@ Each entry: symptom, cause, fix.
 - Cause: a run whose end falls on a round time stops at its last step with the bridges in the deck.
 - Fix: the first pass ends at 7.0137 ns, which runs through.
 
+### Operating point failed with the buffers at ff
+- Symptom: the detail run (the ring with the four output buffers into their spine) stopped at ff with
+  "Transient op failed, timestep too small", after the table run had passed.
+- Cause: without uic ngspice computes an operating point of the whole deck first, and with the buffers
+  added it did not converge at ff.
+- Fix: every run starts from uic again, with P0 low and P4 high, at every corner.
+
 ### The model's frequency read from bridged edges
 - Symptom: the first agreement figure at tt was 440 %: the model's cycle-by-cycle frequency jumped by
   up to 1.5 MHz between cycles while its F and UP sequences matched the deck's cycle for cycle.
@@ -598,9 +605,22 @@ Each entry: symptom, cause, fix.
   the crossing; 1 ps over a 3.7 ns window is 1 MHz at 4 GHz.
 - Fix: the model's frequency is read from the model DCO's own output (FOUT), averaged over each cycle.
 
-### Operating point failed with the buffers at ff
-- Symptom: the detail run (the ring with the four output buffers into their spine) stopped at ff with
-  "Transient op failed, timestep too small", after the table run had passed.
-- Cause: without uic ngspice computes an operating point of the whole deck first, and with the buffers
-  added it did not converge at ff.
-- Fix: every run starts from uic again, with P0 low and P4 high, at every corner.
+### The DCO's held codes stopped on points of the 2 ps grid
+- Symptom: with gear at a 2 ps largest step, the held codes with the divider on P1 stopped with
+  "Timestep too small" at ff at exactly 9.096 ns (trouble with xdrven.m), and the coarse sweep at ss at
+  27.68 ns (trouble with the UPB pin's source). Both nodes sit at a constant level.
+- Cause: not found in the circuit. The ff deck stopped at the same 9.096 ns with abstol 1e-10, and with
+  gmin 1e-10 and rshunt 1e10; 1 fF in place of 0.15 fF on the drive inverters' inner node stopped it at
+  7.063 ns, and trap at 1.873 ns. The same deck with a 1.7 ps largest step ran to its end, but the
+  whole ff bench at 1.7 ps then stopped in the coarse sweep at 13.66 ns (trouble with the UPB pin's
+  source). Both coarse-sweep stops fall within 0.05 ps of a segment boundary, where every code pin's
+  source has a breakpoint; the held-code run at ff does not.
+- Fix: not yet. The benches keep the 1.7 ps step, which moves the stops without removing them.
+
+### The settling run still stops near 250 ns
+- Symptom: the settling run's deck (model DCO and divider, transistor refrx and bbpd) stopped with
+  "Timestep too small" at 253 ns, trouble with the DIVR bridge's branch, under gear at 1 ps.
+- Cause: not the stiffness of the bridge's and the logic inputs' unloaded nodes: 1 fF of wire on each of
+  them (lck, lck2, lup0, lup2, the bank gates' outputs and the buffers' inner node) moved the stop from
+  245 ns (trap) to 253 ns (gear) only.
+- Fix: not yet. The loop bench still prints runs 2 and 3 and fails on run 1.

@@ -28,26 +28,40 @@ circuit with the same stimulus, so the starting phase error is set, not guessed,
 measured.
 
 1. Settling run: the fitted DCO and divider with the transistor refrx and bbpd and the logic in
-   d_cosim, the DCO late by 15 ps at the bbpd's pins, for 1.4 us (trap, largest step 2 ps). locked = 1
+   d_cosim, the DCO late by 15 ps at the bbpd's pins, until three limit-cycle periods after the lock
+   flag as the same start on the behavioural frontend gives them (trap, largest step 1 ps). locked = 1
    when the lock flag rose and stayed up to the end with no cycle slip after it; pe_pp_ps is the
    peak-to-peak phase error from the lock flag to the end, which must hold two limit-cycle periods
    (three upward crossings of the mean), or the bench fails. limit_cycle_ns is printed beside it.
-2. Ten reference cycles on the whole transistor top (trap, largest step 2 ps, xtrtol 7) from run 1's
+2. Ten reference cycles on the whole transistor top (gear, largest step 2 ps, xtrtol 7) from run 1's
    code with F stepped up by 8 LSB. The first sampling edge finds the DCO early by 1.5 reference
    cycles' worth of the stepped code's lateness, so that the first UP change falls midway between
    cycles 2 and 3 and the proportional step shows inside the response. count_ok = 1 when every DIVR
-   period holds exactly M rising edges of P1 and no cycle slipped; integral_sign_ok = 1 when the mean
-   F of the last four cycles lies below the stepped code (the DCO runs slow, so the integral must
-   lower F). power_mw is the mean power from VDD over the ten cycles (every analog block and the
-   logic-input buffers; the logic is not in ngspice). deck_offset_pct is the frequency of run 1's code
-   on the whole top in its first pass, against M x 250 MHz.
+   period holds exactly M rising edges of P1 and no cycle slipped. power_mw is the mean power from VDD
+   over the ten cycles (every analog block and the logic-input buffers; the logic is not in ngspice).
+   deck_offset_pct is the frequency of run 1's code on the whole top in its first pass, against
+   M x 250 MHz.
+
+   At Ki 1/8 the integral moves little more than one LSB in ten cycles, so its sign is read from the
+   sigma-delta's F sequence. The bench reads F 2 ns and UP 1 ns after every REFCK edge, and replays
+   the tracking integral (1/16 LSB units, first-order sigma-delta, code k following decision k-1) from
+   every starting integral within one LSB of the first code and every starting residue.
+   integral_sign_ok = 1 when some starting state reproduces the read F sequence exactly with the
+   integral moving against the decisions and none does with it moving along them.
+
+   The proportional step as the loop sees it (UPB from the bbpd's latch through the top) is solved by
+   least squares from the same cycles, with each cycle's frequency, F and UP and the fine gain of the
+   held-code deck. It is printed as deck_prop_step_mhz and replaces the held-code step in the model
+   for run 3.
 3. The same ten cycles on the model, placed by its own first pass in the same way. The DCO frequency
    of every reference cycle, from 0.3 ns after the reference edge to the next, is taken from P0's
    rising edges on the deck and from the model DCO's own frequency output on the model. agree_err_pct is the larger of the error in the jump at the step (the
    first cycle against the first pass's frequency at the unstepped code) and the largest difference of
    the later cycles referenced to the first, over the deck's largest excursion. A static offset
    between model and deck cancels in both, while a missing or doubled proportional or integral path
-   moves them by about half.
+   moves them by about half. Since run 3 takes its proportional step from run 2, the agreement tests
+   the integral path, the fine gain and the timing of both paths, not the size of the proportional
+   step.
 
 The bench prints each figure under the run that made it, and its own minutes. It writes
 settle_pe_ps.txt, settle_lock_ns.txt and deck_cycles.txt in its run folder, from which

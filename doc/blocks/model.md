@@ -58,7 +58,7 @@ azq_freq.txt (the DCO frequency every 0.5 ns).
 ## Fitting at the corner
 
 Both benches measure the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST before any model run,
-with one set of options at every corner (trap, largest step 2 ps, gminsteps = 0). Code pins are driven
+with one set of options at every corner (gear, largest step 1.7 ps, gminsteps = 0). Code pins are driven
 through two inverters of ours, and every ring node carries its reader's input stage and 1 fF of wire.
 
 | parameter | measured on | how |
@@ -80,10 +80,10 @@ goes to fit.json in the run folder.
 
 `signoff sim signoff/azorq.toml model --corner X` fits the model and runs:
 
-1. Eight cold starts: every M of 12..18 and M = 16 twice, each with its own DCO starting phase (0, 1.37
-   or 2.71 cycles, so the count windows fall at other phases of DIV4) and its own scale of the fitted
-   periods (0.9974, 1 or 1.0026, a third of a count of 128 either way, which moves each count's
-   residual). est_err_pct is the largest |error| of the DCO frequency while the corrected estimate is
+1. Seven cold starts, one for every M of 12..18, each with its own DCO starting phase (0, 1.37 or 2.71
+   cycles, so the count windows fall at other phases of DIV4) and its own scale of the fitted periods
+   (0.9974, 1 or 1.0026, a third of a count of 128 either way, which moves each count's residual).
+   Every pairing of a late phase with a low or high scale occurs once. est_err_pct is the largest |error| of the DCO frequency while the corrected estimate is
    held, against M x 250 MHz. lock_us is the largest time from enable to the later of the lock flag's
    last rise and the first reference edge from which the phase error stays within 5 ps of its final
    value; the run goes on at least 50 cycles after that.
