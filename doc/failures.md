@@ -624,3 +624,16 @@ Each entry: symptom, cause, fix.
   them (lck, lck2, lup0, lup2, the bank gates' outputs and the buffers' inner node) moved the stop from
   245 ns (trap) to 253 ns (gear) only.
 - Fix: not yet. The loop bench still prints runs 2 and 3 and fails on run 1.
+
+### The tracking loop's limit cycle at ss in range 3
+- Symptom: on the revision-3 DCO tables the logic bench failed 7 of 55 cases on peak-to-peak phase
+  error, 13.7-19.2 ps at ss with M = 16 and 18 (R = 3, C = 5 and 9) and 11.0 ps in
+  carry_123_drift_both_ways, while tt and ff gave 1.7-6.1 ps.
+- Cause: the tracking Ki was a fixed 1/8 LSB. At ss in range 3 the fine gain is 1.17 MHz/LSB and the
+  DCO's proportional step 0.35 MHz, so the integral's step came to 0.42 of the proportional step
+  (0.17-0.30 elsewhere) and the bang-bang loop's limit cycle grew. After a carry with the unmeasured
+  step the 2 LSB landing error was removed by the integral alone.
+- Fix: the tracking Ki is scaled by the fine gain measured for ACQUIRE (ki_first / 144, in 1/64 LSB),
+  and F takes one LSB of proportional action for 32 cycles after a carry. All 55 cases pass, worst
+  7.8 ps (build/try/logic2-8). Doubling Ki after a carry instead made the carry cases worse (up to
+  21.9 ps).

@@ -97,20 +97,39 @@ waits for the next qualifying window.
 
 ## Tracking
 
-In TRACK and LOCKED the integral moves by 1/16, 1/8 or 1/4 LSB a cycle (ki_sel; 1/8 in the co-simulation
-wrapper) and the only proportional action is the DCO's own bank. The integral carries 4 fractional bits,
-and a first-order sigma-delta adds its fraction to F at the reference rate, so the DCO holds any
+In TRACK and LOCKED the proportional action is the DCO's own bank, apart from the cycles after a carry
+(below), and the integral moves by
+
+    Ki = ki_sel step x ki_first / 144
+
+a cycle, in 1/64 LSB and rounded, at least 1/64. The ki_sel step is 1/16, 1/8 or 1/4 LSB (1/8 in the
+co-simulation wrapper), and ki_first is the first acquisition gain, which the estimator sets in
+inverse proportion to the fine gain measured at the code. A ki_first of 144 is the typical corner at
+4 GHz, so there the integral takes the ki_sel step. The integral's step in frequency is therefore
+nearly the same fraction of the frequency at every corner and range, as is the DCO's proportional step
+(7.7e-5 to 1.09e-4 of f on the revision-3 tables). The ratio of the integral's step to the
+proportional step, which sets the limit cycle, lies within 0.21 to 0.32 at the codes where the bench's
+lock cases settle (1/8 LSB, worked from the tables and the estimator's formula), against 0.17 to 0.42
+with a fixed 1/8 LSB. A preset start has no measurement and runs at ki_first = 144.
+
+With a fixed 1/8 LSB the integral's step at ss in range 3 (1.17 MHz/LSB at C = 5) came to 0.42 of the
+proportional step, and the loop's peak-to-peak phase error reached 13.7-19.2 ps there. The integral
+carries 6 fractional bits, so the scaled Ki (6/64 to 11/64 LSB on the bench) is set to within one part
+in 6 to 11. A first-order sigma-delta adds its fraction to F at the reference rate, so the DCO holds any
 frequency between two fine codes with no slow toggle.
 
 C moves only when the integral leaves [1, 126]. It lands one stored step away, so the frequency stays
-continuous, and the gains stay as they were. The stored step starts at 121 LSB. After every carry in
-tracking, the integral's mean over cycles 16 to 47 after the carry is compared with the landing, and the
-difference updates the step (kept within 113..129 LSB). A later carry therefore lands within a fraction
+continuous. The stored step starts at 121 LSB. After every carry in tracking, the integral's mean over
+cycles 16 to 47 after the carry is compared with the landing, and the difference updates the step (kept
+within 113..129 LSB). A later carry therefore lands within a fraction
 of an LSB, and the 2 to 6 LSB that the window leaves on each side hold C from moving back.
 Until the step has been measured, a carry can land up to 2 LSB off (the DCO's 121 +- 2), which the
-integral at 1/8 LSB removes only with a 10-15 ps excursion. So a run of 3 equal signs within 32 cycles
-of a carry moves the integral one LSB more in the run's direction, once. C is never taken below the
-floor code or above 31.
+integral alone removes only with a 10-15 ps excursion. So for 32 cycles after a carry F also moves by
+one LSB against each sign (a digital proportional step of two to three times the DCO's own), and a run
+of 3 equal signs in that time moves the integral one LSB more in the run's direction, once. Raising Ki
+instead for those cycles made the excursion larger (10.7-21.9 ps over the three carry cases of the logic
+bench, build/try/logic2-5), since the integral then overshoots. C is
+never taken below the floor code or above 31.
 
 ## Lock and loss of lock
 
@@ -208,38 +227,47 @@ DIVR one input cycle later, and the BBPD samples DIVR at REFCK's rising edge wit
 
 The tables are rtl/tb/azorq_dco_tables.svh, generated from the dco bench's JSON files by
 tools/azq/gen_tables.py (`make logic-tables`). The include's first line names the command that made it,
-and the bench regenerates it and stops if it differs. The present tables are the first DCO's, written as
-tests/cases/dco_tables_first_{tt,ss,ff}.json: a period line per range (4.6, 5.8, 7.0 and 8.2 GHz at
-C = 0 at typical, scaled by 0.72 at ss and 1.30 at ff), 1.06 coarse steps over the fine bank and a
-0.66 MHz proportional step at 4 GHz. The measured tables of the revision-3 DCO replace them through the
-same generator.
+and the bench regenerates it and stops if it differs. The tables are the revision-3 DCO's, as measured
+by the dco bench on the schematic at tt, ss and ff (tests/cases/dco_tables_{tt,ss,ff}.json). At the
+4 GHz code the fine gain is 0.74, 0.94 and 0.79 MHz/LSB and the proportional step 0.34, 0.31 and
+0.44 MHz at tt, ss and ff. The fine gain rises to 1.17 MHz/LSB at ss in range 3 at C = 5 (4.59 GHz).
 
-Figures below are from `signoff sim signoff/azorq.toml logic --out build/try/logic-4` (0.37 minutes,
+Figures below are from `signoff sim signoff/azorq.toml logic --out build/try/logic2-8` (0.37 minutes,
 most of it the Verilator build), on the logic bench's behavioural DCO, not on transistors. The bench
-prints each case and the lines `sequence_cycles`, `failures` and `cases`.
+prints each case and the lines `sequence_cycles`, `failures` and `cases`. Every one of the 55 cases
+passes, and the largest peak-to-peak phase error is 7.8 ps (phase_2_ss_m18).
 
 | cases | result |
 |---|---|
-| lock at M = 12, 16, 18 on the tt, ss and ff tables (9) | estimate error -0.58..+0.31 %, 343-419 cycles from enable to lock, phase error 1.9-2.8 ps peak-to-peak over 400 cycles, no C move; highest count 4.52 GHz, range counts below the chosen midscale code |
-| the DCO started at 7 other phases of the reference, tt M = 13, ss M = 18, ff M = 15 (21) | estimate error -0.73..+0.11 %, 343-419 cycles, 1.9-3.3 ps peak-to-peak |
-| the DCO moves +-1.5 % after the first secant, ss M = 18 and tt M = 12 (4) | second secant taken; estimate error -0.33..+0.33 %; 439 cycles at ss, the worst of the bench |
+| lock at M = 12, 16, 18 on the tt, ss and ff tables (9) | estimate error -0.06..+0.64 %, 343-421 cycles from enable to lock, phase error 2.3-6.1 ps peak-to-peak over 400 cycles, no C move; at ss every M locks in range 3 |
+| the DCO started at 7 other phases of the reference, tt M = 13, ss M = 18, ff M = 15 (21) | estimate error -0.50..+0.18 %, 343-421 cycles, 2.2-7.8 ps peak-to-peak (ss 4.3-7.8) |
+| the DCO moves +-1.5 % after the first secant, ss M = 18 and tt M = 12 (4) | second secant taken; estimate error -0.45..+0.38 %; 441 cycles at ss, the worst of the bench; 2.9-5.8 ps peak-to-peak |
 | fastest range just reaching 4.53 GHz, M = 18 | locks at C = 0, 420 cycles, 3.9 ps peak-to-peak |
-| ff, M = 18, divider dropping pulses above 5.5 GHz | locks; nothing counted above 4.47 GHz |
-| floor of 20 (ff table scaled so that 5.0 GHz sits at C = 20), M = 18 | floor 20, locks at C = 25; midscale count 5.46 GHz |
-| ff, preset at R = 3, C = 0 (10.7 GHz) with a divider dropping pulses | the slips send it to the slowest setting, then it calibrates and locks; nothing counted above 4.0 GHz after that |
+| ff, M = 18, divider dropping pulses above 5.5 GHz | locks; highest count 5.02 GHz, the midscale count in range 1 |
+| floor of 20 (ff table scaled so that 5.0 GHz sits at C = 20), M = 18 | floor 20, locks at C = 25; highest count 5.43 GHz |
+| ff, preset at R = 3, C = 0 (13.8 GHz) with a divider dropping pulses | the slips send it to the slowest setting, then it calibrates and locks; nothing counted above 4.02 GHz after that |
 | ERR_M at M = 11 and 19 | ERR_M, slowest setting |
 | M = 19 for 200 cycles while locked | err_m asserted, lock and code held, M kept at 16; err_m clears when M returns |
 | lines that reach neither 4.5 GHz (M = 18) nor down to 3.0 GHz (M = 12) | ERR_CAL, slowest setting |
 | disable for 20 cycles during the C = 31 count at ff, M = 12, and for 2 cycles at tt, M = 16 | clean calibration and lock, no ERR_CAL |
-| 3 % frequency step in lock, up and down | loss of lock 0.16 us after the step, lock again 1.63 us after it |
-| M 16 -> 17 -> 16 while locked | lock drops, calibrates and locks at each M, 366 cycles |
-| preset start with the target at F = 1, 126, 64, starting 15 ps or -20 ps off | lock after 119-159 cycles, no C move, 2.3-2.5 ps peak-to-peak |
-| true coarse step of 119, 121 and 123 LSB, drift of 40 LSB across a band edge and back over 20 us | lock held, C moved once each way, 7.2, 6.6 and 8.0 ps peak-to-peak across both carries; stored step 118.75, 120.62, 122.50 |
+| 3 % frequency step in lock, up and down | loss of lock 0.16 us after the step, lock again 1.73 us after it |
+| M 16 -> 17 -> 16 while locked | lock drops, calibrates and locks at each M, 391-393 cycles |
+| preset start with the target at F = 1, 126, 64, starting 15 ps or -20 ps off | lock after 79-279 cycles, no C move, 3.6-5.1 ps peak-to-peak |
+| true coarse step of 119, 121 and 123 LSB, drift of 40 LSB across a band edge and back over 20 us | lock held, C moved once each way, 6.0, 5.8 and 6.4 ps peak-to-peak across both carries; stored step 118.94, 120.81, 122.81 |
 
-The worst sequence, 439 cycles, was 4 range counts and two secants. With the first integral sign
-reversed (tests/faults/logic_integral_sign.patch), 51 of the 55 cases fail.
+The worst sequence, 441 cycles, was 4 range counts and two secants. With the first integral sign
+reversed (tests/faults/logic_integral_sign.patch applied to a copy of the tree, same command with
+`--out build/try/logic2-f2`), 51 of the 55 cases fail.
 
-Before the landing trim, the carry cases gave 12-15 ps (119 LSB) and 10-14 ps (123 LSB) over five seeds
+Before the tracking Ki followed the fine gain (fixed 1/8 LSB, 4 fractional bits, no proportional step
+after a carry), the same bench on the same tables failed 7 cases: lock_ss_m16 13.7 ps, phase_1, 2, 4
+and 5 of ss M = 18 up to 19.2 ps, residual_plus_1p5_ss_m18 16.5 ps and carry_123_drift_both_ways
+11.0 ps (build/try/logic2-1). Scaling Ki alone (build/try/logic2-2, reference gain 128) brought the ss
+cases to 3.3-8.8 ps and left carry_123_drift_both_ways at 13.0 ps, which the proportional step after a
+carry brought to 7.5 ps (build/try/logic2-6). A reference gain of 144 in place of 128 (build/try/logic2-8)
+lowered the worst case from 8.8 to 7.8 ps.
+
+On the first DCO's tables, before the landing trim, the carry cases gave 12-15 ps (119 LSB) and 10-14 ps (123 LSB) over five seeds
 at a tracking Ki of 1/8, with sign runs of up to 32 after the first carry. The trim brought them to
 4.6-7.1 and 5.4-7.2 ps, and the correct step of 121 LSB from 2.8-3.1 to 3.6-5.0 ps. These five-seed
 figures were run on the bench with its seed varied and are not part of the committed bench.
@@ -250,12 +278,12 @@ benches/reset.sh runs rtl/tb/azorq_reset_tb.sv in Icarus (iverilog -g2012). It c
 X or Z right after reset asserts (before any clock edge), during reset and after release, checks the
 reset values (the slowest setting, div_rst = 1, state OFF), and then runs a whole calibration at M = 16
 on a DCO line per range, checking every output bit at every falling edge until 64 cycles after lock.
-`signoff sim signoff/azorq.toml reset --out build/try/reset-4` (0.02 minutes): unknown_outputs = 0,
-wrong_reset_values = 0, calibration_locked = 1 (lock after 368 cycles).
+`signoff sim signoff/azorq.toml reset --out build/try/logic2-r3` (0.02 minutes): unknown_outputs = 0,
+wrong_reset_values = 0, calibration_locked = 1 (lock after 432 cycles).
 
 ## Synthesis
 
-`make logic-synth` (yosys, read_slang, generic cells) passes with about 7800 cells, most of them the
+`make logic-synth` (yosys, read_slang, generic cells) passes with about 8050 cells, most of them the
 estimator's multipliers and divider. To read every file of rtl/, name the top:
 `yosys -p "read_slang --top azorq_logic rtl/*.sv; synth -top azorq_logic"`. The clocks are REFCK (both
 edges), DIV4 (calibration counter, up to 1.4 GHz) and DIV (slip monitor, 250 MHz in lock). Each
@@ -267,16 +295,10 @@ been through the OpenROAD flow here.
 - Not built: azorq_regs (register block), azorq_dsar (duty SAR) and the TRIM state. The tracking gain is
   a port (ki_sel), not a register.
 - Kp is 8 Ki rather than about 4 Ki, for the reason given under Acquisition.
-- The landing trim after a carry and the doubled run limit within 96 cycles of a carry are additions to
-  the carry scheme; without them a 2 LSB landing error gives 10-15 ps and runs near the loss-of-lock
-  limit.
+- The landing trim and the one-LSB proportional step after a carry, and the doubled run limit within
+  96 cycles of a carry, are additions to the carry scheme; without them a 2 LSB landing error gives
+  10-15 ps and runs near the loss-of-lock limit.
+- The tracking Ki follows the measured fine gain rather than being a fixed register value, for the
+  reason given under Tracking.
 - A new M while locked runs the whole calibration again rather than rescaling the stored line with one
   count, since the range may change with M.
-- The bench's tables are the first DCO's until the revision-3 DCO's measured tables are generated in.
-  Only the typical table had come (proportional step 0.34 MHz, coarse step 117.4-122.2 LSB). With the
-  include generated from it and the first ss and ff tables (`python3 tools/azq/gen_tables.py --tt
-  tests/cases/dco_tables_tt.json --ss tests/cases/dco_tables_first_ss.json --ff
-  tests/cases/dco_tables_first_ff.json`, then `bash benches/logic.sh`), 54 of 55 cases passed. The
-  listed miss was carry_123_drift_both_ways at 13.2 ps peak-to-peak, since the weaker proportional step
-  damps the first carry's 2 LSB landing error less. Preset starts took 239-559 cycles to the lock
-  flag, since sign runs in tracking then often pass 8.
