@@ -267,6 +267,14 @@ cases to 3.3-8.8 ps and left carry_123_drift_both_ways at 13.0 ps, which the pro
 carry brought to 7.5 ps (build/try/logic2-6). A reference gain of 144 in place of 128 (build/try/logic2-8)
 lowered the worst case from 8.8 to 7.8 ps.
 
+The carry cases depend on the jitter sequence that the earlier cases leave. With three carry cases
+added ahead of them in a copy of the bench (Verilator build of rtl/ and the copy, not committed), 119,
+121 and 123 LSB gave 4.8, 7.1 and 8.3 ps. Steps outside 121 +- 2 LSB are not held: 117 LSB gave
+20.2 ps, and 116 and 125 LSB lost lock with C carrying back and forth. Three trims after a carry in
+place of one held lock at 116 and 125 LSB (19.2 and 17.5 ps) but took 123 LSB to 9.1 ps, so the
+logic keeps one. The revision-3 DCO's measured coarse step spans 115.8-122.2 LSB, beyond the 121 +- 2
+that the logic relies on.
+
 On the first DCO's tables, before the landing trim, the carry cases gave 12-15 ps (119 LSB) and 10-14 ps (123 LSB) over five seeds
 at a tracking Ki of 1/8, with sign runs of up to 32 after the first carry. The trim brought them to
 4.6-7.1 and 5.4-7.2 ps, and the correct step of 121 LSB from 2.8-3.1 to 3.6-5.0 ps. These five-seed
