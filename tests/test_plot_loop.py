@@ -29,7 +29,7 @@ def test_read_bad(tmp_path):
 
 def test_plot_writes_png(tmp_path):
     (tmp_path / "settle_pe_ps.txt").write_text("# t pe\n0 15\n4 9\n8 2\n12 -1\n")
-    (tmp_path / "deck_cycles.txt").write_text("# pe f F\n-8 3.995 72\n-3 3.9955 72\n2 3.996 71\n")
+    (tmp_path / "deck_cycles.txt").write_text("# pe f F UP\n-8 3.995 72 0\n-3 3.9955 72 0\n2 3.996 71 1\n")
     png = tmp_path / "lock.png"
     assert plot_loop.main(["plot_loop", str(tmp_path), str(png)]) == 0
     assert png.stat().st_size > 1000

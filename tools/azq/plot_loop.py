@@ -35,11 +35,12 @@ def plot(settle, deck, png, title, lock_ns=None, band_ps=10.0):
     top.legend(fontsize=7, loc="upper right")
     top.grid(True, lw=0.3)
 
-    pe, f_ghz, codes = deck
+    pe, f_ghz, codes, ups = deck
     cycles = np.arange(1, pe.size + 1)
     bottom.plot(cycles, (f_ghz - f_ghz[0]) * 1e3, "o-", ms=3, lw=0.8, label="DCO frequency from cycle 1 (MHz)")
     bottom.plot(cycles, codes - codes[0], "s--", ms=3, lw=0.8, label="F from cycle 1 (LSB)")
     bottom.plot(cycles, pe / 10, "^:", ms=3, lw=0.8, label="phase error / 10 (ps)")
+    bottom.step(cycles, ups, where="mid", lw=0.8, label="UP")
     bottom.set_xlabel("reference cycle after the +8 LSB step (transistors)")
     bottom.legend(fontsize=7)
     bottom.grid(True, lw=0.3)
@@ -53,7 +54,7 @@ def main(argv):
         return 2
     folder = argv[1].rstrip("/")
     settle = read(f"{folder}/settle_pe_ps.txt")
-    deck = read(f"{folder}/deck_cycles.txt", 3)
+    deck = read(f"{folder}/deck_cycles.txt", 4)
     lock_ns = None
     try:
         with open(f"{folder}/settle_lock_ns.txt") as stream:

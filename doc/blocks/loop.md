@@ -76,48 +76,44 @@ limit_cycle_ns, and writes full_pe_ps.txt. It runs under model/loop_full.toml, o
 
 ## Figures
 
-From `signoff sim signoff/azorq.toml loop --corner tt` into build/try/pll-6 (schematic for run 2,
-model for runs 1 and 3), on the logic of commit c7e99da and the DCO netlist of revision 3 then in the
-working tree. The fit took 6.4-7.2 minutes on a loaded machine. The model's cold start at M = 16 locked
-at R = 2, C = 17, F = 45 (estimate +0.049 %, lock 1.569 us), and every run below starts there. The same
+From `signoff sim signoff/azorq.toml loop --corner tt --out build/try/pll2-2` (schematic for run 2,
+model for runs 1 and 3), with the DCO runs at a 1.7 ps largest step. The logic library was rebuilt
+for commit af5f4dc during run 2. From a preset start the logic of that commit and of commit c7e99da
+both track with Ki 1/8 LSB and no proportional term in F, so the ten cycles are the same circuit
+under either. The fit took 7.1 minutes on a loaded machine. The model's cold start at M = 16 locked at
+R = 2, C = 17, F = 47 (estimate +0.228 %, lock 1.573 us), and every run below starts there. The same
 start on the behavioural frontend raised the lock flag 0.64 us after the first sampling edge, with a
-limit cycle of 20-23 ns.
+16 ns limit cycle.
 
-Run 1 stops with "Timestep too small" about 10 ps after a REFCK edge, 245 ns into the transistor
-frontend's run, before the lock flag (Azorq design failures, The settling run stops near lock), so
-locked and pe_pp_ps are not printed and the phase_error, lock_typical and lock_corners rows are unmet.
-Up to the stop, the phase error at the bbpd fell from 15 ps to -50 ps over 230 ns (settle_pe_ps.txt,
-rewritten from the run's events after a unit slip in the bench's offset was mended).
+Run 1 stopped with "Timestep too small" at 245.2 ns, about 10 ps after a REFCK edge, before the lock
+flag (Azorq design failures, The settling run still stops near 250 ns), so locked and pe_pp_ps are not
+printed and the phase_error, lock_typical and lock_corners rows are unmet.
 
-Run 2, ten cycles on the whole top (schematic), build/try/pll-6:
+Runs 2 and 3 at tt:
 
 | figure | tt |
 |---|---|
-| deck_offset_pct (run 1's code on the whole top, first pass) | +0.013 |
-| deck_start_pe_ps | -9.08 |
+| deck_offset_pct (run 1's code on the whole top, first pass) | -0.024 |
+| deck_start_pe_ps | -11.29 |
 | count_ok | 1 |
-| integral_sign_ok | 0 |
+| integral_sign_ok | 1 |
 | power_mw | 2.78 |
+| deck_prop_step_mhz (held-code deck 0.445) | 0.333 |
+| agree_err_pct | 14.3 |
 
-F went 53, 53, 54, 54 and then 53 to the end: in ten cycles at Ki 1/8 the integral moves under one
-LSB (two cycles up, eight down), so its sign does not reach the integer code, and integral_sign_ok = 0
-says that the test cannot see it rather than that the sign is wrong. The model's F and UP sequences in
-run 3 were the same cycle for cycle, and its phase error followed the deck's within 2 ps.
+F read 55, 55, 56, 56 and then 55 to the end, with UP low for two cycles and high after. Two starting
+states of the integral reproduce that sequence with the integral moving against the decisions, and
+none with it moving along them. The deck's proportional step is 25 % below the held-code deck's, where
+UP and UPB come from two full-swing inverters of ours. In run 3 the jump at the step was -6.75 MHz on
+the deck and -6.30 MHz on the model (6.6 %), and the later cycles differed by at most 14.3 % of the
+deck's largest excursion (0.39 MHz), so model_agreement is met at tt. It was not run at ss or ff.
 
-Run 3 printed agree_err_pct = 440.7 (jump at the step -6.75 MHz on the deck, -7.35 MHz on the model).
-The model's frequency had been read from its bridged P1 events, which carry up to a time step of error,
-about 1.5 MHz over one reference cycle. The bench now reads the model's own frequency output instead;
-that function, applied to the same run's files (deck_cycles.txt, agree_quiet and agree_model), gives
-42 % (jump 5.1 %, response 42 %). The rest is the proportional step: the deck's frequency rises by
-0.72 MHz when UP turns and settles 0.28 MHz above cycle 1, where the model, fitted to 0.44 MHz on the
-held-code deck, settles 0.45 MHz above it. The fixed bench was not rerun.
-
-The bench took 29.2 minutes at tt on one core of a loaded machine, against 12. It was not run at ss or
-ff on this revision; the model bench's DCO transients stop at both (Behavioural model, Figures).
+The bench took 24.2 minutes at tt on one core of a loaded machine (fit 7.1, settling until it stopped
+3.3, run 2 13.3, run 3 0.1), against 12.
 
 ![settling run and ten cycles at tt](../img/lock_loop_tt.png)
 
-doc/img/lock_loop_tt.png is drawn by `make loop-plot RUN=build/try/pll-6/spec/loop/tt`.
+doc/img/lock_loop_tt.png is drawn by `make loop-plot RUN=build/try/pll2-2/spec/loop/tt`.
 
-`make loop-full` was started at tt, then ss, then ff (build/loop-full/CORNER, logs beside them) at the
-end of the day; nothing of it is recorded yet.
+`make loop-full` at tt (build/loop-full/tt.log) left only its command line and an empty run folder, and
+ss and ff did not start, so the whole loop on transistors has no figure.

@@ -155,14 +155,35 @@ budget 3.5) on one core of a loaded machine, against its budget of 10.
 doc/img/lock_model_tt.png is the M = 16 cold start of that run, drawn by `python3 benches/pll.py
 plot-model build/try/pll-5a/spec/model/tt doc/img/lock_model_tt.png`.
 
-### ss and ff
+### ss (0.665 V, 125 C), run build/try/pll2-3
 
-Neither corner gave a figure on this revision. At ff (build/try/pll-7) the held codes at 4 GHz with
-the divider on P1 stopped with "Timestep too small" at 9.1 ns, after the coarse sweep; at ss
-(build/try/pll-8) the coarse sweep itself stopped at 27.7 ns, trouble with the UPB source (Azorq
-design failures, Model and loop benches in one script). Both are numerical stops of gear at a 2 ps
-largest step on the DCO netlist then in the working tree, so est_err_pct and lock_us are unmeasured
-there.
+From `signoff sim signoff/azorq.toml model --corner ss --out build/try/pll2-3`, with the DCO runs at a
+1.7 ps largest step and the logic of commit af5f4dc (tracking Ki referred to the fine gain, integral
+in 1/64 LSB). The fit took 9.4 minutes and the whole bench 12.5 minutes on one core of a loaded
+machine. Code nearest 4 GHz: R = 3, C = 9; local K_F 0.927 MHz/LSB, Df_P 0.545 MHz, supply 7.96
+MHz/mV. Divider: P1 to DIVR 70.5 ps, DIVR edge 34.8 ps. Bbpd: REFCK to UP 45.0 ps, UP edge 33.5 ps.
+
+| M | DCO phase (cycles) | scale | after the fit (%) | est_err (%) | lock (us) |
+|---|---|---|---|---|---|
+| 12 | 0 | 1 | +0.145 | +0.145 | 1.681 |
+| 13 | 1.37 | 0.9974 | -0.320 | -0.271 | 1.761 |
+| 14 | 2.71 | 1.0026 | -0.120 | -0.115 | 1.681 |
+| 15 | 1.37 | 1.0026 | -0.704 | +0.098 | 1.761 |
+| 16 | 0 | 1 | -0.133 | -0.133 | 1.681 |
+| 17 | 2.71 | 0.9974 | -1.678 | -0.303 | 1.681 |
+| 18 | 0 | 1.0026 | -0.797 | -0.120 | 1.681 |
+
+est_err_pct = 0.303 (M = 17) and lock_us = 1.761 (M = 13), both met. Every M locked, M = 12 included.
+The coarse carry went from C = 9 to 8 at 1.032 us (12.98 MHz of drift over 1.08 us, table scale
+1.0145) with carry_pe_pp_ps = 6.96, met. ripple_pp_ps = 16111 misses the stretch row, as at tt.
+
+### ff
+
+The ff bench gives no figure. At a 2 ps largest step the held codes at 4 GHz with the divider on P1
+stopped with "Timestep too small" at 9.1 ns (build/try/pll-7). At 1.7 ps that deck runs through, but
+the coarse sweep then stopped at 13.66 ns, within 0.05 ps of a segment boundary
+(`signoff sim signoff/azorq.toml model --corner ff --out build/try/pll2-1`, Azorq design failures,
+The DCO's held codes stopped on points of the 2 ps grid).
 
 Gear against trap, both at a 2 ps largest step, on the DCO's held codes at 4 GHz (tt): every frequency
 0.10 % lower under gear, K_F within 0.3 % and Df_P within 0.1 %. Gear is used for the DCO and the
