@@ -622,7 +622,9 @@ Each entry: symptom, cause, fix.
   "Timestep too small" at 253 ns, trouble with the DIVR bridge's branch, under gear at 1 ps.
 - Cause: not the stiffness of the bridge's and the logic inputs' unloaded nodes: 1 fF of wire on each of
   them (lck, lck2, lup0, lup2, the bank gates' outputs and the buffers' inner node) moved the stop from
-  245 ns (trap) to 253 ns (gear) only.
+  245 ns (trap) to 253 ns (gear) only. With the logic's output delay in d_cosim at 50 ps in place of
+  10 ps it stopped at 257.279 ns, exactly that delay and the bridge's 1 ps after a REFCK edge, where the
+  logic's outputs change, with trouble at the VDD source. The stop follows the logic's output event.
 - Fix: not yet. The loop bench still prints runs 2 and 3 and fails on run 1.
 
 ### The tracking loop's limit cycle at ss in range 3

@@ -102,58 +102,56 @@ M = 16 cold start of a finished tt run folder (the other runs' waveforms are del
 
 ## Figures
 
-All figures below come from the model (behavioural loop, logic as RTL of commit c7e99da in d_cosim)
-fitted to the transistor blocks of the working tree at the time of the run, with the DCO of revision 3
-still in progress. Each was printed by `signoff sim signoff/azorq.toml model --corner X` into the
-run folder named.
+All figures below come from the model (behavioural loop, logic as RTL in d_cosim) fitted to the
+transistor blocks of the working tree at the time of the run, DCO revision 3. Each was printed by
+`signoff sim signoff/azorq.toml model --corner X --out DIR` into the run folder named, with the DCO
+runs at a 1.7 ps largest step and the logic of commit af5f4dc (tracking Ki referred to the fine gain,
+integral in 1/64 LSB).
 
-### tt (0.70 V, 25 C), runs build/try/pll-5a and build/try/pll-5
+### tt (0.70 V, 25 C), run build/try/pll2-4
 
-Two runs of the same bench, 35 minutes apart, gave the same fit and the same cold starts; the DCO
-netlist changed between them, and the coarse carry with it. The fit took 9.2 minutes on a loaded
-machine (every core busy). Code nearest 4 GHz: R = 2, C = 17; local K_F 0.732 MHz/LSB, Df_P 0.444 MHz,
-supply 7.64 MHz/mV, plate settling 0.7 ps; K_F at C = 0 of ranges 0-3: 0.968, 1.288, 1.695, 2.163
-MHz/LSB. Divider: P1 to DIVR 49.3 ps, DIVR edge 20.9 ps. Bbpd: REFCK to UP 31.7 ps, UP edge 21.7 ps.
+The fit took 6.6 minutes on a loaded machine. Code nearest 4 GHz: R = 2, C = 17; local K_F 0.733
+MHz/LSB, Df_P 0.445 MHz, supply 7.64 MHz/mV, plate settling 0.5 ps; K_F at C = 0 of ranges 0-3: 0.969,
+1.290, 1.697, 2.173 MHz/LSB. Divider: P1 to DIVR 49.1 ps, DIVR edge 20.6 ps. Bbpd: REFCK to UP 31.7 ps,
+UP edge 21.6 ps.
 
 | M | DCO phase (cycles) | scale | after the fit (%) | est_err (%) | lock (us) |
 |---|---|---|---|---|---|
-| 12 | 0 | 1 | +0.007 | +0.007 | no lock flag in 3 us |
-| 13 | 1.37 | 0.9974 | -1.052 | +0.079 | 1.553 |
-| 14 | 2.71 | 1.0026 | -0.293 | +0.538 | 1.469 |
-| 15 | 1.37 | 1.0026 | -0.204 | -0.208 | 1.569 |
-| 16 | 0 | 1 | -0.613 | +0.191 | 1.573 |
-| 16 | 2.71 | 0.9974 | -0.360 | -0.360 | 1.573 |
-| 17 | 2.71 | 0.9974 | -0.480 | +0.260 | 1.573 |
-| 18 | 0 | 1.0026 | +0.449 | +0.454 | 1.569 |
+| 12 | 0 | 1 | +0.029 | +0.030 | 1.793 |
+| 13 | 1.37 | 0.9974 | +0.774 | -0.136 | 1.473 |
+| 14 | 2.71 | 1.0026 | -0.257 | +0.574 | 1.469 |
+| 15 | 1.37 | 1.0026 | -0.171 | +0.709 | 1.649 |
+| 16 | 0 | 1 | -0.579 | +0.228 | 1.573 |
+| 17 | 2.71 | 0.9974 | -0.440 | +0.295 | 1.565 |
+| 18 | 0 | 1.0026 | +0.896 | +0.233 | 1.569 |
 
-est_err_pct = 0.538 (M = 14). lock_us is not printed, so the lock_time row is unmet at tt: at M = 12
-the loop locks at R = 1 on the boundary of C = 15 and 16 and carries back and forth between them (F
-from 1 to 121 and from 127 to 8), with phase swings of 800 ps, and never raises the lock flag in 3 us.
-The coarse carry run gave carry_pe_pp_ps = 21.1 in build/try/pll-5a (C from 17 to 16 at 0.952 us)
-and 5.6 in build/try/pll-5 (at 0.920 us), both with 10.25 MHz of drift over 0.85 us and a table scale
-of 1.00699; the row is met only by the later netlist. With 5 mV of 1 MHz ripple the loop does not
-track (ripple_pp_ps = 9493, the stretch row), as the Azorq design review (DR-29) expects at Ki 1/8.
+est_err_pct = 0.709 (M = 15) and lock_us = 1.793 (M = 12), both met. M = 12, which on the logic of
+commit c7e99da carried back and forth between C = 15 and 16 without a lock flag, now locks. The coarse
+carry went from C = 17 to 16 at 0.912 us (10.26 MHz of drift over 0.86 us, table scale 1.00737) with
+carry_pe_pp_ps = 7.96, met. With 5 mV of 1 MHz ripple the loop does not track (ripple_pp_ps = 10506,
+the stretch row), as the Azorq design review (DR-29) expects at Ki 1/8.
 
-The noise budget (build/try/pll-5, an estimate from simulated sensitivities and device noise, with
-the M = 16 cold start's phase error after lock) gave jitter_ps = 0.77 at tt against 4.5 (stretch 3.5):
+The noise budget (an estimate from simulated sensitivities and device noise, with the M = 16 cold
+start's phase error after lock) gave jitter_ps = 0.92 at tt against 4.5 (stretch 3.5):
 
 | source | ps rms |
 |---|---|
-| limit cycle | 0.68 |
+| limit cycle | 0.84 |
 | sigma-delta | 0.25 |
-| DCO thermal | 0.22 |
-| BBPD | 0.13 |
+| DCO thermal | 0.24 |
+| BBPD | 0.12 |
 | reference and refrx | 0.07 |
-| DCO flicker | 0.03 |
+| DCO flicker | 0.04 |
 | buffers | 0.03 |
 
-The whole bench took 18.3 minutes at tt (fit 9.2, eight cold starts 4.5, carry and ripple 1.1, noise
-budget 3.5) on one core of a loaded machine, against its budget of 10.
+The whole bench took 12.6 minutes at tt (fit 6.6, seven cold starts 2.5, noise budget 3.3, carry and
+ripple the rest) on one core of a loaded machine, against its budget of 10, and 12.5 minutes at ss,
+without the noise budget.
 
 ![cold start at tt, M = 16](../img/lock_model_tt.png)
 
 doc/img/lock_model_tt.png is the M = 16 cold start of that run, drawn by `python3 benches/pll.py
-plot-model build/try/pll-5a/spec/model/tt doc/img/lock_model_tt.png`.
+plot-model build/try/pll2-4/spec/model/tt doc/img/lock_model_tt.png`.
 
 ### ss (0.665 V, 125 C), run build/try/pll2-3
 
