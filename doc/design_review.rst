@@ -27,8 +27,10 @@ and low where only margin or a stretch row is at stake.
        BBPD latch with no logic in the path, budgets with (2d+1)
      - ``dco`` bench kf_mhz_per_lsb and dfp_mhz at every corner; ``loop`` bench pe_pp_ps at every
        corner; model jitter split with the limit cycle named
-     - in work: K_F 0.83-1.02 MHz/LSB and Df_P 0.69-0.77 MHz on the first DCO, but no ff pe_pp_ps and
-       no jitter split yet
+     - in work: K_F 0.74 / 0.94 / 0.79 MHz/LSB and Df_P 0.34 / 0.31 / 0.44 MHz at tt / ss / ff on DCO
+       revision 3 (dco bench, schematic, build/try/dco-4 and dco-6); the jitter split names the limit cycle
+       (0.71 ps of 0.80 ps, noise budget at tt); loop pe_pp_ps on the two-run substitute is set by the whole
+       run
    * - DR-2
      - at ss every target lies at C = 0-8, so the two-point line extrapolates and the estimate misses by
        5-6 % at M = 17-18
@@ -104,7 +106,9 @@ and low where only margin or a stretch row is at stake.
      - supply sensitivity budgeted (5 MHz/mV in revision 3); tracking Ki set by the jitter row, ripple
        printed (DR-29)
      - ``dco`` bench ksup_mhz_per_mv; ``model`` bench ripple_pp_ps (stretch)
-     - in work: 8.35-8.97 MHz/mV on the first DCO (schematic); ripple_pp_ps not built
+     - open: supply sensitivity 7.61 / 7.96 / 6.32 MHz/mV at tt / ss / ff on DCO revision 3 (dco bench,
+       schematic) against the 5 MHz/mV budget (pending row dco_supply_sensitivity); ripple_pp_ps 9493 ps at
+       tt (model, stretch row, expected by DR-29)
    * - DR-12
      - retimer phase in its aperture at some M; slow cells while counting hot; bridge inverters invert
        codes; dcd fed from ring nodes; power split to 12.3 mW
@@ -113,8 +117,9 @@ and low where only margin or a stretch row is at stake.
        spine; power split in the plan
      - ``divider`` bench retime_margin_ps and counting at 1.0 GHz at ss; ``outputs`` bench dcd from
        spine-like clocks; ``loop`` bench power by block
-     - open: divider 0 wrong of 9 with margin >= 64.6 ps and dcd 0 wrong of 4 at every corner
-       (schematic); power by block not measured in the loop
+     - open: divider counts right at every M at tt on the transistor ring (divider bench, build/try/blocks
+       runs); the 1.0 GHz counting case cannot be driven by the revision-3 ring, whose slowest code is 1.585
+       GHz at tt (pending row divider_cases); power by block not measured in the loop
    * - DR-13
      - the starved header swings the ring 0 to 0.35-0.62 V while every reader trips at VDD/2: buffered
        duty 34-41 % and trim short at ff; reader trip sigma adds 1-2 ps of interval error
@@ -123,7 +128,9 @@ and low where only margin or a stretch row is at stake.
        duty 50 +- 3 % at every corner
      - ``dco`` bench node swing and untrimmed buffered duty at 4 GHz; ``quad`` and ``duty`` benches at
        every corner
-     - in work (DCO)
+     - in work: every node swings 0 to 0.701 / 0.005 to 0.663 / 0 to 0.738 V and the untrimmed buffered duty
+       is 49.1 / 48.4 / 49.4 % (worst phase) at tt / ss / ff (dco bench, schematic, DCO revision 3); the quad
+       and duty benches are not built
    * - DR-14
      - the fine span measures 118-134 LSB a coarse step while a carry moves F by the drawn 121: 3-12 LSB
        off, a sign run past 32 and loss of lock at every carry
@@ -132,7 +139,10 @@ and low where only margin or a stretch row is at stake.
        any step of 117-125 LSB
      - ``dco`` bench least and largest coarse step in fine LSB; logic bench carries at 117 and 125; a
        model run across a carry at every corner
-     - in work (DCO and logic)
+     - open: the coarse step reads 117.4-122.2 / 117.4-122.2 / 115.8-122.1 fine LSB at tt / ss / ff (dco
+       bench, schematic), outside 121 +- 2 at the carries (pending row dco_fine_span); the logic bench holds
+       carries at 119, 121 and 123 LSB within 10 ps (build/try/logic2-8), but a trial at 117 gave 20.2 ps and
+       116 and 125 lost lock
    * - DR-15
      - the integral reaches F in whole LSB, so a fractional target is held by a slow toggle of about
        +-5 ps over 38 cycles, judged over a 16-cycle window
@@ -148,7 +158,8 @@ and low where only margin or a stretch row is at stake.
      - coarse bits from identical unit cells, each plate with its own wire; fine cells sized with their
        plate wire
      - ``dco`` bench overlap_min_pct with every plate wire in the netlist
-     - in work (DCO)
+     - closed: band overlap 3.96 / 3.90 / 4.02 % at tt / ss / ff with every plate wire in the netlist (dco
+       bench, schematic, DCO revision 3)
    * - DR-17
      - the detector reads mean voltage, which equals crossing duty only for symmetric edges, and its
        bench used ideal edges
@@ -162,20 +173,23 @@ and low where only margin or a stretch row is at stake.
      - worst case 450 cycles (1.8 us) by construction; first acquisition step from the measured K_F
      - ``model`` bench lock_us over starting phase and count residual at every corner; logic bench worst
        sequence length
-     - in work (logic and model)
+     - in work: worst sequence 441 cycles against the bound of 450 by construction (logic bench,
+       build/try/logic2-8); model lock_us is set by the whole run
    * - DR-19
      - at tt, M = 17-18 pick R3 and count at 5.3 GHz, above the 5.0 GHz floor
      - high
      - range chosen from counts at C = 31; no count above the midscale code, at most 5.5 GHz
      - ``model`` bench highest frequency counted at each corner; ``divider`` bench counting at 5.5 GHz
-     - in work (logic); the divider counts right at 5.5 GHz at every corner (divider bench, schematic)
+     - closed in the logic: range chosen from counts at C = 31, highest count 5.02 GHz (ff, M = 18, logic
+       bench on the measured tables, build/try/logic2-8); the divider counts right at 5.5 GHz on the
+       transistor ring at tt (divider bench)
    * - DR-20
      - disable and enable within about 80 cycles leave a counter armed, so RANGE reads a stale count
        (ERR_CAL at ff, M = 12); ERR_M while locked drops the loop to its slowest setting
      - medium
      - counters abort in OFF; ERR_M leaves a locked loop locked
      - logic bench cases disable mid-count and ERR_M while locked
-     - in work (logic)
+     - closed: cases disable_mid_count and err_m_while_locked pass (logic bench, build/try/logic2-8)
    * - DR-21
      - the model was not fitted at the corner: BBPD clock-to-UP typed as 70 ps (29-63 ps measured),
        divider delays typed, K_F averaged, proportional step from one range, no plate settling
@@ -204,7 +218,7 @@ and low where only margin or a stretch row is at stake.
      - high
      - 12-bit operands
      - logic bench case with a floor of 17 or more
-     - in work (logic)
+     - closed: 12-bit operands; the floor of 17 (ff, M = 18) locks (logic bench, build/try/logic2-8)
    * - DR-25
      - ACQUIRE on signs alone does not converge from a +1.5 % residual (the phase wraps at 2 ns and the
        loop returns to RANGE), and nothing bounds its time
@@ -212,7 +226,9 @@ and low where only margin or a stretch row is at stake.
      - frequency by counts (secant repeated once at most, to under 0.8 %); ACQUIRE a PI phase loop on a
        fixed halving schedule
      - ``model`` bench lock_us over starting phase and count residual; logic bench residuals of +-1.5 %
-     - in work (logic and model)
+     - in work: frequency by counts (secant repeated once at most), ACQUIRE a 104-cycle PI loop in 6 gears
+       with Kp = 8 Ki (4 Ki did not settle in a discrete-time trial); residuals of +-1.5 % lock within 10 ps
+       (logic bench, build/try/logic2-8); model lock_us is set by the whole run
    * - DR-26
      - a carry by the drawn 121 in the window [2, 125] with a true step of 123 carries back and forth;
        a 2 LSB step error gives 10.3 ps and a 39-cycle sign run
@@ -221,7 +237,10 @@ and low where only margin or a stretch row is at stake.
        tracking Ki 1/8-1/4, the DCO's 121 +- 2 LSB
      - logic bench carries at 119 and 123 LSB with drift both ways; a model run across a carry at every
        corner within 10 ps
-     - in work (logic)
+     - open: window [1, 126], stored step relearned after each carry, one landing trim and 1 LSB of
+       proportional action in F for 32 cycles after a carry, tracking Ki scaled by the measured fine gain
+       (6/64 to 11/64 LSB); carries at 119 and 123 hold within 10 ps (logic bench, build/try/logic2-8), but
+       the DCO's coarse step reaches 115.8 LSB, where a trial lost lock
    * - DR-27
      - comparing ten cycles of phase error measures the open-loop ramp, so a loop with its proportional
        bank cut passes at 12 % while a correct loop 1.2 LSB off fails
@@ -244,7 +263,8 @@ and low where only margin or a stretch row is at stake.
      - low
      - ERR_M rejects the write and changes nothing else; Ki set by the jitter row, ripple printed
      - logic bench ERR_M while locked; ``model`` bench ripple_pp_ps
-     - in work (logic and model)
+     - closed in the logic: case err_m_while_locked passes (logic bench); ripple_pp_ps printed by the model
+       bench (stretch row, 9493 ps at tt)
    * - R2-1
      - C moved when F left [8, 119] but lands 121 away, so a crossing can land outside the window and C
        toggles at every band edge
@@ -252,7 +272,8 @@ and low where only margin or a stretch row is at stake.
      - C moves only when the integral leaves its window and lands one stored step away (as revised by
        DR-26)
      - logic bench case drift_band_edge
-     - in work (with DR-26); the case passes on the first logic
+     - closed: carries at 119, 121 and 123 LSB move C once each way with lock held (logic bench,
+       build/try/logic2-8)
    * - R2-2
      - a slip window opened on REFCK's rising edge samples DIV in its synchroniser's aperture and can
        count 31 or 33 with no slip
@@ -273,7 +294,8 @@ and low where only margin or a stretch row is at stake.
      - high
      - tracking gains stay across a C move
      - logic bench case drift_band_edge; a model run across a carry at every corner within 10 ps
-     - in work (with DR-26)
+     - in work: carry_pe_pp_ps 5.6 ps at tt (model bench across a coarse carry, build/try/pll-5); other
+       corners are set by the whole run
    * - R2-5
      - no figure judges the transistor divider at any M other than 16, the extension for 12-15 or the
        retimer's aperture
