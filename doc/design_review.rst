@@ -38,8 +38,9 @@ and low where only margin or a stretch row is at stake.
      - a range count first, a third count at the estimate corrected by secant, the model on the measured
        coarse table of each range
      - ``model`` bench est_err_pct at every corner, M = 12..18, several count-window phases
-     - in work: 0.80 / 0.71 / 0.40 % at tt / ss / ff on the first loop (model), to be rerun on the
-       rebuilt DCO and model
+     - in work: est_err_pct 0.709 % at tt and 0.303 % at ss over M = 12..18, starting phases and count
+       residuals (model bench, build/try/pll2-4 and pll2-3); no figure at ff, where the DCO fit transient
+       stops with 'Timestep too small' (pending row estimate_error)
    * - DR-3
      - ERR_CAL for codes the DCO can reach (estimate at C = -0.5 at ss, M = 18)
      - high
@@ -90,8 +91,8 @@ and low where only margin or a stretch row is at stake.
      - high
      - the trim sets the last stage's pull-down only; quadrature is also measured after trim
      - ``outputs`` bench obuf_rise_shift_ps; ``quad`` bench at the duty bench's trim codes
-     - open: rising edge moves 0.61 / 7.7 / 0.30 ps over all codes at tt / ss / ff (outputs bench,
-       schematic), unmet at ss; no quad or duty bench
+     - open: rising edge moves 0.75 ps over the 32 trim codes at tt on the transistor ring (outputs bench,
+       schematic) and 4.89 ps at ss, -40 C (crossings); no quad or duty bench
    * - DR-10
      - a full duty SAR is 1.3 M time points a seed and the agreement and settling runs take hours on
        transistors
@@ -99,7 +100,8 @@ and low where only margin or a stretch row is at stake.
      - duty composed from the detector's chopped offset and buffer duty at trim codes; short loop runs;
        the two-run substitute where a corner passes 30 minutes
      - CI prints each bench's minutes at each corner and the budget line
-     - in work (with DR-22, DR-23 and DR-28)
+     - open: the two-run substitute is built, but the loop bench takes 24.2 minutes at tt and the dco bench
+       25-54 minutes a corner (pending rows loop_bench_minutes, dco_bench_minutes)
    * - DR-11
      - 5 mV of 1 MHz ripple moves an unstarved ring about 30 MHz, beyond the tracking slew
      - low
@@ -150,7 +152,9 @@ and low where only margin or a stretch row is at stake.
      - first-order sigma-delta of the integral's fraction onto F; phase error judged over at least two
        limit-cycle periods
      - ``loop`` bench settling run pe_pp_ps at every corner
-     - in work (logic and loop bench)
+     - in work: the sigma-delta is in the logic and the logic bench judges phase error over the run (2.2-7.8
+       ps, build/try/logic2-8); the loop bench's settling run stops before the lock flag (pending row
+       phase_error)
    * - DR-16
      - bank plates carry no wire load; with 0.15 fF each the coarse step 15 -> 16 exceeds the fine span
        (band overlap -17 %)
@@ -196,7 +200,9 @@ and low where only margin or a stretch row is at stake.
      - high
      - every model parameter measured in the same run
      - ``model`` bench prints each fitted parameter; ``loop`` bench agree_err_pct
-     - in work (model)
+     - closed for the model bench: every parameter is measured in the same run and printed as fit_NAME, and
+       the card refuses a default (model bench at tt and ss, build/try/pll2-4 and pll2-3); the proportional
+       step of ranges other than the 4 GHz code's is scaled by the coarse step, not measured
    * - DR-22
      - the transistor loop took 40-42 minutes a corner, its lock flag never rose, its preset was not
        the sequencer's code, and ff stopped with "Timestep too small"
@@ -204,14 +210,18 @@ and low where only margin or a stretch row is at stake.
      - model and loop benches from one script; the two-run substitute at every corner with the
        agreement on its ten transistor cycles; the whole transistor loop as a make target
      - ``loop`` bench locked at every corner; ``make loop-full CORNER=X`` recorded at every corner
-     - in work (model and loop bench)
+     - open: one script (benches/pll.py) gives both benches; run 2 shows count_ok 1 and integral_sign_ok 1 at
+       tt (build/try/pll2-2), but run 1 (settling) stops with 'Timestep too small' where the logic's outputs
+       change, and make loop-full has not been run to its end at any corner (pending rows phase_error,
+       lock_typical, lock_corners, loop_full_runs)
    * - DR-23
      - CI took 50 minutes on 8 cores and 213 core-minutes, so a 2-core machine passes 120 minutes
      - medium
      - 30 minutes on 8 cores and 200 core-minutes, faults included; one ngspice worker a core
      - CI prints each bench's minutes at each corner, the faults check's minutes, the wall and
        core-minute totals and whether the budget was kept
-     - open: the printout exists; no whole run has been timed on the rebuilt benches
+     - open: CI prints the minutes; the benches exceed 30 minutes and 200 core-minutes (pending rows of the
+       bench minutes)
    * - DR-24
      - the estimator computes floor x 121 in 11 bits, so a floor of 19 wraps to 251 and the clamps act
        at C = 2
@@ -248,7 +258,10 @@ and low where only margin or a stretch row is at stake.
      - compare the frequency jump at the step and the cycle-by-cycle DCO frequency after it, referenced
        to the first cycle after the step
      - ``loop`` bench agree_err_pct at every corner
-     - in work (model and loop bench)
+     - open: agree_err_pct 14.3 % at tt (loop bench, build/try/pll2-2), with the model's proportional step
+       taken from run 2's deck, so this figure no longer catches a wrong proportional step on its own; the
+       deck's step is printed as deck_prop_step_mhz (0.333 MHz against 0.445 MHz on the held-code deck); ss
+       and ff not run
    * - DR-28
      - both band ends at every code and again at wire = 2, with the coarse table measured by three
        benches, come to 318-453 core-minutes
@@ -256,7 +269,8 @@ and low where only margin or a stretch row is at stake.
      - each bench measures only what its rows need; the plan of runs timed on the revision-3 deck; the
        model row that a circuit fault moves sits on a short bench
      - CI prints each bench's minutes and the totals
-     - in work (model and loop bench)
+     - open: model 12.6 / 12.5 minutes at tt / ss against 10, loop 24.2 at tt against 12, dco 25-54 against 8
+       (pending rows of the bench minutes); no circuit fault on a model row yet
    * - DR-29
      - ERR_M both left the slowest setting and changed nothing; ripple tracking needs about 157 MHz/us
        while Ki 1/4 gives about 54
@@ -288,7 +302,8 @@ and low where only margin or a stretch row is at stake.
      - high
      - replaced by the count-based acquisition of DR-25
      - as DR-25
-     - in work (with DR-25)
+     - in work (with DR-25): lock_us 1.793 us at tt and 1.761 us at ss, worst over M, starting phase and
+       count residual (model bench, build/try/pll2-4 and pll2-3); no figure at ff
    * - R2-4
      - Kp 8 for 32 cycles after each C move gives about 24 ps peak-to-peak while lock is shown
      - high
