@@ -27,10 +27,10 @@ and low where only margin or a stretch row is at stake.
        BBPD latch with no logic in the path, budgets with (2d+1)
      - ``dco`` bench kf_mhz_per_lsb and dfp_mhz at every corner; ``loop`` bench pe_pp_ps at every
        corner; model jitter split with the limit cycle named
-     - in work: K_F 0.74 / 0.94 / 0.79 MHz/LSB and Df_P 0.34 / 0.31 / 0.44 MHz at tt / ss / ff on DCO
-       revision 3 (dco bench, schematic, build/try/dco-4 and dco-6); the jitter split names the limit cycle
-       (0.71 ps of 0.80 ps, noise budget at tt); loop pe_pp_ps on the two-run substitute is set by the whole
-       run
+     - in work: K_F 0.74 / 0.93 / 0.79 MHz/LSB and Df_P 0.40 / 0.31 / 0.44 MHz at tt / ss / ff on DCO
+       revision 3 (dco bench, schematic, whole CI run of commit 7fe8dd1); the jitter split names the limit
+       cycle (0.84 ps of 0.92 ps, model bench at tt, same run); loop pe_pp_ps has no figure, since the
+       settling run stops (pending row phase_error)
    * - DR-2
      - at ss every target lies at C = 0-8, so the two-point line extrapolates and the estimate misses by
        5-6 % at M = 17-18
@@ -39,7 +39,7 @@ and low where only margin or a stretch row is at stake.
        coarse table of each range
      - ``model`` bench est_err_pct at every corner, M = 12..18, several count-window phases
      - in work: est_err_pct 0.709 % at tt and 0.303 % at ss over M = 12..18, starting phases and count
-       residuals (model bench, build/try/pll2-4 and pll2-3); no figure at ff, where the DCO fit transient
+       residuals (model bench, whole CI run of commit 7fe8dd1); no figure at ff, where the DCO fit transient
        stops with 'Timestep too small' (pending row estimate_error)
    * - DR-3
      - ERR_CAL for codes the DCO can reach (estimate at C = -0.5 at ss, M = 18)
@@ -70,8 +70,9 @@ and low where only margin or a stretch row is at stake.
      - reset and errors leave the slowest setting; C clamped at the floor code for 5.0 GHz; loss of lock
        at a rail recounts
      - logic bench case dr6_ff_m18_dropping_divider; ``divider`` bench counting at 5.5 GHz (wrong_counts)
-     - closed: the case passes (logic bench) and wrong_counts is 0 at tt, ss and ff (divider bench,
-       schematic), both from the whole run of the first loop
+     - open: the logic case of a divider dropping pulses above 5.5 GHz ends at the slowest setting (logic
+       bench, build/try/logic2-8); the transistor divider counts right at 5.5 GHz at tt and ss but its bench
+       stops at ff (whole CI run, commit 7fe8dd1)
    * - DR-7
      - the +8 LSB agreement step in tracking outruns the proportional path, slips a cycle and needs over
        1 us of transistor transient
@@ -220,8 +221,8 @@ and low where only margin or a stretch row is at stake.
      - 30 minutes on 8 cores and 200 core-minutes, faults included; one ngspice worker a core
      - CI prints each bench's minutes at each corner, the faults check's minutes, the wall and
        core-minute totals and whether the budget was kept
-     - open: CI prints the minutes; the benches exceed 30 minutes and 200 core-minutes (pending rows of the
-       bench minutes)
+     - open: the whole CI run on a clean clone of commit 7fe8dd1 took 58.9 wall minutes on 8 cores and 282.4
+       core-minutes, faults included (pending row ci_minutes)
    * - DR-24
      - the estimator computes floor x 121 in 11 bits, so a floor of 19 wraps to 251 and the clamps act
        at C = 2
@@ -303,7 +304,7 @@ and low where only margin or a stretch row is at stake.
      - replaced by the count-based acquisition of DR-25
      - as DR-25
      - in work (with DR-25): lock_us 1.793 us at tt and 1.761 us at ss, worst over M, starting phase and
-       count residual (model bench, build/try/pll2-4 and pll2-3); no figure at ff
+       count residual (model bench, whole CI run of commit 7fe8dd1); no figure at ff
    * - R2-4
      - Kp 8 for 32 cycles after each C move gives about 24 ps peak-to-peak while lock is shown
      - high
@@ -318,5 +319,7 @@ and low where only margin or a stretch row is at stake.
      - the divider bench divides every M at M x 250 MHz and counts in counting mode at every corner;
        project rows divider_counts and divider_cases; planted fault divider_extension_bit
      - ``divider`` bench wrong_counts and cases
-     - closed: 0 wrong of 9 cases at tt, ss and ff (divider bench, schematic, whole run of the first
-       loop)
+     - open: the divider bench divides every M on the transistor ring with 0 wrong at tt (8 cases, the 1.0
+       GHz counting case cannot be driven by the revision-3 ring) and ss (9 cases), but stops with 'Timestep
+       too small' at ff; the divider_extension_bit fault counts 6 wrong at tt and ss (whole CI run, commit
+       7fe8dd1)
