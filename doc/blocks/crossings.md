@@ -61,18 +61,22 @@ because the slow fall leaves OUT far from the rail when the next rise begins; th
 
 | figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high | row |
 |---|---|---|---|---|---|
-| ring span (R0 C31 F127 to R3 C0 F0) | 1.080-6.261 GHz | 2.081-10.790 GHz | not run | not run | |
-| wrong_counts | 0 | 0 | not run | not run | 0 |
-| cases | 8 | 8 | not run | not run | at least 9 |
-| retime_margin_ps | 70.9 | 81.5 | not run | not run | |
-| delay_ps (M = 16) | 62.5 | 45.1 | not run | not run | |
-| R2 margin counting at 5.5 GHz | 50.9 ps | 61.0 ps | not run | not run | |
-| minutes | 16.1 | 15.7 | not run | not run | |
+| ring span (R0 C31 F127 to R3 C0 F0) | 1.080-6.261 GHz | 2.081-10.790 GHz | 1.337-7.284 GHz | 1.912-10.604 GHz | |
+| wrong_counts | 0 | 0 | 0 | stopped | 0 |
+| cases | 8 | 8 | 8 | stopped | at least 9 |
+| retime_margin_ps | 70.9 | 81.5 | 71.2 | stopped | |
+| delay_ps (M = 16) | 62.5 | 45.1 | 61.1 | stopped | |
+| R2 margin counting at 5.5 GHz | 50.9 ps | 61.0 ps | see below | stopped | |
+| minutes | 16.1 | 15.7 | 14.7 | 6.7 | |
 
 At ss_cold the ring reached every M x 250 MHz (in R2 and R3) and 5.52 GHz (R3, C3), at ff_hot_low in R0,
 R1 and R2, and the divider counted right in every case at both; 1.0 GHz lies below the ring's slowest code, so the cases row fails as at
-the corners. The two passives crossings of the divider were not run, for lack of time: each run takes
-about 16 minutes on one core.
+the corners. The two passives crossings of the divider were run afterwards with `make -j4
+build/crossings/divider-ss_passives_low.log build/crossings/divider-ff_passives_high.log`. At
+ss_passives_low the divider counted right in all 8 cases that the ring reaches (1.0 GHz again lies
+below its slowest code). At ff_passives_high the ring-and-divider transient stopped with "Timestep
+too small" after 6.7 minutes, as the divider bench does at ff in CI, so that crossing has no figure;
+it is covered by the pending row of divider_counts at ff.
 
 ## dco
 
