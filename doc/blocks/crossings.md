@@ -66,7 +66,7 @@ because the slow fall leaves OUT far from the rail when the next rise begins; th
 | cases | 8 | 8 | 8 | stopped | at least 9 |
 | retime_margin_ps | 70.9 | 81.5 | 71.2 | stopped | |
 | delay_ps (M = 16) | 62.5 | 45.1 | 61.1 | stopped | |
-| R2 margin counting at 5.5 GHz | 50.9 ps | 61.0 ps | see below | stopped | |
+| R2 margin counting at 5.5 GHz | 50.9 ps | 61.0 ps | 50.7 ps | stopped | |
 | minutes | 16.1 | 15.7 | 14.7 | 6.7 | |
 
 At ss_cold the ring reached every M x 250 MHz (in R2 and R3) and 5.52 GHz (R3, C3), at ff_hot_low in R0,
