@@ -82,5 +82,10 @@ it is covered by the pending row of divider_counts at ff.
 
 The dco bench (the DCO's own, run as it stands) was stopped after 19.6 minutes at ss_cold, in its coarse
 table, with two points running at once; it had printed fmin_ghz = 1.080 and fmax_ghz = 6.273 (wire = 2:
-1.075 and 5.908) from its probe, which cover 3.0-4.5 GHz. Its ff_hot_low run was stopped unfinished for time, and its two passives crossings were not run.
+1.075 and 5.908) from its probe, which cover 3.0-4.5 GHz. Its ff_hot_low run was stopped unfinished for time. Its two passives crossings were started with `make -j4
+build/crossings/dco-ss_passives_low.log build/crossings/dco-ff_passives_high.log` and stopped unfinished
+after about 35 minutes, in their coarse tables. Their probes had printed fmin_ghz = 1.337 and
+fmax_ghz = 7.300 at ss_passives_low (wire = 2: 1.330 and 6.929) and 1.912 and 10.618 at
+ff_passives_high (wire = 2: 1.902 and 10.049), so the range covers 3.0-4.5 GHz at both. The band
+overlap, coarse step and duty at these crossings have no figure.
 
