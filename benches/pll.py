@@ -267,7 +267,11 @@ def measure_blocks(work, table_codes, every_range):
     fit = measure_dco(work / "dco", table_codes, every_range)
     fit["tck2up"], fit["up_edge"] = measure_frontend(work / "frontend", fit["divr_edge"])
     fit["vdd"] = float(os.environ["SIGNOFF_VDD"])
-    for name in ("k_f", "dfp", "ksup", "tplate", "tck2up", "up_edge", "tdivr", "tdiv", "divr_edge"):
+    names = ["k_f", "dfp", "tplate", "tck2up", "up_edge", "tdivr", "tdiv", "divr_edge"]
+    # the loop bench holds its supply and measures no supply gain, so none is printed as fitted
+    if every_range:
+        names.insert(2, "ksup")
+    for name in names:
         spice.emit(f"fit_{name}", fit[name])
     (work / "fit.json").write_text(json.dumps(fit, indent=1, default=float))
     log(f"blocks measured in {(time.time() - start) / 60:.2f} min")
