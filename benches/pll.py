@@ -13,20 +13,24 @@ from azq import dco, loop, model, spice, wave  # noqa: E402
 
 M_NOMINAL = 16
 F_TARGET = 4.0e9
-TABLE_CODES = (0, 8, 16, 24, 31)           # the line's curvature is smooth between these
+# C = 8 is left out: the monotone cubic through the others meets it within 0.12 % at tt and ss
+TABLE_CODES = (0, 16, 24, 31)
 LOOP_CODES = (0, 16, 31)                    # the loop needs the range search and the operating code
 # largest step of the transistor DCO runs. At 2 ps the held codes at ff stopped at 9.096 ns under any
 # tolerance or shunt tried, and ran through at 1.7 ps.
 DCO_STEP = 1.7e-12
 FRONT_STEP = 1e-12
 METHOD = "gear"                             # trap stopped the DCO's held codes and the settling run
+# ideal sources driving gates failed ngspice's branch-current test just after a breakpoint at the
+# default abstol of 1 pA, which stopped runs at ff; 1 nA moves the measured period by under 0.02 %
+OPTIONS = f"method={METHOD} gminsteps=0 abstol=1e-9 chgtol=1e-15"
 SUPPLY_STEP_V = 0.005
 
 # cold starts: (M, DCO starting phase in cycles, table scale); the scale moves each count's residual
 # by a third of a count of 128, and M = 17 covers the late phase with the low scale
 COLD = [(12, 0.0, 1.0), (13, 1.37, 0.9974), (14, 2.71, 1.0026), (15, 1.37, 1.0026), (16, 0.0, 1.0),
         (17, 2.71, 0.9974), (18, 0.0, 1.0026)]
-T_COLD = 3.0e-6                             # enable to the end of a cold start
+T_COLD = 2.5e-6                             # enable to the end: a lock by 2.3 us, and 50 cycles after it
 T_PRESET = 1.6e-6                           # a preset run, from its first aligned reference edge
 RIPPLE_V, RIPPLE_HZ = 0.005, 1e6
 CARRY_DRIFT_AT = 0.5e-6                     # the supply starts to drift here, after the lock flag
@@ -46,6 +50,7 @@ DECK_STEP = 2e-12
 PASS1_END = 7.0137e-9                        # not on a round time: a run ending on one stopped at its last step
 PASS1_SETTLED = 3.0e-9                      # the preset code has reached the DCO and its plates settled
 FULL_CYCLES = 320                           # whole loop: the preset start's lock flag needs 120-200 cycles
+FULL_CHUNK = 20e-9                          # whole loop: partial waveform written this often
 
 
 def log(text):
@@ -85,8 +90,11 @@ def dco_deck(segs, vdd, t_end, name, divider):
              "Vvdd vdd 0 {vdd}",
              f"Vdco vddd 0 {model.pwl(supply)}"]
     for pin in dco.PINS:
-        lines += [f"V{pin} s{pin} 0 {model.pwl(waves[pin])}", f"Xdrv{pin} s{pin} {pin} vdd 0 pll_drive",
-                  f"Cw{pin} {pin} 0 {{1f*cscale*wire}}"]
+        if not (divider and pin in ("UP", "UPB")):
+            lines += [f"V{pin} s{pin} 0 {model.pwl(waves[pin])}", f"Xdrv{pin} s{pin} {pin} vdd 0 pll_drive"]
+        lines.append(f"Cw{pin} {pin} 0 {{1f*cscale*wire}}")
+    if divider:
+        lines += detector_drive(segs, vdd)
     lines.append("Xdco vddd 0 " + " ".join(dco.PINS) + " P0 P1 P2 P3 P4 P5 P6 P7 dco")
     lines += [f"Cwp{k} P{k} 0 {{1f*cscale*wire}}" for k in range(8)]
     for k in (0, 2, 4, 6):
@@ -105,16 +113,41 @@ def dco_deck(segs, vdd, t_end, name, divider):
                   "Nln ld DIV 0 0 nmos_lvt l=20n nfin=1 $ logic input",
                   "Nlp ld DIV vdd vdd pmos_lvt l=20n nfin=1"]
         lines += [f"Cw{n} {n} 0 {{1f*cscale*wire}}" for n in ("DIV", "DIV4", "DIVR", "DIVRB", "RST")]
-        saved += ["v(P1)", "v(DIV)", "v(DIVR)"]
+        saved += ["v(P1)", "v(DIV)", "v(DIVR)", "v(UP)"]
     else:
         lines += ["Nl1n o1 P1 0 0 nmos_lvt l=20n nfin=2", "Nl1p o1 P1 vdd vdd pmos_lvt l=20n nfin=2",
                   "Cwo1 o1 0 {1f*cscale*wire}"]
     lines += [f".ic v(P0)=0 v(P4)={vdd:.4g}",
-              f".option method={METHOD} gminsteps=0",
+              f".option {OPTIONS}",
               f".tran 1p {t_end:.6e} 0 {DCO_STEP:.3g} uic",
               ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {name}.dat " + " ".join(saved), f"echo {spice.DONE_MARK}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def detector_drive(segs, vdd):
+    """UP and UPB from the refrx and bbpd, as the loop drives them: a REFIN pulse through 50 ohm just
+    before each segment whose UP differs from the last, with D (DIVR's level) set 0.3 ns ahead through
+    two inverters of ours."""
+    pulses = [(segs[0].t0 + 0.5e-9, segs[0].up)]
+    pulses += [(b.t0 - 0.05e-9, b.up) for a, b in zip(segs, segs[1:]) if b.up != a.up]
+    ref, d = [(0.0, vdd)], [(0.0, vdd * (1 - segs[0].up))]
+    for t, up in pulses:
+        ref += [(t - REF_EDGE / 2, vdd), (t + REF_EDGE / 2, 0.0), (t + 0.2e-9 - REF_EDGE / 2, 0.0),
+                (t + 0.2e-9 + REF_EDGE / 2, vdd)]
+        if d[-1][1] != vdd * (1 - up):
+            d += [(t - 0.3e-9, d[-1][1]), (t - 0.3e-9 + dco.EDGE_S, vdd * (1 - up))]
+    ref.append((segs[-1].t1 + 1e-9, vdd))
+    db = [(t, vdd - v) for t, v in d]
+    return [f"Vref sref 0 {model.pwl(ref)}", "Rref sref REFIN 50",
+            f"Vd sd 0 {model.pwl(d)}", "Xdrvd sd D vdd 0 pll_drive",
+            f"Vdb sdb 0 {model.pwl(db)}", "Xdrvdb sdb DB vdd 0 pll_drive",
+            "Xrx vdd 0 REFIN CK refrx",
+            "Xpd vdd 0 CK D DB UP UPB bbpd",
+            "Nlcn lck CK 0 0 nmos_lvt l=20n nfin=1 $ logic clock input",
+            "Nlcp lck CK vdd vdd pmos_lvt l=20n nfin=1",
+            "Nlun lu UP 0 0 nmos_lvt l=20n nfin=1 $ logic input",
+            "Nlup lu UP vdd vdd pmos_lvt l=20n nfin=1"] + [f"Cw{n} {n} 0 {{1f*cscale*wire}}" for n in ("REFIN", "CK", "D", "DB")]
 
 
 def hold_codes(folder, plan, name, divider=False):
@@ -123,8 +156,10 @@ def hold_codes(folder, plan, name, divider=False):
     vdd = float(os.environ["SIGNOFF_VDD"])
     segs = _segments(plan)
     spice.run(dco_deck(segs, vdd, segs[-1].t1, name, divider), folder, name)
-    names = [f"v({n})" for n in dco.READ] + (["v(P1)", "v(DIV)", "v(DIVR)"] if divider else [])
+    names = [f"v({n})" for n in dco.READ] + (["v(P1)", "v(DIV)", "v(DIVR)", "v(UP)"] if divider else [])
     w = wave.read_wrdata(folder / f"{name}.dat", names)
+    if divider:
+        model.held_levels(w["time"], w["v(UP)"], [s.t0 + s.settle for s in segs], [s.up for s in segs], vdd)
     periods = dco.segment_periods(w["time"], [w[f"v({n})"] for n in dco.READ], segs, vdd)
     for s, p in zip(segs, periods):
         s.freq = 1.0 / p
@@ -234,7 +269,7 @@ def frontend_deck(vdd, divr_edge, offsets, t_end):
              "Nlup lu up vdd vdd pmos_lvt l=20n nfin=1"]
     for node in ("in", "ck", "d", "db", "up", "upb"):
         lines.append(f"Cw{node} {node} 0 {{1f*cscale*wire}}")
-    lines += [f".option method={METHOD} gminsteps=0",
+    lines += [f".option {OPTIONS}",
               f".tran 1p {t_end:.4e} 0 {FRONT_STEP:.3g}",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata frontend.dat v(ck) v(up)", f"echo {spice.DONE_MARK}", ".endc", ".end"]
@@ -307,18 +342,20 @@ def cold_start(work, fit, m, phase0, scale):
     return folder, result
 
 
-def aligned_run(folder, fit, card, m, preset, pe_start, t_run, front_for, supply=None, t_max=10e-12):
+def aligned_run(folder, fit, card, m, preset, pe_start, t_run, front_for, supply=None, t_max=10e-12, pins=False):
     """A preset start whose first sampling edge finds the DCO late by pe_start. The first pass runs the
     same deck with the reference quiet after its loading pulses and gives DIVR's timing; both passes are
-    the same circuit up to the first sampling edge. Returns (first sampling edge, reference edges)."""
+    the same circuit up to the first sampling edge. pins: pe_start holds at the BBPD's CK and D pins
+    rather than between the logic's REFCK and the divider's DIVR events. Returns (first sampling edge,
+    reference edges), both in the chosen pair's times."""
     vdd = fit["vdd"]
     quiet = folder / "pass1"
     t1 = 12e-9
     model.run(quiet, corner_text(), card, m, front_for(LOAD_PULSES, None, t1), fit, t1, t_en=0.1e-9,
               t_rst=0.05e-9, preset=preset, supply=supply, t_max=t_max)
     vcd = model.read_vcd(quiet / "azq_events.vcd")
-    divr = model.rises(vcd, "divr")
-    refck = model.rises(vcd, "refck")
+    divr = model.rises(vcd, "divrpin" if pins else "divr")
+    refck = model.rises(vcd, "ckpin" if pins else "refck")
     divr = divr[divr > 8e-9]
     if divr.size == 0 or refck.size != len(LOAD_PULSES):
         raise model.ModelError(f"{quiet}: no DIVR edge after 8 ns, or a loading pulse was missed")
@@ -500,23 +537,23 @@ def settle_length(work, fit, card, code, pe_events):
 
 def settling_run(work, fit, code):
     """Run 1: the fitted DCO and divider with the transistor refrx and bbpd and the logic, from the
-    logic's own code with the DCO late, until the lock flag and two limit-cycle periods after it."""
+    logic's own code with the DCO late by START_PE at the bbpd's pins, until the lock flag and two
+    limit-cycle periods after it."""
     card = card_for(fit)[0]
-    pe_events = START_PE - pe_shift(fit)                     # DIVR's bridge ramp and REFCK's bridge
     length = settle_length(work, fit, card, code, START_PE)
     folder = work / "settle"
     try:
-        t_first, edges = aligned_run(folder, fit, card, M_NOMINAL, code, pe_events, length, TransistorFront(fit),
-                                     t_max=SETTLE_STEP)
+        t_first, edges = aligned_run(folder, fit, card, M_NOMINAL, code, START_PE, length, TransistorFront(fit),
+                                     t_max=SETTLE_STEP, pins=True)
     except spice.SimError:
         # keep what the run gave before it stopped, for the record
-        save_settle(work, fit, model.read_vcd(folder / "azq_events.vcd"), 8e-9)
+        save_settle(work, model.read_vcd(folder / "azq_events.vcd"), 8e-9)
         raise
     vcd = model.read_vcd(folder / "azq_events.vcd")
-    ref, div, pe = save_settle(work, fit, vcd, t_first - 0.5 * model.T_REF)
+    ref, div, pe = save_settle(work, vcd, t_first - 0.5 * model.T_REF)
     lock_t, lock_v = vcd["lock"]
     t_lock = loop.lock_flag_time(lock_t, lock_v)
-    log(f"settling run: start {(pe[0] + pe_shift(fit)) * 1e12:.1f} ps at the bbpd, lock flag "
+    log(f"settling run: start {pe[0] * 1e12:.1f} ps at the bbpd, lock flag "
         + ("never rose" if t_lock is None else f"at {(t_lock - ref[0]) * 1e6:.3f} us"))
     model.prune(folder)
     if t_lock is not None:
@@ -532,18 +569,15 @@ def settling_run(work, fit, code):
     return int(slipped == 0), float(np.ptp(pe[after])) * 1e12, period
 
 
-def save_settle(work, fit, vcd, t_from):
-    ref = model.rises(vcd, "refck")
+def save_settle(work, vcd, t_from):
+    """Phase error at the bbpd's pins (DIVR against CK) by reference cycle, written to settle_pe_ps.txt."""
+    ref = model.rises(vcd, "ckpin")
     ref = ref[ref >= t_from][:-1]
-    div = model.rises(vcd, "divr")
+    div = model.rises(vcd, "divrpin")
     pe = loop.phase_errors(ref, div)
-    np.savetxt(work / "settle_pe_ps.txt", np.column_stack([(ref - ref[0]) * 1e9, pe * 1e12 + pe_shift(fit) * 1e12]),
-               fmt="%.4f", header="time from the first sampling edge (ns), DIVR - REFCK at the bbpd (ps)")
+    np.savetxt(work / "settle_pe_ps.txt", np.column_stack([(ref - ref[0]) * 1e9, pe * 1e12]),
+               fmt="%.4f", header="time from the first sampling edge (ns), DIVR - CK at the bbpd's pins (ps)")
     return ref, div, pe
-
-
-def pe_shift(fit):
-    return fit["divr_edge"] / 2 + 1e-12
 
 
 TOP_CODES = ["EN", "R0", "R1", "C0", "C1", "C2", "C3", "C4", "F0", "F1", "F2", "F3", "F4", "F5", "F6",
@@ -558,7 +592,7 @@ DECK_SAVE = ["v(REFCK)", "v(UP)", "v(xtop.divr)", "v(xtop.p0)", "v(xtop.p1)", "i
 FULL_SAVE = ["v(REFCK)", "v(xtop.divr)", "v(a_lock)"]
 
 
-def top_deck(code, refin, t_end, tag, vdd, save=DECK_SAVE):
+def top_deck(code, refin, t_end, tag, vdd, save=DECK_SAVE, chunk=None):
     """The whole loop top on transistors with the logic in d_cosim, from a preset code."""
     r, c, f = code
     din = {"clk": "d_refck", "rst_n": "d_rstn", "enable": "d_one", "start": "d_zero", "preset": "d_one",
@@ -581,7 +615,7 @@ def top_deck(code, refin, t_end, tag, vdd, save=DECK_SAVE):
     analog_in = [f"a_{pin}" for pin in TOP_CODES if pin in drive]
     digital_out = [f"d_{drive[pin]}" for pin in TOP_CODES if pin in drive]
     lines = [spice.deck_head(f"Azorq loop top on transistors, {tag}", ["analog/azorq.sp"]).rstrip(),
-             f".option method={METHOD} gminsteps=0",
+             f".option {OPTIONS}",
              "Vdd VDD 0 {vdd}",
              f"Vref REFSRC 0 {model.pwl(refin)}",
              "Rref REFSRC REFIN 50",
@@ -601,15 +635,26 @@ def top_deck(code, refin, t_end, tag, vdd, save=DECK_SAVE):
              "set num_threads=1",
              # any XSPICE device makes ngspice drop trtol to 1 for the whole circuit; the step is capped instead
              "set xtrtol=7",
-             f"tran 1e-12 {t_end:.6e} 0 {DECK_STEP:.3g} uic",
-             "set wr_singlescale", "set wr_vecnames",
-             f"wrdata {tag}.dat " + " ".join(save),
-             f"echo {spice.DONE_MARK}", ".endc", ".end"]
+             "set wr_singlescale", "set wr_vecnames"]
+    if chunk is None:
+        lines.append(f"tran 1e-12 {t_end:.6e} 0 {DECK_STEP:.3g} uic")
+    else:
+        # a run of hours pauses every chunk to write what it has, so that a run stopped by its deadline
+        # still shows how far it got
+        marks = np.arange(chunk, t_end, chunk)
+        lines += [f"stop when time > {marks[0]:.6e}", f"tran 1e-12 {t_end:.6e} 0 {DECK_STEP:.3g} uic"]
+        for k, mark in enumerate(marks):
+            lines += [f"wrdata {tag}_part.dat " + " ".join(save), f"echo AZQ_AT {mark:.6e}", "delete all"]
+            if k + 1 < len(marks):
+                lines.append(f"stop when time > {marks[k + 1]:.6e}")
+            lines.append("resume")
+    lines += [f"wrdata {tag}.dat " + " ".join(save),
+              f"echo {spice.DONE_MARK}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_top(folder, code, refin, t_end, tag, vdd, save=DECK_SAVE):
-    spice.run(top_deck(code, refin, t_end, tag, vdd, save), folder, tag)
+def run_top(folder, code, refin, t_end, tag, vdd, save=DECK_SAVE, chunk=None):
+    spice.run(top_deck(code, refin, t_end, tag, vdd, save, chunk), folder, tag)
     data = wave.read_wrdata(folder / f"{tag}.dat", save)
     (folder / f"{tag}.dat").unlink()
     return data
@@ -679,12 +724,6 @@ def deck_cycles(work, fit, code):
     return figures
 
 
-def with_proportional_step(fit, step):
-    """The fit with every range's proportional step scaled to the given step at the operating range."""
-    scale = step / fit["dfp"]
-    return fit | {"dfp": step, "prop": {r: (f, d * scale) for r, (f, d) in fit["prop"].items()}}
-
-
 def model_cycles(work, fit, code):
     """Run 3: the same ten cycles on the model, aligned from its own first pass."""
     card = card_for(fit)[0]
@@ -747,12 +786,15 @@ def bench_loop(work):
         f"{right} with the integral against the decisions, {wrong} with it along them")
     spice.emit("integral_sign_ok", sign_ok)
     spice.emit("power_mw", deck["power"] * 1e3)
+    # printed for comparison only: the model keeps the held-code deck's step, so that run 3 is not
+    # fitted to the cycles it is compared with
     step = loop.proportional_step(deck["freqs"], deck["codes"], deck["ups"], fit["k_f"])
-    log(f"run 2: proportional step {step / 1e6:.4f} MHz on the whole top, {fit['dfp'] / 1e6:.4f} MHz on the held-code deck")
+    log(f"run 2: proportional step {step / 1e6:.4f} MHz on the whole top, {fit['dfp'] / 1e6:.4f} MHz on the "
+        f"held-code deck through the bbpd")
     spice.emit("deck_prop_step_mhz", step / 1e6)
     log(f"run 3 starts at {(time.time() - start) / 60:.2f} min")
 
-    f_lock_m, freqs_m = model_cycles(work, with_proportional_step(fit, step), code)
+    f_lock_m, freqs_m = model_cycles(work, fit, code)
     jump_d = deck["freqs"][0] - deck["f_lock"]
     jump_m = freqs_m[0] - f_lock_m
     worst, jump_err, response_err = model.agreement_pct((jump_d, deck["freqs"]), (jump_m, freqs_m))
@@ -786,7 +828,8 @@ def bench_loop_full(work):
     t_end = edges[-1] + 0.3e-9
     log(f"whole loop from R {code[0]} C {code[1]} F {code[2]} ({(f_lock / (M_NOMINAL * model.F_REF) - 1) * 100:+.3f} %), "
         f"{FULL_CYCLES} cycles, started at {(time.time() - start) / 60:.1f} min")
-    run = run_top(deck, code, refin_points(LOAD_PULSES, edges - delay, vdd, t_end), t_end, "full", vdd, FULL_SAVE)
+    run = run_top(deck, code, refin_points(LOAD_PULSES, edges - delay, vdd, t_end), t_end, "full", vdd, FULL_SAVE,
+                  chunk=FULL_CHUNK)
     t = run["time"]
     ref = wave.crossings(t, run["v(REFCK)"], vdd / 2, "rise")
     ref = ref[ref > t_first - 0.5 * model.T_REF]

@@ -66,14 +66,14 @@ Ndco  vdco 0 ena_d r0a r1a c0a c1a c2a c3a c4a f0a f1a f2a f3a f4a f5a f6a upa p
 Xdiv  p1 m0 m1 m2 m3 m4 cnt drst div div4 divr divrb  azq_xdiv  params: tdiv={tdiv} tdivr={tdivr}
 ap1   [p1]  [p1d]  azq_a2d
 
-.option method=trap gminsteps=0
+.option method=trap gminsteps=0 abstol=1e-9 chgtol=1e-15
 .control
 pre_osdi azq_dco.osdi
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-eprvcd refck divr up en lock st3 st2 st1 st0 dcoen r1 r0 c4 c3 c2 c1 c0 f6 f5 f4 f3 f2 f1 f0 p1d > azq_events.vcd
+eprvcd refck divr ckpin divrpin up en lock st3 st2 st1 st0 dcoen r1 r0 c4 c3 c2 c1 c0 f6 f5 f4 f3 f2 f1 f0 p1d > azq_events.vcd
 linearize v(fghz)
 wrdata azq_freq.txt v(fghz)
 echo AZQ_RUN_COMPLETE

@@ -256,3 +256,15 @@ def test_cycle_mean_frequency():
         model.cycle_mean_frequency(t, f, [0.0])
     with pytest.raises(model.ModelError):
         model.cycle_mean_frequency(t[:2], f[:2], [0.0, 4e-9])
+
+
+def test_held_levels():
+    t = np.linspace(0, 10e-9, 101)
+    up = np.where((t > 3e-9) & (t < 6e-9), 0.7, 0.0)
+    assert list(model.held_levels(t, up, [1e-9, 4e-9, 8e-9], [0, 1, 0], 0.7)) == [0, 1, 0]
+    with pytest.raises(model.ModelError):
+        model.held_levels(t, up, [1e-9, 4e-9, 8e-9], [1, 0, 1], 0.7)
+    with pytest.raises(model.ModelError):
+        model.held_levels(t, up, [1e-9, 4e-9], [0, 1, 0], 0.7)
+    with pytest.raises(model.ModelError):
+        model.held_levels(t, up, [12e-9], [0], 0.7)

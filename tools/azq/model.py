@@ -166,16 +166,20 @@ def reference_points(first, vdd, t_end, edge=2e-12, loading=(), aligned=None):
 
 
 def front_model(ref_points, tck2up, trise):
-    """Behavioural frontend: REFCK from the reference source, the XSPICE BBPD."""
+    """Behavioural frontend: REFCK from the reference source, the XSPICE BBPD. ckpin and divrpin are the
+    BBPD's own inputs, as in the transistor frontend."""
     return (f"Vref refa 0 {pwl(ref_points)}\n"
             "aref [refa] [refck] azq_a2d\n"
-            f"Xpd refck divr up upa azq_xbbpd params: tck2up={tck2up:.6e} trise={trise:.6e} vh={{vdd}}\n")
+            f"Xpd refck divr up upa azq_xbbpd params: tck2up={tck2up:.6e} trise={trise:.6e} vh={{vdd}}\n"
+            "apck refck ckpin azq_buf\n"
+            "apdv divr divrpin azq_buf\n")
 
 
 def front_transistors(refin_points, divr_edge):
     """The transistor refrx and bbpd. REFIN comes through 50 ohm; DIVR and DIVRB reach the bbpd with the
     transistor divider's edges; UP and UPB carry the DCO's bank gates and the logic's input inverter.
-    Analog nodes are named apart from the digital ones, since SPICE names are case-blind."""
+    ckpin and divrpin follow the latch's CK and D pins. Analog nodes are named apart from the digital
+    ones, since SPICE names are case-blind."""
     return "\n".join([
         ".subckt pll_buffer VDD VSS A Y",
         "Nn1 m A VSS VSS nmos_lvt l=20n nfin=1",
@@ -213,6 +217,8 @@ def front_transistors(refin_points, divr_edge):
         "Nlun2 lup2 lup0 0 0 nmos_lvt l=20n nfin=1",
         "Nlup2 lup2 lup0 vdd vdd pmos_lvt l=20n nfin=1",
         "aupd [lup2] [up] azq_a2d",
+        "* the clock and DIVR as the latch sees them",
+        "apin [ck_a DIVRA] [ckpin divrpin] azq_a2d",
     ]) + "\n"
 
 
@@ -610,3 +616,14 @@ def edge_time(t, v, vdd, t_edge):
     if not 0 < b - a < 100e-12:
         raise ModelError(f"DIVR's edge is not a clean rise: {b - a:.3g} s")
     return (b - a) / 0.8
+
+
+def held_levels(t, v, times, expected, vdd):
+    """Logic levels of v at each of times, which must equal expected (0/1), else ModelError."""
+    times = np.asarray(times, dtype=float)
+    if len(t) < 2 or times.size == 0 or times.size != len(expected) or times.min() < t[0] or times.max() > t[-1]:
+        raise ModelError("no waveform over the held codes, or times and levels of unequal length")
+    got = (np.interp(times, t, v) > vdd / 2).astype(int)
+    if list(got) != [int(e) for e in expected]:
+        raise ModelError(f"levels {list(got)} where the held codes set {list(expected)}")
+    return got
