@@ -639,3 +639,32 @@ Each entry: symptom, cause, fix.
   and F takes one LSB of proportional action for 32 cycles after a carry. All 55 cases pass, worst
   7.8 ps (build/try/logic2-8). Doubling Ki after a carry instead made the carry cases worse (up to
   21.9 ps).
+
+### The ff stops at code-pin breakpoints
+- Symptom: the DCO's held codes at ff stopped with "Timestep too small" at 13.66 ns in the coarse sweep
+  (trouble with the UPB pin's source), on a breakpoint where C0..C2 switch, and stopped there with any
+  itl4, gmin, maxord or method tried.
+- Cause: ngspice's branch-current test on the ideal sources that drive the code inverters' gates, at the
+  very small steps just after a breakpoint, against the default abstol of 1 pA.
+- Fix: every deck of the model and loop benches runs with abstol = 1 nA and chgtol = 1e-15 at every
+  corner. The coarse sweep at ff then ran through (build/try/pll3-1), and the tt table came out equal
+  to four or five digits with the run before.
+
+### The settling run ran out without a lock flag
+- Symptom: with abstol at 1 nA the settling run at tt went to its end (749 ns) but the lock flag never
+  rose. The phase error swung by about 55 ps peak to peak with a period of about 90 reference cycles,
+  and UP changed where DIVR - REFCK, as read from the events, was -31 ps.
+- Cause: the run was placed 15 ps late with DIVR's bridge ramp as the only offset between the events
+  and the latch. DIVR reaches the latch through the bridge and two inverters, and the logic's REFCK
+  event comes two inverters after CK, so the DCO started about 35 ps late at the latch. The integral
+  path then overshoots for tens of cycles on each side.
+- Fix: the settling run is placed and read at the latch's own pins (CK and D through adc bridges).
+
+### The whole top stopped at its first reference edge at ff
+- Symptom: the whole top's first pass at ff stopped with "Timestep too small" at 0.218 ns ("cause
+  unrecorded"), just after the first REFIN edge, at a 2 ps largest step, with abstol at 1 nA as well.
+  Under trap it stopped at 1.873 ns instead.
+- Cause: not found. The edge falls while the top is still leaving its uic state.
+- Fix: the whole top runs at the DCO's 1.7 ps step at every corner, which ran the ff first pass to its
+  end. A 4 ps step stopped the tt first pass at 2.56 ns, and a 2 ps step stopped the settling run at
+  79 ns, so neither run is made coarser.
