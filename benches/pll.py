@@ -13,8 +13,7 @@ from azq import dco, loop, model, spice, wave  # noqa: E402
 
 M_NOMINAL = 16
 F_TARGET = 4.0e9
-# C = 8 is left out: the monotone cubic through the others meets it within 0.12 % at tt and ss
-TABLE_CODES = (0, 16, 24, 31)
+TABLE_CODES = (0, 8, 16, 24, 31)           # the line's curvature is smooth between these
 LOOP_CODES = (0, 16, 31)                    # the loop needs the range search and the operating code
 # largest step of the transistor DCO runs. At 2 ps the held codes at ff stopped at 9.096 ns under any
 # tolerance or shunt tried, and ran through at 1.7 ps.
