@@ -38,6 +38,9 @@ CARRY_LSB = 14                              # drift in fine LSB: from F = 8 past
 
 LOAD_PULSES = (0.2e-9, 0.6e-9, 1.0e-9, 1.4e-9)   # release the logic's reset and load the preset
 REF_EDGE = 30e-12                           # reference source's 0-100 % edge
+# the held codes at ff stopped just after a 30 ps REFIN edge (trouble with a code driver's inner node)
+# and ran through with 60 ps; there the edge only clocks the bbpd's decision
+DETECTOR_EDGE = 60e-12
 START_PE = 15e-12                           # settling run: DCO late by this much at the first edge
 AGREE_STEP = 8                              # fine LSB
 AGREE_CYCLES = 10
@@ -132,8 +135,8 @@ def detector_drive(segs, vdd):
     pulses += [(b.t0 - 0.05e-9, b.up) for a, b in zip(segs, segs[1:]) if b.up != a.up]
     ref, d = [(0.0, vdd)], [(0.0, vdd * (1 - segs[0].up))]
     for t, up in pulses:
-        ref += [(t - REF_EDGE / 2, vdd), (t + REF_EDGE / 2, 0.0), (t + 0.2e-9 - REF_EDGE / 2, 0.0),
-                (t + 0.2e-9 + REF_EDGE / 2, vdd)]
+        ref += [(t - DETECTOR_EDGE / 2, vdd), (t + DETECTOR_EDGE / 2, 0.0), (t + 0.2e-9 - DETECTOR_EDGE / 2, 0.0),
+                (t + 0.2e-9 + DETECTOR_EDGE / 2, vdd)]
         if d[-1][1] != vdd * (1 - up):
             d += [(t - 0.3e-9, d[-1][1]), (t - 0.3e-9 + dco.EDGE_S, vdd * (1 - up))]
     ref.append((segs[-1].t1 + 1e-9, vdd))
@@ -528,7 +531,9 @@ def settle_length(work, fit, card, code, pe_events):
     ref = model.rises(vcd, "refck")
     ref = ref[(ref >= t_lock) & (ref < ref[-1])]
     period = loop.limit_cycle_period(ref, model.phase_error(ref, model.rises(vcd, "divr")))
-    length = min(t_lock - t_first + 3 * period + 0.05e-6, T_SETTLE)
+    # the loop on the transistor bbpd rings down more slowly: at tt it had no lock flag by 0.74 us, with
+    # the phase error within 2.5 ps, where the behavioural run raised it at 0.64 us. Twice that time is allowed.
+    length = min(2 * (t_lock - t_first) + 3 * period + 0.05e-6, T_SETTLE)
     log(f"settling run: on the behavioural frontend the lock flag rises at {(t_lock - t_first) * 1e6:.3f} us "
         f"with a {period * 1e9:.0f} ns limit cycle, so the transistor run lasts {length * 1e6:.3f} us")
     return length
