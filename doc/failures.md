@@ -668,3 +668,30 @@ Each entry: symptom, cause, fix.
 - Fix: the whole top runs at the DCO's 1.7 ps step at every corner, which ran the ff first pass to its
   end. A 4 ps step stopped the tt first pass at 2.56 ns, and a 2 ps step stopped the settling run at
   79 ns, so neither run is made coarser.
+
+### The divider bench stopped at ff in the divider's own flops
+- Symptom: at ff the divider bench's ring-and-divider transient stopped with "Timestep too small" at
+  4.75 ns, trouble with node en, at a 2 ps step, and again with abstol 1e-9 and chgtol 1e-15.
+- Cause: the divider itself at -40 C, not the ring or its code pins. The divider alone, clocked by a
+  3 GHz pulse, stopped at 1.698 ns at ff with trouble reported at its M0 pin, alike with abstol 1e-9,
+  rshunt 1e9, gmin 1e-15, itl4 200, reltol 1e-4, maxord 2 and a 1 ohm control driver, and with trap at
+  2.219 ns. At 27 C the same deck ran through, and at -40 C it ran through at a largest step of 1.5 ps
+  and of 1 ps. Steps of 2, 2.5, 3, 5 and 10 ps stopped.
+- Fix: the divider's deck runs at 1.5 ps at every corner. The ring no longer runs in that deck, which
+  pays for the smaller step: a short ring run at each case's code gives one settled period of P1, and
+  its harmonics are replayed into the divider.
+
+### A PWL replay cut the step at every sample
+- Symptom: the first replay of P1, a PWL of about 25 points a ring period over 63 ns, was still
+  running after 5.5 minutes at ff, longer than the divider alone on a pulse (3 minutes).
+- Cause: ngspice sets a breakpoint at every PWL point and cuts the step after each one.
+- Fix: each replayed period is a B source summing its harmonics (about 14 for P1 within 1 mV), which
+  sets no breakpoints. The spine phases of the outputs bench, whose edges are sharper, are kept within
+  5 mV, since their mean, which the detector reads, is exact.
+
+### The held codes at ff stopped after a REFIN edge
+- Symptom: with UP and UPB from the refrx and bbpd, the held codes at the code nearest 4 GHz stopped at
+  ff with "Timestep too small" just after a REFIN edge (6.269 ns, trouble with the EN driver's inner
+  node). With vntol = 0.1 mV and abstol = 10 nA it stopped after the first pulse instead (0.919 ns).
+- Cause: not found. Every stop fell within 5 ps after the end of a 30 ps REFIN ramp.
+- Fix: the pulses that clock the bbpd in that deck have 60 ps edges, and the ff deck ran to its end.

@@ -58,14 +58,22 @@ azq_freq.txt (the DCO frequency every 0.5 ns).
 ## Fitting at the corner
 
 Both benches measure the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST before any model run,
-with one set of options at every corner (gear, largest step 1.7 ps, gminsteps = 0). Code pins are driven
-through two inverters of ours, and every ring node carries its reader's input stage and 1 fF of wire.
+with one set of options at every corner (gear, largest step 1.7 ps, gminsteps = 0, abstol = 1 nA,
+chgtol = 1e-15). Code pins are driven through two inverters of ours, and every ring node carries its
+reader's input stage and 1 fF of wire. In the deck at the code nearest 4 GHz, UP and UPB come from the
+transistor refrx and bbpd, as in the loop: a REFIN pulse with 60 ps edges through 50 ohm before every
+segment whose UP differs from the last, with D set 0.3 ns ahead. The bench checks UP's level at the start of every
+window.
+
+The abstol of 1 nA removes the stops at ff on breakpoints of the code pins (Azorq design failures, The
+ff stops at code-pin breakpoints). At tt every table frequency came out equal to four or five digits
+with the runs at 1 pA.
 
 | parameter | measured on | how |
 |---|---|---|
 | Tc(R, C) | DCO | every range at C = 0 (fast pass), then C = 8, 16, 24, 31 (`model`) or 16, 31 (`loop`) at F = 0, UP = 1; a monotone cubic between them |
 | tf(R) | DCO | `model`: F = 0 and 127 at C = 0 of every range; at the code nearest 4 GHz, F = 32 against F = 96 |
-| tp(R) | DCO | UP toggled at the code nearest 4 GHz, the other ranges scaled by their coarse step |
+| tp(R) | DCO | UP toggled by the bbpd at the code nearest 4 GHz, the other ranges scaled by their coarse step |
 | ksup | DCO | the DCO's own supply at -5 and +5 mV (`model` only; the loop bench holds its supply) |
 | tplate | DCO | the area between the settled period and each period after a 64 LSB fine step, over the step |
 | tdiv, tdivr | DCO into the divider | P1 rising to DIV and DIVR rising, M = 16, at the code nearest 4 GHz |
@@ -83,10 +91,12 @@ goes to fit.json in the run folder.
 1. Seven cold starts, one for every M of 12..18, each with its own DCO starting phase (0, 1.37 or 2.71
    cycles, so the count windows fall at other phases of DIV4) and its own scale of the fitted periods
    (0.9974, 1 or 1.0026, a third of a count of 128 either way, which moves each count's residual).
-   Every pairing of a late phase with a low or high scale occurs once. est_err_pct is the largest |error| of the DCO frequency while the corrected estimate is
-   held, against M x 250 MHz. lock_us is the largest time from enable to the later of the lock flag's
-   last rise and the first reference edge from which the phase error stays within 5 ps of its final
-   value; the run goes on at least 50 cycles after that.
+   Every pairing of a late phase with a low or high scale occurs once. est_err_pct is the largest
+   |error| of the DCO frequency while the corrected estimate is held, against M x 250 MHz. lock_us is
+   the largest time from enable to the later of the lock flag's last rise and the first reference
+   edge from which the phase error stays within 5 ps of its final value. Each cold start runs 2.5 us
+   from enable, and the phase error must hold for at least 50 cycles after lock, so a lock up to about
+   2.3 us is still measured.
 2. The coarse carry: a preset start at M = 16 whose lock point sits at F = 8 (the fitted periods scaled
    by under a coarse step to put it there), the reference aligned to DIVR, then after 0.5 us the DCO's
    supply drifts down by 14 fine LSB of frequency at 12 MHz/us, about half the tracking slew at Ki 1/8.
