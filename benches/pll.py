@@ -37,10 +37,9 @@ CARRY_RATE = 12e6 / 1e-6                    # Hz/s of DCO drift: about half the 
 CARRY_LSB = 14                              # drift in fine LSB: from F = 8 past the window's floor
 
 LOAD_PULSES = (0.2e-9, 0.6e-9, 1.0e-9, 1.4e-9)   # release the logic's reset and load the preset
-REF_EDGE = 30e-12                           # reference source's 0-100 % edge
-# the held codes at ff stopped just after a 30 ps REFIN edge (trouble with a code driver's inner node)
-# and ran through with 60 ps; there the edge only clocks the bbpd's decision
-DETECTOR_EDGE = 60e-12
+# reference source's 0-100 % edge. At ff, decks with the refrx stopped within 10 ps after the end of
+# a 30 ps ramp (held codes, settling run, whole top), and the held codes ran through at 60 ps.
+REF_EDGE = 60e-12
 START_PE = 15e-12                           # settling run: DCO late by this much at the first edge
 AGREE_STEP = 8                              # fine LSB
 AGREE_CYCLES = 10
@@ -135,8 +134,8 @@ def detector_drive(segs, vdd):
     pulses += [(b.t0 - 0.05e-9, b.up) for a, b in zip(segs, segs[1:]) if b.up != a.up]
     ref, d = [(0.0, vdd)], [(0.0, vdd * (1 - segs[0].up))]
     for t, up in pulses:
-        ref += [(t - DETECTOR_EDGE / 2, vdd), (t + DETECTOR_EDGE / 2, 0.0), (t + 0.2e-9 - DETECTOR_EDGE / 2, 0.0),
-                (t + 0.2e-9 + DETECTOR_EDGE / 2, vdd)]
+        ref += [(t - REF_EDGE / 2, vdd), (t + REF_EDGE / 2, 0.0), (t + 0.2e-9 - REF_EDGE / 2, 0.0),
+                (t + 0.2e-9 + REF_EDGE / 2, vdd)]
         if d[-1][1] != vdd * (1 - up):
             d += [(t - 0.3e-9, d[-1][1]), (t - 0.3e-9 + dco.EDGE_S, vdd * (1 - up))]
     ref.append((segs[-1].t1 + 1e-9, vdd))
@@ -550,8 +549,11 @@ def settling_run(work, fit, code):
         t_first, edges = aligned_run(folder, fit, card, M_NOMINAL, code, START_PE, length, TransistorFront(fit),
                                      t_max=SETTLE_STEP, pins=True)
     except spice.SimError:
-        # keep what the run gave before it stopped, for the record
-        save_settle(work, model.read_vcd(folder / "azq_events.vcd"), 8e-9)
+        # keep what the run gave before it stopped, for the record, if it got past two cycles
+        try:
+            save_settle(work, model.read_vcd(folder / "azq_events.vcd"), 8e-9)
+        except (model.ModelError, ValueError):
+            pass
         raise
     vcd = model.read_vcd(folder / "azq_events.vcd")
     ref, div, pe = save_settle(work, vcd, t_first - 0.5 * model.T_REF)

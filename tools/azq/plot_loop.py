@@ -30,7 +30,7 @@ def plot(settle, deck, png, title, lock_ns=None, band_ps=10.0):
         top.axvline(lock_ns, color="r", lw=0.8, label="lock flag")
     top.axhline(0, color="k", lw=0.5)
     top.set_xlabel("time from the first sampling edge (ns)")
-    top.set_ylabel("DIVR - REFCK (ps)")
+    top.set_ylabel("DIVR - CK at the bbpd (ps)")
     top.set_title(title, fontsize=9)
     top.legend(fontsize=7, loc="upper right")
     top.grid(True, lw=0.3)
