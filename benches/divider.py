@@ -14,13 +14,12 @@ F_REF = 250e6
 NEAR = 0.03             # a case runs on a ring code within 3 % of its frequency
 PERIODS = 1             # divided periods counted after the first edge of each
 DELAY_SPREAD = 3e-12    # a retimed edge further than this from the case's common delay is a retiming fault
-STEP = 2e-12                 # 3 and 4 ps stopped at the ring's control inputs, with trap and with gear
-SETTLE = 0.6e-9         # code and M change under reset: the bank plates settle
-START = 1.0e-9          # ring start-up from its initial kick
+STEP = 1.5e-12          # 2 ps stopped at ff (-40 C) in the divider's own flops, with and without the ring
+SETTLE = 0.6e-9         # M changes under reset, and the flops reset on a few input cycles
 TAIL = 0.5e-9           # input edges after the last case
+CAPTURE = 3.1           # ring periods held at each case's code after its settling: two whole periods and the edge before
 WAVES = ["v(in)", "v(xdut.ck0b)", "v(xdut.a0b)", "v(xdut.divi)", "v(xdut.qbr1)", "v(div)", "v(div4)",
          "v(divr)", "v(divrb)", "v(rst)", "i(vdut)"]
-DCO_PINS = ["en", "r0", "r1", "c0", "c1", "c2", "c3", "c4", "f0", "f1", "f2", "f3", "f4", "f5", "f6", "up", "upb"]
 DIV_PINS = ["m0", "m1", "m2", "m3", "m4", "cnt", "rst"]
 
 
@@ -32,27 +31,47 @@ def cases():
 
 
 def schedule(runnable):
-    """Lay the cases back to back: each sets its code and M under reset, then counts after release."""
+    """Lay the cases back to back, each a whole number of its own ring periods: M is set under reset,
+    then the divided periods are counted after release."""
     t = 0.0
     for case in runnable:
-        settle = START if t == 0.0 else SETTLE
         # with three cells the first DIV edge after reset can come up to M input cycles late
         n = 16 if case["cnt"] else case["m"]
         cycles = PERIODS * n + 6 if case["cnt"] or n >= 16 else (PERIODS + 1) * n + 4
+        period = 1.0 / case["f_code"]
         case["t_set"] = t
-        case["t_release"] = t + settle
-        case["t_end"] = case["t_release"] + cycles / case["f_code"]
+        case["t_release"] = t + SETTLE
+        case["t_end"] = t + np.ceil((SETTLE + cycles * period) / period) * period
         t = case["t_end"]
     return t + TAIL
 
 
+def capture(folder, runnable, vdd):
+    """Run the ring at every case's code with P1 under its real load, and keep one settled period of
+    P1 for each: its swing and edges at the corner, replayed into the divider."""
+    segments = dv.lay_out([case["code"] for case in runnable],
+                           lambda r, c, f: 1.05 / min(case["f_code"] for case in runnable
+                                                      if case["code"] == (r, c, f)), 0.5, CAPTURE, 0.5e-9)
+    data = dv.held_run(folder, "divider_ring", segments, vdd, ["p1"])
+    for case, segment in zip(runnable, segments):
+        period, (template,) = dv.one_period(data["time"], data["v(p1)"], [data["v(p1)"]], vdd,
+                                            segment.t0 + segment.settle, segment.t1)
+        case["f_code"], case["template"] = 1.0 / period, template
+
+
+def replay(runnable, t_stop):
+    """P1's captured period of each case, repeated over the case from its start on a rising edge."""
+    pieces = []
+    for k, case in enumerate(runnable):
+        period = 1.0 / case["f_code"]
+        until = runnable[k + 1]["t_set"] if k + 1 < len(runnable) else t_stop + period
+        pieces.append((case["t_set"], until, dv.harmonics(case["template"], period), period))
+    return dv.fourier_source("in", pieces)
+
+
 def controls(runnable, vdd):
-    levels = {name: [] for name in DCO_PINS + DIV_PINS}
+    levels = {name: [] for name in DIV_PINS}
     for case in runnable:
-        r, c, f = case["code"]
-        bits = dco.code_bits(r, c, f, 0)
-        for name in DCO_PINS:
-            levels[name].append((case["t_set"], bits[name.upper()]))
         for k in range(5):
             levels[f"m{k}"].append((case["t_set"], case["m"] >> k & 1))
         levels["cnt"].append((case["t_set"], case["cnt"]))
@@ -72,7 +91,8 @@ def controls(runnable, vdd):
 def deck(runnable, t_stop, vdd, step):
     text = TEMPLATE.read_text()
     fields = {"@HEAD@": spice.deck_head("divider bench").split("\n", 1)[1], "@CONTROLS@": controls(runnable, vdd),
-              "@VDD@": f"{vdd:.6g}", "@STEP@": f"{step:.3g}", "@STOP@": f"{t_stop:.6g}"}
+              "@REPLAY@": "\n".join(replay(runnable, t_stop)), "@OPTIONS@": dv.OPTIONS,
+              "@STEP@": f"{step:.3g}", "@STOP@": f"{t_stop:.6g}"}
     for key, value in fields.items():
         text = text.replace(key, value)
     return text
@@ -170,10 +190,11 @@ def main():
             if isinstance(code, dv.Unreachable):
                 print(f"# {case['name']}: FAILED, not run: {code}", flush=True)
                 continue
-            runnable.append(case | {"code": code[:3], "f_code": code[3]})
+            runnable.append(case | {"code": tuple(code[:3]), "f_code": code[3]})
         runnable.sort(key=lambda case: case["f_code"])
         if not runnable:
             raise ValueError("no case can run")
+        capture(folder, runnable, vdd)
         t_stop = schedule(runnable)
         spice.run(deck(runnable, t_stop, vdd, STEP), folder, "divider")
         waves = read_run(folder)

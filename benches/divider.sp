@@ -1,12 +1,5 @@
-* divider bench: the ring's P1 into the divider, every case in one transient
+* divider bench: the ring's P1, replayed at each case's code, into the divider
 @HEAD@
-
-* standard input stage of an obuf
-.subckt divbench_stage VDD VSS A
-Nn y A VSS VSS nmos_lvt l=20n nfin=2
-Np y A VDD VDD pmos_lvt l=20n nfin=2
-Cy y VSS {0.15f*cscale*wire}
-.ends divbench_stage
 
 * logic inputs and the bbpd's input pair
 .subckt divbench_logic VDD VSS A
@@ -22,25 +15,16 @@ Cy y VSS {0.15f*cscale*wire}
 
 * supplies: the divider ramps up from all-zero nodes, so no operating point of its dynamic nodes is guessed
 Vbench vbench 0 {vdd}
-Vdco vdco 0 {vdd}
 Vdut vdut 0 pwl(0 0 50p {vdd})
 
 @CONTROLS@
 
-* ring with every phase loaded as in the loop top
-Xdco vdco 0 en r0 r1 c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 up upb p0 in p2 p3 p4 p5 p6 p7 dco
-Cwp0 p0 0 {1f*cscale*wire}
+* ring phase P1
+* The ring's run gives P1 under the same input stage and wire, so the replay only has to keep that
+* voltage: 10 ohm leaves the divider's own kickback on IN without reshaping the edges.
+@REPLAY@
+Rin in_s in 10
 Cwin in 0 {1f*cscale*wire}
-Cwp2 p2 0 {1f*cscale*wire}
-Cwp3 p3 0 {1f*cscale*wire}
-Cwp4 p4 0 {1f*cscale*wire}
-Cwp5 p5 0 {1f*cscale*wire}
-Cwp6 p6 0 {1f*cscale*wire}
-Cwp7 p7 0 {1f*cscale*wire}
-Xl0 vbench 0 p0 divbench_stage
-Xl2 vbench 0 p2 divbench_stage
-Xl4 vbench 0 p4 divbench_stage
-Xl6 vbench 0 p6 divbench_stage
 
 Xdut vdut 0 in m0 m1 m2 m3 m4 cnt rst div div4 divr divrb divider
 
@@ -54,8 +38,7 @@ Xdivrl vbench 0 divr divbench_pair
 Cdivrb divrb 0 {1f*cscale*wire}
 Xdivrbl vbench 0 divrb divbench_pair
 
-.ic v(p0)=0 v(p4)=@VDD@
-.option method=gear klu
+@OPTIONS@
 .control
 set wr_singlescale
 set wr_vecnames

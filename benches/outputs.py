@@ -19,13 +19,16 @@ MID = 16
 PIECES = [list(range(0, 9)), list(range(8, 17)), list(range(16, 25)), list(range(24, 32)) + [31]]
 BUFFERS = [("p0", "ck0", "ta"), ("p2", "ck90", "tb"), ("p4", "ck180", "tc"), ("p6", "ck270", "td")]
 STEP = 2e-12
-DUTIES = (0.48, 0.52)         # dcd test clocks: ck0 and ck180 at the first, ck90 and ck270 at the second
+DUTIES = (0.48, 0.52)         # spine duty sought for the detector: ck0 and ck180 at the first, ck90 and ck270 at the second
+CLEAR = 0.01                  # a phase the detector is tested on lies at least this far from 50 % duty
+CAPTURE = 3.1                 # ring periods of the spine run after its first
+SPINE_R = "10"                # replayed spine phases: the buffers' own voltage on the same 21 fF
+SPINE_TOLERANCE = 5e-3        # harmonics of a spine phase: its mean, which the detector reads, is kept exactly
 CASES = [(0, 0), (1, 0), (2, 1), (3, 1)]   # (sel, chop) of each decision
 FIRST_DECISION = 10e-9
 CLK_PERIOD = 32e-9            # 31.25 MHz
 READ_AFTER = 6e-9             # out is read this long after clk's edge
 DCD_STEP = 2e-12             # 5 ps stopped at ff with the passives at 1.2
-PERIOD = 250e-12
 QUIET = 0.5e-9                # the detector's deck starts from 0 V on every node but its filters: the start is left out
 
 
@@ -64,11 +67,10 @@ def segments(period):
     return found
 
 
-def obuf_deck(code, period, vdd, step):
+def obuf_deck(code, period, vdd, step, plan, data="outputs_obuf.dat"):
     r, c, f = code
     bits = dco.code_bits(r, c, f, 0)
     lines = [line for pin in dco.PINS for line in dv.held_lines(pin.lower(), [(0.0, bits[pin])], vdd)]
-    plan = segments(period)
     for b, (_, _, prefix) in enumerate(BUFFERS):
         for bit in range(5):
             levels = [(0.0, plan[0][2][b] >> bit & 1)]
@@ -77,19 +79,33 @@ def obuf_deck(code, period, vdd, step):
                     levels.append((t0, trims[b] >> bit & 1))
             lines += dv.held_lines(f"{prefix}{bit}", levels, vdd)
     t0, t1, _ = plan[0]
-    return fill("outputs_obuf.sp", HEAD=head(), CONTROLS="\n".join(lines), VDD=f"{vdd:.6g}",
+    return fill("outputs_obuf.sp", HEAD=head(), CONTROLS="\n".join(lines), VDD=f"{vdd:.6g}", OPTIONS=dv.OPTIONS,
                 STEP=f"{step:.3g}", TSTOP=f"{plan[-1][1]:.6e}", PFROM=f"{t0 + SETTLE * period:.6e}",
-                PTO=f"{t1:.6e}"), plan
+                PTO=f"{t1:.6e}", DATA=data)
 
 
-def dcd_deck(vdd):
-    clocks = []
-    for name, phase, duty in (("ck0", 0, DUTIES[0]), ("ck90", 1, DUTIES[1]), ("ck180", 2, DUTIES[0]),
-                              ("ck270", 3, DUTIES[1])):
-        width = duty * PERIOD - 20e-12
-        clocks += [f"V{name} {name}_s 0 pulse(0 {{vdd}} {phase * PERIOD / 4:.6e} 20p 20p {width:.6e} {PERIOD:.6e})",
-                   f"R{name} {name}_s {name} 50", f"CW{name} {name} 0 {{1f*cscale*wire}}"]
+def spine(folder, code, period, trims, vdd):
+    """The ring and its four buffers at the detector's trim codes: one settled period of each spine
+    phase, cut at the same times, and each phase's crossing duty."""
+    plan = [(START, START + (1 + CAPTURE) * period, trims)]
+    spice.run(obuf_deck(code, period, vdd, STEP, plan, "outputs_spine.dat"), folder, "outputs_spine")
+    names = [f"v({b[1]})" for b in BUFFERS]
+    data = wave.read_wrdata(folder / "outputs_spine.dat", names)
+    (folder / "outputs_spine.dat").unlink()
+    t, start = data["time"], START + period
+    duties = [outputs.duty(t, data[n], vdd, start, plan[0][1]) for n in names]
+    cut, templates = dv.one_period(t, data[names[0]], [data[n] for n in names], vdd, start, plan[0][1])
+    return cut, templates, duties
+
+
+def dcd_deck(vdd, period, templates):
     edges = [FIRST_DECISION + k * CLK_PERIOD for k in range(len(CASES))]
+    t_stop = edges[-1] + READ_AFTER + 0.1e-9
+    clocks = []
+    for (_, name, _), template in zip(BUFFERS, templates):
+        clocks += dv.fourier_source(name, [(0.0, t_stop + period, dv.harmonics(template, period, SPINE_TOLERANCE), period)])
+        clocks += [f"R{name} {name}_s {name} {SPINE_R}", f"CW{name} {name} 0 {{1f*cscale*wire}}",
+                   f"CS{name} {name} 0 {{20f*cscale*wire}}"]
     clk = [(0.0, 0)]
     for edge in edges:
         clk += [(edge, 1), (edge + CLK_PERIOD / 2, 0)]
@@ -100,11 +116,10 @@ def dcd_deck(vdd):
             if pick(*case) != levels[-1][1]:
                 levels.append((edge + 2e-9, pick(*case)))
         controls.append(buffered(name, levels, vdd))
-    text = fill("outputs_dcd.sp", HEAD=head(), DLO=f"{DUTIES[0] * 100:g}", DHI=f"{DUTIES[1] * 100:g}",
-                CLOCKS="\n".join(clocks), CONTROLS="\n".join(controls), VLO=f"{DUTIES[0] * vdd:.6g}",
-                VHALF=f"{vdd / 2:.6g}", STEP=f"{DCD_STEP:.3g}", TSTOP=f"{edges[-1] + READ_AFTER + 0.1e-9:.6e}",
-                PFROM=f"{edges[0]:.6e}", PTO=f"{edges[-1]:.6e}")
-    return text
+    start = outputs.mean_level(templates[CASES[0][0]], period)
+    return fill("outputs_dcd.sp", HEAD=head(), CLOCKS="\n".join(clocks), CONTROLS="\n".join(controls),
+                VSTART=f"{start:.6g}", VHALF=f"{vdd / 2:.6g}", OPTIONS=dv.OPTIONS, STEP=f"{DCD_STEP:.3g}",
+                TSTOP=f"{t_stop:.6e}", PFROM=f"{edges[0]:.6e}", PTO=f"{edges[-1]:.6e}")
 
 
 def measure_obuf(folder, plan, period, vdd):
@@ -123,7 +138,7 @@ def measure_obuf(folder, plan, period, vdd):
     return duty, delay, ring, frequency
 
 
-def measure_dcd(folder, vdd):
+def measure_dcd(folder, vdd, duties):
     data = wave.read_wrdata(folder / "outputs_dcd.dat", ["v(clk)", "v(out)", "v(xdcd.inp)", "v(xdcd.inn)"])
     (folder / "outputs_dcd.dat").unlink()
     t = data["time"]
@@ -133,12 +148,12 @@ def measure_dcd(folder, vdd):
         raise ValueError(f"{clk_rises.size} CLK rising edges for {len(CASES)} decisions")
     expected, got, ripples = [], [], []
     for edge, (sel, chop) in zip(clk_rises, CASES):
-        duty = DUTIES[sel % 2]
+        duty = duties[sel]
         expected.append(outputs.dcd_expected(duty, chop))
         got.append(outputs.level(t, data["v(out)"], vdd, edge + READ_AFTER))
         ripples.append(outputs.ripple_pp(t, data["v(xdcd.inp)"], edge - 4.5e-9, edge - 0.5e-9))
         difference = np.interp(edge, t, data["v(xdcd.inp)"] - data["v(xdcd.inn)"])
-        print(f"# dcd sel {sel} chop {chop} duty {duty * 100:g} %: inp-inn {difference * 1e3:+.2f} mV, "
+        print(f"# dcd sel {sel} chop {chop} duty {duty * 100:.2f} %: inp-inn {difference * 1e3:+.2f} mV, "
               f"out {got[-1]} (want {expected[-1]})")
     return expected, got, ripples
 
@@ -155,8 +170,8 @@ def main():
         if isinstance(code, dv.Unreachable):
             raise ValueError(f"no ring code near 4 GHz: {code}")
         period = 1.0 / code[3]
-        text, plan = obuf_deck(code[:3], period, vdd, STEP)
-        log = spice.run(text, folder, "outputs_obuf")
+        plan = segments(period)
+        log = spice.run(obuf_deck(code[:3], period, vdd, STEP, plan), folder, "outputs_obuf")
         supply = spice.measures(log)["iob"]
         duty, delay, ring, frequency = measure_obuf(folder, plan, period, vdd)
         print(f"# ring R{code[0]} C{code[1]} F{code[2]} at {frequency / 1e9:.3f} GHz, P0 duty {ring * 100:.2f} %")
@@ -172,9 +187,16 @@ def main():
         if not outputs.monotonic_falling(duties):
             print("# obuf: duty is not monotonic in T")
 
-        expected, got, ripples = [], [], []
-        log_dcd = spice.run(dcd_deck(vdd), folder, "outputs_dcd")
-        expected, got, ripples = measure_dcd(folder, vdd)
+        low = outputs.trim_for(duties, MID, duty[0], DUTIES[0])
+        high = outputs.trim_for(duties, MID, duty[0], DUTIES[1])
+        cut, templates, spine_duties = spine(folder, code[:3], period, [low, high, low, high], vdd)
+        print(f"# spine at T = {low}, {high}, {low}, {high}: duty " + " ".join(f"{d * 100:.2f}" for d in spine_duties)
+              + f" %, ring period {cut * 1e12:.2f} ps")
+        for (_, name, _), d in zip(BUFFERS, spine_duties):
+            if abs(d - 0.5) < CLEAR:
+                raise ValueError(f"{name} at {d * 100:.2f} %: no trim code puts it {CLEAR * 100:g} % from 50 %")
+        log_dcd = spice.run(dcd_deck(vdd, cut, templates), folder, "outputs_dcd")
+        expected, got, ripples = measure_dcd(folder, vdd, spine_duties)
 
         spice.emit("ring_ghz", frequency / 1e9)
         spice.emit("ring_duty_pct", ring * 100)

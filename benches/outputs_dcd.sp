@@ -4,7 +4,9 @@
 VDDC vddc 0 {vdd}
 VDDB vddb 0 {vdd}
 
-* spine phases: 4 GHz, equal 20 ps edges, 50 ohm; ck0 and ck180 at @DLO@ %, ck90 and ck270 at @DHI@ %
+* spine phases
+* The buffers' own outputs on their spine, captured at the chosen trim codes on the ring, are replayed
+* onto the same 21 fF. 10 ohm keeps their voltage and still lets the mux's kickback reach the spine.
 @CLOCKS@
 
 @CONTROLS@
@@ -15,8 +17,8 @@ NLP lo out vddb vddb pmos_lvt l=20n nfin=2
 NLN lo out 0 0 nmos_lvt l=20n nfin=2
 
 * the filters start at their means, so the first decision needs no cold settling
-.ic v(xdcd.f1)=@VLO@ v(xdcd.inp)=@VLO@ v(xdcd.g1)=@VHALF@ v(xdcd.inn)=@VHALF@
-.option method=trap klu
+.ic v(xdcd.f1)=@VSTART@ v(xdcd.inp)=@VSTART@ v(xdcd.g1)=@VHALF@ v(xdcd.inn)=@VHALF@
+@OPTIONS@
 .control
 set wr_singlescale
 set wr_vecnames

@@ -36,13 +36,13 @@ Cw270 ck270 0 {1f*cscale*wire}
 Cs270 ck270 0 {20f*cscale*wire}
 
 .ic v(p0)=0 v(p4)=@VDD@
-.option method=gear klu
+@OPTIONS@
 .control
 set wr_singlescale
 set wr_vecnames
 tran @STEP@ @TSTOP@ 0 @STEP@ uic
 meas tran iob avg i(VDDO) from=@PFROM@ to=@PTO@
-wrdata outputs_obuf.dat v(p0) v(p2) v(p4) v(p6) v(ck0) v(ck90) v(ck180) v(ck270)
+wrdata @DATA@ v(p0) v(p2) v(p4) v(p6) v(ck0) v(ck90) v(ck180) v(ck270)
 echo AZQ_RUN_COMPLETE
 .endc
 .end

@@ -248,3 +248,101 @@ def test_ring_code_from_two_points():
     probed = {0: _linear(260e-12, 6e-12)[::2]}
     r, c, f, predicted = dv.ring_code(probed, 3.0e9, 0.03)
     assert (r, c) == (0, 12) and predicted == pytest.approx(3.0e9, rel=2e-4)
+
+
+def test_period_guess_covers_the_ring():
+    assert dv.period_guess(0, 31, 127) == pytest.approx(1.2e-9)
+    assert dv.period_guess(2, 31, 127) == pytest.approx(1.2e-9 / 1.69)
+    assert dv.period_guess(2, 0, 0) == pytest.approx(1.2e-9 / 1.69 / 1.8)
+    # every range end measured at tt (1.585-8.763 GHz) lies inside its guess
+    measured = {(0, 31, 127): 1.585e9, (0, 0, 0): 3.465e9, (3, 31, 127): 4.088e9, (3, 0, 0): 8.763e9}
+    for code, hz in measured.items():
+        assert dv.period_guess(*code) > 1 / hz
+
+
+def _sine(period, cycles=4, step=1e-12, vdd=0.7, drift=0.0):
+    t = np.arange(0, cycles * period, step)
+    phase = 2 * np.pi * t / period * (1 + drift * t / t[-1])
+    return t, vdd / 2 * (1 - np.cos(phase))
+
+
+def test_simplify_keeps_the_shape():
+    t, v = _sine(250e-12)
+    k = dv.simplify(t, v, 1e-3)
+    assert k[0] == 0 and k[-1] == t.size - 1
+    assert k.size < t.size / 4
+    assert np.max(np.abs(np.interp(t, t[k], v[k]) - v)) <= 1e-3 + 1e-12
+    assert dv.simplify(t, v, 1e-4).size > k.size
+    with pytest.raises(ValueError):
+        dv.simplify(t[::-1], v)
+
+
+def test_one_period_known():
+    t, v = _sine(250e-12)
+    period, ((times, volts), (times2, volts2)) = dv.one_period(t, v, [v, 0.7 - v], 0.7, 0, t[-1])
+    assert period == pytest.approx(250e-12, rel=1e-4)
+    assert times[0] == 0 and times[-1] == pytest.approx(period)
+    assert volts[0] == pytest.approx(0.35, abs=1e-3) and volts[-1] == volts[0]
+    assert np.interp(period / 4, times, volts) == pytest.approx(0.7, abs=2e-3)
+    assert np.interp(period / 4, times2, volts2) == pytest.approx(0.0, abs=2e-3)   # the inverted wave
+    with pytest.raises(ValueError):
+        dv.one_period(t, v, [v], 0.7, 0, 1.5 * 250e-12)                             # not two periods
+
+
+def test_one_period_refuses_an_unsettled_ring():
+    t, v = _sine(250e-12, cycles=6, drift=0.1)
+    with pytest.raises(ValueError):
+        dv.one_period(t, v, [v], 0.7, 0, t[-1])
+
+
+def _evaluate(expression, times):
+    """Value of a B source's expression at each time, with ngspice's u() (0 at and below 0)."""
+    namespace = {"cos": np.cos, "sin": np.sin, "u": lambda x: np.where(x > 0, 1.0, 0.0)}
+    return np.array([eval(expression, namespace | {"time": t}) for t in times])  # noqa: S307
+
+
+def test_harmonics_follow_a_ring_like_wave():
+    period = 250e-12
+    t = np.linspace(0, period, 501)
+    shaped = 0.35 + 0.45 * np.tanh(2.5 * np.sin(2 * np.pi * t / period))  # flat tops, steep edges
+    template = (t, shaped)
+    coefficients = dv.harmonics(template, period, 1e-3)
+    assert 3 < coefficients.size < 40
+    expression = dv.fourier_text(coefficients, period, 1e-9)
+    times = 1e-9 + np.linspace(0, 3 * period, 61)
+    assert np.max(np.abs(_evaluate(expression, times) - np.interp((times - 1e-9) % period, *template))) < 2e-3
+    with pytest.raises(ValueError):
+        dv.harmonics(template, period, 1e-9, most=5)
+
+
+def test_fourier_text_known_sine():
+    period = 250e-12
+    t = np.linspace(0, period, 201)
+    template = (t, 0.35 + 0.3 * np.sin(2 * np.pi * t / period))
+    coefficients = dv.harmonics(template, period, 1e-4)
+    assert coefficients.size == 2
+    expression = dv.fourier_text(coefficients, period, 0.0)
+    assert _evaluate(expression, [period / 4, 3 * period / 4]) == pytest.approx([0.65, 0.05], abs=1e-4)
+
+
+def test_fourier_source_switches_pieces():
+    period = 250e-12
+    t = np.linspace(0, period, 201)
+    low = dv.harmonics((t, 0.2 + 0.0 * t), period)
+    high = dv.harmonics((t, 0.5 + 0.0 * t), period)
+    lines = dv.fourier_source("in", [(0.0, 1e-9, low, period), (1e-9, 3e-9, high, period)])
+    assert lines[0] == "Bin in_s 0 V="
+    expression = "".join(line[2:] for line in lines[1:])
+    assert _evaluate(expression, [0.0, 0.5e-9, 2e-9, 5e-9]) == pytest.approx([0.2, 0.2, 0.5, 0.5], abs=1e-9)
+    with pytest.raises(ValueError):
+        dv.fourier_source("in", [(0.0, 1e-9, low, period), (1.5e-9, 3e-9, high, period)])
+
+
+def test_lay_out_known():
+    segments = dv.lay_out([(1, 31, 127), (1, 0, 0), (2, 31, 127)], lambda r, c, f: 200e-12 if c else 100e-12,
+                          0.5, 1.4, 0.5e-9, t_start=0.0)
+    assert [s.t0 for s in segments] == pytest.approx([0.0, 0.88e-9, 1.07e-9])
+    assert [s.settle for s in segments] == pytest.approx([0.6e-9, 0.05e-9, 0.6e-9])
+    assert segments[-1].t1 == pytest.approx(1.07e-9 + 0.6e-9 + 0.28e-9)
+    with pytest.raises(ValueError):
+        dv.lay_out([(0, 31, 127)], lambda *_: 0.0, 0.5, 1.4, 0.5e-9)

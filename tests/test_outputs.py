@@ -85,3 +85,23 @@ def test_stitch_refuses_garbled():
         outputs.stitch([([0, 1], [0.6, np.nan])])
     with pytest.raises(ValueError):
         outputs.stitch([])
+
+
+def test_trim_for_known_and_both_orders():
+    table = [0.58 - 0.004 * c for c in range(32)]            # falls 0.4 % a code; 0.516 at mid code
+    assert outputs.trim_for(table, 16, [0.49, 0.49], 0.48) == 18
+    assert outputs.trim_for(table, 16, [0.49, 0.49], 0.52) == 8
+    # the phases' own mid duties set the scale, in either order
+    assert outputs.trim_for(table, 16, [0.50, 0.48], 0.48) == outputs.trim_for(table, 16, [0.48, 0.50], 0.48)
+    with pytest.raises(ValueError):
+        outputs.trim_for(table, 40, [0.49], 0.48)
+    with pytest.raises(ValueError):
+        outputs.trim_for([0.5, float("nan")], 0, [0.49], 0.48)
+
+
+def test_mean_level_known():
+    period = 250e-12
+    square = ([0.0, 1e-12, 119e-12, 121e-12, 249e-12, period], [0.0, 0.7, 0.7, 0.0, 0.0, 0.0])
+    assert outputs.mean_level(square, period) == pytest.approx(0.7 * 119.5 / 250, rel=1e-4)
+    with pytest.raises(ValueError):
+        outputs.mean_level(square, 2 * period)

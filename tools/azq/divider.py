@@ -176,17 +176,24 @@ def held_lines(name, levels, vdd):
 
 ENDS = [(31, 127), (0, 0)]
 SLOWEST = 1.2e-9         # longest period a code may have at a crossing: at ss, -40 C a window of 0.5 ns missed the fastest code's period
+RANGE_RATIO = 1.3        # slow ends of adjacent ranges measured 1.36-1.38 apart at tt and ff
+SPAN_RATIO = 1.8         # fastest over slowest code of one range measured 2.05-2.19
+STEP = 2e-12
+# The default abstol of 1 pA stopped ff runs on the branch-current test of ideal sources at tiny steps.
+OPTIONS = ".option method=gear klu abstol=1e-9 chgtol=1e-15"
+SETTLED = 0.01           # a captured period must agree with the one before it
+TOLERANCE = 1e-3         # largest error (V) of a replayed waveform against its capture
 
 
-def probe_ring(folder, name, ranges, codes, vdd, step=2e-12):
-    """Held codes on the transistor ring at the corner, its phases loaded as in the loop top:
-    {r: [(c, f, Hz), ...]}."""
-    kept = dco.SETTLE, dco.WINDOW, dco.RANGE_SETTLE
-    dco.SETTLE, dco.WINDOW, dco.RANGE_SETTLE = 0.5, 1.4, 0.5e-9
-    try:
-        segments = dco.lay_out([(r, c, f, 0) for r in ranges for c, f in codes], lambda r, c, f: SLOWEST, 0.4e-9)
-    finally:
-        dco.SETTLE, dco.WINDOW, dco.RANGE_SETTLE = kept
+def period_guess(r, c, f):
+    """A period no shorter than the ring's at code (r, c, f) at any corner or crossing (s)."""
+    slow = SLOWEST / RANGE_RATIO ** r
+    return slow / SPAN_RATIO if load(c, f) == 0 else slow
+
+
+def held_run(folder, name, segments, vdd, write, step=STEP):
+    """The transistor ring holding each segment's code, its phases loaded as in the loop top (1 fF of
+    wire each, a standard input stage on P0, P1, P2, P4 and P6). Returns the waveforms asked for."""
     lines = [f"* {name}: held ring codes", spice.deck_head("x").split("\n", 1)[1],
              "Vdco vdco 0 {vdd}", "Vbench vbench 0 {vdd}"]
     for pin in dco.PINS:
@@ -201,12 +208,35 @@ def probe_ring(folder, name, ranges, codes, vdd, step=2e-12):
     for k in (0, 1, 2, 4, 6):
         lines += [f"Nl{k}n o{k} p{k} 0 0 nmos_lvt l=20n nfin=2", f"Nl{k}p o{k} p{k} vbench vbench pmos_lvt l=20n nfin=2",
                   f"Cwo{k} o{k} 0 {{0.15f*cscale*wire}}"]
-    lines += [f".ic v(p0)=0 v(p4)={vdd:.6g}", ".option method=gear klu", ".control", "set wr_singlescale",
+    vectors = [f"v({node})" for node in write]
+    lines += [f".ic v(p0)=0 v(p4)={vdd:.6g}", OPTIONS, ".control", "set wr_singlescale",
               "set wr_vecnames", f"tran {step:.3g} {segments[-1].t1:.6e} 0 {step:.3g} uic",
-              f"wrdata {name}.dat v(p0) v(p2) v(p4) v(p6)", "echo AZQ_RUN_COMPLETE", ".endc", ".end"]
+              f"wrdata {name}.dat {' '.join(vectors)}", "echo AZQ_RUN_COMPLETE", ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", folder, name)
-    data = wave.read_wrdata(Path(folder) / f"{name}.dat", ["v(p0)", "v(p2)", "v(p4)", "v(p6)"])
+    data = wave.read_wrdata(Path(folder) / f"{name}.dat", vectors)
     (Path(folder) / f"{name}.dat").unlink()
+    return data
+
+
+def lay_out(codes, guess, settle, window, range_settle, t_start=0.4e-9):
+    """Held codes back to back from t_start: each waits settle and then window of its guessed period,
+    and range_settle more (s) at the first code and wherever the range changes."""
+    segments, t, last = [], t_start, None
+    for r, c, f in codes:
+        period = guess(r, c, f)
+        if not period > 0:
+            raise ValueError(f"no period guess for R={r} C={c} F={f}")
+        wait = settle * period + (range_settle if r != last else 0.0)
+        last = r
+        segments.append(dco.Segment(r=r, c=c, f=f, up=0, t0=t, t1=t + wait + window * period, settle=wait))
+        t = segments[-1].t1
+    return segments
+
+
+def probe_ring(folder, name, ranges, codes, vdd, step=STEP):
+    """Held codes on the transistor ring at the corner: {r: [(c, f, Hz), ...]}."""
+    segments = lay_out([(r, c, f) for r in ranges for c, f in codes], period_guess, 0.5, 1.4, 0.5e-9)
+    data = held_run(folder, name, segments, vdd, ["p0", "p2", "p4", "p6"], step)
     periods = dco.segment_periods(data["time"], [data[f"v(p{k})"] for k in (0, 2, 4, 6)], segments, vdd)
     return {r: [(s.c, s.f, 1.0 / T) for s, T in zip(segments, periods) if s.r == r] for r in ranges}
 
@@ -222,3 +252,95 @@ def find_codes(folder, name, targets, near, vdd):
         except Unreachable as why:
             found[target] = why
     return probed, found
+
+
+def simplify(t, v, tolerance=TOLERANCE):
+    """Indices of the fewest samples whose straight lines stay within tolerance of (t, v)
+    (Ramer-Douglas-Peucker). The first and last samples are always kept."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.shape != v.shape or t.size < 2 or np.any(np.diff(t) <= 0):
+        raise ValueError("simplify needs increasing times and equal arrays of two or more points")
+    keep = np.zeros(t.size, bool)
+    keep[[0, -1]] = True
+    stack = [(0, t.size - 1)]
+    while stack:
+        a, b = stack.pop()
+        if b - a < 2:
+            continue
+        line = v[a] + (v[b] - v[a]) * (t[a + 1:b] - t[a]) / (t[b] - t[a])
+        error = np.abs(v[a + 1:b] - line)
+        k = int(np.argmax(error))
+        if error[k] > tolerance:
+            keep[a + 1 + k] = True
+            stack += [(a, a + 1 + k), (a + 1 + k, b)]
+    return np.nonzero(keep)[0]
+
+
+def one_period(t, reference, waves, vdd, t_from, t_to, tolerance=TOLERANCE):
+    """The last full period of reference (rising at vdd/2 to rising) inside [t_from, t_to], and the
+    same span of every wave in waves: (period, [(times from the period's start, volts), ...]).
+
+    Each wave is closed on its own first value, so that it repeats without a step. The period before
+    must agree within SETTLED, or the ring had not settled."""
+    t, reference = np.asarray(t, float), np.asarray(reference, float)
+    rises = wave.crossings(t, reference, vdd / 2, "rise")
+    rises = rises[(rises >= t_from) & (rises <= t_to)]
+    if rises.size < 3:
+        raise ValueError(f"fewer than two full periods between {t_from:.4g} and {t_to:.4g} s")
+    a, b = rises[-2], rises[-1]
+    period = b - a
+    if abs(period / (a - rises[-3]) - 1) > SETTLED:
+        raise ValueError(f"the period at {a:.4g} s differs from the one before by more than {SETTLED * 100:g} %")
+    inside = (t > a) & (t < b)
+    out = []
+    for v in waves:
+        v = np.asarray(v, float)
+        start = float(np.interp(a, t, v))
+        times = np.concatenate(([0.0], t[inside] - a, [period]))
+        volts = np.concatenate(([start], v[inside], [start]))
+        if times[-2] >= period:
+            times, volts = np.delete(times, -2), np.delete(volts, -2)
+        k = simplify(times, volts, tolerance)
+        out.append((times[k], volts[k]))
+    return period, out
+
+
+def harmonics(template, period, tolerance=TOLERANCE, most=120, points=1024):
+    """Fourier coefficients c0..cK (complex, v = c0 + sum 2 Re(ck exp(j k w t))) of a one-period template,
+    with the fewest harmonics whose sum stays within tolerance of it."""
+    times, volts = (np.asarray(x, float) for x in template)
+    if times.size < 2 or times[0] != 0.0 or abs(times[-1] - period) > 1e-6 * period or np.any(np.diff(times) <= 0):
+        raise ValueError("a template spans exactly one period from 0 with increasing times")
+    grid = np.arange(points) * period / points
+    sampled = np.interp(grid, times, volts)
+    spectrum = np.fft.rfft(sampled) / points
+    for count in range(1, min(most, points // 2 - 1) + 1):
+        kept = spectrum.copy()
+        kept[count + 1:] = 0
+        if np.max(np.abs(np.fft.irfft(kept * points, points) - sampled)) <= tolerance:
+            return spectrum[:count + 1]
+    raise ValueError(f"{most} harmonics do not follow the template within {tolerance * 1e3:g} mV")
+
+
+def fourier_text(coefficients, period, t0):
+    """The periodic wave of harmonics() as an expression of time for a B source, phase 0 at t0."""
+    w = 2 * np.pi / period
+    terms = [f"{coefficients[0].real:.7g}"]
+    for k, c in enumerate(coefficients[1:], 1):
+        phase = f"{k * w:.10g}*(time-{t0:.10e})"
+        terms.append(f"{2 * c.real:+.7g}*cos({phase}){-2 * c.imag:+.7g}*sin({phase})")
+    return "".join(terms)
+
+
+def fourier_source(name, pieces):
+    """A B source on net name_s from periodic pieces [(t_from, t_to, coefficients, period)] back to back,
+    each with its phase 0 at t_from. The first holds from time 0 and the last to the end. It sets no
+    breakpoints, where a PWL of every sample cut the step at each one."""
+    lines = [f"B{name} {name}_s 0 V="]
+    for k, (t_from, t_to, coefficients, period) in enumerate(pieces):
+        if not t_to > t_from or (k and abs(t_from - pieces[k - 1][1]) > 1e-15):
+            raise ValueError(f"{name}: piece {k} is empty or does not start where the one before ends")
+        on = f"u(time-{t_from:.10e})" if k else "1"
+        window = f"({on}-u(time-{t_to:.10e}))" if k + 1 < len(pieces) else on
+        lines.append(f"+ {'+' if k else ''}{window}*({fourier_text(coefficients, period, t_from)})")
+    return lines

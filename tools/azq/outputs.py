@@ -109,3 +109,23 @@ def stitch(parts):
             shift = table[codes[0]] - values[0]
         table.update({c: v + shift for c, v in zip(codes, values)})
     return np.array([table[c] for c in sorted(table)])
+
+
+def trim_for(duties, mid, mid_duties, target):
+    """The trim code whose duty lies nearest target: the code table (one buffer's scale, in code order)
+    moved onto the mean of the phases' own duties at mid code."""
+    duties, mid_duties = np.asarray(duties, float), np.asarray(mid_duties, float)
+    if duties.size < 2 or mid_duties.size == 0 or not (np.all(np.isfinite(duties)) and np.all(np.isfinite(mid_duties))):
+        raise ValueError("trim_for needs finite duties by code and at mid code")
+    if not 0 <= mid < duties.size:
+        raise ValueError(f"mid code {mid} is outside the table")
+    predicted = duties - duties[mid] + mid_duties.mean()
+    return int(np.argmin(np.abs(predicted - target)))
+
+
+def mean_level(template, period):
+    """Mean voltage of one period given as (times from 0 to period, volts)."""
+    times, volts = (np.asarray(x, float) for x in template)
+    if times.size < 2 or times[0] != 0.0 or abs(times[-1] - period) > 1e-6 * period or np.any(np.diff(times) <= 0):
+        raise ValueError("a template spans exactly one period from 0 with increasing times")
+    return float(np.trapezoid(volts, times) / period)
