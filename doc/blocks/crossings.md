@@ -15,7 +15,9 @@ parameter of the corner, so the passives crossings need no other tool.
 | ff_passives_high | ff | -40 C | 0.735 V | 1.2 | `--corner ff --at rscale=1.2 --at cscale=1.2` |
 
 Each run is `signoff sim -j 1 signoff/azorq.toml BENCH` with those options, where BENCH is dco, divider,
-frontend or outputs. Every figure below is from the schematic.
+frontend or outputs. Every figure below is from the schematic. The outputs and divider runs below were
+made with those benches as they stood before they replayed the ring's measured waveforms and took
+abstol 1e-9, and they have not been repeated since.
 
 ## frontend
 
@@ -75,8 +77,9 @@ the corners. The two passives crossings of the divider were run afterwards with 
 build/crossings/divider-ss_passives_low.log build/crossings/divider-ff_passives_high.log`. At
 ss_passives_low the divider counted right in all 8 cases that the ring reaches (1.0 GHz again lies
 below its slowest code). At ff_passives_high the ring-and-divider transient stopped with "Timestep
-too small" after 6.7 minutes, as the divider bench does at ff in CI, so that crossing has no figure;
-it is covered by the pending row of divider_counts at ff.
+too small" after 6.7 minutes, as the divider bench then did at ff, so that crossing has no figure.
+The stop lay in the divider's own flops at -40 C, which the replayed bench
+now runs at a 1.5 ps step (Design failures, "The divider bench stopped at ff in the divider's own flops").
 
 ## dco
 

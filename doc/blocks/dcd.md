@@ -20,24 +20,38 @@ comparator's offset.
 
 ## Figures
 
-Schematic, bench outputs: `signoff sim signoff/azorq.toml outputs --corner C`. Four 4 GHz test clocks
-in quadrature with equal 20 ps edges through 50 ohm, CK0 and CK180 at 48 %, CK90 and CK270 at 52 %. The
-filters start at their means and four decisions follow, 10 ns after the start and then one a CLK
-cycle: (SEL, CHOP) = (0, 0), (1, 0), (2, 1), (3, 1). CLK, SEL and CHOP each come through two inverters.
+Schematic, bench outputs: `signoff sim signoff/azorq.toml outputs --corner C`. The detector's spine is
+driven by the four output buffers on the transistor ring near 4.0 GHz. After the buffers' trim sweep
+(see the obuf note), the bench picks the trim code whose duty lies nearest 48 % and the one nearest
+52 %, and runs the ring again with CK0 and CK180 at the first and CK90 and CK270 at the second, each
+buffer into 1 fF of wire and 20 fF of spine. One settled ring period of the four spine phases is kept,
+cut at the same times, and replayed onto the same 21 fF of each phase through 10 ohm by B sources that
+sum the period's harmonics. The harmonics follow each phase within 5 mV, and its mean, which the
+detector reads, is kept exactly. The filters start at their means and four decisions follow, 10 ns
+after the start and then one a CLK cycle: (SEL, CHOP) = (0, 0), (1, 0), (2, 1), (3, 1). CLK, SEL and
+CHOP each come through two inverters. The right decision is taken from each phase's crossing duty as
+measured on the buffers' run, and a phase that no trim code puts at least 1 % away from 50 % fails the
+bench.
 
-| figure | tt | row |
-|---|---|---|
-| dcd_wrong (of four decisions) | 0 | 0 |
-| dcd_ripple_mv (comparator input, peak to peak, trend removed) | 0.148 | at most 0.5 |
-| dcd_power_uw | 1.28 | |
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| trim codes (CK0 and CK180, CK90 and CK270) | 22, 7 | 17, 10 | 31, 4 | |
+| crossing duty of the four spine phases (%) | 47.94, 52.23, 47.94, 52.23 | 47.93, 51.66, 47.94, 51.68 | 48.23, 52.19, 48.22, 52.20 | |
+| comparator input difference at the four decisions (mV) | -14.61, +17.95, -14.97, +17.83 | -13.49, +9.87, -12.98, +9.87 | -14.11, +20.22, -15.14, +20.70 | |
+| dcd_wrong (of four decisions) | 0 | 0 | 0 | 0 |
+| dcd_ripple_mv (comparator input, peak to peak, trend removed) | 0.142 | 0.057 | 0.381 | at most 0.5 |
+| dcd_power_uw | 1.28 | 1.04 | 1.74 | |
 
-The comparator's input difference at the four decisions was -13.8, +12.0, -14.6 and +11.8 mV at tt
-(ideally -14.0 and +14.0 mV). The ss and ff corners were not run here; the crossings note has the runs
-near them.
+The runs are build/try/blocks2-9 (tt), blocks2-11 (ss) and blocks2-13 (ff), each the whole outputs
+bench. The input difference differs from what the crossing duty gives (duty less 50 %, times VDD) by
+-0.20 to +0.62 % of duty over the three corners. That includes the buffers' unequal edges and the
+filter's residual from the phase read before. The deck runs under gear with abstol 1e-9 and chgtol
+1e-15 at a largest step of 2 ps at every corner. Its figures cannot be set against the earlier bench's
+ideal 48 and 52 % clocks (0.148 mV of ripple at tt), since the drive itself changed.
 
 ## Open
 
-The detector's inputs in this bench are ideal-edge test clocks through 50 ohm rather than the buffers'
-own edges; its error against the crossing duty of the real buffer edges belongs to the duty bench. After
-a duty step the filter leaves about 2 % (tt) to 7 % (ss) of the step at the next CLK edge, so the SAR
-should allow two CLK cycles a bit. Mismatch is not run here.
+The detector reads the mean voltage, so the buffers' unequal edges move its balance against the
+crossing duty (up to 0.62 % of duty above). Its budget under mismatch belongs to the duty bench, which
+is not built. After a duty step the filter leaves about 2 % (tt) to 7 % (ss) of the step at the next
+CLK edge, so the SAR should allow two CLK cycles a bit. Mismatch is not run here.

@@ -40,14 +40,26 @@ output holds A = B = E = 0.
 ## Bench
 
 Schematic, bench divider: `signoff sim signoff/azorq.toml divider --corner C`. The divider is driven by
-the transistor DCO, its phases loaded as in the loop top (1 fF of wire each, the buffers' input stages on
-P0, P2, P4 and P6, the divider on P1). A first short run probes the ring at both ends of every range,
-and each case takes the code nearest its frequency from the line of period against load, preferring a
-code near mid-scale as the estimator does. The cases then run back to back in one transient: each sets
-its code, M and CNT under reset, and after release one full period of DIV and of DIVR is counted in IN
-falling edges. A case is wrong if a count differs from M (16 when counting, 4 for DIV4), if DIVRB misses
-a DIVR edge, or if the retimed delay spreads by more than 3 ps. A case whose frequency the ring cannot
-reach within 3 % in any range is reported as failed and not run, and the cases row then fails.
+the transistor DCO's own P1 waveform at the corner, in three runs of one bench.
+
+1. Probe. The ring holds both ends of every range in one short run, its phases loaded as in the loop
+   top (1 fF of wire each, a standard input stage on P0, P1, P2, P4 and P6). Each case takes the code
+   nearest its frequency from the line of period against load, preferring a code near mid-scale as the
+   estimator does.
+2. Capture. The ring holds every case's code in turn under the same loads, and one settled period of
+   P1 is kept for each case. A period that differs from the one before it by more than 1 % fails the
+   bench, since the banks had not settled.
+3. Count. The cases run back to back in one transient of the divider alone, with IN driven through
+   10 ohm and 1 fF of wire by a B source that sums the captured period's harmonics (within 1 mV of
+   the capture). Each case sets M and CNT under reset, and after release one full period of DIV and
+   of DIVR is counted in IN falling edges.
+
+P1 is captured under the same input stage and wire that IN has in the third run, so the replay keeps
+the ring's swing and edges at that code. The ring's source impedance is not modelled beyond the
+10 ohm, which matters only for the divider's kickback on IN through its input stage. A case is wrong if
+a count differs from M (16 when counting, 4 for DIV4), if DIVRB misses a DIVR edge, or if the retimed
+delay spreads by more than 3 ps. A case whose frequency the ring cannot reach within 3 % in any range
+is reported as failed and not run, and the cases row then fails.
 
 | case | frequency | mode |
 |---|---|---|
@@ -55,34 +67,47 @@ reach within 3 % in any range is reported as failed and not run, and the cases r
 | cnt_1g0 | 1.0 GHz | counting, M = 16 |
 | cnt_5g5 | 5.5 GHz | counting, M = 16 |
 
+Every deck of the bench runs with abstol 1e-9 and chgtol 1e-15 under gear at every corner. The ring's
+runs take a largest step of 2 ps and the divider's run 1.5 ps, because 2 ps stopped the divider at ff
+(-40 C) with "Timestep too small" whether or not the ring was in the deck.
+
 ## Figures
 
-Schematic, bench divider at tt, `signoff sim signoff/azorq.toml divider --corner tt`. The probe found
-the ring between 1.585 GHz (R0, C31, F127) and 8.774 GHz (R3, C0, F0).
+Schematic, bench divider, `signoff sim signoff/azorq.toml divider --corner C` (runs build/try/blocks2-10
+at tt, blocks2-12 at ss and blocks2-14 at ff). Each case's ring code and the frequency it ran at:
 
-| case | ring code | ring frequency | counts DIV / DIVR | first DIV / DIVR after reset (IN cycles) | margin R1 / R2 | DIVR duty |
-|---|---|---|---|---|---|---|
-| m12 | R1 C15 F111 | 3.005 GHz | 12 / 12 | 5 / 6 | 288.6 / 135.0 ps | 33.3 % |
-| m13 | R1 C12 F74 | 3.255 GHz | 13 / 13 | 5 / 6 | 263.1 / 122.1 ps | 38.5 % |
-| m14 | R1 C9 F93 | 3.506 GHz | 14 / 14 | 5 / 6 | 241.0 / 111.1 ps | 42.9 % |
-| m15 | R2 C20 F26 | 3.759 GHz | 15 / 15 | 5 / 6 | 221.7 / 101.4 ps | 46.7 % |
-| m16 | R2 C17 F28 | 4.012 GHz | 16 / 16 | 1 / 2 | 175.0 / 92.8 ps | 50.0 % |
-| m17 | R2 C14 F73 | 4.265 GHz | 17 / 17 | 1 / 2 | 159.7 / 85.3 ps | 47.1 % |
-| m18 | R2 C12 F32 | 4.516 GHz | 18 / 18 | 1 / 2 | 146.8 / 78.8 ps | 44.4 % |
-| cnt_5g5 | R3 C16 F78 | 5.530 GHz | 16 / 16, DIV4 4 | 1 / 2 | 106.2 / 58.4 ps | 50.0 % |
-| cnt_1g0 | none | | not run | | | |
+| case | tt | ss | ff |
+|---|---|---|---|
+| m12 | R1 C15 F110, 3.006 GHz | R3 C20 F120, 3.011 GHz | R0 C25 F123, 3.001 GHz |
+| m13 | R1 C12 F72, 3.257 GHz | R3 C17 F50, 3.265 GHz | R0 C21 F80, 3.253 GHz |
+| m14 | R1 C9 F91, 3.508 GHz | R3 C14 F43, 3.520 GHz | R0 C17 F113, 3.503 GHz |
+| m15 | R2 C20 F26, 3.760 GHz | R3 C11 F84, 3.772 GHz | R0 C14 F84, 3.755 GHz |
+| m16 | R2 C17 F28, 4.013 GHz | R3 C9 F45, 4.022 GHz | R0 C11 F105, 4.005 GHz |
+| m17 | R2 C14 F73, 4.267 GHz | R3 C7 F39, 4.272 GHz | R0 C9 F45, 4.255 GHz |
+| m18 | R2 C12 F32, 4.517 GHz | R3 C5 F60, 4.519 GHz | R1 C21 F30, 4.507 GHz |
+| cnt_5g5 | R3 C16 F78, 5.530 GHz | R3 C0 F0, 5.451 GHz | R1 C11 F91, 5.514 GHz |
+| cnt_1g0 | not run (ring 1.585-8.777 GHz) | R0 C28 F32, 1.000 GHz | not run (ring 2.711-13.915 GHz) |
 
-| figure | tt | row |
-|---|---|---|
-| wrong_counts | 0 | 0 (divider_counts) |
-| cases (run within 3 % of their frequency) | 8 | at least 9 (divider_cases) |
-| retime_margin_ps (least over M = 12..18) | 78.8 | |
-| delay_ps (IN rising to DIVR rising, M = 16) | 49.8 | |
-| power_mw (M = 16, the divider's own supply) | 0.0118 | |
-| minutes (one core, loaded machine) | 16.9 | |
+Every case that ran counted M (16 and DIV4 4 when counting) on both DIV and DIVR, with DIVRB falling
+with every DIVR rise (2.3 ps before it at tt, 3.5 ps at ss, 1.6 ps at ff). The first DIV and DIVR
+edges come 5 and 6 IN cycles after release with three cells and 1 and 2 with four.
 
-DIVRB falls 2.4 ps before DIVR rises at every M. The ring cannot reach 1.0 GHz in any range, so the
-counting case at 1.0 GHz fails at every corner and the cases row stays open. The bench takes about four
-times the plan's 4 minutes, because the ring of 556 devices and the divider run together for about
-60 ns at a 2 ps step (3 and 4 ps stopped with "Timestep too small" at the ring's control inputs). The
-ss and ff corners were not run here; the crossings note lists the runs near them.
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| wrong_counts | 0 | 0 | 0 | 0 (divider_counts) |
+| cases (run within 3 % of their frequency) | 8 | 9 | 8 | at least 9 (divider_cases) |
+| retime_margin_ps (least over M = 12..18, R2 at M = 18) | 78.9 | 66.4 | 87.1 | |
+| R2 margin counting at 5.5 GHz (ps) | 58.5 | 47.2 | 66.8 | |
+| delay_ps (IN rising to DIVR rising, M = 16) | 49.6 | 71.1 | 35.7 | |
+| divr_duty_min_pct (M = 12) | 33.3 | 33.3 | 33.3 | |
+| power_mw (M = 16, the divider's own supply) | 0.0117 | 0.0111 | 0.0133 | |
+| minutes (one core of a loaded machine) | 6.15 | 8.54 | 7.54 | |
+
+The ring cannot reach 1.0 GHz in any range at tt or ff, so the counting case at 1.0 GHz fails there and
+the cases row stays open. R1's least margin at M = 16 (112 ps at tt, 89 ps at ff) follows the phase of
+IN at the reset's release, which the replay sets differently from the earlier bench (155 ps at tt).
+Against that earlier bench (ring in the deck, default abstol, whole CI on a clean clone of commit
+7fe8dd1) the tt figures moved by at most 0.2 ps of delay and 0.2 ps of least margin, and the power
+by 0.2 %. The bench takes longer than the plan's 4 minutes. Its probe and capture runs of the ring take
+about 1.4 minutes each and the divider's own run, 63 ns at a 1.5 ps step (86 ns at ss with the 1.0 GHz
+case), the rest.

@@ -30,25 +30,29 @@ each and the divider's input stage on P1. All four buffers first sit at T = 16 (
 each phase), then each steps through one quarter of the codes, three ring cycles a code, and the four
 pieces are joined at their shared end codes so that every step between adjacent codes is one buffer's
 own. Duty is read at half swing over whole cycles, and the rising delay from the buffer's own ring node.
+Every deck of the bench runs with abstol 1e-9 and chgtol 1e-15 under gear at a largest step of 2 ps, at
+every corner.
 
-At tt the probe chose R2, C17, F28, and the ring ran at 4.012 GHz with 49.18 % duty on P0.
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| ring code and frequency | R2 C17 F28, 4.012 GHz | R3 C9 F45, 4.021 GHz | R0 C11 F105, 4.004 GHz | |
+| obuf_duty_t16_min_pct / obuf_duty_t16_max_pct | 48.96 / 48.96 | 48.25 / 48.27 | 49.33 / 49.37 | 47-53 |
+| obuf_duty_t0_pct / obuf_duty_t31_pct (CK0's scale) | 57.72 / 46.92 | 65.49 / 44.52 | 54.43 / 48.20 | |
+| obuf_trim_up_pct (T = 0 over T = 16) | 8.75 | 17.24 | 5.06 | at least 5 |
+| obuf_trim_down_pct (T = 16 over T = 31) | 2.06 | 3.73 | 1.18 | at least 5 |
+| obuf_lsb_pct (worst step, at T = 0..1) | 1.13 | 2.35 | 0.67 | at most 0.4 |
+| obuf_lsb16_pct (worst step next to T = 16) | 0.41 | 0.71 | 0.17 | |
+| obuf_rise_shift_ps (over all codes) | 0.80 | 9.18 | 0.44 | at most 0.5 |
+| obuf_delay_ps (ring node to OUT, rising, T = 16) | 40.0 | 59.3 | 27.5 | |
+| obuf_power_mw (one buffer, 4 GHz, 21 fF) | 0.058 | 0.059 | 0.058 | at most 0.7 at tt |
+| minutes (the whole bench, one core of a loaded machine) | 4.64 | 4.69 | 6.14 | |
 
-| figure | tt | row |
-|---|---|---|
-| obuf_duty_t16_min_pct / obuf_duty_t16_max_pct (four phases, T = 16) | 48.97 / 48.98 | 47-53 |
-| obuf_duty_t0_pct / obuf_duty_t31_pct (CK0's scale) | 57.73 / 46.90 | |
-| obuf_trim_up_pct (T = 0 over T = 16) | 8.76 | at least 5 |
-| obuf_trim_down_pct (T = 16 over T = 31) | 2.06 | at least 5 |
-| obuf_lsb_pct (worst step, at T = 0..1) | 1.13 | at most 0.4 |
-| obuf_lsb16_pct (worst step next to T = 16) | 0.42 | |
-| obuf_rise_shift_ps (over all codes) | 0.75 | at most 0.5 |
-| obuf_delay_ps (ring node to OUT, rising, T = 16) | 40.1 | |
-| obuf_power_mw (one buffer, 4 GHz, 21 fF) | 0.059 | at most 0.7 at tt |
-
-The rising delay is 39.4 ps at T = 0 and 40.1 ps from T = 7 to 19, so almost all of the shift lies in
-the four weakest codes. The ss and ff corners of this bench were not run here; the crossings note has
-the runs near them. The bench took 4.7 minutes at tt on one core of a loaded machine (probe 1.8, ring
-and buffers 1.6, detector 1.3), against the plan's 3.
+The runs are build/try/blocks2-9 (tt), blocks2-11 (ss) and blocks2-13 (ff). At tt the rising delay is
+39.3 ps at T = 0 and 40.0 ps from T = 7 to 19, and at ss 50.4 ps at T = 0 against 59.3 ps at mid code,
+so almost all of the shift lies in the weakest codes. Against the bench's earlier options (default
+abstol, trap in the detector's deck, whole CI on a clean clone of commit 7fe8dd1) the tt figures moved
+by at most 0.02 % of duty, 0.02 ps of rising shift and 0.06 ps of delay. The bench takes longer than the plan's
+3 minutes, because the probe alone (about 12 ns of the ring at a 2 ps step) takes 1.5 to 2.2 minutes.
 
 ## Unmet
 
