@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
-from azq import dco, spice, wave  # noqa: E402
+from azq import spice, wave  # noqa: E402
 from azq import divider as dv  # noqa: E402
 
 TEMPLATE = Path(__file__).with_name("divider.sp")
@@ -49,9 +49,8 @@ def schedule(runnable):
 def capture(folder, runnable, vdd):
     """Run the ring at every case's code with P1 under its real load, and keep one settled period of
     P1 for each: its swing and edges at the corner, replayed into the divider."""
-    segments = dv.lay_out([case["code"] for case in runnable],
-                           lambda r, c, f: 1.05 / min(case["f_code"] for case in runnable
-                                                      if case["code"] == (r, c, f)), 0.5, CAPTURE, 0.5e-9)
+    guesses = {case["code"]: 1.05 / case["f_code"] for case in runnable}
+    segments = dv.lay_out([case["code"] for case in runnable], lambda r, c, f: guesses[(r, c, f)], 0.5, CAPTURE, 0.5e-9)
     data = dv.held_run(folder, "divider_ring", segments, vdd, ["p1"])
     for case, segment in zip(runnable, segments):
         period, (template,) = dv.one_period(data["time"], data["v(p1)"], [data["v(p1)"]], vdd,

@@ -1,3 +1,4 @@
+import importlib.util
 from pathlib import Path
 
 import numpy as np
@@ -5,6 +6,7 @@ import pytest
 
 from azq import outputs, wave
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
 
@@ -105,3 +107,40 @@ def test_mean_level_known():
     assert outputs.mean_level(square, period) == pytest.approx(0.7 * 119.5 / 250, rel=1e-4)
     with pytest.raises(ValueError):
         outputs.mean_level(square, 2 * period)
+
+
+def _outputs_bench():
+    spec = importlib.util.spec_from_file_location("outputs_bench", ROOT / "benches" / "outputs.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def _write_dcd_run(folder, bench, levels, vdd=0.7):
+    t = np.arange(0, 120e-9, 0.05e-9)
+    edges = [bench.FIRST_DECISION + k * bench.CLK_PERIOD for k in range(4)]
+    clk = np.zeros_like(t)
+    out = np.zeros_like(t)
+    for edge, level in zip(edges, levels):
+        clk[(t >= edge) & (t < edge + bench.CLK_PERIOD / 2)] = vdd
+        out[t >= edge + 1e-9] = level * vdd
+    inp = 0.35 + 1e-4 * np.sin(2 * np.pi * t / 250e-12)
+    folder.mkdir(parents=True, exist_ok=True)
+    with (folder / "outputs_dcd.dat").open("w") as stream:
+        stream.write("time v(clk) v(out) v(xdcd.inp) v(xdcd.inn)\n")
+        np.savetxt(stream, np.column_stack([t, clk, out, inp, np.full_like(t, 0.35)]), fmt="%.6e")
+
+
+def test_measure_dcd_takes_the_measured_duties(tmp_path):
+    bench = _outputs_bench()
+    _write_dcd_run(tmp_path, bench, [0, 1, 1, 0])
+    expected, got, ripples = bench.measure_dcd(tmp_path, 0.7, [0.479, 0.522, 0.479, 0.522])
+    assert expected == [0, 1, 1, 0] and got == [0, 1, 1, 0]
+    assert outputs.count_wrong(expected, got) == 0
+    assert max(ripples) == pytest.approx(2e-4, rel=0.05)
+    # the same decisions on phases whose duties lie the other way are all wrong
+    _write_dcd_run(tmp_path, bench, [0, 1, 1, 0])
+    expected, got, _ = bench.measure_dcd(tmp_path, 0.7, [0.522, 0.479, 0.522, 0.479])
+    assert outputs.count_wrong(expected, got) == 4
+    with pytest.raises(ValueError):
+        bench.measure_dcd(tmp_path, 0.7, [0.48] * 4)                     # the file was read and removed

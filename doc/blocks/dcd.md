@@ -42,7 +42,7 @@ bench.
 | dcd_ripple_mv (comparator input, peak to peak, trend removed) | 0.142 | 0.057 | 0.381 | at most 0.5 |
 | dcd_power_uw | 1.28 | 1.04 | 1.74 | |
 
-The runs are build/try/blocks2-9 (tt), blocks2-11 (ss) and blocks2-13 (ff), each the whole outputs
+The runs are build/try/blocks2-15 (tt), blocks2-11 (ss) and blocks2-13 (ff), each the whole outputs
 bench. The input difference differs from what the crossing duty gives (duty less 50 %, times VDD) by
 -0.20 to +0.62 % of duty over the three corners. That includes the buffers' unequal edges and the
 filter's residual from the phase read before. The deck runs under gear with abstol 1e-9 and chgtol

@@ -45,9 +45,9 @@ every corner.
 | obuf_rise_shift_ps (over all codes) | 0.80 | 9.18 | 0.44 | at most 0.5 |
 | obuf_delay_ps (ring node to OUT, rising, T = 16) | 40.0 | 59.3 | 27.5 | |
 | obuf_power_mw (one buffer, 4 GHz, 21 fF) | 0.058 | 0.059 | 0.058 | at most 0.7 at tt |
-| minutes (the whole bench, one core of a loaded machine) | 4.64 | 4.69 | 6.14 | |
+| minutes (the whole bench, one core of a loaded machine) | 5.65 | 4.69 | 6.14 | |
 
-The runs are build/try/blocks2-9 (tt), blocks2-11 (ss) and blocks2-13 (ff). At tt the rising delay is
+The runs are build/try/blocks2-15 (tt), blocks2-11 (ss) and blocks2-13 (ff). At tt the rising delay is
 39.3 ps at T = 0 and 40.0 ps from T = 7 to 19, and at ss 50.4 ps at T = 0 against 59.3 ps at mid code,
 so almost all of the shift lies in the weakest codes. Against the bench's earlier options (default
 abstol, trap in the detector's deck, whole CI on a clean clone of commit 7fe8dd1) the tt figures moved
