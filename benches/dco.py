@@ -27,9 +27,10 @@ def ends_of_ranges(folder):
 
 def tables(ends, folder):
     """Band edges (F = 0 and F = 127, UP = 0) of every coarse code of every range, in one transient."""
-    codes = [(r, c, f, 0) for r in range(4) for c in range(32) for f in (0, 127)]
+    codes = [code for r in range(4) for code in dco.gray_sweep(r)]
     guesses = {r: dco.guess_from(ends[r]) for r in range(4)}
-    segs = dco.lay_out(codes, lambda r, c, f: guesses[r](r, c, f), 0.4e-9)
+    segs = dco.lay_out(codes, lambda r, c, f: guesses[r](r, c, f), 0.4e-9, settle=dco.TABLE_SETTLE,
+                       off_settle=dco.OFF_SETTLE)
     segs, _ = dco.simulate(segs, "dco_table", folder)
     found = {(s.r, s.c, s.f): s.freq for s in segs}
     f0 = {r: [found[r, c, 0] for c in range(32)] for r in range(4)}

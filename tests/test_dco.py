@@ -206,6 +206,7 @@ def test_deck_readers(monkeypatch, tmp_path):
     assert text.count(" obuf\n") == 4 and "Xob0 vdd 0 P0 0 0 0 0 vdd CK0 obuf" in text
     assert "CsCK270 CK270 0 {20f*cscale*wire}" in text and "v(CK90)" in text
     assert text.count("Nl1n o1 P1") == 1 and "Nl0n" not in text
+    assert ".option abstol=1e-9 chgtol=1e-15\n.option method=trap\n.tran 2p " in text
     plain = dco.deck(segs, 0.7, segs[-1].t1, "x.dat")
     assert " obuf\n" not in plain and plain.count("nmos_lvt l=20n nfin=2\n") >= 5
     with pytest.raises(ValueError):
@@ -249,3 +250,32 @@ def test_eight_phases_fill_a_short_window():
         except ValueError:
             pass
     assert found < 11                                                    # four nodes alone miss some windows
+
+
+def test_units_off_known_answer():
+    assert dco.units_off((15, 127), (16, 127)) == 15                    # carry: bits 0..3 clear
+    assert dco.units_off((16, 0), (15, 0)) == 16                        # the other way: bit 4 clears
+    assert dco.units_off((8, 0), (8, 127)) == 0                         # closing switches only
+    assert dco.units_off((8, 127), (8, 0)) == 1                         # the fine bank opens
+    assert dco.units_off((24, 127), (8, 0)) == 17
+
+
+def test_gray_sweep_moves_one_bit_at_a_time():
+    codes = dco.gray_sweep(2)
+    assert len(codes) == 64 and {(c, f) for _, c, f, _ in codes} == {(c, f) for c in range(32) for f in (0, 127)}
+    assert all(r == 2 and up == 0 for r, _, _, up in codes)
+    for (_, c0, f0, _), (_, c1, f1, _) in zip(codes[:-1], codes[1:]):
+        assert bin(c0 ^ c1).count("1") + (f0 != f1) == 1                # never C and F together
+    worst = max(dco.units_off((a[1], a[2]), (b[1], b[2])) for a, b in zip(codes[:-1], codes[1:]))
+    assert worst == 8                                                   # a binary count would open 15
+
+
+def test_lay_out_waits_for_opened_plates():
+    codes = [(0, 15, 127, 0), (0, 16, 127, 0), (0, 16, 0, 0), (0, 17, 0, 0)]
+    segs = dco.lay_out(codes, lambda *_: 1e-9, 0.0, settle=0.75, off_settle=0.5)
+    waits = [s.settle for s in segs]
+    assert waits[0] == pytest.approx(0.75e-9 + dco.RANGE_SETTLE)
+    assert waits[1:] == pytest.approx([(0.75 + 7.5) * 1e-9, 1.25e-9, 0.75e-9])
+    assert all(b.t0 == pytest.approx(a.t1) for a, b in zip(segs[:-1], segs[1:]))
+    plain = dco.lay_out(codes, lambda *_: 1e-9, 0.0)
+    assert [s.settle for s in plain[1:]] == pytest.approx([dco.SETTLE * 1e-9] * 3)

@@ -14,14 +14,20 @@ NODES = [f"P{k}" for k in range(8)]
 READ = NODES
 SPINE = ["CK0", "CK90", "CK180", "CK270"]
 EDGE_S = 20e-12
-METHOD = "gear"
 
-# At 3 and 4 ps the fast corner stopped with "Timestep too small" on the bench's EN driver, with trap or
-# gear, uic or not. 2 ps runs through at every corner.
+# Trap at 2 ps reads the frequency within 0.13 % of trap at 1 ps, gear at 2 ps within 0.56 %. Steps of
+# 3 ps stop with "Timestep too small" at ff with either method, abstol and cshunt included, so the step
+# cannot follow the period. The named node (the EN driver) is only the first free node of the deck.
+METHOD = "trap"
 STEP_S = 2e-12
+OPTIONS = "abstol=1e-9 chgtol=1e-15"
 
-# settling and window in estimated periods; off coarse plates recharge over about a period
+# settling and window in estimated periods. A plate whose switch opens floats and recharges over several
+# periods, so the tables add OFF_SETTLE for every coarse unit or fine bank that turns off; a switch that
+# closes settles within TABLE_SETTLE.
 SETTLE = 1.0
+TABLE_SETTLE = 0.75
+OFF_SETTLE = 0.5
 RANGE_SETTLE = 1.5e-9
 WINDOW = 1.2
 
@@ -51,20 +57,43 @@ class Segment:
     en: int = 1
 
 
-def lay_out(codes, period_guess, t_start):
-    """Place segments back to back from t_start; each lasts (SETTLE + WINDOW) of its guessed period, plus
-    RANGE_SETTLE at the first segment and wherever the range changes (the ring supply settles)."""
-    segs, t, last_r = [], t_start, None
+def units_off(before, after):
+    """Switched loads that turn off from code (C, F) before to code after: the coarse units of every C bit
+    that clears, plus one for the fine bank when any F bit clears."""
+    (c0, f0), (c1, f1) = before, after
+    return sum(1 << k for k in range(5) if c0 >> k & 1 and not c1 >> k & 1) + (1 if f0 & ~f1 else 0)
+
+
+def gray_sweep(r, f_pair=(0, 127)):
+    """Every coarse code of range r at both fine codes, C in reflected Gray order so that one C bit moves
+    at a time, and F alternating so that it never moves with C."""
+    codes = []
+    for k in range(32):
+        c = k ^ (k >> 1)
+        first, second = f_pair if k % 2 == 0 else f_pair[::-1]
+        codes += [(r, c, first, 0), (r, c, second, 0)]
+    return codes
+
+
+def lay_out(codes, period_guess, t_start, settle=None, off_settle=0.0):
+    """Place segments back to back from t_start; each lasts (settle + WINDOW) of its guessed period, plus
+    off_settle periods for every load that turns off on entering it, plus RANGE_SETTLE at the first
+    segment and wherever the range changes (the slice enables settle). settle defaults to SETTLE."""
+    base = SETTLE if settle is None else settle
+    segs, t, last = [], t_start, None
     for code in codes:
         r, c, f, up = code[:4]
         dvdd = code[4] if len(code) > 4 else 0.0
         guess = period_guess(r, c, f)
         if not guess > 0:
             raise ValueError(f"no period guess for R={r} C={c} F={f}")
-        settle = SETTLE * guess + (RANGE_SETTLE if r != last_r else 0.0)
-        last_r = r
-        length = settle + WINDOW * guess
-        segs.append(Segment(r, c, f, up, t, t + length, settle, dvdd))
+        if last is None or last[0] != r:
+            wait = base * guess + RANGE_SETTLE
+        else:
+            wait = (base + off_settle * units_off(last[1:], (c, f))) * guess
+        last = (r, c, f)
+        length = wait + WINDOW * guess
+        segs.append(Segment(r, c, f, up, t, t + length, wait, dvdd))
         t += length
     return segs
 
@@ -135,6 +164,7 @@ def deck(segs, vdd, tstop, data_file, title="dco held codes", readers="stage", w
                       f"Cw{out} {out} 0 {{1f*cscale*wire}}", f"Cs{out} {out} 0 {{20f*cscale*wire}}"]
     lines += [
         f".ic v(P0)=0 v(P4)={vdd:.4g}",
+        f".option {OPTIONS}",
         f".option method={METHOD}",
         f".tran {STEP_S * 1e12:g}p {tstop:.6e} uic",
         ".control",
