@@ -729,35 +729,12 @@ Each entry: symptom, cause, fix.
 - Fix: every deck drives REFIN with 60 ps edges, and a run that stops before two cycles reports the
   simulator's own error.
 
-### Short coarse steps at the carries were the reading
-- Symptom: the dco bench read the coarse step as 117.4 LSB at C = 15 to 16 in range 3 at tt (118.7 in
-  range 0) and 119.6 to 120.0 at C = 7 to 8 and 23 to 24, against 120.5 to 122.2 everywhere else.
-- Cause: the bench read every code from 1.1 to 2.4 periods after the code changed, while the plates of
-  the units that turn off at a carry float and recharge over several periods. Holding C = 15 and 16 at
-  both fine ends for twelve periods each (range 3, tt, trap at 2 ps) gave a step of 117.7 LSB read at
-  1.5 to 2.5 periods after the change, 120.0 at 4 to 6 periods, and 121.0 at C = 7 to 8 (119.8 early).
-  Units that turn on settle within 0.75 of a period.
-- Fix: the table runs each range in Gray order of C, with F alternating so that C and F never move
-  together, and waits 0.75 of a period plus 0.5 for every unit (or the fine bank) that turns off. A
-  binary count opens 15 units at once, the Gray order 8 at most.
-
-### Steps above 2 ps stop the DCO decks whatever the tolerances
-- Symptom: held codes on the DCO stopped with "Timestep too small" at 4, 5 and 6 ps at tt, and at 3 ps
-  at ff with trap and with gear, always naming the EN driver's inner node, which sits at a constant
-  level.
-- Cause: the named node is only the first free node of the deck, and the trouble moves to the R0
-  driver when EN is tied to its source. The stops are the same with abstol 1e-9 (chgtol 1e-15),
-  abstol 1 uA, vntol 0.1 mV, gmin 1e-15, rshunt 1e9, trtol 3, itl4 50 and 100, KLU, maxord 2,
-  noopiter, pivtol and pivrel, and an EN low start without uic. reltol 1e-4 ran, at 2.4 ps a step on
-  average. cshunt 1e-17 ran 4 ps at tt, no faster than 3 ps there, and stopped 3 ps at ff. At 2 ps
-  every corner runs.
-- Fix: none found. The DCO decks keep a 2 ps step, with trap, which reads within 0.13 % of trap at
-  1 ps where gear at 2 ps reads 0.56 % low, and with abstol 1e-9 beside it.
-
-### The settling run at ff stopped after a REFIN edge
-- Symptom: the settling run at ff stopped with "Timestep too small" at 11.25 ns ("cause unrecorded"),
-  9 ps after the end of the first aligned REFIN edge, and the bench then reported only that too few
-  edges were left to measure.
-- Cause: the same as the held codes' stop at ff: a 30 ps REFIN ramp into the refrx through 50 ohm.
-- Fix: every deck drives REFIN with 60 ps edges, and a run that stops before two cycles reports the
-  simulator's own error.
+### Decks with the refrx still stop at ff with 60 ps REFIN edges
+- Symptom: with 60 ps edges the held codes at ff ran through, but the settling run stopped at 275.25 ns
+  (trap, 1 ps, "cause unrecorded"), 5 ps before the end of a REFIN ramp, and the whole top's ten
+  cycles stopped at 9.914 ns inside the first aligned REFIN ramp (gear, 1.7 ps, "cause unrecorded"),
+  where the first loop on this top stopped too (build/try/pll3-9).
+- Cause: not found. Every stop at ff falls on a REFIN ramp into the refrx through 50 ohm, in decks
+  with the refrx alone on a model DCO and with the whole top, under trap and gear. The frontend bench
+  (refrx and bbpd alone, gear, 1 ps) runs through at ff.
+- Fix: not yet. The loop bench gives no figure at ff.
