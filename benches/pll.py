@@ -530,8 +530,8 @@ def settle_length(work, fit, card, code, pe_events):
     ref = model.rises(vcd, "refck")
     ref = ref[(ref >= t_lock) & (ref < ref[-1])]
     period = loop.limit_cycle_period(ref, model.phase_error(ref, model.rises(vcd, "divr")))
-    # the loop on the transistor bbpd rings down more slowly: at tt it had no lock flag by 0.74 us, with
-    # the phase error within 2.5 ps, where the behavioural run raised it at 0.64 us. Twice that time is allowed.
+    # the loop on the transistor bbpd can ring down more slowly than on the behavioural one (tt with 30 ps
+    # REFIN edges: no lock flag by 0.74 us, against 0.64 us), so twice the behavioural time is allowed
     length = min(2 * (t_lock - t_first) + 3 * period + 0.05e-6, T_SETTLE)
     log(f"settling run: on the behavioural frontend the lock flag rises at {(t_lock - t_first) * 1e6:.3f} us "
         f"with a {period * 1e9:.0f} ns limit cycle, so the transistor run lasts {length * 1e6:.3f} us")
