@@ -73,8 +73,8 @@ runs take a largest step of 2 ps and the divider's run 1.5 ps, because 2 ps stop
 
 ## Figures
 
-Schematic, bench divider, `signoff sim signoff/azorq.toml divider --corner C` (runs build/try/blocks2-10
-at tt, blocks2-12 at ss and blocks2-14 at ff). Each case's ring code and the frequency it ran at:
+Schematic, bench divider, `signoff sim signoff/azorq.toml divider --corner C` (runs build/try/blocks2-16
+at tt, blocks2-17 at ss and blocks2-18 at ff). Each case's ring code and the frequency it ran at:
 
 | case | tt | ss | ff |
 |---|---|---|---|
@@ -101,7 +101,7 @@ edges come 5 and 6 IN cycles after release with three cells and 1 and 2 with fou
 | delay_ps (IN rising to DIVR rising, M = 16) | 49.6 | 71.1 | 35.7 | |
 | divr_duty_min_pct (M = 12) | 33.3 | 33.3 | 33.3 | |
 | power_mw (M = 16, the divider's own supply) | 0.0117 | 0.0111 | 0.0133 | |
-| minutes (one core of a loaded machine) | 6.15 | 8.54 | 7.54 | |
+| minutes (one core of a loaded machine) | 7.63 | 8.81 | 7.85 | |
 
 The ring cannot reach 1.0 GHz in any range at tt or ff, so the counting case at 1.0 GHz fails there and
 the cases row stays open. R1's least margin at M = 16 (112 ps at tt, 89 ps at ff) follows the phase of
@@ -111,3 +111,7 @@ Against that earlier bench (ring in the deck, default abstol, whole CI on a clea
 by 0.2 %. The bench takes longer than the plan's 4 minutes. Its probe and capture runs of the ring take
 about 1.4 minutes each and the divider's own run, 63 ns at a 1.5 ps step (86 ns at ss with the 1.0 GHz
 case), the rest.
+
+With the planted extension-gate fault applied to a copy of commit a674f06 the bench found 6 wrong
+cases at tt and at ff (M = 12..15 and 17..18, `signoff sim` in that copy), where the clean divider
+has none. The copy was not run at ss.
