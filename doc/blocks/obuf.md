@@ -51,8 +51,9 @@ The runs are build/try/blocks2-15 (tt), blocks2-11 (ss) and blocks2-13 (ff). At 
 39.3 ps at T = 0 and 40.0 ps from T = 7 to 19, and at ss 50.4 ps at T = 0 against 59.3 ps at mid code,
 so almost all of the shift lies in the weakest codes. Against the bench's earlier options (default
 abstol, trap in the detector's deck, whole CI on a clean clone of commit 7fe8dd1) the tt figures moved
-by at most 0.02 % of duty, 0.02 ps of rising shift and 0.06 ps of delay. The bench takes longer than the plan's
-3 minutes, because the probe alone (about 12 ns of the ring at a 2 ps step) takes 1.5 to 2.2 minutes.
+by at most 0.02 % of duty, 0.02 ps of rising shift and 0.06 ps of delay. The bench takes longer than
+the plan's 3 minutes, because the probe alone (about 12 ns of the ring at a 2 ps step) takes 1.5 to
+2.2 minutes.
 
 ## Unmet
 
