@@ -113,5 +113,5 @@ about 1.4 minutes each and the divider's own run, 63 ns at a 1.5 ps step (86 ns 
 case), the rest.
 
 With the planted extension-gate fault applied to a copy of commit a674f06 the bench found 6 wrong
-cases at tt and at ff (M = 12..15 and 17..18, `signoff sim` in that copy), where the clean divider
-has none. The copy was not run at ss.
+cases at tt, ss and ff (M = 12..15 and 17..18, `signoff sim` in that copy), where the clean divider
+has none.
