@@ -27,13 +27,19 @@ DIVR edge after 3 ns and the receiver's delay. Up to the first sampling edge bot
 circuit with the same stimulus, so the starting phase error is set, not guessed, and it is printed as
 measured.
 
+Every deck runs with the same options at every corner: abstol = 1 nA and chgtol = 1e-15, gear for the
+transistor DCO and the whole top, trap for the model deck.
+
 1. Settling run: the fitted DCO and divider with the transistor refrx and bbpd and the logic in
    d_cosim, the DCO late by 15 ps at the bbpd's pins, until three limit-cycle periods after the lock
-   flag as the same start on the behavioural frontend gives them (trap, largest step 1 ps). locked = 1
-   when the lock flag rose and stayed up to the end with no cycle slip after it; pe_pp_ps is the
-   peak-to-peak phase error from the lock flag to the end, which must hold two limit-cycle periods
-   (three upward crossings of the mean), or the bench fails. limit_cycle_ns is printed beside it.
-2. Ten reference cycles on the whole transistor top (gear, largest step 2 ps, xtrtol 7) from run 1's
+   flag as the same start on the behavioural frontend gives them (trap, largest step 1 ps). This run
+   is placed and read at the latch's own CK and D pins, through adc bridges on them, since DIVR
+   reaches the latch through its bridge and two inverters and the logic's REFCK comes two inverters
+   after CK (about 33 ps between the two pairs at tt). locked = 1 when the lock flag rose and stayed up
+   to the end with no cycle slip after it. pe_pp_ps is the peak-to-peak phase error from the lock flag
+   to the end, which must hold two limit-cycle periods (three upward crossings of the mean), or the
+   bench fails. limit_cycle_ns is printed beside it.
+2. Ten reference cycles on the whole transistor top (gear, largest step 1.7 ps, xtrtol 7) from run 1's
    code with F stepped up by 8 LSB. The first sampling edge finds the DCO early by 1.5 reference
    cycles' worth of the stepped code's lateness, so that the first UP change falls midway between
    cycles 2 and 3 and the proportional step shows inside the response. count_ok = 1 when every DIVR
@@ -49,19 +55,20 @@ measured.
    integral_sign_ok = 1 when some starting state reproduces the read F sequence exactly with the
    integral moving against the decisions and none does with it moving along them.
 
-   The proportional step as the loop sees it (UPB from the bbpd's latch through the top) is solved by
-   least squares from the same cycles, with each cycle's frequency, F and UP and the fine gain of the
-   held-code deck. It is printed as deck_prop_step_mhz and replaces the held-code step in the model
-   for run 3.
+   The proportional step on the whole top is solved by least squares from the same cycles, with each
+   cycle's frequency, F and UP and the fine gain of the held-code deck, and printed as
+   deck_prop_step_mhz. It is a reading only. The model keeps the step of the held-code deck, where UP
+   and UPB come from the transistor refrx and bbpd, so run 3 is not fitted to the cycles that it is
+   compared with.
 3. The same ten cycles on the model, placed by its own first pass in the same way. The DCO frequency
    of every reference cycle, from 0.3 ns after the reference edge to the next, is taken from P0's
-   rising edges on the deck and from the model DCO's own frequency output on the model. agree_err_pct is the larger of the error in the jump at the step (the
+   rising edges on the deck and from the model DCO's own frequency output on the model. agree_err_pct
+   is the larger of the error in the jump at the step (the
    first cycle against the first pass's frequency at the unstepped code) and the largest difference of
    the later cycles referenced to the first, over the deck's largest excursion. A static offset
    between model and deck cancels in both, while a missing or doubled proportional or integral path
-   moves them by about half. Since run 3 takes its proportional step from run 2, the agreement tests
-   the integral path, the fine gain and the timing of both paths, not the size of the proportional
-   step.
+   moves them by about half. The proportional step, the integral path, the fine gain and the timing
+   of both paths are all measured apart from the ten cycles, so the agreement tests each of them.
 
 The bench prints each figure under the run that made it, and its own minutes. It writes
 settle_pe_ps.txt, settle_lock_ns.txt and deck_cycles.txt in its run folder, from which
@@ -72,48 +79,85 @@ settle_pe_ps.txt, settle_lock_ns.txt and deck_cycles.txt in its run folder, from
 The whole top on transistors with the logic in co-simulation, from the logic's own code on the fitted
 model (found as in the loop bench) with the DCO late by 15 ps, for 320 reference cycles: the lock flag
 after a preset start needs 120-200. It prints lock_flag_us, locked, pe_pp_ps from the lock flag on and
-limit_cycle_ns, and writes full_pe_ps.txt. It runs under model/loop_full.toml, outside CI.
+limit_cycle_ns, and writes full_pe_ps.txt. It runs under model/loop_full.toml, outside CI. The run
+pauses every 20 ns of simulated time to write REFCK, DIVR and the lock flag so far to
+deck/full_part.dat, so that a run stopped before its end still shows how far it got.
 
 ## Figures
 
-From `signoff sim signoff/azorq.toml loop --corner tt --out build/try/pll2-2` (schematic for run 2,
-model for runs 1 and 3), with the DCO runs at a 1.7 ps largest step. The logic library was rebuilt
-for commit af5f4dc during run 2. From a preset start the logic of that commit and of commit c7e99da
-both track with Ki 1/8 LSB and no proportional term in F, so the ten cycles are the same circuit
-under either. The fit took 7.1 minutes on a loaded machine. The model's cold start at M = 16 locked at
-R = 2, C = 17, F = 47 (estimate +0.228 %, lock 1.573 us), and every run below starts there. The same
-start on the behavioural frontend raised the lock flag 0.64 us after the first sampling edge, with a
-16 ns limit cycle.
+From `signoff sim signoff/azorq.toml loop --corner X --out DIR` (schematic for run 2, model for runs 1
+and 3), on the logic of commit af5f4dc, with every deck at abstol = 1 nA and 60 ps REFIN edges. The
+run folders are build/try/pll3-10 (tt), build/try/pll3-11 (ss) and build/try/pll3-9 (ff). The minutes
+are those of one core on a machine shared with other runs.
 
-Run 1 stopped with "Timestep too small" at 245.2 ns, about 10 ps after a REFCK edge, before the lock
-flag (Azorq design failures, The settling run still stops near 250 ns), so locked and pe_pp_ps are not
-printed and the phase_error, lock_typical and lock_corners rows are unmet.
+| fitted at the corner | tt | ss | ff |
+|---|---|---|---|
+| code nearest 4 GHz (R, C) | 2, 17 | 3, 9 | 0, 12 |
+| local K_F (MHz/LSB) | 0.733 | 0.927 | 0.756 |
+| Df_P through the bbpd (MHz) | 0.478 | 0.619 | 0.564 |
+| P1 to DIVR (ps) | 49.1 | 70.4 | 35.4 |
+| REFCK to UP (ps) | 31.5 | 45.0 | 23.2 |
+| the logic's code on the model (R, C, F) | 2, 17, 47 | 3, 9, 69 | 0, 11, 111 |
+| lock flag of the same start on the behavioural frontend (us) | 0.800 | 0.800 | 0.640 |
 
-Runs 2 and 3 at tt:
+Run 1 (settling run, 1.6 us at tt and ss):
 
-| figure | tt |
-|---|---|
-| deck_offset_pct (run 1's code on the whole top, first pass) | -0.024 |
-| deck_start_pe_ps | -11.29 |
-| count_ok | 1 |
-| integral_sign_ok | 1 |
-| power_mw | 2.78 |
-| deck_prop_step_mhz (held-code deck 0.445) | 0.333 |
-| agree_err_pct | 14.3 |
+| figure | tt | ss |
+|---|---|---|
+| start at the bbpd's pins (ps) | 15.0 | 15.0 |
+| lock flag from the first sampling edge (us) | 0.640 | never rose |
+| locked | 1 | 0 |
+| pe_pp_ps | 1 | 4.0 |
+| limit_cycle_ns | 12.8 | none |
 
-F read 55, 55, 56, 56 and then 55 to the end, with UP low for two cycles and high after. Two starting
-states of the integral reproduce that sequence with the integral moving against the decisions, and
-none with it moving along them. The deck's proportional step is 25 % below the held-code deck's, where
-UP and UPB come from two full-swing inverters of ours. In run 3 the jump at the step was -6.75 MHz on
-the deck and -6.30 MHz on the model (6.6 %), and the later cycles differed by at most 14.3 % of the
-deck's largest excursion (0.39 MHz), so model_agreement is met at tt. It was not run at ss or ff.
+At tt the phase error rang down from 15 ps through -11, +7.4, -5 and +2.4 ps to a limit cycle within
+1 ps, and held it for 74 limit-cycle periods after the lock flag with no slip. The phase error is read
+from adc bridges on the latch's pins at a 1 ps largest step, so it carries up to 1 ps of error of its
+own, and the 1 ps at tt is at that resolution. At ss the phase error settled to within -1 to +3 ps
+(pe_pp_ps is then taken over the last 64 cycles), but with a limit cycle of about 64 ns (16 reference
+cycles), whose runs of one sign can exceed the 8 that the logic's lock detector allows in a window,
+and the lock flag never rose in 1.6 us. lock_typical is met at tt, lock_corners is unmet at ss and ff, and
+phase_error has no figure at ff.
 
-The bench took 24.2 minutes at tt on one core of a loaded machine (fit 7.1, settling until it stopped
-3.3, run 2 13.3, run 3 0.1), against 12.
+At ff the settling run stopped with "Timestep too small" at 275.25 ns, on a REFIN ramp, after 67
+cycles (Azorq design failures, Decks with the refrx still stop at ff with 60 ps REFIN edges), and
+run 2 stopped on the first aligned REFIN ramp, so the loop bench gives no figure at ff.
+
+Runs 2 and 3:
+
+| figure | tt | ss |
+|---|---|---|
+| deck_offset_pct (run 1's code on the whole top, first pass) | +0.013 | +0.040 |
+| deck_start_pe_ps | -8.97 | -10.60 |
+| count_ok | 1 | 1 |
+| integral_sign_ok | 1 | 1 |
+| power_mw | 2.78 | 2.39 |
+| deck_prop_step_mhz (held-code deck through the bbpd) | 0.349 (0.478) | 0.333 (0.619) |
+| jump at the step, deck and model (MHz) | -6.76, -6.44 | -8.20, -8.11 |
+| agree_err_pct | 53.3 | 57.9 |
+
+At both corners F read the first code twice, the next code up twice and then the first code to the
+end, with UP low for two cycles and high after. Starting states of the integral reproduce that
+sequence with the integral moving against the decisions, and none with it moving along them.
+
+The jump at the step agrees within 4.7 % (tt) and 1.1 % (ss), so the fine gain and the code path are
+right. The later cycles do not: after UP turns high the deck's frequency rises by 0.29 MHz (tt) and
+0.25 MHz (ss) over its first cycle, and the model's by 0.48 and 0.62 MHz. The whole top's proportional
+step is 0.35 and 0.33 MHz, against 0.48 and 0.62 MHz when the same DCO holds its code with UP and UPB
+from the same refrx and bbpd, so the step that the loop sees is 27 % (tt) and 46 % (ss) smaller than
+the static one. The held-code deck measures each UP level after at least a period of settling, while
+in the loop UP changes about 30-45 ps after the reference edge and the frequency is averaged from
+0.3 ns on. model_agreement is unmet at tt and ss. The cause is not found. With the step taken from
+the ten cycles themselves the figure was 14.3 % at tt, which only shows that the rest of the model
+holds once its proportional step is right.
+
+The bench took 52.0 minutes at tt (fit 7.6, settling run 28.5, run 2 15.4, run 3 under 0.1) and 50.9
+at ss, against 12. The settling run at a 1 ps largest step for 1.6 us is most of it.
 
 ![settling run and ten cycles at tt](../img/lock_loop_tt.png)
 
-doc/img/lock_loop_tt.png is drawn by `make loop-plot RUN=build/try/pll2-2/spec/loop/tt`.
+doc/img/lock_loop_tt.png is drawn by `make loop-plot RUN=build/try/pll3-10/spec/loop/tt`.
 
-`make loop-full` at tt (build/loop-full/tt.log) left only its command line and an empty run folder, and
-ss and ff did not start, so the whole loop on transistors has no figure.
+`make loop-full CORNER=tt` was started at 05:13 UTC on one core (build/loop-full/tt.log, run folder
+build/loop-full/tt) and stopped at the deadline of this pass. LOOPFULL_STATUS ss and ff were not
+started, so the whole loop on transistors has no figure.

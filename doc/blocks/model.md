@@ -48,7 +48,7 @@ DCO's proportional input (`trise`) are the transistor bbpd's. No XSPICE default 
 The deck includes five files that the script writes into the run folder: the corner, the card, the run
 (M, the preset code, the DCO's own supply, the transient) and the frontend. The behavioural frontend is
 a reference source with 2 ps edges and the XSPICE BBPD. The transistor frontend is the refrx driven
-through 50 ohm with 30 ps edges and the bbpd, fed by DIVR and DIVRB with the transistor divider's edge
+through 50 ohm with 60 ps edges and the bbpd, fed by DIVR and DIVRB with the transistor divider's edge
 and loaded by the DCO's bank gates and the logic's input inverters; it is used by the loop bench's
 settling run. Every d_cosim input has a net of its own, since a node shared with another XSPICE input
 loses its events. Analog and digital nodes are named apart, since SPICE names are case-blind. The deck
@@ -61,12 +61,15 @@ Both benches measure the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST bef
 with one set of options at every corner (gear, largest step 1.7 ps, gminsteps = 0, abstol = 1 nA,
 chgtol = 1e-15). Code pins are driven through two inverters of ours, and every ring node carries its
 reader's input stage and 1 fF of wire. In the deck at the code nearest 4 GHz, UP and UPB come from the
-transistor refrx and bbpd, as in the loop: a REFIN pulse with 60 ps edges through 50 ohm before every
-segment whose UP differs from the last, with D set 0.3 ns ahead. The bench checks UP's level at the start of every
+transistor refrx and bbpd, as in the loop: a REFIN pulse through 50 ohm before every segment whose UP
+differs from the last, with D set 0.3 ns ahead. The bench checks UP's level at the start of every
 window.
 
 The abstol of 1 nA removes the stops at ff on breakpoints of the code pins (Azorq design failures, The
-ff stops at code-pin breakpoints). At tt every table frequency came out equal to four or five digits
+ff stops at code-pin breakpoints). REFIN has 60 ps edges in every deck, since at ff every deck with
+the refrx stopped just after a 30 ps edge. Gear is used for the transistor DCO after a comparison
+with trap on the held codes at 4 GHz (tt, 2 ps): every frequency came out 0.10 % lower under gear,
+K_F within 0.3 % and Df_P within 0.1 %. At tt every table frequency came out equal to four or five digits
 with the runs at 1 pA.
 
 | parameter | measured on | how |
@@ -113,86 +116,80 @@ M = 16 cold start of a finished tt run folder (the other runs' waveforms are del
 ## Figures
 
 All figures below come from the model (behavioural loop, logic as RTL in d_cosim) fitted to the
-transistor blocks of the working tree at the time of the run, DCO revision 3. Each was printed by
-`signoff sim signoff/azorq.toml model --corner X --out DIR` into the run folder named, with the DCO
-runs at a 1.7 ps largest step and the logic of commit af5f4dc (tracking Ki referred to the fine gain,
-integral in 1/64 LSB).
+transistor blocks of the working tree at the time of the run, DCO revision 3, with the logic of
+commit af5f4dc. Each was printed by `signoff sim signoff/azorq.toml model --corner X --out DIR` into
+the run folder named. The minutes are those of one core on a machine shared with other runs.
 
-### tt (0.70 V, 25 C), run build/try/pll2-4
+### tt (0.70 V, 25 C), run build/try/pll3-12
 
-The fit took 6.6 minutes on a loaded machine. Code nearest 4 GHz: R = 2, C = 17; local K_F 0.733
-MHz/LSB, Df_P 0.445 MHz, supply 7.64 MHz/mV, plate settling 0.5 ps; K_F at C = 0 of ranges 0-3: 0.969,
-1.290, 1.697, 2.173 MHz/LSB. Divider: P1 to DIVR 49.1 ps, DIVR edge 20.6 ps. Bbpd: REFCK to UP 31.7 ps,
-UP edge 21.6 ps.
+Code nearest 4 GHz: R = 2, C = 17. Local K_F 0.733 MHz/LSB, Df_P 0.478 MHz (UP through the bbpd),
+supply 7.64 MHz/mV, plate settling below 0.1 ps. K_F at C = 0 of ranges 0-3: 0.969, 1.290, 1.697,
+2.173 MHz/LSB. Divider: P1 to DIVR 49.1 ps, DIVR edge 20.6 ps. Bbpd: REFCK to UP 31.5 ps, UP edge
+21.7 ps.
 
 | M | DCO phase (cycles) | scale | after the fit (%) | est_err (%) | lock (us) |
 |---|---|---|---|---|---|
-| 12 | 0 | 1 | +0.029 | +0.030 | 1.793 |
-| 13 | 1.37 | 0.9974 | +0.774 | -0.136 | 1.473 |
-| 14 | 2.71 | 1.0026 | -0.257 | +0.574 | 1.469 |
+| 12 | 0 | 1 | +0.029 | +0.029 | 1.793 |
+| 13 | 1.37 | 0.9974 | +0.773 | -0.137 | 1.473 |
+| 14 | 2.71 | 1.0026 | -0.258 | +0.573 | 1.469 |
 | 15 | 1.37 | 1.0026 | -0.171 | +0.709 | 1.649 |
-| 16 | 0 | 1 | -0.579 | +0.228 | 1.573 |
+| 16 | 0 | 1 | -0.578 | +0.229 | 1.573 |
 | 17 | 2.71 | 0.9974 | -0.440 | +0.295 | 1.565 |
-| 18 | 0 | 1.0026 | +0.896 | +0.233 | 1.569 |
+| 18 | 0 | 1.0026 | +0.896 | +0.234 | 1.569 |
 
-est_err_pct = 0.709 (M = 15) and lock_us = 1.793 (M = 12), both met. M = 12, which on the logic of
-commit c7e99da carried back and forth between C = 15 and 16 without a lock flag, now locks. The coarse
-carry went from C = 17 to 16 at 0.912 us (10.26 MHz of drift over 0.86 us, table scale 1.00737) with
-carry_pe_pp_ps = 7.96, met. With 5 mV of 1 MHz ripple the loop does not track (ripple_pp_ps = 10506,
-the stretch row), as the Azorq design review (DR-29) expects at Ki 1/8.
+est_err_pct = 0.709 (M = 15) and lock_us = 1.793 (M = 12), both met. Every estimate of this table is
+within 0.001 % of the run at abstol = 1 pA with UP from two inverters of ours (build/try/pll2-4), and
+every lock time is equal to it. The coarse carry went from C = 17 to 16 at 0.912 us (10.26 MHz of
+drift over 0.85 us, table scale 1.00737) with carry_pe_pp_ps = 5.08, met. With 5 mV of 1 MHz ripple
+the loop does not track (ripple_pp_ps = 10526, the stretch row), as the Azorq design review (DR-29)
+expects at Ki 1/8.
+
+A table without C = 8 (build/try/pll3-3, stopped after M = 14) left M = 12 on the carry from C = 15
+to 16 of range 1: it carried back and forth from 1.2 us on and never raised the lock flag, so C = 8
+stays in the table. M = 12 at tt lies within a few LSB of that carry, and whether it locks depends on
+where the fitted periods put the carry (a finding for the logic's carry handling).
 
 The noise budget (an estimate from simulated sensitivities and device noise, with the M = 16 cold
-start's phase error after lock) gave jitter_ps = 0.92 at tt against 4.5 (stretch 3.5):
+start's phase error after lock) gave jitter_ps = 0.84 at tt against 4.5 (stretch 3.5):
 
 | source | ps rms |
 |---|---|
-| limit cycle | 0.84 |
+| limit cycle | 0.75 |
 | sigma-delta | 0.25 |
-| DCO thermal | 0.24 |
-| BBPD | 0.12 |
+| DCO thermal | 0.23 |
+| BBPD | 0.13 |
 | reference and refrx | 0.07 |
-| DCO flicker | 0.04 |
+| DCO flicker | 0.03 |
 | buffers | 0.03 |
 
-The whole bench took 12.6 minutes at tt (fit 6.6, seven cold starts 2.5, noise budget 3.3, carry and
-ripple the rest) on one core of a loaded machine, against its budget of 10, and 12.5 minutes at ss,
-without the noise budget.
+The whole bench took 16.6 minutes at tt (fit 10.9, seven cold starts 2.4, noise budget, carry and
+ripple the rest), against its budget of 10.
 
 ![cold start at tt, M = 16](../img/lock_model_tt.png)
 
 doc/img/lock_model_tt.png is the M = 16 cold start of that run, drawn by `python3 benches/pll.py
-plot-model build/try/pll2-4/spec/model/tt doc/img/lock_model_tt.png`.
+plot-model build/try/pll3-12/spec/model/tt doc/img/lock_model_tt.png`.
 
-### ss (0.665 V, 125 C), run build/try/pll2-3
+### ss (0.665 V, 125 C), run build/try/pll3-13
 
-From `signoff sim signoff/azorq.toml model --corner ss --out build/try/pll2-3`, with the DCO runs at a
-1.7 ps largest step and the logic of commit af5f4dc (tracking Ki referred to the fine gain, integral
-in 1/64 LSB). The fit took 9.4 minutes and the whole bench 12.5 minutes on one core of a loaded
-machine. Code nearest 4 GHz: R = 3, C = 9; local K_F 0.927 MHz/LSB, Df_P 0.545 MHz, supply 7.96
-MHz/mV. Divider: P1 to DIVR 70.5 ps, DIVR edge 34.8 ps. Bbpd: REFCK to UP 45.0 ps, UP edge 33.5 ps.
+The fit took 8.7 minutes and the whole bench 11.8 minutes, without the noise budget. Code nearest
+4 GHz: R = 3, C = 9. Local K_F 0.927 MHz/LSB, Df_P 0.619 MHz, supply 7.96 MHz/mV. Divider: P1 to DIVR
+70.5 ps, DIVR edge 34.8 ps. Bbpd: REFCK to UP 45.0 ps, UP edge 33.5 ps.
 
 | M | DCO phase (cycles) | scale | after the fit (%) | est_err (%) | lock (us) |
 |---|---|---|---|---|---|
-| 12 | 0 | 1 | +0.145 | +0.145 | 1.681 |
-| 13 | 1.37 | 0.9974 | -0.320 | -0.271 | 1.761 |
-| 14 | 2.71 | 1.0026 | -0.120 | -0.115 | 1.681 |
+| 12 | 0 | 1 | +0.144 | +0.144 | 1.681 |
+| 13 | 1.37 | 0.9974 | -0.321 | -0.271 | 1.761 |
+| 14 | 2.71 | 1.0026 | -0.121 | -0.115 | 1.681 |
 | 15 | 1.37 | 1.0026 | -0.704 | +0.098 | 1.761 |
 | 16 | 0 | 1 | -0.133 | -0.133 | 1.681 |
-| 17 | 2.71 | 0.9974 | -1.678 | -0.303 | 1.681 |
-| 18 | 0 | 1.0026 | -0.797 | -0.120 | 1.681 |
+| 17 | 2.71 | 0.9974 | -1.679 | -0.305 | 1.681 |
+| 18 | 0 | 1.0026 | -0.798 | -0.121 | 1.681 |
 
-est_err_pct = 0.303 (M = 17) and lock_us = 1.761 (M = 13), both met. Every M locked, M = 12 included.
-The coarse carry went from C = 9 to 8 at 1.032 us (12.98 MHz of drift over 1.08 us, table scale
-1.0145) with carry_pe_pp_ps = 6.96, met. ripple_pp_ps = 16111 misses the stretch row, as at tt.
+est_err_pct = 0.305 (M = 17) and lock_us = 1.761 (M = 13), both met, and every M locked. The coarse
+carry went from C = 9 to 8 at 1.040 us (12.97 MHz of drift over 1.08 us, table scale 1.01451) with
+carry_pe_pp_ps = 6.12, met. ripple_pp_ps = 16114 misses the stretch row, as at tt.
 
-### ff
+### ff (0.735 V, -40 C), run build/try/pll3-14
 
-The ff bench gives no figure. At a 2 ps largest step the held codes at 4 GHz with the divider on P1
-stopped with "Timestep too small" at 9.1 ns (build/try/pll-7). At 1.7 ps that deck runs through, but
-the coarse sweep then stopped at 13.66 ns, within 0.05 ps of a segment boundary
-(`signoff sim signoff/azorq.toml model --corner ff --out build/try/pll2-1`, Azorq design failures,
-The DCO's held codes stopped on points of the 2 ps grid).
-
-Gear against trap, both at a 2 ps largest step, on the DCO's held codes at 4 GHz (tt): every frequency
-0.10 % lower under gear, K_F within 0.3 % and Df_P within 0.1 %. Gear is used for the DCO and the
-whole top at every corner, since trap stopped both at ff.
+FF_TEXT
