@@ -192,4 +192,25 @@ carry_pe_pp_ps = 6.12, met. ripple_pp_ps = 16114 misses the stretch row, as at t
 
 ### ff (0.735 V, -40 C), run build/try/pll3-14
 
-FF_TEXT
+The fit took 7.3 minutes and the whole bench 11.2 minutes, without the noise budget. Every deck ran
+through at ff with abstol = 1 nA. Code nearest 4 GHz: R = 0, C = 12. Local K_F 0.756 MHz/LSB, Df_P
+0.564 MHz, supply 6.29 MHz/mV. Divider: P1 to DIVR 35.4 ps, DIVR edge 13.2 ps. Bbpd: REFCK to UP
+23.2 ps, UP edge 15.4 ps.
+
+| M | DCO phase (cycles) | scale | after the fit (%) | est_err (%) | lock (us) |
+|---|---|---|---|---|---|
+| 12 | 0 | 1 | +0.180 | +0.180 | 1.369 |
+| 13 | 1.37 | 0.9974 | -0.204 | -0.200 | 1.369 |
+| 14 | 2.71 | 1.0026 | +0.392 | +0.398 | 1.369 |
+| 15 | 1.37 | 1.0026 | +0.505 | -0.329 | 1.369 |
+| 16 | 0 | 1 | -0.349 | -0.349 | 1.369 |
+| 17 | 2.71 | 0.9974 | +0.489 | +0.490 | 1.365 |
+| 18 | 0 | 1.0026 | -0.195 | -0.195 | 1.469 |
+
+est_err_pct = 0.490 (M = 17) and lock_us = 1.469 (M = 18), both met, and every M locked. The coarse
+carry went from C = 11 to 10 at 0.944 us (10.58 MHz of drift over 0.88 us, table scale 1.02108) with
+carry_pe_pp_ps = 5.11, met. ripple_pp_ps = 10812 misses the stretch row, as at tt.
+
+The divider's DIV follows P1 by 224.8 ps at ff (6.6 ps at tt, 60.7 ps at ss), nearly a whole DCO
+period. The model takes the value as measured, and whether the measurement pairs DIV with the right
+P1 edge there was not examined.
