@@ -31,14 +31,16 @@ Every deck runs with the same options at every corner: abstol = 1 nA and chgtol 
 transistor DCO and the whole top, trap for the model deck.
 
 1. Settling run: the fitted DCO and divider with the transistor refrx and bbpd and the logic in
-   d_cosim, the DCO late by 15 ps at the bbpd's pins, until three limit-cycle periods after the lock
-   flag as the same start on the behavioural frontend gives them (trap, largest step 1 ps). This run
+   d_cosim, the DCO late by 15 ps at the bbpd's pins (trap, largest step 1 ps). It lasts twice the
+   time to the lock flag of the same start on the behavioural frontend and three of its limit-cycle
+   periods, at most 1.6 us, since the loop on the transistor bbpd can ring down more slowly. This run
    is placed and read at the latch's own CK and D pins, through adc bridges on them, since DIVR
    reaches the latch through its bridge and two inverters and the logic's REFCK comes two inverters
    after CK (about 33 ps between the two pairs at tt). locked = 1 when the lock flag rose and stayed up
    to the end with no cycle slip after it. pe_pp_ps is the peak-to-peak phase error from the lock flag
    to the end, which must hold two limit-cycle periods (three upward crossings of the mean), or the
-   bench fails. limit_cycle_ns is printed beside it.
+   bench fails. limit_cycle_ns is printed beside it. Without a lock flag, locked = 0 and pe_pp_ps is
+   taken over the last 64 cycles.
 2. Ten reference cycles on the whole transistor top (gear, largest step 1.7 ps, xtrtol 7) from run 1's
    code with F stepped up by 8 LSB. The first sampling edge finds the DCO early by 1.5 reference
    cycles' worth of the stepped code's lateness, so that the first UP change falls midway between
