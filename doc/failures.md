@@ -701,7 +701,7 @@ Each entry: symptom, cause, fix.
   range 0) and 119.6 to 120.0 at C = 7 to 8 and 23 to 24, against 120.5 to 122.2 everywhere else.
 - Cause: the bench read every code from 1.1 to 2.4 periods after the code changed, while the plates of
   the units that turn off at a carry float and recharge over several periods. Holding C = 15 and 16 at
-  both fine ends for twelve periods each (range 3, tt, trap at 2 ps) gave a step of 117.7 LSB read at
+  both fine ends for twelve periods each (range 3, tt, gear at 2 ps) gave a step of 117.7 LSB read at
   1.5 to 2.5 periods after the change, 120.0 at 4 to 6 periods, and 121.0 at C = 7 to 8 (119.8 early).
   Units that turn on settle within 0.75 of a period.
 - Fix: the table runs each range in Gray order of C, with F alternating so that C and F never move

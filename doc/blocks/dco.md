@@ -82,78 +82,135 @@ inputs that disagree with its outputs, and the ring starts from that stage.
 The bench is `benches/dco.py`, run as `signoff sim signoff/azorq.toml dco --corner C`. It drives every
 code pin through two inverters of its own from PWL sources and loads the ring as the loop top does: 1 fF of
 wire on every phase, the four output buffers at mid trim (T = 16) into their 1 fF and 20 fF spine, and the
-divider's input stage on P1. Gear at a largest step of 2 ps is used at every corner. The bench measures
-both ends of every range with the swing of all eight nodes, then the band edges (F = 0 and F = 127,
-UP = 0) of every coarse code of every range, then at the code nearest 4 GHz (F = 64) the proportional
-step, the supply sensitivity (the DCO's own supply 5 mV low and high), the power and the buffered duty,
-and last the EN-low state and the start after EN rises. At wire = 2 it measures both ends of the range
-alone.
+divider's input stage on P1. Every deck uses trap at a largest step of 2 ps with abstol 1e-9 and
+chgtol 1e-15, at every corner. The bench measures both ends of every range with the swing of all eight
+nodes, then the band edges (F = 0 and F = 127, UP = 0) of every coarse code of every range, then at the
+code nearest 4 GHz (F = 64) the proportional step, the supply sensitivity (the DCO's own supply 5 mV low
+and high), the power and the buffered duty, and last the EN-low state and the start after EN rises. At
+wire = 2 it measures both ends of every range alone.
 
-Figures at every corner, schematic, from `signoff sim signoff/azorq.toml dco --corner ss,tt -j 2 --out
-build/try/dco-4` (tt, ss) and `signoff sim signoff/azorq.toml dco --corner ff -j 1 --out build/try/dco-6`
-(ff):
+The band edges are read in one transient. Each range is swept in Gray order of C, so that one coarse bit
+moves at a time, and F alternates between the two codes of a coarse code, so that C and F never move
+together. Each code is read over 1.2 estimated periods after a wait of 0.75 of a period plus 0.5 of a
+period for every coarse unit that turns off on entering it (the fine bank opening counts as one unit). A
+plate whose switch opens floats and recharges over several periods, while a closing switch settles within
+0.75 of a period. A binary count would open 15 units at once at C = 15 to 16; the Gray order opens 8 at
+most.
+
+Figures at every corner, schematic, from `signoff sim signoff/azorq.toml dco --corner tt --out
+build/try/dco2-1`, `... --corner ff --out build/try/dco2-2` and `... --corner ss -j 1 --out
+build/try/dco2-3`:
 
 | figure | tt | ss | ff | bar or budget |
 |---|---|---|---|---|
-| fmin_ghz (R = 0, C = 31, F = 127) | 1.585 | 0.934 | 2.711 | at most 3.0 |
-| fmax_ghz (R = 3, C = 0, F = 0, UP = 1) | 8.778 | 5.468 | 13.855 | at least 4.5 |
-| overlap_min_pct (range 3) | 3.96 | 3.90 | 4.02 | at least 1.0 |
-| range_overlap_min_pct | 58.3 | 65.0 | 48.0 | |
+| fmin_ghz (R = 0, C = 31, F = 127) | 1.585 | 0.934 | 2.713 | at most 3.0 |
+| fmax_ghz (R = 3, C = 0, F = 0, UP = 1) | 8.817 | 5.477 | 13.989 | at least 4.5 |
+| overlap_min_pct (range 3) | 4.10 | 4.02 | 4.04 | at least 1.0 |
+| range_overlap_min_pct | 58.4 | 65.1 | 48.4 | |
 | swing_high_min_v | 0.701 | 0.663 | 0.738 | at least 0.9 VDD |
-| swing_low_max_v | -0.002 | 0.005 | -0.004 | near 0 |
-| coarse_step_min_lsb | 117.4 | 117.4 | 115.8 | 119 |
-| coarse_step_max_lsb | 122.2 | 122.2 | 122.1 | 123 |
+| swing_low_max_v | -0.002 | 0.005 | -0.005 | near 0 |
+| coarse_step_min_lsb | 120.6 | 120.5 | 120.6 | 119 |
+| coarse_step_max_lsb | 122.0 | 122.1 | 122.1 | 123 |
 | code nearest 4 GHz (R, C, F = 64) | 2, 17 | 3, 9 | 0, 11 | |
-| kf_mhz_per_lsb there | 0.739 | 0.939 | 0.793 | at most 1.5 |
-| dfp_mhz there | 0.343 | 0.307 | 0.440 | 0.3 to 0.8 |
-| ksup_mhz_per_mv there | 7.61 | 7.96 | 6.32 | at most 5 |
+| kf_mhz_per_lsb there | 0.739 | 0.941 | 0.796 | at most 1.5 |
+| dfp_mhz there | 0.398 | 0.465 | 0.442 | 0.3 to 0.8 |
+| ksup_mhz_per_mv there | 7.63 | 7.98 | 6.34 | at most 5 |
 | power_mw there | 2.53 | 2.14 | 2.26 | 1 to 4 |
-| duty, worst of CK0..CK270 at T = 16 (%) | 49.11 | 48.39 | 49.42 | 50 +- 3 |
-| hold_high_min_v, hold_low_max_v (EN low) | 0.700, 0.000 | 0.665, 0.001 | 0.735, 0.000 | |
-| start_ns (EN rising to a period within 2 %) | 0.45 | 0.50 | 0.45 | at most 5 |
-| bench minutes (one core, loaded machine) | 39.4 | 54.3 | 25.0 | 8 |
+| duty, worst of CK0..CK270 at T = 16 (%) | 49.11 | 48.40 | 49.43 | 50 +- 3 |
+| hold_high_min_v, hold_low_max_v (EN low) | 0.700, 0.000 | 0.664, 0.001 | 0.735, 0.000 | |
+| start_ns (EN rising to a period within 2 %) | 0.45 | 0.49 | 0.45 | at most 5 |
+| bench minutes (one core, loaded machine) | 37.8 | 47.8 | 28.8 | 8 |
 
 Per range at tt:
 
 | range | fmin (GHz) | fmax (GHz) | least band overlap (%) | coarse step (LSB) | line residual (%) |
 |---|---|---|---|---|---|
-| 0 | 1.585 | 3.467 | 4.66 | 118.8 to 121.4 | 0.50 |
-| 1 | 2.183 | 4.755 | 4.51 | 118.6 to 121.5 | 0.77 |
-| 2 | 3.005 | 6.508 | 4.27 | 118.2 to 121.8 | 1.20 |
-| 3 | 4.088 | 8.778 | 3.96 | 117.4 to 122.2 | 1.83 |
+| 0 | 1.585 | 3.471 | 4.77 | 120.6 to 121.2 | 0.41 |
+| 1 | 2.183 | 4.764 | 4.62 | 120.7 to 121.4 | 0.65 |
+| 2 | 3.006 | 6.525 | 4.35 | 120.8 to 121.7 | 1.05 |
+| 3 | 4.092 | 8.817 | 4.10 | 120.9 to 122.0 | 1.61 |
 
 The line residual is the largest deviation of the period from the line through C = 16 and C = 31, in %
 of the period.
 
-Range ends at every corner, schematic. The wire = 1 figures come from the first (probe) run of
-`--out build/try/dco-4` (ss) and `--out build/try/dco-6` (ff), the wire = 2 figures from
-`signoff sim signoff/azorq.toml dco --corner tt,ss,ff -j 3 --out build/try/dco-2`, all on this netlist:
+Range ends with every wire load doubled, schematic, from the wire = 2 runs that the tt and ff commands
+make (tt_wire_2 and ff_wire_2 in their run folders) and from `signoff sim signoff/azorq.toml dco --corner
+ss --at wire=2 -j 1 --out build/try/dco2-4` (2.6, 2.6 and 3.2 minutes):
 
 | figure | tt | ss | ff | bar |
 |---|---|---|---|---|
-| fmin_ghz | 1.585 | 0.934 | 2.711 | at most 3.0 |
-| fmax_ghz | 8.778 | 5.468 | 13.855 | at least 4.5 |
-| fmin_ghz, wire = 2 | 1.577 | 0.929 | 2.699 | at most 3.0 (stretch) |
-| fmax_ghz, wire = 2 | 8.314 | 5.151 | 13.219 | at least 4.5 (stretch) |
+| fmin_ghz, wire = 2 | 1.577 | 0.929 | 2.700 | at most 3.0 (stretch) |
+| fmax_ghz, wire = 2 | 8.346 | 5.160 | 13.338 | at least 4.5 (stretch) |
 
-Doubling every wire load moves the slowest code by 0.5 % and the fastest by 5-6 %, so the range keeps
-its margin (ff: 2.70 GHz against 3.0, ss: 5.15 GHz against 4.5).
+Doubling every wire load moves the slowest code by 0.5 % and the fastest by 5 %, so the range keeps its
+margin (ff: 2.70 GHz against 3.0, ss: 5.16 GHz against 4.5).
+
+### Against the previous bench
+
+The previous bench (gear at 2 ps, codes in binary order, one estimated period of settling) gave at tt, in
+the whole CI run on commit 7fe8dd1: fmin 1.585, fmax 8.778, overlap 3.99 %, coarse step 117.4 to
+122.1 LSB, kf 0.738, dfp 0.397, ksup 7.61, power 2.529 mW, duty 49.11 %, start 0.45 ns. Trap reads the
+ring up to 0.45 % faster than gear at tt (1.0 % at ff), most at the fastest codes, because gear at 2 ps reads 0.56 % low against trap at
+1 ps (trap at 2 ps reads 0.13 % low). This moves fmax by 0.45 % at tt and 0.96 % at ff. Every figure at
+the 4 GHz code moves by 0.3 % or less, while two runs of the previous bench on the same netlist gave dfp
+as 0.343 and 0.397 MHz. The coarse steps move at the carries alone (C = 15 to 16 from 117.4 to 121.1 LSB in range 3), and
+with them the least overlap (3.99 to 4.10 %).
+
+## Coarse step at the carries
+
+The previous bench read C = 15 to 16 as 117.4 (range 3) to 118.8 LSB (range 0) at tt and down to 115.8 LSB
+at ff. Holding C = 15 and 16 of range 3 at tt at both fine ends for twelve periods each (gear at 2 ps,
+build/try/dco2-x/s3) gave 153 LSB read at 0.5 to 1.1 periods after the change, 117.7 at 1.5 to 2.5
+periods and 120.0 at 4 to 6 periods, and C = 7 to 8 gave 119.8 and 121.0. The previous bench read 1.1 to
+2.4 periods after the carry, so the short steps were the reading, not the circuit. With the Gray order
+and the wait for opened plates, every step reads 120.5 to 122.1 LSB over ranges, codes and corners,
+within 121 +- 2.
+
+Note that the ring does take several periods to settle after a carry. The loop model's plate settling
+after a code change stands for this.
+
+## Supply sensitivity
+
+The ring is not starved, so its current follows VDD. Two resistive headers (a PMOS with its gate on VSS
+between VDD and the four stages, 200 fF of decoupling on the ring's supply) were tried at tt at
+R = 2, C = 17, F = 64 (trap at 2 ps, build/try/dco2-x/h0, h300, h600):
+
+| header | ring supply (V) | f (GHz) | ksup (MHz/mV) | ksup / f (MHz/mV per GHz) | swing high (V) |
+|---|---|---|---|---|---|
+| none | 0.700 | 3.990 | 7.63 | 1.91 | 0.703 |
+| 600 fins | 0.662 | 3.704 | 7.41 | 2.00 | 0.665 |
+| 300 fins | 0.631 | 3.456 | 7.14 | 2.07 | 0.634 |
+
+A resistive header lowers the frequency more than the sensitivity, so at the same frequency the ring is
+as sensitive or more, and at 300 fins the swing already sits at 0.9 VDD. Meeting 5 MHz/mV needs the ring's
+current set by a source that does not follow VDD (a regulated or current-starved supply with its own
+reference). That is a change of the block's architecture and was not made.
+
+## Bench time
+
+The bench takes 29 to 48 minutes a corner on one core of a loaded machine against the 8 planned, so its
+entry in the sign-off configuration allows 90. Almost all of it is the band-edge transient: 256 held codes
+of about 600 BSIM-CMG devices at a 2 ps step (205 ns at tt, 104220 time points). Device evaluation takes
+88 % of the run, at about 3.2 Newton iterations a time point (a 3 ns deck at tt). The levers were measured on 32 held codes of
+ranges 0 and 3 (build/try/dco2-x):
+
+| lever | result |
+|---|---|
+| abstol 1e-9, chgtol 1e-15 | frequencies within 90 ppm of the default, same time; kept |
+| KLU in place of sparse | the same frequencies, 11 % faster in one comparison on a loaded machine; not adopted |
+| trap in place of gear at 2 ps | 6 to 11 % faster, and 0.13 % from trap at 1 ps where gear is 0.56 %; kept |
+| 3 ps | 1.3 to 1.75 times faster at tt, stops at ff with trap or gear |
+| 4 to 6 ps | stop at tt with every tolerance tried; 4 ps with cshunt 1e-17 is no faster than 3 ps |
+| a step that follows the period | needs steps above 3 ps in ranges 0 and 1, which stop |
+| fewer codes | not taken: the overlap is judged at every adjacent pair of every range |
+| shorter settling | a closing switch settles in 0.75 of a period, an opening one takes several (see above) |
+
+The Gray order and the waits add 5 % of transient time, which the carry readings need.
 
 ## Not met
 
-- Coarse step 115.8 to 122.2 LSB against 119 to 123. At tt, away from the carries, every step reads
-  120.0 to 122.2 LSB in every range. The short steps sit at the carries alone: C = 15 to 16 reads 117.4
-  (range 3) to 118.8 (range 0), and C = 7 to 8 and 23 to 24 read 119.6 to 120.0. At a carry the plates
-  of the bits that turn off are left floating and recharge over about a period (the switch conducts in
-  reverse below VSS), and the bench settles one period before it reads, so part of the dip may be the
-  reading, not the drawn step. This was not checked with a longer settling time.
-- Supply sensitivity 6.3 to 8.0 MHz/mV against 5. Nothing starves the ring, so its current follows VDD. A light
-  starving header (a few tens of mV) would lower it, at the cost of some swing.
-- The bench takes 25 to 54 minutes a corner on one core of a loaded machine against the 8 minutes
-  planned, so its entry in the sign-off configuration allows 90. The
-  cost is about 600 BSIM-CMG devices at a 2 ps step over about 180 ns of held codes (256 band edges,
-  each settled one period and read over 1.2). The step cannot grow (the time step collapsed at 3 and
-  4 ps), and the band overlap needs every adjacent pair of every range.
+- Supply sensitivity 6.3 to 7.98 MHz/mV against 5 (see above).
+- Bench time 28.8 to 47.8 minutes a corner against 8 (see above).
 
 ## Not run
 
@@ -164,11 +221,13 @@ specification's crossings (slow and cold, fast and hot at low supply) were not r
 ## Plot
 
 doc/img/dco_tuning_tt.png shows the band of every coarse code (F = 0 top edge, F = 127 bottom edge) of
-each range at tt. It is made from the tt run of the bench by
-`python3 tools/azq/plot_dco.py RUN/dco_tables.json doc/img/dco_tuning_tt.png`.
+each range at tt. It is made from the tt run above by
+`python3 tools/azq/plot_dco.py build/try/dco2-1/spec/dco/tt/dco_tables.json doc/img/dco_tuning_tt.png`.
 
 ## Test tables
 
 tests/cases/dco_tables_tt.json, dco_tables_ss.json and dco_tables_ff.json are the bench's dco_tables.json
-of the runs above, copied unchanged. Their "generator" key names the command. The logic bench's table
-generator reads them.
+of the previous bench's runs on this netlist (`--out build/try/dco-4` for tt and ss, `build/try/dco-6`
+for ff), copied unchanged. Their "generator" key names the command. The logic bench's table generator
+reads them. They were not replaced by the runs above, so they read the ring up to 0.5 % slower than the
+runs above (up to 1 % at the fastest codes at ff) and keep the short steps at the carries.
