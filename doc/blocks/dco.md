@@ -227,7 +227,8 @@ each range at tt. It is made from the tt run above by
 ## Test tables
 
 tests/cases/dco_tables_tt.json, dco_tables_ss.json and dco_tables_ff.json are the bench's dco_tables.json
-of the previous bench's runs on this netlist (`--out build/try/dco-4` for tt and ss, `build/try/dco-6`
-for ff), copied unchanged. Their "generator" key names the command. The logic bench's table generator
-reads them. They were not replaced by the runs above, so they read the ring up to 0.5 % slower than the
-runs above (up to 1 % at the fastest codes at ff) and keep the short steps at the carries.
+of the runs above (`--out build/try/dco2-1` for tt, `dco2-3` for ss, `dco2-2` for ff), copied unchanged.
+Their "generator" key names the command. The logic bench's table generator (`make logic-tables`) reads
+them and writes rtl/tb/azorq_dco_tables.svh. On these tables the logic bench has 0 failures in 55 cases
+and a worst sequence of 441 reference cycles (`signoff sim signoff/azorq.toml logic --corner tt --out
+build/try/lead-logic-2`, RTL).

@@ -229,8 +229,8 @@ The tables are rtl/tb/azorq_dco_tables.svh, generated from the dco bench's JSON 
 tools/azq/gen_tables.py (`make logic-tables`). The include's first line names the command that made it,
 and the bench regenerates it and stops if it differs. The tables are the revision-3 DCO's, as measured
 by the dco bench on the schematic at tt, ss and ff (tests/cases/dco_tables_{tt,ss,ff}.json). At the
-4 GHz code the fine gain is 0.74, 0.94 and 0.79 MHz/LSB and the proportional step 0.34, 0.31 and
-0.44 MHz at tt, ss and ff. The fine gain rises to 1.17 MHz/LSB at ss in range 3 at C = 5 (4.59 GHz).
+4 GHz code the fine gain is 0.74, 0.94 and 0.80 MHz/LSB and the proportional step 0.40, 0.47 and
+0.44 MHz at tt, ss and ff (dco bench runs build/try/dco2-1, dco2-3 and dco2-2, schematic). The fine gain rises to 1.18 MHz/LSB at ss in range 3 at C = 5 (4.52 GHz).
 
 Figures below are from `signoff sim signoff/azorq.toml logic --out build/try/logic2-8` (0.37 minutes,
 most of it the Verilator build), on the logic bench's behavioural DCO, not on transistors. The bench
