@@ -162,7 +162,7 @@ doc/img/lock_loop_tt.png is drawn by `make loop-plot RUN=build/try/pll3-10/spec/
 
 `make loop-full CORNER=tt` ran on one core (build/loop-full/tt.log, run folder build/loop-full/tt).
 Its fit and cold start took 8.6 minutes, and the whole loop on transistors then ran at about 20 s of
-machine time a simulated ns (gear, 1.7 ps). It was stopped after 40 ns of the 1.28 us, ten aligned
+machine time a simulated ns (gear, 1.7 ps). It was stopped after 40 ns of the 1.28 us, nine aligned
 reference cycles, read from deck/full_part.dat: the phase error at REFCK fell from 14.9 to 12.3 ps and
 the lock flag had not risen. At that speed one corner takes about 7 hours. ss and ff were not started,
 so the whole loop on transistors has no figure.
