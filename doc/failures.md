@@ -738,3 +738,15 @@ Each entry: symptom, cause, fix.
   with the refrx alone on a model DCO and with the whole top, under trap and gear. The frontend bench
   (refrx and bbpd alone, gear, 1 ps) runs through at ff.
 - Fix: not yet. The loop bench gives no figure at ff.
+
+### Trials on the ff stops on REFIN ramps
+- Symptom: as above, the settling run at ff stops at 275.25 ns and the whole top's ten cycles at 9.91 ns.
+- Cause: still not found. Copies of the two decks of build/try/pll3-9, run by hand to 320 ns and 12 ns:
+  the settling run stops at the same 275.25 ns with gear, with a 0.8 ps step, and at its first point
+  with cshunt 1e-18 or reltol 5e-4, and runs through to 320 ns (the length tried) with rshunt 1e12 or
+  with abstol 1e-8 and vntol 1e-5, both giving the same DCO frequency to eight digits. The whole top
+  stops at 9.91 ns with rshunt 1e12, at 1.5 ps with and without it, and at 5.91 ns with abstol 1e-8
+  and vntol 1e-5.
+- Fix: none in the sources yet. rshunt would let the settling run through at ff, but the loop bench
+  still fails there in its whole-top run, so no figure at ff would follow, and its effect on the lock
+  at tt was not run to the end.
