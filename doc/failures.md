@@ -747,6 +747,7 @@ Each entry: symptom, cause, fix.
   with abstol 1e-8 and vntol 1e-5, both giving the same DCO frequency to eight digits. The whole top
   stops at 9.91 ns with rshunt 1e12, at 1.5 ps with and without it, and at 5.91 ns with abstol 1e-8
   and vntol 1e-5.
-- Fix: none in the sources yet. rshunt would let the settling run through at ff, but the loop bench
-  still fails there in its whole-top run, so no figure at ff would follow, and its effect on the lock
-  at tt was not run to the end.
+  Run at its whole length with rshunt 1e12, the settling run then stopped at 383.25 ns, again on a
+  REFIN ramp ("cause unrecorded").
+- Fix: none. rshunt only moves the settling run's stop, and the whole top stops with it too, so the
+  sources keep their options and the loop bench gives no figure at ff.
