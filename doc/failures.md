@@ -749,5 +749,10 @@ Each entry: symptom, cause, fix.
   and vntol 1e-5.
   Run at its whole length with rshunt 1e12, the settling run then stopped at 383.25 ns, again on a
   REFIN ramp ("cause unrecorded").
+  The loop decks put no wire on REFIN, where the frontend bench has 1 fF. With that 1 fF added the
+  whole top still stopped at 9.91373 ns. That instant is 55 ps into a 60 ps falling REFIN ramp, about
+  20 ps after REFIN passes the refrx's falling trip point, so it falls on REFCK's rising edge, the
+  bbpd's sampling instant, with DIVR within about 10 ps of it. The frontend bench decides DIVR offsets
+  of 1 ps at ff without a stop, so the bbpd deciding a small offset is not the cause by itself.
 - Fix: none. rshunt only moves the settling run's stop, and the whole top stops with it too, so the
   sources keep their options and the loop bench gives no figure at ff.
