@@ -30,43 +30,48 @@ Each figure comes from the named bench of `signoff run signoff/azorq.toml` (the 
 `make test` makes) and is marked as schematic (transistors in ngspice on the kit's BSIM-CMG models, with
 estimated wire loads), model (the behavioural loop of model/, fitted to the transistor blocks at the same
 corner) or RTL. No layout is drawn, so no figure is extracted. The figures come from one whole CI run
-(`.ci/run`) on a clean clone of commit 7fe8dd1, with revision 3 of the DCO, the repaired logic, the
-model and loop benches in one script and the noise budget; its verdict was SIGNOFF FAIL only for the
-ff stops of the divider and outputs benches and the divider fault, which signoff/pending now lists, so
-the same sources give SIGNOFF OPEN. Every row that is not met or not built is listed in signoff/pending
-with its reason. The jitter figure is an estimate from simulated sensitivities and device noise (the
-noise budget), not random jitter of a noiseless run. "Printed, not taken" marks a figure that the loop
-bench printed from its run 2 or 3 before its settling run stopped, so that signoff did not take it.
+(`.ci/run`) on a clean clone of commit d67b614, whose verdict was SIGNOFF OPEN: every failing item is
+listed in signoff/pending with its reason. The jitter figure is an estimate from simulated
+sensitivities and device noise (the noise budget), not random jitter of a noiseless run.
 
 | row of the specification | figure | bar | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|---|
-| 1. range, low end | dco.fmin_ghz | <= 3.0 GHz | 1.585 | 0.934 | 2.711 | dco bench | schematic |
-| 1. range, high end | dco.fmax_ghz | >= 4.5 GHz | 8.778 | 5.467 | 13.855 | dco bench | schematic |
-| 1. adjacent coarse bands overlap | dco.overlap_min_pct | >= 1 % | 3.99 | 3.94 | 4.02 | dco bench | schematic |
-| 2. frequency error after the estimate | model.est_err_pct | <= 3 % | 0.709 | 0.303 | no figure (fit stops) | model bench | model |
-| 3. lock time | model.lock_us | <= 2 us | 1.793 | 1.761 | no figure (fit stops) | model bench | model |
-| 4. integrated jitter, 10 kHz-125 MHz | model.jitter_ps | <= 4.5 ps | 0.92 | | | model bench, noise budget | model estimate |
+| 1. range, low end | dco.fmin_ghz | <= 3.0 GHz | 1.585 | 0.934 | 2.713 | dco bench | schematic |
+| 1. range, high end | dco.fmax_ghz | >= 4.5 GHz | 8.817 | 5.477 | 13.989 | dco bench | schematic |
+| 1. adjacent coarse bands overlap | dco.overlap_min_pct | >= 1 % | 4.10 | 4.02 | 4.04 | dco bench | schematic |
+| 2. frequency error after the estimate | model.est_err_pct | <= 3 % | 0.709 | 0.305 | 0.490 | model bench | model |
+| 3. lock time | model.lock_us | <= 2 us | 1.793 | 1.761 | 1.469 | model bench | model |
+| 4. integrated jitter, 10 kHz-125 MHz | model.jitter_ps | <= 4.5 ps | 0.84 | | | model bench, noise budget | model estimate |
 | 5. quadrature interval error | quad.qerr_ps | <= 2.5 ps | not built | not built | not built | quad bench, 8 seeds | schematic |
 | 6. duty after trim | duty.err_pct | <= 1.5 % | not built | not built | not built | duty bench, 8 seeds | schematic |
-| 7. peak-to-peak phase error in lock | loop.pe_pp_ps | <= 10 ps | no figure (settling run stops) | no figure | no figure | loop bench, settling run | model DCO and divider, transistor refrx and bbpd |
-| 8. power at 4.0 GHz | loop.power_mw | <= 16 mW | 2.78 printed, not taken (bench exits non-zero) | | | loop bench, ten cycles | schematic |
-| lock, typical corner | loop.locked | 1 | no figure | | | loop bench, settling run | as row 7 |
-| lock, every corner | loop.locked | 1 | no figure | no figure | no figure | loop bench, settling run | as row 7 |
-| model against transistors | loop.agree_err_pct | <= 20 % | 14.3 printed, not taken | 26.0 printed, not taken | no figure | loop bench, ten cycles | model against schematic |
+| 7. peak-to-peak phase error in lock | loop.pe_pp_ps | <= 10 ps | 1 | 4.0 (no lock flag) | no figure (loop bench stops) | loop bench, settling run | model DCO and divider, transistor refrx and bbpd |
+| 8. power at 4.0 GHz | loop.power_mw | <= 16 mW | 2.78 | | | loop bench, ten cycles | schematic |
+| lock, typical corner | loop.locked | 1 | 1 (flag at 0.640 us) | | | loop bench, settling run | as row 7 |
+| lock, every corner | loop.locked | 1 | 1 | 0 | no figure | loop bench, settling run | as row 7 |
+| model against transistors | loop.agree_err_pct | <= 20 % | 53.3 | 57.9 | no figure | loop bench, ten cycles | model against schematic |
 | logic bench failures, cases | logic.failures, logic.cases | 0, >= 3 | 0, 55 | | | logic bench | RTL (Verilator) |
 | unknown outputs after reset | reset.unknown_outputs | 0 | 0 | | | reset bench | RTL (Icarus) |
 | logic setup and hold slack | flow.setup_slack_ns, flow.hold_slack_ns | >= 0 ns | not built | | | flow bench | routed logic |
 | logic routing violations | flow.violations | 0 | not built | | | flow bench | routed logic |
-| divider counts (project row) | divider.wrong_counts, divider.cases | 0 of >= 9 | 0 of 8 | 0 of 9 | no figure (transient stops) | divider bench | schematic |
+| divider counts (project row) | divider.wrong_counts, divider.cases | 0 of >= 9 | 0 of 8 | 0 of 9 | 0 of 8 | divider bench | schematic |
+
+Row 7 at tt is at the settling run's 1 ps resolution. At ss the settling run holds the phase within
+-1 to +3 ps, but its 64 ns limit cycle gives sign runs longer than the lock detector's 8, so the lock
+flag never rises. At ff the loop bench stops with "Timestep too small" in its settling run (275 ns)
+and in its whole-top run (9.91 ns), both on REFCK's edge. The model's agreement misses because the
+whole top's proportional step is 27 % (tt) and 46 % (ss) below the held-code deck's. The counting case
+at 1.0 GHz cannot be driven at tt and ff, where the ring's slowest code is 1.585 and 2.713 GHz.
 
 The stretch rows gate nothing and are printed with their figures: jitter of at most 3.5 ps, at most
 10 ps peak-to-peak with 5 mV of 1 MHz supply ripple (model.ripple_pp_ps), and the range and quadrature
 rows with every wire load doubled (dco bench and quad bench at wire = 2). In the same run the jitter
-estimate is 0.92 ps, the ripple case 10506 ps at tt and 16111 ps at ss (the loop does not track 5 mV
-at 1 MHz), and with doubled wires the range is 1.577-8.314, 0.929-5.154 and 2.699-13.218 GHz at tt, ss
-and ff; quad is not built. The run took 58.9 wall minutes on 8 cores and 282.4 core-minutes, faults
-included, against 30 and 200. Block figures with their runs are in the design notes under doc/blocks.
-The whole transistor loop (`make loop-full`) has not been run to its end at any corner.
+estimate is 0.84 ps (limit cycle 0.75, sigma-delta 0.25, DCO thermal 0.23, BBPD 0.13, reference 0.07,
+DCO flicker 0.03, buffers 0.03 ps), the ripple case 10526, 16114 and 10812 ps at tt, ss and ff (the
+loop does not track 5 mV at 1 MHz), and with doubled wires the range is 1.577-8.346, 0.929-5.160 and
+2.700-13.338 GHz at tt, ss and ff; quad is not built. The run took 55.2 wall minutes on 8 cores and
+336.7 core-minutes, faults included, against 30 and 200. Block figures with their runs are in the
+design notes under doc/blocks. The whole transistor loop (`make loop-full`) has not been run to its
+end at any corner.
 
 ## Commands
 
