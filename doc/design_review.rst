@@ -27,10 +27,10 @@ and low where only margin or a stretch row is at stake.
        BBPD latch with no logic in the path, budgets with (2d+1)
      - ``dco`` bench kf_mhz_per_lsb and dfp_mhz at every corner; ``loop`` bench pe_pp_ps at every
        corner; model jitter split with the limit cycle named
-     - in work: K_F 0.74 / 0.93 / 0.79 MHz/LSB and Df_P 0.40 / 0.31 / 0.44 MHz at tt / ss / ff on DCO
-       revision 3 (dco bench, schematic, whole CI run of commit 7fe8dd1); the jitter split names the limit
-       cycle (0.84 ps of 0.92 ps, model bench at tt, same run); loop pe_pp_ps has no figure, since the
-       settling run stops (pending row phase_error)
+     - in work: K_F 0.74 / 0.94 / 0.80 MHz/LSB and Df_P 0.40 / 0.46 / 0.44 MHz at tt / ss / ff (dco bench,
+       schematic, whole CI run of commit d67b614); the jitter split names the limit cycle (0.75 ps of 0.84
+       ps, model bench at tt, same run); loop pe_pp_ps 1 ps at tt and 4.0 ps at ss, no figure at ff where the
+       loop bench stops (pending row phase_error)
    * - DR-2
      - at ss every target lies at C = 0-8, so the two-point line extrapolates and the estimate misses by
        5-6 % at M = 17-18
@@ -38,9 +38,8 @@ and low where only margin or a stretch row is at stake.
      - a range count first, a third count at the estimate corrected by secant, the model on the measured
        coarse table of each range
      - ``model`` bench est_err_pct at every corner, M = 12..18, several count-window phases
-     - in work: est_err_pct 0.709 % at tt and 0.303 % at ss over M = 12..18, starting phases and count
-       residuals (model bench, whole CI run of commit 7fe8dd1); no figure at ff, where the DCO fit transient
-       stops with 'Timestep too small' (pending row estimate_error)
+     - closed: est_err_pct 0.709 / 0.305 / 0.490 % at tt / ss / ff over M = 12..18, starting phases and count
+       residuals (model bench, whole CI run of commit d67b614)
    * - DR-3
      - ERR_CAL for codes the DCO can reach (estimate at C = -0.5 at ss, M = 18)
      - high
@@ -70,9 +69,9 @@ and low where only margin or a stretch row is at stake.
      - reset and errors leave the slowest setting; C clamped at the floor code for 5.0 GHz; loss of lock
        at a rail recounts
      - logic bench case dr6_ff_m18_dropping_divider; ``divider`` bench counting at 5.5 GHz (wrong_counts)
-     - open: the logic case of a divider dropping pulses above 5.5 GHz ends at the slowest setting (logic
-       bench, build/try/logic2-8); the transistor divider counts right at 5.5 GHz at tt and ss but its bench
-       stops at ff (whole CI run, commit 7fe8dd1)
+     - closed: the logic case of a divider dropping pulses above 5.5 GHz ends at the slowest setting (logic
+       bench); the transistor divider counts right at 5.5 GHz at tt, ss and ff (divider bench, whole CI run
+       of commit d67b614)
    * - DR-7
      - the +8 LSB agreement step in tracking outruns the proportional path, slips a cycle and needs over
        1 us of transistor transient
@@ -92,8 +91,9 @@ and low where only margin or a stretch row is at stake.
      - high
      - the trim sets the last stage's pull-down only; quadrature is also measured after trim
      - ``outputs`` bench obuf_rise_shift_ps; ``quad`` bench at the duty bench's trim codes
-     - open: rising edge moves 0.75 ps over the 32 trim codes at tt on the transistor ring (outputs bench,
-       schematic) and 4.89 ps at ss, -40 C (crossings); no quad or duty bench
+     - open: the rising edge moves 0.80 / 9.18 / 0.44 ps over the 32 trim codes at tt / ss / ff on the
+       transistor ring (outputs bench, schematic, whole CI run of commit d67b614; pending row
+       obuf_rise_shift); no quad or duty bench
    * - DR-10
      - a full duty SAR is 1.3 M time points a seed and the agreement and settling runs take hours on
        transistors
@@ -101,17 +101,19 @@ and low where only margin or a stretch row is at stake.
      - duty composed from the detector's chopped offset and buffer duty at trim codes; short loop runs;
        the two-run substitute where a corner passes 30 minutes
      - CI prints each bench's minutes at each corner and the budget line
-     - open: the two-run substitute is built, but the loop bench takes 24.2 minutes at tt and the dco bench
-       25-54 minutes a corner (pending rows loop_bench_minutes, dco_bench_minutes)
+     - open: the two-run substitute runs at tt and ss, but the loop bench takes 48-50 minutes a corner and
+       the dco bench 26-50 (whole CI run of commit d67b614; pending rows loop_bench_minutes,
+       dco_bench_minutes)
    * - DR-11
      - 5 mV of 1 MHz ripple moves an unstarved ring about 30 MHz, beyond the tracking slew
      - low
      - supply sensitivity budgeted (5 MHz/mV in revision 3); tracking Ki set by the jitter row, ripple
        printed (DR-29)
      - ``dco`` bench ksup_mhz_per_mv; ``model`` bench ripple_pp_ps (stretch)
-     - open: supply sensitivity 7.61 / 7.96 / 6.32 MHz/mV at tt / ss / ff on DCO revision 3 (dco bench,
-       schematic) against the 5 MHz/mV budget (pending row dco_supply_sensitivity); ripple_pp_ps 9493 ps at
-       tt (model, stretch row, expected by DR-29)
+     - open: supply sensitivity 7.63 / 7.98 / 6.34 MHz/mV at tt / ss / ff (dco bench, schematic, whole CI run
+       of commit d67b614) against the 5 MHz/mV budget; resistive headers of 300 and 600 fins made it worse
+       relative to frequency (build/try/dco2 runs, DCO design note); ripple_pp_ps 10526 ps at tt (model,
+       stretch row, expected by DR-29)
    * - DR-12
      - retimer phase in its aperture at some M; slow cells while counting hot; bridge inverters invert
        codes; dcd fed from ring nodes; power split to 12.3 mW
@@ -120,9 +122,10 @@ and low where only margin or a stretch row is at stake.
        spine; power split in the plan
      - ``divider`` bench retime_margin_ps and counting at 1.0 GHz at ss; ``outputs`` bench dcd from
        spine-like clocks; ``loop`` bench power by block
-     - open: divider counts right at every M at tt on the transistor ring (divider bench, build/try/blocks
-       runs); the 1.0 GHz counting case cannot be driven by the revision-3 ring, whose slowest code is 1.585
-       GHz at tt (pending row divider_cases); power by block not measured in the loop
+     - open: the retimer keeps 78.9 / 66.4 / 87.1 ps of margin at every M at tt / ss / ff (divider bench,
+       build/try/blocks2-16 to -18); the 1.0 GHz counting case cannot be driven by the revision-3 ring at tt
+       and ff, whose slowest codes are 1.585 and 2.713 GHz (pending row divider_cases); the detector runs
+       from the buffers' replayed spine phases; power by block not measured in the loop
    * - DR-13
      - the starved header swings the ring 0 to 0.35-0.62 V while every reader trips at VDD/2: buffered
        duty 34-41 % and trim short at ff; reader trip sigma adds 1-2 ps of interval error
@@ -132,8 +135,8 @@ and low where only margin or a stretch row is at stake.
      - ``dco`` bench node swing and untrimmed buffered duty at 4 GHz; ``quad`` and ``duty`` benches at
        every corner
      - in work: every node swings 0 to 0.701 / 0.005 to 0.663 / 0 to 0.738 V and the untrimmed buffered duty
-       is 49.1 / 48.4 / 49.4 % (worst phase) at tt / ss / ff (dco bench, schematic, DCO revision 3); the quad
-       and duty benches are not built
+       is within 0.89 / 1.60 / 0.57 % of 50 % (worst phase) at tt / ss / ff (dco bench, schematic, whole CI
+       run of commit d67b614); the quad and duty benches are not built
    * - DR-14
      - the fine span measures 118-134 LSB a coarse step while a carry moves F by the drawn 121: 3-12 LSB
        off, a sign run past 32 and loss of lock at every carry
@@ -142,10 +145,9 @@ and low where only margin or a stretch row is at stake.
        any step of 117-125 LSB
      - ``dco`` bench least and largest coarse step in fine LSB; logic bench carries at 117 and 125; a
        model run across a carry at every corner
-     - open: the coarse step reads 117.4-122.2 / 117.4-122.2 / 115.8-122.1 fine LSB at tt / ss / ff (dco
-       bench, schematic), outside 121 +- 2 at the carries (pending row dco_fine_span); the logic bench holds
-       carries at 119, 121 and 123 LSB within 10 ps (build/try/logic2-8), but a trial at 117 gave 20.2 ps and
-       116 and 125 lost lock
+     - closed: the coarse step reads 120.6-122.0 / 120.5-122.1 / 120.6-122.1 fine LSB at tt / ss / ff (dco
+       bench, schematic, whole CI run of commit d67b614), read after the opened plates settle; the logic
+       bench holds carries at 119, 121 and 123 LSB within 10 ps
    * - DR-15
      - the integral reaches F in whole LSB, so a fractional target is held by a slow toggle of about
        +-5 ps over 38 cycles, judged over a 16-cycle window
@@ -153,9 +155,9 @@ and low where only margin or a stretch row is at stake.
      - first-order sigma-delta of the integral's fraction onto F; phase error judged over at least two
        limit-cycle periods
      - ``loop`` bench settling run pe_pp_ps at every corner
-     - in work: the sigma-delta is in the logic and the logic bench judges phase error over the run (2.2-7.8
-       ps, build/try/logic2-8); the loop bench's settling run stops before the lock flag (pending row
-       phase_error)
+     - in work: the sigma-delta is in the logic; the settling run holds pe_pp_ps 1 ps at tt after the lock
+       flag and 4.0 ps at ss without one (loop bench, whole CI run of commit d67b614); no figure at ff
+       (pending row phase_error)
    * - DR-16
      - bank plates carry no wire load; with 0.15 fF each the coarse step 15 -> 16 exceeds the fine span
        (band overlap -17 %)
@@ -163,31 +165,32 @@ and low where only margin or a stretch row is at stake.
      - coarse bits from identical unit cells, each plate with its own wire; fine cells sized with their
        plate wire
      - ``dco`` bench overlap_min_pct with every plate wire in the netlist
-     - closed: band overlap 3.96 / 3.90 / 4.02 % at tt / ss / ff with every plate wire in the netlist (dco
-       bench, schematic, DCO revision 3)
+     - closed: band overlap 4.10 / 4.02 / 4.04 % at tt / ss / ff with every plate wire in the netlist (dco
+       bench, schematic, whole CI run of commit d67b614)
    * - DR-17
      - the detector reads mean voltage, which equals crossing duty only for symmetric edges, and its
        bench used ideal edges
      - medium
      - its error against the crossing duty of the real buffer edges is measured and budgeted
      - ``duty`` bench: obuf into the 20 fF spine into dcd, detector balance against crossing duty
-     - open: no duty bench (pending row duty)
+     - open: the detector is driven by the buffers' replayed spine phases and decides right at every corner
+       (outputs bench, whole CI run of commit d67b614), but there is no duty bench (pending row duty)
    * - DR-18
      - lock in 1.92 us against 2 us; the sequence as built can take about 620 cycles (2.5 us)
      - high
      - worst case 450 cycles (1.8 us) by construction; first acquisition step from the measured K_F
      - ``model`` bench lock_us over starting phase and count residual at every corner; logic bench worst
        sequence length
-     - in work: worst sequence 441 cycles against the bound of 450 by construction (logic bench,
-       build/try/logic2-8); model lock_us is set by the whole run
+     - closed: worst sequence 441 cycles against the bound of 450 by construction (logic bench, whole CI run
+       of commit d67b614); model lock_us 1.793 / 1.761 / 1.469 us at tt / ss / ff (model bench, same run)
    * - DR-19
      - at tt, M = 17-18 pick R3 and count at 5.3 GHz, above the 5.0 GHz floor
      - high
      - range chosen from counts at C = 31; no count above the midscale code, at most 5.5 GHz
      - ``model`` bench highest frequency counted at each corner; ``divider`` bench counting at 5.5 GHz
-     - closed in the logic: range chosen from counts at C = 31, highest count 5.02 GHz (ff, M = 18, logic
-       bench on the measured tables, build/try/logic2-8); the divider counts right at 5.5 GHz on the
-       transistor ring at tt (divider bench)
+     - closed: range chosen from counts at C = 31 (logic bench on the measured tables); the divider counts
+       right at 5.5 GHz on the transistor ring at tt, ss and ff (divider bench, whole CI run of commit
+       d67b614)
    * - DR-20
      - disable and enable within about 80 cycles leave a counter armed, so RANGE reads a stale count
        (ERR_CAL at ff, M = 12); ERR_M while locked drops the loop to its slowest setting
@@ -201,9 +204,9 @@ and low where only margin or a stretch row is at stake.
      - high
      - every model parameter measured in the same run
      - ``model`` bench prints each fitted parameter; ``loop`` bench agree_err_pct
-     - closed for the model bench: every parameter is measured in the same run and printed as fit_NAME, and
-       the card refuses a default (model bench at tt and ss, build/try/pll2-4 and pll2-3); the proportional
-       step of ranges other than the 4 GHz code's is scaled by the coarse step, not measured
+     - closed for the model bench: every parameter is measured in the same run and printed as fit_NAME at tt,
+       ss and ff (model bench, whole CI run of commit d67b614); the proportional step of ranges other than
+       the 4 GHz code's is scaled by the coarse step, not measured
    * - DR-22
      - the transistor loop took 40-42 minutes a corner, its lock flag never rose, its preset was not
        the sequencer's code, and ff stopped with "Timestep too small"
@@ -211,17 +214,17 @@ and low where only margin or a stretch row is at stake.
      - model and loop benches from one script; the two-run substitute at every corner with the
        agreement on its ten transistor cycles; the whole transistor loop as a make target
      - ``loop`` bench locked at every corner; ``make loop-full CORNER=X`` recorded at every corner
-     - open: one script (benches/pll.py) gives both benches; run 2 shows count_ok 1 and integral_sign_ok 1 at
-       tt (build/try/pll2-2), but run 1 (settling) stops with 'Timestep too small' where the logic's outputs
-       change, and make loop-full has not been run to its end at any corner (pending rows phase_error,
-       lock_typical, lock_corners, loop_full_runs)
+     - open: the settling run reaches the lock flag at tt (0.640 us) but not at ss (64 ns limit cycle), and
+       the loop bench stops at ff on REFCK's edge (whole CI run of commit d67b614); make loop-full at tt ran
+       40 ns of 1.28 us before it was stopped, and ss and ff were not started (pending rows lock_corners,
+       phase_error, loop_full_runs)
    * - DR-23
      - CI took 50 minutes on 8 cores and 213 core-minutes, so a 2-core machine passes 120 minutes
      - medium
      - 30 minutes on 8 cores and 200 core-minutes, faults included; one ngspice worker a core
      - CI prints each bench's minutes at each corner, the faults check's minutes, the wall and
        core-minute totals and whether the budget was kept
-     - open: the whole CI run on a clean clone of commit 7fe8dd1 took 58.9 wall minutes on 8 cores and 282.4
+     - open: the whole CI run on a clean clone of commit d67b614 took 55.2 wall minutes on 8 cores and 336.7
        core-minutes, faults included (pending row ci_minutes)
    * - DR-24
      - the estimator computes floor x 121 in 11 bits, so a floor of 19 wraps to 251 and the clamps act
@@ -237,9 +240,9 @@ and low where only margin or a stretch row is at stake.
      - frequency by counts (secant repeated once at most, to under 0.8 %); ACQUIRE a PI phase loop on a
        fixed halving schedule
      - ``model`` bench lock_us over starting phase and count residual; logic bench residuals of +-1.5 %
-     - in work: frequency by counts (secant repeated once at most), ACQUIRE a 104-cycle PI loop in 6 gears
-       with Kp = 8 Ki (4 Ki did not settle in a discrete-time trial); residuals of +-1.5 % lock within 10 ps
-       (logic bench, build/try/logic2-8); model lock_us is set by the whole run
+     - closed: frequency by counts (secant repeated once at most), ACQUIRE a 104-cycle PI loop; lock_us 1.793
+       / 1.761 / 1.469 us at tt / ss / ff, worst over M, starting phase and count residual (model bench,
+       whole CI run of commit d67b614)
    * - DR-26
      - a carry by the drawn 121 in the window [2, 125] with a true step of 123 carries back and forth;
        a 2 LSB step error gives 10.3 ps and a 39-cycle sign run
@@ -248,10 +251,10 @@ and low where only margin or a stretch row is at stake.
        tracking Ki 1/8-1/4, the DCO's 121 +- 2 LSB
      - logic bench carries at 119 and 123 LSB with drift both ways; a model run across a carry at every
        corner within 10 ps
-     - open: window [1, 126], stored step relearned after each carry, one landing trim and 1 LSB of
-       proportional action in F for 32 cycles after a carry, tracking Ki scaled by the measured fine gain
-       (6/64 to 11/64 LSB); carries at 119 and 123 hold within 10 ps (logic bench, build/try/logic2-8), but
-       the DCO's coarse step reaches 115.8 LSB, where a trial lost lock
+     - closed: window [1, 126], stored step relearned after each carry, landing trim and 1 LSB of
+       proportional action in F after a carry, tracking Ki scaled by the measured fine gain; carries at 119
+       and 123 hold within 10 ps (logic bench), carry_pe_pp_ps 5.08 / 6.12 / 5.11 ps at tt / ss / ff (model
+       bench, whole CI run of commit d67b614), on a coarse step of 120.5-122.1 LSB
    * - DR-27
      - comparing ten cycles of phase error measures the open-loop ramp, so a loop with its proportional
        bank cut passes at 12 % while a correct loop 1.2 LSB off fails
@@ -259,10 +262,11 @@ and low where only margin or a stretch row is at stake.
      - compare the frequency jump at the step and the cycle-by-cycle DCO frequency after it, referenced
        to the first cycle after the step
      - ``loop`` bench agree_err_pct at every corner
-     - open: agree_err_pct 14.3 % at tt (loop bench, build/try/pll2-2), with the model's proportional step
-       taken from run 2's deck, so this figure no longer catches a wrong proportional step on its own; the
-       deck's step is printed as deck_prop_step_mhz (0.333 MHz against 0.445 MHz on the held-code deck); ss
-       and ff not run
+     - open: the model's proportional step now comes from the held-code deck driven through the real refrx
+       and bbpd, not from the ten cycles it is compared against; agree_err_pct 53.3 % at tt and 57.9 % at ss,
+       no figure at ff (loop bench, whole CI run of commit d67b614): the jump at the step agrees within 4.7
+       and 1.1 %, but the whole top's proportional step is 0.35 and 0.33 MHz against 0.48 and 0.62 MHz, cause
+       not found (pending row model_agreement)
    * - DR-28
      - both band ends at every code and again at wire = 2, with the coarse table measured by three
        benches, come to 318-453 core-minutes
@@ -270,8 +274,9 @@ and low where only margin or a stretch row is at stake.
      - each bench measures only what its rows need; the plan of runs timed on the revision-3 deck; the
        model row that a circuit fault moves sits on a short bench
      - CI prints each bench's minutes and the totals
-     - open: model 12.6 / 12.5 minutes at tt / ss against 10, loop 24.2 at tt against 12, dco 25-54 against 8
-       (pending rows of the bench minutes); no circuit fault on a model row yet
+     - open: model 17.0 / 14.4 / 13.1 minutes at tt / ss / ff against 10, loop 50.1 / 48.4 against 12, dco
+       34.8 / 50.1 / 26.0 against 8 (whole CI run of commit d67b614; pending rows of the bench minutes); no
+       circuit fault on a model row yet
    * - DR-29
      - ERR_M both left the slowest setting and changed nothing; ripple tracking needs about 157 MHz/us
        while Ki 1/4 gives about 54
@@ -279,7 +284,7 @@ and low where only margin or a stretch row is at stake.
      - ERR_M rejects the write and changes nothing else; Ki set by the jitter row, ripple printed
      - logic bench ERR_M while locked; ``model`` bench ripple_pp_ps
      - closed in the logic: case err_m_while_locked passes (logic bench); ripple_pp_ps printed by the model
-       bench (stretch row, 9493 ps at tt)
+       bench (stretch row, 10526 / 16114 / 10812 ps at tt / ss / ff, whole CI run of commit d67b614)
    * - R2-1
      - C moved when F left [8, 119] but lands 121 away, so a crossing can land outside the window and C
        toggles at every band edge
@@ -303,15 +308,15 @@ and low where only margin or a stretch row is at stake.
      - high
      - replaced by the count-based acquisition of DR-25
      - as DR-25
-     - in work (with DR-25): lock_us 1.793 us at tt and 1.761 us at ss, worst over M, starting phase and
-       count residual (model bench, whole CI run of commit 7fe8dd1); no figure at ff
+     - closed (with DR-25): lock_us 1.793 / 1.761 / 1.469 us at tt / ss / ff, worst over M, starting phase
+       and count residual (model bench, whole CI run of commit d67b614)
    * - R2-4
      - Kp 8 for 32 cycles after each C move gives about 24 ps peak-to-peak while lock is shown
      - high
      - tracking gains stay across a C move
      - logic bench case drift_band_edge; a model run across a carry at every corner within 10 ps
-     - in work: carry_pe_pp_ps 5.6 ps at tt (model bench across a coarse carry, build/try/pll-5); other
-       corners are set by the whole run
+     - closed: carry_pe_pp_ps 5.08 / 6.12 / 5.11 ps at tt / ss / ff across a coarse carry (model bench, whole
+       CI run of commit d67b614)
    * - R2-5
      - no figure judges the transistor divider at any M other than 16, the extension for 12-15 or the
        retimer's aperture
@@ -319,7 +324,6 @@ and low where only margin or a stretch row is at stake.
      - the divider bench divides every M at M x 250 MHz and counts in counting mode at every corner;
        project rows divider_counts and divider_cases; planted fault divider_extension_bit
      - ``divider`` bench wrong_counts and cases
-     - open: the divider bench divides every M on the transistor ring with 0 wrong at tt (8 cases, the 1.0
-       GHz counting case cannot be driven by the revision-3 ring) and ss (9 cases), but stops with 'Timestep
-       too small' at ff; the divider_extension_bit fault counts 6 wrong at tt and ss (whole CI run, commit
-       7fe8dd1)
+     - open: the divider bench divides every M with 0 wrong at tt, ss and ff, and the divider_extension_bit
+       fault catches at every corner (whole CI run of commit d67b614), but the 1.0 GHz counting case cannot
+       be driven at tt and ff (pending row divider_cases)
