@@ -117,8 +117,7 @@ An M outside 12..18 raises ERR_M and changes nothing else, so a locked loop stay
 raised only when no range reaches M beyond the count uncertainty. Disable at any step returns to OFF
 with every counter idle.
 
-The logic and the model are being rebuilt to this sequence, and the duty SAR (step 10) is not built
-yet. The logic bench and the model bench check the sequence once they are.
+The logic bench and the model bench check steps 1 to 9. The duty SAR (step 10) is not built yet.
 
 ## Results
 
@@ -151,7 +150,8 @@ bench that does not exist yet. No figure is from an extracted layout.
 At ss the loop holds the phase within -1 to +3 ps, but its 64 ns limit cycle keeps the lock flag down.
 At ff the loop bench stops with "Timestep too small" on REFCK's edge, so rows 7 and lock have no figure
 there. The model's agreement misses by the whole top's proportional step, 27-46 % below the held-code
-deck's. The whole transistor loop, from preset codes to settled lock, is too long for CI and is run by
+deck's. With every wire load doubled the range is 1.577-8.346, 0.929-5.160 and 2.700-13.338 GHz at tt,
+ss and ff (stretch rows, dco bench at wire = 2, same run). The whole transistor loop, from preset codes to settled lock, is too long for CI and is run by
 `make loop-full CORNER=X`, and each block's shortest bench at the specification's crossings by
 `make crossings`. Their recorded results, failures included, go in the design notes. Every row or part
 that is not met or not built stands in signoff/pending with its reason.
