@@ -816,7 +816,7 @@ def bench_loop(work):
 
 
 
-def bench_loop_full(work):
+def bench_loop_full(work, cycles):
     """The whole loop on transistors from the logic's own code on the fitted model, the DCO late by
     START_PE, until the lock flag and two limit-cycle periods after it."""
     start = time.time()
@@ -830,10 +830,10 @@ def bench_loop_full(work):
     deck = work / "deck"
     f_lock, _, divr_first, delay = deck_first_pass(deck, code, vdd)
     t_first = divr_first - START_PE
-    edges = t_first + np.arange(FULL_CYCLES + 1) * model.T_REF
+    edges = t_first + np.arange(cycles + 1) * model.T_REF
     t_end = edges[-1] + 0.3e-9
     log(f"whole loop from R {code[0]} C {code[1]} F {code[2]} ({(f_lock / (M_NOMINAL * model.F_REF) - 1) * 100:+.3f} %), "
-        f"{FULL_CYCLES} cycles, started at {(time.time() - start) / 60:.1f} min")
+        f"{cycles} cycles, started at {(time.time() - start) / 60:.1f} min")
     run = run_top(deck, code, refin_points(LOAD_PULSES, edges - delay, vdd, t_end), t_end, "full", vdd, FULL_SAVE,
                   chunk=FULL_CHUNK)
     t = run["time"]
@@ -922,6 +922,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=("model", "loop", "loop-full", "plot-model"))
     parser.add_argument("paths", nargs="*")
+    parser.add_argument("--cycles", type=int, default=FULL_CYCLES)
     args = parser.parse_args()
     try:
         if args.mode == "plot-model":
@@ -933,7 +934,7 @@ def main():
         elif args.mode == "loop":
             bench_loop(work)
         else:
-            bench_loop_full(work)
+            bench_loop_full(work, args.cycles)
     except (spice.SimError, model.ModelError, ValueError) as err:
         spice.fail(str(err))
 

@@ -4,11 +4,13 @@
 #   make model-bench           bench model at CORNER (default tt)
 #   make model-plot RUN=DIR    doc/img/lock_model_tt.png from a finished tt model run folder
 #   make loop-plot RUN=DIR     doc/img/lock_loop_tt.png from a finished tt loop run folder
-#   make loop-full CORNER=X    the whole loop on transistors, a long run outside CI
+#   make loop-full CORNER=X    the whole loop on transistors, a long run outside CI (CYCLES=N, 320 by default)
 
 MODEL_BUILD := build/model
 OPENVAF     ?= openvaf
 CORNER      ?= tt
+
+CYCLES ?= 320
 
 .PHONY: model-osdi model-test model-bench model-plot loop-plot loop-full
 
@@ -31,4 +33,4 @@ loop-plot:
 	$(PYTHON) tools/azq/plot_loop.py $(RUN) doc/img/lock_loop_tt.png
 
 loop-full: model-osdi logic-cosim
-	signoff sim model/loop_full.toml loop-full --corner $(CORNER) --out build/loop-full/$(CORNER)
+	signoff sim model/loop_full.toml loop-full -D cycles=$(CYCLES) --corner $(CORNER) --out build/loop-full/$(CORNER)
