@@ -11,11 +11,11 @@ NN2 sy IN nx VSS nmos_lvt l=20n nfin=4 $ upper pull-down; 4 fins against NNF set
 NN1 nx IN VSS VSS nmos_lvt l=20n nfin=4 $ lower pull-down of the stack
 NPF px sy VSS VDD pmos_lvt l=21n nfin=1 $ feedback: holds px low while sy is low (lowers the falling trip); 21 nm keeps ss at -40 C under 100 mV
 NNF nx sy VDD VSS nmos_lvt l=21n nfin=1 $ feedback: holds nx high while sy is high (raises the rising trip); 21 nm as NPF
-* Two inverters give a sharp REFCK edge into the BBPD clock (about 0.8 fF), the logic clock input and
+* Two inverters give a sharp REFCK edge into the BBPD clock (about 2 fF), the logic clock input and
 * wire (3 fF): a fast CK edge keeps the BBPD's sampling instant close to CK's crossing at every corner.
 NP3 sb sy VDD VDD pmos_lvt l=20n nfin=3 $ first buffer: fan-out 4 into the output stage
 NN3 sb sy VSS VSS nmos_lvt l=20n nfin=3 $ first buffer
-NP4 OUT sb VDD VDD pmos_lvt l=20n nfin=12 $ REFCK rising edge (the sampling edge): 12 fins into about 4 fF, about 10 ps 10-90 %
+NP4 OUT sb VDD VDD pmos_lvt l=20n nfin=12 $ REFCK rising edge (the sampling edge): 12 fins into about 5 fF, about 10 ps 10-90 %
 NN4 OUT sb VSS VSS nmos_lvt l=20n nfin=8 $ REFCK falling edge (precharge), less critical
 CW1 px VSS {0.15f*cscale*wire} $ local wire
 CW2 nx VSS {0.15f*cscale*wire} $ local wire

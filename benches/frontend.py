@@ -12,7 +12,9 @@ HERE = Path(__file__).resolve().parent
 PERIOD = 4e-9                      # 250 MHz reference
 FIRST = 1e-9                       # first REFIN falling edge
 TESTS = [-20, -2, -1, 1, 2, 20]                   # ps, D's rise minus CK's rise
-SCAN = np.arange(-2.5, 2.51, 0.25)                 # ps, rising offsets for the zero-offset point
+SCAN = np.arange(-2.5, 2.51, 0.25)                 # ps, offsets of the scans for the turning point
+PROBES = np.arange(-1.0, 1.01, 0.5)                # ps, offsets probed after alternating decisions
+NUDGE = 5                                          # ps, the cycle before each probe, about a loop's excursion
 EDGE = 25e-12                      # D and DB edges, 0-100 %
 HIGH = 2e-9                        # D stays high this long after its rising edge
 TOLERANCE = 0.1e-12                # an offset at the pins may miss its target by this much
@@ -22,13 +24,21 @@ QUIET = 0.5e-9                     # every node starts at 0 V (the operating poi
 
 
 def schedule():
-    """Offsets (s) of every cycle and the role of each: warm-up, conditioning, test or scan."""
+    """Offsets (s) of every cycle and the role of each.
+
+    The rising scan follows a run of DN decisions and the falling scan a run of UP decisions, so a
+    detector with memory turns at two offsets. Each probe follows one cycle NUDGE late (or early), so
+    below (above) the turn its decisions alternate."""
     offsets, roles = [20, -20], ["warm", "warm"]
     for offset in TESTS:
         offsets += [-20 if offset > 0 else 20, offset]
         roles += ["condition", "test"]
-    offsets += list(SCAN)
-    roles += ["scan"] * SCAN.size
+    offsets += list(SCAN) + list(SCAN[::-1])
+    roles += ["rise"] * SCAN.size + ["fall"] * SCAN.size
+    for nudge, role in ((NUDGE, "after_up"), (-NUDGE, "after_dn")):
+        for probe in PROBES:
+            offsets += [nudge, probe]
+            roles += ["condition", role]
     return np.array(offsets, float) * 1e-12, np.array(roles)
 
 
@@ -121,9 +131,13 @@ def main():
         for k, settle in zip(tests, settles):
             print(f"# offset {at_pins[k] * 1e12:+6.2f} ps: decision {decisions[k]:+d}, settled after "
                   f"{settle * 1e12:6.1f} ps")
-        scan = roles == "scan"
-        print("# scan: " + " ".join(f"{o * 1e12:+.2f}:{s:+d}" for o, s in zip(at_pins[scan], decisions[scan])))
-        offset = frontend.zero_offset(offsets[scan], decisions[scan])
+        turns = {}
+        for role in ("rise", "fall", "after_up", "after_dn"):
+            chosen = roles == role
+            print(f"# {role}: " + " ".join(f"{o * 1e12:+.2f}:{s:+d}" for o, s in zip(at_pins[chosen], decisions[chosen])))
+            order = np.argsort(offsets[chosen])
+            turns[role] = frontend.zero_offset(offsets[chosen][order], decisions[chosen][order])
+        alternating = frontend.worst_offset([turns["after_up"], turns["after_dn"]])
 
         spice.emit("refrx_hyst_mv", (v_high - v_low) * 1e3)
         spice.emit("refrx_vhigh_mv", v_high * 1e3)
@@ -133,7 +147,10 @@ def main():
         spice.emit("bbpd_power_uw", -found["ipd"] * vdd * 1e6)
         spice.emit("power_uw", -(found["irx"] + found["ipd"]) * vdd * 1e6)
         spice.emit("bbpd_wrong", frontend.count_wrong(at_pins[tests], decisions[tests], least=1e-12))
-        spice.emit("bbpd_offset_ps", offset * 1e12)
+        spice.emit("bbpd_offset_ps", turns["rise"] * 1e12)
+        spice.emit("bbpd_offset_late_ps", turns["fall"] * 1e12)
+        spice.emit("bbpd_offset_alt_ps", alternating * 1e12)
+        spice.emit("bbpd_memory_ps", (turns["rise"] - turns["fall"]) * 1e12)
         resolved = np.isfinite(settles)
         spice.emit("bbpd_ck_up_ps", frontend.worst_at(at_pins[tests][resolved], np.array(up_delays)[resolved],
                                                       at=20e-12) * 1e12)

@@ -34,6 +34,7 @@ NLN2 lupb upb 0 0 nmos_lvt l=20n nfin=2
 
 .option method=trap
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran @STEP@ @TSTOP@ 0 @STEP@ uic

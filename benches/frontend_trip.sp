@@ -26,9 +26,10 @@ CWUPB upb 0 {1f*cscale*wire}
 
 .option method=trap
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 84n 0 2p uic
+tran 1p 84n 0 1p uic
 wrdata frontend_trip.dat v(in) v(ck)
 echo AZQ_RUN_COMPLETE
 .endc

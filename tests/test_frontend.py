@@ -103,3 +103,13 @@ def test_zero_offset_refuses_garbled():
         frontend.zero_offset([0.0, 1e-12], [-1, 2])
     with pytest.raises(ValueError):
         frontend.zero_offset([0.0], [1])
+
+
+def test_worst_offset_both_orders():
+    assert frontend.worst_offset([0.25e-12, -0.75e-12]) == pytest.approx(-0.75e-12)
+    assert frontend.worst_offset([-0.75e-12, 0.25e-12]) == pytest.approx(-0.75e-12)
+    assert frontend.worst_offset([1.25e-12, -0.5e-12]) == pytest.approx(1.25e-12)
+    with pytest.raises(ValueError):
+        frontend.worst_offset([])
+    with pytest.raises(ValueError):
+        frontend.worst_offset([0.5e-12, np.nan])

@@ -121,3 +121,11 @@ def zero_offset(offsets, decisions):
         raise ValueError("decisions are -1, 0 or +1")
     below = np.sum(decisions == -1) + 0.5 * np.sum(decisions == 0)
     return float(offsets[0] + (below - 0.5) * steps.mean())
+
+
+def worst_offset(offsets):
+    """The offset of largest magnitude, keeping its sign."""
+    offsets = np.asarray(offsets, float)
+    if offsets.size == 0 or not np.all(np.isfinite(offsets)):
+        raise ValueError("worst_offset needs one or more finite offsets")
+    return float(offsets[np.argmax(np.abs(offsets))])

@@ -756,3 +756,38 @@ Each entry: symptom, cause, fix.
   of 1 ps at ff without a stop, so the bbpd deciding a small offset is not the cause by itself.
 - Fix: none. rshunt only moves the settling run's stop, and the whole top stops with it too, so the
   sources keep their options and the loop bench gives no figure at ff.
+
+### The phase detector kept its last decision
+- Symptom: the decision turned 1.0 ps later after a run of DN decisions than after a run of UP
+  decisions, at every corner (ss +1.625 and +0.625 ps, tt +0.375 and -0.625, ff +0.125 and -0.875).
+  A bang-bang detector with that hysteresis has a 1 ps dead zone, which lengthens the loop's limit
+  cycle. The frontend bench's single scan, approached from early DIVR edges, saw only one end of it.
+  These figures come from the bench's decks run by hand with a second scan approached from late edges.
+- Cause: the NAND SR latch's gate load on sa and sb depended on the state it held, which gave 0.75 ps
+  of it (buffering sa and sb removed that much).
+  xa and xb, left at VDD - Vt through NLA and NLB, kept part of the last decision, which gave the
+  other 0.25 ps at ss.
+- Fix: an inverter on each of sa and sb drives a NOR SR latch, and PMOS devices precharge xa and xb to
+  VDD. The bench now scans from both sides and probes after alternating decisions, with rows on each
+  turning point.
+
+### Full precharge of xa and xb put the decision 1.9 ps late at ss
+- Symptom: with the memory removed, the decision turned at +1.875 ps at ss against +0.625 at tt and
+  +0.375 at ff (8-fin tail), as the earlier trial of this precharge had found.
+- Cause: with an 8-fin tail the discharge of xa and xb before the outputs move slows at ss (125 C,
+  0.665 V) more than the input inverters do.
+- Fix: a 20-fin tail. By hand on the bench's decks, the turning points at ss and ff were +1.875 and
+  +0.375 ps with 8 fins, +0.625 and -0.125 with 14, and +0.125 and -0.125 with 20. Input pairs of 10
+  fins moved neither corner, 6-fin input pull-ups gave +1.125 and -0.125, and 3-fin gate loads on di
+  and dbi moved ff further than ss (+0.375 and -1.625).
+
+### The trip-point ramp stopped at ff with the 20-fin tail
+- Symptom: the frontend bench's trip-point deck (40 ns ramps through 50 ohm, trap at a 2 ps step)
+  stopped at ff with "Timestep too small" at 66.26 ns, "trouble with node in", as the falling ramp
+  crossed the Schmitt stage's lower trip point (build/try/front3-ff). The same deck with the 8-fin
+  tail had run through at every corner.
+- Cause: not proven. The stop falls on the Schmitt stage's snap, which couples into REFIN through the
+  stack's gate-drain capacitance, and REFIN's node has a time constant of about 0.05 ps (50 ohm and
+  about 1 fF). The heavier REFCK load changes the snap's timing.
+- Fix: the trip-point deck runs at a 1 ps step, as the detector's deck already did; at ff it then ran
+  through (by hand on the same deck, 45 s).

@@ -29,12 +29,15 @@ half swing, with REFCK loaded by the detector, 2 fF of logic clock and 1 fF of w
 | figure | ss | tt | ff | ss, -40 C | row |
 |---|---|---|---|---|---|
 | refrx_hyst_mv | 55.1 | 75.2 | 87.5 | 99.6 | 50-100 |
-| refrx_vhigh_mv / refrx_vlow_mv | 355.0 / 299.9 | 377.1 / 301.9 | 395.3 / 307.9 | 375.5 / 275.9 | |
-| refrx_delay_ps | 31.7 | 24.4 | 19.6 | 28.9 | at most 50 |
-| refrx_power_uw (250 MHz, with its loads) | 0.89 | 0.88 | 0.95 | 0.81 | |
+| refrx_vhigh_mv / refrx_vlow_mv | 355.0 / 299.9 | 377.1 / 301.9 | 395.4 / 307.8 | 375.6 / 275.9 | |
+| refrx_delay_ps | 32.4 | 24.9 | 20.0 | 29.3 | at most 50 |
+| refrx_power_uw (250 MHz, with its loads) | 0.97 | 0.98 | 1.08 | 0.88 | |
 
-The ss, -40 C column is the row refrx_hysteresis_cold, which signoff runs at ss alone. The bench takes
-2.2-2.6 minutes a corner on one core on a loaded machine (its own `minutes` figure).
+The ss, -40 C column is the row refrx_hysteresis_cold, which signoff runs at ss alone. The figures
+come from `signoff sim signoff/azorq.toml frontend --corner C --out build/try/front3-C` with the
+detector's 20-fin tail on REFCK (ff in build/try/front3-ff2, with `--at temp=-40`). The tt and ss runs
+took the trip points at a 2 ps step, before the trip-point deck moved to 1 ps for the stop at ff
+recorded in the failure notes.
 
 The specification's crossings are in the crossings note. Added jitter (50 fs rms in the plan's
 budget) is not simulated here, because ngspice's devices are silent in transient, and belongs to the
