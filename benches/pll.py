@@ -24,6 +24,8 @@ METHOD = "gear"                             # trap stopped the DCO's held codes 
 # default abstol of 1 pA, which stopped runs at ff; 1 nA moves the measured period by under 0.02 %
 OPTIONS = f"method={METHOD} gminsteps=0 abstol=1e-9 chgtol=1e-15"
 SUPPLY_STEP_V = 0.005
+UP_PERIODS = 16                             # one reference period at 4 GHz
+OPEN_PERIODS = 24                           # fine plates opened: their settling is fitted over this many periods
 
 # cold starts: (M, DCO starting phase in cycles, table scale); the scale moves each count's residual
 # by a third of a count of 128, and M = 17 covers the late phase with the low scale
@@ -45,7 +47,11 @@ AGREE_STEP = 8                              # fine LSB
 AGREE_CYCLES = 10
 KI_TRACK = 1 / 8                            # the co-simulated logic's tracking Ki (LSB a cycle)
 INTEGRAL_FRACTION = 6                       # the logic's integral, in 1/64 LSB
-T_SETTLE = 1.6e-6                           # settling run, from its first sampling edge
+T_SETTLE = 1.6e-6                           # settling run, from its first sampling edge, at most
+# the settling run ends this long after the lock flag: two periods of the longest limit cycle that the
+# lock rule (sign runs of 8 at most) lets through, and 8 cycles of margin
+AFTER_LOCK = 40 * 4e-9
+SETTLE_CHUNK = 40e-9
 SETTLE_STEP = 1e-12                         # the refrx's snap through 50 ohm stopped 2 ps runs
 DECK_STEP = DCO_STEP                         # the whole top at ff stopped at its first REFIN edge at 2 ps
 PASS1_END = 7.0137e-9                        # not on a round time: a run ending on one stopped at its last step
@@ -207,15 +213,24 @@ def measure_dco(folder, table_codes, every_range):
     if r4 is None:
         raise ValueError("no range reaches 4 GHz")
     t4 = 1.1 / F_TARGET
-    plan = [((r4, c4, 32, 0), t4, 2.0, 4.0), ((r4, c4, 96, 0), t4, 0.0, 10.0)]
-    plan += [((r4, c4, 64, u), t4, 1.5, 3.0) for u in (1, 0)]
+    # UP toggles at a held F, since the plates of a fine bit that turns off float and recharge over
+    # several periods, and F = 96 to 32 then opens bit 6 alone to show that settling. Each UP level
+    # is read over a reference period's worth of cycles, since the detector's and D's edges kick the
+    # ring for a period or two, as they do once a cycle in the loop.
+    plan = [((r4, c4, 32, 0), t4, 2.0, 4.0), ((r4, c4, 96, 0), t4, 0.0, 10.0),
+            ((r4, c4, 96, 1), t4, 2.0, UP_PERIODS), ((r4, c4, 96, 0), t4, 2.0, UP_PERIODS),
+            ((r4, c4, 32, 0), t4, 0.0, OPEN_PERIODS)]
     if every_range:
-        plan += [((r4, c4, 64, 0, dv), t4, 1.5, 4.0) for dv in (-SUPPLY_STEP_V, SUPPLY_STEP_V)]
+        plan += [((r4, c4, 32, 0, dv), t4, 1.5, 4.0) for dv in (-SUPPLY_STEP_V, SUPPLY_STEP_V)]
     segs, w = hold_codes(folder, plan, "dco_local", divider=True)
     k_local = (segs[0].freq - segs[1].freq) / 64
+    p0_all = wave.crossings(w["time"], w["v(P0)"], vdd / 2, "rise")
+    t_open = segs[4].t0 + dco.EDGE_S
+    p_open, short, tau_open = model.opening_settling(p0_all[(p0_all >= t_open) & (p0_all < segs[4].t1)], t_open)
+    kfo, tfo = short / (1 / segs[1].freq - p_open), tau_open
     dfp = segs[2].freq - segs[3].freq
     # the loop bench holds its supply, so the supply gain stays unused there
-    ksup = (segs[5].freq - segs[4].freq) / (2 * SUPPLY_STEP_V) / segs[3].freq if every_range else 0.0
+    ksup = (segs[6].freq - segs[5].freq) / (2 * SUPPLY_STEP_V) / segs[4].freq if every_range else 0.0
     p0 = wave.crossings(w["time"], w["v(P0)"], vdd / 2, "rise")
     p0 = p0[p0 < segs[1].t1]
     tplate = model.plate_settling(p0, segs[1].t0 + 25e-12, 1 / segs[0].freq)
@@ -229,7 +244,8 @@ def measure_dco(folder, table_codes, every_range):
             prop[r] = (got[r, 16, 0, 1], dfp * ratio)
     local = {"r": r4, "c": c4, "f": 32, "freq": segs[0].freq}
     log(f"code nearest 4 GHz: R {r4} C {c4}; local K_F {k_local / 1e6:.4f} MHz/LSB, Df_P {dfp / 1e6:.4f} MHz, "
-        f"supply {ksup * F_TARGET / 1e9:.3f} MHz/mV, plate settling {tplate * 1e12:.1f} ps")
+        f"supply {ksup * F_TARGET / 1e9:.3f} MHz/mV, plate settling {tplate * 1e12:.1f} ps; opened fine plates "
+        f"{kfo * 100:+.2f} % of their load, settling with {tfo * 1e9:.2f} ns")
 
     t = w["time"]
     p1 = wave.crossings(t, w["v(P1)"], vdd / 2, "rise")
@@ -242,7 +258,7 @@ def measure_dco(folder, table_codes, every_range):
     log(f"divider: P1 to DIVR {delays['tdivr'] * 1e12:.1f} ps, to DIV {delays['tdiv'] * 1e12:.1f} ps, "
         f"DIVR edge {delays['divr_edge'] * 1e12:.1f} ps")
     return {"tables": tables, "fine": fine, "prop": prop, "ksup": ksup, "tplate": tplate, "local": local,
-            "op": (r4, c4), "k_f": k_local, "dfp": dfp} | delays
+            "op": (r4, c4), "k_f": k_local, "dfp": dfp, "kfo": kfo, "tfo": tfo} | delays
 
 
 def frontend_deck(vdd, divr_edge, offsets, t_end):
@@ -303,7 +319,7 @@ def measure_blocks(work, table_codes, every_range):
     fit = measure_dco(work / "dco", table_codes, every_range)
     fit["tck2up"], fit["up_edge"] = measure_frontend(work / "frontend", fit["divr_edge"])
     fit["vdd"] = float(os.environ["SIGNOFF_VDD"])
-    names = ["k_f", "dfp", "tplate", "tck2up", "up_edge", "tdivr", "tdiv", "divr_edge"]
+    names = ["k_f", "dfp", "kfo", "tfo", "tplate", "tck2up", "up_edge", "tdivr", "tdiv", "divr_edge"]
     # the loop bench holds its supply and measures no supply gain, so none is printed as fitted
     if every_range:
         names.insert(2, "ksup")
@@ -316,6 +332,7 @@ def measure_blocks(work, table_codes, every_range):
 
 def card_for(fit, phase0=0.0, scale=1.0):
     return model.fit_card(fit["tables"], fit["fine"], fit["prop"], fit["ksup"], fit["tplate"], fit["vdd"],
+                          (fit["kfo"], fit["tfo"]),
                           phase0=phase0, scale=scale, local=fit["local"])
 
 
@@ -343,7 +360,8 @@ def cold_start(work, fit, m, phase0, scale):
     return folder, result
 
 
-def aligned_run(folder, fit, card, m, preset, pe_start, t_run, front_for, supply=None, t_max=10e-12, pins=False):
+def aligned_run(folder, fit, card, m, preset, pe_start, t_run, front_for, supply=None, t_max=10e-12, pins=False,
+                stop_after_lock=None):
     """A preset start whose first sampling edge finds the DCO late by pe_start. The first pass runs the
     same deck with the reference quiet after its loading pulses and gives DIVR's timing; both passes are
     the same circuit up to the first sampling edge. pins: pe_start holds at the BBPD's CK and D pins
@@ -365,7 +383,8 @@ def aligned_run(folder, fit, card, m, preset, pe_start, t_run, front_for, supply
     edges = t_first + np.arange(int(t_run / model.T_REF) + 1) * model.T_REF
     t_end = edges[-1] + 0.9 * model.T_REF
     model.run(folder, corner_text(), card, m, front_for(LOAD_PULSES, edges - delay, t_end), fit, t_end,
-              t_en=0.1e-9, t_rst=0.05e-9, preset=preset, supply=supply, t_max=t_max)
+              t_en=0.1e-9, t_rst=0.05e-9, preset=preset, supply=supply, t_max=t_max,
+              stop_after_lock=stop_after_lock, pin_edges=edges if pins else None)
     return t_first, edges
 
 
@@ -547,7 +566,7 @@ def settling_run(work, fit, code):
     folder = work / "settle"
     try:
         t_first, edges = aligned_run(folder, fit, card, M_NOMINAL, code, START_PE, length, TransistorFront(fit),
-                                     t_max=SETTLE_STEP, pins=True)
+                                     t_max=SETTLE_STEP, pins=True, stop_after_lock=(SETTLE_CHUNK, AFTER_LOCK))
     except spice.SimError:
         # keep what the run gave before it stopped, for the record, if it got past two cycles
         try:
@@ -556,7 +575,8 @@ def settling_run(work, fit, code):
             pass
         raise
     vcd = model.read_vcd(folder / "azq_events.vcd")
-    ref, div, pe = save_settle(work, vcd, t_first - 0.5 * model.T_REF)
+    ref, div = loop.pin_edges(spice.measures((folder / "azq_model.log").read_text()), edges.size)
+    pe = save_settle_pins(work, ref, div)
     lock_t, lock_v = vcd["lock"]
     t_lock = loop.lock_flag_time(lock_t, lock_v)
     log(f"settling run: start {pe[0] * 1e12:.1f} ps at the bbpd, lock flag "
@@ -569,10 +589,21 @@ def settling_run(work, fit, code):
         return 0, float(np.ptp(tail)) * 1e12, None
     after = ref >= t_lock
     period = loop.limit_cycle_period(ref[after], pe[after])
-    slipped = loop.slips(ref, div, t_lock, ref[-1])
+    # one D crossing is read for each sampling edge, so slips are counted on every DIVR event
+    slipped = loop.slips(ref, model.rises(vcd, "divrpin"), t_lock, ref[-1])
     log(f"settling run: limit cycle {period * 1e9:.1f} ns, {(ref[-1] - t_lock) / period:.1f} periods judged, "
         f"{slipped} slips")
     return int(slipped == 0), float(np.ptp(pe[after])) * 1e12, period
+
+
+def save_settle_pins(work, ref, div):
+    """Phase error at the bbpd's pins from their interpolated analog crossings, written to
+    settle_pe_ps.txt."""
+    pe = loop.phase_errors(ref, div)
+    np.savetxt(work / "settle_pe_ps.txt", np.column_stack([(ref - ref[0]) * 1e9, pe * 1e12]),
+               fmt="%.4f", header="time from the first sampling edge (ns), DIVR - CK at the bbpd's pins (ps), "
+                                  "interpolated analog crossings")
+    return pe
 
 
 def save_settle(work, vcd, t_from):
@@ -598,8 +629,25 @@ DECK_SAVE = ["v(REFCK)", "v(UP)", "v(xtop.divr)", "v(xtop.p0)", "v(xtop.p1)", "i
 FULL_SAVE = ["v(REFCK)", "v(xtop.divr)", "v(a_lock)"]
 
 
-def top_deck(code, refin, t_end, tag, vdd, save=DECK_SAVE, chunk=None):
-    """The whole loop top on transistors with the logic in d_cosim, from a preset code."""
+def logic_drive(folder, vdd):
+    """Switching resistance of the output stage of a small standard-cell buffer of the kit (BUFx2: 6 fins
+    each way) at the corner, from the saturation currents of its devices at full gate and drain drive."""
+    deck = [spice.deck_head("logic output stage").rstrip(),
+            "Vg g 0 {vdd}", "Vdn dn 0 {vdd}", "Vdp dp 0 0", "Vs vs 0 {vdd}",
+            "Nn dn g 0 0 nmos_lvt l=20n nfin=6", "Np dp 0 vs vs pmos_lvt l=20n nfin=6",
+            ".control", "op", "let idn = abs(i(Vdn))", "let idp = abs(i(Vdp))", "print idn idp",
+            f"echo {spice.DONE_MARK}", ".endc", ".end"]
+    found = spice.measures(spice.run("\n".join(deck) + "\n", folder, "drive"))
+    if not {"idn", "idp"} <= set(found):
+        raise spice.SimError(f"the driver's currents were not printed; see {folder / 'drive.log'}")
+    return loop.switching_resistance(vdd, found["idn"], found["idp"])
+
+
+def top_deck(code, refin, t_end, tag, vdd, save=DECK_SAVE, chunk=None, r_drive=None):
+    """The whole loop top on transistors with the logic in d_cosim, from a preset code. Every logic
+    output reaches its pin through r_drive and 1 fF of wire, as from a standard-cell driver."""
+    if r_drive is None or not r_drive > 0:
+        raise ValueError(f"the logic's driver resistance must be positive, not {r_drive}")
     r, c, f = code
     din = {"clk": "d_refck", "rst_n": "d_rstn", "enable": "d_one", "start": "d_zero", "preset": "d_one",
            "up": "d_up", "div": "d_div", "div4": "d_div4"}
@@ -634,7 +682,9 @@ def top_deck(code, refin, t_end, tag, vdd, save=DECK_SAVE, chunk=None):
              f"alogic [{' '.join(din[n] for n in reversed(DIN))}] "
              f"[{' '.join('d_' + n for n in reversed(DOUT))}] azlogic",
              f'.model azlogic d_cosim simulation="{model.COSIM}" delay=10e-12',
-             f"adac [{' '.join(digital_out)}] [{' '.join(analog_in)}] dbridge",
+             f"adac [{' '.join(digital_out)}] [{' '.join(n + '_q' for n in analog_in)}] dbridge",
+             *[f"Rq{n} {n}_q {n} {r_drive:.6g}" for n in analog_in],
+             *[f"Cw{n} {n} 0 {{1f*cscale*wire}}" for n in analog_in],
              "alock [d_lock] [a_lock] dbridge",
              f".model dbridge dac_bridge out_low=0 out_high={vdd:.4g} t_rise=20e-12 t_fall=20e-12",
              ".control",
@@ -659,8 +709,8 @@ def top_deck(code, refin, t_end, tag, vdd, save=DECK_SAVE, chunk=None):
     return "\n".join(lines) + "\n"
 
 
-def run_top(folder, code, refin, t_end, tag, vdd, save=DECK_SAVE, chunk=None):
-    spice.run(top_deck(code, refin, t_end, tag, vdd, save, chunk), folder, tag)
+def run_top(folder, code, refin, t_end, tag, vdd, save=DECK_SAVE, chunk=None, r_drive=None):
+    spice.run(top_deck(code, refin, t_end, tag, vdd, save, chunk, r_drive), folder, tag)
     data = wave.read_wrdata(folder / f"{tag}.dat", save)
     (folder / f"{tag}.dat").unlink()
     return data
@@ -682,10 +732,11 @@ def agree_start(f_step):
     return float(np.clip(-1.5 * lateness(f_step), -20e-12, -3e-12))
 
 
-def deck_first_pass(folder, code, vdd):
+def deck_first_pass(folder, code, vdd, r_drive):
     """The whole top from a preset code with REFIN quiet after its loading pulses: the DCO's frequency
     once settled, its first rising edge, the first DIVR edge after it settled and the receiver's delay."""
-    one = run_top(folder, code, refin_points(LOAD_PULSES, None, vdd, PASS1_END), PASS1_END, "pass1", vdd)
+    one = run_top(folder, code, refin_points(LOAD_PULSES, None, vdd, PASS1_END), PASS1_END, "pass1", vdd,
+                  r_drive=r_drive)
     t = one["time"]
     p0 = wave.crossings(t, one["v(xtop.p0)"], vdd / 2, "rise")
     divr = wave.crossings(t, one["v(xtop.divr)"], vdd / 2, "rise")
@@ -701,7 +752,9 @@ def deck_cycles(work, fit, code):
     AGREE_STEP, the first sampling edge placed from a first pass at run 1's code with REFIN quiet."""
     vdd = fit["vdd"]
     folder = work / "deck"
-    f_lock, p0_first, divr_first, delay = deck_first_pass(folder, code, vdd)
+    r_drive = logic_drive(folder, vdd)
+    log(f"run 2: logic outputs through {r_drive:.0f} ohm")
+    f_lock, p0_first, divr_first, delay = deck_first_pass(folder, code, vdd, r_drive)
     r4 = code[0]
     shift = (divr_first - p0_first) * AGREE_STEP * fit["k_f"] / f_lock       # the stepped code's later DIVR edge
     f_step = f_lock - AGREE_STEP * fit["k_f"] - fit["dfp"]
@@ -710,7 +763,8 @@ def deck_cycles(work, fit, code):
     edges = t_first + np.arange(AGREE_CYCLES + 1) * model.T_REF
     t_end = edges[-1] + 0.3e-9
     stepped = (r4, code[1], code[2] + AGREE_STEP)
-    two = run_top(folder, stepped, refin_points(LOAD_PULSES, edges - delay, vdd, t_end), t_end, "pass2", vdd)
+    two = run_top(folder, stepped, refin_points(LOAD_PULSES, edges - delay, vdd, t_end), t_end, "pass2", vdd,
+                  r_drive=r_drive)
     t = two["time"]
     ref = wave.crossings(t, two["v(REFCK)"], vdd / 2, "rise")
     ref = ref[ref > t_first - 0.5 * model.T_REF]
@@ -828,14 +882,15 @@ def bench_loop_full(work, cycles):
     model.prune(folder)
     vdd = fit["vdd"]
     deck = work / "deck"
-    f_lock, _, divr_first, delay = deck_first_pass(deck, code, vdd)
+    r_drive = logic_drive(deck, vdd)
+    f_lock, _, divr_first, delay = deck_first_pass(deck, code, vdd, r_drive)
     t_first = divr_first - START_PE
     edges = t_first + np.arange(cycles + 1) * model.T_REF
     t_end = edges[-1] + 0.3e-9
     log(f"whole loop from R {code[0]} C {code[1]} F {code[2]} ({(f_lock / (M_NOMINAL * model.F_REF) - 1) * 100:+.3f} %), "
         f"{cycles} cycles, started at {(time.time() - start) / 60:.1f} min")
     run = run_top(deck, code, refin_points(LOAD_PULSES, edges - delay, vdd, t_end), t_end, "full", vdd, FULL_SAVE,
-                  chunk=FULL_CHUNK)
+                  chunk=FULL_CHUNK, r_drive=r_drive)
     t = run["time"]
     ref = wave.crossings(t, run["v(REFCK)"], vdd / 2, "rise")
     ref = ref[ref > t_first - 0.5 * model.T_REF]

@@ -1,4 +1,5 @@
-// T = Tq + (1 - UP) tp(R), tplate dTq/dt = Tc(R, C) + F tf(R) - Tq
+// T = Tq + (1 - UP) tp(R), tplate dTq/dt = Tc(R, C) + (F - kfo sum 2^k z_k) tf(R) - Tq
+// tfo dz_k/dt = -z_k while fine bit k is low, z_k = 1 while it is high
 // f = EN (1 + ksup (V - vnom)) / T, dph/dt = f
 // openvaf is continuous-time only: no cross, timer, transition, idtmod or absdelay
 
@@ -8,7 +9,7 @@
 module azq_dco(VDD, VSS, EN, R0, R1, C0, C1, C2, C3, C4, F0, F1, F2, F3, F4, F5, F6, UP, P1, FOUT);
     inout VDD, VSS, EN, R0, R1, C0, C1, C2, C3, C4, F0, F1, F2, F3, F4, F5, F6, UP, P1, FOUT;
     electrical VDD, VSS, EN, R0, R1, C0, C1, C2, C3, C4, F0, F1, F2, F3, F4, F5, F6, UP, P1, FOUT;
-    electrical ph, tq;
+    electrical ph, tq, z0, z1, z2, z3, z4, z5, z6;
 
     // coarse table Tc(R, C) in seconds; the card sets every entry at the corner
     // range 0
@@ -36,6 +37,11 @@ module azq_dco(VDD, VSS, EN, R0, R1, C0, C1, C2, C3, C4, F0, F1, F2, F3, F4, F5,
     parameter real tf0 = 60.1f, tf1 = 49.1f, tf2 = 41.1f, tf3 = 35.1f;
     parameter real tp0 = 31.3f, tp1 = 31.3f, tp2 = 31.3f, tp3 = 31.3f;
     parameter real tplate = 0.0;      // plate settling after a code change
+    // plates of a fine bit whose switches open float and recharge, so the load that turns off first
+    // reads kfo larger and settles with tfo
+    parameter real kfo = 0.0;
+    parameter real tfo = 1e-9;
+    parameter real tfclose = 5e-12;   // a closed switch grounds its plates within a few ps
     parameter real ksup = 0.0;        // relative frequency per volt of supply
     parameter real vnom = 0.70;
     parameter real vth = 0.35;
@@ -48,8 +54,8 @@ module azq_dco(VDD, VSS, EN, R0, R1, C0, C1, C2, C3, C4, F0, F1, F2, F3, F4, F5,
     parameter real cph = 1p;
     parameter real gph = 1e-18;       // defines the phase at DC only
 
-    integer r, c, fc, en;
-    real tc, tf, tp, per, f, vs, x, upc;
+    integer r, c, fc, en, b0, b1, b2, b3, b4, b5, b6;
+    real tc, tf, tp, per, f, vs, x, upc, opened;
 
     analog begin
         vs = V(VDD, VSS);
@@ -57,9 +63,14 @@ module azq_dco(VDD, VSS, EN, R0, R1, C0, C1, C2, C3, C4, F0, F1, F2, F3, F4, F5,
         r  = (V(R0, VSS) > vth) + 2 * (V(R1, VSS) > vth);
         c  = (V(C0, VSS) > vth) + 2 * (V(C1, VSS) > vth) + 4 * (V(C2, VSS) > vth)
            + 8 * (V(C3, VSS) > vth) + 16 * (V(C4, VSS) > vth);
-        fc = (V(F0, VSS) > vth) + 2 * (V(F1, VSS) > vth) + 4 * (V(F2, VSS) > vth)
-           + 8 * (V(F3, VSS) > vth) + 16 * (V(F4, VSS) > vth) + 32 * (V(F5, VSS) > vth)
-           + 64 * (V(F6, VSS) > vth);
+        b0 = V(F0, VSS) > vth;
+        b1 = V(F1, VSS) > vth;
+        b2 = V(F2, VSS) > vth;
+        b3 = V(F3, VSS) > vth;
+        b4 = V(F4, VSS) > vth;
+        b5 = V(F5, VSS) > vth;
+        b6 = V(F6, VSS) > vth;
+        fc = b0 + 2 * b1 + 4 * b2 + 8 * b3 + 16 * b4 + 32 * b5 + 64 * b6;
 
         case (32 * r + c)
               0: tc = t0_00;    1: tc = t0_01;    2: tc = t0_02;    3: tc = t0_03;
@@ -103,8 +114,19 @@ module azq_dco(VDD, VSS, EN, R0, R1, C0, C1, C2, C3, C4, F0, F1, F2, F3, F4, F5,
             default: begin tf = tf3; tp = tp3; end
         endcase
 
+        // opened fine plates, in LSB
+        I(z0) <+ ddt(tfo * V(z0)) + (1 - b0) * V(z0) + b0 * (V(z0) - 1) * tfo / tfclose;
+        I(z1) <+ ddt(tfo * V(z1)) + (1 - b1) * V(z1) + b1 * (V(z1) - 1) * tfo / tfclose;
+        I(z2) <+ ddt(tfo * V(z2)) + (1 - b2) * V(z2) + b2 * (V(z2) - 1) * tfo / tfclose;
+        I(z3) <+ ddt(tfo * V(z3)) + (1 - b3) * V(z3) + b3 * (V(z3) - 1) * tfo / tfclose;
+        I(z4) <+ ddt(tfo * V(z4)) + (1 - b4) * V(z4) + b4 * (V(z4) - 1) * tfo / tfclose;
+        I(z5) <+ ddt(tfo * V(z5)) + (1 - b5) * V(z5) + b5 * (V(z5) - 1) * tfo / tfclose;
+        I(z6) <+ ddt(tfo * V(z6)) + (1 - b6) * V(z6) + b6 * (V(z6) - 1) * tfo / tfclose;
+        opened = (1 - b0) * V(z0) + 2 * (1 - b1) * V(z1) + 4 * (1 - b2) * V(z2) + 8 * (1 - b3) * V(z3)
+               + 16 * (1 - b4) * V(z4) + 32 * (1 - b5) * V(z5) + 64 * (1 - b6) * V(z6);
+
         // code period in ps on node tq, lagging by the plates' settling
-        I(tq) <+ ddt(tplate * V(tq)) + V(tq) - (tc + fc * tf) * 1e12;
+        I(tq) <+ ddt(tplate * V(tq)) + V(tq) - (tc + (fc - kfo * opened) * tf) * 1e12;
         // UP comes from a transistor latch in some decks: a step in it would stall Newton at the threshold
         upc = 0.5 * (1.0 + tanh((V(UP, VSS) - vth) / 0.02));
         per = V(tq) * 1e-12 + (1 - upc) * tp;

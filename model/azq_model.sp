@@ -60,6 +60,8 @@ alogic [ldiv4 ldiv lup lpf6 lpf5 lpf4 lpf3 lpf2 lpf1 lpf0 lpc4 lpc3 lpc2 lpc1 lp
 
 acode [dcoen r0 r1 c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6]
 +     [ena_d r0a r1a c0a c1a c2a c3a c4a f0a f1a f2a f3a f4a f5a f6a]  azq_d2a
+* the lock flag as a level, for a run that ends by count after it
+alockm [lock] [lockmon]  azq_d2a
 
 * DCO on its own supply, divider
 Ndco  vdco 0 ena_d r0a r1a c0a c1a c2a c3a c4a f0a f1a f2a f3a f4a f5a f6a upa p1 fghz  azqdco

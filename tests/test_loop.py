@@ -145,3 +145,32 @@ def test_integral_sign_at_a_finer_fraction():
     codes = [40] + loop.sigma_delta_codes(40 * 64 + 32, 0, ups[:11], ki=8, fraction_bits=6)
     assert loop.integral_sign(codes, ups, ki=8, fraction_bits=6)[0] == 1
     assert loop.integral_sign(codes, [not u for u in ups], ki=8, fraction_bits=6)[0] == 0
+
+
+def test_pin_edges_known_answer():
+    measures = {"ckpin0": 1e-9, "dpin0": 1.015e-9, "ckpin1": 5e-9, "dpin1": 4.9955e-9}
+    ck, d = loop.pin_edges(measures, 4)
+    assert np.allclose(ck, [1e-9, 5e-9])
+    assert np.allclose(loop.phase_errors(ck, d), [15e-12, -0.45e-12])
+
+
+def test_pin_edges_missing_or_garbled():
+    with pytest.raises(ValueError):
+        loop.pin_edges({"ckpin0": 1e-9, "dpin0": 1e-9, "ckpin1": 5e-9}, 2)
+    with pytest.raises(ValueError):
+        loop.pin_edges({"ckpin0": 1e-9, "dpin0": 1e-9, "ckpin2": 9e-9, "dpin2": 9e-9}, 3)
+    with pytest.raises(ValueError):
+        loop.pin_edges({"ckpin0": 1e-9, "dpin0": 1e-9}, 3)
+    with pytest.raises(ValueError):
+        loop.pin_edges({}, 3)
+    with pytest.raises(ValueError):
+        loop.pin_edges({"ckpin0": 5e-9, "dpin0": 5e-9, "ckpin1": 1e-9, "dpin1": 1e-9}, 2)
+
+
+def test_switching_resistance():
+    # 3/4 of 0.7 V over the mean of 260 and 234 uA
+    assert loop.switching_resistance(0.7, 260e-6, 234e-6) == pytest.approx(2125.5, rel=1e-3)
+    assert loop.switching_resistance(0.7, 234e-6, 260e-6) == pytest.approx(2125.5, rel=1e-3)
+    for bad in ((0.7, 0.0, 1e-4), (0.7, 1e-4, -1e-4), (0.0, 1e-4, 1e-4)):
+        with pytest.raises(ValueError):
+            loop.switching_resistance(*bad)

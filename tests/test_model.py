@@ -128,7 +128,8 @@ def fit_inputs():
 def test_card_and_fit():
     period, tables, fine, prop = fit_inputs()
     tables = {r: (t[0], 1.0 / (period[r] + 64 * 40e-15 * (1 + r) + 30e-15), 64, 0) for r, t in tables.items()}
-    text, table, tf, tp = model.fit_card(tables, fine, prop, 0.01, 20e-12, 0.7)
+    text, table, tf, tp = model.fit_card(tables, fine, prop, 0.01, 20e-12, 0.7, (0.2, 2e-9))
+    assert "kfo=2.000000e-01" in text and "tfo=2.000000e-09" in text
     assert tf == pytest.approx([40e-15, 80e-15, 120e-15, 160e-15]) and tp[2] == pytest.approx(30e-15)
     assert table[2] == pytest.approx(period[2], rel=1e-9)
     assert text.startswith(".model azqdco azq_dco")
@@ -137,7 +138,7 @@ def test_card_and_fit():
     for name in model.va_parameters():
         assert f" {name}=" in text
     # the count-residual scale stretches every period
-    _, table2, tf2, _ = model.fit_card(tables, fine, prop, 0.01, 20e-12, 0.7, scale=1.01)
+    _, table2, tf2, _ = model.fit_card(tables, fine, prop, 0.01, 20e-12, 0.7, (0.2, 2e-9), scale=1.01)
     assert table2[1][7] == pytest.approx(1.01 * table[1][7]) and tf2[3] == pytest.approx(1.01 * tf[3])
 
 
@@ -145,24 +146,24 @@ def test_fit_sparse_and_local():
     period, tables, fine, prop = fit_inputs()
     codes = [0, 8, 16, 24, 31]
     sparse = {r: (codes, 1.0 / period[r][codes], 0, 1) for r in range(4)}
-    _, table, tf, tp = model.fit_card(sparse, fine, prop, 0.0, 0.0, 0.7)
+    _, table, tf, tp = model.fit_card(sparse, fine, prop, 0.0, 0.0, 0.7, (0.2, 2e-9))
     assert table[1][7] == pytest.approx(period[1][7], rel=2e-3)
     assert table[1][16] == pytest.approx(period[1][16], rel=1e-12)
     # a code measured on its own overrides the sweep there, at UP = 0 and its own F
     local = {"r": 2, "c": 13, "f": 32, "freq": 1 / (period[2][13] + 1e-12 + 32 * tf[2] + tp[2])}
-    _, table3, _, _ = model.fit_card(sparse, fine, prop, 0.0, 0.0, 0.7, local=local)
+    _, table3, _, _ = model.fit_card(sparse, fine, prop, 0.0, 0.0, 0.7, (0.2, 2e-9), local=local)
     assert table3[2][13] - table[2][13] == pytest.approx(1e-12 + period[2][13] - table[2][13], abs=1e-16)
     # a sweep that misses C = 0, runs backwards, or gains of the wrong sign fail
     with pytest.raises(model.ModelError):
-        model.fit_card({r: (codes[1:], 1.0 / period[r][codes[1:]], 0, 1) for r in range(4)}, fine, prop, 0, 0, 0.7)
+        model.fit_card({r: (codes[1:], 1.0 / period[r][codes[1:]], 0, 1) for r in range(4)}, fine, prop, 0, 0, 0.7, (0.2, 2e-9))
     with pytest.raises(model.ModelError):
-        model.fit_card({r: (codes, period[r][codes] * 1e18, 0, 1) for r in range(4)}, fine, prop, 0, 0, 0.7)
+        model.fit_card({r: (codes, period[r][codes] * 1e18, 0, 1) for r in range(4)}, fine, prop, 0, 0, 0.7, (0.2, 2e-9))
     with pytest.raises(model.ModelError):
-        model.fit_card(sparse, {**fine, 2: (4e9, -1e6)}, prop, 0, 0, 0.7)
+        model.fit_card(sparse, {**fine, 2: (4e9, -1e6)}, prop, 0, 0, 0.7, (0.2, 2e-9))
     with pytest.raises(model.ModelError):
-        model.fit_card({0: sparse[0]}, fine, prop, 0, 0, 0.7)
+        model.fit_card({0: sparse[0]}, fine, prop, 0, 0, 0.7, (0.2, 2e-9))
     with pytest.raises(model.ModelError):
-        model.card(period[:3], [1e-15] * 4, [1e-15] * 4, 0, 0, 0.7)
+        model.card(period[:3], [1e-15] * 4, [1e-15] * 4, 0, 0, 0.7, (0.0, 1e-9))
 
 
 def test_code_for():
@@ -268,3 +269,45 @@ def test_held_levels():
         model.held_levels(t, up, [1e-9, 4e-9], [0, 1, 0], 0.7)
     with pytest.raises(model.ModelError):
         model.held_levels(t, up, [12e-9], [0], 0.7)
+
+
+def test_stop_script_marks_and_rule():
+    text = model.stop_script(200e-9, 40e-9, 80e-9, 0.35)
+    assert text.count("resume") == 4
+    assert "stop when time > 4.000000e-08" in text and "stop when time > 1.600000e-07" in text
+    assert "stop when time > 2.000000e-07" not in text
+    assert "> 0.35" in text
+    assert "- tseen > 6.000000e-08" in text
+    with pytest.raises(model.ModelError):
+        model.stop_script(200e-9, 300e-9, 0, 0.35)
+    with pytest.raises(model.ModelError):
+        model.stop_script(200e-9, 40e-9, -1e-9, 0.35)
+
+
+def test_pin_measures_windows():
+    text = model.pin_measures([10e-9, 14e-9], 0.35)
+    assert "meas tran ckpin0 when v(ck_a)=0.35 rise=1 from=9.666667e-09 to=1.033333e-08" in text
+    assert "meas tran dpin1 when v(DIVRA)=0.35 rise=1 from=1.300000e-08 to=1.500000e-08" in text
+    assert text.count("meas tran") == 4
+
+
+def test_opening_settling_known_answer():
+    # settled at 250 ps, 0.6 ps short at the switch, settling with 1 ns
+    t_switch, final, amplitude, tau = 1e-9, 250e-12, 0.6e-12, 1e-9
+    edges, t = [t_switch], t_switch
+    while t < t_switch + 6e-9:
+        t += final - amplitude * np.exp(-(t + final / 2 - t_switch) / tau)
+        edges.append(t)
+    got = model.opening_settling(np.array(edges), t_switch)
+    assert got == pytest.approx((final, amplitude, tau), rel=0.03)
+    # a period that starts long gives a negative amplitude
+    edges, t = [t_switch], t_switch
+    while t < t_switch + 6e-9:
+        t += final + amplitude * np.exp(-(t + final / 2 - t_switch) / tau)
+        edges.append(t)
+    assert model.opening_settling(np.array(edges), t_switch)[1] == pytest.approx(-amplitude, rel=0.03)
+
+
+def test_opening_settling_refuses_too_few_periods():
+    with pytest.raises(model.ModelError):
+        model.opening_settling(1e-9 + 250e-12 * np.arange(8), 1e-9)

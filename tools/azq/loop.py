@@ -138,3 +138,35 @@ def proportional_step(freqs, codes, ups, fine_gain):
     a = np.column_stack([np.ones_like(u), u])
     solution, *_ = np.linalg.lstsq(a, f + fine_gain * c, rcond=None)
     return float(solution[1])
+
+
+def pin_edges(measures, count):
+    """(CK, D) rising crossings at the latch's pins from the measures ckpinK and dpinK, K = 0..count-1,
+    up to the first K that the run did not reach. A K with one of the two but not the other, a
+    measure after a missing one, or fewer than two pairs raise ValueError."""
+    ck, d = [], []
+    for k in range(count):
+        pair = (measures.get(f"ckpin{k}"), measures.get(f"dpin{k}"))
+        if pair == (None, None):
+            break
+        if None in pair:
+            raise ValueError(f"sampling edge {k}: the CK or the D crossing is missing")
+        ck.append(pair[0])
+        d.append(pair[1])
+    later = [k for k in range(len(ck), count) if f"ckpin{k}" in measures or f"dpin{k}" in measures]
+    if later:
+        raise ValueError(f"sampling edge {later[0]} was read after edge {len(ck)} was missing")
+    if len(ck) < 2:
+        raise ValueError("fewer than two sampling edges were read at the latch's pins")
+    ck, d = np.array(ck), np.array(d)
+    if np.any(np.diff(ck) <= 0):
+        raise ValueError("the CK crossings at the latch are not in order")
+    return ck, d
+
+
+def switching_resistance(vdd, i_n, i_p):
+    """Mean switching resistance (ohm) of a driver over a full-swing edge, 3/4 VDD over the mean of the
+    two devices' saturation currents (A). A current that is not positive raises ValueError."""
+    if not (vdd > 0 and i_n > 0 and i_p > 0):
+        raise ValueError(f"a driver needs positive supply and currents, not {vdd}, {i_n}, {i_p}")
+    return 0.75 * vdd / ((i_n + i_p) / 2)

@@ -34,7 +34,7 @@ class ModelError(RuntimeError):
 # the oscillator card
 
 VA = MODEL_DIR / "azq_dco.va"
-NUMERICS = {"ash": 10.0, "rout": 3.0, "cout": 1e-12, "cph": 1e-12, "gph": 1e-18}
+NUMERICS = {"ash": 10.0, "rout": 3.0, "cout": 1e-12, "cph": 1e-12, "gph": 1e-18, "tfclose": 5e-12}
 
 
 def va_parameters(path=VA):
@@ -49,11 +49,12 @@ def va_parameters(path=VA):
     return names
 
 
-def card(table, tf, tp, ksup, tplate, vnom, phase0=0.0):
+def card(table, tf, tp, ksup, tplate, vnom, fine_open, phase0=0.0):
     """The .model line of the model DCO. table: 4 x 32 periods Tc(R, C) in seconds at F = 0 and UP = 1;
     tf, tp: period per fine LSB and of the proportional load (UP = 0), per range; ksup: relative
-    frequency per volt of supply; tplate: settling time constant of a code change. Every parameter of
-    the Verilog-A file is written, so no default of it stands."""
+    frequency per volt of supply; tplate: settling time constant of a code change; fine_open:
+    (excess, time constant) of fine load that turns off, the excess as a fraction of that load
+    (opening_settling). Every parameter of the Verilog-A file is written, so no default of it stands."""
     table = np.asarray(table, float)
     if table.shape != (4, 32) or not np.all(np.isfinite(table)) or np.any(table <= 0):
         raise ModelError(f"the coarse table must be 4 x 32 positive periods, not {table.shape}")
@@ -62,9 +63,13 @@ def card(table, tf, tp, ksup, tplate, vnom, phase0=0.0):
         raise ModelError("tf and tp must be four positive periods")
     if not (np.isfinite(ksup) and tplate >= 0 and vnom > 0):
         raise ModelError(f"bad supply gain {ksup}, plate settling {tplate} or supply {vnom}")
+    kfo, tfo = fine_open
+    if not (np.isfinite(kfo) and -1 < kfo < 1 and tfo > 0):
+        raise ModelError(f"bad settling of opened fine plates: excess {kfo}, time constant {tfo}")
     values = {f"t{r}_{c:02d}": table[r, c] for r in range(4) for c in range(32)}
     values |= {f"tf{r}": tf[r] for r in range(4)} | {f"tp{r}": tp[r] for r in range(4)}
-    values |= {"ksup": ksup, "tplate": tplate, "vnom": vnom, "vth": vnom / 2, "phase0": phase0}
+    values |= {"ksup": ksup, "tplate": tplate, "vnom": vnom, "vth": vnom / 2, "phase0": phase0,
+               "kfo": kfo, "tfo": tfo}
     values |= NUMERICS
     missing = sorted(set(va_parameters()) - set(values))
     if missing:
@@ -79,7 +84,7 @@ def card(table, tf, tp, ksup, tplate, vnom, phase0=0.0):
     return "\n".join(lines + [line]) + "\n"
 
 
-def fit_card(tables, fine, prop, ksup, tplate, vnom, phase0=0.0, scale=1.0, local=None):
+def fit_card(tables, fine, prop, ksup, tplate, vnom, fine_open, phase0=0.0, scale=1.0, local=None):
     """Fit the card from the transistor DCO at one corner.
 
     tables: {R: (C codes, frequencies in Hz, F code, UP level)}, each range's coarse sweep, which must
@@ -115,7 +120,7 @@ def fit_card(tables, fine, prop, ksup, tplate, vnom, phase0=0.0, scale=1.0, loca
         if not np.all(np.diff(table[r]) > 0):
             raise ModelError(f"range {r}: the code measured on its own breaks the sweep's order at C = {c}")
     table, tf, tp = table * scale, tf * scale, tp * scale
-    return card(table, tf, tp, ksup, tplate, vnom, phase0), table, tf, tp
+    return card(table, tf, tp, ksup, tplate, vnom, fine_open, phase0), table, tf, tp
 
 
 def code_for(table, tf, r, period):
@@ -222,13 +227,49 @@ def front_transistors(refin_points, divr_edge):
     ]) + "\n"
 
 
+def stop_script(t_end, chunk, after, vth):
+    """Control lines that run the transient in chunks and end it at the first chunk boundary at least
+    `after` past the chunk boundary where the lock flag (node lockmon) was first seen high and stayed
+    high at every boundary since, or at t_end. The rule compares against after less half a chunk,
+    since ngspice's control language counts nearly equal numbers as equal."""
+    if not (0 < chunk < t_end and after >= 0):
+        raise ModelError(f"chunks of {chunk} s and {after} s after lock do not fit a run of {t_end} s")
+    marks = np.arange(chunk, t_end, chunk)
+    lines = ["let seen = 0", "let tseen = 0", "let go = 1", f"stop when time > {marks[0]:.6e}", "run"]
+    for k, mark in enumerate(marks):
+        lines += ["let lk = v(lockmon)",
+                  f"if lk[length(lk) - 1] > {vth:.4g}", "if seen = 0", "let seen = 1", f"let tseen = {mark:.6e}",
+                  "end", "else", "let seen = 0", "end",
+                  "if seen = 1", f"if {mark:.6e} - tseen > {after - chunk / 2:.6e}", "let go = 0", "end", "end",
+                  "delete all", "if go = 1"]
+        if k + 1 < len(marks):
+            lines.append(f"stop when time > {marks[k + 1]:.6e}")
+        lines += ["resume", "end"]
+    return "\n".join(lines) + "\n"
+
+
+def pin_measures(edges, vth, window=1e-9):
+    """Control lines that read, around each expected sampling edge, the interpolated mid-supply
+    rising crossings of the latch's CK (ck_a) and D (DIVRA) pins, as measures ckpinK and dpinK. An
+    edge that the run did not reach is skipped, so a failed measure is a missing crossing."""
+    lines = ["let tend = time[length(time) - 1]"]
+    for k, t in enumerate(edges):
+        lines += [f"if tend > {t + window:.6e}",
+                  f"meas tran ckpin{k} when v(ck_a)={vth:.6g} rise=1 from={t - window / 3:.6e} to={t + window / 3:.6e}",
+                  f"meas tran dpin{k} when v(DIVRA)={vth:.6g} rise=1 from={t - window:.6e} to={t + window:.6e}",
+                  "end"]
+    return "\n".join(lines) + "\n"
+
+
 def layout(folder, corner_text, card_text, m, front, fit, t_end, t_en=20e-9, t_rst=10e-9, t_step=0.5e-9,
-           t_max=10e-12, preset=None, supply=None, cosim=COSIM):
+           t_max=10e-12, preset=None, supply=None, cosim=COSIM, stop_after_lock=None, pin_edges=None):
     """Fill a run folder for the model deck and return the deck's text.
 
     front: the frontend's text (front_model or front_transistors); fit: the divider's delays
     {"tdiv", "tdivr"}; supply: PWL points of the DCO's own supply (None: the corner's); preset: (R, C, F)
-    for a preset start, None for a cold start."""
+    for a preset start, None for a cold start; stop_after_lock: (chunk, after) in seconds to end the run
+    by count once the lock flag has risen (stop_script); pin_edges: expected sampling edges at which the
+    latch's pins are read (pin_measures)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for need in (OSDI, Path(cosim)):
@@ -246,7 +287,16 @@ def layout(folder, corner_text, card_text, m, front, fit, t_end, t_en=20e-9, t_r
         f".param tdiv={fit['tdiv']:.6e} tdivr={fit['tdivr']:.6e}\n"
         f".param {preset_params(preset)}\n{vdco}\n"
         f".tran {t_step:.6e} {t_end:.6e} 0 {t_max:.6e}\n")
-    return (MODEL_DIR / "azq_model.sp").read_text()
+    deck = (MODEL_DIR / "azq_model.sp").read_text()
+    if stop_after_lock is not None:
+        if "\nrun\n" not in deck:
+            raise ModelError("the model deck has no run line to replace")
+        deck = deck.replace("\nrun\n", "\n" + stop_script(t_end, *stop_after_lock, fit["vdd"] / 2))
+    if pin_edges is not None:
+        if "\neprvcd " not in deck:
+            raise ModelError("the model deck has no event dump to place the pin measures before")
+        deck = deck.replace("\neprvcd ", "\n" + pin_measures(pin_edges, fit["vdd"] / 2) + "eprvcd ", 1)
+    return deck
 
 
 def run(folder, corner_text, card_text, m, front, fit, t_end, **kw):
@@ -591,6 +641,36 @@ def plate_settling(edges, t_switch, p_before):
     if abs(step) < 1e-3 * final:
         raise ModelError("the code change is too small to judge its settling")
     return max(float(np.sum((final - periods) * periods) / step), 0.0)
+
+
+def opening_settling(edges, t_switch):
+    """Settling of the period after switches open (plates left floating), from the rising edges of one
+    node: the periods after t_switch are fitted by P_inf - A exp(-(t - t_switch) / tau), t each
+    period's middle. Returns (P_inf, A, tau); A > 0 when the period starts short."""
+    from scipy.optimize import curve_fit
+
+    edges = np.asarray(edges, float)
+    edges = edges[edges >= t_switch]
+    if edges.size < 12:
+        raise ModelError("too few periods after the switches opened to fit their settling")
+    periods = np.diff(edges)
+    mid = (edges[:-1] + edges[1:]) / 2 - t_switch
+    final = float(np.mean(periods[-4:]))
+
+    # fitted in units of the final period and of the span, since curve_fit's steps assume order one
+    span = mid[-1]
+
+    def shape(x, offset, amplitude, tau):
+        return offset - amplitude * np.exp(-x / tau)
+
+    y = (periods - final) / final * 1e3
+    guess = (0.0, -y[0], 0.2)
+    bounds = ([-100.0, -100.0, 0.05 * mid[0] / span], [100.0, 100.0, 1.0])
+    try:
+        (offset, amplitude, tau), _ = curve_fit(shape, mid / span, y, p0=guess, bounds=bounds, maxfev=5000)
+    except (RuntimeError, ValueError) as err:
+        raise ModelError(f"the settling after the switches opened did not fit: {err}") from None
+    return final * (1 + offset * 1e-3), final * amplitude * 1e-3, tau * span
 
 
 def follow_delays(clock, out, period):
