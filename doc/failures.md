@@ -791,3 +791,45 @@ Each entry: symptom, cause, fix.
   about 1 fF). The heavier REFCK load changes the snap's timing.
 - Fix: the trip-point deck runs at a 1 ps step, as the detector's deck already did; at ff it then ran
   through (by hand on the same deck, 45 s).
+
+### The proportional step was read while a fine bit's plates settled
+- Symptom: model_agreement was 53.3 % at tt and 57.9 % at ss. After UP rose, the whole top's
+  frequency moved 0.29 MHz (tt) where the model's moved 0.48 MHz, the step of the held-code deck.
+- Cause: partly the reading. The held-code deck raised UP in the same segment in which F went from 96
+  to 64, so the plates of fine bit 5 opened with it and were still recharging in the 1.5 to 4.5
+  periods read, and D's and REFIN's edges kick the ring for a period or two inside so short a window.
+  The first hypothesis, that the proportional cell's own plates recharge after its switches open,
+  does not hold. With F held at 55 (tt, R 2, C 17), UP toggled through the bbpd and held for 28 ns
+  each way, the step was 0.423 MHz and flat within 0.01 MHz over the 28 ns, alike with the bbpd clocked
+  only at the changes and every 4 ns as in the loop (build/try/pll4-x). A fine bit that turns off does
+  settle slowly: F from 96 to 32 starts 0.39 % of bit 6's load fast and settles with 0.83 ns at tt
+  (1.59 % and 0.30 ns at ss). The rest is not found. On the whole top at the same code, UP and UPB
+  swing rail to rail without glitches, the frequency with UP low equals the held-code deck's within
+  0.02 MHz, but with UP high it is 0.1 MHz lower, so the step there is 0.36 MHz. The logic's outputs
+  through a standard cell's resistance moved no figure of run 2 at tt.
+- Fix: the fit toggles UP at a held F and reads each level over 16 periods, and the model DCO carries
+  the settling of opened fine plates (kfo, tfo), fitted at the corner. model_agreement stays unmet.
+
+### Logic outputs onto the whole top from ideal bridges at ff
+- Symptom: the whole top at ff stopped at 9.91373 ns, on REFCK's sampling edge, 1 + 10 ps before which
+  the logic's outputs change through 20 ps bridge ramps straight onto the code pins.
+- Cause: the ideal bridge sources on the pins. A copy of the ff deck of build/try/pll3-9 with each
+  bridge output through 1470 ohm (a BUFx2 output stage at ff) and 1 fF ran through to 13 ns.
+- Fix: every logic output of the whole top comes through the switching resistance of a BUFx2 output
+  stage measured at the corner (2127 ohm at tt, 3077 at ss) and 1 fF of wire. The settling run has
+  no transistor on those pins: the same resistance and 1 fF on the model DCO's code pins moved its ff
+  stop from 275.25 to 79.25 ns (REFIN's rising ramp, with DIVR falling at the latch's pin), and on the
+  DIVR bridges made the ff operating point fail, so neither was kept.
+
+### The settling run at ss never raised the lock flag
+- Symptom: at ss the phase at the latch sat at one value for five or six cycles at a time, 0 to 2 ps,
+  in a limit cycle of about 16 cycles whose sign runs passed the lock detector's 8.
+- Cause: the detector's memory (Azorq design failures, The phase detector kept its last decision)
+  together with the model divider's timing. By hand on the frontend bench's deck, an offset preceded
+  by a decision of each sign gave the last decision back over 8.25 to 9.0 ps at ss (about 1.25 ps of
+  band) and 2.75 to 3.5 ps at tt (about 1.0 ps). In the settling run DIVR's edge reaches the latch a
+  whole number of 1 ps steps after CK, since the model divider's input bridge acts on the time point
+  after P1's crossing, so a phase inside the band keeps one decision for as long as the integral
+  takes to move it by a step. The behavioural detector has no band and locks.
+- Fix: the detector's memory is removed in its own revision, on which the final runs were made. The
+  lock detector's rule is unchanged.
