@@ -81,7 +81,7 @@ def _segments(plan):
     return segs
 
 
-def dco_deck(segs, vdd, t_end, name, divider):
+def dco_deck(segs, vdd, t_end, name, divider, step=DCO_STEP):
     """The transistor DCO holding each segment's code: code pins through two inverters of ours, its own
     supply, the obufs' input stages on P0, P2, P4, P6, and on P1 either the divider (M = 16, reset
     released at 1 ns, the bbpd's inputs on DIVR/DIVRB) or its input stage."""
@@ -126,7 +126,7 @@ def dco_deck(segs, vdd, t_end, name, divider):
                   "Cwo1 o1 0 {1f*cscale*wire}"]
     lines += [f".ic v(P0)=0 v(P4)={vdd:.4g}",
               f".option {OPTIONS}",
-              f".tran 1p {t_end:.6e} 0 {DCO_STEP:.3g} uic",
+              f".tran 1p {t_end:.6e} 0 {step:.3g} uic",
               ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {name}.dat " + " ".join(saved), f"echo {spice.DONE_MARK}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -162,7 +162,9 @@ def hold_codes(folder, plan, name, divider=False):
     the waveforms."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     segs = _segments(plan)
-    spice.run(dco_deck(segs, vdd, segs[-1].t1, name, divider), folder, name)
+    # the deck with the refrx and bbpd stopped at ff on the first REFIN ramp at 1.7 ps with the bbpd's
+    # 20-fin tail, and runs at the frontend's own step
+    spice.run(dco_deck(segs, vdd, segs[-1].t1, name, divider, FRONT_STEP if divider else DCO_STEP), folder, name)
     names = [f"v({n})" for n in dco.READ] + (["v(P1)", "v(DIV)", "v(DIVR)", "v(UP)"] if divider else [])
     w = wave.read_wrdata(folder / f"{name}.dat", names)
     if divider:

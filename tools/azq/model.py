@@ -653,8 +653,10 @@ def opening_settling(edges, t_switch):
     edges = edges[edges >= t_switch]
     if edges.size < 12:
         raise ModelError("too few periods after the switches opened to fit their settling")
-    periods = np.diff(edges)
-    mid = (edges[:-1] + edges[1:]) / 2 - t_switch
+    # the first period holds the switching itself, so it is left out, and no settling faster than
+    # a period can be told from it
+    periods = np.diff(edges)[1:]
+    mid = (edges[1:-1] + edges[2:]) / 2 - t_switch
     final = float(np.mean(periods[-4:]))
 
     # fitted in units of the final period and of the span, since curve_fit's steps assume order one
@@ -664,8 +666,8 @@ def opening_settling(edges, t_switch):
         return offset - amplitude * np.exp(-x / tau)
 
     y = (periods - final) / final * 1e3
-    guess = (0.0, -y[0], 0.2)
-    bounds = ([-100.0, -100.0, 0.05 * mid[0] / span], [100.0, 100.0, 1.0])
+    guess = (0.0, -y[0], max(0.2, 2 * final / span))
+    bounds = ([-100.0, -100.0, final / span], [100.0, 100.0, 1.0])
     try:
         (offset, amplitude, tau), _ = curve_fit(shape, mid / span, y, p0=guess, bounds=bounds, maxfev=5000)
     except (RuntimeError, ValueError) as err:
