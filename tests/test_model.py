@@ -300,6 +300,10 @@ def test_opening_settling_known_answer():
         edges.append(t)
     got = model.opening_settling(np.array(edges), t_switch)
     assert got == pytest.approx((final, amplitude, tau), rel=0.03)
+    # a first period that straddles the switching, read long, is left out
+    late = np.array(edges)
+    late[1:] += 20e-12
+    assert model.opening_settling(late, t_switch) == pytest.approx((final, amplitude, tau), rel=0.05)
     # a period that starts long gives a negative amplitude
     edges, t = [t_switch], t_switch
     while t < t_switch + 6e-9:
