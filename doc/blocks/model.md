@@ -19,10 +19,15 @@ lock) takes about 20 s of CPU.
 ## DCO
 
     T    = Tq + (1 - UP) tp(R)
-    tplate dTq/dt = Tc(R, C) + F tf(R) - Tq
+    tplate dTq/dt = Tc(R, C) + (F - kfo sum 2^k z_k) tf(R) - Tq
+    tfo dz_k/dt = -z_k while fine bit k is low, z_k = 1 while it is high
     f    = EN (1 + ksup (V(VDD) - vnom)) / T
     dph/dt = f
     P1   = V(VDD) (1 + tanh(10 sin(2 pi (ph + phase0 - 1/8)))) / 2, through 3 ohm and 1 pF
+
+When a fine bit turns off, its plates are left floating and recharge over a few periods, so the load
+that turns off first reads kfo larger than its settled share and the period then settles with tfo. A
+bit that turns on grounds its plates within a few picoseconds, which tplate covers.
 
 Tc(R, C) is a table of 128 periods, never a line, so the estimate meets the DCO's own curvature. The
 phase is integrated on a node, so the model adds no frequency error of its own at any time step.
@@ -59,7 +64,7 @@ azq_freq.txt (the DCO frequency every 0.5 ns).
 
 Both benches measure the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST before any model run,
 with one set of options at every corner (gear, largest step 1.7 ps, gminsteps = 0, abstol = 1 nA,
-chgtol = 1e-15). Code pins are driven through two inverters of ours, and every ring node carries its
+chgtol = 1e-15), and a 1 ps largest step in the deck that holds the refrx and bbpd. Code pins are driven through two inverters of ours, and every ring node carries its
 reader's input stage and 1 fF of wire. In the deck at the code nearest 4 GHz, UP and UPB come from the
 transistor refrx and bbpd, as in the loop: a REFIN pulse through 50 ohm before every segment whose UP
 differs from the last, with D set 0.3 ns ahead. The bench checks UP's level at the start of every
@@ -76,7 +81,8 @@ with the runs at 1 pA.
 |---|---|---|
 | Tc(R, C) | DCO | every range at C = 0 (fast pass), then C = 8, 16, 24, 31 (`model`) or 16, 31 (`loop`) at F = 0, UP = 1; a monotone cubic between them |
 | tf(R) | DCO | `model`: F = 0 and 127 at C = 0 of every range; at the code nearest 4 GHz, F = 32 against F = 96 |
-| tp(R) | DCO | UP toggled by the bbpd at the code nearest 4 GHz, the other ranges scaled by their coarse step |
+| tp(R) | DCO | UP toggled by the bbpd at the code nearest 4 GHz and F = 96 held, each level read over 16 periods after 2, the other ranges scaled by their coarse step |
+| kfo, tfo | DCO | F from 96 to 32 (bit 6 alone turns off): the periods after the change, the first left out, fitted by an exponential no faster than a period, its amplitude over bit 6's settled load |
 | ksup | DCO | the DCO's own supply at -5 and +5 mV (`model` only; the loop bench holds its supply) |
 | tplate | DCO | the area between the settled period and each period after a 64 LSB fine step, over the step |
 | tdiv, tdivr | DCO into the divider | P1 rising to DIV and DIVR rising, M = 16, at the code nearest 4 GHz |
@@ -169,6 +175,18 @@ ripple the rest), against its budget of 10.
 
 doc/img/lock_model_tt.png is the M = 16 cold start of that run, drawn by `python3 benches/pll.py
 plot-model build/try/pll3-12/spec/model/tt doc/img/lock_model_tt.png`.
+
+### tt with the opened fine plates, run build/try/pll4-4
+
+The same command at tt on the model DCO with the settling of opened fine plates, fitted at 0.39 % of
+the opened load and 0.83 ns, with Df_P read at a held F = 96 over 4 periods (0.471 MHz), on the bbpd
+before its memory was removed. Every estimate and every lock time of the table above came out the
+same, so est_err_pct = 0.709 and lock_us = 1.793 stand. The coarse carry gave carry_pe_pp_ps = 5.51
+and the noise budget jitter_ps = 0.75 (limit cycle 0.65, sigma-delta 0.26, DCO thermal 0.22), both
+met, and ripple_pp_ps = 10492. The bench took 22.2 minutes on a machine shared with five other runs.
+The model bench was not rerun after the last changes of the fit (Df_P read over 16 periods, 0.425 MHz
+at tt, the first period left out of the opened plates' fit, the held codes with the bbpd at 1 ps) or
+on the revised bbpd.
 
 ### ss (0.665 V, 125 C), run build/try/pll3-13
 
