@@ -207,6 +207,7 @@ def test_deck_readers(monkeypatch, tmp_path):
     assert "CsCK270 CK270 0 {20f*cscale*wire}" in text and "v(CK90)" in text
     assert text.count("Nl1n o1 P1") == 1 and "Nl0n" not in text
     assert ".option abstol=1e-9 chgtol=1e-15\n.option method=trap\n.tran 2p " in text
+    assert "save v(CK0) v(CK90) v(CK180) v(CK270) i(Vdco)\nrun\n" in text
     plain = dco.deck(segs, 0.7, segs[-1].t1, "x.dat")
     assert " obuf\n" not in plain and plain.count("nmos_lvt l=20n nfin=2\n") >= 5
     with pytest.raises(ValueError):
@@ -279,3 +280,37 @@ def test_lay_out_waits_for_opened_plates():
     assert all(b.t0 == pytest.approx(a.t1) for a, b in zip(segs[:-1], segs[1:]))
     plain = dco.lay_out(codes, lambda *_: 1e-9, 0.0)
     assert [s.settle for s in plain[1:]] == pytest.approx([dco.SETTLE * 1e-9] * 3)
+
+
+def test_lay_out_start_window_and_closing_waits():
+    codes = [(0, 5, 0, 0), (0, 4, 0, 0), (0, 5, 0, 0), (0, 5, 127, 0), (1, 5, 127, 0), (1, 21, 127, 0)]
+    segs = dco.lay_out(codes, lambda r, c, f: 1e-9 / 1.36 ** r, 0.0, settle=0.75, off_settle=0.5,
+                       window=1.15, start=1e-9, on_settle=0.03)
+    assert segs[0].settle == pytest.approx(1e-9 + 0.75e-9)
+    waits = [s.settle * 1.36 ** s.r / 1e-9 for s in segs[1:4]]
+    assert waits == pytest.approx([0.75 + 0.5, 0.75 + 0.03, 0.75 + 0.03])   # bit 0 opens, closes; fine closes
+    assert segs[4].settle == pytest.approx(0.75e-9 / 1.36 + dco.RANGE_SETTLE)  # range alone: fixed wait
+    assert segs[5].settle == pytest.approx((0.75 + 16 * 0.03) * 1e-9 / 1.36)   # bit 4: 16 units close
+    lengths = [(s.t1 - s.t0 - s.settle) * 1.36 ** s.r / 1e-9 for s in segs]
+    assert lengths == pytest.approx([1.15] * 6)
+
+
+def test_range_sweep_never_moves_banks_with_range():
+    codes = dco.range_sweep()
+    assert len(codes) == 260
+    assert {(r, c, f, up) for r, c, f, up in codes} == (
+        {(r, c, f, 0) for r in range(4) for c in range(32) for f in (0, 127)} | {(r, 0, 0, 1) for r in range(4)})
+    assert codes[0] == (0, 0, 0, 1) and codes[-1] == (3, 0, 0, 1)
+    for a, b in zip(codes[:-1], codes[1:]):
+        moved = bin(a[1] ^ b[1]).count("1") + (a[2] != b[2]) + (a[3] != b[3])
+        assert (a[0] == b[0] and moved == 1) or (b[0] == a[0] + 1 and moved == 0)
+
+
+def test_guess_from_margin_and_order():
+    guess = dco.guess_from((2e9, 4e9), margin=1.0)
+    assert guess(0, 0, 0) == pytest.approx(0.25e-9)
+    assert guess(0, 31, 127) == pytest.approx(0.5e-9)
+    assert dco.guess_from((2e9, 4e9))(0, 31, 127) == pytest.approx(0.55e-9)
+    with pytest.raises(ValueError):
+        dco.guess_from((4e9, 2e9))                                       # ends swapped
+

@@ -75,11 +75,14 @@ def gray_sweep(r, f_pair=(0, 127)):
     return codes
 
 
-def lay_out(codes, period_guess, t_start, settle=None, off_settle=0.0):
-    """Place segments back to back from t_start; each lasts (settle + WINDOW) of its guessed period, plus
-    off_settle periods for every load that turns off on entering it, plus RANGE_SETTLE at the first
-    segment and wherever the range changes (the slice enables settle). settle defaults to SETTLE."""
+def lay_out(codes, period_guess, t_start, settle=None, off_settle=0.0, window=None, start=None, on_settle=0.0):
+    """Place segments back to back from t_start; each lasts (settle + window) of its guessed period, plus
+    off_settle periods for every load that turns off on entering it and on_settle for every load that
+    turns on, plus RANGE_SETTLE wherever the range changes (the slice enables settle). The first segment
+    waits start (s) more, RANGE_SETTLE by default. settle defaults to SETTLE and window to WINDOW."""
     base = SETTLE if settle is None else settle
+    window = WINDOW if window is None else window
+    start = RANGE_SETTLE if start is None else start
     segs, t, last = [], t_start, None
     for code in codes:
         r, c, f, up = code[:4]
@@ -87,15 +90,28 @@ def lay_out(codes, period_guess, t_start, settle=None, off_settle=0.0):
         guess = period_guess(r, c, f)
         if not guess > 0:
             raise ValueError(f"no period guess for R={r} C={c} F={f}")
-        if last is None or last[0] != r:
+        if last is None:
+            wait = base * guess + start
+        elif last[0] != r:
             wait = base * guess + RANGE_SETTLE
         else:
-            wait = (base + off_settle * units_off(last[1:], (c, f))) * guess
-        last = (r, c, f)
-        length = wait + WINDOW * guess
+            wait = (base + off_settle * units_off(last[1:3], (c, f)) + on_settle * units_off((c, f), last[1:3])) * guess
+        last = (r, c, f, up, dvdd)
+        length = wait + window * guess
         segs.append(Segment(r, c, f, up, t, t + length, wait, dvdd))
         t += length
     return segs
+
+
+def range_sweep(ranges=(0, 1, 2, 3)):
+    """The Gray sweep of every range in one run, every other range backwards, so that each range starts
+    on the code where the one before ended and the banks never move with the range. The fastest code
+    with UP = 1 is held next to C = 0, F = 0 of every range."""
+    codes = []
+    for k, r in enumerate(ranges):
+        sweep = [(r, 0, 0, 1)] + gray_sweep(r)
+        codes += sweep if k % 2 == 0 else sweep[::-1]
+    return codes
 
 
 def _pwl(points):
@@ -169,6 +185,7 @@ def deck(segs, vdd, tstop, data_file, title="dco held codes", readers="stage", w
         f".tran {STEP_S * 1e12:g}p {tstop:.6e} uic",
         ".control",
         "set num_threads=1",
+        "save " + " ".join(f"v({n})" for n in write) + " i(Vdco)",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -426,11 +443,14 @@ def probe(ranges, name="dco_probe", folder=None):
     return {r: (segs[2 * k].freq, segs[2 * k + 1].freq) for k, r in enumerate(ranges)}
 
 
-def guess_from(ends):
-    """Period guess for held codes of one range, linear in load between its probed ends, 10 % long."""
+def guess_from(ends, margin=1.1):
+    """Period guess for held codes of one range, linear in load between its probed ends (f_min, f_max),
+    times margin. The period lies below this line by up to 0.8 % inside a range."""
     f_min, f_max = ends
+    if not f_max > f_min > 0:
+        raise ValueError(f"range ends out of order: {ends}")
 
     def guess(r, c, f):
         x = (c + 1.06 * f / 127.0) / 32.06
-        return 1.1 * (1.0 / f_max + (1.0 / f_min - 1.0 / f_max) * x)
+        return margin * (1.0 / f_max + (1.0 / f_min - 1.0 / f_max) * x)
     return guess
