@@ -833,3 +833,31 @@ Each entry: symptom, cause, fix.
   takes to move it by a step. The behavioural detector has no band and locks.
 - Fix: the detector's memory is removed in its own revision, on which the final runs were made. The
   lock detector's rule is unchanged.
+
+### The dco probe's change of range read before the ring settled
+- Symptom: the dco bench stopped at tt with "edges disagree on the period at R=3 C=0 F=0" when its probe
+  stepped from range 0 to range 3 with half a guessed period of wait (build/try/dco3-1).
+- Cause: a change of range settles far slower than a change of bank. Holding C = 20 for ten periods in
+  each range at tt (build/try/dco3-x/settle/r2tt), the period was within 20 ppm 1.5 periods after
+  range 3 to 2, 1.0 period after 2 to 1 and 0.75 after 1 to 0, and within 150 ppm only 2 periods of range
+  3 after range 0 to 3, that is 0.4 to 0.6 ns in every case.
+- Fix: the probe goes from range 3 down to range 0, every change of range keeps its fixed 1.5 ns wait,
+  and the table holds every code of a range before the next range. A wait of 3 periods of the range
+  entered read the first code of range 3 204 ppm slow at ff (build/try/dco3-5). Holding each code in all
+  four ranges in turn would have paid about 1.8 ns of such waits a code.
+
+### One deck per range read ranges 1 to 3 up to 190 ppm slow
+- Symptom: with a fresh deck for each range, started from uic, ranges 1 to 3 read C = 0 to 15 20 to 190 ppm
+  below the previous bench, most at C = 0, while range 0 and C = 16 to 31 agreed within 25 ppm; the
+  least coarse step fell to 118.4 LSB, at C = 23 to 24 in range 3 (build/try/dco3-2, tt).
+- Cause: the open plates start at 0 V from uic, away from the level where the running ring holds them,
+  and take about half a sweep (tens of nanoseconds) to get there; they are reset only when their bit
+  turns on, and bit 4 first turns on halfway through the Gray order. The previous bench ran every range
+  in one deck, so only range 0 started that way. Starting the plates of P4, the node that starts at VDD,
+  at their share of its swing read lower still (272 ppm at C = 0 of range 1, build/try/dco3-x/smoke).
+  The step at C = 23 to 24 was the first reading after 16 units turn on (C = 8 to 24), taken 0.77 of a
+  period later where the previous bench, with its longer guesses, waited about 0.85; 8 units read
+  141 ppm fast after 0.5 of a period and 9 ppm after 0.75 in range 3.
+- Fix: every range in one deck, every other range swept backwards so that each range starts on the code
+  where the one before ended and the banks never move with the range, and 0.03 of a period more wait
+  for every unit that turns on. Range 0 still starts from uic as before.
