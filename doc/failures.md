@@ -861,3 +861,20 @@ Each entry: symptom, cause, fix.
 - Fix: every range in one deck, every other range swept backwards so that each range starts on the code
   where the one before ended and the banks never move with the range, and 0.03 of a period more wait
   for every unit that turns on. Range 0 still starts from uic as before.
+
+### The ff stops reproduced on the detector alone
+- Symptom: the loop decks at ff stop with "Timestep too small" on REFCK's rising edge. Copies of the
+  whole top's ten-cycle deck from the whole CI run of commit 97d5b3c, run by hand to 10.4 ns, stopped at
+  9.914 ns as before, at 5.909 ns with the receiver's feedback devices removed, and at 5.913 ns with the
+  logic's clock held low. With the bbpd of commit 01751c4 the same deck ran past 9.9 ns and stopped at
+  17.92 ns, 8.7 ps after REFCK crossed half supply, and ran through 19 ns with the logic's clock held low.
+- Cause: the detector at its sampling edge under a 1.7 ps largest step, not the receiver's Schmitt
+  stage or the logic's bridges. The frontend bench's detector deck at ff, run with the loop's options
+  (gear, 1.7 ps, abstol 1e-9, chgtol 1e-15), stopped at 97.04 ns with the old bbpd and at 5.035 ns with
+  the new one. It ran through all 76 cycles with the bbpd replaced by 2 fF on REFCK, and it stopped at
+  89.03 ns ("trouble with node ck") with the receiver replaced by a 12 ps edge through 300 ohm, with
+  gear at default tolerances too. In that last run the tail node fell 0.37 V in one 1.7 ps step while
+  REFCK's edge had lifted sa, sb, xa and xb about 15 mV above VDD through the precharge devices. At a
+  1 ps largest step the same deck ran through all 76 edges with gear and with trap. The settling run
+  stopped at 275 ns at 1 ps, so 1 ps is not known to be enough in every deck.
+- Fix: none yet. The detector deck at ff with the loop's options is a 1 to 3 minute reproduction.
