@@ -74,6 +74,16 @@ from -1 to +1 ps in 0.5 ps steps.
 The turning points are read to 0.25 ps (scans) and 0.5 ps (alternating probes), the steps used. The
 bench took 4.91 (ss), 4.24 (tt) and 4.45 (ff) minutes on one core on a loaded machine.
 
+The specification's crossings were run once on the committed netlist with the same command and the
+crossing's `--at` settings, and every row was met at each.
+
+| crossing (run folder) | after DN | after UP | alternating | bbpd_tres_ps | bbpd_ck_up_ps |
+|---|---|---|---|---|---|
+| ss, -40 C (front3-ss2) | +0.125 | +0.125 | +0.25 | 86.0 | 60.0 |
+| ff, 125 C, 0.665 V (front3-ffhot) | -0.125 | -0.125 | -0.25 | 55.5 | 41.7 |
+| ss, passives at 0.8 (front3-sspas) | +0.375 | +0.375 | +0.25 | 77.6 | 57.6 |
+| ff, passives at 1.2 (front3-ffpas) | -0.375 | -0.625 | -0.75 | 52.1 | 38.6 |
+
 ## Open
 
 The plan's figure of resolution within 150 ps at 1 mV is judged here at 2 ps of timing, about 30 mV at

@@ -34,11 +34,8 @@ half swing, with REFCK loaded by the detector, 2 fF of logic clock and 1 fF of w
 | refrx_power_uw (250 MHz, with its loads) | 0.97 | 0.98 | 1.08 | 0.88 | |
 
 The ss, -40 C column is the row refrx_hysteresis_cold, which signoff runs at ss alone. The figures
-come from `signoff sim signoff/azorq.toml frontend --corner C --out build/try/front3-C` with the
-detector's 20-fin tail on REFCK (tt in build/try/front3-tt2 with `--at temp=25`, ff in
-build/try/front3-ff2 with `--at temp=-40`). The ss runs took the trip points at a 2 ps step, before the
-trip-point deck moved to 1 ps for the stop at ff recorded in the failure notes, and tt gave the same
-trip points to 0.01 mV at both steps.
+come from `signoff sim signoff/azorq.toml frontend --corner C` with the detector's 20-fin tail on REFCK
+(build/try/front3-ss2, front3-tt2 with `--at temp=25` and front3-ff2 with `--at temp=-40`).
 
 The specification's crossings are in the crossings note. Added jitter (50 fs rms in the plan's
 budget) is not simulated here, because ngspice's devices are silent in transient, and belongs to the
