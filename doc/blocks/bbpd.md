@@ -13,8 +13,8 @@ sampling instant falls on REFCK's crossing. Their strong pull-up and weak pull-d
 cross above half supply, which gives the input pair overdrive at the decision.
 
 The tail is sized so that the aperture follows the input inverters' delay over corners. With 8 fins
-the decision turned 1.5 ps later at ss (125 C) than at ff, while the inverters' delay grew less. With
-20 fins the turning point stays within 0.5 ps over ss, tt and ff.
+the decision turned 1.5 ps later at ss (125 C) than at ff. With 20 fins the turning point stays within
+0.5 ps over ss, tt and ff.
 
 CK low precharges the latch outputs sa and sb and the pair's drains xa and xb to VDD. Inverters on sa
 and sb drive the SR latch, so the latch's state never loads one side of the StrongARM more than the
@@ -40,8 +40,8 @@ approached from early DIVR edges (after a run of DN decisions), in a scan approa
 the decisions alternate below or above the turn.
 
 With the previous latch (NAND SR latch on sa and sb, xa and xb left at VDD - Vt) the turning point was
-1.0 ps apart after the two runs at every corner. The two inverters removed 0.75 ps of it and the
-precharge of xa and xb the rest. These trials ran the bench's decks by hand with the scan changed
+1.0 ps apart after the two runs at every corner. At ss the two inverters removed 0.75 ps of it and
+the precharge of xa and xb the rest. These trials ran the bench's decks by hand with the scan changed
 (schematic), and are recorded in the failure notes.
 
 | turning point, ps | ss | tt | ff |
