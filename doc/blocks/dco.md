@@ -178,10 +178,11 @@ run on commit 97d5b3c, beside this bench's:
 The readings carry the history of the floating plates. Holding one code for ten periods after different
 codes at tt (build/try/dco3-x/settle), R = 3, C = 20 read 5.14443 to 5.14468 GHz at F = 0 and 5.03260 to
 5.03268 GHz at F = 127, and R = 0, C = 20 read 1.99344 to 1.99349 and 1.94970 to 1.94972 GHz, 10 to
-50 ppm apart, while one full period reads within 5 ppm. Range 0 starts the same way in both benches, and
-in them and in a run that waited 0.5 of a period after closing switches (build/try/dco3-x/base05) its
-least overlap read 4.77, 4.74 and 4.62 % and its coarse steps 120.6 to 121.2, 120.6 to 121.3 and 120.6
-to 121.4 LSB. The least overlap therefore carries about 0.15 % of noise and a coarse step about 0.15 LSB.
+50 ppm apart, while one full period reads within 5 ppm. Range 0 starts the same way in every run here.
+Its least overlap read 4.77, 4.79, 4.74 and 4.62 % and its coarse steps 120.6 to 121.2, 120.6 to 121.2,
+120.6 to 121.3 and 120.6 to 121.4 LSB in the previous bench, this bench, a run with one deck per range
+(build/try/dco3-2) and a run that waited 0.5 of a period after closing switches
+(build/try/dco3-x/base05). The least overlap therefore carries about 0.15 % of noise and a coarse step about 0.15 LSB.
 Single codes of range 3 read up to 200 ppm apart between the two benches, where this bench sweeps the
 range backwards and so reaches every code from the other side.
 
