@@ -28,21 +28,31 @@ circuit with the same stimulus, so the starting phase error is set, not guessed,
 measured.
 
 Every deck runs with the same options at every corner: abstol = 1 nA and chgtol = 1e-15, gear for the
-transistor DCO and the whole top, trap for the model deck.
+transistor DCO and the whole top, trap for the model deck. The held codes with the refrx and bbpd run
+at a 1 ps largest step, since with the bbpd's 20-fin tail they stopped at ff on the first REFIN ramp
+at 1.7 ps.
 
 1. Settling run: the fitted DCO and divider with the transistor refrx and bbpd and the logic in
-   d_cosim, the DCO late by 15 ps at the bbpd's pins (trap, largest step 1 ps). It lasts twice the
-   time to the lock flag of the same start on the behavioural frontend and three of its limit-cycle
-   periods, at most 1.6 us, since the loop on the transistor bbpd can ring down more slowly. This run
-   is placed and read at the latch's own CK and D pins, through adc bridges on them, since DIVR
-   reaches the latch through its bridge and two inverters and the logic's REFCK comes two inverters
-   after CK (about 33 ps between the two pairs at tt). locked = 1 when the lock flag rose and stayed up
-   to the end with no cycle slip after it. pe_pp_ps is the peak-to-peak phase error from the lock flag
-   to the end, which must hold two limit-cycle periods (three upward crossings of the mean), or the
-   bench fails. limit_cycle_ns is printed beside it. Without a lock flag, locked = 0 and pe_pp_ps is
-   taken over the last 64 cycles.
+   d_cosim, the DCO late by 15 ps at the bbpd's pins (trap, largest step 1 ps). It runs in chunks of
+   40 ns and ends at the first chunk boundary 160 ns (40 cycles) after the boundary at which the lock
+   flag was first seen high, which is two periods of the longest limit cycle that sign runs of 8 let
+   through and 8 cycles of margin. Without a lock flag it runs to twice the time to the lock flag of
+   the same start on the behavioural frontend and three of its limit-cycle periods, at most 1.6 us.
+   This run is placed and read at the latch's own CK and D pins, since DIVR reaches the latch through
+   its bridge and two inverters and the logic's REFCK comes two inverters after CK (about 33 ps
+   between the two pairs at tt). The pins are read by ngspice measures of their mid-supply rising
+   crossings, interpolated between time points, around every expected sampling edge. Note that D
+   still carries the model divider's own timing, whose input bridge on P1 places an edge on the time
+   point after P1's crossing, up to one 1 ps step late. locked = 1 when the lock flag rose and stayed
+   up to the end with no cycle slip after it (slips are counted on every DIVR event). pe_pp_ps is the
+   peak-to-peak phase error from the lock flag to the end, which must hold two limit-cycle periods
+   (three upward crossings of the mean), or the bench fails. limit_cycle_ns is printed beside it.
+   Without a lock flag, locked = 0 and pe_pp_ps is taken over the last 64 cycles.
 2. Ten reference cycles on the whole transistor top (gear, largest step 1.7 ps, xtrtol 7) from run 1's
-   code with F stepped up by 8 LSB. The first sampling edge finds the DCO early by 1.5 reference
+   code with F stepped up by 8 LSB. Each logic output reaches its pin as from a small standard cell of
+   the kit: the bridge's ramp drives the pin through the switching resistance of a BUFx2 output stage
+   (6 fins each way), 3/4 VDD over the mean saturation current of its two devices at the corner
+   (2127 ohm at tt), into 1 fF of wire. The first sampling edge finds the DCO early by 1.5 reference
    cycles' worth of the stepped code's lateness, so that the first UP change falls midway between
    cycles 2 and 3 and the proportional step shows inside the response. count_ok = 1 when every DIVR
    period holds exactly M rising edges of P1 and no cycle slipped. power_mw is the mean power from VDD
@@ -88,73 +98,84 @@ deck/full_part.dat, so that a run stopped before its end still shows how far it 
 ## Figures
 
 From `signoff sim signoff/azorq.toml loop --corner X --out DIR` (schematic for run 2, model for runs 1
-and 3), on the logic of commit af5f4dc, with every deck at abstol = 1 nA and 60 ps REFIN edges. The
-run folders are build/try/pll3-10 (tt), build/try/pll3-11 (ss) and build/try/pll3-9 (ff). The minutes
-are those of one core on a machine shared with other runs.
+and 3), on the bbpd revision with its memory removed (commit 01751c4) and the bench of commit 502cfcf.
+The run folders are build/try/pll4-5 (tt), build/try/pll4-6 (ss) and build/try/pll4-7 (ff), all
+started together on a machine shared with other runs, so the minutes are those of one loaded core.
 
 | fitted at the corner | tt | ss | ff |
 |---|---|---|---|
 | code nearest 4 GHz (R, C) | 2, 17 | 3, 9 | 0, 12 |
-| local K_F (MHz/LSB) | 0.733 | 0.927 | 0.756 |
-| Df_P through the bbpd (MHz) | 0.478 | 0.619 | 0.564 |
-| P1 to DIVR (ps) | 49.1 | 70.4 | 35.4 |
-| REFCK to UP (ps) | 31.5 | 45.0 | 23.2 |
-| the logic's code on the model (R, C, F) | 2, 17, 47 | 3, 9, 69 | 0, 11, 111 |
+| local K_F (MHz/LSB) | 0.734 | 0.928 | 0.758 |
+| Df_P through the bbpd, at a held F (MHz) | 0.425 | 0.457 | 0.448 |
+| opened fine plates: excess, time constant | 0.21 %, 1.36 ns | 0.50 %, 0.48 ns | 0.18 %, 0.96 ns |
+| P1 to DIVR (ps) | 48.9 | 70.2 | 35.1 |
+| REFCK to UP (ps) | 39.0 | 55.5 | 28.5 |
+| the logic's code on the model (R, C, F) | 2, 17, 50 | 3, 9, 71 | 0, 11, 111 |
 | lock flag of the same start on the behavioural frontend (us) | 0.800 | 0.800 | 0.640 |
+| the logic's outputs, driver resistance (ohm) | 2127 | 3077 | 1474 |
 
-Run 1 (settling run, 1.6 us at tt and ss):
+The fit took 15.3-15.7 minutes at each corner against 7.2-7.7 before, with six runs sharing the
+machine and the held codes with the bbpd at a 1 ps step.
 
-| figure | tt | ss |
-|---|---|---|
-| start at the bbpd's pins (ps) | 15.0 | 15.0 |
-| lock flag from the first sampling edge (us) | 0.640 | never rose |
-| locked | 1 | 0 |
-| pe_pp_ps | 1 | 4.0 |
-| limit_cycle_ns | 12.8 | none |
+Run 1 (settling run):
 
-At tt the phase error rang down from 15 ps through -11, +7.4, -5 and +2.4 ps to a limit cycle within
-1 ps, and held it for 74 limit-cycle periods after the lock flag with no slip. The phase error is read
-from adc bridges on the latch's pins at a 1 ps largest step, so it carries up to 1 ps of error of its
-own, and the 1 ps at tt is at that resolution. At ss the phase error settled to within -1 to +3 ps
-(pe_pp_ps is then taken over the last 64 cycles), but with a limit cycle of about 64 ns (16 reference
-cycles), whose runs of one sign can exceed the 8 that the logic's lock detector allows in a window,
-and the lock flag never rose in 1.6 us. lock_typical is met at tt, lock_corners is unmet at ss and ff, and
-phase_error has no figure at ff.
+| figure | tt | ss | ff |
+|---|---|---|---|
+| start at the bbpd's pins (ps) | 15.2 | 14.7 | stopped |
+| lock flag from the first sampling edge (us) | 0.640 | 0.960 | stopped |
+| locked | 1 | 0.960ED | none |
+| pe_pp_ps | 1.2 | 3 | none |
+| limit_cycle_ns | 14.3 | 32.0 | none |
+| minutes | 13.5 | 17.4 | 2.1 |
 
-At ff the settling run stopped with "Timestep too small" at 275.25 ns, on a REFIN ramp, after 67
-cycles (Azorq design failures, Decks with the refrx still stop at ff with 60 ps REFIN edges), and
-run 2 stopped on the first aligned REFIN ramp, so the loop bench gives no figure at ff.
+At tt the run ended by count 13.1 limit-cycle periods after the lock flag, with no slip. The phase is
+read from interpolated crossings at the latch's pins, and D's edge still falls on the model
+divider's 1 ps time points, so pe_pp_ps includes up to 1 ps of that. lock_typical is met at tt.
+At ss the lock flag rose at 0.960 us and the run ended 5.9 limit-cycle periods after it, with no
+slip, where on the earlier bbpd the flag never rose in 1.6 us (Azorq design failures, The settling
+run at ss never raised the lock flag).
 
-Runs 2 and 3:
+At ff the settling run stopped with "Timestep too small" at 67.25 ns, and the whole top's ten cycles
+stopped at 5.9139 ns, on the first aligned REFIN ramp, although each logic output now reaches its
+pin through a standard cell's resistance. A copy of the ff deck of the earlier bbpd with that
+resistance had run through the stop at 9.91373 ns to 13 ns (Azorq design failures, Logic outputs onto
+the whole top from ideal bridges at ff), so the revised bbpd moved the stop rather than the drivers
+removing it. The loop bench gives no figure at ff, and lock_corners and phase_error stay unmet there.
 
-| figure | tt | ss |
-|---|---|---|
-| deck_offset_pct (run 1's code on the whole top, first pass) | +0.013 | +0.040 |
-| deck_start_pe_ps | -8.97 | -10.60 |
-| count_ok | 1 | 1 |
-| integral_sign_ok | 1 | 1 |
-| power_mw | 2.78 | 2.39 |
-| deck_prop_step_mhz (held-code deck through the bbpd) | 0.349 (0.478) | 0.333 (0.619) |
-| jump at the step, deck and model (MHz) | -6.76, -6.44 | -8.20, -8.11 |
-| agree_err_pct | 53.3 | 57.9 |
+Runs 2 and 3 of build/try/pll4-5 and pll4-6 were still running when this page was written. The
+figures below come from the trial run build/try/pll4-1 at tt, on the earlier bbpd, with Df_P read at
+a held F over 4 periods (0.471 MHz) and the opened plates at 0.39 % and 0.83 ns.
 
-At both corners F read the first code twice, the next code up twice and then the first code to the
-end, with UP low for two cycles and high after. Starting states of the integral reproduce that
-sequence with the integral moving against the decisions, and none with it moving along them.
+| figure (tt, build/try/pll4-1) | value |
+|---|---|
+| deck_offset_pct | +0.013 |
+| deck_start_pe_ps | -8.96 |
+| count_ok | 1 |
+| integral_sign_ok | 1 |
+| power_mw | 2.78 |
+| deck_prop_step_mhz (held-code deck) | 0.348 (0.471) |
+| jump at the step, deck and model (MHz) | -6.761, -6.448 |
+| agree_err_pct | 53.1 |
 
-The jump at the step agrees within 4.7 % (tt) and 1.1 % (ss), so the fine gain and the code path are
-right. The later cycles do not: after UP turns high the deck's frequency rises by 0.29 MHz (tt) and
-0.25 MHz (ss) over its first cycle, and the model's by 0.48 and 0.62 MHz. The whole top's proportional
-step is 0.35 and 0.33 MHz, against 0.48 and 0.62 MHz when the same DCO holds its code with UP and UPB
-from the same refrx and bbpd, so the step that the loop sees is 27 % (tt) and 46 % (ss) smaller than
-the static one. The held-code deck measures each UP level after at least a period of settling, while
-in the loop UP changes about 30-45 ps after the reference edge and the frequency is averaged from
-0.3 ns on. model_agreement is unmet at tt and ss. The cause is not found. With the step taken from
-the ten cycles themselves the figure was 14.3 % at tt, which only shows that the rest of the model
-holds once its proportional step is right.
+Run 2 gave the figures of the whole CI run of commit 97d5b3c, where the logic's outputs met the pins
+straight from the bridges, within 0.02 ps of starting phase error, 0.0001 % of frequency offset and
+with equal power (2.778 mW), so the drivers move no figure at tt beyond its noise.
 
-The bench took 52.0 minutes at tt (fit 7.6, settling run 28.5, run 2 15.4, run 3 under 0.1) and 50.9
-at ss, against 12. The settling run at a 1 ps largest step for 1.6 us is most of it.
+The jump at the step agrees within 4.6 %, so the fine gain and the code path are right. The later
+cycles do not. F read 55, 55, 56, 56 and then 55, with UP low for two cycles and high after, and from
+cycle 5 on the deck's frequency stands 0.29 MHz above cycle 1 where the model's stands 0.48 MHz
+above. The proportional cell's own plates do not explain it: at R 2, C 17, F 55 held, UP toggled
+through the bbpd gives 0.423 MHz, flat within 0.01 MHz for 28 ns after each change (build/try/pll4-x).
+The earlier reading of 0.478 MHz caught the plates of fine bit 5, which opened in the same segment,
+and the fit now reads 0.425 MHz at tt. On the whole top at the same code the step with UP steady is
+0.36 MHz: UP and UPB swing rail to rail without glitches and the frequency with UP low matches the
+held-code deck's within 0.02 MHz, but with UP high it is 0.1 MHz lower. The cause is not found.
+model_agreement stays unmet. The model keeps the held-code deck's step, so that run 3 is not fitted to
+the cycles that it is compared with.
+
+The settling run now ends by count after the lock flag, which took 13.5 minutes at tt against 28.5.
+The bench still takes about 50 minutes a corner on the loaded machine (fit 15.3, settling run 13.5,
+run 2 about 20 at tt), against 12.
 
 ![settling run and ten cycles at tt](../img/lock_loop_tt.png)
 
