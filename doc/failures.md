@@ -878,3 +878,13 @@ Each entry: symptom, cause, fix.
   1 ps largest step the same deck ran through all 76 edges with gear and with trap. The settling run
   stopped at 275 ns at 1 ps, so 1 ps is not known to be enough in every deck.
 - Fix: none yet. The detector deck at ff with the loop's options is a 1 to 3 minute reproduction.
+
+### The ff decks stop earlier on the revised bbpd
+- Symptom: on the bbpd with its memory removed (20-fin tail), the held codes with the refrx and bbpd
+  stopped at ff at 0.925 ns, at the end of the first REFIN ramp, at a 1.7 ps step. At a 1 ps step
+  they ran through, but the settling run then stopped at 67.25 ns and the whole top's ten cycles at
+  5.9139 ns, on the first aligned REFIN ramp, with the logic's outputs through a driver's resistance
+  (build/try/pll4-7). After the settling run's stop, each later chunk of the run tried to resume and
+  logged a failed operating point, so the log holds one error for every chunk left.
+- Cause: not found. Every stop still falls on a REFIN ramp into the refrx at ff.
+- Fix: the held codes with the bbpd run at 1 ps at every corner. The loop bench gives no figure at ff.
