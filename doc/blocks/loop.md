@@ -142,29 +142,29 @@ resistance had run through the stop at 9.91373 ns to 13 ns (Azorq design failure
 the whole top from ideal bridges at ff), so the revised bbpd moved the stop rather than the drivers
 removing it. The loop bench gives no figure at ff, and lock_corners and phase_error stay unmet there.
 
-Runs 2 and 3 of build/try/pll4-5 and pll4-6 were still running when this page was written. The
-figures below come from the trial run build/try/pll4-1 at tt, on the earlier bbpd, with Df_P read at
-a held F over 4 periods (0.471 MHz) and the opened plates at 0.39 % and 0.83 ns.
+Runs 2 and 3 at tt (build/try/pll4-5). Those at ss (build/try/pll4-6) were still running when this
+page was written.
 
-| figure (tt, build/try/pll4-1) | value |
+| figure (tt) | value |
 |---|---|
-| deck_offset_pct | +0.013 |
-| deck_start_pe_ps | -8.96 |
+| deck_offset_pct | -0.050 |
+| deck_start_pe_ps | -13.06 |
 | count_ok | 1 |
 | integral_sign_ok | 1 |
 | power_mw | 2.78 |
-| deck_prop_step_mhz (held-code deck) | 0.348 (0.471) |
-| jump at the step, deck and model (MHz) | -6.761, -6.448 |
-| agree_err_pct | 53.1 |
+| deck_prop_step_mhz (held-code deck) | 0.334 (0.425) |
+| jump at the step, deck and model (MHz) | -6.423, -6.411 |
+| agree_err_pct | 37.6 |
 
 Run 2 gave the figures of the whole CI run of commit 97d5b3c, where the logic's outputs met the pins
 straight from the bridges, within 0.02 ps of starting phase error, 0.0001 % of frequency offset and
 with equal power (2.778 mW), so the drivers move no figure at tt beyond its noise.
 
-The jump at the step agrees within 4.6 %, so the fine gain and the code path are right. The later
-cycles do not. F read 55, 55, 56, 56 and then 55, with UP low for two cycles and high after, and from
-cycle 5 on the deck's frequency stands 0.29 MHz above cycle 1 where the model's stands 0.48 MHz
-above. The proportional cell's own plates do not explain it: at R 2, C 17, F 55 held, UP toggled
+The jump at the step agrees within 0.2 %, so the fine gain and the code path are right. The later
+cycles do not. F read 58, 58, 59, 59 and then 58, with UP low for two cycles and high after, and from
+cycle 5 on the deck's frequency stands 0.27 to 0.31 MHz above cycle 1 where the model's stands
+0.43 MHz above (0.48 MHz before the step was read at a held F, 53.1 % in the trial build/try/pll4-1
+on the earlier bbpd). The proportional cell's own plates do not explain it: at R 2, C 17, F 55 held, UP toggled
 through the bbpd gives 0.423 MHz, flat within 0.01 MHz for 28 ns after each change (build/try/pll4-x).
 The earlier reading of 0.478 MHz caught the plates of fine bit 5, which opened in the same segment,
 and the fit now reads 0.425 MHz at tt. On the whole top at the same code the step with UP steady is
@@ -174,12 +174,12 @@ model_agreement stays unmet. The model keeps the held-code deck's step, so that 
 the cycles that it is compared with.
 
 The settling run now ends by count after the lock flag, which took 13.5 minutes at tt against 28.5.
-The bench still takes about 50 minutes a corner on the loaded machine (fit 15.3, settling run 13.5,
-run 2 about 20 at tt), against 12.
+The bench took 46.0 minutes at tt on the loaded machine (fit 15.3, settling run 13.5, run 2 16.7),
+against 12.
 
 ![settling run and ten cycles at tt](../img/lock_loop_tt.png)
 
-doc/img/lock_loop_tt.png is drawn by `make loop-plot RUN=build/try/pll3-10/spec/loop/tt`.
+doc/img/lock_loop_tt.png is drawn by `make loop-plot RUN=build/try/pll4-5/spec/loop/tt`.
 
 `make loop-full CORNER=tt` ran on one core (build/loop-full/tt.log, run folder build/loop-full/tt).
 Its fit and cold start took 8.6 minutes, and the whole loop on transistors then ran at about 20 s of
