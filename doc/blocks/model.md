@@ -184,9 +184,11 @@ before its memory was removed. Every estimate and every lock time of the table a
 same, so est_err_pct = 0.709 and lock_us = 1.793 stand. The coarse carry gave carry_pe_pp_ps = 5.51
 and the noise budget jitter_ps = 0.75 (limit cycle 0.65, sigma-delta 0.26, DCO thermal 0.22), both
 met, and ripple_pp_ps = 10492. The bench took 22.2 minutes on a machine shared with five other runs.
-The model bench was not rerun after the last changes of the fit (Df_P read over 16 periods, 0.425 MHz
-at tt, the first period left out of the opened plates' fit, the held codes with the bbpd at 1 ps) or
-on the revised bbpd.
+After the last changes of the fit (Df_P read over 16 periods, 0.425 MHz at tt, the first period
+left out of the opened plates' fit, 0.21 %, the held codes with the bbpd at 1 ps) and on the revised
+bbpd, the same command (build/try/pll4-8) gave est_err_pct = 0.708, lock_us = 1.649 (M = 15),
+carry_pe_pp_ps = 8.94 and jitter_ps = 0.67 (limit cycle 0.56), all met, and ripple_pp_ps = 10818, in
+22.57 minutes.
 
 ### ss (0.665 V, 125 C), run build/try/pll3-13
 
