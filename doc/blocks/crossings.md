@@ -15,71 +15,62 @@ parameter of the corner, so the passives crossings need no other tool.
 | ff_passives_high | ff | -40 C | 0.735 V | 1.2 | `--corner ff --at rscale=1.2 --at cscale=1.2` |
 
 Each run is `signoff sim -j 1 signoff/azorq.toml BENCH` with those options, where BENCH is dco, divider,
-frontend or outputs. Every figure below is from the schematic. The outputs and divider runs below were
-made with those benches as they stood before they replayed the ring's measured waveforms and took
-abstol 1e-9, and they have not been repeated since.
+frontend or outputs. Every figure below is from the schematic. The frontend, divider and outputs tables
+come from one run of `make -j4` on their twelve logs at commit b163523 (the bbpd with its memory
+removed, and the divider and outputs benches replaying the ring's measured waveform at the crossing).
+The minutes are those of one core with up to eight other runs on the machine.
 
 ## frontend
 
 | figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high | row |
 |---|---|---|---|---|---|
-| refrx_hyst_mv | 99.6 | 51.1 | 54.4 | 87.9 | 50-100 |
-| refrx_delay_ps | 28.9 | 22.8 | 28.7 | 21.1 | at most 50 |
-| bbpd_offset_ps | +0.125 | +0.875 | +1.625 | -0.125 | within 1 |
-| bbpd_wrong | 0 | 0 | 1 (+1 ps) | 0 | 0 |
-| bbpd_tres_ps | 91.7 | 54.2 | 82.4 | 50.3 | at most 150 |
-| bbpd_ck_up_ps | 53.1 | 37.2 | 51.9 | 34.0 | at most 100 |
-| minutes | 1.9 | 1.9 | 1.8 | 1.7 | |
+| refrx_hyst_mv | 99.6 | 51.1 | 54.5 | 87.9 | 50-100 |
+| refrx_delay_ps | 29.3 | 23.3 | 29.3 | 21.4 | at most 50 |
+| bbpd_offset_ps (after DN decisions) | +0.125 | -0.125 | +0.375 | -0.375 | within 1 |
+| bbpd_offset_late_ps (after UP decisions) | +0.125 | -0.125 | +0.375 | -0.625 | within 1 |
+| bbpd_offset_alt_ps (alternating) | +0.25 | -0.25 | +0.25 | -0.75 | within 1 |
+| bbpd_wrong | 0 | 0 | 0 | 0 | 0 |
+| bbpd_tres_ps | 86.0 | 55.5 | 77.6 | 52.1 | at most 150 |
+| bbpd_ck_up_ps | 60.0 | 41.7 | 57.6 | 38.6 | at most 100 |
+| minutes | 4.9 | 4.6 | 9.5 | 9.5 | |
 
-The first run at ss_cold stopped, because the receiver's operating point could not be found; the
-frontend decks now start from 0 V on every node and leave the first 0.5 ns out. That run then showed
-101.1 mV of hysteresis, so the receiver's feedback devices were lengthened to 21 nm (22 nm left 49.7 mV at
-ff_hot_low), and the case is kept as the row refrx_hysteresis_cold. The table is from the mended
-receiver. At ss_passives_low the detector misses its offset and its 1 ps decision, as it does at ss; both
-are listed as open.
+Every frontend row is met at the four crossings. The receiver's feedback devices were lengthened to
+21 nm after an earlier ss_cold run showed 101.1 mV of hysteresis (22 nm left 49.7 mV at ff_hot_low), and
+that case is kept as the row refrx_hysteresis_cold. The earlier detector missed its offset and its 1 ps
+decision at ss_passives_low, as it did at ss; the revision without memory meets both.
 
 ## outputs
 
 | figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high | row |
 |---|---|---|---|---|---|
-| ring code and frequency | R3 C14 F39, 4.023 GHz | R1 C14 F28, 4.005 GHz | R2 C9 F111, 4.014 GHz | R1 C11 F109, 4.014 GHz | |
-| obuf_duty_t16_min_pct / max | 49.10 / 49.10 | 48.95 / 48.97 | 48.26 / 48.27 | 49.44 / 49.48 | 47-53 |
-| obuf_trim_up_pct / obuf_trim_down_pct | 14.33 / 3.06 | 6.10 / 1.51 | 10.01 / 2.42 | 7.55 / 1.75 | at least 5 each |
-| obuf_lsb_pct | 2.04 | 0.73 | 1.28 | 0.94 | at most 0.4 |
-| obuf_rise_shift_ps | 4.89 | 0.38 | 1.68 | 0.35 | at most 0.5 |
+| ring frequency at the probed code (GHz) | 4.020 | 4.006 | 4.010 | 4.012 | |
+| obuf_duty_t16_min_pct / max | 49.09 / 49.12 | 48.97 / 48.98 | 48.26 / 48.27 | 49.43 / 49.47 | 47-53 |
+| obuf_trim_up_pct / obuf_trim_down_pct | 14.33 / 3.09 | 6.10 / 1.53 | 10.00 / 2.42 | 7.54 / 1.69 | at least 5 each |
+| obuf_lsb_pct | 2.03 | 0.73 | 1.27 | 1.03 | at most 0.4 |
+| obuf_rise_shift_ps | 4.90 | 0.33 | 1.68 | 0.38 | at most 0.5 |
 | dcd_wrong | 0 | 0 | 0 | 0 | 0 |
-| dcd_ripple_mv | 0.069 | 0.346 | 0.341 | 0.078 | at most 0.5 |
-| minutes | 6.3 | 3.9 | 5.6 | 5.9 | |
+| dcd_ripple_mv | 0.063 | 0.337 | 0.307 | 0.074 | at most 0.5 |
+| minutes | 3.0 | 2.9 | 2.3 | 2.8 | |
 
-The first runs at ss_cold and ss_passives_low stopped in the ring probe, whose window for the fastest
-codes was too short for the slow ring; every probed code now gets the window of a 1.2 ns period. The
-first run at ff_passives_high stopped in the detector's deck at a 5 ps step, which is now 2 ps. The
-ff_hot_low run above was made before both changes, with the detector's deck at 5 ps. At ss_cold the
-weakest trim codes leave the rising edge 4.9 ps early (46.4 ps at T = 0 against 51.3 ps at mid code),
-because the slow fall leaves OUT far from the rail when the next rise begins; the untrimmed duty holds at
-49.1 %. The buffer's trim rows are open at every crossing, as at the corners.
+The detector decides right and the untrimmed duty holds within 48.3-49.5 % at every crossing. At ss_cold
+the weakest trim codes leave the rising edge 4.9 ps early, because the slow fall leaves OUT far from
+the rail when the next rise begins. The buffer's trim rows (trim_down, trim_step, rise_shift) are open at
+every crossing, as at the corners.
 
 ## divider
 
 | figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high | row |
 |---|---|---|---|---|---|
-| ring span (R0 C31 F127 to R3 C0 F0) | 1.080-6.261 GHz | 2.081-10.790 GHz | 1.337-7.284 GHz | 1.912-10.604 GHz | |
-| wrong_counts | 0 | 0 | 0 | stopped | 0 |
-| cases | 8 | 8 | 8 | stopped | at least 9 |
-| retime_margin_ps | 70.9 | 81.5 | 71.2 | stopped | |
-| delay_ps (M = 16) | 62.5 | 45.1 | 61.1 | stopped | |
-| R2 margin counting at 5.5 GHz | 50.9 ps | 61.0 ps | 50.7 ps | stopped | |
-| minutes | 16.1 | 15.7 | 14.7 | 6.7 | |
+| wrong_counts | 0 | 0 | 0 | 0 | 0 |
+| cases | 8 | 8 | 8 | 8 | at least 9 |
+| retime_margin_ps | 71.1 | 81.7 | 71.4 | 84.4 | |
+| delay_ps (M = 16) | 62.3 | 44.9 | 61.0 | 40.6 | |
+| divr_duty_min_pct | 33.33 | 33.33 | 33.30 | 33.35 | |
+| minutes | 6.1 | 6.3 | 4.2 | 4.5 | |
 
-At ss_cold the ring reached every M x 250 MHz (in R2 and R3) and 5.52 GHz (R3, C3), at ff_hot_low in R0,
-R1 and R2, and the divider counted right in every case at both; 1.0 GHz lies below the ring's slowest code, so the cases row fails as at
-the corners. The two passives crossings of the divider were run afterwards with `make -j4
-build/crossings/divider-ss_passives_low.log build/crossings/divider-ff_passives_high.log`. At
-ss_passives_low the divider counted right in all 8 cases that the ring reaches (1.0 GHz again lies
-below its slowest code). At ff_passives_high the ring-and-divider transient stopped with "Timestep
-too small" after 6.7 minutes, as the divider bench then did at ff, so that crossing has no figure.
-The stop lay in the divider's own flops at -40 C, which the replayed bench
-now runs at a 1.5 ps step (Design failures, "The divider bench stopped at ff in the divider's own flops").
+The divider counts right in every case that the ring reaches at all four crossings, including
+ff_passives_high, where the earlier bench stopped in the divider's flops at -40 C. The counting case at
+1.0 GHz lies below the ring's slowest code, so the cases row fails there as at the corners.
 
 ## dco
 
