@@ -255,8 +255,11 @@ def measure_dco(folder, table_codes, every_range):
     div = wave.crossings(t, w["v(DIV)"], vdd / 2, "rise")
     divr, div = divr[divr > segs[0].t0], div[div > segs[0].t0]
     period = 1 / F_TARGET
+    if divr.size < 2:
+        raise model.ModelError("fewer than two DIVR edges in the divider's window")
+    # the last edge can fall at the very end of the record, so the one before it is timed
     delays = {"tdivr": model.follow_delays(p1, divr, period), "tdiv": model.follow_delays(p1, div, period),
-              "divr_edge": model.edge_time(t, w["v(DIVR)"], vdd, divr[-1])}
+              "divr_edge": model.edge_time(t, w["v(DIVR)"], vdd, divr[-2])}
     log(f"divider: P1 to DIVR {delays['tdivr'] * 1e12:.1f} ps, to DIV {delays['tdiv'] * 1e12:.1f} ps, "
         f"DIVR edge {delays['divr_edge'] * 1e12:.1f} ps")
     return {"tables": tables, "fine": fine, "prop": prop, "ksup": ksup, "tplate": tplate, "local": local,

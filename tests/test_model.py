@@ -210,6 +210,10 @@ def test_edge_time():
     t = np.linspace(0, 200e-12, 2001)
     v = np.clip((t - 50e-12) / 40e-12, 0, 1) * 0.7        # 0-100 % in 40 ps
     assert model.edge_time(t, v, 0.7, 70e-12) == pytest.approx(40e-12, rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.edge_time(t[:700], v[:700], 0.7, 70e-12)      # the record ends mid-rise
+    with pytest.raises(model.ModelError):
+        model.edge_time(t, np.zeros_like(t), 0.7, 70e-12)
 
 
 def test_cycle_frequencies_and_agreement():

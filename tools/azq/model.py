@@ -693,8 +693,13 @@ def edge_time(t, v, vdd, t_edge):
     """10-90 % time of the rising edge nearest t_edge, scaled to the full 0-100 % ramp of a bridge."""
     lo = wave.crossings(t, v, 0.1 * vdd, "rise")
     hi = wave.crossings(t, v, 0.9 * vdd, "rise")
+    if lo.size == 0:
+        raise ModelError("no rising edge to time")
     a = lo[np.argmin(np.abs(lo - t_edge))]
-    b = hi[hi > a][0]
+    after = hi[hi > a]
+    if after.size == 0:
+        raise ModelError("the record ends inside the edge to be timed")
+    b = after[0]
     if not 0 < b - a < 100e-12:
         raise ModelError(f"DIVR's edge is not a clean rise: {b - a:.3g} s")
     return (b - a) / 0.8
