@@ -888,3 +888,14 @@ Each entry: symptom, cause, fix.
   logged a failed operating point, so the log holds one error for every chunk left.
 - Cause: not found. Every stop still falls on a REFIN ramp into the refrx at ff.
 - Fix: the held codes with the bbpd run at 1 ps at every corner. The loop bench gives no figure at ff.
+
+### The model bench's fit stopped at ff on DIVR's last edge
+- Symptom: in the whole CI run of commit 8e422da the model bench at ff ended with an IndexError in the
+  DCO fit, after the coarse table, so estimate_error, lock_time and loop_coarse_crossing had no figure
+  at ff and the verdict was SIGNOFF FAIL.
+- Cause: the fit timed the 10-90 % rise of DIVR's last edge, whose 90 % crossing fell after the end of
+  the record at ff, and the edge timer indexed an empty list.
+- Fix: the edge before the last is timed, and the timer raises a clear error when a record ends inside
+  the edge or has no rising edge, with tests of both. The model bench at ff then met its rows
+  (`signoff sim signoff/azorq.toml model --corner ff --out build/try/lead-model-ff`: est_err_pct 0.492,
+  lock_us 1.469, carry_pe_pp_ps 5.42).

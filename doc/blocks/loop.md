@@ -89,8 +89,8 @@ settle_pe_ps.txt, settle_lock_ns.txt and deck_cycles.txt in its run folder, from
 ## Whole loop (`make loop-full CORNER=X`)
 
 The whole top on transistors with the logic in co-simulation, from the logic's own code on the fitted
-model (found as in the loop bench) with the DCO late by 15 ps, for 320 reference cycles: the lock flag
-after a preset start needs 120-200. It prints lock_flag_us, locked, pe_pp_ps from the lock flag on and
+model (found as in the loop bench) with the DCO late by 15 ps, for 320 reference cycles, or CYCLES of
+them: the lock flag after a preset start needs 160-240. It prints lock_flag_us, locked, pe_pp_ps from the lock flag on and
 limit_cycle_ns, and writes full_pe_ps.txt. It runs under model/loop_full.toml, outside CI. The run
 pauses every 20 ns of simulated time to write REFCK, DIVR and the lock flag so far to
 deck/full_part.dat, so that a run stopped before its end still shows how far it got.
@@ -181,9 +181,22 @@ against 12.
 
 doc/img/lock_loop_tt.png is drawn by `make loop-plot RUN=build/try/pll4-5/spec/loop/tt`.
 
-`make loop-full CORNER=tt` ran on one core (build/loop-full/tt.log, run folder build/loop-full/tt).
-Its fit and cold start took 8.6 minutes, and the whole loop on transistors then ran at about 20 s of
-machine time a simulated ns (gear, 1.7 ps). It was stopped after 40 ns of the 1.28 us, nine aligned
-reference cycles, read from deck/full_part.dat: the phase error at REFCK fell from 14.9 to 12.3 ps and
-the lock flag had not risen. At that speed one corner takes about 7 hours. ss and ff were not started,
-so the whole loop on transistors has no figure.
+The whole loop was run at each corner with a cycle count (`make loop-full CORNER=X CYCLES=N`, one
+core each, run folders build/loop-full/X), outside CI and beside other runs:
+
+| corner | command, commit | result |
+|---|---|---|
+| tt | `make loop-full CORNER=tt`, an earlier top | stopped by hand after 40 ns of 1.28 us; phase error from 14.9 to 12.3 ps, no lock flag |
+| ss | `make loop-full CORNER=ss CYCLES=75`, commit 502cfcf | ran its 75 cycles in 117 minutes; locked 0, no lock flag |
+| ff | `make loop-full CORNER=ff CYCLES=140`, commit 6e3a185 | stopped with "Timestep too small" at 5.884 ns |
+| ff | `make loop-full CORNER=ff CYCLES=60`, commit 452362d | stopped with "Timestep too small" at 5.886 ns |
+
+At ss the phase error at REFCK went from 15.0 ps up to +22.3 ps, down to -17.3 ps and back up to
++11.9 ps at the 75th cycle, a ring-down with a period of about 50 cycles. The settling run of the
+whole CI run of commit 8e422da at ss, from the same code and start, rings with the same period about
+13 cycles earlier (14.7 ps down to -14.6 ps and up to +10.5 ps) and raises the lock flag at cycle
+240. The whole top first gains phase for 13 cycles, since its frequency at the preset code differs
+from the model's. Both ff runs stop in the first aligned REFIN ramp, as the loop bench's whole top
+does (Azorq design failures, The ff stops reproduced on the detector alone). The whole loop runs at
+20 to 25 s of machine time a simulated ns, so a run to the lock flag and two limit-cycle periods
+after it takes 4 to 7 hours a corner, and no corner has been run that far.
