@@ -897,5 +897,5 @@ Each entry: symptom, cause, fix.
   the record at ff, and the edge timer indexed an empty list.
 - Fix: the edge before the last is timed, and the timer raises a clear error when a record ends inside
   the edge or has no rising edge, with tests of both. The model bench at ff then met its rows
-  (`signoff sim signoff/azorq.toml model --corner ff --out build/try/lead-model-ff`: est_err_pct 0.492,
+  (`signoff sim signoff/azorq.toml model --corner ff --out build/try/model-ff-1`: est_err_pct 0.492,
   lock_us 1.469, carry_pe_pp_ps 5.42).
