@@ -27,10 +27,10 @@ and low where only margin or a stretch row is at stake.
        BBPD latch with no logic in the path, budgets with (2d+1)
      - ``dco`` bench kf_mhz_per_lsb and dfp_mhz at every corner; ``loop`` bench pe_pp_ps at every
        corner; model jitter split with the limit cycle named
-     - in work: K_F 0.74 / 0.94 / 0.80 MHz/LSB and Df_P 0.40 / 0.46 / 0.44 MHz at tt / ss / ff (dco bench,
-       schematic, whole CI run of commit d67b614); the jitter split names the limit cycle (0.75 ps of 0.84
-       ps, model bench at tt, same run); loop pe_pp_ps 1 ps at tt and 4.0 ps at ss, no figure at ff where the
-       loop bench stops (pending row phase_error)
+     - in work: K_F 0.74 / 0.94 / 0.80 MHz/LSB and Df_P 0.39 / 0.44 / 0.43 MHz at tt / ss / ff (dco bench,
+       schematic, whole CI run of commit 8e422da); the jitter split names the limit cycle (0.56 ps of 0.67
+       ps, model bench at tt, same run); loop pe_pp_ps 1.2 ps at tt and 3 ps at ss after the lock flag, no
+       figure at ff where the loop bench stops (pending row phase_error)
    * - DR-2
      - at ss every target lies at C = 0-8, so the two-point line extrapolates and the estimate misses by
        5-6 % at M = 17-18
@@ -38,8 +38,9 @@ and low where only margin or a stretch row is at stake.
      - a range count first, a third count at the estimate corrected by secant, the model on the measured
        coarse table of each range
      - ``model`` bench est_err_pct at every corner, M = 12..18, several count-window phases
-     - closed: est_err_pct 0.709 / 0.305 / 0.490 % at tt / ss / ff over M = 12..18, starting phases and count
-       residuals (model bench, whole CI run of commit d67b614)
+     - closed: est_err_pct 0.708 / 0.302 % at tt / ss (model bench, whole CI run of commit 8e422da) and 0.492
+       % at ff (model bench alone at ff after the fit's DIVR edge was mended, build/try/model-ff-1; that
+       run's model bench at ff stopped in its fit, Azorq design failures)
    * - DR-3
      - ERR_CAL for codes the DCO can reach (estimate at C = -0.5 at ss, M = 18)
      - high
@@ -101,9 +102,10 @@ and low where only margin or a stretch row is at stake.
      - duty composed from the detector's chopped offset and buffer duty at trim codes; short loop runs;
        the two-run substitute where a corner passes 30 minutes
      - CI prints each bench's minutes at each corner and the budget line
-     - open: the two-run substitute runs at tt and ss, but the loop bench takes 48-50 minutes a corner and
-       the dco bench 26-50 (whole CI run of commit d67b614; pending rows loop_bench_minutes,
-       dco_bench_minutes)
+     - open: the two-run substitute runs at tt and ss, but the loop bench takes 58-64 minutes a corner and
+       the dco bench 32-57 on a loaded machine (whole CI run of commit 8e422da; pending rows
+       loop_bench_minutes, dco_bench_minutes); the dco bench's floor is about 9 / 17 / 7 minutes at tt / ss /
+       ff for one period of each band edge
    * - DR-11
      - 5 mV of 1 MHz ripple moves an unstarved ring about 30 MHz, beyond the tracking slew
      - low
@@ -111,9 +113,9 @@ and low where only margin or a stretch row is at stake.
        printed (DR-29)
      - ``dco`` bench ksup_mhz_per_mv; ``model`` bench ripple_pp_ps (stretch)
      - open: supply sensitivity 7.63 / 7.98 / 6.34 MHz/mV at tt / ss / ff (dco bench, schematic, whole CI run
-       of commit d67b614) against the 5 MHz/mV budget; resistive headers of 300 and 600 fins made it worse
-       relative to frequency (build/try/dco2 runs, DCO design note); ripple_pp_ps 10526 ps at tt (model,
-       stretch row, expected by DR-29)
+       of commit 8e422da) against the 5 MHz/mV budget; resistive headers of 300 and 600 fins made it worse
+       relative to frequency (DCO design note); ripple_pp_ps 10818 ps at tt (model, stretch row, expected by
+       DR-29)
    * - DR-12
      - retimer phase in its aperture at some M; slow cells while counting hot; bridge inverters invert
        codes; dcd fed from ring nodes; power split to 12.3 mW
@@ -134,9 +136,9 @@ and low where only margin or a stretch row is at stake.
        duty 50 +- 3 % at every corner
      - ``dco`` bench node swing and untrimmed buffered duty at 4 GHz; ``quad`` and ``duty`` benches at
        every corner
-     - in work: every node swings 0 to 0.701 / 0.005 to 0.663 / 0 to 0.738 V and the untrimmed buffered duty
-       is within 0.89 / 1.60 / 0.57 % of 50 % (worst phase) at tt / ss / ff (dco bench, schematic, whole CI
-       run of commit d67b614); the quad and duty benches are not built
+     - in work: every node swings 0 to 0.701 / 0 to 0.663 / 0 to 0.738 V and the untrimmed buffered duty is
+       within 0.89 / 1.60 / 0.57 % of 50 % (worst phase) at tt / ss / ff (dco bench, schematic, whole CI run
+       of commit 8e422da); the quad and duty benches are not built
    * - DR-14
      - the fine span measures 118-134 LSB a coarse step while a carry moves F by the drawn 121: 3-12 LSB
        off, a sign run past 32 and loss of lock at every carry
@@ -145,8 +147,8 @@ and low where only margin or a stretch row is at stake.
        any step of 117-125 LSB
      - ``dco`` bench least and largest coarse step in fine LSB; logic bench carries at 117 and 125; a
        model run across a carry at every corner
-     - closed: the coarse step reads 120.6-122.0 / 120.5-122.1 / 120.6-122.1 fine LSB at tt / ss / ff (dco
-       bench, schematic, whole CI run of commit d67b614), read after the opened plates settle; the logic
+     - closed: the coarse step reads 120.6-122.1 / 120.5-122.0 / 120.5-122.2 fine LSB at tt / ss / ff (dco
+       bench, schematic, whole CI run of commit 8e422da), read after the opened plates settle; the logic
        bench holds carries at 119, 121 and 123 LSB within 10 ps
    * - DR-15
      - the integral reaches F in whole LSB, so a fractional target is held by a slow toggle of about
@@ -155,9 +157,9 @@ and low where only margin or a stretch row is at stake.
      - first-order sigma-delta of the integral's fraction onto F; phase error judged over at least two
        limit-cycle periods
      - ``loop`` bench settling run pe_pp_ps at every corner
-     - in work: the sigma-delta is in the logic; the settling run holds pe_pp_ps 1 ps at tt after the lock
-       flag and 4.0 ps at ss without one (loop bench, whole CI run of commit d67b614); no figure at ff
-       (pending row phase_error)
+     - in work: the sigma-delta is in the logic; the settling run holds pe_pp_ps 1.2 ps at tt and 3 ps at ss
+       after the lock flag (loop bench, whole CI run of commit 8e422da), on the detector without memory; no
+       figure at ff (pending row phase_error)
    * - DR-16
      - bank plates carry no wire load; with 0.15 fF each the coarse step 15 -> 16 exceeds the fine span
        (band overlap -17 %)
@@ -165,8 +167,8 @@ and low where only margin or a stretch row is at stake.
      - coarse bits from identical unit cells, each plate with its own wire; fine cells sized with their
        plate wire
      - ``dco`` bench overlap_min_pct with every plate wire in the netlist
-     - closed: band overlap 4.10 / 4.02 / 4.04 % at tt / ss / ff with every plate wire in the netlist (dco
-       bench, schematic, whole CI run of commit d67b614)
+     - closed: band overlap 4.01 / 4.09 / 3.97 % at tt / ss / ff with every plate wire in the netlist (dco
+       bench, schematic, whole CI run of commit 8e422da)
    * - DR-17
      - the detector reads mean voltage, which equals crossing duty only for symmetric edges, and its
        bench used ideal edges
@@ -182,7 +184,8 @@ and low where only margin or a stretch row is at stake.
      - ``model`` bench lock_us over starting phase and count residual at every corner; logic bench worst
        sequence length
      - closed: worst sequence 441 cycles against the bound of 450 by construction (logic bench, whole CI run
-       of commit d67b614); model lock_us 1.793 / 1.761 / 1.469 us at tt / ss / ff (model bench, same run)
+       of commit 8e422da); model lock_us 1.649 / 1.761 us at tt / ss (model bench, same run) and 1.469 us at
+       ff (build/try/model-ff-1)
    * - DR-19
      - at tt, M = 17-18 pick R3 and count at 5.3 GHz, above the 5.0 GHz floor
      - high
@@ -214,18 +217,19 @@ and low where only margin or a stretch row is at stake.
      - model and loop benches from one script; the two-run substitute at every corner with the
        agreement on its ten transistor cycles; the whole transistor loop as a make target
      - ``loop`` bench locked at every corner; ``make loop-full CORNER=X`` recorded at every corner
-     - open: the settling run reaches the lock flag at tt (0.640 us) but not at ss (64 ns limit cycle), and
-       the loop bench stops at ff on REFCK's edge (whole CI run of commit d67b614); make loop-full at tt ran
-       40 ns of 1.28 us before it was stopped, and ss and ff were not started (pending rows lock_corners,
-       phase_error, loop_full_runs)
+     - open: the settling run reaches the lock flag at tt (0.640 us) and at ss (0.960 us) once the detector's
+       memory was removed, and the loop bench stops at ff on REFCK's sampling edge, reproduced on the
+       detector alone at a 1.7 ps step (whole CI run of commit 8e422da); make loop-full ran 75 cycles at ss
+       without a lock flag and stopped at 5.88 ns at ff (pending rows lock_corners, phase_error,
+       loop_full_runs)
    * - DR-23
      - CI took 50 minutes on 8 cores and 213 core-minutes, so a 2-core machine passes 120 minutes
      - medium
      - 30 minutes on 8 cores and 200 core-minutes, faults included; one ngspice worker a core
      - CI prints each bench's minutes at each corner, the faults check's minutes, the wall and
        core-minute totals and whether the budget was kept
-     - open: the whole CI run on a clean clone of commit d67b614 took 55.2 wall minutes on 8 cores and 336.7
-       core-minutes, faults included (pending row ci_minutes)
+     - open: the whole CI run on a clean clone of commit 8e422da took 72.0 wall minutes on 8 cores and 447.5
+       core-minutes, faults included, with one or two other runs beside it (pending row ci_minutes)
    * - DR-24
      - the estimator computes floor x 121 in 11 bits, so a floor of 19 wraps to 251 and the clamps act
        at C = 2
@@ -240,9 +244,9 @@ and low where only margin or a stretch row is at stake.
      - frequency by counts (secant repeated once at most, to under 0.8 %); ACQUIRE a PI phase loop on a
        fixed halving schedule
      - ``model`` bench lock_us over starting phase and count residual; logic bench residuals of +-1.5 %
-     - closed: frequency by counts (secant repeated once at most), ACQUIRE a 104-cycle PI loop; lock_us 1.793
-       / 1.761 / 1.469 us at tt / ss / ff, worst over M, starting phase and count residual (model bench,
-       whole CI run of commit d67b614)
+     - closed: frequency by counts (secant repeated once at most), ACQUIRE a 104-cycle PI loop; lock_us 1.649
+       / 1.761 us at tt / ss (model bench, whole CI run of commit 8e422da) and 1.469 us at ff
+       (build/try/model-ff-1), worst over M, starting phase and count residual
    * - DR-26
      - a carry by the drawn 121 in the window [2, 125] with a true step of 123 carries back and forth;
        a 2 LSB step error gives 10.3 ps and a 39-cycle sign run
@@ -253,8 +257,9 @@ and low where only margin or a stretch row is at stake.
        corner within 10 ps
      - closed: window [1, 126], stored step relearned after each carry, landing trim and 1 LSB of
        proportional action in F after a carry, tracking Ki scaled by the measured fine gain; carries at 119
-       and 123 hold within 10 ps (logic bench), carry_pe_pp_ps 5.08 / 6.12 / 5.11 ps at tt / ss / ff (model
-       bench, whole CI run of commit d67b614), on a coarse step of 120.5-122.1 LSB
+       and 123 hold within 10 ps (logic bench), carry_pe_pp_ps 8.94 / 7.17 ps at tt / ss (model bench, whole
+       CI run of commit 8e422da) and 5.42 ps at ff (build/try/model-ff-1), on a coarse step of 120.5-122.2
+       LSB
    * - DR-27
      - comparing ten cycles of phase error measures the open-loop ramp, so a loop with its proportional
        bank cut passes at 12 % while a correct loop 1.2 LSB off fails
@@ -262,11 +267,11 @@ and low where only margin or a stretch row is at stake.
      - compare the frequency jump at the step and the cycle-by-cycle DCO frequency after it, referenced
        to the first cycle after the step
      - ``loop`` bench agree_err_pct at every corner
-     - open: the model's proportional step now comes from the held-code deck driven through the real refrx
-       and bbpd, not from the ten cycles it is compared against; agree_err_pct 53.3 % at tt and 57.9 % at ss,
-       no figure at ff (loop bench, whole CI run of commit d67b614): the jump at the step agrees within 4.7
-       and 1.1 %, but the whole top's proportional step is 0.35 and 0.33 MHz against 0.48 and 0.62 MHz, cause
-       not found (pending row model_agreement)
+     - open: the model's proportional step is measured at a held fine code through the real refrx and bbpd,
+       and the model DCO carries the settling of opened fine plates, both fitted at the corner; agree_err_pct
+       37.6 % at tt and 65.3 % at ss, no figure at ff (loop bench, whole CI run of commit 8e422da): the jump
+       at the step agrees within 0.2 and 2.8 %, but the whole top's proportional step is below the fit's,
+       cause not found (pending row model_agreement)
    * - DR-28
      - both band ends at every code and again at wire = 2, with the coarse table measured by three
        benches, come to 318-453 core-minutes
@@ -274,9 +279,9 @@ and low where only margin or a stretch row is at stake.
      - each bench measures only what its rows need; the plan of runs timed on the revision-3 deck; the
        model row that a circuit fault moves sits on a short bench
      - CI prints each bench's minutes and the totals
-     - open: model 17.0 / 14.4 / 13.1 minutes at tt / ss / ff against 10, loop 50.1 / 48.4 against 12, dco
-       34.8 / 50.1 / 26.0 against 8 (whole CI run of commit d67b614; pending rows of the bench minutes); no
-       circuit fault on a model row yet
+     - open: model 34.1 / 30.4 / 24.1 minutes at tt / ss / ff against 10, loop 58.3 / 63.5 against 12, dco
+       40.2 / 57.5 / 31.7 against 8 (whole CI run of commit 8e422da, a loaded machine; pending rows of the
+       bench minutes); no circuit fault on a model row yet
    * - DR-29
      - ERR_M both left the slowest setting and changed nothing; ripple tracking needs about 157 MHz/us
        while Ki 1/4 gives about 54
@@ -284,7 +289,8 @@ and low where only margin or a stretch row is at stake.
      - ERR_M rejects the write and changes nothing else; Ki set by the jitter row, ripple printed
      - logic bench ERR_M while locked; ``model`` bench ripple_pp_ps
      - closed in the logic: case err_m_while_locked passes (logic bench); ripple_pp_ps printed by the model
-       bench (stretch row, 10526 / 16114 / 10812 ps at tt / ss / ff, whole CI run of commit d67b614)
+       bench (stretch row, 10818 / 16108 ps at tt / ss, whole CI run of commit 8e422da, and 10146 ps at ff,
+       build/try/model-ff-1)
    * - R2-1
      - C moved when F left [8, 119] but lands 121 away, so a crossing can land outside the window and C
        toggles at every band edge
@@ -308,15 +314,15 @@ and low where only margin or a stretch row is at stake.
      - high
      - replaced by the count-based acquisition of DR-25
      - as DR-25
-     - closed (with DR-25): lock_us 1.793 / 1.761 / 1.469 us at tt / ss / ff, worst over M, starting phase
-       and count residual (model bench, whole CI run of commit d67b614)
+     - closed (with DR-25): lock_us 1.649 / 1.761 us at tt / ss (model bench, whole CI run of commit 8e422da)
+       and 1.469 us at ff (build/try/model-ff-1), worst over M, starting phase and count residual
    * - R2-4
      - Kp 8 for 32 cycles after each C move gives about 24 ps peak-to-peak while lock is shown
      - high
      - tracking gains stay across a C move
      - logic bench case drift_band_edge; a model run across a carry at every corner within 10 ps
-     - closed: carry_pe_pp_ps 5.08 / 6.12 / 5.11 ps at tt / ss / ff across a coarse carry (model bench, whole
-       CI run of commit d67b614)
+     - closed: carry_pe_pp_ps 8.94 / 7.17 ps at tt / ss (model bench, whole CI run of commit 8e422da) and
+       5.42 ps at ff (build/try/model-ff-1) across a coarse carry
    * - R2-5
      - no figure judges the transistor divider at any M other than 16, the extension for 12-15 or the
        retimer's aperture
