@@ -30,48 +30,51 @@ Each figure comes from the named bench of `signoff run signoff/azorq.toml` (the 
 `make test` makes) and is marked as schematic (transistors in ngspice on the kit's BSIM-CMG models, with
 estimated wire loads), model (the behavioural loop of model/, fitted to the transistor blocks at the same
 corner) or RTL. No layout is drawn, so no figure is extracted. The figures come from one whole CI run
-(`.ci/run`) on a clean clone of commit d67b614, whose verdict was SIGNOFF OPEN: every failing item is
-listed in signoff/pending with its reason. The jitter figure is an estimate from simulated
+(`.ci/run`) on a clean clone of commit 8e422da. Its verdict was SIGNOFF FAIL, because the model bench
+stopped in its fit at ff (Azorq design failures, The model bench's fit stopped at ff on DIVR's last
+edge), so the model's ff figures come from that bench run alone after the fit was mended
+(`signoff sim signoff/azorq.toml model --corner ff --out build/try/model-ff-1`). Every other failing
+item is listed in signoff/pending with its reason. The jitter figure is an estimate from simulated
 sensitivities and device noise (the noise budget), not random jitter of a noiseless run.
 
 | row of the specification | figure | bar | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|---|
 | 1. range, low end | dco.fmin_ghz | <= 3.0 GHz | 1.585 | 0.934 | 2.713 | dco bench | schematic |
-| 1. range, high end | dco.fmax_ghz | >= 4.5 GHz | 8.817 | 5.477 | 13.989 | dco bench | schematic |
-| 1. adjacent coarse bands overlap | dco.overlap_min_pct | >= 1 % | 4.10 | 4.02 | 4.04 | dco bench | schematic |
-| 2. frequency error after the estimate | model.est_err_pct | <= 3 % | 0.709 | 0.305 | 0.490 | model bench | model |
-| 3. lock time | model.lock_us | <= 2 us | 1.793 | 1.761 | 1.469 | model bench | model |
-| 4. integrated jitter, 10 kHz-125 MHz | model.jitter_ps | <= 4.5 ps | 0.84 | | | model bench, noise budget | model estimate |
+| 1. range, high end | dco.fmax_ghz | >= 4.5 GHz | 8.801 | 5.460 | 13.979 | dco bench | schematic |
+| 1. adjacent coarse bands overlap | dco.overlap_min_pct | >= 1 % | 4.01 | 4.09 | 3.97 | dco bench | schematic |
+| 2. frequency error after the estimate | model.est_err_pct | <= 3 % | 0.708 | 0.302 | 0.492 (model bench alone) | model bench | model |
+| 3. lock time | model.lock_us | <= 2 us | 1.649 | 1.761 | 1.469 (model bench alone) | model bench | model |
+| 4. integrated jitter, 10 kHz-125 MHz | model.jitter_ps | <= 4.5 ps | 0.67 | | | model bench, noise budget | model estimate |
 | 5. quadrature interval error | quad.qerr_ps | <= 2.5 ps | not built | not built | not built | quad bench, 8 seeds | schematic |
 | 6. duty after trim | duty.err_pct | <= 1.5 % | not built | not built | not built | duty bench, 8 seeds | schematic |
-| 7. peak-to-peak phase error in lock | loop.pe_pp_ps | <= 10 ps | 1 | 4.0 (no lock flag) | no figure (loop bench stops) | loop bench, settling run | model DCO and divider, transistor refrx and bbpd |
+| 7. peak-to-peak phase error in lock | loop.pe_pp_ps | <= 10 ps | 1.2 | 3 | no figure (loop bench stops) | loop bench, settling run | model DCO and divider, transistor refrx and bbpd |
 | 8. power at 4.0 GHz | loop.power_mw | <= 16 mW | 2.78 | | | loop bench, ten cycles | schematic |
 | lock, typical corner | loop.locked | 1 | 1 (flag at 0.640 us) | | | loop bench, settling run | as row 7 |
-| lock, every corner | loop.locked | 1 | 1 | 0 | no figure | loop bench, settling run | as row 7 |
-| model against transistors | loop.agree_err_pct | <= 20 % | 53.3 | 57.9 | no figure | loop bench, ten cycles | model against schematic |
+| lock, every corner | loop.locked | 1 | 1 | 1 (flag at 0.960 us) | no figure | loop bench, settling run | as row 7 |
+| model against transistors | loop.agree_err_pct | <= 20 % | 37.6 | 65.3 | no figure | loop bench, ten cycles | model against schematic |
 | logic bench failures, cases | logic.failures, logic.cases | 0, >= 3 | 0, 55 | | | logic bench | RTL (Verilator) |
 | unknown outputs after reset | reset.unknown_outputs | 0 | 0 | | | reset bench | RTL (Icarus) |
 | logic setup and hold slack | flow.setup_slack_ns, flow.hold_slack_ns | >= 0 ns | not built | | | flow bench | routed logic |
 | logic routing violations | flow.violations | 0 | not built | | | flow bench | routed logic |
 | divider counts (project row) | divider.wrong_counts, divider.cases | 0 of >= 9 | 0 of 8 | 0 of 9 | 0 of 8 | divider bench | schematic |
 
-Row 7 at tt is at the settling run's 1 ps resolution. At ss the settling run holds the phase within
--1 to +3 ps, but its 64 ns limit cycle gives sign runs longer than the lock detector's 8, so the lock
-flag never rises. At ff the loop bench stops with "Timestep too small" in its settling run (275 ns)
-and in its whole-top run (9.91 ns), both on REFCK's edge. The model's agreement misses because the
-whole top's proportional step is 27 % (tt) and 46 % (ss) below the held-code deck's. The counting case
-at 1.0 GHz cannot be driven at tt and ff, where the ring's slowest code is 1.585 and 2.713 GHz.
+Row 7 is read from interpolated crossings at the detector's pins, of which up to 1 ps is the model
+divider's time step. At ff the loop bench stops with "Timestep too small" in its whole-top run, on
+REFCK's sampling edge, which the detector alone reproduces at the whole top's 1.7 ps step. The
+model's agreement misses because the whole top's proportional step, read from its cycles, is below
+the one fitted on the held-code deck, and the cause is not found. The counting case at 1.0 GHz cannot
+be driven at tt and ff, where the ring's slowest code is 1.585 and 2.713 GHz.
 
 The stretch rows gate nothing and are printed with their figures: jitter of at most 3.5 ps, at most
 10 ps peak-to-peak with 5 mV of 1 MHz supply ripple (model.ripple_pp_ps), and the range and quadrature
 rows with every wire load doubled (dco bench and quad bench at wire = 2). In the same run the jitter
-estimate is 0.84 ps (limit cycle 0.75, sigma-delta 0.25, DCO thermal 0.23, BBPD 0.13, reference 0.07,
-DCO flicker 0.03, buffers 0.03 ps), the ripple case 10526, 16114 and 10812 ps at tt, ss and ff (the
-loop does not track 5 mV at 1 MHz), and with doubled wires the range is 1.577-8.346, 0.929-5.160 and
-2.700-13.338 GHz at tt, ss and ff; quad is not built. The run took 55.2 wall minutes on 8 cores and
-336.7 core-minutes, faults included, against 30 and 200. Block figures with their runs are in the
-design notes under doc/blocks. The whole transistor loop (`make loop-full`) has not been run to its
-end at any corner.
+estimate is 0.67 ps (limit cycle 0.56, sigma-delta 0.26, DCO thermal 0.22, BBPD 0.15, reference 0.08,
+buffers 0.03, DCO flicker 0.03 ps), the ripple case 10818 and 16108 ps at tt and ss and 10146 ps at ff
+(the loop does not track 5 mV at 1 MHz), and with doubled wires the slowest code is at most
+2.700 GHz (ff) and the fastest at least 5.143 GHz (ss); quad is not built. The run took 72.0 wall minutes on 8 cores and 447.5 core-minutes,
+faults included, against 30 and 200, with a whole-loop run beside it throughout. Block figures with
+their runs are in the design notes under doc/blocks. The whole transistor loop (`make loop-full`) has
+not been run to a lock flag at any corner (Loop top and closed-loop benches, Whole loop).
 
 ## Commands
 
