@@ -123,38 +123,41 @@ The logic bench and the model bench check steps 1 to 9. The duty SAR (step 10) i
 
 Each figure names the bench of `signoff run signoff/azorq.toml` that makes it and whether it is
 schematic (transistors), model (behavioural loop fitted at the same corner) or RTL. The figures come from
-the whole CI run on a clean clone of commit d67b614 (verdict SIGNOFF OPEN), and "not built" marks a
-bench that does not exist yet. No figure is from an extracted layout.
+the whole CI run on a clean clone of commit 8e422da, whose model bench stopped in its fit at ff
+(verdict SIGNOFF FAIL), so the model's ff figures come from that bench run alone after the fit was
+mended (build/try/model-ff-1). "not built" marks a bench that does not exist yet. No figure is from an
+extracted layout.
 
 | row of the specification | figure | bar | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|---|
 | 1. range, low end | dco.fmin_ghz | <= 3.0 GHz | 1.585 | 0.934 | 2.713 | dco bench | schematic |
-| 1. range, high end | dco.fmax_ghz | >= 4.5 GHz | 8.817 | 5.477 | 13.989 | dco bench | schematic |
-| 1. adjacent coarse bands overlap | dco.overlap_min_pct | >= 1 % | 4.10 | 4.02 | 4.04 | dco bench | schematic |
-| 2. frequency error after the estimate | model.est_err_pct | <= 3 % | 0.709 | 0.305 | 0.490 | model bench | model |
-| 3. lock time | model.lock_us | <= 2 us | 1.793 | 1.761 | 1.469 | model bench | model |
-| 4. integrated jitter, 10 kHz-125 MHz | model.jitter_ps | <= 4.5 ps | 0.84 | | | model bench, noise budget | model estimate |
+| 1. range, high end | dco.fmax_ghz | >= 4.5 GHz | 8.801 | 5.460 | 13.979 | dco bench | schematic |
+| 1. adjacent coarse bands overlap | dco.overlap_min_pct | >= 1 % | 4.01 | 4.09 | 3.97 | dco bench | schematic |
+| 2. frequency error after the estimate | model.est_err_pct | <= 3 % | 0.708 | 0.302 | 0.492 (model bench alone) | model bench | model |
+| 3. lock time | model.lock_us | <= 2 us | 1.649 | 1.761 | 1.469 (model bench alone) | model bench | model |
+| 4. integrated jitter, 10 kHz-125 MHz | model.jitter_ps | <= 4.5 ps | 0.67 | | | model bench, noise budget | model estimate |
 | 5. quadrature interval error | quad.qerr_ps | <= 2.5 ps | not built | not built | not built | quad bench, 8 seeds | schematic |
 | 6. duty after trim | duty.err_pct | <= 1.5 % | not built | not built | not built | duty bench, 8 seeds | schematic |
-| 7. peak-to-peak phase error in lock | loop.pe_pp_ps | <= 10 ps | 1 | 4.0 (no lock flag) | no figure (loop bench stops) | loop bench, settling run | model DCO and divider, transistor refrx and bbpd |
+| 7. peak-to-peak phase error in lock | loop.pe_pp_ps | <= 10 ps | 1.2 | 3 | no figure (loop bench stops) | loop bench, settling run | model DCO and divider, transistor refrx and bbpd |
 | 8. power at 4.0 GHz | loop.power_mw | <= 16 mW | 2.78 | | | loop bench, ten cycles | schematic |
 | lock, typical corner | loop.locked | 1 | 1 (flag at 0.640 us) | | | loop bench, settling run | as row 7 |
-| lock, every corner | loop.locked | 1 | 1 | 0 | no figure | loop bench, settling run | as row 7 |
-| model against transistors | loop.agree_err_pct | <= 20 % | 53.3 | 57.9 | no figure | loop bench, ten cycles | model against schematic |
+| lock, every corner | loop.locked | 1 | 1 | 1 (flag at 0.960 us) | no figure | loop bench, settling run | as row 7 |
+| model against transistors | loop.agree_err_pct | <= 20 % | 37.6 | 65.3 | no figure | loop bench, ten cycles | model against schematic |
 | logic bench failures, cases | logic.failures, logic.cases | 0, >= 3 | 0, 55 | | | logic bench | RTL (Verilator) |
 | unknown outputs after reset | reset.unknown_outputs | 0 | 0 | | | reset bench | RTL (Icarus) |
 | logic setup and hold slack | flow.setup_slack_ns, flow.hold_slack_ns | >= 0 ns | not built | | | flow bench | routed logic |
 | logic routing violations | flow.violations | 0 | not built | | | flow bench | routed logic |
 | divider counts (project row) | divider.wrong_counts, divider.cases | 0 of >= 9 | 0 of 8 | 0 of 9 | 0 of 8 | divider bench | schematic |
 
-At ss the loop holds the phase within -1 to +3 ps, but its 64 ns limit cycle keeps the lock flag down.
-At ff the loop bench stops with "Timestep too small" on REFCK's edge, so rows 7 and lock have no figure
-there. The model's agreement misses by the whole top's proportional step, 27-46 % below the held-code
-deck's. With every wire load doubled the range is 1.577-8.346, 0.929-5.160 and 2.700-13.338 GHz at tt,
-ss and ff (stretch rows, dco bench at wire = 2, same run). The whole transistor loop, from preset codes to settled lock, is too long for CI and is run by
-`make loop-full CORNER=X`, and each block's shortest bench at the specification's crossings by
-`make crossings`. Their recorded results, failures included, go in the design notes. Every row or part
-that is not met or not built stands in signoff/pending with its reason.
+At ss the loop locks on the detector without memory, with a 32 ns limit cycle. At ff the loop bench
+stops with "Timestep too small" on REFCK's sampling edge, so rows 7 and lock have no figure there. The
+model's agreement misses by the whole top's proportional step, which is below the fitted one. With
+every wire load doubled the slowest code is at most 2.700 GHz (ff) and the fastest at least 5.143 GHz
+(ss) (stretch rows, dco bench at wire = 2, same run). The whole transistor loop, from preset codes to
+settled lock, is too long for CI and is run by `make loop-full CORNER=X`, and each block's shortest
+bench at the specification's crossings by `make crossings`. Their recorded results, failures included,
+go in the design notes. Every row or part that is not met or not built stands in signoff/pending with
+its reason.
 
 ## Plots
 
@@ -164,7 +167,9 @@ that is not met or not built stands in signoff/pending with its reason.
 | doc/img/lock_model_tt.png, cold start at tt, M = 16 | `make model-plot` | model |
 | doc/img/lock_loop_tt.png, lock transient at tt | `python3 tools/azq/plot_loop.py` on the loop bench's phase error | schematic |
 
-The plots are drawn with the commands above from the dco, model and loop benches at tt of the whole CI
-run of commit d67b614. doc/img/phase_noise_tt.png, the phase noise by source at tt, is drawn from the
-model bench's noise budget in the same run, and is an estimate from simulated sensitivities and device
-noise.
+The tuning curves come from the dco bench at tt in build/try/dco3-11 and the lock transient from the
+loop bench at tt in build/try/pll4-5, made on the detector without memory just before the whole CI
+run of commit 8e422da, which gave the same figures. The
+cold start comes from an earlier model bench at tt (lock_model_tt.png, 1.79 us). doc/img/phase_noise_tt.png,
+the phase noise by source at tt, is drawn from the model bench's noise budget in the whole CI run of
+commit d67b614, and is an estimate from simulated sensitivities and device noise.
