@@ -234,3 +234,20 @@ carry_pe_pp_ps = 5.11, met. ripple_pp_ps = 10812 misses the stretch row, as at t
 The divider's DIV follows P1 by 224.8 ps at ff (6.6 ps at tt, 60.7 ps at ss), nearly a whole DCO
 period. The model takes the value as measured, and whether the measurement pairs DIV with the right
 P1 edge there was not examined.
+
+After the fit's DIVR edge moved to the edge before the last (the last can run past the record at ff),
+the model bench was run alone at each corner (`signoff sim signoff/azorq.toml model --corner X --out
+build/try/model-X-1`, model):
+
+| figure | tt | ss | ff | whole CI run of commit 8e422da (tt, ss) |
+|---|---|---|---|---|
+| est_err_pct | 0.708 | 0.302 | 0.492 | 0.708, 0.302 |
+| lock_us | 1.649 | 1.761 | 1.469 | 1.649, 1.761 |
+| carry_pe_pp_ps | 6.96 | 5.99 | 5.42 | 8.94, 7.17 |
+| jitter_ps | 0.85 | | | 0.67 |
+| minutes | 28.3 | 24.1 | 25.0 | 34.1, 30.4 |
+
+The fitted DIVR edge moved by 0.05 %, and the estimate and lock time did not move, but the carry figure
+moved by 1-2 ps and the jitter's limit-cycle part by 0.2 ps. Both follow where the limit cycle happens to
+sit when the carry or the noiseless run begins, so a change of that size is their spread and not a
+margin, and loop_coarse_crossing has at least 1 ps less margin at tt than the better of the two runs shows.
