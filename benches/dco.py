@@ -106,9 +106,9 @@ def main():
     fmid = {r: [(a + b) / 2 for a, b in zip(f0[r], f127[r])] for r in range(4)}
     overlaps = {r: dco.band_overlaps(f0[r], f127[r]) for r in range(4)}
     steps = {r: dco.coarse_steps_lsb(f0[r], f127[r]) for r in range(4)}
+    # the ends come from the table alone, read after its waits, and not from the probe, which reads
+    # each code soon after the switch and would give the more favourable of two readings
     spans = {r: (f127[r][31], max(f0[r][0], fast[r])) for r in range(4)}
-    spans[0] = (min(spans[0][0], ends[0, 31, 127, 0]), spans[0][1])
-    spans[3] = (spans[3][0], max(spans[3][1], ends[3, 0, 0, 1]))
     spice.emit("fmin_ghz", spans[0][0] / 1e9)
     spice.emit("fmax_ghz", spans[3][1] / 1e9)
     range_overlap = dco.worst([dco.range_overlap_pct(spans[r], spans[r + 1]) for r in range(3)], "min")
