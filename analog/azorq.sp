@@ -9,10 +9,10 @@
 * Logic-input buffer: two inverters; the first is minimal (light load on the bridge), the second
 * drives up to 8 bank-switch gates plus 1 fF of wire within a fraction of a reference cycle.
 .subckt azorq_lbuf VDD VSS A Y
-Nn1 YB A VSS VSS nmos_lvt l=20n nfin=1 $ minimal first stage
-Np1 YB A VDD VDD pmos_lvt l=20n nfin=1 $ minimal first stage
-Nn2 Y YB VSS VSS nmos_lvt l=20n nfin=2 $ drives the bank gates of 8 nodes
-Np2 Y YB VDD VDD pmos_lvt l=20n nfin=2 $ drives the bank gates of 8 nodes
+Nn1 YB A VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ minimal first stage
+Np1 YB A VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ minimal first stage
+Nn2 Y YB VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ drives the bank gates of 8 nodes
+Np2 Y YB VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ drives the bank gates of 8 nodes
 Cyb YB VSS {0.15f*cscale*wire} $ local net
 .ends azorq_lbuf
 

@@ -7,48 +7,48 @@
 .subckt dcd VDD VSS CK0 CK90 CK180 CK270 SEL0 SEL1 CHOP CLK OUT
 * Select decode: one-hot s0..s3 (NOR2) and their complements for the transmission gates. 1-fin gates:
 * the select lines change at 31.25 MHz at most.
-NIS0P s0n SEL0 VDD VDD pmos_lvt l=20n nfin=1 $ SEL0 inverse
-NIS0N s0n SEL0 VSS VSS nmos_lvt l=20n nfin=1 $ SEL0 inverse
-NIS1P s1n SEL1 VDD VDD pmos_lvt l=20n nfin=1 $ SEL1 inverse
-NIS1N s1n SEL1 VSS VSS nmos_lvt l=20n nfin=1 $ SEL1 inverse
+NIS0P s0n SEL0 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ SEL0 inverse
+NIS0N s0n SEL0 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ SEL0 inverse
+NIS1P s1n SEL1 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ SEL1 inverse
+NIS1N s1n SEL1 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ SEL1 inverse
 * e0 = NOR(SEL1, SEL0)
-NE0P1 e0p SEL1 VDD VDD pmos_lvt l=20n nfin=1 $ NOR2 series pull-up
-NE0P2 e0 SEL0 e0p VDD pmos_lvt l=20n nfin=1 $ NOR2 series pull-up
-NE0N1 e0 SEL1 VSS VSS nmos_lvt l=20n nfin=1 $ NOR2 pull-down
-NE0N2 e0 SEL0 VSS VSS nmos_lvt l=20n nfin=1 $ NOR2 pull-down
+NE0P1 e0p SEL1 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NOR2 series pull-up
+NE0P2 e0 SEL0 e0p VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NOR2 series pull-up
+NE0N1 e0 SEL1 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NOR2 pull-down
+NE0N2 e0 SEL0 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NOR2 pull-down
 * e1 = NOR(SEL1, not SEL0)
-NE1P1 e1p SEL1 VDD VDD pmos_lvt l=20n nfin=1 $ NOR2
-NE1P2 e1 s0n e1p VDD pmos_lvt l=20n nfin=1 $ NOR2
-NE1N1 e1 SEL1 VSS VSS nmos_lvt l=20n nfin=1 $ NOR2
-NE1N2 e1 s0n VSS VSS nmos_lvt l=20n nfin=1 $ NOR2
+NE1P1 e1p SEL1 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NOR2
+NE1P2 e1 s0n e1p VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NOR2
+NE1N1 e1 SEL1 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NOR2
+NE1N2 e1 s0n VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NOR2
 * e2 = NOR(not SEL1, SEL0)
-NE2P1 e2p s1n VDD VDD pmos_lvt l=20n nfin=1 $ NOR2
-NE2P2 e2 SEL0 e2p VDD pmos_lvt l=20n nfin=1 $ NOR2
-NE2N1 e2 s1n VSS VSS nmos_lvt l=20n nfin=1 $ NOR2
-NE2N2 e2 SEL0 VSS VSS nmos_lvt l=20n nfin=1 $ NOR2
+NE2P1 e2p s1n VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NOR2
+NE2P2 e2 SEL0 e2p VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NOR2
+NE2N1 e2 s1n VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NOR2
+NE2N2 e2 SEL0 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NOR2
 * e3 = NOR(not SEL1, not SEL0)
-NE3P1 e3p s1n VDD VDD pmos_lvt l=20n nfin=1 $ NOR2
-NE3P2 e3 s0n e3p VDD pmos_lvt l=20n nfin=1 $ NOR2
-NE3N1 e3 s1n VSS VSS nmos_lvt l=20n nfin=1 $ NOR2
-NE3N2 e3 s0n VSS VSS nmos_lvt l=20n nfin=1 $ NOR2
-NEB0P e0n e0 VDD VDD pmos_lvt l=20n nfin=1 $ complement for the PMOS of gate 0
-NEB0N e0n e0 VSS VSS nmos_lvt l=20n nfin=1 $ complement
-NEB1P e1n e1 VDD VDD pmos_lvt l=20n nfin=1 $ complement
-NEB1N e1n e1 VSS VSS nmos_lvt l=20n nfin=1 $ complement
-NEB2P e2n e2 VDD VDD pmos_lvt l=20n nfin=1 $ complement
-NEB2N e2n e2 VSS VSS nmos_lvt l=20n nfin=1 $ complement
-NEB3P e3n e3 VDD VDD pmos_lvt l=20n nfin=1 $ complement
-NEB3N e3n e3 VSS VSS nmos_lvt l=20n nfin=1 $ complement
+NE3P1 e3p s1n VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NOR2
+NE3P2 e3 s0n e3p VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NOR2
+NE3N1 e3 s1n VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NOR2
+NE3N2 e3 s0n VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NOR2
+NEB0P e0n e0 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ complement for the PMOS of gate 0
+NEB0N e0n e0 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ complement
+NEB1P e1n e1 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ complement
+NEB1N e1n e1 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ complement
+NEB2P e2n e2 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ complement
+NEB2N e2n e2 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ complement
+NEB3P e3n e3 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ complement
+NEB3N e3n e3 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ complement
 * Mux: 2+2-fin gates, about 2 kohm on. In series with 100 kohm, the gate's unequal resistance high and
 * low (a few hundred ohm) shifts the mean by well under 0.1 % duty.
-NM0N mx e0 CK0 VSS nmos_lvt l=20n nfin=2 $ TG for CK0
-NM0P mx e0n CK0 VDD pmos_lvt l=20n nfin=2 $ TG for CK0
-NM1N mx e1 CK90 VSS nmos_lvt l=20n nfin=2 $ TG for CK90
-NM1P mx e1n CK90 VDD pmos_lvt l=20n nfin=2 $ TG for CK90
-NM2N mx e2 CK180 VSS nmos_lvt l=20n nfin=2 $ TG for CK180
-NM2P mx e2n CK180 VDD pmos_lvt l=20n nfin=2 $ TG for CK180
-NM3N mx e3 CK270 VSS nmos_lvt l=20n nfin=2 $ TG for CK270
-NM3P mx e3n CK270 VDD pmos_lvt l=20n nfin=2 $ TG for CK270
+NM0N mx e0 CK0 VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ TG for CK0
+NM0P mx e0n CK0 VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ TG for CK0
+NM1N mx e1 CK90 VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ TG for CK90
+NM1P mx e1n CK90 VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ TG for CK90
+NM2N mx e2 CK180 VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ TG for CK180
+NM2P mx e2n CK180 VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ TG for CK180
+NM3N mx e3 CK270 VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ TG for CK270
+NM3P mx e3n CK270 VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ TG for CK270
 * Low-pass: two sections of 100 kohm and 30 fF (3 ns each). At 4 GHz the ladder attenuates about 5600x:
 * a 0.7 V square wave leaves about 0.16 mV of ripple (0.4 mV at ff). Its slow pole, about 8 ns (11 ns at
 * ss), settles a duty step to a few % within one 32 ns comparison cycle.
@@ -66,42 +66,42 @@ R4 g1 inn {100k*rscale} $ reference second section
 C4 inn VSS {30f*cscale} $ reference second section
 * Chopper: CHOP = 0 passes inp to cp and inn to cn; CHOP = 1 swaps them. The comparator's gates draw
 * no DC current, so these gates' resistance does not matter.
-NCHP chn CHOP VDD VDD pmos_lvt l=20n nfin=1 $ CHOP inverse
-NCHN chn CHOP VSS VSS nmos_lvt l=20n nfin=1 $ CHOP inverse
-NS1N cp chn inp VSS nmos_lvt l=20n nfin=1 $ straight: inp -> cp
-NS1P cp CHOP inp VDD pmos_lvt l=20n nfin=1 $ straight
-NS2N cn chn inn VSS nmos_lvt l=20n nfin=1 $ straight: inn -> cn
-NS2P cn CHOP inn VDD pmos_lvt l=20n nfin=1 $ straight
-NS3N cp CHOP inn VSS nmos_lvt l=20n nfin=1 $ swapped: inn -> cp
-NS3P cp chn inn VDD pmos_lvt l=20n nfin=1 $ swapped
-NS4N cn CHOP inp VSS nmos_lvt l=20n nfin=1 $ swapped: inp -> cn
-NS4P cn chn inp VDD pmos_lvt l=20n nfin=1 $ swapped
+NCHP chn CHOP VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ CHOP inverse
+NCHN chn CHOP VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ CHOP inverse
+NS1N cp chn inp VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ straight: inp -> cp
+NS1P cp CHOP inp VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ straight
+NS2N cn chn inn VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ straight: inn -> cn
+NS2P cn CHOP inn VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ straight
+NS3N cp CHOP inn VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ swapped: inn -> cp
+NS3P cp chn inn VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ swapped
+NS4N cn CHOP inp VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ swapped: inp -> cn
+NS4P cn chn inp VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ swapped
 * StrongARM: CLK low precharges; CLK high evaluates. Inputs near VDD/2. There are 32 ns per decision, so
 * the devices are small; the input pair's 4 fins keep the regeneration fast from 14 mV (2 % duty).
-NT tail CLK VSS VSS nmos_lvt l=20n nfin=2 $ tail
-NIA xa cp tail VSS nmos_lvt l=20n nfin=4 $ input pair: cp above cn discharges sa (OUT = 1)
-NIB xb cn tail VSS nmos_lvt l=20n nfin=4 $ input pair
-NLA sa sb xa VSS nmos_lvt l=20n nfin=2 $ cross-coupled NMOS
-NLB sb sa xb VSS nmos_lvt l=20n nfin=2 $ cross-coupled NMOS
-NPLA sa sb VDD VDD pmos_lvt l=20n nfin=2 $ cross-coupled PMOS
-NPLB sb sa VDD VDD pmos_lvt l=20n nfin=2 $ cross-coupled PMOS
-NPRA sa CLK VDD VDD pmos_lvt l=20n nfin=1 $ precharge
-NPRB sb CLK VDD VDD pmos_lvt l=20n nfin=1 $ precharge
-NPXA xa CLK VDD VDD pmos_lvt l=20n nfin=1 $ precharge of the input drains: no memory of the last decision
-NPXB xb CLK VDD VDD pmos_lvt l=20n nfin=1 $ precharge
+NT tail CLK VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ tail
+NIA xa cp tail VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n $ input pair: cp above cn discharges sa (OUT = 1)
+NIB xb cn tail VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n $ input pair
+NLA sa sb xa VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ cross-coupled NMOS
+NLB sb sa xb VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ cross-coupled NMOS
+NPLA sa sb VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ cross-coupled PMOS
+NPLB sb sa VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ cross-coupled PMOS
+NPRA sa CLK VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ precharge
+NPRB sb CLK VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ precharge
+NPXA xa CLK VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ precharge of the input drains: no memory of the last decision
+NPXB xb CLK VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ precharge
 * NAND SR latch: q = NAND(sa, qb), qb = NAND(sb, q); sa low sets q.
-NPQ1 q sa VDD VDD pmos_lvt l=20n nfin=1 $ NAND q
-NPQ2 q qb VDD VDD pmos_lvt l=20n nfin=1 $ NAND q
-NQ1 q sa nq VSS nmos_lvt l=20n nfin=2 $ NAND q
-NQ2 nq qb VSS VSS nmos_lvt l=20n nfin=2 $ NAND q
-NPB1 qb sb VDD VDD pmos_lvt l=20n nfin=1 $ NAND qb
-NPB2 qb q VDD VDD pmos_lvt l=20n nfin=1 $ NAND qb
-NB1 qb sb nb VSS nmos_lvt l=20n nfin=2 $ NAND qb
-NB2 nb q VSS VSS nmos_lvt l=20n nfin=2 $ NAND qb
-NOP OUT qb VDD VDD pmos_lvt l=20n nfin=2 $ OUT = not qb = q, to the logic
-NON OUT qb VSS VSS nmos_lvt l=20n nfin=2 $ OUT drive
-NDP qd q VDD VDD pmos_lvt l=20n nfin=2 $ dummy on q: the latch's two sides load alike
-NDN qd q VSS VSS nmos_lvt l=20n nfin=2 $ dummy
+NPQ1 q sa VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND q
+NPQ2 q qb VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND q
+NQ1 q sa nq VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ NAND q
+NQ2 nq qb VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ NAND q
+NPB1 qb sb VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND qb
+NPB2 qb q VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND qb
+NB1 qb sb nb VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ NAND qb
+NB2 nb q VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ NAND qb
+NOP OUT qb VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ OUT = not qb = q, to the logic
+NON OUT qb VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ OUT drive
+NDP qd q VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ dummy on q: the latch's two sides load alike
+NDN qd q VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ dummy
 CW_s0n s0n VSS {0.15f*cscale*wire} $ local wire
 CW_s1n s1n VSS {0.15f*cscale*wire} $ local wire
 CW_e0p e0p VSS {0.15f*cscale*wire} $ local wire

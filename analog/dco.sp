@@ -1,18 +1,18 @@
 .subckt dco VDD VSS EN R0 R1 C0 C1 C2 C3 C4 F0 F1 F2 F3 F4 F5 F6 UP UPB P0 P1 P2 P3 P4 P5 P6 P7
 
 * slice enables, thermometer decoded and gated by EN
-NenbN ENB EN VSS VSS nmos_lvt l=20n nfin=2
-NenbP ENB EN VDD VDD pmos_lvt l=20n nfin=2
-Nr1bN R1B R1 VSS VSS nmos_lvt l=20n nfin=1
-Nr1bP R1B R1 VDD VDD pmos_lvt l=20n nfin=1
-NzoP1 ZO R0 zox VDD pmos_lvt l=20n nfin=2 $ ZO = NOR(R0,R1): range 0
-NzoP2 zox R1 VDD VDD pmos_lvt l=20n nfin=2
-NzoN1 ZO R0 VSS VSS nmos_lvt l=20n nfin=1
-NzoN2 ZO R1 VSS VSS nmos_lvt l=20n nfin=1
-NthN1 TH R0 thx VSS nmos_lvt l=20n nfin=2 $ TH = NAND(R0,R1): not range 3
-NthN2 thx R1 VSS VSS nmos_lvt l=20n nfin=2
-NthP1 TH R0 VDD VDD pmos_lvt l=20n nfin=1
-NthP2 TH R1 VDD VDD pmos_lvt l=20n nfin=1
+NenbN ENB EN VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+NenbP ENB EN VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Nr1bN R1B R1 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+Nr1bP R1B R1 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+NzoP1 ZO R0 zox VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ ZO = NOR(R0,R1): range 0
+NzoP2 zox R1 VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+NzoN1 ZO R0 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+NzoN2 ZO R1 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+NthN1 TH R0 thx VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ TH = NAND(R0,R1): not range 3
+NthN2 thx R1 VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+NthP1 TH R0 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+NthP2 TH R1 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
 Xg0 ENB VSS S0 VDD VSS dco_nor
 XgA ENB ZO SA VDD VSS dco_nor
 XgB ENB R1B SB VDD VSS dco_nor
@@ -82,19 +82,19 @@ Xr7 P7 VDD VSS dco_reader
 .ends dco
 
 .subckt dco_nor A B Y VDD VSS
-Np1 x A VDD VDD pmos_lvt l=20n nfin=2
-Np2 Y B x VDD pmos_lvt l=20n nfin=2
-Nn1 Y A VSS VSS nmos_lvt l=20n nfin=1
-Nn2 Y B VSS VSS nmos_lvt l=20n nfin=1
+Np1 x A VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Np2 Y B x VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Nn1 Y A VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+Nn2 Y B VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
 Cwx x VSS {0.15f*cscale*wire}
 .ends dco_nor
 
 * slice enable lines: each drives the enable gates of eight slices
 .subckt dco_enable S E EB VDD VSS
-Nn1 EB S VSS VSS nmos_lvt l=20n nfin=4
-Np1 EB S VDD VDD pmos_lvt l=20n nfin=4
-Nn2 E EB VSS VSS nmos_lvt l=20n nfin=4
-Np2 E EB VDD VDD pmos_lvt l=20n nfin=4
+Nn1 EB S VSS VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
+Np1 EB S VDD VDD pmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
+Nn2 E EB VSS VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
+Np2 E EB VDD VDD pmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
 Cwe E VSS {0.15f*cscale*wire}
 Cweb EB VSS {0.15f*cscale*wire}
 .ends dco_enable
@@ -102,30 +102,30 @@ Cweb EB VSS {0.15f*cscale*wire}
 .subckt dco_stage IP IN OP ON E0 E0B EA EAB EB EBB EC ECB VDD VSS
 Xa IP ON E0 E0B EA EAB EB EBB EC ECB VDD VSS dco_drive
 Xb IN OP E0 E0B EA EAB EB EBB EC ECB VDD VSS dco_drive
-Nk1p OP ON VDD VDD pmos_lvt l=20n nfin=13 $ keeper about 1/4 of the base slice: ties P and N apart
-Nk1n OP ON VSS VSS nmos_lvt l=20n nfin=13
-Nk2p ON OP VDD VDD pmos_lvt l=20n nfin=13
-Nk2n ON OP VSS VSS nmos_lvt l=20n nfin=13
+Nk1p OP ON VDD VDD pmos_lvt l=20n nfin=13 asej=5967a adej=5967a psej=793n pdej=793n $ keeper about 1/4 of the base slice: ties P and N apart
+Nk1n OP ON VSS VSS nmos_lvt l=20n nfin=13 asej=5967a adej=5967a psej=793n pdej=793n
+Nk2p ON OP VDD VDD pmos_lvt l=20n nfin=13 asej=5967a adej=5967a psej=793n pdej=793n
+Nk2n ON OP VSS VSS nmos_lvt l=20n nfin=13 asej=5967a adej=5967a psej=793n pdej=793n
 .ends dco_stage
 
 * one half-stage: four tri-state slices, x1.35 in drive a range
 .subckt dco_drive IN OUT E0 E0B EA EAB EB EBB EC ECB VDD VSS
-N0pe x0p E0B VDD VDD pmos_lvt l=20n nfin=106 $ enables at the rails, twice the input fins
-N0pi OUT IN x0p VDD pmos_lvt l=20n nfin=53 $ base slice, every range
-N0ni OUT IN x0n VSS nmos_lvt l=20n nfin=53
-N0ne x0n E0 VSS VSS nmos_lvt l=20n nfin=106
-NApe xap EAB VDD VDD pmos_lvt l=20n nfin=38
-NApi OUT IN xap VDD pmos_lvt l=20n nfin=19 $ range 1 and up: 72 fins
-NAni OUT IN xan VSS nmos_lvt l=20n nfin=19
-NAne xan EA VSS VSS nmos_lvt l=20n nfin=38
-NBpe xbp EBB VDD VDD pmos_lvt l=20n nfin=52
-NBpi OUT IN xbp VDD pmos_lvt l=20n nfin=26 $ range 2 and up: 98 fins
-NBni OUT IN xbn VSS nmos_lvt l=20n nfin=26
-NBne xbn EB VSS VSS nmos_lvt l=20n nfin=52
-NCpe xcp ECB VDD VDD pmos_lvt l=20n nfin=68
-NCpi OUT IN xcp VDD pmos_lvt l=20n nfin=34 $ range 3: 132 fins
-NCni OUT IN xcn VSS nmos_lvt l=20n nfin=34
-NCne xcn EC VSS VSS nmos_lvt l=20n nfin=68
+N0pe x0p E0B VDD VDD pmos_lvt l=20n nfin=106 asej=48654a adej=48654a psej=6466n pdej=6466n $ enables at the rails, twice the input fins
+N0pi OUT IN x0p VDD pmos_lvt l=20n nfin=53 asej=24327a adej=24327a psej=3233n pdej=3233n $ base slice, every range
+N0ni OUT IN x0n VSS nmos_lvt l=20n nfin=53 asej=24327a adej=24327a psej=3233n pdej=3233n
+N0ne x0n E0 VSS VSS nmos_lvt l=20n nfin=106 asej=48654a adej=48654a psej=6466n pdej=6466n
+NApe xap EAB VDD VDD pmos_lvt l=20n nfin=38 asej=17442a adej=17442a psej=2318n pdej=2318n
+NApi OUT IN xap VDD pmos_lvt l=20n nfin=19 asej=8721a adej=8721a psej=1159n pdej=1159n $ range 1 and up: 72 fins
+NAni OUT IN xan VSS nmos_lvt l=20n nfin=19 asej=8721a adej=8721a psej=1159n pdej=1159n
+NAne xan EA VSS VSS nmos_lvt l=20n nfin=38 asej=17442a adej=17442a psej=2318n pdej=2318n
+NBpe xbp EBB VDD VDD pmos_lvt l=20n nfin=52 asej=23868a adej=23868a psej=3172n pdej=3172n
+NBpi OUT IN xbp VDD pmos_lvt l=20n nfin=26 asej=11934a adej=11934a psej=1586n pdej=1586n $ range 2 and up: 98 fins
+NBni OUT IN xbn VSS nmos_lvt l=20n nfin=26 asej=11934a adej=11934a psej=1586n pdej=1586n
+NBne xbn EB VSS VSS nmos_lvt l=20n nfin=52 asej=23868a adej=23868a psej=3172n pdej=3172n
+NCpe xcp ECB VDD VDD pmos_lvt l=20n nfin=68 asej=31212a adej=31212a psej=4148n pdej=4148n
+NCpi OUT IN xcp VDD pmos_lvt l=20n nfin=34 asej=15606a adej=15606a psej=2074n pdej=2074n $ range 3: 132 fins
+NCni OUT IN xcn VSS nmos_lvt l=20n nfin=34 asej=15606a adej=15606a psej=2074n pdej=2074n
+NCne xcn EC VSS VSS nmos_lvt l=20n nfin=68 asej=31212a adej=31212a psej=4148n pdej=4148n
 Cw0p x0p VSS {0.15f*cscale*wire}
 Cw0n x0n VSS {0.15f*cscale*wire}
 Cwap xap VSS {0.15f*cscale*wire}
@@ -138,51 +138,51 @@ Cwcn xcn VSS {0.15f*cscale*wire}
 
 * both devices on every node, so every node carries the same hold load
 .subckt dco_hold N GN GP VDD VSS
-Nn N GN VSS VSS nmos_lvt l=20n nfin=1
-Np N GP VDD VDD pmos_lvt l=20n nfin=1
+Nn N GN VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+Np N GP VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
 .ends dco_hold
 
 .subckt dco_driver1 A Y VDD VSS
-Nn1 m A VSS VSS nmos_lvt l=20n nfin=1
-Np1 m A VDD VDD pmos_lvt l=20n nfin=1
-Nn2 Y m VSS VSS nmos_lvt l=20n nfin=2
-Np2 Y m VDD VDD pmos_lvt l=20n nfin=2
+Nn1 m A VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+Np1 m A VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+Nn2 Y m VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Np2 Y m VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
 Cwm m VSS {0.15f*cscale*wire}
 Cwy Y VSS {0.15f*cscale*wire}
 .ends dco_driver1
 
 .subckt dco_driver2 A Y VDD VSS
-Nn1 m A VSS VSS nmos_lvt l=20n nfin=1
-Np1 m A VDD VDD pmos_lvt l=20n nfin=1
-Nn2 Y m VSS VSS nmos_lvt l=20n nfin=4
-Np2 Y m VDD VDD pmos_lvt l=20n nfin=4
+Nn1 m A VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+Np1 m A VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+Nn2 Y m VSS VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
+Np2 Y m VDD VDD pmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
 Cwm m VSS {0.15f*cscale*wire}
 Cwy Y VSS {0.15f*cscale*wire}
 .ends dco_driver2
 
 .subckt dco_driver4 A Y VDD VSS
-Nn1 m A VSS VSS nmos_lvt l=20n nfin=2
-Np1 m A VDD VDD pmos_lvt l=20n nfin=2
-Nn2 Y m VSS VSS nmos_lvt l=20n nfin=8
-Np2 Y m VDD VDD pmos_lvt l=20n nfin=8
+Nn1 m A VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Np1 m A VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Nn2 Y m VSS VSS nmos_lvt l=20n nfin=8 asej=3672a adej=3672a psej=488n pdej=488n
+Np2 Y m VDD VDD pmos_lvt l=20n nfin=8 asej=3672a adej=3672a psej=488n pdej=488n
 Cwm m VSS {0.15f*cscale*wire}
 Cwy Y VSS {0.15f*cscale*wire}
 .ends dco_driver4
 
 .subckt dco_driver8 A Y VDD VSS
-Nn1 m A VSS VSS nmos_lvt l=20n nfin=4
-Np1 m A VDD VDD pmos_lvt l=20n nfin=4
-Nn2 Y m VSS VSS nmos_lvt l=20n nfin=16
-Np2 Y m VDD VDD pmos_lvt l=20n nfin=16
+Nn1 m A VSS VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
+Np1 m A VDD VDD pmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
+Nn2 Y m VSS VSS nmos_lvt l=20n nfin=16 asej=7344a adej=7344a psej=976n pdej=976n
+Np2 Y m VDD VDD pmos_lvt l=20n nfin=16 asej=7344a adej=7344a psej=976n pdej=976n
 Cwm m VSS {0.15f*cscale*wire}
 Cwy Y VSS {0.15f*cscale*wire}
 .ends dco_driver8
 
 .subckt dco_driver16 A Y VDD VSS
-Nn1 m A VSS VSS nmos_lvt l=20n nfin=8
-Np1 m A VDD VDD pmos_lvt l=20n nfin=8
-Nn2 Y m VSS VSS nmos_lvt l=20n nfin=32
-Np2 Y m VDD VDD pmos_lvt l=20n nfin=32
+Nn1 m A VSS VSS nmos_lvt l=20n nfin=8 asej=3672a adej=3672a psej=488n pdej=488n
+Np1 m A VDD VDD pmos_lvt l=20n nfin=8 asej=3672a adej=3672a psej=488n pdej=488n
+Nn2 Y m VSS VSS nmos_lvt l=20n nfin=32 asej=14688a adej=14688a psej=1952n pdej=1952n
+Np2 Y m VDD VDD pmos_lvt l=20n nfin=32 asej=14688a adej=14688a psej=1952n pdej=1952n
 Cwm m VSS {0.15f*cscale*wire}
 Cwy Y VSS {0.15f*cscale*wire}
 .ends dco_driver16
@@ -190,7 +190,7 @@ Cwy Y VSS {0.15f*cscale*wire}
 * coarse unit: plate, switch and plate wire; bit k is 2^k of these
 .subckt dco_unit N G VSS
 Cu N pl {3.52f*cscale} $ step 3.28 fF with the off plate (wire and 10 fins of junction)
-Nsw pl G VSS VSS nmos_lvt l=20n nfin=10 $ R_on C about 2 ps, edges settle within a few percent
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=10 asej=4590a adej=4590a psej=610n pdej=610n $ R_on C about 2 ps, edges settle within a few percent
 Cwpl pl VSS {0.15f*cscale*wire}
 .ends dco_unit
 
@@ -198,56 +198,56 @@ Cwpl pl VSS {0.15f*cscale*wire}
 .subckt dco_fine1 N G VSS
 Cs N pl {0.2804f*cscale} $ step 27.1 aF, one LSB = 1.06/128 of a coarse step
 Cq pl VSS {2.4f*cscale}
-Nsw pl G VSS VSS nmos_lvt l=20n nfin=6
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n
 Cwpl pl VSS {0.15f*cscale*wire}
 .ends dco_fine1
 
 .subckt dco_fine2 N G VSS
 Cs N pl {0.4049f*cscale}
 Cq pl VSS {2.4f*cscale}
-Nsw pl G VSS VSS nmos_lvt l=20n nfin=6
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n
 Cwpl pl VSS {0.15f*cscale*wire}
 .ends dco_fine2
 
 .subckt dco_fine4 N G VSS
 Cs N pl {0.5899f*cscale}
 Cq pl VSS {2.4f*cscale}
-Nsw pl G VSS VSS nmos_lvt l=20n nfin=6
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n
 Cwpl pl VSS {0.15f*cscale*wire}
 .ends dco_fine4
 
 .subckt dco_fine8 N G VSS
 Cs N pl {0.8699f*cscale}
 Cq pl VSS {2.4f*cscale}
-Nsw pl G VSS VSS nmos_lvt l=20n nfin=6
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n
 Cwpl pl VSS {0.15f*cscale*wire}
 .ends dco_fine8
 
 .subckt dco_fine16 N G VSS
 Cs N pl {1.3204f*cscale}
 Cq pl VSS {2.4f*cscale}
-Nsw pl G VSS VSS nmos_lvt l=20n nfin=13 $ 13 fins from here: R_on C near the coarse unit's
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=13 asej=5967a adej=5967a psej=793n pdej=793n $ 13 fins from here: R_on C near the coarse unit's
 Cwpl pl VSS {0.15f*cscale*wire}
 .ends dco_fine16
 
 .subckt dco_fine32 N G VSS
 Cs N pl {2.0243f*cscale}
 Cq pl VSS {2.4f*cscale}
-Nsw pl G VSS VSS nmos_lvt l=20n nfin=13
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=13 asej=5967a adej=5967a psej=793n pdej=793n
 Cwpl pl VSS {0.15f*cscale*wire}
 .ends dco_fine32
 
 .subckt dco_fine64 N G VSS
 Cs N pl {3.1992f*cscale}
 Cq pl VSS {2.4f*cscale}
-Nsw pl G VSS VSS nmos_lvt l=20n nfin=13
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=13 asej=5967a adej=5967a psej=793n pdej=793n
 Cwpl pl VSS {0.15f*cscale*wire}
 .ends dco_fine64
 
 .subckt dco_prop N G VSS
 Cs N pl {0.2134f*cscale} $ step 0.6 fine LSB
 Cq pl VSS {2.4f*cscale}
-Nsw pl G VSS VSS nmos_lvt l=20n nfin=3 $ 3 fins: light load on the phase detector's latch
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=3 asej=1377a adej=1377a psej=183n pdej=183n $ 3 fins: light load on the phase detector's latch
 Cwpl pl VSS {0.15f*cscale*wire}
 .ends dco_prop
 
@@ -255,16 +255,16 @@ Cwpl pl VSS {0.15f*cscale*wire}
 .subckt dco_replica G VSS
 Cs VSS pl {0.2134f*cscale}
 Cq pl VSS {2.4f*cscale}
-Nsw pl G VSS VSS nmos_lvt l=20n nfin=3
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=3 asej=1377a adej=1377a psej=183n pdej=183n
 Cwpl pl VSS {0.15f*cscale*wire}
 .ends dco_replica
 
 * the obuf's first two stages, as every reader presents them to a node
 .subckt dco_reader N VDD VSS
-Nn1 a N VSS VSS nmos_lvt l=20n nfin=2
-Np1 a N VDD VDD pmos_lvt l=20n nfin=2
-Nn2 b a VSS VSS nmos_lvt l=20n nfin=4
-Np2 b a VDD VDD pmos_lvt l=20n nfin=4
+Nn1 a N VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Np1 a N VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Nn2 b a VSS VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
+Np2 b a VDD VDD pmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
 Cwa a VSS {0.15f*cscale*wire}
 Cwb b VSS {0.15f*cscale*wire}
 .ends dco_reader

@@ -33,123 +33,123 @@
 * ---- CK high, dynamic while CK low. Suffix r: a pmos on QB pulls it high (Q = 0) while RB = 0.
 
 .subckt divider_d1 VDD VSS CK D QB
-Np1 n1 D VDD VDD pmos_lvt l=20n nfin=1 $ latch pull-up, single fin: input load on the previous flop
-Np2 X CK n1 VDD pmos_lvt l=20n nfin=1 $ clock gate of the latch: X only rises while CK is low
-Nn1 X D VSS VSS nmos_lvt l=20n nfin=1 $ latch pull-down
-Np3 Y CK VDD VDD pmos_lvt l=20n nfin=1 $ precharge of Y in the low phase
-Nn2 Y X n2 VSS nmos_lvt l=20n nfin=2 $ evaluate; 2 fins so Y falls before QB can dip (QB glitch race)
-Nn3 n2 CK VSS VSS nmos_lvt l=20n nfin=2 $ clocked foot, 2 fins with Nn2
-Np4 QB Y VDD VDD pmos_lvt l=20n nfin=1 $ output pull-up
-Nn4 QB CK n3 VSS nmos_lvt l=20n nfin=1 $ clocked output pull-down, single fin (slower than Y's)
-Nn5 n3 Y VSS VSS nmos_lvt l=20n nfin=1 $ output pull-down
+Np1 n1 D VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ latch pull-up, single fin: input load on the previous flop
+Np2 X CK n1 VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ clock gate of the latch: X only rises while CK is low
+Nn1 X D VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ latch pull-down
+Np3 Y CK VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ precharge of Y in the low phase
+Nn2 Y X n2 VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ evaluate; 2 fins so Y falls before QB can dip (QB glitch race)
+Nn3 n2 CK VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ clocked foot, 2 fins with Nn2
+Np4 QB Y VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ output pull-up
+Nn4 QB CK n3 VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ clocked output pull-down, single fin (slower than Y's)
+Nn5 n3 Y VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ output pull-down
 CX X VSS {0.15f*cscale*wire}
 CY Y VSS {0.15f*cscale*wire}
 .ends divider_d1
 
 .subckt divider_d1r VDD VSS CK D RB QB
-Np1 n1 D VDD VDD pmos_lvt l=20n nfin=1 $ latch pull-up, single fin
-Np2 X CK n1 VDD pmos_lvt l=20n nfin=1 $ clock gate of the latch
-Nn1 X D VSS VSS nmos_lvt l=20n nfin=1 $ latch pull-down
-Np3 Y CK VDD VDD pmos_lvt l=20n nfin=1 $ precharge of Y
-Nn2 Y X n2 VSS nmos_lvt l=20n nfin=2 $ evaluate, 2 fins: Y falls before QB dips
-Nn3 n2 CK VSS VSS nmos_lvt l=20n nfin=2 $ clocked foot
-Np4 QB Y VDD VDD pmos_lvt l=20n nfin=1 $ output pull-up
-Nn4 QB CK n3 VSS nmos_lvt l=20n nfin=1 $ clocked output pull-down
-Nn5 n3 Y VSS VSS nmos_lvt l=20n nfin=1 $ output pull-down
-Np5 QB RB VDD VDD pmos_lvt l=20n nfin=1 $ reset: holds QB high while the clock is stopped low
+Np1 n1 D VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ latch pull-up, single fin
+Np2 X CK n1 VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ clock gate of the latch
+Nn1 X D VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ latch pull-down
+Np3 Y CK VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ precharge of Y
+Nn2 Y X n2 VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ evaluate, 2 fins: Y falls before QB dips
+Nn3 n2 CK VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ clocked foot
+Np4 QB Y VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ output pull-up
+Nn4 QB CK n3 VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ clocked output pull-down
+Nn5 n3 Y VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ output pull-down
+Np5 QB RB VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ reset: holds QB high while the clock is stopped low
 CX X VSS {0.15f*cscale*wire}
 CY Y VSS {0.15f*cscale*wire}
 .ends divider_d1r
 
 * D = A & B
 .subckt divider_d2 VDD VSS CK A B QB
-Np1a n1 A VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up, single fin (its clock gate limits it anyway)
-Np1b n1 B VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up
-Np2 X CK n1 VDD pmos_lvt l=20n nfin=2 $ clock gate, 2 fins: shared by both pull-ups
-Nn1a X A n1n VSS nmos_lvt l=20n nfin=2 $ NAND pull-down, 2 fins for the stack (cell 0 at 5.5 GHz)
-Nn1b n1n B VSS VSS nmos_lvt l=20n nfin=2 $ NAND pull-down
-Np3 Y CK VDD VDD pmos_lvt l=20n nfin=1 $ precharge of Y
-Nn2 Y X n2 VSS nmos_lvt l=20n nfin=2 $ evaluate, 2 fins: Y falls before QB dips
-Nn3 n2 CK VSS VSS nmos_lvt l=20n nfin=2 $ clocked foot
-Np4 QB Y VDD VDD pmos_lvt l=20n nfin=1 $ output pull-up
-Nn4 QB CK n3 VSS nmos_lvt l=20n nfin=1 $ clocked output pull-down
-Nn5 n3 Y VSS VSS nmos_lvt l=20n nfin=1 $ output pull-down
+Np1a n1 A VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND pull-up, single fin (its clock gate limits it anyway)
+Np1b n1 B VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND pull-up
+Np2 X CK n1 VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ clock gate, 2 fins: shared by both pull-ups
+Nn1a X A n1n VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ NAND pull-down, 2 fins for the stack (cell 0 at 5.5 GHz)
+Nn1b n1n B VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ NAND pull-down
+Np3 Y CK VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ precharge of Y
+Nn2 Y X n2 VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ evaluate, 2 fins: Y falls before QB dips
+Nn3 n2 CK VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ clocked foot
+Np4 QB Y VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ output pull-up
+Nn4 QB CK n3 VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ clocked output pull-down
+Nn5 n3 Y VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ output pull-down
 CX X VSS {0.15f*cscale*wire}
 CY Y VSS {0.15f*cscale*wire}
 .ends divider_d2
 
 .subckt divider_d2r VDD VSS CK A B RB QB
-Np1a n1 A VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up, single fin
-Np1b n1 B VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up
-Np2 X CK n1 VDD pmos_lvt l=20n nfin=1 $ clock gate
-Nn1a X A n1n VSS nmos_lvt l=20n nfin=1 $ NAND pull-down (cells 1..3 run at f/2 or slower)
-Nn1b n1n B VSS VSS nmos_lvt l=20n nfin=1 $ NAND pull-down
-Np3 Y CK VDD VDD pmos_lvt l=20n nfin=1 $ precharge of Y
-Nn2 Y X n2 VSS nmos_lvt l=20n nfin=2 $ evaluate, 2 fins: Y falls before QB dips
-Nn3 n2 CK VSS VSS nmos_lvt l=20n nfin=2 $ clocked foot
-Np4 QB Y VDD VDD pmos_lvt l=20n nfin=1 $ output pull-up
-Nn4 QB CK n3 VSS nmos_lvt l=20n nfin=1 $ clocked output pull-down
-Nn5 n3 Y VSS VSS nmos_lvt l=20n nfin=1 $ output pull-down
-Np5 QB RB VDD VDD pmos_lvt l=20n nfin=1 $ reset: holds QB high while the clock is stopped low
+Np1a n1 A VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND pull-up, single fin
+Np1b n1 B VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND pull-up
+Np2 X CK n1 VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ clock gate
+Nn1a X A n1n VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND pull-down (cells 1..3 run at f/2 or slower)
+Nn1b n1n B VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND pull-down
+Np3 Y CK VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ precharge of Y
+Nn2 Y X n2 VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ evaluate, 2 fins: Y falls before QB dips
+Nn3 n2 CK VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ clocked foot
+Np4 QB Y VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ output pull-up
+Nn4 QB CK n3 VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ clocked output pull-down
+Nn5 n3 Y VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ output pull-down
+Np5 QB RB VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ reset: holds QB high while the clock is stopped low
 CX X VSS {0.15f*cscale*wire}
 CY Y VSS {0.15f*cscale*wire}
 .ends divider_d2r
 
 * D = A & B & C (cell 0's A flop: C = RSTB, synchronous reset)
 .subckt divider_d3 VDD VSS CK A B C QB
-Np1a n1 A VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up, single fin
-Np1b n1 B VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up
-Np1c n1 C VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up
-Np2 X CK n1 VDD pmos_lvt l=20n nfin=2 $ clock gate, 2 fins: cell 0 at 5.5 GHz
-Nn1a X A n1n VSS nmos_lvt l=20n nfin=2 $ 3-stack pull-down, 2 fins each for cell 0's speed
-Nn1b n1n B n2n VSS nmos_lvt l=20n nfin=2 $ 3-stack pull-down
-Nn1c n2n C VSS VSS nmos_lvt l=20n nfin=2 $ 3-stack pull-down (reset input, static)
-Np3 Y CK VDD VDD pmos_lvt l=20n nfin=1 $ precharge of Y
-Nn2 Y X n2 VSS nmos_lvt l=20n nfin=2 $ evaluate, 2 fins: Y falls before QB dips
-Nn3 n2 CK VSS VSS nmos_lvt l=20n nfin=2 $ clocked foot
-Np4 QB Y VDD VDD pmos_lvt l=20n nfin=1 $ output pull-up
-Nn4 QB CK n3 VSS nmos_lvt l=20n nfin=1 $ clocked output pull-down
-Nn5 n3 Y VSS VSS nmos_lvt l=20n nfin=1 $ output pull-down
+Np1a n1 A VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND pull-up, single fin
+Np1b n1 B VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND pull-up
+Np1c n1 C VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND pull-up
+Np2 X CK n1 VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ clock gate, 2 fins: cell 0 at 5.5 GHz
+Nn1a X A n1n VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ 3-stack pull-down, 2 fins each for cell 0's speed
+Nn1b n1n B n2n VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ 3-stack pull-down
+Nn1c n2n C VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ 3-stack pull-down (reset input, static)
+Np3 Y CK VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ precharge of Y
+Nn2 Y X n2 VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ evaluate, 2 fins: Y falls before QB dips
+Nn3 n2 CK VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ clocked foot
+Np4 QB Y VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ output pull-up
+Nn4 QB CK n3 VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ clocked output pull-down
+Nn5 n3 Y VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ output pull-down
 CX X VSS {0.15f*cscale*wire}
 CY Y VSS {0.15f*cscale*wire}
 .ends divider_d3
 
 .subckt divider_d3r VDD VSS CK A B C RB QB
-Np1a n1 A VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up, single fin
-Np1b n1 B VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up
-Np1c n1 C VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up
-Np2 X CK n1 VDD pmos_lvt l=20n nfin=1 $ clock gate
-Nn1a X A n1n VSS nmos_lvt l=20n nfin=1 $ 3-stack pull-down, single fins (cell 3 runs at f/8 or slower)
-Nn1b n1n B n2n VSS nmos_lvt l=20n nfin=1 $ 3-stack pull-down
-Nn1c n2n C VSS VSS nmos_lvt l=20n nfin=1 $ 3-stack pull-down
-Np3 Y CK VDD VDD pmos_lvt l=20n nfin=1 $ precharge of Y
-Nn2 Y X n2 VSS nmos_lvt l=20n nfin=2 $ evaluate, 2 fins: Y falls before QB dips
-Nn3 n2 CK VSS VSS nmos_lvt l=20n nfin=2 $ clocked foot
-Np4 QB Y VDD VDD pmos_lvt l=20n nfin=1 $ output pull-up
-Nn4 QB CK n3 VSS nmos_lvt l=20n nfin=1 $ clocked output pull-down
-Nn5 n3 Y VSS VSS nmos_lvt l=20n nfin=1 $ output pull-down
-Np5 QB RB VDD VDD pmos_lvt l=20n nfin=1 $ reset: holds QB high while the clock is stopped low
+Np1a n1 A VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND pull-up, single fin
+Np1b n1 B VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND pull-up
+Np1c n1 C VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND pull-up
+Np2 X CK n1 VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ clock gate
+Nn1a X A n1n VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ 3-stack pull-down, single fins (cell 3 runs at f/8 or slower)
+Nn1b n1n B n2n VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ 3-stack pull-down
+Nn1c n2n C VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ 3-stack pull-down
+Np3 Y CK VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ precharge of Y
+Nn2 Y X n2 VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ evaluate, 2 fins: Y falls before QB dips
+Nn3 n2 CK VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ clocked foot
+Np4 QB Y VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ output pull-up
+Nn4 QB CK n3 VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ clocked output pull-down
+Nn5 n3 Y VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ output pull-down
+Np5 QB RB VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ reset: holds QB high while the clock is stopped low
 CX X VSS {0.15f*cscale*wire}
 CY Y VSS {0.15f*cscale*wire}
 .ends divider_d3r
 
 .subckt divider_d4r VDD VSS CK A B C D RB QB
-Np1a n1 A VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up, single fin
-Np1b n1 B VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up
-Np1c n1 C VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up
-Np1d n1 D VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up
-Np2 X CK n1 VDD pmos_lvt l=20n nfin=1 $ clock gate
-Nn1a X A n1n VSS nmos_lvt l=20n nfin=1 $ 4-stack pull-down, single fins (cell 2 runs at f/4 or slower)
-Nn1b n1n B n2n VSS nmos_lvt l=20n nfin=1 $ 4-stack pull-down
-Nn1c n2n C n3n VSS nmos_lvt l=20n nfin=1 $ 4-stack pull-down
-Nn1d n3n D VSS VSS nmos_lvt l=20n nfin=1 $ 4-stack pull-down
-Np3 Y CK VDD VDD pmos_lvt l=20n nfin=1 $ precharge of Y
-Nn2 Y X n2 VSS nmos_lvt l=20n nfin=2 $ evaluate, 2 fins: Y falls before QB dips
-Nn3 n2 CK VSS VSS nmos_lvt l=20n nfin=2 $ clocked foot
-Np4 QB Y VDD VDD pmos_lvt l=20n nfin=1 $ output pull-up
-Nn4 QB CK n3 VSS nmos_lvt l=20n nfin=1 $ clocked output pull-down
-Nn5 n3 Y VSS VSS nmos_lvt l=20n nfin=1 $ output pull-down
-Np5 QB RB VDD VDD pmos_lvt l=20n nfin=1 $ reset: holds QB high while the clock is stopped low
+Np1a n1 A VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND pull-up, single fin
+Np1b n1 B VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND pull-up
+Np1c n1 C VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND pull-up
+Np1d n1 D VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND pull-up
+Np2 X CK n1 VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ clock gate
+Nn1a X A n1n VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ 4-stack pull-down, single fins (cell 2 runs at f/4 or slower)
+Nn1b n1n B n2n VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ 4-stack pull-down
+Nn1c n2n C n3n VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ 4-stack pull-down
+Nn1d n3n D VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ 4-stack pull-down
+Np3 Y CK VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ precharge of Y
+Nn2 Y X n2 VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ evaluate, 2 fins: Y falls before QB dips
+Nn3 n2 CK VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ clocked foot
+Np4 QB Y VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ output pull-up
+Nn4 QB CK n3 VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ clocked output pull-down
+Nn5 n3 Y VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ output pull-down
+Np5 QB RB VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ reset: holds QB high while the clock is stopped low
 CX X VSS {0.15f*cscale*wire}
 CY Y VSS {0.15f*cscale*wire}
 .ends divider_d4r
@@ -157,25 +157,25 @@ CY Y VSS {0.15f*cscale*wire}
 * ---- the divider
 .subckt divider VDD VSS IN M0 M1 M2 M3 M4 CNT RST DIV DIV4 DIVR DIVRB
 * standard input stage (contract): the same inverter as the DCO's dummies
-Nin_n CK0 IN VSS VSS nmos_lvt l=20n nfin=2 $ standard input stage, nfin 2 (contract)
-Nin_p CK0 IN VDD VDD pmos_lvt l=20n nfin=2 $ standard input stage, nfin 2 (contract)
+Nin_n CK0 IN VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ standard input stage, nfin 2 (contract)
+Nin_p CK0 IN VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ standard input stage, nfin 2 (contract)
 CCK0 CK0 VSS {0.15f*cscale*wire}
 
 * control: CNTB = !CNT, M4B = !M4, RSTB = !RST; NPk = !(Mk & !CNT)
-Nic_n CNTB CNT VSS VSS nmos_lvt l=20n nfin=1 $ static control, single fin
-Nic_p CNTB CNT VDD VDD pmos_lvt l=20n nfin=1 $ static control, single fin
-Nim_n M4B M4 VSS VSS nmos_lvt l=20n nfin=1 $ static control, single fin
-Nim_p M4B M4 VDD VDD pmos_lvt l=20n nfin=1 $ static control, single fin
-Nir_n RSTB RST VSS VSS nmos_lvt l=20n nfin=1 $ reset fans out to eleven 1-fin gates: a slow edge is fine
-Nir_p RSTB RST VDD VDD pmos_lvt l=20n nfin=1 $ static
-Nnp0a NP0 M0 VDD VDD pmos_lvt l=20n nfin=1 $ NAND(M0, CNTB), static
-Nnp0b NP0 CNTB VDD VDD pmos_lvt l=20n nfin=1 $ static
-Nnp0c NP0 M0 s0 VSS nmos_lvt l=20n nfin=1 $ static
-Nnp0d s0 CNTB VSS VSS nmos_lvt l=20n nfin=1 $ static
-Nnp1a NP1 M1 VDD VDD pmos_lvt l=20n nfin=1 $ NAND(M1, CNTB), static
-Nnp1b NP1 CNTB VDD VDD pmos_lvt l=20n nfin=1 $ static
-Nnp1c NP1 M1 s1 VSS nmos_lvt l=20n nfin=1 $ static
-Nnp1d s1 CNTB VSS VSS nmos_lvt l=20n nfin=1 $ static
+Nic_n CNTB CNT VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ static control, single fin
+Nic_p CNTB CNT VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ static control, single fin
+Nim_n M4B M4 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ static control, single fin
+Nim_p M4B M4 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ static control, single fin
+Nir_n RSTB RST VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ reset fans out to eleven 1-fin gates: a slow edge is fine
+Nir_p RSTB RST VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ static
+Nnp0a NP0 M0 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND(M0, CNTB), static
+Nnp0b NP0 CNTB VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ static
+Nnp0c NP0 M0 s0 VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ static
+Nnp0d s0 CNTB VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ static
+Nnp1a NP1 M1 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND(M1, CNTB), static
+Nnp1b NP1 CNTB VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ static
+Nnp1c NP1 M1 s1 VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ static
+Nnp1d s1 CNTB VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ static
 CCNTB CNTB VSS {0.15f*cscale*wire}
 CM4B M4B VSS {0.15f*cscale*wire}
 CRSTB RSTB VSS {0.15f*cscale*wire}
@@ -185,12 +185,12 @@ CNP1 NP1 VSS {0.15f*cscale*wire}
 * cell 0 (clock CK0 = !IN): A0' = !A0 & !B0 & !RST ; B0' = A0 & MC0, MC0 = E1 & p0 = NOR(QBE1, NP0)
 XA0 VDD VSS CK0 QBA0 QBB0 RSTB QBA0 divider_d3
 XB0 VDD VSS CK0 A0 MC0 QBB0 divider_d2
-Na0n A0 QBA0 VSS VSS nmos_lvt l=20n nfin=2 $ A0 clocks cell 1 and R1 (13 fins of gate): 2 fins
-Na0p A0 QBA0 VDD VDD pmos_lvt l=20n nfin=2 $ A0 driver, 2 fins
-Nmc0a m0i QBE1 VDD VDD pmos_lvt l=20n nfin=1 $ NOR(QBE1, NP0): settles within a cell-1 cycle
-Nmc0b MC0 NP0 m0i VDD pmos_lvt l=20n nfin=1 $ NOR pull-up stack
-Nmc0c MC0 QBE1 VSS VSS nmos_lvt l=20n nfin=1 $ NOR pull-down
-Nmc0d MC0 NP0 VSS VSS nmos_lvt l=20n nfin=1 $ NOR pull-down
+Na0n A0 QBA0 VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ A0 clocks cell 1 and R1 (13 fins of gate): 2 fins
+Na0p A0 QBA0 VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ A0 driver, 2 fins
+Nmc0a m0i QBE1 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NOR(QBE1, NP0): settles within a cell-1 cycle
+Nmc0b MC0 NP0 m0i VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NOR pull-up stack
+Nmc0c MC0 QBE1 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NOR pull-down
+Nmc0d MC0 NP0 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NOR pull-down
 CQBA0 QBA0 VSS {0.15f*cscale*wire}
 CQBB0 QBB0 VSS {0.15f*cscale*wire}
 CA0 A0 VSS {0.15f*cscale*wire}
@@ -200,12 +200,12 @@ CMC0 MC0 VSS {0.15f*cscale*wire}
 XA1 VDD VSS A0 QBA1 QBB1 RSTB QBA1 divider_d2r
 XB1 VDD VSS A0 A1 MC1 RSTB QBB1 divider_d2r
 XE1 VDD VSS A0 A1 E2 RSTB QBE1 divider_d2r
-Na1n A1 QBA1 VSS VSS nmos_lvt l=20n nfin=1 $ A1 clocks cell 2 (f/4 or slower): single fin
-Na1p A1 QBA1 VDD VDD pmos_lvt l=20n nfin=1 $ A1 driver
-Nmc1a m1i QBE2 VDD VDD pmos_lvt l=20n nfin=1 $ NOR(QBE2, NP1)
-Nmc1b MC1 NP1 m1i VDD pmos_lvt l=20n nfin=1 $ NOR pull-up stack
-Nmc1c MC1 QBE2 VSS VSS nmos_lvt l=20n nfin=1 $ NOR pull-down
-Nmc1d MC1 NP1 VSS VSS nmos_lvt l=20n nfin=1 $ NOR pull-down
+Na1n A1 QBA1 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ A1 clocks cell 2 (f/4 or slower): single fin
+Na1p A1 QBA1 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ A1 driver
+Nmc1a m1i QBE2 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NOR(QBE2, NP1)
+Nmc1b MC1 NP1 m1i VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NOR pull-up stack
+Nmc1c MC1 QBE2 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NOR pull-down
+Nmc1d MC1 NP1 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NOR pull-down
 CQBA1 QBA1 VSS {0.15f*cscale*wire}
 CQBB1 QBB1 VSS {0.15f*cscale*wire}
 CQBE1 QBE1 VSS {0.15f*cscale*wire}
@@ -216,14 +216,14 @@ CMC1 MC1 VSS {0.15f*cscale*wire}
 XA2 VDD VSS A1 QBA2 QBB2 RSTB QBA2 divider_d2r
 XB2 VDD VSS A1 A2 M2 CNTB MOD2 RSTB QBB2 divider_d4r
 XE2 VDD VSS A1 A2 MOD2 RSTB QBE2 divider_d2r
-Na2n A2 QBA2 VSS VSS nmos_lvt l=20n nfin=1 $ A2 clocks cell 3: single fin
-Na2p A2 QBA2 VDD VDD pmos_lvt l=20n nfin=1 $ A2 driver
-Ne2n E2 QBE2 VSS VSS nmos_lvt l=20n nfin=1 $ E2 = modin of cell 1: single fin
-Ne2p E2 QBE2 VDD VDD pmos_lvt l=20n nfin=1 $ E2 driver
-Nmd2a MOD2 QBE3 VDD VDD pmos_lvt l=20n nfin=1 $ NAND(QBE3, M4): the extension gate
-Nmd2b MOD2 M4 VDD VDD pmos_lvt l=20n nfin=1 $ extension gate pull-up
-Nmd2c MOD2 QBE3 md2 VSS nmos_lvt l=20n nfin=1 $ extension gate pull-down
-Nmd2d md2 M4 VSS VSS nmos_lvt l=20n nfin=1 $ extension gate pull-down
+Na2n A2 QBA2 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ A2 clocks cell 3: single fin
+Na2p A2 QBA2 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ A2 driver
+Ne2n E2 QBE2 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ E2 = modin of cell 1: single fin
+Ne2p E2 QBE2 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ E2 driver
+Nmd2a MOD2 QBE3 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND(QBE3, M4): the extension gate
+Nmd2b MOD2 M4 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ extension gate pull-up
+Nmd2c MOD2 QBE3 md2 VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ extension gate pull-down
+Nmd2d md2 M4 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ extension gate pull-down
 CQBA2 QBA2 VSS {0.15f*cscale*wire}
 CQBB2 QBB2 VSS {0.15f*cscale*wire}
 CQBE2 QBE2 VSS {0.15f*cscale*wire}
@@ -235,37 +235,37 @@ CMOD2 MOD2 VSS {0.15f*cscale*wire}
 XA3 VDD VSS A2 QBA3 QBB3 RSTB QBA3 divider_d2r
 XB3 VDD VSS A2 A3 M3 CNTB RSTB QBB3 divider_d3r
 XE3 VDD VSS A2 A3 RSTB QBE3 divider_d1r
-Na3n A3 QBA3 VSS VSS nmos_lvt l=20n nfin=1 $ A3 for cell 3's own gates: single fin
-Na3p A3 QBA3 VDD VDD pmos_lvt l=20n nfin=1 $ A3 driver
+Na3n A3 QBA3 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ A3 for cell 3's own gates: single fin
+Na3p A3 QBA3 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ A3 driver
 CQBA3 QBA3 VSS {0.15f*cscale*wire}
 CQBB3 QBB3 VSS {0.15f*cscale*wire}
 CQBE3 QBE3 VSS {0.15f*cscale*wire}
 CA3 A3 VSS {0.15f*cscale*wire}
 
 * output select: DIV = M4 ? A3 : B2 = AOI22(M4, QBA3, M4B, QBB2)
-Ndv1 dv1 M4 VDD VDD pmos_lvt l=20n nfin=1 $ AOI22 pull-up, single fins: DIV is slow (f/12..f/18)
-Ndv2 dv1 QBA3 VDD VDD pmos_lvt l=20n nfin=1 $ AOI22 pull-up
-Ndv3 DIVI M4B dv1 VDD pmos_lvt l=20n nfin=1 $ AOI22 pull-up
-Ndv4 DIVI QBB2 dv1 VDD pmos_lvt l=20n nfin=1 $ AOI22 pull-up
-Ndv5 DIVI M4 dv2 VSS nmos_lvt l=20n nfin=1 $ AOI22 pull-down
-Ndv6 dv2 QBA3 VSS VSS nmos_lvt l=20n nfin=1 $ AOI22 pull-down
-Ndv7 DIVI M4B dv3 VSS nmos_lvt l=20n nfin=1 $ AOI22 pull-down
-Ndv8 dv3 QBB2 VSS VSS nmos_lvt l=20n nfin=1 $ AOI22 pull-down
+Ndv1 dv1 M4 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ AOI22 pull-up, single fins: DIV is slow (f/12..f/18)
+Ndv2 dv1 QBA3 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ AOI22 pull-up
+Ndv3 DIVI M4B dv1 VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ AOI22 pull-up
+Ndv4 DIVI QBB2 dv1 VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ AOI22 pull-up
+Ndv5 DIVI M4 dv2 VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ AOI22 pull-down
+Ndv6 dv2 QBA3 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ AOI22 pull-down
+Ndv7 DIVI M4B dv3 VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ AOI22 pull-down
+Ndv8 dv3 QBB2 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ AOI22 pull-down
 CDIVI DIVI VSS {0.15f*cscale*wire}
 * DIV port for the logic's slip monitor: two inverters (1 fF of wire and the logic's input)
-Ndo1n divb DIVI VSS VSS nmos_lvt l=20n nfin=1 $ first buffer stage, single fin
-Ndo1p divb DIVI VDD VDD pmos_lvt l=20n nfin=1 $ first buffer stage
-Ndo2n DIV divb VSS VSS nmos_lvt l=20n nfin=1 $ drives 1 fF + the logic's input at f/16: single fin
-Ndo2p DIV divb VDD VDD pmos_lvt l=20n nfin=1 $ output stage
+Ndo1n divb DIVI VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ first buffer stage, single fin
+Ndo1p divb DIVI VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ first buffer stage
+Ndo2n DIV divb VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ drives 1 fF + the logic's input at f/16: single fin
+Ndo2p DIV divb VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ output stage
 Cdivb divb VSS {0.15f*cscale*wire}
 
 * DIV4 = A1 & CNT for the logic's counter (quiet in normal mode)
-Nd4a d4b A1 VDD VDD pmos_lvt l=20n nfin=1 $ NAND(A1, CNT)
-Nd4b d4b CNT VDD VDD pmos_lvt l=20n nfin=1 $ NAND pull-up
-Nd4c d4b A1 d4s VSS nmos_lvt l=20n nfin=1 $ NAND pull-down
-Nd4d d4s CNT VSS VSS nmos_lvt l=20n nfin=1 $ NAND pull-down
-Nd4n DIV4 d4b VSS VSS nmos_lvt l=20n nfin=2 $ drives 1 fF + the logic's input at up to 1.4 GHz: 2 fins
-Nd4p DIV4 d4b VDD VDD pmos_lvt l=20n nfin=2 $ output stage, 2 fins
+Nd4a d4b A1 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND(A1, CNT)
+Nd4b d4b CNT VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND pull-up
+Nd4c d4b A1 d4s VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND pull-down
+Nd4d d4s CNT VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND pull-down
+Nd4n DIV4 d4b VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ drives 1 fF + the logic's input at up to 1.4 GHz: 2 fins
+Nd4p DIV4 d4b VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ output stage, 2 fins
 Cd4b d4b VSS {0.15f*cscale*wire}
 
 * retimer: R1 on A0 falling (one input period after A0 rises, which launched DIV through up to three cells),
@@ -273,29 +273,29 @@ Cd4b d4b VSS {0.15f*cscale*wire}
 * period later sits mid-way in R1's data eye
 * R1's clock is held low in reset. As a plain !A0 it stayed high, and a 1 held in R1 fought its reset
 * PMOS, so a spurious DIVR edge followed the release.
-Na0bn A0B A0 VSS VSS nmos_lvt l=20n nfin=1 $ R1's clock = NOR(A0, RST) (5 fins of gate): single fin
-Na0bn2 A0B RST VSS VSS nmos_lvt l=20n nfin=1 $ reset holds R1's clock low
-Na0bp a0p RST VDD VDD pmos_lvt l=20n nfin=2 $ series pull-up, 2 fins to keep R1's clock edge
-Na0bp2 A0B A0 a0p VDD pmos_lvt l=20n nfin=2 $ series pull-up
+Na0bn A0B A0 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ R1's clock = NOR(A0, RST) (5 fins of gate): single fin
+Na0bn2 A0B RST VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ reset holds R1's clock low
+Na0bp a0p RST VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ series pull-up, 2 fins to keep R1's clock edge
+Na0bp2 A0B A0 a0p VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ series pull-up
 XR1 VDD VSS A0B DIVI RSTB QBR1 divider_d1r
 CA0B A0B VSS {0.15f*cscale*wire}
 Ca0p a0p VSS {0.15f*cscale*wire}
-Nck0bn CK0B CK0 VSS VSS nmos_lvt l=20n nfin=1 $ R2's clock (5 fins of gate): single fin
-Nck0bp CK0B CK0 VDD VDD pmos_lvt l=20n nfin=1 $ R2's clock inverter
+Nck0bn CK0B CK0 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ R2's clock (5 fins of gate): single fin
+Nck0bp CK0B CK0 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ R2's clock inverter
 XR2 VDD VSS CK0B QBR1 QBR2 divider_d1
 CCK0B CK0B VSS {0.15f*cscale*wire}
 CQBR1 QBR1 VSS {0.15f*cscale*wire}
 CQBR2 QBR2 VSS {0.15f*cscale*wire}
 * outputs: QBR2 = DIV retimed (true). DIVR through two inverters; DIVRB through an always-on transmission
 * gate (matching the first inverter's delay) and one inverter, so the two outputs cross together.
-Nor1n r1 QBR2 VSS VSS nmos_lvt l=20n nfin=1 $ first DIVR stage, single fin
-Nor1p r1 QBR2 VDD VDD pmos_lvt l=20n nfin=1 $ first DIVR stage
-Nor2n DIVR r1 VSS VSS nmos_lvt l=20n nfin=2 $ drives the BBPD input (about 0.3 fF) + 1 fF wire: 2 fins
-Nor2p DIVR r1 VDD VDD pmos_lvt l=20n nfin=2 $ DIVR output stage, 2 fins
-Notgn r2 VDD QBR2 VSS nmos_lvt l=20n nfin=1 $ always-on transmission gate: delay match for DIVRB
-Notgp r2 VSS QBR2 VDD pmos_lvt l=20n nfin=1 $ always-on transmission gate
-Nor3n DIVRB r2 VSS VSS nmos_lvt l=20n nfin=2 $ DIVRB output stage, as DIVR's
-Nor3p DIVRB r2 VDD VDD pmos_lvt l=20n nfin=2 $ DIVRB output stage, 2 fins
+Nor1n r1 QBR2 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ first DIVR stage, single fin
+Nor1p r1 QBR2 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ first DIVR stage
+Nor2n DIVR r1 VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ drives the BBPD input (about 0.3 fF) + 1 fF wire: 2 fins
+Nor2p DIVR r1 VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ DIVR output stage, 2 fins
+Notgn r2 VDD QBR2 VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ always-on transmission gate: delay match for DIVRB
+Notgp r2 VSS QBR2 VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ always-on transmission gate
+Nor3n DIVRB r2 VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ DIVRB output stage, as DIVR's
+Nor3p DIVRB r2 VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ DIVRB output stage, 2 fins
 Cr1 r1 VSS {0.15f*cscale*wire}
 Cr2 r2 VSS {0.15f*cscale*wire}
 .ends divider

@@ -3,13 +3,13 @@
 
 * logic inputs and the bbpd's input pair
 .subckt divbench_logic VDD VSS A
-Nn y A VSS VSS nmos_lvt l=20n nfin=1
-Np y A VDD VDD pmos_lvt l=20n nfin=1
+Nn y A VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+Np y A VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
 Cy y VSS {0.15f*cscale*wire}
 .ends divbench_logic
 .subckt divbench_pair VDD VSS A
-Nn y A VSS VSS nmos_lvt l=20n nfin=4
-Np y A VDD VDD pmos_lvt l=20n nfin=4
+Nn y A VSS VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
+Np y A VDD VDD pmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
 Cy y VSS {0.15f*cscale*wire}
 .ends divbench_pair
 

@@ -27,10 +27,10 @@ CBUP up 0 {2f*cscale}
 CBUPB upb 0 {2f*cscale}
 CWUP up 0 {1f*cscale*wire}
 CWUPB upb 0 {1f*cscale*wire}
-NLP1 lup up vddl vddl pmos_lvt l=20n nfin=2
-NLN1 lup up 0 0 nmos_lvt l=20n nfin=2
-NLP2 lupb upb vddl vddl pmos_lvt l=20n nfin=2
-NLN2 lupb upb 0 0 nmos_lvt l=20n nfin=2
+NLP1 lup up vddl vddl pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+NLN1 lup up 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+NLP2 lupb upb vddl vddl pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+NLN2 lupb upb 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
 
 .option method=trap
 .control

@@ -3,16 +3,16 @@
 .include "@NETLIST@"
 
 .subckt noise_lbuf VDD VSS A Y
-Nn1 YB A VSS VSS nmos_lvt l=20n nfin=1 $ as the loop top's logic-input buffer
-Np1 YB A VDD VDD pmos_lvt l=20n nfin=1
-Nn2 Y YB VSS VSS nmos_lvt l=20n nfin=2
-Np2 Y YB VDD VDD pmos_lvt l=20n nfin=2
+Nn1 YB A VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ as the loop top's logic-input buffer
+Np1 YB A VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+Nn2 Y YB VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Np2 Y YB VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
 Cyb YB VSS {0.15f*cscale*wire}
 .ends noise_lbuf
 
 .subckt noise_gate VDD VSS A
-Nn Y A VSS VSS nmos_lvt l=20n nfin=1 $ the logic's input gate
-Np Y A VDD VDD pmos_lvt l=20n nfin=1
+Nn Y A VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ the logic's input gate
+Np Y A VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
 Cy Y VSS {0.15f*cscale*wire}
 .ends noise_gate
 
@@ -37,12 +37,12 @@ Cw6 p6 0 {1f*cscale*wire}
 Cw7 p7 0 {1f*cscale*wire}
 Xoba vdd 0 p0 0 0 0 0 vdd ck0 obuf
 Cs0 ck0 0 {21f*cscale*wire} $ spine and wire
-Nl2n o2 p2 0 0 nmos_lvt l=20n nfin=2 $ input stages of the other three buffers
-Nl2p o2 p2 vdd vdd pmos_lvt l=20n nfin=2
-Nl4n o4 p4 0 0 nmos_lvt l=20n nfin=2
-Nl4p o4 p4 vdd vdd pmos_lvt l=20n nfin=2
-Nl6n o6 p6 0 0 nmos_lvt l=20n nfin=2
-Nl6p o6 p6 vdd vdd pmos_lvt l=20n nfin=2
+Nl2n o2 p2 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ input stages of the other three buffers
+Nl2p o2 p2 vdd vdd pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Nl4n o4 p4 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Nl4p o4 p4 vdd vdd pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Nl6n o6 p6 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Nl6p o6 p6 vdd vdd pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
 Cwo2 o2 0 {1f*cscale*wire}
 Cwo4 o4 0 {1f*cscale*wire}
 Cwo6 o6 0 {1f*cscale*wire}

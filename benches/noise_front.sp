@@ -3,8 +3,8 @@
 .include "@NETLIST@"
 
 .subckt noise_gate VDD VSS A
-Nn Y A VSS VSS nmos_lvt l=20n nfin=1 $ the logic's input gate
-Np Y A VDD VDD pmos_lvt l=20n nfin=1
+Nn Y A VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ the logic's input gate
+Np Y A VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
 Cy Y VSS {0.15f*cscale*wire}
 .ends noise_gate
 

@@ -3,16 +3,16 @@
 .include "@NETLIST@"
 
 .subckt noise_lbuf VDD VSS A Y
-Nn1 YB A VSS VSS nmos_lvt l=20n nfin=1 $ as the loop top's logic-input buffer
-Np1 YB A VDD VDD pmos_lvt l=20n nfin=1
-Nn2 Y YB VSS VSS nmos_lvt l=20n nfin=2
-Np2 Y YB VDD VDD pmos_lvt l=20n nfin=2
+Nn1 YB A VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ as the loop top's logic-input buffer
+Np1 YB A VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+Nn2 Y YB VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Np2 Y YB VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
 Cyb YB VSS {0.15f*cscale*wire}
 .ends noise_lbuf
 
 .subckt noise_gate VDD VSS A
-Nn Y A VSS VSS nmos_lvt l=20n nfin=1 $ the logic's input gate
-Np Y A VDD VDD pmos_lvt l=20n nfin=1
+Nn Y A VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ the logic's input gate
+Np Y A VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
 Cy Y VSS {0.15f*cscale*wire}
 .ends noise_gate
 
@@ -44,8 +44,8 @@ Cs0 ck0 0 {21f*cscale*wire} $ spine and wire
 Cs1 ck90 0 {21f*cscale*wire}
 Cs2 ck180 0 {21f*cscale*wire}
 Cs3 ck270 0 {21f*cscale*wire}
-Ndivn dck p1 0 0 nmos_lvt l=20n nfin=2 $ divider's input stage
-Ndivp dck p1 vdd vdd pmos_lvt l=20n nfin=2
+Ndivn dck p1 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ divider's input stage
+Ndivp dck p1 vdd vdd pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
 Cdck dck 0 {1f*cscale*wire}
 
 @STIMULUS@

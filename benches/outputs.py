@@ -49,10 +49,10 @@ def buffered(name, levels, vdd, supply="vddb"):
     """A control through two inverters of ours, as the logic drives it."""
     return "\n".join([
         f"V{name} {name}_s 0 {dv.held_pwl(levels, vdd)}",
-        f"N{name}_p1 {name}_m {name}_s {supply} {supply} pmos_lvt l=20n nfin=1",
-        f"N{name}_n1 {name}_m {name}_s 0 0 nmos_lvt l=20n nfin=1",
-        f"N{name}_p2 {name} {name}_m {supply} {supply} pmos_lvt l=20n nfin=1",
-        f"N{name}_n2 {name} {name}_m 0 0 nmos_lvt l=20n nfin=1",
+        f"N{name}_p1 {name}_m {name}_s {supply} {supply} pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n",
+        f"N{name}_n1 {name}_m {name}_s 0 0 nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n",
+        f"N{name}_p2 {name} {name}_m {supply} {supply} pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n",
+        f"N{name}_n2 {name} {name}_m 0 0 nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n",
         f"Cw{name} {name}_m 0 {{0.15f*cscale*wire}}",
     ])
 

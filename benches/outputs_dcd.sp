@@ -13,8 +13,8 @@ VDDB vddb 0 {vdd}
 
 XDCD vddc 0 ck0 ck90 ck180 ck270 sel0 sel1 chop clk out dcd
 CWO out 0 {1f*cscale*wire}
-NLP lo out vddb vddb pmos_lvt l=20n nfin=2
-NLN lo out 0 0 nmos_lvt l=20n nfin=2
+NLP lo out vddb vddb pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+NLN lo out 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
 
 * the filters start at their means, so the first decision needs no cold settling
 .ic v(xdcd.f1)=@VSTART@ v(xdcd.inp)=@VSTART@ v(xdcd.g1)=@VHALF@ v(xdcd.inn)=@VHALF@

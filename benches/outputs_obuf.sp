@@ -17,8 +17,8 @@ Cwp4 p4 0 {1f*cscale*wire}
 Cwp5 p5 0 {1f*cscale*wire}
 Cwp6 p6 0 {1f*cscale*wire}
 Cwp7 p7 0 {1f*cscale*wire}
-Ndn d1 p1 0 0 nmos_lvt l=20n nfin=2
-Ndp d1 p1 vbench vbench pmos_lvt l=20n nfin=2
+Ndn d1 p1 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Ndp d1 p1 vbench vbench pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
 Cwd1 d1 0 {0.15f*cscale*wire}
 
 * buffers into the spine

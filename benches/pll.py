@@ -88,10 +88,10 @@ def dco_deck(segs, vdd, t_end, name, divider, step=DCO_STEP):
     waves, supply = dco.pin_waves(segs, vdd)
     lines = [spice.deck_head(f"dco held codes, {name}").rstrip(),
              ".subckt pll_drive A Y VDD VSS",
-             "Nn1 m A VSS VSS nmos_lvt l=20n nfin=2",
-             "Np1 m A VDD VDD pmos_lvt l=20n nfin=2",
-             "Nn2 Y m VSS VSS nmos_lvt l=20n nfin=4",
-             "Np2 Y m VDD VDD pmos_lvt l=20n nfin=4",
+             "Nn1 m A VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n",
+             "Np1 m A VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n",
+             "Nn2 Y m VSS VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n",
+             "Np2 Y m VDD VDD pmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n",
              "Cm m VSS {0.15f*cscale*wire}",
              ".ends pll_drive",
              "Vvdd vdd 0 {vdd}",
@@ -105,7 +105,7 @@ def dco_deck(segs, vdd, t_end, name, divider, step=DCO_STEP):
     lines.append("Xdco vddd 0 " + " ".join(dco.PINS) + " P0 P1 P2 P3 P4 P5 P6 P7 dco")
     lines += [f"Cwp{k} P{k} 0 {{1f*cscale*wire}}" for k in range(8)]
     for k in (0, 2, 4, 6):
-        lines += [f"Nl{k}n o{k} P{k} 0 0 nmos_lvt l=20n nfin=2", f"Nl{k}p o{k} P{k} vdd vdd pmos_lvt l=20n nfin=2",
+        lines += [f"Nl{k}n o{k} P{k} 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n", f"Nl{k}p o{k} P{k} vdd vdd pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n",
                   f"Cwo{k} o{k} 0 {{1f*cscale*wire}}"]
     saved = [f"v({n})" for n in dco.READ] + ["i(Vdco)"]
     if divider:
@@ -113,16 +113,16 @@ def dco_deck(segs, vdd, t_end, name, divider, step=DCO_STEP):
         lines += [f"Vrst srst 0 pwl(0 {vdd:.4g} 1n {vdd:.4g} 1.02n 0)",
                   "Xdrvrst srst RST vdd 0 pll_drive",
                   "Xdiv vdd 0 P1 M0 M1 M2 M3 M4 0 RST DIV DIV4 DIVR DIVRB divider",
-                  "Nbn di DIVRB 0 0 nmos_lvt l=20n nfin=1 $ the bbpd's input inverters",
-                  "Nbp di DIVRB vdd vdd pmos_lvt l=20n nfin=4",
-                  "Nbn2 dbi DIVR 0 0 nmos_lvt l=20n nfin=1",
-                  "Nbp2 dbi DIVR vdd vdd pmos_lvt l=20n nfin=4",
-                  "Nln ld DIV 0 0 nmos_lvt l=20n nfin=1 $ logic input",
-                  "Nlp ld DIV vdd vdd pmos_lvt l=20n nfin=1"]
+                  "Nbn di DIVRB 0 0 nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ the bbpd's input inverters",
+                  "Nbp di DIVRB vdd vdd pmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n",
+                  "Nbn2 dbi DIVR 0 0 nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n",
+                  "Nbp2 dbi DIVR vdd vdd pmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n",
+                  "Nln ld DIV 0 0 nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ logic input",
+                  "Nlp ld DIV vdd vdd pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n"]
         lines += [f"Cw{n} {n} 0 {{1f*cscale*wire}}" for n in ("DIV", "DIV4", "DIVR", "DIVRB", "RST")]
         saved += ["v(P1)", "v(DIV)", "v(DIVR)", "v(UP)"]
     else:
-        lines += ["Nl1n o1 P1 0 0 nmos_lvt l=20n nfin=2", "Nl1p o1 P1 vdd vdd pmos_lvt l=20n nfin=2",
+        lines += ["Nl1n o1 P1 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n", "Nl1p o1 P1 vdd vdd pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n",
                   "Cwo1 o1 0 {1f*cscale*wire}"]
     lines += [f".ic v(P0)=0 v(P4)={vdd:.4g}",
               f".option {OPTIONS}",
@@ -151,10 +151,10 @@ def detector_drive(segs, vdd):
             f"Vdb sdb 0 {model.pwl(db)}", "Xdrvdb sdb DB vdd 0 pll_drive",
             "Xrx vdd 0 REFIN CK refrx",
             "Xpd vdd 0 CK D DB UP UPB bbpd",
-            "Nlcn lck CK 0 0 nmos_lvt l=20n nfin=1 $ logic clock input",
-            "Nlcp lck CK vdd vdd pmos_lvt l=20n nfin=1",
-            "Nlun lu UP 0 0 nmos_lvt l=20n nfin=1 $ logic input",
-            "Nlup lu UP vdd vdd pmos_lvt l=20n nfin=1"] + [f"Cw{n} {n} 0 {{1f*cscale*wire}}" for n in ("REFIN", "CK", "D", "DB")]
+            "Nlcn lck CK 0 0 nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ logic clock input",
+            "Nlcp lck CK vdd vdd pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n",
+            "Nlun lu UP 0 0 nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ logic input",
+            "Nlup lu UP vdd vdd pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n"] + [f"Cw{n} {n} 0 {{1f*cscale*wire}}" for n in ("REFIN", "CK", "D", "DB")]
 
 
 def hold_codes(folder, plan, name, divider=False):
@@ -283,12 +283,12 @@ def frontend_deck(vdd, divr_edge, offsets, t_end):
              f"Vd d 0 {model.pwl(d)}", f"Vdb db 0 {model.pwl(db)}",
              "Xrx vdd 0 in ck refrx",
              "Xpd vdd 0 ck d db up upb bbpd",
-             "Nlcn lck ck 0 0 nmos_lvt l=20n nfin=1 $ logic clock input",
-             "Nlcp lck ck vdd vdd pmos_lvt l=20n nfin=1",
-             "Nupl 0 up 0 0 nmos_lvt l=20n nfin=16 $ the DCO's bank gates",
-             "Nupbl 0 upb 0 0 nmos_lvt l=20n nfin=16",
-             "Nlun lu up 0 0 nmos_lvt l=20n nfin=1 $ logic input",
-             "Nlup lu up vdd vdd pmos_lvt l=20n nfin=1"]
+             "Nlcn lck ck 0 0 nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ logic clock input",
+             "Nlcp lck ck vdd vdd pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n",
+             "Nupl 0 up 0 0 nmos_lvt l=20n nfin=16 asej=7344a adej=7344a psej=976n pdej=976n $ the DCO's bank gates",
+             "Nupbl 0 upb 0 0 nmos_lvt l=20n nfin=16 asej=7344a adej=7344a psej=976n pdej=976n",
+             "Nlun lu up 0 0 nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ logic input",
+             "Nlup lu up vdd vdd pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n"]
     for node in ("in", "ck", "d", "db", "up", "upb"):
         lines.append(f"Cw{node} {node} 0 {{1f*cscale*wire}}")
     lines += [f".option {OPTIONS}",
@@ -639,7 +639,7 @@ def logic_drive(folder, vdd):
     each way) at the corner, from the saturation currents of its devices at full gate and drain drive."""
     deck = [spice.deck_head("logic output stage").rstrip(),
             "Vg g 0 {vdd}", "Vdn dn 0 {vdd}", "Vdp dp 0 0", "Vs vs 0 {vdd}",
-            "Nn dn g 0 0 nmos_lvt l=20n nfin=6", "Np dp 0 vs vs pmos_lvt l=20n nfin=6",
+            "Nn dn g 0 0 nmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n", "Np dp 0 vs vs pmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n",
             ".control", "op", "let idn = abs(i(Vdn))", "let idp = abs(i(Vdp))", "print idn idp",
             f"echo {spice.DONE_MARK}", ".endc", ".end"]
     found = spice.measures(spice.run("\n".join(deck) + "\n", folder, "drive"))

@@ -154,10 +154,10 @@ def deck(segs, vdd, tstop, data_file, title="dco held codes", readers="stage", w
     lines = [spice.deck_head(title).rstrip()]
     lines += [
         ".subckt dcob_buf A Y VDD VSS",
-        "Nn1 m A VSS VSS nmos_lvt l=20n nfin=2",
-        "Np1 m A VDD VDD pmos_lvt l=20n nfin=2",
-        "Nn2 Y m VSS VSS nmos_lvt l=20n nfin=4",
-        "Np2 Y m VDD VDD pmos_lvt l=20n nfin=4",
+        "Nn1 m A VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n",
+        "Np1 m A VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n",
+        "Nn2 Y m VSS VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n",
+        "Np2 Y m VDD VDD pmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n",
         "Cm m VSS {0.15f*cscale*wire}",
         ".ends dcob_buf",
         "Vvdd vdd 0 {vdd}",
@@ -172,7 +172,7 @@ def deck(segs, vdd, tstop, data_file, title="dco held codes", readers="stage", w
         lines.append(f"Cwp{k} P{k} 0 {{1f*cscale*wire}}")
     stages = (0, 1, 2, 4, 6) if readers == "stage" else (1,)
     for k in stages:
-        lines += [f"Nl{k}n o{k} P{k} 0 0 nmos_lvt l=20n nfin=2", f"Nl{k}p o{k} P{k} vdd vdd pmos_lvt l=20n nfin=2",
+        lines += [f"Nl{k}n o{k} P{k} 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n", f"Nl{k}p o{k} P{k} vdd vdd pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n",
                   f"Cwo{k} o{k} 0 {{1f*cscale*wire}}"]
     if readers == "obuf":
         for k, out in zip((0, 2, 4, 6), SPINE):

@@ -206,7 +206,7 @@ def held_run(folder, name, segments, vdd, write, step=STEP):
     lines.append("Xdco vdco 0 " + " ".join(p.lower() for p in dco.PINS) + " p0 p1 p2 p3 p4 p5 p6 p7 dco")
     lines += [f"Cwp{k} p{k} 0 {{1f*cscale*wire}}" for k in range(8)]
     for k in (0, 1, 2, 4, 6):
-        lines += [f"Nl{k}n o{k} p{k} 0 0 nmos_lvt l=20n nfin=2", f"Nl{k}p o{k} p{k} vbench vbench pmos_lvt l=20n nfin=2",
+        lines += [f"Nl{k}n o{k} p{k} 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n", f"Nl{k}p o{k} p{k} vbench vbench pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n",
                   f"Cwo{k} o{k} 0 {{0.15f*cscale*wire}}"]
     vectors = [f"v({node})" for node in write]
     lines += [f".ic v(p0)=0 v(p4)={vdd:.6g}", OPTIONS, ".control", "set wr_singlescale",
