@@ -100,6 +100,7 @@ def main():
         spice.emit("fmin_ghz", ends[0, 31, 127, 0] / 1e9)
         spice.emit("fmax_ghz", ends[3, 0, 0, 1] / 1e9)
         spice.emit("bench_minutes", (time.time() - start) / 60)
+        spice.report_cpu()
         return
 
     f0, f127, fast, high, low = tables(guesses(ends), folder)
@@ -154,6 +155,7 @@ def main():
         from azq import plot_dco
         plot_dco.plot(out, sys.argv[sys.argv.index("--plot") + 1])
     spice.emit("bench_minutes", (time.time() - start) / 60)
+    spice.report_cpu()
 
 
 if __name__ == "__main__":

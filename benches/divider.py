@@ -224,6 +224,7 @@ def main():
             spice.emit("first_div_cycles", m16[0]["first_div"])
             spice.emit("first_divr_cycles", m16[0]["first_divr"])
         spice.emit("minutes", (time.time() - start) / 60, "{:.2f}")
+        spice.report_cpu()
     except (spice.SimError, ValueError, KeyError) as error:
         spice.fail(str(error))
 

@@ -157,6 +157,7 @@ def main():
         spice.emit("bbpd_tres_ps", frontend.worst_at(at_pins[tests][resolved], np.array(settles)[resolved],
                                                      at=2e-12) * 1e12)
         spice.emit("minutes", (time.time() - start) / 60, "{:.2f}")
+        spice.report_cpu()
     except (spice.SimError, ValueError, KeyError) as error:
         spice.fail(str(error))
 

@@ -215,6 +215,7 @@ def main():
         spice.emit("dcd_ripple_mv", max(ripples) * 1e3)
         spice.emit("dcd_power_uw", -spice.measures(log_dcd)["idcd"] * vdd * 1e6)
         spice.emit("minutes", (time.time() - start) / 60, "{:.2f}")
+        spice.report_cpu()
     except (spice.SimError, ValueError, KeyError) as error:
         spice.fail(str(error))
 

@@ -997,6 +997,7 @@ def main():
             bench_loop_full(work, args.cycles)
     except (spice.SimError, model.ModelError, ValueError) as err:
         spice.fail(str(err))
+    spice.report_cpu()
 
 
 if __name__ == "__main__":

@@ -32,6 +32,11 @@ if [ -z "$un" ] || [ -z "$wr" ] || [ -z "$lk" ]; then
   exit 4
 fi
 awk -v s="$start" -v e="$(date +%s)" 'BEGIN { printf "minutes = %.2f\n", (e - s) / 60 }'
+# processor minutes of the shell and its children, from the shell's own times
+# (times runs in this shell: in a pipeline it would report a fresh subshell)
+times > "$log_dir/times.txt"
+awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, "m"); sub("s", "", part[2]); total += part[1] * 60 + part[2] } }
+             END { printf "cpu_minutes = %.2f\n", total / 60 }' "$log_dir/times.txt"
 echo "wrong_reset_values = $wr"
 echo "calibration_locked = $lk"
 echo "unknown_outputs = $un"

@@ -6,6 +6,7 @@ A bench command composes its deck from the corner's header and netlist that sign
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -102,7 +103,22 @@ def emit(name, value, fmt="{:.6g}"):
     print(f"{name} = {fmt.format(value)}", flush=True)
 
 
+def cpu_minutes():
+    """Processor minutes, user and system, of this process and of every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
+
+
+def report_cpu():
+    """The bench's own processor minutes, printed last as a figure (CI sums them)."""
+    emit("cpu_minutes", cpu_minutes(), "{:.2f}")
+
+
 def fail(message):
     """Print why a bench failed and exit non-zero."""
     print(f"bench failed: {message}", file=sys.stderr, flush=True)
+    report_cpu()
     sys.exit(1)
