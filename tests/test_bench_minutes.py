@@ -8,88 +8,82 @@ import bench_minutes
 START = 1_000_000.0
 
 
-def stamp(path, seconds):
-    os.utime(path, (START + seconds, START + seconds))
-
-
-def make_run(spec, bench, point, start, end, log="command.log"):
+def make_run(spec, bench, point, cpu, log="command.log"):
     folder = spec / bench / point
     folder.mkdir(parents=True)
     (folder / "cells.spice").write_text("* cells")
-    (folder / log).write_text("x = 1")
-    stamp(folder / "cells.spice", start)
-    stamp(folder / log, end)
-    stamp(folder, end)
+    text = f"fmin_ghz = 2.5\ncpu_minutes = {cpu}\n" if cpu is not None else "fmin_ghz = 2.5\n"
+    (folder / log).write_text(text)
     return folder
 
 
-def make_whole_run(root, faults=True, status="pass", seconds=None):
+def make_whole_run(root, faults=True, status="pass", wall_seconds=1200):
     root.mkdir(exist_ok=True)
     (root / ".signoff").write_text("")
-    make_run(root / "spec", "loop", "tt", 10, 10 + 600)
-    make_run(root / "spec", "dco", "ss", 20, 20 + 90, log="run.log")
+    make_run(root / "spec", "loop", "tt", 20.5)
+    make_run(root / "spec", "dco", "ss", 12.25, log="run.log")
+    make_run(root / "spec", "dco", "tt_wire_2", 0.75)
     if faults:
-        make_run(root / "faults" / "divider_slip" / "run" / "spec", "divider", "tt", 700, 700 + 120)
-        make_run(root / "faults" / "divider_slip" / "run" / "spec", "divider", "ff", 700, 700 + 180)
-        (root / "faults" / "divider_slip" / "patch.log").write_text("")
-        stamp(root / "faults" / "divider_slip" / "patch.log", 690)
-    check = {"status": status} | ({"seconds": seconds} if seconds is not None else {})
-    (root / "report.json").write_text(json.dumps({"checks": {"faults": check}}))
-    stamp(root / ".signoff", 0)
-    stamp(root / "report.json", 1200)
-    settle(root)
-
-
-def settle(root):
-    # a folder's time is that of its newest entry, as when its files were written
-    for folder in sorted((path for path in root.rglob("*") if path.is_dir()), key=lambda path: -len(path.parts)):
-        stamp(folder, max(entry.stat().st_mtime for entry in folder.iterdir()) - START)
-    stamp(root, 1200)
+        make_run(root / "faults" / "divider_slip" / "run" / "spec", "divider", "tt", 3.0)
+        make_run(root / "faults" / "divider_slip" / "run" / "spec", "divider", "ff", 4.5)
+    (root / "report.json").write_text(json.dumps({"checks": {"faults": {"status": status}}}))
+    os.utime(root / ".signoff", (START, START))
+    os.utime(root / "report.json", (START + wall_seconds, START + wall_seconds))
 
 
 def test_known_minutes(tmp_path):
     make_whole_run(tmp_path / "azorq")
     result = bench_minutes.summary(tmp_path / "azorq")
-    minutes = {(run.bench, run.point): run.minutes for run in result.runs}
-    assert minutes == pytest.approx({("loop", "tt"): 10.0, ("dco", "ss"): 1.5})
-    assert len(result.faults) == 1
-    assert result.faults[0].core_minutes == pytest.approx(5.0)
-    assert result.faults_wall == pytest.approx((880 - 690) / 60)
+    cpu = {(run.bench, run.point): run.cpu for run in result.runs}
+    assert cpu == pytest.approx({("loop", "tt"): 20.5, ("dco", "ss"): 12.25, ("dco", "tt_wire_2"): 0.75})
+    assert result.faults[0].cpu == pytest.approx(7.5)
+    assert result.spec_cpu == pytest.approx(33.5)
+    assert result.cpu == pytest.approx(41.0)
     assert result.wall == pytest.approx(20.0)
-    assert result.core_minutes == pytest.approx(16.5)
     assert result.finished
 
 
-def test_faults_minutes_from_the_report(tmp_path):
-    make_whole_run(tmp_path / "azorq", seconds=300.0)
-    assert bench_minutes.summary(tmp_path / "azorq").faults_wall == pytest.approx(5.0)
+def test_budget_lines_pick_the_wire_line():
+    assert bench_minutes.Run("dco", "tt", 1.0).budget == 9
+    assert bench_minutes.Run("dco", "tt_wire_2", 1.0).budget == 1
+    assert bench_minutes.Run("loop", "ss", 1.0).budget == 24
+    assert bench_minutes.Run("unknown", "tt", 1.0).budget is None
 
 
-def test_budget_line(tmp_path):
+def test_over_its_line_needs_a_reason(tmp_path):
     make_whole_run(tmp_path / "azorq")
     result = bench_minutes.summary(tmp_path / "azorq")
-    lines = bench_minutes.table([result], 8)
-    assert lines[-1].startswith("budget") and ": kept" in lines[-1]
-    assert "20.00 wall minutes on 8 cores, 16.50 core-minutes" in lines[-2]
-    assert "not comparable" in bench_minutes.table([result], 2)[-1]
+    lines, unexplained = bench_minutes.table([result], 8, {})
+    assert any(line.strip().startswith("dco") and line.endswith("over") for line in lines)
+    assert not any(line.strip().startswith("loop") and line.endswith("over") for line in lines)
+    assert unexplained == ["dco bench over its line"]
+    lines, unexplained = bench_minutes.table([result], 8, {"dco_bench_minutes": "the table's waits"})
+    assert unexplained == [] and "  dco over its line: the table's waits" in lines
 
 
-def test_budget_exceeded_by_wall_or_by_core_minutes(tmp_path):
-    make_whole_run(tmp_path / "azorq")
-    long_wall = bench_minutes.summary(tmp_path / "azorq")
-    long_wall.wall = 31.0
-    assert "exceeded (wall 31.0 > 30)" in bench_minutes.table([long_wall], 8)[-1]
-    many_cores = bench_minutes.summary(tmp_path / "azorq")
-    many_cores.runs.append(bench_minutes.Run("model", "ff", 190.0))
-    last = bench_minutes.table([many_cores], 8)[-1]
-    assert "exceeded (core-minutes 206.5 > 200)" in last and "wall" not in last
+def test_ceiling_and_wall(tmp_path):
+    make_whole_run(tmp_path / "azorq", wall_seconds=1800 + 60)
+    result = bench_minutes.summary(tmp_path / "azorq")
+    result.runs.append(bench_minutes.Run("model", "ff", 205.0))
+    reasons = {"dco_bench_minutes": "x", "model_bench_minutes": "y"}
+    lines, unexplained = bench_minutes.table([result], 8, reasons)
+    assert "cpu over the aim of 200, over the ceiling of 240, wall over the aim of 30 minutes" in lines[-2]
+    assert unexplained == ["whole run over its budget"]
+    result.runs.pop()
+    lines, unexplained = bench_minutes.table([result], 2, reasons)
+    assert "cpu within the aim of 200, within the ceiling of 240, wall not comparable" in lines[-1]
+    assert unexplained == []
 
 
 def test_main_prints_and_passes(tmp_path, capsys):
     make_whole_run(tmp_path / "azorq")
-    assert bench_minutes.main(["bench_minutes", str(tmp_path / "azorq"), "--cores", "8"]) == 0
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\ndco_bench_minutes  its table\n")
+    assert bench_minutes.main(["bench_minutes", str(tmp_path / "azorq"), "--cores", "8",
+                               "--pending", str(pending)]) == 0
     out = capsys.readouterr().out
-    assert "loop" in out and "10.00" in out and "faults check: 3.17 wall minutes, 5.00 core-minutes" in out
+    assert "20.50" in out and "fault divider_slip: 7.50 cpu minutes" in out
+    assert "total: 41.00 cpu minutes, 20.00 wall minutes on 8 cores" in out
 
 
 def test_missing_folder_fails(tmp_path, capsys):
@@ -106,39 +100,28 @@ def test_empty_spec_fails(tmp_path):
         bench_minutes.summary(tmp_path)
 
 
-def test_garbled_runs_fail(tmp_path):
+def test_a_run_without_its_minutes_fails(tmp_path):
+    make_whole_run(tmp_path / "azorq")
+    make_run(tmp_path / "azorq" / "spec", "divider", "tt", None)
+    with pytest.raises(ValueError, match="printed no cpu_minutes"):
+        bench_minutes.summary(tmp_path / "azorq")
+
+
+def test_garbled_or_unended_runs_fail(tmp_path):
     make_whole_run(tmp_path / "azorq")
     unended = tmp_path / "azorq" / "spec" / "divider" / "tt"
     unended.mkdir(parents=True)
-    (unended / "cells.spice").write_text("* cells")
     with pytest.raises(ValueError, match="never ended"):
         bench_minutes.summary(tmp_path / "azorq")
-    (unended / "cells.spice").unlink()
-    (unended / "command.log").write_text("")
-    with pytest.raises(ValueError, match="no cells.spice"):
+    (unended / "command.log").write_text("cpu_minutes = lots\n")
+    with pytest.raises(ValueError, match="printed no cpu_minutes"):
         bench_minutes.summary(tmp_path / "azorq")
 
 
-def test_run_older_than_its_start_fails(tmp_path):
-    folder = make_run(tmp_path / "spec", "dco", "tt", 100, 50)
-    with pytest.raises(ValueError, match="log is older than its start"):
-        bench_minutes.run_minutes(folder)
-
-
-def test_faults_missing_or_report_garbled_fails(tmp_path):
+def test_faults_check_without_runs_fails(tmp_path):
     make_whole_run(tmp_path / "azorq", faults=False)
-    with pytest.raises(ValueError, match="faults check ran"):
+    with pytest.raises(ValueError, match="no fault's runs"):
         bench_minutes.summary(tmp_path / "azorq")
-    make_whole_run(tmp_path / "skipped", faults=False, status="n/a")
-    assert bench_minutes.summary(tmp_path / "skipped").faults == []
-    (tmp_path / "skipped" / "report.json").write_text("{\"checks\": ")
+    (tmp_path / "azorq" / "report.json").write_text("{}")
     with pytest.raises(ValueError, match="no status"):
-        bench_minutes.summary(tmp_path / "skipped")
-
-
-def test_unfinished_run_fails(tmp_path):
-    make_whole_run(tmp_path / "azorq")
-    (tmp_path / "azorq" / "report.json").unlink()
-    settle(tmp_path / "azorq")
-    assert bench_minutes.main(["bench_minutes", str(tmp_path / "azorq"), "--cores", "8"]) == 1
-    assert "not judged" in bench_minutes.table([bench_minutes.summary(tmp_path / "azorq")], 8)[-1]
+        bench_minutes.summary(tmp_path / "azorq")
