@@ -66,14 +66,7 @@ Xb6 P6 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB VSS dco_bank
 Xb7 P7 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB VSS dco_bank
 
 * replica of the proportional cells on UP
-Xu0 UP VSS dco_replica
-Xu1 UP VSS dco_replica
-Xu2 UP VSS dco_replica
-Xu3 UP VSS dco_replica
-Xu4 UP VSS dco_replica
-Xu5 UP VSS dco_replica
-Xu6 UP VSS dco_replica
-Xu7 UP VSS dco_replica
+Xu UP VSS dco_replica
 
 * reader dummies on the nodes no block reads
 Xr3 P3 VDD VSS dco_reader
@@ -187,12 +180,36 @@ Cwm m VSS {0.15f*cscale*wire}
 Cwy Y VSS {0.15f*cscale*wire}
 .ends dco_driver16
 
-* coarse unit: plate, switch and plate wire; bit k is 2^k of these
-.subckt dco_unit N G VSS
+* coarse bit k: 2^k identical units (plate, switch, plate wire) merged into one
+.subckt dco_unit1 N G VSS
 Cu N pl {3.52f*cscale} $ step 3.28 fF with the off plate (wire and 10 fins of junction)
 Nsw pl G VSS VSS nmos_lvt l=20n nfin=10 asej=4590a adej=4590a psej=610n pdej=610n $ R_on C about 2 ps, edges settle within a few percent
 Cwpl pl VSS {0.15f*cscale*wire}
-.ends dco_unit
+.ends dco_unit1
+
+.subckt dco_unit2 N G VSS
+Cu N pl {7.04f*cscale}
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=20 asej=9180a adej=9180a psej=1220n pdej=1220n
+Cwpl pl VSS {0.3f*cscale*wire}
+.ends dco_unit2
+
+.subckt dco_unit4 N G VSS
+Cu N pl {14.08f*cscale}
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=40 asej=18360a adej=18360a psej=2440n pdej=2440n
+Cwpl pl VSS {0.6f*cscale*wire}
+.ends dco_unit4
+
+.subckt dco_unit8 N G VSS
+Cu N pl {28.16f*cscale}
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=80 asej=36720a adej=36720a psej=4880n pdej=4880n
+Cwpl pl VSS {1.2f*cscale*wire}
+.ends dco_unit8
+
+.subckt dco_unit16 N G VSS
+Cu N pl {56.32f*cscale}
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=160 asej=73440a adej=73440a psej=9760n pdej=9760n
+Cwpl pl VSS {2.4f*cscale*wire}
+.ends dco_unit16
 
 * fine or proportional cell: series cap onto a plate that the switch shorts
 .subckt dco_fine1 N G VSS
@@ -251,12 +268,12 @@ Nsw pl G VSS VSS nmos_lvt l=20n nfin=3 asej=1377a adej=1377a psej=183n pdej=183n
 Cwpl pl VSS {0.15f*cscale*wire}
 .ends dco_prop
 
-* the same cell with its series cap to VSS: UP sees the gate load that UPB sees
+* the proportional cell of all eight nodes, with its series cap to VSS: UP sees the gate load that UPB sees
 .subckt dco_replica G VSS
-Cs VSS pl {0.2134f*cscale}
-Cq pl VSS {2.4f*cscale}
-Nsw pl G VSS VSS nmos_lvt l=20n nfin=3 asej=1377a adej=1377a psej=183n pdej=183n
-Cwpl pl VSS {0.15f*cscale*wire}
+Cs VSS pl {1.7072f*cscale}
+Cq pl VSS {19.2f*cscale}
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=24 asej=11016a adej=11016a psej=1464n pdej=1464n
+Cwpl pl VSS {1.2f*cscale*wire}
 .ends dco_replica
 
 * the obuf's first two stages, as every reader presents them to a node
@@ -271,37 +288,11 @@ Cwb b VSS {0.15f*cscale*wire}
 
 .subckt dco_bank N G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB VSS
 Cfx N VSS {51f*cscale} $ fixed load: sets the band and the power spent on noise
-Xc0 N G0 VSS dco_unit
-Xc1a N G1 VSS dco_unit
-Xc1b N G1 VSS dco_unit
-Xc2a N G2 VSS dco_unit
-Xc2b N G2 VSS dco_unit
-Xc2c N G2 VSS dco_unit
-Xc2d N G2 VSS dco_unit
-Xc3a N G3 VSS dco_unit
-Xc3b N G3 VSS dco_unit
-Xc3c N G3 VSS dco_unit
-Xc3d N G3 VSS dco_unit
-Xc3e N G3 VSS dco_unit
-Xc3f N G3 VSS dco_unit
-Xc3g N G3 VSS dco_unit
-Xc3h N G3 VSS dco_unit
-Xc4a N G4 VSS dco_unit
-Xc4b N G4 VSS dco_unit
-Xc4c N G4 VSS dco_unit
-Xc4d N G4 VSS dco_unit
-Xc4e N G4 VSS dco_unit
-Xc4f N G4 VSS dco_unit
-Xc4g N G4 VSS dco_unit
-Xc4h N G4 VSS dco_unit
-Xc4i N G4 VSS dco_unit
-Xc4j N G4 VSS dco_unit
-Xc4k N G4 VSS dco_unit
-Xc4l N G4 VSS dco_unit
-Xc4m N G4 VSS dco_unit
-Xc4n N G4 VSS dco_unit
-Xc4o N G4 VSS dco_unit
-Xc4p N G4 VSS dco_unit
+Xc0 N G0 VSS dco_unit1
+Xc1 N G1 VSS dco_unit2
+Xc2 N G2 VSS dco_unit4
+Xc3 N G3 VSS dco_unit8
+Xc4 N G4 VSS dco_unit16
 Xf0 N F0 VSS dco_fine1
 Xf1 N F1 VSS dco_fine2
 Xf2 N F2 VSS dco_fine4

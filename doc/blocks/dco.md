@@ -67,6 +67,16 @@ fast edges of range 3.
 The proportional cell is a fine cell drawn at 0.6 LSB with a 3-fin switch on UPB. Its replica on UP has
 the same switch and plate, but its series capacitor goes to VSS, so it loads UP alike and moves no node.
 
+In the netlist the 2^k units of coarse bit k are one instance (dco_unit1 to dco_unit16) carrying 2^k
+times the capacitor, the switch's fins and junction and the plate wire, and the eight replicas on UP are
+one instance (dco_replica). This is exact because the units share both nodes and the junction rule is
+linear in fin count. A held code (R, C, F) = (2, 16, 64) at tt, UP = 0, read over 12 periods after 3
+periods and 1 ns of start (5.3 ns of transient, trap at 2 ps, the bench's deck with the input stages as
+readers), gave 3.782388 GHz on the merged netlist and 3.782385 GHz on the repeated one (1 ppm apart), at
+5.15 and 8.60 s of machine time a simulated ns, with both runs and two other ngspice runs on the machine
+(build/try/cmp/merged and build/try/cmp/repeated, made by a script that calls tools/azq/dco.py's
+lay_out and simulate on the corner header of `signoff sim signoff/azorq.toml dco --corner tt`).
+
 Every node carries one identical bank and a reader or its dummy. P3, P5 and P7 carry a dummy of the
 buffer's first two stages (2/2 and 4/4 fins), so all eight nodes see one load.
 
