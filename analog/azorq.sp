@@ -90,6 +90,7 @@ Xobufd VDD VSS P6 TD0 TD1 TD2 TD3 TD4 CK270 obuf
 * duty-cycle detector on the spine
 Xdcd VDD VSS CK0 CK90 CK180 CK270 SEL0I SEL1I CHOPI DCLKI DCDOUT dcd
 * wires between blocks
+CwREFIN REFIN VSS {1f*cscale*wire}
 CwREFCK REFCK VSS {1f*cscale*wire}
 CwDIVR DIVR VSS {1f*cscale*wire}
 CwDIVRB DIVRB VSS {1f*cscale*wire}

@@ -13,8 +13,8 @@ from azq import dco, loop, model, spice, wave  # noqa: E402
 
 M_NOMINAL = 16
 F_TARGET = 4.0e9
-TABLE_CODES = (0, 8, 16, 24, 31)           # the line's curvature is smooth between these
-LOOP_CODES = (0, 16, 31)                    # the loop needs the range search and the operating code
+TABLE_CODES = (8, 16, 24, 31)               # besides C = 0; the line's curvature is smooth between these
+LOOP_CODES = (16, 31)                       # the loop needs the range search and the operating code
 # largest step of the transistor DCO runs. At 2 ps the held codes at ff stopped at 9.096 ns under any
 # tolerance or shunt tried, and ran through at 1.7 ps.
 DCO_STEP = 1.7e-12
@@ -24,8 +24,18 @@ METHOD = "gear"                             # trap stopped the DCO's held codes 
 # default abstol of 1 pA, which stopped runs at ff; 1 nA moves the measured period by under 0.02 %
 OPTIONS = f"method={METHOD} gminsteps=0 abstol=1e-9 chgtol=1e-15"
 SUPPLY_STEP_V = 0.005
-UP_PERIODS = 16                             # one reference period at 4 GHz
-OPEN_PERIODS = 24                           # fine plates opened: their settling is fitted over this many periods
+# held codes: windows and waits in guessed periods. A guess bounds the period, so a window of
+# HALF_WINDOW holds a half period of each direction of at least one node pair.
+RING_START = 0.4e-9                         # the ring runs from its initial condition by then
+FAST_GUESS = 0.6e-9                         # no range's fastest code is below 1.67 GHz
+HALF_WINDOW = 0.85
+CODE_SETTLE = 1.0
+RANGE_SETTLE = 2.5                          # R alone changes: the slices settle within two periods
+UP_PERIODS = 6
+OPEN_PERIODS = 14                           # fine plates opened: their settling is fitted over this many periods
+# complementary nodes with equal loads in the held-code decks: the readers on P0, P2, P4, P6 and the
+# DCO's own dummies on P3, P7
+HALF_PAIRS = (("P0", "P4"), ("P2", "P6"), ("P3", "P7"))
 
 # cold starts: (M, DCO starting phase in cycles, table scale); the scale moves each count's residual
 # by a third of a count of 128, and M = 17 covers the late phase with the low scale
@@ -67,24 +77,23 @@ def log(text):
 # transistor blocks at the corner
 
 def _segments(plan):
-    """Back-to-back segments from [(code, period guess, settle periods, window periods)], with the
-    ring's extra settling at the first segment and at each range change."""
-    segs, t, last_r = [], 0.4e-9, None
+    """Back-to-back segments from [(code, period guess, settle periods, window periods)], the first
+    starting once the ring runs."""
+    segs, t = [], RING_START
     for code, guess, settle, window in plan:
         r, c, f, up = code[:4]
-        extra = dco.RANGE_SETTLE if r != last_r else 0.0
-        last_r = r
-        seg = dco.Segment(r, c, f, up, t, t + extra + (settle + window) * guess, extra + settle * guess,
+        seg = dco.Segment(r, c, f, up, t, t + (settle + window) * guess, settle * guess,
                           code[4] if len(code) > 4 else 0.0)
+        seg.guess = guess
         segs.append(seg)
         t = seg.t1
     return segs
 
 
 def dco_deck(segs, vdd, t_end, name, divider, step=DCO_STEP):
-    """The transistor DCO holding each segment's code: code pins through two inverters of ours, its own
-    supply, the obufs' input stages on P0, P2, P4, P6, and on P1 either the divider (M = 16, reset
-    released at 1 ns, the bbpd's inputs on DIVR/DIVRB) or its input stage."""
+    """The transistor DCO holding each segment's code: code pins through two inverters of ours (pins
+    that hold one level through the deck share one), its own supply, the obufs' input stages on P0,
+    P2, P4, P6, and on P1 either the divider (M = 16, reset released at 1 ns) or its input stage."""
     waves, supply = dco.pin_waves(segs, vdd)
     lines = [spice.deck_head(f"dco held codes, {name}").rstrip(),
              ".subckt pll_drive A Y VDD VSS",
@@ -96,16 +105,22 @@ def dco_deck(segs, vdd, t_end, name, divider, step=DCO_STEP):
              ".ends pll_drive",
              "Vvdd vdd 0 {vdd}",
              f"Vdco vddd 0 {model.pwl(supply)}"]
+    nets = {}
     for pin in dco.PINS:
-        if not (divider and pin in ("UP", "UPB")):
+        if len(waves[pin]) == 1:
+            net = "hold_hi" if waves[pin][0][1] > vdd / 2 else "hold_lo"
+            if net not in nets.values():
+                lines += [f"V{net} s{net} 0 {waves[pin][0][1]:.4g}", f"Xdrv{net} s{net} {net} vdd 0 pll_drive"]
+        else:
+            net = pin
             lines += [f"V{pin} s{pin} 0 {model.pwl(waves[pin])}", f"Xdrv{pin} s{pin} {pin} vdd 0 pll_drive"]
-        lines.append(f"Cw{pin} {pin} 0 {{1f*cscale*wire}}")
-    if divider:
-        lines += detector_drive(segs, vdd)
-    lines.append("Xdco vddd 0 " + " ".join(dco.PINS) + " P0 P1 P2 P3 P4 P5 P6 P7 dco")
+        nets[pin] = net
+        lines.append(f"Cw{pin} {net} 0 {{1f*cscale*wire}}")
+    lines.append("Xdco vddd 0 " + " ".join(nets[pin] for pin in dco.PINS) + " P0 P1 P2 P3 P4 P5 P6 P7 dco")
     lines += [f"Cwp{k} P{k} 0 {{1f*cscale*wire}}" for k in range(8)]
     for k in (0, 2, 4, 6):
-        lines += [f"Nl{k}n o{k} P{k} 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n", f"Nl{k}p o{k} P{k} vdd vdd pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n",
+        lines += [f"Nl{k}n o{k} P{k} 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n",
+                  f"Nl{k}p o{k} P{k} vdd vdd pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n",
                   f"Cwo{k} o{k} 0 {{1f*cscale*wire}}"]
     saved = [f"v({n})" for n in dco.READ] + ["i(Vdco)"]
     if divider:
@@ -120,9 +135,10 @@ def dco_deck(segs, vdd, t_end, name, divider, step=DCO_STEP):
                   "Nln ld DIV 0 0 nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ logic input",
                   "Nlp ld DIV vdd vdd pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n"]
         lines += [f"Cw{n} {n} 0 {{1f*cscale*wire}}" for n in ("DIV", "DIV4", "DIVR", "DIVRB", "RST")]
-        saved += ["v(P1)", "v(DIV)", "v(DIVR)", "v(UP)"]
+        saved += ["v(DIV)", "v(DIVR)"]
     else:
-        lines += ["Nl1n o1 P1 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n", "Nl1p o1 P1 vdd vdd pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n",
+        lines += ["Nl1n o1 P1 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n",
+                  "Nl1p o1 P1 vdd vdd pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n",
                   "Cwo1 o1 0 {1f*cscale*wire}"]
     lines += [f".ic v(P0)=0 v(P4)={vdd:.4g}",
               f".option {OPTIONS}",
@@ -132,82 +148,61 @@ def dco_deck(segs, vdd, t_end, name, divider, step=DCO_STEP):
     return "\n".join(lines) + "\n"
 
 
-def detector_drive(segs, vdd):
-    """UP and UPB from the refrx and bbpd, as the loop drives them: a REFIN pulse through 50 ohm just
-    before each segment whose UP differs from the last, with D (DIVR's level) set 0.3 ns ahead through
-    two inverters of ours."""
-    pulses = [(segs[0].t0 + 0.5e-9, segs[0].up)]
-    pulses += [(b.t0 - 0.05e-9, b.up) for a, b in zip(segs, segs[1:]) if b.up != a.up]
-    ref, d = [(0.0, vdd)], [(0.0, vdd * (1 - segs[0].up))]
-    for t, up in pulses:
-        ref += [(t - REF_EDGE / 2, vdd), (t + REF_EDGE / 2, 0.0), (t + 0.2e-9 - REF_EDGE / 2, 0.0),
-                (t + 0.2e-9 + REF_EDGE / 2, vdd)]
-        if d[-1][1] != vdd * (1 - up):
-            d += [(t - 0.3e-9, d[-1][1]), (t - 0.3e-9 + dco.EDGE_S, vdd * (1 - up))]
-    ref.append((segs[-1].t1 + 1e-9, vdd))
-    db = [(t, vdd - v) for t, v in d]
-    return [f"Vref sref 0 {model.pwl(ref)}", "Rref sref REFIN 50",
-            f"Vd sd 0 {model.pwl(d)}", "Xdrvd sd D vdd 0 pll_drive",
-            f"Vdb sdb 0 {model.pwl(db)}", "Xdrvdb sdb DB vdd 0 pll_drive",
-            "Xrx vdd 0 REFIN CK refrx",
-            "Xpd vdd 0 CK D DB UP UPB bbpd",
-            "Nlcn lck CK 0 0 nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ logic clock input",
-            "Nlcp lck CK vdd vdd pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n",
-            "Nlun lu UP 0 0 nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ logic input",
-            "Nlup lu UP vdd vdd pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n"] + [f"Cw{n} {n} 0 {{1f*cscale*wire}}" for n in ("REFIN", "CK", "D", "DB")]
-
-
-def hold_codes(folder, plan, name, divider=False):
+def hold_codes(folder, plan, name, divider=False, half=True):
     """Run the held codes of plan in one transient; return the segments with their frequencies and
-    the waveforms."""
+    the waveforms. half: each period is read from half periods of HALF_PAIRS, otherwise from whole
+    periods of every node."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     segs = _segments(plan)
-    # the deck with the refrx and bbpd stopped at ff on the first REFIN ramp at 1.7 ps with the bbpd's
-    # 20-fin tail, and runs at the frontend's own step
-    spice.run(dco_deck(segs, vdd, segs[-1].t1, name, divider, FRONT_STEP if divider else DCO_STEP), folder, name)
-    names = [f"v({n})" for n in dco.READ] + (["v(P1)", "v(DIV)", "v(DIVR)", "v(UP)"] if divider else [])
+    spice.run(dco_deck(segs, vdd, segs[-1].t1, name, divider), folder, name)
+    names = [f"v({n})" for n in dco.READ] + (["v(DIV)", "v(DIVR)"] if divider else [])
     w = wave.read_wrdata(folder / f"{name}.dat", names)
-    if divider:
-        model.held_levels(w["time"], w["v(UP)"], [s.t0 + s.settle for s in segs], [s.up for s in segs], vdd)
-    periods = dco.segment_periods(w["time"], [w[f"v({n})"] for n in dco.READ], segs, vdd)
-    for s, p in zip(segs, periods):
-        s.freq = 1.0 / p
+    (folder / f"{name}.dat").unlink()
+    nodes = {n: w[f"v({n})"] for n in dco.READ}
+    for s in segs:
+        window = (s.t0 + s.settle, s.t1)
+        if half:
+            period = model.half_period(w["time"], nodes, HALF_PAIRS, *window, vdd)
+        else:
+            period = model.whole_period(w["time"], list(nodes.values()), *window, vdd)
+        if period > s.guess:
+            raise model.ModelError(f"R {s.r} C {s.c} F {s.f}: the period {period * 1e12:.1f} ps exceeds its "
+                                   f"guess {s.guess * 1e12:.1f} ps, so its waits were short")
+        s.freq = 1.0 / period
     return segs, w
 
 
-def measure_dco(folder, table_codes, every_range):
-    """The coarse sweep of every range at table_codes, then at the code nearest 4 GHz the local fine
-    gain, the proportional step, the supply gain (every_range), the plates' settling and the divider's
-    delays. every_range: the fine gain of every range too; otherwise the operating range's stands for
-    the others, scaled by their coarse step, as does its proportional step always."""
+def measure_dco(folder, table_codes, supply):
+    """C = 0 of every range, then the coarse sweep at table_codes, then at the code nearest 4 GHz the
+    local fine gain, the proportional step, the supply gain (supply), the plates' settling and the
+    divider's delays. The other ranges' fine gain and proportional step are the operating range's,
+    scaled by their coarse step."""
     vdd = float(os.environ["SIGNOFF_VDD"])
-    fast, _ = hold_codes(folder, [((r, 0, 0, 1), 0.45e-9, 1.0, 1.2) for r in range(4)], "dco_fast")
+    fast, _ = hold_codes(folder, [((r, 0, 0, 1), FAST_GUESS, CODE_SETTLE, HALF_WINDOW) for r in (3, 2, 1, 0)],
+                         "dco_fast")
     t0 = {s.r: 1 / s.freq for s in fast}
 
     def guess(r, c):
-        return 1.1 * t0[r] * (1 + 1.8 * c / 31)
+        return 1.1 * t0[r] * (1 + 1.2 * c / 31)
 
+    # every other range runs its codes backwards, so that R alone changes between ranges
     plan = []
     for r in range(4):
-        plan += [((r, c, 0, 1), guess(r, c), 1.0, 1.2) for c in table_codes[1:]]
-        if every_range:
-            plan += [((r, 0, 127, 1), guess(r, 4), 1.0, 1.2)]
+        codes = table_codes if r % 2 == 0 else table_codes[::-1]
+        for k, c in enumerate(codes):
+            settle = CODE_SETTLE if k else (RANGE_SETTLE if r else 2 * CODE_SETTLE)
+            plan.append(((r, c, 0, 1), guess(r, c), settle, HALF_WINDOW))
     segs, _ = hold_codes(folder, plan, "dco_table")
-    got = {(s.r, s.c, s.f, s.up): s.freq for s in segs} | {(s.r, 0, 0, 1): s.freq for s in fast}
-    tables = {r: (list(table_codes), [got[r, c, 0, 1] for c in table_codes], 0, 1) for r in range(4)}
-    fine, prop = {}, {}
-    if every_range:
-        for r in range(4):
-            f0 = got[r, 0, 0, 1]
-            fine[r] = (np.sqrt(f0 * got[r, 0, 127, 1]), dco.fine_gain(f0, got[r, 0, 127, 1]))
-            log(f"range {r}: K_F {fine[r][1] / 1e6:.4f} MHz/LSB at C = 0")
+    got = {(s.r, s.c): s.freq for s in segs} | {(s.r, 0): s.freq for s in fast}
+    codes = (0, *table_codes)
+    tables = {r: (list(codes), [got[r, c] for c in codes], 0, 1) for r in range(4)}
     for r in range(4):
         log(f"range {r}: " + ", ".join(f"C = {c} {f / 1e9:.4f} GHz" for c, f in zip(*tables[r][:2])))
 
-    coarse = {r: (1 / got[r, 31, 0, 1] - 1 / got[r, 0, 0, 1]) / 31 for r in range(4)}
+    coarse = {r: (1 / got[r, 31] - 1 / got[r, 0]) / 31 for r in range(4)}
     r4, c4 = None, None
     for r in (1, 2, 3, 0):
-        t_line = 1 / got[r, 0, 0, 1] + coarse[r] * np.arange(32)
+        t_line = 1 / got[r, 0] + coarse[r] * np.arange(32)
         c = int(np.argmin(np.abs(t_line - 1 / F_TARGET)))
         inside = abs(t_line[c] - 1 / F_TARGET) < coarse[r]
         if inside and (r4 is None or abs(c - 16) < abs(c4 - 16)):
@@ -215,35 +210,30 @@ def measure_dco(folder, table_codes, every_range):
     if r4 is None:
         raise ValueError("no range reaches 4 GHz")
     t4 = 1.1 / F_TARGET
-    # UP toggles at a held F, since the plates of a fine bit that turns off float and recharge over
-    # several periods, and F = 96 to 32 then opens bit 6 alone to show that settling. Each UP level
-    # is read over a reference period's worth of cycles, since the detector's and D's edges kick the
-    # ring for a period or two, as they do once a cycle in the loop.
-    plan = [((r4, c4, 32, 0), t4, 2.0, 4.0), ((r4, c4, 96, 0), t4, 0.0, 10.0),
-            ((r4, c4, 96, 1), t4, 2.0, UP_PERIODS), ((r4, c4, 96, 0), t4, 2.0, UP_PERIODS),
-            ((r4, c4, 32, 0), t4, 0.0, OPEN_PERIODS)]
-    if every_range:
-        plan += [((r4, c4, 32, 0, dv), t4, 1.5, 4.0) for dv in (-SUPPLY_STEP_V, SUPPLY_STEP_V)]
-    segs, w = hold_codes(folder, plan, "dco_local", divider=True)
+    # F = 32 to 96 gives the fine gain and, from every edge after the step, the plates' settling; UP
+    # then rises at F = 96; F = 96 to 32 opens bit 6 alone to show the settling of floating plates
+    plan = [((r4, c4, 32, 0), t4, 3.0, 2.0), ((r4, c4, 96, 0), t4, 3.0, 5.0),
+            ((r4, c4, 96, 1), t4, 1.0, UP_PERIODS), ((r4, c4, 32, 1), t4, 0.0, OPEN_PERIODS)]
+    if supply:
+        plan += [((r4, c4, 32, 1, dv), t4, 1.5, 3.0) for dv in (-SUPPLY_STEP_V, SUPPLY_STEP_V)]
+    segs, w = hold_codes(folder, plan, "dco_local", divider=True, half=False)
     k_local = (segs[0].freq - segs[1].freq) / 64
-    p0_all = wave.crossings(w["time"], w["v(P0)"], vdd / 2, "rise")
-    t_open = segs[4].t0 + dco.EDGE_S
-    p_open, short, tau_open = model.opening_settling(p0_all[(p0_all >= t_open) & (p0_all < segs[4].t1)], t_open)
-    kfo, tfo = short / (1 / segs[1].freq - p_open), tau_open
-    dfp = segs[2].freq - segs[3].freq
-    # the loop bench holds its supply, so the supply gain stays unused there
-    ksup = (segs[6].freq - segs[5].freq) / (2 * SUPPLY_STEP_V) / segs[4].freq if every_range else 0.0
     p0 = wave.crossings(w["time"], w["v(P0)"], vdd / 2, "rise")
-    p0 = p0[p0 < segs[1].t1]
-    tplate = model.plate_settling(p0, segs[1].t0 + 25e-12, 1 / segs[0].freq)
-    fine[r4] = (segs[1].freq, k_local)
-    prop[r4] = (segs[3].freq, dfp)
+    t_open = segs[3].t0 + dco.EDGE_S
+    p_open, short, tau_open = model.opening_settling(p0[(p0 >= t_open) & (p0 < segs[3].t1)], t_open)
+    kfo, tfo = short / (1 / segs[1].freq - p_open), tau_open
+    dfp = segs[2].freq - segs[1].freq
+    # the loop bench holds its supply, so the supply gain stays unused there
+    ksup = (segs[5].freq - segs[4].freq) / (2 * SUPPLY_STEP_V) / segs[3].freq if supply else 0.0
+    tplate = model.plate_settling(p0[p0 < segs[1].t1], segs[1].t0 + 25e-12, 1 / segs[0].freq)
+    fine = {r4: (segs[1].freq, k_local)}
+    prop = {r4: (segs[1].freq, dfp)}
     for r in range(4):
-        ratio = coarse[r] / coarse[r4] * (got[r, 16, 0, 1] / segs[1].freq) ** 2
+        ratio = coarse[r] / coarse[r4] * (got[r, 16] / segs[1].freq) ** 2
         if r not in fine:
-            fine[r] = (got[r, 16, 0, 1], k_local * ratio)
+            fine[r] = (got[r, 16], k_local * ratio)
         if r not in prop:
-            prop[r] = (got[r, 16, 0, 1], dfp * ratio)
+            prop[r] = (got[r, 16], dfp * ratio)
     local = {"r": r4, "c": c4, "f": 32, "freq": segs[0].freq}
     log(f"code nearest 4 GHz: R {r4} C {c4}; local K_F {k_local / 1e6:.4f} MHz/LSB, Df_P {dfp / 1e6:.4f} MHz, "
         f"supply {ksup * F_TARGET / 1e9:.3f} MHz/mV, plate settling {tplate * 1e12:.1f} ps; opened fine plates "
@@ -301,7 +291,7 @@ def frontend_deck(vdd, divr_edge, offsets, t_end):
 def measure_frontend(folder, divr_edge):
     """REFCK rising to UP's change at mid-supply, both ways, from D edges 20 ps either side."""
     vdd = float(os.environ["SIGNOFF_VDD"])
-    offsets = [20e-12, -20e-12] * 3
+    offsets = [20e-12, -20e-12] * 2
     t_end = 1e-9 + len(offsets) * model.T_REF
     spice.run(frontend_deck(vdd, divr_edge, offsets, t_end), folder, "frontend")
     w = wave.read_wrdata(folder / "frontend.dat", ["v(ck)", "v(up)"])
@@ -319,14 +309,14 @@ def measure_frontend(folder, divr_edge):
     return tck2up, up_edge
 
 
-def measure_blocks(work, table_codes, every_range):
+def measure_blocks(work, table_codes, supply):
     start = time.time()
-    fit = measure_dco(work / "dco", table_codes, every_range)
+    fit = measure_dco(work / "dco", table_codes, supply)
     fit["tck2up"], fit["up_edge"] = measure_frontend(work / "frontend", fit["divr_edge"])
     fit["vdd"] = float(os.environ["SIGNOFF_VDD"])
     names = ["k_f", "dfp", "kfo", "tfo", "tplate", "tck2up", "up_edge", "tdivr", "tdiv", "divr_edge"]
     # the loop bench holds its supply and measures no supply gain, so none is printed as fitted
-    if every_range:
+    if supply:
         names.insert(2, "ksup")
     for name in names:
         spice.emit(f"fit_{name}", fit[name])
@@ -694,8 +684,6 @@ def top_deck(code, refin, t_end, tag, vdd, save=DECK_SAVE, chunk=None, r_drive=N
              f".model dbridge dac_bridge out_low=0 out_high={vdd:.4g} t_rise=20e-12 t_fall=20e-12",
              ".control",
              "set num_threads=1",
-             # any XSPICE device makes ngspice drop trtol to 1 for the whole circuit; the step is capped instead
-             "set xtrtol=7",
              "set wr_singlescale", "set wr_vecnames"]
     if chunk is None:
         lines.append(f"tran 1e-12 {t_end:.6e} 0 {DECK_STEP:.3g} uic")

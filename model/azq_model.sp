@@ -9,36 +9,15 @@
 .include azq_xspice.sp
 .include azq_front.sp
 
-* reset release, enable and start
+* reset release and enable; M and the preset are constants in the run file
 Vrst  rsta 0  pwl(0 0 {trst} 0 {trst+20p} {vdd})
 Ven   ena  0  pwl(0 0 {ten} 0 {ten+20p} {vdd})
-Vm0   m0a  0  {m0*vdd}
-Vm1   m1a  0  {m1*vdd}
-Vm2   m2a  0  {m2*vdd}
-Vm3   m3a  0  {m3*vdd}
-Vm4   m4a  0  {m4*vdd}
-Vpre  prea 0  {pre*vdd}
-Vpr0  pr0a 0  {pr0*vdd}
-Vpr1  pr1a 0  {pr1*vdd}
-Vpc0  pc0a 0  {pc0*vdd}
-Vpc1  pc1a 0  {pc1*vdd}
-Vpc2  pc2a 0  {pc2*vdd}
-Vpc3  pc3a 0  {pc3*vdd}
-Vpc4  pc4a 0  {pc4*vdd}
-Vpf0  pf0a 0  {pf0*vdd}
-Vpf1  pf1a 0  {pf1*vdd}
-Vpf2  pf2a 0  {pf2*vdd}
-Vpf3  pf3a 0  {pf3*vdd}
-Vpf4  pf4a 0  {pf4*vdd}
-Vpf5  pf5a 0  {pf5*vdd}
-Vpf6  pf6a 0  {pf6*vdd}
-
 * Every d_cosim input has a net of its own, since a node shared with another XSPICE input loses its
 * events in d_cosim.
 .model azq_d2a dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p
-ainp  [rsta ena m0a m1a m2a m3a m4a]  [rst_n en m0 m1 m2 m3 m4]  azq_a2d
-apre  [prea pr1a pr0a pc4a pc3a pc2a pc1a pc0a pf6a pf5a pf4a pf3a pf2a pf1a pf0a]
-+     [lpre lpr1 lpr0 lpc4 lpc3 lpc2 lpc1 lpc0 lpf6 lpf5 lpf4 lpf3 lpf2 lpf1 lpf0]  azq_a2d
+ainp  [rsta ena]  [rst_n en]  azq_a2d
+.model azq_one  d_pullup(load=1f)
+.model azq_zero d_pulldown(load=1f)
 aclk  refck  lclk   azq_buf
 aup   up     lup    azq_buf
 adiv  div    ldiv   azq_buf

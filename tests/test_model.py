@@ -245,11 +245,16 @@ def test_reference_points():
     assert rises == pytest.approx([0.201e-9, 9.001e-9, 13.001e-9])
 
 
-def test_m_params():
-    assert model.m_params(16) == "m0=0 m1=0 m2=0 m3=0 m4=1"
-    assert model.m_params(13) == "m0=1 m1=0 m2=1 m3=1 m4=0"
-    with pytest.raises(model.ModelError):
-        model.m_params(40)
+def test_digital_levels():
+    cold = model.digital_levels(16)
+    assert "ak_m4 m4 azq_one" in cold and "ak_m0 m0 azq_zero" in cold and "ak_lpre lpre azq_zero" in cold
+    assert cold.count("azq_one") == 1 and cold.count("\n") == 20
+    preset = model.digital_levels(13, (2, 13, 87))
+    ones = {line.split()[1] for line in preset.splitlines() if line.endswith("azq_one")}
+    assert ones == {"m0", "m2", "m3", "lpre", "lpr1", "lpc0", "lpc2", "lpc3", "lpf0", "lpf1", "lpf2", "lpf4", "lpf6"}
+    for bad in ((40, None), (16, (4, 0, 0)), (16, (0, 32, 0)), (16, (0, 0, 128))):
+        with pytest.raises(model.ModelError):
+            model.digital_levels(*bad)
 
 
 def test_cycle_mean_frequency():
@@ -261,18 +266,6 @@ def test_cycle_mean_frequency():
         model.cycle_mean_frequency(t, f, [0.0])
     with pytest.raises(model.ModelError):
         model.cycle_mean_frequency(t[:2], f[:2], [0.0, 4e-9])
-
-
-def test_held_levels():
-    t = np.linspace(0, 10e-9, 101)
-    up = np.where((t > 3e-9) & (t < 6e-9), 0.7, 0.0)
-    assert list(model.held_levels(t, up, [1e-9, 4e-9, 8e-9], [0, 1, 0], 0.7)) == [0, 1, 0]
-    with pytest.raises(model.ModelError):
-        model.held_levels(t, up, [1e-9, 4e-9, 8e-9], [1, 0, 1], 0.7)
-    with pytest.raises(model.ModelError):
-        model.held_levels(t, up, [1e-9, 4e-9], [0, 1, 0], 0.7)
-    with pytest.raises(model.ModelError):
-        model.held_levels(t, up, [12e-9], [0], 0.7)
 
 
 def test_stop_script_marks_and_rule():
@@ -319,3 +312,39 @@ def test_opening_settling_known_answer():
 def test_opening_settling_refuses_too_few_periods():
     with pytest.raises(model.ModelError):
         model.opening_settling(1e-9 + 250e-12 * np.arange(8), 1e-9)
+
+
+def ring_nodes(t, period, skew=0.0):
+    """Eight ring nodes 45 degrees apart, each P(k+4) the complement of Pk; skew (s) delays P4..P7."""
+    nodes = {}
+    for k in range(8):
+        shift = k * period / 8 + (skew if k >= 4 else 0.0)
+        nodes[f"P{k}"] = 0.35 + 0.35 * np.tanh(5 * np.sin(2 * np.pi * (t - shift) / period))
+    return nodes
+
+
+PAIRS = (("P0", "P4"), ("P2", "P6"), ("P3", "P7"))
+
+
+def test_half_period_known_answer():
+    t = np.arange(0, 2e-9, 0.1e-12)
+    nodes = ring_nodes(t, 250e-12)
+    # a window of 0.8 periods holds a half period, and a whole one gives the same figure
+    assert model.half_period(t, nodes, PAIRS, 0.5e-9, 0.7e-9, 0.7) == pytest.approx(250e-12, rel=1e-4)
+    assert model.half_period(t, nodes, PAIRS, 0.5e-9, 1.5e-9, 0.7) == pytest.approx(250e-12, rel=1e-4)
+    assert model.whole_period(t, list(nodes.values()), 0.5e-9, 1.5e-9, 0.7) == pytest.approx(250e-12, rel=1e-4)
+    slow = ring_nodes(t, 400e-12)
+    assert model.half_period(t, slow, PAIRS, 0.5e-9, 0.9e-9, 0.7) == pytest.approx(400e-12, rel=1e-4)
+
+
+def test_half_period_refuses_short_windows_and_unequal_halves():
+    t = np.arange(0, 2e-9, 0.1e-12)
+    with pytest.raises(model.ModelError):
+        model.half_period(t, ring_nodes(t, 250e-12), PAIRS, 0.5e-9, 0.6e-9, 0.7)
+    # P4..P7 late by 5 % of a period: the halves of the two ways round differ by 10 %
+    with pytest.raises(model.ModelError):
+        model.half_period(t, ring_nodes(t, 250e-12, 12.5e-12), PAIRS, 0.5e-9, 1.5e-9, 0.7)
+    with pytest.raises(model.ModelError):
+        model.whole_period(t, list(ring_nodes(t, 250e-12).values()), 0.5e-9, 0.6e-9, 0.7)
+    with pytest.raises(model.ModelError):
+        model.half_period(t, {"P0": np.zeros_like(t)}, PAIRS, 0.5e-9, 1.5e-9, 0.7)

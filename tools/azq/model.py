@@ -135,22 +135,19 @@ def code_for(table, tf, r, period):
 
 # the run folder
 
-def m_params(m):
-    """.param m0..m4: M in binary, 0/1 a bit."""
+def digital_levels(m, preset=None):
+    """XSPICE constants for the logic's static inputs: M in binary on m0..m4, and the preset mode and
+    code (R, C, F) on lpre, lpr*, lpc*, lpf* (all low for a cold start). Each input is a net and an
+    instance of its own, so no analog source or bridge is evaluated for it at every time step."""
     if not 0 <= m < 32:
         raise ModelError(f"M = {m} does not fit 5 bits")
-    return " ".join(f"m{k}={(m >> k) & 1}" for k in range(5))
-
-
-def preset_params(preset=None):
-    """.param pre, pr0..pr1, pc0..pc4, pf0..pf6 for a preset start at (R, C, F), or none (cold start)."""
     r, c, f = preset if preset is not None else (0, 0, 0)
     if not (0 <= r < 4 and 0 <= c < 32 and 0 <= f < 128):
         raise ModelError(f"preset code {preset} out of range")
-    words = [f"pre={int(preset is not None)}"]
-    words += [f"pr{k}={(r >> k) & 1}" for k in range(2)] + [f"pc{k}={(c >> k) & 1}" for k in range(5)]
-    words += [f"pf{k}={(f >> k) & 1}" for k in range(7)]
-    return " ".join(words)
+    levels = {f"m{k}": (m >> k) & 1 for k in range(5)} | {"lpre": int(preset is not None)}
+    levels |= {f"lpr{k}": (r >> k) & 1 for k in range(2)} | {f"lpc{k}": (c >> k) & 1 for k in range(5)}
+    levels |= {f"lpf{k}": (f >> k) & 1 for k in range(7)}
+    return "".join(f"ak_{net} {net} {'azq_one' if level else 'azq_zero'}\n" for net, level in levels.items())
 
 
 def pwl(points):
@@ -196,6 +193,7 @@ def front_transistors(refin_points, divr_edge):
         "Vdd vdd 0 {vdd}",
         f"Vref refsrc 0 {pwl(refin_points)}",
         "Rref refsrc refin 50",
+        "Cwrefin refin 0 {1f*cscale*wire}",
         "Xrefrx vdd 0 refin ck_a refrx",
         "Cwck ck_a 0 {1f*cscale*wire}",
         "Nlcn lck ck_a 0 0 nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ logic clock input",
@@ -283,9 +281,9 @@ def layout(folder, corner_text, card_text, m, front, fit, t_end, t_en=20e-9, t_r
     (folder / "azq_front.sp").write_text(front)
     vdco = "Vdco vdco 0 " + (pwl(supply) if supply else "{vdd}")
     (folder / "azq_run.sp").write_text(
-        f"* M = {m}\n.param {m_params(m)} ten={t_en:.6e} trst={t_rst:.6e}\n"
+        f"* M = {m}\n.param ten={t_en:.6e} trst={t_rst:.6e}\n"
         f".param tdiv={fit['tdiv']:.6e} tdivr={fit['tdivr']:.6e}\n"
-        f".param {preset_params(preset)}\n{vdco}\n"
+        f"{digital_levels(m, preset)}{vdco}\n"
         f".tran {t_step:.6e} {t_end:.6e} 0 {t_max:.6e}\n")
     deck = (MODEL_DIR / "azq_model.sp").read_text()
     if stop_after_lock is not None:
@@ -705,12 +703,45 @@ def edge_time(t, v, vdd, t_edge):
     return (b - a) / 0.8
 
 
-def held_levels(t, v, times, expected, vdd):
-    """Logic levels of v at each of times, which must equal expected (0/1), else ModelError."""
-    times = np.asarray(times, dtype=float)
-    if len(t) < 2 or times.size == 0 or times.size != len(expected) or times.min() < t[0] or times.max() > t[-1]:
-        raise ModelError("no waveform over the held codes, or times and levels of unequal length")
-    got = (np.interp(times, t, v) > vdd / 2).astype(int)
-    if list(got) != [int(e) for e in expected]:
-        raise ModelError(f"levels {list(got)} where the held codes set {list(expected)}")
-    return got
+def half_period(t, nodes, pairs, t_from, t_to, vdd):
+    """Period from half periods inside [t_from, t_to]. For each pair of complementary nodes that carry
+    equal loads, each crossing of one node is paired with the next crossing of the other in the same
+    direction, both ways round and in both directions, and the period is twice the mean of those
+    half periods. nodes: {name: voltage}. No half period, or half periods more than 2 % apart, raise."""
+    missing = sorted({n for pair in pairs for n in pair} - set(nodes))
+    if missing:
+        raise ModelError(f"no waveform of {missing}")
+    halves = []
+    for a, b in pairs:
+        for kind in ("rise", "fall"):
+            ea, eb = (wave.crossings(t, nodes[n], vdd / 2, kind) for n in (a, b))
+            for first, second in ((ea, eb), (eb, ea)):
+                for edge in first[(first >= t_from) & (first <= t_to)]:
+                    later = second[(second > edge) & (second <= t_to)]
+                    if later.size:
+                        halves.append(later[0] - edge)
+    if not halves:
+        raise ModelError(f"no half period of {list(pairs)} in [{t_from:.4e}, {t_to:.4e}]")
+    halves = np.array(halves)
+    if np.ptp(halves) > 0.02 * halves.mean():
+        raise ModelError(f"half periods disagree in [{t_from:.4e}, {t_to:.4e}]: {halves}")
+    return 2.0 * float(halves.mean())
+
+
+def whole_period(t, nodes, t_from, t_to, vdd):
+    """Mean period inside [t_from, t_to] from the rising and falling crossings of every node: each
+    sequence with two or more crossings gives one estimate. None, or estimates more than 2 % apart,
+    raise."""
+    periods = []
+    for v in nodes:
+        for kind in ("rise", "fall"):
+            edges = wave.crossings(t, v, vdd / 2, kind)
+            edges = edges[(edges >= t_from) & (edges <= t_to)]
+            if edges.size >= 2:
+                periods.append((edges[-1] - edges[0]) / (edges.size - 1))
+    if not periods:
+        raise ModelError(f"no full period in [{t_from:.4e}, {t_to:.4e}]")
+    periods = np.array(periods)
+    if np.ptp(periods) > 0.02 * periods.mean():
+        raise ModelError(f"nodes disagree on the period in [{t_from:.4e}, {t_to:.4e}]: {periods}")
+    return float(periods.mean())

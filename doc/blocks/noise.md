@@ -19,7 +19,7 @@ every node and the code pins held by buffers like the loop top's. The proportion
 UP = 0. After 2.5 ns of start-up, 20 triangular current pulses of 0.2 fC (2 ps at the base, about 1 %
 of a node's charge swing) are injected into P0, three cycles apart. Each of 10 phases of the cycle is
 kicked twice, once with each sign, so that the second-order response and any slow drift cancel in the
-fitted ISF. The transient uses trap with a 3 ps largest step.
+fitted ISF. The transient uses trap with a 2 ps largest step, the largest that any DCO deck takes.
 
 The edges of all eight nodes, rising and falling, are fitted at once to `t = n T + o_s + a_j`, with one
 period T, one offset o_s for each edge sequence and one intercept a_j for each stretch between kicks
@@ -162,7 +162,8 @@ The same budget at other codes of revision 3, with a typed-in series and loop fi
 DCO, gave -96.4 dBc/Hz at 4.08 GHz (2, 16, 64) and -95.7 dBc/Hz at 4.49 GHz (2, 12, 64), both at
 2.53 mW. At a 2 ps largest step in the kick transient the code (2, 17, 32) gave -96.8 dBc/Hz and
 0.263 ps of DCO thermal jitter against -96.1 dBc/Hz and 0.284 ps at 3 ps, with the same inputs. The
-3 ps step is kept: it is the pessimistic one and saves about 1.5 minutes. Kicks of twice the charge
+budget now runs at 2 ps, since above it the DCO decks stop on Newton failures at other codes and
+corners. Kicks of twice the charge
 (0.4 fC, run build/try/noise-12, same inputs) gave -96.5 dBc/Hz and 0.233 ps, so the kicks are small
 enough for the response to be linear, and the 0.2 fC figure is the more pessimistic one.
 
