@@ -31,7 +31,7 @@ FAST_GUESS = 0.6e-9                         # no range's fastest code is below 1
 HALF_WINDOW = 0.85
 CODE_SETTLE = 1.0
 RANGE_SETTLE = 2.5                          # R alone changes: the slices settle within two periods
-UP_PERIODS = 6
+UP_PERIODS = 16                             # one reference period at 4 GHz, over which the loop holds UP
 OPEN_PERIODS = 14                           # fine plates opened: their settling is fitted over this many periods
 # complementary nodes with equal loads in the held-code decks: the readers on P0, P2, P4, P6 and the
 # DCO's own dummies on P3, P7

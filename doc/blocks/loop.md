@@ -6,7 +6,8 @@
 draws them: refrx behind REFIN, bbpd sampling DIVR/DIVRB on REFCK, the DCO with its proportional cell
 on the bbpd's UP/UPB (no logic in that path), the divider on P1, four obufs on P0/P2/P4/P6 into
 CK0..CK270, and the dcd on the spine. Every net between blocks carries 1 fF and each phase output 20 fF
-of spine, all written {C*cscale*wire}. Every digital input that the logic drives (EN, R, C, F, M, CNT,
+of spine, all written {C*cscale*wire}, and REFIN carries the same 1 fF behind the bench's 50 ohm
+source. Every digital input that the logic drives (EN, R, C, F, M, CNT,
 RST, SEL, CHOP, DCLK) enters through azorq_lbuf, two inverters of ours (1 fin, then 2 fins for up to
 eight bank gates and 1 fF of wire). The duty trims go to the obufs directly, and the benches tie them
 to code 16. The top holds blocks of ours, so decks include it and it is not a signoff cell.
@@ -28,9 +29,8 @@ circuit with the same stimulus, so the starting phase error is set, not guessed,
 measured.
 
 Every deck runs with the same options at every corner: abstol = 1 nA and chgtol = 1e-15, gear for the
-transistor DCO and the whole top, trap for the model deck. The held codes with the refrx and bbpd run
-at a 1 ps largest step, since with the bbpd's 20-fin tail they stopped at ff on the first REFIN ramp
-at 1.7 ps.
+transistor DCO and the whole top, trap for the model deck. Only the decks that hold the refrx and bbpd
+without the DCO take a 1 ps largest step. REFIN carries 1 fF in every deck that drives the refrx.
 
 1. Settling run: the fitted DCO and divider with the transistor refrx and bbpd and the logic in
    d_cosim, the DCO late by 15 ps at the bbpd's pins (trap, largest step 1 ps). It runs in chunks of
@@ -48,7 +48,8 @@ at 1.7 ps.
    peak-to-peak phase error from the lock flag to the end, which must hold two limit-cycle periods
    (three upward crossings of the mean), or the bench fails. limit_cycle_ns is printed beside it.
    Without a lock flag, locked = 0 and pe_pp_ps is taken over the last 64 cycles.
-2. Ten reference cycles on the whole transistor top (gear, largest step 1.7 ps, xtrtol 7) from run 1's
+2. Ten reference cycles on the whole transistor top (gear, largest step 1.7 ps, the default truncation
+   tolerance) from run 1's
    code with F stepped up by 8 LSB. Each logic output reaches its pin as from a small standard cell of
    the kit: the bridge's ramp drives the pin through the switching resistance of a BUFx2 output stage
    (6 fins each way), 3/4 VDD over the mean saturation current of its two devices at the corner
@@ -59,6 +60,10 @@ at 1.7 ps.
    over the ten cycles (every analog block and the logic-input buffers; the logic is not in ngspice).
    deck_offset_pct is the frequency of run 1's code on the whole top in its first pass, against
    M x 250 MHz.
+
+   ngspice lowers trtol to 1 in any deck with XSPICE devices, and the whole top keeps that default at
+   every corner. With xtrtol = 7 in its place the whole top at ff stopped at REFCK edges (5.9 to 34.0 ns
+   into pass 2 under every change tried), and without it the same pass ran its 46 ns.
 
    At Ki 1/8 the integral moves little more than one LSB in ten cycles, so its sign is read from the
    sigma-delta's F sequence. The bench reads F 2 ns and UP 1 ns after every REFCK edge, and replays

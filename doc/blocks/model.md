@@ -62,36 +62,52 @@ azq_freq.txt (the DCO frequency every 0.5 ns).
 
 ## Fitting at the corner
 
-Both benches measure the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST before any model run,
-with one set of options at every corner (gear, largest step 1.7 ps, gminsteps = 0, abstol = 1 nA,
-chgtol = 1e-15), and a 1 ps largest step in the deck that holds the refrx and bbpd. Code pins are driven through two inverters of ours, and every ring node carries its
-reader's input stage and 1 fF of wire. In the deck at the code nearest 4 GHz, UP and UPB come from the
-transistor refrx and bbpd, as in the loop: a REFIN pulse through 50 ohm before every segment whose UP
-differs from the last, with D set 0.3 ns ahead. The bench checks UP's level at the start of every
-window.
+Both benches measure the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST before any model run.
+Every DCO deck runs with one set of options at every corner (gear, largest step 1.7 ps, gminsteps = 0,
+abstol = 1 nA, chgtol = 1e-15), and the deck that holds the refrx and bbpd takes a 1 ps largest
+step. Code pins are driven through two inverters of ours, and the pins that hold one level through a
+deck share one pair. Every ring node carries its reader's input stage and 1 fF of wire.
+
+The DCO is read in three transients. The first holds C = 0 of every range and the second the table's
+coarse codes, every other range backwards so that R alone changes between ranges. Both read each
+period from half periods: from a crossing of one node to the next crossing of its complement in the
+same direction, both ways round, on the pairs that carry equal loads (P0 and P4, P2 and P6 with their
+readers, P3 and P7 with the DCO's own dummies). A window of 0.85 of a guessed period then holds at least
+one half period, where a whole period needs more than 1.1. The first transient guesses 0.6 ns, and the
+second takes its guesses from the first; a measured period longer than its guess fails the bench,
+since its wait was then too short. Within a range a code waits one guessed period and a new range 2.5.
+The third transient holds the code nearest 4 GHz with the divider on P1 and reads whole periods of
+every node.
 
 The abstol of 1 nA removes the stops at ff on breakpoints of the code pins (Azorq design failures, The
 ff stops at code-pin breakpoints). REFIN has 60 ps edges in every deck, since at ff every deck with
 the refrx stopped just after a 30 ps edge. Gear is used for the transistor DCO after a comparison
 with trap on the held codes at 4 GHz (tt, 2 ps): every frequency came out 0.10 % lower under gear,
-K_F within 0.3 % and Df_P within 0.1 %. At tt every table frequency came out equal to four or five digits
-with the runs at 1 pA.
+K_F within 0.3 % and Df_P within 0.1 %.
 
 | parameter | measured on | how |
 |---|---|---|
-| Tc(R, C) | DCO | every range at C = 0 (fast pass), then C = 8, 16, 24, 31 (`model`) or 16, 31 (`loop`) at F = 0, UP = 1; a monotone cubic between them |
-| tf(R) | DCO | `model`: F = 0 and 127 at C = 0 of every range; at the code nearest 4 GHz, F = 32 against F = 96 |
-| tp(R) | DCO | UP toggled by the bbpd at the code nearest 4 GHz and F = 96 held, each level read over 16 periods after 2, the other ranges scaled by their coarse step |
-| kfo, tfo | DCO | F from 96 to 32 (bit 6 alone turns off): the periods after the change, the first left out, fitted by an exponential no faster than a period, its amplitude over bit 6's settled load |
+| Tc(R, C) | DCO | every range at C = 0, then C = 8, 16, 24, 31 (`model`) or 16, 31 (`loop`), at F = 0 and UP = 1; a monotone cubic between them |
+| tf(R) | DCO | at the code nearest 4 GHz, F = 32 against F = 96; the other ranges scaled by their coarse step |
+| tp(R) | DCO | at the same code, UP raised at F = 96 and read over 16 periods (a reference period) after one, against F = 96 with UP low; the other ranges scaled by their coarse step |
+| kfo, tfo | DCO | F from 96 to 32 (bit 6 alone turns off) over 14 periods: the periods after the change, the first left out, fitted by an exponential no faster than a period, its amplitude over bit 6's settled load |
 | ksup | DCO | the DCO's own supply at -5 and +5 mV (`model` only; the loop bench holds its supply) |
-| tplate | DCO | the area between the settled period and each period after a 64 LSB fine step, over the step |
+| tplate | DCO | the area between the settled period and each period after the 64 LSB fine step, over the step |
 | tdiv, tdivr | DCO into the divider | P1 rising to DIV and DIVR rising, M = 16, at the code nearest 4 GHz |
 | DIVR edge | divider | 10-90 % time of DIVR's rising edge, as the bridge's 0-100 % ramp |
-| tck2up, trise | refrx into bbpd | REFCK rising to UP's change, D 20 ps either side of REFCK; UP's own edge |
+| tck2up, trise | refrx into bbpd | REFCK rising to UP's change over four reference cycles, D 20 ps either side of REFCK, the first cycle left out; UP's own edge |
 
 The code measured on its own at 4 GHz overrides the coarse sweep there, so the model and the transistors
 agree at the code that the loop locks to. Each fitted value is printed as `fit_NAME` and the whole fit
 goes to fit.json in the run folder.
+
+UP and UPB are driven like the other code pins, so no DCO deck holds the detector and none needs its
+1 ps step. At tt on commit 8109fab, UP through the refrx and bbpd gave Df_P = 0.383 MHz and UP from
+two inverters of ours 0.394 MHz read over 6 periods (build/try/model-1 and build/try/fit-1, the same netlists), K_F
+0.6699 and 0.6705 MHz/LSB, and every table frequency agreed within 0.03 %. The opened plates came out at 0.56 % and 0.36 ns
+(14 periods, UP high) against 0.09 % and 1.07 ns (24 periods, UP low), both under 0.4 LSB of bit 6's
+load. The fit took 12.3 minutes
+of CPU as it was and 4.3 minutes in its present form.
 
 ## Model bench
 
