@@ -1,8 +1,8 @@
 * dcd: duty-cycle detector (Azorq architecture, Blocks and ports).
 * A transmission-gate mux picks the spine phase SEL = 2*SEL1+SEL0 (0: CK0 .. 3: CK270); a 2nd-order RC
-* low-pass takes its mean, VDD*duty; the same RC of VDD/2 (a resistive divider) is the reference. CHOP
+* low-pass takes its mean, VDD*duty; the same RC of a resistive divider near VDD/2 is the reference. CHOP
 * swaps the comparator's inputs; a StrongARM clocked by CLK's rising edge (31.25 MHz) compares them and a
-* NAND SR latch holds OUT for the cycle. OUT = 1 when the chosen phase's duty is above 50 % with CHOP = 0
+* NOR SR latch holds OUT for the cycle. OUT = 1 when the chosen phase's duty is above 50 % with CHOP = 0
 * (below 50 % with CHOP = 1: the logic's SAR runs both and takes the mean, which cancels the offset).
 .subckt dcd VDD VSS CK0 CK90 CK180 CK270 SEL0 SEL1 CHOP CLK OUT
 * Select decode: one-hot s0..s3 (NOR2) and their complements for the transmission gates. 1-fin gates:
@@ -56,10 +56,12 @@ R1 mx f1 {100k*rscale} $ first section
 C1 f1 VSS {30f*cscale} $ first section
 R2 f1 inp {100k*rscale} $ second section
 C2 inp VSS {30f*cscale} $ second section: also takes the comparator's kickback
-* Reference: VDD/2 from a divider (200 kohm each, 1.75 uA), through the same two sections, so supply
-* noise and kickback reach both inputs alike.
-RA VDD h {200k*rscale} $ divider upper
-RB h VSS {200k*rscale} $ divider lower
+* Reference: a divider (400 kohm, 1.75 uA) through the same two sections, so supply noise and kickback
+* reach both inputs alike. It sits at 0.5025 VDD, not VDD/2, because the buffers' fall has a longer
+* tail than their rise: near 50 % the spine's mean reads 0.22-0.28 % of duty above its crossing duty
+* at ss and ff.
+RA VDD h {199k*rscale} $ divider upper
+RB h VSS {201k*rscale} $ divider lower
 R3 h g1 {100k*rscale} $ reference first section
 C3 g1 VSS {30f*cscale} $ reference first section
 R4 g1 inn {100k*rscale} $ reference second section
@@ -89,19 +91,26 @@ NPRA sa CLK VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n 
 NPRB sb CLK VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ precharge
 NPXA xa CLK VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ precharge of the input drains: no memory of the last decision
 NPXB xb CLK VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ precharge
-* NAND SR latch: q = NAND(sa, qb), qb = NAND(sb, q); sa low sets q.
-NPQ1 q sa VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND q
-NPQ2 q qb VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND q
-NQ1 q sa nq VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ NAND q
-NQ2 nq qb VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ NAND q
-NPB1 qb sb VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND qb
-NPB2 qb q VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ NAND qb
-NB1 qb sb nb VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ NAND qb
-NB2 nb q VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ NAND qb
+* Output inverters and NOR SR latch. The inverters give sa and sb the same load whatever the latch
+* holds. Straight into a NAND latch, the side whose NAND stack was on carried more load, which held
+* the last decision against a few mV of input.
+NSAP san sa VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+NSAN san sa VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+NSBP sbn sb VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+NSBN sbn sb VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+* q = NOR(sbn, qb), qb = NOR(san, q): sa low sets q
+NPQ1 pq sbn VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+NPQ2 q qb pq VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+NQ1 q sbn VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+NQ2 q qb VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+NPB1 pb san VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+NPB2 qb q pb VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+NB1 qb san VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+NB2 qb q VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
 NOP OUT qb VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ OUT = not qb = q, to the logic
-NON OUT qb VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ OUT drive
+NON OUT qb VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
 NDP qd q VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ dummy on q: the latch's two sides load alike
-NDN qd q VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ dummy
+NDN qd q VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
 CW_s0n s0n VSS {0.15f*cscale*wire} $ local wire
 CW_s1n s1n VSS {0.15f*cscale*wire} $ local wire
 CW_e0p e0p VSS {0.15f*cscale*wire} $ local wire
@@ -132,7 +141,9 @@ CW_sa sa VSS {0.15f*cscale*wire} $ local wire
 CW_sb sb VSS {0.15f*cscale*wire} $ local wire
 CW_q q VSS {0.15f*cscale*wire} $ local wire
 CW_qb qb VSS {0.15f*cscale*wire} $ local wire
-CW_nq nq VSS {0.15f*cscale*wire} $ local wire
-CW_nb nb VSS {0.15f*cscale*wire} $ local wire
+CW_san san VSS {0.15f*cscale*wire} $ local wire
+CW_sbn sbn VSS {0.15f*cscale*wire} $ local wire
+CW_pq pq VSS {0.15f*cscale*wire} $ local wire
+CW_pb pb VSS {0.15f*cscale*wire} $ local wire
 CW_qd qd VSS {0.15f*cscale*wire} $ local wire
 .ends dcd

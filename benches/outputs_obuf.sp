@@ -1,25 +1,14 @@
-* outputs: four obufs on the ring near 4 GHz
+* outputs: four obufs on the replayed ring near 4 GHz
 @HEAD@
 
-Vdco vdco 0 {vdd}
 VDDO vddo 0 {vdd}
-Vbench vbench 0 {vdd}
 
 @CONTROLS@
 
-* ring, every phase with its wire; p1 feeds the divider's input stage
-Xdco vdco 0 en r0 r1 c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 up upb p0 p1 p2 p3 p4 p5 p6 p7 dco
-Cwp0 p0 0 {1f*cscale*wire}
-Cwp1 p1 0 {1f*cscale*wire}
-Cwp2 p2 0 {1f*cscale*wire}
-Cwp3 p3 0 {1f*cscale*wire}
-Cwp4 p4 0 {1f*cscale*wire}
-Cwp5 p5 0 {1f*cscale*wire}
-Cwp6 p6 0 {1f*cscale*wire}
-Cwp7 p7 0 {1f*cscale*wire}
-Ndn d1 p1 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
-Ndp d1 p1 vbench vbench pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
-Cwd1 d1 0 {0.15f*cscale*wire}
+* ring phases
+* The ring's run gives each phase under the buffer's input stage and its wire, so the replay only has to
+* keep that voltage: 10 ohm leaves the input stage's own kickback without reshaping the edges.
+@RING@
 
 * buffers into the spine
 XOB0 vddo 0 p0 ta0 ta1 ta2 ta3 ta4 ck0 obuf
@@ -35,9 +24,9 @@ Cs180 ck180 0 {20f*cscale*wire}
 Cw270 ck270 0 {1f*cscale*wire}
 Cs270 ck270 0 {20f*cscale*wire}
 
-.ic v(p0)=0 v(p4)=@VDD@
 @OPTIONS@
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran @STEP@ @TSTOP@ 0 @STEP@ uic

@@ -116,31 +116,126 @@ def _outputs_bench():
     return module
 
 
-def _write_dcd_run(folder, bench, levels, vdd=0.7):
-    t = np.arange(0, 120e-9, 0.05e-9)
-    edges = [bench.FIRST_DECISION + k * bench.CLK_PERIOD for k in range(4)]
-    clk = np.zeros_like(t)
-    out = np.zeros_like(t)
-    for edge, level in zip(edges, levels):
-        clk[(t >= edge) & (t < edge + bench.CLK_PERIOD / 2)] = vdd
-        out[t >= edge + 1e-9] = level * vdd
-    inp = 0.35 + 1e-4 * np.sin(2 * np.pi * t / 250e-12)
+def _write_dcd_run(folder, bench, levels, md_duty, vdd=0.7):
+    """A detector run as the bench writes it: one CLK edge, each detector's OUT, and for the CHOP = 0
+    detectors the comparator input and the restored phase (a square wave of md_duty at 4 GHz)."""
+    period = 250e-12
+    t = np.arange(0, bench.DECIDE + bench.READ_AFTER + 0.1e-9, 0.5e-12)
+    clk = np.where(t >= bench.DECIDE, vdd, 0.0)
+    columns, names = [clk], ["v(clk)"]
+    for (name, _, _, _), level in zip(bench.detectors(), levels):
+        columns.append(np.where(t >= bench.DECIDE + 0.2e-9, level * vdd, (1 - level) * vdd))
+        names.append(f"v(out_{name})")
+    for name, _, _, chop in bench.detectors():
+        if chop == 0:
+            columns.append(0.35 + 1e-4 * np.sin(2 * np.pi * t / period))
+            columns.append(np.where((t % period) < md_duty * period, vdd, 0.0))
+            columns.append(np.full_like(t, vdd / 2))
+            names += [f"v({name}.inp)", f"v({name}.mx)", f"v({name}.h)"]
     folder.mkdir(parents=True, exist_ok=True)
     with (folder / "outputs_dcd.dat").open("w") as stream:
-        stream.write("time v(clk) v(out) v(xdcd.inp) v(xdcd.inn)\n")
-        np.savetxt(stream, np.column_stack([t, clk, out, inp, np.full_like(t, 0.35)]), fmt="%.6e")
+        stream.write(" ".join(["time"] + names) + "\n")
+        np.savetxt(stream, np.column_stack([t] + columns), fmt="%.9e")
+    return period
+
+
+def _phases(low, high):
+    return [[(None, duty, duty * 0.7)] * 4 for duty in (low, high)]
 
 
 def test_measure_dcd_takes_the_measured_duties(tmp_path):
     bench = _outputs_bench()
-    _write_dcd_run(tmp_path, bench, [0, 1, 1, 0])
-    expected, got, ripples = bench.measure_dcd(tmp_path, 0.7, [0.479, 0.522, 0.479, 0.522])
-    assert expected == [0, 1, 1, 0] and got == [0, 1, 1, 0]
+    right = [outputs.dcd_expected(duty, chop) for _, duty, _, chop in
+             [(n, (0.495, 0.505)[d], s, c) for n, d, s, c in bench.detectors()]]
+    assert len(right) == 16 and sum(right) == 8
+    period = _write_dcd_run(tmp_path, bench, right, 0.51)
+    expected, got, ripples, errors = bench.measure_dcd(tmp_path, 0.7, period, _phases(0.495, 0.505))
+    assert expected == right and got == right
     assert outputs.count_wrong(expected, got) == 0
-    assert max(ripples) == pytest.approx(2e-4, rel=0.05)
+    assert max(ripples) == pytest.approx(2e-4, rel=0.1)
+    # the restored phase reads 51 %: 1.5 points above the 49.5 % sets and 0.5 above the 50.5 % ones
+    assert sorted(set(round(e * 1000) for e in errors)) == [5, 15]
     # the same decisions on phases whose duties lie the other way are all wrong
-    _write_dcd_run(tmp_path, bench, [0, 1, 1, 0])
-    expected, got, _ = bench.measure_dcd(tmp_path, 0.7, [0.522, 0.479, 0.522, 0.479])
-    assert outputs.count_wrong(expected, got) == 4
+    _write_dcd_run(tmp_path, bench, right, 0.51)
+    expected, got, _, _ = bench.measure_dcd(tmp_path, 0.7, period, _phases(0.505, 0.495))
+    assert outputs.count_wrong(expected, got) == 16
     with pytest.raises(ValueError):
-        bench.measure_dcd(tmp_path, 0.7, [0.48] * 4)                     # the file was read and removed
+        bench.measure_dcd(tmp_path, 0.7, period, _phases(0.495, 0.505))     # the file was read and removed
+
+
+def test_measure_dcd_refuses_an_unresolved_output(tmp_path):
+    bench = _outputs_bench()
+    levels = [0.5] + [1] * 15
+    period = _write_dcd_run(tmp_path, bench, levels, 0.5)
+    with pytest.raises(ValueError):
+        bench.measure_dcd(tmp_path, 0.7, period, _phases(0.495, 0.505))
+
+
+def test_next_code_moves_the_right_way():
+    slow = outputs.next_code([(2, 16, 64, 3.769e9)], 4e9, 34.0, 1.37)
+    fast = outputs.next_code([(2, 16, 64, 4.25e9)], 4e9, 34.0, 1.37)
+    assert slow[0] == 2 and fast[0] == 2
+    slow_load, fast_load = slow[1] + slow[2] / 121, fast[1] + fast[2] / 121
+    # period in proportion to 34 + load: 50.53 x 3.769 / 4 - 34 = 13.61, and 50.53 x 4.25 / 4 - 34 = 19.69
+    assert slow_load == pytest.approx(13.61, abs=0.02) and fast_load == pytest.approx(19.69, abs=0.02)
+    # a second try in the range replaces the fixed load by the line through both tries
+    tried = [(2, 16, 64, 3.769e9), (2, 13, 74, 3.95e9)]
+    c, f = outputs.next_code(tried, 4e9, 34.0, 1.37)[1:]
+    x1, x2 = 16 + 64 / 121, 13 + 74 / 121
+    want = x2 + (1 / 4e9 - 1 / 3.95e9) / ((1 / 3.95e9 - 1 / 3.769e9) / (x2 - x1))
+    assert c + f / 121 == pytest.approx(want, abs=0.01)
+
+
+def test_next_code_changes_range_and_refuses_garbled():
+    # far too slow in R0: R1 lands nearest mid-scale
+    assert outputs.next_code([(0, 16, 64, 2.9e9)], 4e9, 34.0, 1.37)[0] == 1
+    assert outputs.next_code([(3, 16, 64, 5.6e9)], 4e9, 34.0, 1.37)[0] == 2
+    with pytest.raises(ValueError):
+        outputs.next_code([], 4e9, 34.0, 1.37)
+    with pytest.raises(ValueError):
+        outputs.next_code([(2, 16, 64, float("nan"))], 4e9, 34.0, 1.37)
+    with pytest.raises(ValueError):
+        outputs.next_code([(0, 16, 64, 0.5e9)], 4e9, 34.0, 1.37)      # no range reaches 4 GHz
+
+
+def _clock(period=250e-12, high=120e-12, edge=8e-12):
+    t = np.linspace(0, period, 1001)
+    distance = np.minimum(np.abs(t - period / 2), np.abs(t - period / 2 - period))
+    return t, 0.35 + 0.35 * np.tanh((high / 2 - distance) / edge)
+
+
+def test_crossing_duty_and_move_fall():
+    period = 250e-12
+    clock = _clock(period)
+    assert outputs.crossing_duty(clock, period, 0.7) == pytest.approx(0.48, abs=1e-4)
+    inverted = (clock[0], 0.7 - clock[1])
+    assert outputs.crossing_duty(inverted, period, 0.7) == pytest.approx(0.52, abs=1e-4)
+    for target in (0.475, 0.495):
+        grid, moved = outputs.move_fall(clock, period, 0.7, target)
+        assert outputs.crossing_duty((grid, moved), period, 0.7) == pytest.approx(target, abs=2e-4)
+        rise = wave.crossings(grid, moved, 0.35, "rise")
+        assert rise.size == 1 and rise[0] == pytest.approx(period / 2 - 60e-12, abs=0.2e-12)
+    with pytest.raises(ValueError):
+        outputs.move_fall(clock, period, 0.7, 0.60)                    # more than the levels allow
+    with pytest.raises(ValueError):
+        outputs.crossing_duty((clock[0], np.full_like(clock[0], 0.7)), period, 0.7)
+
+
+def test_window_mean_known():
+    t = np.linspace(0, 1e-9, 1001)
+    assert outputs.window_mean(t, 2 * t / 1e-9, 0.25e-9, 0.75e-9) == pytest.approx(1.0, rel=1e-6)
+    with pytest.raises(ValueError):
+        outputs.window_mean(t, t, 0.5e-9, 2e-9)
+
+
+def test_ladder_start_known():
+    period = 250e-12
+    t = np.linspace(0, period, 1025)[:-1]
+    high_first = np.fft.rfft(np.where(t < period / 2, 0.7, 0.0)) / t.size
+    low_first = np.fft.rfft(np.where(t < period / 2, 0.0, 0.7)) / t.size
+    # the first section integrates: 0.35 V for a quarter period over 3 ns, below its mean at a rising edge
+    first, second = outputs.ladder_start(high_first[:300], period, 100e3, 30e-15)
+    assert first == pytest.approx(-0.35 * period / 4 / 3e-9, rel=0.01) and abs(second) < 2e-5
+    assert outputs.ladder_start(low_first[:300], period, 100e3, 30e-15)[0] == pytest.approx(-first, rel=1e-6)
+    with pytest.raises(ValueError):
+        outputs.ladder_start(high_first[:1], period, 100e3, 30e-15)
