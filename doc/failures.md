@@ -899,3 +899,52 @@ Each entry: symptom, cause, fix.
   the edge or has no rising edge, with tests of both. The model bench at ff then met its rows
   (`signoff sim signoff/azorq.toml model --corner ff --out build/try/model-ff-1`: est_err_pct 0.492,
   lock_us 1.469, carry_pe_pp_ps 5.42).
+
+### The receiver's hysteresis passed 100 mV at ss, -40 C on 20 nm feedback devices
+- Symptom: with NPF and NNF at 20 nm (the one gate length the kit draws) in place of 21 nm, the trip
+  deck gave 103.3 mV of hysteresis at ss, -40 C against the 100 mV bar (58.7 mV at ss).
+- Cause: the hysteresis follows the outer devices' strength against the feedback devices, and it
+  spreads with the threshold over temperature (about 1.76 times from ss to ss, -40 C). The 21 nm
+  feedback had only weakened them slightly.
+- Fix: the pull-down pair drawn 20:4 fins (5:1) and the pull-up pair 4:1, all at 20 nm. Trip deck
+  by hand at a 4 ps step: 97.2 mV at ss, -40 C, 56.9 mV at ss, 52.3 mV at ff, 125 C, 0.665 V. A 5:1
+  pair of 10 and 2 fins spread more (96.2 and 54.7 mV, 50.2 mV at the hot crossing).
+
+### Stacked trim switches left the buffer's trim short at ff
+- Symptom: with each trim leg's 100 nm switch replaced by a stack of five 20 nm switches, T = 0 added
+  3.87 % of duty over T = 16 at ff (outputs bench, build/try/outputs-9), under the 5 % row; four
+  switches gave 4.08 % and two 4.79 %.
+- Cause: a stack of short devices is weaker than the 100 nm device it replaced at ff, so the legs at
+  T = 16 pull down less against the fixed device.
+- Fix: each leg is its input device over one switch of its width. Those legs are stronger at ss,
+  which put the untrimmed duty at 44.9 % there, so the rising stage N4P went from 14 to 20 fins.
+
+### The duty detector's latch held its last decision
+- Symptom: with every detector's latch started at the wrong decision, some detectors kept it on inputs
+  of a few mV that read the other way (outputs bench at tt, build/try/outputs-7: CK180 at 50.47 %,
+  about +2.7 mV at the comparator, stayed at OUT = 0).
+- Cause: sa and sb drove the NAND latch directly. The side whose NAND stack was on carried more gate
+  load, so the StrongARM leaned towards the decision already held.
+- Fix: sa and sb each drive an inverter into a NOR latch, so they see the same load whatever the
+  latch holds.
+
+### The duty detector read the trimmed spine high
+- Symptom: at 49.5 % crossing duty the detector's low-pass input read 1.07 to 1.28 % of duty high at
+  tt (outputs bench, build/try/outputs-7), so a phase at 49.5 % was called above 50 %.
+- Cause: the detector reads the mean voltage, and the buffers' fall has a longer tail than their
+  rise. Two inverters after the mux to square the phase up moved the error, not removed it: 2/2 fins
+  read +1.1 % at tt, 7/5 then 2/2 fins read -1.0 % at ss and +0.5 % at ff (build/try/outputs-8, -9),
+  since each inverter's delay follows the slope of its input.
+- Fix: no inverters. The reference divider sits at 0.5025 VDD, where the spine's mean reads near
+  50 % crossing duty at tt, ss and ff, with the buffers of 20 fins on N4P and two-device trim legs.
+
+### The detector's first decisions followed the start of the run
+- Symptom: with every detector deciding once, 4 ns after the start, two inputs of sixteen decided
+  against their own settled input in both chop states (outputs bench at ss and tt, build/try/outputs-15
+  to -17), a different pair at each corner.
+- Cause: the mux node rose from 0 V at the start, and the first low-pass section, started at its mean,
+  then carried its 4 GHz ripple offset by up to about 7 mV, as the phase stood at time 0. Both decay with
+  the slow pole (8-11 ns), while the decision's own input at 4 ns is a fifth to a third of its settled
+  value.
+- Fix: the detector deck starts from an operating point with the ladders held, and the first section
+  starts at the reference level plus its periodic ripple at time 0, computed from the replayed phase.
