@@ -52,7 +52,7 @@ def capture(folder, vdd):
     and one settled period of P0, P2, P4 and P6 under the buffers' input stage."""
     tried, code, predicted = [], FIRST_CODE, None
     for k in range(TRIES):
-        guess = RING_GUESS / predicted if predicted else 0.55 * dv.period_guess(*code)
+        guess = RING_GUESS / predicted if predicted else 0.8 * dv.period_guess(*code)
         segments = dv.lay_out([code], lambda r, c, f: guess, 0.5, CAPTURE, 0.5e-9)
         data = dv.held_run(folder, f"outputs_ring{k}", segments, vdd, RING_NODES)
         period, templates = dv.one_period(data["time"], data["v(p0)"], [data[f"v({n})"] for n in RING_NODES],
