@@ -1,12 +1,12 @@
 # dcd: duty-cycle detector
 
 `.subckt dcd VDD VSS CK0 CK90 CK180 CK270 SEL0 SEL1 CHOP CLK OUT` (analog/dcd.sp) compares the mean
-voltage of one spine phase with half the supply. A transmission-gate mux picks the phase SEL =
-2 x SEL1 + SEL0, a second-order RC low-pass takes its mean, and the same RC fed from a VDD/2 divider is
-the reference. CHOP swaps the comparator's inputs. A StrongARM clocked by CLK's rising edge (31.25 MHz)
-compares them, and a NAND SR latch holds OUT for the cycle. OUT = 1 when the chosen phase's duty is above
-50 % with CHOP = 0. The logic's SAR runs both chop states and takes the mean code, which cancels the
-comparator's offset.
+voltage of one spine phase with a reference near half the supply. A transmission-gate mux picks the
+phase SEL = 2 x SEL1 + SEL0, a second-order RC low-pass takes its mean, and the same RC fed from a
+resistive divider is the reference. CHOP swaps the comparator's inputs. A StrongARM clocked by CLK's
+rising edge (31.25 MHz) compares them, and a NOR SR latch behind two inverters holds OUT for the cycle.
+OUT = 1 when the chosen phase's duty is above 50 % with CHOP = 0. The logic's SAR runs both chop states
+and takes the mean code, which cancels the comparator's offset.
 
 ## Design
 
@@ -14,44 +14,60 @@ comparator's offset.
 |---|---|---|
 | mux gates | 2 + 2 fins, about 2 kohm | in series with 100 kohm, unequal high and low resistance moves the mean by well under 0.1 % duty |
 | low-pass | 2 x (100 kohm, 30 fF) | about 5600 times attenuation at 4 GHz; slow pole about 8 ns (11 ns at ss) |
-| reference | 200 + 200 kohm, same RC | supply ripple and kickback reach both inputs alike |
+| reference | 199 + 201 kohm, same RC | 0.5025 VDD; supply ripple and kickback reach both inputs alike |
 | chopper | four 1 + 1-fin gates | the comparator's gates draw no DC current |
-| StrongARM | tail 2, input pair 4 fins | 32 ns per decision; 2 % duty is about 14 mV |
+| StrongARM | tail 2, input pair 4 fins | 32 ns per decision |
+| output inverters, NOR latch | 1/1 fins; NOR 2-fin series PMOS, 1-fin NMOS | sa and sb see the same load whatever the latch holds |
+
+The low-pass reads the mean voltage, which equals the crossing duty only when both edges of the phase
+have the same shape. The buffers' fall has a longer tail than their rise, so near 50 % the spine's mean
+reads 0.2 to 0.4 % of duty above its crossing duty, depending on corner and trim code. The reference
+therefore sits at 0.5025 VDD rather than VDD/2. Two inverters after the mux, to square the phase up
+before the low-pass, were tried and dropped, because each inverter's delay follows the slope of its
+input: they read between -1.0 and +1.3 % of duty away from the crossing duty over the corners. The
+reference is tied to the buffers' edges and must be read again whenever those change.
+
+The StrongARM's outputs once drove a NAND latch directly. The side whose NAND stack was on carried more
+gate load, so the comparator leaned towards the decision already held and kept it against a few mV of
+input. Each output now drives an inverter, and the inverters drive the NOR latch.
 
 ## Figures
 
-Schematic, bench outputs: `signoff sim signoff/azorq.toml outputs --corner C`. The detector's spine is
-driven by the four output buffers on the transistor ring near 4.0 GHz. After the buffers' trim sweep
-(see the obuf note), the bench picks the trim code whose duty lies nearest 48 % and the one nearest
-52 %, and runs the ring again with CK0 and CK180 at the first and CK90 and CK270 at the second, each
-buffer into 1 fF of wire and 20 fF of spine. One settled ring period of the four spine phases is kept,
-cut at the same times, and replayed onto the same 21 fF of each phase through 10 ohm by B sources that
-sum the period's harmonics. The harmonics follow each phase within 5 mV, and its mean, which the
-detector reads, is kept exactly. The filters start at their means and four decisions follow, 10 ns
-after the start and then one a CLK cycle: (SEL, CHOP) = (0, 0), (1, 0), (2, 1), (3, 1). CLK, SEL and
-CHOP each come through two inverters. The right decision is taken from each phase's crossing duty as
-measured on the buffers' run, and a phase that no trim code puts at least 1 % away from 50 % fails the
-bench.
+Schematic, bench outputs: `signoff sim -j 1 signoff/azorq.toml outputs --corner C --out DIR`. The
+detector's spine comes from the four output buffers on the replayed ring near 4.0 GHz (see the obuf
+note). After the buffers' trim sweep, the bench takes the trim code whose duty lies nearest 49.5 % and
+the one nearest 50.5 %, and runs the buffers again on the ring at each, into 1 fF of wire and 20 fF of
+spine. One settled period of each spine phase is cut at the same times. Its falling edge is then moved
+along the high and low levels, by the residual between the code's duty and the target (at most a few
+tenths of a ps), so that the harmonic sum that replays it crosses half the supply at exactly 49.5 or
+50.5 % duty. The edges keep their shape. The phases are replayed onto the same 21 fF through 10 ohm.
+
+Sixteen detectors run in one deck, one for each input, duty and chop state, and each takes one
+decision, on one CLK edge 4 ns after the start, read 1 ns later. Every node that holds a level between
+decisions starts at it. Both low-pass ladders start at the reference's own level (read from an
+operating point of one detector), the phase's side with the ripple that its periodic state has at time
+0, so that side moves from the reference towards the phase's mean and no answer is assumed. At 4 ns the
+comparator sees a fifth (ss) to a half (ff) of its settled input. Each latch starts at the wrong
+decision, so a right decision must flip it. The right decision comes from the replayed crossing duty.
+The reading error below is the mean of the mux node against the reference node over whole periods
+before the decision, less the phase's crossing duty, which is what the low-pass settles to.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| trim codes (CK0 and CK180, CK90 and CK270) | 22, 7 | 17, 10 | 31, 4 | |
-| crossing duty of the four spine phases (%) | 47.94, 52.23, 47.94, 52.23 | 47.93, 51.66, 47.94, 51.68 | 48.23, 52.19, 48.22, 52.20 | |
-| comparator input difference at the four decisions (mV) | -14.61, +17.95, -14.97, +17.83 | -13.49, +9.87, -12.98, +9.87 | -14.11, +20.22, -15.14, +20.70 | |
-| dcd_wrong (of four decisions) | 0 | 0 | 0 | 0 |
-| dcd_ripple_mv (comparator input, peak to peak, trend removed) | 0.142 | 0.057 | 0.381 | at most 0.5 |
-| dcd_power_uw | 1.28 | 1.04 | 1.74 | |
+| trim codes for 49.5 % and 50.5 % | 17, 12 | 15, 13 | 21, 12 | |
+| crossing duty at those codes before the move (%) | 49.43-49.48, 50.59-50.64 | 49.63-49.66, 50.40-50.46 | 49.47-49.52, 50.46-50.51 | |
+| dcd_wrong (of 16 decisions) | 0 | 0 | 0 | 0 |
+| reading error at 49.5 % / 50.5 % (% of duty, four inputs) | -0.12 to -0.14 / +0.16 to +0.18 | -0.14 to -0.17 / +0.06 to +0.08 | -0.19 to -0.25 / +0.13 to +0.17 | |
+| dcd_ripple_mv (comparator input, peak to peak, trend removed) | 0.151 | 0.063 | 0.391 | at most 0.5 |
 
-The runs are build/try/blocks2-15 (tt), blocks2-11 (ss) and blocks2-13 (ff), each the whole outputs
-bench. The input difference differs from what the crossing duty gives (duty less 50 %, times VDD) by
--0.20 to +0.62 % of duty over the three corners. That includes the buffers' unequal edges and the
-filter's residual from the phase read before. The deck runs under gear with abstol 1e-9 and chgtol
-1e-15 at a largest step of 2 ps at every corner. Its figures cannot be set against the earlier bench's
-ideal 48 and 52 % clocks (0.148 mV of ripple at tt), since the drive itself changed.
+The runs are build/try/outputs-24 (tt), outputs-25 (ss) and outputs-23 (ff), each the whole outputs
+bench. Every deck runs under gear with abstol 1e-9 and chgtol 1e-15 at a largest step of 2 ps.
 
 ## Open
 
-The detector reads the mean voltage, so the buffers' unequal edges move its balance against the
-crossing duty (up to 0.62 % of duty above). Its budget under mismatch belongs to the duty bench, which
-is not built. After a duty step the filter leaves about 2 % (tt) to 7 % (ss) of the step at the next
-CLK edge, so the SAR should allow two CLK cycles a bit. Mismatch is not run here.
+The reading error changes sign between 49.5 and 50.5 %, because the fall's tail depends on the trim
+code. At the code where the SAR settles it is within about 0.1 % of duty at every corner here, without
+mismatch. The detector's offset under mismatch and after chopping belongs to the duty bench, which is
+not built, and mismatch is not run here. After a duty step the low-pass leaves about 2 % (tt) to 7 %
+(ss) of the step at the next CLK edge, so the SAR should allow two CLK cycles a bit. Detector power is
+not read by this bench.

@@ -8,59 +8,63 @@ CK0, CK90, CK180 and CK270.
 
 ## Design
 
-| device | fins, length | reason |
+Every device is drawn at 20 nm. The last stage's pull-down is the fixed device NF and five trim legs.
+Each leg is a stack of two devices of the leg's width, the input device NIk (gate a3) over the switch
+NTk (gate Tk), so an off leg shows OUT only a drain. The leg widths are binary, 1 to 16 fins.
+
+Longer stacks make the legs weaker at ff than at ss. With three, five or six devices in each leg, T = 0
+added only 4.79, 4.08 and 3.87 % of duty over T = 16 at ff, under the 5 % row. The two-device legs are
+stronger at ss, where they put the untrimmed duty at 44.9 % with the 14-fin rising device, so N4P was
+raised to 20 fins, which centres the untrimmed duty between 49.1 and 49.9 % at tt, ss and ff.
+
+| device | fins | reason |
 |---|---|---|
-| N1P / N1N | 2 / 2, 20 nm | standard input stage, as the divider's and the ring's dummies |
+| N1P / N1N | 2 / 2 | standard input stage, as the divider's and the ring's dummies |
 | N2P / N2N | 4 / 4 | taper of about 4 |
 | N3P / N3N | 16 / 16 | a sharp edge on the last stage's gates, so strong codes still move the fall |
-| N4P | 14 | rising edge into 20 fF; duty near 50 % at T = 16 |
+| N4P | 20 | rising edge into 20 fF; centres the duty at T = 16 |
 | NF | 5 | fixed pull-down, the weakest fall (T = 0); 4 fins did not swing at ss |
-| NI0..NI4 | 1, 2, 4, 8, 16 | trim leg input devices |
-| NT0..NT4 | 1, 2, 4, 8, 16, 100 nm | trim leg switches: one unit is about a tenth of a fin |
-
-Each trim leg puts its switch below the input device, so an off leg shows OUT only a drain. With the
-switch on the OUT side the rising edge moved 8 ps over the codes.
+| NI0..NI4 over NT0..NT4 | 1, 2, 4, 8, 16 each | trim legs, two-device stacks |
 
 ## Figures
 
-Schematic, bench outputs: `signoff sim signoff/azorq.toml outputs --corner C`. The bench first probes
-the transistor DCO at both ends of every range and takes the code nearest 4.0 GHz from the line of period
-against load, then runs the DCO at that code with its four buffers into 1 fF of wire and 20 fF of spine
-each and the divider's input stage on P1. All four buffers first sit at T = 16 (the untrimmed duty of
-each phase), then each steps through one quarter of the codes, three ring cycles a code, and the four
-pieces are joined at their shared end codes so that every step between adjacent codes is one buffer's
-own. Duty is read at half swing over whole cycles, and the rising delay from the buffer's own ring node.
-Every deck of the bench runs with abstol 1e-9 and chgtol 1e-15 under gear at a largest step of 2 ps, at
-every corner.
+Schematic, bench outputs: `signoff sim -j 1 signoff/azorq.toml outputs --corner C --out DIR`. The bench
+runs the transistor DCO, with a standard input stage on P0, P1, P2, P4 and P6, from (R, C, F) =
+(2, 16, 64) towards 4.0 GHz until a code runs within 3 % of it. Each next code comes from the line of
+period against load through the tries in that range, or from the ring's own load of about 34 coarse
+steps and a ratio of 1.37 between ranges. One settled period of P0, P2, P4 and P6 is kept and replayed
+through 10 ohm into the four buffers, each into 1 fF of wire and 20 fF of spine. All four buffers first
+sit at T = 16 (the untrimmed duty of each phase), then each steps through one quarter of the codes,
+three ring cycles a code, and the four pieces are joined at their shared end codes so that every step
+between adjacent codes is one buffer's own. Duty is read at half swing over whole cycles, and the
+rising delay from the buffer's own ring node. Every deck runs under gear with abstol 1e-9 and chgtol
+1e-15 at a largest step of 2 ps.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| ring code and frequency | R2 C17 F28, 4.012 GHz | R3 C9 F45, 4.021 GHz | R0 C11 F105, 4.004 GHz | |
-| obuf_duty_t16_min_pct / obuf_duty_t16_max_pct | 48.96 / 48.96 | 48.25 / 48.27 | 49.33 / 49.37 | 47-53 |
-| obuf_duty_t0_pct / obuf_duty_t31_pct (CK0's scale) | 57.72 / 46.92 | 65.49 / 44.52 | 54.43 / 48.20 | |
-| obuf_trim_up_pct (T = 0 over T = 16) | 8.75 | 17.24 | 5.06 | at least 5 |
-| obuf_trim_down_pct (T = 16 over T = 31) | 2.06 | 3.73 | 1.18 | at least 5 |
-| obuf_lsb_pct (worst step, at T = 0..1) | 1.13 | 2.35 | 0.67 | at most 0.4 |
-| obuf_lsb16_pct (worst step next to T = 16) | 0.41 | 0.71 | 0.17 | |
-| obuf_rise_shift_ps (over all codes) | 0.80 | 9.18 | 0.44 | at most 0.5 |
-| obuf_delay_ps (ring node to OUT, rising, T = 16) | 40.0 | 59.3 | 27.5 | |
-| obuf_power_mw (one buffer, 4 GHz, 21 fF) | 0.058 | 0.059 | 0.058 | at most 0.7 at tt |
-| minutes (the whole bench, one core of a loaded machine) | 5.65 | 4.69 | 6.14 | |
+| ring code and frequency | R2 C13 F79, 4.009 GHz | R3 C7 F68, 3.980 GHz | R1 C23 F44, 4.026 GHz | |
+| obuf_duty_t16_min_pct / obuf_duty_t16_max_pct | 49.58 / 49.63 | 49.07 / 49.11 | 49.89 / 49.93 | 47-53 |
+| obuf_duty_t0_pct / obuf_duty_t31_pct (CK0's scale) | 59.67 / 47.96 | 69.23 / 46.22 | 55.49 / 48.99 | |
+| obuf_trim_up_pct (T = 0 over T = 16) | 10.02 | 20.12 | 5.56 | at least 5 |
+| obuf_trim_down_pct (T = 16 over T = 31) | 1.69 | 2.89 | 0.95 | at least 5 |
+| obuf_lsb_pct (worst step, at T = 0..1) | 1.71 | 3.62 | 0.89 | at most 0.4 |
+| obuf_rise_shift_ps (over all codes) | 0.98 | 8.58 | 0.18 | at most 0.5 |
+| obuf_delay_ps (ring node to OUT, rising, T = 16) | 39.5 | 57.1 | 28.1 | |
+| obuf_power_mw (one buffer, 4 GHz, 21 fF) | 0.065 | 0.065 | 0.066 | at most 0.7 at tt |
 
-The runs are build/try/blocks2-15 (tt), blocks2-11 (ss) and blocks2-13 (ff). At tt the rising delay is
-39.3 ps at T = 0 and 40.0 ps from T = 7 to 19, and at ss 50.4 ps at T = 0 against 59.3 ps at mid code,
-so almost all of the shift lies in the weakest codes. Against the bench's earlier options (default
-abstol, trap in the detector's deck, whole CI on a clean clone of commit 7fe8dd1) the tt figures moved
-by at most 0.02 % of duty, 0.02 ps of rising shift and 0.06 ps of delay. The bench takes longer than
-the plan's 3 minutes, because the probe alone (about 12 ns of the ring at a 2 ps step) takes 1.5 to
-2.2 minutes.
+The runs are build/try/outputs-24 (tt), outputs-25 (ss) and outputs-23 (ff), each the whole outputs
+bench, which took 1.90, 1.50 and 1.58 processor minutes. Almost all of the rising shift lies in the
+weakest codes: at ss the rising delay is 48.5 ps at T = 0, 55.7 ps at T = 6 and within 0.2 ps of
+57.0 ps from T = 11 to 31.
 
 ## Unmet
 
-The falling delay goes as 1/(N0 + T u), so binary legs give steps about 2.5 times larger at the weak
-end than around T = 16, most of the span lies above mid code, and the span follows the corner. A 10 %
-span with every step at most 0.4 % needs the total strength to vary by no more than about 12 % over
-the codes, which means a falling delay near 200 ps at T = 0, and that does not fit a 250 ps period.
-The weakest codes also leave OUT short of the rail when the next rise begins, which moves the rising
-edge. A trim on a second, slower pull-down branch, or segment weights chosen from measured strength, has
-not been tried.
+The falling delay goes as 1/(N0 + T u), so binary legs give steps several times larger at the weak end
+than around T = 16, most of the span lies above mid code, and the span follows the corner (about four
+times as wide at ss as at ff). A 10 % span with every step at most 0.4 % needs the total strength to
+vary by no more than about 12 % over the codes, which means a falling delay near 200 ps at T = 0, and
+that does not fit a 250 ps period. Weaker legs give more span below mid code (4.79 % at ss with
+six-device legs against 2.89 % here) but leave T = 0 under 5 % above mid code at ff, so the row met
+there decides the legs. The weakest codes also leave OUT short of the rail when the next rise begins,
+which moves the rising edge. A trim on a second, slower pull-down branch, or segment weights chosen from
+measured strength, has not been tried.

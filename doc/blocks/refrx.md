@@ -6,37 +6,50 @@ REFCK clocks the phase detector and the logic and carries 1 fF of wire between b
 
 ## Design
 
-The Schmitt stage is a stack of four 4-fin devices with a 1-fin feedback device on each middle node.
-The pull-up pair against NPF sets the falling trip point and the pull-down pair against NNF the rising
-one. The feedback devices are drawn at 21 nm. At 20 nm the hysteresis reached 101 mV at ss and -40 C,
-and 22 nm left 49.7 mV at ff, 125 C and 0.665 V, so the drawn length centres the spread between the
-two crossings. The output inverters (3/3 fins, then 12/8) give REFCK a rising edge of about 10 ps into
-4 fF, so the detector's sampling instant sits close to REFCK's crossing at every corner.
+Every device is drawn at 20 nm, the one gate length of the kit. The Schmitt stage is a stack of two
+pull-up and two pull-down devices with a feedback device on each middle node. The outer pull-down NN1
+against its feedback device NNF sets the rising trip point, and the outer pull-up NP1 against NPF sets
+the falling one. The hysteresis follows the fin ratio of each pair, 5:1 on the pull-down side and 4:1 on
+the pull-up side, and it spreads with the threshold voltage over temperature by a factor of about 1.7
+between ss at 125 C and ss at -40 C. The pull-down pair is drawn at 20:4 fins rather than 10:2, because
+the larger pair spreads less (56.9 to 97.2 mV against 54.7 to 96.2 mV). With the ratios at 4:1 on both
+sides the hysteresis reached 103.3 mV at ss and -40 C.
 
-| device | fins, length | reason |
+The output inverters (3/3 fins, then 12/8) give REFCK a rising edge of about 10 ps into its load, so
+the detector's sampling instant sits close to REFCK's crossing at every corner.
+
+| device | fins | reason |
 |---|---|---|
-| NP1, NP2, NN1, NN2 | 4, 20 nm | stack against the feedback: 3 fins gave 101 mV at tt, 5 fins 62 mV |
-| NPF, NNF | 1, 21 nm | hysteresis within 50-100 mV from ss cold to ff hot at low supply |
-| NP3, NN3 | 3, 20 nm | fan-out of about 4 into the output stage |
-| NP4 / NN4 | 12 / 8, 20 nm | sharp REFCK rising edge, the sampling edge |
+| NN1 / NNF | 20 / 4 | rising trip point, 5:1 |
+| NP1 / NPF | 4 / 1 | falling trip point, 4:1 |
+| NN2, NP2 | 4 | inner devices of the stack |
+| NP3 / NN3 | 3 / 3 | fan-out of about 4 into the output stage |
+| NP4 / NN4 | 12 / 8 | sharp REFCK rising edge, the sampling edge |
 
 ## Figures
 
-Schematic, bench frontend: `signoff sim signoff/azorq.toml frontend --corner C`. The hysteresis comes
-from a 40 ns ramp up and down through 50 ohm, the delay from REFIN at 250 MHz with 30 ps edges, both at
-half swing, with REFCK loaded by the detector, 2 fF of logic clock and 1 fF of wire.
+All figures are from the schematic. The trip points come from the frontend bench's trip deck
+(benches/frontend_trip.sp), a 40 ns ramp up and down through 50 ohm with REFCK loaded by the detector,
+2 fF of logic clock and 1 fF of wire. The deck was run by hand with ngspice at each corner's header, on the
+committed refrx and bbpd at its own 1 ps step (run folders build/try/outputs-21/tt, ss, ff, ss_cold and
+ff_hot_low).
 
-| figure | ss | tt | ff | ss, -40 C | row |
-|---|---|---|---|---|---|
-| refrx_hyst_mv | 55.1 | 75.2 | 87.5 | 99.6 | 50-100 |
-| refrx_vhigh_mv / refrx_vlow_mv | 355.0 / 299.9 | 377.1 / 301.9 | 395.4 / 307.8 | 375.6 / 275.9 | |
-| refrx_delay_ps | 32.4 | 24.9 | 20.0 | 29.3 | at most 50 |
-| refrx_power_uw (250 MHz, with its loads) | 0.97 | 0.98 | 1.08 | 0.88 | |
+| figure | tt | ss | ff | ss, -40 C | ff, 125 C, 0.665 V | row |
+|---|---|---|---|---|---|---|
+| hysteresis (mV) | 73.8 | 56.9 | 83.4 | 97.2 | 52.3 | 50-100 |
+| upper / lower trip point (mV) | 362.8 / 289.0 | 338.3 / 281.4 | 381.1 / 297.8 | 366.4 / 269.2 | 330.5 / 278.2 | |
 
-The ss, -40 C column is the row refrx_hysteresis_cold, which signoff runs at ss alone. The figures
-come from `signoff sim signoff/azorq.toml frontend --corner C` with the detector's 20-fin tail on REFCK
-(build/try/front3-ss2, front3-tt2 with `--at temp=25` and front3-ff2 with `--at temp=-40`).
+The ss, -40 C column is the row refrx_hysteresis_cold, and the last column is the fast, hot crossing at
+low supply, which is not a row.
 
-The specification's crossings are in the crossings note. Added jitter (50 fs rms in the plan's
-budget) is not simulated here, because ngspice's devices are silent in transient, and belongs to the
-noise budget.
+The delay and power come from the frontend bench at ss and -40 C
+(`signoff sim -j 1 signoff/azorq.toml frontend --corner ss --at temp=-40 --out build/try/outputs-22`),
+whose detector run finished but whose bench then stopped on its own placement check of the divider's
+replayed edges (0.109 ps against 0.1 ps), so the bench printed no figures. They were read from that
+run's waveform and log with the bench's own functions: REFIN falling to REFCK rising at half swing,
+34.6 ps over 56 edges (row: at most 50 ps), and 1.17 uW for the receiver with its loads at 250 MHz
+(1.94 uW with the detector, against the 200 uW row at tt). The frontend bench gave no figure at tt,
+ss or ff for this receiver, so its rows at those corners stand on the trip deck above.
+
+Added jitter (50 fs rms in the plan's budget) is not simulated here, because ngspice's devices are
+silent in transient, and belongs to the noise budget.
