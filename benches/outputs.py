@@ -181,17 +181,18 @@ def at_rest(sel, chop, vdd, inp, inn):
 
 
 def dcd_deck(vdd, period, phases, level, scales):
+    if len(detectors()) != 16:
+        raise ValueError("the detector deck's clock driver is drawn for 16 detectors")
     t_stop = DECIDE + READ_AFTER + 0.1e-9
-    spine_lines, lines, ic = [], [], ["v(hi)=" + f"{vdd:.6g}", "v(lo)=0", "v(clk)=0", f"v(clk_m)={vdd:.6g}"]
+    spine_lines, lines, ic = [], [], [f"v(hi)={vdd:.6g}", "v(lo)=0", "v(clk)=0", f"v(clk_m)={vdd:.6g}"]
     starts = [[coefficients[0].real + 2 * sum(c.real for c in coefficients[1:]) for coefficients, _, _ in per_set]
               for per_set in phases]
     for d, per_set in enumerate(phases):
-        ic += [f"v({b[1]}_{d})={starts[d][k]:.6g}" for k, b in enumerate(BUFFERS)]
-    for d, per_set in enumerate(phases):
-        for (_, name, _), (coefficients, _, _) in zip(BUFFERS, per_set):
+        for (_, name, _), (coefficients, _, _), start in zip(BUFFERS, per_set, starts[d]):
             spine_lines += dv.fourier_source(f"{name}_{d}", [(0.0, t_stop + period, coefficients, period)])
             spine_lines += [f"R{name}_{d} {name}_{d}_s {name}_{d} 10", f"CW{name}_{d} {name}_{d} 0 {{1f*cscale*wire}}",
-                      f"CS{name}_{d} {name}_{d} 0 {{20f*cscale*wire}}"]
+                            f"CS{name}_{d} {name}_{d} 0 {{20f*cscale*wire}}"]
+            ic.append(f"v({name}_{d})={start:.6g}")
     for name, d, s, c in detectors():
         spines = " ".join(f"{b[1]}_{d}" for b in BUFFERS)
         sel = ["hi" if s >> k & 1 else "lo" for k in range(2)]
@@ -203,12 +204,11 @@ def dcd_deck(vdd, period, phases, level, scales):
         wrong = 1 - outputs.dcd_expected(phases[d][s][1], c)
         first, second = outputs.ladder_start(phases[d][s][0], period, LADDER[0] * scales[0], LADDER[1] * scales[1])
         ic += [f"v({name}.{node})={value:.6g}" for node, value in at_rest(s, c, vdd, level + second, level).items()]
-        ic += [f"v({name}.mx)={starts[d][s]:.6g}", f"v({name}.f1)={level + first:.6g}", f"v({name}.inp)={level + second:.6g}",
-               f"v({name}.g1)={level:.6g}", f"v({name}.inn)={level:.6g}", f"v({name}.h)={level:.6g}", f"v({name}.q)={wrong * vdd:.6g}", f"v({name}.qb)={(1 - wrong) * vdd:.6g}",
+        ic += [f"v({name}.mx)={starts[d][s]:.6g}", f"v({name}.f1)={level + first:.6g}",
+               f"v({name}.inp)={level + second:.6g}", f"v({name}.g1)={level:.6g}", f"v({name}.inn)={level:.6g}",
+               f"v({name}.h)={level:.6g}", f"v({name}.q)={wrong * vdd:.6g}", f"v({name}.qb)={(1 - wrong) * vdd:.6g}",
                f"v({name}.qd)={(1 - wrong) * vdd:.6g}", f"v(out_{name})={wrong * vdd:.6g}",
                f"v(lo_{name})={(1 - wrong) * vdd:.6g}"]
-    if len(detectors()) != 16:
-        raise ValueError("the detector deck's clock driver is drawn for 16 detectors")
     clk = dv.held_pwl([(0.0, 0), (DECIDE - dv.EDGE / 2, 1)], vdd)
     return fill("outputs_dcd.sp", HEAD=head(), SPINE="\n".join(spine_lines), DETECTORS="\n".join(lines), CLK=clk,
                 IC=".ic " + " ".join(ic), OPTIONS=dv.OPTIONS, STEP=f"{STEP:.3g}", TSTOP=f"{t_stop:.6e}",
