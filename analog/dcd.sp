@@ -58,8 +58,8 @@ R2 f1 inp {100k*rscale} $ second section
 C2 inp VSS {30f*cscale} $ second section: also takes the comparator's kickback
 * Reference: a divider (400 kohm, 1.75 uA) through the same two sections, so supply noise and kickback
 * reach both inputs alike. It sits at 0.5025 VDD, not VDD/2, because the buffers' fall has a longer
-* tail than their rise: near 50 % the spine's mean reads 0.22-0.28 % of duty above its crossing duty
-* at ss and ff.
+* tail than their rise: near 50 % the spine's mean reads about 0.25 % of duty above its crossing duty
+* at tt, ss and ff.
 RA VDD h {199k*rscale} $ divider upper
 RB h VSS {201k*rscale} $ divider lower
 R3 h g1 {100k*rscale} $ reference first section

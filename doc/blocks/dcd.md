@@ -40,14 +40,16 @@ the one nearest 50.5 %, and runs the buffers again on the ring at each, into 1 f
 spine. One settled period of each spine phase is cut at the same times. Its falling edge is then moved
 along the high and low levels, by the residual between the code's duty and the target (at most a few
 tenths of a ps), so that the harmonic sum that replays it crosses half the supply at exactly 49.5 or
-50.5 % duty. The edges keep their shape. The phases are replayed onto the same 21 fF through 10 ohm.
+50.5 % duty. The edges keep their shape. The phases are replayed onto the same 21 fF through 10 ohm. Each
+replayed phase carries the mux inputs of eight detectors, two of them on, which through 10 ohm do not
+move its voltage.
 
 Sixteen detectors run in one deck, one for each input, duty and chop state, and each takes one
 decision, on one CLK edge 4 ns after the start, read 1 ns later. Every node that holds a level between
 decisions starts at it. Both low-pass ladders start at the reference's own level (read from an
 operating point of one detector), the phase's side with the ripple that its periodic state has at time
 0, so that side moves from the reference towards the phase's mean and no answer is assumed. At 4 ns the
-comparator sees a fifth (ss) to a half (ff) of its settled input. Each latch starts at the wrong
+comparator sees about a fifth (ss) to a half (ff) of its settled input. Each latch starts at the wrong
 decision, so a right decision must flip it. The right decision comes from the replayed crossing duty.
 The reading error below is the mean of the mux node against the reference node over whole periods
 before the decision, less the phase's crossing duty, which is what the low-pass settles to.
