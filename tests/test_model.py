@@ -149,10 +149,16 @@ def test_fit_sparse_and_local():
     _, table, tf, tp = model.fit_card(sparse, fine, prop, 0.0, 0.0, 0.7, (0.2, 2e-9))
     assert table[1][7] == pytest.approx(period[1][7], rel=2e-3)
     assert table[1][16] == pytest.approx(period[1][16], rel=1e-12)
-    # a code measured on its own overrides the sweep there, at UP = 0 and its own F
-    local = {"r": 2, "c": 13, "f": 32, "freq": 1 / (period[2][13] + 1e-12 + 32 * tf[2] + tp[2])}
+    # a code measured on its own, at UP = 0 and its own F, scales its range to pass through it
+    local = {"r": 2, "c": 13, "f": 32, "freq": 1 / (table[2][13] + 1e-12 + 32 * tf[2] + tp[2])}
     _, table3, _, _ = model.fit_card(sparse, fine, prop, 0.0, 0.0, 0.7, (0.2, 2e-9), local=local)
-    assert table3[2][13] - table[2][13] == pytest.approx(1e-12 + period[2][13] - table[2][13], abs=1e-16)
+    assert table3[2][13] - table[2][13] == pytest.approx(1e-12, abs=1e-16)
+    ratio = 1 + 1e-12 / table[2][13]
+    assert table3[2] == pytest.approx(table[2] * ratio, rel=1e-12)
+    assert np.diff(table3[2]) == pytest.approx(np.diff(table[2]) * ratio, rel=1e-9)
+    assert table3[1] == pytest.approx(table[1], rel=1e-15)
+    with pytest.raises(model.ModelError):
+        model.fit_card(sparse, fine, prop, 0.0, 0.0, 0.7, (0.2, 2e-9), local=dict(local, freq=1e13))
     # a sweep that misses C = 0, runs backwards, or gains of the wrong sign fail
     with pytest.raises(model.ModelError):
         model.fit_card({r: (codes[1:], 1.0 / period[r][codes[1:]], 0, 1) for r in range(4)}, fine, prop, 0, 0, 0.7, (0.2, 2e-9))

@@ -91,7 +91,7 @@ def fit_card(tables, fine, prop, ksup, tplate, vnom, fine_open, phase0=0.0, scal
             hold C = 0 and 31 (codes between measured ones are interpolated by a monotone cubic);
     fine:   {R: (frequency Hz, K_F Hz per LSB)}, every range;
     prop:   {R: (frequency Hz, Df_P Hz)}, every range.
-    local: {"r", "c", "f", "freq"}, a code measured on its own at UP = 0, which overrides the sweep there.
+    local: {"r", "c", "f", "freq"}, a code measured on its own at UP = 0, to which its range is scaled.
     scale multiplies every period (the count-residual sweep). Returns (card, table, tf, tp).
     """
     from scipy.interpolate import PchipInterpolator
@@ -115,10 +115,13 @@ def fit_card(tables, fine, prop, ksup, tplate, vnom, fine_open, phase0=0.0, scal
         full = period if codes.size == 32 else PchipInterpolator(codes, period)(np.arange(32))
         table[r] = full - fcode * tf[r] - (0 if up else 1) * tp[r]
     if local is not None:
+        # the whole range is scaled to the code measured on its own, since a single code set apart
+        # from its neighbours would put a step of a few LSB into the coarse steps on either side
         r, c = local["r"], local["c"]
-        table[r][c] = 1 / local["freq"] - local["f"] * tf[r] - tp[r]
-        if not np.all(np.diff(table[r]) > 0):
-            raise ModelError(f"range {r}: the code measured on its own breaks the sweep's order at C = {c}")
+        period = 1 / local["freq"] - local["f"] * tf[r] - tp[r]
+        if not period > 0:
+            raise ModelError(f"range {r}: the code measured on its own gives no period at C = {c}")
+        table[r] *= period / table[r][c]
     table, tf, tp = table * scale, tf * scale, tp * scale
     return card(table, tf, tp, ksup, tplate, vnom, fine_open, phase0), table, tf, tp
 
