@@ -69,6 +69,28 @@ Each entry: symptom, cause, fix.
    about 0.8 ps once per carry, and the logic carries only when F leaves [8, 119]. A cure (a DC path that
    holds the off plate) either loads the node or settles no faster (the same R C), so none was added.
 
+10. **EN low could not stop a running ring in its documented state.** Symptom: with EN low, a stage
+   whose two nodes were latched the wrong way stayed so. Cause: the hold devices were one fin, against
+   keepers of 13 fins that latch whatever state each pair holds when the slices turn off. Fix: holds of
+   26 fins (twice the keeper). The dco bench now drops EN at four phases a quarter period apart and
+   reads every node in its state within 0.42 to 0.74 ns.
+
+11. **Half-period reads misread the table.** Symptom: with the code windows read from half periods
+   (edges of P0 and P4 and the other equal-load pairs, 0.8 of a period), the coarse steps spread over
+   114.8 to 125.5 LSB at tt, and Df_P read 0.5 ns and 8 ns after UP rose differed by 31 % at ss.
+   Cause: a code change leaves the two halves of the ring unequal for about 2 ns, a disturbance that
+   cancels over a whole period of one node but not over half of one (200 to 500 ppm at 0.5 to 1 ns).
+   The reader on P1 also differed from the dummy on P5. Fix: whole periods of every node, as before,
+   and the block's own reader dummy on P1 in the bench decks.
+
+12. **Opened plates run the ring fast for a nanosecond.** Symptom: with the plates biased to VDD, a
+   code that opens switches reads fast and settles with about 0.35 ns at ss (one or two units 40 to
+   50 ppm 1 ns after, sixteen units 300 ppm), while closing settles within 0.5 ns. Cause: an opened
+   plate rises from VSS to VDD through its bias line, and the charge it draws through its capacitor is
+   a current into the ring node until it is done. Fix: the table reads C rising at F = 0 and then at
+   F = 127, so that the fine bank opens once a range and every other coarse step opens a plate, and
+   waits 1.0 ns plus 0.15 ns times the log of the units opened (1.1 ns for the fine bank).
+
 ## Divider design failures
 
 Each entry: symptom, cause, fix.
@@ -948,3 +970,13 @@ Each entry: symptom, cause, fix.
   value.
 - Fix: the detector deck starts from an operating point with the ladders held, and the first section
   starts at the reference level plus its periodic ripple at time 0, computed from the replayed phase.
+
+### The carry at the operating code lost lock at ff
+- Symptom: the model bench at ff on the DCO of commit ae2f399 gave carry_pe_pp_ps = 6043 ps: the loop
+  left lock at the carry from C = 24 to 23 and went back to counting (build/try/model-5).
+- Cause: the card set the code measured on its own at 4 GHz (R 1, C 24, read with the divider on P1)
+  apart from the coarse sweep, 1.7 LSB faster than the sweep's curve there, so the coarse steps on
+  either side read 116.7 and 120.2 LSB against 118.4. The carry case starts at that code, so its
+  landing was 4.3 LSB off the stored 121 instead of 2.6.
+- Fix: the whole range is scaled to the code measured on its own. The same fit then gave 4.99 ps at ff
+  (build/try/carry-ff2) and 9.93 ps at tt, where the carry is not at that code.
