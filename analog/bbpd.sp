@@ -3,10 +3,15 @@
 * input inverters, crossed
 * di = not DB drives the D side and dbi = not D the DB side. Their delay puts the latch's sampling
 * instant back on CK's edge at the pins, and they keep the latch's kickback off DIVR and DIVRB.
+* The pull-down is a 1-fin over 2-fin stack, which puts the inverters' trip point where the divider's
+* own edges (6-11 ps, 20-80 %) turn the decision at CK's crossing. A single fin left the turning point
+* 1.4 ps late at tt and ss, a 1-over-1 stack 1.1 ps early at ss.
 NBPA di DB VDD VDD pmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n $ strong rise, so di and dbi cross high and the pair has overdrive
-NBNA di DB VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ weak fall
+NBNA di DB nsa VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ weak fall
+NBNA2 nsa DB VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
 NBPB dbi D VDD VDD pmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
-NBNB dbi D VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+NBNB dbi D nsb VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+NBNB2 nsb D VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
 
 * strongarm latch
 NT tail CK VSS VSS nmos_lvt l=20n nfin=20 asej=9180a adej=9180a psej=1220n pdej=1220n $ 20 fins: the aperture tracks the input inverters over corners (8 fins left ss 1.5 ps later than ff)
@@ -60,4 +65,6 @@ CW10 pq VSS {0.15f*cscale*wire}
 CW11 di VSS {0.15f*cscale*wire}
 CW12 pb VSS {0.15f*cscale*wire}
 CW13 dbi VSS {0.15f*cscale*wire}
+CW14 nsa VSS {0.15f*cscale*wire}
+CW15 nsb VSS {0.15f*cscale*wire}
 .ends bbpd

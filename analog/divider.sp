@@ -3,8 +3,8 @@
 * after an edge of IN.
 *
 * Structure (Azorq architecture, Blocks and ports: divider):
-*   IN -> standard input stage (inverter, nfin 2/2) -> CK0. Cell 0 and the retimer's last flop trigger on
-*   CK0 rising, i.e. on IN falling.
+*   IN -> standard input stage (inverter, nfin 2/2) -> CK0. Cell 0 triggers on CK0 rising, i.e. on IN
+*   falling.
 *   Four 2/3 cells in a Vaucher-style modulus chain, each of edge-triggered TSPC flops clocked by the
 *   previous cell's A output (cell 0 by CK0):
 *     A' = NOR(A, B)               the prescaler: A high one input cycle of every 2 (or 3)
@@ -18,9 +18,10 @@
 *   Retimer: R1 samples DIV on A0 falling. A0 is high for exactly one input cycle; DIV moves 2 or 3
 *   clock-to-Q delays after A0 rises (ripple through cells 1..3 and the AOI), so A0's falling edge one input
 *   period later leaves T - 105 ps of setup at ss and more than T of hold (on A0 rising the hold side was
-*   only the ripple, 35 ps at ff). R2 samples R1 on CK0B rising, i.e. on IN rising: R1 moves two clock-to-Q
+*   only the ripple, 35 ps at ff). R2 samples R1 on CK0 falling, i.e. on IN rising: R1 moves two clock-to-Q
 *   delays after CK0 rises, so R2's edge half an input period later leaves about T/2 - 30 ps either side at
-*   every M (on CK0 itself the hold side would be only those two delays, about 30 ps at tt).
+*   every M (on CK0 rising the hold side would be only those two delays, about 30 ps at tt). R2 and the
+*   DIVR/DIVRB drivers form their own subcircuit (divider_out), which the frontend bench instantiates.
 *   RST = 1: cell 0 resets synchronously (RSTB in A0's input gate, IN keeps running); its A0 then stays low,
 *   so cells 1..3 and R1 stop with their clock low and a pmos on each flop output holds A = B = E = 0
 *   statically (no fight: the flop's output pull-down is off while its clock is low). R2 then clocks zero.
@@ -154,6 +155,67 @@ CX X VSS {0.15f*cscale*wire}
 CY Y VSS {0.15f*cscale*wire}
 .ends divider_d4r
 
+* ---- output stage: the retimer's last flop and the drivers of DIVR and DIVRB into the bbpd.
+* A master-slave flop with a static slave latch gives two complementary nodes, s and sb, that the
+* slave's gates write at the same instant, and equal inverter chains carry them to the pins.
+.subckt divider_out VDD VSS CK0 D DIVR DIVRB
+
+* clocks: ckb = not CK0, ck = CK0 delayed, ckc = ckb delayed
+Nckbn ckb CK0 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ single fin, so CK0 carries the load it always had
+Nckbp ckb CK0 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+Nckn ck ckb VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ drives ten fins of gate
+Nckp ck ckb VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Nckcn ckc ck VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+Nckcp ckc ck VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+
+* master latch, open while CK0 is high (IN low)
+Ndin dn D VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ keeps the master off R1's dynamic output
+Ndip dn D VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+Nmtn m ck dn VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+Nmtp m ckb dn VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+Nm1n mb m VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ mb and m2 write the slave: 2 fins against its cross pair
+Nm1p mb m VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Nm2n m2 mb VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Nm2p m2 mb VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Nmkn m ckb m2 VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ keeper, closed while CK0 is low
+Nmkp m ck m2 VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+
+* slave latch, open while CK0 is low (IN high)
+* The gates' nmos take ckc and their pmos ck, one inverter apart, so that the nmos passing the falling
+* node opens no earlier than the pmos passing the rising one. On ckb the falling node led by 0.4 ps at
+* tt and 0.9 ps at ss. The 3-fin pmos and the 4/4 drivers below trim the rest over corners.
+Nsan s ckc m2 VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Nsap s ck m2 VDD pmos_lvt l=20n nfin=3 asej=1377a adej=1377a psej=183n pdej=183n
+Nsbn sb ckc mb VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Nsbp sb ck mb VDD pmos_lvt l=20n nfin=3 asej=1377a adej=1377a psej=183n pdej=183n
+Nxan sb s VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ cross pair, holds s and sb while the slave is closed
+Nxap sb s VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+Nxbn s sb VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+Nxbp s sb VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+
+* equal chains, each with one rising and one falling transition on either edge
+Na1n o1 s VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Na1p o1 s VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Nb1n o1b sb VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Nb1p o1b sb VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+Na2n DIVR o1 VSS VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n $ the bbpd's 4/1 input inverter and 1 fF of wire
+Na2p DIVR o1 VDD VDD pmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
+Nb2n DIVRB o1b VSS VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
+Nb2p DIVRB o1b VDD VDD pmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
+
+Cckb ckb VSS {0.15f*cscale*wire}
+Cck ck VSS {0.15f*cscale*wire}
+Cckc ckc VSS {0.15f*cscale*wire}
+Cdn dn VSS {0.15f*cscale*wire}
+Cm m VSS {0.15f*cscale*wire}
+Cmb mb VSS {0.15f*cscale*wire}
+Cm2 m2 VSS {0.15f*cscale*wire}
+Cs s VSS {0.15f*cscale*wire}
+Csb sb VSS {0.15f*cscale*wire}
+Co1 o1 VSS {0.15f*cscale*wire}
+Co1b o1b VSS {0.15f*cscale*wire}
+.ends divider_out
+
 * ---- the divider
 .subckt divider VDD VSS IN M0 M1 M2 M3 M4 CNT RST DIV DIV4 DIVR DIVRB
 * standard input stage (contract): the same inverter as the DCO's dummies
@@ -269,7 +331,7 @@ Nd4p DIV4 d4b VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=1
 Cd4b d4b VSS {0.15f*cscale*wire}
 
 * retimer: R1 on A0 falling (one input period after A0 rises, which launched DIV through up to three cells),
-* R2 on CK0B rising (IN rising): R1 moves two clock-to-Q delays after CK0 rises, so R2's edge half an input
+* R2 on CK0 falling (IN rising): R1 moves two clock-to-Q delays after CK0 rises, so R2's edge half an input
 * period later sits mid-way in R1's data eye
 * R1's clock is held low in reset. As a plain !A0 it stayed high, and a 1 held in R1 fought its reset
 * PMOS, so a spurious DIVR edge followed the release.
@@ -280,22 +342,6 @@ Na0bp2 A0B A0 a0p VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=1
 XR1 VDD VSS A0B DIVI RSTB QBR1 divider_d1r
 CA0B A0B VSS {0.15f*cscale*wire}
 Ca0p a0p VSS {0.15f*cscale*wire}
-Nck0bn CK0B CK0 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ R2's clock (5 fins of gate): single fin
-Nck0bp CK0B CK0 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ R2's clock inverter
-XR2 VDD VSS CK0B QBR1 QBR2 divider_d1
-CCK0B CK0B VSS {0.15f*cscale*wire}
+XOUT VDD VSS CK0 QBR1 DIVR DIVRB divider_out
 CQBR1 QBR1 VSS {0.15f*cscale*wire}
-CQBR2 QBR2 VSS {0.15f*cscale*wire}
-* outputs: QBR2 = DIV retimed (true). DIVR through two inverters; DIVRB through an always-on transmission
-* gate (matching the first inverter's delay) and one inverter, so the two outputs cross together.
-Nor1n r1 QBR2 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ first DIVR stage, single fin
-Nor1p r1 QBR2 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ first DIVR stage
-Nor2n DIVR r1 VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ drives the BBPD input (about 0.3 fF) + 1 fF wire: 2 fins
-Nor2p DIVR r1 VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ DIVR output stage, 2 fins
-Notgn r2 VDD QBR2 VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ always-on transmission gate: delay match for DIVRB
-Notgp r2 VSS QBR2 VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ always-on transmission gate
-Nor3n DIVRB r2 VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ DIVRB output stage, as DIVR's
-Nor3p DIVRB r2 VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ DIVRB output stage, 2 fins
-Cr1 r1 VSS {0.15f*cscale*wire}
-Cr2 r2 VSS {0.15f*cscale*wire}
 .ends divider

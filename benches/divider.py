@@ -18,16 +18,24 @@ STEP = 1.5e-12          # 2 ps stopped at ff (-40 C) in the divider's own flops,
 SETTLE = 0.6e-9         # M changes under reset, and the flops reset on a few input cycles
 TAIL = 0.5e-9           # input edges after the last case
 CAPTURE = 3.1           # ring periods held at each case's code after its settling: two whole periods and the edge before
-WAVES = ["v(in)", "v(xdut.ck0b)", "v(xdut.a0b)", "v(xdut.divi)", "v(xdut.qbr1)", "v(div)", "v(div4)",
+WAVES = ["v(in)", "v(xdut.xout.ckb)", "v(xdut.a0b)", "v(xdut.divi)", "v(xdut.qbr1)", "v(div)", "v(div4)",
          "v(divr)", "v(divrb)", "v(rst)", "i(vdut)"]
 DIV_PINS = ["m0", "m1", "m2", "m3", "m4", "cnt", "rst"]
 
 
 def cases():
     found = [{"name": f"m{m}", "m": m, "cnt": 0, "f_in": m * F_REF} for m in range(12, 19)]
-    found += [{"name": "cnt_1g0", "m": 16, "cnt": 1, "f_in": 1.0e9},
-              {"name": "cnt_5g5", "m": 16, "cnt": 1, "f_in": 5.5e9}]
+    found += [{"name": "cnt_5g5", "m": 16, "cnt": 1, "f_in": 5.5e9}]
     return found
+
+
+def slowest_case(probed):
+    """Counting at the slowest code that the probe held, at the frequency it ran at there."""
+    points = [(hz, r, c, f) for r, held in probed.items() for c, f, hz in held]
+    if not points:
+        raise ValueError("the probe held no code")
+    hz, r, c, f = min(points)
+    return {"name": "cnt_slow", "m": 16, "cnt": 1, "f_in": hz, "code": (r, c, f), "f_code": hz}
 
 
 def schedule(runnable):
@@ -35,9 +43,9 @@ def schedule(runnable):
     then the divided periods are counted after release."""
     t = 0.0
     for case in runnable:
-        # with three cells the first DIV edge after reset can come up to M input cycles late
+        # the first DIVR edge comes 2 input cycles after release with four cells and 6 with three
         n = 16 if case["cnt"] else case["m"]
-        cycles = PERIODS * n + 6 if case["cnt"] or n >= 16 else (PERIODS + 1) * n + 4
+        cycles = PERIODS * n + (4 if case["cnt"] or n >= 16 else 9)
         period = 1.0 / case["f_code"]
         case["t_set"] = t
         case["t_release"] = t + SETTLE
@@ -49,10 +57,12 @@ def schedule(runnable):
 def capture(folder, runnable, vdd):
     """Run the ring at every case's code with P1 under its real load, and keep one settled period of
     P1 for each: its swing and edges at the corner, replayed into the divider."""
-    guesses = {case["code"]: 1.05 / case["f_code"] for case in runnable}
-    segments = dv.lay_out([case["code"] for case in runnable], lambda r, c, f: guesses[(r, c, f)], 0.5, CAPTURE, 0.5e-9)
+    # fastest first, so that the banks only close plates within a range
+    order = sorted(runnable, key=lambda case: -case["f_code"])
+    guesses = {case["code"]: 1.05 / case["f_code"] for case in order}
+    segments = dv.lay_out([case["code"] for case in order], lambda r, c, f: guesses[(r, c, f)], 0.5, CAPTURE, 0.5e-9)
     data = dv.held_run(folder, "divider_ring", segments, vdd, ["p1"])
-    for case, segment in zip(runnable, segments):
+    for case, segment in zip(order, segments):
         period, (template,) = dv.one_period(data["time"], data["v(p1)"], [data["v(p1)"]], vdd,
                                             segment.t0 + segment.settle, segment.t1)
         case["f_code"], case["template"] = 1.0 / period, template
@@ -141,6 +151,14 @@ def measure(case, waves, vdd):
     if divrb_fall.size != divr_rise.size:
         wrong += 1
     out["skew"] = float(np.median(wave.pair_edges(divr_rise, divrb_fall))) if divrb_fall.size else float("nan")
+    divr_fall, divrb_rise = edges("v(divr)", "fall"), edges("v(divrb)", "rise")
+    divr_fall = divr_fall[(divr_fall > divr_rise[0]) & (divr_fall < divr_rise[-1])]
+    divrb_rise = divrb_rise[divrb_rise > divr_rise[0]]
+    if divr_fall.size == 0 or divrb_rise.size == 0:
+        wrong += 1
+        out["skew_fall"] = float("nan")
+    else:
+        out["skew_fall"] = float(np.median(wave.pair_edges(divr_fall, divrb_rise)))
     if case["cnt"]:
         d4 = edges("v(div4)")
         d4 = d4[(d4 > divr_rise[0]) & (d4 <= divr_rise[-1])]
@@ -148,9 +166,9 @@ def measure(case, waves, vdd):
         wrong += dv.wrong_counts(c4, 4)
         out["counts4"] = sorted(set(c4.tolist()))
 
-    # aperture of both retimer flops after release: r1 samples divi on a0b rising, r2 samples qbr1 on ck0b rising
+    # aperture of both retimer flops after release: r1 samples divi on a0b rising, r2 samples qbr1 on ckb rising
     a0 = wave.crossings(t, waves["v(xdut.a0b)"], half, "rise")
-    ck0 = wave.crossings(t, waves["v(xdut.ck0b)"], half, "rise")
+    ck0 = wave.crossings(t, waves["v(xdut.xout.ckb)"], half, "rise")
     divi = edges("v(xdut.divi)", "both")
     qbr1 = edges("v(xdut.qbr1)", "both")
     out["margin_r1"] = dv.aperture_margin(divi[(divi > t_rst) & (divi < a0[-1])], a0)
@@ -170,7 +188,7 @@ def report(case, result):
     return (f"{head} at {result['f_in'] / 1e9:.3f} GHz (target {case['f_in'] / 1e9:.3f}), counts {result['counts']}"
             f"{' div4 ' + str(result['counts4']) if case['cnt'] else ''}, first DIV/DIVR after reset "
             f"{result['first_div']}/{result['first_divr']} IN cycles, delay {result['delay'] * 1e12:.1f} ps, "
-            f"DIVRB-DIVR {result['skew'] * 1e12:.1f} ps, margins R1 {result['margin_r1'] * 1e12:.1f} "
+            f"DIVRB-DIVR {result['skew'] * 1e12:+.2f} ps rising, {result['skew_fall'] * 1e12:+.2f} ps falling, margins R1 {result['margin_r1'] * 1e12:.1f} "
             f"R2 {result['margin_r2'] * 1e12:.1f} ps, duty {result['duty'] * 100:.1f} %, "
             f"power {result.get('power', float('nan')) * 1e3:.4f} mW, wrong {result['wrong']}")
 
@@ -183,7 +201,7 @@ def main():
         probed, found = dv.find_codes(folder, "divider_probe", sorted({case["f_in"] for case in cases()}), NEAR, vdd)
         for r, points in probed.items():
             print(f"# probe R{r}: " + ", ".join(f"C{c} F{f} {h / 1e9:.3f} GHz" for c, f, h in points), flush=True)
-        runnable = []
+        runnable = [slowest_case(probed)]
         for case in cases():
             code = found[case["f_in"]]
             if isinstance(code, dv.Unreachable):
@@ -214,6 +232,9 @@ def main():
         normal = [r for r in results if r["name"].startswith("m") and "missing" not in r]
         spice.emit("wrong_counts", sum(1 for r in results if r["wrong"]))
         spice.emit("cases", sum(1 for r in results if not r.get("off_frequency")))
+        skews = [x for r in results if "missing" not in r for x in (r["skew"], r["skew_fall"])]
+        if skews:
+            spice.emit("divr_skew_ps", max(skews, key=abs) * 1e12)
         if normal:
             spice.emit("retime_margin_ps", dv.least(min(r["margin_r1"], r["margin_r2"]) for r in normal) * 1e12)
             spice.emit("divr_duty_min_pct", dv.least(r["duty"] for r in normal) * 100)

@@ -7,9 +7,11 @@ Nn y A VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
 Np y A VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
 Cy y VSS {0.15f*cscale*wire}
 .ends divbench_logic
+* the bbpd's input inverter on each of DIVR and DIVRB, into its input pair's gate with the tail precharged
 .subckt divbench_pair VDD VSS A
-Nn y A VSS VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
+Nn y A VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
 Np y A VDD VDD pmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
+Ng VDD y VDD VSS nmos_lvt l=20n nfin=7 asej=3213a adej=3213a psej=427n pdej=427n
 Cy y VSS {0.15f*cscale*wire}
 .ends divbench_pair
 
@@ -43,7 +45,7 @@ Xdivrbl vbench 0 divrb divbench_pair
 set wr_singlescale
 set wr_vecnames
 tran @STEP@ @STOP@ 0 @STEP@ uic
-wrdata waves.dat v(in) v(xdut.ck0b) v(xdut.a0b) v(xdut.divi) v(xdut.qbr1) v(div) v(div4) v(divr) v(divrb) v(rst) i(vdut)
+wrdata waves.dat v(in) v(xdut.xout.ckb) v(xdut.a0b) v(xdut.divi) v(xdut.qbr1) v(div) v(div4) v(divr) v(divrb) v(rst) i(vdut)
 echo AZQ_RUN_COMPLETE
 .endc
 .end

@@ -10,15 +10,17 @@ from azq import frontend, spice, wave  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 PERIOD = 4e-9                      # 250 MHz reference
-FIRST = 1e-9                       # first REFIN falling edge
+DIVIDE = 16                        # ring cycles a reference period, M = 16 at 4 GHz
 TESTS = [-20, -2, -1, 1, 2, 20]                   # ps, D's rise minus CK's rise
-SCAN = np.arange(-2.5, 2.51, 0.25)                 # ps, offsets of the scans for the turning point
-PROBES = np.arange(-1.0, 1.01, 0.5)                # ps, offsets probed after alternating decisions
+SCAN = np.arange(-1.0, 1.01, 0.25)                 # ps, offsets of the scans for the turning point
+PROBES = np.array([-1.0, 0.0, 1.0])                # ps, offsets probed after alternating decisions
 NUDGE = 5                                          # ps, the cycle before each probe, about a loop's excursion
-EDGE = 25e-12                      # D and DB edges, 0-100 %
-HIGH = 2e-9                        # D stays high this long after its rising edge
+REF_EDGE = 30e-12                  # REFIN edges, 0-100 %
+RING_EDGE = 50e-12                 # P1 edges, 0-100 %, at 4 GHz
+R1_DELAY = 0.9e-9                  # the first flop's output moves here and every 2 ns, after an IN fall
+BURST = (2, 1)                     # ring cycles before a move of R1's output, and from it on
 TOLERANCE = 0.1e-12                # an offset at the pins may miss its target by this much
-CALIBRATION = 3                    # cycles of the run that places D
+CALIBRATION = 2                    # cycles of the run that places REFIN
 STEP = 1e-12
 QUIET = 0.5e-9                     # every node starts at 0 V (the operating point fails at ss, -40 C): the start is left out
 
@@ -29,7 +31,7 @@ def schedule():
     The rising scan follows a run of DN decisions and the falling scan a run of UP decisions, so a
     detector with memory turns at two offsets. Each probe follows one cycle NUDGE late (or early), so
     below (above) the turn its decisions alternate."""
-    offsets, roles = [20, -20], ["warm", "warm"]
+    offsets, roles = [20], ["warm"]
     for offset in TESTS:
         offsets += [-20 if offset > 0 else 20, offset]
         roles += ["condition", "test"]
@@ -42,14 +44,30 @@ def schedule():
     return np.array(offsets, float) * 1e-12, np.array(roles)
 
 
-def pwl(rises, vdd, complement):
-    """PWL of D (or DB) whose source crosses half swing rising at each of rises and falling HIGH later."""
-    low, high = (vdd, 0.0) if complement else (0.0, vdd)
-    points = [(0.0, low)]
-    for rise in rises:
-        for start in (rise - EDGE / 2, rise + HIGH - EDGE / 2):
-            level = points[-1][1]
-            points += [(start, level), (start + EDGE, high if level == low else low)]
+def reference_pwl(falls, vdd):
+    """PWL of REFIN, high at the start, whose source crosses half swing falling at each of falls and
+    rising half a period later."""
+    points = [(0.0, vdd)]
+    for fall in falls:
+        for centre, level in ((fall, 0.0), (fall + PERIOD / 2, vdd)):
+            points += [(centre - REF_EDGE / 2, points[-1][1]), (centre + REF_EDGE / 2, level)]
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
+def ring_pwl(t_stop, vdd):
+    """PWL of P1 on the 4 GHz grid of a free-running ring (rising edges centred on whole ring periods),
+    running only from BURST[0] cycles before to BURST[1] cycles after each move of R1's output and held
+    low between. The output stage's latches are static, so its state between bursts is the chip's."""
+    ring = PERIOD / DIVIDE
+    points = [(0.0, 0.0)]
+    moves = np.arange(R1_DELAY, t_stop, PERIOD / 2)
+    for move in moves:
+        first = int(np.floor(move / ring)) - BURST[0] + 1
+        for j in range(max(first, 1), first + BURST[0] + BURST[1]):
+            for centre, level in ((j * ring, vdd), (j * ring + ring / 2, 0.0)):
+                if centre - RING_EDGE / 2 <= points[-1][0]:
+                    continue
+                points += [(centre - RING_EDGE / 2, points[-1][1]), (centre + RING_EDGE / 2, level)]
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
 
 
@@ -62,21 +80,20 @@ def fill(template, **tokens):
     return text
 
 
-def pd_deck(rises, vdd, t_stop, p_from, p_to):
-    return fill("frontend_pd.sp", HEAD=spice.deck_head("x").split("\n", 1)[1],
-                DPWL=pwl(rises, vdd, False), DBPWL=pwl(rises, vdd, True), STEP=f"{STEP:.3g}",
-                TSTOP=f"{t_stop:.6e}", PFROM=f"{p_from:.6e}", PTO=f"{p_to:.6e}")
+def pd_deck(falls, vdd, t_stop, p_from, p_to):
+    return fill("frontend_pd.sp", HEAD=spice.deck_head("x").split("\n", 1)[1], REFPWL=reference_pwl(falls, vdd),
+                RINGPWL=ring_pwl(t_stop, vdd), R1DELAY=f"{R1_DELAY:.6g}", STEP=f"{STEP:.3g}", TSTOP=f"{t_stop:.6e}",
+                PFROM=f"{p_from:.6e}", PTO=f"{p_to:.6e}")
 
 
 def pin_edges(folder, vdd, count):
     data = wave.read_wrdata(folder / "frontend_pd.dat", ["v(in)", "v(ck)", "v(d)", "v(db)", "v(up)", "v(upb)"])
-    (folder / "frontend_pd.dat").unlink()
     ck = wave.crossings(data["time"], data["v(ck)"], vdd / 2, "rise")
     d = wave.crossings(data["time"], data["v(d)"], vdd / 2, "rise")
     ck, d = ck[ck > QUIET], d[d > QUIET]
-    if ck.size != count or d.size != count:
+    if ck.size != count or d.size < count:
         raise ValueError(f"{ck.size} CK and {d.size} D rising edges for {count} cycles")
-    return data, ck, d
+    return data, ck, d[:count]
 
 
 def main():
@@ -86,7 +103,6 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
         offsets, roles = schedule()
         n = offsets.size
-        guess = FIRST + 20e-12 + PERIOD * np.arange(n)
 
         # trip points
         spice.run(fill("frontend_trip.sp", HEAD=spice.deck_head("x").split("\n", 1)[1]), folder, "frontend_trip")
@@ -95,25 +111,32 @@ def main():
         later = ramp["time"] > QUIET
         v_high, v_low = frontend.trip_points(ramp["time"][later], ramp["v(in)"][later], ramp["v(ck)"][later], vdd)
 
-        # place d at the pins: a short run gives the delay from each source to its pin
-        short = CALIBRATION * PERIOD
-        spice.run(pd_deck(guess[:CALIBRATION] + offsets[:CALIBRATION], vdd, FIRST + short - 0.1e-9,
-                          FIRST + 0.5e-9, FIRST + short - 0.5e-9), folder, "frontend_place")
+        # DIVR is periodic, so a short run gives its edges and the receiver's delay to place every REFIN fall
+        guess = R1_DELAY + PERIOD / DIVIDE * 0.7 + PERIOD * np.arange(CALIBRATION)
+        short = guess[-1] + PERIOD / 2
+        spice.run(pd_deck(guess, vdd, short, QUIET, short), folder, "frontend_place")
         _, ck1, d1 = pin_edges(folder, vdd, CALIBRATION)
-        source_to_pin = float(np.mean(d1 - guess[:CALIBRATION] - offsets[:CALIBRATION]))
-        ck_all = ck1[-1] + PERIOD * (np.arange(n) - (CALIBRATION - 1))
-        rises = ck_all + offsets - source_to_pin
-        log = spice.run(pd_deck(rises, vdd, FIRST + n * PERIOD - 0.1e-9, FIRST + 2 * PERIOD - 0.5e-9,
-                                FIRST + n * PERIOD - 0.5e-9), folder, "frontend_pd")
+        (folder / "frontend_pd.dat").unlink()
+        receiver = float(np.mean(ck1 - guess))
+        d_all = d1[-1] + PERIOD * (np.arange(n) - (CALIBRATION - 1))
+        falls = d_all - offsets - receiver
+        t_stop = falls[-1] + PERIOD - 0.1e-9
+        log = spice.run(pd_deck(falls, vdd, t_stop, falls[1] - 0.5e-9, falls[-1] - 0.5e-9), folder, "frontend_pd")
         found = spice.measures(log)
         data, ck, d = pin_edges(folder, vdd, n)
         t = data["time"]
         at_pins = frontend.offsets_at_pins(ck, d)
-        miss = np.max(np.abs(at_pins - offsets))
-        if miss > TOLERANCE:
-            raise ValueError(f"offsets at the pins miss their targets by up to {miss * 1e12:.3f} ps")
+        miss = at_pins - offsets
+        if np.max(np.abs(miss)) > TOLERANCE:
+            worst = np.argsort(-np.abs(miss))[:5]
+            raise ValueError("offsets at the pins miss their targets: " + ", ".join(
+                f"cycle {k} ({roles[k]}, {offsets[k] * 1e12:+.2f} ps) by {miss[k] * 1e12:+.3f} ps" for k in worst))
+        print(f"# offsets at the pins within {np.max(np.abs(miss)) * 1e12:.3f} ps of their targets")
+        (folder / "frontend_pd.dat").unlink()
         in_falls = wave.crossings(t, data["v(in)"], vdd / 2, "fall")
         delay = frontend.edge_delays(in_falls[in_falls > QUIET], ck, 200e-12)
+        db_falls = wave.crossings(t, data["v(db)"], vdd / 2, "fall")
+        skew = wave.pair_edges(d, db_falls[db_falls > QUIET])
 
         decisions = np.array([frontend.decision(t, data["v(up)"], data["v(upb)"], vdd, ck[k] + PERIOD - 0.3e-9)
                               for k in range(n)])
@@ -139,6 +162,9 @@ def main():
             turns[role] = frontend.zero_offset(offsets[chosen][order], decisions[chosen][order])
         alternating = frontend.worst_offset([turns["after_up"], turns["after_dn"]])
 
+        print(f"# DIVRB falling less DIVR rising at the pins: {np.median(skew) * 1e12:+.3f} ps "
+              f"({np.min(skew) * 1e12:+.3f} to {np.max(skew) * 1e12:+.3f})")
+        spice.emit("divr_skew_ps", float(np.median(skew)) * 1e12)
         spice.emit("refrx_hyst_mv", (v_high - v_low) * 1e3)
         spice.emit("refrx_vhigh_mv", v_high * 1e3)
         spice.emit("refrx_vlow_mv", v_low * 1e3)

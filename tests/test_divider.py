@@ -123,7 +123,7 @@ def _square(t, rises, falls, vdd, edge=10e-12, start_high=False):
     return out * vdd
 
 
-def _write_run(folder, m=16, f_in=4e9, delay=44e-12, vdd=0.7, miss=False):
+def _write_run(folder, m=16, f_in=4e9, delay=44e-12, vdd=0.7, miss=False, skew=(0.0, 0.0)):
     period = 1 / f_in
     t = np.arange(0, 12e-9, 1e-12)
     k = np.arange(0, int(12e-9 / period) + 1)
@@ -142,14 +142,14 @@ def _write_run(folder, m=16, f_in=4e9, delay=44e-12, vdd=0.7, miss=False):
     qbr1_f = a0b_rise[np.searchsorted(a0b_rise, div_f)] + 20e-12
     cols = {
         "v(in)": _square(t, in_rise, in_fall, vdd),
-        "v(xdut.ck0b)": _square(t, ck0b_rise, ck0b_rise + period / 2, vdd),
+        "v(xdut.xout.ckb)": _square(t, ck0b_rise, ck0b_rise + period / 2, vdd),
         "v(xdut.a0b)": _square(t, a0b_rise, a0b_rise + period, vdd),
         "v(xdut.divi)": _square(t, div_r - 70e-12, div_f - 70e-12, vdd),
         "v(xdut.qbr1)": _square(t, qbr1_f, qbr1_r, vdd, start_high=True),
         "v(div)": _square(t, div_r, div_f, vdd),
         "v(div4)": np.zeros_like(t),
         "v(divr)": _square(t, divr_r, divr_f, vdd),
-        "v(divrb)": _square(t, divr_f, divr_r, vdd, start_high=True),
+        "v(divrb)": _square(t, divr_f + skew[1], divr_r + skew[0], vdd, start_high=True),
         "v(rst)": _square(t, [], [t_rst], vdd, start_high=True),
         "i(vdut)": np.full_like(t, -10e-6),
     }
@@ -175,6 +175,28 @@ def test_bench_measure_known_answer(tmp_path):
     assert out["margin_r1"] == pytest.approx(15e-12, abs=0.5e-12)
     assert out["margin_r2"] == pytest.approx(95e-12, abs=0.5e-12)
     assert out["first_div"] == 1 and out["first_divr"] == 3   # IN falling edges up to each first edge
+
+
+def test_bench_measure_skew_both_edges(tmp_path):
+    bench = _bench()
+    out = bench.measure(_write_run(tmp_path), bench.read_run(tmp_path), 0.7)
+    assert out["skew"] == pytest.approx(0.0, abs=0.05e-12) and out["skew_fall"] == pytest.approx(0.0, abs=0.05e-12)
+    # DIVRB falls 2 ps before DIVR rises and rises 1 ps after DIVR falls
+    out = bench.measure(_write_run(tmp_path, skew=(-2e-12, 1e-12)), bench.read_run(tmp_path), 0.7)
+    assert out["skew"] == pytest.approx(-2e-12, abs=0.05e-12)
+    assert out["skew_fall"] == pytest.approx(1e-12, abs=0.05e-12)
+    assert out["wrong"] == 0
+
+
+def test_slowest_case_either_order():
+    bench = _bench()
+    probed = {0: [(31, 127, 1.5e9), (0, 0, 3.0e9)], 1: [(31, 127, 2.1e9), (0, 0, 4.1e9)]}
+    case = bench.slowest_case(probed)
+    assert case["code"] == (0, 31, 127) and case["f_in"] == 1.5e9 and case["cnt"] == 1
+    probed = {1: [(0, 0, 4.1e9), (31, 127, 1.4e9)], 0: [(0, 0, 3.0e9), (31, 127, 1.5e9)]}
+    assert bench.slowest_case(probed)["code"] == (1, 31, 127)
+    with pytest.raises(ValueError):
+        bench.slowest_case({})
 
 
 def test_bench_measure_missed_retimed_edge(tmp_path):

@@ -113,3 +113,24 @@ def test_worst_offset_both_orders():
         frontend.worst_offset([])
     with pytest.raises(ValueError):
         frontend.worst_offset([0.5e-12, np.nan])
+
+
+def _bench():
+    import importlib.util
+    path = Path(__file__).resolve().parents[1] / "benches" / "frontend.py"
+    spec = importlib.util.spec_from_file_location("frontend_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_reference_pwl_edges_where_placed():
+    bench = _bench()
+    falls = np.array([1.0e-9, 5.0123e-9])
+    values = np.array(bench.reference_pwl(falls, 0.7).split(), float)
+    t, v = values[0::2], values[1::2]
+    assert np.all(np.diff(t) > 0) and v[0] == 0.7
+    down = wave.crossings(t, v, 0.35, "fall")
+    up = wave.crossings(t, v, 0.35, "rise")
+    assert np.allclose(down, falls, atol=1e-15)                      # falling, not rising, on the marks
+    assert np.allclose(up, falls + 2e-9, atol=1e-15)

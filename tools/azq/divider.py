@@ -174,7 +174,9 @@ def held_lines(name, levels, vdd):
     return [f"V{name} {name}_s 0 {held_pwl(levels, vdd)}", f"R{name} {name}_s {name} {DRIVE}",
             f"Cw{name} {name} 0 {{1f*cscale*wire}}"]
 
-ENDS = [(31, 127), (0, 0)]
+# each range from its fast end, so that no plate opens within a range: an opened plate settles over
+# several periods (edges 2.8 % apart at ss, R0 C0 held after C31)
+ENDS = [(0, 0), (31, 127)]
 SLOWEST = 1.2e-9         # longest period a code may have at a crossing: at ss, -40 C a window of 0.5 ns missed the fastest code's period
 RANGE_RATIO = 1.3        # slow ends of adjacent ranges measured 1.36-1.38 apart at tt and ff
 SPAN_RATIO = 1.8         # fastest over slowest code of one range measured 2.05-2.19

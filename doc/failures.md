@@ -980,3 +980,25 @@ Each entry: symptom, cause, fix.
   landing was 4.3 LSB off the stored 121 instead of 2.6.
 - Fix: the whole range is scaled to the code measured on its own. The same fit then gave 4.99 ps at ff
   (build/try/carry-ff2) and 9.93 ps at tt, where the carry is not at that code.
+
+### The master-slave output stage still let DIVRB lead
+- Symptom: the divider's first master-slave output stage, its slave gates on ckb (nmos) and ck (pmos),
+  put DIVRB's fall 1.6 ps (tt) and 2.5 ps (ss) ahead of DIVR's rise at the detector's pins (a deck of the
+  output stage alone into the bbpd and 1 fF of wire, build/try/front-x).
+- Cause: the nmos of each slave gate opened an inverter delay before its pmos, so the falling slave node
+  led the rising one by 0.4 ps at tt and 0.9 ps at ss, and the 2-fin drivers into the detector's input
+  inverters added about as much again.
+- Fix: the slave gates' nmos take ckc, an inverter after ck, with 2-fin nmos against 3-fin pmos, and
+  the drivers are 4/4 fins. The pins then cross within 0.25 ps at tt, ss and ff.
+
+### The detector turned 1.4 ps late on the divider's own edges
+- Symptom: with DIVR and DIVRB from the divider's output stage in the frontend bench, the decision
+  turned at +1.375 ps at tt and beyond the scan's +1.3 ps at ss (one wrong decision at +1 ps,
+  build/try/front-5), where the same detector had turned at -0.375 and +0.125 ps on 25 ps ramps
+  through 50 ohm.
+- Cause: the divider's edges are 6.6 ps (tt) to 11 ps (ss) from 20 to 80 %, sharper than the ramps the
+  input inverters were sized on, and the inverters' trip point sets where a given edge rate turns the
+  decision. A 3-fin or 2-fin pull-up moved the turn later (+1.6 and +2.1 ps at tt), 2-fin divider drivers
+  (slower edges) to +0.6 ps at tt with 0.55 ps of skew (rising scans of the bench's decks, build/try/front-y).
+- Fix: the input inverters' pull-down is a 1-fin device over a 2-fin device: +0.125 (tt), +0.125 (ss) and
+  +0.375 ps (ff) in the same scans. Two 1-fin devices in series overshot to -1.125 ps at ss.
