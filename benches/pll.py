@@ -24,18 +24,19 @@ METHOD = "gear"                             # trap stopped the DCO's held codes 
 # default abstol of 1 pA, which stopped runs at ff; 1 nA moves the measured period by under 0.02 %
 OPTIONS = f"method={METHOD} gminsteps=0 abstol=1e-9 chgtol=1e-15"
 SUPPLY_STEP_V = 0.005
-# held codes: windows and waits in guessed periods. A guess bounds the period, so a window of
-# HALF_WINDOW holds a half period of each direction of at least one node pair.
+# held codes: windows and waits in guessed periods, a guess bounding the period. A window of
+# WINDOW holds a whole period of one of the sixteen edge sequences of the eight nodes.
 RING_START = 0.4e-9                         # the ring runs from its initial condition by then
 FAST_GUESS = 0.6e-9                         # no range's fastest code is below 1.67 GHz
-HALF_WINDOW = 0.85
+WINDOW = 1.2
 CODE_SETTLE = 1.0
 RANGE_SETTLE = 2.5                          # R alone changes: the slices settle within two periods
+# a switch that closes settles within CLOSE_SETTLE; an opened plate charges to VDD through its bias
+# line, which runs the ring fast for about a nanosecond, longer the more units open
+CLOSE_SETTLE = 0.5e-9
+OPEN_SETTLE, OPEN_PER_LOG = 1.0e-9, 0.15e-9
 UP_PERIODS = 16                             # one reference period at 4 GHz, over which the loop holds UP
 OPEN_PERIODS = 14                           # fine plates opened: their settling is fitted over this many periods
-# complementary nodes with equal loads in the held-code decks: the readers on P0, P2, P4, P6 and the
-# DCO's own dummies on P3, P7
-HALF_PAIRS = (("P0", "P4"), ("P2", "P6"), ("P3", "P7"))
 
 # cold starts: (M, DCO starting phase in cycles, table scale); the scale moves each count's residual
 # by a third of a count of 128, and M = 17 covers the late phase with the low scale
@@ -77,23 +78,48 @@ def log(text):
 # transistor blocks at the corner
 
 def _segments(plan):
-    """Back-to-back segments from [(code, period guess, settle periods, window periods)], the first
+    """Back-to-back segments from [(code, period guess, wait in s, window periods)], the first
     starting once the ring runs."""
     segs, t = [], RING_START
-    for code, guess, settle, window in plan:
+    for code, guess, wait, window in plan:
         r, c, f, up = code[:4]
-        seg = dco.Segment(r, c, f, up, t, t + (settle + window) * guess, settle * guess,
-                          code[4] if len(code) > 4 else 0.0)
+        seg = dco.Segment(r, c, f, up, t, t + wait + window * guess, wait, code[4] if len(code) > 4 else 0.0)
         seg.guess = guess
         segs.append(seg)
         t = seg.t1
     return segs
 
 
+def units_opened(before, after):
+    """Coarse units whose switches open from code C before to code C after."""
+    return sum(1 << k for k in range(5) if before >> k & 1 and not after >> k & 1)
+
+
+def chain_order(codes, start):
+    """codes in an order that opens switches as seldom as possible, from code start: each next code
+    holds every bit of the one before where one can, the least such code first."""
+    left, order, now = set(codes), [], start
+    while left:
+        closing = [c for c in left if c & now == now]
+        now = min(closing) if closing else min(left, key=lambda c: (units_opened(now, c), c))
+        order.append(now)
+        left.remove(now)
+    return order
+
+
+def code_wait(guess, before, after):
+    """Wait after a change of coarse code within a range."""
+    opened = units_opened(before, after)
+    if opened:
+        return max(CODE_SETTLE * guess, OPEN_SETTLE + OPEN_PER_LOG * np.log(opened))
+    return max(CODE_SETTLE * guess, CLOSE_SETTLE)
+
+
 def dco_deck(segs, vdd, t_end, name, divider, step=DCO_STEP):
     """The transistor DCO holding each segment's code: code pins through two inverters of ours (pins
     that hold one level through the deck share one), its own supply, the obufs' input stages on P0,
-    P2, P4, P6, and on P1 either the divider (M = 16, reset released at 1 ns) or its input stage."""
+    P2, P4, P6, and on P1 either the divider (M = 16, reset released at 1 ns) or the reader dummy that
+    the DCO's own P3, P5 and P7 carry."""
     waves, supply = dco.pin_waves(segs, vdd)
     lines = [spice.deck_head(f"dco held codes, {name}").rstrip(),
              ".subckt pll_drive A Y VDD VSS",
@@ -137,9 +163,7 @@ def dco_deck(segs, vdd, t_end, name, divider, step=DCO_STEP):
         lines += [f"Cw{n} {n} 0 {{1f*cscale*wire}}" for n in ("DIV", "DIV4", "DIVR", "DIVRB", "RST")]
         saved += ["v(DIV)", "v(DIVR)"]
     else:
-        lines += ["Nl1n o1 P1 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n",
-                  "Nl1p o1 P1 vdd vdd pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n",
-                  "Cwo1 o1 0 {1f*cscale*wire}"]
+        lines.append("Xrd1 P1 vdd 0 dco_reader")
     lines += [f".ic v(P0)=0 v(P4)={vdd:.4g}",
               f".option {OPTIONS}",
               f".tran 1p {t_end:.6e} 0 {step:.3g} uic",
@@ -148,23 +172,18 @@ def dco_deck(segs, vdd, t_end, name, divider, step=DCO_STEP):
     return "\n".join(lines) + "\n"
 
 
-def hold_codes(folder, plan, name, divider=False, half=True):
-    """Run the held codes of plan in one transient; return the segments with their frequencies and
-    the waveforms. half: each period is read from half periods of HALF_PAIRS, otherwise from whole
-    periods of every node."""
+def hold_codes(folder, plan, name, divider=False):
+    """Run the held codes of plan in one transient; return the segments with their frequencies, read
+    from whole periods of every node, and the waveforms."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     segs = _segments(plan)
     spice.run(dco_deck(segs, vdd, segs[-1].t1, name, divider), folder, name)
     names = [f"v({n})" for n in dco.READ] + (["v(DIV)", "v(DIVR)"] if divider else [])
     w = wave.read_wrdata(folder / f"{name}.dat", names)
     (folder / f"{name}.dat").unlink()
-    nodes = {n: w[f"v({n})"] for n in dco.READ}
+    nodes = [w[f"v({n})"] for n in dco.READ]
     for s in segs:
-        window = (s.t0 + s.settle, s.t1)
-        if half:
-            period = model.half_period(w["time"], nodes, HALF_PAIRS, *window, vdd)
-        else:
-            period = model.whole_period(w["time"], list(nodes.values()), *window, vdd)
+        period = model.whole_period(w["time"], nodes, s.t0 + s.settle, s.t1, vdd)
         if period > s.guess:
             raise model.ModelError(f"R {s.r} C {s.c} F {s.f}: the period {period * 1e12:.1f} ps exceeds its "
                                    f"guess {s.guess * 1e12:.1f} ps, so its waits were short")
@@ -178,20 +197,23 @@ def measure_dco(folder, table_codes, supply):
     divider's delays. The other ranges' fine gain and proportional step are the operating range's,
     scaled by their coarse step."""
     vdd = float(os.environ["SIGNOFF_VDD"])
-    fast, _ = hold_codes(folder, [((r, 0, 0, 1), FAST_GUESS, CODE_SETTLE, HALF_WINDOW) for r in (3, 2, 1, 0)],
-                         "dco_fast")
+    fast, _ = hold_codes(folder, [((r, 0, 0, 1), FAST_GUESS, CODE_SETTLE * FAST_GUESS, WINDOW)
+                                  for r in (3, 2, 1, 0)], "dco_fast")
     t0 = {s.r: 1 / s.freq for s in fast}
 
     def guess(r, c):
         return 1.1 * t0[r] * (1 + 1.2 * c / 31)
 
-    # every other range runs its codes backwards, so that R alone changes between ranges
-    plan = []
+    # each range starts at the code where the one before ended, so that R alone changes there
+    plan, last = [], 0
     for r in range(4):
-        codes = table_codes if r % 2 == 0 else table_codes[::-1]
-        for k, c in enumerate(codes):
-            settle = CODE_SETTLE if k else (RANGE_SETTLE if r else 2 * CODE_SETTLE)
-            plan.append(((r, c, 0, 1), guess(r, c), settle, HALF_WINDOW))
+        for k, c in enumerate(chain_order(table_codes, last)):
+            if k:
+                wait = code_wait(guess(r, c), last, c)
+            else:
+                wait = (RANGE_SETTLE if r else 2 * CODE_SETTLE) * guess(r, c)
+            plan.append(((r, c, 0, 1), guess(r, c), wait, WINDOW))
+            last = c
     segs, _ = hold_codes(folder, plan, "dco_table")
     got = {(s.r, s.c): s.freq for s in segs} | {(s.r, 0): s.freq for s in fast}
     codes = (0, *table_codes)
@@ -212,11 +234,11 @@ def measure_dco(folder, table_codes, supply):
     t4 = 1.1 / F_TARGET
     # F = 32 to 96 gives the fine gain and, from every edge after the step, the plates' settling; UP
     # then rises at F = 96; F = 96 to 32 opens bit 6 alone to show the settling of floating plates
-    plan = [((r4, c4, 32, 0), t4, 3.0, 2.0), ((r4, c4, 96, 0), t4, 3.0, 5.0),
-            ((r4, c4, 96, 1), t4, 1.0, UP_PERIODS), ((r4, c4, 32, 1), t4, 0.0, OPEN_PERIODS)]
+    plan = [((r4, c4, 32, 0), t4, 3.0 * t4, 2.0), ((r4, c4, 96, 0), t4, 3.0 * t4, 5.0),
+            ((r4, c4, 96, 1), t4, t4, UP_PERIODS), ((r4, c4, 32, 1), t4, 0.0, OPEN_PERIODS)]
     if supply:
-        plan += [((r4, c4, 32, 1, dv), t4, 1.5, 3.0) for dv in (-SUPPLY_STEP_V, SUPPLY_STEP_V)]
-    segs, w = hold_codes(folder, plan, "dco_local", divider=True, half=False)
+        plan += [((r4, c4, 32, 1, dv), t4, 1.5 * t4, 3.0) for dv in (-SUPPLY_STEP_V, SUPPLY_STEP_V)]
+    segs, w = hold_codes(folder, plan, "dco_local", divider=True)
     k_local = (segs[0].freq - segs[1].freq) / 64
     p0 = wave.crossings(w["time"], w["v(P0)"], vdd / 2, "rise")
     t_open = segs[3].t0 + dco.EDGE_S

@@ -320,37 +320,24 @@ def test_opening_settling_refuses_too_few_periods():
         model.opening_settling(1e-9 + 250e-12 * np.arange(8), 1e-9)
 
 
-def ring_nodes(t, period, skew=0.0):
-    """Eight ring nodes 45 degrees apart, each P(k+4) the complement of Pk; skew (s) delays P4..P7."""
-    nodes = {}
-    for k in range(8):
-        shift = k * period / 8 + (skew if k >= 4 else 0.0)
-        nodes[f"P{k}"] = 0.35 + 0.35 * np.tanh(5 * np.sin(2 * np.pi * (t - shift) / period))
-    return nodes
+def ring_nodes(t, period):
+    """Eight ring nodes 45 degrees apart, each P(k+4) the complement of Pk."""
+    return [0.35 + 0.35 * np.tanh(5 * np.sin(2 * np.pi * (t - k * period / 8) / period)) for k in range(8)]
 
 
-PAIRS = (("P0", "P4"), ("P2", "P6"), ("P3", "P7"))
-
-
-def test_half_period_known_answer():
+def test_whole_period_known_answer():
     t = np.arange(0, 2e-9, 0.1e-12)
-    nodes = ring_nodes(t, 250e-12)
-    # a window of 0.8 periods holds a half period, and a whole one gives the same figure
-    assert model.half_period(t, nodes, PAIRS, 0.5e-9, 0.7e-9, 0.7) == pytest.approx(250e-12, rel=1e-4)
-    assert model.half_period(t, nodes, PAIRS, 0.5e-9, 1.5e-9, 0.7) == pytest.approx(250e-12, rel=1e-4)
-    assert model.whole_period(t, list(nodes.values()), 0.5e-9, 1.5e-9, 0.7) == pytest.approx(250e-12, rel=1e-4)
-    slow = ring_nodes(t, 400e-12)
-    assert model.half_period(t, slow, PAIRS, 0.5e-9, 0.9e-9, 0.7) == pytest.approx(400e-12, rel=1e-4)
+    # 1.1 periods hold a whole period of some node's rising or falling edges
+    assert model.whole_period(t, ring_nodes(t, 250e-12), 0.5e-9, 0.775e-9, 0.7) == pytest.approx(250e-12, rel=1e-4)
+    assert model.whole_period(t, ring_nodes(t, 400e-12), 0.5e-9, 1.5e-9, 0.7) == pytest.approx(400e-12, rel=1e-4)
 
 
-def test_half_period_refuses_short_windows_and_unequal_halves():
+def test_whole_period_refuses_short_windows_and_disagreement():
     t = np.arange(0, 2e-9, 0.1e-12)
     with pytest.raises(model.ModelError):
-        model.half_period(t, ring_nodes(t, 250e-12), PAIRS, 0.5e-9, 0.6e-9, 0.7)
-    # P4..P7 late by 5 % of a period: the halves of the two ways round differ by 10 %
+        model.whole_period(t, ring_nodes(t, 250e-12), 0.5e-9, 0.55e-9, 0.7)
+    mixed = ring_nodes(t, 250e-12)[:4] + ring_nodes(t, 260e-12)[4:]
     with pytest.raises(model.ModelError):
-        model.half_period(t, ring_nodes(t, 250e-12, 12.5e-12), PAIRS, 0.5e-9, 1.5e-9, 0.7)
+        model.whole_period(t, mixed, 0.5e-9, 1.5e-9, 0.7)
     with pytest.raises(model.ModelError):
-        model.whole_period(t, list(ring_nodes(t, 250e-12).values()), 0.5e-9, 0.6e-9, 0.7)
-    with pytest.raises(model.ModelError):
-        model.half_period(t, {"P0": np.zeros_like(t)}, PAIRS, 0.5e-9, 1.5e-9, 0.7)
+        model.whole_period(t, [np.zeros_like(t)], 0.5e-9, 1.5e-9, 0.7)

@@ -706,31 +706,6 @@ def edge_time(t, v, vdd, t_edge):
     return (b - a) / 0.8
 
 
-def half_period(t, nodes, pairs, t_from, t_to, vdd):
-    """Period from half periods inside [t_from, t_to]. For each pair of complementary nodes that carry
-    equal loads, each crossing of one node is paired with the next crossing of the other in the same
-    direction, both ways round and in both directions, and the period is twice the mean of those
-    half periods. nodes: {name: voltage}. No half period, or half periods more than 2 % apart, raise."""
-    missing = sorted({n for pair in pairs for n in pair} - set(nodes))
-    if missing:
-        raise ModelError(f"no waveform of {missing}")
-    halves = []
-    for a, b in pairs:
-        for kind in ("rise", "fall"):
-            ea, eb = (wave.crossings(t, nodes[n], vdd / 2, kind) for n in (a, b))
-            for first, second in ((ea, eb), (eb, ea)):
-                for edge in first[(first >= t_from) & (first <= t_to)]:
-                    later = second[(second > edge) & (second <= t_to)]
-                    if later.size:
-                        halves.append(later[0] - edge)
-    if not halves:
-        raise ModelError(f"no half period of {list(pairs)} in [{t_from:.4e}, {t_to:.4e}]")
-    halves = np.array(halves)
-    if np.ptp(halves) > 0.02 * halves.mean():
-        raise ModelError(f"half periods disagree in [{t_from:.4e}, {t_to:.4e}]: {halves}")
-    return 2.0 * float(halves.mean())
-
-
 def whole_period(t, nodes, t_from, t_to, vdd):
     """Mean period inside [t_from, t_to] from the rising and falling crossings of every node: each
     sequence with two or more crossings gives one estimate. None, or estimates more than 2 % apart,

@@ -68,16 +68,19 @@ abstol = 1 nA, chgtol = 1e-15), and the deck that holds the refrx and bbpd takes
 step. Code pins are driven through two inverters of ours, and the pins that hold one level through a
 deck share one pair. Every ring node carries its reader's input stage and 1 fF of wire.
 
-The DCO is read in three transients. The first holds C = 0 of every range and the second the table's
-coarse codes, every other range backwards so that R alone changes between ranges. Both read each
-period from half periods: from a crossing of one node to the next crossing of its complement in the
-same direction, both ways round, on the pairs that carry equal loads (P0 and P4, P2 and P6 with their
-readers, P3 and P7 with the DCO's own dummies). A window of 0.85 of a guessed period then holds at least
-one half period, where a whole period needs more than 1.1. The first transient guesses 0.6 ns, and the
-second takes its guesses from the first; a measured period longer than its guess fails the bench,
-since its wait was then too short. Within a range a code waits one guessed period and a new range 2.5.
-The third transient holds the code nearest 4 GHz with the divider on P1 and reads whole periods of
-every node.
+The DCO is read in three transients, each period from whole periods of every node. The first holds
+C = 0 of every range, and the second the table's coarse codes. A window of 1.2 guessed periods holds a
+whole period of one of the sixteen edge sequences. The first transient guesses 0.6 ns and the second
+takes its guesses from the first; a measured period longer than its guess fails the bench, since its
+wait was then too short. Each range starts at the code where the range before ended, so that R alone
+changes there (2.5 guessed periods of wait), and runs its codes in the order that opens switches least
+(8, 24, 31, 16 and then 16, 24, 31, 8 for the model, one opening a range). A code whose switches close
+waits a guessed period and at least 0.5 ns. One whose switches open waits 1.0 ns plus 0.15 ns times
+the log of the units opened, since an opened plate charges to VDD through its bias line and runs the
+ring fast meanwhile. P1 carries the DCO's own reader dummy, as P3, P5 and P7 do. The third transient
+holds the code nearest 4 GHz with the divider on P1. Half-period reads were tried and dropped: a code
+change leaves the two halves of the ring unequal for about 2 ns, which a whole period cancels and half
+a period does not (200 to 500 ppm; Azorq design failures, Half-period reads misread the table).
 
 The abstol of 1 nA removes the stops at ff on breakpoints of the code pins (Azorq design failures, The
 ff stops at code-pin breakpoints). REFIN has 60 ps edges in every deck, since at ff every deck with
