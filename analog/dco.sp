@@ -56,17 +56,47 @@ Xd3 C3 G3 VDD VSS dco_driver8
 Xd4 C4 G4 VDD VSS dco_driver16
 
 * one bank on every node
-Xb0 P0 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB VSS dco_bank
-Xb1 P1 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB VSS dco_bank
-Xb2 P2 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB VSS dco_bank
-Xb3 P3 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB VSS dco_bank
-Xb4 P4 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB VSS dco_bank
-Xb5 P5 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB VSS dco_bank
-Xb6 P6 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB VSS dco_bank
-Xb7 P7 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB VSS dco_bank
+Xb0 P0 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB B0 B1 B2 B3 B4 BF0 BF1 BF2 BF3 BF4 BF5 BF6 BP VSS dco_bank
+Xb1 P1 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB B0 B1 B2 B3 B4 BF0 BF1 BF2 BF3 BF4 BF5 BF6 BP VSS dco_bank
+Xb2 P2 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB B0 B1 B2 B3 B4 BF0 BF1 BF2 BF3 BF4 BF5 BF6 BP VSS dco_bank
+Xb3 P3 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB B0 B1 B2 B3 B4 BF0 BF1 BF2 BF3 BF4 BF5 BF6 BP VSS dco_bank
+Xb4 P4 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB B0 B1 B2 B3 B4 BF0 BF1 BF2 BF3 BF4 BF5 BF6 BP VSS dco_bank
+Xb5 P5 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB B0 B1 B2 B3 B4 BF0 BF1 BF2 BF3 BF4 BF5 BF6 BP VSS dco_bank
+Xb6 P6 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB B0 B1 B2 B3 B4 BF0 BF1 BF2 BF3 BF4 BF5 BF6 BP VSS dco_bank
+Xb7 P7 G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB B0 B1 B2 B3 B4 BF0 BF1 BF2 BF3 BF4 BF5 BF6 BP VSS dco_bank
+
+* bias lines: each lifts the open plates of one bit on all eight nodes to VDD
+Nbc0 B0 G0 VDD VDD pmos_lvt l=20n nfin=8 asej=3672a adej=3672a psej=488n pdej=488n $ one fin a unit: off while the switches are on, so no static current
+Nbc1 B1 G1 VDD VDD pmos_lvt l=20n nfin=16 asej=7344a adej=7344a psej=976n pdej=976n
+Nbc2 B2 G2 VDD VDD pmos_lvt l=20n nfin=32 asej=14688a adej=14688a psej=1952n pdej=1952n
+Nbc3 B3 G3 VDD VDD pmos_lvt l=20n nfin=64 asej=29376a adej=29376a psej=3904n pdej=3904n
+Nbc4 B4 G4 VDD VDD pmos_lvt l=20n nfin=128 asej=58752a adej=58752a psej=7808n pdej=7808n
+Nbf0 BF0 F0 VDD VDD pmos_lvt l=20n nfin=8 asej=3672a adej=3672a psej=488n pdej=488n
+Nbf1 BF1 F1 VDD VDD pmos_lvt l=20n nfin=8 asej=3672a adej=3672a psej=488n pdej=488n
+Nbf2 BF2 F2 VDD VDD pmos_lvt l=20n nfin=8 asej=3672a adej=3672a psej=488n pdej=488n
+Nbf3 BF3 F3 VDD VDD pmos_lvt l=20n nfin=8 asej=3672a adej=3672a psej=488n pdej=488n
+Nbf4 BF4 F4 VDD VDD pmos_lvt l=20n nfin=8 asej=3672a adej=3672a psej=488n pdej=488n
+Nbf5 BF5 F5 VDD VDD pmos_lvt l=20n nfin=8 asej=3672a adej=3672a psej=488n pdej=488n
+Nbf6 BF6 F6 VDD VDD pmos_lvt l=20n nfin=8 asej=3672a adej=3672a psej=488n pdej=488n
+Nbp BP UPB VDD VDD pmos_lvt l=20n nfin=8 asej=3672a adej=3672a psej=488n pdej=488n
+Nbu BU UP VDD VDD pmos_lvt l=20n nfin=8 asej=3672a adej=3672a psej=488n pdej=488n
+Cwb0 B0 VSS {0.15f*cscale*wire}
+Cwb1 B1 VSS {0.15f*cscale*wire}
+Cwb2 B2 VSS {0.15f*cscale*wire}
+Cwb3 B3 VSS {0.15f*cscale*wire}
+Cwb4 B4 VSS {0.15f*cscale*wire}
+Cwbf0 BF0 VSS {0.15f*cscale*wire}
+Cwbf1 BF1 VSS {0.15f*cscale*wire}
+Cwbf2 BF2 VSS {0.15f*cscale*wire}
+Cwbf3 BF3 VSS {0.15f*cscale*wire}
+Cwbf4 BF4 VSS {0.15f*cscale*wire}
+Cwbf5 BF5 VSS {0.15f*cscale*wire}
+Cwbf6 BF6 VSS {0.15f*cscale*wire}
+Cwbp BP VSS {0.15f*cscale*wire}
+Cwbu BU VSS {0.15f*cscale*wire}
 
 * replica of the proportional cells on UP
-Xu UP VSS dco_replica
+Xu UP BU VSS dco_replica
 
 * reader dummies on the nodes no block reads
 Xr3 P3 VDD VSS dco_reader
@@ -115,10 +145,10 @@ NBpe xbp EBB VDD VDD pmos_lvt l=20n nfin=52 asej=23868a adej=23868a psej=3172n p
 NBpi OUT IN xbp VDD pmos_lvt l=20n nfin=26 asej=11934a adej=11934a psej=1586n pdej=1586n $ range 2 and up: 98 fins
 NBni OUT IN xbn VSS nmos_lvt l=20n nfin=26 asej=11934a adej=11934a psej=1586n pdej=1586n
 NBne xbn EB VSS VSS nmos_lvt l=20n nfin=52 asej=23868a adej=23868a psej=3172n pdej=3172n
-NCpe xcp ECB VDD VDD pmos_lvt l=20n nfin=68 asej=31212a adej=31212a psej=4148n pdej=4148n
-NCpi OUT IN xcp VDD pmos_lvt l=20n nfin=34 asej=15606a adej=15606a psej=2074n pdej=2074n $ range 3: 132 fins
-NCni OUT IN xcn VSS nmos_lvt l=20n nfin=34 asej=15606a adej=15606a psej=2074n pdej=2074n
-NCne xcn EC VSS VSS nmos_lvt l=20n nfin=68 asej=31212a adej=31212a psej=4148n pdej=4148n
+NCpe xcp ECB VDD VDD pmos_lvt l=20n nfin=76 asej=34884a adej=34884a psej=4636n pdej=4636n
+NCpi OUT IN xcp VDD pmos_lvt l=20n nfin=38 asej=17442a adej=17442a psej=2318n pdej=2318n $ range 3: 136 fins, so that ss still reaches 4.8 GHz
+NCni OUT IN xcn VSS nmos_lvt l=20n nfin=38 asej=17442a adej=17442a psej=2318n pdej=2318n
+NCne xcn EC VSS VSS nmos_lvt l=20n nfin=76 asej=34884a adej=34884a psej=4636n pdej=4636n
 Cw0p x0p VSS {0.15f*cscale*wire}
 Cw0n x0n VSS {0.15f*cscale*wire}
 Cwap xap VSS {0.15f*cscale*wire}
@@ -131,8 +161,8 @@ Cwcn xcn VSS {0.15f*cscale*wire}
 
 * both devices on every node, so every node carries the same hold load
 .subckt dco_hold N GN GP VDD VSS
-Nn N GN VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
-Np N GP VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+Nn N GN VSS VSS nmos_lvt l=20n nfin=26 asej=11934a adej=11934a psej=1586n pdej=1586n $ twice the keeper: flips a pair latched the wrong way
+Np N GP VDD VDD pmos_lvt l=20n nfin=26 asej=11934a adej=11934a psej=1586n pdej=1586n
 .ends dco_hold
 
 .subckt dco_driver1 A Y VDD VSS
@@ -181,99 +211,113 @@ Cwy Y VSS {0.15f*cscale*wire}
 .ends dco_driver16
 
 * coarse bit k: 2^k identical units (plate, switch, plate wire) merged into one
-.subckt dco_unit1 N G VSS
-Cu N pl {3.52f*cscale} $ step 3.28 fF with the off plate (wire and 10 fins of junction)
+.subckt dco_unit1 N G B VSS
+Cu N pl {3.527f*cscale} $ step about 3.3 fF with the off plate (wire and 10 fins of junction)
 Nsw pl G VSS VSS nmos_lvt l=20n nfin=10 asej=4590a adej=4590a psej=610n pdej=610n $ R_on C about 2 ps, edges settle within a few percent
 Cwpl pl VSS {0.15f*cscale*wire}
+Rb pl B {48.57k*rscale} $ plate held at VDD through the bias line when open: 0.2 ns with the plate, pole 0.8 GHz
 .ends dco_unit1
 
-.subckt dco_unit2 N G VSS
-Cu N pl {7.04f*cscale}
+.subckt dco_unit2 N G B VSS
+Cu N pl {7.054f*cscale}
 Nsw pl G VSS VSS nmos_lvt l=20n nfin=20 asej=9180a adej=9180a psej=1220n pdej=1220n
 Cwpl pl VSS {0.3f*cscale*wire}
+Rb pl B {24.29k*rscale}
 .ends dco_unit2
 
-.subckt dco_unit4 N G VSS
-Cu N pl {14.08f*cscale}
+.subckt dco_unit4 N G B VSS
+Cu N pl {14.108f*cscale}
 Nsw pl G VSS VSS nmos_lvt l=20n nfin=40 asej=18360a adej=18360a psej=2440n pdej=2440n
 Cwpl pl VSS {0.6f*cscale*wire}
+Rb pl B {12.14k*rscale}
 .ends dco_unit4
 
-.subckt dco_unit8 N G VSS
-Cu N pl {28.16f*cscale}
+.subckt dco_unit8 N G B VSS
+Cu N pl {28.216f*cscale}
 Nsw pl G VSS VSS nmos_lvt l=20n nfin=80 asej=36720a adej=36720a psej=4880n pdej=4880n
 Cwpl pl VSS {1.2f*cscale*wire}
+Rb pl B {6.071k*rscale}
 .ends dco_unit8
 
-.subckt dco_unit16 N G VSS
-Cu N pl {56.32f*cscale}
+.subckt dco_unit16 N G B VSS
+Cu N pl {56.432f*cscale}
 Nsw pl G VSS VSS nmos_lvt l=20n nfin=160 asej=73440a adej=73440a psej=9760n pdej=9760n
 Cwpl pl VSS {2.4f*cscale*wire}
+Rb pl B {3.036k*rscale}
 .ends dco_unit16
 
 * fine or proportional cell: series cap onto a plate that the switch shorts
-.subckt dco_fine1 N G VSS
+.subckt dco_fine1 N G B VSS
 Cs N pl {0.2804f*cscale} $ step 27.1 aF, one LSB = 1.06/128 of a coarse step
 Cq pl VSS {2.4f*cscale}
 Nsw pl G VSS VSS nmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n
 Cwpl pl VSS {0.15f*cscale*wire}
+Rb pl B {65.14k*rscale}
 .ends dco_fine1
 
-.subckt dco_fine2 N G VSS
+.subckt dco_fine2 N G B VSS
 Cs N pl {0.4049f*cscale}
 Cq pl VSS {2.4f*cscale}
 Nsw pl G VSS VSS nmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n
 Cwpl pl VSS {0.15f*cscale*wire}
+Rb pl B {62.29k*rscale}
 .ends dco_fine2
 
-.subckt dco_fine4 N G VSS
+.subckt dco_fine4 N G B VSS
 Cs N pl {0.5899f*cscale}
 Cq pl VSS {2.4f*cscale}
 Nsw pl G VSS VSS nmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n
 Cwpl pl VSS {0.15f*cscale*wire}
+Rb pl B {58.86k*rscale}
 .ends dco_fine4
 
-.subckt dco_fine8 N G VSS
+.subckt dco_fine8 N G B VSS
 Cs N pl {0.8699f*cscale}
 Cq pl VSS {2.4f*cscale}
 Nsw pl G VSS VSS nmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n
 Cwpl pl VSS {0.15f*cscale*wire}
+Rb pl B {54.29k*rscale}
 .ends dco_fine8
 
-.subckt dco_fine16 N G VSS
+.subckt dco_fine16 N G B VSS
 Cs N pl {1.3204f*cscale}
 Cq pl VSS {2.4f*cscale}
 Nsw pl G VSS VSS nmos_lvt l=20n nfin=13 asej=5967a adej=5967a psej=793n pdej=793n $ 13 fins from here: R_on C near the coarse unit's
 Cwpl pl VSS {0.15f*cscale*wire}
+Rb pl B {45.71k*rscale}
 .ends dco_fine16
 
-.subckt dco_fine32 N G VSS
+.subckt dco_fine32 N G B VSS
 Cs N pl {2.0243f*cscale}
 Cq pl VSS {2.4f*cscale}
 Nsw pl G VSS VSS nmos_lvt l=20n nfin=13 asej=5967a adej=5967a psej=793n pdej=793n
 Cwpl pl VSS {0.15f*cscale*wire}
+Rb pl B {39.43k*rscale}
 .ends dco_fine32
 
-.subckt dco_fine64 N G VSS
+.subckt dco_fine64 N G B VSS
 Cs N pl {3.1992f*cscale}
 Cq pl VSS {2.4f*cscale}
 Nsw pl G VSS VSS nmos_lvt l=20n nfin=13 asej=5967a adej=5967a psej=793n pdej=793n
 Cwpl pl VSS {0.15f*cscale*wire}
+Rb pl B {32k*rscale}
 .ends dco_fine64
 
-.subckt dco_prop N G VSS
+.subckt dco_prop N G B VSS
 Cs N pl {0.2134f*cscale} $ step 0.6 fine LSB
 Cq pl VSS {2.4f*cscale}
 Nsw pl G VSS VSS nmos_lvt l=20n nfin=3 asej=1377a adej=1377a psej=183n pdej=183n $ 3 fins: light load on the phase detector's latch
 Cwpl pl VSS {0.15f*cscale*wire}
+Rb pl B {69.14k*rscale}
 .ends dco_prop
 
 * the proportional cell of all eight nodes, with its series cap to VSS: UP sees the gate load that UPB sees
-.subckt dco_replica G VSS
+.subckt dco_replica G B VSS
 Cs VSS pl {1.7072f*cscale}
 Cq pl VSS {19.2f*cscale}
 Nsw pl G VSS VSS nmos_lvt l=20n nfin=24 asej=11016a adej=11016a psej=1464n pdej=1464n
 Cwpl pl VSS {1.2f*cscale*wire}
+Rb pl B {8.643k*rscale}
 .ends dco_replica
 
 * the obuf's first two stages, as every reader presents them to a node
@@ -286,19 +330,19 @@ Cwa a VSS {0.15f*cscale*wire}
 Cwb b VSS {0.15f*cscale*wire}
 .ends dco_reader
 
-.subckt dco_bank N G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB VSS
-Cfx N VSS {51f*cscale} $ fixed load: sets the band and the power spent on noise
-Xc0 N G0 VSS dco_unit1
-Xc1 N G1 VSS dco_unit2
-Xc2 N G2 VSS dco_unit4
-Xc3 N G3 VSS dco_unit8
-Xc4 N G4 VSS dco_unit16
-Xf0 N F0 VSS dco_fine1
-Xf1 N F1 VSS dco_fine2
-Xf2 N F2 VSS dco_fine4
-Xf3 N F3 VSS dco_fine8
-Xf4 N F4 VSS dco_fine16
-Xf5 N F5 VSS dco_fine32
-Xf6 N F6 VSS dco_fine64
-Xp N UPB VSS dco_prop
+.subckt dco_bank N G0 G1 G2 G3 G4 F0 F1 F2 F3 F4 F5 F6 UPB B0 B1 B2 B3 B4 BF0 BF1 BF2 BF3 BF4 BF5 BF6 BP VSS
+Cfx N VSS {50f*cscale} $ fixed load: sets the band and the power spent on noise
+Xc0 N G0 B0 VSS dco_unit1
+Xc1 N G1 B1 VSS dco_unit2
+Xc2 N G2 B2 VSS dco_unit4
+Xc3 N G3 B3 VSS dco_unit8
+Xc4 N G4 B4 VSS dco_unit16
+Xf0 N F0 BF0 VSS dco_fine1
+Xf1 N F1 BF1 VSS dco_fine2
+Xf2 N F2 BF2 VSS dco_fine4
+Xf3 N F3 BF3 VSS dco_fine8
+Xf4 N F4 BF4 VSS dco_fine16
+Xf5 N F5 BF5 VSS dco_fine32
+Xf6 N F6 BF6 VSS dco_fine64
+Xp N UPB BP VSS dco_prop
 .ends dco_bank

@@ -205,11 +205,12 @@ def test_deck_readers(monkeypatch, tmp_path):
     text = dco.deck(segs, 0.7, segs[-1].t1, "x.dat", readers="obuf", write=dco.SPINE)
     assert text.count(" obuf\n") == 4 and "Xob0 vdd 0 P0 0 0 0 0 vdd CK0 obuf" in text
     assert "CsCK270 CK270 0 {20f*cscale*wire}" in text and "v(CK90)" in text
-    assert text.count("Nl1n o1 P1") == 1 and "Nl0n" not in text
+    assert text.count("Xrd1 P1 vdd 0 dco_reader") == 1 and "Nl0n" not in text and "Nl1n" not in text
     assert ".option abstol=1e-9 chgtol=1e-15\n.option method=trap\n.tran 2p " in text
     assert "save v(CK0) v(CK90) v(CK180) v(CK270) i(Vdco)\nrun\n" in text
     plain = dco.deck(segs, 0.7, segs[-1].t1, "x.dat")
-    assert " obuf\n" not in plain and plain.count("nmos_lvt l=20n nfin=2\n") >= 5
+    assert " obuf\n" not in plain and plain.count("nmos_lvt l=20n nfin=2 asej=918a") >= 4
+    assert "Xrd1 P1 vdd 0 dco_reader" in plain and "Nl1n" not in plain
     with pytest.raises(ValueError):
         dco.deck(segs, 0.7, segs[-1].t1, "x.dat", readers="ideal")
 
@@ -314,3 +315,100 @@ def test_guess_from_margin_and_order():
     with pytest.raises(ValueError):
         dco.guess_from((4e9, 2e9))                                       # ends swapped
 
+
+
+def _stopped(t_stop, settle, wrong=None):
+    t = np.arange(0.0, 4e-9, 1e-12)
+    nodes = []
+    for k in range(8):
+        end = 0.0 if k < 4 else 0.7
+        v = np.where(t < t_stop, 0.35, np.where(t < t_stop + settle[k], 0.35, end))
+        if wrong == k:
+            v = np.where(t < t_stop, 0.35, 0.7 - end)
+        nodes.append(v)
+    return t, nodes
+
+
+def test_stop_time_worst_node_both_orders():
+    settle = [0.2e-9, 0.9e-9, 0.1e-9, 0.1e-9, 0.3e-9, 0.1e-9, 0.1e-9, 1.4e-9]
+    t, nodes = _stopped(1e-9, settle)
+    assert dco.stop_time(t, nodes, 1e-9, 3.5e-9, 0.7) == pytest.approx(1.4e-9, abs=2e-12)
+    t, nodes = _stopped(1e-9, settle[::-1])
+    assert dco.stop_time(t, nodes, 1e-9, 3.5e-9, 0.7) == pytest.approx(1.4e-9, abs=2e-12)
+
+
+def test_stop_time_wrong_state_fails():
+    t, nodes = _stopped(1e-9, [0.1e-9] * 8, wrong=2)       # P2 held high: not the documented state
+    with pytest.raises(ValueError):
+        dco.stop_time(t, nodes, 1e-9, 3.5e-9, 0.7)
+    t, nodes = _stopped(1e-9, [0.1e-9] * 8, wrong=6)       # P6 held low
+    with pytest.raises(ValueError):
+        dco.stop_time(t, nodes, 1e-9, 3.5e-9, 0.7)
+    with pytest.raises(ValueError):
+        dco.stop_time(t, nodes, 5e-9, 6e-9, 0.7)            # no samples
+
+
+def test_window_codes_known_answer():
+    # range r: f(C, F) = (6 + r - 0.1 C - 0.1 x 1.06 F/127) GHz
+    guess = lambda r, c, f: 1 / ((6.0 + r - 0.1 * c - 0.106 * f / 127) * 1e9)
+    codes = dco.window_codes(guess, 2.8e9, 4.8e9, ranges=(0, 1))
+    # range 0: F = 0 top 6 - 0.1 C >= 2.8 for C <= 31; F = 127 bottom 5.894 - 0.1 C <= 4.8 for C >= 11
+    assert codes[0] == list(range(11, 32))
+    assert codes[1] == list(range(21, 32))
+    assert sorted(dco.window_codes(guess, 2.8e9, 4.85e9)) == [0, 1]   # range 2 reaches it at C = 31 alone
+    with pytest.raises(ValueError):
+        dco.window_codes(guess, 11e9, 12e9)
+
+
+def test_window_steps_and_overlaps_match_the_whole_table():
+    f0, f127 = _tables(1.06)
+    assert dco.window_steps_lsb(f0[4:9], f127[4:9]) == pytest.approx(dco.coarse_steps_lsb(f0, f127)[4:8])
+    assert dco.window_overlaps(f0[4:9], f127[4:9]) == pytest.approx([6.0] * 4)
+    with pytest.raises(ValueError):
+        dco.window_steps_lsb(f0[:1], f127[:1])
+    with pytest.raises(ValueError):
+        dco.window_overlaps(f0[:3], f127[:2])
+    with pytest.raises(ValueError):
+        dco.window_steps_lsb(f127[4:9], f0[4:9])           # ends swapped
+
+
+def test_fill_table_keeps_measured_and_extends_the_line():
+    period = lambda c: 200e-12 + 5e-12 * c
+    measured = {c: 1 / period(c) for c in (10, 11, 12, 13)}
+    table = dco.fill_table(measured)
+    assert len(table) == 32
+    assert table[11] == measured[11]
+    assert 1 / table[0] == pytest.approx(200e-12, rel=1e-9)
+    assert 1 / table[31] == pytest.approx(355e-12, rel=1e-9)
+    anchored = dco.fill_table({0: 1 / 200e-12, 1: 1 / 206e-12}, line_from=(31, 1 / 355e-12))
+    assert 1 / anchored[16] == pytest.approx(280e-12, rel=1e-9)
+    with pytest.raises(ValueError):
+        dco.fill_table({4: 3e9})
+
+
+def test_fill_range_keeps_band_width_and_anchors():
+    period = lambda c: 200e-12 + 5e-12 * c
+    top = {c: 1 / period(c) for c in (4, 5, 6)}
+    bottom = {c: f / 1.05 for c, f in top.items()}
+    flat = ([3e9] * 32, [2.9e9] * 32)
+    f0, f127 = dco.fill_range(top, bottom, flat, bottom_anchor=(31, 1 / (355e-12 * 1.05)))
+    assert f0[5] == top[5] and f127[6] == bottom[6]
+    assert 1 / f0[31] == pytest.approx(355e-12, rel=1e-9)                # the anchor, a band width up
+    assert f0[20] / f127[20] == pytest.approx(1.05, rel=1e-9)
+    assert all(a > b for a, b in zip(f0, f0[1:]))                        # slower at every code
+    f0, f127 = dco.fill_range({}, {}, flat)
+    assert f0 == flat[0] and f127[3] == pytest.approx(3e9 / (3 / 2.9))
+    with pytest.raises(ValueError):
+        dco.fill_range(top, {4: 1e9}, flat)                               # edges at different codes
+    with pytest.raises(ValueError):
+        dco.fill_range(bottom, top, flat)                                 # F = 0 and F = 127 swapped
+
+
+def test_change_wait_known_answer():
+    period = 0.25e-9
+    assert dco.change_wait((8, 0), (8, 127), period) == pytest.approx(0.1875e-9)          # closing only
+    assert dco.change_wait((8, 127), (8, 0), period) == pytest.approx(1.1e-9)             # fine bank opens
+    assert dco.change_wait((1, 0), (2, 0), period) == pytest.approx(1.0e-9)               # one unit opens
+    assert dco.change_wait((15, 0), (16, 0), period) == pytest.approx(1.0e-9 + 0.15e-9 * np.log(15))
+    assert dco.change_wait((16, 0), (15, 0), period) == pytest.approx(1.0e-9 + 0.15e-9 * np.log(16))
+    assert dco.change_wait((2, 0), (3, 0), 4e-9) == pytest.approx(3e-9)                   # slow code closing

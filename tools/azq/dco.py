@@ -55,6 +55,7 @@ class Segment:
     dvdd: float = 0.0                 # offset of the DCO's own supply during the segment (V)
     freq: float = float("nan")        # measured (Hz)
     en: int = 1
+    read: bool = True                 # False: held for its pins alone, no frequency read
 
 
 def units_off(before, after):
@@ -144,10 +145,10 @@ def pin_waves(segs, vdd):
 def deck(segs, vdd, tstop, data_file, title="dco held codes", readers="stage", write=READ):
     """A plain ngspice deck: code pins from PWL sources through two inverters of ours, the DCO on its
     own supply, 1 fF of wire on every phase net, as in the loop top, and its readers. With readers =
-    "stage" the standard input stage (2/2 fins) stands on P0, P1, P2, P4 and P6; with readers = "obuf"
+    "stage" the standard input stage (2/2 fins) stands on P0, P2, P4 and P6; with readers = "obuf"
     the four output buffers (mid trim, T = 16) drive their 1 fF + 20 fF spine from P0, P2, P4, P6 (CK0,
-    CK90, CK180, CK270) and the divider's input stage sits on P1. write: the node voltages saved besides
-    the DCO's supply current."""
+    CK90, CK180, CK270). P1 carries the block's reader dummy in both. write: the node voltages saved
+    besides the DCO's supply current."""
     if readers not in ("stage", "obuf"):
         raise ValueError(f"readers is stage or obuf, not {readers!r}")
     waves, supply = pin_waves(segs, vdd)
@@ -170,10 +171,13 @@ def deck(segs, vdd, tstop, data_file, title="dco held codes", readers="stage", w
     lines.append("Xdco vddd 0 " + " ".join(PINS) + " P0 P1 P2 P3 P4 P5 P6 P7 dco")
     for k in range(8):
         lines.append(f"Cwp{k} P{k} 0 {{1f*cscale*wire}}")
-    stages = (0, 1, 2, 4, 6) if readers == "stage" else (1,)
+    stages = (0, 2, 4, 6) if readers == "stage" else ()
     for k in stages:
         lines += [f"Nl{k}n o{k} P{k} 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n", f"Nl{k}p o{k} P{k} vdd vdd pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n",
                   f"Cwo{k} o{k} 0 {{1f*cscale*wire}}"]
+    # P1 carries the reader that the block's own dummies on P3, P5 and P7 stand for, so that the two
+    # halves of the ring carry equal loads and their edges fall exactly half a period apart
+    lines.append("Xrd1 P1 vdd 0 dco_reader")
     if readers == "obuf":
         for k, out in zip((0, 2, 4, 6), SPINE):
             lines += [f"Xob{k} vdd 0 P{k} 0 0 0 0 vdd {out} obuf",
@@ -222,7 +226,8 @@ def segment_periods(t, nodes, segs, vdd):
 
 
 def simulate(segs, name, folder=None, vdd=None, readers="stage", write=READ, keep=False):
-    """Run the segments in one transient and fill the freq (Hz) of each segment with EN high. Returns
+    """Run the segments in one transient and fill the freq (Hz) of each segment with EN high that is
+    to be read. Returns
     (segs, supply power per segment in W), and with keep=True the waveforms too. The data file is
     deleted once read."""
     folder = Path(folder) if folder else spice.run_dir()
@@ -233,7 +238,7 @@ def simulate(segs, name, folder=None, vdd=None, readers="stage", write=READ, kee
     spice.run(deck(segs, vdd, tstop, data, readers=readers, write=write), folder, name)
     w = wave.read_wrdata(folder / data, [f"v({n})" for n in write] + ["i(Vdco)"])
     (folder / data).unlink()
-    running = [s for s in segs if s.en]
+    running = [s for s in segs if s.en and s.read]
     periods = segment_periods(w["time"], [w[f"v({n})"] for n in READ], running, vdd)
     for s, per in zip(running, periods):
         s.freq = 1.0 / per
@@ -454,3 +459,121 @@ def guess_from(ends, margin=1.1):
         x = (c + 1.06 * f / 127.0) / 32.06
         return margin * (1.0 / f_max + (1.0 / f_min - 1.0 / f_max) * x)
     return guess
+
+
+def stop_time(t, nodes, t_stop, t_end, vdd, margin=0.1):
+    """Time from t_stop until every node stands in the EN-low state for good (P0..P3 below margin x vdd,
+    P4..P7 above (1 - margin) x vdd) up to t_end. nodes: the eight node voltages, P0 first. A node that
+    is not in that state at t_end fails."""
+    t = np.asarray(t, float)
+    m = (t >= t_stop) & (t <= t_end)
+    if m.sum() < 2:
+        raise ValueError(f"no samples in [{t_stop:.4e}, {t_end:.4e}]")
+    latest = t_stop
+    for k, v in enumerate(nodes):
+        v = np.asarray(v, float)[m]
+        wrong = v > margin * vdd if k < 4 else v < (1 - margin) * vdd
+        if wrong[-1]:
+            raise ValueError(f"P{k} is not in its EN-low state {t_end - t_stop:.3e} s after EN fell")
+        bad = np.nonzero(wrong)[0]
+        if bad.size:
+            latest = max(latest, t[m][bad[-1] + 1])
+    return float(latest - t_stop)
+
+
+def window_codes(guess, f_low, f_high, ranges=(0, 1, 2, 3)):
+    """{range: [C, ...]} of the coarse codes whose band (F = 127 to F = 0, periods from guess) reaches
+    into [f_low, f_high]; a range with fewer than two such codes is left out."""
+    out = {}
+    for r in ranges:
+        inside = [c for c in range(32) if 1.0 / guess(r, c, 127) <= f_high and 1.0 / guess(r, c, 0) >= f_low]
+        if len(inside) >= 2:
+            out[r] = list(range(inside[0], inside[-1] + 1))
+    if not out:
+        raise ValueError(f"no band reaches {f_low / 1e9:.2f} to {f_high / 1e9:.2f} GHz")
+    return out
+
+
+def fill_table(measured, line_from=None):
+    """32 frequencies of one range and fine code from the measured ones {C: Hz}: measured codes as they
+    are, the others on the straight line of period against C through the two measured codes at either
+    end of the measured span (line_from, if given, is (C, Hz) of one more measured point that widens
+    the line's base). Fewer than two measured codes: ValueError."""
+    points = dict(measured)
+    if line_from is not None:
+        points.setdefault(line_from[0], line_from[1])
+    if len(points) < 2:
+        raise ValueError("a table needs two measured codes")
+    codes = sorted(points)
+    lo, hi = codes[0], codes[-1]
+    slope = (1 / points[hi] - 1 / points[lo]) / (hi - lo)
+    out = []
+    for c in range(32):
+        if c in measured:
+            out.append(float(measured[c]))
+        else:
+            out.append(float(1.0 / (1 / points[lo] + slope * (c - lo))))
+    return out
+
+
+def window_overlaps(f0, f127):
+    """Overlaps (%) of adjacent bands of consecutive coarse codes, from their frequencies at F = 0 and
+    F = 127 in order of C (two codes or more)."""
+    if len(f0) != len(f127) or len(f0) < 2 or not (np.all(np.isfinite(f0)) and np.all(np.isfinite(f127))):
+        raise ValueError("band overlaps need two or more codes with finite frequencies at both ends")
+    mid = [(a + b) / 2 for a, b in zip(f0, f127)]
+    return [overlap_pct(f0[c + 1], f127[c], mid[c], mid[c + 1]) for c in range(len(f0) - 1)]
+
+
+def window_steps_lsb(f0, f127):
+    """Coarse steps (fine LSB) between consecutive coarse codes, read as coarse_steps_lsb reads them,
+    from two codes or more."""
+    f0, f127 = np.asarray(f0, float), np.asarray(f127, float)
+    if f0.size != f127.size or f0.size < 2 or not (np.all(np.isfinite(f0)) and np.all(np.isfinite(f127))):
+        raise ValueError("coarse steps need two or more codes with finite frequencies at both ends")
+    lsb = (f0 - f127) / 127.0
+    if not np.all(lsb > 0):
+        raise ValueError("fine span not positive: F must lower the frequency")
+    mid = (f0 + f127) / 2
+    step = mid[:-1] - mid[1:]
+    if not np.all(step > 0):
+        raise ValueError("coarse step not positive: frequency must fall as C rises")
+    return list(step / ((lsb[:-1] + lsb[1:]) / 2))
+
+
+def fill_range(top, bottom, fallback, top_anchor=None, bottom_anchor=None):
+    """The 32 codes of one range at F = 0 and F = 127 from its measured bands {C: Hz}: measured codes
+    as they are, the others on the line of period against C (fill_table) through the measured F = 0
+    edges and the anchors, (C, Hz) at F = 0 (top_anchor) or F = 127 (bottom_anchor), each band as wide
+    as the measured ones on average. With fewer than two points the F = 0 edges come from fallback,
+    (f0 list, f127 list), whose band width is kept too."""
+    if set(top) != set(bottom):
+        raise ValueError("the F = 0 and F = 127 edges were read at different codes")
+    if top:
+        ratio = float(np.mean([top[c] / bottom[c] for c in top]))
+    else:
+        ratio = fallback[0][16] / fallback[1][16]
+    if not ratio > 1:
+        raise ValueError("F = 0 must be faster than F = 127")
+    points = dict(top)
+    if top_anchor is not None:
+        points.setdefault(*top_anchor)
+    if bottom_anchor is not None:
+        points.setdefault(bottom_anchor[0], bottom_anchor[1] * ratio)
+    f0 = fill_table(points) if len(points) >= 2 else [float(f) for f in fallback[0]]
+    f0 = [float(top.get(c, f)) for c, f in enumerate(f0)]
+    f127 = [float(bottom[c]) if c in bottom else f0[c] / ratio for c in range(32)]
+    return f0, f127
+
+
+def change_wait(before, after, period, close=0.75, coarse=1.0e-9, per_log=0.15e-9, fine=1.1e-9):
+    """Wait (s) after the code moves from (C, F) before to after: close periods when switches only
+    close, coarse + per_log x ln(units) when coarse units open, at least fine when the fine bank opens."""
+    (c0, f0), (c1, f1) = before, after
+    units = sum(1 << k for k in range(5) if c0 >> k & 1 and not c1 >> k & 1)
+    wait = close * period
+    if f0 & ~f1:
+        wait = max(wait, fine)
+    if units:
+        wait = max(wait, coarse + per_log * float(np.log(units)))
+    return wait

@@ -14,14 +14,18 @@ def plot(tables, png):
 
     fig, ax = plt.subplots(figsize=(6.0, 3.8), dpi=100)
     codes = list(range(32))
+    measured = tables.get("measured", {})
     for r in range(4):
         f0 = [f / 1e9 for f in _row(tables["f0"], r)]
         f127 = [f / 1e9 for f in _row(tables["f127"], r)]
-        ax.fill_between(codes, f127, f0, alpha=0.35, step=None, label=f"R = {r}")
-        ax.plot(codes, f0, lw=0.8)
-        ax.plot(codes, f127, lw=0.8)
+        read = _row(measured, r) if (r in measured or str(r) in measured) else list(codes)
+        line, = ax.plot(codes, f0, lw=0.6, ls=":")
+        ax.plot(codes, f127, lw=0.6, ls=":", color=line.get_color())
+        if read:
+            ax.fill_between(read, [f127[c] for c in read], [f0[c] for c in read], alpha=0.45,
+                            color=line.get_color(), label=f"R = {r}")
     ax.axhspan(3.0, 4.5, color="0.85", zorder=0, label="3.0-4.5 GHz")
-    ax.set_xlabel("coarse code C (F = 0 top edge, F = 127 bottom edge)")
+    ax.set_xlabel("coarse code C (band F = 0 to 127 where measured, dotted: line fill)")
     ax.set_ylabel("frequency (GHz)")
     ax.set_title(f"DCO tuning curves, transistors, corner {tables.get('corner', '?')}")
     ax.grid(True, lw=0.3)
