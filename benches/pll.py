@@ -222,15 +222,12 @@ def measure_dco(folder, table_codes, supply):
         log(f"range {r}: " + ", ".join(f"C = {c} {f / 1e9:.4f} GHz" for c, f in zip(*tables[r][:2])))
 
     coarse = {r: (1 / got[r, 31] - 1 / got[r, 0]) / 31 for r in range(4)}
-    r4, c4 = None, None
-    for r in (1, 2, 3, 0):
-        t_line = 1 / got[r, 0] + coarse[r] * np.arange(32)
-        c = int(np.argmin(np.abs(t_line - 1 / F_TARGET)))
-        inside = abs(t_line[c] - 1 / F_TARGET) < coarse[r]
-        if inside and (r4 is None or abs(c - 16) < abs(c4 - 16)):
-            r4, c4 = r, c
-    if r4 is None:
-        raise ValueError("no range reaches 4 GHz")
+    # the range that the logic's range count takes at 4 GHz: the slowest whose C = 31 reaches 5/8 of it
+    r4 = next((r for r in range(4) if got[r, 31] >= 0.625 * F_TARGET), 3)
+    t_line = 1 / got[r4, 0] + coarse[r4] * np.arange(32)
+    c4 = int(np.argmin(np.abs(t_line - 1 / F_TARGET)))
+    if abs(t_line[c4] - 1 / F_TARGET) >= coarse[r4]:
+        raise ValueError(f"range {r4}, which the range count takes, does not reach 4 GHz")
     t4 = 1.1 / F_TARGET
     # F = 32 to 96 gives the fine gain and, from every edge after the step, the plates' settling; UP
     # then rises at F = 96; F = 96 to 32 opens bit 6 alone to show the settling of floating plates

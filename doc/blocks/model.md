@@ -100,11 +100,13 @@ K_F within 0.3 % and Df_P within 0.1 %.
 | DIVR edge | divider | 10-90 % time of DIVR's rising edge, as the bridge's 0-100 % ramp |
 | tck2up, trise | refrx into bbpd | REFCK rising to UP's change over four reference cycles, D 20 ps either side of REFCK, the first cycle left out; UP's own edge |
 
-The range of the code nearest 4 GHz is scaled so that its table passes through that code as measured on
-its own, with the divider on P1, so the model and the transistors agree at the code that the loop locks
-to. Setting that one code apart from the sweep instead put a step of 1.7 to 2.6 LSB into the coarse
-steps on either side of it (118.4 against 116.7 and 120.2 LSB at ff), which a carry at that code met. Each fitted value is printed as `fit_NAME` and the whole fit
-goes to fit.json in the run folder.
+The code nearest 4 GHz is taken in the range that the logic's range count picks for 4 GHz (the slowest
+whose C = 31 reaches 5/8 of it), so that it is the code that the loop locks to. That range is scaled
+so that its table passes through the code as measured on its own with the divider on P1, and the model
+and the transistors agree there. Setting that one code apart from the sweep instead put a step of 1.7
+to 2.6 LSB into the coarse steps on either side of it (116.7 and 120.2 LSB against 118.4 at ff), which
+a carry at that code met. Each fitted value is printed as `fit_NAME`, and the whole fit goes to
+fit.json in the run folder.
 
 UP and UPB are driven like the other code pins, so no DCO deck holds the detector and none needs its
 1 ps step. At tt on commit 8109fab, UP through the refrx and bbpd gave Df_P = 0.383 MHz and UP from
