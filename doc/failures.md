@@ -73,7 +73,7 @@ Each entry: symptom, cause, fix.
    whose two nodes were latched the wrong way stayed so. Cause: the hold devices were one fin, against
    keepers of 13 fins that latch whatever state each pair holds when the slices turn off. Fix: holds of
    26 fins (twice the keeper). The dco bench now drops EN at four phases a quarter period apart and
-   reads every node in its state within 0.42 to 0.74 ns.
+   reads every node in its state within 0.42 to 0.75 ns.
 
 11. **Half-period reads misread the table.** Symptom: with the code windows read from half periods
    (edges of P0 and P4 and the other equal-load pairs, 0.8 of a period), the coarse steps spread over
