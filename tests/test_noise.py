@@ -206,6 +206,7 @@ def test_device_types_follow_the_hierarchy():
 .subckt cell A Y VDD VSS
 Nup Y A VDD VDD pmos_lvt l=20n nfin=2
 Ndn Y A VSS VSS nmos_lvt l=20n nfin=2
+Rb Y B {48.57k*rscale}
 .ends cell
 .subckt pair A Y VDD VSS
 X1 A M VDD VSS cell
@@ -216,7 +217,7 @@ Nload q y 0 0 nmos_lvt l=20n nfin=1
 """
     found = noise.device_types(text)
     assert found == {"n.xtop.x1.nup": "p", "n.xtop.x1.ndn": "n", "n.xtop.x2.nup": "p", "n.xtop.x2.ndn": "n",
-                     "nload": "n"}
+                     "r.xtop.x1.rb": "r", "r.xtop.x2.rb": "r", "nload": "n"}
 
 
 def test_device_nodes_from_the_weight_ratio():

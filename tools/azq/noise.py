@@ -635,7 +635,9 @@ def device_types(text):
     def walk(scope, path):
         for name, (what, value) in subckts.get(scope, {}).items():
             if what == "m":
-                found["n." + ".".join(path + [name]) if path else name] = value
+                # ngspice names a device in a subcircuit by its letter and its path: n.x1.name, r.x1.name
+                letter = "r" if value == "r" else "n"
+                found[f"{letter}." + ".".join(path + [name]) if path else name] = value
             else:
                 walk(value, path + [name])
 
