@@ -1002,3 +1002,20 @@ Each entry: symptom, cause, fix.
   (slower edges) to +0.6 ps at tt with 0.55 ps of skew (rising scans of the bench's decks, build/try/front-y).
 - Fix: the input inverters' pull-down is a 1-fin device over a 2-fin device: +0.125 (tt), +0.125 (ss) and
   +0.375 ps (ff) in the same scans. Two 1-fin devices in series overshot to -1.125 ps at ss.
+
+### The noise budget knew no resistor inside a subcircuit
+- Symptom: the model bench at tt on the final DCO (commit 0619502, build/try/model-6) stopped in the
+  noise budget with "no model found for device r.xdco.xb0.xc1.rb".
+- Cause: the plate bias resistors are the first resistors inside a block, and the budget named every
+  device in a subcircuit as ngspice names a transistor there (n.path), where a resistor is r.path.
+- Fix: each device is named by its own letter, and the hierarchy in the noise tests holds a resistor.
+
+### The settling run at ff fails its operating point
+- Symptom: on the netlists of commits a3745ac and 0619502 the settling run's first pass at ff stops
+  before its first time point ("Transient op failed, timestep too small", source stepping failed),
+  where on commit 8e422da it ran to 67.25 ns (build/try/loop-4, build/try/final-loop-ff).
+- Cause: not found. By hand on a copy of that deck (build/try/opx) the operating point fails alike
+  without REFIN's 1 fF and with the model deck's static logic inputs as sources and bridges, as before
+  the XSPICE constants, so neither change of the deck is the cause. The deck runs with gminsteps = 0.
+- Fix: none yet; lock_corners and phase_error stay unmet at ff. The whole top's ten cycles at ff now
+  run to their end without xtrtol.
