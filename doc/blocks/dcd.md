@@ -57,13 +57,15 @@ before the decision, less the phase's crossing duty, which is what the low-pass 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
 | trim codes for 49.5 % and 50.5 % | 17, 12 | 15, 13 | 21, 12 | |
-| crossing duty at those codes before the move (%) | 49.43-49.48, 50.59-50.64 | 49.63-49.66, 50.40-50.46 | 49.47-49.52, 50.46-50.51 | |
+| crossing duty at those codes before the move (%) | 49.43-49.48, 50.59-50.64 | 49.63-49.66, 50.40-50.46 | 49.47-49.51, 50.46-50.50 | |
 | dcd_wrong (of 16 decisions) | 0 | 0 | 0 | 0 |
-| reading error at 49.5 % / 50.5 % (% of duty, four inputs) | -0.12 to -0.14 / +0.16 to +0.18 | -0.14 to -0.17 / +0.06 to +0.08 | -0.19 to -0.25 / +0.13 to +0.17 | |
-| dcd_ripple_mv (comparator input, peak to peak, trend removed) | 0.151 | 0.063 | 0.391 | at most 0.5 |
+| reading error at 49.5 % / 50.5 % (% of duty, four inputs) | -0.14 to -0.15 / +0.15 to +0.18 | -0.12 to -0.17 / +0.03 to +0.07 | -0.24 to -0.25 / +0.08 to +0.09 | |
+| dcd_ripple_mv (comparator input, peak to peak, trend removed) | 0.151 | 0.063 | 0.394 | at most 0.5 |
 
-The runs are build/try/outputs-24 (tt), outputs-25 (ss) and outputs-23 (ff), each the whole outputs
-bench. Every deck runs under gear with abstol 1e-9 and chgtol 1e-15 at a largest step of 2 ps.
+The runs are build/try/outputs-final-tt, outputs-final-ss and outputs-final-ff, each the whole outputs
+bench on commit 0619502. The crossings, run once before that commit (build/try/outputs-26 at ss and
+-40 C, outputs-27 at ff, 125 C and 0.665 V), also gave 0 wrong decisions, with reading errors of -0.17
+to 0.00 % and -0.07 to +0.20 %. Every deck runs under gear with abstol 1e-9 and chgtol 1e-15 at a largest step of 2 ps.
 
 ## Open
 

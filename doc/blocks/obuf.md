@@ -42,18 +42,22 @@ rising delay from the buffer's own ring node. Every deck runs under gear with ab
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| ring code and frequency | R2 C13 F79, 4.009 GHz | R3 C7 F68, 3.980 GHz | R1 C23 F44, 4.026 GHz | |
-| obuf_duty_t16_min_pct / obuf_duty_t16_max_pct | 49.58 / 49.63 | 49.07 / 49.11 | 49.89 / 49.93 | 47-53 |
-| obuf_duty_t0_pct / obuf_duty_t31_pct (CK0's scale) | 59.67 / 47.96 | 69.23 / 46.22 | 55.49 / 48.99 | |
-| obuf_trim_up_pct (T = 0 over T = 16) | 10.02 | 20.12 | 5.56 | at least 5 |
-| obuf_trim_down_pct (T = 16 over T = 31) | 1.69 | 2.89 | 0.95 | at least 5 |
-| obuf_lsb_pct (worst step, at T = 0..1) | 1.71 | 3.62 | 0.89 | at most 0.4 |
-| obuf_rise_shift_ps (over all codes) | 0.98 | 8.58 | 0.18 | at most 0.5 |
+| ring code and frequency | R2 C13 F79, 4.009 GHz | R3 C7 F68, 3.980 GHz | R1 C23 F40, 4.025 GHz | |
+| obuf_duty_t16_min_pct / obuf_duty_t16_max_pct | 49.58 / 49.63 | 49.07 / 49.11 | 49.88 / 49.93 | 47-53 |
+| obuf_duty_t0_pct / obuf_duty_t31_pct (CK0's scale) | 59.67 / 47.96 | 69.23 / 46.22 | 55.47 / 48.97 | |
+| obuf_trim_up_pct (T = 0 over T = 16) | 10.02 | 20.12 | 5.54 | at least 5 |
+| obuf_trim_down_pct (T = 16 over T = 31) | 1.69 | 2.89 | 0.96 | at least 5 |
+| obuf_lsb_pct (worst step, at T = 0..1) | 1.71 | 3.62 | 0.88 | at most 0.4 |
+| obuf_rise_shift_ps (over all codes) | 0.98 | 8.58 | 0.19 | at most 0.5 |
 | obuf_delay_ps (ring node to OUT, rising, T = 16) | 39.5 | 57.1 | 28.1 | |
-| obuf_power_mw (one buffer, 4 GHz, 21 fF) | 0.065 | 0.065 | 0.066 | at most 0.7 at tt |
+| obuf_power_mw (one buffer, 4 GHz, 21 fF) | 0.065 | 0.065 | 0.065 | at most 0.7 at tt |
 
-The runs are build/try/outputs-24 (tt), outputs-25 (ss) and outputs-23 (ff), each the whole outputs
-bench, which took 1.90, 1.50 and 1.58 processor minutes. Almost all of the rising shift lies in the
+The runs are build/try/outputs-final-tt, outputs-final-ss and outputs-final-ff, each the whole outputs
+bench on commit 0619502, which took 2.03, 2.38 and 1.95 processor minutes with two runs at a time.
+The crossings were run once on the same bench before that commit, with the DCO as it was then in the
+tree: at ss and -40 C (build/try/outputs-26) the untrimmed duty was 49.88-49.94 % and T = 0 added
+17.18 %, and at ff, 125 C and 0.665 V (build/try/outputs-27) 49.44-49.49 % and 6.87 %, with every
+detector decision right at both. Almost all of the rising shift lies in the
 weakest codes: at ss the rising delay is 48.5 ps at T = 0, 55.7 ps at T = 6 and within 0.2 ps of
 57.0 ps from T = 11 to 31.
 

@@ -28,28 +28,28 @@ the detector's sampling instant sits close to REFCK's crossing at every corner.
 
 ## Figures
 
-All figures are from the schematic. The trip points come from the frontend bench's trip deck
-(benches/frontend_trip.sp), a 40 ns ramp up and down through 50 ohm with REFCK loaded by the detector,
-2 fF of logic clock and 1 fF of wire. The deck was run by hand with ngspice at each corner's header, on the
-committed refrx and bbpd at its own 1 ps step (run folders build/try/outputs-21/tt, ss, ff, ss_cold and
-ff_hot_low).
+All figures are from the schematic. The frontend bench measures the trip points on a 40 ns ramp up and
+down through 50 ohm, and the delay from REFIN at 250 MHz with 30 ps edges, both at half swing, with
+REFCK loaded by the detector, 2 fF of logic clock and 1 fF of wire. Its trip deck
+(benches/frontend_trip.sp) was first run by hand with ngspice at each corner's header, on the committed
+refrx and bbpd at its own 1 ps step (run folders build/try/outputs-21/tt, ss, ff, ss_cold and
+ff_hot_low), and then the whole bench was run at tt and at ss, -40 C.
 
 | figure | tt | ss | ff | ss, -40 C | ff, 125 C, 0.665 V | row |
 |---|---|---|---|---|---|---|
-| hysteresis (mV) | 73.8 | 56.9 | 83.4 | 97.2 | 52.3 | 50-100 |
-| upper / lower trip point (mV) | 362.8 / 289.0 | 338.3 / 281.4 | 381.1 / 297.8 | 366.4 / 269.2 | 330.5 / 278.2 | |
+| hysteresis, trip deck by hand (mV) | 73.8 | 56.9 | 83.4 | 97.2 | 52.3 | 50-100 |
+| upper / lower trip point, trip deck by hand (mV) | 362.8 / 289.0 | 338.3 / 281.4 | 381.1 / 297.8 | 366.4 / 269.2 | 330.5 / 278.2 | |
+| refrx_hyst_mv, frontend bench | 73.79 | | | 97.17 | | 50-100 |
+| refrx_delay_ps, frontend bench | 29.18 | | | 34.61 | | at most 50 |
+| refrx_power_uw (250 MHz, with its loads), frontend bench | 1.34 | | | 1.17 | | |
+| power_uw (receiver and detector), frontend bench | 2.67 | | | 2.10 | | at most 200 at tt |
 
 The ss, -40 C column is the row refrx_hysteresis_cold, and the last column is the fast, hot crossing at
-low supply, which is not a row.
-
-The delay and power come from the frontend bench at ss and -40 C
-(`signoff sim -j 1 signoff/azorq.toml frontend --corner ss --at temp=-40 --out build/try/outputs-22`),
-whose detector run finished but whose bench then stopped on its own placement check of the divider's
-replayed edges (0.109 ps against 0.1 ps), so the bench printed no figures. They were read from that
-run's waveform and log with the bench's own functions: REFIN falling to REFCK rising at half swing,
-34.6 ps over 56 edges (row: at most 50 ps), and 1.17 uW for the receiver with its loads at 250 MHz
-(1.94 uW with the detector, against the 200 uW row at tt). The frontend bench gave no figure at tt,
-ss or ff for this receiver, so its rows at those corners stand on the trip deck above.
+low supply, which is not a row. The bench runs are
+`signoff sim -j 1 signoff/azorq.toml frontend --corner tt --out build/try/outputs-29` and
+`signoff sim -j 1 signoff/azorq.toml frontend --corner ss --at temp=-40 --out build/try/outputs-final-front-sscold`
+(the latter on commit 0619502), which took 4.34 and 5.17 processor minutes. Every frontend row was met
+in both.
 
 Added jitter (50 fs rms in the plan's budget) is not simulated here, because ngspice's devices are
 silent in transient, and belongs to the noise budget.
