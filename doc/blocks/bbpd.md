@@ -12,6 +12,12 @@ latch's kickback off DIVR and DIVRB and delay the data by about the latch's own 
 sampling instant falls on REFCK's crossing. Their strong pull-up and weak pull-down make di and dbi
 cross above half supply, which gives the input pair overdrive at the decision.
 
+The inverters' trip point sets where the decision turns for a given edge rate at D and DB. The
+divider's output stage drives the pins with edges of about 7 ps (tt), 11 ps (ss) and 4 ps (ff) from 20 to
+80 %, where the detector was first sized on 25 ps linear ramps through 50 ohm. On the divider's edges a
+single-fin pull-down put the turning point 1.4 ps late at tt and ss, and a stack of two 1-fin devices
+1.1 ps early at ss. The pull-down is therefore a 1-fin device over a 2-fin device.
+
 The tail is sized so that the aperture follows the input inverters' delay over corners. With 8 fins
 the decision turned 1.5 ps later at ss (125 C) than at ff. With 20 fins the turning point stays within
 0.5 ps over ss, tt and ff.
@@ -22,7 +28,7 @@ other. Both measures remove memory from the decision (see Memory below).
 
 | device | fins | reason |
 |---|---|---|
-| NBPA, NBPB / NBNA, NBNB | 4 / 1 | input inverters, crossing high |
+| NBPA, NBPB / NBNA over NBNA2, NBNB over NBNB2 | 4 / 1 over 2 | input inverters, crossing high |
 | NT | 20 | tail: an aperture that tracks the input inverters |
 | NIA, NIB | 7 | input pair; 10 fins moved the turning point at no corner |
 | NLA, NLB, NPLA, NPLB | 2 | regeneration |
@@ -42,7 +48,7 @@ the decisions alternate below or above the turn.
 With the previous latch (NAND SR latch on sa and sb, xa and xb left at VDD - Vt) the turning point was
 1.0 ps apart after the two runs at every corner. At ss the two inverters removed 0.75 ps of it and
 the precharge of xa and xb the rest. These trials ran the bench's decks by hand with the scan changed
-(schematic), and are recorded in the failure notes.
+(schematic), on D and DB driven by 25 ps ramps through 50 ohm, and are recorded in the failure notes.
 
 | turning point, ps | ss | tt | ff |
 |---|---|---|---|
@@ -50,39 +56,69 @@ the precharge of xa and xb the rest. These trials ran the bench's decks by hand 
 | inverters only, after DN / after UP | +1.125 / +0.875 | | |
 | inverters and xa/xb precharge, 8-fin tail | +1.875 / +1.875 | +0.625 / +0.625 | +0.375 / +0.375 |
 
+## Bench
+
+The frontend bench drives the detector from the divider's own output stage (`divider_out`, analog/divider.sp),
+instantiated as in the chip: its CK0 comes from the divider's standard input stage on a 4 GHz P1 with
+50 ps edges, loaded by cell 0's clock pins, and its data from a 1-fin inverter in place of the first
+retimer flop. DIVR and DIVRB each carry 1 fF of wire into the detector, so their swing, edges, skew and
+source impedance are the divider's at the corner. The ring clock runs only from two cycles before each
+move of the data to the edge that retimes it, since the output stage's latches are static between them.
+REFIN, a 0/VDD source with 30 ps edges through 50 ohm and 1 fF of wire, drives the receiver, and REFCK
+carries 1 fF of wire and 2 fF of logic input. UP and UPB carry the proportional bank's gates, 1 fF of
+wire and a logic input each.
+
+DIVR's edges are periodic, so a short first run gives their times and the receiver's delay, and each
+REFIN fall is then placed so that REFCK crosses at its target offset from DIVR at the pins. Every
+offset at the pins must land within 0.1 ps of its target, or the bench fails. The run holds 43
+decisions at a 1 ps step:
+
+| cycles | offsets | judged |
+|---|---|---|
+| tests, each after a cycle of the opposite sign | -20, -2, -1, +1, +2, +20 ps | bbpd_wrong, bbpd_tres_ps (2 ps), bbpd_ck_up_ps (20 ps) |
+| rising scan after DN decisions | -1 to +1 ps in 0.25 ps steps | bbpd_offset_ps |
+| falling scan after UP decisions | +1 to -1 ps in 0.25 ps steps | bbpd_offset_late_ps |
+| probes after one cycle 5 ps late, and 5 ps early | -1, 0, +1 ps | bbpd_offset_alt_ps |
+
+A turning point is given as the midpoint between the two offsets where the decision turns, so the
+scans read it to within 0.125 ps and the probes to within 0.5 ps. A scan that never turns reads
+1.125 ps and probes that never turn read 1.5 ps, beyond either row.
+
 ## Figures
 
-Schematic, bench frontend: `signoff sim signoff/azorq.toml frontend --corner C --out build/try/front3-C`
-(ff with `--at temp=-40`, its own temperature, in build/try/front3-ff2). DIVR and DIVRB are a
-complementary clock with 25 ps edges through 50 ohm, placed against REFCK at the pins to within 0.1 ps
-by a short first run. Test cycles at 1, 2 and 20 ps either way each follow a cycle of the opposite sign,
-so UP and UPB must flip. The scans run from -2.5 to +2.5 ps in 0.25 ps steps, and the alternating probes
-from -1 to +1 ps in 0.5 ps steps.
+Schematic, bench frontend, at commit af773c3 (receiver of commit 0fa74f9):
+`signoff sim -j 1 signoff/azorq.toml frontend --corner C --out build/try/front-final-C` for tt, ss and ff, and
+`signoff sim -j 1 signoff/azorq.toml frontend --corner ss --at temp=-40 --out build/try/front-final-ss-cold`.
+The ff corner is at -40 C already. Each command also starts the run at -40 C that the receiver's cold row
+asks for, and that part was stopped in the tt, ss and ff folders, so those folders report it as failed.
 
-| figure | ss | tt | ff | ss, -40 C | row |
+| figure | tt | ss | ff | ss, -40 C | row |
 |---|---|---|---|---|---|
-| bbpd_offset_ps (after DN) | +0.125 | -0.375 | -0.125 | +0.125 | within 1 |
-| bbpd_offset_late_ps (after UP) | +0.125 | -0.375 | -0.125 | +0.125 | within 1 |
-| bbpd_offset_alt_ps (alternating, worse phase) | +0.25 | -0.25 | -0.25 | +0.25 | within 1 |
+| bbpd_offset_ps (after DN) | +0.375 | +0.125 | +0.375 | +0.875 | within 1 |
+| bbpd_offset_late_ps (after UP) | +0.375 | +0.125 | +0.375 | +0.875 | within 1 |
+| bbpd_offset_alt_ps (alternating, worse phase) | +0.5 | +0.5 | +0.5 | +0.5 | within 1 |
 | bbpd_memory_ps (after DN less after UP) | 0 | 0 | 0 | 0 | |
 | bbpd_wrong (at 1, 2 and 20 ps either way) | 0 | 0 | 0 | 0 | 0 |
-| bbpd_tres_ps (REFCK to UP and UPB at their rails, 2 ps) | 97.5 | 62.9 | 42.9 | 86.0 | at most 150 |
-| bbpd_ck_up_ps (REFCK to UP at half swing, 20 ps) | 68.5 | 46.8 | 33.2 | 60.0 | at most 100 |
-| bbpd_power_uw (250 MHz) | 1.19 | 1.09 | 1.32 | 0.75 | |
-| power_uw (receiver and detector) | 2.15 | 2.07 | 2.40 | 1.63 | at most 200 at tt |
+| bbpd_tres_ps (REFCK to UP and UPB at their rails, 2 ps) | 73.4 | 108.4 | 48.9 | 108.1 | at most 150 |
+| bbpd_ck_up_ps (REFCK to UP at half swing, 20 ps) | 55.5 | 81.3 | 39.1 | 70.9 | at most 100 |
+| divr_skew_ps (DIVRB falling less DIVR rising, at the pins) | +0.24 | +0.08 | +0.20 | +0.64 | |
+| bbpd_power_uw (250 MHz) | 1.34 | 1.52 | 1.54 | 0.93 | |
+| power_uw (receiver and detector) | 2.67 | 2.82 | 3.04 | 2.10 | at most 200 at tt |
+| cpu_minutes | 4.09 | 4.28 | 4.46 | 5.88 | |
 
-The turning points are read to 0.25 ps (scans) and 0.5 ps (alternating probes), the steps used. The
-bench took 4.91 (ss), 4.24 (tt) and 4.45 (ff) minutes on one core on a loaded machine.
+Every offset at the pins landed within 0.071 ps of its target. A decision at +1 ps resolves slower
+than one at 2 ps (83.6 ps at tt, 113.7 ps at ss, 157.3 ps at ss and -40 C), since the input pair starts
+from a smaller difference. At ss and -40 C the slave latch of the divider's output stage, whose clocks
+are one inverter apart, overcorrects the gates' own skew, so DIVRB falls 0.64 ps after DIVR rises
+there. The turning point there is +0.875 ps, inside the offset rows, which are not judged at that
+crossing.
 
-The specification's crossings were run once on the committed netlist with the same command and the
-crossing's `--at` settings, and every row was met at each.
+The bench runs longer than the plan's 3 minutes a corner on one core. Its receiver deck (the trip
+ramp, 84 ns) takes about one minute, and the detector's deck, 172 ns at a 1 ps step with the divider's
+output stage, about three. These runs shared a machine with seven other simulations.
 
-| crossing (run folder) | after DN | after UP | alternating | bbpd_tres_ps | bbpd_ck_up_ps |
-|---|---|---|---|---|---|
-| ss, -40 C (front3-ss2) | +0.125 | +0.125 | +0.25 | 86.0 | 60.0 |
-| ff, 125 C, 0.665 V (front3-ffhot) | -0.125 | -0.125 | -0.25 | 55.5 | 41.7 |
-| ss, passives at 0.8 (front3-sspas) | +0.375 | +0.375 | +0.25 | 77.6 | 57.6 |
-| ff, passives at 1.2 (front3-ffpas) | -0.375 | -0.625 | -0.75 | 52.1 | 38.6 |
+The specification's other crossings (ff at 125 C and 0.665 V, passives at 0.8 and 1.2) have not been
+run on this detector and bench.
 
 ## Open
 
