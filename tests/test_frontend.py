@@ -134,3 +134,16 @@ def test_reference_pwl_edges_where_placed():
     up = wave.crossings(t, v, 0.35, "rise")
     assert np.allclose(down, falls, atol=1e-15)                      # falling, not rising, on the marks
     assert np.allclose(up, falls + 2e-9, atol=1e-15)
+
+
+def test_ring_pwl_bursts_on_the_ring_grid():
+    bench = _bench()
+    values = np.array(bench.ring_pwl(4.5e-9, 0.7).split(), float)
+    t, v = values[0::2], values[1::2]
+    assert np.all(np.diff(t) > 0) and v[0] == 0.0
+    rises = wave.crossings(t, v, 0.35, "rise")
+    falls = wave.crossings(t, v, 0.35, "fall")
+    # R1 moves at 0.9 and 2.9 ns: two ring cycles before each move and the edge that retimes it
+    assert np.allclose(rises, [0.5e-9, 0.75e-9, 1.0e-9, 2.5e-9, 2.75e-9, 3.0e-9], atol=1e-15)
+    assert np.allclose(falls, rises + 125e-12, atol=1e-15)
+    assert np.interp(2.0e-9, t, v) == 0.0                          # held low between bursts
