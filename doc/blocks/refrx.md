@@ -33,23 +33,21 @@ down through 50 ohm, and the delay from REFIN at 250 MHz with 30 ps edges, both 
 REFCK loaded by the detector, 2 fF of logic clock and 1 fF of wire. Its trip deck
 (benches/frontend_trip.sp) was first run by hand with ngspice at each corner's header, on the committed
 refrx and bbpd at its own 1 ps step (run folders build/try/outputs-21/tt, ss, ff, ss_cold and
-ff_hot_low), and then the whole bench was run at tt and at ss, -40 C.
+ff_hot_low), and gave the same trip points as the whole bench below to within 0.1 mV.
 
 | figure | tt | ss | ff | ss, -40 C | ff, 125 C, 0.665 V | row |
 |---|---|---|---|---|---|---|
-| hysteresis, trip deck by hand (mV) | 73.8 | 56.9 | 83.4 | 97.2 | 52.3 | 50-100 |
-| upper / lower trip point, trip deck by hand (mV) | 362.8 / 289.0 | 338.3 / 281.4 | 381.1 / 297.8 | 366.4 / 269.2 | 330.5 / 278.2 | |
-| refrx_hyst_mv, frontend bench | 73.79 | | | 97.17 | | 50-100 |
-| refrx_delay_ps, frontend bench | 29.18 | | | 34.61 | | at most 50 |
-| refrx_power_uw (250 MHz, with its loads), frontend bench | 1.34 | | | 1.17 | | |
-| power_uw (receiver and detector), frontend bench | 2.67 | | | 2.10 | | at most 200 at tt |
+| refrx_hyst_mv | 73.79 | 56.86 | 83.36 | 97.17 | 52.26 | 50-100 |
+| refrx_vhigh_mv / refrx_vlow_mv | 362.8 / 289.0 | 338.3 / 281.4 | 381.1 / 297.8 | 366.4 / 269.2 | 330.5 / 278.2 | |
+| refrx_delay_ps | 29.18 | 38.61 | 23.06 | 34.61 | 27.22 | at most 50 |
+| refrx_power_uw (250 MHz, with its loads) | 1.34 | 1.30 | 1.50 | 1.17 | 1.38 | |
+| power_uw (receiver and detector) | 2.67 | 2.82 | 3.04 | 2.10 | 3.01 | at most 200 at tt |
 
 The ss, -40 C column is the row refrx_hysteresis_cold, and the last column is the fast, hot crossing at
-low supply, which is not a row. The bench runs are
-`signoff sim -j 1 signoff/azorq.toml frontend --corner tt --out build/try/outputs-29` and
-`signoff sim -j 1 signoff/azorq.toml frontend --corner ss --at temp=-40 --out build/try/outputs-final-front-sscold`
-(the latter on commit 0619502), which took 4.34 and 5.17 processor minutes. Every frontend row was met
-in both.
+low supply, which is not a row. The runs are `signoff sim -j 1 signoff/azorq.toml frontend --corner C
+--out DIR` with DIR build/try/outputs-29 (tt), outputs-30 (ss), outputs-32 (ff), outputs-final-front-sscold
+(ss with `--at temp=-40`, on commit 0619502) and outputs-31 (ff with `--at temp=125 --at vdd=0.665`).
+Every frontend row was met in each, and each took 3.9 to 5.8 processor minutes.
 
 Added jitter (50 fs rms in the plan's budget) is not simulated here, because ngspice's devices are
 silent in transient, and belongs to the noise budget.
