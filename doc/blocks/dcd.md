@@ -20,8 +20,9 @@ and takes the mean code, which cancels the comparator's offset.
 | output inverters, NOR latch | 1/1 fins; NOR 2-fin series PMOS, 1-fin NMOS | sa and sb see the same load whatever the latch holds |
 
 The low-pass reads the mean voltage, which equals the crossing duty only when both edges of the phase
-have the same shape. The buffers' fall has a longer tail than their rise, so near 50 % the spine's mean
-reads 0.2 to 0.4 % of duty above its crossing duty, depending on corner and trim code. The reference
+have the same shape. The buffers' fall has a longer tail than their rise, so at the trim codes for 49.5
+and 50.5 % the spine's mean reads 0.0 to 0.4 % of duty above its crossing duty, about 0.25 % midway,
+depending on corner and trim code. The reference
 therefore sits at 0.5025 VDD rather than VDD/2. Two inverters after the mux, to square the phase up
 before the low-pass, were tried and dropped, because each inverter's delay follows the slope of its
 input: they read between -1.0 and +1.3 % of duty away from the crossing duty over the corners. The
