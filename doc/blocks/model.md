@@ -109,12 +109,12 @@ a carry at that code met. Each fitted value is printed as `fit_NAME`, and the wh
 fit.json in the run folder.
 
 UP and UPB are driven like the other code pins, so no DCO deck holds the detector and none needs its
-1 ps step. At tt on commit 8109fab, UP through the refrx and bbpd gave Df_P = 0.383 MHz and UP from
-two inverters of ours 0.394 MHz read over 6 periods (build/try/model-1 and build/try/fit-1, the same netlists), K_F
-0.6699 and 0.6705 MHz/LSB, and every table frequency agreed within 0.03 %. The opened plates came out at 0.56 % and 0.36 ns
-(14 periods, UP high) against 0.09 % and 1.07 ns (24 periods, UP low), both under 0.4 LSB of bit 6's
-load. The fit took 12.3 minutes
-of CPU as it was and 4.3 minutes in its present form.
+1 ps step. At tt on the netlists of commit 8109fab, UP through the refrx and bbpd gave Df_P = 0.383 MHz
+and UP from two inverters of ours 0.394 MHz, read over 6 periods (build/try/model-1 and
+build/try/fit-1), and K_F 0.6699 and 0.6705 MHz/LSB. Df_P is read over a reference period, since on
+the DCO of commit ae2f399 at ss the step read over 6 periods (0.299 MHz) and over 16 (0.198 MHz)
+differed by a third (build/try/loop-3, build/try/fit-ss1). On the netlists of commit 8109fab the fit took 12.3 minutes
+of CPU as it was; in its present form it took 4.24 (tt), 6.27 (ss) and 3.55 (ff) minutes in the final runs.
 
 ## Model bench
 
@@ -144,133 +144,75 @@ M = 16 cold start of a finished tt run folder (the other runs' waveforms are del
 
 ## Figures
 
-All figures below come from the model (behavioural loop, logic as RTL in d_cosim) fitted to the
-transistor blocks of the working tree at the time of the run, DCO revision 3, with the logic of
-commit af5f4dc. Each was printed by `signoff sim signoff/azorq.toml model --corner X --out DIR` into
-the run folder named. The minutes are those of one core on a machine shared with other runs.
+All figures below come from the model (behavioural loop, the logic as RTL in d_cosim) fitted to the
+schematic blocks at the corner. Each was printed by `signoff sim signoff/azorq.toml model --corner X
+--out build/try/final-model-X`, run on a clean export of commit e8769be (the final DCO of commit
+1861538, the divider's skew-matched output stage of commit af773c3), two runs at a time on a machine
+shared with other runs. The minutes are the bench's own processor minutes (cpu_minutes).
 
-### tt (0.70 V, 25 C), run build/try/pll3-12
+| fitted at the corner | tt | ss | ff |
+|---|---|---|---|
+| code nearest 4 GHz (R, C) | 2, 14 | 3, 7 | 0, 7 |
+| local K_F (MHz/LSB) | 0.699 | 0.872 | 0.746 |
+| Df_P (MHz) | 0.407 | 0.481 | 0.448 |
+| supply gain (MHz/mV) | 7.83 | 8.06 | 6.86 |
+| opened fine plates: excess, time constant | -2.52 %, 0.25 ns | +1.14 %, 0.45 ns | -2.07 %, 0.25 ns |
+| P1 to DIVR, DIVR edge (ps) | 50.3, 13.5 | 69.8, 22.0 | 37.4, 9.1 |
+| REFCK to UP, UP edge (ps) | 47.7, 24.3 | 69.1, 37.6 | 34.7, 17.1 |
 
-Code nearest 4 GHz: R = 2, C = 17. Local K_F 0.733 MHz/LSB, Df_P 0.478 MHz (UP through the bbpd),
-supply 7.64 MHz/mV, plate settling below 0.1 ps. K_F at C = 0 of ranges 0-3: 0.969, 1.290, 1.697,
-2.173 MHz/LSB. Divider: P1 to DIVR 49.1 ps, DIVR edge 20.6 ps. Bbpd: REFCK to UP 31.5 ps, UP edge
-21.7 ps.
+| M | DCO phase (cycles) | scale | est_err tt (%) | lock tt (us) | est_err ss (%) | lock ss (us) | est_err ff (%) | lock ff (us) |
+|---|---|---|---|---|---|---|---|---|
+| 12 | 0 | 1 | +0.121 | 1.473 | -0.037 | 1.685 | -0.641 | 1.449 |
+| 13 | 1.37 | 0.9974 | -0.025 | 1.473 | +0.263 | 1.761 | +1.065 | 1.449 |
+| 14 | 2.71 | 1.0026 | -0.488 | 1.573 | +0.110 | 1.685 | +0.594 | 1.449 |
+| 15 | 1.37 | 1.0026 | -0.216 | 1.653 | +0.329 | 1.761 | -0.180 | 1.369 |
+| 16 | 0 | 1 | +0.072 | 1.573 | +0.338 | 1.685 | -0.115 | 1.369 |
+| 17 | 2.71 | 0.9974 | +0.389 | 1.573 | +0.292 | 1.677 | -0.565 | 1.469 |
+| 18 | 0 | 1.0026 | +0.312 | 1.573 | +0.252 | 1.677 | +0.038 | 1.469 |
 
-| M | DCO phase (cycles) | scale | after the fit (%) | est_err (%) | lock (us) |
-|---|---|---|---|---|---|
-| 12 | 0 | 1 | +0.029 | +0.029 | 1.793 |
-| 13 | 1.37 | 0.9974 | +0.773 | -0.137 | 1.473 |
-| 14 | 2.71 | 1.0026 | -0.258 | +0.573 | 1.469 |
-| 15 | 1.37 | 1.0026 | -0.171 | +0.709 | 1.649 |
-| 16 | 0 | 1 | -0.578 | +0.229 | 1.573 |
-| 17 | 2.71 | 0.9974 | -0.440 | +0.295 | 1.565 |
-| 18 | 0 | 1.0026 | +0.896 | +0.234 | 1.569 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| est_err_pct (bar 3) | 0.488 | 0.338 | 1.065 |
+| lock_us (bar 2) | 1.653 | 1.761 | 1.469 |
+| carry_pe_pp_ps (bar 10) | 6.55 | 7.74 | 11.26 |
+| carry (C from, to; at us) | 13 to 12, 0.920 | 7 to 6, 1.008 | 6 to 5, 0.952 |
+| ripple_pp_ps (stretch, 10) | 10001 | 16357 | 8363 |
+| jitter_ps (bar 4.5, stretch 3.5) | 0.86 | | |
+| cpu_minutes (line 8) | 10.30 | 8.57 | 6.54 |
+| of which the fit | 4.24 | 6.27 | 3.55 |
 
-est_err_pct = 0.709 (M = 15) and lock_us = 1.793 (M = 12), both met. Every estimate of this table is
-within 0.001 % of the run at abstol = 1 pA with UP from two inverters of ours (build/try/pll2-4), and
-every lock time is equal to it. The coarse carry went from C = 17 to 16 at 0.912 us (10.26 MHz of
-drift over 0.85 us, table scale 1.00737) with carry_pe_pp_ps = 5.08, met. With 5 mV of 1 MHz ripple
-the loop does not track (ripple_pp_ps = 10526, the stretch row), as the Azorq design review (DR-29)
-expects at Ki 1/8.
+carry_pe_pp_ps misses its bar at ff on the final DCO (11.26 ps, where the DCO of the earlier runs gave
+5.42 ps). The carry there lands 2.7 LSB off the stored 121, since the fitted coarse step from C = 6 to
+5 is 118.3 LSB, and the ringing after it peaks at 9.3 ps. The opened plates' term is not the cause:
+the same run with it set to zero gave 12.31 ps (build/try/carry-ff-kfo0). The coarse step at the other
+corners' carries is 119.0 (tt) and 118.5 (ss) LSB.
 
-A table without C = 8 (build/try/pll3-3, stopped after M = 14) left M = 12 on the carry from C = 15
-to 16 of range 1: it carried back and forth from 1.2 us on and never raised the lock flag, so C = 8
-stays in the table. M = 12 at tt lies within a few LSB of that carry, and whether it locks depends on
-where the fitted periods put the carry (a finding for the logic's carry handling).
+At tt the seven cold starts took 2.3 minutes, the carry and ripple runs 0.6 and the noise budget 3.3
+(its ring transient 1.9 at the 2 ps step), so the bench stays over its line of 8 minutes by the noise
+budget at tt. The ripple row is the stretch row and is not tracked at Ki 1/8, as the Azorq design
+review (DR-29) expects.
 
-The noise budget (an estimate from simulated sensitivities and device noise, with the M = 16 cold
-start's phase error after lock) gave jitter_ps = 0.84 at tt against 4.5 (stretch 3.5):
+The noise budget at tt (an estimate from simulated sensitivities and device noise, with the M = 16
+cold start's phase error after lock) gave jitter_ps = 0.86:
 
 | source | ps rms |
 |---|---|
-| limit cycle | 0.75 |
-| sigma-delta | 0.25 |
-| DCO thermal | 0.23 |
-| BBPD | 0.13 |
-| reference and refrx | 0.07 |
-| DCO flicker | 0.03 |
+| limit cycle | 0.78 |
+| sigma-delta | 0.24 |
+| DCO thermal | 0.25 |
+| reference and refrx | 0.06 |
+| DCO flicker | 0.04 |
 | buffers | 0.03 |
-
-The whole bench took 16.6 minutes at tt (fit 10.9, seven cold starts 2.4, noise budget, carry and
-ripple the rest), against its budget of 10.
+| BBPD | 0.03 |
 
 ![cold start at tt, M = 16](../img/lock_model_tt.png)
 
-doc/img/lock_model_tt.png is the M = 16 cold start of that run, drawn by `python3 benches/pll.py
-plot-model build/try/pll3-12/spec/model/tt doc/img/lock_model_tt.png`.
+doc/img/lock_model_tt.png is the M = 16 cold start of the tt run, drawn by `python3 benches/pll.py
+plot-model build/try/final-model-tt/spec/model/tt doc/img/lock_model_tt.png`.
 
-### tt with the opened fine plates, run build/try/pll4-4
-
-The same command at tt on the model DCO with the settling of opened fine plates, fitted at 0.39 % of
-the opened load and 0.83 ns, with Df_P read at a held F = 96 over 4 periods (0.471 MHz), on the bbpd
-before its memory was removed. Every estimate and every lock time of the table above came out the
-same, so est_err_pct = 0.709 and lock_us = 1.793 stand. The coarse carry gave carry_pe_pp_ps = 5.51
-and the noise budget jitter_ps = 0.75 (limit cycle 0.65, sigma-delta 0.26, DCO thermal 0.22), both
-met, and ripple_pp_ps = 10492. The bench took 22.2 minutes on a machine shared with five other runs.
-After the last changes of the fit (Df_P read over 16 periods, 0.425 MHz at tt, the first period
-left out of the opened plates' fit, 0.21 %, the held codes with the bbpd at 1 ps) and on the revised
-bbpd, the same command (build/try/pll4-8) gave est_err_pct = 0.708, lock_us = 1.649 (M = 15),
-carry_pe_pp_ps = 8.94 and jitter_ps = 0.67 (limit cycle 0.56), all met, and ripple_pp_ps = 10818, in
-22.57 minutes.
-
-### ss (0.665 V, 125 C), run build/try/pll3-13
-
-The fit took 8.7 minutes and the whole bench 11.8 minutes, without the noise budget. Code nearest
-4 GHz: R = 3, C = 9. Local K_F 0.927 MHz/LSB, Df_P 0.619 MHz, supply 7.96 MHz/mV. Divider: P1 to DIVR
-70.5 ps, DIVR edge 34.8 ps. Bbpd: REFCK to UP 45.0 ps, UP edge 33.5 ps.
-
-| M | DCO phase (cycles) | scale | after the fit (%) | est_err (%) | lock (us) |
-|---|---|---|---|---|---|
-| 12 | 0 | 1 | +0.144 | +0.144 | 1.681 |
-| 13 | 1.37 | 0.9974 | -0.321 | -0.271 | 1.761 |
-| 14 | 2.71 | 1.0026 | -0.121 | -0.115 | 1.681 |
-| 15 | 1.37 | 1.0026 | -0.704 | +0.098 | 1.761 |
-| 16 | 0 | 1 | -0.133 | -0.133 | 1.681 |
-| 17 | 2.71 | 0.9974 | -1.679 | -0.305 | 1.681 |
-| 18 | 0 | 1.0026 | -0.798 | -0.121 | 1.681 |
-
-est_err_pct = 0.305 (M = 17) and lock_us = 1.761 (M = 13), both met, and every M locked. The coarse
-carry went from C = 9 to 8 at 1.040 us (12.97 MHz of drift over 1.08 us, table scale 1.01451) with
-carry_pe_pp_ps = 6.12, met. ripple_pp_ps = 16114 misses the stretch row, as at tt.
-
-### ff (0.735 V, -40 C), run build/try/pll3-14
-
-The fit took 7.3 minutes and the whole bench 11.2 minutes, without the noise budget. Every deck ran
-through at ff with abstol = 1 nA. Code nearest 4 GHz: R = 0, C = 12. Local K_F 0.756 MHz/LSB, Df_P
-0.564 MHz, supply 6.29 MHz/mV. Divider: P1 to DIVR 35.4 ps, DIVR edge 13.2 ps. Bbpd: REFCK to UP
-23.2 ps, UP edge 15.4 ps.
-
-| M | DCO phase (cycles) | scale | after the fit (%) | est_err (%) | lock (us) |
-|---|---|---|---|---|---|
-| 12 | 0 | 1 | +0.180 | +0.180 | 1.369 |
-| 13 | 1.37 | 0.9974 | -0.204 | -0.200 | 1.369 |
-| 14 | 2.71 | 1.0026 | +0.392 | +0.398 | 1.369 |
-| 15 | 1.37 | 1.0026 | +0.505 | -0.329 | 1.369 |
-| 16 | 0 | 1 | -0.349 | -0.349 | 1.369 |
-| 17 | 2.71 | 0.9974 | +0.489 | +0.490 | 1.365 |
-| 18 | 0 | 1.0026 | -0.195 | -0.195 | 1.469 |
-
-est_err_pct = 0.490 (M = 17) and lock_us = 1.469 (M = 18), both met, and every M locked. The coarse
-carry went from C = 11 to 10 at 0.944 us (10.58 MHz of drift over 0.88 us, table scale 1.02108) with
-carry_pe_pp_ps = 5.11, met. ripple_pp_ps = 10812 misses the stretch row, as at tt.
-
-The divider's DIV follows P1 by 224.8 ps at ff (6.6 ps at tt, 60.7 ps at ss), nearly a whole DCO
-period. The model takes the value as measured, and whether the measurement pairs DIV with the right
-P1 edge there was not examined.
-
-After the fit's DIVR edge moved to the edge before the last (the last can run past the record at ff),
-the model bench was run alone at each corner (`signoff sim signoff/azorq.toml model --corner X --out
-build/try/model-X-1`, model):
-
-| figure | tt | ss | ff | whole CI run of commit 8e422da (tt, ss) |
-|---|---|---|---|---|
-| est_err_pct | 0.708 | 0.302 | 0.492 | 0.708, 0.302 |
-| lock_us | 1.649 | 1.761 | 1.469 | 1.649, 1.761 |
-| carry_pe_pp_ps | 6.96 | 5.99 | 5.42 | 8.94, 7.17 |
-| jitter_ps | 0.85 | | | 0.67 |
-| minutes | 28.3 | 24.1 | 25.0 | 34.1, 30.4 |
-
-The fitted DIVR edge moved by 0.05 %, and the estimate and lock time did not move, but the carry figure
-moved by 1-2 ps and the jitter's limit-cycle part by 0.2 ps. Both follow where the limit cycle happens to
-sit when the carry or the noiseless run begins, so a change of that size is their spread and not a
-margin, and loop_coarse_crossing has at least 1 ps less margin at tt than the better of the two runs shows.
+The carry figure follows where the limit cycle sits when the carry begins and how far the landing is
+from the stored step of 121 LSB. On the netlists of commit 8109fab at tt it was 5.28 ps with the fit
+as it was (build/try/model-1) and 9.82 ps with the present one (build/try/model-2), and it moved between
+9.1 and 10.3 ps when the fitted Df_P or the opened plates' term alone was set to the other fit's value
+(build/try/carry-dfp, build/try/carry-kfo). Its margin at tt is therefore a few ps at most, whatever
+the figure's distance from the bar.
