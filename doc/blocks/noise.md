@@ -181,8 +181,9 @@ Every edge jitter below is per edge, white, before the loop.
 | CK0 | 12.8 ps | 419 uA | 31 fs |
 | BBPD, 6.2 ps decision, gm 0.147 mS | | | 198 fs (17 mV on DIVR - DIVRB at 85 mV/ps) |
 
-doc/img/phase_noise_tt.png shows L(f) at the output by source from the model bench's own budget in the
-whole CI run of commit d67b614 (jitter 0.84 ps at tt, model estimate), drawn by
+doc/img/phase_noise_tt.png shows L(f) at the output by source from the model bench's own budget in
+`signoff sim signoff/azorq.toml model --corner tt --out build/try/final-model-tt` on commit e8769be, the
+final DCO with its plate bias resistors in the budget (jitter 0.86 ps at tt, model estimate), drawn by
 `noise.plot(json.load(open("RUN/noise_budget.json")), "doc/img/phase_noise_tt.png")` with tools/ on
 the Python path. The limit cycle is not drawn, since it is a series of tones, not a density.
 
