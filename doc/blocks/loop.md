@@ -102,89 +102,71 @@ deck/full_part.dat, so that a run stopped before its end still shows how far it 
 
 ## Figures
 
-From `signoff sim signoff/azorq.toml loop --corner X --out DIR` (schematic for run 2, model for runs 1
-and 3), on the bbpd revision with its memory removed (commit 01751c4) and the bench of commit 502cfcf.
-The run folders are build/try/pll4-5 (tt), build/try/pll4-6 (ss) and build/try/pll4-7 (ff), all
-started together on a machine shared with other runs, so the minutes are those of one loaded core.
+From `signoff sim signoff/azorq.toml loop --corner X --out build/try/final-loop-X` (schematic for run 2,
+model for runs 1 and 3), run on clean exports of commit 0619502 (ss, ff) and e8769be (tt; it adds only
+the noise budget's fix), which hold the final DCO of commit 1861538 and the divider's skew-matched
+output stage of commit af773c3. Two runs shared the machine with other runs, and the minutes are the
+bench's own processor minutes.
 
 | fitted at the corner | tt | ss | ff |
 |---|---|---|---|
-| code nearest 4 GHz (R, C) | 2, 17 | 3, 9 | 0, 12 |
-| local K_F (MHz/LSB) | 0.734 | 0.928 | 0.758 |
-| Df_P through the bbpd, at a held F (MHz) | 0.425 | 0.457 | 0.448 |
-| opened fine plates: excess, time constant | 0.21 %, 1.36 ns | 0.50 %, 0.48 ns | 0.18 %, 0.96 ns |
-| P1 to DIVR (ps) | 48.9 | 70.2 | 35.1 |
-| REFCK to UP (ps) | 39.0 | 55.5 | 28.5 |
-| the logic's code on the model (R, C, F) | 2, 17, 50 | 3, 9, 71 | 0, 11, 111 |
-| lock flag of the same start on the behavioural frontend (us) | 0.800 | 0.800 | 0.640 |
+| code nearest 4 GHz (R, C) | 2, 14 | 3, 7 | 0, 7 |
+| local K_F (MHz/LSB) | 0.699 | 0.872 | 0.746 |
+| Df_P (MHz) | 0.407 | 0.481 | 0.448 |
+| opened fine plates: excess, time constant | -2.52 %, 0.25 ns | +1.14 %, 0.45 ns | -2.07 %, 0.25 ns |
+| P1 to DIVR (ps) | 50.4 | 69.7 | 37.4 |
+| REFCK to UP (ps) | 47.7 | 69.1 | 34.7 |
+| the logic's code on the model (R, C, F) | 2, 13, 93 | 3, 7, 48 | 0, 6, 99 |
+| lock flag of the same start on the behavioural frontend (us) | 0.800 | 0.640 | 0.640 |
 | the logic's outputs, driver resistance (ohm) | 2127 | 3077 | 1474 |
 
-The fit took 15.3-15.7 minutes at each corner against 7.2-7.7 before, with six runs sharing the
-machine and the held codes with the bbpd at a 1 ps step.
-
-Run 1 (settling run):
-
-| figure | tt | ss | ff |
+| run 1 (settling) | tt | ss | ff |
 |---|---|---|---|
-| start at the bbpd's pins (ps) | 15.2 | 14.7 | stopped |
-| lock flag from the first sampling edge (us) | 0.640 | 0.960 | stopped |
-| locked | 1 | 0.960ED | none |
-| pe_pp_ps | 1.2 | 3 | none |
-| limit_cycle_ns | 14.3 | 32.0 | none |
-| minutes | 13.5 | 17.4 | 2.1 |
+| start at the bbpd's pins (ps) | 15.7 | 14.5 | fails its operating point |
+| lock flag from the first sampling edge (us) | 0.800 | 0.800 | |
+| locked | 1 | 1 | |
+| pe_pp_ps | 1.4 | 2.3 | |
+| limit_cycle_ns | 14.2 | 23.2 | |
 
-At tt the run ended by count 13.1 limit-cycle periods after the lock flag, with no slip. The phase is
-read from interpolated crossings at the latch's pins, and D's edge still falls on the model
-divider's 1 ps time points, so pe_pp_ps includes up to 1 ps of that. lock_typical is met at tt.
-At ss the lock flag rose at 0.960 us and the run ended 5.9 limit-cycle periods after it, with no
-slip, where on the earlier bbpd the flag never rose in 1.6 us (Azorq design failures, The settling
-run at ss never raised the lock flag).
+| runs 2 and 3 (ten cycles) | tt | ss | ff |
+|---|---|---|---|
+| deck_offset_pct | +0.028 | +0.009 | +0.019 |
+| deck_start_pe_ps | -7.64 | -11.44 | -8.52 |
+| count_ok, integral_sign_ok | 1, 1 | 1, 1 | 1, 1 |
+| power_mw | 2.96 | 2.62 | 2.84 |
+| proportional step, whole top against the fit (MHz) | 0.428, 0.407 | 0.497, 0.481 | 0.459, 0.448 |
+| jump at the step, deck and model (MHz) | -6.215, -6.260 | -7.382, -7.604 | -6.681, -6.693 |
+| agree_err_pct (bar 20) | 6.81 | 4.68 | 7.98 |
 
-At ff the settling run stopped with "Timestep too small" at 67.25 ns, and the whole top's ten cycles
-stopped at 5.9139 ns, on the first aligned REFIN ramp, although each logic output now reaches its
-pin through a standard cell's resistance. A copy of the ff deck of the earlier bbpd with that
-resistance had run through the stop at 9.91373 ns to 13 ns (Azorq design failures, Logic outputs onto
-the whole top from ideal bridges at ff), so the revised bbpd moved the stop rather than the drivers
-removing it. The loop bench gives no figure at ff, and lock_corners and phase_error stay unmet there.
+| minutes (the bench's log; cpu_minutes in processor minutes) | tt | ss | ff |
+|---|---|---|---|
+| fit | 3.61 | 3.69 | 3.15 |
+| cold start and settling run | 15.83 | 15.13 | 0.53 |
+| whole top, first pass and ten cycles | 12.92 | 14.09 | 19.16 |
+| cpu_minutes (line 24) | 32.35 | 32.91 | 22.83 |
 
-Runs 2 and 3 at tt (build/try/pll4-5). At ss (build/try/pll4-6) count_ok = 1, power_mw = 2.39, the
-jump agrees within 2.8 % and agree_err_pct = 65.3, and the bench took 50.12 minutes.
+At ff the settling run fails its operating point (Azorq design failures, The settling run at ff fails
+its operating point), so the bench exits non-zero and signoff records no figure of it at ff, although
+runs 2 and 3 ran to their end and printed theirs. The whole top's ten cycles now run to their end at
+ff without xtrtol, where they stopped in the first aligned REFIN ramp before.
 
-| figure (tt) | value |
-|---|---|
-| deck_offset_pct | -0.050 |
-| deck_start_pe_ps | -13.06 |
-| count_ok | 1 |
-| integral_sign_ok | 1 |
-| power_mw | 2.78 |
-| deck_prop_step_mhz (held-code deck) | 0.334 (0.425) |
-| jump at the step, deck and model (MHz) | -6.423, -6.411 |
-| agree_err_pct | 37.6 |
+On the final DCO the whole top's proportional step agrees with the fit's within 2.5 % at ff and 3.3 %
+at ss (5.2 % at tt), and agree_err_pct is 6.81 at tt and 4.68 at ss, so model_agreement is met there;
+at ff the response follows the model within 8 %, but the bench's failed run 1 leaves that figure
+unrecorded. On the earlier DCO, whose open plates floated,
+the whole top's frequency kept rising by about 0.04 MHz a cycle after UP rose (62.9 % at tt on the
+netlists of commit 8109fab, build/try/loop-2; 71.8 % at ff on those of commit a3745ac,
+build/try/loop-4).
 
-Run 2 gave the figures of the whole CI run of commit 97d5b3c, where the logic's outputs met the pins
-straight from the bridges, within 0.02 ps of starting phase error, 0.0001 % of frequency offset and
-with equal power (2.778 mW), so the drivers move no figure at tt beyond its noise.
-
-The jump at the step agrees within 0.2 %, so the fine gain and the code path are right. The later
-cycles do not. F read 58, 58, 59, 59 and then 58, with UP low for two cycles and high after, and from
-cycle 5 on the deck's frequency stands 0.27 to 0.31 MHz above cycle 1 where the model's stands
-0.43 MHz above (0.48 MHz before the step was read at a held F, 53.1 % in the trial build/try/pll4-1
-on the earlier bbpd). The proportional cell's own plates do not explain it: at R 2, C 17, F 55 held, UP toggled
-through the bbpd gives 0.423 MHz, flat within 0.01 MHz for 28 ns after each change (build/try/pll4-x).
-The earlier reading of 0.478 MHz caught the plates of fine bit 5, which opened in the same segment,
-and the fit now reads 0.425 MHz at tt. On the whole top at the same code the step with UP steady is
-0.36 MHz: UP and UPB swing rail to rail without glitches and the frequency with UP low matches the
-held-code deck's within 0.02 MHz, but with UP high it is 0.1 MHz lower. The cause is not found.
-model_agreement stays unmet. The model keeps the held-code deck's step, so that run 3 is not fitted to
-the cycles that it is compared with.
-
-The settling run now ends by count after the lock flag, which took 13.5 minutes at tt against 28.5.
-The bench took 46.0 minutes at tt on the loaded machine (fit 15.3, settling run 13.5, run 2 16.7),
-against 12.
+The bench stays over its line of 24 minutes. The settling run needs 200 reference cycles to the lock
+flag at tt and ss against the 120 of the plan, plus 40 after it, on a deck whose 61 transistors of the
+refrx, bbpd and their loads run at a 1 ps step (about 1.2 s of processor time a simulated ns, against
+0.04 s for the same deck with the behavioural frontend, build/try/prof-1). The whole top runs its 51 ns
+at 17 (ss) to 23 (ff) s a simulated ns on the final DCO, against the plan's 17.
 
 ![settling run and ten cycles at tt](../img/lock_loop_tt.png)
 
-doc/img/lock_loop_tt.png is drawn by `make loop-plot RUN=build/try/pll4-5/spec/loop/tt`.
+doc/img/lock_loop_tt.png is drawn by `make loop-plot RUN=build/try/final-loop-tt/spec/loop/tt`.
 
 The whole loop was run at each corner with a cycle count (`make loop-full CORNER=X CYCLES=N`, one
 core each, run folders build/loop-full/X), outside CI and beside other runs:
