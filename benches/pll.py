@@ -235,7 +235,19 @@ def measure_dco(folder, table_codes, supply):
             ((r4, c4, 96, 1), t4, t4, UP_PERIODS), ((r4, c4, 32, 1), t4, 0.0, OPEN_PERIODS)]
     if supply:
         plan += [((r4, c4, 32, 1, dv), t4, 1.5 * t4, 3.0) for dv in (-SUPPLY_STEP_V, SUPPLY_STEP_V)]
+    # The coarse steps next to the operating code come from this deck as well, so that a carry there
+    # sees the circuit's own step and not the interpolation between the sweep's codes.
+    pair = [c for c in (c4 + 1, c4, c4 - 1, c4 - 2) if 0 <= c <= 31]
+    before = c4
+    for k, c in enumerate(pair):
+        wait = code_wait(t4, before, c) + (OPEN_SETTLE + OPEN_PER_LOG * np.log(32) if k == 0 else 0.0)
+        plan.append(((r4, c, 0, 1), t4, wait, WINDOW))
+        before = c
     segs, w = hold_codes(folder, plan, "dco_local", divider=True)
+    near = {s.c: s.freq for s in segs[-len(pair):]}
+    knots = dict(zip(tables[r4][0], tables[r4][1])) | near
+    tables[r4] = (sorted(knots), [knots[c] for c in sorted(knots)], 0, 1)
+    log(f"range {r4} next to the operating code: " + ", ".join(f"C = {c} {near[c] / 1e9:.4f} GHz" for c in pair))
     k_local = (segs[0].freq - segs[1].freq) / 64
     p0 = wave.crossings(w["time"], w["v(P0)"], vdd / 2, "rise")
     t_open = segs[3].t0 + dco.EDGE_S

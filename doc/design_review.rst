@@ -2,8 +2,8 @@ Azorq review table
 ==================
 
 Every finding of the Azorq design review (DR-1 to DR-12 on plan revision 1, DR-13 to DR-24 on the first
-loop, DR-25 to DR-29 on plan revision 3) and of the second review of the plan (R2-1 to R2-5) is listed
-here with the test or run that covers it and its state in the current sources. A finding is closed only
+loop, DR-25 to DR-29 on plan revision 3, DR-30 to DR-45 on the corners work and plan revision 4) and
+of the second review of the plan (R2-1 to R2-5) is listed here with the test or run that covers it and its state in the current sources. A finding is closed only
 where its test exists and its figure is met in a recorded run, and "in work" marks a block that is being
 rebuilt to the fix, whose state is set by the next whole sign-off run. Severity is high where a binding
 row fails or the loop does not lock, medium where a check or a figure loses its meaning or CI its time,
@@ -291,6 +291,165 @@ and low where only margin or a stretch row is at stake.
      - closed in the logic: case err_m_while_locked passes (logic bench); ripple_pp_ps printed by the model
        bench (stretch row, 10818 / 16108 ps at tt / ss, whole CI run of commit 8e422da, and 10146 ps at ff,
        build/try/model-ff-1)
+   * - DR-30
+     - no transistor carries junction area or perimeter, so each drain has only its gate overlap (about 8-12
+       fF missing on every ring node); (R, C, F) = (2, 16, 0) at tt moved from 4.131 to 3.843 GHz once
+       junctions were added
+     - high
+     - one rule, linear in fin count, gives ASEJ, ADEJ, PSEJ and PDEJ of every device (Azorq device
+       geometry); the DCO's banks re-centred with the junctions in
+     - tests/test_devices.py on every netlist and every deck line that a bench writes; ``dco`` bench
+       coarse_step_min_lsb and coarse_step_max_lsb at every corner
+     - closed: every transistor carries the four junction values of the fin-count rule
+       (tests/test_devices.py); coarse step 120.5-121.3, 120.7-122.2 and 120.0-120.8 LSB at tt, ss and ff on
+       every band that reaches 2.8-4.8 GHz (dco bench, build/try/dco-6tt, -6ss, -6ff; rows dco_coarse_step_min
+       and dco_coarse_step_max)
+   * - DR-31
+     - the receiver's feedback devices are 21 nm and the buffer's trim switches 100 nm, which ASAP7 cannot
+       draw; at 20 nm the receiver's hysteresis was 101.1 mV at ss, -40 C
+     - high
+     - every gate 20 nm; weak devices as series stacks; the receiver's hysteresis centred near 75 mV by fin
+       ratios and stacks
+     - tests/test_devices.py (gate length); ``frontend`` rows refrx_hysteresis at every corner and
+       refrx_hysteresis_cold at ss, -40 C
+     - in work: every gate is 20 nm (tests/test_devices.py); the receiver's hysteresis is 73.8, 56.9 and 83.4
+       mV at tt, ss and ff, 97.2 mV at ss, -40 C and 52.3 mV at ff, 125 C, 0.665 V (frontend bench,
+       build/try/front-final-tt, -ss, -ff, -ss-cold, outputs-31); the receiver has not been run under the 8
+       mismatch seeds
+   * - DR-32
+     - open coarse and fine plates float and recharge through their own off switch over about 1 ns, so each
+       fine-code change leaves a transient and a coarse step read early comes out 3 LSB short
+     - medium
+     - every open plate held at a defined level by a weak bias stack to VDD, or its settling carried by the
+       model
+     - ``dco`` bench: the fine step and Df_P read right after a change and 8 ns later
+     - in work: open plates are held at VDD by one PMOS a bit and a resistor a plate (about 0.2 ns); the fine
+       step and Df_P read 0.5 and 8 ns after a change agree within 0.09, 1.07 and 0.25 % at tt, ss and ff (dco
+       bench, row dco_settling, ``build/try/dco-6*``); the whole top's Df_P against the fit belongs to the
+       agreement (DR-41)
+   * - DR-33
+     - DIVRB leads DIVR by 1.6-3.5 ps (transmission gate against inverter), and the frontend bench drove
+       the detector with ideal simultaneous inputs, so 1-3 ps of offset went unseen
+     - high
+     - the divider's complementary outputs skew-matched at its output stage; the frontend bench drives
+       the detector with that output stage
+     - ``frontend`` rows ``bbpd_offset*`` on the divider's outputs; ``divider`` bench prints the DIVR/DIVRB
+       skew
+     - closed: DIVR/DIVRB skew 0.11, 0.21 and 0.07 ps at tt, ss and ff (0.64 ps at ss, -40 C) at the divider's
+       own output stage, which the frontend bench now drives the detector with; bbpd offsets +0.125 to +0.875
+       ps in every scan (frontend and divider benches, ``build/try/front-final-*``)
+   * - DR-34
+     - decks far heavier than the circuits need (215 of the DCO's 556 devices repeated units, the DCO
+       characterised five times a corner, fits at 1 ps), and minutes summed from file times, not CPU: CI
+       took 72 wall minutes and 447.5 core-minutes
+     - high
+     - merged units (one instance carrying the weight, no m=), benches that read only what their rows
+       need, the 1 ps step only with the detector, CPU minutes from getrusage printed by every bench
+     - CI's minutes report (tools/bench_minutes.py) per bench and corner; the merged DCO against the
+       repeated one at one code within 0.1 %
+     - in work: the merged DCO runs (2, 16, 64) at tt at 3.782388 GHz against the repeated one's 3.782385 GHz,
+       at 5.15 against 8.60 s a simulated ns (build/try/cmp); every bench prints its CPU minutes and CI's
+       minutes report sums them; half-period reads were dropped, since the ring's halves stay unequal for
+       about 2 ns after a code change; the dco, frontend, divider, model and loop benches stay over their
+       lines (signoff/pending)
+   * - DR-35
+     - steps above 2 ps stop the DCO decks on Newton failures; the loop bench's ff stops are event stops
+       at REFCK's edge with ``set xtrtol=7`` in the whole top; REFIN had no wire
+     - high
+     - DCO decks keep 2 ps and get cheaper by devices and simulated time; the whole top drops xtrtol;
+       REFIN carries 1 fF; the settling run's event stop removed by a change of the deck's structure
+     - ``loop`` bench at ff: the settling run and the whole top to their end
+     - in work: the DCO decks keep 2 ps; the whole top runs without xtrtol and its ten cycles at ff now run to
+       their end; REFIN carries 1 fF; the settling run at ff fails its operating point (pending rows
+       lock_corners and phase_error)
+   * - DR-36
+     - the tracking loop is barely damped (Ki K_F 0.092 MHz a cycle against Df_P 0.425 at tt), so a 15 ps
+       start rings for 160-240 cycles before the lock flag; the gains rest on no committed loop model
+     - high
+     - Ki K_F at most Df_P / 16 with the integral's delay counted, Df_P near 0.6 MHz, chosen with a
+       committed discrete-time loop model that is tested against the tt settling trace
+     - the loop model's test; settling run lock flag within 120 cycles of a 15 ps start at every corner
+     - open
+   * - DR-37
+     - the model card's carry pair mixes two decks (about 2.7 LSB of step error), and the carry cases
+       held only for steps of 119-123 LSB
+     - high
+     - the carry pair from one deck; carry cases at the least and largest measured step, 2 LSB beyond
+       each; the first carry at a new operating point keeps lock
+     - logic bench carry cases at the measured extremes; model.carry_pe_pp_ps at every corner
+     - in work: the model's carry pair now comes from the deck that measures the operating code (the codes
+       next to it are read there); the logic's carry cases at the measured extremes are not built
+   * - DR-38
+     - agree_err_pct divides by about one Df_P and reads cycles 3-10 less 1-2, so it tests Df_P alone
+       with any start-up drift inside it
+     - high
+     - comparison on the parameters of the response (jump at the step, proportional step at each UP
+       change, integral slope, the cycle at which each acts), each read the same way after the ring has
+       settled
+     - ``loop`` bench agree_err_pct and its parts; a missing or doubled path must fail it
+     - open: the figure still reads the jump and Df_P as before (pending row model_agreement)
+   * - DR-39
+     - the dcd judged at 48 and 52 % in one CHOP state; the divider's counting case at 1.0 GHz cannot be
+       driven at tt or ff; EN low cannot stop a running ring in its documented state; figures in documents
+       that their runs do not support; noise.py's edge measurements without known-answer tests
+     - medium
+     - dcd decided at 49.5 and 50.5 % in both CHOP states; counting at each corner's slowest code; EN low
+       stops the ring within 2 ns; figures only from named committed runs; known-answer tests
+     - ``outputs`` dcd_decisions; ``divider`` divider_cases; ``dco`` bench start/stop case; tests
+     - in work: the dcd is decided at 49.5 and 50.5 % in both CHOP states with 0 wrong at tt, ss and ff
+       (outputs bench, ``build/try/outputs-final-*``); the divider counts at each corner's slowest code and at 5.5
+       GHz, which the ring cannot reach at ss (pending row divider_cases); EN low stops the ring in 0.54, 0.75
+       and 0.42 ns at tt, ss and ff (dco bench, row dco_stop); the known-answer tests of the noise budget and
+       the folding of the failure notes are open
+   * - DR-40
+     - with Ki K_F at most Df_P / 16, a carry that lands 1.2-3.2 LSB off rings to 14-62 ps with sign runs
+       of 58-104 cycles and drops lock
+     - high
+     - for 48 cycles after a carry F moves 1 LSB with the sign, one landing trim, Ki about (Df_P + 2 K_F)
+       / 16, proven first in the loop model
+     - loop model test on the carry cases; logic bench carries at the measured extremes 2 LSB beyond;
+       model.carry_pe_pp_ps
+     - open
+   * - DR-41
+     - at the tracking Ki the integral's slope over ten cycles is the sigma-delta's pattern, and the whole
+       top's proportional step is 0.334 MHz at tt against the held-code deck's 0.425
+     - high
+     - both ten-cycle runs at the largest tracking Ki (1/4 LSB); the element behind the gap found by adding
+       the whole top's loads to the held-code deck one at a time
+     - ``loop`` bench agree_err_pct and its parts; the recorded search for the element
+     - open
+   * - DR-42
+     - a junction rule with a constant a device makes a merged unit differ from the units it stands for
+       (C 15 to 16 would read about 124 LSB)
+     - medium
+     - the rule is linear in fin count
+     - the merged DCO against the repeated one at one code within 0.1 %
+     - closed: the rule is linear in fin count (Azorq device geometry); the merged and repeated DCO agree
+       within 1 ppm (build/try/cmp)
+   * - DR-43
+     - the first draft of the CPU table overran (its lines summed to 207 before the wire = 2 reruns, the
+       settling check, the whole top and the faults; about 280-320 core-minutes in all)
+     - medium
+     - every line worked as simulated ns times seconds a ns; aim 200, ceiling 240 core-minutes; faults
+       aimed at short benches
+     - CI's minutes report per bench and corner against 200 and 240
+     - in work: CI's minutes report prints each bench's CPU minutes at each point against its line, with the
+       reason from signoff/pending for every bench over it, and the total against 200 and 240
+   * - DR-44
+     - the integral's update from the sign taken on REFCK's falling edge is a half-cycle path: -436 ps of
+       slack on up_s to f[6] in a trial flow
+     - high
+     - both outcomes computed in the whole cycle, the late sign selecting between them
+     - ``flow`` bench logic_setup at the slow corner with 5 % derate
+     - open
+   * - DR-45
+     - the logic's flow costs about 45 core-minutes, 90 with the layout fault's rerun, which the 240
+       ceiling cannot hold beside the analog benches
+     - medium
+     - the flow carried at its measured cost; the whole run about 300 core-minutes on a machine of 4 or
+       more cores
+     - CI's minutes report with the flow's CPU minutes and the total
+     - open: the flow is not built
    * - R2-1
      - C moved when F left [8, 119] but lands 121 away, so a crossing can land outside the window and C
        toggles at every band edge

@@ -981,6 +981,15 @@ Each entry: symptom, cause, fix.
 - Fix: the whole range is scaled to the code measured on its own. The same fit then gave 4.99 ps at ff
   (build/try/carry-ff2) and 9.93 ps at tt, where the carry is not at that code.
 
+### The carry next to the operating code read an interpolated step at ff
+- Symptom: on the final DCO the model bench at ff gave carry_pe_pp_ps = 11.26 ps against 10
+  (build/try/final-model-ff).
+- Cause: the carry went from C = 6 to 5 in range 0, between the sweep's knots at C = 0 and 8, where
+  the interpolated step was 118.3 LSB, so the carry landed 2.7 LSB off the stored 121.
+- Fix: the deck of the operating code also reads C + 1 down to C - 2 at F = 0 and UP = 1, as knots of
+  that range's table. The model bench then gave 9.79 ps at ff, 6.49 at tt and 6.56 at ss
+  (build/try/carry-ff, -tt, -ss).
+
 ### The master-slave output stage still let DIVRB lead
 - Symptom: the divider's first master-slave output stage, its slave gates on ckb (nmos) and ck (pmos),
   put DIVRB's fall 1.6 ps (tt) and 2.5 ps (ss) ahead of DIVR's rise at the detector's pins (a deck of the

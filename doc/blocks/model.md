@@ -181,11 +181,15 @@ shared with other runs. The minutes are the bench's own processor minutes (cpu_m
 | cpu_minutes (line 8) | 10.30 | 8.57 | 6.54 |
 | of which the fit | 4.24 | 6.27 | 3.55 |
 
-carry_pe_pp_ps misses its bar at ff on the final DCO (11.26 ps, where the DCO of the earlier runs gave
-5.42 ps). The carry there lands 2.7 LSB off the stored 121, since the fitted coarse step from C = 6 to
-5 is 118.3 LSB, and the ringing after it peaks at 9.3 ps. The opened plates' term is not the cause:
-the same run with it set to zero gave 12.31 ps (build/try/carry-ff-kfo0). The coarse step at the other
-corners' carries is 119.0 (tt) and 118.5 (ss) LSB.
+On those runs carry_pe_pp_ps missed its bar at ff (11.26 ps). The carry there went from C = 6 to 5, two
+codes from the operating code, where the table is interpolated between the sweep's C = 0 and 8, and
+the fitted step of 118.3 LSB landed the carry 2.7 LSB off the stored 121. The deck that reads the
+operating code now reads its neighbours as well (C + 1 down to C - 2 at F = 0, UP = 1), and they
+become knots of that range's table, so a carry next to the operating code meets steps from one deck.
+With that, the model bench gave carry_pe_pp_ps 6.49, 6.56 and 9.79 ps at tt, ss and ff, est_err_pct
+0.493, 0.339 and 0.649 % and lock_us 1.653, 1.761 and 1.469 us (`signoff sim -j 1
+signoff/azorq.toml model --corner X --out build/try/carry-X`). The margin at ff is small, and the
+carry figure moves by 1-2 ps with small changes of the fit, as noted below.
 
 At tt the seven cold starts took 2.3 minutes, the carry and ripple runs 0.6 and the noise budget 3.3
 (its ring transient 1.9 at the 2 ps step), so the bench stays over its line of 8 minutes by the noise
