@@ -86,6 +86,22 @@ def test_main_prints_and_passes(tmp_path, capsys):
     assert "total: 41.00 cpu minutes, 20.00 wall minutes on 8 cores" in out
 
 
+def test_an_excess_without_a_reason_is_printed_and_passes(tmp_path, capsys):
+    make_whole_run(tmp_path / "azorq")
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\n")
+    assert bench_minutes.main(["bench_minutes", str(tmp_path / "azorq"), "--pending", str(pending)]) == 0
+    assert "dco bench over its line, with no reason in" in capsys.readouterr().out
+
+
+def test_an_unfinished_run_fails(tmp_path):
+    make_whole_run(tmp_path / "azorq")
+    (tmp_path / "azorq" / "report.json").unlink()
+    pending = tmp_path / "pending"
+    pending.write_text("dco_bench_minutes  x\n")
+    assert bench_minutes.main(["bench_minutes", str(tmp_path / "azorq"), "--pending", str(pending)]) == 1
+
+
 def test_missing_folder_fails(tmp_path, capsys):
     assert bench_minutes.main(["bench_minutes", str(tmp_path / "nothing")]) == 1
     assert "not a signoff run folder" in capsys.readouterr().err

@@ -28,53 +28,59 @@ is a switched load of the DCO driven straight from the phase detector's latch.
 
 Each figure comes from the named bench of `signoff run signoff/azorq.toml` (the whole run that
 `make test` makes) and is marked as schematic (transistors in ngspice on the kit's BSIM-CMG models, with
-estimated wire loads), model (the behavioural loop of model/, fitted to the transistor blocks at the same
-corner) or RTL. No layout is drawn, so no figure is extracted. The figures come from one whole CI run
-(`.ci/run`) on a clean clone of commit 8e422da. Its verdict was SIGNOFF FAIL, because the model bench
-stopped in its fit at ff (Azorq design failures, The model bench's fit stopped at ff on DIVR's last
-edge), so the model's ff figures come from that bench run alone after the fit was mended
-(`signoff sim signoff/azorq.toml model --corner ff --out build/try/model-ff-1`). Every other failing
-item is listed in signoff/pending with its reason. The jitter figure is an estimate from simulated
-sensitivities and device noise (the noise budget), not random jitter of a noiseless run.
+estimated wire loads and every junction by the rule of Azorq device geometry), model (the behavioural
+loop of model/, fitted to the transistor blocks at the same corner) or RTL. No layout is drawn, so no
+figure is extracted. The figures come from one whole CI run (`.ci/run`) on a clean clone of commit
+ce3100e, whose verdict was SIGNOFF OPEN with every failing item in signoff/pending. The loop bench's
+figures come from its own runs after one change that followed that run (`signoff sim -j 1
+signoff/azorq.toml loop --corner X --out build/try/v-loop-X`): in the CI run its fit also read the
+codes next to the operating code, and the settling run at ss then counted a cycle slip after the lock
+flag (Azorq design failures, The loop fit with the carry's codes slipped a cycle at ss). The jitter
+figure is an estimate from simulated sensitivities and device noise (the noise budget), not random
+jitter of a noiseless run.
 
 | row of the specification | figure | bar | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|---|
-| 1. range, low end | dco.fmin_ghz | <= 3.0 GHz | 1.585 | 0.934 | 2.713 | dco bench | schematic |
-| 1. range, high end | dco.fmax_ghz | >= 4.5 GHz | 8.801 | 5.460 | 13.979 | dco bench | schematic |
-| 1. adjacent coarse bands overlap | dco.overlap_min_pct | >= 1 % | 4.01 | 4.09 | 3.97 | dco bench | schematic |
-| 2. frequency error after the estimate | model.est_err_pct | <= 3 % | 0.708 | 0.302 | 0.492 (model bench alone) | model bench | model |
-| 3. lock time | model.lock_us | <= 2 us | 1.649 | 1.761 | 1.469 (model bench alone) | model bench | model |
-| 4. integrated jitter, 10 kHz-125 MHz | model.jitter_ps | <= 4.5 ps | 0.67 | | | model bench, noise budget | model estimate |
+| 1. range, low end | dco.fmin_ghz | <= 3.0 GHz | 1.511 | 0.894 | 2.566 | dco bench | schematic |
+| 1. range, high end | dco.fmax_ghz | >= 4.5 GHz | 7.830 | 4.960 | 12.205 | dco bench | schematic |
+| 1. adjacent coarse bands overlap | dco.overlap_min_pct | >= 1 % | 4.73 | 3.95 | 5.15 | dco bench | schematic |
+| 2. frequency error after the estimate | model.est_err_pct | <= 3 % | 0.493 | 0.339 | 0.649 | model bench | model |
+| 3. lock time | model.lock_us | <= 2 us | 1.653 | 1.761 | 1.469 | model bench | model |
+| 4. integrated jitter, 10 kHz-125 MHz | model.jitter_ps | <= 4.5 ps | 0.63 | | | model bench, noise budget | model estimate |
 | 5. quadrature interval error | quad.qerr_ps | <= 2.5 ps | not built | not built | not built | quad bench, 8 seeds | schematic |
 | 6. duty after trim | duty.err_pct | <= 1.5 % | not built | not built | not built | duty bench, 8 seeds | schematic |
-| 7. peak-to-peak phase error in lock | loop.pe_pp_ps | <= 10 ps | 1.2 | 3 | no figure (loop bench stops) | loop bench, settling run | model DCO and divider, transistor refrx and bbpd |
-| 8. power at 4.0 GHz | loop.power_mw | <= 16 mW | 2.78 | | | loop bench, ten cycles | schematic |
-| lock, typical corner | loop.locked | 1 | 1 (flag at 0.640 us) | | | loop bench, settling run | as row 7 |
-| lock, every corner | loop.locked | 1 | 1 | 1 (flag at 0.960 us) | no figure | loop bench, settling run | as row 7 |
-| model against transistors | loop.agree_err_pct | <= 20 % | 37.6 | 65.3 | no figure | loop bench, ten cycles | model against schematic |
+| 7. peak-to-peak phase error in lock | loop.pe_pp_ps | <= 10 ps | 1.4 | 2.3 | no figure (settling run fails) | loop bench, settling run | model DCO and divider, transistor refrx and bbpd |
+| 8. power at 4.0 GHz | loop.power_mw | <= 16 mW | 2.96 | | | loop bench, ten cycles | schematic |
+| lock, typical corner | loop.locked | 1 | 1 (flag at 0.800 us) | | | loop bench, settling run | as row 7 |
+| lock, every corner | loop.locked | 1 | 1 | 1 (flag at 0.800 us) | no figure | loop bench, settling run | as row 7 |
+| model against transistors | loop.agree_err_pct | <= 20 % | 6.81 | 4.68 | 7.98, not recorded | loop bench, ten cycles | model against schematic |
 | logic bench failures, cases | logic.failures, logic.cases | 0, >= 3 | 0, 55 | | | logic bench | RTL (Verilator) |
 | unknown outputs after reset | reset.unknown_outputs | 0 | 0 | | | reset bench | RTL (Icarus) |
 | logic setup and hold slack | flow.setup_slack_ns, flow.hold_slack_ns | >= 0 ns | not built | | | flow bench | routed logic |
 | logic routing violations | flow.violations | 0 | not built | | | flow bench | routed logic |
-| divider counts (project row) | divider.wrong_counts, divider.cases | 0 of >= 9 | 0 of 8 | 0 of 9 | 0 of 8 | divider bench | schematic |
+| coarse carry in lock (project row) | model.carry_pe_pp_ps | <= 10 ps | 6.49 | 6.56 | 9.79 | model bench | model |
+| coarse step (project rows) | dco.coarse_step_min_lsb, _max_lsb | 119-123 LSB | 120.5-121.3 | 120.7-122.2 | 120.0-120.8 | dco bench | schematic |
+| EN low to the held state (project row) | dco.stop_ns | <= 2 ns | 0.54 | 0.75 | 0.42 | dco bench | schematic |
+| divider counts (project rows) | divider.wrong_counts, divider.cases | 0 of >= 9 | 0 of 9 | 0 of 8 | 0 of 9 | divider bench | schematic |
 
-Row 7 is read from interpolated crossings at the detector's pins, of which up to 1 ps is the model
-divider's time step. At ff the loop bench stops with "Timestep too small" in its whole-top run, on
-REFCK's sampling edge, which the detector alone reproduces at the whole top's 1.7 ps step. The
-model's agreement misses because the whole top's proportional step, read from its cycles, is below
-the one fitted on the held-code deck, and the cause is not found. The counting case at 1.0 GHz cannot
-be driven at tt and ff, where the ring's slowest code is 1.585 and 2.713 GHz.
+Row 7 is read from interpolated crossings at the detector's pins. At ff the loop bench's settling run
+fails its operating point ("Transient op failed, timestep too small"), so the bench records no figure
+there, although its whole-top run, now without xtrtol, and the model's cycles run to their end. The
+agreement is still the figure as defined before the response comparison of the design review's
+revision 4, which reads one parameter after a start-up drift. The divider's counting case at 5.5 GHz
+cannot be driven at ss, where the ring's fastest code is 4.960 GHz.
 
 The stretch rows gate nothing and are printed with their figures: jitter of at most 3.5 ps, at most
 10 ps peak-to-peak with 5 mV of 1 MHz supply ripple (model.ripple_pp_ps), and the range and quadrature
 rows with every wire load doubled (dco bench and quad bench at wire = 2). In the same run the jitter
-estimate is 0.67 ps (limit cycle 0.56, sigma-delta 0.26, DCO thermal 0.22, BBPD 0.15, reference 0.08,
-buffers 0.03, DCO flicker 0.03 ps), the ripple case 10818 and 16108 ps at tt and ss and 10146 ps at ff
-(the loop does not track 5 mV at 1 MHz), and with doubled wires the slowest code is at most
-2.700 GHz (ff) and the fastest at least 5.143 GHz (ss); quad is not built. The run took 72.0 wall minutes on 8 cores and 447.5 core-minutes,
-faults included, against 30 and 200, with a whole-loop run beside it throughout. Block figures with
-their runs are in the design notes under doc/blocks. The whole transistor loop (`make loop-full`) has
-not been run to a lock flag at any corner (Loop top and closed-loop benches, Whole loop).
+estimate is 0.63 ps (limit cycle 0.53, sigma-delta 0.25, DCO thermal 0.22, reference 0.07, BBPD 0.04,
+buffers 0.03, DCO flicker 0.03 ps), the ripple case 9717, 16358 and 8360 ps at tt, ss and ff (the loop
+does not track 5 mV at 1 MHz), and with doubled wires the slowest code is at most 2.556 GHz (ff) and
+the fastest at least 4.721 GHz (ss); quad is not built. The run took 28.2 wall minutes on 8 cores and
+142.9 CPU minutes, faults included (10.0), against 30 and 200; the frontend bench (3.05-3.57) and the
+loop bench at tt (24.89) were over their lines, as signoff/pending says. Block figures with their runs
+are in the design notes under doc/blocks. The whole transistor loop (`make loop-full`) has not been run
+to a lock flag at any corner (Loop top and closed-loop benches, Whole loop).
 
 ## Commands
 
@@ -87,9 +93,10 @@ not been run to a lock flag at any corner (Loop top and closed-loop benches, Who
 | `signoff sim signoff/azorq.toml BENCH --corner X` | one bench at one corner, while designing |
 
 `.ci/run` installs what the project uses (Debian packages and requirements.txt), fails at once if the
-kit or a tool is missing, runs `make test`, prints signoff/pending, and prints the minutes of every bench
-run at every corner, of the faults check and of the whole run, against the budget of 30 minutes on
-8 cores and 200 core-minutes.
+kit or a tool is missing, runs `make test`, prints signoff/pending, and prints the CPU minutes that every
+bench printed of itself at every corner (getrusage of the bench and its children) against the bench's
+line in the plan, with the reason from signoff/pending for any excess, and the whole run's CPU minutes
+against the aim of 200 and the ceiling of 240, and its wall minutes against 30 on 8 cores.
 
 ## Requirements
 

@@ -990,6 +990,17 @@ Each entry: symptom, cause, fix.
   that range's table. The model bench then gave 9.79 ps at ff, 6.49 at tt and 6.56 at ss
   (build/try/carry-ff, -tt, -ss).
 
+### The loop fit with the carry's codes slipped a cycle at ss
+- Symptom: in the whole CI run of commit ce3100e, where the loop bench's fit also read the codes next
+  to the operating code, the settling run at ss raised the lock flag at 0.800 us and then counted one
+  cycle slip in its 14.2 judged limit-cycle periods, so loop.locked was 0 at ss
+  (build/signoff/azorq/spec/loop/ss of that run).
+- Cause: the extra knots move the fitted table by a few tenths of an LSB near the operating code, and
+  with it the preset and the settling run's path. The tracking loop is barely damped (a 15 ps start
+  rings for about 200 cycles), so whether a slip follows the flag depends on such details.
+- Fix: the codes next to the operating code are read only for the model bench's carry case; the loop
+  bench's fit is as before. The damping itself is the design review's DR-36, still open.
+
 ### The master-slave output stage still let DIVRB lead
 - Symptom: the divider's first master-slave output stage, its slave gates on ckb (nmos) and ck (pmos),
   put DIVRB's fall 1.6 ps (tt) and 2.5 ps (ss) ahead of DIVR's rise at the detector's pins (a deck of the

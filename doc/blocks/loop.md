@@ -164,6 +164,14 @@ refrx, bbpd and their loads run at a 1 ps step (about 1.2 s of processor time a 
 0.04 s for the same deck with the behavioural frontend, build/try/prof-1). The whole top runs its 51 ns
 at 17 (ss) to 23 (ff) s a simulated ns on the final DCO, against the plan's 17.
 
+In the whole CI run of commit ce3100e, whose loop fit also read the codes next to the operating code,
+the bench took 24.89, 23.98 and 15.64 CPU minutes at tt, ss and ff on a machine running only that CI;
+its settling run at ss then counted a cycle slip after the lock flag and gave locked = 0 (Azorq design
+failures, The loop fit with the carry's codes slipped a cycle at ss). With those codes read for the
+model bench's carry case alone, the loop bench gave the figures above again at tt and ss
+(`signoff sim -j 1 signoff/azorq.toml loop --corner X --out build/try/v-loop-X`, on a clean clone of
+the final commit with that change).
+
 ![settling run and ten cycles at tt](../img/lock_loop_tt.png)
 
 doc/img/lock_loop_tt.png is drawn by `make loop-plot RUN=build/try/final-loop-tt/spec/loop/tt`.
