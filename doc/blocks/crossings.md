@@ -20,6 +20,13 @@ come from one run of `make -j4` on their twelve logs at commit b163523 (the bbpd
 removed, and the divider and outputs benches replaying the ring's measured waveform at the crossing).
 The minutes are those of one core with up to eight other runs on the machine.
 
+These tables predate the junction values on every device, the 20 nm receiver and buffer legs, the
+divider's matched output stage and the re-centred DCO. On those netlists only two crossings have been
+run, each bench alone: the frontend bench at ss_cold (every row met, hysteresis 97.2 mV;
+build/try/front-final-ss-cold) and at ff_hot_low (every row met, hysteresis 52.3 mV; build/try/outputs-31),
+and the outputs bench at the same two crossings before the DCO's final netlist (every row met that is
+met at the corners, obuf_rise_shift 5.31 ps at ss_cold; build/try/outputs-26, -27).
+
 ## frontend
 
 | figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high | row |
