@@ -333,14 +333,7 @@ def coarse_steps_lsb(f0, f127):
     f0, f127 = np.asarray(f0, float), np.asarray(f127, float)
     if f0.size != 32 or f127.size != 32 or not (np.all(np.isfinite(f0)) and np.all(np.isfinite(f127))):
         raise ValueError("a coarse table needs 32 finite frequencies")
-    lsb = (f0 - f127) / 127.0
-    if not np.all(lsb > 0):
-        raise ValueError("fine span not positive: F must lower the frequency")
-    mid = (f0 + f127) / 2
-    step = mid[:-1] - mid[1:]
-    if not np.all(step > 0):
-        raise ValueError("coarse step not positive: frequency must fall as C rises")
-    return list(step / ((lsb[:-1] + lsb[1:]) / 2))
+    return window_steps_lsb(f0, f127)
 
 
 def node_levels(t, v, t0, t1):
