@@ -350,9 +350,10 @@ and low where only margin or a stretch row is at stake.
      - in work: the merged DCO runs (2, 16, 64) at tt at 3.782388 GHz against the repeated one's
        3.782385 GHz, at 5.15 against 8.60 s a simulated ns (build/try/cmp); every bench prints its CPU
        minutes and CI's minutes report sums them; half-period reads were dropped, since the ring's halves
-       stay unequal for about 2 ns after a code change; the whole CI run of commit ce3100e took 142.9 CPU
-       minutes and 28.2 wall minutes on 8 cores, faults included, with the frontend bench (3.05-3.57) and
-       the loop bench at tt (24.89) over their lines (signoff/pending)
+       stay unequal for about 2 ns after a code change; the whole CI run of commit 29b8d21 took 150.4 CPU
+       minutes and 29.8 wall minutes on 8 cores, faults included, with the frontend bench (3.12-3.64),
+       the loop bench at tt and ss (26.06, 24.47) and the dco and model benches at tt (9.03, 8.02) over
+       their lines (signoff/pending)
    * - DR-35
      - steps above 2 ps stop the DCO decks on Newton failures; the loop bench's ff stops are event stops
        at REFCK's edge with ``set xtrtol=7`` in the whole top; REFIN had no wire
@@ -436,7 +437,7 @@ and low where only margin or a stretch row is at stake.
      - CI's minutes report per bench and corner against 200 and 240
      - in work: CI's minutes report prints each bench's CPU minutes at each point against its line, with
        the reason from signoff/pending for every bench over it, and the total against 200 and 240; the
-       whole CI run of commit ce3100e came to 142.9 CPU minutes (faults 10.0) with quad, duty and the
+       whole CI run of commit 29b8d21 came to 150.4 CPU minutes (faults 11.2) with quad, duty and the
        flow still unbuilt
    * - DR-44
      - the integral's update from the sign taken on REFCK's falling edge is a half-cycle path: -436 ps of

@@ -31,11 +31,7 @@ Each figure comes from the named bench of `signoff run signoff/azorq.toml` (the 
 estimated wire loads and every junction by the rule of Azorq device geometry), model (the behavioural
 loop of model/, fitted to the transistor blocks at the same corner) or RTL. No layout is drawn, so no
 figure is extracted. The figures come from one whole CI run (`.ci/run`) on a clean clone of commit
-ce3100e, whose verdict was SIGNOFF OPEN with every failing item in signoff/pending. The loop bench's
-figures come from its own runs after one change that followed that run (`signoff sim -j 1
-signoff/azorq.toml loop --corner X --out build/try/v-loop-X`): in the CI run its fit also read the
-codes next to the operating code, and the settling run at ss then counted a cycle slip after the lock
-flag (Azorq design failures, The loop fit with the carry's codes slipped a cycle at ss). The jitter
+29b8d21, whose verdict was SIGNOFF OPEN with every failing item in signoff/pending. The jitter
 figure is an estimate from simulated sensitivities and device noise (the noise budget), not random
 jitter of a noiseless run.
 
@@ -76,9 +72,10 @@ rows with every wire load doubled (dco bench and quad bench at wire = 2). In the
 estimate is 0.63 ps (limit cycle 0.53, sigma-delta 0.25, DCO thermal 0.22, reference 0.07, BBPD 0.04,
 buffers 0.03, DCO flicker 0.03 ps), the ripple case 9717, 16358 and 8360 ps at tt, ss and ff (the loop
 does not track 5 mV at 1 MHz), and with doubled wires the slowest code is at most 2.556 GHz (ff) and
-the fastest at least 4.721 GHz (ss); quad is not built. The run took 28.2 wall minutes on 8 cores and
-142.9 CPU minutes, faults included (10.0), against 30 and 200; the frontend bench (3.05-3.57) and the
-loop bench at tt (24.89) were over their lines, as signoff/pending says. Block figures with their runs
+the fastest at least 4.721 GHz (ss); quad is not built. The run took 29.8 wall minutes on 8 cores and
+150.4 CPU minutes, faults included (11.2), against 30 and 200; the frontend bench (3.12-3.64), the loop
+bench at tt and ss (26.06, 24.47), and the dco and model benches at tt (9.03, 8.02) were over their
+lines, as signoff/pending says. Block figures with their runs
 are in the design notes under doc/blocks. The whole transistor loop (`make loop-full`) has not been run
 to a lock flag at any corner (Loop top and closed-loop benches, Whole loop).
 

@@ -124,9 +124,7 @@ The logic bench and the model bench check steps 1 to 9. The duty SAR (step 10) i
 
 Each figure names the bench of `signoff run signoff/azorq.toml` that makes it and whether it is
 schematic (transistors), model (behavioural loop fitted at the same corner) or RTL. The figures come from
-the whole CI run on a clean clone of commit ce3100e (verdict SIGNOFF OPEN), except the loop bench's,
-which come from its runs after its fit stopped reading the codes next to the operating code
-(build/try/v-loop-tt, -ss, -ff). "not built" marks a bench that does not exist yet. No figure is from an
+the whole CI run on a clean clone of commit 29b8d21 (verdict SIGNOFF OPEN). "not built" marks a bench that does not exist yet. No figure is from an
 extracted layout.
 
 | row of the specification | figure | bar | tt | ss | ff | run | source |
@@ -171,8 +169,7 @@ that is not met or not built stands in signoff/pending with its reason.
 | doc/img/lock_loop_tt.png, lock transient at tt | `python3 tools/azq/plot_loop.py` on the loop bench's phase error | schematic |
 
 The tuning curves come from the dco bench at tt in build/try/dco-6tt, on the netlist that the CI run of
-commit ce3100e used. The cold start (doc/img/lock_model_tt.png) and the phase noise by source
+commit 29b8d21 used. The cold start (doc/img/lock_model_tt.png) and the phase noise by source
 (doc/img/phase_noise_tt.png, an estimate from simulated sensitivities and device noise) come from the
 model bench at tt in build/try/final-model-tt, and the lock transient from the loop bench at tt in
-build/try/final-loop-tt, whose settling-run figures the loop bench at the final commit repeats
-(build/try/v-loop-tt).
+build/try/final-loop-tt, whose settling-run figures that CI run repeats.
