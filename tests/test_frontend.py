@@ -91,8 +91,11 @@ def test_zero_offset_known():
     scan = np.array([-1.0, -0.5, 0.0, 0.5, 1.0]) * 1e-12
     assert frontend.zero_offset(scan, [-1, -1, 1, 1, 1]) == pytest.approx(-0.25e-12)
     assert frontend.zero_offset(scan, [-1, -1, -1, -1, 1]) == pytest.approx(0.75e-12)
-    # a detector with its sign swapped never turns the right way: the figure lands beyond the scan
+    # a detector stuck at +1 never turns: the figure lands half a step before the scan
     assert frontend.zero_offset(scan, [1, 1, 1, 1, 1]) == pytest.approx(-1.25e-12)
+    # the turning point cannot show a swapped sign (a centred detector reads 0 either way), count_wrong does
+    assert frontend.zero_offset(scan, [1, 1, 0, -1, -1]) == pytest.approx(0.0)
+    assert frontend.count_wrong(scan * 2, [1, 1, 0, -1, -1], least=1e-12) == 4
     assert frontend.zero_offset(scan, [-1, -1, 0, 1, 1]) == pytest.approx(0.0)
 
 

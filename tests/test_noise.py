@@ -257,3 +257,209 @@ def test_budget_sums_its_sources_and_splits_the_model_series():
     assert all(v > 0 for v in sources.values())
     with pytest.raises(noise.NoiseError):
         noise.combine(ring, white, flicker, edges, pe[:8], 0.86e6, 0.44e6, 0.125, 250e6)
+
+
+# edge transient
+
+VDD = 0.7
+
+
+def _ramps(t, edges, high=False):
+    """A node from (mid-crossing time, +1 rising or -1 falling, 0-100 % ramp time), linear ramps."""
+    v = np.full_like(t, VDD if high else 0.0)
+    for mid, sign, ramp in edges:
+        v += sign * VDD * np.clip((t - mid) / ramp + 0.5, 0, 1)
+    return v
+
+
+def _square(t, first_rise, period, ramp, count=24):
+    rises = first_rise + np.arange(count) * period
+    return _ramps(t, [(r, 1, ramp) for r in rises] + [(r + period / 2, -1, ramp) for r in rises])
+
+
+# stage: (output node, crossing, ramp); the window runs from 10 % of the swing to the crossing
+EDGE_STAGES = [("refin", 1.012e-9, 40e-12), ("xrx.sy", 1.030e-9, 16e-12), ("xrx.sb", 1.041e-9, 10e-12),
+               ("refck", 1.060e-9, 24e-12), ("xoba.a1", 3.637e-9, 20e-12), ("xoba.a2", 3.650e-9, 14e-12),
+               ("xoba.a3", 3.660e-9, 8e-12), ("ck0", 3.678e-9, 26e-12)]
+
+
+def _edge_waves():
+    """The edge transient as measure_edges reads it. Every stage also has an edge of the other sense, so a
+    swapped edge reads a time nanoseconds away; the two REFCK edges are decided first by SA, then by SB."""
+    t = np.linspace(0, noise.T_EDGES, 22001)
+    period = 250e-12
+    data = {"time": t}
+    for k in range(8):
+        data[f"v(p{k})"] = _square(t, 0.125e-9 + (k / 8) * period, period, 30e-12)
+    data["v(src)"] = _ramps(t, [(1.0e-9, -1, 30e-12), (3.0e-9, 1, 30e-12)], high=True)
+    data["v(refin)"] = _ramps(t, [(1.012e-9, -1, 40e-12), (3.0e-9, 1, 40e-12)], high=True)
+    data["v(xrx.sy)"] = _ramps(t, [(1.030e-9, 1, 16e-12), (3.02e-9, -1, 16e-12)])
+    data["v(xrx.sb)"] = _ramps(t, [(1.041e-9, -1, 10e-12), (3.03e-9, 1, 10e-12)], high=True)
+    data["v(refck)"] = _ramps(t, [(1.060e-9, 1, 24e-12), (3.05e-9, -1, 24e-12), (5.06e-9, 1, 24e-12)])
+    # buffer stages follow P0's rise at 3.625 ns, the first after T_EDGES less 8 periods
+    data["v(xoba.a1)"] = 0.7 - _square(t, 0.137e-9, period, 20e-12)
+    data["v(xoba.a2)"] = _square(t, 0.150e-9, period, 14e-12)
+    data["v(xoba.a3)"] = 0.7 - _square(t, 0.160e-9, period, 8e-12)
+    data["v(ck0)"] = _square(t, 0.178e-9, period, 26e-12)
+    # DIVR - DIVRB crosses 10/3 ps after 2 ns at 7/12 VDD, rising at 3 VDD / 40 ps
+    data["v(divr)"] = _ramps(t, [(2.0e-9, 1, 40e-12)])
+    data["v(divrb)"] = _ramps(t, [(2.005e-9, -1, 20e-12)], high=True)
+    data["v(xpd.sa)"] = _ramps(t, [(1.100e-9, -1, 10e-12), (3.0e-9, 1, 10e-12), (5.130e-9, -1, 10e-12)], high=True)
+    data["v(xpd.sb)"] = _ramps(t, [(1.115e-9, -1, 10e-12), (3.0e-9, 1, 10e-12), (5.090e-9, -1, 10e-12)], high=True)
+    # mid-decision levels: XA 0.8 and XB 0.6 of VDD 20 ps after the first REFCK edge
+    data["v(xpd.xa)"] = _ramps(t, [(1.110e-9, -1, 100e-12), (3.0e-9, 1, 20e-12), (5.110e-9, -1, 100e-12)], high=True)
+    data["v(xpd.xb)"] = _ramps(t, [(1.085e-9, -1, 50e-12), (3.0e-9, 1, 20e-12), (5.085e-9, -1, 50e-12)], high=True)
+    return t, data, period
+
+
+def test_edge_stages_known_crossing_window_and_slope():
+    t, data, period = _edge_waves()
+    found = noise.measure_edges(t, data, VDD, period)
+    stages = found["stages"]
+    names = [s["name"] for s in stages]
+    assert names == [s[0] for s in noise.REFERENCE_STAGES + noise.BUFFER_STAGES]
+    for stage, (node, crossing, ramp) in zip(stages, EDGE_STAGES):
+        assert stage["node"] == node
+        assert stage["time"] == pytest.approx(crossing, abs=0.01e-12)
+        assert stage["window"] == pytest.approx(0.4 * ramp, rel=1e-3)
+        assert stage["slope"] == pytest.approx(VDD / ramp, rel=1e-3)
+        assert stage["held"][node] == pytest.approx(VDD / 2, abs=1e-6)
+    # the schmitt stage is held where its input has fallen 18 of its 40 ps ramp
+    assert stages[1]["held"]["refin"] == pytest.approx(VDD * (0.5 - 18 / 40), abs=1e-6)
+
+
+def test_edge_detector_known_crossing_slope_and_decision():
+    t, data, period = _edge_waves()
+    detector = noise.measure_edges(t, data, VDD, period)["detector"]
+    assert detector["time"] == pytest.approx(2.0e-9 + 10e-12 / 3, abs=0.01e-12)
+    assert detector["level"] == pytest.approx(VDD * 7 / 12, rel=1e-4)
+    assert detector["slope"] == pytest.approx(3 * VDD / 40e-12, rel=1e-4)
+    # the first of SA and SB to fall, in either order: 40 and 30 ps (not 55 and 70)
+    assert detector["decision"] == pytest.approx(35e-12, abs=0.01e-12)
+    assert detector["tail"] == pytest.approx(0.7 * VDD, rel=1e-4)
+
+
+def test_edge_detector_falling_input_and_idle_latch_fail():
+    t, data, period = _edge_waves()
+    swapped = dict(data, **{"v(divr)": data["v(divrb)"], "v(divrb)": data["v(divr)"]})
+    with pytest.raises(noise.NoiseError):
+        noise.measure_edges(t, swapped, VDD, period)
+    idle = dict(data, **{"v(xpd.sa)": np.full_like(t, VDD), "v(xpd.sb)": np.full_like(t, VDD)})
+    with pytest.raises(noise.NoiseError):
+        noise.measure_edges(t, idle, VDD, period)
+    flat = dict(data, **{"v(xrx.sy)": np.zeros_like(t)})
+    with pytest.raises(noise.NoiseError):
+        noise.measure_edges(t, flat, VDD, period)
+
+
+def test_edge_run_missing_garbled_or_short_fails(tmp_path):
+    t, data, period = _edge_waves()
+    partial = {k: v for k, v in data.items() if k != "v(xpd.sb)"}
+    with pytest.raises(noise.NoiseError):
+        noise.measure_edges(t, partial, VDD, period)
+    with pytest.raises(noise.NoiseError):
+        noise.read_edge_run(tmp_path / "absent.dat", VDD, period)
+    with pytest.raises(noise.NoiseError):
+        noise.read_edge_run(CASES / "noise_edges_garbled.dat", VDD, period)
+    names = [f"v({n})" for n in noise.RING + noise.EDGE_NODES]
+    whole = tmp_path / "whole.dat"
+    columns = np.column_stack([t] + [data[n] for n in names])
+    np.savetxt(whole, columns[::4], header=" ".join(["time"] + names), comments="")
+    assert noise.read_edge_run(whole, VDD, period)["detector"]["decision"] == pytest.approx(35e-12, abs=0.1e-12)
+    short = tmp_path / "short.dat"
+    np.savetxt(short, columns[:16000:4], header=" ".join(["time"] + names), comments="")
+    with pytest.raises(noise.NoiseError):
+        noise.read_edge_run(short, VDD, period)
+
+
+def test_stage_jitter_known_answer():
+    # 1e-24 A^2/Hz over 10 ps against 20 uA: sqrt(0.5e-24 x 1e-11) / 2e-5 = 111.8 fs
+    sigma, flicker_t, window = noise.stage_jitter(1e-24, 1e-17, 20e-6, 35e9, 10e-12)
+    assert sigma == pytest.approx(math.sqrt(0.5e-35) / 20e-6, rel=1e-9)
+    assert flicker_t == pytest.approx(1e-17 * (10e-12 / 20e-6) ** 2, rel=1e-9)
+    assert window == 10e-12
+    # a 50 ohm source ends the window at R C = 50 x 20 uA / 35 V/ns = 28.6 fs
+    _, _, short = noise.stage_jitter(1e-24, 0.0, 20e-6, 35e9, 10e-12, source_ohms=50.0)
+    assert short == pytest.approx(50 * 20e-6 / 35e9, rel=1e-9)
+    assert noise.stage_jitter(1e-24, 0.0, 20e-6, 35e9, 1e-15, source_ohms=50.0)[2] == 1e-15
+    for bad in ((1e-24, 0.0, 0.0, 35e9, 10e-12), (1e-24, 0.0, 20e-6, -35e9, 10e-12),
+                (1e-24, 0.0, 20e-6, 35e9, 0.0), (-1e-24, 0.0, 20e-6, 35e9, 10e-12),
+                (float("nan"), 0.0, 20e-6, 35e9, 10e-12)):
+        with pytest.raises(noise.NoiseError):
+            noise.stage_jitter(*bad)
+
+
+def test_detector_jitter_known_answer():
+    # 4e-22 A^2/Hz at 1 mS over 20 ps: sigma_v^2 = 4e-22 / (2 x 1e-6 x 2e-11) = 1e-5 V^2, 3.16 mV at 50 V/ns
+    found = noise.detector_jitter(4e-22, 1e-15, 1e-3, 50e9, 20e-12)
+    assert found["input_sigma_v"] == pytest.approx(math.sqrt(1e-5), rel=1e-9)
+    assert math.sqrt(found["sigma2"]) == pytest.approx(math.sqrt(1e-5) / 50e9, rel=1e-9)
+    assert found["flicker_t"] == pytest.approx(1e-15 / 1e-6 / (50e9) ** 2, rel=1e-9)
+    for bad in ((4e-22, 0.0, 0.0, 50e9, 20e-12), (4e-22, 0.0, 1e-3, -50e9, 20e-12),
+                (4e-22, 0.0, 1e-3, 50e9, 0.0), (4e-22, -1e-15, 1e-3, 50e9, 20e-12)):
+        with pytest.raises(noise.NoiseError):
+            noise.detector_jitter(*bad)
+
+
+# kicked ring
+
+ISF_TRUTH = np.zeros(2 * noise.HARMONICS + 1)
+ISF_TRUTH[[0, 1, 4]] = [0.2e12, 1.0e12, 0.3e12]      # rad/C: c0, cos, sin of the second harmonic
+
+
+def _kicked_ring(truth=ISF_TRUTH, current=-2e-3):
+    """Eight nodes 45 degrees apart; each kick moves every later edge by -h(phase) q T / 2 pi, its phase
+    read from P0's last rise as the kicks land."""
+    period, ramp, first = 250e-12, 20e-12, 0.1e-9
+    kicks, charges = noise.kick_schedule(noise.T_START, period)
+    t_stop = kicks[-1] + noise.SPACING * period
+    count = int((t_stop - first) / period) + 4
+    rises = {k: first + (np.arange(count) + k / 8) * period for k in range(8)}
+    falls = {k: rises[k] + period / 2 for k in range(8)}
+    for when, charge in zip(kicks, charges):
+        last = rises[0][rises[0] <= when][-1]
+        shift = -noise.fourier_eval(truth, np.array([(when - last) / period % 1.0]))[0] * charge * period / (2 * np.pi)
+        for k in range(8):
+            rises[k] = np.where(rises[k] > when, rises[k] + shift, rises[k])
+            falls[k] = np.where(falls[k] > when, falls[k] + shift, falls[k])
+    t = np.arange(0, t_stop + 0.2e-9, 0.5e-12)
+    ring = {f"p{k}": _ramps(t, [(r, 1, ramp) for r in rises[k]] + [(f, -1, ramp) for f in falls[k]])
+            for k in range(8)}
+    return t, ring, np.full_like(t, current), kicks, charges, period, t_stop
+
+
+def test_ring_response_known_isf_delays_bias_and_power():
+    t, ring, supply, kicks, charges, period, _ = _kicked_ring()
+    found = noise.ring_response(t, ring, supply, kicks, charges, VDD, period * 1.02)
+    assert found["period"] == pytest.approx(period, rel=1e-9)
+    assert found["coefficients"] == pytest.approx(ISF_TRUTH, abs=1e-4 * ISF_TRUTH[1])
+    # a positive charge on P0 at its rising edge moves the ring's edges earlier: positive sensitivity
+    assert noise.fourier_eval(found["coefficients"], np.array([0.0]))[0] > 0
+    assert found["delays"] == pytest.approx({f"p{k}": k / 8 for k in range(8)}, abs=1e-6)
+    assert found["bias"]["p0"] == pytest.approx(VDD * np.array([0.5, 1, 1, 1, 1, 0.5, 0, 0, 0, 0]), abs=1e-6)
+    assert found["bias"]["p4"] == pytest.approx(VDD * np.array([0.5, 0, 0, 0, 0, 0.5, 1, 1, 1, 1]), abs=1e-6)
+    assert found["power_w"] == pytest.approx(2e-3 * VDD, rel=1e-9)
+
+
+def test_ring_response_reads_a_negated_isf():
+    t, ring, supply, kicks, charges, period, _ = _kicked_ring(-ISF_TRUTH)
+    found = noise.ring_response(t, ring, supply, kicks, charges, VDD, period)
+    assert found["coefficients"] == pytest.approx(-ISF_TRUTH, abs=1e-4 * ISF_TRUTH[1])
+
+
+def test_ring_run_missing_garbled_short_or_unpowered_fails(tmp_path):
+    t, ring, supply, kicks, charges, period, t_stop = _kicked_ring()
+    with pytest.raises(noise.NoiseError):
+        noise.ring_response(t, ring, -supply, kicks, charges, VDD, period)
+    with pytest.raises(noise.NoiseError):
+        noise.ring_response(t, {k: v for k, v in ring.items() if k != "p5"}, supply, kicks, charges, VDD, period)
+    with pytest.raises(noise.NoiseError):
+        noise.read_ring_run(tmp_path / "absent.dat", kicks, charges, VDD, period, t_stop)
+    with pytest.raises(noise.NoiseError):
+        noise.read_ring_run(CASES / "noise_edges_garbled.dat", kicks, charges, VDD, period, t_stop)
+    names = [f"v({n})" for n in noise.RING] + ["i(Vdco)"]
+    short = tmp_path / "short.dat"
+    columns = np.column_stack([t] + [ring[n] for n in noise.RING] + [supply])
+    np.savetxt(short, columns[: t.size // 2], header=" ".join(["time"] + names), comments="")
+    with pytest.raises(noise.NoiseError):
+        noise.read_ring_run(short, kicks, charges, VDD, period, t_stop)

@@ -247,16 +247,17 @@ def values(log, prefix):
 
 # kick response and ISF
 
-def kick_response(sequences, kick_times, period_guess, settle=SETTLE, spacing=SPACING):
+def kick_response(sequences, kick_times, period_guess, settle=SETTLE, spacing=SPACING, guard=KICK_HALF_WIDTH):
     """Time shift of the ring's edges caused by each kick (s, positive = later) and the period. Every edge
     sequence (a node's rising or falling edges) is fitted at once to
         t = n T + o_s + a_j
     with one offset o_s a sequence and one intercept a_j a segment (a_0 = 0), a segment running from
-    settle cycles after a kick to the next kick; the first one holds the (spacing - settle) cycles
-    before the first kick. The shift of kick j is a_(j+1) - a_j."""
+    settle cycles after a kick to guard before the next kick; the first one holds the (spacing - settle)
+    cycles before the first kick. The shift of kick j is a_(j+1) - a_j."""
     kicks = np.asarray(kick_times, float)
     starts = np.concatenate([[kicks[0] - (spacing - settle) * period_guess], kicks + settle * period_guess])
-    ends = np.concatenate([kicks, [kicks[-1] + spacing * period_guess]])
+    # an edge that crosses while the kick's pulse is rising takes part of its charge
+    ends = np.concatenate([kicks - guard, [kicks[-1] + spacing * period_guess]])
     rows = []
     for s, edges in enumerate(sequences):
         edges = np.asarray(edges, float)
@@ -449,14 +450,30 @@ def _level_time(t, v, level, before):
 def measure_ring(folder, header, netlist, code, m, vdd, period_guess):
     deck, kicks, charges, t_stop = ring_deck(header, netlist, code, m, vdd, period_guess, "noise_ring.dat")
     spice.run(deck, folder, "noise_ring")
-    names = [f"v({n})" for n in RING] + ["i(Vdco)"]
-    data = wave.read_wrdata(folder / "noise_ring.dat", names)
+    ring = read_ring_run(folder / "noise_ring.dat", kicks, charges, vdd, period_guess, t_stop)
     (folder / "noise_ring.dat").unlink()
+    return ring
+
+
+def read_ring_run(path, kicks, charges, vdd, period_guess, t_stop):
+    names = [f"v({n})" for n in RING] + ["i(Vdco)"]
+    try:
+        data = wave.read_wrdata(path, names)
+    except ValueError as err:
+        raise NoiseError(str(err)) from None
     t = data["time"]
     if t[-1] < 0.999 * t_stop:
         raise NoiseError(f"ring transient ended at {t[-1]:.4g} s of {t_stop:.4g} s")
-    ring = {n: data[f"v({n})"] for n in RING}
+    return ring_response(t, {n: data[f"v({n})"] for n in RING}, data["i(Vdco)"], kicks, charges, vdd,
+                         period_guess)
 
+
+def ring_response(t, ring, supply_current, kicks, charges, vdd, period_guess):
+    """ISF of P0 from the kicked transient, the delay of every node's rising edge after P0's (cycles),
+    the bias points of one quiet cycle from a rising edge of P0, and the ring's power."""
+    missing = [n for n in RING if n not in ring]
+    if missing:
+        raise NoiseError(f"ring transient has no {missing[0]}")
     rises0 = wave.crossings(t, ring["p0"], vdd / 2, "rise")
     quiet = rises0[(rises0 > kicks[0] - QUIET * period_guess) & (rises0 < kicks[0])]
     if quiet.size < 3:
@@ -481,7 +498,9 @@ def measure_ring(folder, header, netlist, code, m, vdd, period_guess):
     bias_times = t0 + np.arange(BIAS_POINTS) * period / BIAS_POINTS
     bias = {n: np.interp(bias_times, t, ring[n]) for n in RING}
     window = (t >= quiet[0]) & (t <= quiet[-1])
-    power = float(-np.trapezoid(data["i(Vdco)"][window], t[window]) / (t[window][-1] - t[window][0]) * vdd)
+    power = float(-np.trapezoid(supply_current[window], t[window]) / (t[window][-1] - t[window][0]) * vdd)
+    if not power > 0:
+        raise NoiseError(f"the ring draws no power ({power:.3g} W) between its quiet edges")
 
     return {"period": period, "kicks": kicks, "charges": charges, "phase": phase, "sensitivity": sensitivity,
             "coefficients": coefficients, "delays": delays, "bias_phase": np.arange(BIAS_POINTS) / BIAS_POINTS,
@@ -490,8 +509,16 @@ def measure_ring(folder, header, netlist, code, m, vdd, period_guess):
 
 def measure_edge_run(folder, header, netlist, code, m, vdd, period):
     spice.run(edge_deck(header, netlist, code, m, vdd, "noise_edges.dat"), folder, "noise_edges_tran")
-    data = wave.read_wrdata(folder / "noise_edges.dat", [f"v({n})" for n in RING + EDGE_NODES])
+    edges = read_edge_run(folder / "noise_edges.dat", vdd, period)
     (folder / "noise_edges.dat").unlink()
+    return edges
+
+
+def read_edge_run(path, vdd, period):
+    try:
+        data = wave.read_wrdata(path, [f"v({n})" for n in RING + EDGE_NODES])
+    except ValueError as err:
+        raise NoiseError(str(err)) from None
     t = data["time"]
     if t[-1] < 0.999 * T_EDGES:
         raise NoiseError(f"edge transient ended at {t[-1]:.4g} s")
@@ -500,6 +527,9 @@ def measure_edge_run(folder, header, netlist, code, m, vdd, period):
 
 def measure_edges(t, data, vdd, period):
     """Bias and window of every edge stage at one crossing, and the detector's crossing and decision time."""
+    missing = [n for n in RING + EDGE_NODES if f"v({n})" not in data]
+    if missing:
+        raise NoiseError(f"edge transient has no v({missing[0]})")
     stages = []
     start = {"reference": REF_DELAY - 0.1e-9, "buffers": T_EDGES - 8 * period}
     for name, block, node_in, node_out, edge in REFERENCE_STAGES + BUFFER_STAGES:
@@ -716,15 +746,11 @@ def edge_noise(folder, header, netlist, code, m, vdd, edges):
         devices = device_spectra(read_raw(folder / f"noise_edge_{j}.raw"))
         (folder / f"noise_edge_{j}.raw").unlink()
         current = abs(currents[f"current_{j}"])
-        if not (current > 0 and stage["slope"] > 0):
-            raise NoiseError(f"no charging current or slope at {stage['node']}")
-        window = stage["window"]
-        if stage["name"] == "source":
-            window = min(window, SOURCE_OHMS * rscale * current / stage["slope"])
+        ohms = SOURCE_OHMS * rscale if stage["name"] == "source" else None
         white = sum(w for w, _ in devices.values())
         flicker = sum(k for _, k in devices.values())
-        stage.update({"current": current, "sigma": math.sqrt(white / 2 * window) / current,
-                      "flicker_t": flicker * (window / current) ** 2, "window": window})
+        sigma, flicker_t, window = stage_jitter(white, flicker, current, stage["slope"], stage["window"], ohms)
+        stage.update({"current": current, "sigma": sigma, "flicker_t": flicker_t, "window": window})
         total = blocks.setdefault(stage["block"], {"sigma2": 0.0, "flicker_t": 0.0, "stages": []})
         total["sigma2"] += stage["sigma"] ** 2
         total["flicker_t"] += stage["flicker_t"]
@@ -733,18 +759,41 @@ def edge_noise(folder, header, netlist, code, m, vdd, edges):
 
     found = values(log, "detector_")
     gm = abs(found["detector_step"] - found["detector_base"]) / DETECTOR_STEP
-    if not gm > 0:
-        raise NoiseError("the detector's input pair shows no transconductance at its bias")
     devices = device_spectra(read_raw(folder / "noise_detector.raw"))
     (folder / "noise_detector.raw").unlink()
     white = sum(w for w, _ in devices.values())
     flicker = sum(k for _, k in devices.values())
-    sigma_v2 = white / (2 * gm ** 2 * detector["decision"])
-    blocks["bbpd"] = {"sigma2": sigma_v2 / detector["slope"] ** 2,
-                      "flicker_t": flicker / gm ** 2 / detector["slope"] ** 2,
-                      "gm_s": gm, "input_sigma_v": math.sqrt(sigma_v2), "slope_v_s": detector["slope"],
-                      "decision_s": detector["decision"]}
+    blocks["bbpd"] = detector_jitter(white, flicker, gm, detector["slope"], detector["decision"])
     return blocks
+
+
+def stage_jitter(white, flicker, current, slope, window, source_ohms=None):
+    """Crossing noise of one edge stage: (sigma in s, flicker coefficient of the time error in s^2, window
+    used). The noise charge over the window, against the charging current, moves the crossing. A source
+    resistance ends the window at its own R C, C being current over slope."""
+    if not (current > 0 and slope > 0 and window > 0):
+        raise NoiseError(f"an edge stage needs a positive current, slope and window, not {current:.3g} A, "
+                         f"{slope:.3g} V/s, {window:.3g} s")
+    if not (white >= 0 and flicker >= 0):
+        raise NoiseError("an edge stage's noise densities must not be negative")
+    if source_ohms is not None:
+        window = min(window, source_ohms * current / slope)
+    return math.sqrt(white / 2 * window) / current, flicker * (window / current) ** 2, window
+
+
+def detector_jitter(white, flicker, gm, slope, decision):
+    """Time noise of the detector at DIVR - DIVRB: the pair's noise current, referred to its input by gm
+    and averaged over the decision time, over the input's slope at its crossing."""
+    if not gm > 0:
+        raise NoiseError("the detector's input pair shows no transconductance at its bias")
+    if not (slope > 0 and decision > 0):
+        raise NoiseError(f"the detector needs a rising input and a decision time, not {slope:.3g} V/s, "
+                         f"{decision:.3g} s")
+    if not (white >= 0 and flicker >= 0):
+        raise NoiseError("the detector's noise densities must not be negative")
+    sigma_v2 = white / (2 * gm ** 2 * decision)
+    return {"sigma2": sigma_v2 / slope ** 2, "flicker_t": flicker / gm ** 2 / slope ** 2,
+            "gm_s": gm, "input_sigma_v": math.sqrt(sigma_v2), "slope_v_s": slope, "decision_s": decision}
 
 
 # budget
