@@ -86,8 +86,10 @@ Sizes and block figures are given in the design notes "DCO", "Divider", "refrx",
 The range R sets the ring's drive in four overlapping ranges of about 2.1x each, so that the union covers
 3.0-4.5 GHz at every corner. Within a range the period is close to linear in C, which the estimate
 relies on. The fine bank spans 121 +- 2 fine LSB a coarse step, and the fine gain is at most 1.5 MHz/LSB
-at 4 GHz. The logic treats C and F as one code, so that C moves only when the integral leaves the fine
-window and lands one stored coarse step away. The proportional load moves the frequency by 0.3-0.8 MHz.
+at 4 GHz (the dco bench read 120.0-122.2 LSB and 0.55-0.87 MHz/LSB over tt, ss and ff in the whole CI
+run of commit 29b8d21, schematic). The logic treats C and F as one code, so that C moves only when the integral leaves the fine
+window and lands one stored coarse step away. The proportional load moves the frequency by 0.3-0.8 MHz (0.43, 0.49 and 0.33 MHz at tt, ss and ff
+in the same run).
 Reset and ERR_CAL leave the slowest setting (R = 0, C = 31, F = 127), so a divider that drops pulses can
 never drive the loop faster.
 
@@ -166,10 +168,13 @@ that is not met or not built stands in signoff/pending with its reason.
 |---|---|---|
 | doc/img/dco_tuning_tt.png, tuning curves at tt | `python3 benches/dco.py --plot PNG` under the dco bench | schematic |
 | doc/img/lock_model_tt.png, cold start at tt, M = 16 | `make model-plot` | model |
-| doc/img/lock_loop_tt.png, lock transient at tt | `python3 tools/azq/plot_loop.py` on the loop bench's phase error | schematic |
+| doc/img/lock_loop_tt.png, lock transient at tt | `make loop-plot RUN=DIR` on a loop bench run at tt | settling run: model DCO and divider, transistor refrx and bbpd; ten cycles: schematic |
+| doc/img/phase_noise_tt.png, phase noise by source at tt | `noise.plot` on the model bench's noise_budget.json | model estimate from simulated sensitivities and device noise |
 
 The tuning curves come from the dco bench at tt in build/try/dco-6tt, on the netlist that the CI run of
-commit 29b8d21 used. The cold start (doc/img/lock_model_tt.png) and the phase noise by source
-(doc/img/phase_noise_tt.png, an estimate from simulated sensitivities and device noise) come from the
-model bench at tt in build/try/final-model-tt, and the lock transient from the loop bench at tt in
-build/try/final-loop-tt, whose settling-run figures that CI run repeats.
+commit 29b8d21 used, whose dco figures at tt it repeats. The cold start comes from the model bench at tt
+in build/try/final-model-tt (commit e8769be, the same netlists), and the lock transient from the loop
+bench at tt in build/try/final-loop-tt, whose loop figures the CI run of commit 29b8d21 repeats on the
+same netlists. The phase noise by source is drawn from the model bench at tt of that CI run
+(build/signoff/azorq/spec/model/tt/noise/noise_budget.json), so its figures are the ones in the results
+table.

@@ -208,8 +208,8 @@ machine where it was made and is not committed. A note marked open has no fix ye
   through, and at -40 C it ran through at 1.5 ps and 1 ps; 2, 2.5, 3, 5 and 10 ps stopped.
 - Fix: 1 ps at first (a 2 ps run gave the same delays within 0.1 ps; about 11 minutes a corner instead
   of 6), now 1.5 ps at every corner, with the ring replayed into the divider from a short ring run
-  (A PWL replay cut the step at every sample, under Divider). The noise budget's edge transient keeps
-  2 ps and its kick transient 3 ps.
+  (A PWL replay cut the step at every sample, under Divider). The noise budget's kick transient ran at
+  3 ps for a time and its edge transient at 2 ps; both now run at 2 ps.
 
 ## Divider
 

@@ -106,7 +106,9 @@ asks for, and that part was stopped in the tt, ss and ff folders, so those folde
 | power_uw (receiver and detector) | 2.67 | 2.82 | 3.04 | 2.10 | at most 200 at tt |
 | cpu_minutes | 4.09 | 4.28 | 4.46 | 5.88 | |
 
-Every offset at the pins landed within 0.071 ps of its target. A decision at +1 ps resolves slower
+The whole CI run on a clean clone of commit 29b8d21 gave the same figures on the same netlists, except
+the CPU minutes (3.26, 3.12, 3.32 and 3.64). Every offset at the pins landed within 0.071 ps of its
+target. A decision at +1 ps resolves slower
 than one at 2 ps (83.6 ps at tt, 113.7 ps at ss, 157.3 ps at ss and -40 C), since the input pair starts
 from a smaller difference. At ss and -40 C the slave latch of the divider's output stage, whose clocks
 are one inverter apart, overcorrects the gates' own skew, so DIVRB falls 0.64 ps after DIVR rises

@@ -18,7 +18,8 @@ Each run is `signoff sim -j 1 signoff/azorq.toml BENCH` with those options, wher
 frontend or outputs. Every figure below is from the schematic. The frontend, divider and outputs tables
 come from one run of `make -j4` on their twelve logs at commit b163523 (the bbpd with its memory
 removed, and the divider and outputs benches replaying the ring's measured waveform at the crossing).
-The minutes are those of one core with up to eight other runs on the machine.
+The minutes are those of one core with up to eight other runs on the machine. The logs of that run
+(build/crossings/) are no longer kept, so the tables below cannot be checked against them.
 
 These tables predate the junction values on every device, the 20 nm receiver and buffer legs, the
 divider's matched output stage and the re-centred DCO. On those netlists only two crossings have been
@@ -41,9 +42,10 @@ met at the corners, obuf_rise_shift 5.31 ps at ss_cold; build/try/outputs-26, -2
 | bbpd_ck_up_ps | 60.0 | 41.7 | 57.6 | 38.6 | at most 100 |
 | minutes | 4.9 | 4.6 | 9.5 | 9.5 | |
 
-Every frontend row is met at the four crossings. The receiver's feedback devices were lengthened to
-21 nm after an earlier ss_cold run showed 101.1 mV of hysteresis (22 nm left 49.7 mV at ff_hot_low), and
-that case is kept as the row refrx_hysteresis_cold. The earlier detector missed its offset and its 1 ps
+Every frontend row is met at the four crossings. At that commit the receiver's feedback devices were
+21 nm, lengthened after an earlier ss_cold run showed 101.1 mV of hysteresis (22 nm left 49.7 mV at
+ff_hot_low), and that case is kept as the row refrx_hysteresis_cold. They are now 20 nm devices in
+20:4 and 4:1 fin ratios (refrx note), which gave 97.2 mV at ss_cold in the runs named above. The earlier detector missed its offset and its 1 ps
 decision at ss_passives_low, as it did at ss; the revision without memory meets both.
 
 ## outputs
@@ -76,12 +78,15 @@ every crossing, as at the corners.
 | minutes | 6.1 | 6.3 | 4.2 | 4.5 | |
 
 The divider counts right in every case that the ring reaches at all four crossings, including
-ff_passives_high, where the earlier bench stopped in the divider's flops at -40 C. The counting case at
-1.0 GHz lies below the ring's slowest code, so the cases row fails there as at the corners.
+ff_passives_high, where the earlier bench stopped in the divider's flops at -40 C. The bench of that
+commit had a counting case at 1.0 GHz, below the ring's slowest code, so the cases row failed there as it
+did at the corners then. The present bench counts at the ring's slowest code instead, and has not been
+run at the crossings.
 
 ## dco
 
-The dco bench (the DCO's own, run as it stands) was stopped after 19.6 minutes at ss_cold, in its coarse
+The dco bench's crossings were run on the DCO as it stood between commits 360f8a6 and 99f9116, before
+the present netlist of commit 1861538, and none has been run since. The bench was stopped after 19.6 minutes at ss_cold, in its coarse
 table, with two points running at once; it had printed fmin_ghz = 1.080 and fmax_ghz = 6.273 (wire = 2:
 1.075 and 5.908) from its probe, which cover 3.0-4.5 GHz. Its ff_hot_low run was stopped unfinished for time. Its two passives crossings were started with `make -j4
 build/crossings/dco-ss_passives_low.log build/crossings/dco-ff_passives_high.log` and stopped unfinished

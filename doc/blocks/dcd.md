@@ -64,7 +64,8 @@ before the decision, less the phase's crossing duty, which is what the low-pass 
 | dcd_ripple_mv (comparator input, peak to peak, trend removed) | 0.151 | 0.063 | 0.394 | at most 0.5 |
 
 The runs are build/try/outputs-final-tt, outputs-final-ss and outputs-final-ff, each the whole outputs
-bench on commit 0619502. The crossings, run once before that commit (build/try/outputs-26 at ss and
+bench on commit 0619502. The whole CI run on a clean clone of commit 29b8d21 repeated every line of
+their logs on the same netlists. The crossings, run once before that commit (build/try/outputs-26 at ss and
 -40 C, outputs-27 at ff, 125 C and 0.665 V), also gave 0 wrong decisions, with reading errors of -0.17
 to 0.00 % and -0.07 to +0.20 %. Every deck runs under gear with abstol 1e-9 and chgtol 1e-15 at a largest step of 2 ps.
 

@@ -136,6 +136,10 @@ cells, and 1 and 2 with four (2 and 3 at ss for M = 16).
 | power_mw (M = 16, the divider's own supply) | 0.0174 | 0.0163 | 0.0196 | |
 | cpu_minutes | 5.62 | 4.48 | 5.15 | |
 
+The whole CI run on a clean clone of commit 29b8d21 gave the same codes and figures on the same
+netlists, except the CPU minutes (3.64, 3.69 and 3.52), and its faults check caught the extension-gate
+fault below with 6 wrong cases at tt, ss and ff.
+
 The ring at ss reaches 4.955 GHz at most (R3, C = 0, F = 0), so the counting case at 5.5 GHz cannot be
 driven there and the cases row misses at ss. The bench takes longer than the plan's 4 minutes a corner
 on one core. At tt its probe and capture of the ring took about 1.1 minutes each and the divider's own

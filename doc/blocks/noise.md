@@ -23,7 +23,8 @@ fitted ISF. The transient uses trap with a 2 ps largest step, the largest that a
 
 The edges of all eight nodes, rising and falling, are fitted at once to `t = n T + o_s + a_j`, with one
 period T, one offset o_s for each edge sequence and one intercept a_j for each stretch between kicks
-(from 1.2 cycles after a kick to the next one). The shift of kick j is `a_(j+1) - a_j`, and its phase
+(from 1.2 cycles after a kick to 1 ps, the pulse's half width, before the next one). An edge that
+crosses while a pulse rises takes part of its charge, so it is left out. The shift of kick j is `a_(j+1) - a_j`, and its phase
 sensitivity is `h = -2 pi shift / (T q)` in rad/C (a kick that makes the edges later is a phase lag).
 A Fourier series of four harmonics is fitted to the 20 samples, and node P(k) takes the ISF of P0
 shifted by its own measured delay, since every node carries the same stage, bank and load.
@@ -124,86 +125,92 @@ not found or a detector with no gain raises NoiseError or SimError, never a zero
 
 ## Results at tt
 
-All figures below are estimates from simulated sensitivities and device noise on the schematic (DCO
-revision 3, the other blocks as of commit 16d6cd6), at tt, 4.01 GHz, M = 16. They were made by one call
-of `jitter_budget` from a command bench in a copy of the configuration outside the project, whose
-cells were refrx, bbpd, dco, divider and obuf: `signoff sim COPY noise --corner tt --out
-build/try/noise-11`, code (2, 17, 32). The loop's figures (K_F 0.732 MHz/LSB, Df_P 0.444 MHz, Ki 1/8
-LSB) and the phase-error series (355 locked reference cycles of the M = 16 cold start) were taken from
-a `model` bench run at tt on the same DCO revision, which locked at M = 16 and stopped later on a cold
-start at M = 12. The budget's run took 4.6 to 5.0 minutes of CPU on one core of a loaded machine. The `model`
-bench calls the budget in the same way and prints its figures as jitter_ps and jitter_SOURCE_ps, but
-it has not yet run to its end on this revision, so no model-bench figure is given here.
+All figures below are estimates from simulated sensitivities and device noise on the schematic, made by
+the model bench at tt in the whole CI run on a clean clone of commit 29b8d21 (its run folder
+build/signoff/azorq/spec/model/tt, noise/noise_budget.json and the bench's log). The code was (2, 13, 94)
+at 4.003 GHz, M = 16, with K_F 0.699 MHz/LSB, Df_P 0.407 MHz and Ki 1/8 LSB from the bench's own fit,
+and the series was 230 locked reference cycles of its M = 16 cold start. The budget ran for
+111 s within the bench's 8.02 CPU minutes. That run was made before the kick fit left out the edges
+that cross inside a pulse (Azorq design failures, Edges crossing inside a kick's pulse entered the fit),
+and the budget has not been run since, so the DCO's figures may move in the next run.
 
 | source | rms, 10 kHz to 125 MHz |
 |---|---|
-| DCO thermal | 0.244 ps |
-| DCO flicker | 0.037 ps |
-| reference (50 ohm source and refrx) | 0.073 ps |
-| BBPD | 0.131 ps |
+| DCO thermal | 0.221 ps |
+| DCO flicker | 0.029 ps |
+| reference (50 ohm source and refrx) | 0.075 ps |
+| BBPD | 0.036 ps |
 | output buffer (one phase) | 0.033 ps |
-| sigma-delta on F | 0.253 ps |
-| limit cycle (rest of the model's series) | 0.706 ps |
-| total | 0.80 ps |
+| sigma-delta on F | 0.250 ps |
+| limit cycle (rest of the model's series) | 0.531 ps |
+| total | 0.634 ps |
 
 The total is under the jitter limit of 4.5 ps and the stretch limit of 3.5 ps. The limit cycle
-dominates. The linearised BBPD gain was 9.6e11 per second at 0.83 ps of phase error at its input.
+dominates. The linearised BBPD gain was 1.24e12 per second at 0.64 ps of phase error at its input.
 
 | DCO figure | value |
 |---|---|
-| frequency at (2, 17, 32) | 4.011 GHz |
-| ring power (DCO supply) | 2.53 mW |
-| L at 1 MHz, free running | -96.1 dBc/Hz |
-| white part | -97.6 dBc/Hz |
-| flicker part | -101.4 dBc/Hz |
-| ISF mean over its rms (c0 / Gamma_rms) | 0.059 |
-
-The same budget at other codes of revision 3, with a typed-in series and loop figures of the first
-DCO, gave -96.4 dBc/Hz at 4.08 GHz (2, 16, 64) and -95.7 dBc/Hz at 4.49 GHz (2, 12, 64), both at
-2.53 mW. At a 2 ps largest step in the kick transient the code (2, 17, 32) gave -96.8 dBc/Hz and
-0.263 ps of DCO thermal jitter against -96.1 dBc/Hz and 0.284 ps at 3 ps, with the same inputs. The
-budget now runs at 2 ps, since above it the DCO decks stop on Newton failures at other codes and
-corners. Kicks of twice the charge
-(0.4 fC, run build/try/noise-12, same inputs) gave -96.5 dBc/Hz and 0.233 ps, so the kicks are small
-enough for the response to be linear, and the 0.2 fC figure is the more pessimistic one.
+| frequency at (2, 13, 94) | 4.003 GHz |
+| ring power (DCO supply) | 2.68 mW |
+| L at 1 MHz, free running | -96.6 dBc/Hz |
+| white part | -97.9 dBc/Hz |
+| flicker part | -102.3 dBc/Hz |
+| ISF mean over its rms (c0 / Gamma_rms) | 0.029 |
 
 Every edge jitter below is per edge, white, before the loop.
 
 | stage | window | current | jitter |
 |---|---|---|---|
-| REFIN (50 ohm) | 0.10 ps (R C) | 45 uA | 88 fs |
-| Schmitt output | 4.2 ps | 56 uA | 47 fs |
-| receiver buffer | 3.7 ps | 98 uA | 41 fs |
-| REFCK | 3.8 ps | 308 uA | 20 fs |
-| buffer input stage | 7.4 ps | 33 uA | 120 fs |
-| buffer taper | 5.0 ps | 111 uA | 38 fs |
-| buffer predriver | 3.2 ps | 364 uA | 21 fs |
-| CK0 | 12.8 ps | 419 uA | 31 fs |
-| BBPD, 6.2 ps decision, gm 0.147 mS | | | 198 fs (17 mV on DIVR - DIVRB at 85 mV/ps) |
+| REFIN (50 ohm) | 0.13 ps (R C) | 62 uA | 76 fs |
+| Schmitt output | 5.0 ps | 65 uA | 46 fs |
+| receiver buffer | 4.4 ps | 95 uA | 46 fs |
+| REFCK | 4.6 ps | 317 uA | 22 fs |
+| buffer input stage | 8.3 ps | 34 uA | 122 fs |
+| buffer taper | 5.5 ps | 111 uA | 40 fs |
+| buffer predriver | 3.7 ps | 401 uA | 21 fs |
+| CK0 | 9.8 ps | 595 uA | 23 fs |
+| BBPD, 8.4 ps decision, gm 0.52 mS | | | 49 fs (6.7 mV on DIVR - DIVRB at 137 mV/ps) |
 
-doc/img/phase_noise_tt.png shows L(f) at the output by source from the model bench's own budget in
-`signoff sim signoff/azorq.toml model --corner tt --out build/try/final-model-tt` on commit e8769be, the
-final DCO with its plate bias resistors in the budget (jitter 0.86 ps at tt, model estimate), drawn by
-`noise.plot(json.load(open("RUN/noise_budget.json")), "doc/img/phase_noise_tt.png")` with tools/ on
-the Python path. The limit cycle is not drawn, since it is a series of tones, not a density.
+doc/img/phase_noise_tt.png shows L(f) at the output by source from the same run, drawn by
+`noise.plot(json.load(open("RUN/noise_budget.json")), "doc/img/phase_noise_tt.png")` with tools/ on the
+Python path. The limit cycle is not drawn, since it is a series of tones, not a density.
+
+Earlier runs on DCO revision 3, with the other blocks as of commit 16d6cd6, were made by one call of
+`jitter_budget` from a command bench in a copy of the configuration outside the project (`signoff sim
+COPY noise --corner tt --out build/try/noise-11`, code (2, 17, 32), 4.011 GHz), and gave 0.80 ps in all
+and -96.1 dBc/Hz at 1 MHz. There a 2 ps largest step in the kick transient gave -96.8 dBc/Hz and
+0.263 ps of DCO thermal jitter against -96.1 dBc/Hz and 0.284 ps at 3 ps, and kicks of twice the charge
+(0.4 fC, build/try/noise-12) gave -96.5 dBc/Hz and 0.233 ps, so the kicks are small enough for the
+response to be linear. The budget runs at 2 ps, since above it the DCO decks stop on Newton failures.
 
 ## Not covered
 
 - The reference oscillator's own phase noise and the supply's noise are not in the budget. The benches'
   supplies are ideal.
-- 69 devices reach several ring nodes, most of them the slice-enable drivers, whose lines go to every
-  stage. Together they carry 1.1 % of the ring's white noise at the first bias point (result key
-  shared_white_fraction, run build/try/noise-13, which repeated every figure of noise-11). Each is put
-  on one node, so its correlated effect on all nodes is not modelled.
+- 131 devices reach several ring nodes, the largest of them the slice-enable drivers, whose lines go to
+  every stage. Together they carry 2.3 % of the ring's white noise at the first bias point (result key
+  shared_white_fraction, the run above). Each is put on one node, so its correlated effect on all nodes
+  is not modelled.
 - DCO noise above 125 MHz that the detector's sampling folds into its input is left out of sigma_e.
 - The proportional bank is held at UP = 0 during the kicks. The budget runs at tt only, as the jitter
   limit sets it, and was not run at other corners.
 
 ## Tests
 
-`python3 -m pytest tests/test_noise.py` checks the ISF integration against the textbook result for a
-sinusoidal ISF and white noise, the flicker upconversion by the ISF's mean and the coherence of one
-device's flicker, the band limits (half the band gives sqrt 2 less), the kick-response fit on edges with
-known shifts of both signs, the Fourier fit, the kick schedule, the device-to-node map, the device
-spectra of a known raw file (tests/cases/noise_device.raw), garbled, short and missing noise files, the
-loop's gain sign and scale, the sigma-delta and edge densities, and the refusal of bad inputs.
+`python3 -m pytest tests/test_noise.py` holds known answers for every step of the budget:
+
+| part | known answer |
+|---|---|
+| ISF integration | the textbook white phase noise of a sinusoidal ISF; flicker upconverted by the ISF's mean alone; one device's flicker coherent over the cycle |
+| band and series | white density over 10 kHz to 125 MHz (half the band gives sqrt 2 less); an in-band and an out-of-band tone |
+| kicked ring | edges with known shifts of both signs; eight nodes 45 degrees apart with a three-term ISF, read back with its sign, its negation, every node's delay, the bias points of a quiet cycle and the power, with one kick on P0's edge |
+| edge stages | linear ramps of unequal rates at every stage: crossing, window from 10 % of the swing and slope, each beside an edge of the other sense |
+| detector | crossing time, level and slope of DIVR - DIVRB, the decision time as the first of SA and SB in both orders, and the pair's drain level at mid-decision |
+| stage and detector jitter | the charge rule, the 50 ohm window and the input-referred detector noise, by hand |
+| device noise | spectra of a known raw file (tests/cases/noise_device_raw.txt), the device-to-node map and the device names in a hierarchy |
+| loop | the gain's sign and scale, the error and tracking transfers, the sigma-delta and edge densities |
+
+Each measurement also has cases that must fail: missing, garbled (tests/cases/noise_device_garbled_raw.txt,
+tests/cases/noise_edges_garbled.dat) and short files, a missing node, a detector whose input falls, a
+latch that never decides, a stage that never switches, a ring that draws no power, and zero or negative
+currents, slopes and windows.

@@ -54,6 +54,8 @@ rising delay from the buffer's own ring node. Every deck runs under gear with ab
 
 The runs are build/try/outputs-final-tt, outputs-final-ss and outputs-final-ff, each the whole outputs
 bench on commit 0619502, which took 2.03, 2.38 and 1.95 processor minutes with two runs at a time.
+The whole CI run on a clean clone of commit 29b8d21 repeated every line of their logs on the same
+netlists, in 1.06, 1.24 and 1.14 CPU minutes.
 The crossings were run once on the same bench before that commit, with the DCO as it was then in the
 tree: at ss and -40 C (build/try/outputs-26) the untrimmed duty was 49.88-49.94 % and T = 0 added
 17.18 %, and at ff, 125 C and 0.665 V (build/try/outputs-27) 49.44-49.49 % and 6.87 %, with every

@@ -47,7 +47,10 @@ The ss, -40 C column is the row refrx_hysteresis_cold, and the last column is th
 low supply, which is not a row. The runs are `signoff sim -j 1 signoff/azorq.toml frontend --corner C
 --out DIR` with DIR build/try/outputs-29 (tt), outputs-30 (ss), outputs-32 (ff), outputs-final-front-sscold
 (ss with `--at temp=-40`, on commit 0619502) and outputs-31 (ff with `--at temp=125 --at vdd=0.665`).
-Every frontend row was met in each, and each took 3.9 to 5.8 processor minutes.
+Every frontend row was met in each, and each took 4.3 to 5.2 processor minutes (3.9 to 5.8 with the
+cold runs that the commands also started). The whole CI run on a clean clone of commit 29b8d21 gave the
+same figures at tt, ss, ff and ss, -40 C on the same netlists, in 3.12 to 3.64 CPU minutes a corner. The
+fast, hot crossing was not part of that run.
 
 Added jitter (50 fs rms in the plan's budget) is not simulated here, because ngspice's devices are
 silent in transient, and belongs to the noise budget.
