@@ -64,7 +64,8 @@ fails its operating point ("Transient op failed, timestep too small"), so the be
 there, although its whole-top run, now without xtrtol, and the model's cycles run to their end. The
 agreement is still the figure as defined before the response comparison of the design review's
 revision 4, which reads one parameter after a start-up drift. The divider's counting case at 5.5 GHz
-cannot be driven at ss, where the ring's fastest code is 4.960 GHz.
+cannot be driven at ss, where the ring's fastest code runs at 4.960 GHz with UP = 1 (dco bench) and
+4.955 GHz in the divider bench's own probe.
 
 The stretch rows gate nothing and are printed with their figures: jitter of at most 3.5 ps, at most
 10 ps peak-to-peak with 5 mV of 1 MHz supply ripple (model.ripple_pp_ps), and the range and quadrature

@@ -389,10 +389,12 @@ machine where it was made and is not committed. A note marked open has no fix ye
 
 ### Stacked trim switches left the buffer's trim short at ff
 - Symptom: with each leg's 100 nm switch replaced by five 20 nm switches in series, T = 0 added 3.87 %
-  over T = 16 at ff (build/try/outputs-9), under the 5 % row; four switches gave 4.08 % and two 4.79 %.
+  over T = 16 at ff (build/try/outputs-9), under the 5 % row; four switches gave 4.08 %
+  (build/try/outputs-11) and two 4.79 % (no log of that run is kept).
 - Cause: a stack of short devices is weaker than the 100 nm device it replaced at ff.
 - Fix: each leg is its input device over one switch of its width. Those legs are stronger at ss, which
-  put the untrimmed duty at 44.9 % there, so the rising stage N4P went from 14 to 20 fins.
+  put the untrimmed duty at 44.9 % there (build/try/outputs-12), so the rising stage N4P went from 14 to
+  20 fins.
 
 ### The duty detector's latch held its last decision
 - Symptom: with every detector's latch started at the wrong decision, some kept it on inputs of a few

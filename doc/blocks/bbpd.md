@@ -13,8 +13,9 @@ sampling instant falls on REFCK's crossing. Their strong pull-up and weak pull-d
 cross above half supply, which gives the input pair overdrive at the decision.
 
 The inverters' trip point sets where the decision turns for a given edge rate at D and DB. The
-divider's output stage drives the pins with edges of about 7 ps (tt), 11 ps (ss) and 4 ps (ff) from 20 to
-80 %, where the detector was first sized on 25 ps linear ramps through 50 ohm. On the divider's edges a
+divider's output stage drives the pins with edges of 6.6 ps (tt) and 11 ps (ss) from 20 to 80 % (read on
+the decks of build/try/front-5; no bench prints them), where the detector was first sized on 25 ps linear
+ramps through 50 ohm. On the divider's edges a
 single-fin pull-down put the turning point 1.4 ps late at tt and ss, and a stack of two 1-fin devices
 1.1 ps early at ss. The pull-down is therefore a 1-fin device over a 2-fin device.
 

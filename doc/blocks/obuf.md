@@ -12,9 +12,12 @@ Every device is drawn at 20 nm. The last stage's pull-down is the fixed device N
 Each leg is a stack of two devices of the leg's width, the input device NIk (gate a3) over the switch
 NTk (gate Tk), so an off leg shows OUT only a drain. The leg widths are binary, 1 to 16 fins.
 
-Longer stacks make the legs weaker at ff than at ss. With three, five or six devices in each leg, T = 0
-added only 4.79, 4.08 and 3.87 % of duty over T = 16 at ff, under the 5 % row. The two-device legs are
-stronger at ss, where they put the untrimmed duty at 44.9 % with the 14-fin rising device, so N4P was
+Longer stacks make the legs weaker at ff than at ss. With five or six devices in each leg, T = 0 added
+only 4.08 and 3.87 % of duty over T = 16 at ff (build/try/outputs-11 and outputs-9), under the 5 % row,
+and the six-device legs took 4.79 % below mid code at ss (build/try/outputs-8). A figure of 4.79 % at ff
+for three-device legs was recorded earlier, but no log of that run is kept. The two-device legs are
+stronger at ss, where they put the untrimmed duty at 44.9 % with the 14-fin rising device
+(build/try/outputs-12), so N4P was
 raised to 20 fins, which centres the untrimmed duty between 49.1 and 49.9 % at tt, ss and ff.
 
 | device | fins | reason |

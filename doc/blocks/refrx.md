@@ -15,8 +15,9 @@ between ss at 125 C and ss at -40 C. The pull-down pair is drawn at 20:4 fins ra
 the larger pair spreads less (56.9 to 97.2 mV against 54.7 to 96.2 mV). With the ratios at 4:1 on both
 sides the hysteresis reached 103.3 mV at ss and -40 C.
 
-The output inverters (3/3 fins, then 12/8) give REFCK a rising edge of about 10 ps into its load, so
-the detector's sampling instant sits close to REFCK's crossing at every corner.
+The output inverters (3/3 fins, then 12/8) give REFCK a sharp rising edge into its load (about 10 ps,
+a sizing estimate that no bench prints), so the detector's sampling instant sits close to REFCK's
+crossing at every corner.
 
 | device | fins | reason |
 |---|---|---|
