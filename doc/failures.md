@@ -11,7 +11,7 @@ machine where it was made and is not committed. A note marked open has no fix ye
 - Cause: the cell's internal plates were named c0..c4. SPICE names are case-blind, so each plate was the
   control port C0..C4 itself and the capacitors hung on the code lines, always loading the node.
 - Fix: the plates were renamed sc0..sc4, sf0..sf6 and sfp. The same slip met the buffer and the loop
-  deck later (Case-blind names, under Model and loop benches).
+  deck later (Case-blind names joined two nodes, under Model and loop benches).
 
 ### Fine bits as a switch and a tiny capacitor do not scale
 - Symptom (an estimate before drawing): a fine LSB of about 11 aF is far below the junction of the
@@ -562,7 +562,7 @@ machine where it was made and is not committed. A note marked open has no fix ye
   bridges post their events up to a step late.
 - Fix: xtrtol 7 and 2 ps on the whole top (the same edges within 0.5 ps of 1 ps over 7 cycles, 2.7
   times faster; 6 ps let the ring settle into its metastable point), the XSPICE default in the model
-  deck. The whole top later dropped xtrtol too (The loop decks stop at ff, below).
+  deck. The whole top later dropped xtrtol too (The loop decks stop at ff on REFCK's edge, below).
 
 ### The whole loop's operating point did not converge
 - Symptom: the first closed-loop deck stopped in the operating point with NaN node voltages. A divider
