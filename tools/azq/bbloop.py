@@ -69,6 +69,8 @@ class Run:
     pe: np.ndarray                  # phase error at each sampling edge, s (DIVR late is positive)
     up: np.ndarray                  # latch decision at each edge
     code: np.ndarray                # fine code in LSB, C folded in with the true step, after each edge
+    coarse: np.ndarray              # C and F as the logic drives them after each edge
+    fine: np.ndarray
     carries: list = field(default_factory=list)
     lock_cycle: int | None = None
     lock_ok: list = field(default_factory=list)
@@ -108,7 +110,7 @@ def simulate(loop, pe0, cycles, start_error=0.0, f_start=64, c_start=14, drift=(
     pe = np.empty(cycles)
     ups = np.empty(cycles, bool)
     codes = np.empty(cycles)
-    run = Run(pe, ups, codes)
+    run = Run(pe, ups, codes, np.empty(cycles, int), np.empty(cycles, int))
     run_reg, last_up, run_hist, travel_hist = 0, False, [], []
 
     for n in range(cycles):
@@ -206,6 +208,7 @@ def simulate(loop, pe0, cycles, start_error=0.0, f_start=64, c_start=14, drift=(
         integ, sd, c = nx2, sd_sum & (ONE - 1), c_n
         code_old, code_now = code_now, true_code(co, fo)
         codes[n] = code_now
+        run.coarse[n], run.fine[n] = co, fo
 
         # phase moved over the cycle: the bank's old state until tck2up, the old code until t_fine
         if drift[1] <= n < drift[1] + drift[2]:

@@ -47,6 +47,12 @@ default. The inputs are the fitted K_F, Df_P, tck2up and fine settling of a loop
 gains as the logic forms them, and the start. The DCO's noise, the latch's metastability and supply
 effects are not modelled.
 
+The model's C, F and lock flag were compared once with the logic's RTL in iverilog, driven by the
+model's own signs, over 1200 cycles of a preset start at Ki 8/64 LSB and TRIM_WIN 32 with a drift that
+forces one carry down, and again with one carry up. C and F agree at every cycle, through the carry,
+the landing trim and the step measurement, and the flag rises at the same cycle. That testbench is not
+kept in the tree.
+
 | parameter | tt | ss | ff |
 |---|---|---|---|
 | K_F (MHz/LSB) | 0.699 | 0.872 | 0.746 |
