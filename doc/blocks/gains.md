@@ -22,8 +22,8 @@ Cycle n starts at the n-th rising edge of REFCK, where the latch compares DIVR w
 | phase | θ(n+1) = θ(n) - (T_ref² / M) (f - M / T_ref), averaged over the cycle |
 
 A decision therefore moves the frequency within its own cycle through the bank, and through the integral
-from the next rising edge on, so the integral acts 1.5 cycles after the latch decides (half a cycle to
-the sign, one register). At T_ref = 4 ns and M = 16 one MHz of frequency error moves the phase by
+from the next rising edge on (half a cycle to the sign, half a cycle to the register) plus t_F, so the
+integral acts one cycle later than the bank. At T_ref = 4 ns and M = 16 one MHz of frequency error moves the phase by
 exactly 1 ps a cycle.
 
 When the integral leaves [FLO, FHI] = [1, 126] LSB, C moves by one and the integral jumps by the stored
@@ -108,15 +108,20 @@ tools/), with the measured trace of the tt settling run of the whole CI on a cle
 ## Tracking gain
 
 Tracking Ki is bounded by Ki K_F ≤ Df_P / 16, so that the integral's step stays small against the bank
-and each half-swing removes most of its excursion. The model carries the integral's 1.5-cycle delay
-and the fine code's settling, and the decrements below are read with them. Ki = 3/64 LSB at
-ki_first = KI_REF meets the bound at every corner, and 4/64 does not at tt.
+and each half-swing removes most of its excursion. The model carries the integral's delay of one
+cycle and the fine code's settling, and the decrements below are read with them. Ki = 3/64 LSB at
+ki_first = KI_REF meets the bound at every corner, and 4/64 does not at tt. The bound holds at ss,
+the closest corner, as long as the proportional cell gives at least 0.553 MHz at tt and scales with the
+corners as the fitted cell does.
 
 | corner | Ki K_F (MHz) | Df_P / 16 (MHz) | half-swing, decrement (+15 ps, -15 ps) | pe_pp in lock (ps) | longest run in lock |
 |---|---|---|---|---|---|
-| tt | 0.0328 | 0.0375 | 14.9, 0.41 and 14.1, 0.36 | 0.7-1.2 | 3 |
-| ss | 0.0409 | 0.0443 | 8.4, 0.22 and 10.8, 0.54 | 0.7-1.4 | 3 |
-| ff | 0.0350 | 0.0413 | 10.5, 0.18 and 10.9, 0.21 | 1.1-1.4 | 4 |
+| tt | 0.0328 | 0.0375 | 14.9, 0.41 and 14.1, 0.36 | 0.7-1.8 | 4 |
+| ss | 0.0409 | 0.0443 | 8.4, 0.22 and 10.8, 0.54 | 0.7-1.7 | 4 |
+| ff | 0.0350 | 0.0413 | 10.5, 0.18 and 10.9, 0.21 | 0.7-1.4 | 4 |
+
+The half-swings and decrements are for starts with no start error. The limit-cycle figures are read
+over the last 128 of 320 cycles, over the starts below.
 
 The lock flag can come only at cycle 118 or 159 with the bench's window placement, and 118 needs the
 window of cycles 77 to 117 free of runs longer than 8. The preset loads the integral at F + 1/2 while the
