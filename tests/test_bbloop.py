@@ -11,8 +11,7 @@ CASES = Path(__file__).parent / "cases"
 
 def corner_loop(corner, **changes):
     fit = bbloop.read_fit(CASES / f"bbloop_fit_{corner}.json")
-    loop = bbloop.Loop(k_f=fit["k_f"], dfp=fit["dfp"], ki=8, tck2up=fit["tck2up"], t_fine=fit["tfo"],
-                       first_window=-5)
+    loop = bbloop.Loop(k_f=fit["k_f"], dfp=fit["dfp"], ki=8, tck2up=fit["tck2up"], t_fine=fit["tfo"])
     return replace(loop, **changes)
 
 

@@ -12,7 +12,7 @@ FR = 6                      # integral fraction bits, 1/64 LSB
 ONE = 1 << FR
 IMAX = (128 << FR) - 1
 WINDOW = 32                 # slip monitor window, reference cycles
-WINDOW_LATENCY = 9          # count handed back through the synchronisers, and the next window's start
+WINDOW_LATENCY = 8          # count handed back and the next window started, with DIV's edge ahead of REFCK's
 RUN_LOCK = 8
 RUN_LOL = 32
 STEADY = 64                 # integral travel across a window, 1/16 LSB
@@ -435,7 +435,8 @@ def plot_gains(loops, names, png, title, step_true=124.2, rate_mhz=1.0, cycles=2
         first = run.carries[0]
         span = slice(first - 40, first + 160)
         right.plot(np.arange(-40, 160), run.pe[span] * 1e12, color=colour, lw=0.9, label=name)
-    left.axvline(118, color="r", lw=0.8)
+    if loops[0].first_window + loops[0].window * 3 < cycles:
+        left.axvline(loops[0].first_window + loops[0].window * 3, color="r", lw=0.8)
     for ax in (left, right):
         ax.axhspan(-5, 5, color="0.9", zorder=0)
         ax.axhline(0, color="k", lw=0.5)
@@ -462,7 +463,9 @@ def main(argv=None):
     ap.add_argument("--ki", type=int, default=8, help="tracking integral step, 1/64 LSB")
     ap.add_argument("--ki-carry", type=int, default=None, help="integral step after a carry, 1/64 LSB")
     ap.add_argument("--trim-win", type=int, default=32)
-    ap.add_argument("--first-window", type=int, default=-5, help="cycle of the first slip-monitor window")
+    ap.add_argument("--first-window", type=int, default=0, help="cycle of the first slip-monitor window")
+    ap.add_argument("--window", type=int, default=WINDOW + WINDOW_LATENCY,
+                    help="cycles from one window's start to the next (41 when DIV's edge follows REFCK's)")
     ap.add_argument("--pe0", type=float, default=15.0, help="start, ps late (run with either sign)")
     ap.add_argument("--start-error", nargs="+", type=float, default=[0.0],
                     help="loaded integral less the lock point, LSB")
@@ -486,7 +489,8 @@ def main(argv=None):
         tck2up = args.tck2up * 1e-12 if args.tck2up is not None else values.get("tck2up", 0.0)
         t_fine = args.t_fine * 1e-12 if args.t_fine is not None else values.get("tfo", 0.0)
         loops.append(Loop(k_f=k_f, dfp=dfp * args.dfp_scale, ki=args.ki, tck2up=tck2up, t_fine=t_fine,
-                          ki_carry=args.ki_carry, trim_win=args.trim_win, first_window=args.first_window))
+                          ki_carry=args.ki_carry, trim_win=args.trim_win, first_window=args.first_window,
+                          window=args.window))
     if args.png:
         names = [Path(p).stem.split("_")[-1] for p in args.fit]
         if args.compare:

@@ -33,9 +33,10 @@ signs moves the integral one more LSB, once, and the integral steps by the raise
 updated from the integral's mean over cycles 16 to 47 after the carry.
 
 The lock flag comes from the slip monitor's windows, run back to back. Each window counts 32 reference
-cycles and hands its count back 9 cycles later, so one ends every 41 cycles. A window qualifies when no
-sign run inside it is longer than 8 and the integral's travel across it is at most 4 LSB, and the flag
-rises one cycle after the first qualifying window.
+cycles, and with DIV's edge just ahead of REFCK's, as in lock, its count is back and the next window
+started 8 cycles later, so a window ends every 40 cycles (41 when DIV's edge follows REFCK's). A window
+qualifies when no sign run inside it is longer than 8 and the integral's travel across it is at most
+4 LSB, and the flag rises one cycle after the first qualifying window.
 
 ## Model
 
@@ -50,8 +51,9 @@ effects are not modelled.
 The model's C, F and lock flag were compared once with the logic's RTL in iverilog, driven by the
 model's own signs, over 1200 cycles of a preset start at Ki 8/64 LSB and TRIM_WIN 32 with a drift that
 forces one carry down, and again with one carry up. C and F agree at every cycle, through the carry,
-the landing trim and the step measurement, and the flag rises at the same cycle. That testbench is not
-kept in the tree.
+the landing trim and the step measurement, and the flag rises at the same cycle. With DIV's edge 25 ps
+ahead of REFCK's the RTL's windows are 40 cycles long, and with it 10 ps behind they are 41. That
+testbench is not kept in the tree.
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
@@ -95,8 +97,8 @@ from the start through those half-swings.
 Both figures agree within 20 % at both corners, which tests/test_bbloop.py checks, together with the
 flag's window. The model rings about 13 % longer than the tt run and reads its later peaks 1-3 ps high,
 and it reads the ss run's damping slightly better than measured. It reads the limit cycle low, since the
-run's trace holds the bbpd's noise and a 1 ps time step. The first window opens 5 cycles before the
-first sampling edge in the bench, which is what puts both flags at cycle 200.
+run's trace holds the bbpd's noise and a 1 ps time step. With the first window opening at the first
+sampling edge and a window every 40 cycles, both flags come at cycle 200, as measured.
 
 ![tt settling run and model](../img/loop_model_tt_trace.png)
 
@@ -123,21 +125,22 @@ corners as the fitted cell does.
 The half-swings and decrements are for starts with no start error. The limit-cycle figures are read
 over the last 128 of 320 cycles, over the starts below.
 
-The lock flag can come only at cycle 118 or 159 with the bench's window placement, and 118 needs the
-window of cycles 77 to 117 free of runs longer than 8. The preset loads the integral at F + 1/2 while the
+The lock flag can come only at a multiple of 40 cycles, so 120 needs the window of cycles 80 to 119
+free of runs longer than 8. The bench reads the flag 18 ps after its edge (800.018 ns at tt for cycle
+200), so a bar of exactly 480 ns would miss the third window by those 18 ps. The preset loads the integral at F + 1/2 while the
 bench takes F as the rounded mean of a cold start's code, so the settling run starts between 0 and
 1 LSB slow. Over start errors of -0.5 to +1.0 LSB:
 
 | corner | +15 ps start | -15 ps start |
 |---|---|---|
-| tt | 118 | 118 up to +0.6 LSB, 159 above |
-| ss | 118 | 118 up to +0.8 LSB, 159 above |
-| ff | 118 | 118 up to +0.6 LSB, 159 above |
+| tt | 120 | 120 up to +0.7 LSB, 160 above |
+| ss | 120 | 120 up to +0.8 LSB, 160 above |
+| ff | 120 | 120 up to +0.8 LSB, 160 above |
 
 A start of +15 ps, as the bench runs it, therefore reaches the flag within 120 cycles at every corner.
-A -15 ps start with the DCO more than 0.6 LSB slow does not at tt and ff, because the slow DCO adds to
-the phase error and the pull-in still holds runs longer than 8 after cycle 77. With the first window at
-the first sampling edge instead, the flag comes at 123 or 164.
+A -15 ps start with the DCO more than 0.7 LSB slow (0.8 LSB at ss and ff) does not, because the slow
+DCO adds to the phase error and the pull-in still holds runs longer than 8 after cycle 80. With
+41-cycle windows the flag comes at 123, or 164 for a -15 ps start 0.8 LSB slow or more at tt.
 
 The figures are from `python3 -m azq.bbloop --fit ../tests/cases/bbloop_fit_CORNER.json --dfp-scale
 1.4744 --ki 3 --start-error -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0`.
@@ -209,7 +212,7 @@ The figures are from `python3 -m azq.bbloop --fit ../tests/cases/bbloop_fit_CORN
 The figure is made from the model by `python3 -m azq.bbloop --fit ../tests/cases/bbloop_fit_tt.json
 --fit ../tests/cases/bbloop_fit_ss.json --fit ../tests/cases/bbloop_fit_ff.json --dfp-scale 1.4744 --ki 3
 --ki-carry 12 --trim-win 48 --png ../doc/img/loop_model_gains.png`. The left half shows +15 and -15 ps
-starts with no start error and the flag at 118, and the right half shows a carry up against a true step of
+starts with no start error and the flag at 120, and the right half shows a carry up against a true step of
 124.2 LSB at 1 MHz/us. The grey band is 10 ps peak to peak.
 
 ## What was run
