@@ -3,7 +3,7 @@ LOGIC_RTL   := rtl/azorq_bbf.sv rtl/azorq_fcnt.sv rtl/azorq_est.sv rtl/azorq_loc
 LOGIC_BUILD := build/logic
 NGSPICE     ?= ngspice
 
-.PHONY: logic-cosim logic-cosim-check logic-bench logic-reset logic-synth logic-tables
+.PHONY: logic-cosim logic-cosim-check logic-bench logic-reset logic-synth logic-tables logic-sta
 
 logic-cosim: $(LOGIC_BUILD)/azorq_cosim.so
 
@@ -37,3 +37,18 @@ logic-synth:
 	yosys -q -l $(LOGIC_BUILD)/synth.log -p "read_slang $(LOGIC_RTL); synth -top azorq_logic; stat" \
 	    > /dev/null
 	grep -A40 "=== azorq_logic ===" $(LOGIC_BUILD)/synth.log | head -60
+
+# synthesis on the kit's slow libraries and static timing of the netlist, 5 % derate
+ASAP7_NLDM := $(FLOW_HOME)/platforms/asap7/lib/NLDM
+STA_DIR    := $(LOGIC_BUILD)/sta
+STA_LIBS   := AO_RVT_SS_nldm_211120 INVBUF_RVT_SS_nldm_220122 OA_RVT_SS_nldm_211120 SIMPLE_RVT_SS_nldm_211120
+
+logic-sta: $(LOGIC_RTL) tools/sta/logic_synth.tcl tools/sta/logic.sdc tools/sta/logic_sta.tcl
+	rm -rf $(STA_DIR) && mkdir -p $(STA_DIR)/lib $(STA_DIR)/tmp
+	for lib in $(STA_LIBS); do gunzip -c $(ASAP7_NLDM)/asap7sc7p5t_$$lib.lib.gz > $(STA_DIR)/lib/$$lib.lib || exit 1; done
+	cp $(ASAP7_NLDM)/asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib $(STA_DIR)/lib/SEQ_RVT_SS_nldm_220123.lib
+	STA_DIR=$(STA_DIR) LOGIC_RTL="$(LOGIC_RTL)" TMPDIR=$(CURDIR)/$(STA_DIR)/tmp yosys -q -l $(STA_DIR)/synth.log \
+	    -c tools/sta/logic_synth.tcl > /dev/null
+	STA_DIR=$(STA_DIR) STA_SDC=tools/sta/logic.sdc openroad -no_init -no_splash -threads 1 -exit tools/sta/logic_sta.tcl \
+	    > $(STA_DIR)/sta.log 2>&1 || { tail -20 $(STA_DIR)/sta.log; exit 1; }
+	grep -E '^[a-z0-9_]+ = ' $(STA_DIR)/sta.log

@@ -37,7 +37,6 @@ module azorq_bbf #(
   localparam int GUARD = FR - 4;  // ki_first, travel and step are in 1/16 LSB
   localparam int IW = 16;
   localparam int ACQ_LEN = ACQ_FIRST + (ACQ_GEARS - 2) * ACQ_GEAR + ACQ_LAST;
-  localparam logic signed [IW-1:0] IMAX = IW'((128 << FR) - 1);
   localparam logic [13:0] STEP_LO = 14'((RATIO - STEP_SPAN) << FR);
   localparam logic [13:0] STEP_HI = 14'((RATIO + STEP_SPAN) << FR);
 
@@ -80,18 +79,29 @@ module azorq_bbf #(
   logic signed [IW-1:0] ki, kp;
   logic        [7:0]    ki_gear;
   logic        [2:0]    ki_nominal;
-  logic        [10:0]   ki_track;
+  logic        [10:0]   ki_scaled, ki_track;
   logic        [5:0]    trim_age;
   always_comb begin
-    ki_gear = ki_first >> gear;
-    if (ki_gear == 8'd0) ki_gear = 8'd1;
     unique case (ki_sel)
       2'd0:    ki_nominal = 3'd1;
       2'd1:    ki_nominal = 3'd2;
       default: ki_nominal = 3'd4;
     endcase
-    ki_track = 11'((32'(ki_nominal) * 32'(ki_first) * (1 << GUARD) + KI_REF / 2) / KI_REF);
-    if (ki_track == 11'd0) ki_track = 11'd1;
+    ki_scaled = 11'((32'(ki_nominal) * 32'(ki_first) * (1 << GUARD) + KI_REF / 2) / KI_REF);
+    if (ki_scaled == 11'd0) ki_scaled = 11'd1;
+  end
+
+  // the scaled gain is registered, which keeps its divider off the loop's path. ki_first is
+  // written during the count at the estimate and ki_sel is static, so the register has settled
+  // long before the loop runs.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) ki_track <= '0;
+    else        ki_track <= ki_scaled;
+  end
+
+  always_comb begin
+    ki_gear = ki_first >> gear;
+    if (ki_gear == 8'd0) ki_gear = 8'd1;
     if (acq_on) begin
       ki = IW'(ki_gear) <<< GUARD;
       kp = IW'(ki_gear >> 1);
@@ -109,55 +119,59 @@ module azorq_bbf #(
   logic [3:0] trim_run;
   logic [1:0] trims;
   logic       trim_up;
-  logic       trim_now;
-  assign trim_now = run && !acq_on && (32'(trim_age) < TRIM_WIN) && (32'(trims) < TRIM_MAX) &&
-                    (up == trim_up) && (32'(trim_run) + 1 >= TRIM_RUN);
-
-  // integral, carries, sigma-delta, proportional offset
-  logic signed [IW-1:0] nx, nx2, kstep;
-  logic        [4:0]    c_n, co;
-  logic                 carry_up, carry_down;
-  logic        [FR:0]   sd_sum;
-  logic signed [IW-1:0] fo;
-  logic signed [IW-1:0] step_lsb;
-  logic                 rail_n;
+  logic       trim_open;
+  assign trim_open = run && !acq_on && (32'(trim_age) < TRIM_WIN) && (32'(trims) < TRIM_MAX) &&
+                     (32'(trim_run) + 1 >= TRIM_RUN);
 
   logic [13:0] step_r;
   logic [17:0] travel_r;
+  logic signed [IW-1:0] step_lsb;
   assign step   = step_r[13:GUARD];
   assign travel = travel_r[17:GUARD];
+  assign step_lsb = IW'(step_r >> FR);
 
+  // both outcomes of the sign
+  // up comes from a flip-flop on the falling edge and has half a cycle to reach the registers. so
+  // the integral, carries, sigma-delta and offset are worked out for up = 0 and up = 1 from the
+  // registered state over the whole cycle, and up only picks one of the two at the register inputs.
+  logic [1:0]           o_trim_now, o_carry_up, o_carry_down, o_rail;
+  logic [1:0][IW-1:0]   o_nx2, o_fo;
+  logic [1:0][4:0]      o_c_n, o_co;
+  logic [1:0][FR:0]     o_sd_sum;
+  logic [1:0][17:0]     o_travel;
+
+  for (genvar u = 0; u < 2; u++) begin : outcome
+    azorq_bbf_next #(.UP(u), .FR(FR), .IW(IW), .FLO(FLO), .FHI(FHI)) u_next (
+      .integ, .c_i, .sd, .travel(travel_r), .step(step_r), .step_lsb, .ki, .kp, .trim_open, .trim_up,
+      .c_floor, .trim_now(o_trim_now[u]), .carry_up(o_carry_up[u]), .carry_down(o_carry_down[u]),
+      .rail(o_rail[u]), .nx2(o_nx2[u]), .fo(o_fo[u]), .c_n(o_c_n[u]), .co(o_co[u]),
+      .sd_sum(o_sd_sum[u]), .travel_n(o_travel[u]));
+  end
+
+  // the late sign picks
+  // the pick is and-or, not a multiplexer: synthesis merges two adders that feed one multiplexer
+  // into one adder with multiplexed operands (yosys opt_share), which puts the sign back in front
+  // of the carry chain.
+  function automatic logic [17:0] pick(input logic sel, input logic [17:0] when_up, input logic [17:0] when_down);
+    return ({18{sel}} & when_up) | ({18{!sel}} & when_down);
+  endfunction
+
+  logic                 trim_now, carry_up, carry_down, rail_n;
+  logic signed [IW-1:0] nx2, fo;
+  logic        [4:0]    c_n, co;
+  logic        [FR:0]   sd_sum;
+  logic        [17:0]   travel_n;
   always_comb begin
-    step_lsb   = IW'(step_r >> FR);
-    kstep      = trim_now ? ki + IW'(1 << FR) : ki;
-    nx         = up ? integ - kstep : integ + kstep;
-    carry_down = (nx < IW'(FLO << FR)) && (c_i > c_floor);
-    carry_up   = (nx >= IW'((FHI + 1) << FR)) && (c_i < 5'd31);
-    c_n = c_i;
-    nx2 = nx;
-    if (carry_down) begin
-      c_n = c_i - 5'd1;
-      nx2 = nx + IW'(step_r);
-    end else if (carry_up) begin
-      c_n = c_i + 5'd1;
-      nx2 = nx - IW'(step_r);
-    end
-    if (nx2 < 0)    nx2 = '0;
-    if (nx2 > IMAX) nx2 = IMAX;
-
-    sd_sum = {1'b0, sd} + {1'b0, nx2[FR-1:0]};
-    fo = (nx2 >>> FR) + IW'(sd_sum[FR]) + (up ? -kp : kp);
-
-    // an offset past either end of the fine bank borrows from the coarse code
-    co = c_n;
-    if (fo < 0) begin
-      if (c_n > c_floor) begin co = c_n - 5'd1; fo = fo + step_lsb; end
-      if (fo < 0) fo = '0;
-    end else if (fo > 127) begin
-      if (c_n < 5'd31) begin co = c_n + 5'd1; fo = fo - step_lsb; end
-      if (fo > 127) fo = IW'(127);
-    end
-    rail_n = ((c_n <= c_floor) && (nx2 < IW'(1 << FR))) || ((c_n == 5'd31) && (nx2 >= IW'(127 << FR)));
+    trim_now   = pick(up, 18'(o_trim_now[1]), 18'(o_trim_now[0])) != '0;
+    carry_up   = pick(up, 18'(o_carry_up[1]), 18'(o_carry_up[0])) != '0;
+    carry_down = pick(up, 18'(o_carry_down[1]), 18'(o_carry_down[0])) != '0;
+    rail_n     = pick(up, 18'(o_rail[1]), 18'(o_rail[0])) != '0;
+    nx2        = IW'(pick(up, 18'(o_nx2[1]), 18'(o_nx2[0])));
+    fo         = IW'(pick(up, 18'(o_fo[1]), 18'(o_fo[0])));
+    c_n        = 5'(pick(up, 18'(o_c_n[1]), 18'(o_c_n[0])));
+    co         = 5'(pick(up, 18'(o_co[1]), 18'(o_co[0])));
+    sd_sum     = (FR + 1)'(pick(up, 18'(o_sd_sum[1]), 18'(o_sd_sum[0])));
+    travel_n   = pick(up, o_travel[1], o_travel[0]);
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -186,7 +200,7 @@ module azorq_bbf #(
       f       <= fo[6:0];
       at_rail <= rail_n;
       c_moved <= (c_n != c_i);
-      travel_r <= up ? travel_r - 18'(kstep) : travel_r + 18'(kstep);
+      travel_r <= travel_n;
     end else begin
       c_moved <= 1'b0;
     end
@@ -241,5 +255,75 @@ module azorq_bbf #(
         else                                            step_r <= next_step[13:0];
       end
     end
+  end
+endmodule
+
+// next state of the integral path for one value of the sign
+module azorq_bbf_next #(
+  parameter int UP  = 0,
+  parameter int FR  = 6,
+  parameter int IW  = 16,
+  parameter int FLO = 1,
+  parameter int FHI = 126
+) (
+  input  logic signed [IW-1:0] integ,
+  input  logic        [4:0]    c_i,
+  input  logic        [FR-1:0] sd,
+  input  logic        [17:0]   travel,
+  input  logic        [13:0]   step,
+  input  logic signed [IW-1:0] step_lsb,
+  input  logic signed [IW-1:0] ki,
+  input  logic signed [IW-1:0] kp,
+  input  logic                 trim_open,
+  input  logic                 trim_up,
+  input  logic        [4:0]    c_floor,
+  output logic                 trim_now,
+  output logic                 carry_up,
+  output logic                 carry_down,
+  output logic                 rail,
+  output logic signed [IW-1:0] nx2,
+  output logic signed [IW-1:0] fo,
+  output logic        [4:0]    c_n,
+  output logic        [4:0]    co,
+  output logic        [FR:0]   sd_sum,
+  output logic        [17:0]   travel_n
+);
+  localparam logic signed [IW-1:0] IMAX = IW'((128 << FR) - 1);
+  localparam logic SIGN = (UP != 0);
+
+  logic signed [IW-1:0] kstep, nx;
+
+  always_comb begin
+    trim_now   = trim_open && (SIGN == trim_up);
+    kstep      = trim_now ? ki + IW'(1 << FR) : ki;
+    nx         = SIGN ? integ - kstep : integ + kstep;
+    carry_down = (nx < IW'(FLO << FR)) && (c_i > c_floor);
+    carry_up   = (nx >= IW'((FHI + 1) << FR)) && (c_i < 5'd31);
+    c_n = c_i;
+    nx2 = nx;
+    if (carry_down) begin
+      c_n = c_i - 5'd1;
+      nx2 = nx + IW'(step);
+    end else if (carry_up) begin
+      c_n = c_i + 5'd1;
+      nx2 = nx - IW'(step);
+    end
+    if (nx2 < 0)    nx2 = '0;
+    if (nx2 > IMAX) nx2 = IMAX;
+
+    sd_sum = {1'b0, sd} + {1'b0, nx2[FR-1:0]};
+    fo = (nx2 >>> FR) + IW'(sd_sum[FR]) + (SIGN ? -kp : kp);
+
+    // an offset past either end of the fine bank borrows from the coarse code
+    co = c_n;
+    if (fo < 0) begin
+      if (c_n > c_floor) begin co = c_n - 5'd1; fo = fo + step_lsb; end
+      if (fo < 0) fo = '0;
+    end else if (fo > 127) begin
+      if (c_n < 5'd31) begin co = c_n + 5'd1; fo = fo - step_lsb; end
+      if (fo > 127) fo = IW'(127);
+    end
+    rail = ((c_n <= c_floor) && (nx2 < IW'(1 << FR))) || ((c_n == 5'd31) && (nx2 >= IW'(127 << FR)));
+    travel_n = SIGN ? travel - 18'(kstep) : travel + 18'(kstep);
   end
 endmodule
