@@ -9,9 +9,10 @@ module azorq_bbf #(
   parameter int ACQ_LAST  = 24,   // cycles of the last gear
   parameter int TRIM_RUN  = 3,    // equal signs after a carry that trim its landing by one LSB
   parameter int TRIM_MAX  = 1,    // trims after one carry
-  parameter int TRIM_WIN  = 32,   // cycles after a carry in which a landing is trimmed
+  parameter int CARRY_WIN = 48,   // cycles after a carry with the carry aid
   parameter int KI_REF    = 144,  // ki_first at which tracking takes the nominal ki_sel step, about tt at 4 GHz
-  parameter int KP_CARRY  = 1     // proportional LSB in F for TRIM_WIN cycles after a carry
+  parameter int KI_CARRY  = 12,   // Ki in the carry aid at KI_REF, 1/64 LSB
+  parameter int KP_CARRY  = 1     // proportional LSB in F in the carry aid
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -22,7 +23,7 @@ module azorq_bbf #(
   input  logic        acq,
   input  logic        up,          // 1: DCO late, so the code falls
   input  logic [7:0]  ki_first,    // 1/16 LSB
-  input  logic [1:0]  ki_sel,      // tracking Ki at KI_REF: 0: 1/16, 1: 1/8, 2 and 3: 1/4 LSB
+  input  logic [1:0]  ki_sel,      // tracking Ki at KI_REF, 1/64 LSB: 0: 3, 1: 2, 2: 8, 3: 16
   input  logic [4:0]  c_floor,
   output logic [4:0]  c,
   output logic [6:0]  f,
@@ -76,28 +77,40 @@ module azorq_bbf #(
   // tracking Ki follows the fine gain measured for ACQUIRE, so that the integral's step in frequency
   // stays a fixed fraction of the DCO's proportional step. where the fine gain is high (ss, fast
   // ranges) a fixed Ki came near the proportional step and the limit cycle grew past 10 ps.
+  localparam int AGE_W = $clog2(CARRY_WIN + 1);
+
   logic signed [IW-1:0] ki, kp;
   logic        [7:0]    ki_gear;
-  logic        [2:0]    ki_nominal;
-  logic        [10:0]   ki_scaled, ki_track;
-  logic        [5:0]    trim_age;
+  logic        [4:0]    ki_nominal;
+  logic        [10:0]   ki_scaled, ki_track, ki_aid, ki_carry;
+  logic        [AGE_W-1:0] carry_age;
+  logic                 aid_on;
   always_comb begin
     unique case (ki_sel)
-      2'd0:    ki_nominal = 3'd1;
-      2'd1:    ki_nominal = 3'd2;
-      default: ki_nominal = 3'd4;
+      2'd0:    ki_nominal = 5'd3;
+      2'd1:    ki_nominal = 5'd2;
+      2'd2:    ki_nominal = 5'd8;
+      default: ki_nominal = 5'd16;
     endcase
-    ki_scaled = 11'((32'(ki_nominal) * 32'(ki_first) * (1 << GUARD) + KI_REF / 2) / KI_REF);
+    ki_scaled = 11'((32'(ki_nominal) * 32'(ki_first) + KI_REF / 2) / KI_REF);
     if (ki_scaled == 11'd0) ki_scaled = 11'd1;
+    ki_aid = 11'((32'(KI_CARRY) * 32'(ki_first) + KI_REF / 2) / KI_REF);
+    if (ki_aid == 11'd0) ki_aid = 11'd1;
   end
 
-  // the scaled gain is registered, which keeps its divider off the loop's path. ki_first is
-  // written during the count at the estimate and ki_sel is static, so the register has settled
+  // the scaled gains are registered, which keeps their dividers off the loop's path. ki_first is
+  // written during the count at the estimate and ki_sel is static, so the registers have settled
   // long before the loop runs.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) ki_track <= '0;
-    else        ki_track <= ki_scaled;
+    if (!rst_n) begin ki_track <= '0;        ki_carry <= '0; end
+    else        begin ki_track <= ki_scaled; ki_carry <= ki_aid; end
   end
+
+  // carry aid
+  // the tracking Ki alone leaves a carry's landing error to ring for longer than the lock detector's
+  // run limit. so for CARRY_WIN cycles after a carry F also takes KP_CARRY LSB against the sign and the
+  // integral runs at the raised Ki.
+  assign aid_on = 32'(carry_age) < CARRY_WIN;
 
   always_comb begin
     ki_gear = ki_first >> gear;
@@ -106,21 +119,19 @@ module azorq_bbf #(
       ki = IW'(ki_gear) <<< GUARD;
       kp = IW'(ki_gear >> 1);
     end else begin
-      ki = IW'(ki_track);
-      kp = (32'(trim_age) < TRIM_WIN) ? IW'(KP_CARRY) : '0;
+      ki = aid_on ? IW'(ki_carry) : IW'(ki_track);
+      kp = aid_on ? IW'(KP_CARRY) : '0;
     end
   end
 
   // landing trim
-  // until the stored step has been measured a carry lands up to 2 LSB off, which the integral alone
-  // removes only with a 10-15 ps excursion. so for TRIM_WIN cycles after a carry F also takes
-  // KP_CARRY LSB against the sign, and a run of equal signs moves the integral one more LSB in the
-  // run's direction, once.
+  // until the stored step has been measured a carry lands up to 2 LSB off. a run of equal signs in
+  // the carry aid moves the integral one more LSB in the run's direction, once.
   logic [3:0] trim_run;
   logic [1:0] trims;
   logic       trim_up;
   logic       trim_open;
-  assign trim_open = run && !acq_on && (32'(trim_age) < TRIM_WIN) && (32'(trims) < TRIM_MAX) &&
+  assign trim_open = run && !acq_on && aid_on && (32'(trims) < TRIM_MAX) &&
                      (32'(trim_run) + 1 >= TRIM_RUN);
 
   logic [13:0] step_r;
@@ -208,13 +219,13 @@ module azorq_bbf #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      trim_age <= 6'(TRIM_WIN); trim_run <= '0; trims <= '0; trim_up <= 1'b0;
+      carry_age <= AGE_W'(CARRY_WIN); trim_run <= '0; trims <= '0; trim_up <= 1'b0;
     end else if (load || !run || acq_on) begin
-      trim_age <= 6'(TRIM_WIN); trim_run <= '0; trims <= '0;
+      carry_age <= AGE_W'(CARRY_WIN); trim_run <= '0; trims <= '0;
     end else if (carry_up || carry_down) begin
-      trim_age <= '0; trim_run <= '0; trims <= '0;
+      carry_age <= '0; trim_run <= '0; trims <= '0;
     end else begin
-      if (32'(trim_age) < TRIM_WIN) trim_age <= trim_age + 6'd1;
+      if (aid_on) carry_age <= carry_age + AGE_W'(1);
       trim_up <= up;
       if (trim_now)           begin trim_run <= '0; trims <= trims + 2'd1; end
       else if (up == trim_up) trim_run <= trim_run + 4'd1;

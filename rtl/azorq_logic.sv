@@ -1,5 +1,6 @@
 module azorq_logic #(
-  parameter int RATIO = 121   // fine LSB per coarse step, as drawn
+  parameter int RATIO     = 121,  // fine LSB per coarse step, as drawn
+  parameter int CARRY_WIN = 48    // cycles of the carry aid after a carry
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -68,11 +69,12 @@ module azorq_logic #(
     .abort(est_abort), .done(est_done), .err(est_err), .near(est_near), .c_est, .f_est,
     .c_floor(c_floor_est), .ki_first);
 
-  azorq_bbf #(.RATIO(RATIO)) u_bbf (
+  azorq_bbf #(.RATIO(RATIO), .CARRY_WIN(CARRY_WIN)) u_bbf (
     .clk, .rst_n(rs2), .load, .c_ld, .f_ld, .run, .acq, .up(up_s), .ki_first, .ki_sel, .c_floor,
     .c, .f, .at_rail, .c_moved, .acq_done, .acq_gear, .travel, .step);
 
-  azorq_lock u_lock (
+  // the doubled run limit outlasts the carry aid
+  azorq_lock #(.CARRY_HOLD(2 * CARRY_WIN)) u_lock (
     .clk, .rst_n(rs2), .en(trk), .locked(lock), .up(up_s), .mon_done(mdone), .mon_count(mcount), .at_rail, .carried(c_moved), .travel,
     .mon_start(mstart), .mon_abort(mabort), .lock_ok, .lol);
 

@@ -2,7 +2,7 @@
 module azorq_reset_tb;
   logic clk = 1'b0, rst_n = 1'b1, enable = 1'b0, start = 1'b0, preset = 1'b0;
   logic [4:0] m = 5'd16, preset_c = 5'd16;
-  logic [1:0] preset_r = 2'd0, ki_sel = 2'd1;
+  logic [1:0] preset_r = 2'd0, ki_sel = 2'd0;
   logic [6:0] preset_f = 7'd64;
   logic up = 1'b0, div = 1'b0, div4 = 1'b0;
   logic dco_en, cnt, div_rst, lock, err_m, err_cal, busy;

@@ -14,13 +14,15 @@ module azorq_tb;
 
   azorq_logic dut (
     .clk, .rst_n, .enable, .start, .m, .preset, .preset_r, .preset_c, .preset_f, .up, .div, .div4,
-    .ki_sel(2'd1), .dco_en, .r, .c, .f, .cnt, .div_rst, .lock, .err_m, .err_cal, .busy, .state);
+    .ki_sel(2'd0), .dco_en, .r, .c, .f, .cnt, .div_rst, .lock, .err_m, .err_cal, .busy, .state);
 
   always #2000 clk = ~clk;
 
   // dco from the measured tables
   // period is linear in F between the F = 0 and F = 127 tables. with step_lsb set, the fine slope is
-  // instead one coarse step in step_lsb codes, to place the true step where a case needs it.
+  // instead one coarse step in step_lsb codes, to place the true step where a case needs it. UP = 1
+  // takes the proportional load off, a fixed share of a fine LSB's period step at every code, as the
+  // load cell does on the ring.
 `include "azorq_dco_tables.svh"
 
   int  corner = 0;
@@ -37,18 +39,17 @@ module azorq_tb;
   int unsigned seed = 32'd12345;
 
   function automatic real f_model(input int rr, input int cc, input int ff, input logic u);
-    real p0, p127, p, dp;
+    real p0, p127, dp;
     int  ca;
     p0   = 1.0 / (dco_f0[corner][rr][cc] * kscale);
     p127 = 1.0 / (dco_f127[corner][rr][cc] * kscale);
     if (step_lsb > 0.0) begin
       ca = (cc < 31) ? cc : 30;
       dp = (1.0 / dco_f0[corner][rr][ca + 1] - 1.0 / dco_f0[corner][rr][ca]) / kscale / step_lsb;
-      p  = p0 + dp * real'(ff);
     end else begin
-      p  = p0 + (p127 - p0) * real'(ff) / 127.0;
+      dp = (p127 - p0) / 127.0;
     end
-    return (1.0 / p) * (u ? 1.0 + dco_dfp[corner] : 1.0);
+    return 1.0 / (p0 + dp * (real'(ff) - (u ? dco_dfp_lsb[corner] : 0.0)));
   endfunction
 
   function automatic real code_f(input int rr, input int cc, input int ff);
