@@ -304,20 +304,20 @@ Rb pl B {32k*rscale}
 .ends dco_fine64
 
 .subckt dco_prop N G B VSS
-Cs N pl {0.2134f*cscale} $ step 0.6 fine LSB
+Cs N pl {0.2536f*cscale} $ step 0.84 fine LSB: Df_P near 0.6 MHz at the 4 GHz code
 Cq pl VSS {2.4f*cscale}
-Nsw pl G VSS VSS nmos_lvt l=20n nfin=3 asej=1377a adej=1377a psej=183n pdej=183n $ 3 fins: light load on the phase detector's latch
+Nsw pl G VSS VSS nmos_lvt l=20n nfin=3 asej=1377a adej=1377a psej=183n pdej=183n $ 3 fins: light load on the phase detector's latch, R_on Cs under 1 ps
 Cwpl pl VSS {0.15f*cscale*wire}
-Rb pl B {69.14k*rscale}
+Rb pl B {68.2k*rscale} $ 0.2 ns with the plate, as the fine cells
 .ends dco_prop
 
 * the proportional cell of all eight nodes, with its series cap to VSS: UP sees the gate load that UPB sees
 .subckt dco_replica G B VSS
-Cs VSS pl {1.7072f*cscale}
+Cs VSS pl {2.0288f*cscale}
 Cq pl VSS {19.2f*cscale}
 Nsw pl G VSS VSS nmos_lvt l=20n nfin=24 asej=11016a adej=11016a psej=1464n pdej=1464n
 Cwpl pl VSS {1.2f*cscale*wire}
-Rb pl B {8.643k*rscale}
+Rb pl B {8.525k*rscale}
 .ends dco_replica
 
 * the obuf's first two stages, as every reader presents them to a node
