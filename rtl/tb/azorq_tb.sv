@@ -421,8 +421,9 @@ module azorq_tb;
     repeat (2) @(posedge clk);
   endtask
 
-  task automatic preset_start(input int rr, input int cc, input int ff, input int mm);
+  task automatic preset_start(input int rr, input int cc, input int ff, input int mm, input real slope_lsb = 0.0);
     reset_all();
+    step_lsb = slope_lsb;
     m = 5'(mm);
     kscale = (0.25 * real'(mm)) / code_f(rr, cc, ff);
     preset = 1'b1; preset_r = 2'(rr); preset_c = 5'(cc); preset_f = 7'(ff); enable = 1'b1;
@@ -454,13 +455,12 @@ module azorq_tb;
   endtask
 
   // preset lock near a band edge, then a slow drift of the DCO by lsb fine LSB across the edge and
-  // back: lock held, C moves exactly once each way, phase error within 10 ps
+  // back: lock held, C moves exactly once each way, phase error within 10 ps. the first carry meets
+  // the stored step at its start value, the second one the step measured after the first.
   task automatic case_drift(input string cname, input real step, input int cc, input int ff, input real lsb);
-    int took; logic held, ok; real dend, kf_rel;
+    int took; logic held, ok; real dend, kf_rel, pe_first, pe_second;
     ok = 1'b1; held = 1'b1;
-    step_lsb = step;
-    preset_start(1, cc, ff, 16);
-    step_lsb = step;
+    preset_start(1, cc, ff, 16, step);
     kf_rel = code_f(1, cc, ff) / code_f(1, cc, ff + 1) - 1.0;
     dend = 1.0 - lsb * kf_rel;
     start_near_lock(15.0);
@@ -474,19 +474,23 @@ module azorq_tb;
       @(posedge clk); if (!lock) held = 1'b0;
     end
     repeat (200) @(posedge clk);
-    $display("  %s: after the drift one way: C %0d F %0d, C moves %0d, stored step %0.2f", cname, c, f,
-             c_moves, real'(dut.u_bbf.step) / 16.0);
+    pe_first = pe_max - pe_min;
+    $display("  %s: after the drift one way: C %0d F %0d, C moves %0d, stored step %0.2f, pe_pp %0.1f ps", cname, c, f,
+             c_moves, real'(dut.u_bbf.step) / 16.0, pe_first);
+    pe_min = 1.0e9; pe_max = -1.0e9;
     for (int i = 2500; i >= 0; i--) begin
       drift = 1.0 + (dend - 1.0) * real'(i) / 2500.0;
       @(posedge clk); if (!lock) held = 1'b0;
     end
     repeat (200) @(posedge clk);
     pe_on = 1'b0;
-    $display("  %s: true step %0.0f LSB, back: C %0d F %0d, C moves %0d, stored step %0.2f, lock held %0d, pe_pp %0.1f ps",
-             cname, step, c, f, c_moves, real'(dut.u_bbf.step) / 16.0, held, pe_max - pe_min);
+    pe_second = pe_max - pe_min;
+    $display("  %s: true step %0.1f LSB, back: C %0d F %0d, C moves %0d, stored step %0.2f, lock held %0d, pe_pp %0.1f ps (%0.1f and %0.1f)",
+             cname, step, c, f, c_moves, real'(dut.u_bbf.step) / 16.0, held,
+             (pe_first > pe_second) ? pe_first : pe_second, pe_first, pe_second);
     expect_that(cname, held, "lock not held", ok);
     expect_that(cname, c_moves == 2 && c == 5'(cc), "C did not move exactly once each way", ok);
-    expect_that(cname, (pe_max - pe_min) <= 10.0, "peak-to-peak phase error over 10 ps", ok);
+    expect_that(cname, (pe_first <= 10.0) && (pe_second <= 10.0), "peak-to-peak phase error over 10 ps", ok);
     finish_case(cname, ok);
   endtask
 
@@ -579,6 +583,13 @@ module azorq_tb;
     case_drift("carry_119_drift_both_ways", 119.0, 18, 12, 40.0);
     case_drift("carry_123_drift_both_ways", 123.0, 18, 12, 40.0);
     case_drift("carry_121_drift_both_ways", 121.0, 18, 12, 40.0);
+    // the least and largest coarse step that the dco bench measured at any corner, 120.0 LSB (ff) and
+    // 122.2 LSB (ss) in the whole CI run of commit 29b8d21, and 2 LSB beyond each, first carry down
+    // and first carry up
+    case_drift("carry_118_down_first", 118.0, 18, 12, 40.0);
+    case_drift("carry_118_up_first", 118.0, 18, 115, -40.0);
+    case_drift("carry_124p2_down_first", 124.2, 18, 12, 40.0);
+    case_drift("carry_124p2_up_first", 124.2, 18, 115, -40.0);
     $display("worst sequence: %0d cycles from enable to the lock flag (bound %0d), in %s, with %0d range counts and %0d secant corrections",
              seq_worst, SEQ_BOUND, seq_worst_case, seq_worst_ranges, seq_worst_secants);
     $display("failed cases:%s", (failures == 0) ? " none" : fail_list);
