@@ -12,7 +12,7 @@ the sequencer that ties them together. It is synthesisable SystemVerilog in rtl/
 | rtl/azorq_seq.sv | azorq_seq | sequencer |
 | rtl/azorq_fcnt.sv | azorq_fcnt | counter of a divided clock over 16, 32 or 64 reference cycles (DIV4 for calibration, DIV for the slip monitor) |
 | rtl/azorq_est.sv | azorq_est | line fit, secant, floor code for 5.0 GHz, first acquisition gain; one restoring divider |
-| rtl/azorq_bbf.sv | azorq_bbf | integral path on one code, acquisition schedule, sigma-delta, carries and the stored coarse step |
+| rtl/azorq_bbf.sv | azorq_bbf, azorq_bbf_next | integral path on one code, acquisition schedule, sigma-delta, carries, carry aid and the stored coarse step; the next state for one value of the sign |
 | rtl/azorq_lock.sv | azorq_lock | slip monitor, lock and loss of lock |
 | rtl/azorq_cosim.sv | azorq_cosim | wrapper for ngspice's d_cosim |
 
@@ -93,51 +93,69 @@ The lock detector watches the last 40 cycles of ACQUIRE. When its window ending 
 flag rises as ACQUIRE ends, so the sequence from enable to the lock flag is fixed by construction: at most
 4 range counts and two secants, 439 cycles (1.76 us), within one cycle per count of the counters'
 synchronisers (at most 447 cycles). If the window does not qualify the loop goes to TRACK and the flag
-waits for the next qualifying window.
+waits for the next qualifying window, 40 cycles later.
 
 ## Tracking
 
 In TRACK and LOCKED the proportional action is the DCO's own bank, apart from the cycles after a carry
 (below), and the integral moves by
 
-    Ki = ki_sel step x ki_first / 144
+    Ki = (ki_sel step x ki_first + 72) / 144
 
-a cycle, in 1/64 LSB and rounded, at least 1/64. The ki_sel step is 1/16, 1/8 or 1/4 LSB (1/8 in the
-co-simulation wrapper), and ki_first is the first acquisition gain, which the estimator sets in
-inverse proportion to the fine gain measured at the code. A ki_first of 144 is the typical corner at
-4 GHz, so there the integral takes the ki_sel step. The integral's step in frequency is therefore
-nearly the same fraction of the frequency at every corner and range, as is the DCO's proportional step
-(7.7e-5 to 1.09e-4 of f on the revision-3 tables). The ratio of the integral's step to the
-proportional step, which sets the limit cycle, lies within 0.21 to 0.32 at the codes where the bench's
-lock cases settle (1/8 LSB, worked from the tables and the estimator's formula), against 0.17 to 0.42
-with a fixed 1/8 LSB. A preset start has no measurement and runs at ki_first = 144.
+a cycle, in 1/64 LSB, rounded to the nearest and at least 1/64. The ki_sel step is given in the table
+below, and ki_first is the first acquisition gain, which the estimator sets in inverse proportion to the
+fine gain measured at the code. A ki_first of 144 (KI_REF) is the typical corner at 4 GHz, so there
+the integral takes the ki_sel step. The integral's step in frequency is therefore nearly the same
+fraction of the DCO's proportional step at every corner and range. A preset start has no measurement and runs at
+ki_first = 144.
 
-With a fixed 1/8 LSB the integral's step at ss in range 3 (1.17 MHz/LSB at C = 5) came to 0.42 of the
-proportional step, and the loop's peak-to-peak phase error reached 13.7-19.2 ps there. The integral
-carries 6 fractional bits, so the scaled Ki (6/64 to 11/64 LSB on the bench) is set to within one part
-in 6 to 11. A first-order sigma-delta adds its fraction to F at the reference rate, so the DCO holds any
-frequency between two fine codes with no slow toggle.
+| ki_sel | step at KI_REF (1/64 LSB) | use |
+|---|---|---|
+| 0 | 3 | nominal tracking gain |
+| 1 | 2 | lower gain, for a proportional step under about 0.55 MHz at tt |
+| 2 | 8 | the gain of the first loop |
+| 3 | 16 | the loop bench's ten-cycle comparison |
+
+The nominal gain keeps Ki K_F within Df_P / 16 with the integral's delay of one cycle counted: at tt,
+3/64 LSB at 0.70 MHz/LSB is 0.033 MHz a cycle against 0.0375 MHz for a proportional step of 0.60 MHz
+(loop model of the revision-4 gains, tools/azq/bbloop.py, on the fits of the whole CI run of commit
+29b8d21 with the proportional step scaled to 0.60 MHz at tt). Each half-swing of the bang-bang loop
+then removes most of its excursion. The scaled gain and the carry aid's gain are registered, so their
+dividers are off the loop's path. Both settle long before the loop runs, since ki_first is written
+during the count at the estimate and ki_sel is static. The integral carries 6 fractional bits. A
+first-order sigma-delta adds its fraction to F at the reference rate, so the DCO holds any frequency
+between two fine codes with no slow toggle.
+
+### Carries
 
 C moves only when the integral leaves [1, 126]. It lands one stored step away, so the frequency stays
 continuous. The stored step starts at 121 LSB. After every carry in tracking, the integral's mean over
 cycles 16 to 47 after the carry is compared with the landing, and the difference updates the step (kept
-within 113..129 LSB). A later carry therefore lands within a fraction
-of an LSB, and the 2 to 6 LSB that the window leaves on each side hold C from moving back.
-Until the step has been measured, a carry can land up to 2 LSB off (the DCO's 121 +- 2), which the
-integral alone removes only with a 10-15 ps excursion. So for 32 cycles after a carry F also moves by
-one LSB against each sign (a digital proportional step of two to three times the DCO's own), and a run
-of 3 equal signs in that time moves the integral one LSB more in the run's direction, once. Raising Ki
-instead for those cycles made the excursion larger (10.7-21.9 ps over the three carry cases of the logic
-bench, build/try/logic2-5), since the integral then overshoots. C is
-never taken below the floor code or above 31.
+within 113..129 LSB). A later carry therefore lands within a fraction of an LSB, and the 2 to 6 LSB that
+the window leaves on each side hold C from moving back. C is never taken below the floor code or above 31.
+
+Until the step has been measured, a carry lands up to the DCO's spread of coarse steps off (120.0 to
+122.2 LSB measured, against the stored 121). The tracking Ki alone leaves such a landing error to ring
+for longer than the lock detector's run limit, so a carry aid runs for CARRY_WIN = 48 cycles after every
+carry in tracking:
+
+| parameter | value | action |
+|---|---|---|
+| KP_CARRY | 1 LSB | F moves against each sign, a digital proportional step beside the DCO's own |
+| KI_CARRY | 12/64 LSB at KI_REF, scaled by ki_first as the tracking Ki | integral gain in place of the tracking Ki, about (Df_P + 2 K_F) / 16 |
+| TRIM_RUN, TRIM_MAX | 3, 1 | a run of 3 equal signs moves the integral one more LSB in the run's direction, once |
+
+A new carry restarts the aid. The RTL follows the loop model of the gains cycle by cycle: from a preset
+start with a drift that carries once down and once up, C, F and the lock flag agree at each of 1200
+cycles (iverilog against tools/azq/bbloop.py, a check outside the tree).
 
 ## Lock and loss of lock
 
 A slip monitor counts DIV against 32 reference cycles, window after window. The window's edges are on
 REFCK's falling edge, 2 ns from the DIV edge in lock, so the count is exactly 32 unless a cycle slipped.
 A window qualifies when it saw no slip, no run of more than 8 equal signs and an integral that moved by
-at most 4 LSB. Loss of lock is a slip, a run of 32 equal signs (64 within 96 cycles of a carry) or the
-code at a rail. A slip or a rail counts only from the end of the monitor's first window, which may open
+at most 4 LSB. Loss of lock is a slip, a run of 32 equal signs (64 within 96 cycles of a carry, twice
+the carry aid's window) or the code at a rail. A slip or a rail counts only from the end of the monitor's first window, which may open
 before the divider runs, and a run counts only in LOCKED, since pulling in a start-up phase error takes
 runs of about 30. Loss of lock, a new valid M or 2048 cycles in TRACK without lock start a new
 calibration from START, with R and the code set to the slowest setting before counting resumes.
@@ -165,7 +183,7 @@ M is registered before it is compared, so a change of M takes effect one cycle l
 | preset, preset_r, preset_c, preset_f | in | preset start |
 | up | in | BBPD sign, 1 when the DCO is late |
 | div, div4 | in | divider output (slip monitor) and f/4 while counting |
-| ki_sel[1:0] | in | tracking Ki: 0 1/16, 1 1/8, 2 and 3 1/4 LSB a cycle |
+| ki_sel[1:0] | in | tracking Ki (Tracking), 0 for the nominal gain |
 | dco_en, r, c, f | out | DCO enable and code |
 | cnt, div_rst | out | divider counting mode and reset |
 | lock, err_m, err_cal, busy | out | status |
@@ -174,22 +192,67 @@ M is registered before it is compared, so a change of M takes effect one cycle l
 Every output is a flip-flop on REFCK's rising edge. The sign taken on the falling edge reaches the code
 on the next rising edge, one reference cycle after the decision.
 
+## The sign's half cycle
+
+The sign up_s is registered on REFCK's falling edge and the loop's state on the rising edge, so
+whatever up_s feeds has half a cycle (2 ns). The integral, its carries, the sigma-delta, F, C, at_rail,
+travel and the landing trim are therefore worked out for both values of the sign from the registered
+state, over the whole cycle, by two instances of azorq_bbf_next (one for up = 0, one for up = 1). The
+late sign only picks one of the two results at the register inputs, and no cycle of loop delay is
+added. The pick is written as an AND-OR of the two results rather than as a multiplexer. Synthesis
+merges two adders that feed one multiplexer into one adder with multiplexed operands (yosys opt_share,
+and the share pass unless synth is given -noshare), which would put the sign back in front of the carry
+chain. The lock detector's run counter takes up_s as the select between its increment and 1.
+
+The change is exact. The logic bench printed the same figures, case for case and digit for digit, before
+and after it with the gains of the time (build/try/rtl-0 and build/try/rtl-3, both
+`signoff sim -j 1 signoff/azorq.toml logic --out DIR`).
+
+`make logic-sta` synthesises the logic with yosys on the kit's slow libraries (ORFS asap7 platform, RVT,
+SS, NLDM, with the flow's dont-use list) and times the netlist with OpenSTA inside OpenROAD. Its
+constraints (tools/sta/logic.sdc) state REFCK at 250 MHz, DIV4 at 1.4 GHz and DIV at 250 MHz as
+asynchronous clock groups, 0.8 ns of input and output delay on REFCK, and a 5 % derate (late 1.05,
+early 0.95). The netlist is first timed as mapped, then after OpenROAD's repair_design (gate sizing for
+slew and capacitance, with no placement and no wire load), as the flow's floorplan step does. Clocks are
+ideal. The figures are the worst slack of each group.
+
+| figure | before the change (commit 36c7252) | now |
+|---|---|---|
+| sign_slack_ns, from up_s's register to any register | -0.774 (to f[6]) | 0.506 (to the sum that measures the stored step) |
+| half_cycle_slack_ns, every path launched on the falling edge | -0.774 | 0.506 |
+| full_cycle_slack_ns, every path launched on the rising edge | -0.369 (ki_sel through the gain's divider) | 1.069 (reset recovery of the falling-edge registers) |
+| div4_slack_ns, the calibration counter at 1.4 GHz | 0.231 | 0.141 |
+| cells, area | | 7916, 989 um2 |
+
+Both columns come from `make logic-sta`, the first on the RTL of commit 36c7252 (same command with
+LOGIC_RTL set to a copy of those files and STA_DIR=build/try/rtl-sta-old/sta). The trial ORFS flow in
+the Azorq design review (DR-44) gave -0.436 ns on the same path before the change, with the flow's own
+resizing. The ORFS flow itself (placement, clock tree, routing) has not been run here, so logic_setup,
+logic_hold and logic_routing remain open.
+
+This yosys-abc stops on a segmentation fault in every command that reads the libraries' timing tables
+(&nf, stime, buffer, upsize), so the script maps with abc's map and a 4 ns delay target instead of the
+flow's speed script. The liberty files are passed in sorted order. With INVBUF ahead of SIMPLE the
+merged library had no inverter, and abc dropped the clock inverters of the falling-edge registers
+without an error, so tools/sta/logic_sta.tcl stops if the sign's register does not launch on the
+falling edge.
+
 ## Co-simulation in ngspice
 
 `make logic-cosim` builds build/logic/azorq_cosim.so with ngspice's vlnggen (it names its output `.so`
 for SystemVerilog sources, and the rule renames it). `make logic-cosim-check` runs rtl/tb/cosim_smoke.sp,
-a preset start with UP = 1 for 200 ns and UP = 0 after, and checks the code it writes. The interface is
-unchanged from the first logic.
+a preset start with UP = 1 for 200 ns and UP = 0 after, and checks the code it writes. The wrapper
+takes ki_sel from din[28:27], which are held at 0 for the nominal tracking gain.
 
 ```
 .model azq_logic d_cosim simulation="/path/to/build/logic/azorq_cosim.so" delay=50p
-alogic [div4 div up pf6 pf5 pf4 pf3 pf2 pf1 pf0 pc4 pc3 pc2 pc1 pc0 pr1 pr0 preset m4 m3 m2 m1 m0
+alogic [ks1 ks0 div4 div up pf6 pf5 pf4 pf3 pf2 pf1 pf0 pc4 pc3 pc2 pc1 pc0 pr1 pr0 preset m4 m3 m2 m1 m0
 +       start enable rst_n clk]
 +      [st3 st2 st1 st0 busy err_cal err_m lock div_rst cnt f6 f5 f4 f3 f2 f1 f0 c4 c3 c2 c1 c0
 +       r1 r0 dco_en] azq_logic
 ```
 
-vlnggen lists a vector from its most significant bit down, so din[26] comes first and din[0] (clk) last.
+vlnggen lists a vector from its most significant bit down, so din[28] comes first and din[0] (clk) last.
 
 | din | signal | dout | signal |
 |---|---|---|---|
@@ -205,6 +268,7 @@ vlnggen lists a vector from its most significant bit down, so din[26] comes firs
 | 24 | up | 20 | busy |
 | 25 | div | 24:21 | state |
 | 26 | div4 | | |
+| 28:27 | ki_sel | | |
 
 Each input comes from its own adc_bridge with its delays set, since the XSPICE default is 1 ns and a net
 shared with another XSPICE input does not reach the co-simulated logic. Each output goes through a
@@ -220,65 +284,98 @@ preset one edge later. LOCKED follows the first qualifying monitor window.
 
 benches/logic.sh builds rtl/tb/azorq_tb.sv with the logic in Verilator and runs it. The bench closes the
 loop around an SV transcription of the model's equations. The DCO's period at a code is interpolated
-linearly in F between its F = 0 and F = 127 tables for the corner, with the proportional step measured
-at 4 GHz, 50 fs of uniform jitter on every half period and a fixed seed. The divider divides by the M
-that the logic holds (or by 4 while counting), its first edge comes M input cycles after release and
-DIVR one input cycle later, and the BBPD samples DIVR at REFCK's rising edge with a 100 ps latch delay.
+linearly in F between its F = 0 and F = 127 tables for the corner, with 50 fs of uniform jitter on
+every half period and a fixed seed. UP = 1 takes the proportional load off. Its step is a fixed share of
+the local fine LSB's period step, as the DCO's load cell gives (the model carries it as a fixed period
+step in each range), so in fine LSB it is the same at every code. The divider divides by the M that the
+logic holds (or by 4 while counting), its first edge comes M input cycles after release and DIVR one
+input cycle later, and the BBPD samples DIVR at REFCK's rising edge with a 100 ps latch delay.
 
 The tables are rtl/tb/azorq_dco_tables.svh, generated from the dco bench's JSON files by
 tools/azq/gen_tables.py (`make logic-tables`). The include's first line names the command that made it,
-and the bench regenerates it and stops if it differs. The tables are the revision-3 DCO's, as measured
-by the dco bench on the schematic at tt, ss and ff (tests/cases/dco_tables_{tt,ss,ff}.json). At the
-4 GHz code the fine gain is 0.74, 0.94 and 0.80 MHz/LSB and the proportional step 0.40, 0.47 and
-0.44 MHz at tt, ss and ff (dco bench runs build/try/dco2-1, dco2-3 and dco2-2, schematic). The fine gain rises to 1.18 MHz/LSB at ss in range 3 at C = 5 (4.52 GHz).
+and the bench regenerates it and stops if it differs. The tables are the DCO's as measured by the dco
+bench on the schematic at tt, ss and ff on commit 1861538 (tests/cases/dco_tables_{tt,ss,ff}.json).
 
-Figures below are from `signoff sim signoff/azorq.toml logic --out build/try/logic2-8` (0.37 minutes,
-most of it the Verilator build), on the logic bench's behavioural DCO, not on transistors. The bench
-prints each case and the lines `sequence_cycles`, `failures` and `cases`. Every one of the 55 cases
-passes, and the largest peak-to-peak phase error is 7.8 ps (phase_2_ss_m18).
+| corner | fine gain at the 4 GHz code (MHz/LSB) | proportional step (MHz) | proportional step (fine LSB) |
+|---|---|---|---|
+| tt | 0.730 | 0.431 | 0.59 |
+| ss | 0.870 | 0.487 | 0.56 |
+| ff | 0.546 | 0.332 | 0.61 |
+
+The fine gain rises to 1.07 MHz/LSB at ss in range 3 at C = 3 (4.53 GHz), where every ss case at M = 18
+locks.
+
+Figures below are from `signoff sim -j 1 signoff/azorq.toml logic --out build/try/rtl-14` (0.48 CPU
+minutes, most of it the Verilator build), on the logic bench's behavioural DCO, not on transistors. The
+bench prints each case and the lines `sequence_cycles`, `failures` and `cases`. Every one of the 59
+cases passes, and the largest peak-to-peak phase error is 9.3 ps (carry_124p2_up_first).
 
 | cases | result |
 |---|---|
-| lock at M = 12, 16, 18 on the tt, ss and ff tables (9) | estimate error -0.06..+0.64 %, 343-421 cycles from enable to lock, phase error 2.3-6.1 ps peak-to-peak over 400 cycles, no C move; at ss every M locks in range 3 |
-| the DCO started at 7 other phases of the reference, tt M = 13, ss M = 18, ff M = 15 (21) | estimate error -0.50..+0.18 %, 343-421 cycles, 2.2-7.8 ps peak-to-peak (ss 4.3-7.8) |
-| the DCO moves +-1.5 % after the first secant, ss M = 18 and tt M = 12 (4) | second secant taken; estimate error -0.45..+0.38 %; 441 cycles at ss, the worst of the bench; 2.9-5.8 ps peak-to-peak |
-| fastest range just reaching 4.53 GHz, M = 18 | locks at C = 0, 420 cycles, 3.9 ps peak-to-peak |
-| ff, M = 18, divider dropping pulses above 5.5 GHz | locks; highest count 5.02 GHz, the midscale count in range 1 |
-| floor of 20 (ff table scaled so that 5.0 GHz sits at C = 20), M = 18 | floor 20, locks at C = 25; highest count 5.43 GHz |
-| ff, preset at R = 3, C = 0 (13.8 GHz) with a divider dropping pulses | the slips send it to the slowest setting, then it calibrates and locks; nothing counted above 4.02 GHz after that |
+| lock at M = 12, 16, 18 on the tt, ss and ff tables (9) | estimate error -0.65..+0.48 %, 343-422 cycles from enable to lock, phase error 1.8-2.6 ps peak-to-peak over 400 cycles, no C move; at ss every M locks in range 3 |
+| the DCO started at 7 other phases of the reference, tt M = 13, ss M = 18, ff M = 15 (21) | estimate error -0.29..+0.48 %, 343-421 cycles, 1.8-2.8 ps peak-to-peak |
+| the DCO moves +-1.5 % after the first secant, ss M = 18 and tt M = 12 (4) | second secant taken; estimate error 0.04..0.37 %; 441 cycles at ss, the worst of the bench; 1.7-2.7 ps peak-to-peak |
+| fastest range just reaching 4.53 GHz, M = 18 | locks at C = 0, 422 cycles, 2.1 ps peak-to-peak |
+| ff, M = 18, divider dropping pulses above 5.5 GHz | locks; highest count 4.58 GHz, the midscale count in range 1 |
+| floor of 21 (ff table scaled so that 5.0 GHz sits high in range 0), M = 18 | floor 21, locks at C = 27; highest count 5.37 GHz |
+| ff, preset at R = 3, C = 0 (12.2 GHz) with a divider dropping pulses | the slips send it to the slowest setting, then it calibrates and locks; nothing counted above 4.07 GHz after that |
 | ERR_M at M = 11 and 19 | ERR_M, slowest setting |
 | M = 19 for 200 cycles while locked | err_m asserted, lock and code held, M kept at 16; err_m clears when M returns |
 | lines that reach neither 4.5 GHz (M = 18) nor down to 3.0 GHz (M = 12) | ERR_CAL, slowest setting |
 | disable for 20 cycles during the C = 31 count at ff, M = 12, and for 2 cycles at tt, M = 16 | clean calibration and lock, no ERR_CAL |
 | 3 % frequency step in lock, up and down | loss of lock 0.16 us after the step, lock again 1.73 us after it |
-| M 16 -> 17 -> 16 while locked | lock drops, calibrates and locks at each M, 391-393 cycles |
-| preset start with the target at F = 1, 126, 64, starting 15 ps or -20 ps off | lock after 79-279 cycles, no C move, 3.6-5.1 ps peak-to-peak |
-| true coarse step of 119, 121 and 123 LSB, drift of 40 LSB across a band edge and back over 20 us | lock held, C moved once each way, 6.0, 5.8 and 6.4 ps peak-to-peak across both carries; stored step 118.94, 120.81, 122.81 |
+| M 16 -> 17 -> 16 while locked | lock drops, calibrates and locks at each M, 392 cycles |
+| preset start with the target at F = 1, 126, 64, starting 15 ps or -20 ps off | lock after 119-159 cycles (1260 at F = 1, where the loop carried to C = 17 while pulling in), no C move in lock, 2.1-3.9 ps peak-to-peak |
+| carry cases (7, below) | lock held, C moved once each way, 3.5-9.3 ps peak-to-peak at each carry |
 
-The worst sequence, 441 cycles, was 4 range counts and two secants. With the first integral sign
-reversed (tests/faults/logic_integral_sign.patch applied to a copy of the tree, same command with
-`--out build/try/logic2-f2`), 51 of the 55 cases fail.
+The worst sequence, 441 cycles, was 4 range counts and two secants. With the integral's sign reversed
+(tests/faults/logic_integral_sign.patch applied to a copy of the tree, same command with
+`--out build/try/rtl-f2`), 55 of the 59 cases fail.
 
-Before the tracking Ki followed the fine gain (fixed 1/8 LSB, 4 fractional bits, no proportional step
-after a carry), the same bench on the same tables failed 7 cases: lock_ss_m16 13.7 ps, phase_1, 2, 4
-and 5 of ss M = 18 up to 19.2 ps, residual_plus_1p5_ss_m18 16.5 ps and carry_123_drift_both_ways
-11.0 ps (build/try/logic2-1). Scaling Ki alone (build/try/logic2-2, reference gain 128) brought the ss
-cases to 3.3-8.8 ps and left carry_123_drift_both_ways at 13.0 ps, which the proportional step after a
-carry brought to 7.5 ps (build/try/logic2-6). A reference gain of 144 in place of 128 (build/try/logic2-8)
-lowered the worst case from 8.8 to 7.8 ps.
+### Carry cases
 
-The carry cases depend on the jitter sequence that the earlier cases leave. With three carry cases
-added ahead of them in a copy of the bench (Verilator build of rtl/ and the copy, not committed), 119,
-121 and 123 LSB gave 4.8, 7.1 and 8.3 ps. Steps outside 121 +- 2 LSB are not held: 117 LSB gave
-20.2 ps, and 116 and 125 LSB lost lock with C carrying back and forth. Three trims after a carry in
-place of one held lock at 116 and 125 LSB (19.2 and 17.5 ps) but took 123 LSB to 9.1 ps, so the
-logic keeps one. The revision-3 DCO's measured coarse step spans 115.8-122.2 LSB, beyond the 121 +- 2
-that the logic relies on.
+Each carry case starts in lock near a band edge of the tt table's range 1 at C = 18, scaled so that
+4.0 GHz sits at the preset fine code. The fine slope is set so that one coarse step is the case's
+true step in fine LSB. The DCO then drifts by 40 fine LSB over 2500 cycles (about 2.9 MHz/us) across
+the edge and back. The first carry meets the stored step at 121, and the second the step measured
+after the first. The phase error is read separately over each leg. The true steps 118.0 and 124.2 LSB
+are 2 LSB beyond the least and largest coarse step that the dco bench measured at any corner, 120.0 LSB
+at ff and 122.2 LSB at ss (coarse_step_min_lsb and coarse_step_max_lsb in the whole CI run of a clean
+clone of commit 29b8d21).
 
-On the first DCO's tables, before the landing trim, the carry cases gave 12-15 ps (119 LSB) and 10-14 ps (123 LSB) over five seeds
-at a tracking Ki of 1/8, with sign runs of up to 32 after the first carry. The trim brought them to
-4.6-7.1 and 5.4-7.2 ps, and the correct step of 121 LSB from 2.8-3.1 to 3.6-5.0 ps. These five-seed
-figures were run on the bench with its seed varied and are not part of the committed bench.
+| case | true step (LSB) | first carry | pe_pp, first carry (ps) | pe_pp, second carry (ps) | stored step after both (LSB) |
+|---|---|---|---|---|---|
+| carry_119_drift_both_ways | 119.0 | down | 6.0 | 4.3 | 118.44 |
+| carry_121_drift_both_ways | 121.0 | down | 3.9 | 4.7 | 120.56 |
+| carry_123_drift_both_ways | 123.0 | down | 6.9 | 3.6 | 122.56 |
+| carry_118_down_first | 118.0 | down | 6.3 | 4.7 | 117.44 |
+| carry_118_up_first | 118.0 | up | 5.3 | 3.5 | 117.50 |
+| carry_124p2_down_first | 124.2 | down | 6.2 | 5.0 | 123.88 |
+| carry_124p2_up_first | 124.2 | up | 9.3 | 3.6 | 123.81 |
+
+The first carry at 2 LSB beyond the measured steps is close to the 10 ps bar on the tt table, and it
+misses it on the others. The same seven cases run on the ss and ff tables (copies of the bench with the
+corner changed, build/try/rtl-15 and rtl-16, not committed) gave 11.9 and 11.3 ps at ss and 10.4 ps at
+ff for the first carry at 124.2 LSB, with lock held in every case and at most 6.9 ps at every other
+step and carry. With the proportional step at 0.84 fine LSB, as the resized load cell is drawn, on the
+tt and ss tables (build/try/rtl-17 and rtl-18, not committed) every case held lock, and the first carry
+at 118.0 LSB reached 11.1 ps at tt and 9.2 ps at ss. After the step has been measured every carry stays
+within 5.3 ps. These figures move by about 1 ps with the jitter sequence that earlier cases leave.
+
+### Gains tried on the bench
+
+The loop model's 8-gear acquisition schedule (32 cycles, then 7 gears of 8 and the last of 24, ending at
+ki_first / 128 with no Kp) left sign runs of 9 to 11 in the lock detector's first window at ss, which
+then failed to qualify, so the lock flag came 40 cycles later. On the tables' proportional step that
+gave 460-462 cycles on 6 cases against the 450-cycle bound (build/try/rtl-5). At 0.84 LSB it gave 462
+cycles on 2 cases, and the floor case at ff lost lock (build/try/rtl-6). Seven gears with the last of
+32 cycles did no better (481 cycles on 7 cases, build/try/rtl-9). The 6-gear schedule is kept, and with
+the revision-4 tracking and carry gains it passed every case of the bench (55 then) at both
+proportional steps, with a worst sequence of 441 cycles (build/try/rtl-7 and rtl-8).
+
+Before the tracking Ki followed the fine gain (fixed 1/8 LSB, no proportional step after a carry), the
+bench on the revision-3 tables failed 7 cases at ss M = 16 and 18 at up to 19.2 ps, where the fine gain
+is highest (build/try/logic2-1).
 
 ## Reset test
 
@@ -286,26 +383,28 @@ benches/reset.sh runs rtl/tb/azorq_reset_tb.sv in Icarus (iverilog -g2012). It c
 X or Z right after reset asserts (before any clock edge), during reset and after release, checks the
 reset values (the slowest setting, div_rst = 1, state OFF), and then runs a whole calibration at M = 16
 on a DCO line per range, checking every output bit at every falling edge until 64 cycles after lock.
-`signoff sim signoff/azorq.toml reset --out build/try/logic2-r3` (0.02 minutes): unknown_outputs = 0,
-wrong_reset_values = 0, calibration_locked = 1 (lock after 432 cycles).
+`signoff sim -j 1 signoff/azorq.toml reset --out build/try/rtl-r3` (under 0.01 CPU minutes):
+unknown_outputs = 0, wrong_reset_values = 0, calibration_locked = 1 (lock after 432 cycles).
 
 ## Synthesis
 
-`make logic-synth` (yosys, read_slang, generic cells) passes with about 8050 cells, most of them the
-estimator's multipliers and divider. To read every file of rtl/, name the top:
+`make logic-synth` (yosys, read_slang, generic cells) passes. To read every file of rtl/, name the top:
 `yosys -p "read_slang --top azorq_logic rtl/*.sv; synth -top azorq_logic"`. The clocks are REFCK (both
 edges), DIV4 (calibration counter, up to 1.4 GHz) and DIV (slip monitor, 250 MHz in lock). Each
-counter's counted-clock side is cleared asynchronously by a REFCK flip-flop (abort). The logic has not
-been through the OpenROAD flow here.
+counter's counted-clock side is cleared asynchronously by a REFCK flip-flop (abort). Synthesis on the
+kit's libraries and static timing are described under The sign's half cycle.
 
 ## Not built, and departures from the plan
 
 - Not built: azorq_regs (register block), azorq_dsar (duty SAR) and the TRIM state. The tracking gain is
   a port (ki_sel), not a register.
 - Kp is 8 Ki rather than about 4 Ki, for the reason given under Acquisition.
-- The landing trim and the one-LSB proportional step after a carry, and the doubled run limit within
-  96 cycles of a carry, are additions to the carry scheme; without them a 2 LSB landing error gives
-  10-15 ps and runs near the loss-of-lock limit.
+- ACQUIRE keeps its 6-gear schedule rather than the 8-gear schedule of the loop model, for the reason
+  given under Gains tried on the bench.
+- The doubled run limit within 96 cycles of a carry is an addition to the carry scheme. It outlasts the
+  carry aid's 48 cycles.
+- The carry cases at 2 LSB beyond the measured coarse steps hold lock, but their first carry reaches
+  10.4-11.9 ps on the ss and ff tables (Carry cases), over the specification's 10 ps peak to peak.
 - The tracking Ki follows the measured fine gain rather than being a fixed register value, for the
   reason given under Tracking.
 - A new M while locked runs the whole calibration again rather than rescaling the stored line with one
