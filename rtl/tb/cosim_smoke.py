@@ -41,9 +41,10 @@ f_150 = [x[4] for x in codes if abs(x[0] - 151e-9) < 2e-9][0]
 f_199 = [x[4] for x in codes if abs(x[0] - 199e-9) < 2e-9][0]
 f_395 = codes[-1][4]
 print(f"f at 151 ns = {f_150}, at 199 ns = {f_199}, at 395 ns = {f_395}")
-# UP = 1 from reset to 200 ns: about 45 cycles at 1/8 LSB = -5..-6 LSB
-if not (52 <= f_199 <= 60):
-    fails.append(f"F after 200 ns of UP = 1 is {f_199}, expected 52..60")
+# UP = 1 from reset to 200 ns: about 45 cycles at 1/8 LSB (ki_sel 2) = -5..-6 LSB; ki_sel 1 would
+# leave about 62 and ki_sel 3 about 53
+if not (55 <= f_199 <= 60):
+    fails.append(f"F after 200 ns of UP = 1 is {f_199}, expected 55..60")
 if not (f_395 - f_199 >= 5):
     fails.append(f"F did not rise after UP fell: {f_199} -> {f_395}")
 # latency: time from a clock edge (50 % crossing) to the first code bit change after it

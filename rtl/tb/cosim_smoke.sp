@@ -3,8 +3,8 @@
 
 .param vh=0.7
 
-* d_cosim inputs, most significant first: din[26] .. din[0]
-*   div4 div up preset_f[6:0] preset_c[4:0] preset_r[1:0] preset m[4:0] start enable rst_n clk
+* d_cosim inputs, most significant first: din[28] .. din[0]
+*   ki_sel[1:0] div4 div up preset_f[6:0] preset_c[4:0] preset_r[1:0] preset m[4:0] start enable rst_n clk
 * d_cosim outputs, most significant first: dout[24] .. dout[0]
 *   state[3:0] busy err_cal err_m lock div_rst cnt f[6:0] c[4:0] r[1:0] dco_en
 .model azq d_cosim simulation="./azorq_cosim.so" delay=10p
@@ -17,12 +17,13 @@ vhi   ahi   0 dc {vh}
 vlo   alo   0 dc 0
 vup   aup   0 pwl(0 {vh} 200n {vh} 200.025n 0)
 
-* constant inputs: enable = 1, start = 0, preset = 1, preset_r = 2, preset_c = 16, preset_f = 64, m = 16
+* constant inputs: enable = 1, start = 0, preset = 1, preset_r = 2, preset_c = 16, preset_f = 64, m = 16,
+* ki_sel = 2 (1/8 LSB a cycle, so the code moves far enough in 200 ns to be read)
 aclkb  [aclk arst aup] [clk rst_n up] tod
-aconst [alo alo ahi alo alo alo alo alo alo ahi alo alo alo alo ahi alo ahi ahi alo alo alo alo alo ahi]
-+      [div4 div pf6 pf5 pf4 pf3 pf2 pf1 pf0 pc4 pc3 pc2 pc1 pc0 pr1 pr0 preset m4 m3 m2 m1 m0 start enable] tod
+aconst [ahi alo alo alo ahi alo alo alo alo alo alo ahi alo alo alo alo ahi alo ahi ahi alo alo alo alo alo ahi]
++      [ks1 ks0 div4 div pf6 pf5 pf4 pf3 pf2 pf1 pf0 pc4 pc3 pc2 pc1 pc0 pr1 pr0 preset m4 m3 m2 m1 m0 start enable] tod
 
-alogic [div4 div up pf6 pf5 pf4 pf3 pf2 pf1 pf0 pc4 pc3 pc2 pc1 pc0 pr1 pr0 preset m4 m3 m2 m1 m0 start enable rst_n clk]
+alogic [ks1 ks0 div4 div up pf6 pf5 pf4 pf3 pf2 pf1 pf0 pc4 pc3 pc2 pc1 pc0 pr1 pr0 preset m4 m3 m2 m1 m0 start enable rst_n clk]
 +      [st3 st2 st1 st0 busy err_cal err_m lock div_rst cnt f6 f5 f4 f3 f2 f1 f0 c4 c3 c2 c1 c0 r1 r0 dco_en] azq
 
 aout [st3 st2 st1 st0 f6 f5 f4 f3 f2 f1 f0 c4 c3 c2 c1 c0 r1 r0 dco_en]

@@ -106,8 +106,8 @@ a cycle, in 1/64 LSB, rounded to the nearest and at least 1/64. The ki_sel step 
 below, and ki_first is the first acquisition gain, which the estimator sets in inverse proportion to the
 fine gain measured at the code. A ki_first of 144 (KI_REF) is the typical corner at 4 GHz, so there
 the integral takes the ki_sel step. The integral's step in frequency is therefore nearly the same
-fraction of the DCO's proportional step at every corner and range. A preset start has no measurement and runs at
-ki_first = 144.
+fraction of the DCO's proportional step at every corner and range. A preset start has no measurement
+and runs at ki_first = 144.
 
 | ki_sel | step at KI_REF (1/64 LSB) | use |
 |---|---|---|
@@ -155,10 +155,11 @@ A slip monitor counts DIV against 32 reference cycles, window after window. The 
 REFCK's falling edge, 2 ns from the DIV edge in lock, so the count is exactly 32 unless a cycle slipped.
 A window qualifies when it saw no slip, no run of more than 8 equal signs and an integral that moved by
 at most 4 LSB. Loss of lock is a slip, a run of 32 equal signs (64 within 96 cycles of a carry, twice
-the carry aid's window) or the code at a rail. A slip or a rail counts only from the end of the monitor's first window, which may open
-before the divider runs, and a run counts only in LOCKED, since pulling in a start-up phase error takes
-runs of about 30. Loss of lock, a new valid M or 2048 cycles in TRACK without lock start a new
-calibration from START, with R and the code set to the slowest setting before counting resumes.
+the carry aid's window) or the code at a rail. A slip or a rail counts only from the end of the
+monitor's first window, which may open before the divider runs, and a run counts only in LOCKED, since
+pulling in a start-up phase error takes runs of about 30. Loss of lock, a new valid M or 2048 cycles in
+TRACK without lock start a new calibration from START, with R and the code set to the slowest setting
+before counting resumes.
 
 ## Errors, disable and preset
 
