@@ -13,7 +13,7 @@ foreach cell {*x1p*_ASAP7* *xp*_ASAP7* SDF* ICG*} { lappend dont_use -dont_use $
 foreach lib $libs { read_liberty -lib $lib }
 read_slang {*}$::env(LOGIC_RTL)
 hierarchy -check -top azorq_logic
-synth -flatten -noshare -top azorq_logic
+synth -flatten -top azorq_logic
 opt -purge
 yosys rename -wire -suffix _reg {t:$_*DFF*}
 

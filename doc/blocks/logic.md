@@ -201,9 +201,8 @@ travel and the landing trim are therefore worked out for both values of the sign
 state, over the whole cycle, by two instances of azorq_bbf_next (one for up = 0, one for up = 1). The
 late sign only picks one of the two results at the register inputs, and no cycle of loop delay is
 added. The pick is written as an AND-OR of the two results rather than as a multiplexer. Synthesis
-merges two adders that feed one multiplexer into one adder with multiplexed operands (yosys opt_share,
-and the share pass unless synth is given -noshare), which would put the sign back in front of the carry
-chain. The lock detector's run counter takes up_s as the select between its increment and 1.
+merges two adders that feed one multiplexer into one adder with multiplexed operands (yosys opt_share
+and share), which would put the sign back in front of the carry chain. The lock detector's run counter takes up_s as the select between its increment and 1.
 
 The change is exact. The logic bench printed the same figures, case for case and digit for digit, before
 and after it with the gains of the time (build/try/rtl-0 and build/try/rtl-3, both
