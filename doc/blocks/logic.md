@@ -359,8 +359,12 @@ corner changed, build/try/rtl-15 and rtl-16, not committed) gave 11.9 and 11.3 p
 ff for the first carry at 124.2 LSB, with lock held in every case and at most 6.9 ps at every other
 step and carry. With the proportional step at 0.84 fine LSB, as the resized load cell is drawn, on the
 tt and ss tables (build/try/rtl-17 and rtl-18, not committed) every case held lock, and the first carry
-at 118.0 LSB reached 11.1 ps at tt and 9.2 ps at ss. After the step has been measured every carry stays
-within 5.3 ps. These figures move by about 1 ps with the jitter sequence that earlier cases leave.
+at 118.0 LSB reached 11.1 ps at tt and 9.2 ps at ss. On the tables that the dco bench measured with that
+cell (build/try/prop-1, prop-2 and prop-3, whose proportional step is 0.82, 0.77 and 0.85 fine LSB at
+tt, ss and ff), generated into a copy of the bench (build/try/rtl-19, not committed), all 59 cases pass
+and the first carry at 118.0 LSB reaches 10.0 ps, at the bar. After the step has been measured every
+carry stays within 5.3 ps. These figures move by about 1 ps with the jitter sequence that earlier cases
+leave.
 
 ### Gains tried on the bench
 
