@@ -226,6 +226,54 @@ the machine (build/try/cmp/merged and build/try/cmp/repeated, made by a script t
 tools/azq/dco.py's lay_out and simulate on the corner header of `signoff sim signoff/azorq.toml dco
 --corner tt`). Both netlists were the block of commit ae2f399, before the plate bias and the holds.
 
+## Proportional step on the loop top
+
+Df_P is read three times at tt: by this bench at the code nearest 4 GHz, by the loop bench's fit on
+its held-code deck, and on the loop top's ten reference cycles (the loop bench's run 2). In the whole CI
+run of commit 29b8d21, with the cell of 0.6 LSB, the fit read 0.4069 MHz and the top 0.4280 MHz, 5.2 %
+apart. The gap was searched from the fit's deck by adding the top's differences one at a time, each
+kept for the rows below it. Every deck holds one code with UP low and then high (rising at 6 ns),
+reads whole periods of all eight nodes over 1.5-6.0 ns and 7.0-11.5 ns, and uses the fit's options
+(gear) at the largest step given. The decks were built by a script in build/try/prop-gap from the CI
+run's header and cells (`gap.py TAG CELLS R C F UP RING PINS STEP`, run folder build/try/prop-gap/TAG),
+which is not kept in the tree.
+
+| element added (cell of 0.6 LSB, tt) | f at UP = 0, 0.5 ps (GHz) | Df_P, 1.7 ps (MHz) | Df_P, 0.5 ps (MHz) | folder |
+|---|---|---|---|---|
+| the fit's deck rebuilt, code (2, 14, 96) | 3.9170 | 0.4056 | 0.4074 | a_fitcode, a_fitcode_05 |
+| the logic's code on the top, (2, 13, 101) | 3.9987 | 0.4225 | 0.4235 | b_topcode, b_topcode_05 |
+| UP and UPB from the bbpd's latch, clocked by the refrx from REFIN through 50 ohm | 3.9987 | 0.4217 | 0.4226 | c_bbpd, c_bbpd_05 |
+| P0, P2, P4 and P6 into the obufs at T = 16 with wire and spine, the dcd on the spine | 3.9986 | 0.4209 | 0.4226 | d_obuf, d_obuf_05 |
+| every code pin from the logic's 2127 ohm driver through 1 fF, azorq_lbuf and 1 fF | 3.9986 | 0.3954 | 0.4228 | e_lbuf, e_lbuf_05 |
+
+The fit's own deck read 0.4069 MHz in that CI run, and the top 0.4280 MHz at 3.995 GHz (1.7 ps). The
+supply makes no difference, since the top and the decks both hold VDD on an ideal source.
+
+The element that closes the gap is the code, not a load. The fit reads Df_P at 3.913 GHz and the top
+runs at 3.995 GHz, and a fixed step of load moves the frequency in proportion to f^2, so the rebuilt
+fit's 0.4074 MHz at 3.9170 GHz scales to 0.4246 MHz at the top's code, against 0.4235 MHz read there
+(both at 0.5 ps). The loads of the top then move the step by under 0.3 %, and the last 1.1 % to the
+top's figure is within the reading of ten cycles at 1.7 ps. The model card keeps the step as a period, Df_P / f^2, so the model already gives it at
+the top's frequency (0.424 MHz in run 3 of that CI run), and the fit's deck needs no added element.
+
+With the cell of 0.84 LSB (commit 21ba17e), tt:
+
+| deck | f (GHz) | Df_P (MHz) | folder |
+|---|---|---|---|
+| the fit's deck rebuilt, (2, 14, 96), 1.7 ps | 3.9124 | 0.5647 | n_a_fitcode |
+| the same, scaled by f^2 to the top's 3.9941 GHz | | 0.5886 | |
+| the logic's code, (2, 13, 101), 0.5 ps | 3.9976 | 0.5889 | n_b_topcode_05 |
+| every element above added, 0.5 ps | 3.9975 | 0.5878 | n_e_all_05 |
+| the loop top's run 2, 1.7 ps | 3.9941 | 0.5890 | top_new |
+
+The last row reruns that CI run's run-2 deck (the same REFIN, logic library and preset code) on the new
+cell. The top and the scaled fit agree within 0.1 %, so the gap at the new size is well inside 2 %.
+
+At 1.7 ps one deck read Df_P 6.5 % low (the last row of the first table), while the others moved by
+under 0.4 % from their 0.5 ps figures. Df_P is 1e-4 of the frequency, and a whole-period read at
+1.7 ps can miss it by that much on one deck. The frequency itself reads 0.09 % lower at 1.7 ps than at
+0.5 ps, alike in both UP states.
+
 ## Supply sensitivity
 
 The ring is not starved, so its current follows VDD. Two resistive headers (a PMOS with its gate on VSS
@@ -266,7 +314,8 @@ after every code change (failure notes, DCO item 11). The detail deck's two 8 ns
 Quadrature under mismatch was not measured (the quad bench is not built). The impulse-sensitivity
 phase-noise estimate and the specification's crossings (slow and cold, fast and hot at low supply) were
 not run on this netlist with this bench. The codes outside the bands that reach 2.8-4.8 GHz were not
-read, except the range ends.
+read, except the range ends. The loop bench has not been run on the cell of 0.84 LSB, and the
+proportional step on the loop top was read at tt only.
 
 ## Plot
 
