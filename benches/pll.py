@@ -42,12 +42,17 @@ OPEN_PERIODS = 14                           # fine plates opened: their settling
 # by a third of a count of 128, and M = 17 covers the late phase with the low scale
 COLD = [(12, 0.0, 1.0), (13, 1.37, 0.9974), (14, 2.71, 1.0026), (15, 1.37, 1.0026), (16, 0.0, 1.0),
         (17, 2.71, 0.9974), (18, 0.0, 1.0026)]
-T_COLD = 2.5e-6                             # enable to the end: a lock by 2.3 us, and 50 cycles after it
+T_COLD = 2.2e-6                             # enable to the end: a lock by the 2 us bar, and 50 cycles after it
 T_PRESET = 1.6e-6                           # a preset run, from its first aligned reference edge
 RIPPLE_V, RIPPLE_HZ = 0.005, 1e6
 CARRY_DRIFT_AT = 0.5e-6                     # the supply starts to drift here, after the lock flag
-CARRY_RATE = 12e6 / 1e-6                    # Hz/s of DCO drift: about half the tracking slew at Ki 1/8
-CARRY_LSB = 14                              # drift in fine LSB: from F = 8 past the window's floor
+CARRY_SLEW = 0.5                            # DCO drift as a fraction of the tracking integral's slew
+# the coarse steps that the carry runs put between the operating code and the one below: the least and
+# largest measured at any corner (120.0 and 122.2 LSB), 2 LSB beyond each
+CARRY_STEPS = (118.0, 124.2)
+FINE_WINDOW = (1, 126)                      # the logic carries when the integral leaves this window
+CARRY_START = 4                             # lock point in fine LSB
+CARRY_BEYOND = 2                            # LSB that each drift takes the code past the window's edge
 
 LOAD_PULSES = (0.2e-9, 0.6e-9, 1.0e-9, 1.4e-9)   # release the logic's reset and load the preset
 # reference source's 0-100 % edge. At ff, decks with the refrx stopped within 10 ps after the end of
@@ -56,9 +61,11 @@ REF_EDGE = 60e-12
 START_PE = 15e-12                           # settling run: DCO late by this much at the first edge
 AGREE_STEP = 8                              # fine LSB
 AGREE_CYCLES = 10
-KI_TRACK = 1 / 8                            # the co-simulated logic's tracking Ki (LSB a cycle)
-INTEGRAL_FRACTION = 6                       # the logic's integral, in 1/64 LSB
-T_SETTLE = 1.6e-6                           # settling run, from its first sampling edge, at most
+KI_TRACK = 3 / 64                           # the logic's nominal tracking Ki at tt (LSB a cycle)
+KI_SEL_TRACK = 0                            # ki_sel of the logic: nominal tracking Ki
+KI_SEL_AGREE = 3                            # ki_sel of the ten-cycle runs: 1/4 LSB at the logic's KI_REF
+# a settling run without a lock flag ends here (reference cycles), and a lock flag after it misses
+SETTLE_FLAG_LIMIT = 170
 # the settling run ends this long after the lock flag: two periods of the longest limit cycle that the
 # lock rule (sign runs of 8 at most) lets through, and 8 cycles of margin
 AFTER_LOCK = 40 * 4e-9
@@ -67,6 +74,10 @@ SETTLE_STEP = 1e-12                         # the refrx's snap through 50 ohm st
 DECK_STEP = DCO_STEP                         # the whole top at ff stopped at its first REFIN edge at 2 ps
 PASS1_END = 7.0137e-9                        # not on a round time: a run ending on one stopped at its last step
 PASS1_SETTLED = 3.0e-9                      # the preset code has reached the DCO and its plates settled
+# the ten cycles are read once the first pass shows the ring settled: every 1 ns window after that
+# within a tenth of Df_P of the last one
+SETTLE_WINDOW = 1e-9
+SETTLE_TOLERANCE = 0.1
 FULL_CYCLES = 320                           # whole loop: the preset start's lock flag needs 120-200 cycles
 FULL_CHUNK = 20e-9                          # whole loop: partial waveform written this often
 
@@ -390,7 +401,7 @@ def cold_start(work, fit, m, phase0, scale):
 
 
 def aligned_run(folder, fit, card, m, preset, pe_start, t_run, front_for, supply=None, t_max=10e-12, pins=False,
-                stop_after_lock=None):
+                stop_after_lock=None, ki_sel=KI_SEL_TRACK):
     """A preset start whose first sampling edge finds the DCO late by pe_start. The first pass runs the
     same deck with the reference quiet after its loading pulses and gives DIVR's timing; both passes are
     the same circuit up to the first sampling edge. pins: pe_start holds at the BBPD's CK and D pins
@@ -400,7 +411,7 @@ def aligned_run(folder, fit, card, m, preset, pe_start, t_run, front_for, supply
     quiet = folder / "pass1"
     t1 = 12e-9
     model.run(quiet, corner_text(), card, m, front_for(LOAD_PULSES, None, t1), fit, t1, t_en=0.1e-9,
-              t_rst=0.05e-9, preset=preset, supply=supply, t_max=t_max)
+              t_rst=0.05e-9, preset=preset, supply=supply, t_max=t_max, ki_sel=ki_sel)
     vcd = model.read_vcd(quiet / "azq_events.vcd")
     divr = model.rises(vcd, "divrpin" if pins else "divr")
     refck = model.rises(vcd, "ckpin" if pins else "refck")
@@ -413,7 +424,7 @@ def aligned_run(folder, fit, card, m, preset, pe_start, t_run, front_for, supply
     t_end = edges[-1] + 0.9 * model.T_REF
     model.run(folder, corner_text(), card, m, front_for(LOAD_PULSES, edges - delay, t_end), fit, t_end,
               t_en=0.1e-9, t_rst=0.05e-9, preset=preset, supply=supply, t_max=t_max,
-              stop_after_lock=stop_after_lock, pin_edges=edges if pins else None)
+              stop_after_lock=stop_after_lock, pin_edges=edges if pins else None, ki_sel=ki_sel)
     return t_first, edges
 
 
@@ -437,38 +448,55 @@ def preset_code(fit, table, tf, period):
     return r, found[0], int(round(found[1]))
 
 
-def carry_run(work, fit):
-    """Locked at a code that sits 8 LSB above the floor of the fine window, the DCO's supply drifts down,
-    so the loop must carry C down one step. The table is scaled (by less than a coarse step) to put
-    the lock point there."""
+def carry_run(work, fit, step_lsb):
+    """Locked CARRY_START LSB above the floor of the fine window, with the coarse step below the
+    operating code set to step_lsb, the DCO's supply drifts down until the loop carries C down one
+    step and then up until it carries back. The table is scaled (by less than a coarse step) to put
+    the lock point there. Returns the peak-to-peak phase error from the middle of the lock to the end."""
     _, table, tf, _ = card_for(fit)
     r = fit["op"][0]
     target = M_NOMINAL * model.F_REF
-    c, f_exact = model.code_for(table, tf, r, 1 / target)
-    scale = (1 / target) / (table[r][c] + 8 * tf[r])
-    if not 0.97 < scale < 1.03:
-        raise model.ModelError(f"the carry run needs a table scale of {scale}")
-    card, table, tf, _ = card_for(fit, scale=scale)
-    code = (r, c, 8)
-    drift_hz = CARRY_LSB * fit["k_f"]
-    drift_v = drift_hz / target / fit["ksup"]
-    t_drift = drift_hz / CARRY_RATE
-    folder = work / "carry"
-    front = ModelFront(fit)
+    c, _ = model.code_for(table, tf, r, 1 / target)
+    scale = (1 / target) / (table[r][c] + CARRY_START * tf[r])
+    if not 0.97 < scale < 1.03 or c == 0:
+        raise model.ModelError(f"the carry run needs a table scale of {scale} at C = {c}")
+    _, table, tf, tp = card_for(fit, scale=scale)
+    measured = (table[r][c] - table[r][c - 1]) / tf[r]
+    table[r][c - 1] = table[r][c] - step_lsb * tf[r]
+    card = model.card(table, tf, tp, fit["ksup"], fit["tplate"], fit["vdd"], (fit["kfo"], fit["tfo"]))
+    code = (r, c, CARRY_START)
+
+    # down past the floor, then up past the top from where the landing leaves F
+    down = CARRY_START - FINE_WINDOW[0] + CARRY_BEYOND
+    up = FINE_WINDOW[1] + 1 - (CARRY_START - down + step_lsb) + CARRY_BEYOND
+    rate = CARRY_SLEW * KI_TRACK * fit["k_f"] * model.F_REF
+    volts = fit["k_f"] / target / fit["ksup"]
+    t_down, t_up = down * fit["k_f"] / rate, up * fit["k_f"] / rate
     # the supply's times count from the run's own start; the aligned edges begin near 10 ns
-    supply = [(0, fit["vdd"]), (10e-9 + CARRY_DRIFT_AT, fit["vdd"]),
-              (10e-9 + CARRY_DRIFT_AT + t_drift, fit["vdd"] - drift_v)]
-    t_first, edges = aligned_run(folder, fit, card, M_NOMINAL, code, 0.0, CARRY_DRIFT_AT + t_drift + 0.3e-6,
-                                 front, supply=supply)
+    t0 = 10e-9 + CARRY_DRIFT_AT
+    supply = [(0, fit["vdd"]), (t0, fit["vdd"]), (t0 + t_down, fit["vdd"] - down * volts),
+              (t0 + t_down + t_up, fit["vdd"] + (up - down) * volts)]
+    folder = work / f"carry_{step_lsb:g}"
+    t_first, edges = aligned_run(folder, fit, card, M_NOMINAL, code, 0.0, CARRY_DRIFT_AT + t_down + t_up + 0.3e-6,
+                                 ModelFront(fit), supply=supply)
     vcd = model.read_vcd(folder / "azq_events.vcd")
-    coarse = model.bus_changes(vcd, model.C_BITS)
-    carries = [(t, v) for t, v in coarse if t > t_first + 0.1e-6]
-    if not carries:
-        raise model.ModelError("the carry run never moved C: no carry to judge")
+    coarse = [(t, v) for t, v in model.bus_changes(vcd, model.C_BITS) if t > t_first + 0.1e-6]
+    log(f"carry run at a step of {step_lsb:g} LSB (the fit's {measured:.1f}): table scale {scale:.5f}, drift "
+        f"{down} LSB down over {t_down * 1e6:.2f} us, {up:.1f} LSB up over {t_up * 1e6:.2f} us; C from {c}: "
+        + ", ".join(f"{v} at {(t - t_first) * 1e6:.3f} us" for t, v in coarse))
+    values = [v for _, v in coarse]
+    if c - 1 not in values or c not in values[values.index(c - 1):]:
+        raise model.ModelError(f"the carry run at {step_lsb:g} LSB did not carry down and back up: no carry to judge")
+    if values != [c - 1, c]:
+        log(f"carry run at {step_lsb:g} LSB: C moved other than down one step and back")
     judged = edges[edges > t_first + CARRY_DRIFT_AT / 2]
     pe = model.phase_error(judged, model.rises(vcd, "divr"))
-    log(f"carry run: table scale {scale:.5f}, drift {drift_hz / 1e6:.2f} MHz over {t_drift * 1e6:.2f} us "
-        f"({drift_v * 1e3:.2f} mV), C {code[1]} to {carries[-1][1]} at {(carries[0][0] - t_first) * 1e6:.3f} us")
+    t_down = coarse[values.index(c - 1)][0]
+    t_up = next(t for t, v in coarse if t > t_down and v == c)
+    first = judged < (t_down + t_up) / 2
+    log(f"carry run at {step_lsb:g} LSB: {np.ptp(pe[first]) * 1e12:.2f} ps up to the middle between the carries, "
+        f"{np.ptp(pe[~first]) * 1e12:.2f} ps after it")
+    model.prune(folder)
     return float(np.ptp(pe)) * 1e12
 
 
@@ -523,7 +551,9 @@ def bench_model(work):
     spice.emit("m_run", len({k[0] for k in results}))
     unlocked = [k for k, r in results.items() if r["lock_us"] is None]
 
-    spice.emit("carry_pe_pp_ps", carry_run(work, fit))
+    carries = {step: carry_run(work, fit, step) for step in CARRY_STEPS}
+    log("carry runs: " + ", ".join(f"{pp:.2f} ps at {step:g} LSB" for step, pp in carries.items()))
+    spice.emit("carry_pe_pp_ps", max(carries.values()))
     spice.emit("ripple_pp_ps", ripple_run(work, fit))
     if spice.corner_name() == "tt":
         pe = np.loadtxt(work / "locked_pe_ps.txt") * 1e-12
@@ -548,7 +578,8 @@ class TransistorFront:
         self.fit = fit
 
     def __call__(self, loading, aligned, t_end):
-        return model.front_transistors(refin_points(loading, aligned, self.fit["vdd"], t_end), self.fit["divr_edge"])
+        vdd = self.fit["vdd"]
+        return model.front_transistors(refin_points(loading, aligned, vdd, t_end), self.fit["divr_edge"], vdd)
 
 
 def refin_points(loading, aligned, vdd, t_end):
@@ -564,84 +595,69 @@ def refin_points(loading, aligned, vdd, t_end):
     return points
 
 
-def settle_length(work, fit, card, code, pe_events):
-    """How long the settling run must go: the same start on the behavioural frontend gives the lock
-    flag's time and the limit cycle, and the transistor run goes on to three periods after it."""
-    folder = work / "settle_model"
-    t_first, _ = aligned_run(folder, fit, card, M_NOMINAL, code, pe_events, T_SETTLE, ModelFront(fit))
-    vcd = model.read_vcd(folder / "azq_events.vcd")
-    t_lock = loop.lock_flag_time(*vcd["lock"])
-    model.prune(folder)
-    if t_lock is None:
-        log("settling run: the behavioural frontend shows no lock flag; the run takes its longest length")
-        return T_SETTLE
-    ref = model.rises(vcd, "refck")
-    ref = ref[(ref >= t_lock) & (ref < ref[-1])]
-    period = loop.limit_cycle_period(ref, model.phase_error(ref, model.rises(vcd, "divr")))
-    # the loop on the transistor bbpd can ring down more slowly than on the behavioural one (tt with 30 ps
-    # REFIN edges: no lock flag by 0.74 us, against 0.64 us), so twice the behavioural time is allowed
-    length = min(2 * (t_lock - t_first) + 3 * period + 0.05e-6, T_SETTLE)
-    log(f"settling run: on the behavioural frontend the lock flag rises at {(t_lock - t_first) * 1e6:.3f} us "
-        f"with a {period * 1e9:.0f} ns limit cycle, so the transistor run lasts {length * 1e6:.3f} us")
-    return length
-
-
-def settling_run(work, fit, code):
+def settling_run(work, fit, code, start_pe=START_PE, to_flag=False):
     """Run 1: the fitted DCO and divider with the transistor refrx and bbpd and the logic, from the
-    logic's own code with the DCO late by START_PE at the bbpd's pins, until the lock flag and two
-    limit-cycle periods after it."""
+    logic's own code with the DCO late by start_pe at the bbpd's pins, until the lock flag and
+    AFTER_LOCK after it, or only until the flag (to_flag). Returns (locked, pe_pp in ps, limit-cycle
+    period, lock flag in reference cycles from the first sampling edge); to_flag gives only the last."""
     card = card_for(fit)[0]
-    length = settle_length(work, fit, card, code, START_PE)
-    folder = work / "settle"
+    tag = "settle" if start_pe > 0 else "settle_early"
+    length = SETTLE_FLAG_LIMIT * model.T_REF + (0 if to_flag else AFTER_LOCK)
+    folder = work / tag
+    stop = (SETTLE_CHUNK, 0.0 if to_flag else AFTER_LOCK)
     try:
-        t_first, edges = aligned_run(folder, fit, card, M_NOMINAL, code, START_PE, length, TransistorFront(fit),
-                                     t_max=SETTLE_STEP, pins=True, stop_after_lock=(SETTLE_CHUNK, AFTER_LOCK))
+        t_first, edges = aligned_run(folder, fit, card, M_NOMINAL, code, start_pe, length, TransistorFront(fit),
+                                     t_max=SETTLE_STEP, pins=True, stop_after_lock=stop)
     except spice.SimError:
         # keep what the run gave before it stopped, for the record, if it got past two cycles
         try:
-            save_settle(work, model.read_vcd(folder / "azq_events.vcd"), 8e-9)
+            save_settle(work, model.read_vcd(folder / "azq_events.vcd"), 8e-9, tag)
         except (model.ModelError, ValueError):
             pass
         raise
     vcd = model.read_vcd(folder / "azq_events.vcd")
     ref, div = loop.pin_edges(spice.measures((folder / "azq_model.log").read_text()), edges.size)
-    pe = save_settle_pins(work, ref, div)
+    pe = save_settle_pins(work, ref, div, tag)
     lock_t, lock_v = vcd["lock"]
     t_lock = loop.lock_flag_time(lock_t, lock_v)
-    log(f"settling run: start {pe[0] * 1e12:.1f} ps at the bbpd, lock flag "
-        + ("never rose" if t_lock is None else f"at {(t_lock - ref[0]) * 1e6:.3f} us"))
+    # the flag's cycle is that of the last sampling edge before it, the first edge being cycle 0
+    flag = None if t_lock is None else int(np.count_nonzero(ref < t_lock)) - 1
+    log(f"settling run: start {pe[0] * 1e12:+.1f} ps at the bbpd, lock flag "
+        + ("never rose" if t_lock is None else f"at {(t_lock - ref[0]) * 1e6:.3f} us, cycle {flag}"))
     model.prune(folder)
+    if to_flag:
+        return flag
     if t_lock is not None:
         (work / "settle_lock_ns.txt").write_text(f"{(t_lock - ref[0]) * 1e9:.3f}\n")
     if t_lock is None:
         tail = pe[-64:]
-        return 0, float(np.ptp(tail)) * 1e12, None
+        return 0, float(np.ptp(tail)) * 1e12, None, None
     after = ref >= t_lock
     period = loop.limit_cycle_period(ref[after], pe[after])
     # one D crossing is read for each sampling edge, so slips are counted on every DIVR event
     slipped = loop.slips(ref, model.rises(vcd, "divrpin"), t_lock, ref[-1])
     log(f"settling run: limit cycle {period * 1e9:.1f} ns, {(ref[-1] - t_lock) / period:.1f} periods judged, "
         f"{slipped} slips")
-    return int(slipped == 0), float(np.ptp(pe[after])) * 1e12, period
+    return int(slipped == 0), float(np.ptp(pe[after])) * 1e12, period, flag
 
 
-def save_settle_pins(work, ref, div):
+def save_settle_pins(work, ref, div, tag="settle"):
     """Phase error at the bbpd's pins from their interpolated analog crossings, written to
-    settle_pe_ps.txt."""
+    TAG_pe_ps.txt."""
     pe = loop.phase_errors(ref, div)
-    np.savetxt(work / "settle_pe_ps.txt", np.column_stack([(ref - ref[0]) * 1e9, pe * 1e12]),
+    np.savetxt(work / f"{tag}_pe_ps.txt", np.column_stack([(ref - ref[0]) * 1e9, pe * 1e12]),
                fmt="%.4f", header="time from the first sampling edge (ns), DIVR - CK at the bbpd's pins (ps), "
                                   "interpolated analog crossings")
     return pe
 
 
-def save_settle(work, vcd, t_from):
-    """Phase error at the bbpd's pins (DIVR against CK) by reference cycle, written to settle_pe_ps.txt."""
+def save_settle(work, vcd, t_from, tag="settle"):
+    """Phase error at the bbpd's pins (DIVR against CK) by reference cycle, written to TAG_pe_ps.txt."""
     ref = model.rises(vcd, "ckpin")
     ref = ref[ref >= t_from][:-1]
     div = model.rises(vcd, "divrpin")
     pe = loop.phase_errors(ref, div)
-    np.savetxt(work / "settle_pe_ps.txt", np.column_stack([(ref - ref[0]) * 1e9, pe * 1e12]),
+    np.savetxt(work / f"{tag}_pe_ps.txt", np.column_stack([(ref - ref[0]) * 1e9, pe * 1e12]),
                fmt="%.4f", header="time from the first sampling edge (ns), DIVR - CK at the bbpd's pins (ps)")
     return ref, div, pe
 
@@ -651,7 +667,8 @@ TOP_CODES = ["EN", "R0", "R1", "C0", "C1", "C2", "C3", "C4", "F0", "F1", "F2", "
 TRIMS = [f"T{p}{i}" for p in "ABCD" for i in range(5)]
 TRIM_MID = 16
 DIN = ["clk", "rst_n", "enable", "start", "m0", "m1", "m2", "m3", "m4", "preset", "pr0", "pr1",
-       "pc0", "pc1", "pc2", "pc3", "pc4", "pf0", "pf1", "pf2", "pf3", "pf4", "pf5", "pf6", "up", "div", "div4"]
+       "pc0", "pc1", "pc2", "pc3", "pc4", "pf0", "pf1", "pf2", "pf3", "pf4", "pf5", "pf6", "up", "div", "div4",
+       "ki0", "ki1"]
 DOUT = ["dco_en", "r0", "r1", "c0", "c1", "c2", "c3", "c4", "f0", "f1", "f2", "f3", "f4", "f5", "f6",
         "cnt", "div_rst", "lock", "err_m", "err_cal", "busy", "s0", "s1", "s2", "s3"]
 DECK_SAVE = ["v(REFCK)", "v(UP)", "v(xtop.divr)", "v(xtop.p0)", "v(xtop.p1)", "i(Vdd)", "v(a_lock)"] + [f"v(a_F{k})" for k in range(7)]
@@ -672,7 +689,7 @@ def logic_drive(folder, vdd):
     return loop.switching_resistance(vdd, found["idn"], found["idp"])
 
 
-def top_deck(code, refin, t_end, tag, vdd, save=DECK_SAVE, chunk=None, r_drive=None):
+def top_deck(code, refin, t_end, tag, vdd, save=DECK_SAVE, chunk=None, r_drive=None, ki_sel=KI_SEL_TRACK):
     """The whole loop top on transistors with the logic in d_cosim, from a preset code. Every logic
     output reaches its pin through r_drive and 1 fF of wire, as from a standard-cell driver."""
     if r_drive is None or not r_drive > 0:
@@ -680,7 +697,7 @@ def top_deck(code, refin, t_end, tag, vdd, save=DECK_SAVE, chunk=None, r_drive=N
     r, c, f = code
     din = {"clk": "d_refck", "rst_n": "d_rstn", "enable": "d_one", "start": "d_zero", "preset": "d_one",
            "up": "d_up", "div": "d_div", "div4": "d_div4"}
-    for name, value, width in (("m", M_NOMINAL, 5), ("pr", r, 2), ("pc", c, 5), ("pf", f, 7)):
+    for name, value, width in (("m", M_NOMINAL, 5), ("pr", r, 2), ("pc", c, 5), ("pf", f, 7), ("ki", ki_sel, 2)):
         for k in range(width):
             din[f"{name}{k}"] = "d_one" if (value >> k) & 1 else "d_zero"
     drive = {"EN": "dco_en", "R0": "r0", "R1": "r1", "CNT": "cnt", "RST": "div_rst"}
@@ -719,7 +736,7 @@ def top_deck(code, refin, t_end, tag, vdd, save=DECK_SAVE, chunk=None, r_drive=N
              ".control",
              "set num_threads=1",
              "set wr_singlescale", "set wr_vecnames"]
-    if chunk is None:
+    if chunk is None or chunk >= t_end:
         lines.append(f"tran 1e-12 {t_end:.6e} 0 {DECK_STEP:.3g} uic")
     else:
         # a run of hours pauses every chunk to write what it has, so that a run stopped by its deadline
@@ -736,8 +753,8 @@ def top_deck(code, refin, t_end, tag, vdd, save=DECK_SAVE, chunk=None, r_drive=N
     return "\n".join(lines) + "\n"
 
 
-def run_top(folder, code, refin, t_end, tag, vdd, save=DECK_SAVE, chunk=None, r_drive=None):
-    spice.run(top_deck(code, refin, t_end, tag, vdd, save, chunk, r_drive), folder, tag)
+def run_top(folder, code, refin, t_end, tag, vdd, save=DECK_SAVE, chunk=None, r_drive=None, ki_sel=KI_SEL_TRACK):
+    spice.run(top_deck(code, refin, t_end, tag, vdd, save, chunk, r_drive, ki_sel), folder, tag)
     data = wave.read_wrdata(folder / f"{tag}.dat", save)
     (folder / f"{tag}.dat").unlink()
     return data
@@ -759,29 +776,37 @@ def agree_start(f_step):
     return float(np.clip(-1.5 * lateness(f_step), -20e-12, -3e-12))
 
 
-def deck_first_pass(folder, code, vdd, r_drive):
+def deck_first_pass(folder, code, vdd, r_drive, tolerance, ki_sel=KI_SEL_TRACK):
     """The whole top from a preset code with REFIN quiet after its loading pulses: the DCO's frequency
-    once settled, its first rising edge, the first DIVR edge after it settled and the receiver's delay."""
+    once settled, its first rising edge, the first DIVR edge after it settled, the receiver's delay
+    and the time from which the ring holds its frequency within tolerance (Hz)."""
     one = run_top(folder, code, refin_points(LOAD_PULSES, None, vdd, PASS1_END), PASS1_END, "pass1", vdd,
-                  r_drive=r_drive)
+                  r_drive=r_drive, ki_sel=ki_sel)
     t = one["time"]
     p0 = wave.crossings(t, one["v(xtop.p0)"], vdd / 2, "rise")
     divr = wave.crossings(t, one["v(xtop.divr)"], vdd / 2, "rise")
     refck = wave.crossings(t, one["v(REFCK)"], vdd / 2, "rise")
-    divr = divr[divr > PASS1_SETTLED]
-    if p0.size < 4 or divr.size == 0 or refck.size != len(LOAD_PULSES):
-        raise ValueError("pass 1 gave no DIVR edge after the DCO settled, or the receiver missed a loading pulse")
-    return wave.frequency(p0, PASS1_SETTLED, PASS1_END), p0[0], divr[0], refck[-1] - LOAD_PULSES[-1]
+    if p0.size < 4 or refck.size != len(LOAD_PULSES):
+        raise ValueError("pass 1 gave no running ring, or the receiver missed a loading pulse")
+    settled = max(loop.settled_time(p0, p0[0], PASS1_END, SETTLE_WINDOW, tolerance), PASS1_SETTLED)
+    divr = divr[divr > settled]
+    if divr.size == 0:
+        raise ValueError("pass 1 gave no DIVR edge after the ring settled")
+    return wave.frequency(p0, settled, PASS1_END), p0[0], divr[0], refck[-1] - LOAD_PULSES[-1], settled
 
 
 def deck_cycles(work, fit, code):
     """Run 2: ten reference cycles on the whole transistor top from run 1's code with F stepped up by
-    AGREE_STEP, the first sampling edge placed from a first pass at run 1's code with REFIN quiet."""
+    AGREE_STEP, the first sampling edge placed after the ring settled in a first pass at run 1's code
+    with REFIN quiet."""
     vdd = fit["vdd"]
     folder = work / "deck"
     r_drive = logic_drive(folder, vdd)
     log(f"run 2: logic outputs through {r_drive:.0f} ohm")
-    f_lock, p0_first, divr_first, delay = deck_first_pass(folder, code, vdd, r_drive)
+    f_lock, p0_first, divr_first, delay, settled = deck_first_pass(folder, code, vdd, r_drive,
+                                                                   SETTLE_TOLERANCE * fit["dfp"], KI_SEL_AGREE)
+    log(f"run 2: the first pass holds its frequency within {SETTLE_TOLERANCE * fit['dfp'] / 1e3:.0f} kHz "
+        f"from {settled * 1e9:.2f} ns (ring started at {p0_first * 1e9:.2f} ns)")
     r4 = code[0]
     shift = (divr_first - p0_first) * AGREE_STEP * fit["k_f"] / f_lock       # the stepped code's later DIVR edge
     f_step = f_lock - AGREE_STEP * fit["k_f"] - fit["dfp"]
@@ -791,7 +816,7 @@ def deck_cycles(work, fit, code):
     t_end = edges[-1] + 0.3e-9
     stepped = (r4, code[1], code[2] + AGREE_STEP)
     two = run_top(folder, stepped, refin_points(LOAD_PULSES, edges - delay, vdd, t_end), t_end, "pass2", vdd,
-                  r_drive=r_drive)
+                  r_drive=r_drive, ki_sel=KI_SEL_AGREE)
     t = two["time"]
     ref = wave.crossings(t, two["v(REFCK)"], vdd / 2, "rise")
     ref = ref[ref > t_first - 0.5 * model.T_REF]
@@ -801,7 +826,7 @@ def deck_cycles(work, fit, code):
     pe = loop.phase_errors(ref, div)
     counts = loop.dco_counts(div[div >= ref[0] - 0.5 * model.T_REF], p1)
     codes = fine_codes(t, two, vdd, ref[:-1] + 2e-9)
-    ups = np.interp(ref[:-1] + 1e-9, t, two["v(UP)"]) > vdd / 2
+    ups = (np.interp(ref[:-1] + 1e-9, t, two["v(UP)"]) > vdd / 2).astype(int)
     freqs = model.cycle_frequencies(ref, p0)
     power = loop.average_power(t, two["i(Vdd)"], vdd, ref[0], ref[-1])
     figures = {"f_lock": f_lock, "delay": delay, "start_pe": pe[0], "pe": pe, "counts": counts, "codes": codes,
@@ -812,25 +837,34 @@ def deck_cycles(work, fit, code):
 
 
 def model_cycles(work, fit, code):
-    """Run 3: the same ten cycles on the model, aligned from its own first pass."""
+    """Run 3: the same ten cycles on the model, placed by its own first pass, which also shows the
+    model DCO settled before them. Returns the frequency before the step and each cycle's frequency,
+    UP and F."""
     card = card_for(fit)[0]
     front = ModelFront(fit)
     quiet = work / "agree_quiet"
     model.run(quiet, corner_text(), card, M_NOMINAL, front(LOAD_PULSES, None, PASS1_END), fit, PASS1_END,
-              t_en=0.1e-9, t_rst=0.05e-9, preset=code)
+              t_en=0.1e-9, t_rst=0.05e-9, preset=code, ki_sel=KI_SEL_AGREE)
     # the model's own frequency, since its bridged edges carry a time step's error
     t, f = model.read_freq(quiet / "azq_freq.txt")
-    f_lock = float(np.mean(f[(t >= PASS1_SETTLED) & (t <= PASS1_END)]))
+    late = (t >= PASS1_SETTLED) & (t <= PASS1_END)
+    drift = float(np.ptp(f[late]))
+    if drift > SETTLE_TOLERANCE * fit["dfp"]:
+        raise model.ModelError(f"run 3: the model DCO moves {drift / 1e3:.0f} kHz after {PASS1_SETTLED * 1e9:.0f} ns "
+                               "in its first pass, so it has not settled before the cycles that are read")
+    f_lock = float(np.mean(f[late]))
     f_step = f_lock - AGREE_STEP * fit["k_f"] - fit["dfp"]
     stepped = (code[0], code[1], code[2] + AGREE_STEP)
     folder = work / "agree_model"
     t_first, _ = aligned_run(folder, fit, card, M_NOMINAL, stepped, agree_start(f_step),
-                             AGREE_CYCLES * model.T_REF + 0.3e-9, front)
+                             AGREE_CYCLES * model.T_REF + 0.3e-9, front, ki_sel=KI_SEL_AGREE)
     vcd = model.read_vcd(folder / "azq_events.vcd")
     ref = model.rises(vcd, "refck")
     ref = ref[ref > t_first - 0.5 * model.T_REF][: AGREE_CYCLES + 1]
     t, f = model.read_freq(folder / "azq_freq.txt")
-    return f_lock, model.cycle_mean_frequency(t, f, ref)
+    ups = np.array([model.level(vcd, "up", r + 1e-9) for r in ref[:-1]])
+    codes = np.array([model.bus(vcd, model.F_BITS, r + 2e-9) for r in ref[:-1]])
+    return f_lock, model.cycle_mean_frequency(t, f, ref), ups, codes
 
 
 def bench_loop(work):
@@ -848,49 +882,63 @@ def bench_loop(work):
     # a failed run 1 leaves its figures unprinted, and runs 2 and 3 still give theirs before the bench fails
     failed = None
     try:
-        locked, pe_pp, period = settling_run(work, fit, code)
+        locked, pe_pp, period, flag = settling_run(work, fit, code)
         spice.emit("locked", locked)
         spice.emit("pe_pp_ps", pe_pp)
         if period is not None:
             spice.emit("limit_cycle_ns", period * 1e9)
+            spice.emit("flag_cycles", flag)
     except (spice.SimError, model.ModelError, ValueError) as err:
         failed = f"run 1 (settling): {err}"
+        log(failed)
+    log(f"run 1 from the opposite start ({-START_PE * 1e12:+.0f} ps) starts at {(time.time() - start) / 60:.2f} min")
+    try:
+        flag = settling_run(work, fit, code, -START_PE, to_flag=True)
+        if flag is not None:
+            spice.emit("flag_cycles_early", flag)
+    except (spice.SimError, model.ModelError, ValueError) as err:
+        failed = (failed + "; " if failed else "") + f"run 1 from the opposite start: {err}"
         log(failed)
     log(f"run 2 starts at {(time.time() - start) / 60:.2f} min")
 
     deck = deck_cycles(work, fit, code)
     target = M_NOMINAL * model.F_REF
     log(f"run 2: run 1's code gives {deck['f_lock'] / 1e9:.5f} GHz on the deck ({(deck['f_lock'] / target - 1) * 100:+.3f} %), "
-        f"refrx delay {deck['delay'] * 1e12:.1f} ps; F by cycle {list(deck['codes'])}")
+        f"refrx delay {deck['delay'] * 1e12:.1f} ps; F by cycle {[int(c) for c in deck['codes']]}")
     spice.emit("deck_start_pe_ps", deck["start_pe"] * 1e12)
     spice.emit("deck_offset_pct", (deck["f_lock"] / target - 1) * 100)
     spice.emit("count_ok", int(deck["slips"] == 0 and np.all(deck["counts"] == M_NOMINAL)))
-    # the integral moves 1/8 LSB a cycle, so its sign is read from the sigma-delta's F sequence against
-    # the detector's decisions rather than from F's mean, which ten cycles barely move
-    sign_ok, right, wrong = loop.integral_sign(deck["codes"], deck["ups"], round(KI_TRACK * 2 ** INTEGRAL_FRACTION),
-                                               INTEGRAL_FRACTION)
-    log(f"run 2: UP by cycle {[int(u) for u in deck['ups']]}; starting states reproducing F: "
-        f"{right} with the integral against the decisions, {wrong} with it along them")
-    spice.emit("integral_sign_ok", sign_ok)
+    log(f"run 2: UP by cycle {[int(u) for u in deck['ups']]}")
     spice.emit("power_mw", deck["power"] * 1e3)
-    # printed for comparison only: the model keeps the held-code deck's step, so that run 3 is not
-    # fitted to the cycles it is compared with
-    step = loop.proportional_step(deck["freqs"], deck["codes"], deck["ups"], fit["k_f"])
-    log(f"run 2: proportional step {step / 1e6:.4f} MHz on the whole top, {fit['dfp'] / 1e6:.4f} MHz on the "
-        f"held-code deck through the bbpd")
-    spice.emit("deck_prop_step_mhz", step / 1e6)
     log(f"run 3 starts at {(time.time() - start) / 60:.2f} min")
 
-    f_lock_m, freqs_m = model_cycles(work, fit, code)
-    jump_d = deck["freqs"][0] - deck["f_lock"]
-    jump_m = freqs_m[0] - f_lock_m
-    worst, jump_err, response_err = model.agreement_pct((jump_d, deck["freqs"]), (jump_m, freqs_m))
+    f_lock_m, freqs_m, ups_m, codes_m = model_cycles(work, fit, code)
+    log(f"run 3: F by cycle {[int(c) for c in codes_m]}, UP by cycle {[int(u) for u in ups_m]}")
     log("cycle  deck (MHz from cycle 1)  model")
     for k, (a, b) in enumerate(zip(deck["freqs"] - deck["freqs"][0], freqs_m - freqs_m[0])):
         log(f"{k + 1:5d}  {a / 1e6:10.3f}  {b / 1e6:10.3f}")
-    log(f"jump at the step: deck {jump_d / 1e6:.3f} MHz, model {jump_m / 1e6:.3f} MHz ({jump_err:.1f} %); "
-        f"response {response_err:.1f} %")
-    spice.emit("agree_err_pct", worst)
+    # both runs are read with the fitted fine gain, so that F's own part leaves the proportional step
+    # alike in both
+    try:
+        parts_d = loop.response_parts(deck["f_lock"], deck["freqs"], deck["ups"], deck["codes"], fit["k_f"])
+        parts_m = loop.response_parts(f_lock_m, freqs_m, ups_m, codes_m, fit["k_f"])
+    except ValueError as err:
+        raise model.ModelError(f"runs 2 and 3: {err}") from None
+    spice.emit("integral_sign_ok", int(parts_d["slope"] > 0))
+    spice.emit("deck_prop_step_mhz", parts_d["step"] / 1e6)
+    worst, errors, mismatches = loop.agreement(parts_d, parts_m)
+    units = {"slope": "MHz a cycle"}
+    for name, (d, m, err) in errors.items():
+        log(f"{name}: deck {d / 1e6:+.4f}, model {m / 1e6:+.4f} {units.get(name, 'MHz')} ({err:.1f} %)")
+    log(f"cycles: UP changes {[k + 1 for k in parts_d['changes']]} and {[k + 1 for k in parts_m['changes']]}, "
+        f"proportional steps in {[j + 1 for j, _ in parts_d['steps']]} and {[j + 1 for j, _ in parts_m['steps']]}, "
+        f"integral turns in {parts_d['integral_cycle'] + 1} and {parts_m['integral_cycle'] + 1} (deck and model)")
+    for text in mismatches:
+        log(f"cycle mismatch: {text}")
+    if mismatches:
+        failed = (failed + "; " if failed else "") + "runs 2 and 3 act in different cycles"
+    else:
+        spice.emit("agree_err_pct", worst)
     log(f"bench minutes {(time.time() - start) / 60:.2f}")
     if failed:
         raise model.ModelError(failed)
@@ -910,7 +958,7 @@ def bench_loop_full(work, cycles):
     vdd = fit["vdd"]
     deck = work / "deck"
     r_drive = logic_drive(deck, vdd)
-    f_lock, _, divr_first, delay = deck_first_pass(deck, code, vdd, r_drive)
+    f_lock, _, divr_first, delay, _ = deck_first_pass(deck, code, vdd, r_drive, SETTLE_TOLERANCE * fit["dfp"])
     t_first = divr_first - START_PE
     edges = t_first + np.arange(cycles + 1) * model.T_REF
     t_end = edges[-1] + 0.3e-9

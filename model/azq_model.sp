@@ -9,7 +9,7 @@
 .include azq_xspice.sp
 .include azq_front.sp
 
-* reset release and enable; M and the preset are constants in the run file
+* reset release and enable; M, the preset and ki_sel are constants in the run file
 Vrst  rsta 0  pwl(0 0 {trst} 0 {trst+20p} {vdd})
 Ven   ena  0  pwl(0 0 {ten} 0 {ten+20p} {vdd})
 * Every d_cosim input has a net of its own, since a node shared with another XSPICE input loses its
@@ -30,9 +30,9 @@ alm4  m4  lm4  azq_buf
 alen  en  len  azq_buf
 alst  en  lst  azq_buf
 
-* logic: din[26] first, dout[24] first
+* logic: din[28] first, dout[24] first
 .model azq_logic d_cosim simulation="./azorq_cosim.so" delay=10p
-alogic [ldiv4 ldiv lup lpf6 lpf5 lpf4 lpf3 lpf2 lpf1 lpf0 lpc4 lpc3 lpc2 lpc1 lpc0 lpr1 lpr0 lpre
+alogic [lki1 lki0 ldiv4 ldiv lup lpf6 lpf5 lpf4 lpf3 lpf2 lpf1 lpf0 lpc4 lpc3 lpc2 lpc1 lpc0 lpr1 lpr0 lpre
 +       lm4 lm3 lm2 lm1 lm0 lst len rst_n lclk]
 +      [st3 st2 st1 st0 busy errc errm lock drst cnt f6 f5 f4 f3 f2 f1 f0 c4 c3 c2 c1 c0 r1 r0 dcoen]
 +      azq_logic

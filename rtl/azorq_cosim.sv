@@ -1,7 +1,6 @@
 // vlnggen reorders ports, so the logic crosses into ngspice as one input and one output vector.
-// the tracking gain is 1/8 LSB a cycle.
 module azorq_cosim (
-  input  logic [26:0] din,
+  input  logic [28:0] din,
   output logic [24:0] dout
 );
   logic       dco_en, cnt, div_rst, lock, err_m, err_cal, busy;
@@ -13,7 +12,7 @@ module azorq_cosim (
   azorq_logic u_logic (
     .clk(din[0]), .rst_n(din[1]), .enable(din[2]), .start(din[3]), .m(din[8:4]), .preset(din[9]),
     .preset_r(din[11:10]), .preset_c(din[16:12]), .preset_f(din[23:17]), .up(din[24]),
-    .div(din[25]), .div4(din[26]), .ki_sel(2'd1),
+    .div(din[25]), .div4(din[26]), .ki_sel(din[28:27]),
     .dco_en, .r, .c, .f, .cnt, .div_rst, .lock, .err_m, .err_cal, .busy, .state);
 
   assign dout = {state, busy, err_cal, err_m, lock, div_rst, cnt, f, c, r, dco_en};

@@ -93,58 +93,102 @@ def test_dco_counts():
         loop.dco_counts([0.0], dco)
 
 
-def test_integral_sign_reads_the_direction():
-    # a slow DCO: two early decisions, then late ones; the integral falls 1/8 LSB a late cycle
-    ups = [False, False] + [True] * 8
-    start = 53 * 16 + 8
-    right = [53] + loop.sigma_delta_codes(start, 0, ups[:9])
-    wrong = [53] + loop.sigma_delta_codes(start, 0, [not u for u in ups[:9]])
-    assert right != wrong
-    ok, n_right, n_wrong = loop.integral_sign(right, ups)
-    assert ok == 1 and n_right > 0 and n_wrong == 0
-    ok, n_right, n_wrong = loop.integral_sign(wrong, ups)
-    assert ok == 0 and n_wrong > 0
+def sigma_delta_codes(integral, residue, decisions, ki, fraction_bits=6):
+    """F codes from a tracking integral and its first-order sigma-delta, in 1/64 LSB, one code for
+    each decision (True for UP, so the integral falls)."""
+    mask = (1 << fraction_bits) - 1
+    codes = []
+    for up in decisions:
+        integral += -ki if up else ki
+        total = residue + (integral & mask)
+        codes.append((integral >> fraction_bits) + (total >> fraction_bits))
+        residue = total & mask
+    return codes
 
 
-def test_integral_sign_from_a_deck_record():
-    codes = [53, 53, 54, 54, 53, 53, 53, 53, 53, 53]
-    ups = [False, False] + [True] * 8
-    assert loop.integral_sign(codes, ups)[0] == 1
-    assert loop.integral_sign(codes, [not u for u in ups])[0] == 0
+K_F, STEP, F0 = 0.7e6, 0.45e6, 4.0e9
+UPS = [0, 0, 1, 1, 1, 1, 1, 1, 1, 1]
 
 
-def test_integral_sign_needs_decisions():
+def step_response(k_f=K_F, step=STEP, ki=16, prop_delay=0, offset=0.0):
+    """Ten cycles after a +8 LSB step from F = 60: code k follows decision k - 1 (ki in 1/64 LSB), the
+    proportional bank follows UP prop_delay cycles late. Returns (f_before, freqs, ups, codes)."""
+    codes = [68] + sigma_delta_codes(68 * 64 + 20, 0, [bool(u) for u in UPS[:-1]], ki)
+    late = [UPS[0]] * prop_delay + UPS[:len(UPS) - prop_delay]
+    freqs = F0 + offset - k_f * np.array(codes) + step * np.array(late)
+    return F0 + offset - k_f * 60, freqs, UPS, codes
+
+
+def parts(response, k_f=K_F):
+    return loop.response_parts(*response, k_f)
+
+
+def test_response_known_answer():
+    got = parts(step_response())
+    assert got["jump"] == pytest.approx(-8 * K_F, rel=0.15)
+    assert got["changes"] == [2] and got["steps"][0][0] == 2
+    assert got["step"] == pytest.approx(STEP, rel=1e-6)
+    # the integral moves 1/4 LSB a cycle while UP is high: 0.175 MHz a cycle of correction
+    assert got["slope"] == pytest.approx(K_F / 4, rel=0.25)
+    falling = parts(step_response(step=-STEP))
+    assert falling["step"] == pytest.approx(-STEP, rel=1e-6)
+
+
+def test_agreement_of_a_response_with_itself_and_an_offset():
+    deck = parts(step_response())
+    worst, errors, mismatches = loop.agreement(deck, parts(step_response(offset=3e6)))
+    assert worst == pytest.approx(0, abs=1e-6) and not mismatches
+    assert set(errors) == {"jump", "step 1", "slope"}
+
+
+def test_agreement_fails_a_missing_or_doubled_proportional_path():
+    deck = parts(step_response())
+    for step in (0.0, 2 * STEP):
+        worst, errors, _ = loop.agreement(deck, parts(step_response(step=step)))
+        assert worst > 20 and errors["step 1"][2] > 20
+
+
+def test_agreement_fails_a_missing_or_doubled_integral_path():
+    deck = parts(step_response())
+    for ki in (0, 32):
+        worst, errors, _ = loop.agreement(deck, parts(step_response(ki=ki)))
+        assert worst > 20 and errors["slope"][2] > 20
+    # the fine bank taken out of the DCO, or doubled, moves the jump and the slope
+    worst, errors, _ = loop.agreement(deck, parts(step_response(k_f=2 * K_F), K_F))
+    assert worst > 20 and errors["jump"][2] > 20 and errors["slope"][2] > 20
+
+
+def test_agreement_errors_in_both_orders():
+    small, large = parts(step_response()), parts(step_response(step=1.2 * STEP))
+    one = loop.agreement(small, large)[1]["step 1"][2]
+    other = loop.agreement(large, small)[1]["step 1"][2]
+    assert one == pytest.approx(20.0, rel=1e-6) and other == pytest.approx(100 / 6, rel=1e-6)
+
+
+def test_a_cycle_mismatch_is_reported():
+    deck = parts(step_response())
+    _, _, mismatches = loop.agreement(deck, parts(step_response(prop_delay=1)))
+    assert mismatches and "cycle 3 on the deck and 4 on the model" in mismatches[0]
+    other = step_response()
+    late_ups = [0, 0, 0] + [1] * 7
+    shifted = parts((other[0], other[1], late_ups, other[3]))
+    assert "UP changes" in loop.agreement(deck, shifted)[2][0]
+
+
+def test_response_refuses_short_or_garbled_records():
+    f_before, freqs, ups, codes = step_response()
+    for bad in ((f_before, freqs[:4], ups[:4], codes[:4]), (f_before, freqs, ups[:9], codes),
+                (f_before, np.where(np.arange(10) == 3, np.nan, freqs), ups, codes),
+                (f_before, freqs, [2] + ups[1:], codes), (f_before, freqs, ups, [128] + codes[1:]),
+                (f_before, freqs, [1] * 10, codes)):
+        with pytest.raises(ValueError):
+            loop.response_parts(*bad, K_F)
     with pytest.raises(ValueError):
-        loop.integral_sign([53, 53, 54], [True])
+        loop.response_parts(f_before, freqs, ups, codes, 0.0)
+    flat = parts(step_response())
+    flat["jump"] = 0.0
     with pytest.raises(ValueError):
-        loop.integral_sign([53, 54], [True, True])
-
-
-def test_sigma_delta_mean_follows_integral():
-    codes = loop.sigma_delta_codes(40 * 16 + 4, 0, [False, True] * 32, ki=0)
-    assert np.mean(codes) == pytest.approx(40.25, abs=0.02)
-
-
-def test_proportional_step_known_and_sign():
-    codes = np.array([53, 53, 54, 54, 53, 53])
-    for step in (0.4e6, -0.4e6):
-        ups = np.array([0, 0, 1, 1, 1, 0])
-        freqs = 4e9 - 0.7e6 * codes + step * ups
-        assert loop.proportional_step(freqs, codes, ups, 0.7e6) == pytest.approx(step, rel=1e-6)
-
-
-def test_proportional_step_needs_an_up_change():
-    with pytest.raises(ValueError):
-        loop.proportional_step([4e9] * 4, [53] * 4, [1] * 4, 0.7e6)
-    with pytest.raises(ValueError):
-        loop.proportional_step([4e9] * 4, [53] * 3, [0, 1, 1, 0], 0.7e6)
-
-
-def test_integral_sign_at_a_finer_fraction():
-    ups = [True, True, True] + [False] * 9
-    codes = [40] + loop.sigma_delta_codes(40 * 64 + 32, 0, ups[:11], ki=8, fraction_bits=6)
-    assert loop.integral_sign(codes, ups, ki=8, fraction_bits=6)[0] == 1
-    assert loop.integral_sign(codes, [not u for u in ups], ki=8, fraction_bits=6)[0] == 0
+        loop.agreement(flat, parts(step_response()))
 
 
 def test_pin_edges_known_answer():
@@ -174,3 +218,31 @@ def test_switching_resistance():
     for bad in ((0.7, 0.0, 1e-4), (0.7, 1e-4, -1e-4), (0.0, 1e-4, 1e-4)):
         with pytest.raises(ValueError):
             loop.switching_resistance(*bad)
+
+
+def ring_edges(f_final, excess, tau, t_end=7e-9):
+    """Rising edges of a ring whose frequency starts excess (relative) high and settles with tau."""
+    t, out = 0.0, []
+    while t < t_end:
+        t += 1 / (f_final * (1 + excess * np.exp(-t / tau)))
+        out.append(t)
+    return np.array(out)
+
+
+def test_settled_time_known_answer():
+    # 1 % off settling with 0.3 ns: the window from 2.0 ns reads about 22 kHz off, the one from 1.5 ns
+    # about 117 kHz; a window is read from its first to its last edge, so the slow start reads later
+    for excess, at_40k, at_150k in ((0.01, 2.0e-9, 1.5e-9), (-0.01, 2.5e-9, 2.0e-9)):
+        edges = ring_edges(4e9, excess, 0.3e-9)
+        assert loop.settled_time(edges, 0.5e-9, 7e-9, 0.5e-9, 40e3) == pytest.approx(at_40k)
+        assert loop.settled_time(edges, 0.5e-9, 7e-9, 0.5e-9, 150e3) == pytest.approx(at_150k)
+    assert loop.settled_time(ring_edges(3.9e9, 0.0, 0.3e-9), 0.5e-9, 7e-9, 0.5e-9, 40e3) == pytest.approx(0.5e-9)
+
+
+def test_settled_time_refuses_a_ring_still_moving_or_short_records():
+    with pytest.raises(ValueError):
+        loop.settled_time(ring_edges(4e9, 0.01, 3e-9), 0.5e-9, 7e-9, 0.5e-9, 40e3)
+    with pytest.raises(ValueError):
+        loop.settled_time(ring_edges(4e9, 0.0, 1e-9), 0.5e-9, 1.5e-9, 0.5e-9, 40e3)
+    with pytest.raises(ValueError):
+        loop.settled_time(ring_edges(4e9, 0.0, 1e-9, t_end=3e-9), 0.5e-9, 7e-9, 0.5e-9, 40e3)

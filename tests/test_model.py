@@ -222,24 +222,13 @@ def test_edge_time():
         model.edge_time(t, np.zeros_like(t), 0.7, 70e-12)
 
 
-def test_cycle_frequencies_and_agreement():
+def test_cycle_frequencies():
     ref = np.arange(4) * 4e-9
     dco = np.concatenate([np.arange(0, 4e-9, 1 / 4.0e9), 4e-9 + np.arange(0, 8e-9, 1 / 4.002e9)])
     f = model.cycle_frequencies(ref, dco)
     assert f[0] == pytest.approx(4.0e9, rel=1e-9) and f[1] == pytest.approx(4.002e9, rel=1e-9)
     with pytest.raises(model.ModelError):
         model.cycle_frequencies(ref, dco[:3])
-    deck = (-5e6, [3.995e9, 3.9955e9, 3.996e9])
-    assert model.agreement_pct(deck, deck)[0] == pytest.approx(0)
-    # a missing proportional step or a doubled jump show, and the order of the two runs matters
-    worst, jump, response = model.agreement_pct(deck, (-5e6, [3.995e9, 3.995e9, 3.9955e9]))
-    assert response == pytest.approx(50) and jump == 0
-    assert model.agreement_pct(deck, (-10e6, deck[1]))[1] == pytest.approx(100)
-    assert model.agreement_pct((-10e6, deck[1]), deck)[1] == pytest.approx(50)
-    # a static offset cancels
-    assert model.agreement_pct(deck, (-5e6, np.array(deck[1]) + 3e6))[0] == pytest.approx(0, abs=1e-6)
-    with pytest.raises(model.ModelError):
-        model.agreement_pct(deck, (-5e6, deck[1][:2]))
 
 
 def test_reference_points():
@@ -254,13 +243,16 @@ def test_reference_points():
 def test_digital_levels():
     cold = model.digital_levels(16)
     assert "ak_m4 m4 azq_one" in cold and "ak_m0 m0 azq_zero" in cold and "ak_lpre lpre azq_zero" in cold
-    assert cold.count("azq_one") == 1 and cold.count("\n") == 20
+    assert cold.count("azq_one") == 1 and cold.count("\n") == 22
     preset = model.digital_levels(13, (2, 13, 87))
     ones = {line.split()[1] for line in preset.splitlines() if line.endswith("azq_one")}
     assert ones == {"m0", "m2", "m3", "lpre", "lpr1", "lpc0", "lpc2", "lpc3", "lpf0", "lpf1", "lpf2", "lpf4", "lpf6"}
-    for bad in ((40, None), (16, (4, 0, 0)), (16, (0, 32, 0)), (16, (0, 0, 128))):
+    for bad in ((40, None), (16, (4, 0, 0)), (16, (0, 32, 0)), (16, (0, 0, 128)), (16, None, 4)):
         with pytest.raises(model.ModelError):
             model.digital_levels(*bad)
+    agree = model.digital_levels(16, None, 3)
+    assert "ak_lki0 lki0 azq_one" in agree and "ak_lki1 lki1 azq_one" in agree
+    assert "ak_lki1 lki1 azq_zero" in model.digital_levels(16, None, 1)
 
 
 def test_cycle_mean_frequency():
@@ -341,3 +333,11 @@ def test_whole_period_refuses_short_windows_and_disagreement():
         model.whole_period(t, mixed, 0.5e-9, 1.5e-9, 0.7)
     with pytest.raises(model.ModelError):
         model.whole_period(t, [np.zeros_like(t)], 0.5e-9, 1.5e-9, 0.7)
+
+
+def test_front_transistors_sets_the_latch():
+    points = model.reference_points(1e-9, 0.735, 10e-9)
+    text = model.front_transistors(points, 9e-12, 0.735)
+    assert ".ic v(xbbpd.q)=0.735 v(xbbpd.qb)=0" in text and "Xbbpd vdd 0 ck_a DIVRA DIVRBA upa UPBA bbpd" in text
+    with pytest.raises(model.ModelError):
+        model.front_transistors(points, 9e-12, 0.0)

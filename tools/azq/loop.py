@@ -91,53 +91,80 @@ def dco_counts(div_edges, dco_edges):
     return np.array([np.count_nonzero((dco >= a) & (dco < b)) for a, b in zip(div[:-1], div[1:])])
 
 
-def sigma_delta_codes(integral, residue, decisions, ki=2, fraction_bits=4):
-    """F codes from the tracking integral and its first-order sigma-delta, both in 1/16 LSB, one code
-    for each detector decision (True for UP: DIVR late, so the integral falls)."""
-    mask = (1 << fraction_bits) - 1
-    codes = []
-    for up in decisions:
-        integral += -ki if up else ki
-        total = residue + (integral & mask)
-        codes.append((integral >> fraction_bits) + (total >> fraction_bits))
-        residue = total & mask
-    return codes
+def response_parts(f_before, freqs, ups, codes, fine_gain):
+    """The parameters of the response to a fine-code step, from one run's record of n reference
+    cycles after the step: the mean DCO frequency of each cycle (Hz), UP and F during it, and the
+    frequency before the step. fine_gain (Hz/LSB) takes F's own part out of each cycle's frequency,
+    so that the proportional step is read on g = f + fine_gain F.
+
+    jump: freqs[0] - f_before. changes: the cycles in which UP differs from the cycle before. For
+    each change the proportional step is the larger of g's moves in that cycle and the next, signed
+    so that a step that speeds the DCO up while UP is high is positive, with the cycle that shows it.
+    The integral turns in the first cycle at or after the last change in which F moves the way that
+    UP now asks (down while UP is high). Its slope is the least-squares slope of f less the
+    proportional part from that cycle to the end, signed so that a correcting integral is positive.
+    Returns a dict of those values and cycles (0-based)."""
+    f, u, c = (np.asarray(x, float) for x in (freqs, ups, codes))
+    n = f.size
+    if not (n == u.size == c.size) or n < 5:
+        raise ValueError("a response needs five cycles or more, with one UP and one F a cycle")
+    if not (np.all(np.isfinite(f)) and np.isfinite(f_before) and f_before > 0 and np.all(f > 0)):
+        raise ValueError("a response's frequencies must be finite and positive")
+    if not (np.all((u == 0) | (u == 1)) and np.all(c == np.round(c)) and np.all((c >= 0) & (c < 128))):
+        raise ValueError("UP must be 0 or 1 and F a code of 0..127 in every cycle")
+    if not fine_gain > 0:
+        raise ValueError(f"the fine gain must be positive, not {fine_gain}")
+
+    changes = [k for k in range(1, n) if u[k] != u[k - 1]]
+    if not changes:
+        raise ValueError("UP never changes, so the proportional step cannot be read")
+    g = f + fine_gain * c
+    steps = []
+    for k in changes:
+        sign = 1.0 if u[k] else -1.0
+        moves = {j: sign * (g[j] - g[j - 1]) for j in (k, k + 1) if j < n}
+        j = max(moves, key=lambda i: abs(moves[i]))
+        steps.append((j, float(moves[j])))
+    step = float(np.mean([s for _, s in steps]))
+
+    last = changes[-1]
+    toward = -1.0 if u[last] else 1.0
+    moved = [j for j in range(last, n) if (c[j] - c[j - 1]) * toward > 0]
+    if not moved or n - moved[0] < 3:
+        raise ValueError("F does not move the way UP asks over three cycles or more after UP's last change")
+    first = moved[0]
+    span = np.arange(first, n)
+    slope = np.polyfit(span, f[span] - step * u[span], 1)[0]
+    return {"jump": float(f[0] - f_before), "changes": changes, "steps": steps, "step": step,
+            "integral_cycle": first, "slope": float(slope * (1.0 if u[last] else -1.0))}
 
 
-def integral_sign(codes, decisions, ki=2, fraction_bits=4):
-    """(ok, right, wrong) for a fine-code sequence read once a cycle, codes[k] following decisions[k - 1].
-
-    right and wrong count the starting states (integral within one LSB of codes[0], sigma-delta residue)
-    from which the integral reproduces codes[1:] exactly, moving against the decisions (right) or with
-    them (wrong). ok is right > 0 and wrong == 0; a sequence that both or neither reproduce is not ok.
-    """
-    codes = [int(c) for c in codes]
-    decisions = [bool(d) for d in decisions]
-    if len(codes) < 3 or len(decisions) < len(codes) - 1:
-        raise ValueError("integral_sign needs three codes or more and a decision before each later code")
-    decisions = decisions[:len(codes) - 1]
-    span = 1 << fraction_bits
-    starts = range((codes[0] - 1) * span, (codes[0] + 2) * span)
-
-    def count(seq):
-        return sum(sigma_delta_codes(i, r, seq, ki, fraction_bits) == codes[1:] for i in starts for r in range(span))
-
-    right = count(decisions)
-    wrong = count([not d for d in decisions])
-    return int(right > 0 and wrong == 0), right, wrong
-
-
-def proportional_step(freqs, codes, ups, fine_gain):
-    """The proportional step (Hz) a cycle-by-cycle record shows: freqs[k] = f0 - fine_gain codes[k]
-    + step ups[k], solved by least squares for f0 and step with fine_gain (Hz/LSB) known."""
-    f, c, u = (np.asarray(x, float) for x in (freqs, codes, ups))
-    if not f.size == c.size == u.size or f.size < 3:
-        raise ValueError("proportional_step needs three cycles or more, one code and one UP a cycle")
-    if np.ptp(u) == 0:
-        raise ValueError("UP never changes, so the proportional step cannot be told from the offset")
-    a = np.column_stack([np.ones_like(u), u])
-    solution, *_ = np.linalg.lstsq(a, f + fine_gain * c, rcond=None)
-    return float(solution[1])
+def agreement(deck, model_run):
+    """Compare two responses (response_parts): the relative error of the jump, of the proportional
+    step at each UP change and of the integral's slope, each against the deck's value, and whether
+    every part acts in the same cycle in both. Returns (worst error in %, {part: (deck, model,
+    error in %)}, [cycle mismatches as text]). A deck value of zero cannot be compared and raises."""
+    parts = {"jump": (deck["jump"], model_run["jump"])}
+    mismatches = []
+    if deck["changes"] != model_run["changes"]:
+        mismatches.append(f"UP changes in cycles {[k + 1 for k in deck['changes']]} on the deck and "
+                          f"{[k + 1 for k in model_run['changes']]} on the model")
+    else:
+        for k, (d, m) in enumerate(zip(deck["steps"], model_run["steps"])):
+            parts[f"step {k + 1}"] = (d[1], m[1])
+            if d[0] != m[0]:
+                mismatches.append(f"the proportional step {k + 1} shows in cycle {d[0] + 1} on the deck and "
+                                  f"{m[0] + 1} on the model")
+    if deck["integral_cycle"] != model_run["integral_cycle"]:
+        mismatches.append(f"the integral turns in cycle {deck['integral_cycle'] + 1} on the deck and "
+                          f"{model_run['integral_cycle'] + 1} on the model")
+    parts["slope"] = (deck["slope"], model_run["slope"])
+    errors = {}
+    for name, (d, m) in parts.items():
+        if d == 0:
+            raise ValueError(f"the deck's {name} is zero, so the model cannot be compared with it")
+        errors[name] = (d, m, 100.0 * abs(m - d) / abs(d))
+    return max(e[2] for e in errors.values()), errors, mismatches
 
 
 def pin_edges(measures, count):
@@ -170,3 +197,26 @@ def switching_resistance(vdd, i_n, i_p):
     if not (vdd > 0 and i_n > 0 and i_p > 0):
         raise ValueError(f"a driver needs positive supply and currents, not {vdd}, {i_n}, {i_p}")
     return 0.75 * vdd / ((i_n + i_p) / 2)
+
+
+def settled_time(edges, t_from, t_to, window, tolerance):
+    """Start of the first of the back-to-back windows of length window from t_from to t_to after which
+    every window's mean frequency, from the rising edges of one node, stays within tolerance (Hz) of the
+    last window's. Fewer than three windows, a window with under two edges, or a ring that settles only
+    in its last window raise ValueError."""
+    edges = np.asarray(edges, float)
+    starts = np.arange(t_from, t_to - window * (1 - 1e-9), window)
+    if starts.size < 3:
+        raise ValueError("settled_time needs three windows or more")
+    freqs = []
+    for a in starts:
+        inside = edges[(edges >= a) & (edges < a + window)]
+        if inside.size < 2:
+            raise ValueError(f"fewer than two edges in the window from {a:.4g} s")
+        freqs.append((inside.size - 1) / (inside[-1] - inside[0]))
+    off = np.abs(np.array(freqs) - freqs[-1]) > tolerance
+    if off[-2]:
+        raise ValueError(f"the ring has not settled by {t_to:.4g} s: {np.diff(freqs)[-1] / 1e6:+.4f} MHz "
+                         "between its last two windows")
+    late = np.nonzero(off)[0]
+    return float(starts[late[-1] + 1] if late.size else starts[0])

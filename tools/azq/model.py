@@ -138,18 +138,22 @@ def code_for(table, tf, r, period):
 
 # the run folder
 
-def digital_levels(m, preset=None):
-    """XSPICE constants for the logic's static inputs: M in binary on m0..m4, and the preset mode and
-    code (R, C, F) on lpre, lpr*, lpc*, lpf* (all low for a cold start). Each input is a net and an
-    instance of its own, so no analog source or bridge is evaluated for it at every time step."""
+def digital_levels(m, preset=None, ki_sel=0):
+    """XSPICE constants for the logic's static inputs: M in binary on m0..m4, the preset mode and
+    code (R, C, F) on lpre, lpr*, lpc*, lpf* (all low for a cold start), and the tracking gain's select
+    on lki0, lki1. Each input is a net and an instance of its own, so no analog source or bridge is
+    evaluated for it at every time step."""
     if not 0 <= m < 32:
         raise ModelError(f"M = {m} does not fit 5 bits")
+    if ki_sel not in (0, 1, 2, 3):
+        raise ModelError(f"ki_sel {ki_sel} does not fit 2 bits")
     r, c, f = preset if preset is not None else (0, 0, 0)
     if not (0 <= r < 4 and 0 <= c < 32 and 0 <= f < 128):
         raise ModelError(f"preset code {preset} out of range")
     levels = {f"m{k}": (m >> k) & 1 for k in range(5)} | {"lpre": int(preset is not None)}
     levels |= {f"lpr{k}": (r >> k) & 1 for k in range(2)} | {f"lpc{k}": (c >> k) & 1 for k in range(5)}
     levels |= {f"lpf{k}": (f >> k) & 1 for k in range(7)}
+    levels |= {f"lki{k}": (ki_sel >> k) & 1 for k in range(2)}
     return "".join(f"ak_{net} {net} {'azq_one' if level else 'azq_zero'}\n" for net, level in levels.items())
 
 
@@ -180,11 +184,14 @@ def front_model(ref_points, tck2up, trise):
             "apdv divr divrpin azq_buf\n")
 
 
-def front_transistors(refin_points, divr_edge):
+def front_transistors(refin_points, divr_edge, vdd):
     """The transistor refrx and bbpd. REFIN comes through 50 ohm; DIVR and DIVRB reach the bbpd with the
     transistor divider's edges; UP and UPB carry the DCO's bank gates and the logic's input inverter.
     ckpin and divrpin follow the latch's CK and D pins. Analog nodes are named apart from the digital
-    ones, since SPICE names are case-blind."""
+    ones, since SPICE names are case-blind. The bbpd's SR latch starts set (UP high), as the
+    behavioural detector does."""
+    if not vdd > 0:
+        raise ModelError(f"the frontend needs a positive supply, not {vdd}")
     return "\n".join([
         ".subckt pll_buffer VDD VSS A Y",
         "Nn1 m A VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n",
@@ -225,6 +232,9 @@ def front_transistors(refin_points, divr_edge):
         "aupd [lup2] [up] azq_a2d",
         "* the clock and DIVR as the latch sees them",
         "apin [ck_a DIVRA] [ckpin divrpin] azq_a2d",
+        "* Solve the operating point with the SR latch set. With REFIN high the StrongARM precharges and",
+        "* the latch holds, so it has three DC solutions, and source stepping failed at ff between them.",
+        f".ic v(xbbpd.q)={vdd:.4g} v(xbbpd.qb)=0",
     ]) + "\n"
 
 
@@ -263,12 +273,12 @@ def pin_measures(edges, vth, window=1e-9):
 
 
 def layout(folder, corner_text, card_text, m, front, fit, t_end, t_en=20e-9, t_rst=10e-9, t_step=0.5e-9,
-           t_max=10e-12, preset=None, supply=None, cosim=COSIM, stop_after_lock=None, pin_edges=None):
+           t_max=10e-12, preset=None, supply=None, cosim=COSIM, stop_after_lock=None, pin_edges=None, ki_sel=0):
     """Fill a run folder for the model deck and return the deck's text.
 
     front: the frontend's text (front_model or front_transistors); fit: the divider's delays
     {"tdiv", "tdivr"}; supply: PWL points of the DCO's own supply (None: the corner's); preset: (R, C, F)
-    for a preset start, None for a cold start; stop_after_lock: (chunk, after) in seconds to end the run
+    for a preset start, None for a cold start; ki_sel: the logic's tracking-gain select; stop_after_lock: (chunk, after) in seconds to end the run
     by count once the lock flag has risen (stop_script); pin_edges: expected sampling edges at which the
     latch's pins are read (pin_measures)."""
     folder = Path(folder)
@@ -286,7 +296,7 @@ def layout(folder, corner_text, card_text, m, front, fit, t_end, t_en=20e-9, t_r
     (folder / "azq_run.sp").write_text(
         f"* M = {m}\n.param ten={t_en:.6e} trst={t_rst:.6e}\n"
         f".param tdiv={fit['tdiv']:.6e} tdivr={fit['tdivr']:.6e}\n"
-        f"{digital_levels(m, preset)}{vdco}\n"
+        f"{digital_levels(m, preset, ki_sel)}{vdco}\n"
         f".tran {t_step:.6e} {t_end:.6e} 0 {t_max:.6e}\n")
     deck = (MODEL_DIR / "azq_model.sp").read_text()
     if stop_after_lock is not None:
@@ -593,25 +603,6 @@ def cycle_mean_frequency(t, f, ref_edges, skip=0.3e-9):
             raise ModelError(f"fewer than two frequency samples in the reference cycle at {a:.4g} s")
         out.append(float(np.mean(f[inside])))
     return np.array(out)
-
-
-def agreement_pct(deck, model_run):
-    """Worst relative difference of two responses to a fine-code step, each (jump, [f_1 .. f_n]) in Hz:
-    the jump (first cycle after the step against the frequency before it), and the frequency of each
-    later cycle referenced to the first, against the largest excursion of the deck's."""
-    (jump_d, f_d), (jump_m, f_m) = deck, model_run
-    f_d, f_m = np.asarray(f_d, float), np.asarray(f_m, float)
-    if f_d.size != f_m.size or f_d.size < 3:
-        raise ModelError("the two responses need the same number of cycles, three or more")
-    if jump_d == 0:
-        raise ModelError("the deck shows no jump at the step")
-    r_d, r_m = f_d[1:] - f_d[0], f_m[1:] - f_m[0]
-    scale = np.max(np.abs(r_d))
-    if scale == 0:
-        raise ModelError("the deck's frequency does not move after the step")
-    jump_err = abs(jump_m - jump_d) / abs(jump_d)
-    response_err = float(np.max(np.abs(r_m - r_d)) / scale)
-    return 100 * max(jump_err, response_err), 100 * jump_err, 100 * response_err
 
 
 def locked_code(folder, cycles=64):
