@@ -69,7 +69,7 @@ SETTLE_FLAG_LIMIT = 170
 # the settling run ends this long after the lock flag: two periods of the longest limit cycle that the
 # lock rule (sign runs of 8 at most) lets through, and 8 cycles of margin
 AFTER_LOCK = 40 * 4e-9
-SETTLE_CHUNK = 40e-9
+SETTLE_CHUNK = 20e-9
 SETTLE_STEP = 1e-12                         # the refrx's snap through 50 ohm stopped 2 ps runs
 DECK_STEP = DCO_STEP                         # the whole top at ff stopped at its first REFIN edge at 2 ps
 PASS1_END = 7.0137e-9                        # not on a round time: a run ending on one stopped at its last step
@@ -320,8 +320,11 @@ def frontend_deck(vdd, divr_edge, offsets, t_end):
              "Xpd vdd 0 ck d db up upb bbpd",
              "Nlcn lck ck 0 0 nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ logic clock input",
              "Nlcp lck ck vdd vdd pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n",
-             "Nupl 0 up 0 0 nmos_lvt l=20n nfin=16 asej=7344a adej=7344a psej=976n pdej=976n $ the DCO's bank gates",
-             "Nupbl 0 upb 0 0 nmos_lvt l=20n nfin=16 asej=7344a adej=7344a psej=976n pdej=976n",
+             "Xupl up ubias 0 dco_replica $ the DCO's own loads on UP and UPB",
+             "Nupl ubias up vdd vdd pmos_lvt l=20n nfin=8 asej=3672a adej=3672a psej=488n pdej=488n",
+             "Xupbl upb ubbias 0 dco_replica",
+             "Nupbl ubbias upb vdd vdd pmos_lvt l=20n nfin=8 asej=3672a adej=3672a psej=488n pdej=488n",
+             "Cwub ubias 0 {0.15f*cscale*wire}", "Cwubb ubbias 0 {0.15f*cscale*wire}",
              "Nlun lu up 0 0 nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ logic input",
              "Nlup lu up vdd vdd pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n"]
     for node in ("in", "ck", "d", "db", "up", "upb"):
