@@ -638,7 +638,7 @@ def settling_run(work, fit, code, start_pe=START_PE, to_flag=False):
     after = ref >= t_lock
     period = loop.limit_cycle_period(ref[after], pe[after])
     # one D crossing is read for each sampling edge, so slips are counted on every DIVR event
-    slipped = loop.slips(ref, model.rises(vcd, "divrpin"), t_lock, ref[-1])
+    slipped = loop.cycle_slips(ref, model.rises(vcd, "divrpin"), t_lock)
     log(f"settling run: limit cycle {period * 1e9:.1f} ns, {(ref[-1] - t_lock) / period:.1f} periods judged, "
         f"{slipped} slips")
     return int(slipped == 0), float(np.ptp(pe[after])) * 1e12, period, flag
@@ -833,7 +833,7 @@ def deck_cycles(work, fit, code):
     freqs = model.cycle_frequencies(ref, p0)
     power = loop.average_power(t, two["i(Vdd)"], vdd, ref[0], ref[-1])
     figures = {"f_lock": f_lock, "delay": delay, "start_pe": pe[0], "pe": pe, "counts": counts, "codes": codes,
-               "freqs": freqs, "ups": ups, "power": power, "slips": loop.slips(ref, div, ref[0] - 0.5 * model.T_REF, ref[-1])}
+               "freqs": freqs, "ups": ups, "power": power, "slips": loop.cycle_slips(ref, div, ref[0])}
     np.savetxt(work / "deck_cycles.txt", np.column_stack([pe[:-1] * 1e12, freqs / 1e9, codes, ups]),
                fmt="%.6f", header="phase error (ps), DCO frequency (GHz), F, UP, by reference cycle (run 2)")
     return figures
@@ -985,7 +985,7 @@ def bench_loop_full(work, cycles):
     else:
         after = ref >= t_lock
         period = loop.limit_cycle_period(ref[after], pe[after])
-        slipped = loop.slips(ref, div, t_lock, ref[-1])
+        slipped = loop.cycle_slips(ref, div, t_lock)
         spice.emit("lock_flag_us", (t_lock - ref[0]) * 1e6)
         spice.emit("limit_cycle_ns", period * 1e9)
         spice.emit("locked", int(slipped == 0))

@@ -246,3 +246,17 @@ def test_settled_time_refuses_a_ring_still_moving_or_short_records():
         loop.settled_time(ring_edges(4e9, 0.0, 1e-9), 0.5e-9, 1.5e-9, 0.5e-9, 40e3)
     with pytest.raises(ValueError):
         loop.settled_time(ring_edges(4e9, 0.0, 1e-9, t_end=3e-9), 0.5e-9, 7e-9, 0.5e-9, 40e3)
+
+
+def test_cycle_slips_counts_an_early_last_edge_with_its_own_cycle():
+    # the divided edge of the last cycle comes 1 ps before its reference edge, of either sign of the
+    # phase error elsewhere, and is no slip
+    for sign in (1, -1):
+        ref, div = edges(20, lambda k: -1e-12 if k == 19 else sign * 2e-12)
+        assert loop.cycle_slips(ref, div, ref[5] - 1e-9) == 0
+        assert loop.slips(ref, div, ref[5] - 1e-9, ref[-1]) == 1
+    ref, div = edges(20, lambda k: 0.0)
+    assert loop.cycle_slips(ref, np.delete(div, 10), ref[3]) == -1
+    assert loop.cycle_slips(ref, np.sort(np.append(div, div[10] + T / 3)), ref[3]) == 1
+    with pytest.raises(ValueError):
+        loop.cycle_slips(ref, div, ref[-1])

@@ -36,3 +36,15 @@ def test_plot_writes_png(tmp_path):
     (tmp_path / "deck_cycles.txt").unlink()
     with pytest.raises(ValueError):
         plot_loop.main(["plot_loop", str(tmp_path), str(png)])
+
+
+def test_plot_takes_the_early_start_when_present(tmp_path):
+    (tmp_path / "settle_pe_ps.txt").write_text("# t pe\n0 15\n4 9\n8 2\n12 -1\n")
+    (tmp_path / "settle_early_pe_ps.txt").write_text("# t pe\n0 -15\n4 -9\n8 -2\n")
+    (tmp_path / "deck_cycles.txt").write_text("# pe f F UP\n-8 3.995 72 0\n-3 3.9955 72 0\n2 3.996 71 1\n")
+    png = tmp_path / "lock.png"
+    assert plot_loop.main(["plot_loop", str(tmp_path), str(png)]) == 0
+    assert png.stat().st_size > 1000
+    (tmp_path / "settle_early_pe_ps.txt").write_text("0 -15\n4 minus nine\n")
+    with pytest.raises(ValueError):
+        plot_loop.main(["plot_loop", str(tmp_path), str(png)])

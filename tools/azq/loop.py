@@ -29,6 +29,18 @@ def slips(ref_edges, div_edges, t_from, t_to):
     return int(np.count_nonzero((div >= t_from) & (div < t_to)) - np.count_nonzero((ref >= t_from) & (ref < t_to)))
 
 
+def cycle_slips(ref_edges, div_edges, t_from):
+    """Divided edges minus reference edges over the whole cycles from the first reference edge at or
+    after t_from to the last one, each counted from half a period before its reference edge, so that
+    an edge that leads or lags by less than half a period is counted with its own cycle."""
+    ref = np.asarray(ref_edges, float)
+    ref = ref[ref >= t_from]
+    if ref.size < 2:
+        raise ValueError("cycle_slips needs two reference edges or more after its start")
+    half = float(np.median(np.diff(ref))) / 2
+    return slips(ref, div_edges, ref[0] - half, ref[-1] - half)
+
+
 def lock_figures(ref_edges, div_edges, last_cycles, band_s):
     """(locked, pe_pp, pe_mean) over the last last_cycles reference edges.
 

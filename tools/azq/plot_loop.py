@@ -1,4 +1,5 @@
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -17,14 +18,16 @@ def read(path, columns=2):
     return tuple(data[:, k] for k in range(columns))
 
 
-def plot(settle, deck, png, title, lock_ns=None, band_ps=10.0):
+def plot(settle, deck, png, title, lock_ns=None, band_ps=10.0, early=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     t_ns, pe_ps = settle
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), dpi=100, height_ratios=(3, 2))
-    top.plot(t_ns, pe_ps, ".-", ms=2, lw=0.6)
+    top.plot(t_ns, pe_ps, ".-", ms=2, lw=0.6, label="DCO late at the start")
+    if early is not None:
+        top.plot(*early, ".-", ms=2, lw=0.6, label="DCO early, to its lock flag")
     top.axhspan(-band_ps / 2, band_ps / 2, color="0.9", zorder=0, label=f"{band_ps:g} ps peak to peak")
     if lock_ns is not None:
         top.axvline(lock_ns, color="r", lw=0.8, label="lock flag")
@@ -55,6 +58,9 @@ def main(argv):
     folder = argv[1].rstrip("/")
     settle = read(f"{folder}/settle_pe_ps.txt")
     deck = read(f"{folder}/deck_cycles.txt", 4)
+    # the early start is drawn when the run wrote it, and a garbled record of it fails
+    early_path = Path(folder) / "settle_early_pe_ps.txt"
+    early = read(early_path) if early_path.exists() else None
     lock_ns = None
     try:
         with open(f"{folder}/settle_lock_ns.txt") as stream:
@@ -62,7 +68,7 @@ def main(argv):
     except OSError:
         pass
     plot(settle, deck, argv[2], argv[3] if len(argv) == 4 else "Settling run (run 1) and ten cycles on transistors (run 2)",
-         lock_ns)
+         lock_ns, early=early)
     return 0
 
 
