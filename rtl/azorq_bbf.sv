@@ -7,12 +7,11 @@ module azorq_bbf #(
   parameter int ACQ_GEAR  = 12,   // cycles of each later gear
   parameter int ACQ_GEARS = 6,    // gears, each with half the gains of the one before
   parameter int ACQ_LAST  = 24,   // cycles of the last gear
-  parameter int TRIM_RUN  = 3,    // equal signs after a carry that trim its landing by one LSB
-  parameter int TRIM_MAX  = 1,    // trims after one carry
   parameter int CARRY_WIN = 48,   // cycles after a carry with the carry aid
   parameter int KI_REF    = 144,  // ki_first at which tracking takes the nominal ki_sel step, about tt at 4 GHz
-  parameter int KI_CARRY  = 12,   // Ki in the carry aid at KI_REF, 1/64 LSB
-  parameter int KP_CARRY  = 1     // proportional LSB in F in the carry aid
+  parameter int KI_CARRY  = 8,    // Ki in the carry aid at KI_REF, 1/64 LSB
+  parameter int KP_LAND   = 2,    // F offset in LSB from the first sign that has seen a carry to its first reversal
+  parameter int KP_CARRY  = 1     // F offset in LSB for the rest of the carry aid
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -85,6 +84,7 @@ module azorq_bbf #(
   logic        [10:0]   ki_scaled, ki_track, ki_aid, ki_carry;
   logic        [AGE_W-1:0] carry_age;
   logic                 aid_on;
+  logic                 land_on, land_up;
   always_comb begin
     unique case (ki_sel)
       2'd0:    ki_nominal = 5'd3;
@@ -107,10 +107,17 @@ module azorq_bbf #(
   end
 
   // carry aid
-  // the tracking Ki alone leaves a carry's landing error to ring for longer than the lock detector's
-  // run limit. so for CARRY_WIN cycles after a carry F also takes KP_CARRY LSB against the sign and the
-  // integral runs at the raised Ki.
-  assign aid_on = 32'(carry_age) < CARRY_WIN;
+  // until the stored step has been measured a carry can land 3 LSB off, and the tracking Ki alone
+  // leaves that to ring for longer than the lock detector's run limit. so for CARRY_WIN cycles after a
+  // carry the integral runs at the raised Ki. the first sign that has seen the new code moves the
+  // integral one more LSB, and from that sign on F takes KP_LAND LSB against the sign until the sign
+  // first reverses, then KP_CARRY LSB. the sign used right after the carry was sampled before the new
+  // code reached the DCO, so it gets neither.
+  logic seen, land_first, land_open;
+  assign aid_on     = 32'(carry_age) < CARRY_WIN;
+  assign seen       = aid_on && (carry_age != '0);
+  assign land_first = run && !acq_on && (carry_age == AGE_W'(1));
+  assign land_open  = run && !acq_on && seen && land_on;
 
   always_comb begin
     ki_gear = ki_first >> gear;
@@ -120,19 +127,9 @@ module azorq_bbf #(
       kp = IW'(ki_gear >> 1);
     end else begin
       ki = aid_on ? IW'(ki_carry) : IW'(ki_track);
-      kp = aid_on ? IW'(KP_CARRY) : '0;
+      kp = seen ? IW'(KP_CARRY) : '0;
     end
   end
-
-  // landing trim
-  // until the stored step has been measured a carry lands up to 2 LSB off. a run of equal signs in
-  // the carry aid moves the integral one more LSB in the run's direction, once.
-  logic [3:0] trim_run;
-  logic [1:0] trims;
-  logic       trim_up;
-  logic       trim_open;
-  assign trim_open = run && !acq_on && aid_on && (32'(trims) < TRIM_MAX) &&
-                     (32'(trim_run) + 1 >= TRIM_RUN);
 
   logic [13:0] step_r;
   logic [17:0] travel_r;
@@ -142,10 +139,10 @@ module azorq_bbf #(
   assign step_lsb = IW'(step_r >> FR);
 
   // both outcomes of the sign
-  // up comes from a flip-flop on the falling edge and has half a cycle to reach the registers. so
-  // the integral, carries, sigma-delta and offset are worked out for up = 0 and up = 1 from the
+  // up comes from a flip-flop on the falling edge and has half a cycle to reach the registers. so the
+  // integral, carries, sigma-delta, offset and landing run are worked out for up = 0 and up = 1 from the
   // registered state over the whole cycle, and up only picks one of the two at the register inputs.
-  logic [1:0]           o_trim_now, o_carry_up, o_carry_down, o_rail;
+  logic [1:0]           o_land_run, o_carry_up, o_carry_down, o_rail;
   logic [1:0][IW-1:0]   o_nx2, o_fo;
   logic [1:0][4:0]      o_c_n, o_co;
   logic [1:0][FR:0]     o_sd_sum;
@@ -153,10 +150,10 @@ module azorq_bbf #(
 
   for (genvar u = 0; u < 2; u++) begin : outcome
     azorq_bbf_next #(.UP(u), .FR(FR), .IW(IW), .FLO(FLO), .FHI(FHI)) u_next (
-      .integ, .c_i, .sd, .travel(travel_r), .step(step_r), .step_lsb, .ki, .kp, .trim_open, .trim_up,
-      .c_floor, .trim_now(o_trim_now[u]), .carry_up(o_carry_up[u]), .carry_down(o_carry_down[u]),
-      .rail(o_rail[u]), .nx2(o_nx2[u]), .fo(o_fo[u]), .c_n(o_c_n[u]), .co(o_co[u]),
-      .sd_sum(o_sd_sum[u]), .travel_n(o_travel[u]));
+      .integ, .c_i, .sd, .travel(travel_r), .step(step_r), .step_lsb, .ki, .kp, .kp_land(IW'(KP_LAND)),
+      .land_first, .land_open, .land_up, .c_floor, .land_run(o_land_run[u]), .carry_up(o_carry_up[u]),
+      .carry_down(o_carry_down[u]), .rail(o_rail[u]), .nx2(o_nx2[u]), .fo(o_fo[u]), .c_n(o_c_n[u]),
+      .co(o_co[u]), .sd_sum(o_sd_sum[u]), .travel_n(o_travel[u]));
   end
 
   // the late sign picks
@@ -167,13 +164,13 @@ module azorq_bbf #(
     return ({18{sel}} & when_up) | ({18{!sel}} & when_down);
   endfunction
 
-  logic                 trim_now, carry_up, carry_down, rail_n;
+  logic                 land_run, carry_up, carry_down, rail_n;
   logic signed [IW-1:0] nx2, fo;
   logic        [4:0]    c_n, co;
   logic        [FR:0]   sd_sum;
   logic        [17:0]   travel_n;
   always_comb begin
-    trim_now   = pick(up, 18'(o_trim_now[1]), 18'(o_trim_now[0])) != '0;
+    land_run   = pick(up, 18'(o_land_run[1]), 18'(o_land_run[0])) != '0;
     carry_up   = pick(up, 18'(o_carry_up[1]), 18'(o_carry_up[0])) != '0;
     carry_down = pick(up, 18'(o_carry_down[1]), 18'(o_carry_down[0])) != '0;
     rail_n     = pick(up, 18'(o_rail[1]), 18'(o_rail[0])) != '0;
@@ -219,17 +216,15 @@ module azorq_bbf #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      carry_age <= AGE_W'(CARRY_WIN); trim_run <= '0; trims <= '0; trim_up <= 1'b0;
+      carry_age <= AGE_W'(CARRY_WIN); land_on <= 1'b0; land_up <= 1'b0;
     end else if (load || !run || acq_on) begin
-      carry_age <= AGE_W'(CARRY_WIN); trim_run <= '0; trims <= '0;
+      carry_age <= AGE_W'(CARRY_WIN); land_on <= 1'b0;
     end else if (carry_up || carry_down) begin
-      carry_age <= '0; trim_run <= '0; trims <= '0;
+      carry_age <= '0; land_on <= 1'b0;
     end else begin
       if (aid_on) carry_age <= carry_age + AGE_W'(1);
-      trim_up <= up;
-      if (trim_now)           begin trim_run <= '0; trims <= trims + 2'd1; end
-      else if (up == trim_up) trim_run <= trim_run + 4'd1;
-      else                    trim_run <= 4'd1;
+      land_on <= land_run;
+      if (land_first) land_up <= up;
     end
   end
 
@@ -285,10 +280,12 @@ module azorq_bbf_next #(
   input  logic signed [IW-1:0] step_lsb,
   input  logic signed [IW-1:0] ki,
   input  logic signed [IW-1:0] kp,
-  input  logic                 trim_open,
-  input  logic                 trim_up,
+  input  logic signed [IW-1:0] kp_land,
+  input  logic                 land_first,
+  input  logic                 land_open,
+  input  logic                 land_up,
   input  logic        [4:0]    c_floor,
-  output logic                 trim_now,
+  output logic                 land_run,
   output logic                 carry_up,
   output logic                 carry_down,
   output logic                 rail,
@@ -302,11 +299,12 @@ module azorq_bbf_next #(
   localparam logic signed [IW-1:0] IMAX = IW'((128 << FR) - 1);
   localparam logic SIGN = (UP != 0);
 
-  logic signed [IW-1:0] kstep, nx;
+  logic signed [IW-1:0] kstep, kp_u, nx;
 
   always_comb begin
-    trim_now   = trim_open && (SIGN == trim_up);
-    kstep      = trim_now ? ki + IW'(1 << FR) : ki;
+    land_run   = land_first || (land_open && (SIGN == land_up));
+    kp_u       = land_run ? kp_land : kp;
+    kstep      = land_first ? ki + IW'(1 << FR) : ki;
     nx         = SIGN ? integ - kstep : integ + kstep;
     carry_down = (nx < IW'(FLO << FR)) && (c_i > c_floor);
     carry_up   = (nx >= IW'((FHI + 1) << FR)) && (c_i < 5'd31);
@@ -323,7 +321,7 @@ module azorq_bbf_next #(
     if (nx2 > IMAX) nx2 = IMAX;
 
     sd_sum = {1'b0, sd} + {1'b0, nx2[FR-1:0]};
-    fo = (nx2 >>> FR) + IW'(sd_sum[FR]) + (SIGN ? -kp : kp);
+    fo = (nx2 >>> FR) + IW'(sd_sum[FR]) + (SIGN ? -kp_u : kp_u);
 
     // an offset past either end of the fine bank borrows from the coarse code
     co = c_n;

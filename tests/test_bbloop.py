@@ -50,7 +50,11 @@ def test_measured_ring_figures():
 def chosen(corner):
     scale = 0.6e6 / bbloop.read_fit(CASES / "bbloop_fit_tt.json")["dfp"]
     loop = corner_loop(corner)
-    return replace(loop, dfp=loop.dfp * scale, ki=3, ki_carry=12, trim_win=48)
+    return replace(loop, dfp=loop.dfp * scale, ki=3, ki_carry=8, trim_win=48)
+
+
+# Df_P of the 0.84 LSB proportional cell on the dco bench
+MEASURED_DFP = {"tt": 0.596e6, "ss": 0.674e6, "ff": 0.461e6}
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
@@ -76,6 +80,18 @@ def test_chosen_gains_hold_a_carry(corner):
     for true in (118.0, 124.2):
         for direction in ("down", "up"):
             assert bbloop.carry_case(loop, true, direction, rate)["longest_run"] < bbloop.RUN_LOL
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_first_carry_beyond_the_measured_steps_lands_within_10ps(corner):
+    loop = replace(chosen(corner), dfp=MEASURED_DFP[corner])
+    for true in (118.0, 120.0, 122.2, 124.2):
+        for direction in ("down", "up"):
+            for mhz in (0.5, 1, 2, 4):
+                case = bbloop.carry_case(loop, true, direction, mhz * 1e12 * loop.t_ref / loop.k_f)
+                assert case["carries"] == 1
+                assert case["pe_pp_ps"] < 10
+                assert case["longest_run"] < bbloop.RUN_LOL
 
 
 # known answers
@@ -117,16 +133,33 @@ def test_carry_lands_off_by_the_step_error():
 
 def test_stored_step_follows_the_true_step():
     for true in (118.0, 124.2):
-        case = bbloop.carry_case(corner_loop("tt", ki=3, ki_carry=12, trim_win=48), true, "down", 0.01)
+        case = bbloop.carry_case(corner_loop("tt", ki=3, ki_carry=8, trim_win=48), true, "down", 0.01)
         assert case["carries"] == 1
         assert case["step_after"] == pytest.approx(true, abs=1.0)
 
 
 def test_carry_aid_shortens_the_runs():
-    plain = bbloop.carry_case(corner_loop("ss", ki=3), 124.2, "up", 0.01)
-    aided = bbloop.carry_case(corner_loop("ss", ki=3, ki_carry=12, trim_win=48), 124.2, "up", 0.01)
+    plain = bbloop.carry_case(corner_loop("ss", ki=3, trim_win=0), 124.2, "up", 0.01)
+    aided = bbloop.carry_case(corner_loop("ss", ki=3, ki_carry=8, trim_win=48), 124.2, "up", 0.01)
     assert aided["longest_run"] < bbloop.RUN_LOL < plain["longest_run"]
     assert aided["pe_pp_ps"] < plain["pe_pp_ps"] / 1.5
+
+
+def test_landing_moves_with_the_first_sign_that_has_seen_the_carry():
+    # the first update carries with no fraction left, and the aid's Ki is zero, so only the landing
+    # trim and the aid's offset move F after the carry
+    for f_start, pe0 in ((1, 5e-12), (126, -5e-12)):
+        loop = bbloop.Loop(k_f=1e6, dfp=0.3e6, ki=96, ki_carry=0, trim_win=48, step_true=124.0)
+        run = bbloop.simulate(loop, pe0, 48, f_start=f_start)
+        assert run.carries == [0]
+        assert run.fine[1] == run.fine[0]
+        step = -1 if run.up[1] else 1
+        # trim of 1 LSB and offset of 2 LSB, both with the sign
+        assert run.fine[2] - run.fine[1] == 3 * step
+        reversal = next(k for k in range(2, 48) if run.up[k] != run.up[1])
+        # the offset drops to 1 LSB at the first reversal: 2 + 1 against the old sign
+        assert run.fine[reversal + 1] - run.fine[reversal] == -3 * step
+        assert all(run.fine[k + 1] == run.fine[k] for k in range(2, reversal))
 
 
 def test_ki_track_as_the_logic_forms_it():
@@ -180,6 +213,12 @@ def test_missing_inputs_fail(tmp_path):
     uneven.write_text("".join(f"{t} 1.0\n" for t in [0, 4, 8, 12, 16, 21, 24, 28, 32, 36, 40]))
     with pytest.raises(bbloop.LoopError, match="period"):
         bbloop.read_trace(uneven)
+
+
+def test_proportional_steps_must_match_the_fits():
+    fits = [str(CASES / f"bbloop_fit_{corner}.json") for corner in ("tt", "ss")]
+    with pytest.raises(SystemExit):
+        bbloop.main(["--fit", fits[0], "--fit", fits[1], "--dfp", "0.6", "0.7", "0.5", "--ki", "3"])
 
 
 def test_bad_parameters_fail():

@@ -39,12 +39,11 @@ class Loop:
     flo: int = 1
     fhi: int = 126
     step_span: int = 8
-    trim_win: int = 32
-    trim_run: int = 3
-    trim_max: int = 1
-    trim_lsb: int = 1               # integral moved by one trim, LSB
-    kp_carry: int = 1
-    ki_carry: int | None = None     # integral step while trim_win runs after a carry, 1/64 LSB
+    trim_win: int = 32              # cycles from a carry to the end of its aid
+    trim_lsb: int = 1               # landing trim by the first sign that has seen a carry, LSB
+    kp_land: int = 2                # F against the sign until the first reversal after a carry, LSB
+    kp_carry: int = 1               # F against the sign after that reversal, LSB
+    ki_carry: int | None = None     # integral step in the aid, 1/64 LSB
     first_window: int = 0           # cycle at which the first slip-monitor window opens
     window: int = WINDOW + WINDOW_LATENCY
 
@@ -104,7 +103,7 @@ def simulate(loop, pe0, cycles, start_error=0.0, f_start=64, c_start=14, drift=(
     up_prev = loop.polarity * (theta - loop.offset) > 0
     up_s = up_prev
     travel = 0
-    trim_age, trim_count, trims, trim_up = loop.trim_win, 0, 0, False
+    carry_age, land_on, land_up = loop.trim_win, False, False
     meas = None
 
     pe = np.empty(cycles)
@@ -122,15 +121,17 @@ def simulate(loop, pe0, cycles, start_error=0.0, f_start=64, c_start=14, drift=(
 
         # logic edge: the sign taken half a cycle after the previous decision
         in_acq = n < len(gears)
+        aid = not in_acq and carry_age < loop.trim_win
+        # the sign on the update right after a carry was decided before the new code reached the DCO
+        seen = aid and carry_age >= 1
+        first = seen and carry_age == 1
+        land_run = first or (seen and land_on and up_s == land_up)
         if in_acq:
             ki, kp = gears[n]
         else:
-            aid = trim_age < loop.trim_win
             ki = loop.ki_carry if aid and loop.ki_carry is not None else loop.ki
-            kp = loop.kp_carry if aid else 0
-        trim_now = (not in_acq and trim_age < loop.trim_win and trims < loop.trim_max
-                    and up_s == trim_up and trim_count + 1 >= loop.trim_run)
-        kstep = ki + (loop.trim_lsb << FR) if trim_now else ki
+            kp = (loop.kp_land if land_run else loop.kp_carry) if seen else 0
+        kstep = ki + (loop.trim_lsb << FR) if first else ki
         nx = integ - kstep if up_s else integ + kstep
 
         # carry with the stored step
@@ -172,22 +173,18 @@ def simulate(loop, pe0, cycles, start_error=0.0, f_start=64, c_start=14, drift=(
             else:
                 meas = [count + 1, meas_up, landing, total]
 
-        # landing trim window
+        # carry aid: its age, and the landing run from the first sign that has seen the carry
         if in_acq:
-            trim_age, trim_count, trims = loop.trim_win, 0, 0
+            carry_age, land_on = loop.trim_win, False
         elif carry_up or carry_down:
-            trim_age, trim_count, trims = 0, 0, 0
+            carry_age, land_on = 0, False
             run.carries.append(n)
         else:
-            if trim_age < loop.trim_win:
-                trim_age += 1
-            if trim_now:
-                trim_count, trims = 0, trims + 1
-            elif up_s == trim_up:
-                trim_count += 1
-            else:
-                trim_count = 1
-            trim_up = up_s
+            if carry_age < loop.trim_win:
+                carry_age += 1
+            land_on = land_run
+            if first:
+                land_up = up_s
 
         # lock detector: sign runs and integral travel by window
         run_hist.append(run_reg)
@@ -456,13 +453,14 @@ def main(argv=None):
     ap.add_argument("--fit", action="append", default=[],
                     help="a loop bench's fit.json (K_F, Df_P, tck2up, fine settling); repeat for --png of the gains")
     ap.add_argument("--k-f", type=float, help="fine gain, MHz a LSB")
-    ap.add_argument("--dfp", type=float, help="proportional step, MHz")
+    ap.add_argument("--dfp", nargs="+", type=float, help="proportional step, MHz: one, or one for each --fit")
     ap.add_argument("--dfp-scale", type=float, default=1.0, help="scale on the proportional step")
     ap.add_argument("--tck2up", type=float, default=None, help="REFCK to UP, ps")
     ap.add_argument("--t-fine", type=float, default=None, help="REFCK to a new F at the DCO, ps")
     ap.add_argument("--ki", type=int, default=8, help="tracking integral step, 1/64 LSB")
     ap.add_argument("--ki-carry", type=int, default=None, help="integral step after a carry, 1/64 LSB")
-    ap.add_argument("--trim-win", type=int, default=32)
+    ap.add_argument("--trim-win", type=int, default=32, help="cycles from a carry to the end of its aid")
+    ap.add_argument("--kp-land", type=int, default=2, help="F against the sign in a carry's landing run, LSB")
     ap.add_argument("--first-window", type=int, default=0, help="cycle of the first slip-monitor window")
     ap.add_argument("--window", type=int, default=WINDOW + WINDOW_LATENCY,
                     help="cycles from one window's start to the next (41 when DIV's edge follows REFCK's)")
@@ -479,17 +477,21 @@ def main(argv=None):
                     help="run ACQUIRE starts with this schedule")
     args = ap.parse_args(argv)
 
+    paths = args.fit or [None]
+    if args.dfp and len(args.dfp) not in (1, len(paths)):
+        ap.error("give one --dfp, or one for each --fit")
     loops = []
-    for path in args.fit or [None]:
+    for k, path in enumerate(paths):
         values = read_fit(path) if path else {}
         k_f = args.k_f * 1e6 if args.k_f else values.get("k_f")
-        dfp = args.dfp * 1e6 if args.dfp else values.get("dfp")
+        dfp = args.dfp[min(k, len(args.dfp) - 1)] * 1e6 if args.dfp else values.get("dfp")
         if k_f is None or dfp is None:
             ap.error("give --fit, or --k-f and --dfp")
         tck2up = args.tck2up * 1e-12 if args.tck2up is not None else values.get("tck2up", 0.0)
         t_fine = args.t_fine * 1e-12 if args.t_fine is not None else values.get("tfo", 0.0)
         loops.append(Loop(k_f=k_f, dfp=dfp * args.dfp_scale, ki=args.ki, tck2up=tck2up, t_fine=t_fine,
-                          ki_carry=args.ki_carry, trim_win=args.trim_win, first_window=args.first_window,
+                          ki_carry=args.ki_carry, trim_win=args.trim_win, kp_land=args.kp_land,
+                          first_window=args.first_window,
                           window=args.window))
     if args.png:
         names = [Path(p).stem.split("_")[-1] for p in args.fit]

@@ -28,9 +28,11 @@ exactly 1 ps a cycle.
 
 When the integral leaves [FLO, FHI] = [1, 126] LSB, C moves by one and the integral jumps by the stored
 step (121 LSB at first). The DCO moves by its true step, so the landing is off by the difference. For
-TRIM_WIN cycles after a carry F is also offset by KP_CARRY LSB against the sign, a run of TRIM_RUN equal
-signs moves the integral one more LSB, once, and the integral steps by the raised Ki. The stored step is
-updated from the integral's mean over cycles 16 to 47 after the carry.
+TRIM_WIN cycles after a carry the integral steps by the raised Ki. The sign used on the update right
+after the carry was taken before the new code reached the DCO. The next sign is the first that has
+seen the landing, and it moves the integral one more LSB. From that sign on F is also offset against
+the sign, by KP_LAND LSB until the sign first reverses and by KP_CARRY LSB for the rest of the window.
+The stored step is updated from the integral's mean over cycles 16 to 47 after the carry.
 
 The lock flag comes from the slip monitor's windows, run back to back. Each window counts 32 reference
 cycles, and with DIV's edge just ahead of REFCK's, as in lock, its count is back and the next window
@@ -44,16 +46,18 @@ The model follows the equations above cycle by cycle, with the RTL's integer ari
 integral, the sigma-delta, the carries, the borrow of an offset past either end of the fine bank, the
 landing trim, the step measurement and the lock detector. The proportional bank switches at tck2up
 within the cycle and the fine code at t_F. A bbpd offset and a dead zone are parameters, zero by
-default. The inputs are the fitted K_F, Df_P, tck2up and fine settling of a loop bench's fit.json, the
-gains as the logic forms them, and the start. The DCO's noise, the latch's metastability and supply
-effects are not modelled.
+default. The inputs are the fitted K_F, Df_P, tck2up and fine settling of a loop bench's fit.json (Df_P
+can be given instead), the gains as the logic forms them, and the start. The DCO's noise, the latch's
+metastability and supply effects are not modelled.
 
-The model's C, F and lock flag were compared once with the logic's RTL in iverilog, driven by the
-model's own signs, over 1200 cycles of a preset start at Ki 8/64 LSB and TRIM_WIN 32 with a drift that
-forces one carry down, and again with one carry up. C and F agree at every cycle, through the carry,
-the landing trim and the step measurement, and the flag rises at the same cycle. With DIV's edge 25 ps
-ahead of REFCK's the RTL's windows are 40 cycles long, and with it 10 ps behind they are 41. That
-testbench is not kept in the tree.
+The model's C, F and lock flag are compared with the logic's RTL in iverilog, driven by the model's
+own signs, over 1200 cycles of a preset start with a drift that forces one carry down, and again with
+one carry up. With the gains of the RTL (ki_sel 0, KI_CARRY 8/64 LSB, CARRY_WIN 48, KP_LAND 2, KP_CARRY
+1) and the sign sequences that true steps of 118.0, 121.0 and 124.2 LSB give, C and F agree at every
+cycle, through the carry, the landing and the step measurement, and the flag rises at cycle 120 in both.
+The same comparison with the model's KP_LAND at 1 differs from the second update after the carry on,
+so the comparison does reach the landing. With DIV's edge 25 ps ahead of REFCK's the RTL's windows are 40 cycles long,
+and with it 10 ps behind they are 41. That testbench is not kept in the tree.
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
@@ -62,16 +66,22 @@ testbench is not kept in the tree.
 | Df_P for the gain choice (MHz) | 0.600 | 0.709 | 0.660 |
 | tck2up (ps) | 47.7 | 69.1 | 34.7 |
 | t_F, fine settling (ps) | 253 | 450 | 252 |
+| Df_P of the 0.84 LSB cell, dco bench (MHz) | 0.596 | 0.674 | 0.461 |
 
 The fitted figures are from the whole CI on a clean clone of commit 29b8d21 (loop bench, fit.json at
 each corner). The gain choice scales Df_P by 1.4744 at every corner, so that tt reads 0.600 MHz as the
-DCO's proportional cell is to give (Azorq architecture, Blocks and ports).
+DCO's proportional cell is to give (Azorq architecture, Blocks and ports). The carries are judged with
+the Df_P that the dco bench measured on the resized cell (commit 21ba17e), with the other figures of the
+fits.
 
 The model runs from tools/ (or with PYTHONPATH=tools) and prints the settling, carry and acquisition
 figures for one or more fits:
 
-    python3 -m azq.bbloop --fit FIT.json [--dfp-scale S] --ki KI [--ki-carry KIC] [--trim-win N]
-        [--start-error LSB ...] [--carry STEP ...] [--drift MHZ_PER_US ...] [--acq KI_FIRST FIRST GEAR GEARS LAST]
+    python3 -m azq.bbloop --fit FIT.json [--dfp MHZ ... | --dfp-scale S] --ki KI [--ki-carry KIC] [--trim-win N]
+        [--kp-land N] [--start-error LSB ...] [--carry STEP ...] [--drift MHZ_PER_US ...]
+        [--acq KI_FIRST FIRST GEAR GEARS LAST]
+
+A single --dfp applies to every fit, and several are taken one for each --fit in order.
 
 The start error is the loaded integral less the lock point in LSB, positive when the DCO starts slow.
 
@@ -172,51 +182,119 @@ figures are from `--acq 144 32 8 8 24` with the tracking gains above.
 
 The carry cases start locked 7 LSB inside the fine window and let the DCO drift by 14 LSB at 0.5, 1, 2
 and 4 MHz/us, so the loop carries once against a stored step of 121 LSB. The true steps are the least
-and largest measured at any corner (120.0 and 122.2 LSB) and 2 LSB beyond each. The aid after a carry
-runs for TRIM_WIN = 48 cycles with KP_CARRY = 1 LSB, one trim of 1 LSB after 3 equal signs, and Ki
-raised to 12/64 LSB at KI_REF (ki_first / 12), which is about (Df_P + 2 K_F) / 16 at every corner
-(11.4, 11.3 and 11.5/64 LSB). The table gives the worst peak-to-peak phase error from 50 cycles before
-the drift and the longest sign run after the carry, over the four drift rates.
+and largest measured at any corner (120.0 and 122.2 LSB) and 2 LSB beyond each. Until the stored step
+has been measured a carry therefore lands up to 3.2 LSB off, which at ss is 2.8 MHz and moves the
+phase by 2.8 ps a cycle.
+
+The aid after a carry runs for TRIM_WIN = 48 cycles:
+
+| parameter | value | action |
+|---|---|---|
+| KI_CARRY | 8/64 LSB at KI_REF (ki_first / 18) | integral step from the carry to the end of the window |
+| landing trim | 1 LSB, once | the integral moves one more LSB with the first sign that has seen the carry |
+| KP_LAND | 2 LSB | F against the sign from that sign up to the first reversal |
+| KP_CARRY | 1 LSB | F against the sign for the rest of the window |
+
+The sign used on the update right after the carry was decided at the edge that wrote the new code,
+before the code reached the DCO, so it says nothing about the landing and the aid gives it neither trim
+nor offset. The next sign is the first to have seen the landing. It comes two reference cycles after
+the carry, when the phase has already moved by about 1.9 cycles of the landing error (5 ps at ss for
+3.2 LSB). That sign moves F by 3 LSB at once, the trim and the offset together, which takes up most of
+the error, and the offset holds 2 LSB until the phase has come back through zero. The bank and the
+offset pull the phase back while the raised Ki takes up the rest. At the first reversal the offset
+falls to 1 LSB, so the landing's 2 LSB does not set the amplitude of the ring that follows.
+
+The table gives the worst peak-to-peak phase error from 50 cycles before the drift and the longest
+sign run after the carry, over the four drift rates, with the Df_P of the resized cell.
 
 | corner | true step (LSB) | carry down | carry up |
 |---|---|---|---|
-| tt | 120.0 | 4.0 ps, 7 | 4.3 ps, 7 |
-| tt | 122.2 | 4.0 ps, 13 | 4.2 ps, 10 |
-| tt | 118.0 | 9.5 ps, 17 | 10.0 ps, 17 |
-| tt | 124.2 | 8.9 ps, 14 | 9.3 ps, 15 |
-| ss | 120.0 | 5.5 ps, 9 | 5.8 ps, 6 |
-| ss | 122.2 | 6.2 ps, 8 | 5.6 ps, 9 |
-| ss | 118.0 | 12.0 ps, 18 | 12.3 ps, 18 |
-| ss | 124.2 | 13.3 ps, 18 | 13.7 ps, 17 |
-| ff | 120.0 | 4.5 ps, 7 | 5.1 ps, 7 |
-| ff | 122.2 | 4.2 ps, 9 | 5.6 ps, 10 |
-| ff | 118.0 | 10.2 ps, 16 | 9.1 ps, 15 |
-| ff | 124.2 | 9.1 ps, 14 | 11.2 ps, 17 |
+| tt | 120.0 | 4.1 ps, 9 | 4.2 ps, 10 |
+| tt | 122.2 | 4.7 ps, 8 | 4.2 ps, 10 |
+| tt | 118.0 | 5.5 ps, 11 | 5.6 ps, 12 |
+| tt | 124.2 | 6.4 ps, 13 | 5.7 ps, 11 |
+| ss | 120.0 | 6.8 ps, 9 | 5.5 ps, 7 |
+| ss | 122.2 | 6.6 ps, 7 | 5.7 ps, 9 |
+| ss | 118.0 | 6.8 ps, 10 | 6.8 ps, 19 |
+| ss | 124.2 | 8.2 ps, 11 | 7.7 ps, 11 |
+| ff | 120.0 | 4.3 ps, 13 | 4.7 ps, 19 |
+| ff | 122.2 | 5.5 ps, 24 | 4.8 ps, 7 |
+| ff | 118.0 | 5.7 ps, 11 | 6.2 ps, 11 |
+| ff | 124.2 | 6.7 ps, 11 | 6.2 ps, 12 |
 
-Every run stays well under the lock detector's limit of 32. The measured steps are held within 6.2 ps
-at every corner. Two LSB beyond them ss reads up to 13.7 ps and ff up to 11.2 ps, so the 10 ps bar is
-not met there. A 3.2 LSB landing is 2.8 MHz at ss, four times Df_P, and the phase runs 9-10 ps before
-the bank, the offset and the trim take it back. No setting of the aid found holds it, and the best over
-KI_CARRY 8-20, KP_CARRY 1-2, TRIM_RUN 3-5, TRIM_MAX 1-2, TRIM_WIN 48-64 and a trim of 1-3 LSB gives
-11.3 ps. Without the aid, at the same tracking Ki (TRIM_WIN 32, Ki not raised), the steps of 118.0 LSB
-give 29.8 and 30.9 ps with runs of 109 and 110 at ss and 4 MHz/us, so the lower tracking Ki needs the aid.
+Every case is within 10 ps and every run under the lock detector's limit of 32. The worst is 8.2 ps
+(ss, 124.2 LSB, carry down). The landing move is taken whatever the error, so a carry at a step that
+has been measured (121.0 LSB against 121) rings as much as one at the measured steps: 5.2, 6.9 and
+6.5 ps at tt, ss and ff. With Df_P scaled as for the gain choice (1.4744 times the fitted) the worst is
+8.5 ps with runs of up to 23.
+
+The aid holds the bar with some margin against the loop's other figures. Over the same cases, the
+worst at 2 LSB beyond and at the measured steps (ps) and the longest run at each corner are:
+
+| condition | tt | ss | ff |
+|---|---|---|---|
+| as above | 6.4 / 4.7, 13 | 8.2 / 6.8, 19 | 6.7 / 5.5, 24 |
+| Df_P 0.8 times | 6.7 / 5.0, 19 | 8.6 / 5.9, 12 | 7.0 / 5.1, 17 |
+| Df_P 1.25 times | 5.7 / 5.4, 19 | 7.2 / 5.8, 11 | 6.7 / 5.4, 21 |
+| K_F of the dco bench (0.728, 0.871, 0.545 MHz/LSB) | 6.6 / 6.6, 17 | 7.6 / 5.9, 12 | 4.6 / 3.2, 17 |
+| bbpd offset +1 ps | 6.0 / 4.8, 23 | 8.4 / 6.4, 18 | 6.8 / 5.6, 18 |
+| bbpd offset -1 ps | 6.4 / 4.9, 12 | 8.2 / 6.2, 18 | 6.8 / 5.0, 19 |
+| bbpd dead zone 0.5 ps | 7.2 / 8.2, 21 | 9.1 / 8.9, 20 | 7.7 / 8.4, 35 |
+
+A dead zone of 0.5 ps keeps the phase within 10 ps but lets a run at ff reach 35, past the limit of 32,
+though inside the doubled limit of 64 that the lock detector applies for 96 cycles after a carry.
+
+### Landings tried
+
+Each line is the worst over the same cases at each corner, at 2 LSB beyond and at the measured steps
+(ps), and the longest run.
+
+| aid after a carry | tt | ss | ff |
+|---|---|---|---|
+| none, tracking Ki only | 202 / 12.7, 239 | 2444 / 12.1, 439 | 2338 / 12.6, 449 |
+| commit 09775d0: KP_CARRY 1 LSB from the carry, one trim after 3 equal signs, Ki 12/64 | 10.5 / 5.3, 19 | 13.7 / 6.3, 18 | 11.5 / 4.8, 20 |
+| the same without the offset on the sign right after the carry, trim after 3 | 10.4 / 4.7, 19 | 12.2 / 5.1, 18 | 11.5 / 5.0, 20 |
+| 2, 1, 1/2 and 1/4 LSB with the sign on the four signs after the carry | 20.3 / 6.8, 32 | 25.4 / 8.3, 30 | 26.9 / 7.3, 30 |
+| the same from the first sign that has seen the carry | 12.3 / 10.0, 21 | 10.8 / 12.7, 19 | 13.3 / 11.1, 21 |
+| trim at the first sign that has seen the carry, offset 1 LSB, Ki 12/64 | 8.5 / 4.1, 18 | 10.3 / 5.4, 17 | 9.3 / 4.4, 20 |
+| the same with KP_LAND 2 LSB | 6.5 / 4.8, 15 | 8.5 / 7.4, 16 | 6.8 / 5.3, 20 |
+| KP_LAND 2 LSB, Ki 8/64 (chosen) | 6.4 / 4.7, 13 | 8.2 / 6.8, 19 | 6.7 / 5.5, 24 |
+| KP_LAND 3 LSB, Ki 8/64 | 6.0 / 6.7, 18 | 7.6 / 8.2, 19 | 7.4 / 6.1, 19 |
+| KP_LAND 2 LSB, Ki 6/64 | 5.9 / 4.7, 15 | 7.4 / 6.8, 16 | 6.6 / 5.4, 27 |
+
+The aid of commit 09775d0 lost much of its effect on the sign right after the carry. Where that sign
+went against the landing error, its 1 LSB offset added to the error for a cycle (ss, 124.2 LSB, carry
+up at 2 MHz/us: 5.2 LSB for one cycle and 13.1 ps), and the trim waited for a run of 3 signs. The
+successive approximation does not converge, because the sign reads the phase, not the frequency. The
+phase keeps its sign for several cycles after the frequency has been put right, so every step goes the
+same way and F moves by up to 3.75 LSB whatever the error. At the measured steps a 1 LSB landing
+becomes a 2-3 LSB one. The raised Ki matters less once the landing move takes up most of the error. 8/64 LSB rings a
+little less than 12/64 at ss, and 6/64 lets the runs at ff reach 27.
 
 The drift must stay below the tracking slew, Ki K_F a cycle (8.2 MHz/us at tt). At 12 MHz/us the model
 loses hundreds of ps at every corner.
 
-The figures are from `python3 -m azq.bbloop --fit ../tests/cases/bbloop_fit_CORNER.json --dfp-scale
-1.4744 --ki 3 --ki-carry 12 --trim-win 48 --carry 118.0 120.0 122.2 124.2 --drift 0.5 1 2 4`.
+The carry table and the first table of conditions are from `python3 -m azq.bbloop --fit
+../tests/cases/bbloop_fit_tt.json --fit ../tests/cases/bbloop_fit_ss.json --fit
+../tests/cases/bbloop_fit_ff.json --dfp 0.596 0.674 0.461 --ki 3 --ki-carry 8 --trim-win 48 --carry 118.0
+120.0 122.2 124.2 --drift 0.5 1 2 4` (and `--carry 121.0` for the measured step, `--dfp-scale 1.4744`
+without --dfp for the gain choice's Df_P). The other conditions and the trials were run with the same
+model and cases in a script outside the tree (the trials of other landings by overriding the aid's
+step and offset cycle by cycle, the aid of commit 09775d0 with that commit's model).
 
-![Settling and a carry with the chosen gains](../img/loop_model_gains.png)
+![Settling and a carry with the gains of commit 09775d0](../img/loop_model_gains.png)
 
-The figure is made from the model by `python3 -m azq.bbloop --fit ../tests/cases/bbloop_fit_tt.json
---fit ../tests/cases/bbloop_fit_ss.json --fit ../tests/cases/bbloop_fit_ff.json --dfp-scale 1.4744 --ki 3
---ki-carry 12 --trim-win 48 --png ../doc/img/loop_model_gains.png`. The left half shows +15 and -15 ps
-starts with no start error and the flag at 120, and the right half shows a carry up against a true step of
-124.2 LSB at 1 MHz/us. The grey band is 10 ps peak to peak.
+The figure is from the model with the carry aid of commit 09775d0, made by `python3 -m azq.bbloop
+--fit ../tests/cases/bbloop_fit_tt.json --fit ../tests/cases/bbloop_fit_ss.json --fit
+../tests/cases/bbloop_fit_ff.json --dfp-scale 1.4744 --ki 3 --ki-carry 12 --trim-win 48 --png
+../doc/img/loop_model_gains.png` on that commit. The left half shows +15 and -15 ps starts with no
+start error and the flag at 120, which the present aid does not change, and the right half shows a
+carry up against a true step of 124.2 LSB at 1 MHz/us. The grey band is 10 ps peak to peak.
 
 ## What was run
 
-Only the model was run for this note. The gains chosen here have not yet been run on the circuit, and
-the settling runs of the bench with Df_P near 0.6 MHz and Ki 3/64 LSB will test them. The fits for ff
-come from a loop bench whose settling run failed its operating point, so ff has no measured trace.
+The figures of this note are from the model. The carry aid has been run on the logic bench's
+behavioural DCO (Logic, Carry cases), not on the circuit. The tracking gains have not yet been run on
+the circuit, and the settling runs of the bench with Df_P near 0.6 MHz and Ki 3/64 LSB will test them.
+The fits for ff come from a loop bench whose settling run failed its operating point, so ff has no
+measured trace.

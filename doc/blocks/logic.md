@@ -135,19 +135,28 @@ within 113..129 LSB). A later carry therefore lands within a fraction of an LSB,
 the window leaves on each side hold C from moving back. C is never taken below the floor code or above 31.
 
 Until the step has been measured, a carry lands up to the DCO's spread of coarse steps off (120.0 to
-122.2 LSB measured, against the stored 121). The tracking Ki alone leaves such a landing error to ring
-for longer than the lock detector's run limit, so a carry aid runs for CARRY_WIN = 48 cycles after every
-carry in tracking:
+122.2 LSB measured, against the stored 121), and the carry cases go 2 LSB beyond that. The tracking Ki
+alone leaves such a landing error to ring for longer than the lock detector's run limit, so a carry aid
+runs for CARRY_WIN = 48 cycles after every carry in tracking:
 
 | parameter | value | action |
 |---|---|---|
-| KP_CARRY | 1 LSB | F moves against each sign, a digital proportional step beside the DCO's own |
-| KI_CARRY | 12/64 LSB at KI_REF, scaled by ki_first as the tracking Ki | integral gain in place of the tracking Ki, about (Df_P + 2 K_F) / 16 |
-| TRIM_RUN, TRIM_MAX | 3, 1 | a run of 3 equal signs moves the integral one more LSB in the run's direction, once |
+| KI_CARRY | 8/64 LSB at KI_REF, scaled by ki_first as the tracking Ki | integral gain in place of the tracking Ki, from the carry on |
+| landing trim | 1 LSB, once | the first sign that has seen the carry moves the integral one more LSB |
+| KP_LAND | 2 LSB | F moves against each sign, from that sign up to the sign's first reversal |
+| KP_CARRY | 1 LSB | F moves against each sign for the rest of the window |
 
-A new carry restarts the aid. The RTL follows the loop model of the gains cycle by cycle: from a preset
-start with a drift that carries once down and once up, C, F and the lock flag agree at each of 1200
-cycles (iverilog against tools/azq/bbloop.py, a check outside the tree).
+The sign used on the update right after a carry was sampled at the edge that wrote the new code, before
+the DCO had it, so it gets neither the trim nor the offset. The next sign is the first that has seen
+the landing, and with it F moves by 3 LSB at once. The offset is a digital proportional step beside the
+DCO's own bank, and it drops to 1 LSB at the first reversal so that it does not set the ring that
+follows. A new carry restarts the aid. The loop model gives 8.2 ps at worst for a first carry at 2 LSB
+beyond the measured steps, against 13.7 ps with the aid of commit 09775d0 (Loop gains, Carries).
+
+The RTL follows the loop model cycle by cycle. From a preset start with a drift that carries once down
+and once up, driven by the signs that the model gives for true steps of 118.0, 121.0 and 124.2 LSB, C,
+F and the lock flag agree at each of 1200 cycles (iverilog against tools/azq/bbloop.py at ki_sel 0, a
+check outside the tree).
 
 ## Lock and loss of lock
 
@@ -197,12 +206,15 @@ on the next rising edge, one reference cycle after the decision.
 
 The sign up_s is registered on REFCK's falling edge and the loop's state on the rising edge, so
 whatever up_s feeds has half a cycle (2 ns). The integral, its carries, the sigma-delta, F, C, at_rail,
-travel and the landing trim are therefore worked out for both values of the sign from the registered
-state, over the whole cycle, by two instances of azorq_bbf_next (one for up = 0, one for up = 1). The
-late sign only picks one of the two results at the register inputs, and no cycle of loop delay is
-added. The pick is written as an AND-OR of the two results rather than as a multiplexer. Synthesis
-merges two adders that feed one multiplexer into one adder with multiplexed operands (yosys opt_share
-and share), which would put the sign back in front of the carry chain. The lock detector's run counter takes up_s as the select between its increment and 1.
+travel, the carry aid's offset and whether the sign continues the aid's landing run are therefore
+worked out for both values of the sign from the registered state, over the whole cycle, by two
+instances of azorq_bbf_next (one for up = 0, one for up = 1). The late sign only picks one of the two
+results at the register inputs, and no cycle of loop delay is added. The pick is written as an AND-OR
+of the two results rather than as a multiplexer. Synthesis merges two adders that feed one multiplexer
+into one adder with multiplexed operands (yosys opt_share and share), which would put the sign back in
+front of the carry chain. The lock detector's run counter takes up_s as the select between its
+increment and 1, and the landing run's sign register takes it as its data on the first update after a
+carry.
 
 The change is exact. The logic bench printed the same figures, case for case and digit for digit, before
 and after it with the gains of the time (build/try/rtl-0 and build/try/rtl-3, both
@@ -216,19 +228,21 @@ early 0.95). The netlist is first timed as mapped, then after OpenROAD's repair_
 slew and capacitance, with no placement and no wire load), as the flow's floorplan step does. Clocks are
 ideal. The figures are the worst slack of each group.
 
-| figure | before the change (commit 36c7252) | now |
-|---|---|---|
-| sign_slack_ns, from up_s's register to any register | -0.774 (to f[6]) | 0.506 (to the sum that measures the stored step) |
-| half_cycle_slack_ns, every path launched on the falling edge | -0.774 | 0.506 |
-| full_cycle_slack_ns, every path launched on the rising edge | -0.369 (ki_sel through the gain's divider) | 1.069 (reset recovery of the falling-edge registers) |
-| div4_slack_ns, the calibration counter at 1.4 GHz | 0.231 | 0.141 |
-| cells, area | | 7916, 989 um2 |
+| figure | before the change (commit 36c7252) | commit 30b5313 | now, with the landing run |
+|---|---|---|---|
+| sign_slack_ns, from up_s's register to any register | -0.774 (to f[6]) | 0.506 (to the sum that measures the stored step) | 0.742 (the same) |
+| half_cycle_slack_ns, every path launched on the falling edge | -0.774 | 0.506 | 0.742 |
+| full_cycle_slack_ns, every path launched on the rising edge | -0.369 (ki_sel through the gain's divider) | 1.069 (reset recovery of the falling-edge registers) | 1.077 |
+| div4_slack_ns, the calibration counter at 1.4 GHz | 0.231 | 0.141 | 0.231 |
+| cells, area | | 7916, 989 um2 | 7891, 984 um2 |
 
-Both columns come from `make logic-sta`, the first on the RTL of commit 36c7252 (same command with
-LOGIC_RTL set to a copy of those files and STA_DIR=build/try/rtl-sta-old/sta). The trial ORFS flow in
-the Azorq design review (DR-44) gave -0.436 ns on the same path before the change, with the flow's own
-resizing. The ORFS flow itself (placement, clock tree, routing) has not been run here, so logic_setup,
-logic_hold and logic_routing remain open.
+Every column comes from `make logic-sta`, the first on the RTL of commit 36c7252 (same command with
+LOGIC_RTL set to a copy of those files and STA_DIR=build/try/rtl-sta-old/sta), the second on the RTL of
+commit 30b5313 (STA_DIR=build/try/landing-sta-old/sta) and the last on the present RTL
+(STA_DIR=build/try/landing-sta/sta). The trial ORFS flow in the Azorq design review (DR-44) gave
+-0.436 ns on the same path before the change, with the flow's own resizing. The ORFS flow itself
+(placement, clock tree, routing) has not been run here, so logic_setup, logic_hold and logic_routing
+remain open.
 
 This yosys-abc stops on a segmentation fault in every command that reads the libraries' timing tables
 (&nf, stime, buffer, upsize), so the script maps with abc's map and a 4 ns delay target instead of the
@@ -294,27 +308,28 @@ input cycle later, and the BBPD samples DIVR at REFCK's rising edge with a 100 p
 The tables are rtl/tb/azorq_dco_tables.svh, generated from the dco bench's JSON files by
 tools/azq/gen_tables.py (`make logic-tables`). The include's first line names the command that made it,
 and the bench regenerates it and stops if it differs. The tables are the DCO's as measured by the dco
-bench on the schematic at tt, ss and ff on commit 1861538 (tests/cases/dco_tables_{tt,ss,ff}.json).
+bench on the schematic at tt, ss and ff with the 0.84 LSB proportional cell of commit 21ba17e
+(build/try/prop-1 to prop-3, tests/cases/dco_tables_{tt,ss,ff}.json).
 
 | corner | fine gain at the 4 GHz code (MHz/LSB) | proportional step (MHz) | proportional step (fine LSB) |
 |---|---|---|---|
-| tt | 0.730 | 0.431 | 0.59 |
-| ss | 0.870 | 0.487 | 0.56 |
-| ff | 0.546 | 0.332 | 0.61 |
+| tt | 0.728 | 0.596 | 0.82 |
+| ss | 0.871 | 0.674 | 0.77 |
+| ff | 0.545 | 0.461 | 0.85 |
 
-The fine gain rises to 1.07 MHz/LSB at ss in range 3 at C = 3 (4.53 GHz), where every ss case at M = 18
+The fine gain rises to 1.06 MHz/LSB at ss in range 3 at C = 3 (4.52 GHz), where every ss case at M = 18
 locks.
 
-Figures below are from `signoff sim -j 1 signoff/azorq.toml logic --out build/try/rtl-14` (0.48 CPU
+Figures below are from `signoff sim -j 1 signoff/azorq.toml logic --out build/try/landing-6` (0.55 CPU
 minutes, most of it the Verilator build), on the logic bench's behavioural DCO, not on transistors. The
 bench prints each case and the lines `sequence_cycles`, `failures` and `cases`. Every one of the 59
-cases passes, and the largest peak-to-peak phase error is 9.3 ps (carry_124p2_up_first).
+cases passes, and the largest peak-to-peak phase error is 6.2 ps (carry_118_up_first, second carry).
 
 | cases | result |
 |---|---|
-| lock at M = 12, 16, 18 on the tt, ss and ff tables (9) | estimate error -0.65..+0.48 %, 343-422 cycles from enable to lock, phase error 1.8-2.6 ps peak-to-peak over 400 cycles, no C move; at ss every M locks in range 3 |
-| the DCO started at 7 other phases of the reference, tt M = 13, ss M = 18, ff M = 15 (21) | estimate error -0.29..+0.48 %, 343-421 cycles, 1.8-2.8 ps peak-to-peak |
-| the DCO moves +-1.5 % after the first secant, ss M = 18 and tt M = 12 (4) | second secant taken; estimate error 0.04..0.37 %; 441 cycles at ss, the worst of the bench; 1.7-2.7 ps peak-to-peak |
+| lock at M = 12, 16, 18 on the tt, ss and ff tables (9) | estimate error -0.67..+0.45 %, 343-422 cycles from enable to lock, phase error 1.5-2.4 ps peak-to-peak over 400 cycles, no C move; at ss every M locks in range 3 |
+| the DCO started at 7 other phases of the reference, tt M = 13, ss M = 18, ff M = 15 (21) | estimate error -0.32..+0.44 %, 343-421 cycles, 1.6-2.6 ps peak-to-peak |
+| the DCO moves +-1.5 % after the first secant, ss M = 18 and tt M = 12 (4) | second secant taken; estimate error 0.00..0.33 %; 442 cycles at ss, the worst of the bench; 1.9-2.4 ps peak-to-peak |
 | fastest range just reaching 4.53 GHz, M = 18 | locks at C = 0, 422 cycles, 2.1 ps peak-to-peak |
 | ff, M = 18, divider dropping pulses above 5.5 GHz | locks; highest count 4.58 GHz, the midscale count in range 1 |
 | floor of 21 (ff table scaled so that 5.0 GHz sits high in range 0), M = 18 | floor 21, locks at C = 27; highest count 5.37 GHz |
@@ -325,12 +340,12 @@ cases passes, and the largest peak-to-peak phase error is 9.3 ps (carry_124p2_up
 | disable for 20 cycles during the C = 31 count at ff, M = 12, and for 2 cycles at tt, M = 16 | clean calibration and lock, no ERR_CAL |
 | 3 % frequency step in lock, up and down | loss of lock 0.16 us after the step, lock again 1.73 us after it |
 | M 16 -> 17 -> 16 while locked | lock drops, calibrates and locks at each M, 392 cycles |
-| preset start with the target at F = 1, 126, 64, starting 15 ps or -20 ps off | lock after 119-159 cycles (1260 at F = 1, where the loop carried to C = 17 while pulling in), no C move in lock, 2.1-3.9 ps peak-to-peak |
-| carry cases (7, below) | lock held, C moved once each way, 3.5-9.3 ps peak-to-peak at each carry |
+| preset start with the target at F = 1, 126, 64, starting 15 ps or -20 ps off | lock after 119 cycles (570 at F = 1, where the loop carried to C = 17 while pulling in), no C move in lock, 2.1-2.2 ps peak-to-peak |
+| carry cases (7, below) | lock held, C moved once each way, 3.3-6.2 ps peak-to-peak at each carry |
 
-The worst sequence, 441 cycles, was 4 range counts and two secants. With the integral's sign reversed
+The worst sequence, 442 cycles, was 4 range counts and two secants. With the integral's sign reversed
 (tests/faults/logic_integral_sign.patch applied to a copy of the tree, same command with
-`--out build/try/rtl-f2`), 55 of the 59 cases fail.
+`--out build/try/landing-f3/run`), 55 of the 59 cases fail.
 
 ### Carry cases
 
@@ -345,26 +360,28 @@ clone of commit 29b8d21).
 
 | case | true step (LSB) | first carry | pe_pp, first carry (ps) | pe_pp, second carry (ps) | stored step after both (LSB) |
 |---|---|---|---|---|---|
-| carry_119_drift_both_ways | 119.0 | down | 6.0 | 4.3 | 118.44 |
-| carry_121_drift_both_ways | 121.0 | down | 3.9 | 4.7 | 120.56 |
-| carry_123_drift_both_ways | 123.0 | down | 6.9 | 3.6 | 122.56 |
-| carry_118_down_first | 118.0 | down | 6.3 | 4.7 | 117.44 |
-| carry_118_up_first | 118.0 | up | 5.3 | 3.5 | 117.50 |
-| carry_124p2_down_first | 124.2 | down | 6.2 | 5.0 | 123.88 |
-| carry_124p2_up_first | 124.2 | up | 9.3 | 3.6 | 123.81 |
+| carry_119_drift_both_ways | 119.0 | down | 5.2 | 3.4 | 118.56 |
+| carry_121_drift_both_ways | 121.0 | down | 4.4 | 4.7 | 120.50 |
+| carry_123_drift_both_ways | 123.0 | down | 3.3 | 5.1 | 122.56 |
+| carry_118_down_first | 118.0 | down | 5.5 | 4.3 | 117.50 |
+| carry_118_up_first | 118.0 | up | 5.0 | 6.2 | 117.38 |
+| carry_124p2_down_first | 124.2 | down | 5.7 | 4.3 | 123.56 |
+| carry_124p2_up_first | 124.2 | up | 5.1 | 5.0 | 123.81 |
 
-The first carry at 2 LSB beyond the measured steps is close to the 10 ps bar on the tt table, and it
-misses it on the others. The same seven cases run on the ss and ff tables (copies of the bench with the
-corner changed, build/try/rtl-15 and rtl-16, not committed) gave 11.9 and 11.3 ps at ss and 10.4 ps at
-ff for the first carry at 124.2 LSB, with lock held in every case and at most 6.9 ps at every other
-step and carry. With the proportional step at 0.84 fine LSB, as the resized load cell is drawn, on the
-tt and ss tables (build/try/rtl-17 and rtl-18, not committed) every case held lock, and the first carry
-at 118.0 LSB reached 11.1 ps at tt and 9.2 ps at ss. On the tables that the dco bench measured with that
-cell (build/try/prop-1, prop-2 and prop-3, whose proportional step is 0.82, 0.77 and 0.85 fine LSB at
-tt, ss and ff), generated into a copy of the bench (build/try/rtl-19, not committed), all 59 cases pass
-and the first carry at 118.0 LSB reaches 10.0 ps, at the bar. After the step has been measured every
-carry stays within 5.3 ps. These figures move by about 1 ps with the jitter sequence that earlier cases
-leave.
+The same seven cases were run on the ss and ff tables, on copies of the bench with the corner changed
+and only the carry cases kept (build/try/landing-2 and landing-3, not committed). They hold lock and
+pass, and the first carry at 118.0 or 124.2 LSB reaches at most 5.9 ps at ss and 5.7 ps at ff. The
+carry aid of commit 09775d0 on the same copies (build/try/landing-4 and landing-5) and on the whole
+bench (build/try/lead-logic-1) gave, for the first carry at those steps:
+
+| table | aid of commit 09775d0 (ps) | landing run (ps) | worst of every carry, landing run (ps) |
+|---|---|---|---|
+| tt, whole bench | 8.8-10.0 | 5.0-5.7 | 6.2 |
+| ss, copy | 5.8-10.5 (carry_118_down_first fails) | 4.9-5.9 | 6.9 (carry_124p2_up_first, second carry) |
+| ff, copy | 5.5-8.5 | 3.7-5.7 | 6.0 |
+
+These figures move by about 1 ps with the jitter sequence that earlier cases leave, which is why the
+copies, with the carry cases first, read differently from the whole bench.
 
 ### Gains tried on the bench
 
@@ -387,7 +404,7 @@ benches/reset.sh runs rtl/tb/azorq_reset_tb.sv in Icarus (iverilog -g2012). It c
 X or Z right after reset asserts (before any clock edge), during reset and after release, checks the
 reset values (the slowest setting, div_rst = 1, state OFF), and then runs a whole calibration at M = 16
 on a DCO line per range, checking every output bit at every falling edge until 64 cycles after lock.
-`signoff sim -j 1 signoff/azorq.toml reset --out build/try/rtl-r3` (under 0.01 CPU minutes):
+`signoff sim -j 1 signoff/azorq.toml reset --out build/try/landing-r2` (under 0.01 CPU minutes):
 unknown_outputs = 0, wrong_reset_values = 0, calibration_locked = 1 (lock after 432 cycles).
 
 ## Synthesis
@@ -407,8 +424,10 @@ kit's libraries and static timing are described under The sign's half cycle.
   given under Gains tried on the bench.
 - The doubled run limit within 96 cycles of a carry is an addition to the carry scheme. It outlasts the
   carry aid's 48 cycles.
-- The carry cases at 2 LSB beyond the measured coarse steps hold lock, but their first carry reaches
-  10.4-11.9 ps on the ss and ff tables (Carry cases), over the specification's 10 ps peak to peak.
+- The carry aid moves F by 2 LSB with the sign from the first sign that has seen the carry up to the
+  first reversal, and by 1 LSB only after that, and its raised Ki is 8/64 LSB rather than about
+  (Df_P + 2 K_F) / 16 (11-12/64). The sign right after the carry gets no offset. The reason is given
+  under Carries.
 - The tracking Ki follows the measured fine gain rather than being a fixed register value, for the
   reason given under Tracking.
 - A new M while locked runs the whole calibration again rather than rescaling the stored line with one
