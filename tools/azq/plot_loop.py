@@ -67,7 +67,7 @@ def main(argv):
             lock_ns = float(stream.read())
     except OSError:
         pass
-    plot(settle, deck, argv[2], argv[3] if len(argv) == 4 else "Settling run (run 1) and ten cycles on transistors (run 2)",
+    plot(settle, deck, argv[2], argv[3] if len(argv) == 4 else "Run 1: model DCO and divider, transistor refrx and bbpd. Run 2: whole top on transistors",
          lock_ns, early=early)
     return 0
 

@@ -24,21 +24,29 @@ model, and every later run starts from it in the logic's preset mode: four refer
 edge.
 
 Each run is placed by a first pass of the same deck with REFIN quiet, which gives the time of the first
-DIVR edge after 3 ns and the receiver's delay. Up to the first sampling edge both passes are the same
-circuit with the same stimulus, so the starting phase error is set, not guessed, and it is printed as
-measured.
+DIVR edge after the ring has settled and the receiver's delay. Up to the first sampling edge both
+passes are the same circuit with the same stimulus, so the starting phase error is set, not guessed,
+and it is printed as measured.
 
 Every deck runs with the same options at every corner: abstol = 1 nA and chgtol = 1e-15, gear for the
 transistor DCO and the whole top, trap for the model deck. Only the decks that hold the refrx and bbpd
 without the DCO take a 1 ps largest step. REFIN carries 1 fF in every deck that drives the refrx.
 
+The logic's tracking gain is set by its ki_sel pins, which the decks drive as constants: 0 (the
+nominal tracking Ki) in run 1, in the cold start and in the whole loop, and 3 (1/4 LSB at the logic's
+reference fine gain) in runs 2 and 3.
+
 1. Settling run: the fitted DCO and divider with the transistor refrx and bbpd and the logic in
-   d_cosim, the DCO late by 15 ps at the bbpd's pins (trap, largest step 1 ps). It runs in chunks of
-   40 ns and ends at the first chunk boundary 160 ns (40 cycles) after the boundary at which the lock
-   flag was first seen high, which is two periods of the longest limit cycle that sign runs of 8 let
-   through and 8 cycles of margin. Without a lock flag it runs to twice the time to the lock flag of
-   the same start on the behavioural frontend and three of its limit-cycle periods, at most 1.6 us.
-   This run is placed and read at the latch's own CK and D pins, since DIVR reaches the latch through
+   d_cosim (trap, largest step 1 ps). It runs twice from the same code, with the DCO late by 15 ps
+   and early by 15 ps at the bbpd's pins. The late start runs in chunks of 20 ns and ends at the first
+   chunk boundary 160 ns (40 cycles) after the boundary at which the lock flag was first seen high,
+   which is two periods of the longest limit cycle that sign runs of 8 let through and 8 cycles of
+   margin. The early start ends at the first boundary with the flag high. Without a lock flag a run
+   ends 170 reference cycles after its first sampling edge (plus the 40 cycles for the late start).
+   flag_cycles and flag_cycles_early give the cycle of the last sampling edge before the flag's last
+   rise, the first sampling edge being cycle 0.
+
+   The runs are placed and read at the latch's own CK and D pins, since DIVR reaches the latch through
    its bridge and two inverters and the logic's REFCK comes two inverters after CK (about 33 ps
    between the two pairs at tt). The pins are read by ngspice measures of their mid-supply rising
    crossings, interpolated between time points, around every expected sampling edge. Note that D
@@ -48,133 +56,135 @@ without the DCO take a 1 ps largest step. REFIN carries 1 fF in every deck that 
    peak-to-peak phase error from the lock flag to the end, which must hold two limit-cycle periods
    (three upward crossings of the mean), or the bench fails. limit_cycle_ns is printed beside it.
    Without a lock flag, locked = 0 and pe_pp_ps is taken over the last 64 cycles.
+
+   The deck's operating point is solved with the bbpd's SR latch set (UP high, as the behavioural
+   detector starts), by `.ic` on its two nodes. With REFIN high the StrongARM precharges and the latch
+   holds, so the operating point has three solutions, and source stepping failed between them at ff
+   (Azorq design failures, The settling run at ff fails its operating point).
 2. Ten reference cycles on the whole transistor top (gear, largest step 1.7 ps, the default truncation
-   tolerance) from run 1's
-   code with F stepped up by 8 LSB. Each logic output reaches its pin as from a small standard cell of
-   the kit: the bridge's ramp drives the pin through the switching resistance of a BUFx2 output stage
-   (6 fins each way), 3/4 VDD over the mean saturation current of its two devices at the corner
-   (2127 ohm at tt), into 1 fF of wire. The first sampling edge finds the DCO early by 1.5 reference
-   cycles' worth of the stepped code's lateness, so that the first UP change falls midway between
-   cycles 2 and 3 and the proportional step shows inside the response. count_ok = 1 when every DIVR
-   period holds exactly M rising edges of P1 and no cycle slipped. power_mw is the mean power from VDD
-   over the ten cycles (every analog block and the logic-input buffers; the logic is not in ngspice).
-   deck_offset_pct is the frequency of run 1's code on the whole top in its first pass, against
-   M x 250 MHz.
+   tolerance) from run 1's code with F stepped up by 8 LSB. Each logic output reaches its pin as from
+   a small standard cell of the kit: the bridge's ramp drives the pin through the switching resistance
+   of a BUFx2 output stage (6 fins each way), 3/4 VDD over the mean saturation current of its two
+   devices at the corner, into 1 fF of wire. count_ok = 1 when every DIVR period holds exactly M
+   rising edges of P1 and no cycle slipped. power_mw is the mean power from VDD over the ten cycles
+   (every analog block and the logic-input buffers; the logic is not in ngspice). deck_offset_pct is
+   the frequency of run 1's code on the whole top in its first pass, against M x 250 MHz.
+
+   The first pass runs run 1's code with REFIN quiet to 7 ns. P0's frequency is read in back-to-back
+   1 ns windows from the ring's first edge, and the ring counts as settled from the start of the first
+   window after which every window stays within a tenth of the fitted Df_P of the last one; the bench
+   fails if only the last window does. The first sampling edge of pass 2 follows the first DIVR edge
+   after that time (and after 3 ns), and the frequency before the step is P0's mean from then to the
+   end of the first pass. The first sampling edge finds the DCO early by 1.5 reference cycles' worth
+   of the stepped code's lateness, so that the first UP change falls midway between cycles 2 and 3.
 
    ngspice lowers trtol to 1 in any deck with XSPICE devices, and the whole top keeps that default at
    every corner. With xtrtol = 7 in its place the whole top at ff stopped at REFCK edges (5.9 to 34.0 ns
    into pass 2 under every change tried), and without it the same pass ran its 46 ns.
+3. The same ten cycles on the model at ki_sel 3, placed by its own first pass in the same way, whose
+   DCO frequency must hold within a tenth of Df_P from 3 ns to 7 ns.
 
-   At Ki 1/8 the integral moves little more than one LSB in ten cycles, so its sign is read from the
-   sigma-delta's F sequence. The bench reads F 2 ns and UP 1 ns after every REFCK edge, and replays
-   the tracking integral (1/16 LSB units, first-order sigma-delta, code k following decision k-1) from
-   every starting integral within one LSB of the first code and every starting residue.
-   integral_sign_ok = 1 when some starting state reproduces the read F sequence exactly with the
-   integral moving against the decisions and none does with it moving along them.
+The DCO frequency of every reference cycle, from 0.3 ns after the reference edge to the next, is taken
+from P0's rising edges on the deck and from the model DCO's own frequency output on the model; UP is
+read 1 ns and F 2 ns after each reference edge. Both runs are then read alike
+(`loop.response_parts`), with the fitted fine gain K_F:
 
-   The proportional step on the whole top is solved by least squares from the same cycles, with each
-   cycle's frequency, F and UP and the fine gain of the held-code deck, and printed as
-   deck_prop_step_mhz. It is a reading only. The model keeps the step of the held-code deck, where UP
-   and UPB come from the transistor refrx and bbpd, so run 3 is not fitted to the cycles that it is
-   compared with.
-3. The same ten cycles on the model, placed by its own first pass in the same way. The DCO frequency
-   of every reference cycle, from 0.3 ns after the reference edge to the next, is taken from P0's
-   rising edges on the deck and from the model DCO's own frequency output on the model. agree_err_pct
-   is the larger of the error in the jump at the step (the
-   first cycle against the first pass's frequency at the unstepped code) and the largest difference of
-   the later cycles referenced to the first, over the deck's largest excursion. A static offset
-   between model and deck cancels in both, while a missing or doubled proportional or integral path
-   moves them by about half. The proportional step, the integral path, the fine gain and the timing
-   of both paths are all measured apart from the ten cycles, so the agreement tests each of them.
+| part | read as |
+|---|---|
+| jump at the step | cycle 1 against the frequency before the step |
+| proportional step at each UP change | the larger move of f + K_F F in the cycle where UP changed and the next, signed so that a step that speeds the DCO up with UP high is positive |
+| integral slope | least-squares slope of f less the proportional step times UP, from the first cycle after UP's last change in which F moves the way UP asks, to the end; positive when it corrects |
+| cycles | the cycles of the UP changes, of each proportional step and of the integral's turn |
 
-The bench prints each figure under the run that made it, and its own minutes. It writes
-settle_pe_ps.txt, settle_lock_ns.txt and deck_cycles.txt in its run folder, from which
-`make loop-plot RUN=DIR` draws doc/img/lock_loop_tt.png.
+agree_err_pct is the worst relative error of the model's parts against the deck's, each printed beside
+it. The cycles must be equal in both runs: a cycle mismatch prints no agree_err_pct and fails the
+bench. A static offset between model and deck cancels in every part, while a missing or doubled
+proportional path, integral gain or fine gain moves one part by about 100 %. At ki_sel 3 the integral
+travels about 2 LSB in the ten cycles, so a doubled or halved Ki gives another F sequence and another
+slope. integral_sign_ok = 1 when the deck's integral slope corrects, and deck_prop_step_mhz is the
+deck's proportional step, a reading only: the model keeps the held-code deck's step, so that run 3 is
+not fitted to the cycles that it is compared with.
+
+The bench prints each figure under the run that made it, the minute at which each run starts, and its
+own minutes. It writes settle_pe_ps.txt, settle_early_pe_ps.txt, settle_lock_ns.txt and
+deck_cycles.txt in its run folder, from which `make loop-plot RUN=DIR` draws doc/img/lock_loop_tt.png.
 
 ## Whole loop (`make loop-full CORNER=X`)
 
 The whole top on transistors with the logic in co-simulation, from the logic's own code on the fitted
-model (found as in the loop bench) with the DCO late by 15 ps, for 320 reference cycles, or CYCLES of
-them: the lock flag after a preset start needs 160-240. It prints lock_flag_us, locked, pe_pp_ps from the lock flag on and
-limit_cycle_ns, and writes full_pe_ps.txt. It runs under model/loop_full.toml, outside CI. The run
+model (found as in the loop bench) with the DCO late by 15 ps and the logic at ki_sel 0, for 320
+reference cycles, or CYCLES of them (the settling run raises the lock flag at cycle 120 at every corner).
+It prints lock_flag_us, locked, pe_pp_ps from the lock flag on and limit_cycle_ns, and writes
+full_pe_ps.txt. It runs under model/loop_full.toml, outside CI. The run
 pauses every 20 ns of simulated time to write REFCK, DIVR and the lock flag so far to
 deck/full_part.dat, so that a run stopped before its end still shows how far it got.
 
 ## Figures
 
-From `signoff sim signoff/azorq.toml loop --corner X --out build/try/final-loop-X` (schematic for run 2,
-model for runs 1 and 3), run on clean exports of commit 0619502 (ss, ff) and e8769be (tt; it adds only
-the noise budget's fix), which hold the final DCO of commit 1861538 and the divider's skew-matched
-output stage of commit af773c3. Two runs shared the machine with other runs, and the minutes are the
-bench's own processor minutes.
+From `signoff sim -j 1 signoff/azorq.toml loop --corner X --out build/try/final-loop-X` (model DCO and
+divider with the schematic refrx and bbpd for run 1, schematic for run 2, model for run 3), run on
+clean exports of commit e24e42a (tt, ff; build/try/exp-e24e42a) and 88b6268 (ss; build/try/exp-88b6268),
+which hold the logic's gains of commit 09775d0 and the DCO's 0.84 LSB proportional cell of commit
+21ba17e. Commit 88b6268 changes only the slip count (Azorq design failures, A slip counted at the end
+of the settling run's window), which gave a false slip at ss on commit e24e42a; tt and ff counted no
+slip under either count. The runs shared the machine with other runs, and the minutes are the bench's
+own processor minutes.
 
 | fitted at the corner | tt | ss | ff |
 |---|---|---|---|
 | code nearest 4 GHz (R, C) | 2, 14 | 3, 7 | 0, 7 |
-| local K_F (MHz/LSB) | 0.699 | 0.872 | 0.746 |
-| Df_P (MHz) | 0.407 | 0.481 | 0.448 |
-| opened fine plates: excess, time constant | -2.52 %, 0.25 ns | +1.14 %, 0.45 ns | -2.07 %, 0.25 ns |
+| local K_F (MHz/LSB) | 0.699 | 0.871 | 0.745 |
+| Df_P (MHz) | 0.567 | 0.667 | 0.622 |
+| opened fine plates: excess, time constant | -2.14 %, 0.25 ns | +2.74 %, 0.28 ns | -1.60 %, 0.25 ns |
 | P1 to DIVR (ps) | 50.4 | 69.7 | 37.4 |
-| REFCK to UP (ps) | 47.7 | 69.1 | 34.7 |
-| the logic's code on the model (R, C, F) | 2, 13, 93 | 3, 7, 48 | 0, 6, 99 |
-| lock flag of the same start on the behavioural frontend (us) | 0.800 | 0.640 | 0.640 |
+| REFCK to UP, UP edge (ps) | 50.1, 33.3 | 72.2, 49.6 | 36.7, 25.7 |
+| the logic's code on the model (R, C, F) | 2, 13, 91 | 3, 7, 46 | 0, 6, 97 |
 | the logic's outputs, driver resistance (ohm) | 2127 | 3077 | 1474 |
 
 | run 1 (settling) | tt | ss | ff |
 |---|---|---|---|
-| start at the bbpd's pins (ps) | 15.7 | 14.5 | fails its operating point |
-| lock flag from the first sampling edge (us) | 0.800 | 0.800 | |
-| locked | 1 | 1 | |
-| pe_pp_ps | 1.4 | 2.3 | |
-| limit_cycle_ns | 14.2 | 23.2 | |
+| start at the bbpd's pins, late and early (ps) | +14.7, -15.1 | +14.5, -15.6 | +14.8, -15.1 |
+| flag_cycles, flag_cycles_early (bar 120) | 120, 120 | 120, 120 | 120, 120 |
+| locked | 1 | 1 | 1 |
+| pe_pp_ps (bar 10) | 1.0 | 2.0 | 1.1 |
+| limit_cycle_ns | 12.7 | 10.4 | 13.0 |
 
-| runs 2 and 3 (ten cycles) | tt | ss | ff |
+| runs 2 and 3 (ten cycles at ki_sel 3) | tt | ss | ff |
 |---|---|---|---|
-| deck_offset_pct | +0.028 | +0.009 | +0.019 |
-| deck_start_pe_ps | -7.64 | -11.44 | -8.52 |
+| ring settled in the first pass from (ns) | 3.22 | 3.26 | 3.22 |
+| deck_offset_pct | +0.040 | +0.029 | +0.032 |
+| deck_start_pe_ps | -7.13 | -10.25 | -8.07 |
 | count_ok, integral_sign_ok | 1, 1 | 1, 1 | 1, 1 |
-| power_mw | 2.96 | 2.62 | 2.84 |
-| proportional step, whole top against the fit (MHz) | 0.428, 0.407 | 0.497, 0.481 | 0.459, 0.448 |
-| jump at the step, deck and model (MHz) | -6.215, -6.260 | -7.382, -7.604 | -6.681, -6.693 |
-| agree_err_pct (bar 20) | 6.81 | 4.68 | 7.98 |
+| power_mw (bar 16 at tt) | 2.97 | 2.62 | 2.84 |
+| jump at the step, deck and model (MHz) | -6.383, -6.428 (0.7 %) | -7.855, -7.794 (0.8 %) | -6.861, -6.876 (0.2 %) |
+| proportional step, deck and model (MHz) | 0.578, 0.561 (3.0 %) | 0.682, 0.664 (2.7 %) | 0.609, 0.616 (1.2 %) |
+| integral slope, deck and model (MHz a cycle) | 0.1874, 0.1875 (0.0 %) | 0.2238, 0.2282 (2.0 %) | 0.2003, 0.1999 (0.2 %) |
+| cycles: UP change, proportional step, integral's turn | 3, 3, 5 on both | 3, 3, 5 on both | 3, 3, 5 on both |
+| agree_err_pct (bar 20) | 3.05 | 2.73 | 1.18 |
 
 | minutes (the bench's log; cpu_minutes in processor minutes) | tt | ss | ff |
 |---|---|---|---|
-| fit | 3.61 | 3.69 | 3.15 |
-| cold start and settling run | 15.83 | 15.13 | 0.53 |
-| whole top, first pass and ten cycles | 12.92 | 14.09 | 19.16 |
-| cpu_minutes (line 24) | 32.35 | 32.91 | 22.83 |
+| fit and cold start | 2.45 | 2.87 | 2.36 |
+| run 1, late start to 40 cycles after the flag | 6.92 | 7.36 | 7.05 |
+| run 1, early start to the flag | 5.23 | 5.67 | 5.69 |
+| run 2, first pass and ten cycles | 10.85 | 10.57 | 12.73 |
+| run 3 | 0.01 | 0.02 | 0.01 |
+| cpu_minutes (line 24) | 25.46 | 26.49 | 27.84 |
 
-At ff the settling run fails its operating point (Azorq design failures, The settling run at ff fails
-its operating point), so the bench exits non-zero and signoff records no figure of it at ff, although
-runs 2 and 3 ran to their end and printed theirs. The whole top's ten cycles now run to their end at
-ff without xtrtol, where they stopped in the first aligned REFIN ramp before.
+The settling run's operating point now converges at ff, and every corner locks at the first lock
+window that can raise the flag (120 cycles). In both ten-cycle runs F reads the same sequence at every
+corner (tt 99, 99, 100, 100, 99, 99, 99, 98, 98, 98), since the decisions come in the same cycles and
+the logic is the same, so the parts compare the DCO's response to one code sequence.
 
-On the final DCO the whole top's proportional step agrees with the fit's within 2.5 % at ff and 3.3 %
-at ss (5.2 % at tt), and agree_err_pct is 6.81 at tt and 4.68 at ss, so model_agreement is met there;
-at ff the response follows the model within 8 %, but the bench's failed run 1 leaves that figure
-unrecorded. On the earlier DCO, whose open plates floated,
-the whole top's frequency kept rising by about 0.04 MHz a cycle after UP rose (62.9 % at tt on the
-netlists of commit 8109fab, build/try/loop-2; 71.8 % at ff on those of commit a3745ac,
-build/try/loop-4).
+The bench stays over its line of 24 minutes by 1.5 to 4 minutes. The two settling runs take 12 to 13
+minutes between them on a deck whose refrx, bbpd and their loads run at a 1 ps step, against about 6 in
+the plan's table, which counted one run; the whole top's first pass and ten cycles take 10.6 to 12.7.
 
-The bench stays over its line of 24 minutes. The settling run needs 200 reference cycles to the lock
-flag at tt and ss against the 120 of the plan, plus 40 after it, on a deck whose 61 transistors of the
-refrx, bbpd and their loads run at a 1 ps step (about 1.2 s of processor time a simulated ns, against
-0.04 s for the same deck with the behavioural frontend, build/try/prof-1). The whole top runs its 51 ns
-at 17 (ss) to 23 (ff) s a simulated ns on the final DCO, against the plan's 17.
+![settling runs and ten cycles at tt](../img/lock_loop_tt.png)
 
-In the whole CI run of commit ce3100e, whose loop fit also read the codes next to the operating code,
-the bench took 24.89, 23.98 and 15.64 CPU minutes at tt, ss and ff on a machine running only that CI;
-its settling run at ss then counted a cycle slip after the lock flag and gave locked = 0 (Azorq design
-failures, The loop fit with the carry's codes slipped a cycle at ss). With those codes read for the
-model bench's carry case alone, the loop bench gave the figures above again at tt and ss
-(`signoff sim -j 1 signoff/azorq.toml loop --corner X --out build/try/v-loop-X`, on a clean clone of
-the final commit with that change).
-
-![settling run and ten cycles at tt](../img/lock_loop_tt.png)
-
-doc/img/lock_loop_tt.png is drawn by `make loop-plot RUN=build/try/final-loop-tt/spec/loop/tt`.
+doc/img/lock_loop_tt.png is drawn by `make loop-plot
+RUN=build/try/exp-e24e42a/build/try/final-loop-tt/spec/loop/tt`: run 1 from both starts (model DCO and
+divider, schematic refrx and bbpd) above, and run 2 (schematic) below.
 
 The whole loop was run at each corner with a cycle count (`make loop-full CORNER=X CYCLES=N`, one
 core each, run folders build/loop-full/X), outside CI and beside other runs:
@@ -185,6 +195,7 @@ core each, run folders build/loop-full/X), outside CI and beside other runs:
 | ss | `make loop-full CORNER=ss CYCLES=75`, commit 502cfcf | ran its 75 cycles in 117 minutes; locked 0, no lock flag |
 | ff | `make loop-full CORNER=ff CYCLES=140`, commit 6e3a185 | stopped with "Timestep too small" at 5.884 ns |
 | ff | `make loop-full CORNER=ff CYCLES=60`, commit 452362d | stopped with "Timestep too small" at 5.886 ns |
+| tt | `signoff sim -j 1 model/loop_full.toml loop-full -D cycles=3 --corner tt --out build/try/loop-full-2`, commit 5c025a5 | a check of the target: its 3 cycles ran to their end in 7.06 CPU minutes, start 14.92 ps, locked 0 (no flag in 3 cycles) |
 
 At ss the phase error at REFCK went from 15.0 ps up to +22.3 ps, down to -17.3 ps and back up to
 +11.9 ps at the 75th cycle, a ring-down with a period of about 50 cycles. The settling run of the

@@ -51,11 +51,14 @@ DCO's proportional input (`trise`) are the transistor bbpd's. No XSPICE default 
 ## Loop deck
 
 The deck includes five files that the script writes into the run folder: the corner, the card, the run
-(M, the preset code, the DCO's own supply, the transient) and the frontend. The behavioural frontend is
+(M, the preset code, the logic's ki_sel, the DCO's own supply, the transient) and the frontend. ki_sel
+is 0, the nominal tracking Ki, in every run but the loop bench's ten cycles, which take 3 (1/4 LSB). The behavioural frontend is
 a reference source with 2 ps edges and the XSPICE BBPD. The transistor frontend is the refrx driven
 through 50 ohm with 60 ps edges and the bbpd, fed by DIVR and DIVRB with the transistor divider's edge
-and loaded by the DCO's bank gates and the logic's input inverters; it is used by the loop bench's
-settling run. Every d_cosim input has a net of its own, since a node shared with another XSPICE input
+and loaded by the DCO's own loads on UP and UPB (its proportional replica cell and bias device, taken
+from the DCO's netlist) and the logic's input inverters; it is used by the loop bench's
+settling run, with the bbpd's latch given its starting state for the operating point. Every d_cosim
+input has a net of its own, since a node shared with another XSPICE input
 loses its events. Analog and digital nodes are named apart, since SPICE names are case-blind. The deck
 writes azq_events.vcd (the reference, DIVR, UP, P1, enable, state, lock and the codes, at 1 fs) and
 azq_freq.txt (the DCO frequency every 0.5 ns).
@@ -98,7 +101,7 @@ K_F within 0.3 % and Df_P within 0.1 %.
 | tplate | DCO | the area between the settled period and each period after the 64 LSB fine step, over the step |
 | tdiv, tdivr | DCO into the divider | P1 rising to DIV and DIVR rising, M = 16, at the code nearest 4 GHz |
 | DIVR edge | divider | 10-90 % time of DIVR's rising edge, as the bridge's 0-100 % ramp |
-| tck2up, trise | refrx into bbpd | REFCK rising to UP's change over four reference cycles, D 20 ps either side of REFCK, the first cycle left out; UP's own edge |
+| tck2up, trise | refrx into bbpd | REFCK rising to UP's change over four reference cycles, D 20 ps either side of REFCK, the first cycle left out; UP's own edge; UP and UPB carry the DCO's replica cell and bias device |
 
 The code nearest 4 GHz is taken in the range that the logic's range count picks for 4 GHz (the slowest
 whose C = 31 reaches 5/8 of it), so that it is the code that the loop locks to. That range is scaled
@@ -108,13 +111,23 @@ to 2.6 LSB into the coarse steps on either side of it (116.7 and 120.2 LSB again
 a carry at that code met. Each fitted value is printed as `fit_NAME`, and the whole fit goes to
 fit.json in the run folder.
 
+The whole top's proportional step read higher than the fit's (0.428 against 0.407 MHz at tt in the whole
+CI run of commit 29b8d21). The difference is the operating frequency, not a load. The fit reads Df_P at
+F = 96, where the ring runs at 3.913 GHz at tt, while the top runs at the logic's code near 4.0 GHz, and
+at a fixed step of load Df_P goes as f^2 ((3.995 / 3.913)^2 = 1.042). With the 0.84 LSB cell the
+held-code deck at the top's code gave 0.5889 MHz, the same deck with every load of the top added 0.5878
+MHz and the top itself 0.5890 MHz (tt, build/try/prop-gap). The card keeps the step as a period, tp =
+Df_P / f^2, so the model's step at the top's frequency carries that factor already, and no load of the
+top was added to the fit's deck.
+
 UP and UPB are driven like the other code pins, so no DCO deck holds the detector and none needs its
 1 ps step. At tt on the netlists of commit 8109fab, UP through the refrx and bbpd gave Df_P = 0.383 MHz
 and UP from two inverters of ours 0.394 MHz, read over 6 periods (build/try/model-1 and
 build/try/fit-1), and K_F 0.6699 and 0.6705 MHz/LSB. Df_P is read over a reference period, since on
 the DCO of commit ae2f399 at ss the step read over 6 periods (0.299 MHz) and over 16 (0.198 MHz)
 differed by a third (build/try/loop-3, build/try/fit-ss1). On the netlists of commit 8109fab the fit took 12.3 minutes
-of CPU as it was; in its present form it took 4.24 (tt), 6.27 (ss) and 3.55 (ff) minutes in the final runs.
+of CPU as it was; in its present form it took 3.97 (tt), 4.65 (ss) and 4.27 (ff) minutes in the model
+bench's final runs and 2.2 to 2.6 in the loop bench's.
 
 ## Model bench
 
@@ -126,18 +139,26 @@ of CPU as it was; in its present form it took 4.24 (tt), 6.27 (ss) and 3.55 (ff)
    Every pairing of a late phase with a low or high scale occurs once. est_err_pct is the largest
    |error| of the DCO frequency while the corrected estimate is held, against M x 250 MHz. lock_us is
    the largest time from enable to the later of the lock flag's last rise and the first reference
-   edge from which the phase error stays within 5 ps of its final value. Each cold start runs 2.5 us
-   from enable, and the phase error must hold for at least 50 cycles after lock, so a lock up to about
-   2.3 us is still measured.
-2. The coarse carry: a preset start at M = 16 whose lock point sits at F = 8 (the fitted periods scaled
-   by under a coarse step to put it there), the reference aligned to DIVR, then after 0.5 us the DCO's
-   supply drifts down by 14 fine LSB of frequency at 12 MHz/us, about half the tracking slew at Ki 1/8.
-   The loop must carry C down one step; carry_pe_pp_ps is the peak-to-peak phase error from 0.25 us
-   to the end. A run without a carry fails the bench.
+   edge from which the phase error stays within 5 ps of its final value. Each cold start runs 2.2 us
+   from enable, and the phase error must hold for at least 50 cycles after lock, so a lock up to the
+   bar of 2 us is still measured.
+2. The coarse carry, twice: a preset start at M = 16 whose lock point sits at F = 4 (the fitted periods
+   scaled by under a coarse step to put it there), the reference aligned to DIVR, and the coarse step
+   from the operating code to the one below set to 118.0 LSB in one run and 124.2 LSB in the other,
+   2 LSB beyond the least and largest step that the dco bench measured at any corner (120.0 and
+   122.2 LSB in the whole CI run of commit 29b8d21). The logic's stored step starts at the drawn 121.
+   After 0.5 us the DCO's supply drifts down by 5 fine LSB of frequency, 2 LSB past the floor of the
+   fine window, and then up until F would stand 2 LSB past its top after the landing (12.0 LSB at
+   118.0, 5.8 LSB at 124.2). The drift runs at half the tracking integral's slew at the nominal Ki
+   (3/64 LSB a cycle at tt, 4.1 MHz/us there). Each run must carry C down one step and back up;
+   carry_pe_pp_ps is the larger of the two runs' peak-to-peak phase errors from 0.25 us to the end,
+   and the bench prints each run's figure before and after the middle between its carries. A run
+   that does not carry both ways fails the bench.
 3. Supply ripple: the same preset start at the code nearest 4 GHz, then 5 mV of 1 MHz on the DCO's
    supply for 1.3 us; ripple_pp_ps is the peak-to-peak phase error while the ripple is on.
 4. At tt, the noise budget (`noise.jitter_budget`) with the phase error of the M = 16 cold start after
-   lock, the local K_F, the proportional step and Ki 1/8: jitter_ps and jitter_SOURCE_ps.
+   lock, the local K_F, the proportional step and the nominal Ki of 3/64 LSB: jitter_ps and
+   jitter_SOURCE_ps.
 
 The bench prints its own minutes. `make model-plot RUN=DIR` draws doc/img/lock_model_tt.png from the
 M = 16 cold start of a finished tt run folder (the other runs' waveforms are deleted once measured).
@@ -145,78 +166,74 @@ M = 16 cold start of a finished tt run folder (the other runs' waveforms are del
 ## Figures
 
 All figures below come from the model (behavioural loop, the logic as RTL in d_cosim) fitted to the
-schematic blocks at the corner. Each was printed by `signoff sim signoff/azorq.toml model --corner X
---out build/try/final-model-X`, run on a clean export of commit e8769be (the final DCO of commit
-1861538, the divider's skew-matched output stage of commit af773c3), two runs at a time on a machine
-shared with other runs. The minutes are the bench's own processor minutes (cpu_minutes).
+schematic blocks at the corner. Each was printed by `signoff sim -j 1 signoff/azorq.toml model --corner X
+--out build/try/final-model-X`, run on a clean export of commit 88b6268 (build/try/exp-88b6268), which
+holds the logic's gains of commit 09775d0 and the DCO's 0.84 LSB proportional cell of commit 21ba17e,
+on a machine shared with other runs. The minutes are the bench's own processor minutes (cpu_minutes).
 
 | fitted at the corner | tt | ss | ff |
 |---|---|---|---|
 | code nearest 4 GHz (R, C) | 2, 14 | 3, 7 | 0, 7 |
-| local K_F (MHz/LSB) | 0.699 | 0.872 | 0.746 |
-| Df_P (MHz) | 0.407 | 0.481 | 0.448 |
+| local K_F (MHz/LSB) | 0.699 | 0.872 | 0.745 |
+| Df_P (MHz) | 0.567 | 0.668 | 0.621 |
 | supply gain (MHz/mV) | 7.83 | 8.06 | 6.86 |
-| opened fine plates: excess, time constant | -2.52 %, 0.25 ns | +1.14 %, 0.45 ns | -2.07 %, 0.25 ns |
-| P1 to DIVR, DIVR edge (ps) | 50.3, 13.5 | 69.8, 22.0 | 37.4, 9.1 |
-| REFCK to UP, UP edge (ps) | 47.7, 24.3 | 69.1, 37.6 | 34.7, 17.1 |
+| opened fine plates: excess, time constant | -0.11 %, 0.38 ns | +4.97 %, 0.27 ns | -0.03 %, 1.63 ns |
+| P1 to DIVR, DIVR edge (ps) | 50.4, 13.5 | 69.7, 22.0 | 37.4, 9.2 |
+| REFCK to UP, UP edge (ps) | 50.1, 33.3 | 72.2, 49.6 | 36.7, 25.7 |
 
 | M | DCO phase (cycles) | scale | est_err tt (%) | lock tt (us) | est_err ss (%) | lock ss (us) | est_err ff (%) | lock ff (us) |
 |---|---|---|---|---|---|---|---|---|
-| 12 | 0 | 1 | +0.121 | 1.473 | -0.037 | 1.685 | -0.641 | 1.449 |
-| 13 | 1.37 | 0.9974 | -0.025 | 1.473 | +0.263 | 1.761 | +1.065 | 1.449 |
-| 14 | 2.71 | 1.0026 | -0.488 | 1.573 | +0.110 | 1.685 | +0.594 | 1.449 |
-| 15 | 1.37 | 1.0026 | -0.216 | 1.653 | +0.329 | 1.761 | -0.180 | 1.369 |
-| 16 | 0 | 1 | +0.072 | 1.573 | +0.338 | 1.685 | -0.115 | 1.369 |
-| 17 | 2.71 | 0.9974 | +0.389 | 1.573 | +0.292 | 1.677 | -0.565 | 1.469 |
-| 18 | 0 | 1.0026 | +0.312 | 1.573 | +0.252 | 1.677 | +0.038 | 1.469 |
+| 12 | 0 | 1 | -0.434 | 1.473 | -0.060 | 1.685 | -0.668 | 1.449 |
+| 13 | 1.37 | 0.9974 | -0.053 | 1.501 | +0.234 | 1.761 | -0.035 | 1.529 |
+| 14 | 2.71 | 1.0026 | -0.506 | 1.653 | +0.060 | 1.685 | +0.551 | 1.369 |
+| 15 | 1.37 | 1.0026 | +0.593 | 1.573 | +0.302 | 1.681 | +0.712 | 1.449 |
+| 16 | 0 | 1 | +0.714 | 1.573 | +0.310 | 1.685 | -0.136 | 1.369 |
+| 17 | 2.71 | 0.9974 | +0.360 | 1.573 | +0.282 | 1.677 | -0.585 | 1.469 |
+| 18 | 0 | 1.0026 | +0.488 | 1.569 | +0.236 | 1.685 | +0.013 | 1.469 |
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| est_err_pct (bar 3) | 0.488 | 0.338 | 1.065 |
-| lock_us (bar 2) | 1.653 | 1.761 | 1.469 |
-| carry_pe_pp_ps (bar 10) | 6.55 | 7.74 | 11.26 |
-| carry (C from, to; at us) | 13 to 12, 0.920 | 7 to 6, 1.008 | 6 to 5, 0.952 |
-| ripple_pp_ps (stretch, 10) | 10001 | 16357 | 8363 |
-| jitter_ps (bar 4.5, stretch 3.5) | 0.86 | | |
-| cpu_minutes (line 8) | 10.30 | 8.57 | 6.54 |
-| of which the fit | 4.24 | 6.27 | 3.55 |
+| est_err_pct (bar 3) | 0.714 | 0.310 | 0.712 |
+| lock_us (bar 2) | 1.653 | 1.761 | 1.529 |
+| carry at 118.0 LSB: whole run, to the middle, after it (ps) | 12.93, 12.47, 6.52 | 9.32, 8.53, 6.73 | 9.62, 8.66, 6.59 |
+| carry at 124.2 LSB: whole run, to the middle, after it (ps) | 7.83, 7.83, 5.29 | 14.37, 13.36, 8.08 | 11.31, 11.31, 4.97 |
+| carry_pe_pp_ps (bar 10) | 12.93 | 14.37 | 11.31 |
+| ripple_pp_ps (stretch, 10) | 9991 | 16368 | 8363 |
+| jitter_ps (bar 4.5, stretch 3.5) | 0.56 | | |
+| cpu_minutes (line 8) | 8.73 | 7.48 | 7.37 |
+| of which the fit | 3.97 | 4.65 | 4.27 |
 
-On those runs carry_pe_pp_ps missed its bar at ff (11.26 ps). The carry there went from C = 6 to 5, two
-codes from the operating code, where the table is interpolated between the sweep's C = 0 and 8, and
-the fitted step of 118.3 LSB landed the carry 2.7 LSB off the stored 121. The deck that reads the
-operating code now reads its neighbours as well (C + 1 down to C - 2 at F = 0, UP = 1), and they
-become knots of that range's table, so a carry next to the operating code meets steps from one deck.
-With that, the model bench gave carry_pe_pp_ps 6.49, 6.56 and 9.79 ps at tt, ss and ff, est_err_pct
-0.493, 0.339 and 0.649 % and lock_us 1.653, 1.761 and 1.469 us (`signoff sim -j 1
-signoff/azorq.toml model --corner X --out build/try/carry-X`). The margin at ff is small, and the
-carry figure moves by 1-2 ps with small changes of the fit, as noted below.
+Every carry run carried C down one step at 0.99-1.00 us and back up (at 3.18-3.23 us at 118.0 LSB,
+2.08-2.10 us at 124.2 LSB), with no other move of C and no loss of lock. The larger figure of each run
+comes from the part that holds the carry down, which begins with the drift from lock. carry_pe_pp_ps
+misses its bar at every corner at these steps, 2 LSB beyond the measured ones, as the loop model of the
+logic's gains expected at ss (12 to 13.7 ps) and within a few ps elsewhere; on the earlier runs, at the
+fitted step alone and with the carry down only, it was 6.49, 6.56 and 9.79 ps (whole CI run of commit
+29b8d21). The figure also moves by a few ps with the fit: at tt on the same commit before the frontend
+decks took the DCO's own loads on UP and UPB (build/try/model-2), the two runs gave 7.70 and 10.85 ps.
+The fit's own coarse step next to the operating code read 118.8, 118.7 and 118.6 LSB at tt, ss and ff.
+That step comes from one deck (the held-code deck reads C + 1 down to C - 2 at F = 0, UP = 1), and the
+carry runs replace it with the step under test.
 
-At tt the seven cold starts took 2.3 minutes, the carry and ripple runs 0.6 and the noise budget 3.3
-(its ring transient 1.9 at the 2 ps step), so the bench stays over its line of 8 minutes by the noise
-budget at tt. The ripple row is the stretch row and is not tracked at Ki 1/8, as the Azorq design
-review (DR-29) expects.
+At tt the seven cold starts took 1.7 minutes, the two carry runs and the ripple run about 1.0 and the
+noise budget 2.1, so the bench stays over its line of 8 minutes at tt by 0.7. The ripple row is the
+stretch row and is not tracked at the tracking Ki of 3/64 LSB, as the Azorq design review (DR-29)
+expects.
 
 The noise budget at tt (an estimate from simulated sensitivities and device noise, with the M = 16
-cold start's phase error after lock) gave jitter_ps = 0.86:
+cold start's phase error after lock) gave jitter_ps = 0.56:
 
 | source | ps rms |
 |---|---|
-| limit cycle | 0.78 |
-| sigma-delta | 0.24 |
-| DCO thermal | 0.25 |
-| reference and refrx | 0.06 |
-| DCO flicker | 0.04 |
+| limit cycle | 0.44 |
+| sigma-delta | 0.27 |
+| DCO thermal | 0.19 |
+| reference and refrx | 0.09 |
+| BBPD | 0.04 |
 | buffers | 0.03 |
-| BBPD | 0.03 |
+| DCO flicker | 0.03 |
 
 ![cold start at tt, M = 16](../img/lock_model_tt.png)
 
 doc/img/lock_model_tt.png is the M = 16 cold start of the tt run, drawn by `python3 benches/pll.py
-plot-model build/try/final-model-tt/spec/model/tt doc/img/lock_model_tt.png`.
-
-The carry figure follows where the limit cycle sits when the carry begins and how far the landing is
-from the stored step of 121 LSB. On the netlists of commit 8109fab at tt it was 5.28 ps with the fit
-as it was (build/try/model-1) and 9.82 ps with the present one (build/try/model-2), and it moved between
-9.1 and 10.3 ps when the fitted Df_P or the opened plates' term alone was set to the other fit's value
-(build/try/carry-dfp, build/try/carry-kfo). Its margin at tt is therefore a few ps at most, whatever
-the figure's distance from the bar.
+plot-model build/try/exp-88b6268/build/try/final-model-tt/spec/model/tt doc/img/lock_model_tt.png`.
