@@ -167,9 +167,9 @@ M = 16 cold start of a finished tt run folder (the other runs' waveforms are del
 
 All figures below come from the model (behavioural loop, the logic as RTL in d_cosim) fitted to the
 schematic blocks at the corner. Each was printed by `signoff sim -j 1 signoff/azorq.toml model --corner X
---out build/try/final-model-X`, run on a clean export of commit 88b6268 (build/try/exp-88b6268), which
-holds the logic's gains of commit 09775d0 and the DCO's 0.84 LSB proportional cell of commit 21ba17e,
-on a machine shared with other runs. The minutes are the bench's own processor minutes (cpu_minutes).
+--out build/try/final-model-X`, run on a clean export of commit a998082 (build/try/exp-a998082), which
+holds the logic's gains of commit 09775d0, its carry aid of commit 0336389 and the DCO's 0.84 LSB
+proportional cell of commit 21ba17e, on a machine shared with other runs. The minutes are the bench's own processor minutes (cpu_minutes).
 
 | fitted at the corner | tt | ss | ff |
 |---|---|---|---|
@@ -195,28 +195,28 @@ on a machine shared with other runs. The minutes are the bench's own processor m
 |---|---|---|---|
 | est_err_pct (bar 3) | 0.714 | 0.310 | 0.712 |
 | lock_us (bar 2) | 1.653 | 1.761 | 1.529 |
-| carry at 118.0 LSB: whole run, to the middle, after it (ps) | 12.93, 12.47, 6.52 | 9.32, 8.53, 6.73 | 9.62, 8.66, 6.59 |
-| carry at 124.2 LSB: whole run, to the middle, after it (ps) | 7.83, 7.83, 5.29 | 14.37, 13.36, 8.08 | 11.31, 11.31, 4.97 |
-| carry_pe_pp_ps (bar 10) | 12.93 | 14.37 | 11.31 |
+| carry at 118.0 LSB: whole run, to the middle, after it (ps) | 8.17, 8.17, 5.16 | 8.03, 6.75, 5.98 | 6.86, 6.78, 5.98 |
+| carry at 124.2 LSB: whole run, to the middle, after it (ps) | 7.43, 6.66, 6.17 | 7.96, 7.76, 6.00 | 7.46, 7.46, 5.35 |
+| carry_pe_pp_ps (bar 10) | 8.17 | 8.03 | 7.46 |
 | ripple_pp_ps (stretch, 10) | 9991 | 16368 | 8363 |
 | jitter_ps (bar 4.5, stretch 3.5) | 0.56 | | |
-| cpu_minutes (line 8) | 8.73 | 7.48 | 7.37 |
-| of which the fit | 3.97 | 4.65 | 4.27 |
+| cpu_minutes (line 8) | 8.78 | 7.49 | 7.22 |
+| of which the fit | 4.31 | 5.10 | 4.70 |
 
-Every carry run carried C down one step at 0.99-1.00 us and back up (at 3.18-3.23 us at 118.0 LSB,
-2.08-2.10 us at 124.2 LSB), with no other move of C and no loss of lock. The larger figure of each run
-comes from the part that holds the carry down, which begins with the drift from lock. carry_pe_pp_ps
-misses its bar at every corner at these steps, 2 LSB beyond the measured ones, as the loop model of the
-logic's gains expected at ss (12 to 13.7 ps) and within a few ps elsewhere; on the earlier runs, at the
-fitted step alone and with the carry down only, it was 6.49, 6.56 and 9.79 ps (whole CI run of commit
-29b8d21). The figure also moves by a few ps with the fit: at tt on the same commit before the frontend
-decks took the DCO's own loads on UP and UPB (build/try/model-2), the two runs gave 7.70 and 10.85 ps.
+Every carry run carried C down one step at 0.99-1.00 us and back up (at 3.19-3.22 us at 118.0 LSB,
+2.09-2.10 us at 124.2 LSB), with no other move of C and no loss of lock. On commit 88b6268, before the
+logic's carry aid of commit 0336389, the same runs gave carry_pe_pp_ps 12.93, 14.37 and 11.31 ps at tt,
+ss and ff (build/try/exp-88b6268/build/try/final-model-X), the larger part always in the half that
+holds the carry down; every other figure of those runs was the same as above. On the earlier runs, at
+the fitted step alone and with the carry down only, the figure was 6.49, 6.56 and 9.79 ps (whole CI run
+of commit 29b8d21). It moves by a few ps with the fit: at tt on commit 5c025a5, before the frontend
+decks took the DCO's own loads on UP and UPB, the two runs gave 7.70 and 10.85 ps (build/try/model-2).
 The fit's own coarse step next to the operating code read 118.8, 118.7 and 118.6 LSB at tt, ss and ff.
 That step comes from one deck (the held-code deck reads C + 1 down to C - 2 at F = 0, UP = 1), and the
 carry runs replace it with the step under test.
 
 At tt the seven cold starts took 1.7 minutes, the two carry runs and the ripple run about 1.0 and the
-noise budget 2.1, so the bench stays over its line of 8 minutes at tt by 0.7. The ripple row is the
+noise budget 2.1, so the bench stays over its line of 8 minutes at tt by 0.8. The ripple row is the
 stretch row and is not tracked at the tracking Ki of 3/64 LSB, as the Azorq design review (DR-29)
 expects.
 
@@ -236,4 +236,4 @@ cold start's phase error after lock) gave jitter_ps = 0.56:
 ![cold start at tt, M = 16](../img/lock_model_tt.png)
 
 doc/img/lock_model_tt.png is the M = 16 cold start of the tt run, drawn by `python3 benches/pll.py
-plot-model build/try/exp-88b6268/build/try/final-model-tt/spec/model/tt doc/img/lock_model_tt.png`.
+plot-model build/try/exp-a998082/build/try/final-model-tt/spec/model/tt doc/img/lock_model_tt.png`.
