@@ -158,6 +158,16 @@ machine where it was made and is not committed. A note marked open has no fix ye
 - Cause: the matrix is small next to the cost of about 600 BSIM-CMG devices a step.
 - Fix: the default solver is kept.
 
+### Df_P read 6 % low at a 1.7 ps step on one held-code deck
+- Symptom: in the search for the gap between the loop top's proportional step and the fit's (tt, 0.6 LSB
+  cell), the held-code deck with every load of the top read Df_P 0.3954 MHz at a largest step of 1.7 ps,
+  against 0.4209 MHz for the same deck with the code pins on the bench's own drivers.
+- Cause: the reading, not the circuit. Df_P is 1e-4 of the frequency, 27 fs of period, and a whole-period
+  read over 18 periods at 1.7 ps carries errors of that order that change with the deck's time steps. At
+  0.5 ps the two decks read 0.4228 and 0.4226 MHz, and the other decks of the search moved by under 0.4 %
+  between 1.7 and 0.5 ps.
+- Fix: the search compares its decks at 0.5 ps (build/try/prop-gap, the *_05 folders).
+
 ## Simulator stops in the DCO and divider decks
 
 ### Steps above 2 ps stop the DCO decks
@@ -467,6 +477,26 @@ machine where it was made and is not committed. A note marked open has no fix ye
   scaled by the fine gain measured for ACQUIRE (ki_first / 144, in 1/64 LSB), and F takes one LSB of
   proportional action for 32 cycles after a carry: all 55 cases pass, worst 7.8 ps (build/try/logic2-8).
   Doubling Ki after a carry made the carry cases worse (up to 21.9 ps).
+- Symptom, later: with the tracking Ki of 3/64 LSB and the aid of 48 cycles (F 1 LSB with the sign, one
+  1 LSB trim after 3 equal signs, Ki 12/64 LSB; commit 09775d0) the first carry at a true step of 118.0
+  or 124.2 LSB (stored 121, 2 LSB beyond the measured extremes) gave 10.5, 13.7 and 11.5 ps at tt, ss
+  and ff in the loop model, 10.0 ps on the logic bench at tt (build/try/lead-logic-1) and 10.5 ps on a
+  copy with the ss tables (build/try/landing-4, carry_118_down_first failing). The model bench's carry
+  run at 124.2 LSB gave 10.85 ps at tt (build/try/model-2). A search over KI_CARRY 8-20, KP_CARRY 1-2,
+  TRIM_RUN 3-5, TRIM_MAX 1-2, TRIM_WIN 48-64 and a 1-3 LSB trim gave at best 11.3 ps at ss.
+- Cause: the sign used on the update right after a carry was decided before the new code reached the
+  DCO, so it carries no news of the landing, and the aid's offset went with it. Where that sign went
+  against the landing error the offset added to it for a cycle (ss, 124.2 LSB, carry up at 2 MHz/us:
+  5.2 LSB for one cycle, 13.1 ps). The trim then waited for a run of 3 signs.
+- Fix: the sign right after a carry gets neither offset nor trim. The next sign, the first that has seen
+  the landing, trims the integral by 1 LSB and starts an offset of KP_LAND = 2 LSB with the sign, held
+  until the sign first reverses, then KP_CARRY = 1 LSB to the end of the 48-cycle window, with KI_CARRY
+  8/64 LSB (commit 0336389). Loop model worst 8.2 ps (ss); logic bench first carries at 118.0 and 124.2
+  LSB 5.0-5.7 ps at tt (build/try/landing-6), 4.9-5.9 ps and 3.7-5.7 ps on copies with the ss and ff
+  tables (landing-2, landing-3). A landing like a successive approximation (F moved 2, 1, 1/2 and 1/4
+  LSB with the sign on the four signs after a carry) gave 20-27 ps in the loop model, and 12-13 ps when
+  started one sign later: the sign reads the phase, not the frequency, and keeps its sign for several
+  cycles after the frequency is right, so every step of the sequence went the same way.
 
 ### ERR_CAL missed for a DCO 4 % short of 4.5 GHz
 - Symptom: a line topping out at 4.3 GHz with M = 18 did not give ERR_CAL; the loop tracked at C = 0
@@ -516,6 +546,65 @@ machine where it was made and is not committed. A note marked open has no fix ye
 - Symptom: `ngspice vlnggen ... *.sv` produced a hidden file `.so` and a folder `_obj_dir`.
 - Cause: vlnggen names its output after the first argument ending in `.v`.
 - Fix: mk/logic.mk builds in build/logic/vl and renames `.so` to build/logic/azorq_cosim.so.
+
+### The sign's half-cycle path was the whole integral update
+- Symptom: a trial ORFS flow gave -436 ps on up_s to f[6]; `make logic-sta` on the same RTL gave -774 ps
+  (slow libraries, 5 % derate, no resizing).
+- Cause: up_s, registered on REFCK's falling edge, fed the integral's adder, the carry compare, the
+  sigma-delta and the offset's borrow, all inside the 2 ns half cycle.
+- Fix: both outcomes are worked out from registered state (azorq_bbf_next for up = 0 and up = 1) and up_s
+  only picks one at the register inputs; sign path +0.506 ns (commit 9e52459), +0.742 ns with the
+  landing of commit 0336389.
+
+### Synthesis put the sign back in front of the adders
+- Symptom: after the two outcomes were written, the sign path still ran through a 20-cell carry chain to
+  travel (+350 ps, with the pick written as a multiplexer).
+- Cause: yosys merges two adders that feed one multiplexer into one adder with multiplexed operands
+  (opt_share in opt -full, and the share pass), which undoes the split.
+- Fix: the pick is an AND-OR of the two results, which those passes do not touch.
+
+### The tracking gain's divider was a full-cycle path from ki_sel
+- Symptom: -0.369 ns from the ki_sel input to the integral's registers at the slow corner.
+- Cause: ki_track = ki_nominal x ki_first x 4 / 144 was combinational, so a divider by a constant sat in
+  front of the integral's adder every cycle.
+- Fix: the scaled tracking gain and the carry aid's gain are registered; they settle long before the
+  loop runs.
+
+### yosys-abc dropped the falling-edge registers' clock inverters
+- Symptom: every register, the sign's included, was clocked straight by clk in the mapped netlist, and
+  STA timed up_s as a rising-edge register with 2.4 ns of slack.
+- Cause: yosys merges the liberty files for abc in the order given; with INVBUF ahead of SIMPLE the
+  merged library had no inverter ("cannot detect the invertor gate") and abc wrote the clock inversion
+  away without an error.
+- Fix: the libraries are passed sorted, and tools/sta/logic_sta.tcl stops when the sign's register does
+  not launch on the falling edge.
+
+### yosys-abc crashes on the libraries' timing commands
+- Symptom: "ABC failed with status B" (SIGSEGV in yosys-abc) with the flow's abc_speed script.
+- Cause: every abc command that reads the libraries' timing tables (&nf, stime, buffer, upsize, amap)
+  crashes on the ASAP7 libraries here; map does not.
+- Fix: the timing script maps with "strash; dc2; strash; dch -f; map -D 4000; topo" and leaves sizing to
+  OpenROAD's repair_design.
+
+### The 8-gear acquisition schedule failed the sequence bound
+- Symptom: lock flag at 460-462 cycles on 4 to 6 ss cases of the logic bench (bound 450).
+- Cause: its last gear (ki_first / 128, Kp 0) leaves the pull-in to the DCO's own proportional step, and
+  on the measured step (0.56 fine LSB at ss) sign runs of 9-11 spoil the lock detector's first window.
+- Fix: ACQUIRE keeps the 6-gear schedule (last gear ki_first / 32, Kp 8 Ki); tracking and carry gains
+  are the new ones.
+
+### A preset carry case carried while pulling in
+- Symptom: the up-first carry cases at 118 and 124.2 LSB showed no C move in lock and sat at C = 19.
+- Cause: the bench scaled the DCO to put 4 GHz at the preset F with the table's fine slope, then set the
+  case's own slope; at F = 115 that put the target about 30 LSB higher, past the carry window.
+- Fix: preset_start takes the case's fine slope before it scales the DCO.
+
+### The bench's proportional step was a fixed fraction of frequency
+- Symptom: none by itself; the bench's Df_P at R3 C3 at ss was 0.55 MHz where the load cell gives about
+  0.56 fine LSB of the local step (0.60 MHz).
+- Cause: the bench multiplied f by (1 + Df_P / f4) at every code, while the load cell adds a fixed period
+  step in a range, as the model's DCO carries it.
+- Fix: the tables carry Df_P in fine LSB and the bench subtracts that share of the local fine period step.
 
 ## Model and loop benches
 
@@ -657,17 +746,39 @@ machine where it was made and is not committed. A note marked open has no fix ye
   equals the held-code deck's within 0.02 MHz, with UP high it is 0.1 MHz lower, so the step there is
   0.36 MHz. The logic's outputs through a standard cell's resistance moved no figure of run 2 at tt.
 - Fix: the fit toggles UP at a held F and reads each level over 16 periods, and the model DCO carries
-  the settling of opened fine plates (kfo, tfo), fitted at the corner. The gap is the design review's
-  DR-41.
+  the settling of opened fine plates (kfo, tfo), fitted at the corner. The rest of the gap (the design
+  review's DR-41) was then found by adding the top's loads to the held-code deck one at a time (Azorq
+  DCO, Proportional step on the loop top): no load moved the step by more than 0.3 %, and the fit had
+  read Df_P at 3.913 GHz where the top ran at 3.995 GHz, with Df_P going as f squared. The model card
+  keeps the step as a period, so it already follows the frequency.
 
-### The loop decks stop at ff on REFCK's edge (open)
+### The carry run's drift was faster than the new tracking slew
+- Symptom: with Ki 3/64 LSB the loop model lost hundreds of ps in the carry case at 12 MHz/us of DCO
+  drift, the rate of the model bench's carry run.
+- Cause: Ki K_F is 0.033 MHz a cycle at tt (8.2 MHz/us), below the drift's 0.048 MHz a cycle. The rate
+  had been set as half the tracking slew at Ki 1/8 LSB.
+- Fix: the model's carry cases run at 0.5-4 MHz/us of drift, and the model bench's carry run drifts
+  more slowly.
+
+### A slip counted at the end of the settling run's window
+- Symptom: the settling run at ss (build/try/exp-e24e42a/build/try/final-loop-ss) reported 1 slip after
+  the lock flag, so locked = 0, while its phase error after the flag spanned 2 ps.
+- Cause: the slip count compared DIVR and CK edges in [lock flag, last CK edge). A DIVR edge that leads
+  its CK edge by a picosecond falls inside that window while the CK edge itself does not, so the count
+  read one extra divided edge. The slip at ss in the whole CI run of commit ce3100e (The model card's step
+  at the carry) may be this artifact as well.
+- Fix: slips are counted over whole cycles, each from half a period before its reference edge
+  (loop.cycle_slips), in the settling run, the whole top's ten cycles and the whole loop.
+
+### The loop decks stop at ff on REFCK's edge
 - Symptom: at ff the loop bench's decks stop with "Timestep too small", mostly "cause unrecorded", on
-  REFCK's rising edge, where the bbpd samples, a few ps into or after a REFIN ramp. The settling run at
-  ff now fails its operating point instead, so lock_corners, phase_error and model_agreement have no
+  REFCK's rising edge, where the bbpd samples, a few ps into or after a REFIN ramp. Later the settling run at
+  ff failed its operating point instead, so lock_corners, phase_error and model_agreement had no
   figure at ff.
-- Cause: not found. The detector at its sampling edge under the deck's step is the nearest cause shown:
-  the frontend bench's detector deck alone, run with the loop's options, reproduces the stop. No
-  option removed it.
+- Cause: of the event stops, not found. The detector at its sampling edge under the deck's step is the
+  nearest cause shown: the frontend bench's detector deck alone, run with the loop's options,
+  reproduces the stop, and no option removed it; the whole top's stops went with xtrtol (trial 10). Of
+  the failed operating point, the bbpd's latch undecided at DC (trial 12).
 - Trials, in order (by hand on copies of the bench decks unless a run is named):
   1. First loop, older bbpd: a probe stopped at 2 ps; the closed-loop pass at 1.5 ps at a DCO dummy's
      internal node ("singular matrix"); with 1 Tohm on every node, at the first reference edge. A 1 ps
@@ -721,8 +832,16 @@ machine where it was made and is not committed. A note marked open has no fix ye
       and bridges. The deck runs with gminsteps = 0. In the whole CI run of commit 29b8d21 the settling
       run at ff stopped the same way (build/signoff/azorq/spec/loop/ff/settle/pass1/azq_model.log of
       that run).
-- Fix: the whole top runs without xtrtol and its ten cycles at ff run to their end. The settling run at
-  ff has none yet; the design review's DR-35 asks for a change of the deck's structure, not more options.
+  12. On a copy of the CI's deck (build/try/loop-op1) the operating point converged with the bbpd replaced
+      by resistors on UP and UPB, and with `.ic v(xbbpd.q)=0.735 v(xbbpd.qb)=0`; REFIN starting low, so
+      that the StrongARM decides at DC with DIVR and DIVRB undefined, still failed. With REFIN high the
+      receiver holds CK low, the StrongARM precharges and the NOR latch holds, so the operating point has
+      three solutions, and source stepping (the deck runs with gminsteps = 0) failed between them at ff.
+- Fix: the whole top runs without xtrtol and its ten cycles at ff run to their end. Every deck with the
+  transistor frontend gives the bbpd's latch its starting state (set, UP high, as the behavioural
+  detector starts) by `.ic` on q and qb at every corner, which holds only during the operating point, so
+  the operating point is not solved with the latch undecided. The settling run at ff then ran from both
+  starts to the lock flag and 40 cycles after it (commit e24e42a, build/try/exp-e24e42a).
 
 ## Noise budget
 
