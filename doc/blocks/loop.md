@@ -122,13 +122,14 @@ deck/full_part.dat, so that a run stopped before its end still shows how far it 
 ## Figures
 
 From `signoff sim -j 1 signoff/azorq.toml loop --corner X --out build/try/final-loop-X` (model DCO and
-divider with the schematic refrx and bbpd for run 1, schematic for run 2, model for run 3), run on
-clean exports of commit e24e42a (tt, ff; build/try/exp-e24e42a) and 88b6268 (ss; build/try/exp-88b6268),
-which hold the logic's gains of commit 09775d0 and the DCO's 0.84 LSB proportional cell of commit
-21ba17e. Commit 88b6268 changes only the slip count (Azorq design failures, A slip counted at the end
-of the settling run's window), which gave a false slip at ss on commit e24e42a; tt and ff counted no
-slip under either count. The runs shared the machine with other runs, and the minutes are the bench's
-own processor minutes.
+divider with the schematic refrx and bbpd for run 1, schematic for run 2, model for run 3), run on a
+clean export of commit a998082 (build/try/exp-a998082), which holds the logic's gains of commit
+09775d0, its carry aid of commit 0336389 and the DCO's 0.84 LSB proportional cell of commit 21ba17e.
+The runs shared the machine with other runs, and the minutes are the bench's own processor minutes.
+The same runs on commits e24e42a (tt, ff) and 88b6268 (ss) gave every figure below alike but the
+minutes. An ss run on commit e24e42a, stopped after run 1, gave locked = 0, since its slip count read
+a divided edge just ahead of the last reference edge as a slip (Azorq design failures, A slip counted
+at the end of the settling run's window).
 
 | fitted at the corner | tt | ss | ff |
 |---|---|---|---|
@@ -164,26 +165,26 @@ own processor minutes.
 
 | minutes (the bench's log; cpu_minutes in processor minutes) | tt | ss | ff |
 |---|---|---|---|
-| fit and cold start | 2.45 | 2.87 | 2.36 |
-| run 1, late start to 40 cycles after the flag | 6.92 | 7.36 | 7.05 |
-| run 1, early start to the flag | 5.23 | 5.67 | 5.69 |
-| run 2, first pass and ten cycles | 10.85 | 10.57 | 12.73 |
-| run 3 | 0.01 | 0.02 | 0.01 |
-| cpu_minutes (line 24) | 25.46 | 26.49 | 27.84 |
+| fit and cold start | 2.61 | 2.79 | 2.48 |
+| run 1, late start to 40 cycles after the flag | 6.89 | 7.05 | 6.94 |
+| run 1, early start to the flag | 5.55 | 5.56 | 5.48 |
+| run 2, first pass and ten cycles | 12.01 | 9.80 | 13.07 |
+| run 3 | 0.01 | 0.01 | 0.01 |
+| cpu_minutes (line 24) | 27.07 | 25.21 | 27.98 |
 
 The settling run's operating point now converges at ff, and every corner locks at the first lock
 window that can raise the flag (120 cycles). In both ten-cycle runs F reads the same sequence at every
 corner (tt 99, 99, 100, 100, 99, 99, 99, 98, 98, 98), since the decisions come in the same cycles and
 the logic is the same, so the parts compare the DCO's response to one code sequence.
 
-The bench stays over its line of 24 minutes by 1.5 to 4 minutes. The two settling runs take 12 to 13
-minutes between them on a deck whose refrx, bbpd and their loads run at a 1 ps step, against about 6 in
-the plan's table, which counted one run; the whole top's first pass and ten cycles take 10.6 to 12.7.
+The bench stays over its line of 24 minutes by 1.2 to 4.0 minutes. The two settling runs take 12.4 to
+12.6 minutes between them on a deck whose refrx, bbpd and their loads run at a 1 ps step, against about
+6 in the plan's table, which counted one run; the whole top's first pass and ten cycles take 9.8 to 13.1.
 
 ![settling runs and ten cycles at tt](../img/lock_loop_tt.png)
 
 doc/img/lock_loop_tt.png is drawn by `make loop-plot
-RUN=build/try/exp-e24e42a/build/try/final-loop-tt/spec/loop/tt`: run 1 from both starts (model DCO and
+RUN=build/try/exp-a998082/build/try/final-loop-tt/spec/loop/tt`: run 1 from both starts (model DCO and
 divider, schematic refrx and bbpd) above, and run 2 (schematic) below.
 
 The whole loop was run at each corner with a cycle count (`make loop-full CORNER=X CYCLES=N`, one
