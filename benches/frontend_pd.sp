@@ -35,9 +35,13 @@ CWD d 0 {1f*cscale*wire}
 CWDB db 0 {1f*cscale*wire}
 XPD vddpd 0 ck d db up upb bbpd
 
-* up and upb: proportional bank gates, wire, logic input
-CBUP up 0 {2f*cscale}
-CBUPB upb 0 {2f*cscale}
+* up and upb: the DCO's own loads (replica of the eight proportional cells and its bias device), wire, logic input
+XUPL up ubias 0 dco_replica
+NUPL ubias up vddpd vddpd pmos_lvt l=20n nfin=8 asej=3672a adej=3672a psej=488n pdej=488n
+XUPBL upb ubbias 0 dco_replica
+NUPBL ubbias upb vddpd vddpd pmos_lvt l=20n nfin=8 asej=3672a adej=3672a psej=488n pdej=488n
+CWUB ubias 0 {0.15f*cscale*wire}
+CWUBB ubbias 0 {0.15f*cscale*wire}
 CWUP up 0 {1f*cscale*wire}
 CWUPB upb 0 {1f*cscale*wire}
 NLP1 lup up vddl vddl pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n

@@ -361,9 +361,12 @@ and low where only margin or a stretch row is at stake.
      - DCO decks keep 2 ps and get cheaper by devices and simulated time; the whole top drops xtrtol;
        REFIN carries 1 fF; the settling run's event stop removed by a change of the deck's structure
      - ``loop`` bench at ff: the settling run and the whole top to their end
-     - in work: the DCO decks keep 2 ps; the whole top runs without xtrtol and its ten cycles at ff now run to
-       their end; REFIN carries 1 fF; the settling run at ff fails its operating point (pending rows
-       lock_corners and phase_error)
+     - closed: the DCO decks keep 2 ps; the whole top runs without xtrtol; REFIN carries 1 fF; every deck
+       with the transistor frontend starts the bbpd's latch set (UP high) by an initial condition held
+       only for the operating point, which had three solutions with the latch undecided; at ff the
+       settling run from both starts and the whole top's ten cycles run to their end (loop bench on
+       commit e24e42a, build/try/exp-e24e42a; Azorq design failures, The loop decks stop at ff on
+       REFCK's edge)
    * - DR-36
      - the tracking loop is barely damped (Ki K_F 0.092 MHz a cycle against Df_P 0.425 at tt), so a 15 ps
        start rings for 160-240 cycles before the lock flag; the gains rest on no committed loop model
@@ -371,7 +374,14 @@ and low where only margin or a stretch row is at stake.
      - Ki K_F at most Df_P / 16 with the integral's delay counted, Df_P near 0.6 MHz, chosen with a
        committed discrete-time loop model that is tested against the tt settling trace
      - the loop model's test; settling run lock flag within 120 cycles of a 15 ps start at every corner
-     - open
+     - closed: the loop model (tools/azq/bbloop.py, Azorq loop gains) reproduces the settling runs of the
+       whole CI run of commit 29b8d21 at tt and ss (half-swing 30.1 against 26.6 cycles, decrement 0.79
+       against 0.75 at tt); tracking Ki 3/64 LSB at ki_sel 0 (commit 09775d0) and the proportional cell
+       at 0.84 fine LSB, Df_P 0.596 / 0.674 / 0.461 MHz on the dco bench (commit 21ba17e); the settling
+       run raises the lock flag at cycle 120 from a 15 ps start of either sign at tt, ss and ff (rows
+       settle_flag, settle_flag_early; loop bench on commits e24e42a and 88b6268). At the loop fit's
+       Df_P (0.567 / 0.667 / 0.622 MHz at the logic's code) Ki K_F is at most Df_P / 16 at every
+       corner; the dco bench's ff code (0.461 MHz) would not meet it
    * - DR-37
      - the model card's carry pair mixes two decks (about 2.7 LSB of step error), and the carry cases
        held only for steps of 119-123 LSB
@@ -379,8 +389,11 @@ and low where only margin or a stretch row is at stake.
      - the carry pair from one deck; carry cases at the least and largest measured step, 2 LSB beyond
        each; the first carry at a new operating point keeps lock
      - logic bench carry cases at the measured extremes; model.carry_pe_pp_ps at every corner
-     - in work: the model's carry pair now comes from the deck that measures the operating code (the codes
-       next to it are read there); the logic's carry cases at the measured extremes are not built
+     - closed: the model's carry pair comes from the deck that measures the operating code; the logic
+       bench crosses carries at 118.0 and 124.2 LSB both ways, first carry and after the step is measured
+       (commit 5bfb701), first carries 5.0-5.7 ps at tt (build/try/landing-6); the model bench's carry
+       runs at 118.0 and 124.2 LSB, down and back up, give carry_pe_pp_ps 8.17 / 8.03 / 7.46 ps at tt /
+       ss / ff (runs named in Azorq model, Results)
    * - DR-38
      - agree_err_pct divides by about one Df_P and reads cycles 3-10 less 1-2, so it tests Df_P alone
        with any start-up drift inside it
@@ -389,7 +402,10 @@ and low where only margin or a stretch row is at stake.
        change, integral slope, the cycle at which each acts), each read the same way after the ring has
        settled
      - ``loop`` bench agree_err_pct and its parts; a missing or doubled path must fail it
-     - open: the figure still reads the jump and Df_P as before (pending row model_agreement)
+     - closed: agree_err_pct is the worst relative error over the jump, each proportional step and the
+       integral's slope, read after the ring has settled in the first pass, with the cycles of each
+       required equal; tests feed a missing and a doubled proportional and integral path, which fail;
+       3.05 / 2.73 / 1.18 % at tt / ss / ff (loop bench on commits e24e42a and 88b6268)
    * - DR-39
      - the dcd judged at 48 and 52 % in one CHOP state; the divider's counting case at 1.0 GHz cannot be
        driven at tt or ff; EN low cannot stop a running ring in its documented state; figures in documents
@@ -401,8 +417,11 @@ and low where only margin or a stretch row is at stake.
      - in work: the dcd is decided at 49.5 and 50.5 % in both CHOP states with 0 wrong at tt, ss and ff
        (outputs bench, ``build/try/outputs-final-*``); the divider counts at each corner's slowest code and at 5.5
        GHz, which the ring cannot reach at ss (pending row divider_cases); EN low stops the ring in 0.54, 0.75
-       and 0.42 ns at tt, ss and ff (dco bench, row dco_stop); the known-answer tests of the noise budget and
-       the folding of the failure notes are open
+       and 0.42 ns at tt, ss and ff (dco bench, row dco_stop); known-answer tests of the noise budget's edge,
+       detector and kicked-ring measurements (commit f86dbcd), whose kick fit now leaves out edges that
+       cross inside a pulse (its effect on jitter_ps is read in the next whole run); the frontend test's
+       claim on a swapped detector corrected; one failure note a cause (commit d7708ca); the documents'
+       figures tied to named runs (commits 733d873, 06c6db2)
    * - DR-40
      - with Ki K_F at most Df_P / 16, a carry that lands 1.2-3.2 LSB off rings to 14-62 ps with sign runs
        of 58-104 cycles and drops lock
@@ -411,7 +430,11 @@ and low where only margin or a stretch row is at stake.
        / 16, proven first in the loop model
      - loop model test on the carry cases; logic bench carries at the measured extremes 2 LSB beyond;
        model.carry_pe_pp_ps
-     - open
+     - closed: the aid as planned (commit 09775d0) left 10.5-13.7 ps in the loop model two LSB beyond the
+       measured steps, since the sign right after a carry was decided before the new code reached the
+       DCO; the aid now lands with the first sign that has seen the carry (1 LSB trim, F 2 LSB with the
+       sign to the first reversal, then 1 LSB, Ki 8/64 LSB for 48 cycles; commit 0336389): loop model
+       worst 8.2 ps at 118.0 and 124.2 LSB over corners and drifts, logic bench 5.0-5.7 ps at tt
    * - DR-41
      - at the tracking Ki the integral's slope over ten cycles is the sigma-delta's pattern, and the whole
        top's proportional step is 0.334 MHz at tt against the held-code deck's 0.425
@@ -419,7 +442,10 @@ and low where only margin or a stretch row is at stake.
      - both ten-cycle runs at the largest tracking Ki (1/4 LSB); the element behind the gap found by adding
        the whole top's loads to the held-code deck one at a time
      - ``loop`` bench agree_err_pct and its parts; the recorded search for the element
-     - open
+     - closed: both ten-cycle runs at ki_sel 3 (1/4 LSB), where F reads one sequence on both and the
+       integral's slope agrees within 2.0 %; the search (Azorq DCO, Proportional step on the loop top)
+       found no load that moves the step by more than 0.3 %: the fit read Df_P at 3.913 GHz where the top
+       ran at 3.995 GHz, and the model card keeps the step as a period, so no element was added
    * - DR-42
      - a junction rule with a constant a device makes a merged unit differ from the units it stands for
        (C 15 to 16 would read about 124 LSB)
@@ -445,7 +471,10 @@ and low where only margin or a stretch row is at stake.
      - high
      - both outcomes computed in the whole cycle, the late sign selecting between them
      - ``flow`` bench logic_setup at the slow corner with 5 % derate
-     - open
+     - in work: both outcomes worked out from registered state and picked by an AND-OR at the register
+       inputs (commit 9e52459); ``make logic-sta`` (yosys on the slow libraries, OpenSTA at a 5 % derate,
+       no placement) gives +0.742 ns on the sign's half-cycle path (commit 0336389); logic_setup waits for
+       the flow bench
    * - DR-45
      - the logic's flow costs about 45 core-minutes, 90 with the layout fault's rerun, which the 240
        ceiling cannot hold beside the analog benches

@@ -87,6 +87,7 @@ to a lock flag at any corner (Loop top and closed-loop benches, Whole loop).
 | `make` | builds the logic for co-simulation (Verilator through ngspice's d_cosim) and the model's oscillator (OpenVAF), then runs the loop bench at tt |
 | `make test` | the test command: builds everything from source, runs the pytest tests of the measurement scripts, then `signoff run` whole on every configuration in signoff/ |
 | `make loop-full CORNER=X` | the whole loop on transistors with the logic in co-simulation, from preset codes to settled lock at corner X (too long for CI) |
+| `make logic-sta` | the logic synthesised by yosys on the kit's slow libraries and timed by OpenSTA at a 5 % derate, no placement: the sign's half-cycle path and the full-cycle paths (outside CI; the flow bench is not built) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (slow and cold, fast and hot at low supply), outside CI |
 | `signoff sim signoff/azorq.toml BENCH --corner X` | one bench at one corner, while designing |
 

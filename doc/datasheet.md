@@ -108,8 +108,11 @@ Normal start from enable to lock takes at most 450 reference cycles (1.8 us).
    residual is under 0.8 %. The divider then restarts from a REFCK edge.
 7. ACQUIRE closes a proportional-integral phase loop in the logic, with gains halved together on a
    fixed schedule.
-8. TRACK holds phase with the DCO's proportional load and the integral path at Ki of 1/8 to 1/4 LSB a
-   cycle. The integral's fraction reaches F through a first-order sigma-delta at the reference rate.
+8. TRACK holds phase with the DCO's proportional load and the integral path at Ki of 3/64 LSB a cycle
+   (ki_sel 0; 2/64, 8/64 and 16/64 at ki_sel 1 to 3), scaled by the fine gain measured for ACQUIRE. The
+   integral's fraction reaches F through a first-order sigma-delta at the reference rate. For 48 cycles
+   after a carry Ki is 8/64 LSB, and the first sign that has seen the new code trims the integral by
+   1 LSB and offsets F by 2 LSB with the sign until the sign first reverses, then by 1 LSB.
 9. LOCKED is flagged when no cycle slips over 32 reference cycles, no sign run exceeds 8 and the
    integral is steady.
 10. TRIM runs the duty SAR of each phase, five bits with CHOP low and high, and takes the mean code.

@@ -66,8 +66,9 @@ retimer flop. DIVR and DIVRB each carry 1 fF of wire into the detector, so their
 source impedance are the divider's at the corner. The ring clock runs only from two cycles before each
 move of the data to the edge that retimes it, since the output stage's latches are static between them.
 REFIN, a 0/VDD source with 30 ps edges through 50 ohm and 1 fF of wire, drives the receiver, and REFCK
-carries 1 fF of wire and 2 fF of logic input. UP and UPB carry the proportional bank's gates, 1 fF of
-wire and a logic input each.
+carries 1 fF of wire and 2 fF of logic input. UP and UPB each carry the DCO's own load, its replica of
+the eight proportional cells (dco_replica) with the 8-fin bias device, as the DCO presents them, 1 fF of
+wire and a logic input.
 
 DIVR's edges are periodic, so a short first run gives their times and the receiver's delay, and each
 REFIN fall is then placed so that REFCK crosses at its target offset from DIVR at the pins. Every
@@ -108,7 +109,12 @@ asks for, and that part was stopped in the tt, ss and ff folders, so those folde
 | cpu_minutes | 4.09 | 4.28 | 4.46 | 5.88 | |
 
 The whole CI run on a clean clone of commit 29b8d21 gave the same figures on the same netlists, except
-the CPU minutes (3.26, 3.12, 3.32 and 3.64). Every offset at the pins landed within 0.071 ps of its
+the CPU minutes (3.26, 3.12, 3.32 and 3.64). Those runs loaded UP and UPB with 2 fF in place of the
+DCO's own load. With the DCO's replica cell and bias device on each (0.84 LSB proportional cell of
+commit 21ba17e; `signoff sim -j 1 signoff/azorq.toml frontend --corner C --out build/try/lead-front-C`,
+schematic) every row is met: offsets +0.375, +0.125 and +0.375 ps (+0.625 at tt and +0.875 at ss at
+-40 C), bbpd_tres_ps 70.5, 98.8 and 50.1, bbpd_ck_up_ps 54.7, 77.4 and 40.4 at tt, ss and ff, and
+bbpd_power_uw 2.71, 3.60 and 2.81, the bank's gates now charged each decision. Every offset at the pins landed within 0.071 ps of its
 target. A decision at +1 ps resolves slower
 than one at 2 ps (83.6 ps at tt, 113.7 ps at ss, 157.3 ps at ss and -40 C), since the input pair starts
 from a smaller difference. At ss and -40 C the slave latch of the divider's output stage, whose clocks
