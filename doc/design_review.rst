@@ -366,7 +366,7 @@ and low where only margin or a stretch row is at stake.
        only for the operating point, which had three solutions with the latch undecided; at ff the
        settling run from both starts and the whole top's ten cycles run to their end (loop bench on
        commit e24e42a, build/try/exp-e24e42a; Azorq design failures, The loop decks stop at ff on
-       REFCK's edge)
+       REFCK's edge); the whole CI run of commit 99a480c gave every loop figure at ff
    * - DR-36
      - the tracking loop is barely damped (Ki K_F 0.092 MHz a cycle against Df_P 0.425 at tt), so a 15 ps
        start rings for 160-240 cycles before the lock flag; the gains rest on no committed loop model
@@ -379,7 +379,8 @@ and low where only margin or a stretch row is at stake.
        against 0.75 at tt); tracking Ki 3/64 LSB at ki_sel 0 (commit 09775d0) and the proportional cell
        at 0.84 fine LSB, Df_P 0.596 / 0.674 / 0.461 MHz on the dco bench (commit 21ba17e); the settling
        run raises the lock flag at cycle 120 from a 15 ps start of either sign at tt, ss and ff (rows
-       settle_flag, settle_flag_early; loop bench on commits e24e42a and 88b6268). At the loop fit's
+       settle_flag, settle_flag_early; loop bench on commits e24e42a and 88b6268, and the whole CI run of
+       commit 99a480c). At the loop fit's
        Df_P (0.567 / 0.667 / 0.622 MHz at the logic's code) Ki K_F is at most Df_P / 16 at every
        corner; the dco bench's ff code (0.461 MHz) would not meet it
    * - DR-37
@@ -393,7 +394,7 @@ and low where only margin or a stretch row is at stake.
        bench crosses carries at 118.0 and 124.2 LSB both ways, first carry and after the step is measured
        (commit 5bfb701), first carries 5.0-5.7 ps at tt (build/try/landing-6); the model bench's carry
        runs at 118.0 and 124.2 LSB, down and back up, give carry_pe_pp_ps 8.17 / 8.03 / 7.46 ps at tt /
-       ss / ff (runs named in Azorq model, Results)
+       ss / ff (whole CI run of commit 99a480c)
    * - DR-38
      - agree_err_pct divides by about one Df_P and reads cycles 3-10 less 1-2, so it tests Df_P alone
        with any start-up drift inside it
@@ -405,7 +406,8 @@ and low where only margin or a stretch row is at stake.
      - closed: agree_err_pct is the worst relative error over the jump, each proportional step and the
        integral's slope, read after the ring has settled in the first pass, with the cycles of each
        required equal; tests feed a missing and a doubled proportional and integral path, which fail;
-       3.05 / 2.73 / 1.18 % at tt / ss / ff (loop bench on commits e24e42a and 88b6268)
+       3.05 / 2.73 / 1.18 % at tt / ss / ff (loop bench on commits e24e42a and 88b6268, and the whole CI
+       run of commit 99a480c)
    * - DR-39
      - the dcd judged at 48 and 52 % in one CHOP state; the divider's counting case at 1.0 GHz cannot be
        driven at tt or ff; EN low cannot stop a running ring in its documented state; figures in documents
@@ -463,8 +465,9 @@ and low where only margin or a stretch row is at stake.
      - CI's minutes report per bench and corner against 200 and 240
      - in work: CI's minutes report prints each bench's CPU minutes at each point against its line, with
        the reason from signoff/pending for every bench over it, and the total against 200 and 240; the
-       whole CI run of commit 29b8d21 came to 150.4 CPU minutes (faults 11.2) with quad, duty and the
-       flow still unbuilt
+       whole CI run of commit 99a480c came to 173.3 CPU minutes (faults 15.3) and 43.8 wall minutes on
+       8 cores, the loop bench over its line at every corner (26.1-31.3 against 24), with quad, duty and
+       the flow still unbuilt
    * - DR-44
      - the integral's update from the sign taken on REFCK's falling edge is a half-cycle path: -436 ps of
        slack on up_s to f[6] in a trial flow

@@ -31,54 +31,55 @@ Each figure comes from the named bench of `signoff run signoff/azorq.toml` (the 
 estimated wire loads and every junction by the rule of Azorq device geometry), model (the behavioural
 loop of model/, fitted to the transistor blocks at the same corner) or RTL. No layout is drawn, so no
 figure is extracted. The figures come from one whole CI run (`.ci/run`) on a clean clone of commit
-29b8d21, whose verdict was SIGNOFF OPEN with every failing item in signoff/pending. The jitter
+99a480c, whose verdict was SIGNOFF OPEN with every failing item in signoff/pending. The jitter
 figure is an estimate from simulated sensitivities and device noise (the noise budget), not random
 jitter of a noiseless run.
 
 | row of the specification | figure | bar | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|---|
 | 1. range, low end | dco.fmin_ghz | <= 3.0 GHz | 1.511 | 0.894 | 2.566 | dco bench | schematic |
-| 1. range, high end | dco.fmax_ghz | >= 4.5 GHz | 7.830 | 4.960 | 12.205 | dco bench | schematic |
-| 1. adjacent coarse bands overlap | dco.overlap_min_pct | >= 1 % | 4.73 | 3.95 | 5.15 | dco bench | schematic |
-| 2. frequency error after the estimate | model.est_err_pct | <= 3 % | 0.493 | 0.339 | 0.649 | model bench | model |
-| 3. lock time | model.lock_us | <= 2 us | 1.653 | 1.761 | 1.469 | model bench | model |
-| 4. integrated jitter, 10 kHz-125 MHz | model.jitter_ps | <= 4.5 ps | 0.63 | | | model bench, noise budget | model estimate |
+| 1. range, high end | dco.fmax_ghz | >= 4.5 GHz | 7.828 | 4.958 | 12.202 | dco bench | schematic |
+| 1. adjacent coarse bands overlap | dco.overlap_min_pct | >= 1 % | 4.73 | 3.97 | 5.06 | dco bench | schematic |
+| 2. frequency error after the estimate | model.est_err_pct | <= 3 % | 0.714 | 0.310 | 0.712 | model bench | model |
+| 3. lock time | model.lock_us | <= 2 us | 1.653 | 1.761 | 1.529 | model bench | model |
+| 4. integrated jitter, 10 kHz-125 MHz | model.jitter_ps | <= 4.5 ps | 0.56 | | | model bench, noise budget | model estimate |
 | 5. quadrature interval error | quad.qerr_ps | <= 2.5 ps | not built | not built | not built | quad bench, 8 seeds | schematic |
 | 6. duty after trim | duty.err_pct | <= 1.5 % | not built | not built | not built | duty bench, 8 seeds | schematic |
-| 7. peak-to-peak phase error in lock | loop.pe_pp_ps | <= 10 ps | 1.4 | 2.3 | no figure (settling run fails) | loop bench, settling run | model DCO and divider, transistor refrx and bbpd |
-| 8. power at 4.0 GHz | loop.power_mw | <= 16 mW | 2.96 | | | loop bench, ten cycles | schematic |
-| lock, typical corner | loop.locked | 1 | 1 (flag at 0.800 us) | | | loop bench, settling run | as row 7 |
-| lock, every corner | loop.locked | 1 | 1 | 1 (flag at 0.800 us) | no figure | loop bench, settling run | as row 7 |
-| model against transistors | loop.agree_err_pct | <= 20 % | 6.81 | 4.68 | 7.98, not recorded | loop bench, ten cycles | model against schematic |
-| logic bench failures, cases | logic.failures, logic.cases | 0, >= 3 | 0, 55 | | | logic bench | RTL (Verilator) |
+| 7. peak-to-peak phase error in lock | loop.pe_pp_ps | <= 10 ps | 1.0 | 2.0 | 1.1 | loop bench, settling run | model DCO and divider, transistor refrx and bbpd |
+| 8. power at 4.0 GHz | loop.power_mw | <= 16 mW | 2.97 | | | loop bench, ten cycles | schematic |
+| lock, typical corner | loop.locked | 1 | 1 (flag at cycle 120) | | | loop bench, settling run | as row 7 |
+| lock, every corner | loop.locked | 1 | 1 | 1 (flag at cycle 120) | 1 (flag at cycle 120) | loop bench, settling run | as row 7 |
+| model against transistors | loop.agree_err_pct | <= 20 % | 3.05 | 2.73 | 1.18 | loop bench, ten cycles at Ki 1/4 LSB | model against schematic |
+| logic bench failures, cases | logic.failures, logic.cases | 0, >= 3 | 0, 59 | | | logic bench | RTL (Verilator) |
 | unknown outputs after reset | reset.unknown_outputs | 0 | 0 | | | reset bench | RTL (Icarus) |
 | logic setup and hold slack | flow.setup_slack_ns, flow.hold_slack_ns | >= 0 ns | not built | | | flow bench | routed logic |
 | logic routing violations | flow.violations | 0 | not built | | | flow bench | routed logic |
-| coarse carry in lock (project row) | model.carry_pe_pp_ps | <= 10 ps | 6.49 | 6.56 | 9.79 | model bench | model |
-| coarse step (project rows) | dco.coarse_step_min_lsb, _max_lsb | 119-123 LSB | 120.5-121.3 | 120.7-122.2 | 120.0-120.8 | dco bench | schematic |
-| EN low to the held state (project row) | dco.stop_ns | <= 2 ns | 0.54 | 0.75 | 0.42 | dco bench | schematic |
+| coarse carry down and back up, steps of 118.0 and 124.2 LSB (project row) | model.carry_pe_pp_ps | <= 10 ps | 8.17 | 8.03 | 7.46 | model bench | model |
+| settling run's lock flag from 15 ps late and early (project rows) | loop.flag_cycles, loop.flag_cycles_early | <= 120 cycles | 120, 120 | 120, 120 | 120, 120 | loop bench, settling run | as row 7 |
+| coarse step (project rows) | dco.coarse_step_min_lsb, _max_lsb | 119-123 LSB | 120.5-121.3 | 120.8-122.2 | 120.0-120.9 | dco bench | schematic |
+| EN low to the held state (project row) | dco.stop_ns | <= 2 ns | 0.54 | 0.74 | 0.42 | dco bench | schematic |
 | divider counts (project rows) | divider.wrong_counts, divider.cases | 0 of >= 9 | 0 of 9 | 0 of 8 | 0 of 9 | divider bench | schematic |
 
-Row 7 is read from interpolated crossings at the detector's pins. At ff the loop bench's settling run
-fails its operating point ("Transient op failed, timestep too small"), so the bench records no figure
-there, although its whole-top run, now without xtrtol, and the model's cycles run to their end. The
-agreement is still the figure as defined before the response comparison of the design review's
-revision 4, which reads one parameter after a start-up drift. The divider's counting case at 5.5 GHz
-cannot be driven at ss, where the ring's fastest code runs at 4.960 GHz with UP = 1 (dco bench) and
-4.955 GHz in the divider bench's own probe.
+Row 7 is read from interpolated crossings at the detector's pins. The settling run starts 15 ps late and
+again 15 ps early, and both raise the lock flag at cycle 120 at every corner. The agreement compares the
+whole top's ten cycles after a +8 LSB step with the model's, both at Ki 1/4 LSB, part by part: the jump,
+each proportional step and the integral's slope, with the cycle of each required equal. The divider's
+counting case at 5.5 GHz cannot be driven at ss, where the ring's fastest code runs at 4.958 GHz with
+UP = 1 (dco bench) and 4.955 GHz in the divider bench's own probe.
 
 The stretch rows gate nothing and are printed with their figures: jitter of at most 3.5 ps, at most
 10 ps peak-to-peak with 5 mV of 1 MHz supply ripple (model.ripple_pp_ps), and the range and quadrature
 rows with every wire load doubled (dco bench and quad bench at wire = 2). In the same run the jitter
-estimate is 0.63 ps (limit cycle 0.53, sigma-delta 0.25, DCO thermal 0.22, reference 0.07, BBPD 0.04,
-buffers 0.03, DCO flicker 0.03 ps), the ripple case 9717, 16358 and 8360 ps at tt, ss and ff (the loop
-does not track 5 mV at 1 MHz), and with doubled wires the slowest code is at most 2.556 GHz (ff) and
-the fastest at least 4.721 GHz (ss); quad is not built. The run took 29.8 wall minutes on 8 cores and
-150.4 CPU minutes, faults included (11.2), against 30 and 200; the frontend bench (3.12-3.64), the loop
-bench at tt and ss (26.06, 24.47), and the dco and model benches at tt (9.03, 8.02) were over their
-lines, as signoff/pending says. Block figures with their runs
-are in the design notes under doc/blocks. The whole transistor loop (`make loop-full`) has not been run
-to a lock flag at any corner (Loop top and closed-loop benches, Whole loop).
+estimate is 0.56 ps (limit cycle 0.44, sigma-delta 0.27, DCO thermal 0.19, reference 0.09, BBPD 0.04,
+buffers 0.03, DCO flicker 0.03 ps), the ripple case 9991, 16368 and 8363 ps at tt, ss and ff (the loop
+does not track 5 mV at 1 MHz), and with doubled wires the slowest code is at most 2.555 GHz (ff) and
+the fastest at least 4.720 GHz (ss); quad is not built. The run took 43.8 wall minutes on 8 cores and
+173.3 CPU minutes, faults included (15.3), against 30 and 200. A whole-loop run held a ninth process on the
+machine for the run's first 18 minutes, and two more ran beside the faults. The loop bench (27.6, 26.1 and 31.3 at tt, ss and ff against 24),
+the frontend bench (3.16-3.45 against 3) and the model bench at tt (8.68 against 8) were over their
+lines, as signoff/pending says. Block figures with their runs are in the design notes under doc/blocks.
+The whole transistor loop (`make loop-full`) ran 160 cycles at tt on the present gains, settled within
+0.7 ps by cycle 104 and raised its lock flag in its last cycles (Azorq loop, Whole loop).
 
 ## Commands
 

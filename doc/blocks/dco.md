@@ -320,19 +320,17 @@ proportional step on the loop top was read at tt only.
 ## Plot
 
 doc/img/dco_tuning_tt.png shows the band of every measured coarse code (F = 0 top edge, F = 127 bottom
-edge) of each range at tt, and dotted the lines that fill the logic bench's tables. It is made by `python3 tools/azq/plot_dco.py build/try/dco-6tt/spec/dco/tt/dco_tables.json
-doc/img/dco_tuning_tt.png` from the tt run of commit 1861538 (build/try/dco-6tt), with the proportional
-cell of 0.6 LSB.
+edge) of each range at tt, and dotted the lines that fill the logic bench's tables. It is made by `python3 tools/azq/plot_dco.py build/try/prop-1/spec/dco/tt/dco_tables.json
+doc/img/dco_tuning_tt.png` from the tt run of commit 21ba17e (build/try/prop-1), with the proportional
+cell of 0.84 LSB.
 
 ## Test tables
 
 tests/cases/dco_tables_tt.json, dco_tables_ss.json and dco_tables_ff.json are the bench's dco_tables.json
-of the runs of commit 1861538 (build/try/dco-6tt, dco-6ss and dco-6ff, with the proportional cell of
-0.6 LSB), copied unchanged. The runs above move every band by about 1.3 LSB of load, since the larger
-cell adds about 34 aF a node at UP = 1, and the tables were not regenerated from them. Their "generator" key names the command and their "measured" key
+of the runs of commit 21ba17e (build/try/prop-1, prop-2 and prop-3, with the proportional cell of
+0.84 LSB), copied unchanged in commit 30b5313. Their "generator" key names the command and their "measured" key
 the codes that were read. The other codes lie on the line of period against C through the measured ones
 (and the probed end for ranges 0 and 3), with the measured band width; a range with no measured band at
 a corner follows the probe's guess. `python3 tools/azq/gen_tables.py` reads them
-and writes rtl/tb/azorq_dco_tables.svh. On these tables the logic bench has 0 failures in 55 cases and a worst
-sequence of 441 reference cycles (`signoff sim -j 1 signoff/azorq.toml logic --out build/try/dco-logic`,
-RTL).
+and writes rtl/tb/azorq_dco_tables.svh. On these tables the logic bench has 0 failures in 59 cases and a worst
+sequence of 442 reference cycles (whole CI run on a clean clone of commit 99a480c, RTL).

@@ -126,27 +126,31 @@ not found or a detector with no gain raises NoiseError or SimError, never a zero
 ## Results at tt
 
 All figures below are estimates from simulated sensitivities and device noise on the schematic, made by
-the model bench at tt in the whole CI run on a clean clone of commit 29b8d21 (its run folder
-build/signoff/azorq/spec/model/tt, noise/noise_budget.json and the bench's log). The code was (2, 13, 94)
-at 4.003 GHz, M = 16, with K_F 0.699 MHz/LSB, Df_P 0.407 MHz and Ki 1/8 LSB from the bench's own fit,
-and the series was 230 locked reference cycles of its M = 16 cold start. The budget ran for
-111 s within the bench's 8.02 CPU minutes. That run was made before the kick fit left out the edges
-that cross inside a pulse (Azorq design failures, Edges crossing inside a kick's pulse entered the fit),
-and the budget has not been run since, so the DCO's figures may move in the next run.
+the model bench at tt in the whole CI run on a clean clone of commit 99a480c (its run folder
+build/signoff/azorq/spec/model/tt, noise/noise_budget.json and the bench's log). The code was (2, 13, 93)
+at 4.002 GHz, M = 16, with the bench's own fit (K_F 0.699 MHz/LSB), the 0.84 LSB proportional cell and
+the tracking Ki of 3/64 LSB, and the series was the locked reference cycles of its M = 16 cold start.
+The kick fit leaves out the edges that cross inside a pulse. The whole CI run of commit 29b8d21, on the
+0.6 LSB cell, Ki 1/8 LSB and the older kick fit, gave 0.634 ps (DCO thermal 0.221, flicker 0.029,
+reference 0.075, BBPD 0.036, buffer 0.033, sigma-delta 0.250, limit cycle 0.531 ps).
 
 | source | rms, 10 kHz to 125 MHz |
 |---|---|
-| DCO thermal | 0.221 ps |
-| DCO flicker | 0.029 ps |
-| reference (50 ohm source and refrx) | 0.075 ps |
-| BBPD | 0.036 ps |
+| DCO thermal | 0.188 ps |
+| DCO flicker | 0.025 ps |
+| reference (50 ohm source and refrx) | 0.088 ps |
+| BBPD | 0.042 ps |
 | output buffer (one phase) | 0.033 ps |
-| sigma-delta on F | 0.250 ps |
-| limit cycle (rest of the model's series) | 0.531 ps |
-| total | 0.634 ps |
+| sigma-delta on F | 0.266 ps |
+| limit cycle (rest of the model's series) | 0.440 ps |
+| total | 0.558 ps |
 
 The total is under the jitter limit of 4.5 ps and the stretch limit of 3.5 ps. The limit cycle
-dominates. The linearised BBPD gain was 1.24e12 per second at 0.64 ps of phase error at its input.
+dominates. The linearised BBPD gain was 1.40e12 per second at 0.57 ps of phase error at its input.
+
+The DCO and edge tables below come from the whole CI run of commit 29b8d21, at (2, 13, 94). In the run
+of commit 99a480c the ring at (2, 13, 93), 4.002 GHz, gave L(1 MHz) -96.5 dBc/Hz free running (white
+-97.9, flicker -102.3 dBc/Hz) at 2.68 mW.
 
 | DCO figure | value |
 |---|---|
@@ -171,7 +175,7 @@ Every edge jitter below is per edge, white, before the loop.
 | CK0 | 9.8 ps | 595 uA | 23 fs |
 | BBPD, 8.4 ps decision, gm 0.52 mS | | | 49 fs (6.7 mV on DIVR - DIVRB at 137 mV/ps) |
 
-doc/img/phase_noise_tt.png shows L(f) at the output by source from the same run, drawn by
+doc/img/phase_noise_tt.png shows L(f) at the output by source from the run of commit 99a480c, drawn by
 `noise.plot(json.load(open("RUN/noise_budget.json")), "doc/img/phase_noise_tt.png")` with tools/ on the
 Python path. The limit cycle is not drawn, since it is a series of tones, not a density.
 
