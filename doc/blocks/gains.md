@@ -282,14 +282,14 @@ without --dfp for the gain choice's Df_P). The other conditions and the trials w
 model and cases in a script outside the tree (the trials of other landings by overriding the aid's
 step and offset cycle by cycle, the aid of commit 09775d0 with that commit's model).
 
-![Settling and a carry with the gains of commit 09775d0](../img/loop_model_gains.png)
+![Settling and a carry with the present gains and carry aid](../img/loop_model_gains.png)
 
-The figure is from the model with the carry aid of commit 09775d0, made by `python3 -m azq.bbloop
---fit ../tests/cases/bbloop_fit_tt.json --fit ../tests/cases/bbloop_fit_ss.json --fit
-../tests/cases/bbloop_fit_ff.json --dfp-scale 1.4744 --ki 3 --ki-carry 12 --trim-win 48 --png
-../doc/img/loop_model_gains.png` on that commit. The left half shows +15 and -15 ps starts with no
-start error and the flag at 120, which the present aid does not change, and the right half shows a
-carry up against a true step of 124.2 LSB at 1 MHz/us. The grey band is 10 ps peak to peak.
+The figure is from the model with the carry aid of commit 0336389 and the dco bench's Df_P of the 0.84 LSB
+cell, made from tools/ by `python3 -m azq.bbloop --fit ../tests/cases/bbloop_fit_tt.json --fit
+../tests/cases/bbloop_fit_ss.json --fit ../tests/cases/bbloop_fit_ff.json --dfp 0.596 0.674 0.461 --ki 3
+--ki-carry 8 --trim-win 48 --png ../doc/img/loop_model_gains.png`. The left half shows +15 and -15 ps
+starts with no start error and the lock flag's window closing at cycle 120, and the right half shows a
+carry up against a true step of 124.2 LSB. The grey band is 10 ps peak to peak.
 
 ## What was run
 
