@@ -198,7 +198,7 @@ core each, run folders build/loop-full/X), outside CI and beside other runs:
 | ff | `make loop-full CORNER=ff CYCLES=60`, commit 452362d | stopped with "Timestep too small" at 5.886 ns |
 | tt | `signoff sim -j 1 model/loop_full.toml loop-full -D cycles=3 --corner tt --out build/try/loop-full-2`, commit 5c025a5 | a check of the target: its 3 cycles ran to their end in 7.06 CPU minutes, start 14.92 ps, locked 0 (no flag in 3 cycles) |
 | tt | `make loop-full CORNER=tt CYCLES=160` on commit 5bfb701 with the co-simulation wrapper's ki_sel tied to 0 (the nominal tracking Ki, which the benches drive on two pins from commit 5c025a5), the gains of commit 09775d0 and the 0.84 LSB proportional cell | ran its 160 cycles in 138.9 CPU minutes (about 13 s a simulated ns); phase error at REFCK +11.7 ps at the first edge, -16.1 ps at cycle 39, +4.2 ps at cycle 83, within +-0.7 ps from cycle 104 on, 1.2 ps peak to peak over the last 40 cycles; the lock flag rose in the run's last cycles (after 640 ns, past cycle 157), too late for a limit-cycle period after it, so the bench ended with "limit_cycle_period needs matching series of four points or more" |
-| ss | `make loop-full CORNER=ss CYCLES=60`, commit 99a480c | ran its 60 cycles in 64.3 CPU minutes from R 3 C 7 F 46 (the DCO 0.029 % fast at that code); phase error at REFCK +12.6 ps at the first edge, -7.8 ps at cycle 33, +1.5 ps at cycle 55; locked 0 (no lock flag in 60 cycles, pe_pp over the last 64 cycles 22.6 ps) |
+| ss | `make loop-full CORNER=ss CYCLES=60`, commit 99a480c | ran its 60 cycles in 64.3 CPU minutes from R 3 C 7 F 46 (the DCO 0.029 % fast at that code); phase error at REFCK +12.6 ps at the first edge, -7.8 ps at cycle 33, +1.5 ps at cycle 55; locked 0 (no lock flag in 60 cycles, 22.6 ps peak to peak over the run) |
 | ff | `make loop-full CORNER=ff CYCLES=60`, commit 99a480c | stopped by hand at 180 ns (42 cycles) to record it, past the stop at 5.88 ns of the earlier runs; from R 0 C 6 F 97 (0.032 % fast) the phase error went from +12.4 ps to -9.1 ps at cycle 32 and -7.8 ps at cycle 41, turning back; no lock flag yet |
 
 At ss the phase error at REFCK went from 15.0 ps up to +22.3 ps, down to -17.3 ps and back up to
