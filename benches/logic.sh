@@ -4,7 +4,7 @@ root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
 out="$root/build/logic/tb"
 log_dir="${SIGNOFF_DIR:-$root/build/logic}"
 mkdir -p "$out" "$log_dir"
-rtl=(azorq_bbf azorq_fcnt azorq_est azorq_lock azorq_seq azorq_logic)
+rtl=(azorq_bbf azorq_fcnt azorq_est azorq_lock azorq_dsar azorq_seq azorq_logic)
 srcs=()
 for m in "${rtl[@]}"; do srcs+=("$root/rtl/$m.sv"); done
 srcs+=("$root/rtl/tb/azorq_tb.sv")

@@ -1,5 +1,5 @@
 LOGIC_RTL   := rtl/azorq_bbf.sv rtl/azorq_fcnt.sv rtl/azorq_est.sv rtl/azorq_lock.sv \
-               rtl/azorq_seq.sv rtl/azorq_logic.sv
+               rtl/azorq_dsar.sv rtl/azorq_seq.sv rtl/azorq_logic.sv
 LOGIC_BUILD := build/logic
 NGSPICE     ?= ngspice
 

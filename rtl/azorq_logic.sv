@@ -15,6 +15,8 @@ module azorq_logic #(
   input  logic       div,
   input  logic       div4,
   input  logic [1:0] ki_sel,
+  input  logic       trim_en,
+  input  logic       dcd_out,
   output logic       dco_en,
   output logic [1:0] r,
   output logic [4:0] c,
@@ -25,7 +27,13 @@ module azorq_logic #(
   output logic       err_m,
   output logic       err_cal,
   output logic       busy,
-  output logic [3:0] state
+  output logic [3:0] state,
+  output logic       dcd_clk,
+  output logic [1:0] dcd_sel,
+  output logic       dcd_chop,
+  output logic [19:0] trim,
+  output logic       trim_err,
+  output logic [3:0] trim_err_phase
 );
   // reset released on the second rising edge
   logic rs1, rs2;
@@ -55,6 +63,7 @@ module azorq_logic #(
   logic [15:0] travel;
   logic [11:0] step;
   logic [4:0]  m_reg;
+  logic        trim_go, trim_clear, trim_done, trim_busy;
 
   azorq_fcnt u_fcnt (
     .clk, .rst_n(rs2), .cclk(div4), .abort(cabort), .start(cstart), .wsel(cwsel),
@@ -83,5 +92,10 @@ module azorq_logic #(
     .cstart, .cwsel, .cabort, .cdone, .ccount,
     .we31, .we16, .we3, .fit_go, .sec_go, .est_abort, .est_done, .est_err, .est_near, .c_est, .f_est,
     .c_floor_est, .load, .c_ld, .f_ld, .run, .acq, .c_floor, .acq_done, .trk, .lock_ok, .lol,
+    .trim_en, .trim_go, .trim_clear, .trim_done,
     .dco_en, .r, .cnt, .div_rst, .lock, .err_m, .err_cal, .busy, .state, .m_reg);
+
+  azorq_dsar u_dsar (
+    .clk, .rst_n(rs2), .clear(trim_clear), .go(trim_go), .dcd_out, .dcd_clk, .sel(dcd_sel),
+    .chop(dcd_chop), .trim, .busy(trim_busy), .done(trim_done), .err(trim_err), .err_phase(trim_err_phase));
 endmodule

@@ -38,6 +38,11 @@ module azorq_seq #(
   output logic        trk,
   input  logic        lock_ok, lol,
 
+  input  logic        trim_en,
+  output logic        trim_go,
+  output logic        trim_clear,
+  input  logic        trim_done,
+
   output logic        dco_en,
   output logic [1:0]  r,
   output logic        cnt,
@@ -52,7 +57,7 @@ module azorq_seq #(
   typedef enum logic [3:0] {
     S_OFF = 4'd0, S_START = 4'd1, S_RANGE = 4'd2, S_CNT31 = 4'd3, S_CNT16 = 4'd4, S_FIT = 4'd5,
     S_CNTE = 4'd6, S_CORRECT = 4'd7, S_ACQUIRE = 4'd8, S_TRACK = 4'd9, S_LOCKED = 4'd10,
-    S_ERR_M = 4'd11, S_ERR_CAL = 4'd12
+    S_ERR_M = 4'd11, S_ERR_CAL = 4'd12, S_TRIM = 4'd13
   } seq_state_t;
   seq_state_t st;
 
@@ -60,6 +65,7 @@ module azorq_seq #(
   logic [1:0]  ph;
   logic        first;
   logic        repeat_count;     // the count at the estimate is the repeated one
+  logic        trimmed;
   logic        m_ok;
   logic [4:0]  m_q;
   logic [4:0]  c_e;
@@ -67,11 +73,13 @@ module azorq_seq #(
 
   assign m_ok    = (m_q >= 5'd12) && (m_q <= 5'd18);
   assign state   = st;
-  assign lock    = (st == S_LOCKED);
+  assign lock    = (st == S_LOCKED) || (st == S_TRIM);
   assign err_cal = (st == S_ERR_CAL);
   assign busy    = (st != S_OFF) && (st != S_LOCKED) && (st != S_ERR_M) && (st != S_ERR_CAL);
-  assign trk     = (st == S_TRACK) || (st == S_LOCKED) ||
+  assign trk     = (st == S_TRACK) || (st == S_LOCKED) || (st == S_TRIM) ||
                    ((st == S_ACQUIRE) && (32'(tmr) >= ACQ_LEN - QUAL_LEAD));
+  assign trim_go    = (st == S_TRIM);
+  assign trim_clear = !trim_en || (st == S_OFF);
 
   always_comb begin
     we31 = (st == S_CNT31) && (ph == 2'd2) && cdone;
@@ -91,7 +99,7 @@ module azorq_seq #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      st <= S_OFF; tmr <= '0; ph <= '0; first <= 1'b1; repeat_count <= 1'b0;
+      st <= S_OFF; tmr <= '0; ph <= '0; first <= 1'b1; repeat_count <= 1'b0; trimmed <= 1'b0;
       cstart <= 1'b0; cwsel <= 2'd0; cabort <= 1'b1; fit_go <= 1'b0; sec_go <= 1'b0; est_abort <= 1'b1;
       load <= 1'b1; c_ld <= 5'd31; f_ld <= 7'd127; run <= 1'b0; acq <= 1'b0; c_floor <= 5'd0;
       dco_en <= 1'b0; r <= 2'd0; cnt <= 1'b0; div_rst <= 1'b1; m_reg <= 5'd16;
@@ -104,19 +112,20 @@ module azorq_seq #(
       load      <= 1'b0;
       run       <= 1'b0;
       est_abort <= 1'b0;
+      if (!trim_en) trimmed <= 1'b0;
 
       if (first && preset) begin
         st <= S_TRACK; tmr <= '0; cabort <= 1'b0;
         dco_en <= 1'b1; r <= preset_r; cnt <= 1'b0; div_rst <= 1'b0; m_reg <= m;
         load <= 1'b1; c_ld <= preset_c; f_ld <= preset_f; acq <= 1'b0; c_floor <= 5'd0;
       end else if (!enable && (st != S_OFF)) begin
-        st <= S_OFF; cabort <= 1'b1; est_abort <= 1'b1;
+        st <= S_OFF; cabort <= 1'b1; est_abort <= 1'b1; trimmed <= 1'b0;
         dco_en <= 1'b0; r <= 2'd0; cnt <= 1'b0; div_rst <= 1'b1; acq <= 1'b0;
         load <= 1'b1; c_ld <= 5'd31; f_ld <= 7'd127; c_floor <= 5'd0;
       end else begin
         unique case (st)
           S_OFF: begin
-            cabort <= 1'b1; est_abort <= 1'b1;
+            cabort <= 1'b1; est_abort <= 1'b1; trimmed <= 1'b0;
             dco_en <= 1'b0; r <= 2'd0; cnt <= 1'b0; div_rst <= 1'b1;
             load <= 1'b1; c_ld <= 5'd31; f_ld <= 7'd127;
             if (enable && start) begin
@@ -220,16 +229,24 @@ module azorq_seq #(
             end
           end
 
-          S_TRACK, S_LOCKED: begin
+          // the loop tracks on through TRIM, and the lock flag stays up
+          S_TRACK, S_LOCKED, S_TRIM: begin
             run <= 1'b1; acq <= 1'b0;
             if (st == S_TRACK) begin
               tmr <= tmr + 12'd1;
               if (lock_ok) st <= S_LOCKED;
             end
+            if ((st == S_LOCKED) && trim_en && !trimmed) st <= S_TRIM;
+            if (st == S_TRIM) begin
+              if (!trim_en) st <= S_LOCKED;
+              else if (trim_done) begin st <= S_LOCKED; trimmed <= 1'b1; end
+            end
             // calibrate again from the slowest setting: R falls at once, the code one edge later,
-            // and counting starts only after that
+            // and counting starts only after that. a trim that is cut short runs again after the
+            // next lock; a finished one stands unless M changes.
             if ((m_ok && (m_q != m_reg)) || lol || ((st == S_TRACK) && (32'(tmr) >= TRACK_MAX - 1))) begin
               if (m_ok) m_reg <= m_q;
+              if (m_ok && (m_q != m_reg)) trimmed <= 1'b0;
               st <= S_START; r <= 2'd0; tmr <= '0; run <= 1'b0; cabort <= 1'b1;
               load <= 1'b1; c_ld <= 5'd31; f_ld <= 7'd127;
             end

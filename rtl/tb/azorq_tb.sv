@@ -9,12 +9,18 @@ module azorq_tb;
   logic [4:0] c;
   logic [6:0] f;
   logic [3:0] state;
+  logic trim_en = 1'b0, dcd_out = 1'b0;
+  logic dcd_clk, dcd_chop, trim_err;
+  logic [1:0] dcd_sel;
+  logic [19:0] trim;
+  logic [3:0] trim_err_phase;
 
   localparam int SEQ_BOUND = 450;
 
   azorq_logic dut (
     .clk, .rst_n, .enable, .start, .m, .preset, .preset_r, .preset_c, .preset_f, .up, .div, .div4,
-    .ki_sel(2'd0), .dco_en, .r, .c, .f, .cnt, .div_rst, .lock, .err_m, .err_cal, .busy, .state);
+    .ki_sel(2'd0), .trim_en, .dcd_out, .dco_en, .r, .c, .f, .cnt, .div_rst, .lock, .err_m, .err_cal, .busy,
+    .state, .dcd_clk, .dcd_sel, .dcd_chop, .trim, .trim_err, .trim_err_phase);
 
   always #2000 clk = ~clk;
 
@@ -173,7 +179,7 @@ module azorq_tb;
   endtask
 
   task automatic reset_all();
-    rst_n = 1'b0; enable = 1'b0; start = 1'b0; preset = 1'b0;
+    rst_n = 1'b0; enable = 1'b0; start = 1'b0; preset = 1'b0; trim_en = 1'b0;
     drift = 1.0; drop_fast = 1'b0; watch = 1'b0; pe_on = 1'b0; step_lsb = 0.0; kscale = 1.0; corner = 0;
     start_ps = 2000.0;
     #40000;
@@ -539,6 +545,223 @@ module azorq_tb;
     finish_case(cname, ok);
   endtask
 
+  // duty detector on the four buffers
+  // each buffer's duty is a line in its trim code, crossing 50 % at duty_cross[p]; the comparator's
+  // offset reverses with CHOP. a decision whose inputs changed less than two whole CLK periods before
+  // its edge comes out at random, as the low-pass would leave it, so a SAR that decides early fails.
+  real duty_slope[4] = '{0.32, 0.30, 0.34, 0.31};
+  real duty_cross[4] = '{16.0, 16.0, 16.0, 16.0};
+  real det_offset = 0.0;
+  real input_changed = 0.0;
+  int unsigned det_seed = 32'd4242;
+
+  function automatic real buffer_duty(input int p, input int code);
+    return 50.0 + duty_slope[p] * (duty_cross[p] - real'(code));
+  endfunction
+
+  function automatic logic detector(input int p, input int code, input logic ch);
+    real reading;
+    reading = buffer_duty(p, code) + (ch ? -det_offset : det_offset);
+    return (reading > 50.0) ^ ch;
+  endfunction
+
+  logic [22:0] det_inputs = '0;
+  always @(posedge clk) begin
+    #10;
+    if ({dcd_sel, dcd_chop, trim} != det_inputs) begin
+      det_inputs = {dcd_sel, dcd_chop, trim};
+      input_changed = $realtime - 10.0;
+    end
+  end
+
+  always @(posedge dcd_clk) begin
+    automatic logic decision;
+    automatic int p = int'(dcd_sel);
+    if ($realtime - input_changed < 2.0 * 32000.0) begin
+      det_seed = det_seed * 32'd1664525 + 32'd1013904223;
+      decision = det_seed[23];
+    end else begin
+      decision = detector(p, int'(trim[5 * p +: 5]), dcd_chop);
+    end
+    #1500 dcd_out = decision;
+  end
+
+  // the SAR's result worked out from its rules
+  function automatic int sar_chop(input int p, input logic ch);
+    int code, trial;
+    code = 0;
+    for (int b = 4; b >= 0; b--) begin
+      trial = code | (1 << b);
+      if (detector(p, trial, ch) ^ ch) code = trial;
+    end
+    return code;
+  endfunction
+
+  function automatic logic at_rail(input int code);
+    return (code == 0) || (code == 31);
+  endfunction
+
+  function automatic int sar_code(input int p);
+    int c0, c1;
+    c0 = sar_chop(p, 1'b0);
+    c1 = sar_chop(p, 1'b1);
+    if (at_rail(c0)) return c0;
+    if (at_rail(c1)) return c1;
+    return (c0 + c1 + 1) >> 1;
+  endfunction
+
+  function automatic logic sar_error(input int p);
+    return at_rail(sar_chop(p, 1'b0)) || at_rail(sar_chop(p, 1'b1));
+  endfunction
+
+  task automatic set_detector(input real c0, input real c1, input real c2, input real c3, input real offset);
+    duty_cross = '{c0, c1, c2, c3};
+    det_offset = offset;
+  endtask
+
+  function automatic logic codes_mid();
+    return trim == {4{5'd16}};
+  endfunction
+
+  // every phase's code and the error bits against the rules; the codes printed with their duty
+  task automatic check_codes(input string cname, inout logic ok);
+    logic [3:0] want_err;
+    string line;
+    line = "";
+    want_err = '0;
+    for (int p = 0; p < 4; p++) begin
+      int got, want;
+      got = int'(trim[5 * p +: 5]);
+      want = sar_code(p);
+      want_err[p] = sar_error(p);
+      line = {line, $sformatf(" T%0d %0d (c0 %0d c1 %0d, want %0d, duty %0.2f %%)", p, got, sar_chop(p, 1'b0),
+                              sar_chop(p, 1'b1), want, buffer_duty(p, got))};
+      if (got != want) expect_that(cname, 1'b0, $sformatf("phase %0d code %0d, not %0d", p, got, want), ok);
+    end
+    $display("  %s:%s, error %0d phases %b (want %b)", cname, line, trim_err, trim_err_phase, want_err);
+    expect_that(cname, trim_err_phase == want_err, "per-phase error bits wrong", ok);
+    expect_that(cname, trim_err == (want_err != 4'd0), "error bit wrong", ok);
+  endtask
+
+  // lock from enable at tt, M = 16, with trim enabled; the lock flag before TRIM, codes at mid
+  task automatic lock_with_trim(input string cname, inout logic ok);
+    int took;
+    reset_all();
+    trim_en = 1'b1;
+    enable_and_start(16);
+    wait_lock(SEQ_BOUND + 600, took);
+    expect_that(cname, took >= 0, "no lock", ok);
+    expect_that(cname, seq_cycles <= SEQ_BOUND, "sequence longer than its bound with trim enabled", ok);
+    expect_that(cname, codes_mid() && !trim_err, "codes not at mid before TRIM", ok);
+  endtask
+
+  // from LOCKED through TRIM and back: cycles in TRIM, the lock flag held every cycle
+  task automatic through_trim(input string cname, inout logic ok, output int cycles);
+    logic held, entered;
+    held = 1'b1; entered = 1'b0; cycles = 0;
+    for (int i = 0; i < 40; i++) begin
+      @(posedge clk);
+      if (state == 4'd13) begin entered = 1'b1; break; end
+    end
+    expect_that(cname, entered, "TRIM never entered", ok);
+    while (entered && state == 4'd13 && cycles < 2000) begin
+      @(posedge clk);
+      cycles++;
+      if (!lock) held = 1'b0;
+    end
+    expect_that(cname, held, "lock flag dropped in TRIM", ok);
+    expect_that(cname, state == 4'd10, "TRIM did not end in LOCKED", ok);
+  endtask
+
+  task automatic case_trim(input string cname, input real c0, input real c1, input real c2, input real c3,
+                           input real offset, input logic want_error = 1'b0);
+    logic ok, held; int cycles; logic [19:0] codes;
+    ok = 1'b1;
+    set_detector(c0, c1, c2, c3, offset);
+    lock_with_trim(cname, ok);
+    pe_min = 1.0e9; pe_max = -1.0e9; pe_on = 1'b1;
+    through_trim(cname, ok, cycles);
+    codes = trim;
+    check_codes(cname, ok);
+    watch_lock(200, held);
+    pe_on = 1'b0;
+    $display("  %s: detector offset %0.2f %%, %0d cycles in TRIM, pe_pp %0.1f ps", cname, offset, cycles,
+             pe_max - pe_min);
+    expect_that(cname, (sar_error(0) || sar_error(1) || sar_error(2) || sar_error(3)) == want_error,
+                "the case does not test what it names", ok);
+    expect_that(cname, held && state == 4'd10 && trim == codes, "lock, state or codes changed after TRIM", ok);
+    expect_that(cname, (pe_max - pe_min) <= 10.0, "peak-to-peak phase error over 10 ps", ok);
+    finish_case(cname, ok);
+  endtask
+
+  // trim_en falls in the third phase: LOCKED at mid codes; raised again, the whole SAR runs
+  task automatic case_trim_disable(input string cname);
+    logic ok, held, seen_mid; int cycles;
+    ok = 1'b1; held = 1'b1; seen_mid = 1'b0;
+    set_detector(9.4, 21.7, 13.2, 18.6, 0.9);
+    lock_with_trim(cname, ok);
+    wait (dcd_sel == 2'd2);
+    trim_en = 1'b0;
+    for (int i = 0; i < 100; i++) begin
+      @(posedge clk);
+      if (!lock) held = 1'b0;
+    end
+    $display("  %s: trim_en low in phase 2: state %0d, codes mid %0d, dcd_clk %0d, error %0d", cname, state,
+             codes_mid(), dcd_clk, trim_err);
+    expect_that(cname, held && state == 4'd10, "not LOCKED with lock held after trim_en fell", ok);
+    expect_that(cname, codes_mid() && !trim_err && !dcd_clk, "not back at mid codes and idle", ok);
+    trim_en = 1'b1;
+    through_trim(cname, ok, cycles);
+    check_codes(cname, ok);
+    finish_case(cname, ok);
+  endtask
+
+  // enable falls in TRIM: OFF at mid codes; the next enable calibrates, locks and trims anew
+  task automatic case_disable_in_trim(input string cname);
+    logic ok; int took, cycles;
+    ok = 1'b1;
+    set_detector(17.3, 12.1, 19.9, 15.2, -0.6);
+    lock_with_trim(cname, ok);
+    wait (dcd_sel == 2'd1 && dcd_chop);
+    enable = 1'b0;
+    repeat (10) @(posedge clk);
+    $display("  %s: enable low in TRIM: state %0d, codes mid %0d, dcd_clk %0d, lock %0d", cname, state,
+             codes_mid(), dcd_clk, lock);
+    expect_that(cname, state == 4'd0 && !lock && !dcd_clk && codes_mid(), "not OFF at mid codes", ok);
+    set_detector(11.6, 20.3, 16.8, 14.1, -0.6);
+    enable = 1'b1;
+    wait_lock(SEQ_BOUND + 600, took);
+    expect_that(cname, took >= 0 && seq_cycles <= SEQ_BOUND, "no clean lock after the disable", ok);
+    expect_that(cname, codes_mid(), "codes not at mid before the new TRIM", ok);
+    through_trim(cname, ok, cycles);
+    check_codes(cname, ok);
+    finish_case(cname, ok);
+  endtask
+
+  // a 3 % step of the DCO in TRIM: loss of lock, calibration and lock again, then the trim reruns
+  task automatic case_lol_in_trim(input string cname);
+    logic ok, lost; int took, cycles;
+    ok = 1'b1; lost = 1'b0;
+    set_detector(14.2, 18.5, 16.9, 12.7, 0.5);
+    lock_with_trim(cname, ok);
+    wait (state == 4'd13);
+    repeat (300) @(posedge clk);
+    drift = 1.03;
+    for (int i = 0; i < 500; i++) begin
+      @(posedge clk);
+      if (!lock) begin lost = 1'b1; break; end
+    end
+    @(posedge clk);
+    expect_that(cname, lost, "no loss of lock", ok);
+    expect_that(cname, codes_mid() && !dcd_clk, "codes not back at mid when the trim was cut short", ok);
+    wait_lock(SEQ_BOUND + 600, took);
+    expect_that(cname, took >= 0, "no lock again", ok);
+    through_trim(cname, ok, cycles);
+    $display("  %s: loss of lock %0d, lock again %0d, then %0d cycles in TRIM", cname, lost, took >= 0, cycles);
+    check_codes(cname, ok);
+    finish_case(cname, ok);
+  endtask
+
   initial begin
     $display("Azorq logic bench: DCO tables per corner (tt, ss, ff), R0 at C = 31 to R3 at C = 0: tt %0.2f-%0.2f, ss %0.2f-%0.2f, ff %0.2f-%0.2f GHz",
              dco_f127[0][0][31], dco_f0[0][3][0], dco_f127[1][0][31], dco_f0[1][3][0],
@@ -590,6 +813,15 @@ module azorq_tb;
     case_drift("carry_118_up_first", 118.0, 18, 115, -40.0);
     case_drift("carry_124p2_down_first", 124.2, 18, 12, 40.0);
     case_drift("carry_124p2_up_first", 124.2, 18, 115, -40.0);
+    // duty SAR after lock; a buffer's duty falls by about 0.3 % a code and crosses 50 % at the given code
+    case_trim("trim_small_offset", 15.6, 16.4, 17.2, 14.7, 0.35);
+    case_trim("trim_unequal_phases", 6.3, 12.8, 20.4, 26.1, 0.7);
+    case_trim("trim_offset_far_side", 17.1, 9.6, 22.3, 13.5, -1.1);
+    case_trim("trim_offset_beyond_reach", 15.6, 20.4, 10.3, 16.8, 4.2, 1'b1);
+    case_trim("trim_lock_held_high_codes", 27.4, 28.9, 25.2, 28.3, 0.45);
+    case_trim_disable("trim_disabled_mid_sar");
+    case_disable_in_trim("disable_in_trim");
+    case_lol_in_trim("loss_of_lock_in_trim");
     $display("worst sequence: %0d cycles from enable to the lock flag (bound %0d), in %s, with %0d range counts and %0d secant corrections",
              seq_worst, SEQ_BOUND, seq_worst_case, seq_worst_ranges, seq_worst_secants);
     $display("failed cases:%s", (failures == 0) ? " none" : fail_list);
