@@ -1,39 +1,77 @@
 * obuf: phase output buffer with falling-edge duty trim (Azorq architecture, Blocks and ports).
-* Non-inverting chain of four inverters from the standard input stage (nfin 2/2, the load every ring
-* node sees) into the 20 fF spine (the load is in the top). T = T4..T0 sets the last stage's pull-down
-* strength only, so the falling edge moves and the rising (sampling) edge stays.
+* The last stage's PMOS and NMOS have separate gate paths, each with one resistor ramp: q on the rising
+* path, r on the falling path. T = T4..T0 removes binary MOS capacitance from r only, so the fall moves
+* linearly with the code and the rise stays. Both ramps are ideal R into gate capacitance, so the
+* untrimmed duty holds over R and transistor corners alike.
 .subckt obuf VDD VSS IN T0 T1 T2 T3 T4 OUT
+
+* input and taper
 N1P a1 IN VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ the dco's dummies are the same stage
 N1N a1 IN VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
 N2P a2 a1 VDD VDD pmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
 N2N a2 a1 VSS VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
-N3P a3 a2 VDD VDD pmos_lvt l=20n nfin=16 asej=7344a adej=7344a psej=976n pdej=976n $ a sharp a3 edge keeps strong codes effective
-N3N a3 a2 VSS VSS nmos_lvt l=20n nfin=16 asej=7344a adej=7344a psej=976n pdej=976n
-N4P OUT a3 VDD VDD pmos_lvt l=20n nfin=20 asej=9180a adej=9180a psej=1220n pdej=1220n $ rising (sampling) edge into 20 fF; 20 fins centre the duty at T = 16
-NF OUT a3 VSS VSS nmos_lvt l=20n nfin=5 asej=2295a adej=2295a psej=305n pdej=305n $ fixed pull-down, the weakest fall (T = 0); 4 fins did not swing at ss
 
-* trim legs
-* Each leg is a stack of two 20 nm devices of the leg's width, the input over the switch, so an off
-* leg shows OUT one drain. Longer stacks made the legs too weak at ff, where T = 0 then added only
-* 4.79 % (three devices) over T = 16.
-NI0 OUT a3 m0 VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
-NT0 m0 T0 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
-NI1 OUT a3 m1 VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
-NT1 m1 T1 VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
-NI2 OUT a3 m2 VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
-NT2 m2 T2 VSS VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
-NI3 OUT a3 m3 VSS nmos_lvt l=20n nfin=8 asej=3672a adej=3672a psej=488n pdej=488n
-NT3 m3 T3 VSS VSS nmos_lvt l=20n nfin=8 asej=3672a adej=3672a psej=488n pdej=488n
-NI4 OUT a3 m4 VSS nmos_lvt l=20n nfin=16 asej=7344a adej=7344a psej=976n pdej=976n
-NT4 m4 T4 VSS VSS nmos_lvt l=20n nfin=16 asej=7344a adej=7344a psej=976n pdej=976n
+* rising path
+* q rises at once and falls through RQ into the gate of y, which is its whole load. The wide y keeps
+* its threshold offset, seen on the ramp's slope, at about 0.5 ps (ss).
+NQP q a2 VDD VDD pmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
+NQN qs a2 VSS VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
+RQ q qs {18.7k*rscale} $ centres the untrimmed duty at T = 16
+NYP y q VDD VDD pmos_lvt l=20n nfin=24 asej=11016a adej=11016a psej=1464n pdej=1464n
+NYN y q VSS VSS nmos_lvt l=20n nfin=24 asej=11016a adej=11016a psej=1464n pdej=1464n
+NGPP gp y VDD VDD pmos_lvt l=20n nfin=10 asej=4590a adej=4590a psej=610n pdej=610n
+NGPN gp y VSS VSS nmos_lvt l=20n nfin=10 asej=4590a adej=4590a psej=610n pdej=610n
+
+* falling path
+* r falls at once and rises through RR, so the last NMOS is off long before the PMOS turns on at every
+* code, and the rise never sees the trim.
+NRP rs a2 VDD VDD pmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
+RR rs r {26.5k*rscale} $ about 0.9 ps a code
+NRN r a2 VSS VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
+NXP x r VDD VDD pmos_lvt l=20n nfin=3 asej=1377a adej=1377a psej=183n pdej=183n
+NXN x r VSS VSS nmos_lvt l=20n nfin=3 asej=1377a adej=1377a psej=183n pdej=183n
+NGNP gn x VDD VDD pmos_lvt l=20n nfin=10 asej=4590a adej=4590a psej=610n pdej=610n
+NGNN gn x VSS VSS nmos_lvt l=20n nfin=10 asej=4590a adej=4590a psej=610n pdej=610n
+
+* trim capacitance on r
+* Each bit's PMOS has its gate on r and its channel on a plate ck driven by the inverse of Tk. A plate
+* at VDD keeps the device inverted over the whole rise of r up to x's threshold; a plate at VSS leaves
+* it off. A higher code therefore gives an earlier fall.
+NC0 c0 r c0 VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+NC1 c1 r c1 VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+NC2 c2 r c2 VDD pmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
+NC3 c3 r c3 VDD pmos_lvt l=20n nfin=8 asej=3672a adej=3672a psej=488n pdej=488n
+NC4 c4 r c4 VDD pmos_lvt l=20n nfin=16 asej=7344a adej=7344a psej=976n pdej=976n
+ND0P c0 T0 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ plate drivers scale with their bit
+ND0N c0 T0 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
+ND1P c1 T1 VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+ND1N c1 T1 VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
+ND2P c2 T2 VDD VDD pmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
+ND2N c2 T2 VSS VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n
+ND3P c3 T3 VDD VDD pmos_lvt l=20n nfin=8 asej=3672a adej=3672a psej=488n pdej=488n
+ND3N c3 T3 VSS VSS nmos_lvt l=20n nfin=8 asej=3672a adej=3672a psej=488n pdej=488n
+ND4P c4 T4 VDD VDD pmos_lvt l=20n nfin=16 asej=7344a adej=7344a psej=976n pdej=976n
+ND4N c4 T4 VSS VSS nmos_lvt l=20n nfin=16 asej=7344a adej=7344a psej=976n pdej=976n
+
+* last stage into the spine
+* Both devices are off for about one ramp on each edge, and the 21 fF holds OUT there.
+N4P OUT gp VDD VDD pmos_lvt l=20n nfin=28 asej=12852a adej=12852a psej=1708n pdej=1708n
+N4N OUT gn VSS VSS nmos_lvt l=20n nfin=24 asej=11016a adej=11016a psej=1464n pdej=1464n
 
 * local wire
 CWa1 a1 VSS {0.15f*cscale*wire}
 CWa2 a2 VSS {0.15f*cscale*wire}
-CWa3 a3 VSS {0.15f*cscale*wire}
-CWm0 m0 VSS {0.15f*cscale*wire}
-CWm1 m1 VSS {0.15f*cscale*wire}
-CWm2 m2 VSS {0.15f*cscale*wire}
-CWm3 m3 VSS {0.15f*cscale*wire}
-CWm4 m4 VSS {0.15f*cscale*wire}
+CWq q VSS {0.15f*cscale*wire}
+CWqs qs VSS {0.15f*cscale*wire}
+CWy y VSS {0.15f*cscale*wire}
+CWgp gp VSS {0.15f*cscale*wire}
+CWr r VSS {0.15f*cscale*wire}
+CWrs rs VSS {0.15f*cscale*wire}
+CWx x VSS {0.15f*cscale*wire}
+CWgn gn VSS {0.15f*cscale*wire}
+CWc0 c0 VSS {0.15f*cscale*wire}
+CWc1 c1 VSS {0.15f*cscale*wire}
+CWc2 c2 VSS {0.15f*cscale*wire}
+CWc3 c3 VSS {0.15f*cscale*wire}
+CWc4 c4 VSS {0.15f*cscale*wire}
 .ends obuf

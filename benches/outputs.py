@@ -25,6 +25,7 @@ MID = 16
 PIECES = [list(range(0, 9)), list(range(8, 17)), list(range(16, 25)), list(range(24, 32)) + [31]]
 BUFFERS = [("p0", "ck0", "ta"), ("p2", "ck90", "tb"), ("p4", "ck180", "tc"), ("p6", "ck270", "td")]
 STEP = 2e-12
+BUFFER_STEP = 1e-12          # at 2 ps the crossings of the fast ff edges scatter each code's duty by 0.03 %
 DUTIES = (0.495, 0.505)
 SPINE_TOLERANCE = 5e-3        # harmonics of a spine phase: its mean, which the detector reads, is kept exactly
 DECIDE = 4.0e-9               # the one CLK edge of every detector
@@ -99,7 +100,7 @@ def obuf_deck(period, templates, plan, vdd, data):
             lines += dv.held_lines(f"{prefix}{bit}", levels, vdd)
     t0, t1, _ = plan[0]
     return fill("outputs_obuf.sp", HEAD=head(), RING=ring_lines(period, templates), CONTROLS="\n".join(lines),
-                OPTIONS=dv.OPTIONS, STEP=f"{STEP:.3g}", TSTOP=f"{plan[-1][1]:.6e}",
+                OPTIONS=dv.OPTIONS, STEP=f"{BUFFER_STEP:.3g}", TSTOP=f"{plan[-1][1]:.6e}",
                 PFROM=f"{t0 + SETTLE * period:.6e}", PTO=f"{t1:.6e}", DATA=data)
 
 
