@@ -52,19 +52,28 @@ decision at ss_passives_low, as it did at ss; the revision without memory meets 
 
 | figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high | row |
 |---|---|---|---|---|---|
-| ring frequency at the probed code (GHz) | 4.020 | 4.006 | 4.010 | 4.012 | |
-| obuf_duty_t16_min_pct / max | 49.09 / 49.12 | 48.97 / 48.98 | 48.26 / 48.27 | 49.43 / 49.47 | 47-53 |
-| obuf_trim_up_pct / obuf_trim_down_pct | 14.33 / 3.09 | 6.10 / 1.53 | 10.00 / 2.42 | 7.54 / 1.69 | at least 5 each |
-| obuf_lsb_pct | 2.03 | 0.73 | 1.27 | 1.03 | at most 0.4 |
-| obuf_rise_shift_ps | 4.90 | 0.33 | 1.68 | 0.38 | at most 0.5 |
+| ring code and frequency (GHz) | R3 C11 F41, 4.118 | R1 C10 F5, 3.914 | R3 C20 F102, 4.004 | R1 C8 F78, 4.048 | |
+| obuf_duty_t16_min_pct / max | 51.42 / 51.46 | 49.81 / 49.86 | 50.99 / 51.03 | 48.19 / 48.22 | 47-53 |
+| obuf_trim_up_pct / obuf_trim_down_pct | 5.71 / 5.40 | 5.56 / 5.35 | 4.08 / 3.91 | 8.54 / 8.19 | at least 5 each |
+| obuf_lsb_pct | 0.362 | 0.362 | 0.265 | 0.554 | at most 0.4 |
+| obuf_rise_shift_ps | 0.053 | 0.012 | 0.015 | 0.016 | at most 0.5 |
+| obuf_power_mw | 0.085 | 0.091 | 0.074 | 0.131 | |
 | dcd_wrong | 0 | 0 | 0 | 0 | 0 |
-| dcd_ripple_mv | 0.063 | 0.337 | 0.307 | 0.074 | at most 0.5 |
-| minutes | 3.0 | 2.9 | 2.3 | 2.8 | |
+| dcd_error_pct (worst input) | +0.01 | +0.23 | -0.30 | +0.30 | |
+| dcd_ripple_mv | 0.067 | 0.374 | 0.347 | 0.081 | at most 0.5 |
+| cpu_minutes | 1.82 | 1.71 | 1.90 | 2.33 | |
 
-The detector decides right and the untrimmed duty holds within 48.3-49.5 % at every crossing. At ss_cold
-the weakest trim codes leave the rising edge 4.9 ps early, because the slow fall leaves OUT far from
-the rail when the next rise begins. The buffer's trim rows (trim_down, trim_step, rise_shift) are open at
-every crossing, as at the corners.
+The runs are `make build/crossings/outputs-ss_cold.log build/crossings/outputs-ff_hot_low.log
+build/crossings/outputs-ss_passives_low.log build/crossings/outputs-ff_passives_high.log`, one at a
+time, on commit c135ed4 (the ramp buffers and the detector's reference at 0.497 VDD), with their run
+folders beside the logs in build/crossings/.
+
+The untrimmed duty, the rising edge and the detector hold at all four crossings. At the two temperature
+crossings every row is met. The trim step follows R times the buffers' gate capacitance. The sign-off
+corners pair R at 1.2 with the slow cards' thick gate oxide and R at 0.8 with the fast cards' thin one,
+which keeps that product within 5 % there. The passives crossings pair them the other way, so at
+ss_passives_low the step is 0.26 % and the span 4.08 % up and 3.91 % down, under the 5 % rows, and at
+ff_passives_high the step is 0.55 %, over the 0.4 % row.
 
 ## divider
 

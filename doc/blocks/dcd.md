@@ -14,19 +14,20 @@ and takes the mean code, which cancels the comparator's offset.
 |---|---|---|
 | mux gates | 2 + 2 fins, about 2 kohm | in series with 100 kohm, unequal high and low resistance moves the mean by well under 0.1 % duty |
 | low-pass | 2 x (100 kohm, 30 fF) | about 5600 times attenuation at 4 GHz; slow pole about 8 ns (11 ns at ss) |
-| reference | 199 + 201 kohm, same RC | 0.5025 VDD; supply ripple and kickback reach both inputs alike |
+| reference | 201.2 + 198.8 kohm, same RC | 0.497 VDD; supply ripple and kickback reach both inputs alike |
 | chopper | four 1 + 1-fin gates | the comparator's gates draw no DC current |
 | StrongARM | tail 2, input pair 4 fins | 32 ns per decision |
 | output inverters, NOR latch | 1/1 fins; NOR 2-fin series PMOS, 1-fin NMOS | sa and sb see the same load whatever the latch holds |
 
 The low-pass reads the mean voltage, which equals the crossing duty only when both edges of the phase
-have the same shape. The buffers' fall has a longer tail than their rise, so at the trim codes for 49.5
-and 50.5 % the spine's mean reads 0.0 to 0.4 % of duty above its crossing duty, about 0.25 % midway,
-depending on corner and trim code. The reference
-therefore sits at 0.5025 VDD rather than VDD/2. Two inverters after the mux, to square the phase up
-before the low-pass, were tried and dropped, because each inverter's delay follows the slope of its
-input: they read between -1.0 and +1.3 % of duty away from the crossing duty over the corners. The
-reference is tied to the buffers' edges and must be read again whenever those change.
+have the same shape. The buffers' two edges come from fixed devices at every trim code, and their rise
+has the longer tail at tt and ss. Near 50 % the spine's mean reads 0.03 to 0.05 % (tt) and 0.33 to
+0.34 % (ss) of duty below its crossing duty, and 0.04 to 0.08 % above it at ff. The mux node's mean reads a further 0.1 to 0.2 %
+lower. The reference therefore sits at 0.497 VDD rather than VDD/2, which leaves the reading error
+between -0.26 and +0.28 % over the corners. Two inverters after the mux, to square the phase up before
+the low-pass, were tried and dropped, because each inverter's delay follows the slope of its input:
+they read between -1.0 and +1.3 % of duty away from the crossing duty over the corners. The reference
+is tied to the buffers' edges and must be read again whenever those change.
 
 The StrongARM's outputs once drove a NAND latch directly. The side whose NAND stack was on carried more
 gate load, so the comparator leaned towards the decision already held and kept it against a few mV of
@@ -57,23 +58,21 @@ before the decision, less the phase's crossing duty, which is what the low-pass 
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| trim codes for 49.5 % and 50.5 % | 17, 12 | 15, 13 | 21, 12 | |
-| crossing duty at those codes before the move (%) | 49.43-49.48, 50.59-50.64 | 49.63-49.66, 50.40-50.46 | 49.47-49.51, 50.46-50.50 | |
+| trim codes for 49.5 % and 50.5 % | 17, 14 | 19, 17 | 16, 13 | |
+| crossing duty at those codes before the move (%) | 49.56-49.62, 50.64-50.69 | 49.66-49.70, 50.37-50.42 | 49.32-49.35, 50.43-50.47 | |
 | dcd_wrong (of 16 decisions) | 0 | 0 | 0 | 0 |
-| reading error at 49.5 % / 50.5 % (% of duty, four inputs) | -0.14 to -0.15 / +0.15 to +0.18 | -0.12 to -0.17 / +0.03 to +0.07 | -0.24 to -0.25 / +0.08 to +0.09 | |
-| dcd_ripple_mv (comparator input, peak to peak, trend removed) | 0.151 | 0.063 | 0.394 | at most 0.5 |
+| reading error at 49.5 % / 50.5 % (% of duty, four inputs) | +0.09 to +0.10 / +0.09 to +0.10 | -0.23 to -0.25 / -0.24 to -0.26 | +0.23 to +0.26 / +0.26 to +0.28 | |
+| dcd_ripple_mv (comparator input, peak to peak, trend removed) | 0.158 | 0.069 | 0.405 | at most 0.5 |
 
-The runs are build/try/outputs-final-tt, outputs-final-ss and outputs-final-ff, each the whole outputs
-bench on commit 0619502. The whole CI run on a clean clone of commit 29b8d21 repeated every line of
-their logs on the same netlists. The crossings, run once before that commit (build/try/outputs-26 at ss and
--40 C, outputs-27 at ff, 125 C and 0.665 V), also gave 0 wrong decisions, with reading errors of -0.17
-to 0.00 % and -0.07 to +0.20 %. Every deck runs under gear with abstol 1e-9 and chgtol 1e-15 at a largest step of 2 ps.
+The runs are build/try/obuf-5-tt, obuf-5-ss and obuf-5-ff, each the whole outputs bench on commit
+c135ed4. The detector deck runs under gear with abstol 1e-9 and chgtol 1e-15 at a largest step of 2 ps,
+and the buffer decks before it at 1 ps. The crossings of the same netlists are in Crossings, outputs.
 
 ## Open
 
-The reading error changes sign between 49.5 and 50.5 %, because the fall's tail depends on the trim
-code. At the code where the SAR settles it is within about 0.1 % of duty at every corner here, without
-mismatch. The detector's offset under mismatch and after chopping belongs to the duty bench, which is
-not built, and mismatch is not run here. After a duty step the low-pass leaves about 2 % (tt) to 7 %
+The reading error is now nearly the same at 49.5 and 50.5 %, since the buffers' edges no longer depend
+on the trim code, but it follows the corner, from -0.26 % (ss) to +0.28 % (ff), without mismatch. It
+enters the trimmed duty whole. The detector's offset under mismatch and after chopping belongs to the
+duty bench, and mismatch is not run here. After a duty step the low-pass leaves about 2 % (tt) to 7 %
 (ss) of the step at the next CLK edge, so the SAR should allow two CLK cycles a bit. Detector power is
 not read by this bench.
