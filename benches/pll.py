@@ -1,6 +1,7 @@
 import argparse
 import json
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -12,9 +13,13 @@ import numpy as np  # noqa: E402
 from azq import dco, loop, model, spice, wave  # noqa: E402
 
 M_NOMINAL = 16
+M_RANGE = range(12, 19)
 F_TARGET = 4.0e9
 TABLE_CODES = (8, 16, 24, 31)               # besides C = 0; the line's curvature is smooth between these
 LOOP_CODES = (16, 31)                       # the loop needs the range search and the operating code
+# C = 31 against C = 0 of one range, 0.485 to 0.563 over the corners, with about 7 % either way. A range
+# count that takes a range outside these bounds fails the bench rather than use an unswept range.
+RATIO_31 = (0.45, 0.60)
 # largest step of the transistor DCO runs. At 2 ps the held codes at ff stopped at 9.096 ns under any
 # tolerance or shunt tried, and ran through at 1.7 ps.
 DCO_STEP = 1.7e-12
@@ -37,6 +42,9 @@ CLOSE_SETTLE = 0.5e-9
 OPEN_SETTLE, OPEN_PER_LOG = 1.0e-9, 0.15e-9
 UP_PERIODS = 16                             # one reference period at 4 GHz, over which the loop holds UP
 OPEN_PERIODS = 14                           # fine plates opened: their settling is fitted over this many periods
+# A held fine pin on the shared hold driver takes the kick of the switching bit on its gate: at ss the
+# plate settling read 33.5 ps with F5 there and 0.0 ps on a driver of its own.
+FINE_PINS = tuple(f"F{k}" for k in range(7))
 
 # cold starts: (M, DCO starting phase in cycles, table scale); the scale moves each count's residual
 # by a third of a count of 128, and M = 17 covers the late phase with the low scale
@@ -126,11 +134,11 @@ def code_wait(guess, before, after):
     return max(CODE_SETTLE * guess, CLOSE_SETTLE)
 
 
-def dco_deck(segs, vdd, t_end, name, divider, step=DCO_STEP):
+def dco_deck(segs, vdd, t_end, name, divider, step=DCO_STEP, own=()):
     """The transistor DCO holding each segment's code: code pins through two inverters of ours (pins
-    that hold one level through the deck share one), its own supply, the obufs' input stages on P0,
-    P2, P4, P6, and on P1 either the divider (M = 16, reset released at 1 ns) or the reader dummy that
-    the DCO's own P3, P5 and P7 carry."""
+    that hold one level through the deck share one, unless named in own), its own supply, the obufs'
+    input stages on P0, P2, P4, P6, and on P1 either the divider (M = 16, reset released at 1 ns) or the
+    reader dummy that the DCO's own P3, P5 and P7 carry."""
     waves, supply = dco.pin_waves(segs, vdd)
     lines = [spice.deck_head(f"dco held codes, {name}").rstrip(),
              ".subckt pll_drive A Y VDD VSS",
@@ -144,13 +152,14 @@ def dco_deck(segs, vdd, t_end, name, divider, step=DCO_STEP):
              f"Vdco vddd 0 {model.pwl(supply)}"]
     nets = {}
     for pin in dco.PINS:
-        if len(waves[pin]) == 1:
+        if len(waves[pin]) == 1 and pin not in own:
             net = "hold_hi" if waves[pin][0][1] > vdd / 2 else "hold_lo"
             if net not in nets.values():
                 lines += [f"V{net} s{net} 0 {waves[pin][0][1]:.4g}", f"Xdrv{net} s{net} {net} vdd 0 pll_drive"]
         else:
             net = pin
-            lines += [f"V{pin} s{pin} 0 {model.pwl(waves[pin])}", f"Xdrv{pin} s{pin} {pin} vdd 0 pll_drive"]
+            source = model.pwl(waves[pin]) if len(waves[pin]) > 1 else f"{waves[pin][0][1]:.4g}"
+            lines += [f"V{pin} s{pin} 0 {source}", f"Xdrv{pin} s{pin} {pin} vdd 0 pll_drive"]
         nets[pin] = net
         lines.append(f"Cw{pin} {net} 0 {{1f*cscale*wire}}")
     lines.append("Xdco vddd 0 " + " ".join(nets[pin] for pin in dco.PINS) + " P0 P1 P2 P3 P4 P5 P6 P7 dco")
@@ -183,12 +192,19 @@ def dco_deck(segs, vdd, t_end, name, divider, step=DCO_STEP):
     return "\n".join(lines) + "\n"
 
 
-def hold_codes(folder, plan, name, divider=False):
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def hold_codes(folder, plan, name, divider=False, own=()):
     """Run the held codes of plan in one transient; return the segments with their frequencies, read
     from whole periods of every node, and the waveforms."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     segs = _segments(plan)
-    spice.run(dco_deck(segs, vdd, segs[-1].t1, name, divider), folder, name)
+    before = child_seconds()
+    spice.run(dco_deck(segs, vdd, segs[-1].t1, name, divider, own=own), folder, name)
+    log(f"{name}: {len(segs)} held codes, {segs[-1].t1 * 1e9:.2f} ns in {child_seconds() - before:.0f} s")
     names = [f"v({n})" for n in dco.READ] + (["v(DIV)", "v(DIVR)"] if divider else [])
     w = wave.read_wrdata(folder / f"{name}.dat", names)
     (folder / f"{name}.dat").unlink()
@@ -202,11 +218,13 @@ def hold_codes(folder, plan, name, divider=False):
     return segs, w
 
 
-def measure_dco(folder, table_codes, supply, carry=False):
+def measure_dco(folder, table_codes, supply, every_range=True, fine_drivers=False):
     """C = 0 of every range, then the coarse sweep at table_codes, then at the code nearest 4 GHz the
     local fine gain, the proportional step, the supply gain (supply), the plates' settling and the
     divider's delays. The other ranges' fine gain and proportional step are the operating range's,
-    scaled by their coarse step."""
+    scaled by their coarse step. every_range = False sweeps only the ranges that the range count can
+    take for M = 12..18, and C = 31 alone of the others; fine_drivers gives every fine pin of the
+    local deck a driver of its own."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     fast, _ = hold_codes(folder, [((r, 0, 0, 1), FAST_GUESS, CODE_SETTLE * FAST_GUESS, WINDOW)
                                   for r in (3, 2, 1, 0)], "dco_fast")
@@ -215,26 +233,41 @@ def measure_dco(folder, table_codes, supply, carry=False):
     def guess(r, c):
         return 1.1 * t0[r] * (1 + 1.2 * c / 31)
 
-    # each range starts at the code where the one before ended, so that R alone changes there
+    swept = list(range(4))
+    if not every_range:
+        swept = sorted(model.counted_ranges({r: 1 / t0[r] for r in range(4)}, RATIO_31, M_RANGE))
+    # each range starts at the code where the one before ended, so that R alone changes there; the
+    # ranges held at C = 31 alone come last, reached by closing switches
     plan, last = [], 0
-    for r in range(4):
-        for k, c in enumerate(chain_order(table_codes, last)):
-            if k:
+    for r in swept + [r for r in range(4) if r not in swept]:
+        codes_r = chain_order(table_codes, last) if r in swept else [31]
+        for k, c in enumerate(codes_r):
+            if not plan:
+                wait = 2 * CODE_SETTLE * guess(r, c)
+            elif k:
                 wait = code_wait(guess(r, c), last, c)
+            elif c == last:
+                wait = RANGE_SETTLE * guess(r, c)
             else:
-                wait = (RANGE_SETTLE if r else 2 * CODE_SETTLE) * guess(r, c)
+                wait = max(RANGE_SETTLE * guess(r, c), code_wait(guess(r, c), last, c))
             plan.append(((r, c, 0, 1), guess(r, c), wait, WINDOW))
             last = c
     segs, _ = hold_codes(folder, plan, "dco_table")
     got = {(s.r, s.c): s.freq for s in segs} | {(s.r, 0): s.freq for s in fast}
-    codes = (0, *table_codes)
-    tables = {r: (list(codes), [got[r, c] for c in codes], 0, 1) for r in range(4)}
+    tables = {}
     for r in range(4):
+        codes = (0, *table_codes) if r in swept else (0, 31)
+        tables[r] = (list(codes), [got[r, c] for c in codes], 0, 1)
         log(f"range {r}: " + ", ".join(f"C = {c} {f / 1e9:.4f} GHz" for c, f in zip(*tables[r][:2])))
+    f31 = {r: got[r, 31] for r in range(4)}
+    missed = {m: model.range_taken(f31, m * model.F_REF) for m in M_RANGE} if not every_range else {}
+    missed = {m: r for m, r in missed.items() if r not in swept}
+    if missed:
+        raise model.ModelError(f"the range count takes ranges that were not swept (M: range) {missed}; "
+                               f"C = 31 lies outside {RATIO_31} of C = 0 there")
 
     coarse = {r: (1 / got[r, 31] - 1 / got[r, 0]) / 31 for r in range(4)}
-    # the range that the logic's range count takes at 4 GHz: the slowest whose C = 31 reaches 5/8 of it
-    r4 = next((r for r in range(4) if got[r, 31] >= 0.625 * F_TARGET), 3)
+    r4 = model.range_taken(f31, F_TARGET)
     t_line = 1 / got[r4, 0] + coarse[r4] * np.arange(32)
     c4 = int(np.argmin(np.abs(t_line - 1 / F_TARGET)))
     if abs(t_line[c4] - 1 / F_TARGET) >= coarse[r4]:
@@ -246,22 +279,7 @@ def measure_dco(folder, table_codes, supply, carry=False):
             ((r4, c4, 96, 1), t4, t4, UP_PERIODS), ((r4, c4, 32, 1), t4, 0.0, OPEN_PERIODS)]
     if supply:
         plan += [((r4, c4, 32, 1, dv), t4, 1.5 * t4, 3.0) for dv in (-SUPPLY_STEP_V, SUPPLY_STEP_V)]
-    # For the carry case the coarse steps next to the operating code come from this deck as well, so
-    # that the carry sees the circuit's own step and not the interpolation between the sweep's codes.
-    # The loop bench holds one code and leaves them out: with them its settling run at ss slipped a
-    # cycle after the lock flag (failure notes, the loop fit with the carry's codes).
-    pair = [c for c in (c4 + 1, c4, c4 - 1, c4 - 2) if 0 <= c <= 31] if carry else []
-    before = c4
-    for k, c in enumerate(pair):
-        wait = code_wait(t4, before, c) + (OPEN_SETTLE + OPEN_PER_LOG * np.log(32) if k == 0 else 0.0)
-        plan.append(((r4, c, 0, 1), t4, wait, WINDOW))
-        before = c
-    segs, w = hold_codes(folder, plan, "dco_local", divider=True)
-    if pair:
-        near = {s.c: s.freq for s in segs[-len(pair):]}
-        knots = dict(zip(tables[r4][0], tables[r4][1])) | near
-        tables[r4] = (sorted(knots), [knots[c] for c in sorted(knots)], 0, 1)
-        log(f"range {r4} next to the operating code: " + ", ".join(f"C = {c} {near[c] / 1e9:.4f} GHz" for c in pair))
+    segs, w = hold_codes(folder, plan, "dco_local", divider=True, own=FINE_PINS if fine_drivers else ())
     k_local = (segs[0].freq - segs[1].freq) / 64
     p0 = wave.crossings(w["time"], w["v(P0)"], vdd / 2, "rise")
     t_open = segs[3].t0 + dco.EDGE_S
@@ -274,11 +292,12 @@ def measure_dco(folder, table_codes, supply, carry=False):
     fine = {r4: (segs[1].freq, k_local)}
     prop = {r4: (segs[1].freq, dfp)}
     for r in range(4):
-        ratio = coarse[r] / coarse[r4] * (got[r, 16] / segs[1].freq) ** 2
+        mid = got.get((r, 16), 1 / (1 / got[r, 0] + 16 * coarse[r]))
+        ratio = coarse[r] / coarse[r4] * (mid / segs[1].freq) ** 2
         if r not in fine:
-            fine[r] = (got[r, 16], k_local * ratio)
+            fine[r] = (mid, k_local * ratio)
         if r not in prop:
-            prop[r] = (got[r, 16], dfp * ratio)
+            prop[r] = (mid, dfp * ratio)
     local = {"r": r4, "c": c4, "f": 32, "freq": segs[0].freq}
     log(f"code nearest 4 GHz: R {r4} C {c4}; local K_F {k_local / 1e6:.4f} MHz/LSB, Df_P {dfp / 1e6:.4f} MHz, "
         f"supply {ksup * F_TARGET / 1e9:.3f} MHz/mV, plate settling {tplate * 1e12:.1f} ps; opened fine plates "
@@ -341,7 +360,9 @@ def measure_frontend(folder, divr_edge):
     vdd = float(os.environ["SIGNOFF_VDD"])
     offsets = [20e-12, -20e-12] * 2
     t_end = 1e-9 + len(offsets) * model.T_REF
+    before = child_seconds()
     spice.run(frontend_deck(vdd, divr_edge, offsets, t_end), folder, "frontend")
+    log(f"frontend: {t_end * 1e9:.1f} ns in {child_seconds() - before:.0f} s")
     w = wave.read_wrdata(folder / "frontend.dat", ["v(ck)", "v(up)"])
     ck = wave.crossings(w["time"], w["v(ck)"], vdd / 2, "rise")
     up = wave.crossings(w["time"], w["v(up)"], vdd / 2, "both")
@@ -357,9 +378,9 @@ def measure_frontend(folder, divr_edge):
     return tck2up, up_edge
 
 
-def measure_blocks(work, table_codes, supply, carry=False):
+def measure_blocks(work, table_codes, supply, every_range=True, fine_drivers=False):
     start = time.time()
-    fit = measure_dco(work / "dco", table_codes, supply, carry)
+    fit = measure_dco(work / "dco", table_codes, supply, every_range, fine_drivers)
     fit["tck2up"], fit["up_edge"] = measure_frontend(work / "frontend", fit["divr_edge"])
     fit["vdd"] = float(os.environ["SIGNOFF_VDD"])
     names = ["k_f", "dfp", "kfo", "tfo", "tplate", "tck2up", "up_edge", "tdivr", "tdiv", "divr_edge"]
@@ -533,7 +554,7 @@ def jitter(work, fit, locked_pe):
 
 def bench_model(work):
     start = time.time()
-    fit = measure_blocks(work, TABLE_CODES, True, carry=True)
+    fit = measure_blocks(work, TABLE_CODES, True, every_range=False, fine_drivers=True)
     results = {}
     for m, phase0, scale in COLD:
         folder, r = cold_start(work, fit, m, phase0, scale)
@@ -554,21 +575,26 @@ def bench_model(work):
     spice.emit("m_run", len({k[0] for k in results}))
     unlocked = [k for k, r in results.items() if r["lock_us"] is None]
 
+    # a cold start without lock counts as its whole run, over the bar, so the row fails on its figure
+    if unlocked:
+        log("no lock at (M, phase, scale) " + ", ".join(map(str, unlocked)))
+    worst_lock = model.worst_lock({k: r["lock_us"] for k, r in results.items()}, T_COLD * 1e6)
+    log(f"slowest lock at M {worst_lock[0][0]}, phase {worst_lock[0][1]:g}, scale {worst_lock[0][2]:g}")
+    spice.emit("lock_us", worst_lock[1])
+
     carries = {step: carry_run(work, fit, step) for step in CARRY_STEPS}
     log("carry runs: " + ", ".join(f"{pp:.2f} ps at {step:g} LSB" for step, pp in carries.items()))
     spice.emit("carry_pe_pp_ps", max(carries.values()))
     spice.emit("ripple_pp_ps", ripple_run(work, fit))
     if spice.corner_name() == "tt":
-        pe = np.loadtxt(work / "locked_pe_ps.txt") * 1e-12
-        budget = jitter(work, fit, pe)
-        for name, value in budget.items():
-            spice.emit(name, value)
+        if (M_NOMINAL, 0.0, 1.0) in unlocked:
+            log(f"no noise budget: the M = {M_NOMINAL} cold start has no lock to take its phase error from")
+        else:
+            pe = np.loadtxt(work / "locked_pe_ps.txt") * 1e-12
+            budget = jitter(work, fit, pe)
+            for name, value in budget.items():
+                spice.emit(name, value)
     log(f"bench minutes {(time.time() - start) / 60:.2f}")
-    if unlocked:
-        raise model.ModelError("no lock at (M, phase, scale) " + ", ".join(map(str, unlocked)))
-    worst_lock = model.worst({k: r["lock_us"] for k, r in results.items()}, key=float)
-    log(f"slowest lock at M {worst_lock[0][0]}, phase {worst_lock[0][1]:g}, scale {worst_lock[0][2]:g}")
-    spice.emit("lock_us", worst_lock[1])
 
 
 

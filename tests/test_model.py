@@ -85,6 +85,17 @@ def test_worst_in_both_orders():
         model.worst({})
 
 
+def test_worst_lock_counts_no_lock_as_the_run():
+    assert model.worst_lock({12: 1.47, 14: 1.65}, 2.2) == (14, 1.65)
+    assert model.worst_lock({14: 1.65, 12: 1.47}, 2.2) == (14, 1.65)
+    assert model.worst_lock({12: 1.47, 16: None}, 2.2) == (16, 2.2)
+    assert model.worst_lock({16: None, 12: 1.47}, 2.2) == (16, 2.2)
+    with pytest.raises(model.ModelError):
+        model.worst_lock({12: 2.5}, 2.2)
+    with pytest.raises(model.ModelError):
+        model.worst_lock({}, 2.2)
+
+
 def test_missing_and_garbled_inputs_fail(tmp_path):
     with pytest.raises(model.ModelError):
         model.read_vcd(tmp_path / "none.vcd")
@@ -166,10 +177,36 @@ def test_fit_sparse_and_local():
         model.fit_card({r: (codes, period[r][codes] * 1e18, 0, 1) for r in range(4)}, fine, prop, 0, 0, 0.7, (0.2, 2e-9))
     with pytest.raises(model.ModelError):
         model.fit_card(sparse, {**fine, 2: (4e9, -1e6)}, prop, 0, 0, 0.7, (0.2, 2e-9))
+    # a proportional step of the wrong sign is kept with its sign and size
+    _, _, _, tp_neg = model.fit_card(sparse, fine, {r: (f, -d) for r, (f, d) in prop.items()}, 0, 0, 0.7, (0.2, 2e-9))
+    assert tp_neg == pytest.approx(-tp, rel=1e-12) and tp_neg[2] == pytest.approx(-30e-15)
+    with pytest.raises(model.ModelError):
+        model.fit_card(sparse, fine, {**prop, 1: (4e9, float("nan"))}, 0, 0, 0.7, (0.2, 2e-9))
     with pytest.raises(model.ModelError):
         model.fit_card({0: sparse[0]}, fine, prop, 0, 0, 0.7, (0.2, 2e-9))
     with pytest.raises(model.ModelError):
         model.card(period[:3], [1e-15] * 4, [1e-15] * 4, 0, 0, 0.7, (0.0, 1e-9))
+
+
+def test_range_taken_and_counted_ranges():
+    f31 = {0: 1.53e9, 1: 2.11e9, 2: 2.91e9, 3: 4.07e9}
+    assert model.range_taken(f31, 3.0e9) == 1 and model.range_taken(f31, 4.5e9) == 2
+    assert model.range_taken(f31, 7.0e9) == 3
+    with pytest.raises(model.ModelError):
+        model.range_taken({0: 1.5e9, 1: 2.1e9, 2: 2.9e9}, 4e9)
+    # C = 0 of the three corners: ranges 1..3 at tt, 2 and 3 at ss, 0 and 1 at ff
+    ms = range(12, 19)
+    tt = {0: 2.99e9, 1: 4.15e9, 2: 5.68e9, 3: 7.81e9}
+    assert model.counted_ranges(tt, (0.45, 0.60), ms) == {1, 2, 3}
+    assert model.counted_ranges({0: 1.84e9, 1: 2.59e9, 2: 3.57e9, 3: 4.95e9}, (0.45, 0.60), ms) == {2, 3}
+    assert model.counted_ranges({0: 4.75e9, 1: 6.54e9, 2: 8.89e9, 3: 12.15e9}, (0.45, 0.60), ms) == {0, 1}
+    # an exact ratio gives the one range that the count takes for each M
+    exact = {r: f / 0.51 for r, f in f31.items()}
+    assert model.counted_ranges(exact, (0.51, 0.51), ms) == {model.range_taken(f31, m * 250e6) for m in ms}
+    with pytest.raises(model.ModelError):
+        model.counted_ranges(tt, (0.6, 0.45), ms)
+    with pytest.raises(model.ModelError):
+        model.counted_ranges({0: 3e9}, (0.45, 0.60), ms)
 
 
 def test_code_for():

@@ -59,8 +59,8 @@ def card(table, tf, tp, ksup, tplate, vnom, fine_open, phase0=0.0):
     if table.shape != (4, 32) or not np.all(np.isfinite(table)) or np.any(table <= 0):
         raise ModelError(f"the coarse table must be 4 x 32 positive periods, not {table.shape}")
     tf, tp = np.asarray(tf, float), np.asarray(tp, float)
-    if tf.shape != (4,) or tp.shape != (4,) or np.any(tf <= 0) or np.any(tp <= 0):
-        raise ModelError("tf and tp must be four positive periods")
+    if tf.shape != (4,) or tp.shape != (4,) or np.any(tf <= 0) or not np.all(np.isfinite(tp)):
+        raise ModelError("tf must be four positive periods and tp four finite ones")
     if not (np.isfinite(ksup) and tplate >= 0 and vnom > 0):
         raise ModelError(f"bad supply gain {ksup}, plate settling {tplate} or supply {vnom}")
     kfo, tfo = fine_open
@@ -101,8 +101,9 @@ def fit_card(tables, fine, prop, ksup, tplate, vnom, fine_open, phase0=0.0, scal
             raise ModelError(f"{what} needed for ranges 0..3, have {sorted(got)}")
     tf = np.array([fine[r][1] / fine[r][0] ** 2 for r in range(4)])      # df / f^2 = dT
     tp = np.array([prop[r][1] / prop[r][0] ** 2 for r in range(4)])
-    if np.any(tf <= 0) or np.any(tp <= 0):
-        raise ModelError(f"fine gain or proportional step has the wrong sign: tf {tf}, tp {tp}")
+    # a proportional step of the wrong sign is kept as measured, so that the loop shows it
+    if np.any(tf <= 0) or not np.all(np.isfinite(tp)):
+        raise ModelError(f"the fine gain has the wrong sign or a step is not finite: tf {tf}, tp {tp}")
     table = np.zeros((4, 32))
     for r, (codes, freqs, fcode, up) in tables.items():
         codes, freqs = np.asarray(codes, float), np.asarray(freqs, float)
@@ -124,6 +125,30 @@ def fit_card(tables, fine, prop, ksup, tplate, vnom, fine_open, phase0=0.0, scal
         table[r] *= period / table[r][c]
     table, tf, tp = table * scale, tf * scale, tp * scale
     return card(table, tf, tp, ksup, tplate, vnom, fine_open, phase0), table, tf, tp
+
+
+def range_taken(f31, f_target):
+    """The range that the logic's range count takes for a target frequency: the slowest whose C = 31
+    reaches 5/8 of it, or range 3."""
+    if sorted(f31) != [0, 1, 2, 3] or not all(np.isfinite(v) and v > 0 for v in f31.values()):
+        raise ModelError(f"C = 31 of ranges 0..3 needed, have {f31}")
+    return next((r for r in range(4) if f31[r] >= 0.625 * f_target), 3)
+
+
+def counted_ranges(f0, ratio, m_values):
+    """Ranges that the range count can take for some M of m_values, when each range's C = 31 may lie
+    anywhere between ratio[0] and ratio[1] times its C = 0 (frequencies)."""
+    if sorted(f0) != [0, 1, 2, 3] or not 0 < ratio[0] <= ratio[1] < 1:
+        raise ModelError(f"C = 0 of ranges 0..3 and a ratio 0 < low <= high < 1 needed, have {f0}, {ratio}")
+    taken = set()
+    for m in m_values:
+        target = 0.625 * m * F_REF
+        for r in range(4):
+            if f0[r] * ratio[1] >= target or r == 3:
+                taken.add(r)
+            if f0[r] * ratio[0] >= target:
+                break
+    return taken
 
 
 def code_for(table, tf, r, period):
@@ -510,6 +535,14 @@ def worst(values, key=abs):
         raise ModelError("nothing to pick a worst from")
     name = max(values, key=lambda k: key(values[k]))
     return name, values[name]
+
+
+def worst_lock(locks, t_run_us):
+    """(key, lock time in us) of the slowest of {key: lock time in us, or None for no lock}. A run that
+    shows no lock counts as its whole length t_run_us, which no lock inside it can exceed."""
+    if any(v is not None and not 0 <= v <= t_run_us for v in locks.values()):
+        raise ModelError(f"a lock time lies outside the run of {t_run_us:g} us: {locks}")
+    return worst({k: t_run_us if v is None else v for k, v in locks.items()}, key=float)
 
 
 def analyse(folder, m, need_lock=True):

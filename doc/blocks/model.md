@@ -69,7 +69,10 @@ Both benches measure the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST bef
 Every DCO deck runs with one set of options at every corner (gear, largest step 1.7 ps, gminsteps = 0,
 abstol = 1 nA, chgtol = 1e-15), and the deck that holds the refrx and bbpd takes a 1 ps largest
 step. Code pins are driven through two inverters of ours, and the pins that hold one level through a
-deck share one pair. Every ring node carries its reader's input stage and 1 fF of wire.
+deck share one pair. In the model bench's third transient every fine pin has a pair of its own, since
+a held fine pin on the shared pair takes the kick of the switching bit on its gate (Azorq design
+failures, A held fine pin on the shared driver misread the plate settling). Every ring node carries
+its reader's input stage and 1 fF of wire.
 
 The DCO is read in three transients, each period from whole periods of every node. The first holds
 C = 0 of every range, and the second the table's coarse codes. A window of 1.2 guessed periods holds a
@@ -85,6 +88,17 @@ holds the code nearest 4 GHz with the divider on P1. Half-period reads were trie
 change leaves the two halves of the ring unequal for about 2 ns, which a whole period cancels and half
 a period does not (200 to 500 ppm; Azorq design failures, Half-period reads misread the table).
 
+The model bench sweeps only the ranges that the logic's range count can take for some M of 12..18,
+with each range's C = 31 allowed anywhere between 0.45 and 0.60 times its C = 0 (0.485 to 0.563 at the
+three corners). The other ranges hold C = 31 alone, after the swept ones, since the range count visits
+the slower of them there and no run visits the faster. At tt this leaves out range 0, at ss ranges 0
+and 1, and at ff ranges 2 and 3. Once the table is read, the range that the count takes for every M is
+found from the measured C = 31, and a range left unswept fails the bench. The third transient does not
+read the codes next to the operating one (C + 1 down to C - 2), since the carry runs set the step below
+it themselves and no run crosses the step above it. In the model bench's runs of commit a998082, which
+read them, the monotone cubic through the sweep, scaled to the operating code, came within 1.0 LSB of
+those four codes at every corner (0.02 %) and within 0.6 LSB of their steps.
+
 The abstol of 1 nA removes the stops at ff on breakpoints of the code pins (Azorq design failures, The
 ff stops at code-pin breakpoints). REFIN has 60 ps edges in every deck, since at ff every deck with
 the refrx stopped just after a 30 ps edge. Gear is used for the transistor DCO after a comparison
@@ -93,9 +107,9 @@ K_F within 0.3 % and Df_P within 0.1 %.
 
 | parameter | measured on | how |
 |---|---|---|
-| Tc(R, C) | DCO | every range at C = 0, then C = 8, 16, 24, 31 (`model`) or 16, 31 (`loop`), at F = 0 and UP = 1; a monotone cubic between them |
+| Tc(R, C) | DCO | every range at C = 0, then C = 8, 16, 24, 31 (`model`, C = 31 alone in a range that the range count cannot take) or 16, 31 (`loop`), at F = 0 and UP = 1; a monotone cubic between them |
 | tf(R) | DCO | at the code nearest 4 GHz, F = 32 against F = 96; the other ranges scaled by their coarse step |
-| tp(R) | DCO | at the same code, UP raised at F = 96 and read over 16 periods (a reference period) after one, against F = 96 with UP low; the other ranges scaled by their coarse step |
+| tp(R) | DCO | at the same code, UP raised at F = 96 and read over 16 periods (a reference period) after one, against F = 96 with UP low, kept with its sign; the other ranges scaled by their coarse step |
 | kfo, tfo | DCO | F from 96 to 32 (bit 6 alone turns off) over 14 periods: the periods after the change, the first left out, fitted by an exponential no faster than a period, its amplitude over bit 6's settled load |
 | ksup | DCO | the DCO's own supply at -5 and +5 mV (`model` only; the loop bench holds its supply) |
 | tplate | DCO | the area between the settled period and each period after the 64 LSB fine step, over the step |
@@ -126,8 +140,8 @@ and UP from two inverters of ours 0.394 MHz, read over 6 periods (build/try/mode
 build/try/fit-1), and K_F 0.6699 and 0.6705 MHz/LSB. Df_P is read over a reference period, since on
 the DCO of commit ae2f399 at ss the step read over 6 periods (0.299 MHz) and over 16 (0.198 MHz)
 differed by a third (build/try/loop-3, build/try/fit-ss1). On the netlists of commit 8109fab the fit took 12.3 minutes
-of CPU as it was; in its present form it took 3.97 (tt), 4.65 (ss) and 4.27 (ff) minutes in the model
-bench's final runs and 2.2 to 2.6 in the loop bench's.
+of CPU as it was; in its present form it took 3.84 (tt), 4.01 (ss) and 3.80 (ff) minutes in the model
+bench's runs under Figures and 2.2 to 2.6 in the loop bench's.
 
 ## Model bench
 
@@ -141,7 +155,8 @@ bench's final runs and 2.2 to 2.6 in the loop bench's.
    the largest time from enable to the later of the lock flag's last rise and the first reference
    edge from which the phase error stays within 5 ps of its final value. Each cold start runs 2.2 us
    from enable, and the phase error must hold for at least 50 cycles after lock, so a lock up to the
-   bar of 2 us is still measured.
+   bar of 2 us is still measured. A cold start that shows no lock by the end of its run counts as
+   its whole length, 2.2 us, so the row fails on its figure and the bench runs on.
 2. The coarse carry, twice: a preset start at M = 16 whose lock point sits at F = 4 (the fitted periods
    scaled by under a coarse step to put it there), the reference aligned to DIVR, and the coarse step
    from the operating code to the one below set to 118.0 LSB in one run and 124.2 LSB in the other,
@@ -158,7 +173,8 @@ bench's final runs and 2.2 to 2.6 in the loop bench's.
    supply for 1.3 us; ripple_pp_ps is the peak-to-peak phase error while the ripple is on.
 4. At tt, the noise budget (`noise.jitter_budget`) with the phase error of the M = 16 cold start after
    lock, the local K_F, the proportional step and the nominal Ki of 3/64 LSB: jitter_ps and
-   jitter_SOURCE_ps.
+   jitter_SOURCE_ps. Without a lock of that cold start the budget is not run and no jitter figure is
+   printed.
 
 The bench prints its own minutes. `make model-plot RUN=DIR` draws doc/img/lock_model_tt.png from the
 M = 16 cold start of a finished tt run folder (the other runs' waveforms are deleted once measured).
@@ -167,73 +183,111 @@ M = 16 cold start of a finished tt run folder (the other runs' waveforms are del
 
 All figures below come from the model (behavioural loop, the logic as RTL in d_cosim) fitted to the
 schematic blocks at the corner. Each was printed by `signoff sim -j 1 signoff/azorq.toml model --corner X
---out build/try/final-model-X`, run on a clean export of commit a998082 (build/try/exp-a998082), which
-holds the logic's gains of commit 09775d0, its carry aid of commit 0336389 and the DCO's 0.84 LSB
-proportional cell of commit 21ba17e, on a machine shared with other runs. The minutes are the bench's own processor minutes (cpu_minutes).
+--out build/try/mfault-c3-X`, run in a worktree of commit bf90eea that holds the bench and card
+described above (build/try/mfault-2), on a machine shared with other runs. The minutes are the bench's
+own processor minutes (cpu_minutes).
 
 | fitted at the corner | tt | ss | ff |
 |---|---|---|---|
 | code nearest 4 GHz (R, C) | 2, 14 | 3, 7 | 0, 7 |
+| ranges swept | 1, 2, 3 | 2, 3 | 0, 1 |
 | local K_F (MHz/LSB) | 0.699 | 0.872 | 0.745 |
-| Df_P (MHz) | 0.567 | 0.668 | 0.621 |
+| Df_P (MHz) | 0.566 | 0.668 | 0.621 |
 | supply gain (MHz/mV) | 7.83 | 8.06 | 6.86 |
-| opened fine plates: excess, time constant | -0.11 %, 0.38 ns | +4.97 %, 0.27 ns | -0.03 %, 1.63 ns |
-| P1 to DIVR, DIVR edge (ps) | 50.4, 13.5 | 69.7, 22.0 | 37.4, 9.2 |
+| plate settling (ps) | 0.0 | 0.0 | 0.1 |
+| opened fine plates: excess, time constant | -1.36 %, 0.25 ns | +2.65 %, 0.35 ns | -1.73 %, 0.25 ns |
+| P1 to DIVR, DIVR edge (ps) | 50.4, 13.5 | 69.8, 22.0 | 37.4, 9.1 |
 | REFCK to UP, UP edge (ps) | 50.1, 33.3 | 72.2, 49.6 | 36.7, 25.7 |
 
 | M | DCO phase (cycles) | scale | est_err tt (%) | lock tt (us) | est_err ss (%) | lock ss (us) | est_err ff (%) | lock ff (us) |
 |---|---|---|---|---|---|---|---|---|
-| 12 | 0 | 1 | -0.434 | 1.473 | -0.060 | 1.685 | -0.668 | 1.449 |
-| 13 | 1.37 | 0.9974 | -0.053 | 1.501 | +0.234 | 1.761 | -0.035 | 1.529 |
-| 14 | 2.71 | 1.0026 | -0.506 | 1.653 | +0.060 | 1.685 | +0.551 | 1.369 |
-| 15 | 1.37 | 1.0026 | +0.593 | 1.573 | +0.302 | 1.681 | +0.712 | 1.449 |
-| 16 | 0 | 1 | +0.714 | 1.573 | +0.310 | 1.685 | -0.136 | 1.369 |
-| 17 | 2.71 | 0.9974 | +0.360 | 1.573 | +0.282 | 1.677 | -0.585 | 1.469 |
-| 18 | 0 | 1.0026 | +0.488 | 1.569 | +0.236 | 1.685 | +0.013 | 1.469 |
+| 12 | 0 | 1 | -0.437 | 1.473 | -0.060 | 1.685 | -0.660 | 1.449 |
+| 13 | 1.37 | 0.9974 | -0.060 | 1.473 | +0.238 | 1.761 | -0.027 | 1.369 |
+| 14 | 2.71 | 1.0026 | -0.500 | 1.653 | +0.084 | 1.685 | +0.557 | 1.689 |
+| 15 | 1.37 | 1.0026 | +0.595 | 1.573 | +0.322 | 1.761 | +0.718 | 1.449 |
+| 16 | 0 | 1 | +0.716 | 1.573 | +0.309 | 1.685 | -0.141 | 1.369 |
+| 17 | 2.71 | 0.9974 | +0.368 | 1.573 | +0.261 | 1.681 | -0.585 | 1.789 |
+| 18 | 0 | 1.0026 | +0.492 | 1.569 | +0.219 | 1.681 | +0.013 | 1.469 |
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| est_err_pct (bar 3) | 0.714 | 0.310 | 0.712 |
-| lock_us (bar 2) | 1.653 | 1.761 | 1.529 |
-| carry at 118.0 LSB: whole run, to the middle, after it (ps) | 8.17, 8.17, 5.16 | 8.03, 6.75, 5.98 | 6.86, 6.78, 5.98 |
-| carry at 124.2 LSB: whole run, to the middle, after it (ps) | 7.43, 6.66, 6.17 | 7.96, 7.76, 6.00 | 7.46, 7.46, 5.35 |
-| carry_pe_pp_ps (bar 10) | 8.17 | 8.03 | 7.46 |
-| ripple_pp_ps (stretch, 10) | 9991 | 16368 | 8363 |
-| jitter_ps (bar 4.5, stretch 3.5) | 0.56 | | |
-| cpu_minutes (line 8) | 8.78 | 7.49 | 7.22 |
-| of which the fit | 4.31 | 5.10 | 4.70 |
+| est_err_pct (bar 3) | 0.716 | 0.322 | 0.718 |
+| lock_us (bar 2) | 1.653 | 1.761 | 1.789 |
+| carry at 118.0 LSB: whole run, to the middle, after it (ps) | 8.77, 6.99, 6.09 | 7.48, 6.90, 5.03 | 8.10, 7.45, 5.91 |
+| carry at 124.2 LSB: whole run, to the middle, after it (ps) | 6.75, 6.29, 5.92 | 9.12, 9.12, 5.69 | 7.78, 7.78, 5.27 |
+| carry_pe_pp_ps (bar 10) | 8.78 | 9.12 | 8.10 |
+| ripple_pp_ps (stretch, 10) | 10009 | 16368 | 8120 |
+| jitter_ps (bar 4.5, stretch 3.5) | 0.65 | | |
+| cpu_minutes (line 8) | 9.79 | 6.86 | 7.22 |
+| DCO transients: simulated ns, processor s | 38.5, 219 | 40.7, 230 | 32.4, 217 |
 
-Every carry run carried C down one step at 0.99-1.00 us and back up (at 3.19-3.22 us at 118.0 LSB,
-2.09-2.10 us at 124.2 LSB), with no other move of C and no loss of lock. On commit 88b6268, before the
+Every carry run carried C down one step at 0.98-0.99 us and back up (at 3.18-3.22 us at 118.0 LSB,
+2.08-2.09 us at 124.2 LSB), with no other move of C and no loss of lock. On commit 88b6268, before the
 logic's carry aid of commit 0336389, the same runs gave carry_pe_pp_ps 12.93, 14.37 and 11.31 ps at tt,
 ss and ff (build/try/exp-88b6268/build/try/final-model-X), the larger part always in the half that
-holds the carry down; every other figure of those runs was the same as above. On the earlier runs, at
-the fitted step alone and with the carry down only, the figure was 6.49, 6.56 and 9.79 ps (whole CI run
-of commit 29b8d21). It moves by a few ps with the fit: at tt on commit 5c025a5, before the frontend
-decks took the DCO's own loads on UP and UPB, the two runs gave 7.70 and 10.85 ps (build/try/model-2).
-The fit's own coarse step next to the operating code read 118.8, 118.7 and 118.6 LSB at tt, ss and ff.
-That step comes from one deck (the held-code deck reads C + 1 down to C - 2 at F = 0, UP = 1), and the
-carry runs replace it with the step under test.
+holds the carry down. On the earlier runs, at the fitted step alone and with the carry down only, the
+figure was 6.49, 6.56 and 9.79 ps (whole CI run of commit 29b8d21). It moves by a few ps with the fit:
+at tt on commit 5c025a5, before the frontend decks took the DCO's own loads on UP and UPB, the two runs
+gave 7.70 and 10.85 ps (build/try/model-2). On commit a998082, with the fit of the held-code deck that
+still read the codes next to the operating one and so held C0, C1 and F5 (at ss also C2 and C3) on
+drivers of their own, the bench gave 8.17, 8.03 and 7.46 ps, lock_us 1.653, 1.761 and 1.529 us and
+jitter_ps 0.56 (build/try/exp-a998082/build/try/final-model-X). The fitted settling of opened fine
+plates differs between such decks by a few percent of their load and up to a factor of six in time
+constant (1.63 ns at ff then, 0.25 ns now). At ss the plate settling alone moved the carry at 118.0 LSB
+from 8.44 ps at 0 ps to 10.46 ps at 33.5 ps (build/try/mfault-0/ss-tplate0 against
+build/try/mfault-2/build/try/mfault-c2-ss), so the carry row keeps about 1 ps of margin at ss.
 
-At tt the seven cold starts took 1.7 minutes, the two carry runs and the ripple run about 1.0 and the
-noise budget 2.1, so the bench stays over its line of 8 minutes at tt by 0.8. The ripple row is the
-stretch row and is not tracked at the tracking Ki of 3/64 LSB, as the Azorq design review (DR-29)
-expects.
+The fit's DCO transients hold 38.5, 40.7 and 32.4 ns at tt, ss and ff, against 49.3, 59.2 and 45.6 ns
+on commit a998082: the sweep leaves out the ranges that the range count cannot take, and the held-code
+deck no longer reads the four codes next to the operating one. The third transient is the costliest
+for its length (115 to 124 s for 15.0 ns, with the divider on P1). The runs above shared the machine
+with about seven other simulations on its 8 cores, which slows every deck: in
+build/try/mfault-2/build/try/mfault-c2-tt, under a lighter load, the noise budget took 130 s against
+178 s here and the whole bench 8.39 minutes. At tt the seven cold starts take about 1.9 minutes, the
+two carry runs and the ripple run about 1.0, the noise budget 2.2 to 3.0 and the fit 3.5 to 3.8, so
+the bench stays over its line of 8 minutes at tt. The ripple row is the stretch row and is not tracked
+at the tracking Ki of 3/64 LSB, as the Azorq design review (DR-29) expects.
 
 The noise budget at tt (an estimate from simulated sensitivities and device noise, with the M = 16
-cold start's phase error after lock) gave jitter_ps = 0.56:
+cold start's phase error after lock) gave jitter_ps = 0.65:
 
 | source | ps rms |
 |---|---|
-| limit cycle | 0.44 |
-| sigma-delta | 0.27 |
-| DCO thermal | 0.19 |
-| reference and refrx | 0.09 |
+| limit cycle | 0.56 |
+| sigma-delta | 0.25 |
+| DCO thermal | 0.20 |
+| reference and refrx | 0.08 |
 | BBPD | 0.04 |
 | buffers | 0.03 |
 | DCO flicker | 0.03 |
 
 ![cold start at tt, M = 16](../img/lock_model_tt.png)
 
-doc/img/lock_model_tt.png is the M = 16 cold start of the tt run, drawn by `python3 benches/pll.py
-plot-model build/try/exp-a998082/build/try/final-model-tt/spec/model/tt doc/img/lock_model_tt.png`.
+doc/img/lock_model_tt.png is the M = 16 cold start of the tt run of commit a998082 (estimate +0.714 %,
+lock 1.573 us), drawn by `python3 benches/pll.py plot-model
+build/try/exp-a998082/build/try/final-model-tt/spec/model/tt doc/img/lock_model_tt.png`.
+
+## Planted fault
+
+The fault dco_proportional_polarity (tests/faults/dco_proportional_polarity.patch) names UPB before
+UP in the DCO's port list, so every instance drives the proportional cells from the detector's UP and
+their replica from UPB. The fit then reads Df_P with the wrong sign, the card keeps it, and each
+decision of the detector pushes the phase error further instead of back. No cold start locks at any
+corner, so lock_us reads 2.2 us against the bar of 2 and lock_time, the row that the fault names,
+fails on its figure. The carry runs still carry both ways, with the phase error over a nanosecond, and
+the M = 16 cold start gives no lock for the noise budget. Each figure was printed by `signoff sim -j 1
+signoff/azorq.toml model --corner X --out build/try/mfault-f3-X`, run from a worktree of commit bf90eea
+with the bench above and the patch applied (build/try/mfault-3):
+
+| faulted model | tt | ss | ff |
+|---|---|---|---|
+| Df_P (MHz) | -0.565 | -0.668 | -0.621 |
+| cold starts locked | 0 of 7 | 0 of 7 | 0 of 7 |
+| lock_us (bar 2) | 2.2 | 2.2 | 2.2 |
+| est_err_pct (bar 3) | 0.729 | 0.343 | 0.702 |
+| carry_pe_pp_ps (bar 10) | 1244 | 1342 | 1374 |
+| cpu_minutes | 7.35 | 7.25 | 6.73 |
+
+The estimate is untouched, since the proportional step is under 0.02 % of the frequency during the
+counts. An earlier candidate, coarse bits 3 and 4 exchanged in the bank, stopped the bench's DCO
+measurement with no full period in a hold window, which is no catch.
