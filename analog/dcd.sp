@@ -57,10 +57,10 @@ C1 f1 VSS {30f*cscale} $ first section
 R2 f1 inp {100k*rscale} $ second section
 C2 inp VSS {30f*cscale} $ second section: also takes the comparator's kickback
 * Reference: a divider (400 kohm, 1.75 uA) through the same two sections, so supply noise and kickback
-* reach both inputs alike. It sits at 0.497 VDD, not VDD/2, because the mux node's mean reads 0.3 to
-* 0.8 % of duty below the spine's crossing duty (ss lowest), the buffers' rise having the longer tail.
-RA VDD h {201.2k*rscale} $ divider upper
-RB h VSS {198.8k*rscale} $ divider lower
+* reach both inputs alike. It sits at 0.498 VDD, not VDD/2, because the mux node's mean reads 0.2 to
+* 0.4 % of duty below the spine's crossing duty (ss lowest).
+RA VDD h {200.8k*rscale} $ divider upper
+RB h VSS {199.2k*rscale} $ divider lower
 R3 h g1 {100k*rscale} $ reference first section
 C3 g1 VSS {30f*cscale} $ reference first section
 R4 g1 inn {100k*rscale} $ reference second section
