@@ -2,7 +2,7 @@
 // reorders ports. go stands for the sequencer's TRIM state.
 module azorq_cosim_trim (
   input  logic [4:0]  din,
-  output logic [29:0] dout
+  output logic [30:0] dout
 );
   logic        dcd_clk, chop, busy, done, err;
   logic [1:0]  sel;

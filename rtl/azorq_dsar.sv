@@ -15,8 +15,8 @@ module azorq_dsar (
 );
   localparam logic [4:0] MID = 5'd16;
 
-  // the detector's latch changes right after CLK rises, so its output is synchronised; the SAR reads
-  // it half a CLK period after the edge
+  // OUT changes right after CLK rises, so it is synchronised, and the SAR reads it half a CLK period
+  // after the edge
   logic sync1, sync2;
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin sync1 <= 1'b0; sync2 <= 1'b0; end
@@ -37,7 +37,7 @@ module azorq_dsar (
   assign trial  = code | (5'd1 << bit_index);
   assign kept   = d ? trial : code;
 
-  // a chop's result is kept when bit 0 is decided; the second chop's result is kept here directly
+  // the second chop's result is the code kept at its last bit
   assign c0_rail    = (c0 == 5'd0) || (c0 == 5'd31);
   assign c1_rail    = (kept == 5'd0) || (kept == 5'd31);
   assign sum        = 6'(c0) + 6'(kept) + 6'd1;
@@ -49,7 +49,7 @@ module azorq_dsar (
       dcd_clk <= 1'b0; sel <= '0; chop <= 1'b0; trim <= {4{MID}};
       busy <= 1'b0; done <= 1'b0; err <= 1'b0; err_phase <= '0;
     end else if (clear || (busy && !go)) begin
-      // disabled or left mid-run: back to mid code, nothing half-trimmed stays
+      // cleared, or left while busy: every code back to mid
       div8 <= '0; waits <= '0; bit_index <= 3'd4; code <= '0; c0 <= '0;
       dcd_clk <= 1'b0; sel <= '0; chop <= 1'b0; trim <= {4{MID}};
       busy <= 1'b0; done <= 1'b0; err <= 1'b0; err_phase <= '0;

@@ -242,8 +242,8 @@ module azorq_seq #(
               else if (trim_done) begin st <= S_LOCKED; trimmed <= 1'b1; end
             end
             // calibrate again from the slowest setting: R falls at once, the code one edge later,
-            // and counting starts only after that. a trim that is cut short runs again after the
-            // next lock; a finished one stands unless M changes.
+            // and counting starts only after that. a trim cut short runs again after the next lock,
+            // and a finished one stands unless M changes.
             if ((m_ok && (m_q != m_reg)) || lol || ((st == S_TRACK) && (32'(tmr) >= TRACK_MAX - 1))) begin
               if (m_ok) m_reg <= m_q;
               if (m_ok && (m_q != m_reg)) trimmed <= 1'b0;

@@ -546,9 +546,10 @@ module azorq_tb;
   endtask
 
   // duty detector on the four buffers
-  // each buffer's duty is a line in its trim code, crossing 50 % at duty_cross[p]; the comparator's
-  // offset reverses with CHOP. a decision whose inputs changed less than two whole CLK periods before
-  // its edge comes out at random, as the low-pass would leave it, so a SAR that decides early fails.
+  // each buffer's duty is a line in its trim code that crosses 50 % at duty_cross[p], and the
+  // comparator's offset reverses with CHOP. a decision whose inputs changed less than two whole CLK
+  // periods before its edge comes out at random, as the low-pass would leave it, so a SAR that decides
+  // early gives wrong codes.
   real duty_slope[4] = '{0.32, 0.30, 0.34, 0.31};
   real duty_cross[4] = '{16.0, 16.0, 16.0, 16.0};
   real det_offset = 0.0;
@@ -623,7 +624,7 @@ module azorq_tb;
     return trim == {4{5'd16}};
   endfunction
 
-  // every phase's code and the error bits against the rules; the codes printed with their duty
+  // codes and error bits against the rules
   task automatic check_codes(input string cname, inout logic ok);
     logic [3:0] want_err;
     string line;
@@ -643,7 +644,29 @@ module azorq_tb;
     expect_that(cname, trim_err == (want_err != 4'd0), "error bit wrong", ok);
   endtask
 
-  // lock from enable at tt, M = 16, with trim enabled; the lock flag before TRIM, codes at mid
+  // waits with a bound, so that a logic that never gets there fails the case instead of hanging the bench
+  task automatic wait_for_sel(input logic [1:0] sel_want, input logic chop_want, inout logic ok,
+                              input string cname);
+    int n;
+    n = 0;
+    while (!(state == 4'd13 && dcd_sel == sel_want && dcd_chop == chop_want) && n < 4000) begin
+      @(posedge clk);
+      n++;
+    end
+    expect_that(cname, n < 4000, "the SAR never reached the phase", ok);
+  endtask
+
+  task automatic wait_for_trim(inout logic ok, input string cname);
+    int n;
+    n = 0;
+    while (state != 4'd13 && n < 4000) begin
+      @(posedge clk);
+      n++;
+    end
+    expect_that(cname, n < 4000, "TRIM never entered", ok);
+  endtask
+
+  // lock at tt, M = 16, with trim enabled
   task automatic lock_with_trim(input string cname, inout logic ok);
     int took;
     reset_all();
@@ -655,7 +678,7 @@ module azorq_tb;
     expect_that(cname, codes_mid() && !trim_err, "codes not at mid before TRIM", ok);
   endtask
 
-  // from LOCKED through TRIM and back: cycles in TRIM, the lock flag held every cycle
+  // from LOCKED through TRIM and back
   task automatic through_trim(input string cname, inout logic ok, output int cycles);
     logic held, entered;
     held = 1'b1; entered = 1'b0; cycles = 0;
@@ -694,13 +717,13 @@ module azorq_tb;
     finish_case(cname, ok);
   endtask
 
-  // trim_en falls in the third phase: LOCKED at mid codes; raised again, the whole SAR runs
+  // trim_en low in the third phase, then high again
   task automatic case_trim_disable(input string cname);
     logic ok, held, seen_mid; int cycles;
     ok = 1'b1; held = 1'b1; seen_mid = 1'b0;
     set_detector(9.4, 21.7, 13.2, 18.6, 0.9);
     lock_with_trim(cname, ok);
-    wait (dcd_sel == 2'd2);
+    wait_for_sel(2'd2, 1'b0, ok, cname);
     trim_en = 1'b0;
     for (int i = 0; i < 100; i++) begin
       @(posedge clk);
@@ -716,13 +739,13 @@ module azorq_tb;
     finish_case(cname, ok);
   endtask
 
-  // enable falls in TRIM: OFF at mid codes; the next enable calibrates, locks and trims anew
+  // enable low in TRIM, then a clean start
   task automatic case_disable_in_trim(input string cname);
     logic ok; int took, cycles;
     ok = 1'b1;
     set_detector(17.3, 12.1, 19.9, 15.2, -0.6);
     lock_with_trim(cname, ok);
-    wait (dcd_sel == 2'd1 && dcd_chop);
+    wait_for_sel(2'd1, 1'b1, ok, cname);
     enable = 1'b0;
     repeat (10) @(posedge clk);
     $display("  %s: enable low in TRIM: state %0d, codes mid %0d, dcd_clk %0d, lock %0d", cname, state,
@@ -738,13 +761,13 @@ module azorq_tb;
     finish_case(cname, ok);
   endtask
 
-  // a 3 % step of the DCO in TRIM: loss of lock, calibration and lock again, then the trim reruns
+  // a 3 % step of the DCO in TRIM
   task automatic case_lol_in_trim(input string cname);
     logic ok, lost; int took, cycles;
     ok = 1'b1; lost = 1'b0;
     set_detector(14.2, 18.5, 16.9, 12.7, 0.5);
     lock_with_trim(cname, ok);
-    wait (state == 4'd13);
+    wait_for_trim(ok, cname);
     repeat (300) @(posedge clk);
     drift = 1.03;
     for (int i = 0; i < 500; i++) begin
@@ -813,7 +836,7 @@ module azorq_tb;
     case_drift("carry_118_up_first", 118.0, 18, 115, -40.0);
     case_drift("carry_124p2_down_first", 124.2, 18, 12, 40.0);
     case_drift("carry_124p2_up_first", 124.2, 18, 115, -40.0);
-    // duty SAR after lock; a buffer's duty falls by about 0.3 % a code and crosses 50 % at the given code
+    // duty SAR after lock, each buffer crossing 50 % at the code given
     case_trim("trim_small_offset", 15.6, 16.4, 17.2, 14.7, 0.35);
     case_trim("trim_unequal_phases", 6.3, 12.8, 20.4, 26.1, 0.7);
     case_trim("trim_offset_far_side", 17.1, 9.6, 22.3, 13.5, -1.1);

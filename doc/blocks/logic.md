@@ -3,8 +3,9 @@
 The logic runs on REFCK (250 MHz) and writes the DCO's range R, coarse code C and fine code F. It finds
 the code for M by counting the divided DCO, never at its fastest codes, then closes a bang-bang
 proportional-integral loop whose proportional path is the DCO's own switched load, driven by the BBPD
-latch with no logic in between. The logic holds the integral path, the counters, the lock detector and
-the sequencer that ties them together. It is synthesisable SystemVerilog in rtl/.
+latch with no logic in between. Once locked, it can trim the output buffers' duty. The logic holds the
+integral path, the counters, the lock detector, the duty SAR and the sequencer that ties them together.
+It is synthesisable SystemVerilog in rtl/.
 
 | file | module | job |
 |---|---|---|
@@ -14,7 +15,9 @@ the sequencer that ties them together. It is synthesisable SystemVerilog in rtl/
 | rtl/azorq_est.sv | azorq_est | line fit, secant, floor code for 5.0 GHz, first acquisition gain; one restoring divider |
 | rtl/azorq_bbf.sv | azorq_bbf, azorq_bbf_next | integral path on one code, acquisition schedule, sigma-delta, carries, carry aid and the stored coarse step; the next state for one value of the sign |
 | rtl/azorq_lock.sv | azorq_lock | slip monitor, lock and loss of lock |
-| rtl/azorq_cosim.sv | azorq_cosim | wrapper for ngspice's d_cosim |
+| rtl/azorq_dsar.sv | azorq_dsar | duty SAR of the four output buffers (Azorq duty SAR) |
+| rtl/azorq_cosim.sv | azorq_cosim | wrapper for ngspice's d_cosim, trim held off |
+| rtl/azorq_cosim_trim.sv | azorq_cosim_trim | the duty SAR alone for d_cosim |
 
 ## Codes
 
@@ -42,6 +45,7 @@ gives f = 4 K 250 MHz / W. Counts are kept in units of a 64-cycle window, where 
 | COUNT at the estimate, repeated | the corrected code | 32 | 41 |
 | CORRECT | second secant when the repeated count is 0.8 % off or more, then the divider restart | | 4 or 24 |
 | ACQUIRE | phase loop on a fixed schedule, then the lock flag | | 106 |
+| TRIM | duty SAR after LOCKED, with trim_en; the loop tracks on | | 962 |
 
 RANGE takes the slowest range whose count at C = 31 reaches 5/8 of the target, or range 3 when none
 does. The ranges step by about 1.3, so when a range above 0 is taken its full-load frequency lies between
@@ -170,6 +174,23 @@ pulling in a start-up phase error takes runs of about 30. Loss of lock, a new va
 TRACK without lock start a new calibration from START, with R and the code set to the slowest setting
 before counting resumes.
 
+## Trim
+
+With trim_en high, LOCKED goes on to TRIM, where the duty SAR (Azorq duty SAR) trims the four output
+buffers one after another. TRIM is LOCKED with the SAR running: the lock flag stays asserted, the loop
+tracks with the tracking gains, and loss of lock, a new M and disable act as in LOCKED. The lock flag
+rises in LOCKED before TRIM, so the lock time does not include the trim. When the SAR is done, TRIM
+returns to LOCKED and the codes stand. The trim runs once a lock. It runs again after trim_en falls
+and rises, after OFF, after a new M, and after any loss of lock that cut it short. A finished trim
+is kept through a loss of lock at the same M, since the frequency comes back to the same value.
+
+| event in TRIM | response |
+|---|---|
+| SAR done | LOCKED; codes kept; trim_err and trim_err_phase set if a phase ended at a rail |
+| trim_en low | LOCKED at once; every code 16, error bits cleared, CLK stopped |
+| enable low | OFF; every code 16 |
+| loss of lock or a new M | START, as from LOCKED; every code 16; the SAR runs again after the next lock |
+
 ## Errors, disable and preset
 
 | event | response |
@@ -194,10 +215,15 @@ M is registered before it is compared, so a change of M takes effect one cycle l
 | up | in | BBPD sign, 1 when the DCO is late |
 | div, div4 | in | divider output (slip monitor) and f/4 while counting |
 | ki_sel[1:0] | in | tracking Ki (Tracking), 0 for the nominal gain |
+| trim_en | in | run the duty trim after lock (Trim) |
+| dcd_out | in | the duty-cycle detector's OUT, asynchronous |
 | dco_en, r, c, f | out | DCO enable and code |
 | cnt, div_rst | out | divider counting mode and reset |
-| lock, err_m, err_cal, busy | out | status |
-| state[3:0] | out | 0 OFF, 1 START, 2 RANGE, 3 COUNT C=31, 4 COUNT C=16, 5 FIT, 6 COUNT at the estimate, 7 CORRECT, 8 ACQUIRE, 9 TRACK, 10 LOCKED, 11 ERR_M, 12 ERR_CAL |
+| lock, err_m, err_cal, busy | out | status; lock stays asserted in TRIM and busy is asserted there |
+| state[3:0] | out | 0 OFF, 1 START, 2 RANGE, 3 COUNT C=31, 4 COUNT C=16, 5 FIT, 6 COUNT at the estimate, 7 CORRECT, 8 ACQUIRE, 9 TRACK, 10 LOCKED, 11 ERR_M, 12 ERR_CAL, 13 TRIM |
+| dcd_clk, dcd_sel[1:0], dcd_chop | out | the detector's CLK, SEL and CHOP |
+| trim[19:0] | out | the buffers' trim codes, phase p on trim[5p+4:5p] |
+| trim_err, trim_err_phase[3:0] | out | duty-trim error and the phases that raised it |
 
 Every output is a flip-flop on REFCK's rising edge. The sign taken on the falling edge reaches the code
 on the next rising edge, one reference cycle after the decision.
@@ -228,18 +254,22 @@ early 0.95). The netlist is first timed as mapped, then after OpenROAD's repair_
 slew and capacitance, with no placement and no wire load), as the flow's floorplan step does. Clocks are
 ideal. The figures are the worst slack of each group.
 
-| figure | before the change (commit 36c7252) | commit 30b5313 | now, with the landing run |
-|---|---|---|---|
-| sign_slack_ns, from up_s's register to any register | -0.774 (to f[6]) | 0.506 (to the sum that measures the stored step) | 0.742 (the same) |
-| half_cycle_slack_ns, every path launched on the falling edge | -0.774 | 0.506 | 0.742 |
-| full_cycle_slack_ns, every path launched on the rising edge | -0.369 (ki_sel through the gain's divider) | 1.069 (reset recovery of the falling-edge registers) | 1.077 |
-| div4_slack_ns, the calibration counter at 1.4 GHz | 0.231 | 0.141 | 0.231 |
-| cells, area | | 7916, 989 um2 | 7891, 984 um2 |
+| figure | before the change (commit 36c7252) | commit 30b5313 | commit 215a34a, with the landing run | with the duty SAR |
+|---|---|---|---|---|
+| sign_slack_ns, from up_s's register to any register | -0.774 (to f[6]) | 0.506 (to the sum that measures the stored step) | 0.742 (the same) | 0.558 (the same) |
+| half_cycle_slack_ns, every path launched on the falling edge | -0.774 | 0.506 | 0.742 | 0.558 |
+| full_cycle_slack_ns, every path launched on the rising edge | -0.369 (ki_sel through the gain's divider) | 1.069 (reset recovery of the falling-edge registers) | 1.077 | 1.006 (the same) |
+| div4_slack_ns, the calibration counter at 1.4 GHz | 0.231 | 0.141 | 0.231 | 0.230 |
+| cells, area | | 7916, 989 um2 | 7891, 984 um2 | 8248, 1030 um2 |
 
 Every column comes from `make logic-sta`, the first on the RTL of commit 36c7252 (same command with
 LOGIC_RTL set to a copy of those files and STA_DIR=build/try/rtl-sta-old/sta), the second on the RTL of
-commit 30b5313 (STA_DIR=build/try/landing-sta-old/sta) and the last on the present RTL
-(STA_DIR=build/try/landing-sta/sta). The trial ORFS flow in the Azorq design review (DR-44) gave
+commit 30b5313 (STA_DIR=build/try/landing-sta-old/sta), the third on the RTL of commit 215a34a
+(STA_DIR=build/try/dsar-sta-old/sta, the same figures as build/try/landing-sta) and the last on the RTL
+with the duty SAR (STA_DIR=build/try/dsar-sta/sta). The duty SAR adds 357 cells and no path to the sign.
+The sign's path is the same bbf path in both, and its 0.18 ns less slack comes from abc mapping the
+larger netlist differently (another gate chain after up_s's register). The reset's fanout to the
+falling-edge registers, which now also reaches the SAR's flip-flops, sets the full-cycle figure. The trial ORFS flow in the Azorq design review (DR-44) gave
 -0.436 ns on the same path before the change, with the flow's own resizing. The ORFS flow itself
 (placement, clock tree, routing) has not been run here, so logic_setup, logic_hold and logic_routing
 remain open.
@@ -294,6 +324,24 @@ from clk to the code.
 In a preset start the state is TRACK (9) on the second REFCK rising edge after release and the code the
 preset one edge later. LOCKED follows the first qualifying monitor window.
 
+azorq_cosim ties trim_en and dcd_out to 0, so the model and loop benches never enter TRIM and their
+vectors are those above. The duty SAR has its own wrapper, azorq_cosim_trim, built by
+`make logic-cosim-trim` into build/logic/azorq_cosim_trim.so, in which go stands for the sequencer's
+TRIM state and clear for trim_en low. Its vectors are din[4:0] and dout[30:0]:
+
+| din | signal | dout | signal |
+|---|---|---|---|
+| 0 | clk | 0 | dcd_clk |
+| 1 | rst_n | 2:1 | sel |
+| 2 | clear | 3 | chop |
+| 3 | go | 23:4 | trim |
+| 4 | dcd_out | 24 | busy |
+| | | 25 | done |
+| | | 26 | err |
+| | | 30:27 | err_phase |
+
+`make duty-sar` runs it on the transistor buffer and detector (Azorq duty SAR, Full SAR run).
+
 ## Logic bench
 
 benches/logic.sh builds rtl/tb/azorq_tb.sv with the logic in Verilator and runs it. The bench closes the
@@ -324,6 +372,9 @@ Figures below are from `signoff sim -j 1 signoff/azorq.toml logic --out build/tr
 minutes, most of it the Verilator build), on the logic bench's behavioural DCO, not on transistors. The
 bench prints each case and the lines `sequence_cycles`, `failures` and `cases`. Every one of the 59
 cases passes, and the largest peak-to-peak phase error is 6.2 ps (carry_118_up_first, second carry).
+The eight duty SAR cases that follow them (Azorq duty SAR, Logic bench) were added later. With them the
+bench passes 67 of 67 (`--out build/try/dsar-4`, 1.07 CPU minutes), and the 59 cases above print the
+same lines, digit for digit, as in build/try/landing-6.
 
 | cases | result |
 |---|---|
@@ -345,7 +396,9 @@ cases passes, and the largest peak-to-peak phase error is 6.2 ps (carry_118_up_f
 
 The worst sequence, 442 cycles, was 4 range counts and two secants. With the integral's sign reversed
 (tests/faults/logic_integral_sign.patch applied to a copy of the tree, same command with
-`--out build/try/landing-f3/run`), 55 of the 59 cases fail.
+`--out build/try/landing-f3/run`), 55 of the 59 cases fail. With the duty SAR cases, 63 of the 67 fail
+(benches/logic.sh in a patched copy, build/try/dsar-f1), since a loop that does not hold lock never
+finishes a trim either.
 
 ### Carry cases
 
@@ -403,9 +456,14 @@ is highest (build/try/logic2-1).
 benches/reset.sh runs rtl/tb/azorq_reset_tb.sv in Icarus (iverilog -g2012). It checks every output for
 X or Z right after reset asserts (before any clock edge), during reset and after release, checks the
 reset values (the slowest setting, div_rst = 1, state OFF), and then runs a whole calibration at M = 16
-on a DCO line per range, checking every output bit at every falling edge until 64 cycles after lock.
-`signoff sim -j 1 signoff/azorq.toml reset --out build/try/landing-r2` (under 0.01 CPU minutes):
-unknown_outputs = 0, wrong_reset_values = 0, calibration_locked = 1 (lock after 432 cycles).
+on a DCO line per range, with trim_en high, checking every output bit at every falling edge through
+the lock, the whole duty trim and 64 cycles after it. The DCO line carries a proportional step of
+0.015 % with UP, without which this bench's loop lost lock about 170 cycles after the flag and could not
+hold it through the trim. Its detector reads each phase above 50 % for codes up to 13, so every code
+comes out at 13. The reset values include every trim code at 16, CLK, SEL and CHOP at 0 and the trim
+error clear. `signoff sim -j 1 signoff/azorq.toml reset --out build/try/dsar-r3` (0.01 CPU minutes):
+unknown_outputs = 0, wrong_reset_values = 0, calibration_locked = 1 (lock after 368 cycles, codes 13
+after the trim).
 
 ## Synthesis
 
@@ -417,8 +475,8 @@ kit's libraries and static timing are described under The sign's half cycle.
 
 ## Not built, and departures from the plan
 
-- Not built: azorq_regs (register block), azorq_dsar (duty SAR) and the TRIM state. The tracking gain is
-  a port (ki_sel), not a register.
+- Not built: azorq_regs (register block). The tracking gain (ki_sel) and trim_en are ports, not
+  registers.
 - Kp is 8 Ki rather than about 4 Ki, for the reason given under Acquisition.
 - ACQUIRE keeps its 6-gear schedule rather than the 8-gear schedule of the loop model, for the reason
   given under Gains tried on the bench.
