@@ -44,9 +44,9 @@ NGNP gn x VDD VDD pmos_lvt l=20n nfin=14 asej=6426a adej=6426a psej=854n pdej=85
 NGNN gn x VSS VSS nmos_lvt l=20n nfin=14 asej=6426a adej=6426a psej=854n pdej=854n
 
 * trim capacitance on r
-* Each bit's PMOS has its gate on r and its channel on a plate ck driven by the inverse of Tk. A plate
-* at VDD keeps the device inverted over the whole rise of r up to x's threshold; a plate at VSS leaves
-* it off. A higher code therefore gives an earlier fall.
+* Each bit's PMOS has its gate on r and its source and drain on a plate (c0 to c4), which an inverter
+* drives to the inverse of Tk. A plate at VDD keeps the device inverted over the whole rise of r up to
+* x's threshold. A plate at VSS leaves it off, so a higher code gives an earlier fall.
 NC0 c0 r c0 VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
 NC1 c1 r c1 VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
 NC2 c2 r c2 VDD pmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n

@@ -53,27 +53,27 @@ decision at ss_passives_low, as it did at ss; the revision without memory meets 
 | figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high | row |
 |---|---|---|---|---|---|
 | ring code and frequency (GHz) | R3 C11 F41, 4.118 | R1 C10 F5, 3.914 | R3 C20 F102, 4.004 | R1 C8 F78, 4.048 | |
-| obuf_duty_t16_min_pct / max | 51.42 / 51.46 | 49.81 / 49.86 | 50.99 / 51.03 | 48.19 / 48.22 | 47-53 |
-| obuf_trim_up_pct / obuf_trim_down_pct | 5.71 / 5.40 | 5.56 / 5.35 | 4.08 / 3.91 | 8.54 / 8.19 | at least 5 each |
-| obuf_lsb_pct | 0.362 | 0.362 | 0.265 | 0.554 | at most 0.4 |
-| obuf_rise_shift_ps | 0.053 | 0.012 | 0.015 | 0.016 | at most 0.5 |
-| obuf_power_mw | 0.085 | 0.091 | 0.074 | 0.131 | |
+| obuf_duty_t16_min_pct / max | 51.70 / 51.74 | 49.91 / 49.96 | 51.43 / 51.48 | 47.93 / 47.96 | 47-53 |
+| obuf_trim_up_pct / obuf_trim_down_pct | 5.64 / 5.35 | 5.59 / 5.40 | 4.10 / 3.93 | 8.52 / 8.20 | at least 5 each |
+| obuf_lsb_pct | 0.359 | 0.366 | 0.266 | 0.555 | at most 0.4 |
+| obuf_rise_shift_ps | 0.018 | 0.025 | 0.039 | 0.013 | at most 0.5 |
+| obuf_power_mw | 0.097 | 0.108 | 0.088 | 0.152 | |
 | dcd_wrong | 0 | 0 | 0 | 0 | 0 |
-| dcd_error_pct (worst input) | +0.01 | +0.23 | -0.30 | +0.30 | |
-| dcd_ripple_mv | 0.067 | 0.374 | 0.347 | 0.081 | at most 0.5 |
-| cpu_minutes | 1.82 | 1.71 | 1.90 | 2.33 | |
+| dcd_error_pct (worst input) | -0.03 | +0.22 | -0.35 | +0.29 | |
+| dcd_ripple_mv | 0.069 | 0.376 | 0.350 | 0.083 | at most 0.5 |
+| cpu_minutes | 1.72 | 1.86 | 2.35 | 1.96 | |
 
 The runs are `make build/crossings/outputs-ss_cold.log build/crossings/outputs-ff_hot_low.log
 build/crossings/outputs-ss_passives_low.log build/crossings/outputs-ff_passives_high.log`, one at a
-time, on commit c135ed4 (the ramp buffers and the detector's reference at 0.497 VDD), with their run
-folders beside the logs in build/crossings/.
+time, on commit 11ac5eb (the ramp buffers of commit 9b423e3 and the detector's reference at 0.498 VDD),
+with their run folders beside the logs in build/crossings/.
 
-The untrimmed duty, the rising edge and the detector hold at all four crossings. At the two temperature
-crossings every row is met. The trim step follows R times the buffers' gate capacitance. The sign-off
-corners pair R at 1.2 with the slow cards' thick gate oxide and R at 0.8 with the fast cards' thin one,
-which keeps that product within 5 % there. The passives crossings pair them the other way, so at
-ss_passives_low the step is 0.26 % and the span 4.08 % up and 3.91 % down, under the 5 % rows, and at
-ff_passives_high the step is 0.55 %, over the 0.4 % row.
+The untrimmed duty, the rising edge and the detector hold at all four crossings, and at the two
+temperature crossings every row is met. The trim step follows R times the buffers' gate capacitance.
+The sign-off corners pair R at 1.2 with the slow cards' thick gate oxide and R at 0.8 with the fast
+cards' thin one, which keeps that product within 5 % there. The passives crossings pair them the other
+way, so at ss_passives_low the step is 0.27 % and the span 4.10 % up and 3.93 % down, under the 5 %
+rows, and at ff_passives_high the step is 0.55 %, over the 0.4 % row.
 
 ## divider
 

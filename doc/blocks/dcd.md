@@ -14,17 +14,17 @@ and takes the mean code, which cancels the comparator's offset.
 |---|---|---|
 | mux gates | 2 + 2 fins, about 2 kohm | in series with 100 kohm, unequal high and low resistance moves the mean by well under 0.1 % duty |
 | low-pass | 2 x (100 kohm, 30 fF) | about 5600 times attenuation at 4 GHz; slow pole about 8 ns (11 ns at ss) |
-| reference | 201.2 + 198.8 kohm, same RC | 0.497 VDD; supply ripple and kickback reach both inputs alike |
+| reference | 200.8 + 199.2 kohm, same RC | 0.498 VDD, with supply ripple and kickback reaching both inputs alike |
 | chopper | four 1 + 1-fin gates | the comparator's gates draw no DC current |
 | StrongARM | tail 2, input pair 4 fins | 32 ns per decision |
 | output inverters, NOR latch | 1/1 fins; NOR 2-fin series PMOS, 1-fin NMOS | sa and sb see the same load whatever the latch holds |
 
 The low-pass reads the mean voltage, which equals the crossing duty only when both edges of the phase
-have the same shape. The buffers' two edges come from fixed devices at every trim code, and their rise
-has the longer tail at tt and ss. Near 50 % the spine's mean reads 0.03 to 0.05 % (tt) and 0.33 to
-0.34 % (ss) of duty below its crossing duty, and 0.04 to 0.08 % above it at ff. The mux node's mean reads a further 0.1 to 0.2 %
-lower. The reference therefore sits at 0.497 VDD rather than VDD/2, which leaves the reading error
-between -0.26 and +0.28 % over the corners. Two inverters after the mux, to square the phase up before
+have the same shape. The buffers' two edges come from fixed devices at every trim code. Near 50 % the
+spine's mean reads 0.01 to 0.04 % (tt) and 0.11 to 0.16 % (ff) of duty above its crossing duty, and
+0.17 to 0.18 % below it at ss, where the rise has the longer tail. The mux node's mean reads a further
+0.1 to 0.2 % lower. The reference therefore sits at 0.498 VDD rather than VDD/2, which leaves the
+reading error between -0.21 and +0.24 % over the corners. Two inverters after the mux, to square the phase up before
 the low-pass, were tried and dropped, because each inverter's delay follows the slope of its input:
 they read between -1.0 and +1.3 % of duty away from the crossing duty over the corners. The reference
 is tied to the buffers' edges and must be read again whenever those change.
@@ -58,20 +58,20 @@ before the decision, less the phase's crossing duty, which is what the low-pass 
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| trim codes for 49.5 % and 50.5 % | 17, 14 | 19, 17 | 16, 13 | |
-| crossing duty at those codes before the move (%) | 49.56-49.62, 50.64-50.69 | 49.66-49.70, 50.37-50.42 | 49.32-49.35, 50.43-50.47 | |
+| trim codes for 49.5 % and 50.5 % | 18, 15 | 20, 18 | 16, 13 | |
+| crossing duty at those codes before the move (%) | 49.38-49.44, 50.46-50.52 | 49.60-49.64, 50.31-50.36 | 49.38-49.42, 50.50-50.54 | |
 | dcd_wrong (of 16 decisions) | 0 | 0 | 0 | 0 |
-| reading error at 49.5 % / 50.5 % (% of duty, four inputs) | +0.09 to +0.10 / +0.09 to +0.10 | -0.23 to -0.25 / -0.24 to -0.26 | +0.23 to +0.26 / +0.26 to +0.28 | |
-| dcd_ripple_mv (comparator input, peak to peak, trend removed) | 0.158 | 0.069 | 0.405 | at most 0.5 |
+| reading error at 49.5 % / 50.5 % (% of duty, four inputs) | +0.05 to +0.07 / +0.06 to +0.08 | -0.19 to -0.20 / -0.20 to -0.21 | +0.19 to +0.20 / +0.23 to +0.24 | |
+| dcd_ripple_mv (comparator input, peak to peak, trend removed) | 0.159 | 0.071 | 0.407 | at most 0.5 |
 
-The runs are build/try/obuf-5-tt, obuf-5-ss and obuf-5-ff, each the whole outputs bench on commit
-c135ed4. The detector deck runs under gear with abstol 1e-9 and chgtol 1e-15 at a largest step of 2 ps,
+The runs are build/try/obuf-7-tt, obuf-7-ss and obuf-7-ff, each the whole outputs bench on commit
+11ac5eb. The detector deck runs under gear with abstol 1e-9 and chgtol 1e-15 at a largest step of 2 ps,
 and the buffer decks before it at 1 ps. The crossings of the same netlists are in Crossings, outputs.
 
 ## Open
 
 The reading error is now nearly the same at 49.5 and 50.5 %, since the buffers' edges no longer depend
-on the trim code, but it follows the corner, from -0.26 % (ss) to +0.28 % (ff), without mismatch. It
+on the trim code, but it follows the corner, from -0.21 % (ss) to +0.24 % (ff), without mismatch. It
 enters the trimmed duty whole. The detector's offset under mismatch and after chopping belongs to the
 duty bench, and mismatch is not run here. After a duty step the low-pass leaves about 2 % (tt) to 7 %
 (ss) of the step at the next CLK edge, so the SAR should allow two CLK cycles a bit. Detector power is

@@ -11,23 +11,27 @@ The input stage is the standard 2/2-fin inverter, the load that every ring node 
 inverter (a2). After a2 the last stage's PMOS and NMOS have separate gate paths, and each path holds
 one ramp, a node charged through an ideal resistor into gate capacitance.
 
-| path | ramp node | fast edge | slow edge | detector | driver | last stage |
+| path | ramp node | reset | ramp | detector | driver | last stage |
 |---|---|---|---|---|---|---|
-| rising | q | rises through NQP when IN falls | falls through RQ (18.7 kohm) and NQN when IN rises | y, 24/24 fins | gp, 10/10 | N4P, 28 fins |
-| falling | r | falls through NRN when IN rises | rises through NRP and RR (26.5 kohm) when IN falls | x, 3/3 fins | gn, 10/10 | N4N, 24 fins |
+| rising | q | high through NQP and NQP2 once a2 and a4 are low | falls through RQ (19.25 kohm) and NQN when a2 rises | y, 24/24 fins | gp, 14/14 | N4P, 40 fins |
+| falling | r | low through NRN and NRN2 once a2 and a4 are high | rises through NRP and RR (25.5 kohm) when a2 falls | x, 3/3 fins | gn, 14/14 | N4N, 36 fins |
 
-When IN rises, r falls at once and the last NMOS turns off, while q ramps down and the PMOS turns on
-about one ramp later. When IN falls, q rises at once and the PMOS turns off, while r ramps up and the
-NMOS turns on later. Both devices of the last stage are therefore off for about one ramp on each edge,
-and the 21 fF of wire and spine holds OUT there. There is no crowbar current, and the rise never sees
-the load on r, so the trim does not move it.
+a4 follows a2 through two more inverters. When IN rises, q starts its ramp at once, while r is reset
+two stages later and the last NMOS turns off. The PMOS turns on at the end of q's ramp, after the NMOS
+is off at every code and corner. When IN falls, r starts its ramp at once, q is reset two stages later
+and the PMOS turns off, and the NMOS turns on at the end of r's ramp. There is no crowbar current, and
+the rise never sees the load on r, so the trim does not move it. Both devices of the last stage are
+off for the rest of each ramp, and the spine holds OUT there. The hold delay keeps each device on long
+enough to finish its edge first, even into the doubled spine of the wire-load rows at ss. Without it,
+and with a 28/24-fin last stage, OUT still stood 20 to 50 mV off the rail when the NMOS turned off at
+ss with the wire doubled, and the rising edge moved 5.3 ps over the codes there.
 
 The trim is binary PMOS capacitance on r. Bit k is one PMOS of 2^k fins with its gate on r and its
 source and drain on a plate ck, which an inverter of the same width drives to the inverse of Tk. With
 the plate at VDD the device stays inverted over the whole rise of r up to x's threshold and adds its
 gate capacitance. With the plate at VSS it stays off and adds only its overlap. Every code step is the
 same device type switched the same way, so the falling delay is linear in the code, about RR times
-the gate capacitance of one fin, 0.91 to 0.95 ps a code. At mid code (T = 16) the ramp of r matches
+the gate capacitance of one fin, 0.89 to 0.93 ps a code. At mid code (T = 16) the ramp of r matches
 the ramp of q, and RQ sets that match.
 
 Both ramps are set by ideal R and gate capacitance, so the untrimmed duty moves little with the corner.
@@ -39,14 +43,16 @@ passives crossings pair them the other way (see Crossings).
 | device | fins | reason |
 |---|---|---|
 | N1P / N1N | 2 / 2 | standard input stage, as the divider's and the ring's dummies |
-| N2P / N2N | 4 / 4 | drives the four ramp devices |
-| NQP / NQN, NRP / NRN | 4 each | fast edges of q and r at every code; the ramp resistor sits beside the slow device |
-| RQ | 18.7 kohm | centres the untrimmed duty at T = 16 |
-| RR | 26.5 kohm | about 0.9 ps a code |
-| NYP / NYN | 24 / 24 | q's whole load; its threshold offset, seen on the ramp's slope of about 6 mV/ps at ss, stays near 0.5 ps |
+| N2P / N2N | 4 / 4 | drives the ramp devices and the hold delay |
+| N3P / N3N, N5P / N5N | 2 / 2, 4 / 4 | hold delay, a2 to a4 |
+| NQP, NQP2 / NRN, NRN2 | 8 each, in series | reset of q and r, on only when a2 and a4 agree |
+| NQN / NRP | 4 | ramp start, in series with the ramp resistor |
+| RQ | 19.25 kohm | centres the untrimmed duty at T = 16 |
+| RR | 25.5 kohm | about 0.9 ps a code |
+| NYP / NYN | 24 / 24 | q's whole load, wide so that its threshold offset on the ramp (about 6 mV/ps at ss) stays near 0.5 ps |
 | NXP / NXN | 3 / 3 | a small load on r, so that most of r's capacitance is the trim |
-| NGPP / NGPN, NGNP / NGNN | 10 / 10 | gate drivers of the last stage |
-| N4P / N4N | 28 / 24 | finish each edge into 21 fF before the other device's ramp ends, at every code and corner |
+| NGPP / NGPN, NGNP / NGNN | 14 / 14 | gate drivers of the last stage |
+| N4P / N4N | 40 / 36 | finish each edge before the other device turns on, at every code and corner |
 | NC0..NC4 | 1, 2, 4, 8, 16 | trim capacitance, PMOS with the plate on source and drain |
 | ND0..ND4 P / N | 1, 2, 4, 8, 16 each | plate inverters, scaled with their bit |
 
@@ -68,32 +74,32 @@ ff scatter each code's duty by about 0.03 %.
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
 | ring code and frequency | R2 C13 F77, 4.009 GHz | R3 C7 F66, 3.981 GHz | R1 C23 F38, 4.025 GHz | |
-| obuf_duty_t16_min_pct / obuf_duty_t16_max_pct | 49.92 / 49.98 | 50.73 / 50.77 | 49.31 / 49.35 | 47-53 |
-| obuf_duty_t0_pct / obuf_duty_t31_pct (CK0's scale) | 55.64 / 44.54 | 56.45 / 45.35 | 55.25 / 43.69 | |
-| obuf_trim_up_pct (T = 0 over T = 16) | 5.67 | 5.68 | 5.90 | at least 5 |
-| obuf_trim_down_pct (T = 16 over T = 31) | 5.43 | 5.42 | 5.66 | at least 5 |
-| steps between adjacent codes (%) | 0.35-0.37 | 0.35-0.37 | 0.36-0.38 | |
-| obuf_lsb_pct (worst step) | 0.366 | 0.365 | 0.382 | at most 0.4 |
-| obuf_rise_shift_ps (over all codes) | 0.008 | 0.123 | 0.003 | at most 0.5 |
-| obuf_delay_ps (ring node to OUT, rising, T = 16) | 90.6 | 111.3 | 75.5 | |
-| obuf_power_mw (one buffer, 4 GHz, 21 fF) | 0.096 | 0.093 | 0.103 | at most 0.7 at tt |
+| obuf_duty_t16_min_pct / obuf_duty_t16_max_pct | 50.10 / 50.16 | 51.03 / 51.07 | 49.38 / 49.42 | 47-53 |
+| obuf_duty_t0_pct / obuf_duty_t31_pct (CK0's scale) | 55.82 / 44.72 | 56.72 / 45.65 | 55.32 / 43.74 | |
+| obuf_trim_up_pct (T = 0 over T = 16) | 5.66 | 5.65 | 5.90 | at least 5 |
+| obuf_trim_down_pct (T = 16 over T = 31) | 5.44 | 5.43 | 5.68 | at least 5 |
+| steps between adjacent codes (%) | 0.35-0.37 | 0.35-0.37 | 0.36-0.39 | |
+| obuf_lsb_pct (worst step) | 0.367 | 0.366 | 0.384 | at most 0.4 |
+| obuf_rise_shift_ps (over all codes) | 0.017 | 0.032 | 0.009 | at most 0.5 |
+| obuf_delay_ps (ring node to OUT, rising, T = 16) | 96.3 | 117.0 | 81.1 | |
+| obuf_power_mw (one buffer, 4 GHz, 21 fF) | 0.112 | 0.109 | 0.122 | at most 0.7 at tt |
 
-The runs are build/try/obuf-5-tt, obuf-5-ss and obuf-5-ff, each the whole outputs bench on commit
-c135ed4 (buffer of commit 91a15d2), which took 1.60, 2.21 and 1.96 processor minutes, one run at a time.
-Every row of the bench is met at the three corners. At every code OUT stands within 1 mV of its rail,
-or beyond it, 25 ps before each edge. While both devices are off, the gates' Miller charge carries it
-11 (ss) to 29 mV (ff) beyond the rail, which the same replayed decks show.
+The runs are build/try/obuf-7-tt, obuf-7-ss and obuf-7-ff, each the whole outputs bench on commit
+11ac5eb (buffer of commit 9b423e3), which took 1.93, 2.18 and 2.20 processor minutes, one run at a time.
+Every row of the bench is met at the three corners.
 
-One sigma of threshold offset on each device in turn (15 mV over the root of its fin count) moves the
-rising edge by 1.05 ps in quadrature at ss, of which the standard input stage gives 0.85 ps and y 0.49
-ps. The buffer it replaces gave 0.93 ps in the same check. The falling edge moves by 1.58 ps (x gives
-1.31 ps), which the trim takes up. This check is a scratch deck on the replayed ss ring, not a bench.
+The same replayed rings were run by hand through scratch decks (build/try/obuf-1), which are not a
+bench. With the spine's and wires' loads doubled (wire = 2) at ss, the rising edge moves 0.50 ps over
+the codes and the worst step is 0.365 %. One sigma of threshold offset on each device in turn (15 mV
+over the root of its fin count) moves the rising edge by 1.07 ps in quadrature at ss, of which the
+standard input stage gives 0.83 ps and y 0.53 ps. The buffer this one replaced gave 0.93 ps in the
+same check. The falling edge moves by 1.70 ps (x gives 1.45 ps), which the trim takes up.
 
 ## Crossings
 
-The outputs bench was run at the four crossings on commit c135ed4 (Crossings, outputs). The untrimmed
-duty stays within 48.2-51.5 % and the rising edge within 0.06 ps over the codes at all four, because
-both ramps follow R and the gate oxide alike. At the temperature crossings every row is met, with steps
-of 0.362 % and spans of at least 5.35 %. The step follows R times the gate capacitance, which the
-passives crossings spread the other way from the corners: at ss with R at 0.8 the step is 0.26 % and
-the span 4.08 % up and 3.91 % down, and at ff with R at 1.2 the step is 0.55 %.
+The outputs bench was run at the four crossings on commit 11ac5eb (Crossings, outputs). The untrimmed
+duty stays within 47.9-51.8 % and the rising edge within 0.04 ps over the codes at all four, because
+both ramps follow R and the gate oxide alike. At the temperature crossings every row is met, with worst
+steps of 0.359 and 0.366 % and spans of at least 5.35 %. The step follows R times the gate capacitance,
+which the passives crossings spread the other way from the corners: at ss with R at 0.8 the step is
+0.27 % and the span 4.10 % up and 3.93 % down, and at ff with R at 1.2 the step is 0.55 %.
