@@ -57,8 +57,8 @@ C1 f1 VSS {30f*cscale} $ first section
 R2 f1 inp {100k*rscale} $ second section
 C2 inp VSS {30f*cscale} $ second section: also takes the comparator's kickback
 * Reference: a divider (400 kohm, 1.75 uA) through the same two sections, so supply noise and kickback
-* reach both inputs alike. It sits at 0.498 VDD, not VDD/2, because the mux node's mean reads 0.2 to
-* 0.4 % of duty below the spine's crossing duty (ss lowest).
+* reach both inputs alike. It sits at 0.498 VDD, not VDD/2, because the mux node's mean reads 0.0 (ff)
+* to 0.4 % (ss) of duty below the spine's crossing duty.
 RA VDD h {200.8k*rscale} $ divider upper
 RB h VSS {199.2k*rscale} $ divider lower
 R3 h g1 {100k*rscale} $ reference first section
