@@ -92,7 +92,7 @@ The same replayed rings were run by hand through scratch decks (build/try/obuf-1
 bench. With the spine's and wires' loads doubled (wire = 2) at ss, the rising edge moves 0.50 ps over
 the codes and the worst step is 0.365 %. One sigma of threshold offset on each device in turn (15 mV
 over the root of its fin count) moves the rising edge by 1.07 ps in quadrature at ss, of which the
-standard input stage gives 0.83 ps and y 0.53 ps. The buffer this one replaced gave 0.93 ps in the
+standard input stage gives 0.85 ps and y 0.53 ps. The buffer this one replaced gave 0.93 ps in the
 same check. The falling edge moves by 1.70 ps (x gives 1.45 ps), which the trim takes up.
 
 ## Crossings
