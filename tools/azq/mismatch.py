@@ -15,7 +15,7 @@ import numpy as np
 SIGMA_1FIN = 0.015
 
 _DEVICE = re.compile(r"^[nm]\S*$", re.I)
-_MODELS = ("nmos_lvt", "pmos_lvt")
+_MODEL = re.compile(r"^[np]mos_lvt$", re.I)
 
 
 class MismatchError(ValueError):
@@ -96,7 +96,7 @@ def _copy(subckts, name, path, seed, out, records):
             if child in subckts:
                 words[index] = _copy(subckts, child, f"{path}.{head}", seed, out, records)
             lines.append(" ".join(words))
-        elif _DEVICE.match(head) and any(w.lower() in _MODELS for w in words):
+        elif _DEVICE.match(head) and any(_MODEL.match(w) for w in words):
             if any(w.lower().startswith("delvtrand=") for w in words):
                 raise MismatchError(f"{path}.{head} already sets delvtrand")
             nfin = [w for w in words if w.lower().startswith("nfin=")]
