@@ -161,13 +161,19 @@ drop.
 
 ## Open
 
-Each detector decision here is one decision from rest. On the chip the comparator decides every 32 ns,
-and the last decision's kickback on the two ladders has decayed through their slow pole (about 8 ns) for
-one CLK period, alike on both inputs. The composition also takes every decision as settled. After a step
-of duty the low-pass leaves about 2 % (tt) to 7 % (ss) of it at the next CLK edge (dcd: duty-cycle
-detector, Open), so two periods leave about 0.04 to 0.5 % of the step, which can move a decision only
-within that distance of the threshold. The full SAR run with the logic in co-simulation checks both at
-tt and is not part of this bench.
+Each detector decision in the bench is one decision from rest. On the chip the comparator decides every
+32 ns, and each decision's kickback on the two ladders has decayed through their slow pole (about 8 ns)
+for one CLK period. A check by hand at tt took three decisions 32 ns apart, on the 31.25 MHz CLK, with
+seed 3's detector at levels 1, 2, 4, 8 and 16 grid steps (0.031 % of duty each) either side of both its
+thresholds (build/try/duty-20, cadence.py there, not a bench). From two steps outward every decision
+at every edge was the one found from rest. One step above the CHOP = 1 threshold the second and third
+decisions went the other way, so on the chip's cadence a threshold lies within 0.06 % of duty of the
+bench's.
+
+The composition also takes every decision as settled. After a step of duty the low-pass leaves about
+2 % (tt) to 7 % (ss) of it at the next CLK edge (dcd: duty-cycle detector, Open), so two periods leave
+about 0.04 to 0.5 % of the step, which can move a decision only within that distance of the threshold.
+The full SAR run with the logic in co-simulation checks this at tt and is not part of this bench.
 
 The four mux gates are taken as CK0's, so the gates' own mismatch between phases is not in the
 readings. The buffer decks run at a 2 ps largest step, where the outputs bench takes 1 ps because the
