@@ -111,32 +111,37 @@ chopper, at the deciding edge.
 
 | chop | bit | T | CK0 crossing duty (%) | filter less reference (mV) | OUT | reads |
 |---|---|---|---|---|---|---|
-| 0 | 4 | 16 | 50.001 | +0.489 | 1 | above 50 % |
-| 0 | 3 | 24 | 47.136 | -20.296 | 0 | below |
-| 0 | 2 | 20 | 48.557 | -10.113 | 0 | below |
-| 0 | 1 | 18 | 49.288 | -4.975 | 0 | below |
-| 0 | 0 | 17 | 49.622 | -2.496 | 0 | below |
-| 1 | 4 | 16 | 50.010 | +0.207 | 0 | above 50 % |
-| 1 | 3 | 24 | 47.138 | -20.247 | 1 | below |
-| 1 | 2 | 20 | 48.574 | -9.997 | 1 | below |
-| 1 | 1 | 18 | 49.288 | -4.851 | 1 | below |
-| 1 | 0 | 17 | 49.629 | -2.426 | 1 | below |
+| 0 | 4 | 16 | 50.170 | +1.342 | 1 | above 50 % |
+| 0 | 3 | 24 | 47.291 | -19.696 | 0 | below |
+| 0 | 2 | 20 | 48.747 | -9.275 | 0 | below |
+| 0 | 1 | 18 | 49.459 | -4.133 | 0 | below |
+| 0 | 0 | 17 | 49.815 | -1.626 | 0 | below |
+| 1 | 4 | 16 | 50.185 | +1.091 | 0 | above 50 % |
+| 1 | 3 | 24 | 47.294 | -19.638 | 1 | below |
+| 1 | 2 | 20 | 48.752 | -9.135 | 1 | below |
+| 1 | 1 | 18 | 49.464 | -4.009 | 1 | below |
+| 1 | 0 | 17 | 49.805 | -1.551 | 1 | below |
 
 | figure | value |
 |---|---|
 | c0, c1 | 16, 16 |
 | CK0's code | 16, no trim error |
-| CK0's crossing duty at that code | 50.013 % |
+| CK0's crossing duty at that code | 50.178 % |
 | ring code and frequency | R2 C13 F77, 4.009 GHz |
 | simulated time | 988 ns |
-| processor minutes | 27.74 |
+| processor minutes | 28.19 |
 
-The run is `signoff sim -j 1 benches/dsar_cosim.toml duty-sar --corner tt --out build/try/dsar-full-1`
-(the command of `make duty-sar` with its own run folder), schematic, on the obuf of commit 91a15d2 and
-the dcd of commit c135ed4, with the RTL and bench of the commit that brought this section. Both chop states end at the mid code,
-because the buffer crosses 50 % between codes 16 and 17 (50.00 and 49.62 %), where the filter's
-balance moves from +0.49 to -2.50 mV, and the comparator's offset without mismatch is smaller than that
-half step. Every decision agrees in sign with the balance at its edge, which at T = 16 reads +0.07 %
-of duty (0.49 mV of 700) above the crossing duty, after the reference's shift to 0.497 VDD. The run does
-not exercise a detector offset, since the kit has no mismatch model and the run has no seed, so the
-chop states' codes do not separate. Only CK0 is run, and the other phases' SAR is not.
+The run is `signoff sim -j 1 benches/dsar_cosim.toml duty-sar --corner tt --out build/try/dsar-full-2`
+(the command of `make duty-sar` with its own run folder), schematic, on the obuf of commit 9b423e3 and
+the dcd of commit 11ac5eb, with the RTL and bench of commit a995088. Both chop states end at the mid
+code. The buffer crosses 50 % between codes 16 and 17 (50.18 and 49.81 %), where the filter's balance
+moves from +1.3 to -1.6 mV, and the comparator without mismatch has an offset well under that half
+step. Every decision agrees in sign with the balance at its edge. Read as duty (50 % plus the balance
+over the supply), the balance lies within 0.05 % of the crossing duty at both codes (50.19 % at T = 16,
+49.77 % at T = 17), so the detector's threshold sits at a crossing duty of about 50.01 %, and code 16 is
+the nearer of the two (0.18 % from 50 % against 0.19 %). The run exercises no detector offset, since the kit has no mismatch
+model and the run has no seed, so the chop states' codes do not separate. Only CK0 is run, and the other
+phases' SAR is not.
+
+An earlier run on the obuf of commit 91a15d2 and the dcd of commit c135ed4 (build/try/dsar-full-1,
+27.74 processor minutes) also ended at c0 = c1 = 16, with 50.013 % crossing duty at that code.
