@@ -280,7 +280,8 @@ def _square(t, first_rise, period, ramp, count=24):
 # stage: (output node, crossing, ramp); the window runs from 10 % of the swing to the crossing
 EDGE_STAGES = [("refin", 1.012e-9, 40e-12), ("xrx.sy", 1.030e-9, 16e-12), ("xrx.sb", 1.041e-9, 10e-12),
                ("refck", 1.060e-9, 24e-12), ("xoba.a1", 3.637e-9, 20e-12), ("xoba.a2", 3.650e-9, 14e-12),
-               ("xoba.a3", 3.660e-9, 8e-12), ("ck0", 3.678e-9, 26e-12)]
+               ("xoba.q", 3.662e-9, 18e-12), ("xoba.y", 3.670e-9, 10e-12), ("xoba.gp", 3.676e-9, 8e-12),
+               ("ck0", 3.688e-9, 26e-12)]
 
 
 def _edge_waves():
@@ -299,8 +300,10 @@ def _edge_waves():
     # buffer stages follow P0's rise at 3.625 ns, the first after T_EDGES less 8 periods
     data["v(xoba.a1)"] = 0.7 - _square(t, 0.137e-9, period, 20e-12)
     data["v(xoba.a2)"] = _square(t, 0.150e-9, period, 14e-12)
-    data["v(xoba.a3)"] = 0.7 - _square(t, 0.160e-9, period, 8e-12)
-    data["v(ck0)"] = _square(t, 0.178e-9, period, 26e-12)
+    data["v(xoba.q)"] = 0.7 - _square(t, 0.162e-9, period, 18e-12)
+    data["v(xoba.y)"] = _square(t, 0.170e-9, period, 10e-12)
+    data["v(xoba.gp)"] = 0.7 - _square(t, 0.176e-9, period, 8e-12)
+    data["v(ck0)"] = _square(t, 0.188e-9, period, 26e-12)
     # DIVR - DIVRB crosses 10/3 ps after 2 ns at 7/12 VDD, rising at 3 VDD / 40 ps
     data["v(divr)"] = _ramps(t, [(2.0e-9, 1, 40e-12)])
     data["v(divrb)"] = _ramps(t, [(2.005e-9, -1, 20e-12)], high=True)
@@ -463,3 +466,13 @@ def test_ring_run_missing_garbled_short_or_unpowered_fails(tmp_path):
     np.savetxt(short, columns[: t.size // 2], header=" ".join(["time"] + names), comments="")
     with pytest.raises(noise.NoiseError):
         noise.read_ring_run(short, kicks, charges, VDD, period, t_stop)
+
+
+def test_reader_loads_replace_every_buffer():
+    deck = "Xdco vddd 0 p0 p1 dco\nXoba vdd 0 p0 0 0 0 0 vdd ck0 obuf\nXobb vdd 0 p2 0 0 0 0 vdd ck90 obuf\n"
+    out = noise.reader_loads(deck, buffers=2)
+    assert "Xoba p0 vdd 0 dco_reader" in out and "Xobb p2 vdd 0 dco_reader" in out and "obuf" not in out
+    with pytest.raises(noise.NoiseError):
+        noise.reader_loads(deck)
+    ring = (noise.RING_TEMPLATE).read_text()
+    assert noise.reader_loads(ring).count("dco_reader") == 4

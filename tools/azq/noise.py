@@ -47,14 +47,17 @@ REFERENCE_STAGES = [
     ("buffer", "reference", "xrx.sy", "xrx.sb", "fall"),
     ("driver", "reference", "xrx.sb", "refck", "rise"),
 ]
+# the buffer's rising output: its input pair, the rising path's resistor ramp, and the pull-up's drivers
 BUFFER_STAGES = [
     ("input", "buffers", "p0", "xoba.a1", "fall"),
     ("taper", "buffers", "xoba.a1", "xoba.a2", "rise"),
-    ("predriver", "buffers", "xoba.a2", "xoba.a3", "fall"),
-    ("driver", "buffers", "xoba.a3", "ck0", "rise"),
+    ("ramp", "buffers", "xoba.a2", "xoba.q", "fall"),
+    ("predriver", "buffers", "xoba.q", "xoba.y", "rise"),
+    ("gate", "buffers", "xoba.y", "xoba.gp", "fall"),
+    ("driver", "buffers", "xoba.gp", "ck0", "rise"),
 ]
-EDGE_NODES = ["src", "refin", "xrx.sy", "xrx.sb", "refck", "xoba.a1", "xoba.a2", "xoba.a3", "ck0",
-              "divr", "divrb", "xpd.sa", "xpd.sb", "xpd.xa", "xpd.xb"]
+EDGE_NODES = ["src", "refin", "xrx.sy", "xrx.sb", "refck", "xoba.a1", "xoba.a2", "xoba.q", "xoba.y", "xoba.gp",
+              "ck0", "divr", "divrb", "xpd.sa", "xpd.sb", "xpd.xa", "xpd.xb"]
 SOURCE_OHMS = 50.0          # the reference's source impedance, before rscale
 DETECTOR_STEP = 1e-3        # input step that gives the detector's transconductance
 
@@ -585,6 +588,16 @@ def _alter(levels, sources):
     return [f"alter {sources[n]} dc = {v:.6g}" for n, v in levels.items()]
 
 
+def reader_loads(deck, buffers=4):
+    """The deck with each buffer on a ring node replaced by the DCO's reader dummy, its own input stage.
+    With the ring held near mid-supply the ramp buffers' operating point failed, and their later stages
+    put no noise on a ring node."""
+    deck, count = re.subn(r"(?im)^(xob\w+) vdd 0 (p\d)\b.*\bobuf$", r"\1 \2 vdd 0 dco_reader", deck)
+    if count != buffers:
+        raise NoiseError(f"the ring's bias deck holds {count} buffers, not {buffers}")
+    return deck
+
+
 def ring_noise(folder, header, netlist, code, m, vdd, ring):
     """Device noise of the ring at the bias points of the first half cycle; the second half is the first
     with P(k) and P(k+4) exchanged, since the two halves of the pseudo-differential ring are alike.
@@ -604,6 +617,7 @@ def ring_noise(folder, header, netlist, code, m, vdd, ring):
                         f"write noise_ring_{i}_{chain}.raw"]
     deck = bias_deck(RING_TEMPLATE, header, netlist, code, m, vdd, sources,
                      {"sensors": sensors, "control": control}, vdd)
+    deck = reader_loads(deck)
     spice.run(deck, folder, "noise_ring_bias")
     kind = device_types(deck + "\n" + Path(netlist).read_text())
 
@@ -707,8 +721,8 @@ def edge_noise(folder, header, netlist, code, m, vdd, edges):
     The source node of the reference sees its 50 ohm for only R C of that window. The detector's input
     pair drains are held at their mean during its decision, so that the noise of the pair, its input
     inverters and its latch devices gives an input noise S_i / (2 gm^2 t_decision) on DIVR - DIVRB."""
-    held_nodes = ["refin", "xrx.sy", "xrx.sb", "refck", "p0", "xoba.a1", "xoba.a2", "xoba.a3", "ck0",
-                  "divr", "divrb", "xpd.xa", "xpd.xb"]
+    held_nodes = ["refin", "xrx.sy", "xrx.sb", "refck", "p0", "xoba.a1", "xoba.a2", "xoba.q", "xoba.y", "xoba.gp",
+                  "ck0", "divr", "divrb", "xpd.xa", "xpd.xb"]
     sources = {n: f"Vh{k}" for k, n in enumerate(held_nodes)}
     sensors = [f"Hs{k} s{k} 0 {sources[n]} 1" for k, n in enumerate(held_nodes)]
     control, plot = [], 0

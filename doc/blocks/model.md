@@ -248,18 +248,32 @@ two carry runs and the ripple run about 1.0, the noise budget 2.2 to 3.0 and the
 the bench stays over its line of 8 minutes at tt. The ripple row is the stretch row and is not tracked
 at the tracking Ki of 3/64 LSB, as the Azorq design review (DR-29) expects.
 
-The noise budget at tt (an estimate from simulated sensitivities and device noise, with the M = 16
-cold start's phase error after lock) gave jitter_ps = 0.65:
+The same bench on later commits gave the same figures. On commit 40f319d, with the logic of commit
+9c813a2 rebuilt, ss and ff printed every figure above unchanged (build/try/mfault-4/build/try/mfault-h4-X,
+7.21 and 6.94 minutes). The output buffer of commit 9b423e3 changed the stages that the noise budget
+times (Azorq design failures, The noise budget named the old buffer's stages). On commit 11ac5eb with
+the budget's present stages, tt printed every figure above but the jitter, in 9.11 minutes
+(build/try/mfault-5/build/try/mfault-h7-tt). In the ring's own bias points each buffer is replaced by
+the DCO's reader dummy, its input stage, since the ramp buffers' operating point failed there with the
+ring held near mid-supply, and their later stages put no noise on a ring node.
 
-| source | ps rms |
-|---|---|
-| limit cycle | 0.56 |
-| sigma-delta | 0.25 |
-| DCO thermal | 0.20 |
-| reference and refrx | 0.08 |
-| BBPD | 0.04 |
-| buffers | 0.03 |
-| DCO flicker | 0.03 |
+The noise budget at tt is an estimate from simulated sensitivities and device noise, with the M = 16
+cold start's phase error after lock:
+
+| source (ps rms) | bf90eea, four-inverter buffer | 11ac5eb, ramp buffer |
+|---|---|---|
+| limit cycle | 0.56 | 0.56 |
+| sigma-delta | 0.25 | 0.25 |
+| DCO thermal | 0.20 | 0.20 |
+| reference and refrx | 0.08 | 0.08 |
+| BBPD | 0.04 | 0.04 |
+| buffers | 0.03 | 0.08 |
+| DCO flicker | 0.03 | 0.03 |
+| jitter_ps | 0.65 | 0.66 |
+
+The ramp buffer's rising edge passes the resistor ramp on its node q (35.5 ps from 10 % of the swing
+to the crossing, 222 fs rms) and the stage that it drives (15.9 ps, 193 fs), which together carry most
+of its 0.08 ps.
 
 ![cold start at tt, M = 16](../img/lock_model_tt.png)
 
