@@ -39,8 +39,8 @@ NEB2P e2n e2 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
 NEB2N e2n e2 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ complement
 NEB3P e3n e3 VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ complement
 NEB3N e3n e3 VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ complement
-* Mux: 2+2-fin gates, about 2 kohm on. In series with 100 kohm, the gate's unequal resistance high and
-* low (a few hundred ohm) shifts the mean by well under 0.1 % duty.
+* Mux: 2+2-fin gates, about 2 kohm on. The gate is not equally strong high and low, so in series with
+* 100 kohm it lowers the mean by 0.09 % (ff) to 0.32 % (ss) of duty; the reference takes that back.
 NM0N mx e0 CK0 VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ TG for CK0
 NM0P mx e0n CK0 VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ TG for CK0
 NM1N mx e1 CK90 VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ TG for CK90
@@ -65,25 +65,27 @@ R3 h g1 {100k*rscale} $ reference first section
 C3 g1 VSS {30f*cscale} $ reference first section
 R4 g1 inn {100k*rscale} $ reference second section
 C4 inn VSS {30f*cscale} $ reference second section
-* Chopper: CHOP = 0 passes inp to cp and inn to cn; CHOP = 1 swaps them. The comparator's gates draw
-* no DC current, so these gates' resistance does not matter.
-NCHP chn CHOP VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ CHOP inverse
-NCHN chn CHOP VSS VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ CHOP inverse
-NS1N cp chn inp VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ straight: inp -> cp
-NS1P cp CHOP inp VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ straight
-NS2N cn chn inn VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ straight: inn -> cn
-NS2P cn CHOP inn VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ straight
-NS3N cp CHOP inn VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ swapped: inn -> cp
-NS3P cp chn inn VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ swapped
-NS4N cn CHOP inp VSS nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ swapped: inp -> cn
-NS4P cn chn inp VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ swapped
-* StrongARM: CLK low precharges; CLK high evaluates. Inputs near VDD/2. There are 32 ns per decision, so
-* the devices are small; the input pair's 4 fins keep the regeneration fast from 14 mV (2 % duty).
-NT tail CLK VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ tail
-NIA xa cp tail VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n $ input pair: cp above cn discharges sa (OUT = 1)
-NIB xb cn tail VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n $ input pair
-NLA sa sb xa VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ cross-coupled NMOS
-NLB sb sa xb VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ cross-coupled NMOS
+* Chopper: CHOP = 0 passes inp to cp and inn to cn; CHOP = 1 swaps them. The gates are 6+6 fins although
+* no DC current flows: the input pair's gate current at the clock edge drops across them, and with 1-fin
+* gates their mismatch left up to 0.7 % of duty that chopping does not cancel.
+NCHP chn CHOP VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ CHOP inverse
+NCHN chn CHOP VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ CHOP inverse
+NS1N cp chn inp VSS nmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n $ straight: inp -> cp
+NS1P cp CHOP inp VDD pmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n $ straight
+NS2N cn chn inn VSS nmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n $ straight: inn -> cn
+NS2P cn CHOP inn VDD pmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n $ straight
+NS3N cp CHOP inn VSS nmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n $ swapped: inn -> cp
+NS3P cp chn inn VDD pmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n $ swapped
+NS4N cn CHOP inp VSS nmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n $ swapped: inp -> cn
+NS4P cn chn inp VDD pmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n $ swapped
+* StrongARM: CLK low precharges; CLK high evaluates. Inputs near VDD/2. The input pair sets nearly all
+* of the raw offset (1.5 % of duty for 10 mV), so it is 24 fins: 0.46 % of duty sigma a device. Each
+* chop state's SAR must reach the untrimmed error plus the raw offset before the rail.
+NT tail CLK VSS VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n $ tail
+NIA xa cp tail VSS nmos_lvt l=20n nfin=24 asej=11016a adej=11016a psej=1464n pdej=1464n $ input pair: cp above cn discharges sa (OUT = 1)
+NIB xb cn tail VSS nmos_lvt l=20n nfin=24 asej=11016a adej=11016a psej=1464n pdej=1464n $ input pair
+NLA sa sb xa VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n $ cross-coupled NMOS: next to the pair in offset
+NLB sb sa xb VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n $ cross-coupled NMOS
 NPLA sa sb VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ cross-coupled PMOS
 NPLB sb sa VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ cross-coupled PMOS
 NPRA sa CLK VDD VDD pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n $ precharge
