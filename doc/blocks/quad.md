@@ -91,7 +91,9 @@ movement over every code is bounded by the outputs bench's row obuf_rise_shift.
 Schematic, bench quad: `signoff sim -j 1 signoff/azorq.toml quad --corner C --out DIR`, which runs the
 corner at wire = 1 and wire = 2. The runs are build/try/quad-24 (tt), build/try/quad-26 (ss), and for ff
 build/try/quad-27 (`--at wire=1`) and build/try/quad-25 (`--at wire=2`), all on the buffer of commit
-9b423e3 and the bench as committed. Each figure is the worst over the eight seeds unless named per seed.
+9b423e3 and the bench as committed. The tt runs and ff at wire = 2 had the detector of before commit
+7df2686, which changed only its comparator and chopper, behind the mux and low-pass that load the
+spines. Each figure is the worst over the eight seeds unless named per seed.
 
 | figure | tt | ss | ff | tt, wire = 2 | ss, wire = 2 | ff, wire = 2 |
 |---|---|---|---|---|---|---|
