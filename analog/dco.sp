@@ -99,9 +99,14 @@ Cwbu BU VSS {0.15f*cscale*wire}
 Xu UP BU VSS dco_replica
 
 * reader dummies on the nodes no block reads
-Xr3 P3 VDD VSS dco_reader
-Xr5 P5 VDD VSS dco_reader
-Xr7 P7 VDD VSS dco_reader
+Xr3 P3 VDD VSS dco_dummy
+Xr5 P5 VDD VSS dco_dummy
+Xr7 P7 VDD VSS dco_dummy
+
+* pad on P1
+* P1 feeds the divider's 2/2 input stage. The pad carries the rest of the buffer's input stage and
+* its load, so that P1 sees the same gate load as the other seven nodes.
+Xp1 P1 VDD VSS dco_pad
 .ends dco
 
 .subckt dco_nor A B Y VDD VSS
@@ -320,7 +325,23 @@ Cwpl pl VSS {1.2f*cscale*wire}
 Rb pl B {8.525k*rscale}
 .ends dco_replica
 
-* the obuf's first two stages, as every reader presents them to a node
+* reader dummy: the divider's input stage and the pad, together the buffer's input stage and its load
+.subckt dco_dummy N VDD VSS
+Xd N VDD VSS dco_reader
+Xp N VDD VSS dco_pad
+.ends dco_dummy
+
+* the buffer's input stage and its three inverters on a1, less the divider's input stage
+.subckt dco_pad N VDD VSS
+Nn1 a N VSS VSS nmos_lvt l=20n nfin=30 asej=13770a adej=13770a psej=1830n pdej=1830n
+Np1 a N VDD VDD pmos_lvt l=20n nfin=18 asej=8262a adej=8262a psej=1098n pdej=1098n
+Nn2 b a VSS VSS nmos_lvt l=20n nfin=50 asej=22950a adej=22950a psej=3050n pdej=3050n
+Np2 b a VDD VDD pmos_lvt l=20n nfin=60 asej=27540a adej=27540a psej=3660n pdej=3660n
+Cwa a VSS {0.15f*cscale*wire}
+Cwb b VSS {0.3f*cscale*wire}
+.ends dco_pad
+
+* the divider's input stage and its first load, as the testbenches place it on P1
 .subckt dco_reader N VDD VSS
 Nn1 a N VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
 Np1 a N VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
