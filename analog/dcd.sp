@@ -65,21 +65,22 @@ R3 h g1 {100k*rscale} $ reference first section
 C3 g1 VSS {30f*cscale} $ reference first section
 R4 g1 inn {100k*rscale} $ reference second section
 C4 inn VSS {30f*cscale} $ reference second section
-* Chopper: CHOP = 0 passes inp to cp and inn to cn; CHOP = 1 swaps them. The gates are 6+6 fins although
-* no DC current flows: the input pair's gate current at the clock edge drops across them, and with 1-fin
-* gates their mismatch left up to 0.7 % of duty that chopping does not cancel.
+* Chopper: CHOP = 0 passes inp to cp and inn to cn; CHOP = 1 swaps them. No DC current flows, but the
+* input pair's gate current at the clock edge drops across these gates, and each chop state has its own.
+* With 1-fin gates their mismatch left up to 0.7 % of duty that chopping does not cancel. 6-fin gates
+* leak at 125 C enough to pull the reference 10 mV towards a phase input held at 0 V, so they are 3+3.
 NCHP chn CHOP VDD VDD pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ CHOP inverse
 NCHN chn CHOP VSS VSS nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ CHOP inverse
-NS1N cp chn inp VSS nmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n $ straight: inp -> cp
-NS1P cp CHOP inp VDD pmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n $ straight
-NS2N cn chn inn VSS nmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n $ straight: inn -> cn
-NS2P cn CHOP inn VDD pmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n $ straight
-NS3N cp CHOP inn VSS nmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n $ swapped: inn -> cp
-NS3P cp chn inn VDD pmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n $ swapped
-NS4N cn CHOP inp VSS nmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n $ swapped: inp -> cn
-NS4P cn chn inp VDD pmos_lvt l=20n nfin=6 asej=2754a adej=2754a psej=366n pdej=366n $ swapped
+NS1N cp chn inp VSS nmos_lvt l=20n nfin=3 asej=1377a adej=1377a psej=183n pdej=183n $ straight: inp -> cp
+NS1P cp CHOP inp VDD pmos_lvt l=20n nfin=3 asej=1377a adej=1377a psej=183n pdej=183n $ straight
+NS2N cn chn inn VSS nmos_lvt l=20n nfin=3 asej=1377a adej=1377a psej=183n pdej=183n $ straight: inn -> cn
+NS2P cn CHOP inn VDD pmos_lvt l=20n nfin=3 asej=1377a adej=1377a psej=183n pdej=183n $ straight
+NS3N cp CHOP inn VSS nmos_lvt l=20n nfin=3 asej=1377a adej=1377a psej=183n pdej=183n $ swapped: inn -> cp
+NS3P cp chn inn VDD pmos_lvt l=20n nfin=3 asej=1377a adej=1377a psej=183n pdej=183n $ swapped
+NS4N cn CHOP inp VSS nmos_lvt l=20n nfin=3 asej=1377a adej=1377a psej=183n pdej=183n $ swapped: inp -> cn
+NS4P cn chn inp VDD pmos_lvt l=20n nfin=3 asej=1377a adej=1377a psej=183n pdej=183n $ swapped
 * StrongARM: CLK low precharges; CLK high evaluates. Inputs near VDD/2. The input pair sets nearly all
-* of the raw offset (1.5 % of duty for 10 mV), so it is 24 fins: 0.46 % of duty sigma a device. Each
+* of the raw offset (1.6 % of duty for 10 mV), so it is 24 fins, about 0.5 % of duty sigma a device. Each
 * chop state's SAR must reach the untrimmed error plus the raw offset before the rail.
 NT tail CLK VSS VSS nmos_lvt l=20n nfin=4 asej=1836a adej=1836a psej=244n pdej=244n $ tail
 NIA xa cp tail VSS nmos_lvt l=20n nfin=24 asej=11016a adej=11016a psej=1464n pdej=1464n $ input pair: cp above cn discharges sa (OUT = 1)
