@@ -111,37 +111,39 @@ chopper, at the deciding edge.
 
 | chop | bit | T | CK0 crossing duty (%) | filter less reference (mV) | OUT | reads |
 |---|---|---|---|---|---|---|
-| 0 | 4 | 16 | 50.170 | +1.342 | 1 | above 50 % |
-| 0 | 3 | 24 | 47.291 | -19.696 | 0 | below |
-| 0 | 2 | 20 | 48.747 | -9.275 | 0 | below |
-| 0 | 1 | 18 | 49.459 | -4.133 | 0 | below |
-| 0 | 0 | 17 | 49.815 | -1.626 | 0 | below |
-| 1 | 4 | 16 | 50.185 | +1.091 | 0 | above 50 % |
-| 1 | 3 | 24 | 47.294 | -19.638 | 1 | below |
-| 1 | 2 | 20 | 48.752 | -9.135 | 1 | below |
-| 1 | 1 | 18 | 49.464 | -4.009 | 1 | below |
-| 1 | 0 | 17 | 49.805 | -1.551 | 1 | below |
+| 0 | 4 | 16 | 50.174 | +0.919 | 1 | above 50 % |
+| 0 | 3 | 24 | 47.299 | -20.092 | 0 | below |
+| 0 | 2 | 20 | 48.747 | -9.732 | 0 | below |
+| 0 | 1 | 18 | 49.459 | -4.623 | 0 | below |
+| 0 | 0 | 17 | 49.810 | -2.123 | 0 | below |
+| 1 | 4 | 16 | 50.180 | +0.554 | 0 | above 50 % |
+| 1 | 3 | 24 | 47.294 | -20.054 | 1 | below |
+| 1 | 2 | 20 | 48.752 | -9.603 | 1 | below |
+| 1 | 1 | 18 | 49.464 | -4.506 | 1 | below |
+| 1 | 0 | 17 | 49.805 | -2.070 | 1 | below |
 
 | figure | value |
 |---|---|
 | c0, c1 | 16, 16 |
 | CK0's code | 16, no trim error |
-| CK0's crossing duty at that code | 50.178 % |
+| CK0's crossing duty at that code | 50.183 % |
 | ring code and frequency | R2 C13 F77, 4.009 GHz |
 | simulated time | 988 ns |
-| processor minutes | 28.19 |
+| processor minutes | 27.89 |
 
-The run is `signoff sim -j 1 benches/dsar_cosim.toml duty-sar --corner tt --out build/try/dsar-full-2`
+The run is `signoff sim -j 1 benches/dsar_cosim.toml duty-sar --corner tt --out build/try/dsar-full-3`
 (the command of `make duty-sar` with its own run folder), schematic, on the obuf of commit 9b423e3 and
-the dcd of commit 11ac5eb, with the RTL and bench of commit a995088. Both chop states end at the mid
-code. The buffer crosses 50 % between codes 16 and 17 (50.18 and 49.81 %), where the filter's balance
-moves from +1.3 to -1.6 mV, and the comparator without mismatch has an offset well under that half
+the dcd of commit 7df2686, with the RTL and bench of commit a995088. Both chop states end at the mid
+code. The buffer crosses 50 % between codes 16 and 17 (50.17 and 49.81 %), where the filter's balance
+moves from +0.9 to -2.1 mV, and the comparator without mismatch has an offset well under that half
 step. Every decision agrees in sign with the balance at its edge. Read as duty (50 % plus the balance
-over the supply), the balance lies within 0.05 % of the crossing duty at both codes (50.19 % at T = 16,
-49.77 % at T = 17), so the detector's threshold sits at a crossing duty of about 50.01 %, and code 16 is
-the nearer of the two (0.18 % from 50 % against 0.19 %). The run exercises no detector offset, since the kit has no mismatch
-model and the run has no seed, so the chop states' codes do not separate. Only CK0 is run, and the other
-phases' SAR is not.
+over the supply), the balance lies 0.04 % below the crossing duty at T = 16 (50.13 %) and 0.11 % below
+it at T = 17 (49.70 %), so the detector's threshold sits at a crossing duty of about 50.06 %, and code
+16 is the nearer of the two (0.18 % from 50 % against 0.19 %). The run exercises no detector offset,
+since the kit has no mismatch model and the run has no seed, so the chop states' codes do not separate.
+Only CK0 is run, and the other phases' SAR is not.
 
-An earlier run on the obuf of commit 91a15d2 and the dcd of commit c135ed4 (build/try/dsar-full-1,
-27.74 processor minutes) also ended at c0 = c1 = 16, with 50.013 % crossing duty at that code.
+Two earlier runs of the same bench also ended at c0 = c1 = 16: on the obuf of commit 91a15d2 and the
+dcd of commit c135ed4 with 50.013 % crossing duty at that code (build/try/dsar-full-1, 27.74 processor
+minutes), and on the obuf of commit 9b423e3 and the dcd of commit 11ac5eb, before the detector's
+larger input pair, with 50.178 % (build/try/dsar-full-2, 28.19 processor minutes).
