@@ -107,8 +107,20 @@ halving or better each further 0.25 ns, and the fine bank 54 ppm; a switch that 
 last sizing of slice C, Cfx and Cu). This is far shorter than a reference period, and the settling
 check below shows what the loop sees of it.
 
-Every node carries one identical bank and a reader or its dummy. P3, P5 and P7 carry a dummy of the
-buffer's first two stages (2/2 and 4/4 fins), so all eight nodes see one load.
+Every node carries one identical bank and a reader or its dummy. P0, P2, P4 and P6 feed the output
+buffers, whose input stage is 32/20 fins with three inverters on its output, and P1 feeds the divider's
+2/2-fin input stage. P3, P5 and P7 each carry a dummy (dco_dummy) made of two parts: dco_reader, the
+divider's input stage with a 4/4-fin load, and dco_pad, the rest of the buffer's input stage and its
+load (30/18 fins, then 50/60 fins with three nets of wire). P1 carries dco_pad inside the block, so
+with the divider on it all eight nodes see the buffer's input stage. The testbenches stand dco_reader on
+P1 for the divider.
+
+The heavier readers lower the fastest code by 1.2 %, 1.1 % and 1.5 % at tt, ss and ff (7.733, 4.908 and
+12.02 GHz against 7.830, 4.960 and 12.21 GHz) and move the coarse steps by at most 0.14 LSB (120.56 to
+121.27, 120.82 to 122.22 and 120.02 to 120.74 LSB). These are the dco bench's runs
+build/try/obufmm-9-dco-tt, -ss and -ff against build/try/dco-6tt, -ss and -ff on the 2/2-fin dummies.
+The bench's probe and table decks still stand 2/2-fin stages on P0, P2, P4 and P6, so they carry only half of the
+readers' extra load.
 
 ## Enable
 

@@ -7,99 +7,140 @@ higher T gives a lower duty.
 
 ## Design
 
-The input stage is the standard 2/2-fin inverter, the load that every ring node sees, followed by a 4/4
-inverter (a2). After a2 the last stage's PMOS and NMOS have separate gate paths, and each path holds
-one ramp, a node charged through an ideal resistor into gate capacitance.
+The rising edge is the sampling edge, so its delay must match between the four buffers. Its path is a
+wide input stage and a chain of fast inverters to the gate of the last PMOS, with no ramp. The falling
+edge carries the trim. It is made by a resistor ramp into switched capacitance, started as soon as IN
+falls. The last stage's PMOS and NMOS have separate gate drivers, gp and gn, and each driver waits for
+the other device to be off.
 
-| path | ramp node | reset | ramp | detector | driver | last stage |
-|---|---|---|---|---|---|---|
-| rising | q | high through NQP and NQP2 once a2 and a4 are low | falls through RQ (19.25 kohm) and NQN when a2 rises | y, 24/24 fins | gp, 14/14 | N4P, 40 fins |
-| falling | r | low through NRN and NRN2 once a2 and a4 are high | rises through NRP and RR (25.5 kohm) when a2 falls | x, 3/3 fins | gn, 14/14 | N4N, 36 fins |
+| node | made by | rises | falls |
+|---|---|---|---|
+| a1 | input stage (N1N 32, N1P 20 fins) | IN falls | IN rises |
+| a2, f, e | three inverters on a1 | IN rises | IN falls |
+| d1..d12 | chain of 12 inverters from a2 | with a2 (even stages) | |
+| gp | NAND of d12 and f | f falls | d12 rises, f high |
+| r | ramp: NRP and RR up, NRN down, both gated by e | through RR into the trim, once e falls | at once, when e rises |
+| x | inverter on r (8 N, 2 P fins) | r low | r passes its threshold |
+| gn | NOR of f and x | x falls, f low | f rises |
 
-a4 follows a2 through two more inverters. When IN rises, q starts its ramp at once, while r is reset
-two stages later and the last NMOS turns off. The PMOS turns on at the end of q's ramp, after the NMOS
-is off at every code and corner. When IN falls, r starts its ramp at once, q is reset two stages later
-and the PMOS turns off, and the NMOS turns on at the end of r's ramp. There is no crowbar current, and
-the rise never sees the load on r, so the trim does not move it. Both devices of the last stage are
-off for the rest of each ramp, and the spine holds OUT there. The hold delay keeps each device on long
-enough to finish its edge first, even into the doubled spine of the wire-load rows at ss. Without it,
-and with a 28/24-fin last stage, OUT still stood 20 to 50 mV off the rail when the NMOS turned off at
-ss with the wire doubled, and the rising edge moved 5.3 ps over the codes there.
+When IN rises, f rises one stage after a1 and turns the last NMOS off at once through gn. The PMOS turns
+on only when the edge has passed the chain and gp falls, eleven stages later. When IN falls, f falls and
+gp rises at once, so the PMOS is off before the ramp of r even starts, and gn rises when r reaches x's
+threshold. The last stage never conducts through, and the rise never sees the load on r, so the trim
+does not move it. Each device of the last stage is on for nearly half a period and takes OUT to the
+rail.
 
-The trim is binary PMOS capacitance on r. Bit k is one PMOS of 2^k fins with its gate on r and its
-source and drain on a plate ck, which an inverter of the same width drives to the inverse of Tk. With
-the plate at VDD the device stays inverted over the whole rise of r up to x's threshold and adds its
-gate capacitance. With the plate at VSS it stays off and adds only its overlap. Every code step is the
-same device type switched the same way, so the falling delay is linear in the code, about RR times
-the gate capacitance of one fin, 0.89 to 0.93 ps a code. At mid code (T = 16) the ramp of r matches
-the ramp of q, and RQ sets that match.
+The trim is switched capacitance on r. Bit k is 2^k units, each a 3-fin NMOS switch from r to a 12-fin
+PMOS capacitor whose channel is at VDD. The switch's gate is driven to the inverse of Tk by an inverter
+of 2^k fins, so a bit is in when Tk is low. An open unit loads r with its switch's drain alone, so the
+fixed part of the ramp stays short. PMOS capacitors with their gate on r and their plate driven low, as
+in the ramp buffer, keep about half their capacitance when off. Each bit's node between switch and
+capacitor carries 2^k units of wire, so the bits stay binary. RR (1.065 kohm) sets the step at about 0.9
+ps a code. NRP is 192 fins, so that its channel adds little to RR at any corner.
 
-Both ramps are set by ideal R and gate capacitance, so the untrimmed duty moves little with the corner.
-The step also holds within 5 % over tt, ss and ff, although R spreads 20 % either way. The kit's slow
-and fast cards carry thicker and thinner gate oxide (EOT 1.25 and 0.75 nm against 1.0 nm), and the
-sign-off corners pair them with R at 1.2 and 0.8, so R times the gate capacitance moves little. The
-passives crossings pair them the other way (see Crossings).
+The step is R times a capacitance that is mostly gate oxide, and the kit's slow and fast cards carry
+thicker and thinner oxide where the sign-off corners put R at 1.2 and 0.8, so the step moves little with
+the corner. The wire of the units goes with R, and the step is about 1.14 times larger at ss than at ff.
+The chain's length sets the untrimmed duty. Its delay follows the transistors and the ramp's part
+follows R and the oxide, so the untrimmed duty falls from ff to ss by about 3.5 %.
 
 | device | fins | reason |
 |---|---|---|
-| N1P / N1N | 2 / 2 | standard input stage, as the divider's and the ring's dummies |
-| N2P / N2N | 4 / 4 | drives the ramp devices and the hold delay |
-| N3P / N3N, N5P / N5N | 2 / 2, 4 / 4 | hold delay, a2 to a4 |
-| NQP, NQP2 / NRN, NRN2 | 8 each, in series | reset of q and r, on only when a2 and a4 agree |
-| NQN / NRP | 4 | ramp start, in series with the ramp resistor |
-| RQ | 19.25 kohm | centres the untrimmed duty at T = 16 |
-| RR | 25.5 kohm | about 0.9 ps a code |
-| NYP / NYN | 24 / 24 | q's whole load, wide so that its threshold offset on the ramp (about 6 mV/ps at ss) stays near 0.5 ps |
-| NXP / NXN | 3 / 3 | a small load on r, so that most of r's capacitance is the trim |
-| NGPP / NGPN, NGNP / NGNN | 14 / 14 | gate drivers of the last stage |
-| N4P / N4N | 40 / 36 | finish each edge before the other device turns on, at every code and corner |
-| NC0..NC4 | 1, 2, 4, 8, 16 | trim capacitance, PMOS with the plate on source and drain |
-| ND0..ND4 P / N | 1, 2, 4, 8, 16 each | plate inverters, scaled with their bit |
+| N1N / N1P | 32 / 20 | N1N switches on the rising edge and sets most of its offset |
+| N2P / N2N | 16 / 6 | a2, first stage of the rising path |
+| N3P / N3N | 16 / 16 | f, the gate drivers' fast input |
+| N5P / N5N | 32 / 32 | e, the ramp's switches |
+| NDkP / NDkN | 6 / 12 or 16 / 6 | chain, wide on the device that acts on the rising edge |
+| NGPP, NGPF / NGPN, NGPS | 14, 14 / 28, 28 in series | gp, NAND of d12 and f |
+| NRP / NRN | 192 / 32 | ramp start and reset of r |
+| RR | 1.065 kohm | about 0.9 ps a code |
+| NXN / NXP | 8 / 2 | x, a light load on r |
+| NGNP, NGNX / NGNF, NGNY | 32, 32 in series / 14, 4 | gn, NOR of f and x |
+| NSk / NCk | 3 x 2^k / 12 x 2^k | trim switch and capacitor of bit k |
+| NKkP / NKkN | 2^k / 2^k | switch drivers, the inverse of Tk |
+| N4P / N4N | 40 / 36 | last stage into the spine |
+
+P3, P5 and P7 of the DCO carry a dummy of this input stage and its three inverters, and P1 the part that
+the divider's input stage lacks (Azorq DCO, Banks).
+
+## Mismatch
+
+The quadrature row reads the rising edges of the four buffers against each other, so the rising delay's
+spread is what counts. One sigma of threshold offset on each device in turn (15 mV over the root of its
+fin count, as the mismatch seeds draw it) moves the rising delay by the amounts below, each read against
+a nominal copy of the buffer on the same replayed ss ring at T = 16.
+
+| device | fins | rising delay per mV (ps) | one sigma (ps) |
+|---|---|---|---|
+| N1N | 32 | -0.081 | 0.216 |
+| N4P | 40 | -0.035 | 0.083 |
+| N2P | 16 | -0.021 | 0.080 |
+| chain, NDkN and NDkP | 12 or 16 on the acting side | -0.010 to -0.013 | 0.039 to 0.055 each, 0.161 together |
+| N1P | 20 | +0.015 | 0.050 |
+| gp driver (NGPN, NGPS, NGPP, NGPF) | 28, 28, 14, 14 | | 0.042 together |
+| N2N | 6 | | 0.017 |
+| f and e inverters, ramp, x, gn driver, trim, N4N | | | under 0.01 each |
+| buffer, in quadrature | | | 0.30 |
+
+The runs are scratch decks (build/try/obufmm-1, sE.sp), not a bench, each device with +10 mV of
+delvtrand on its own copy of the buffer.
+
+The input NMOS acts on the ring node itself, whose slope at ss is about 13 mV/ps, so its share is its
+threshold sigma over that slope whatever the rest of the buffer does, and only its width lowers it.
+Every later stage sees a far steeper edge and adds a few hundredths of a picosecond. The ramp
+buffer of commit 9b423e3 gave 1.07 ps in the same check (0.82 ps from its 2-fin input NMOS, 0.45 and
+0.28 ps from y on its slow ramp), and the four-inverter buffer before it 0.93 ps. Devices that act only
+on the falling edge spread the untrimmed duty, which the trim takes up.
 
 ## Figures
 
 Schematic, bench outputs: `signoff sim -j 1 signoff/azorq.toml outputs --corner C --out DIR`. The bench
-runs the transistor DCO, with a standard input stage on P0, P1, P2, P4 and P6, from (R, C, F) =
-(2, 16, 64) towards 4.0 GHz until a code runs within 3 % of it. Each next code comes from the line of
-period against load through the tries in that range, or from the ring's own load of about 34 coarse
-steps and a ratio of 1.37 between ranges. One settled period of P0, P2, P4 and P6 is kept and replayed
-through 10 ohm into the four buffers, each into 1 fF of wire and 20 fF of spine. All four buffers first
-sit at T = 16 (the untrimmed duty of each phase), then each steps through one quarter of the codes,
-three ring cycles a code, and the four pieces are joined at their shared end codes so that every step
-between adjacent codes is one buffer's own. Duty is read at half swing over whole cycles, and the
-rising delay from the buffer's own ring node. The buffer decks run under gear with abstol 1e-9 and
-chgtol 1e-15 at a largest step of 1 ps, because at 2 ps the interpolated crossings of the 7 ps edges at
-ff scatter each code's duty by about 0.03 %.
+runs the transistor DCO, with a 2/2-fin input stage on P0, P1, P2, P4 and P6, from (R, C, F) = (2, 16,
+64) towards 4.0 GHz until a code runs within 3 % of it. Each next code comes from the line of period
+against load through the tries in that range, or from the ring's own load of about 34 coarse steps and a
+ratio of 1.37 between ranges. One settled period of P0, P2, P4 and P6 is kept and replayed through 10
+ohm into the four buffers, each into 1 fF of wire and 20 fF of spine. All four buffers first sit at T =
+16 (the untrimmed duty of each phase), then each steps through one quarter of the codes, three ring
+cycles a code, and the four pieces are joined at their shared end codes so that every step between
+adjacent codes is one buffer's own. Duty is read at half swing over whole cycles, and the rising delay
+from the buffer's own ring node. The buffer decks run under gear with abstol 1e-9 and chgtol 1e-15 at a
+largest step of 1 ps, because at 2 ps the interpolated crossings of the 7 ps edges at ff scatter each
+code's duty by about 0.03 %. Note that the bench's ring still carries 2/2-fin stages on the nodes that
+the buffers read, while the DCO's dummies and pad carry this buffer's input stage.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| ring code and frequency | R2 C13 F77, 4.009 GHz | R3 C7 F66, 3.981 GHz | R1 C23 F38, 4.025 GHz | |
-| obuf_duty_t16_min_pct / obuf_duty_t16_max_pct | 50.10 / 50.16 | 51.03 / 51.07 | 49.38 / 49.42 | 47-53 |
-| obuf_duty_t0_pct / obuf_duty_t31_pct (CK0's scale) | 55.82 / 44.72 | 56.72 / 45.65 | 55.32 / 43.74 | |
-| obuf_trim_up_pct (T = 0 over T = 16) | 5.66 | 5.65 | 5.90 | at least 5 |
-| obuf_trim_down_pct (T = 16 over T = 31) | 5.44 | 5.43 | 5.68 | at least 5 |
-| steps between adjacent codes (%) | 0.35-0.37 | 0.35-0.37 | 0.36-0.39 | |
-| obuf_lsb_pct (worst step) | 0.367 | 0.366 | 0.384 | at most 0.4 |
-| obuf_rise_shift_ps (over all codes) | 0.017 | 0.032 | 0.009 | at most 0.5 |
-| obuf_delay_ps (ring node to OUT, rising, T = 16) | 96.3 | 117.0 | 81.1 | |
-| obuf_power_mw (one buffer, 4 GHz, 21 fF) | 0.112 | 0.109 | 0.122 | at most 0.7 at tt |
+| ring code and frequency | R2 C13 F26, 4.008 GHz | R3 C7 F24, 3.983 GHz | R1 C22 F80, 4.025 GHz | |
+| obuf_duty_t16_min_pct / obuf_duty_t16_max_pct | 50.39 / 50.43 | 48.15 / 48.19 | 51.59 / 51.64 | 47-53 |
+| obuf_duty_t0_pct / obuf_duty_t31_pct (CK0's scale) | 56.08 / 44.96 | 54.15 / 42.40 | 56.86 / 46.53 | |
+| obuf_trim_up_pct (T = 0 over T = 16) | 5.65 | 5.96 | 5.23 | at least 5 |
+| obuf_trim_down_pct (T = 16 over T = 31) | 5.47 | 5.79 | 5.10 | at least 5 |
+| steps between adjacent codes (%) | 0.34-0.37 | 0.36-0.39 | 0.31-0.35 | |
+| obuf_lsb_pct (worst step) | 0.369 | 0.391 | 0.355 | at most 0.4 |
+| obuf_rise_shift_ps (over all codes) | 0.006 | 0.002 | 0.055 | at most 0.5 |
+| obuf_delay_ps (ring node to OUT, rising, T = 16) | 55.0 | 75.5 | 41.1 | |
+| obuf_power_mw (one buffer, 4 GHz, 21 fF) | 0.265 | 0.239 | 0.307 | at most 0.7 at tt |
+| dcd_wrong / dcd_ripple_mv | 0 / 0.157 | 0 / 0.071 | 0 / 0.400 | 0 / at most 0.5 |
 
-The runs are build/try/obuf-7-tt, obuf-7-ss and obuf-7-ff, each the whole outputs bench on commit
-11ac5eb (buffer of commit 9b423e3), which took 1.93, 2.18 and 2.20 processor minutes, one run at a time.
-Every row of the bench is met at the three corners.
+The runs are build/try/obufmm-11-tt, build/try/obufmm-8-ss and obufmm-8-ff, each the whole outputs bench
+on this buffer, the DCO with its new dummies and the detector of commit 11ac5eb, which took 2.79, 2.02
+and 2.34 processor minutes. Every row of the bench is met at the three corners. Four buffers take 1.06
+mW at tt, above the 0.6 mW that Azorq architecture, Budgets, gives them. The untrimmed duty falls from
+ff to ss by 3.5 %, because the chain follows the transistors while part of the ramp follows R and the
+oxide. The step is smallest at ff, where the span down is 5.10 %, and largest at ss, where the worst
+step is 0.391 %, so the step has about 2 % of margin either way.
 
-The same replayed rings were run by hand through scratch decks (build/try/obuf-1), which are not a
-bench. With the spine's and wires' loads doubled (wire = 2) at ss, the rising edge moves 0.50 ps over
-the codes and the worst step is 0.365 %. One sigma of threshold offset on each device in turn (15 mV
-over the root of its fin count) moves the rising edge by 1.07 ps in quadrature at ss, of which the
-standard input stage gives 0.85 ps and y 0.53 ps. The buffer this one replaced gave 0.93 ps in the
-same check. The falling edge moves by 1.70 ps (x gives 1.45 ps), which the trim takes up.
+Schematic, bench quad: `signoff sim -j 1 signoff/azorq.toml quad --corner ss --out
+build/try/obufmm-10-quad-ss`. It runs the transistor DCO with the four buffers at T = 16 and the
+detector on the spines at the code nearest 4.0 GHz (R3 C6 F92, 4.0001 GHz), then eight mismatch seeds
+over every device of the DCO, the P1 reader, the buffers and the detector. The worst interval error is
+1.14 ps (seed 7), against 3.5 to 4.0 ps on the ramp buffer. The ring's own part is 0.36 ps, the nominal
+run 0.10 ps, and the seeds' buffer delays lie within 0.93 ps of each other at most (seed 7, 74.80 to
+75.73 ps). After the seeds' own trim codes the worst error is 1.14 ps, and at fine codes 32 and 96 it is
+1.15 and 1.13 ps. The run took 11.07 processor minutes.
 
 ## Crossings
 
-The outputs bench was run at the four crossings on commit 11ac5eb (Crossings, outputs). The untrimmed
-duty stays within 47.9-51.8 % and the rising edge within 0.04 ps over the codes at all four, because
-both ramps follow R and the gate oxide alike. At the temperature crossings every row is met, with worst
-steps of 0.359 and 0.366 % and spans of at least 5.35 %. The step follows R times the gate capacitance,
-which the passives crossings spread the other way from the corners: at ss with R at 0.8 the step is
-0.27 % and the span 4.10 % up and 3.93 % down, and at ff with R at 1.2 the step is 0.55 %.
+The crossings have not been run on this buffer. On the ramp buffer of commit 9b423e3 the passives
+crossings, which pair R with the gate oxide the other way from the corners, moved the step to 0.27 %
+(ss, R at 0.8) and 0.55 % (ff, R at 1.2), and this buffer's step follows R the same way.
