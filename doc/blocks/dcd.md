@@ -119,8 +119,9 @@ The runs are build/try/dcd-20 (tt), dcd-18 (ss), dcd-21 (ff) and dcd-17 (ff at 1
 commit 9b423e3. The detector deck runs under gear with abstol 1e-9 and chgtol 1e-15 at a largest step
 of 2 ps, and the buffer decks before it at 1 ps. The slow, cold crossing and the two passives crossings
 were run on the detector of commit 11ac5eb (Crossings, outputs). Of them only the slow, cold one
-was run again on this detector (`--corner ss --at temp=-40`, build/try/dcd-24): dcd_wrong 0, ripple
-0.069 mV, reading error -0.22 to -0.20 %. The two passives crossings have not been run on it.
+was run again on this detector (`--corner ss --at temp=-40`, build/try/dcd-24), and that run took the
+buffer of commit 2bf591d: dcd_wrong 0, ripple 0.069 mV, reading error -0.22 to -0.20 %. The two
+passives crossings have not been run on it.
 
 With a running phase the reference sits at 0.498 VDD, 331.17 mV at ss, and the chopper's off gates
 see only a few mV. The bench's operating point holds the phase inputs at 0 V, so the off gates see
@@ -159,7 +160,9 @@ mean codes round differently. At ff it is unchanged.
 
 ## Open
 
-The outputs bench reads the reference with the phase inputs at 0 V, where the chopper's leakage moves
+Every figure above except the slow, cold crossing is on the buffer of commit 9b423e3. The buffer of
+commit 2bf591d changes the edges that the reference was set for, so the 0.498 VDD reference and the
+duty bench must be read again on it. The outputs bench reads the reference with the phase inputs at 0 V, where the chopper's leakage moves
 it (Figures). Reading it with the inputs at half the supply, as the duty bench does, would remove that
 from the decisions at 49.5 and 50.5 %. The duty bench's cadence check by hand (three decisions 32 ns
 apart) was made on the detector of commit 11ac5eb and has not been repeated on the wider pair, whose
