@@ -137,7 +137,10 @@ over every device of the DCO, the P1 reader, the buffers and the detector. The w
 1.14 ps (seed 7), against 3.5 to 4.0 ps on the ramp buffer. The ring's own part is 0.36 ps, the nominal
 run 0.10 ps, and the seeds' buffer delays lie within 0.93 ps of each other at most (seed 7, 74.80 to
 75.73 ps). After the seeds' own trim codes the worst error is 1.14 ps, and at fine codes 32 and 96 it is
-1.15 and 1.13 ps. The run took 11.07 processor minutes.
+1.15 and 1.13 ps. The run took 11.07 processor minutes. The same bench at tt (build/try/obufmm-12-quad-tt, 11.79
+processor minutes) gives 0.998 ps (seed 7), the ring's part 0.48 ps. At ff (build/try/obufmm-13-quad-ff)
+the bench stopped at seed 1, whose ring did not settle within its retries (the last two periods' intervals
+differed by up to 0.08 ps against 0.05 ps), so there is no ff figure yet.
 
 ## Crossings
 
