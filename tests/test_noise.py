@@ -280,8 +280,8 @@ def _square(t, first_rise, period, ramp, count=24):
 # stage: (output node, crossing, ramp); the window runs from 10 % of the swing to the crossing
 EDGE_STAGES = [("refin", 1.012e-9, 40e-12), ("xrx.sy", 1.030e-9, 16e-12), ("xrx.sb", 1.041e-9, 10e-12),
                ("refck", 1.060e-9, 24e-12), ("xoba.a1", 3.637e-9, 20e-12), ("xoba.a2", 3.650e-9, 14e-12),
-               ("xoba.q", 3.662e-9, 18e-12), ("xoba.y", 3.670e-9, 10e-12), ("xoba.gp", 3.676e-9, 8e-12),
-               ("ck0", 3.688e-9, 26e-12)]
+               *[(f"xoba.d{k}", 3.650e-9 + k * 4e-12, 10e-12) for k in range(1, 13)],
+               ("xoba.gp", 3.704e-9, 8e-12), ("ck0", 3.716e-9, 26e-12)]
 
 
 def _edge_waves():
@@ -300,10 +300,11 @@ def _edge_waves():
     # buffer stages follow P0's rise at 3.625 ns, the first after T_EDGES less 8 periods
     data["v(xoba.a1)"] = 0.7 - _square(t, 0.137e-9, period, 20e-12)
     data["v(xoba.a2)"] = _square(t, 0.150e-9, period, 14e-12)
-    data["v(xoba.q)"] = 0.7 - _square(t, 0.162e-9, period, 18e-12)
-    data["v(xoba.y)"] = _square(t, 0.170e-9, period, 10e-12)
-    data["v(xoba.gp)"] = 0.7 - _square(t, 0.176e-9, period, 8e-12)
-    data["v(ck0)"] = _square(t, 0.188e-9, period, 26e-12)
+    for k in range(1, 13):
+        chain = _square(t, 0.150e-9 + k * 4e-12, period, 10e-12)
+        data[f"v(xoba.d{k})"] = 0.7 - chain if k % 2 else chain
+    data["v(xoba.gp)"] = 0.7 - _square(t, 0.204e-9, period, 8e-12)
+    data["v(ck0)"] = _square(t, 0.216e-9, period, 26e-12)
     # DIVR - DIVRB crosses 10/3 ps after 2 ns at 7/12 VDD, rising at 3 VDD / 40 ps
     data["v(divr)"] = _ramps(t, [(2.0e-9, 1, 40e-12)])
     data["v(divrb)"] = _ramps(t, [(2.005e-9, -1, 20e-12)], high=True)

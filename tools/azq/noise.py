@@ -47,16 +47,26 @@ REFERENCE_STAGES = [
     ("buffer", "reference", "xrx.sy", "xrx.sb", "fall"),
     ("driver", "reference", "xrx.sb", "refck", "rise"),
 ]
-# the buffer's rising output: its input pair, the rising path's resistor ramp, and the pull-up's drivers
+# the buffer's rising output: its input stage, the fast inverter chain and the pull-up's gate driver
 BUFFER_STAGES = [
     ("input", "buffers", "p0", "xoba.a1", "fall"),
     ("taper", "buffers", "xoba.a1", "xoba.a2", "rise"),
-    ("ramp", "buffers", "xoba.a2", "xoba.q", "fall"),
-    ("predriver", "buffers", "xoba.q", "xoba.y", "rise"),
-    ("gate", "buffers", "xoba.y", "xoba.gp", "fall"),
+    ("chain1", "buffers", "xoba.a2", "xoba.d1", "fall"),
+    ("chain2", "buffers", "xoba.d1", "xoba.d2", "rise"),
+    ("chain3", "buffers", "xoba.d2", "xoba.d3", "fall"),
+    ("chain4", "buffers", "xoba.d3", "xoba.d4", "rise"),
+    ("chain5", "buffers", "xoba.d4", "xoba.d5", "fall"),
+    ("chain6", "buffers", "xoba.d5", "xoba.d6", "rise"),
+    ("chain7", "buffers", "xoba.d6", "xoba.d7", "fall"),
+    ("chain8", "buffers", "xoba.d7", "xoba.d8", "rise"),
+    ("chain9", "buffers", "xoba.d8", "xoba.d9", "fall"),
+    ("chain10", "buffers", "xoba.d9", "xoba.d10", "rise"),
+    ("chain11", "buffers", "xoba.d10", "xoba.d11", "fall"),
+    ("chain12", "buffers", "xoba.d11", "xoba.d12", "rise"),
+    ("gate", "buffers", "xoba.d12", "xoba.gp", "fall"),
     ("driver", "buffers", "xoba.gp", "ck0", "rise"),
 ]
-EDGE_NODES = ["src", "refin", "xrx.sy", "xrx.sb", "refck", "xoba.a1", "xoba.a2", "xoba.q", "xoba.y", "xoba.gp",
+EDGE_NODES = ["src", "refin", "xrx.sy", "xrx.sb", "refck", "xoba.a1", "xoba.a2", "xoba.d1", "xoba.d2", "xoba.d3", "xoba.d4", "xoba.d5", "xoba.d6", "xoba.d7", "xoba.d8", "xoba.d9", "xoba.d10", "xoba.d11", "xoba.d12", "xoba.gp",
               "ck0", "divr", "divrb", "xpd.sa", "xpd.sb", "xpd.xa", "xpd.xb"]
 SOURCE_OHMS = 50.0          # the reference's source impedance, before rscale
 DETECTOR_STEP = 1e-3        # input step that gives the detector's transconductance
@@ -721,7 +731,7 @@ def edge_noise(folder, header, netlist, code, m, vdd, edges):
     The source node of the reference sees its 50 ohm for only R C of that window. The detector's input
     pair drains are held at their mean during its decision, so that the noise of the pair, its input
     inverters and its latch devices gives an input noise S_i / (2 gm^2 t_decision) on DIVR - DIVRB."""
-    held_nodes = ["refin", "xrx.sy", "xrx.sb", "refck", "p0", "xoba.a1", "xoba.a2", "xoba.q", "xoba.y", "xoba.gp",
+    held_nodes = ["refin", "xrx.sy", "xrx.sb", "refck", "p0", "xoba.a1", "xoba.a2", "xoba.d1", "xoba.d2", "xoba.d3", "xoba.d4", "xoba.d5", "xoba.d6", "xoba.d7", "xoba.d8", "xoba.d9", "xoba.d10", "xoba.d11", "xoba.d12", "xoba.gp",
                   "ck0", "divr", "divrb", "xpd.xa", "xpd.xb"]
     sources = {n: f"Vh{k}" for k, n in enumerate(held_nodes)}
     sensors = [f"Hs{k} s{k} 0 {sources[n]} 1" for k, n in enumerate(held_nodes)]
