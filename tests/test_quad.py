@@ -91,20 +91,41 @@ def test_garbled_inputs_fail():
         quad.settled([250e-12], np.zeros((1, 4)), 5e-4, 0.05e-12)
 
 
-def test_last_state_of_a_raw_file():
-    # a 0.7 V pulse of 200 ps period, high from 10 to 110 ps: at 450 ps it is high
-    state = quad.last_state(CASES / "quad_state.raw")
+RAW_NAMES = [("time", "time"), ("v(a)", "voltage"), ("v(b)", "voltage"), ("v(c)", "voltage"),
+             ("v(d)", "voltage"), ("v(n1#di)", "voltage"), ("i(v1)", "current")]
+
+
+def write_raw(path, points=50, cut=0):
+    """A binary ngspice raw file of a known transient: v(a) a 0.7 V step at 100 ps, v(b) and v(c) its
+    two RC lags, v(d) at 0.35 V."""
+    time = np.linspace(0, 450e-12, points)
+    a = np.where(time >= 100e-12, 0.7, 0.0)
+    lag = np.clip(time - 100e-12, 0, None)
+    columns = [time, a, 0.7 * (1 - np.exp(-lag / 100e-12)), 0.7 * (1 - np.exp(-lag / 300e-12)),
+               np.full(points, 0.35), a / 2, a * 1e-6]
+    head = ["Title: * raw check", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(RAW_NAMES)}", f"No. Points: {points}", "Variables:"]
+    head += [f"\t{k}\t{name}\t{kind}" for k, (name, kind) in enumerate(RAW_NAMES)]
+    blob = np.array(columns).T.astype("<f8").tobytes()
+    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + blob[:len(blob) - cut])
+    return path
+
+
+def test_last_state_of_a_raw_file(tmp_path):
+    state = quad.last_state(write_raw(tmp_path / "state.raw"))
     assert state["time"] == pytest.approx(450e-12)
     assert state["v(a)"] == pytest.approx(0.7)
-    assert 0.0 < state["v(c)"] < state["v(b)"] < 0.7
+    assert state["v(b)"] == pytest.approx(0.7 * (1 - np.exp(-3.5)))
+    assert state["v(c)"] == pytest.approx(0.7 * (1 - np.exp(-3.5 / 3)))
+    assert "i(v1)" not in state
     lines = quad.ic_lines(state, ("a",))
     assert lines.startswith(".ic ") and "v(b)=" in lines and "v(d)=" in lines
     assert "#" not in lines and "v(a)=" not in lines and "time" not in lines
 
 
-def test_garbled_raw_files_fail():
+def test_garbled_raw_files_fail(tmp_path):
     with pytest.raises(ValueError):
-        quad.last_state(CASES / "quad_state_truncated.raw")
+        quad.last_state(write_raw(tmp_path / "short.raw", cut=16))
     with pytest.raises(ValueError):
         quad.last_state(CASES / "quad_spines.dat")
     with pytest.raises(OSError):
