@@ -39,7 +39,9 @@ CHANGE = 0.35e-9              # after a fine code change
 READ = 3.0                    # holds two whole CK0 cycles
 FIRST_READ = 2.2              # holds one
 SETTLED = 5e-4                # the last two periods agree within this fraction
-SETTLED_INTERVAL = 0.05e-12   # and each interval within this
+# and each interval within this: at ff the 1 ps step alone moves a held ring's intervals by up to
+# 0.085 ps from one CK0 cycle to the next, with no drift over 30 cycles (seed 4 at wire = 2)
+SETTLED_INTERVAL = 0.15e-12
 LEAD = 2.0                    # periods of the replay before the first trim code is read
 HOLD = 2.0                    # periods a trim code
 TABLE = list(range(0, 32, 4)) + [31]
@@ -187,16 +189,25 @@ def find_code(folder, vdd):
 
 def seed_run(folder, netlist, code, period, state, vdd):
     """The seed's ring at the found code and then at each of FINE_CODES: one Segment each. The ring
-    starts from the unmismatched ring's settled state, so only the mismatch has to settle."""
+    starts from the unmismatched ring's settled state, so only the mismatch has to settle. Where a
+    segment has not settled by its end, the seed runs again with every wait longer by READ periods, up
+    to RETRIES times; a segment still not settled then fails the bench."""
     r, c, f = code
-    plan, t = [], 0.0
-    for wait, fine in [(START, f)] + [(CHANGE, fine) for fine in FINE_CODES]:
-        plan.append((t, t + wait, t + wait + READ * period * (1 + SPREAD + FINE_SPAN * abs(fine - f) / 128), fine))
-        t = plan[-1][2]
-    data = ring_run(folder, f"quad_ring{netlist.seed}", netlist, [(t0, r, c, fine) for t0, _, _, fine in plan],
-                    plan[-1][2], vdd, state)
-    (folder / f"quad_ring{netlist.seed}.raw").unlink()
-    return [Segment(data, vdd, start, end).check() for _, start, end, _ in plan]
+    for attempt in range(RETRIES + 1):
+        longer = attempt * READ * period
+        plan, t = [], 0.0
+        for wait, fine in [(START, f)] + [(CHANGE, fine) for fine in FINE_CODES]:
+            start = t + wait + longer
+            plan.append((t, start, start + READ * period * (1 + SPREAD + FINE_SPAN * abs(fine - f) / 128), fine))
+            t = plan[-1][2]
+        data = ring_run(folder, f"quad_ring{netlist.seed}", netlist, [(t0, r, c, fine) for t0, _, _, fine in plan],
+                        plan[-1][2], vdd, state)
+        (folder / f"quad_ring{netlist.seed}.raw").unlink()
+        segments = [Segment(data, vdd, start, end) for _, start, end, _ in plan]
+        if all(s.settled for s in segments) or attempt == RETRIES:
+            return [s.check() for s in segments]
+        print(f"# seed {netlist.seed}: a segment had not settled with waits {longer * 1e12:.0f} ps longer; "
+              f"run again with waits {(longer + READ * period) * 1e12:.0f} ps longer", flush=True)
 
 
 def replay_lines(period, templates):
