@@ -37,15 +37,9 @@ Cw6 p6 0 {1f*cscale*wire}
 Cw7 p7 0 {1f*cscale*wire}
 Xoba vdd 0 p0 0 0 0 0 vdd ck0 obuf
 Cs0 ck0 0 {21f*cscale*wire} $ spine and wire
-Nl2n o2 p2 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n $ input stages of the other three buffers
-Nl2p o2 p2 vdd vdd pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
-Nl4n o4 p4 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
-Nl4p o4 p4 vdd vdd pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
-Nl6n o6 p6 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
-Nl6p o6 p6 vdd vdd pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n
-Cwo2 o2 0 {1f*cscale*wire}
-Cwo4 o4 0 {1f*cscale*wire}
-Cwo6 o6 0 {1f*cscale*wire}
+Xl2 p2 vdd 0 dco_dummy $ input stages of the other three buffers, as the dco's own dummies stand for them
+Xl4 p4 vdd 0 dco_dummy
+Xl6 p6 vdd 0 dco_dummy
 Xdiv vdd 0 p1 m0 m1 m2 m3 m4 cnt rst div div4 divr divrb divider
 Cwd div 0 {1f*cscale*wire}
 Cwd4 div4 0 {1f*cscale*wire}

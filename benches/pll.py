@@ -164,10 +164,8 @@ def dco_deck(segs, vdd, t_end, name, divider, step=DCO_STEP, own=()):
         lines.append(f"Cw{pin} {net} 0 {{1f*cscale*wire}}")
     lines.append("Xdco vddd 0 " + " ".join(nets[pin] for pin in dco.PINS) + " P0 P1 P2 P3 P4 P5 P6 P7 dco")
     lines += [f"Cwp{k} P{k} 0 {{1f*cscale*wire}}" for k in range(8)]
-    for k in (0, 2, 4, 6):
-        lines += [f"Nl{k}n o{k} P{k} 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n",
-                  f"Nl{k}p o{k} P{k} vdd vdd pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n",
-                  f"Cwo{k} o{k} 0 {{1f*cscale*wire}}"]
+    # each buffer's input stage, as the block's own dummy stands for it on P3, P5 and P7
+    lines += [f"Xl{k} P{k} vdd 0 dco_dummy" for k in (0, 2, 4, 6)]
     saved = [f"v({n})" for n in dco.READ] + ["i(Vdco)"]
     if divider:
         lines += [f"Vm{k} M{k} 0 {vdd * ((M_NOMINAL >> k) & 1):.4g}" for k in range(5)]

@@ -205,12 +205,12 @@ def test_deck_readers(monkeypatch, tmp_path):
     text = dco.deck(segs, 0.7, segs[-1].t1, "x.dat", readers="obuf", write=dco.SPINE)
     assert text.count(" obuf\n") == 4 and "Xob0 vdd 0 P0 0 0 0 0 vdd CK0 obuf" in text
     assert "CsCK270 CK270 0 {20f*cscale*wire}" in text and "v(CK90)" in text
-    assert text.count("Xrd1 P1 vdd 0 dco_reader") == 1 and "Nl0n" not in text and "Nl1n" not in text
+    assert text.count("Xrd1 P1 vdd 0 dco_reader") == 1 and "dco_dummy" not in text
     assert ".option abstol=1e-9 chgtol=1e-15\n.option method=trap\n.tran 2p " in text
     assert "save v(CK0) v(CK90) v(CK180) v(CK270) i(Vdco)\nrun\n" in text
     plain = dco.deck(segs, 0.7, segs[-1].t1, "x.dat")
-    assert " obuf\n" not in plain and plain.count("nmos_lvt l=20n nfin=2 asej=918a") >= 4
-    assert "Xrd1 P1 vdd 0 dco_reader" in plain and "Nl1n" not in plain
+    assert " obuf\n" not in plain and plain.count(" vdd 0 dco_dummy\n") == 4 and "Xl0 P0 vdd 0 dco_dummy" in plain
+    assert "Xrd1 P1 vdd 0 dco_reader" in plain and "Xl1 " not in plain
     with pytest.raises(ValueError):
         dco.deck(segs, 0.7, segs[-1].t1, "x.dat", readers="ideal")
 

@@ -472,8 +472,8 @@ def test_ring_run_missing_garbled_short_or_unpowered_fails(tmp_path):
 def test_reader_loads_replace_every_buffer():
     deck = "Xdco vddd 0 p0 p1 dco\nXoba vdd 0 p0 0 0 0 0 vdd ck0 obuf\nXobb vdd 0 p2 0 0 0 0 vdd ck90 obuf\n"
     out = noise.reader_loads(deck, buffers=2)
-    assert "Xoba p0 vdd 0 dco_reader" in out and "Xobb p2 vdd 0 dco_reader" in out and "obuf" not in out
+    assert "Xoba p0 vdd 0 dco_dummy" in out and "Xobb p2 vdd 0 dco_dummy" in out and "obuf" not in out
     with pytest.raises(noise.NoiseError):
         noise.reader_loads(deck)
     ring = (noise.RING_TEMPLATE).read_text()
-    assert noise.reader_loads(ring).count("dco_reader") == 4
+    assert noise.reader_loads(ring).count("dco_dummy") == 4

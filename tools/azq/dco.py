@@ -145,7 +145,8 @@ def pin_waves(segs, vdd):
 def deck(segs, vdd, tstop, data_file, title="dco held codes", readers="stage", write=READ):
     """A plain ngspice deck: code pins from PWL sources through two inverters of ours, the DCO on its
     own supply, 1 fF of wire on every phase net, as in the loop top, and its readers. With readers =
-    "stage" the standard input stage (2/2 fins) stands on P0, P2, P4 and P6; with readers = "obuf"
+    "stage" the block's dummy of a buffer's input stage (dco_dummy) stands on P0, P2, P4 and P6; with
+    readers = "obuf"
     the four output buffers (mid trim, T = 16) drive their 1 fF + 20 fF spine from P0, P2, P4, P6 (CK0,
     CK90, CK180, CK270). P1 carries the block's reader dummy in both. write: the node voltages saved
     besides the DCO's supply current."""
@@ -173,8 +174,7 @@ def deck(segs, vdd, tstop, data_file, title="dco held codes", readers="stage", w
         lines.append(f"Cwp{k} P{k} 0 {{1f*cscale*wire}}")
     stages = (0, 2, 4, 6) if readers == "stage" else ()
     for k in stages:
-        lines += [f"Nl{k}n o{k} P{k} 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n", f"Nl{k}p o{k} P{k} vdd vdd pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n",
-                  f"Cwo{k} o{k} 0 {{1f*cscale*wire}}"]
+        lines.append(f"Xl{k} P{k} vdd 0 dco_dummy")
     # P1 carries the reader that the block's own dummies on P3, P5 and P7 stand for, so that the two
     # halves of the ring carry equal loads and their edges fall exactly half a period apart
     lines.append("Xrd1 P1 vdd 0 dco_reader")

@@ -207,9 +207,10 @@ def held_run(folder, name, segments, vdd, write, step=STEP):
         lines += held_lines(pin.lower(), levels, vdd)
     lines.append("Xdco vdco 0 " + " ".join(p.lower() for p in dco.PINS) + " p0 p1 p2 p3 p4 p5 p6 p7 dco")
     lines += [f"Cwp{k} p{k} 0 {{1f*cscale*wire}}" for k in range(8)]
-    for k in (0, 1, 2, 4, 6):
-        lines += [f"Nl{k}n o{k} p{k} 0 0 nmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n", f"Nl{k}p o{k} p{k} vbench vbench pmos_lvt l=20n nfin=2 asej=918a adej=918a psej=122n pdej=122n",
-                  f"Cwo{k} o{k} 0 {{0.15f*cscale*wire}}"]
+    # the divider's input stage on P1 and each buffer's input stage on P0, P2, P4 and P6, as the
+    # block's own dummies stand for them on P3, P5 and P7
+    lines.append("Xl1 p1 vbench 0 dco_reader")
+    lines += [f"Xl{k} p{k} vbench 0 dco_dummy" for k in (0, 2, 4, 6)]
     vectors = [f"v({node})" for node in write]
     lines += [f".ic v(p0)=0 v(p4)={vdd:.6g}", OPTIONS, ".control", "set wr_singlescale",
               "set wr_vecnames", f"tran {step:.3g} {segments[-1].t1:.6e} 0 {step:.3g} uic",

@@ -599,10 +599,10 @@ def _alter(levels, sources):
 
 
 def reader_loads(deck, buffers=4):
-    """The deck with each buffer on a ring node replaced by the DCO's reader dummy, its own input stage.
-    With the ring held near mid-supply the ramp buffers' operating point failed, and their later stages
-    put no noise on a ring node."""
-    deck, count = re.subn(r"(?im)^(xob\w+) vdd 0 (p\d)\b.*\bobuf$", r"\1 \2 vdd 0 dco_reader", deck)
+    """The deck with each buffer on a ring node replaced by the DCO's dummy of a buffer's input stage
+    (dco_dummy). With the ring held near mid-supply the buffers' operating point failed, and their
+    later stages put no noise on a ring node."""
+    deck, count = re.subn(r"(?im)^(xob\w+) vdd 0 (p\d)\b.*\bobuf$", r"\1 \2 vdd 0 dco_dummy", deck)
     if count != buffers:
         raise NoiseError(f"the ring's bias deck holds {count} buffers, not {buffers}")
     return deck
