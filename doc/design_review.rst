@@ -38,9 +38,8 @@ and low where only margin or a stretch row is at stake.
      - a range count first, a third count at the estimate corrected by secant, the model on the measured
        coarse table of each range
      - ``model`` bench est_err_pct at every corner, M = 12..18, several count-window phases
-     - closed: est_err_pct 0.708 / 0.302 % at tt / ss (model bench, whole CI run of commit 8e422da) and 0.492
-       % at ff (model bench alone at ff after the fit's DIVR edge was mended, build/try/model-ff-1; that
-       run's model bench at ff stopped in its fit, Azorq design failures)
+     - closed: est_err_pct 0.831 / 0.547 / 0.740 % at tt / ss / ff (model bench, build/try/ml-1 on commit
+       4b4cd2c)
    * - DR-3
      - ERR_CAL for codes the DCO can reach (estimate at C = -0.5 at ss, M = 18)
      - high
@@ -86,15 +85,19 @@ and low where only margin or a stretch row is at stake.
      - high
      - buffer delay sigma <= 0.3 ps at ss; every bank bit loads all 8 ring nodes alike
      - ``quad`` bench qerr_ps, 8 seeds, at every corner and two fine codes
-     - open: every bank bit is drawn on all 8 nodes, but no quad bench exists (pending row quadrature)
+     - closed: qerr_ps 0.999 / 1.137 / 0.844 ps at tt / ss / ff, 8 seeds, buffer delay sigma 0.30 ps at
+       ss (buffer of commit 2bf591d); F = 32 and F = 96 move the figure by at most 0.1 ps, the bench's
+       resolution at ff (quad bench, schematic; tt and ss from ``signoff run --only spec`` on a clean
+       clone of commit 4b4cd2c, ff from build/try/quad-ff-2 on commit 43a1d3f; Azorq quad)
    * - DR-9
      - trimming the last stage moved the rising (sampling) edges by 1.25-2.5 ps per 1 % of duty
      - high
      - the trim sets the last stage's pull-down only; quadrature is also measured after trim
      - ``outputs`` bench obuf_rise_shift_ps; ``quad`` bench at the duty bench's trim codes
-     - open: the rising edge moves 0.80 / 9.18 / 0.44 ps over the 32 trim codes at tt / ss / ff on the
-       transistor ring (outputs bench, schematic, whole CI run of commit d67b614; pending row
-       obuf_rise_shift); no quad or duty bench
+     - closed: the trim is a ramp into switched capacitance on the falling path only; the rising edge
+       moves 0.002 / 0.002 / 0.055 ps over the 32 codes at tt / ss / ff (outputs bench, schematic, same
+       clean-clone run as DR-8), and quadrature after each seed's own trim codes is 0.995 / 1.137 / 0.796
+       ps (quad bench qerr_trim_ps, same runs as DR-8)
    * - DR-10
      - a full duty SAR is 1.3 M time points a seed and the agreement and settling runs take hours on
        transistors
@@ -102,10 +105,11 @@ and low where only margin or a stretch row is at stake.
      - duty composed from the detector's chopped offset and buffer duty at trim codes; short loop runs;
        the two-run substitute where a corner passes 30 minutes
      - CI prints each bench's minutes at each corner and the budget line
-     - open: the two-run substitute runs at tt and ss, but the loop bench takes 58-64 minutes a corner and
-       the dco bench 32-57 on a loaded machine (whole CI run of commit 8e422da; pending rows
-       loop_bench_minutes, dco_bench_minutes); the dco bench's floor is about 9 / 17 / 7 minutes at tt / ss /
-       ff for one period of each band edge
+     - in work: the duty bench composes the SAR from the detector's chopped thresholds and the buffers'
+       duty at every trim code (Azorq duty); the one full SAR run in co-simulation (``make duty-sar``, 27.9
+       CPU minutes at tt, build/try/dsar-full-3) ended at the code that the composition gives (16); the
+       quad and duty benches take 8.7-15.9 and 9.6-15.4 CPU minutes a corner against 6, the loop bench
+       26-31 against 24 (pending rows quad_bench_minutes, duty_bench_minutes, loop_bench_minutes)
    * - DR-11
      - 5 mV of 1 MHz ripple moves an unstarved ring about 30 MHz, beyond the tracking slew
      - low
@@ -136,9 +140,10 @@ and low where only margin or a stretch row is at stake.
        duty 50 +- 3 % at every corner
      - ``dco`` bench node swing and untrimmed buffered duty at 4 GHz; ``quad`` and ``duty`` benches at
        every corner
-     - in work: every node swings 0 to 0.701 / 0 to 0.663 / 0 to 0.738 V and the untrimmed buffered duty is
-       within 0.89 / 1.60 / 0.57 % of 50 % (worst phase) at tt / ss / ff (dco bench, schematic, whole CI run
-       of commit 8e422da); the quad and duty benches are not built
+     - closed: the ring runs rail to rail; the untrimmed duty of the buffers at mid code is 50.39-50.43,
+       48.15-48.19 and 51.59-51.64 % at tt / ss / ff (outputs bench rows obuf_duty_low and obuf_duty_high);
+       quadrature 0.999 / 1.137 / 0.844 ps and duty after trim 0.450 / 0.708 / 0.290 % under mismatch
+       (quad and duty benches, 8 seeds; same runs as DR-8)
    * - DR-14
      - the fine span measures 118-134 LSB a coarse step while a carry moves F by the drawn 121: 3-12 LSB
        off, a sign run past 32 and loss of lock at every carry
@@ -175,8 +180,10 @@ and low where only margin or a stretch row is at stake.
      - medium
      - its error against the crossing duty of the real buffer edges is measured and budgeted
      - ``duty`` bench: obuf into the 20 fF spine into dcd, detector balance against crossing duty
-     - open: the detector is driven by the buffers' replayed spine phases and decides right at every corner
-       (outputs bench, whole CI run of commit d67b614), but there is no duty bench (pending row duty)
+     - closed: the duty bench reads each seed's detector at DC in both chop states and the buffers' mean
+       voltage against their crossing duty through the detector's own mux: reading error -0.20 to -0.62 % of duty,
+       chopped offset -0.156 %, err_pct 0.450 / 0.708 / 0.290 % at tt / ss / ff with no trim error (duty
+       bench, schematic, ``signoff run --only spec`` on a clean clone of commit 4b4cd2c; Azorq duty)
    * - DR-18
      - lock in 1.92 us against 2 us; the sequence as built can take about 620 cycles (2.5 us)
      - high
@@ -509,15 +516,16 @@ and low where only margin or a stretch row is at stake.
      - high
      - replaced by the count-based acquisition of DR-25
      - as DR-25
-     - closed (with DR-25): lock_us 1.649 / 1.761 us at tt / ss (model bench, whole CI run of commit 8e422da)
-       and 1.469 us at ff (build/try/model-ff-1), worst over M, starting phase and count residual
+     - closed (with DR-25): lock_us 1.649 / 1.761 / 1.469 us at tt / ss / ff (model bench, build/try/ml-1
+       on commit 4b4cd2c), worst over M, starting phase and count residual
    * - R2-4
      - Kp 8 for 32 cycles after each C move gives about 24 ps peak-to-peak while lock is shown
      - high
      - tracking gains stay across a C move
      - logic bench case drift_band_edge; a model run across a carry at every corner within 10 ps
-     - closed: carry_pe_pp_ps 8.94 / 7.17 ps at tt / ss (model bench, whole CI run of commit 8e422da) and
-       5.42 ps at ff (build/try/model-ff-1) across a coarse carry
+     - closed: carry_pe_pp_ps 7.04 / 9.40 / 9.39 ps at tt / ss / ff across a coarse carry (model bench,
+       build/try/ml-1 on commit 4b4cd2c, the DCO with its pads of commit 2bf591d); the margin at ss and ff
+       is 0.6 ps
    * - R2-5
      - no figure judges the transistor divider at any M other than 16, the extension for 12-15 or the
        retimer's aperture

@@ -89,6 +89,7 @@ The whole transistor loop (`make loop-full`) ran 160 cycles at tt on the present
 | `make test` | the test command: builds everything from source, runs the pytest tests of the measurement scripts, then `signoff run` whole on every configuration in signoff/ |
 | `make loop-full CORNER=X` | the whole loop on transistors with the logic in co-simulation, from preset codes to settled lock at corner X (too long for CI) |
 | `make logic-sta` | the logic synthesised by yosys on the kit's slow libraries and timed by OpenSTA at a 5 % derate, no placement: the sign's half-cycle path and the full-cycle paths (outside CI; the flow bench is not built) |
+| `make duty-sar` | the duty SAR in co-simulation (d_cosim) on the transistor buffer, spine and detector at tt, one phase from its first decision to its kept code (about 28 CPU minutes, outside CI) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (slow and cold, fast and hot at low supply), outside CI |
 | `signoff sim signoff/azorq.toml BENCH --corner X` | one bench at one corner, while designing |
 

@@ -58,10 +58,16 @@ The logic top (`azorq_logic`, rtl/) runs on REFCK.
 | m[4:0] | in | division ratio |
 | up, div, div4 | in | from the analog top |
 | ki_sel[1:0] | in | tracking integral gain |
+| preset, preset_r[1:0], preset_c[4:0], preset_f[6:0] | in | start from a given code, for test |
+| trim_en | in | run the duty trim (TRIM) after lock |
+| dcd_out | in | the duty-cycle detector's decision (asynchronous) |
 | dco_en, r[1:0], c[4:0], f[6:0] | out | DCO enable and code |
 | cnt, div_rst | out | divider counting mode and reset |
 | lock, err_m, err_cal, busy | out | status |
 | state[3:0] | out | sequencer state, for test |
+| dcd_clk, dcd_sel[1:0], dcd_chop | out | detector clock (REFCK / 8 while the SAR runs), phase select and input swap |
+| trim[19:0] | out | duty-trim codes, 5 bits a phase: CK0 in [4:0] to CK270 in [19:15] |
+| trim_err, trim_err_phase[3:0] | out | a trim code at a rail, and which phases |
 
 The register block (CTRL, M, STATUS, CODE, GAINS) and the C bring-up code are not built yet, so the logic
 is driven through its ports.
@@ -74,9 +80,9 @@ is driven through its ports.
 | bbpd | StrongARM clocked by REFCK, sampling DIVR against DIVRB, held by an SR latch | 0.2 mW, resolves within 150 ps at +-1 mV |
 | dco | four-stage pseudo-differential ring with rail-to-rail nodes, switched drive slices for the range, binary coarse and fine banks of switched loads and a proportional load on UP, each bit loading all eight nodes alike | 1-4 mW, L(1 MHz) <= -95 dBc/Hz, <= 5 MHz/mV of supply |
 | divider | four TSPC 2/3 cells with extension logic for 12..15, counting mode, retimer clocked by a ring phase | 1.0-5.5 GHz at every corner, 1.5 mW |
-| obuf (x4) | tapered inverters into the spine, trim on the last stage's pull-down | 0.7 mW each, untrimmed duty 50 +- 3 %, delay sigma <= 0.3 ps at ss |
-| dcd | mux of the four phases, second-order RC against an RC of VDD/2, chopped StrongARM | error after chopping <= 0.5 % duty (3 sigma) |
-| logic | sequencer, two-point estimator, counters, integral path with sigma-delta, lock detector, duty SAR (not built yet) | reported from the flow, apart from the analog power |
+| obuf (x4) | rising edge: a 32/20-fin input stage, twelve fast inverters and a NAND driver for the last 40-fin PMOS; falling edge: a 1.065 kohm ramp into 5-bit binary switched capacitance (the trim) and a NOR driver for the last NMOS | 0.7 mW each, untrimmed duty 50 +- 3 %, trim +-5 % in steps of at most 0.4 %, rising delay sigma <= 0.3 ps at ss |
+| dcd | mux of the four phases, second-order RC against an RC of 0.498 VDD, chopper, StrongARM with a 24-fin input pair | error after chopping <= 0.5 % duty (3 sigma) |
+| logic | sequencer, two-point estimator, counters, integral path with sigma-delta, lock detector, duty SAR | reported from the flow, apart from the analog power |
 
 Sizes and block figures are given in the design notes "DCO", "Divider", "refrx", "bbpd", "obuf", "dcd",
 "Logic" and "Behavioural model" under doc/blocks.
@@ -115,7 +121,11 @@ Normal start from enable to lock takes at most 450 reference cycles (1.8 us).
    1 LSB and offsets F by 2 LSB with the sign until the sign first reverses, then by 1 LSB.
 9. LOCKED is flagged when no cycle slips over 32 reference cycles, no sign run exceeds 8 and the
    integral is steady.
-10. TRIM runs the duty SAR of each phase, five bits with CHOP low and high, and takes the mean code.
+10. With trim_en high, TRIM runs the duty SAR of each phase after LOCKED: five bits with CHOP low and
+    then high, each decision at the third edge of the detector's clock (REFCK / 8), and the rounded
+    mean of the two codes, (c0 + c1 + 1) >> 1, is kept. A code that reaches a rail raises the trim
+    error and stays at the rail. The four phases take 960 reference cycles plus 2 (3.85 us); lock and
+    tracking run on through TRIM, and the codes are kept through a loss of lock at the same M.
 
 Loss of lock (a cycle slip, 32 equal signs in a row, or C and F at a rail) returns the loop to RANGE.
 A new M while locked rescales the stored line by one count at C = 16 and then takes the secant count.
@@ -123,7 +133,9 @@ An M outside 12..18 raises ERR_M and changes nothing else, so a locked loop stay
 raised only when no range reaches M beyond the count uncertainty. Disable at any step returns to OFF
 with every counter idle.
 
-The logic bench and the model bench check steps 1 to 9. The duty SAR (step 10) is not built yet.
+The logic bench checks steps 1 to 10, the SAR with known answers and with a detector offset beyond
+the trim's reach; the model bench checks steps 1 to 9. `make duty-sar` runs step 10 on one phase with
+the SAR in co-simulation on the transistor buffer, spine and detector at tt (Azorq duty SAR).
 
 ## Results
 

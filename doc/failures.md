@@ -383,7 +383,7 @@ machine where it was made and is not committed. A note marked open has no fix ye
 - Cause: OSDI devices need the N prefix in plain ngspice, pmos too.
 - Fix: every device is written N... (NP... for PMOS).
 
-### Buffer trim: steps large at the weak end, uneven at the MSB (open)
+### Buffer trim: steps large at the weak end, uneven at the MSB
 - Symptom: first sizing (fixed leg 4 fins, 120 nm switches): duty 60.8 % (T = 0) to 46.9 % (T = 31) at
   tt, 71.5 % at T = 0 at ss where the output no longer swung; steps 1.6 % at T = 0..1, 0.2-0.3 % around
   T = 16 but 0.48 % at 15 to 16.
@@ -395,7 +395,13 @@ machine where it was made and is not committed. A note marked open has no fix ye
   57.8, 49.5 and 47.5 % at T = 0, 16 and 31, worst step 1.05 % (T = 0..1), 0.40 % at 15 to 16; at ss the
   span is 19.6 % and the weak codes move the rising edge 7.7 ps. The switch on the OUT side removes the
   MSB unevenness (0.34-0.38 % at 14..17) but moves the rising edge by 8 ps over the codes (DR-9), so it
-  was not taken. The trim rows stay unmet.
+  was not taken. The trim rows stayed unmet on that buffer.
+- Fix: the trim no longer sets a drive strength. The falling edge is a ramp through one resistor (1.065
+  kohm in the buffer of commit 2bf591d) into binary switched PMOS capacitance, so the falling delay grows
+  in proportion to the code's capacitance and the steps are even: trim +5.65 / -5.47 %, +5.96 / -5.79 %,
+  +5.23 / -5.10 % and worst step 0.369, 0.391, 0.355 % at tt, ss, ff (outputs bench, schematic, build/try/
+  obufmm-8-tt, -ss, -ff). The rising path has no trim device in it, and the rising edge moves at most
+  0.055 ps over the 32 codes.
 
 ### Stacked trim switches left the buffer's trim short at ff
 - Symptom: with each leg's 100 nm switch replaced by five 20 nm switches in series, T = 0 added 3.87 %
@@ -431,6 +437,76 @@ machine where it was made and is not committed. A note marked open has no fix ye
   (8-11 ns).
 - Fix: the deck starts from an operating point with the ladders held, and the first section starts at
   the reference level plus its periodic ripple at time 0, computed from the replayed phase.
+
+### The ramp buffer's rising edge carried 1.07 ps of delay sigma at ss
+- Symptom: with threshold mismatch at 15 mV over the square root of the fin count, the quad bench gave
+  2.24, 2.83 and 2.02 ps worst interval error over 8 seeds at tt, ss and ff on the ramp buffer of commit
+  9b423e3, and 3.5 to 4.0 ps at ss on a later revision, against the 2.5 ps row.
+- Cause: the rising (sampling) edge passed through a resistor ramp and slow stages, where a threshold
+  offset turns into delay through the slow slew; the rising delay's sigma at ss came to 1.07 ps, and the
+  interval is the difference of two such delays.
+- Fix: the rising path is a 32/20-fin input stage, twelve fast inverters and a NAND driver for a 40-fin
+  last PMOS, with the ramp and the trim on the falling path only (commit 2bf591d). The rising delay's
+  sigma at ss is 0.30 ps, and the quad bench gives 1.136 ps at ss (build/try/obufmm-10-quad-ss).
+
+### The buffer's duty follows the passives at the crossings (open)
+- Symptom: at the passives crossings the untrimmed duty is 45.5 % (ss, R and C at 0.8) and 55.0 % (ff,
+  at 1.2), the trim spans 4.0 / 3.8 % at the first and steps 0.52 % at the second, and the detector
+  decides 6 inputs wrong at the first; the temperature crossings give a 4.5 % span (ff, 125 C, 0.665
+  V) and a 0.43 % step (ss, -40 C) (`make -j2 crossings CROSSING_BENCHES=outputs` on commit 2cc4bc2,
+  Azorq crossings). Every row is met at tt, ss and ff.
+- Cause: the falling edge is a resistor ramp into MOS capacitance and the rising edge a chain of
+  transistors; the corners move both together, the crossings apart. The detector's reference and
+  low-pass are RC too.
+- Fix: none yet. A falling-edge delay made of the same devices as the rising chain, with the trim a
+  fraction of it, would take the passives out of the duty.
+
+### The duty detector's raw offset passed the trim's reach at ss
+- Symptom: duty err_pct 2.592 % at ss with one trim error (build/try/duty-18) on the detector of commit
+  11ac5eb.
+- Cause: the StrongARM input pair was small; its raw offset spread from -2.53 to +3.00 % of duty over
+  the 8 seeds at ss, and one chop state of one phase then read a rail of the SAR.
+- Fix: a 24-fin input pair with 4-fin cross-coupled NMOS and tail (commit 7df2686): raw offset -1.31 to
+  +1.28 %, chopped offset within 0.031 %, err_pct 0.560 % at ss with no trim error (build/try/dcd-9).
+
+### The chopper's leakage read the reference low at 125 C
+- Symptom: 8 wrong decisions on the outputs bench at ff, 125 C, 0.665 V, where the bench reads the
+  reference with the phase inputs at 0 V.
+- Cause: the 6+6-fin chopper gates leaked enough at 125 C to pull the reference node 10 mV low.
+- Fix: 3+3-fin chopper gates (commit adfa921); that crossing then gave 0 wrong and 0.368 mV of ripple
+  (build/try/dcd-17), and err_pct 0.561 % at ss (build/try/dcd-19).
+
+## Quadrature and duty benches
+
+### The quad bench stopped at ff on its own settling check
+- Symptom: at ff the bench stopped at seed 1 (and at seed 4 with the wire doubled): "the ring had not
+  settled", the last two CK0 cycles' intervals 0.07 to 0.08 ps apart against the bench's 0.05 ps
+  (build/try/obufmm-13-quad-ff; whole CI run of commit 4b4cd2c, where quadrature had no figure at ff).
+  Held three periods longer, and then six, seed 4 still did not settle.
+- Cause: not settling. Seed 4's deck at wire = 2, held at one code for 8 ns (30 CK0 cycles), shows its
+  intervals moving by up to 0.085 ps from one cycle to the next with no drift: the 1 ps step's own
+  wander on the fast corner's edges, above the 0.05 ps check.
+- Fix: the check takes 0.15 ps, above that wander and 6 % of the row's 2.5 ps. A seed whose segment has
+  not settled still runs again with every wait three periods longer, up to three times, and a segment
+  unsettled after that fails the bench.
+
+### The benches loaded the buffers' ring nodes with 2/2-fin stages
+- Symptom: once the buffer's input stage grew to 32/20 fins (commit 2bf591d), the dco bench's probe and
+  table decks, the loop bench's fit, the divider, outputs and duty benches' ring and the noise budget's
+  decks still stood a 2/2-fin inverter on P0, P2, P4 and P6, while the DCO's own dummies on P3, P5 and
+  P7 carried the buffer's input stage. A scratch held-code deck at R3 C0 F0 read 4.907 GHz at ss with
+  the 2/2-fin stages and 4.857 GHz with the dummies (7.731 and 7.637 GHz at tt).
+- Cause: the benches' loads were written for the first buffer, whose input stage was 2/2 fins, and the
+  new buffer changed the DCO's dummies but not the benches.
+- Fix: every such deck stands the block's dco_dummy (the buffer's input stage as the DCO's dummies
+  carry it) on P0, P2, P4 and P6, and dco_reader (the divider's input stage) on P1 where the divider
+  is not in the deck (commit 2cc4bc2). The quad bench and the loop top carry the buffers themselves.
+
+### Spine edges wandered at a 2 ps step at ff
+- Symptom: the intervals of one held code moved by about 0.1 ps from cycle to cycle at ff.
+- Cause: a 2 ps largest step against 10-15 ps edges on the spines.
+- Fix: the quad and duty decks run at a 1 ps largest step, which is most of their processor time
+  (pending rows quad_bench_minutes and duty_bench_minutes).
 
 ## Logic
 

@@ -50,30 +50,37 @@ decision at ss_passives_low, as it did at ss; the revision without memory meets 
 
 ## outputs
 
+On the buffer of commit 2bf591d, the detector of commit adfa921 and the benches' loads of commit 2cc4bc2
+(`make -j2 crossings CROSSING_BENCHES=outputs`, run folders beside the logs in build/crossings/):
+
 | figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high | row |
 |---|---|---|---|---|---|
-| ring code and frequency (GHz) | R3 C11 F41, 4.118 | R1 C10 F5, 3.914 | R3 C20 F102, 4.004 | R1 C8 F78, 4.048 | |
-| obuf_duty_t16_min_pct / max | 51.70 / 51.74 | 49.91 / 49.96 | 51.43 / 51.48 | 47.93 / 47.96 | 47-53 |
-| obuf_trim_up_pct / obuf_trim_down_pct | 5.64 / 5.35 | 5.59 / 5.40 | 4.10 / 3.93 | 8.52 / 8.20 | at least 5 each |
-| obuf_lsb_pct | 0.359 | 0.366 | 0.266 | 0.555 | at most 0.4 |
-| obuf_rise_shift_ps | 0.018 | 0.025 | 0.039 | 0.013 | at most 0.5 |
-| obuf_power_mw | 0.097 | 0.108 | 0.088 | 0.152 | |
-| dcd_wrong | 0 | 0 | 0 | 0 | 0 |
-| dcd_error_pct (worst input) | -0.03 | +0.22 | -0.35 | +0.29 | |
-| dcd_ripple_mv | 0.069 | 0.376 | 0.350 | 0.083 | at most 0.5 |
-| cpu_minutes | 1.72 | 1.86 | 2.35 | 1.96 | |
+| ring frequency (GHz) | 4.119 | 3.889 | 4.007 | 3.975 | |
+| obuf_duty_t16_min_pct / max | 50.09 / 50.13 | 49.76 / 49.82 | 45.54 / 45.59 | 54.97 / 55.01 | 47-53 |
+| obuf_duty_t0_pct / obuf_duty_t31_pct | 56.95 / 43.74 | 54.37 / 45.35 | 49.59 / 41.75 | 62.75 / 47.36 | |
+| obuf_trim_up_pct / obuf_trim_down_pct | 6.82 / 6.39 | 4.55 / 4.47 | 3.99 / 3.84 | 7.74 / 7.66 | at least 5 each |
+| obuf_lsb_pct | 0.430 | 0.304 | 0.260 | 0.523 | at most 0.4 |
+| obuf_rise_shift_ps | 0.002 | 0.012 | 0.002 | 0.014 | at most 0.5 |
+| obuf_power_mw | 0.232 | 0.257 | 0.222 | 0.326 | |
+| dcd_wrong | 0 | 0 | 6 | 0 | 0 |
+| dcd_error_pct (worst input) | -0.22 | -0.11 | -0.56 | -0.11 | |
+| dcd_ripple_mv | 0.069 | 0.372 | 0.337 | 0.088 | at most 0.5 |
+| cpu_minutes | 1.93 | 2.02 | 1.78 | 2.02 | |
 
-The runs are `make build/crossings/outputs-ss_cold.log build/crossings/outputs-ff_hot_low.log
-build/crossings/outputs-ss_passives_low.log build/crossings/outputs-ff_passives_high.log`, one at a
-time, on commit 11ac5eb (the ramp buffers of commit 9b423e3 and the detector's reference at 0.498 VDD),
-with their run folders beside the logs in build/crossings/.
+Every crossing misses a buffer row; the rising edge holds at all four. The buffer's falling edge is a
+resistor ramp into MOS capacitance, so its delay follows R times the gate capacitance, while the rising
+edge follows the transistors alone. At the corners the two move together (R at 1.2 with the slow cards,
+0.8 with the fast ones). At ss_passives_low the fall comes early: the untrimmed duty is 45.5 %, the
+weakest code reaches only 49.6 % (the trim would stop at its rail with the trim error raised, 0.4 % of
+duty short of 50 %) and the span is under 5 %; there the detector also decides 6 inputs wrong, its own
+low-pass following the passives. At ff_passives_high the fall comes late: 55.0 % untrimmed and a 0.52 %
+step. The temperature crossings move the ramp against the chain too (span 4.5 % at ff_hot_low, step
+0.43 % at ss_cold). A falling edge whose delay tracks the rising chain's devices, with the trim as a
+fraction of it, would remove the passives from the duty (pending row crossings).
 
-The untrimmed duty, the rising edge and the detector hold at all four crossings, and at the two
-temperature crossings every row is met. The trim step follows R times the buffers' gate capacitance.
-The sign-off corners pair R at 1.2 with the slow cards' thick gate oxide and R at 0.8 with the fast
-cards' thin one, which keeps that product within 5 % there. The passives crossings pair them the other
-way, so at ss_passives_low the step is 0.27 % and the span 4.10 % up and 3.93 % down, under the 5 %
-rows, and at ff_passives_high the step is 0.55 %, over the 0.4 % row.
+On commit 11ac5eb (the ramp buffers of commit 9b423e3 and the detector's reference at 0.498 VDD) the
+same runs gave every row met at the two temperature crossings, and at the passives crossings a span of
+4.10 / 3.93 % at ss_passives_low and a 0.555 % step at ff_passives_high.
 
 ## divider
 

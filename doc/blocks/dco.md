@@ -119,8 +119,12 @@ The heavier readers lower the fastest code by 1.2 %, 1.1 % and 1.5 % at tt, ss a
 12.02 GHz against 7.830, 4.960 and 12.21 GHz) and move the coarse steps by at most 0.14 LSB (120.56 to
 121.27, 120.82 to 122.22 and 120.02 to 120.74 LSB). These are the dco bench's runs
 build/try/obufmm-9-dco-tt, -ss and -ff against build/try/dco-6tt, -ss and -ff on the 2/2-fin dummies.
-The bench's probe and table decks still stand 2/2-fin stages on P0, P2, P4 and P6, so they carry only half of the
-readers' extra load.
+Those runs still stood 2/2-fin stages on P0, P2, P4 and P6, so they carried only half of the readers'
+extra load. Since commit 2cc4bc2 every bench deck stands dco_dummy on P0, P2, P4 and P6 (Azorq design
+failures, Quadrature and duty benches), and the fastest code reads 7.638, 4.857 and 11.845 GHz, the
+slowest 1.490, 0.885 and 2.517 GHz and the coarse steps 120.49 to 121.32, 120.80 to 122.27 and 120.07 to
+120.77 LSB at tt, ss and ff (`signoff sim -j 6 signoff/azorq.toml dco model --corner tt,ss,ff --out
+build/try/ld-1`).
 
 ## Enable
 
@@ -134,7 +138,7 @@ with its outputs, and the ring starts from that stage.
 
 The bench is `benches/dco.py`, run as `signoff sim signoff/azorq.toml dco --corner C`. It drives every
 code pin through two inverters of its own from PWL sources and loads the ring as the loop top does: 1 fF
-of wire on every phase, the standard input stage (2/2 fins) on P0, P2, P4 and P6, or the four output
+of wire on every phase, the block's dummy of a buffer's input stage (dco_dummy) on P0, P2, P4 and P6, or the four output
 buffers at mid trim (T = 16) into their 1 fF and 20 fF spine, and on P1 the reader that the block's
 dummies stand for, so that the two halves of the ring carry equal loads. Every deck uses trap at a
 largest step of 2 ps with abstol 1e-9 and chgtol 1e-15, at every corner, and saves only the vectors it

@@ -55,8 +55,8 @@ of them.
 A second transient of 5.5 ns (2 ps largest step) runs the ring with the divider on P1, the buffer of P0
 into its spine, the input stages of the other three buffers, and the reference (a 0/VDD clock with 30 ps edges through 50 ohm) into refrx, whose REFCK clocks the
 BBPD on DIVR and DIVRB. It gives one crossing of every stage of the reference path (REFIN, the Schmitt
-output, its buffer, REFCK) and of the buffer (its four inverters, the last into CK0), DIVR's crossing
-with DIVRB and the BBPD's decision time.
+output, its buffer, REFCK) and of the buffer's rising path (a1, a2, the twelve inverters d1 to d12,
+the gate gp and the last stage into CK0), DIVR's crossing with DIVRB and the BBPD's decision time.
 
 Each stage is then held at its crossing: its input and its output node at their transient values, in a
 small deck of refrx, BBPD and buffer alone. The noise current S into the output node, integrated over
@@ -126,56 +126,48 @@ not found or a detector with no gain raises NoiseError or SimError, never a zero
 ## Results at tt
 
 All figures below are estimates from simulated sensitivities and device noise on the schematic, made by
-the model bench at tt in the whole CI run on a clean clone of commit 99a480c (its run folder
-build/signoff/azorq/spec/model/tt, noise/noise_budget.json and the bench's log). The code was (2, 13, 93)
-at 4.002 GHz, M = 16, with the bench's own fit (K_F 0.699 MHz/LSB), the 0.84 LSB proportional cell and
-the tracking Ki of 3/64 LSB, and the series was the locked reference cycles of its M = 16 cold start.
-The kick fit leaves out the edges that cross inside a pulse. The whole CI run of commit 29b8d21, on the
-0.6 LSB cell, Ki 1/8 LSB and the older kick fit, gave 0.634 ps (DCO thermal 0.221, flicker 0.029,
-reference 0.075, BBPD 0.036, buffer 0.033, sigma-delta 0.250, limit cycle 0.531 ps).
+the model bench at tt on commit 4b4cd2c, with the buffer of commit 2bf591d (`signoff sim -j 6
+signoff/azorq.toml model loop --corner tt,ss,ff --out build/try/ml-1`; its folder
+spec/model/tt/noise/noise_budget.json and the bench's log). The noise code was (2, 13, 40) at 3.964 GHz,
+M = 16, with the bench's own fit (K_F 0.716 MHz/LSB) and the tracking Ki of 3/64 LSB, and the series was
+the locked reference cycles of its M = 16 cold start. The whole CI run of commit 99a480c, on the
+buffer with four tapered inverters, gave 0.558 ps (DCO thermal 0.188, flicker 0.025, reference 0.088,
+BBPD 0.042, buffer 0.033, sigma-delta 0.266, limit cycle 0.440 ps).
 
 | source | rms, 10 kHz to 125 MHz |
 |---|---|
-| DCO thermal | 0.188 ps |
-| DCO flicker | 0.025 ps |
-| reference (50 ohm source and refrx) | 0.088 ps |
-| BBPD | 0.042 ps |
-| output buffer (one phase) | 0.033 ps |
-| sigma-delta on F | 0.266 ps |
-| limit cycle (rest of the model's series) | 0.440 ps |
-| total | 0.558 ps |
+| DCO thermal | 0.193 ps |
+| DCO flicker | 0.028 ps |
+| reference (50 ohm source and refrx) | 0.078 ps |
+| BBPD | 0.037 ps |
+| output buffer (one phase) | 0.016 ps |
+| sigma-delta on F | 0.263 ps |
+| limit cycle (rest of the model's series) | 0.572 ps |
+| total | 0.665 ps |
 
 The total is under the jitter limit of 4.5 ps and the stretch limit of 3.5 ps. The limit cycle
-dominates. The linearised BBPD gain was 1.40e12 per second at 0.57 ps of phase error at its input.
+dominates. The linearised BBPD gain was 1.18e12 per second at 0.67 ps of phase error at its input.
 
-The DCO and edge tables below come from the whole CI run of commit 29b8d21, at (2, 13, 94). In the run
-of commit 99a480c the ring at (2, 13, 93), 4.002 GHz, gave L(1 MHz) -96.5 dBc/Hz free running (white
--97.9, flicker -102.3 dBc/Hz) at 2.68 mW.
-
-| DCO figure | value |
-|---|---|
-| frequency at (2, 13, 94) | 4.003 GHz |
-| ring power (DCO supply) | 2.68 mW |
-| L at 1 MHz, free running | -96.6 dBc/Hz |
-| white part | -97.9 dBc/Hz |
-| flicker part | -102.3 dBc/Hz |
-| ISF mean over its rms (c0 / Gamma_rms) | 0.029 |
+The ring at (2, 13, 40), 3.964 GHz, gave L(1 MHz) -96.8 dBc/Hz free running (white -98.2, flicker
+-102.6 dBc/Hz) at 2.81 mW of ring power.
 
 Every edge jitter below is per edge, white, before the loop.
 
 | stage | window | current | jitter |
 |---|---|---|---|
-| REFIN (50 ohm) | 0.13 ps (R C) | 62 uA | 76 fs |
+| REFIN (50 ohm) | 0.13 ps (R C) | 62 uA | 75 fs |
 | Schmitt output | 5.0 ps | 65 uA | 46 fs |
-| receiver buffer | 4.4 ps | 95 uA | 46 fs |
+| receiver buffer | 4.4 ps | 95 uA | 45 fs |
 | REFCK | 4.6 ps | 317 uA | 22 fs |
-| buffer input stage | 8.3 ps | 34 uA | 122 fs |
-| buffer taper | 5.5 ps | 111 uA | 40 fs |
-| buffer predriver | 3.7 ps | 401 uA | 21 fs |
-| CK0 | 9.8 ps | 595 uA | 23 fs |
-| BBPD, 8.4 ps decision, gm 0.52 mS | | | 49 fs (6.7 mV on DIVR - DIVRB at 137 mV/ps) |
+| buffer input stage (a1) | 7.5 ps | 439 uA | 34 fs |
+| buffer second stage (a2) | 2.8 ps | 295 uA | 19 fs |
+| buffer chain, d1 to d12, each | 1.7-2.1 ps | 373-453 uA | 12-16 fs |
+| buffer gate (gp) | 2.4 ps | 560 uA | 12 fs |
+| CK0 | 5.7 ps | 1153 uA | 13 fs |
+| buffer, in all | | | 64 fs |
+| BBPD, 8.4 ps decision, gm 0.53 mS | | | 49 fs (6.7 mV on DIVR - DIVRB at 137 mV/ps) |
 
-doc/img/phase_noise_tt.png shows L(f) at the output by source from the run of commit 99a480c, drawn by
+doc/img/phase_noise_tt.png shows L(f) at the output by source from build/try/ml-1 at tt, drawn by
 `noise.plot(json.load(open("RUN/noise_budget.json")), "doc/img/phase_noise_tt.png")` with tools/ on the
 Python path. The limit cycle is not drawn, since it is a series of tones, not a density.
 

@@ -95,7 +95,8 @@ on the falling edge spread the untrimmed duty, which the trim takes up.
 ## Figures
 
 Schematic, bench outputs: `signoff sim -j 1 signoff/azorq.toml outputs --corner C --out DIR`. The bench
-runs the transistor DCO, with a 2/2-fin input stage on P0, P1, P2, P4 and P6, from (R, C, F) = (2, 16,
+runs the transistor DCO, with the divider's input stage (dco_reader) on P1 and the DCO's dummy of this
+buffer's input stage (dco_dummy) on P0, P2, P4 and P6, from (R, C, F) = (2, 16,
 64) towards 4.0 GHz until a code runs within 3 % of it. Each next code comes from the line of period
 against load through the tries in that range, or from the ring's own load of about 34 coarse steps and a
 ratio of 1.37 between ranges. One settled period of P0, P2, P4 and P6 is kept and replayed through 10
@@ -105,8 +106,12 @@ cycles a code, and the four pieces are joined at their shared end codes so that 
 adjacent codes is one buffer's own. Duty is read at half swing over whole cycles, and the rising delay
 from the buffer's own ring node. The buffer decks run under gear with abstol 1e-9 and chgtol 1e-15 at a
 largest step of 1 ps, because at 2 ps the interpolated crossings of the 7 ps edges at ff scatter each
-code's duty by about 0.03 %. Note that the bench's ring still carries 2/2-fin stages on the nodes that
-the buffers read, while the DCO's dummies and pad carry this buffer's input stage.
+code's duty by about 0.03 %. Before commit 2cc4bc2 the bench's ring carried 2/2-fin stages on the
+nodes that the buffers read, and the table below was made so. With dco_dummy there (commit 2cc4bc2,
+`signoff sim -j 3 signoff/azorq.toml outputs --corner tt,ss,ff --out build/try/ld-out-1`) every row is
+met again at tt, ss and ff: duty at T = 16 50.35-50.40, 48.05-48.09 and 51.60-51.63 %, trim +5.64 /
+-5.47, +5.96 / -5.79 and +5.22 / -5.10 %, worst step 0.369, 0.391 and 0.346 %, rising shift 0.004,
+0.002 and 0.011 ps, dcd_wrong 0.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|

@@ -25,7 +25,9 @@ code follows from the line of period against load through the tries (the ring's 
 coarse steps, ranges 1.37 apart in frequency). Each try goes on from the last state of the one before,
 as a code change within one run would, and waits 1.5 ns after a change of range or 0.4 ns after a
 change of code. The code is taken once it runs within 0.3 % of 4.0 GHz and its last two cycles agree,
-the period within 0.05 % and each interval within 0.05 ps. Its frequency is printed as quad.freq_ghz.
+the period within 0.05 % and each interval within 0.15 ps. The 1 ps step alone moves a held ring's
+intervals at ff by up to about 0.1 ps from one cycle to the next, with no drift (Azorq design failures,
+Quadrature and duty benches), so the check cannot be tighter at this step. Its frequency is printed as quad.freq_ghz.
 
 A run that goes on from a saved state gives every node voltage of that state (read from the binary raw
 file) as .ic and starts from an operating point pinned there. The devices' internal nodes cannot be set
@@ -53,7 +55,9 @@ about 3.4 ns in all. Each window of three periods is stretched by 2 % for the se
 The spines are read at half the supply on their rising edges. Each whole CK0 cycle gives four
 intervals, CK0 to CK90, CK90 to CK180, CK180 to CK270 and CK270 to the next CK0, and each interval
 error is the interval less a quarter of that cycle's own period (tools/azq/quad.py). A held code is
-read on its last whole CK0 cycle, and the cycle before must agree with it as above, or the bench fails.
+read on its last whole CK0 cycle, and the cycle before must agree with it as above. A seed with a
+segment that does not agree runs again with every wait three periods longer, up to three times, and
+fails the bench if it still does not.
 The ring nodes P0, P2, P4 and P6 are read the same way, which splits the error between the ring and
 the buffers.
 
@@ -89,70 +93,61 @@ movement over every code is bounded by the outputs bench's row obuf_rise_shift.
 ## Figures
 
 Schematic, bench quad: `signoff sim -j 1 signoff/azorq.toml quad --corner C --out DIR`, which runs the
-corner at wire = 1 and wire = 2. The runs are build/try/quad-24 (tt), build/try/quad-26 (ss), and for ff
-build/try/quad-27 (`--at wire=1`) and build/try/quad-25 (`--at wire=2`), all on the buffer of commit
-9b423e3 and the bench as committed. The tt runs and ff at wire = 2 had the detector of before commit
-7df2686, which changed only its comparator and chopper, behind the mux and low-pass that load the
-spines. Each figure is the worst over the eight seeds unless named per seed.
+corner at wire = 1 and wire = 2, on the buffer of commit 2bf591d and the detector of commit adfa921.
+tt and ss come from `signoff run signoff/azorq.toml --only spec` on a clean clone of commit 4b4cd2c, and
+ff from build/try/quad-ff-2 on the bench of commit 43a1d3f, whose settling check the clean clone's run
+at ff stopped on. At tt and ss the check of commit 43a1d3f passes the same cycles as the earlier one, so
+their figures stand. Each figure is the worst over the eight seeds unless named per seed.
 
 | figure | tt | ss | ff | tt, wire = 2 | ss, wire = 2 | ff, wire = 2 |
 |---|---|---|---|---|---|---|
-| code found (R C F) | 2 13 84 | 3 7 50 | 1 23 93 | 2 12 104 | 3 6 13 | 1 23 15 |
-| freq_ghz | 4.0098 | 3.9998 | 4.0009 | 3.9942 | 3.9981 | 4.0043 |
-| qerr_ps (row, at most 2.5) | 2.24 | 2.83 | 2.02 | 2.35 | 3.07 | 2.08 |
-| rms of the 32 interval errors | 1.23 | 1.44 | 1.06 | 1.28 | 1.57 | 1.09 |
-| qerr_ring_ps | 0.48 | 0.36 | 0.34 | 0.48 | 0.36 | 0.34 |
-| qerr_nominal_ps | 0.04 | 0.09 | 0.05 | 0.05 | 0.11 | 0.05 |
-| qerr_f32_ps | 2.23 | 2.83 | 2.03 | 2.34 | 3.08 | 2.09 |
-| qerr_f96_ps | 2.24 | 2.85 | 2.05 | 2.35 | 3.10 | 2.10 |
-| qerr_trim_ps | 2.24 | 2.82 | 2.01 | 2.35 | 3.03 | 2.09 |
-| mismatch_sigma_norm | 1.007 | 1.007 | 1.007 | 1.007 | 1.007 | 1.007 |
-| cpu_minutes | 7.09 | 8.71 | 8.44 | 7.56 | 8.07 | 8.04 |
+| code found (R C F) | 2 12 102 | 3 6 92 | 1 22 51 | 2 11 108 | 3 5 49 | 1 21 90 |
+| freq_ghz | 4.0069 | 4.0001 | 4.0018 | 3.9982 | 3.9997 | 4.0034 |
+| qerr_ps (row, at most 2.5) | 0.999 | 1.137 | 0.844 | 1.017 | 1.154 | 0.843 |
+| qerr_ring_ps | 0.476 | 0.360 | 0.341 | 0.477 | 0.359 | 0.341 |
+| qerr_nominal_ps | 0.063 | 0.099 | 0.145 | 0.107 | 0.132 | 0.066 |
+| qerr_f32_ps | 0.987 | 1.149 | 0.940 | 1.002 | 1.155 | 0.850 |
+| qerr_f96_ps | 1.018 | 1.126 | 0.895 | 1.013 | 1.156 | 0.888 |
+| qerr_trim_ps | 0.995 | 1.137 | 0.796 | 1.026 | 1.163 | 0.891 |
+| mismatch_sigma_norm | 0.997 | 0.997 | 0.997 | 0.997 | 0.997 | 0.997 |
+| cpu_minutes | 8.78 | 8.74 | 15.87 | 9.49 | 9.42 | 10.40 |
 
 Each seed's largest interval error (qerr_seed1_ps .. qerr_seed8_ps, ps):
 
 | seed | tt | ss | ff | tt, wire = 2 | ss, wire = 2 | ff, wire = 2 |
 |---|---|---|---|---|---|---|
-| 1 | 2.04 | 2.12 | 1.72 | 2.05 | 2.08 | 1.76 |
-| 2 | 1.19 | 1.80 | 0.97 | 1.33 | 2.11 | 1.05 |
-| 3 | 1.79 | 2.21 | 1.61 | 1.76 | 2.32 | 1.58 |
-| 4 | 1.85 | 2.13 | 1.53 | 2.01 | 2.54 | 1.63 |
-| 5 | 2.04 | 2.35 | 1.79 | 2.10 | 2.50 | 1.82 |
-| 6 | 0.96 | 1.04 | 0.89 | 0.96 | 1.03 | 0.90 |
-| 7 | 1.94 | 2.11 | 1.64 | 2.08 | 2.33 | 1.72 |
-| 8 | 2.24 | 2.83 | 2.02 | 2.35 | 3.07 | 2.08 |
+| 1 | 0.711 | 0.614 | 0.547 | 0.720 | 0.824 | 0.598 |
+| 2 | 0.638 | 0.970 | 0.562 | 0.680 | 1.014 | 0.424 |
+| 3 | 0.528 | 0.610 | 0.573 | 0.538 | 0.664 | 0.557 |
+| 4 | 0.457 | 0.466 | 0.438 | 0.437 | 0.491 | 0.465 |
+| 5 | 0.676 | 0.838 | 0.572 | 0.677 | 0.828 | 0.587 |
+| 6 | 0.326 | 0.361 | 0.446 | 0.310 | 0.405 | 0.469 |
+| 7 | 0.999 | 1.137 | 0.844 | 1.017 | 1.154 | 0.843 |
+| 8 | 0.307 | 0.375 | 0.337 | 0.354 | 0.456 | 0.428 |
 
-The row is met at tt and ff and missed at ss. The ring nodes carry little of the error: over the 32
-intervals of a corner the ring nodes' errors have an rms of 0.19 to 0.22 ps, the spines' 1.06 to
-1.44 ps. The rest is the buffers' rising delay, from the ring node at half the supply to the spine,
-whose spread under mismatch has a sigma of 0.80, 0.97 and 0.68 ps at tt, ss and ff, against 0.3 ps at
-ss in the plan's budget (Azorq architecture, Budgets). On an earlier revision of the buffer, seed 1 at
-ss with the mismatch on one group of the buffers' devices at a time (build/try/quad-7) moved one
-interval by up to 1.5 ps through the 2/2-fin input stages alone, whose trip offsets are read on the
-ring's own edge, and by up to 2.7 ps through the rising path's ramp stage alone.
+The row is met at every corner, with 1.36 ps of margin at ss. Seed 7 is the worst at every corner and
+wire load. On the ramp buffer of commit 9b423e3 the same bench gave 2.24, 2.83 and 2.02 ps at tt, ss
+and ff: its rising path carried a delay sigma of about 1 ps at ss, against 0.30 ps on the buffer of
+commit 2bf591d (Azorq obuf), whose rising path has no ramp and no trim device in it. The ring nodes
+now carry a third of the error (qerr_ring_ps 0.34 to 0.48 ps).
 
-Neither the other fine codes nor the trim move the figure by more than 0.05 ps. The banks load the
-eight nodes alike, and the falling-edge trim moves the rising edge by at most 0.012 ps at the codes it
-picks (0.18 ps at ss with the wire doubled). Without mismatch the intervals lie within 0.11 ps of a
-quarter period at every corner.
+Neither the other fine codes nor the trim move the figure by more than about 0.1 ps, which is the
+bench's resolution at ff: there, without mismatch, the found code read 0.145 ps in this run and
+0.126 ps in an earlier one of the same code, and F = 32 read seed 7 at 0.940 ps against 0.844 ps at the
+found code. The banks load the eight nodes alike.
 
 ## Wire doubling
 
-| corner | margin at wire = 1 (ps) | margin at wire = 2 (ps) | buffer delay, wire = 1 and 2 (ps) | buffer delay sigma, wire = 1 and 2 (ps) |
-|---|---|---|---|---|
-| tt | +0.26 | +0.15 | 96.3, 107.3 | 0.80, 0.85 |
-| ss | -0.33 | -0.57 | 117.0, 135.0 | 0.97, 1.08 |
-| ff | +0.48 | +0.42 | 81.1, 87.5 | 0.68, 0.70 |
-
-The margin is 2.5 ps less quad.qerr_ps. Doubling every wire load slows each buffer into its 42 fF by
-6 to 18 ps and widens the spread of its delay under mismatch by 3 to 11 %, which takes 0.06 to 0.24 ps
-of margin. The ring's share does not move (qerr_ring_ps 0.48, 0.36 and 0.34 ps at tt, ss and ff with
-either wire load), and the code found moves down by 0.6 to 1.3 coarse steps with the heavier nodes.
+The margin is 2.5 ps less quad.qerr_ps: 1.50 / 1.48 ps at tt, 1.36 / 1.35 ps at ss and 1.66 / 1.66 ps
+at ff, at wire = 1 / 2. Doubling every wire load slows each buffer into its 42 fF (rising delay without
+mismatch 54.6 to 62.5 ps at tt, 75.1 to 88.9 ps at ss, 40.8 to 45.2 ps at ff) and costs at most 0.02 ps
+of margin. The ring's share does not move, and the code found moves one coarse step down with the
+heavier nodes. The range half of the wire doubling is in Azorq wire doubling.
 
 ## Processor time
 
-A corner took 7.1 (tt), 8.7 (ss) and 8.4 (ff) processor minutes at wire = 1 and 7.6, 8.1 and 8.0 at
-wire = 2, against 6 and 6 in the plan, which assumed a 2 ps step and no trim or fine-code runs. The
-runs shared the machine with the other benches' runs throughout. The 1 ps step about doubles the cost
-of a run, and KLU takes back about 40 % of it. The eight seeds' ring runs take about 60 % of the time,
-the trim runs 20 % and the code search and the table the rest.
+A corner took 8.8 (tt), 8.7 (ss) and 15.9 (ff) processor minutes at wire = 1 and 9.5, 9.4 and 10.4 at
+wire = 2, against 6 and 6 in the plan, which assumed a 2 ps step and no trim or fine-code runs. At ff
+three seeds ran again for the settling check, one of them twice, which took about 5 of the 15.9 minutes.
+The runs shared the machine with the other benches' runs throughout. The 1 ps step about doubles the
+cost of a run, and KLU takes back about 40 % of it.
