@@ -180,6 +180,29 @@ The whole transistor loop, from preset codes to settled lock, is too long for CI
 `make crossings`. Their recorded results, failures included, go in the design notes. Every row or part
 that is not met or not built stands in signoff/pending with its reason.
 
+## Wire doubling
+
+No analog block is drawn, so the layout margin is stated against the wire load: every wire capacitor
+doubled at once (wire = 2), schematic, whole CI run on a clean clone of commit ecfdbb4. The margin is
+the distance to the row's bar; the wire = 2 rows are stretch rows (Azorq wire doubling).
+
+| corner | fmin, wire = 1 / 2 (GHz) | margin to 3.0 GHz | fmax, wire = 1 / 2 (GHz) | margin to 4.5 GHz | qerr, wire = 1 / 2 (ps) | margin to 2.5 ps |
+|---|---|---|---|---|---|---|
+| tt | 1.490 / 1.483 | 1.510 / 1.517 | 7.638 / 7.319 | 3.138 / 2.819 | 0.999 / 1.017 | 1.501 / 1.483 |
+| ss | 0.885 / 0.880 | 2.115 / 2.120 | 4.857 / 4.628 | 0.357 / 0.128 | 1.137 / 1.154 | 1.363 / 1.346 |
+| ff | 2.517 / 2.507 | 0.483 / 0.493 | 11.845 / 11.425 | 7.345 / 6.925 | 0.844 / 0.843 | 1.656 / 1.657 |
+
+The doubled wires take 3.5-4.7 % off the fastest code, the margin that a drawn ring spends first; the
+slowest code and quadrature move little. No margin goes negative.
+
+## Crossings
+
+Outside CI, `make crossings` runs each block's shortest bench at four crossings of the specification's
+ranges (Azorq crossings). On the present buffer every crossing misses a buffer row: the untrimmed duty
+is 45.5 % with a trim span under 5 % and 6 wrong detector decisions at ss with R and C at 0.8, and
+55.0 % with a 0.52 % step at ff with R and C at 1.2, because the buffer's falling edge is an RC ramp
+and its rising edge a transistor chain. These stand in the open items (crossings).
+
 ## Plots
 
 | plot | made by | source |

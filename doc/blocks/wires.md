@@ -10,17 +10,15 @@ bench at wire = 2 at every corner. At wire = 2 the dco bench measures fmin and f
 
 Schematic. The range figures come from the dco bench and the quadrature figures from the quad bench
 (8 seeds of threshold mismatch, 15 mV over the square root of the fin count), each at wire = 1 and
-wire = 2. Every figure but quadrature at ff comes from `signoff run signoff/azorq.toml --only spec`
-on a clean clone of commit 4b4cd2c; quadrature at ff comes from `signoff sim -j 2 signoff/azorq.toml quad --corner ff --out
-build/try/quad-ff-2` with the bench's settling check of commit 43a1d3f, which the clean clone's run at
-ff stopped on (Azorq design failures, Quadrature and duty benches). The margin is the distance to the
-row's bar, positive where the row is met.
+wire = 2. Every figure comes from the whole CI run on a clean clone of commit ecfdbb4, whose dco bench
+loads every ring node as the chip does (commit 2cc4bc2). The margin is the distance to the row's bar,
+positive where the row is met.
 
 | corner | fmin, wire = 1 / 2 (GHz) | margin to 3.0 GHz | fmax, wire = 1 / 2 (GHz) | margin to 4.5 GHz | qerr, wire = 1 / 2 (ps) | margin to 2.5 ps |
 |---|---|---|---|---|---|---|
-| tt | 1.501 / 1.494 | 1.499 / 1.506 | 7.733 / 7.406 | 3.233 / 2.906 | 0.999 / 1.017 | 1.501 / 1.483 |
-| ss | 0.889 / 0.885 | 2.111 / 2.115 | 4.908 / 4.674 | 0.408 / 0.174 | 1.137 / 1.154 | 1.363 / 1.346 |
-| ff | 2.541 / 2.531 | 0.459 / 0.469 | 12.023 / 11.594 | 7.523 / 7.094 | 0.844 / 0.843 | 1.656 / 1.657 |
+| tt | 1.490 / 1.483 | 1.510 / 1.517 | 7.638 / 7.319 | 3.138 / 2.819 | 0.999 / 1.017 | 1.501 / 1.483 |
+| ss | 0.885 / 0.880 | 2.115 / 2.120 | 4.857 / 4.628 | 0.357 / 0.128 | 1.137 / 1.154 | 1.363 / 1.346 |
+| ff | 2.517 / 2.507 | 0.483 / 0.493 | 11.845 / 11.425 | 7.345 / 6.925 | 0.844 / 0.843 | 1.656 / 1.657 |
 
 The binding margins are range_low at ff, range_high at ss and quadrature at ss. No margin goes
 negative at wire = 2, so no block is changed for it.
@@ -29,10 +27,10 @@ negative at wire = 2, so no block is changed for it.
 
 - **Fastest code (range_high).** At C = 0 each ring node carries only its own stages' gates, its
   reader, the bank switches' drains at their smallest and its wires, so the wires are a larger share of
-  the load than anywhere else on the tuning curve. Doubling them takes 4.2 % (tt), 4.8 % (ss) and 3.6 %
-  (ff) off fmax, and the margin at ss from 0.408 to 0.174 GHz (3.9 % of 4.5 GHz). This is the margin
+  the load than anywhere else on the tuning curve. Doubling them takes 4.2 % (tt), 4.7 % (ss) and 3.5 %
+  (ff) off fmax, and the margin at ss from 0.357 to 0.128 GHz (2.8 % of 4.5 GHz). This is the margin
   that a drawn ring would spend first: if the loss stays linear in the wire, 4.5 GHz at ss holds for
-  wires up to about 2.7 times the estimate.
+  wires up to about 2.5 times the estimate.
 - **Slowest code (range_low).** At C = 31 the coarse bank's plates dominate each node, and the wires
   move fmin by 0.4 to 0.5 % only, downwards, which is the side of the bar (at most 3.0 GHz) that gains.
 - **Quadrature.** Each buffer drives 42 fF in place of 21 fF, so its rising delay grows from 54.6 to
