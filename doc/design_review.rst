@@ -27,10 +27,10 @@ and low where only margin or a stretch row is at stake.
        BBPD latch with no logic in the path, budgets with (2d+1)
      - ``dco`` bench kf_mhz_per_lsb and dfp_mhz at every corner; ``loop`` bench pe_pp_ps at every
        corner; model jitter split with the limit cycle named
-     - in work: K_F 0.74 / 0.94 / 0.80 MHz/LSB and Df_P 0.39 / 0.44 / 0.43 MHz at tt / ss / ff (dco bench,
-       schematic, whole CI run of commit 8e422da); the jitter split names the limit cycle (0.56 ps of 0.67
-       ps, model bench at tt, same run); loop pe_pp_ps 1.2 ps at tt and 3 ps at ss after the lock flag, no
-       figure at ff where the loop bench stops (pending row phase_error)
+     - closed: K_F 0.73 / 0.89 / 0.54 MHz/LSB and Df_P 0.61 / 0.69 / 0.47 MHz at tt / ss / ff (dco bench,
+       schematic); the jitter split names the limit cycle (0.55 ps of 0.64 ps, model bench at tt); loop
+       pe_pp_ps 1.4 / 1.2 / 1.0 ps after the lock flag (loop bench); all from the whole CI run on a clean
+       clone of commit 171e639
    * - DR-2
      - at ss every target lies at C = 0-8, so the two-point line extrapolates and the estimate misses by
        5-6 % at M = 17-18
@@ -38,8 +38,8 @@ and low where only margin or a stretch row is at stake.
      - a range count first, a third count at the estimate corrected by secant, the model on the measured
        coarse table of each range
      - ``model`` bench est_err_pct at every corner, M = 12..18, several count-window phases
-     - closed: est_err_pct 0.831 / 0.547 / 0.740 % at tt / ss / ff (model bench, build/try/ml-1 on commit
-       4b4cd2c)
+     - closed: est_err_pct 0.454 / 0.634 / 0.532 % at tt / ss / ff (model bench, whole CI run on a clean
+       clone of commit 171e639)
    * - DR-3
      - ERR_CAL for codes the DCO can reach (estimate at C = -0.5 at ss, M = 18)
      - high
@@ -87,16 +87,16 @@ and low where only margin or a stretch row is at stake.
      - ``quad`` bench qerr_ps, 8 seeds, at every corner and two fine codes
      - closed: qerr_ps 0.999 / 1.137 / 0.844 ps at tt / ss / ff, 8 seeds, buffer delay sigma 0.30 ps at
        ss (buffer of commit 2bf591d); F = 32 and F = 96 move the figure by at most 0.1 ps, the bench's
-       resolution at ff (quad bench, schematic; tt and ss from ``signoff run --only spec`` on a clean
-       clone of commit 4b4cd2c, ff from build/try/quad-ff-2 on commit 43a1d3f; Azorq quad)
+       resolution at ff (quad bench, schematic, whole CI run on a clean clone of commit 171e639; Azorq
+       quad)
    * - DR-9
      - trimming the last stage moved the rising (sampling) edges by 1.25-2.5 ps per 1 % of duty
      - high
      - the trim sets the last stage's pull-down only; quadrature is also measured after trim
      - ``outputs`` bench obuf_rise_shift_ps; ``quad`` bench at the duty bench's trim codes
      - closed: the trim is a ramp into switched capacitance on the falling path only; the rising edge
-       moves 0.002 / 0.002 / 0.055 ps over the 32 codes at tt / ss / ff (outputs bench, schematic, same
-       clean-clone run as DR-8), and quadrature after each seed's own trim codes is 0.995 / 1.137 / 0.796
+       moves 0.004 / 0.002 / 0.011 ps over the 32 codes at tt / ss / ff (outputs bench, schematic, same
+       run as DR-8), and quadrature after each seed's own trim codes is 0.995 / 1.137 / 0.796
        ps (quad bench qerr_trim_ps, same runs as DR-8)
    * - DR-10
      - a full duty SAR is 1.3 M time points a seed and the agreement and settling runs take hours on
@@ -140,9 +140,9 @@ and low where only margin or a stretch row is at stake.
        duty 50 +- 3 % at every corner
      - ``dco`` bench node swing and untrimmed buffered duty at 4 GHz; ``quad`` and ``duty`` benches at
        every corner
-     - closed: the ring runs rail to rail; the untrimmed duty of the buffers at mid code is 50.39-50.43,
-       48.15-48.19 and 51.59-51.64 % at tt / ss / ff (outputs bench rows obuf_duty_low and obuf_duty_high);
-       quadrature 0.999 / 1.137 / 0.844 ps and duty after trim 0.450 / 0.708 / 0.290 % under mismatch
+     - closed: the ring runs rail to rail; the untrimmed duty of the buffers at mid code is 50.35-50.40,
+       48.05-48.09 and 51.60-51.63 % at tt / ss / ff (outputs bench rows obuf_duty_low and obuf_duty_high);
+       quadrature 0.999 / 1.137 / 0.844 ps and duty after trim 0.476 / 0.738 / 0.269 % under mismatch
        (quad and duty benches, 8 seeds; same runs as DR-8)
    * - DR-14
      - the fine span measures 118-134 LSB a coarse step while a carry moves F by the drawn 121: 3-12 LSB
@@ -181,9 +181,9 @@ and low where only margin or a stretch row is at stake.
      - its error against the crossing duty of the real buffer edges is measured and budgeted
      - ``duty`` bench: obuf into the 20 fF spine into dcd, detector balance against crossing duty
      - closed: the duty bench reads each seed's detector at DC in both chop states and the buffers' mean
-       voltage against their crossing duty through the detector's own mux: reading error -0.20 to -0.62 % of duty,
-       chopped offset -0.156 %, err_pct 0.450 / 0.708 / 0.290 % at tt / ss / ff with no trim error (duty
-       bench, schematic, ``signoff run --only spec`` on a clean clone of commit 4b4cd2c; Azorq duty)
+       voltage against their crossing duty through the detector's own mux: reading error -0.19 to -0.62 % of duty,
+       chopped offset -0.156 %, err_pct 0.476 / 0.738 / 0.269 % at tt / ss / ff with no trim error (duty
+       bench, schematic, whole CI run on a clean clone of commit 171e639; Azorq duty)
    * - DR-18
      - lock in 1.92 us against 2 us; the sequence as built can take about 620 cycles (2.5 us)
      - high
@@ -330,10 +330,11 @@ and low where only margin or a stretch row is at stake.
      - every open plate held at a defined level by a weak bias stack to VDD, or its settling carried by the
        model
      - ``dco`` bench: the fine step and Df_P read right after a change and 8 ns later
-     - in work: open plates are held at VDD by one PMOS a bit and a resistor a plate (about 0.2 ns); the fine
-       step and Df_P read 0.5 and 8 ns after a change agree within 0.09, 1.07 and 0.25 % at tt, ss and ff (dco
-       bench, row dco_settling, ``build/try/dco-6*``); the whole top's Df_P against the fit belongs to the
-       agreement (DR-41)
+     - in work: open plates are held at VDD by one PMOS a bit and a resistor a plate (about 0.2 ns); with
+       every ring node loaded as the chip loads it (commit 2cc4bc2) the steps read 0.5 and 8 ns after a
+       change agree within 0.92 and 1.04 % at tt and ss but 4.28 % at ff, where both the fine step and Df_P
+       read 5-7 ppm of 4 GHz high early (dco bench, whole CI run of commit 171e639; pending row
+       dco_settling); the whole top's Df_P against the fit belongs to the agreement (DR-41)
    * - DR-33
      - DIVRB leads DIVR by 1.6-3.5 ps (transmission gate against inverter), and the frontend bench drove
        the detector with ideal simultaneous inputs, so 1-3 ps of offset went unseen
@@ -451,10 +452,13 @@ and low where only margin or a stretch row is at stake.
      - both ten-cycle runs at the largest tracking Ki (1/4 LSB); the element behind the gap found by adding
        the whole top's loads to the held-code deck one at a time
      - ``loop`` bench agree_err_pct and its parts; the recorded search for the element
-     - closed: both ten-cycle runs at ki_sel 3 (1/4 LSB), where F reads one sequence on both and the
+     - in work (was closed): both ten-cycle runs at ki_sel 3 (1/4 LSB), where F reads one sequence on both and the
        integral's slope agrees within 2.0 %; the search (Azorq DCO, Proportional step on the loop top)
        found no load that moves the step by more than 0.3 %: the fit read Df_P at 3.913 GHz where the top
-       ran at 3.995 GHz, and the model card keeps the step as a period, so no element was added
+       ran at 3.995 GHz, and the model card keeps the step as a period, so no element was added; reopened
+       in work on the buffer of commit 2bf591d: agree_err_pct 3.41 % at tt but 37.96 % at ss, where the
+       proportional step falls in the cycle in which F crosses 95 to 96 and reads 0.479 MHz on the top
+       against 0.661 on the model (whole CI run of commit 171e639; pending row model_agreement)
    * - DR-42
      - a junction rule with a constant a device makes a merged unit differ from the units it stands for
        (C 15 to 16 would read about 124 LSB)
@@ -470,11 +474,12 @@ and low where only margin or a stretch row is at stake.
      - every line worked as simulated ns times seconds a ns; aim 200, ceiling 240 core-minutes; faults
        aimed at short benches
      - CI's minutes report per bench and corner against 200 and 240
-     - in work: CI's minutes report prints each bench's CPU minutes at each point against its line, with
+     - open: CI's minutes report prints each bench's CPU minutes at each point against its line, with
        the reason from signoff/pending for every bench over it, and the total against 200 and 240; the
-       whole CI run of commit 99a480c came to 173.3 CPU minutes (faults 15.3) and 43.8 wall minutes on
-       8 cores, the loop bench over its line at every corner (26.1-31.3 against 24), with quad, duty and
-       the flow still unbuilt
+       whole CI run on a clean clone of commit 171e639 came to 397.6 CPU minutes (faults 33.2) and 90.7
+       wall minutes on 8 cores, over the ceiling, with the loop bench at 43-64 a corner, the quad bench at
+       9-17 a point over six points and the duty bench at 11-17 a corner (pending row ci_minutes), and the
+       flow still unbuilt
    * - DR-44
      - the integral's update from the sign taken on REFCK's falling edge is a half-cycle path: -436 ps of
        slack on up_s to f[6] in a trial flow
@@ -516,16 +521,15 @@ and low where only margin or a stretch row is at stake.
      - high
      - replaced by the count-based acquisition of DR-25
      - as DR-25
-     - closed (with DR-25): lock_us 1.649 / 1.761 / 1.469 us at tt / ss / ff (model bench, build/try/ml-1
-       on commit 4b4cd2c), worst over M, starting phase and count residual
+     - closed (with DR-25): lock_us 1.573 / 1.765 / 1.469 us at tt / ss / ff (model bench, whole CI run on
+       a clean clone of commit 171e639), worst over M, starting phase and count residual
    * - R2-4
      - Kp 8 for 32 cycles after each C move gives about 24 ps peak-to-peak while lock is shown
      - high
      - tracking gains stay across a C move
      - logic bench case drift_band_edge; a model run across a carry at every corner within 10 ps
-     - closed: carry_pe_pp_ps 7.04 / 9.40 / 9.39 ps at tt / ss / ff across a coarse carry (model bench,
-       build/try/ml-1 on commit 4b4cd2c, the DCO with its pads of commit 2bf591d); the margin at ss and ff
-       is 0.6 ps
+     - closed: carry_pe_pp_ps 8.54 / 9.34 / 7.42 ps at tt / ss / ff across a coarse carry (model bench,
+       whole CI run on a clean clone of commit 171e639); the margin at ss is 0.66 ps
    * - R2-5
      - no figure judges the transistor divider at any M other than 16, the extension for 12-15 or the
        retimer's aperture

@@ -31,55 +31,60 @@ Each figure comes from the named bench of `signoff run signoff/azorq.toml` (the 
 estimated wire loads and every junction by the rule of Azorq device geometry), model (the behavioural
 loop of model/, fitted to the transistor blocks at the same corner) or RTL. No layout is drawn, so no
 figure is extracted. The figures come from one whole CI run (`.ci/run`) on a clean clone of commit
-99a480c, whose verdict was SIGNOFF OPEN with every failing item in signoff/pending. The jitter
-figure is an estimate from simulated sensitivities and device noise (the noise budget), not random
-jitter of a noiseless run.
+171e639, whose verdict was SIGNOFF OPEN, every failing item in signoff/pending and the three planted faults caught. The quadrature and duty figures are the worst of 8 fixed seeds
+of threshold mismatch (15 mV over the square root of the fin count). The jitter figure is an estimate
+from simulated sensitivities and device noise (the noise budget), not random jitter of a noiseless run.
 
 | row of the specification | figure | bar | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|---|
-| 1. range, low end | dco.fmin_ghz | <= 3.0 GHz | 1.511 | 0.894 | 2.566 | dco bench | schematic |
-| 1. range, high end | dco.fmax_ghz | >= 4.5 GHz | 7.828 | 4.958 | 12.202 | dco bench | schematic |
-| 1. adjacent coarse bands overlap | dco.overlap_min_pct | >= 1 % | 4.73 | 3.97 | 5.06 | dco bench | schematic |
-| 2. frequency error after the estimate | model.est_err_pct | <= 3 % | 0.714 | 0.310 | 0.712 | model bench | model |
-| 3. lock time | model.lock_us | <= 2 us | 1.653 | 1.761 | 1.529 | model bench | model |
-| 4. integrated jitter, 10 kHz-125 MHz | model.jitter_ps | <= 4.5 ps | 0.56 | | | model bench, noise budget | model estimate |
-| 5. quadrature interval error | quad.qerr_ps | <= 2.5 ps | not built | not built | not built | quad bench, 8 seeds | schematic |
-| 6. duty after trim | duty.err_pct | <= 1.5 % | not built | not built | not built | duty bench, 8 seeds | schematic |
-| 7. peak-to-peak phase error in lock | loop.pe_pp_ps | <= 10 ps | 1.0 | 2.0 | 1.1 | loop bench, settling run | model DCO and divider, transistor refrx and bbpd |
-| 8. power at 4.0 GHz | loop.power_mw | <= 16 mW | 2.97 | | | loop bench, ten cycles | schematic |
-| lock, typical corner | loop.locked | 1 | 1 (flag at cycle 120) | | | loop bench, settling run | as row 7 |
+| 1. range, low end | dco.fmin_ghz | <= 3.0 GHz | 1.490 | 0.885 | 2.517 | dco bench | schematic |
+| 1. range, high end | dco.fmax_ghz | >= 4.5 GHz | 7.638 | 4.857 | 11.845 | dco bench | schematic |
+| 1. adjacent coarse bands overlap | dco.overlap_min_pct | >= 1 % | 4.68 | 3.87 | 5.16 | dco bench | schematic |
+| 2. frequency error after the estimate | model.est_err_pct | <= 3 % | 0.454 | 0.634 | 0.532 | model bench | model |
+| 3. lock time | model.lock_us | <= 2 us | 1.573 | 1.765 | 1.469 | model bench | model |
+| 4. integrated jitter, 10 kHz-125 MHz | model.jitter_ps | <= 4.5 ps | 0.64 | | | model bench, noise budget | model estimate |
+| 5. quadrature interval error | quad.qerr_ps | <= 2.5 ps | 0.999 | 1.137 | 0.844 | quad bench, 8 seeds | schematic |
+| 6. duty after trim | duty.err_pct | <= 1.5 % | 0.476 | 0.738 | 0.269 | duty bench, 8 seeds | schematic |
+| 7. peak-to-peak phase error in lock | loop.pe_pp_ps | <= 10 ps | 1.4 | 1.2 | 1.0 | loop bench, settling run | model DCO and divider, transistor refrx and bbpd |
+| 8. power at 4.0 GHz | loop.power_mw | <= 16 mW | 3.90 | | | loop bench, ten cycles | schematic |
+| lock, typical corner | loop.locked | 1 | 1 (flag at cycle 160) | | | loop bench, settling run | as row 7 |
 | lock, every corner | loop.locked | 1 | 1 | 1 (flag at cycle 120) | 1 (flag at cycle 120) | loop bench, settling run | as row 7 |
-| model against transistors | loop.agree_err_pct | <= 20 % | 3.05 | 2.73 | 1.18 | loop bench, ten cycles at Ki 1/4 LSB | model against schematic |
-| logic bench failures, cases | logic.failures, logic.cases | 0, >= 3 | 0, 59 | | | logic bench | RTL (Verilator) |
+| model against transistors | loop.agree_err_pct | <= 20 % | 3.41 | 37.96 (missed) | 7.58 | loop bench, ten cycles at Ki 1/4 LSB | model against schematic |
+| logic bench failures, cases | logic.failures, logic.cases | 0, >= 3 | 0, 67 | | | logic bench | RTL (Verilator) |
 | unknown outputs after reset | reset.unknown_outputs | 0 | 0 | | | reset bench | RTL (Icarus) |
 | logic setup and hold slack | flow.setup_slack_ns, flow.hold_slack_ns | >= 0 ns | not built | | | flow bench | routed logic |
 | logic routing violations | flow.violations | 0 | not built | | | flow bench | routed logic |
-| coarse carry down and back up, steps of 118.0 and 124.2 LSB (project row) | model.carry_pe_pp_ps | <= 10 ps | 8.17 | 8.03 | 7.46 | model bench | model |
-| settling run's lock flag from 15 ps late and early (project rows) | loop.flag_cycles, loop.flag_cycles_early | <= 120 cycles | 120, 120 | 120, 120 | 120, 120 | loop bench, settling run | as row 7 |
-| coarse step (project rows) | dco.coarse_step_min_lsb, _max_lsb | 119-123 LSB | 120.5-121.3 | 120.8-122.2 | 120.0-120.9 | dco bench | schematic |
-| EN low to the held state (project row) | dco.stop_ns | <= 2 ns | 0.54 | 0.74 | 0.42 | dco bench | schematic |
-| divider counts (project rows) | divider.wrong_counts, divider.cases | 0 of >= 9 | 0 of 9 | 0 of 8 | 0 of 9 | divider bench | schematic |
+| coarse carry down and back up, steps of 118.0 and 124.2 LSB (project row) | model.carry_pe_pp_ps | <= 10 ps | 8.54 | 9.34 | 7.42 | model bench | model |
+| settling run's lock flag from 15 ps late and early (project rows) | loop.flag_cycles, loop.flag_cycles_early | <= 120 cycles | 160, 160 (missed) | 120, 120 | 120, 120 | loop bench, settling run | as row 7 |
+| coarse step (project rows) | dco.coarse_step_min_lsb, _max_lsb | 119-123 LSB | 120.5-121.3 | 120.8-122.3 | 120.1-120.8 | dco bench | schematic |
+| EN low to the held state (project row) | dco.stop_ns | <= 2 ns | 0.54 | 0.74 | 0.43 | dco bench | schematic |
+| divider counts (project rows) | divider.wrong_counts, divider.cases | 0 of >= 9 | 0 of 9 | 0 of 8 (missed) | 0 of 9 | divider bench | schematic |
+| buffer duty at mid code, trim span and step (project rows) | outputs.obuf_* | 47-53 %, >= 5 %, <= 0.4 % | 50.35-50.40, +5.64 / -5.47, 0.369 | 48.05-48.09, +5.96 / -5.79, 0.391 | 51.60-51.63, +5.22 / -5.10, 0.346 | outputs bench | schematic |
+| buffer rising edge over all trim codes (project row) | outputs.obuf_rise_shift_ps | <= 0.5 ps | 0.004 | 0.002 | 0.011 | outputs bench | schematic |
 
 Row 7 is read from interpolated crossings at the detector's pins. The settling run starts 15 ps late and
-again 15 ps early, and both raise the lock flag at cycle 120 at every corner. The agreement compares the
-whole top's ten cycles after a +8 LSB step with the model's, both at Ki 1/4 LSB, part by part: the jump,
-each proportional step and the integral's slope, with the cycle of each required equal. The divider's
-counting case at 5.5 GHz cannot be driven at ss, where the ring's fastest code runs at 4.958 GHz with
-UP = 1 (dco bench) and 4.955 GHz in the divider bench's own probe.
+again 15 ps early. At tt the lock flag rose at cycle 160 from both starts, one window later than the
+project's bar of 120 (pending rows settle_flag and settle_flag_early); ss and ff flag at 120. The
+agreement compares the whole top's ten cycles after a +8 LSB step with the model's, both at Ki 1/4 LSB,
+part by part: the jump, each proportional step and the integral's slope, with the cycle of each
+required equal. At ss the proportional step falls in the cycle where F crosses the fine bank's largest
+binary transition (95 to 96), and it reads 0.479 MHz on the whole top against 0.661 MHz on the model
+(pending row model_agreement). The DCO's steps read 4.3 % high 0.5 ns after their change at ff
+(dco_settling, pending). The divider's counting case at 5.5 GHz cannot be driven at ss, where the
+ring's fastest code runs at 4.853 GHz in the divider bench's own probe.
 
-The stretch rows gate nothing and are printed with their figures: jitter of at most 3.5 ps, at most
-10 ps peak-to-peak with 5 mV of 1 MHz supply ripple (model.ripple_pp_ps), and the range and quadrature
-rows with every wire load doubled (dco bench and quad bench at wire = 2). In the same run the jitter
-estimate is 0.56 ps (limit cycle 0.44, sigma-delta 0.27, DCO thermal 0.19, reference 0.09, BBPD 0.04,
-buffers 0.03, DCO flicker 0.03 ps), the ripple case 9991, 16368 and 8363 ps at tt, ss and ff (the loop
-does not track 5 mV at 1 MHz), and with doubled wires the slowest code is at most 2.555 GHz (ff) and
-the fastest at least 4.720 GHz (ss); quad is not built. The run took 43.8 wall minutes on 8 cores and
-173.3 CPU minutes, faults included (15.3), against 30 and 200. A whole-loop run held a ninth process on the
-machine for the run's first 18 minutes, and two more ran beside the faults. The loop bench (27.6, 26.1 and 31.3 at tt, ss and ff against 24),
-the frontend bench (3.16-3.45 against 3) and the model bench at tt (8.68 against 8) were over their
-lines, as signoff/pending says. Block figures with their runs are in the design notes under doc/blocks.
-The whole transistor loop (`make loop-full`) ran 160 cycles at tt on the present gains, settled within
-0.7 ps by cycle 104 and raised its lock flag in its last cycles (Azorq loop, Whole loop).
+Every bench loads the ring's nodes as the chip does: the buffers' input stage (or the DCO's dummy of
+it) on P0, P2, P4 and P6 and the divider's on P1. The stretch rows gate nothing and are printed with
+their figures: jitter of at most 3.5 ps, at most 10 ps peak-to-peak with 5 mV of 1 MHz supply ripple
+(model.ripple_pp_ps), and the range and quadrature rows with every wire load doubled (dco bench and
+quad bench at wire = 2). In the same run the jitter estimate is 0.64 ps (limit cycle 0.55, sigma-delta 0.26, DCO thermal 0.19, reference 0.08, BBPD 0.04, DCO flicker 0.03, buffers 0.02 ps), the ripple case 11501, 16692 and 10258 ps at tt,
+ss and ff (the loop does not track 5 mV at 1 MHz), and with doubled wires the slowest code is at most
+2.507 GHz (ff), the fastest at least 4.628 GHz (ss) and the worst quadrature 1.154 ps (ss) (Azorq wire
+doubling). The run took 90.7 wall minutes on 8 cores and
+397.6 CPU minutes, faults included (33.2), against 30 and 200 (ceiling 240): the loop bench (43-64 a
+corner, its whole top now carrying the four twelve-inverter buffers), the quad bench (9-17 a point, six
+points) and the duty bench (11-17) are over their lines, as signoff/pending says. Block figures with their runs are in the design notes under doc/blocks. The whole
+transistor loop (`make loop-full`) was last run on an earlier DCO and buffer (Azorq loop, Whole loop).
 
 ## Commands
 

@@ -141,49 +141,49 @@ the SAR in co-simulation on the transistor buffer, spine and detector at tt (Azo
 
 Each figure names the bench of `signoff run signoff/azorq.toml` that makes it and whether it is
 schematic (transistors), model (behavioural loop fitted at the same corner) or RTL. The figures come from
-the whole CI run on a clean clone of commit 99a480c (verdict SIGNOFF OPEN). "not built" marks a bench that does not exist yet. No figure is from an
-extracted layout.
+the whole CI run on a clean clone of commit 171e639 (verdict SIGNOFF OPEN, every failing item in signoff/pending and the three planted faults caught); quadrature and duty are the
+worst of 8 fixed mismatch seeds. No figure is from an extracted layout.
 
 | row of the specification | figure | bar | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|---|
-| 1. range, low end | dco.fmin_ghz | <= 3.0 GHz | 1.511 | 0.894 | 2.566 | dco bench | schematic |
-| 1. range, high end | dco.fmax_ghz | >= 4.5 GHz | 7.828 | 4.958 | 12.202 | dco bench | schematic |
-| 1. adjacent coarse bands overlap | dco.overlap_min_pct | >= 1 % | 4.73 | 3.97 | 5.06 | dco bench | schematic |
-| 2. frequency error after the estimate | model.est_err_pct | <= 3 % | 0.714 | 0.310 | 0.712 | model bench | model |
-| 3. lock time | model.lock_us | <= 2 us | 1.653 | 1.761 | 1.529 | model bench | model |
-| 4. integrated jitter, 10 kHz-125 MHz | model.jitter_ps | <= 4.5 ps | 0.56 | | | model bench, noise budget | model estimate |
-| 5. quadrature interval error | quad.qerr_ps | <= 2.5 ps | not built | not built | not built | quad bench, 8 seeds | schematic |
-| 6. duty after trim | duty.err_pct | <= 1.5 % | not built | not built | not built | duty bench, 8 seeds | schematic |
-| 7. peak-to-peak phase error in lock | loop.pe_pp_ps | <= 10 ps | 1.0 | 2.0 | 1.1 | loop bench, settling run | model DCO and divider, transistor refrx and bbpd |
-| 8. power at 4.0 GHz | loop.power_mw | <= 16 mW | 2.97 | | | loop bench, ten cycles | schematic |
-| lock, typical corner | loop.locked | 1 | 1 (flag at cycle 120) | | | loop bench, settling run | as row 7 |
+| 1. range, low end | dco.fmin_ghz | <= 3.0 GHz | 1.490 | 0.885 | 2.517 | dco bench | schematic |
+| 1. range, high end | dco.fmax_ghz | >= 4.5 GHz | 7.638 | 4.857 | 11.845 | dco bench | schematic |
+| 1. adjacent coarse bands overlap | dco.overlap_min_pct | >= 1 % | 4.68 | 3.87 | 5.16 | dco bench | schematic |
+| 2. frequency error after the estimate | model.est_err_pct | <= 3 % | 0.454 | 0.634 | 0.532 | model bench | model |
+| 3. lock time | model.lock_us | <= 2 us | 1.573 | 1.765 | 1.469 | model bench | model |
+| 4. integrated jitter, 10 kHz-125 MHz | model.jitter_ps | <= 4.5 ps | 0.64 | | | model bench, noise budget | model estimate |
+| 5. quadrature interval error | quad.qerr_ps | <= 2.5 ps | 0.999 | 1.137 | 0.844 | quad bench, 8 seeds | schematic |
+| 6. duty after trim | duty.err_pct | <= 1.5 % | 0.476 | 0.738 | 0.269 | duty bench, 8 seeds | schematic |
+| 7. peak-to-peak phase error in lock | loop.pe_pp_ps | <= 10 ps | 1.4 | 1.2 | 1.0 | loop bench, settling run | model DCO and divider, transistor refrx and bbpd |
+| 8. power at 4.0 GHz | loop.power_mw | <= 16 mW | 3.90 | | | loop bench, ten cycles | schematic |
+| lock, typical corner | loop.locked | 1 | 1 (flag at cycle 160) | | | loop bench, settling run | as row 7 |
 | lock, every corner | loop.locked | 1 | 1 | 1 (flag at cycle 120) | 1 (flag at cycle 120) | loop bench, settling run | as row 7 |
-| model against transistors | loop.agree_err_pct | <= 20 % | 3.05 | 2.73 | 1.18 | loop bench, ten cycles at Ki 1/4 LSB | model against schematic |
-| logic bench failures, cases | logic.failures, logic.cases | 0, >= 3 | 0, 59 | | | logic bench | RTL (Verilator) |
+| model against transistors | loop.agree_err_pct | <= 20 % | 3.41 | 37.96 (missed) | 7.58 | loop bench, ten cycles at Ki 1/4 LSB | model against schematic |
+| logic bench failures, cases | logic.failures, logic.cases | 0, >= 3 | 0, 67 | | | logic bench | RTL (Verilator) |
 | unknown outputs after reset | reset.unknown_outputs | 0 | 0 | | | reset bench | RTL (Icarus) |
 | logic setup and hold slack | flow.setup_slack_ns, flow.hold_slack_ns | >= 0 ns | not built | | | flow bench | routed logic |
 | logic routing violations | flow.violations | 0 | not built | | | flow bench | routed logic |
-| coarse carry down and back up, steps of 118.0 and 124.2 LSB (project row) | model.carry_pe_pp_ps | <= 10 ps | 8.17 | 8.03 | 7.46 | model bench | model |
-| settling run's lock flag from 15 ps late and early (project rows) | loop.flag_cycles, loop.flag_cycles_early | <= 120 cycles | 120, 120 | 120, 120 | 120, 120 | loop bench, settling run | as row 7 |
-| coarse step (project rows) | dco.coarse_step_min_lsb, _max_lsb | 119-123 LSB | 120.5-121.3 | 120.8-122.2 | 120.0-120.9 | dco bench | schematic |
-| EN low to the held state (project row) | dco.stop_ns | <= 2 ns | 0.54 | 0.74 | 0.42 | dco bench | schematic |
-| divider counts (project rows) | divider.wrong_counts, divider.cases | 0 of >= 9 | 0 of 9 | 0 of 8 | 0 of 9 | divider bench | schematic |
+| coarse carry down and back up, steps of 118.0 and 124.2 LSB (project row) | model.carry_pe_pp_ps | <= 10 ps | 8.54 | 9.34 | 7.42 | model bench | model |
+| settling run's lock flag from 15 ps late and early (project rows) | loop.flag_cycles, loop.flag_cycles_early | <= 120 cycles | 160, 160 (missed) | 120, 120 | 120, 120 | loop bench, settling run | as row 7 |
+| coarse step (project rows) | dco.coarse_step_min_lsb, _max_lsb | 119-123 LSB | 120.5-121.3 | 120.8-122.3 | 120.1-120.8 | dco bench | schematic |
+| EN low to the held state (project row) | dco.stop_ns | <= 2 ns | 0.54 | 0.74 | 0.43 | dco bench | schematic |
+| divider counts (project rows) | divider.wrong_counts, divider.cases | 0 of >= 9 | 0 of 9 | 0 of 8 (missed) | 0 of 9 | divider bench | schematic |
+| buffer duty at mid code, trim span and step (project rows) | outputs.obuf_* | 47-53 %, >= 5 %, <= 0.4 % | 50.35-50.40, +5.64 / -5.47, 0.369 | 48.05-48.09, +5.96 / -5.79, 0.391 | 51.60-51.63, +5.22 / -5.10, 0.346 | outputs bench | schematic |
+| buffer rising edge over all trim codes (project row) | outputs.obuf_rise_shift_ps | <= 0.5 ps | 0.004 | 0.002 | 0.011 | outputs bench | schematic |
 
-The settling run raises the lock flag at cycle 120 from a start 15 ps late and one 15 ps early at every
-corner, with limit cycles of 12.7, 10.4 and 13.0 ns at tt, ss and ff. The agreement compares the parts
-of the response to a +8 LSB step (the jump, each proportional step, the integral's slope and the cycle
-of each) on the whole top and on the model, both at Ki 1/4 LSB. With every wire load doubled the
-slowest code is at most 2.555 GHz (ff) and the fastest at least 4.720 GHz (ss) (stretch rows, dco bench
-at wire = 2, same run).
-The whole transistor loop, from preset codes to settled lock, is too long for CI and is run by
-`make loop-full CORNER=X`, and each block's shortest bench at the specification's crossings by
-`make crossings`. Their recorded results, failures included, go in the design notes. Every row or part
-that is not met or not built stands in signoff/pending with its reason.
+The settling run raises the lock flag at cycle 120 at ss and ff and at cycle 160 at tt, one window
+late (pending). The agreement compares the parts of the response to a +8 LSB step (the jump, each
+proportional step, the integral's slope and the cycle of each) on the whole top and on the model, both
+at Ki 1/4 LSB; at ss the proportional step is read across the fine bank's transition from 95 to 96 and
+misses (pending). The whole transistor loop, from preset codes to settled lock, is too long for CI and
+is run by `make loop-full CORNER=X`, and each block's shortest bench at the specification's crossings
+by `make crossings`. Their recorded results, failures included, go in the design notes. Every row or
+part that is not met or not built stands in signoff/pending with its reason.
 
 ## Wire doubling
 
 No analog block is drawn, so the layout margin is stated against the wire load: every wire capacitor
-doubled at once (wire = 2), schematic, whole CI run on a clean clone of commit ecfdbb4. The margin is
+doubled at once (wire = 2), schematic, whole CI run on a clean clone of commit 171e639. The margin is
 the distance to the row's bar; the wire = 2 rows are stretch rows (Azorq wire doubling).
 
 | corner | fmin, wire = 1 / 2 (GHz) | margin to 3.0 GHz | fmax, wire = 1 / 2 (GHz) | margin to 4.5 GHz | qerr, wire = 1 / 2 (ps) | margin to 2.5 ps |
@@ -212,9 +212,10 @@ and its rising edge a transistor chain. These stand in the open items (crossings
 | doc/img/lock_loop_tt.png, lock transient at tt | `make loop-plot RUN=DIR` on a loop bench run at tt | settling run: model DCO and divider, transistor refrx and bbpd; ten cycles: schematic |
 | doc/img/phase_noise_tt.png, phase noise by source at tt | `noise.plot` on the model bench's noise_budget.json | model estimate from simulated sensitivities and device noise |
 
-The tuning curves come from the dco bench at tt (build/try/prop-1, commit 21ba17e), whose dco figures
-the whole CI run of commit 99a480c repeats. The cold start and the lock transient come from the model and
-loop benches at tt on a clean export of commit a998082 (build/try/exp-a998082/build/try/final-model-tt and
-final-loop-tt), whose figures the same CI run repeats but for the minutes. The phase noise by source is
-drawn from the model bench at tt of that CI run (build/signoff/azorq/spec/model/tt/noise/noise_budget.json),
-so its figures are the ones in the results table.
+The tuning curves come from the dco bench at tt (build/try/prop-1, commit 21ba17e), on the DCO before
+its pads and with 2/2-fin stages on the buffers' nodes, about 1.2 % faster at the fastest code than the
+present bench reads. The cold start and the lock transient come from the model and loop benches at tt
+on a clean export of commit a998082 (build/try/exp-a998082/build/try/final-model-tt and final-loop-tt),
+on the earlier DCO and buffer. The phase noise by source is drawn from the model bench at tt of the CI
+run named above (build/signoff/azorq/spec/model/tt/noise/noise_budget.json), so its figures are the
+ones in the results table.

@@ -919,6 +919,36 @@ machine where it was made and is not committed. A note marked open has no fix ye
   the operating point is not solved with the latch undecided. The settling run at ff then ran from both
   starts to the lock flag and 40 cycles after it (commit e24e42a, build/try/exp-e24e42a).
 
+### The whole top's proportional step read 38 % under the model's at ss (open)
+- Symptom: model_agreement 37.96 % at ss in the whole CI run of commit 171e639: the jump and the slope
+  agree within 2.5 and 3.7 %, but the first proportional step reads 0.479 MHz on the whole top against
+  0.661 MHz on the model. At tt the same parts agree within 3.4 %.
+- Cause, as far as the run shows: at ss the step falls in the cycle where F moves from 95 to 96 with UP,
+  the fine bank's largest binary transition, and the agreement takes F's part out of the whole top's
+  frequency with the fitted fine gain (0.885 MHz/LSB). A fine step at 95/96 that is about 0.2 LSB off
+  that gain lands in the proportional step. At tt F moves from 114 to 115. Not yet confirmed by a run
+  that reads the fine step at 95/96 alone.
+- Fix: none yet (pending row model_agreement). Reading the deck's own fine step at the run's codes, or
+  starting the ten cycles away from a major transition, would separate the two.
+
+### The lock flag rose one window late at tt (open)
+- Symptom: the settling run flagged lock at cycle 160 from both starts at tt (against 120), in the whole
+  CI run of commit 171e639; ss and ff flag at 120.
+- Cause, as far as the run shows: from the logic's code on the fitted model (R2 C12 F106) the phase
+  error rose from +15.6 to +17.6 ps, swung to -6.3 ps at cycle 63 and settled within -1.3 to +0.1 ps
+  from cycle 79, so the lock window that ends at cycle 120 did not qualify. On the benches' loads before
+  commit 2cc4bc2 the code was R2 C13 F40 and the flag rose at 120 (build/try/ml-1).
+- Fix: none yet (pending rows settle_flag and settle_flag_early).
+
+### The DCO's steps read high 0.5 ns after their change at ff (open)
+- Symptom: dco_settling 4.28 % at ff against 2 (whole CI run of commit 171e639): the proportional step
+  reads 0.4852 MHz early and 0.4653 MHz late, the fine step 4.3785 and 4.3515 MHz. With 2/2-fin stages
+  on the buffers' nodes it was 1.59 %.
+- Cause: both steps read about 0.02-0.03 MHz (5-7 ppm of 4 GHz) high early, so the ring itself, not the
+  bank, still moves 0.5 ns after a change; whether that is the heavier nodes' slower settling or the
+  read's resolution is not separated.
+- Fix: none yet (pending row dco_settling).
+
 ## Noise budget
 
 ### Kick transient too slow with the whole front end

@@ -98,6 +98,22 @@ each seed's worst.
 
 ## Figures
 
+On the buffer of commit 2bf591d, the detector of commit adfa921 and the ring loaded by the buffers'
+input stage (commit 2cc4bc2), the whole CI run on a clean clone of commit 171e639 gives, schematic:
+
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| err_pct | 0.476 | 0.738 | 0.269 | at most 1.5 |
+| trim_errors | 0 | 0 | 0 | |
+| chopped_offset_pct, worst seed | -0.156 | -0.156 | -0.156 | |
+| reading_error_pct, worst | -0.313 | -0.623 | -0.191 | |
+| spine_error_pct, worst | -0.143 | -0.318 | -0.093 | |
+| cpu_minutes | 12.95 | 11.41 | 16.51 | |
+
+The wider input pair of commit 7df2686 halves the raw offset (-1.31 to +1.28 % at ss), which is what
+brought ss within the row (Azorq design failures, Receiver, detector, buffers and duty detector). The
+table below is the earlier run on the ramp buffer.
+
 Schematic, bench duty: `signoff sim -j 1 signoff/azorq.toml duty --corner C --out DIR`, bench of commit
 60b941d on the buffer of commit 9b423e3 and the detector of commit 11ac5eb (reference at 0.498 VDD).
 The runs are build/try/duty-17 (tt), duty-18 (ss) and duty-19 (ff).

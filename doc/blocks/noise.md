@@ -126,30 +126,30 @@ not found or a detector with no gain raises NoiseError or SimError, never a zero
 ## Results at tt
 
 All figures below are estimates from simulated sensitivities and device noise on the schematic, made by
-the model bench at tt on commit 4b4cd2c, with the buffer of commit 2bf591d (`signoff sim -j 6
-signoff/azorq.toml model loop --corner tt,ss,ff --out build/try/ml-1`; its folder
-spec/model/tt/noise/noise_budget.json and the bench's log). The noise code was (2, 13, 40) at 3.964 GHz,
-M = 16, with the bench's own fit (K_F 0.716 MHz/LSB) and the tracking Ki of 3/64 LSB, and the series was
-the locked reference cycles of its M = 16 cold start. The whole CI run of commit 99a480c, on the
-buffer with four tapered inverters, gave 0.558 ps (DCO thermal 0.188, flicker 0.025, reference 0.088,
-BBPD 0.042, buffer 0.033, sigma-delta 0.266, limit cycle 0.440 ps).
+the model bench at tt in the whole CI run on a clean clone of commit 171e639, with the buffer of
+commit 2bf591d and every ring node loaded as the chip loads it (its run folder
+build/signoff/azorq/spec/model/tt, noise/noise_budget.json and the bench's log). The noise code was
+(2, 12, 107) at 4.002 GHz, M = 16, with the bench's own fit (K_F 0.703 MHz/LSB) and the tracking Ki of
+3/64 LSB, and the series was the locked reference cycles of its M = 16 cold start. The whole CI run of
+commit 99a480c, on the buffer with four tapered inverters, gave 0.558 ps (DCO thermal 0.188, flicker
+0.025, reference 0.088, BBPD 0.042, buffer 0.033, sigma-delta 0.266, limit cycle 0.440 ps).
 
 | source | rms, 10 kHz to 125 MHz |
 |---|---|
-| DCO thermal | 0.193 ps |
-| DCO flicker | 0.028 ps |
-| reference (50 ohm source and refrx) | 0.078 ps |
-| BBPD | 0.037 ps |
+| DCO thermal | 0.190 ps |
+| DCO flicker | 0.027 ps |
+| reference (50 ohm source and refrx) | 0.080 ps |
+| BBPD | 0.039 ps |
 | output buffer (one phase) | 0.016 ps |
-| sigma-delta on F | 0.263 ps |
-| limit cycle (rest of the model's series) | 0.572 ps |
-| total | 0.665 ps |
+| sigma-delta on F | 0.258 ps |
+| limit cycle (rest of the model's series) | 0.546 ps |
+| total | 0.640 ps |
 
 The total is under the jitter limit of 4.5 ps and the stretch limit of 3.5 ps. The limit cycle
-dominates. The linearised BBPD gain was 1.18e12 per second at 0.67 ps of phase error at its input.
+dominates. The linearised BBPD gain was 1.23e12 per second at 0.65 ps of phase error at its input.
 
-The ring at (2, 13, 40), 3.964 GHz, gave L(1 MHz) -96.8 dBc/Hz free running (white -98.2, flicker
--102.6 dBc/Hz) at 2.81 mW of ring power.
+The ring at (2, 12, 107), 4.002 GHz, gave L(1 MHz) -96.8 dBc/Hz free running (white -98.1, flicker
+-102.5 dBc/Hz) at 2.82 mW of ring power.
 
 Every edge jitter below is per edge, white, before the loop.
 
@@ -159,15 +159,15 @@ Every edge jitter below is per edge, white, before the loop.
 | Schmitt output | 5.0 ps | 65 uA | 46 fs |
 | receiver buffer | 4.4 ps | 95 uA | 45 fs |
 | REFCK | 4.6 ps | 317 uA | 22 fs |
-| buffer input stage (a1) | 7.5 ps | 439 uA | 34 fs |
-| buffer second stage (a2) | 2.8 ps | 295 uA | 19 fs |
-| buffer chain, d1 to d12, each | 1.7-2.1 ps | 373-453 uA | 12-16 fs |
-| buffer gate (gp) | 2.4 ps | 560 uA | 12 fs |
-| CK0 | 5.7 ps | 1153 uA | 13 fs |
-| buffer, in all | | | 64 fs |
-| BBPD, 8.4 ps decision, gm 0.53 mS | | | 49 fs (6.7 mV on DIVR - DIVRB at 137 mV/ps) |
+| buffer input stage (a1) | 7.4 ps | 441 uA | 34 fs |
+| buffer second stage (a2) | 2.8 ps | 293 uA | 19 fs |
+| buffer chain, d1 to d12, each | 1.6-2.2 ps | 381-439 uA | 12-15 fs |
+| buffer gate (gp) | 2.5 ps | 556 uA | 12 fs |
+| CK0 | 5.7 ps | 1154 uA | 13 fs |
+| buffer, in all | | | 63 fs |
+| BBPD, 8.4 ps decision, gm 0.52 mS | | | 49 fs (6.8 mV on DIVR - DIVRB at 138 mV/ps) |
 
-doc/img/phase_noise_tt.png shows L(f) at the output by source from build/try/ml-1 at tt, drawn by
+doc/img/phase_noise_tt.png shows L(f) at the output by source from that run, drawn by
 `noise.plot(json.load(open("RUN/noise_budget.json")), "doc/img/phase_noise_tt.png")` with tools/ on the
 Python path. The limit cycle is not drawn, since it is a series of tones, not a density.
 

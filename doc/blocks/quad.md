@@ -94,10 +94,9 @@ movement over every code is bounded by the outputs bench's row obuf_rise_shift.
 
 Schematic, bench quad: `signoff sim -j 1 signoff/azorq.toml quad --corner C --out DIR`, which runs the
 corner at wire = 1 and wire = 2, on the buffer of commit 2bf591d and the detector of commit adfa921.
-tt and ss come from `signoff run signoff/azorq.toml --only spec` on a clean clone of commit 4b4cd2c, and
-ff from build/try/quad-ff-2 on the bench of commit 43a1d3f, whose settling check the clean clone's run
-at ff stopped on. At tt and ss the check of commit 43a1d3f passes the same cycles as the earlier one, so
-their figures stand. Each figure is the worst over the eight seeds unless named per seed.
+The figures come from the whole CI run on a clean clone of commit 171e639, with the settling check of
+commit 43a1d3f; build/try/quad-ff-2 and quad-tt-4 gave the same figures before it. Each figure is the
+worst over the eight seeds unless named per seed.
 
 | figure | tt | ss | ff | tt, wire = 2 | ss, wire = 2 | ff, wire = 2 |
 |---|---|---|---|---|---|---|
@@ -110,7 +109,7 @@ their figures stand. Each figure is the worst over the eight seeds unless named 
 | qerr_f96_ps | 1.018 | 1.126 | 0.895 | 1.013 | 1.156 | 0.888 |
 | qerr_trim_ps | 0.995 | 1.137 | 0.796 | 1.026 | 1.163 | 0.891 |
 | mismatch_sigma_norm | 0.997 | 0.997 | 0.997 | 0.997 | 0.997 | 0.997 |
-| cpu_minutes | 8.78 | 8.74 | 15.87 | 9.49 | 9.42 | 10.40 |
+| cpu_minutes | 10.37 | 10.48 | 16.77 | 9.62 | 9.09 | 10.52 |
 
 Each seed's largest interval error (qerr_seed1_ps .. qerr_seed8_ps, ps):
 
@@ -146,8 +145,8 @@ heavier nodes. The range half of the wire doubling is in Azorq wire doubling.
 
 ## Processor time
 
-A corner took 8.8 (tt), 8.7 (ss) and 15.9 (ff) processor minutes at wire = 1 and 9.5, 9.4 and 10.4 at
+A corner took 10.4 (tt), 10.5 (ss) and 16.8 (ff) processor minutes at wire = 1 and 9.6, 9.1 and 10.5 at
 wire = 2, against 6 and 6 in the plan, which assumed a 2 ps step and no trim or fine-code runs. At ff
-three seeds ran again for the settling check, one of them twice, which took about 5 of the 15.9 minutes.
+three seeds run again for the settling check, one of them twice, which takes about 5 of the 16.8 minutes.
 The runs shared the machine with the other benches' runs throughout. The 1 ps step about doubles the
 cost of a run, and KLU takes back about 40 % of it.

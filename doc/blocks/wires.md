@@ -10,7 +10,7 @@ bench at wire = 2 at every corner. At wire = 2 the dco bench measures fmin and f
 
 Schematic. The range figures come from the dco bench and the quadrature figures from the quad bench
 (8 seeds of threshold mismatch, 15 mV over the square root of the fin count), each at wire = 1 and
-wire = 2. Every figure comes from the whole CI run on a clean clone of commit ecfdbb4, whose dco bench
+wire = 2. Every figure comes from the whole CI run on a clean clone of commit 171e639, whose dco bench
 loads every ring node as the chip does (commit 2cc4bc2). The margin is the distance to the row's bar,
 positive where the row is met.
 
