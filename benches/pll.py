@@ -165,7 +165,7 @@ def dco_deck(segs, vdd, t_end, name, divider, step=DCO_STEP, own=()):
     lines.append("Xdco vddd 0 " + " ".join(nets[pin] for pin in dco.PINS) + " P0 P1 P2 P3 P4 P5 P6 P7 dco")
     lines += [f"Cwp{k} P{k} 0 {{1f*cscale*wire}}" for k in range(8)]
     # each buffer's input stage, as the block's own dummy stands for it on P3, P5 and P7
-    lines += [f"Xl{k} P{k} vdd 0 dco_dummy" for k in (0, 2, 4, 6)]
+    lines += dco.reader_lines("P", "vdd", divider_stage=False)
     saved = [f"v({n})" for n in dco.READ] + ["i(Vdco)"]
     if divider:
         lines += [f"Vm{k} M{k} 0 {vdd * ((M_NOMINAL >> k) & 1):.4g}" for k in range(5)]

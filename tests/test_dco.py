@@ -412,3 +412,11 @@ def test_change_wait_known_answer():
     assert dco.change_wait((15, 0), (16, 0), period) == pytest.approx(1.0e-9 + 0.15e-9 * np.log(15))
     assert dco.change_wait((16, 0), (15, 0), period) == pytest.approx(1.0e-9 + 0.15e-9 * np.log(16))
     assert dco.change_wait((2, 0), (3, 0), 4e-9) == pytest.approx(3e-9)                   # slow code closing
+
+
+def test_reader_lines_load_every_read_node():
+    lines = dco.reader_lines("p", "vbench", divider_stage=True)
+    assert lines == ["Xl1 p1 vbench 0 dco_reader", "Xl0 p0 vbench 0 dco_dummy", "Xl2 p2 vbench 0 dco_dummy",
+                     "Xl4 p4 vbench 0 dco_dummy", "Xl6 p6 vbench 0 dco_dummy"]
+    plain = dco.reader_lines("P", "vdd", divider_stage=False)
+    assert len(plain) == 4 and all(line.endswith("dco_dummy") for line in plain) and "P1" not in " ".join(plain)

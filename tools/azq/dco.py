@@ -142,6 +142,15 @@ def pin_waves(segs, vdd):
     return waves, supply
 
 
+def reader_lines(prefix, supply, divider_stage):
+    """The ring's readers as the chip loads its nodes, for a deck that holds the DCO without its readers:
+    the block's dummy of a buffer's input stage (dco_dummy) on nodes 0, 2, 4 and 6, and with
+    divider_stage the divider's input stage (dco_reader) on node 1. prefix names the nodes (P or p),
+    supply the readers' supply net."""
+    lines = [f"Xl1 {prefix}1 {supply} 0 dco_reader"] if divider_stage else []
+    return lines + [f"Xl{k} {prefix}{k} {supply} 0 dco_dummy" for k in (0, 2, 4, 6)]
+
+
 def deck(segs, vdd, tstop, data_file, title="dco held codes", readers="stage", write=READ):
     """A plain ngspice deck: code pins from PWL sources through two inverters of ours, the DCO on its
     own supply, 1 fF of wire on every phase net, as in the loop top, and its readers. With readers =
@@ -172,9 +181,8 @@ def deck(segs, vdd, tstop, data_file, title="dco held codes", readers="stage", w
     lines.append("Xdco vddd 0 " + " ".join(PINS) + " P0 P1 P2 P3 P4 P5 P6 P7 dco")
     for k in range(8):
         lines.append(f"Cwp{k} P{k} 0 {{1f*cscale*wire}}")
-    stages = (0, 2, 4, 6) if readers == "stage" else ()
-    for k in stages:
-        lines.append(f"Xl{k} P{k} vdd 0 dco_dummy")
+    if readers == "stage":
+        lines += reader_lines("P", "vdd", divider_stage=False)
     # P1 carries the reader that the block's own dummies on P3, P5 and P7 stand for, so that the two
     # halves of the ring carry equal loads and their edges fall exactly half a period apart
     lines.append("Xrd1 P1 vdd 0 dco_reader")

@@ -209,8 +209,7 @@ def held_run(folder, name, segments, vdd, write, step=STEP):
     lines += [f"Cwp{k} p{k} 0 {{1f*cscale*wire}}" for k in range(8)]
     # the divider's input stage on P1 and each buffer's input stage on P0, P2, P4 and P6, as the
     # block's own dummies stand for them on P3, P5 and P7
-    lines.append("Xl1 p1 vbench 0 dco_reader")
-    lines += [f"Xl{k} p{k} vbench 0 dco_dummy" for k in (0, 2, 4, 6)]
+    lines += dco.reader_lines("p", "vbench", divider_stage=True)
     vectors = [f"v({node})" for node in write]
     lines += [f".ic v(p0)=0 v(p4)={vdd:.6g}", OPTIONS, ".control", "set wr_singlescale",
               "set wr_vecnames", f"tran {step:.3g} {segments[-1].t1:.6e} 0 {step:.3g} uic",
