@@ -93,9 +93,10 @@ The range R sets the ring's drive in four overlapping ranges of about 2.1x each,
 3.0-4.5 GHz at every corner. Within a range the period is close to linear in C, which the estimate
 relies on. The fine bank spans 121 +- 2 fine LSB a coarse step, and the fine gain is at most 1.5 MHz/LSB
 at 4 GHz (the dco bench read 120.0-122.2 LSB and 0.55-0.87 MHz/LSB over tt, ss and ff in the whole CI
-run of commit 29b8d21, schematic). The logic treats C and F as one code, so that C moves only when the integral leaves the fine
-window and lands one stored coarse step away. The proportional load moves the frequency by 0.3-0.8 MHz (0.43, 0.49 and 0.33 MHz at tt, ss and ff
-in the same run).
+run of commit 29b8d21, schematic). The logic treats C and F as one code, so that C moves only when the
+integral leaves the fine window and lands one stored coarse step away. The proportional load of 0.84
+fine LSB moves the frequency by 0.3-0.8 MHz (0.61, 0.69 and 0.47 MHz at tt, ss and ff at the code
+nearest 4 GHz: dco bench, schematic, whole CI run on a clean clone of commit 171e639).
 Reset and ERR_CAL leave the slowest setting (R = 0, C = 31, F = 127), so a divider that drops pulses can
 never drive the loop faster.
 
@@ -128,6 +129,18 @@ Normal start from enable to lock takes at most 450 reference cycles (1.8 us).
     tracking run on through TRIM, and the codes are kept through a loss of lock at the same M.
 
 Loss of lock (a cycle slip, 32 equal signs in a row, or C and F at a rail) returns the loop to RANGE.
+The range and the floor code for 5.0 GHz are fixed by the calibration. A later change of temperature or
+supply within the specification's ranges that needs a code beyond C = 0 of that range or below the
+floor is therefore a loss of lock, after which the loop calibrates again from the slowest code and the
+clocks are off frequency for about 1.5 us until lock returns. Heating from -40 to 125 C after a
+calibration at the fast corner (ff, 0.735 V) loses lock in this way at M = 16 to 18, heating at the
+slow corner (ss, 0.665 V) at M = 18, and the supply falling from 0.735 to 0.665 V at tt (25 C) at
+M = 18; cooling, a rising supply and M = 12 held lock in every case run. Since the loss comes from the
+rail check, the rate of the drift does not change it. These figures are RTL: the logic in Icarus around
+a DCO whose period follows the schematic DCO's tables at the two conditions of one process, moved
+smoothly from the first to the second over 2 ms after calibration and lock at the first; that run is
+not part of the logic bench or of CI, and M = 13 and 15 at ff and M = 13 to 15 and 17 at ss were not
+run.
 A new M while locked rescales the stored line by one count at C = 16 and then takes the secant count.
 An M outside 12..18 raises ERR_M and changes nothing else, so a locked loop stays locked. ERR_CAL is
 raised only when no range reaches M beyond the count uncertainty. Disable at any step returns to OFF
