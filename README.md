@@ -83,7 +83,10 @@ ss and ff (the loop does not track 5 mV at 1 MHz), and with doubled wires the sl
 doubling). The run took 90.7 wall minutes on 8 cores and
 397.6 CPU minutes, faults included (33.2), against 30 and 200 (ceiling 240): the loop bench (43-64 a
 corner, its whole top now carrying the four twelve-inverter buffers), the quad bench (9-17 a point, six
-points) and the duty bench (11-17) are over their lines, as signoff/pending says. Block figures with their runs are in the design notes under doc/blocks. The whole
+points) and the duty bench (11-17) are over their lines, as signoff/pending says. On an 8-core machine
+at 2.0 GHz the same benches (whole CI run on a clean clone of commit 0dda21b) took 1.7 to 2.0 times
+those CPU minutes, the loop bench at tt and ff and the quad and duty benches at ff ran past their
+time-outs, and the run ended SIGNOFF FAIL after 135 wall minutes (Azorq design failures, Whole run). Block figures with their runs are in the design notes under doc/blocks. The whole
 transistor loop (`make loop-full`) was last run on an earlier DCO and buffer (Azorq loop, Whole loop).
 
 ## Commands

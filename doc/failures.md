@@ -996,3 +996,17 @@ machine where it was made and is not committed. A note marked open has no fix ye
   part of the kick's charge.
 - Fix: each segment ends one pulse half-width before the next kick. The phase-noise figures from runs
   before this change were made without it.
+
+## Whole run
+
+### The whole run timed out on a slower machine (open)
+- Symptom: the whole CI run on a clean clone of commit 0dda21b ended SIGNOFF FAIL after 135 wall
+  minutes: the loop bench at tt and ff ran past its 90-minute time-out and the quad and duty benches
+  at ff past their 30 minutes. The figures that it gave and that were compared (range, coarse step,
+  Df_P, estimate, lock time, carry, jitter, buffer, quadrature and duty at tt and ss, the settling
+  runs at every corner) equal those of the whole CI run of commit 171e639, and the three planted faults
+  were caught.
+- Cause: the machine (8 cores at 2.0 GHz) ran every bench at 1.7 to 2.0 times the CPU minutes of the
+  run of commit 171e639 (dco at tt 21.57 against 13.02, loop at ss 83.20 against 43.32) on the same
+  netlists and benches, so the benches that were already the longest crossed their time-outs.
+- Fix: none yet (pending row ci_minutes): the benches' cost, not the time-outs, must come down.
