@@ -1008,5 +1008,10 @@ machine where it was made and is not committed. A note marked open has no fix ye
   were caught.
 - Cause: the machine (8 cores at 2.0 GHz) ran every bench at 1.7 to 2.0 times the CPU minutes of the
   run of commit 171e639 (dco at tt 21.57 against 13.02, loop at ss 83.20 against 43.32) on the same
-  netlists and benches, so the benches that were already the longest crossed their time-outs.
+  netlists and benches, so the benches that were already the longest crossed their time-outs. Run
+  alone afterwards (`signoff sim -j 1 signoff/azorq.toml BENCH --corner X`, on commit 0dda21b), each
+  finished inside its time-out with the figures of the run of commit 171e639: duty at ff 28.24 CPU
+  minutes (16.51 there), err_pct 0.269 %; quad at ff 24.17 (16.77), qerr 0.844 ps, and at ff wire = 2
+  19.69 (10.52); loop at tt 80.35 (53.92), pe_pp 1.4 ps, power 3.90 mW, agreement 3.41 %, lock flag at
+  cycle 160. Beside seven other workers each took longer still.
 - Fix: none yet (pending row ci_minutes): the benches' cost, not the time-outs, must come down.
