@@ -136,7 +136,7 @@ clocks are off frequency for about 1.5 us until lock returns. Heating from -40 t
 calibration at the fast corner (ff, 0.735 V) loses lock in this way at M = 16 to 18, heating at the
 slow corner (ss, 0.665 V) at M = 18, and the supply falling from 0.735 to 0.665 V at tt (25 C) at
 M = 18; cooling, a rising supply and M = 12 held lock in every case run. Since the loss comes from the
-rail check, the rate of the drift does not change it. These figures are RTL: the logic in Icarus around
+rail check, the rate of the drift should not change it; only the 2 ms drift was run. These figures are RTL: the logic in Icarus around
 a DCO whose period follows the schematic DCO's tables at the two conditions of one process, moved
 smoothly from the first to the second over 2 ms after calibration and lock at the first; that run is
 not part of the logic bench or of CI, and M = 13 and 15 at ff and M = 13 to 15 and 17 at ss were not
