@@ -287,8 +287,9 @@ The fault dco_proportional_polarity (tests/faults/dco_proportional_polarity.patc
 UP in the DCO's port list, so every instance drives the proportional cells from the detector's UP and
 their replica from UPB. The fit then reads Df_P with the wrong sign, the card keeps it, and each
 decision of the detector pushes the phase error further instead of back. No cold start locks at any
-corner, so lock_us reads 2.2 us against the bar of 2 and lock_time, the row that the fault names,
-fails on its figure. The carry runs still carry both ways, with the phase error over a nanosecond, and
+corner, so lock_us reads 2.2 us against the bar of 2 and lock_time fails on its figure. The fault
+names lock_time_typical, the same figure at tt alone, so that it reruns one model run rather than
+three. The carry runs still carry both ways, with the phase error over a nanosecond, and
 the M = 16 cold start gives no lock for the noise budget. Each figure was printed by `signoff sim -j 1
 signoff/azorq.toml model --corner X --out build/try/mfault-f3-X`, run from a worktree of commit bf90eea
 with the bench above and the patch applied (build/try/mfault-3):
