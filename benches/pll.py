@@ -894,8 +894,8 @@ def model_cycles(work, fit, code):
     return f_lock, model.cycle_mean_frequency(t, f, ref), ups, codes
 
 
-def bench_loop(work):
-    start = time.time()
+def loop_code(work):
+    """The loop's fit at the corner and the logic's code from a cold start on the fitted model."""
     fit = measure_blocks(work, LOOP_CODES, False)
     folder, cold = cold_start(work, fit, M_NOMINAL, 0.0, 1.0)
     if cold["lock_us"] is None:
@@ -904,6 +904,24 @@ def bench_loop(work):
     log(f"the logic's code on the fitted model: R {code[0]} C {code[1]} F {code[2]} "
         f"(estimate {cold['est_err_pct']:+.3f} %, lock {cold['lock_us']:.3f} us)")
     model.prune(folder)
+    return fit, code
+
+
+def bench_settle(work):
+    """Run 1 from the early start, to the lock flag. It is a bench of its own so that it takes a slot
+    of its own beside the loop bench, which runs the late start."""
+    start = time.time()
+    fit, code = loop_code(work)
+    log(f"run 1 from the early start ({-START_PE * 1e12:+.0f} ps) starts at {(time.time() - start) / 60:.2f} min")
+    flag = settling_run(work, fit, code, -START_PE, to_flag=True)
+    if flag is not None:
+        spice.emit("flag_cycles_early", flag)
+    log(f"bench minutes {(time.time() - start) / 60:.2f}")
+
+
+def bench_loop(work):
+    start = time.time()
+    fit, code = loop_code(work)
     log(f"run 1 starts at {(time.time() - start) / 60:.2f} min")
 
     # a failed run 1 leaves its figures unprinted, and runs 2 and 3 still give theirs before the bench fails
@@ -917,14 +935,6 @@ def bench_loop(work):
             spice.emit("flag_cycles", flag)
     except (spice.SimError, model.ModelError, ValueError) as err:
         failed = f"run 1 (settling): {err}"
-        log(failed)
-    log(f"run 1 from the opposite start ({-START_PE * 1e12:+.0f} ps) starts at {(time.time() - start) / 60:.2f} min")
-    try:
-        flag = settling_run(work, fit, code, -START_PE, to_flag=True)
-        if flag is not None:
-            spice.emit("flag_cycles_early", flag)
-    except (spice.SimError, model.ModelError, ValueError) as err:
-        failed = (failed + "; " if failed else "") + f"run 1 from the opposite start: {err}"
         log(failed)
     log(f"run 2 starts at {(time.time() - start) / 60:.2f} min")
 
@@ -1077,7 +1087,7 @@ def plot_model(run_folder, png):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=("model", "loop", "loop-full", "plot-model"))
+    parser.add_argument("mode", choices=("model", "loop", "settle", "loop-full", "plot-model"))
     parser.add_argument("paths", nargs="*")
     parser.add_argument("--cycles", type=int, default=FULL_CYCLES)
     args = parser.parse_args()
@@ -1090,6 +1100,8 @@ def main():
             bench_model(work)
         elif args.mode == "loop":
             bench_loop(work)
+        elif args.mode == "settle":
+            bench_settle(work)
         else:
             bench_loop_full(work, args.cycles)
     except (spice.SimError, model.ModelError, ValueError) as err:
