@@ -177,7 +177,7 @@ worst of 8 fixed mismatch seeds. No figure is from an extracted layout.
 | logic setup and hold slack | flow.setup_slack_ns, flow.hold_slack_ns | >= 0 ns | not built | | | flow bench | routed logic |
 | logic routing violations | flow.violations | 0 | not built | | | flow bench | routed logic |
 | coarse carry down and back up, steps of 118.0 and 124.2 LSB (project row) | model.carry_pe_pp_ps | <= 10 ps | 8.54 | 9.34 | 7.42 | model bench | model |
-| settling run's lock flag from 15 ps late and early (project rows) | loop.flag_cycles, loop.flag_cycles_early | <= 120 cycles | 160, 160 (missed) | 120, 120 | 120, 120 | loop bench, settling run | as row 7 |
+| settling run's lock flag from 15 ps late and early (project rows) | loop.flag_cycles, settle.flag_cycles_early | <= 120 cycles | 160, 160 (missed) | 120, 120 | 120, 120 | loop bench (late) and settle bench (early), settling run | as row 7 |
 | coarse step (project rows) | dco.coarse_step_min_lsb, _max_lsb | 119-123 LSB | 120.5-121.3 | 120.8-122.3 | 120.1-120.8 | dco bench | schematic |
 | EN low to the held state (project row) | dco.stop_ns | <= 2 ns | 0.54 | 0.74 | 0.43 | dco bench | schematic |
 | divider counts (project rows) | divider.wrong_counts, divider.cases | 0 of >= 9 | 0 of 9 | 0 of 8 (missed) | 0 of 9 | divider bench | schematic |

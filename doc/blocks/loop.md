@@ -41,7 +41,9 @@ reference fine gain) in runs 2 and 3.
    and early by 15 ps at the bbpd's pins. The late start runs in chunks of 20 ns and ends at the first
    chunk boundary 160 ns (40 cycles) after the boundary at which the lock flag was first seen high,
    which is two periods of the longest limit cycle that sign runs of 8 let through and 8 cycles of
-   margin. The early start ends at the first boundary with the flag high. Without a lock flag a run
+   margin. The early start ends at the first boundary with the flag high. The early start is a bench
+   of its own (`settle`), which makes the same fit and cold start and takes the same code, so that the
+   two runs take separate slots of the whole run. Without a lock flag a run
    ends 170 reference cycles after its first sampling edge (plus the 40 cycles for the late start).
    flag_cycles and flag_cycles_early give the cycle of the last sampling edge before the flag's last
    rise, the first sampling edge being cycle 0.
@@ -106,8 +108,10 @@ deck's proportional step, a reading only: the model keeps the held-code deck's s
 not fitted to the cycles that it is compared with.
 
 The bench prints each figure under the run that made it, the minute at which each run starts, and its
-own minutes. It writes settle_pe_ps.txt, settle_early_pe_ps.txt, settle_lock_ns.txt and
-deck_cycles.txt in its run folder, from which `make loop-plot RUN=DIR` draws doc/img/lock_loop_tt.png.
+own minutes. It writes settle_pe_ps.txt, settle_lock_ns.txt and
+deck_cycles.txt in its run folder, and the settle bench writes settle_early_pe_ps.txt in its own; `make
+loop-plot RUN=DIR` draws doc/img/lock_loop_tt.png from a loop run folder, with the early start where
+the folder holds it.
 
 ## Whole loop (`make loop-full CORNER=X`)
 
