@@ -23,6 +23,9 @@ TOLERANCE = 0.1e-12                # an offset at the pins may miss its target b
 CALIBRATION = 2                    # cycles of the run that places REFIN
 STEP = 1e-12
 QUIET = 0.5e-9                     # every node starts at 0 V (the operating point fails at ss, -40 C): the start is left out
+RAMP = 40e-9                       # the trip ramps' slope, VDD in this time
+RAMP_SPAN = (0.2, 0.8)             # of VDD, the span ramped at that slope
+RAMP_MARGIN = 0.05                 # of VDD, the least distance from a trip point to either end of the span
 
 
 def schedule():
@@ -71,6 +74,16 @@ def ring_pwl(t_stop, vdd):
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
 
 
+def ramp_pwl():
+    """PWL of the trip ramps, up and then down, and the time they end. Only the span of RAMP_SPAN is
+    ramped at the slow slope, the rest in 1 ns."""
+    low, high = RAMP_SPAN
+    slow = (high - low) * RAMP
+    times = np.cumsum([0.0, 1e-9, 1e-9, slow, 1e-9, 2e-9, 1e-9, slow, 1e-9])
+    levels = [0.0, 0.0, low, high, 1.0, 1.0, high, low, 0.0]
+    return " ".join(f"{t:.6e} {{{v:g}*vdd}}" for t, v in zip(times, levels)), times[-1] + 1e-9
+
+
 def fill(template, **tokens):
     text = (HERE / template).read_text()
     for key, value in tokens.items():
@@ -105,11 +118,18 @@ def main():
         n = offsets.size
 
         # trip points
-        spice.run(fill("frontend_trip.sp", HEAD=spice.deck_head("x").split("\n", 1)[1]), folder, "frontend_trip")
+        points, t_ramps = ramp_pwl()
+        spice.run(fill("frontend_trip.sp", HEAD=spice.deck_head("x").split("\n", 1)[1], RAMP=points,
+                       TSTOP=f"{t_ramps:.6e}"), folder, "frontend_trip")
         ramp = wave.read_wrdata(folder / "frontend_trip.dat", ["v(in)", "v(ck)"])
         (folder / "frontend_trip.dat").unlink()
         later = ramp["time"] > QUIET
         v_high, v_low = frontend.trip_points(ramp["time"][later], ramp["v(in)"][later], ramp["v(ck)"][later], vdd)
+        # a trip point near either end of the slow span would be read off a steeper ramp
+        inside = ((RAMP_SPAN[0] + RAMP_MARGIN) * vdd, (RAMP_SPAN[1] - RAMP_MARGIN) * vdd)
+        if not (inside[0] <= v_low and v_high <= inside[1]):
+            raise ValueError(f"trip points {v_low * 1e3:.1f} and {v_high * 1e3:.1f} mV lie outside "
+                             f"{inside[0] * 1e3:.0f} to {inside[1] * 1e3:.0f} mV, where the ramps are slow")
 
         # DIVR is periodic, so a short run gives its edges and the receiver's delay to place every REFIN fall
         guess = R1_DELAY + PERIOD / DIVIDE * 0.7 + PERIOD * np.arange(CALIBRATION)

@@ -4,8 +4,9 @@
 VDDRX vddrx 0 {vdd}
 VDDPD vddpd 0 {vdd}
 
-* 40 ns ramps up and down through 50 ohm: the receiver's delay moves a trip point by under 0.5 mV
-VS src 0 pwl(0 0 1n 0 41n {vdd} 43n {vdd} 83n 0)
+* ramps up and down through 50 ohm at VDD in 40 ns across the trip points, 1 ns outside them: the
+* receiver's delay moves a trip point by under 0.5 mV
+VS src 0 pwl(@RAMP@)
 RS src in 50
 CWIN in 0 {1f*cscale*wire}
 XRX vddrx 0 in ck refrx
@@ -29,7 +30,7 @@ CWUPB upb 0 {1f*cscale*wire}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p 84n 0 1p uic
+tran 1p @TSTOP@ 0 1p uic
 wrdata frontend_trip.dat v(in) v(ck)
 echo AZQ_RUN_COMPLETE
 .endc

@@ -150,3 +150,15 @@ def test_ring_pwl_bursts_on_the_ring_grid():
     assert np.allclose(rises, [0.5e-9, 0.75e-9, 1.0e-9, 2.5e-9, 2.75e-9, 3.0e-9], atol=1e-15)
     assert np.allclose(falls, rises + 125e-12, atol=1e-15)
     assert np.interp(2.0e-9, t, v) == 0.0                          # held low between bursts
+
+
+def test_ramp_slow_across_its_span():
+    bench = _bench()
+    text, t_stop = bench.ramp_pwl()
+    values = text.replace("{", "").replace("*vdd}", "").split()
+    t, v = np.array(values[0::2], float), np.array(values[1::2], float)
+    assert np.all(np.diff(t) > 0) and v[0] == 0.0 and v[-1] == 0.0 and t_stop > t[-1]
+    slope = np.diff(v) / np.diff(t)
+    slow = (v[:-1] >= bench.RAMP_SPAN[0]) & (v[:-1] <= bench.RAMP_SPAN[1]) & (v[1:] >= bench.RAMP_SPAN[0]) \
+        & (v[1:] <= bench.RAMP_SPAN[1]) & (slope != 0)
+    assert np.allclose(np.abs(slope[slow]), 1 / 40e-9) and np.count_nonzero(slow) == 2
