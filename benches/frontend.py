@@ -11,7 +11,8 @@ from azq import frontend, spice, wave  # noqa: E402
 HERE = Path(__file__).resolve().parent
 PERIOD = 4e-9                      # 250 MHz reference
 DIVIDE = 16                        # ring cycles a reference period, M = 16 at 4 GHz
-TESTS = [-20, -2, -1, 1, 2, 20]                   # ps, D's rise minus CK's rise
+TESTS = [-20, 1, 2, 20, -1, -2]                   # ps, D's rise minus CK's rise, in the order run
+CONDITION = 20                                     # ps, the cycle before a test, on the test's other side
 SCAN = np.arange(-1.0, 1.01, 0.25)                 # ps, offsets of the scans for the turning point
 PROBES = np.array([-1.0, 0.0, 1.0])                # ps, offsets probed after alternating decisions
 NUDGE = 5                                          # ps, the cycle before each probe, about a loop's excursion
@@ -33,11 +34,16 @@ def schedule():
 
     The rising scan follows a run of DN decisions and the falling scan a run of UP decisions, so a
     detector with memory turns at two offsets. Each probe follows one cycle NUDGE late (or early), so
-    below (above) the turn its decisions alternate."""
-    offsets, roles = [20], ["warm"]
+    below (above) the turn its decisions alternate. A test at CONDITION either way is the condition
+    of the test after it, so the tests run in an order where three of them need no cycle of their own."""
+    offsets, roles = [CONDITION], ["warm"]
     for offset in TESTS:
-        offsets += [-20 if offset > 0 else 20, offset]
-        roles += ["condition", "test"]
+        condition = -CONDITION if offset > 0 else CONDITION
+        if offsets[-1] != condition:
+            offsets.append(condition)
+            roles.append("condition")
+        offsets.append(offset)
+        roles.append("test")
     offsets += list(SCAN) + list(SCAN[::-1])
     roles += ["rise"] * SCAN.size + ["fall"] * SCAN.size
     for nudge, role in ((NUDGE, "after_up"), (-NUDGE, "after_dn")):
@@ -171,7 +177,7 @@ def main():
             settles.append(frontend.settle_time(t, data["v(up)"], data["v(upb)"], vdd, ck[k], end, decisions[k]))
             up_cross = wave.crossings(t, data["v(up)"], vdd / 2, "rise" if decisions[k] > 0 else "fall")
             up_delays.append(frontend.edge_delays([ck[k]], up_cross, 1e-9)[0])
-        for k, settle in zip(tests, settles):
+        for k, settle in sorted(zip(tests, settles), key=lambda pair: offsets[pair[0]]):
             print(f"# offset {at_pins[k] * 1e12:+6.2f} ps: decision {decisions[k]:+d}, settled after "
                   f"{settle * 1e12:6.1f} ps")
         turns = {}

@@ -152,6 +152,16 @@ def test_ring_pwl_bursts_on_the_ring_grid():
     assert np.interp(2.0e-9, t, v) == 0.0                          # held low between bursts
 
 
+def test_schedule_conditions_every_test():
+    bench = _bench()
+    offsets, roles = bench.schedule()
+    tests = np.nonzero(roles == "test")[0]
+    assert sorted(offsets[tests] * 1e12) == sorted(bench.TESTS) and roles[0] == "warm"
+    # the cycle before every test sits 20 ps on the test's other side
+    assert np.allclose(offsets[tests - 1], -20e-12 * np.sign(offsets[tests]))
+    assert tests[-1] == 9                                          # three conditions for six tests
+
+
 def test_ramp_slow_across_its_span():
     bench = _bench()
     text, t_stop = bench.ramp_pwl()
