@@ -11,7 +11,8 @@ from azq import frontend, spice, wave  # noqa: E402
 HERE = Path(__file__).resolve().parent
 PERIOD = 4e-9                      # 250 MHz reference
 DIVIDE = 16                        # ring cycles a reference period, M = 16 at 4 GHz
-TESTS = [-20, -2, -1, 1, 2, 20]                   # ps, D's rise minus CK's rise
+TESTS = [-20, 1, 2, 20, -1, -2]                   # ps, D's rise minus CK's rise, in the order run
+CONDITION = 20                                     # ps, the cycle before a test, on the test's other side
 SCAN = np.arange(-1.0, 1.01, 0.25)                 # ps, offsets of the scans for the turning point
 PROBES = np.array([-1.0, 0.0, 1.0])                # ps, offsets probed after alternating decisions
 NUDGE = 5                                          # ps, the cycle before each probe, about a loop's excursion
@@ -23,6 +24,9 @@ TOLERANCE = 0.1e-12                # an offset at the pins may miss its target b
 CALIBRATION = 2                    # cycles of the run that places REFIN
 STEP = 1e-12
 QUIET = 0.5e-9                     # every node starts at 0 V (the operating point fails at ss, -40 C): the start is left out
+RAMP = 40e-9                       # the trip ramps' slope, VDD in this time
+RAMP_SPAN = (0.2, 0.8)             # of VDD, the span ramped at that slope
+RAMP_MARGIN = 0.05                 # of VDD, the least distance from a trip point to either end of the span
 
 
 def schedule():
@@ -30,11 +34,16 @@ def schedule():
 
     The rising scan follows a run of DN decisions and the falling scan a run of UP decisions, so a
     detector with memory turns at two offsets. Each probe follows one cycle NUDGE late (or early), so
-    below (above) the turn its decisions alternate."""
-    offsets, roles = [20], ["warm"]
+    below (above) the turn its decisions alternate. A test at CONDITION either way is the condition
+    of the test after it, so the tests run in an order where three of them need no cycle of their own."""
+    offsets, roles = [CONDITION], ["warm"]
     for offset in TESTS:
-        offsets += [-20 if offset > 0 else 20, offset]
-        roles += ["condition", "test"]
+        condition = -CONDITION if offset > 0 else CONDITION
+        if offsets[-1] != condition:
+            offsets.append(condition)
+            roles.append("condition")
+        offsets.append(offset)
+        roles.append("test")
     offsets += list(SCAN) + list(SCAN[::-1])
     roles += ["rise"] * SCAN.size + ["fall"] * SCAN.size
     for nudge, role in ((NUDGE, "after_up"), (-NUDGE, "after_dn")):
@@ -71,6 +80,16 @@ def ring_pwl(t_stop, vdd):
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
 
 
+def ramp_pwl():
+    """PWL of the trip ramps, up and then down, and the time they end. Only the span of RAMP_SPAN is
+    ramped at the slow slope, the rest in 1 ns."""
+    low, high = RAMP_SPAN
+    slow = (high - low) * RAMP
+    times = np.cumsum([0.0, 1e-9, 1e-9, slow, 1e-9, 2e-9, 1e-9, slow, 1e-9])
+    levels = [0.0, 0.0, low, high, 1.0, 1.0, high, low, 0.0]
+    return " ".join(f"{t:.6e} {{{v:g}*vdd}}" for t, v in zip(times, levels)), times[-1] + 1e-9
+
+
 def fill(template, **tokens):
     text = (HERE / template).read_text()
     for key, value in tokens.items():
@@ -105,11 +124,18 @@ def main():
         n = offsets.size
 
         # trip points
-        spice.run(fill("frontend_trip.sp", HEAD=spice.deck_head("x").split("\n", 1)[1]), folder, "frontend_trip")
+        points, t_ramps = ramp_pwl()
+        spice.run(fill("frontend_trip.sp", HEAD=spice.deck_head("x").split("\n", 1)[1], RAMP=points,
+                       TSTOP=f"{t_ramps:.6e}"), folder, "frontend_trip")
         ramp = wave.read_wrdata(folder / "frontend_trip.dat", ["v(in)", "v(ck)"])
         (folder / "frontend_trip.dat").unlink()
         later = ramp["time"] > QUIET
         v_high, v_low = frontend.trip_points(ramp["time"][later], ramp["v(in)"][later], ramp["v(ck)"][later], vdd)
+        # a trip point near either end of the slow span would be read off a steeper ramp
+        inside = ((RAMP_SPAN[0] + RAMP_MARGIN) * vdd, (RAMP_SPAN[1] - RAMP_MARGIN) * vdd)
+        if not (inside[0] <= v_low and v_high <= inside[1]):
+            raise ValueError(f"trip points {v_low * 1e3:.1f} and {v_high * 1e3:.1f} mV lie outside "
+                             f"{inside[0] * 1e3:.0f} to {inside[1] * 1e3:.0f} mV, where the ramps are slow")
 
         # DIVR is periodic, so a short run gives its edges and the receiver's delay to place every REFIN fall
         guess = R1_DELAY + PERIOD / DIVIDE * 0.7 + PERIOD * np.arange(CALIBRATION)
@@ -151,7 +177,7 @@ def main():
             settles.append(frontend.settle_time(t, data["v(up)"], data["v(upb)"], vdd, ck[k], end, decisions[k]))
             up_cross = wave.crossings(t, data["v(up)"], vdd / 2, "rise" if decisions[k] > 0 else "fall")
             up_delays.append(frontend.edge_delays([ck[k]], up_cross, 1e-9)[0])
-        for k, settle in zip(tests, settles):
+        for k, settle in sorted(zip(tests, settles), key=lambda pair: offsets[pair[0]]):
             print(f"# offset {at_pins[k] * 1e12:+6.2f} ps: decision {decisions[k]:+d}, settled after "
                   f"{settle * 1e12:6.1f} ps")
         turns = {}
