@@ -123,8 +123,9 @@ there. The turning point there is +0.875 ps, inside the offset rows, which are n
 crossing.
 
 The bench runs longer than the plan's 3 minutes a corner on one core. Its receiver deck (the trip
-ramp, 84 ns) takes about one minute, and the detector's deck, 172 ns at a 1 ps step with the divider's
-output stage, about three. These runs shared a machine with seven other simulations.
+ramp, 56 ns, slow only between 0.2 and 0.8 VDD) takes about a minute, and the detector's deck, 160 ns
+(40 reference cycles, each test at 20 ps also the condition of the test after it) at a 1 ps step with
+the divider's output stage, about three.
 
 The specification's other crossings (ff at 125 C and 0.665 V, passives at 0.8 and 1.2) have not been
 run on this detector and bench.

@@ -29,8 +29,8 @@ crossing at every corner.
 
 ## Figures
 
-All figures are from the schematic. The frontend bench measures the trip points on a 40 ns ramp up and
-down through 50 ohm, and the delay from REFIN at 250 MHz with 30 ps edges, both at half swing, with
+All figures are from the schematic. The frontend bench measures the trip points on a ramp up and down
+through 50 ohm that moves at VDD in 40 ns between 0.2 and 0.8 VDD, and the delay from REFIN at 250 MHz with 30 ps edges, both at half swing, with
 REFCK loaded by the detector, 2 fF of logic clock and 1 fF of wire. Its trip deck
 (benches/frontend_trip.sp) was first run by hand with ngspice at each corner's header, on the committed
 refrx and bbpd at its own 1 ps step (run folders build/try/outputs-21/tt, ss, ff, ss_cold and
