@@ -90,10 +90,10 @@ def ring_run(folder, name, cells, copy, segments, vdd):
     return data
 
 
-def capture(folder, seed, cells, copy, vdd, code):
+def capture(folder, seed, cells, copy, vdd, code, known=None):
     """The seed's ring from code towards 4 GHz until a code lands within NEAR: its code, its period and
-    one settled period of P0, P2, P4 and P6."""
-    tried, predicted = [], None
+    one settled period of P0, P2, P4 and P6. known is the code's frequency on the seed before, if any."""
+    tried, predicted = [], known
     for k in range(TRIES):
         guess = RING_GUESS / predicted if predicted else 0.8 * dv.period_guess(*code)
         segments = dv.lay_out([code], lambda r, c, f: guess, 0.5, CAPTURE, 0.5e-9)
@@ -282,12 +282,15 @@ def main():
               f"thresholds within {resolution / vdd * 100:.3f} % of duty, {spice.cpu_minutes():.2f} CPU minutes so far",
               flush=True)
 
-        code = FIRST_CODE
+        code, known = FIRST_CODE, None
         crossing, reading, spines, pairs, sigmas = [], [], [], [], []
         for seed in SEEDS:
             cells, names, records = seed_cells(folder, netlist, seed)
             sigmas.append(mismatch.normalised_sigma(records))
-            code, period, templates = capture(folder, seed, cells, names["xdco"], vdd, code)
+            # The seed before's frequency at the carried code lays out the first window. The slowest period
+            # that any corner could give would hold the ring 1.5 ns longer than its settling check needs.
+            code, period, templates = capture(folder, seed, cells, names["xdco"], vdd, code, known)
+            known = 1.0 / period
             c, spine, drop = buffer_run(folder, seed, cells, names, period, templates, vdd, level_ref,
                                         LADDER * float(os.environ["SIGNOFF_RSCALE"]))
             r = duty.through_mux(spine, spine[0], drop, vdd)
