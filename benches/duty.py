@@ -34,6 +34,10 @@ FIRST_SWITCH = 3.0            # periods before code 1, from the buffers' start a
 # at tt, and the first period after the switch read up to 1.5 % off.
 SWITCH_AFTER_RISE = 0.25
 
+# The buffer deck holds CLK low, so the comparator stays precharged and quiet past the chopper, and
+# the deck reads only the mux node and the first section. Its devices are left out of that deck.
+COMPARATOR = {"tail", "xa", "xb", "sa", "sb", "san", "sbn", "pq", "pb", "q", "qb", "qd", "out"}
+
 # detector thresholds
 DC_SOURCE = 370.0             # a 20-fin pull-up in its linear region at tt; the ladder draws no DC current
 DECIDE = 0.1e-9
@@ -58,8 +62,10 @@ def head(cells):
 
 
 def seed_cells(folder, netlist, seed):
-    """The corner's cells with the seed's mismatched copies appended, in the run folder."""
+    """The corner's cells with the seed's mismatched copies appended, in the run folder. The detector's
+    copy carries its mux, select and ladder alone, as the buffer deck loads the spine with it."""
     text, names, records = mismatch.mismatched(netlist, INSTANCES, seed)
+    text = duty.without_nets(text, names["xdcd"], COMPARATOR)
     path = folder / f"duty_cells_s{seed}.spice"
     path.write_text(text)
     return path, names, records
@@ -155,8 +161,8 @@ def latch(name, out, vdd):
 
 
 def buffer_deck(folder, name, cells, names, period, templates, vdd, reference, controls, t_stop):
-    ic = [f"v(xdcd.{node})={value:.6g}" for node, value in at_rest(0, 0, vdd, vdd / 2, reference).items()]
-    ic += latch("xdcd", 0, vdd) + ["v(dout)=0", f"v(dlo)={vdd:.6g}"]
+    ic = [f"v(xdcd.{node})={value:.6g}" for node, value in at_rest(0, 0, vdd, vdd / 2, reference).items()
+          if node not in COMPARATOR]
     deck = fill("duty_obuf.sp", HEAD=f"* {name}\n" + head(cells), CONTROLS="\n".join(controls),
                 RING=ring_lines(period, templates), IC=".ic " + " ".join(ic), OPTIONS=dv.OPTIONS,
                 STEP=f"{STEP:.3g}", TSTOP=f"{t_stop:.6e}", DATA=f"{name}.dat",

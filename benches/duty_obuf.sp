@@ -26,15 +26,13 @@ Cs270 ck270 0 {20f*cscale*wire}
 
 * detector on the spine
 * It loads the four phases as on the chip: CK0 selected, CLK held low by the logic, so it precharges.
-* Its mux node and first section give the gate's own drop on CK0.
+* Its mux node and first section give the gate's own drop on CK0. Its copy comes without the quiet
+* comparator, so OUT is left open on its wire.
 Nlop lo vddb vddb vddb pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
 Nlon lo vddb 0 0 nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
 Cwlo lo 0 {1f*cscale*wire}
 XDCD vddc 0 ck0 ck90 ck180 ck270 lo lo lo lo dout @DCD@
 Cwd dout 0 {1f*cscale*wire}
-Ndp dlo dout vddb vddb pmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
-Ndn dlo dout 0 0 nmos_lvt l=20n nfin=1 asej=459a adej=459a psej=61n pdej=61n
-Cwdl dlo 0 {0.15f*cscale*wire}
 @IC@
 
 @OPTIONS@

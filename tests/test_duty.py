@@ -142,3 +142,29 @@ def test_through_mux_known():
     assert found[0][1] == pytest.approx(0.50 - 0.005)
     with pytest.raises(ValueError):
         duty.through_mux([0.5], ck0, drops[:2], 0.7)
+
+
+CELL = """.subckt top A B
+X1 a b cmp
+.ends top
+.subckt cmp IN OUT
+NM1 mid IN 0 0 nmos_lvt l=20n nfin=2 delvtrand=1e-3
+NM2 OUT mid 0 0 nmos_lvt l=20n nfin=1 delvtrand=2e-3
+NM3 x IN 0 0 nmos_lvt l=20n nfin=1 delvtrand=3e-3
+R1 IN y 1k
+CW_out OUT 0 {0.15f}
+CW_x x 0 {0.15f}
+.ends cmp
+"""
+
+
+def test_without_nets_keeps_the_rest_and_its_draws():
+    text = duty.without_nets(CELL, "cmp", {"out", "x"})
+    assert "NM2" not in text and "NM3" not in text and "CW_out" not in text and "CW_x" not in text
+    assert "NM1 mid IN 0 0 nmos_lvt l=20n nfin=2 delvtrand=1e-3" in text and "R1 IN y 1k" in text
+    assert text.startswith(".subckt top A B") and text.rstrip().endswith(".ends cmp")
+
+
+def test_without_nets_refuses_a_gate_left_on_a_net():
+    with pytest.raises(ValueError):
+        duty.without_nets(CELL, "cmp", {"mid"})

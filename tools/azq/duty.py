@@ -143,3 +143,21 @@ def through_mux(reading, ck0_reading, ck0_drop, vdd):
         raise ValueError("through_mux needs CK0's readings and drops, two or more of each")
     order = np.argsort(ck0_reading)
     return np.asarray(reading, float) - np.interp(reading, ck0_reading[order], ck0_drop[order]) / vdd
+
+
+def without_nets(text, name, nets):
+    """text with subcircuit name less every device whose drain or source is on one of nets (lower
+    case), and the wires on those nets. A device or passive kept that still touches one of them fails."""
+    start = text.index(f".subckt {name} ")
+    end = text.index(f".ends {name}", start)
+    kept = []
+    for line in text[start:end].splitlines():
+        fields = line.lower().split()
+        if fields and fields[0][0] == "n" and {fields[1], fields[3]} & nets:
+            continue
+        if fields and fields[0].startswith("cw_") and fields[1] in nets:
+            continue
+        if fields and fields[0][0] in "ncr" and set(fields[1:5]) & nets:
+            raise ValueError(f"{name}: {fields[0]} is left on {sorted(set(fields[1:5]) & nets)}")
+        kept.append(line)
+    return text[:start] + "\n".join(kept) + "\n" + text[end:]
