@@ -288,7 +288,7 @@ and low where only margin or a stretch row is at stake.
      - CI prints each bench's minutes and the totals
      - open: model 34.1 / 30.4 / 24.1 minutes at tt / ss / ff against 10, loop 58.3 / 63.5 against 12, dco
        40.2 / 57.5 / 31.7 against 8 (whole CI run of commit 8e422da, a loaded machine; pending rows of the
-       bench minutes); no circuit fault on a model row yet
+       bench minutes); the DCO fault moves lock_time_typical, the model's lock time at tt alone
    * - DR-29
      - ERR_M both left the slowest setting and changed nothing; ripple tracking needs about 157 MHz/us
        while Ki 1/4 gives about 54
@@ -479,7 +479,8 @@ and low where only margin or a stretch row is at stake.
        whole CI run on a clean clone of commit 171e639 came to 397.6 CPU minutes (faults 33.2) and 90.7
        wall minutes on 8 cores, over the ceiling, with the loop bench at 43-64 a corner, the quad bench at
        9-17 a point over six points and the duty bench at 11-17 a corner (pending row ci_minutes), and the
-       flow still unbuilt
+       flow still unbuilt; on an 8-core 2.0 GHz machine the whole CI run of commit 661323d took 134 minutes
+       for the spec check alone, the loop bench 73-105 a corner, its whole top at trtol 1 under XSPICE
    * - DR-44
      - the integral's update from the sign taken on REFCK's falling edge is a half-cycle path: -436 ps of
        slack on up_s to f[6] in a trial flow

@@ -86,7 +86,10 @@ corner, its whole top now carrying the four twelve-inverter buffers), the quad b
 points) and the duty bench (11-17) are over their lines, as signoff/pending says. On an 8-core machine
 at 2.0 GHz the same benches (whole CI run on a clean clone of commit 0dda21b) took 1.7 to 2.0 times
 those CPU minutes, the loop bench at tt and ff and the quad and duty benches at ff ran past their
-time-outs, and the run ended SIGNOFF FAIL after 135 wall minutes (Azorq design failures, Whole run). Block figures with their runs are in the design notes under doc/blocks. The whole
+time-outs, and the run ended SIGNOFF FAIL after 135 wall minutes. On the same machine the whole CI run on a clean
+clone of commit 661323d, with longer time-outs, the early settling run in a bench of its own and the faults at tt,
+ran every bench to its end with the same figures, but its spec check alone took 134 minutes, past CI's 120; the
+loop bench at ff took 105 (Azorq design failures, Whole run). Block figures with their runs are in the design notes under doc/blocks. The whole
 transistor loop (`make loop-full`) was last run on an earlier DCO and buffer (Azorq loop, Whole loop).
 
 ## Commands

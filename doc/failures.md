@@ -1014,4 +1014,23 @@ machine where it was made and is not committed. A note marked open has no fix ye
   minutes (16.51 there), err_pct 0.269 %; quad at ff 24.17 (16.77), qerr 0.844 ps, and at ff wire = 2
   19.69 (10.52); loop at tt 80.35 (53.92), pe_pp 1.4 ps, power 3.90 mW, agreement 3.41 %, lock flag at
   cycle 160. Beside seven other workers each took longer still.
-- Fix: none yet (pending row ci_minutes): the benches' cost, not the time-outs, must come down.
+- Fix, in part (pending row ci_minutes): the two circuit faults name rows at tt alone (lock_time_typical,
+  divider_counts_typical), the early settling run is a bench of its own (settle), the frontend and duty
+  decks are shorter, and the duty and quad benches run under 45-minute and the loop bench under
+  120-minute time-outs, which stop a hung run and judge no figure. The whole CI run on a clean clone of
+  commit 661323d on the same machine still ran past CI's 120 minutes: the loop bench at ff alone ran
+  past 120 wall minutes. Where its time goes was measured on the loop bench at tt (the command's log
+  and ngspice's `rusage all` on copies of its decks):
+  - the whole top carries 1093 devices (DCO 371, buffers 264, divider 238, logic input buffers 104,
+    duty detector 73, bbpd 33, receiver 10), and ngspice drops trtol to 1 for a deck with XSPICE
+    devices, so its steps average 0.76 ps under the 1.7 ps bound with 3.0 Newton iterations a point
+    and 15.7 ms an iteration; about 80 % of the time is BSIM-CMG evaluation (perf), and
+    `.option bypass` changes nothing for the kit's OSDI devices;
+  - the whole top's first pass (7 ns) took 7, 6 and 11 minutes and its ten cycles (46 ns) about 45, 40
+    and over 60 at tt, ss and ff beside seven other workers;
+  - the settling run, 63 devices at its 1 ps bound, costs 1.76 s a simulated ns, about 25 minutes for
+    the late start at tt and 20 for the early start.
+  The faults check runs after the spec check, so its model run at tt (about 15 minutes under the fault)
+  adds to the end. A whole run inside 120 minutes on this machine needs the whole top's ten cycles at
+  about half their cost, by the deck's structure rather than by its options, since xtrtol 7 on the
+  whole top stopped at ff (The loop decks stop at ff on REFCK's edge).
