@@ -1018,8 +1018,8 @@ machine where it was made and is not committed. A note marked open has no fix ye
   divider_counts_typical), the early settling run is a bench of its own (settle), the frontend and duty
   decks are shorter, and the duty and quad benches run under 45-minute and the loop bench under
   120-minute time-outs, which stop a hung run and judge no figure. The whole CI run on a clean clone of
-  commit 661323d on the same machine still ran past CI's 120 minutes: the loop bench at ff alone ran
-  past 120 wall minutes. Where its time goes was measured on the loop bench at tt (the command's log
+  commit 661323d on the same machine ran every bench to its end (SIGNOFF OPEN, the three faults caught in
+  11 minutes) but took 145 minutes, past CI's 120, with the loop bench at ff alone at 105 wall minutes. Where its time goes was measured on the loop bench at tt (the command's log
   and ngspice's `rusage all` on copies of its decks):
   - the whole top carries 1093 devices (DCO 371, buffers 264, divider 238, logic input buffers 104,
     duty detector 73, bbpd 33, receiver 10), and ngspice drops trtol to 1 for a deck with XSPICE
