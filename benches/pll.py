@@ -986,12 +986,7 @@ def bench_loop_full(work, cycles):
     """The whole loop on transistors from the logic's own code on the fitted model, the DCO late by
     START_PE, until the lock flag and two limit-cycle periods after it."""
     start = time.time()
-    fit = measure_blocks(work, LOOP_CODES, False)
-    folder, cold = cold_start(work, fit, M_NOMINAL, 0.0, 1.0)
-    if cold["lock_us"] is None:
-        raise model.ModelError(f"the model did not lock at M = {M_NOMINAL}: {cold['lock_error']}")
-    code = model.locked_code(folder)
-    model.prune(folder)
+    fit, code = loop_code(work)
     vdd = fit["vdd"]
     deck = work / "deck"
     r_drive = logic_drive(deck, vdd)
