@@ -761,7 +761,9 @@ def top_deck(code, refin, t_end, tag, vdd, save=DECK_SAVE, chunk=None, r_drive=N
              "alock [d_lock] [a_lock] dbridge",
              f".model dbridge dac_bridge out_low=0 out_high={vdd:.4g} t_rise=20e-12 t_fall=20e-12",
              ".control",
-             "set num_threads=1",
+             # ngspice drops trtol to 1 in a deck with XSPICE devices; 2 takes about a fifth fewer
+             # time points on the whole top, where 7 stopped it at ff on REFCK's edges
+             "set num_threads=1", "set xtrtol=2",
              "set wr_singlescale", "set wr_vecnames"]
     if chunk is None or chunk >= t_end:
         lines.append(f"tran 1e-12 {t_end:.6e} 0 {DECK_STEP:.3g} uic")

@@ -80,9 +80,10 @@ reference fine gain) in runs 2 and 3.
    end of the first pass. The first sampling edge finds the DCO early by 1.5 reference cycles' worth
    of the stepped code's lateness, so that the first UP change falls midway between cycles 2 and 3.
 
-   ngspice lowers trtol to 1 in any deck with XSPICE devices, and the whole top keeps that default at
-   every corner. With xtrtol = 7 in its place the whole top at ff stopped at REFCK edges (5.9 to 34.0 ns
-   into pass 2 under every change tried), and without it the same pass ran its 46 ns.
+   ngspice lowers trtol to 1 in any deck with XSPICE devices; the whole top sets xtrtol = 2 at every
+   corner. With xtrtol = 7 the whole top at ff stopped at REFCK edges (5.9 to 34.0 ns into pass 2 under
+   every change tried); at 2 both passes run to their end at tt, ss and ff, with about a fifth fewer time
+   points than at 1 (first pass at ff 4.4 against 5.9 minutes, side by side on one machine).
 3. The same ten cycles on the model at ki_sel 3, placed by its own first pass in the same way, whose
    DCO frequency must hold within a tenth of Df_P from 3 ns to 7 ns.
 
