@@ -481,6 +481,8 @@ and low where only margin or a stretch row is at stake.
        9-17 a point over six points and the duty bench at 11-17 a corner (pending row ci_minutes), and the
        flow still unbuilt; on an 8-core 2.0 GHz machine the whole CI run of commit 661323d took 134 minutes
        for the spec check alone, the loop bench 73-105 a corner, its whole top at trtol 1 under XSPICE
+       (now xtrtol 2: the whole CI run of commit 7da7e7a on a faster 8-core machine took 67.4 wall and
+       365.7 CPU minutes, the loop bench 32-47 a corner)
    * - DR-44
      - the integral's update from the sign taken on REFCK's falling edge is a half-cycle path: -436 ps of
        slack on up_s to f[6] in a trial flow

@@ -31,7 +31,7 @@ Each figure comes from the named bench of `signoff run signoff/azorq.toml` (the 
 estimated wire loads and every junction by the rule of Azorq device geometry), model (the behavioural
 loop of model/, fitted to the transistor blocks at the same corner) or RTL. No layout is drawn, so no
 figure is extracted. The figures come from one whole CI run (`.ci/run`) on a clean clone of commit
-171e639, whose verdict was SIGNOFF OPEN, every failing item in signoff/pending and the three planted faults caught. The quadrature and duty figures are the worst of 8 fixed seeds
+171e639, whose verdict was SIGNOFF OPEN, every failing item in signoff/pending and the three planted faults caught, but for the duty and model-agreement rows, which come from the whole CI run on a clean clone of commit 7da7e7a (the duty deck without its idle comparator, the whole top at xtrtol 2; same verdict), where every other figure of this table read the same. The quadrature and duty figures are the worst of 8 fixed seeds
 of threshold mismatch (15 mV over the square root of the fin count). The jitter figure is an estimate
 from simulated sensitivities and device noise (the noise budget), not random jitter of a noiseless run.
 
@@ -44,12 +44,12 @@ from simulated sensitivities and device noise (the noise budget), not random jit
 | 3. lock time | model.lock_us | <= 2 us | 1.573 | 1.765 | 1.469 | model bench | model |
 | 4. integrated jitter, 10 kHz-125 MHz | model.jitter_ps | <= 4.5 ps | 0.64 | | | model bench, noise budget | model estimate |
 | 5. quadrature interval error | quad.qerr_ps | <= 2.5 ps | 0.999 | 1.137 | 0.844 | quad bench, 8 seeds | schematic |
-| 6. duty after trim | duty.err_pct | <= 1.5 % | 0.476 | 0.738 | 0.269 | duty bench, 8 seeds | schematic |
+| 6. duty after trim | duty.err_pct | <= 1.5 % | 0.476 | 0.748 | 0.288 | duty bench, 8 seeds (run of commit 7da7e7a) | schematic |
 | 7. peak-to-peak phase error in lock | loop.pe_pp_ps | <= 10 ps | 1.4 | 1.2 | 1.0 | loop bench, settling run | model DCO and divider, transistor refrx and bbpd |
 | 8. power at 4.0 GHz | loop.power_mw | <= 16 mW | 3.90 | | | loop bench, ten cycles | schematic |
 | lock, typical corner | loop.locked | 1 | 1 (flag at cycle 160) | | | loop bench, settling run | as row 7 |
 | lock, every corner | loop.locked | 1 | 1 | 1 (flag at cycle 120) | 1 (flag at cycle 120) | loop bench, settling run | as row 7 |
-| model against transistors | loop.agree_err_pct | <= 20 % | 3.41 | 37.96 (missed) | 7.58 | loop bench, ten cycles at Ki 1/4 LSB | model against schematic |
+| model against transistors | loop.agree_err_pct | <= 20 % | 3.24 | 40.56 (missed) | 7.13 | loop bench, ten cycles at Ki 1/4 LSB (run of commit 7da7e7a) | model against schematic |
 | logic bench failures, cases | logic.failures, logic.cases | 0, >= 3 | 0, 67 | | | logic bench | RTL (Verilator) |
 | unknown outputs after reset | reset.unknown_outputs | 0 | 0 | | | reset bench | RTL (Icarus) |
 | logic setup and hold slack | flow.setup_slack_ns, flow.hold_slack_ns | >= 0 ns | not built | | | flow bench | routed logic |
@@ -68,7 +68,7 @@ project's bar of 120 (pending rows settle_flag and settle_flag_early); ss and ff
 agreement compares the whole top's ten cycles after a +8 LSB step with the model's, both at Ki 1/4 LSB,
 part by part: the jump, each proportional step and the integral's slope, with the cycle of each
 required equal. At ss the proportional step falls in the cycle where F crosses the fine bank's largest
-binary transition (95 to 96), and it reads 0.479 MHz on the whole top against 0.661 MHz on the model
+binary transition (95 to 96), and it reads 0.470 MHz on the whole top against 0.661 MHz on the model
 (pending row model_agreement). The DCO's steps read 4.3 % high 0.5 ns after their change at ff
 (dco_settling, pending). The divider's counting case at 5.5 GHz cannot be driven at ss, where the
 ring's fastest code runs at 4.853 GHz in the divider bench's own probe.
@@ -89,7 +89,7 @@ those CPU minutes, the loop bench at tt and ff and the quad and duty benches at 
 time-outs, and the run ended SIGNOFF FAIL after 135 wall minutes. On the same machine the whole CI run on a clean
 clone of commit 661323d, with longer time-outs, the early settling run in a bench of its own and the faults at tt,
 ran every bench to its end with the same figures, but its spec check alone took 134 minutes, past CI's 120; the
-loop bench at ff took 105 (Azorq design failures, Whole run). Block figures with their runs are in the design notes under doc/blocks. The whole
+loop bench at ff took 105 (Azorq design failures, Whole run). With the whole top at xtrtol 2, the whole CI run on a clean clone of commit 7da7e7a on an 8-core machine of the faster kind took 67.4 wall minutes and 365.7 CPU minutes (spec check 61.4 minutes, faults 10.5 CPU minutes, loop bench 38.2, 32.1 and 46.5 a corner), SIGNOFF OPEN; it was not rerun on the 2.0 GHz machine, and the CPU minutes stay over 200 and 240 (pending row ci_minutes). Block figures with their runs are in the design notes under doc/blocks. The whole
 transistor loop (`make loop-full`) was last run on an earlier DCO and buffer (Azorq loop, Whole loop).
 
 ## Commands

@@ -154,7 +154,7 @@ the SAR in co-simulation on the transistor buffer, spine and detector at tt (Azo
 
 Each figure names the bench of `signoff run signoff/azorq.toml` that makes it and whether it is
 schematic (transistors), model (behavioural loop fitted at the same corner) or RTL. The figures come from
-the whole CI run on a clean clone of commit 171e639 (verdict SIGNOFF OPEN, every failing item in signoff/pending and the three planted faults caught); quadrature and duty are the
+the whole CI run on a clean clone of commit 171e639 (verdict SIGNOFF OPEN, every failing item in signoff/pending and the three planted faults caught), but for duty and model agreement, which come from the whole CI run on a clean clone of commit 7da7e7a (the duty deck without its idle comparator, the whole top at xtrtol 2; same verdict), where every other figure of the table below read the same; quadrature and duty are the
 worst of 8 fixed mismatch seeds. No figure is from an extracted layout.
 
 | row of the specification | figure | bar | tt | ss | ff | run | source |
@@ -166,12 +166,12 @@ worst of 8 fixed mismatch seeds. No figure is from an extracted layout.
 | 3. lock time | model.lock_us | <= 2 us | 1.573 | 1.765 | 1.469 | model bench | model |
 | 4. integrated jitter, 10 kHz-125 MHz | model.jitter_ps | <= 4.5 ps | 0.64 | | | model bench, noise budget | model estimate |
 | 5. quadrature interval error | quad.qerr_ps | <= 2.5 ps | 0.999 | 1.137 | 0.844 | quad bench, 8 seeds | schematic |
-| 6. duty after trim | duty.err_pct | <= 1.5 % | 0.476 | 0.738 | 0.269 | duty bench, 8 seeds | schematic |
+| 6. duty after trim | duty.err_pct | <= 1.5 % | 0.476 | 0.748 | 0.288 | duty bench, 8 seeds (run of commit 7da7e7a) | schematic |
 | 7. peak-to-peak phase error in lock | loop.pe_pp_ps | <= 10 ps | 1.4 | 1.2 | 1.0 | loop bench, settling run | model DCO and divider, transistor refrx and bbpd |
 | 8. power at 4.0 GHz | loop.power_mw | <= 16 mW | 3.90 | | | loop bench, ten cycles | schematic |
 | lock, typical corner | loop.locked | 1 | 1 (flag at cycle 160) | | | loop bench, settling run | as row 7 |
 | lock, every corner | loop.locked | 1 | 1 | 1 (flag at cycle 120) | 1 (flag at cycle 120) | loop bench, settling run | as row 7 |
-| model against transistors | loop.agree_err_pct | <= 20 % | 3.41 | 37.96 (missed) | 7.58 | loop bench, ten cycles at Ki 1/4 LSB | model against schematic |
+| model against transistors | loop.agree_err_pct | <= 20 % | 3.24 | 40.56 (missed) | 7.13 | loop bench, ten cycles at Ki 1/4 LSB (run of commit 7da7e7a) | model against schematic |
 | logic bench failures, cases | logic.failures, logic.cases | 0, >= 3 | 0, 67 | | | logic bench | RTL (Verilator) |
 | unknown outputs after reset | reset.unknown_outputs | 0 | 0 | | | reset bench | RTL (Icarus) |
 | logic setup and hold slack | flow.setup_slack_ns, flow.hold_slack_ns | >= 0 ns | not built | | | flow bench | routed logic |

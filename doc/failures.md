@@ -922,7 +922,8 @@ machine where it was made and is not committed. A note marked open has no fix ye
 ### The whole top's proportional step read 38 % under the model's at ss (open)
 - Symptom: model_agreement 37.96 % at ss in the whole CI run of commit 171e639: the jump and the slope
   agree within 2.5 and 3.7 %, but the first proportional step reads 0.479 MHz on the whole top against
-  0.661 MHz on the model. At tt the same parts agree within 3.4 %.
+  0.661 MHz on the model. At tt the same parts agree within 3.4 %. With the whole top at xtrtol 2 (whole CI run of commit 7da7e7a) the
+  agreement reads 40.56 % at ss, the step 0.470 MHz against 0.661, and 3.24 % at tt.
 - Cause, as far as the run shows: at ss the step falls in the cycle where F moves from 95 to 96 with UP,
   the fine bank's largest binary transition, and the agreement takes F's part out of the whole top's
   frequency with the fitted fine gain (0.885 MHz/LSB). A fine step at 95/96 that is about 0.2 LSB off
@@ -1034,3 +1035,19 @@ machine where it was made and is not committed. A note marked open has no fix ye
   adds to the end. A whole run inside 120 minutes on this machine needs the whole top's ten cycles at
   about half their cost, by the deck's structure rather than by its options, since xtrtol 7 on the
   whole top stopped at ff (The loop decks stop at ff on REFCK's edge).
+- Fix, in part (commit 7da7e7a): the whole top sets xtrtol 2. `rusage all` on its first pass at tt (7 ns,
+  on copies of the deck side by side) read 27129 Newton iterations and 6175 accepted points against 35457
+  and 7825 at trtol 1 (1618 rejected against 2922), 206 s against 253. The loop bench at ff, the changed
+  and the unchanged bench side by side on an 8-core machine (`signoff sim signoff/azorq.toml loop
+  --corner ff`): 51.41 CPU minutes against 64.12, the first pass 4.4 minutes against 5.9 and the ten
+  cycles 34.2 against 45.6; at tt and ss 40.55 and 33.01. Every pass ran to its end. The whole top's
+  frequency at the logic's code reads 0.019 % lower at ff (deck_offset_pct +0.068 against +0.088 %), the
+  jump and the proportional step alike, so agree_err_pct moved from 7.58 to 7.13 % at ff; at tt it read
+  3.24 %, at ss 40.56 % (3.41 and 37.96 in the whole CI run of commit 171e639), with the same F and UP
+  sequences on deck and model at every corner.
+  The whole CI run on a clean clone of commit 7da7e7a on an 8-core machine of the faster kind (divider
+  bench at tt 4.32 CPU minutes, 8.41 on the 2.0 GHz machine) took 67.44 wall minutes and 365.72 CPU
+  minutes, the spec check 3682 s and the faults 10.45 CPU minutes (3 of 3 caught), SIGNOFF OPEN with
+  every failing item pending, the loop bench 38.23, 32.10 and 46.51 CPU minutes and the figures above.
+  It was not rerun on the 2.0 GHz machine; scaled by that machine's 1.7 to 2.0 it would take about 115
+  to 135 wall minutes, so the note stays open.
