@@ -1041,8 +1041,9 @@ machine where it was made and is not committed. A note marked open has no fix ye
   and the unchanged bench side by side on an 8-core machine (`signoff sim signoff/azorq.toml loop
   --corner ff`): 51.41 CPU minutes against 64.12, the first pass 4.4 minutes against 5.9 and the ten
   cycles 34.2 against 45.6; at tt and ss 40.55 and 33.01. Every pass ran to its end. The whole top's
-  frequency at the logic's code reads 0.019 % lower at ff (deck_offset_pct +0.068 against +0.088 %), the
-  jump and the proportional step alike, so agree_err_pct moved from 7.58 to 7.13 % at ff; at tt it read
+  frequency at the logic's code reads 0.019 % lower at ff (deck_offset_pct +0.068 against +0.088 %); the
+  deck's jump read -7.400 against -7.436 MHz and its proportional step 0.619 against 0.610 MHz, so
+  agree_err_pct moved from 7.58 to 7.13 % at ff; at tt it read
   3.24 %, at ss 40.56 % (3.41 and 37.96 in the whole CI run of commit 171e639), with the same F and UP
   sequences on deck and model at every corner.
   The whole CI run on a clean clone of commit 7da7e7a on an 8-core machine of the faster kind (divider
